@@ -1,0 +1,33 @@
+#!/usr/bin/env tclsh
+# lock_post: phase error and settling of a lock run (columns time ref fb vctrl)
+
+source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
+
+proc main {argv} {
+    if {[llength $argv] > 0} {
+        set file [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set file [file join $::env(SIGNOFF_DIR) lock.txt]
+    } else {
+        error "lock_post: give the waveform file, or set SIGNOFF_DIR"
+    }
+    if {![info exists ::env(SIGNOFF_VDD)] || ![string is double -strict $::env(SIGNOFF_VDD)]} {
+        error "lock_post: SIGNOFF_VDD must hold the supply in volts"
+    }
+    set level [expr {$::env(SIGNOFF_VDD) / 2.0}]
+
+    set data [measure::read_columns $file {time ref fb vctrl}]
+    lassign [measure::paired_errors $data $level] refEdges errors
+    if {[llength $errors] < 10} {
+        error "lock_post: $file holds [llength $errors] paired reference edges, ten are needed"
+    }
+
+    set lastTen [lrange $errors end-9 end]
+    puts [format "phase_err_ps = %.3f" [expr {[measure::worst_abs $lastTen] * 1e12}]]
+    puts [format "settle_us = %.4f" [expr {[measure::settle_time $refEdges $errors 20e-12] * 1e6}]]
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,115 @@
+# loop: deck writer shared by the lock and cycles benches
+
+namespace eval loop {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # presets near lock, from the tt lock run; code and vctrl for 4.0 GHz at each corner
+    variable presets {
+        tt {code 16 vctrl 0.85 vc1 0.85 vaac 0.9}
+        ss {code 16 vctrl 0.85 vc1 0.85 vaac 0.9}
+        ff {code 16 vctrl 0.85 vc1 0.85 vaac 0.9}
+    }
+}
+
+proc loop::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "loop: $name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc loop::preset {corner} {
+    variable presets
+    if {![dict exists $presets $corner]} {
+        error "loop: no preset for corner $corner"
+    }
+    return [dict get $presets $corner]
+}
+
+# ref_clk edges every 8 ns from 2 ns; from shiftAt on they move by shift
+proc loop::ref_pwl {vdd tstop shiftAt shift} {
+    set period 8e-9
+    set edge 100e-12
+    set points {0 0}
+    set t 2e-9
+    while {$t < $tstop} {
+        set start $t
+        if {$t >= $shiftAt} {set start [expr {$t + $shift}]}
+        lappend points [expr {$start - $edge/2}] 0 [expr {$start + $edge/2}] $vdd
+        lappend points [expr {$start + $period/2 - $edge/2}] $vdd [expr {$start + $period/2 + $edge/2}] 0
+        set t [expr {$t + $period}]
+    }
+    return $points
+}
+
+proc loop::deck {opts} {
+    variable root
+    set corner [loop::env SIGNOFF_CORNER]
+    set vdd [loop::env SIGNOFF_VDD]
+    set p [loop::preset $corner]
+    set code [dict get $p code]
+    set tstop [dict get $opts tstop]
+
+    set lines [list "* [dict get $opts title]" \
+        ".include [loop::env SIGNOFF_HEADER]" \
+        ".include [loop::env SIGNOFF_NETLIST]" \
+        ".include $root/ip/pll4g.spice" ""]
+
+    lappend lines "* supply" "vdd vdd 0 $vdd" ""
+
+    # ref_clk through a kit inverter; the source is inverted to give rising edges on the grid
+    set pwl [loop::ref_pwl $vdd $tstop [dict get $opts shift_at] [dict get $opts shift]]
+    set inverted {}
+    foreach {t v} $pwl {lappend inverted $t [expr {$vdd - $v}]}
+    lappend lines "* reference" "vrefsrc refsrc 0 pwl([join $inverted { }])" \
+        "xrefdrv refsrc 0 0 vdd vdd ref_clk sky130_fd_sc_hd__inv_2" ""
+
+    # run and pump enable edges through kit inverters
+    set trun [dict get $opts t_run]
+    set tpump [dict get $opts t_pump]
+    lappend lines "* control" \
+        "vrunsrc runsrc 0 pwl(0 $vdd $trun $vdd [expr {$trun + 100e-12}] 0)" \
+        "xrundrv runsrc 0 0 vdd vdd run sky130_fd_sc_hd__inv_2" \
+        "vpumpsrc pumpsrc 0 pwl(0 $vdd $tpump $vdd [expr {$tpump + 100e-12}] 0)" \
+        "xpumpdrv pumpsrc 0 0 vdd vdd pump_en sky130_fd_sc_hd__inv_2" \
+        "xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1" ""
+
+    set bits {}
+    for {set i 0} {$i < 5} {incr i} {
+        lappend bits [expr {($code >> $i) & 1 ? "hi" : "lo"}]
+    }
+    lappend lines "* the IP, band code $code" \
+        "xpll vdd 0 ref_clk hi pump_en run lo lo [join $bits { }] clk4g_p clk4g_n clk1g clk_ctl fb2 pll4g" \
+        "cl4p clk4g_p 0 50f" "cl4n clk4g_n 0 50f" "clspine clk1g 0 200f" \
+        "clctl clk_ctl 0 20f" "clfb2 fb2 0 10f" ""
+
+    lappend lines "* preset state" \
+        ".ic v(xpll.vctrl)=[dict get $p vctrl] v(xpll.vcp)=[dict get $p vctrl] v(xpll.xlpf.n1)=[dict get $p vc1]" \
+        ".ic v(xpll.tp)=0.05 v(xpll.tn)=-0.05" ""
+
+    lappend lines ".options method=trap" \
+        ".tran [dict get $opts tstep] $tstop 0 [dict get $opts maxstep]" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        "save [join [dict get $opts save] { }]" "run" \
+        {*}[dict get $opts after] "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# ngspice in the run folder; any error line voids the run
+proc loop::simulate {deckText name} {
+    set dir [loop::env SIGNOFF_DIR]
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]; puts $f $deckText; close $f
+    set log [file join $dir $name.log]
+    set started [clock milliseconds]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} msg]} {
+        error "loop: ngspice failed on $deck ($msg), see $log"
+    }
+    set f [open $log]; set text [read $f]; close $f
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {simulation interrupted|Timestep too small|singular matrix} $line]} {
+            error "loop: ngspice reported '$line' in $log"
+        }
+    }
+    return [expr {([clock milliseconds] - $started) / 1000.0}]
+}

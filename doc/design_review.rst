@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding
+below stands with the failing case they worked, its severity, the fix now in the design, and
+the test or run that covers it. A later reading of the plan added C1 to C3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The tank sits at 0 V common mode, so an nMOS stage hung directly on tp/tn sees at most
+       0.4 V of Vgs. The buffer never switches and every band count is zero.
+     - serious
+     - Every stage on the tank is AC-coupled through cap_mim_m3_1 with a res_high_po bias to
+       its own common mode (vco_buf, aac detectors, varactor gates).
+     - PENDING_R1
+   * - R2
+     - The first-cut filter crosses under 1 MHz at 100 MHz/V and loses margin at 200 MHz/V once
+       the varactor capacitance on vctrl and the PFD delay are counted.
+     - serious
+     - Filter sized from the exact G(s) with varactor load and a half-period PFD delay: Icp
+       200 uA, R1 13 kOhm, C1 40 pF, C2 1.0 pF, R3 2 kOhm, C3 0.3 pF.
+     - PENDING_R2
+   * - R3
+     - A chord Kvco over the whole vctrl window misstates the local slope on edge bands by up
+       to 50 %, so the model's bandwidth misleads.
+     - serious
+     - Kvco is the local slope where a band makes 4.0 GHz, from a +-50 mV step.
+     - Local slopes are reported by the oscillator bench. The slope-extraction test and the
+       model comparison on both edge bands wait for the loop model.
+   * - R4
+     - A 5 % pump mismatch with a 400 ps reset pulse gives a 20 ps static offset, the whole
+       lock limit.
+     - serious
+     - Replica amplifier in the pump (mismatch under 2 % over 0.35-1.35 V) and a reset pulse of
+       100-250 ps at every corner.
+     - PENDING_R4
+   * - R5
+     - A frequency-count lock detector misses slips under 31 MHz and stays locked when ref_clk
+       stops.
+     - serious
+     - Lock from phase, declared after 64 clean cycles, lost on a slip; a watchdog on fb/2.
+     - Waits for the logic and the lock window sampler (listed in signoff/pending).
+   * - R6
+     - Sign-off CPU time of the first plan was about 48 core-hours.
+     - serious
+     - One transient per corner sweeps all codes, mismatch only at the worst point, and the
+       split lock form where the whole loop passes 30 minutes a corner.
+     - PENDING_R6
+   * - R7
+     - A core sized for unity loop gain on the bare coil never starts once the tank is loaded.
+     - serious
+     - Start-up rule gm*R_p,loaded >= 4 at ss, 125 C, 1.71 V with the AAC at its largest tail.
+     - PENDING_R7
+   * - R8
+     - The drift budget overruns the half-window when the band is chosen at one temperature end.
+     - moderate
+     - Lock in the chosen band, check vctrl against Vmid +- 0.125 V, step one band if outside.
+     - Waits for the logic, the window comparator and the drift bench (listed).
+   * - C1
+     - fb leading ref resets the PFD before the lock window samples, so an early fb is never
+       flagged and lock is declared while the loop still acquires.
+     - serious
+     - The lock window samples UP and DN at t_r + 100 ps after both the ref and the fb edge,
+       and flags a cycle if either sample is high. The logic bench tests both signs.
+     - Waits for the lock window sampler and the logic (listed in signoff/pending).
+   * - C2
+     - Noise on the varactor bias vbv tunes the oscillator with about the gain of vctrl but is
+       left out of the jitter estimate.
+     - serious
+     - vbv has a kit RC low-pass in the bias block, and the jitter estimate must add the noise
+       of vbv and its feed resistors through the simulated tuning gain.
+     - PENDING_C2
+   * - C3
+     - The drift bench tests one start voltage per corner, while calibration accepts any vctrl
+       in 0.705-0.995 V.
+     - moderate
+     - The drift bench starts each chosen band at both edges of the accepted range and reports
+       the worst vctrl across temperature.
+     - Waits for the drift bench (listed in signoff/pending).
