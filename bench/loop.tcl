@@ -4,6 +4,9 @@ namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # presets near lock, from the tt lock run; code and vctrl for 4.0 GHz at each corner
+    # ref_clk to fb delay of the restarted divider chain at tt
+    variable latency 1.5e-9
+
     variable presets {
         tt {code 16 vctrl 0.85 vc1 0.85 vaac 0.9}
         ss {code 16 vctrl 0.85 vc1 0.85 vaac 0.9}
@@ -55,24 +58,24 @@ proc loop::deck {opts} {
         ".include [loop::env SIGNOFF_NETLIST]" \
         ".include $root/ip/pll4g.spice" ""]
 
-    lappend lines "* supply" "vdd vdd 0 $vdd" ""
+    lappend lines "* supplies, the IP apart from the bench drivers" "vdd vdd 0 $vdd" "vbench vbench 0 $vdd" ""
 
     # ref_clk through a kit inverter; the source is inverted to give rising edges on the grid
     set pwl [loop::ref_pwl $vdd $tstop [dict get $opts shift_at] [dict get $opts shift]]
     set inverted {}
     foreach {t v} $pwl {lappend inverted $t [expr {$vdd - $v}]}
     lappend lines "* reference" "vrefsrc refsrc 0 pwl([join $inverted { }])" \
-        "xrefdrv refsrc 0 0 vdd vdd ref_clk sky130_fd_sc_hd__inv_2" ""
+        "xrefdrv refsrc 0 0 vbench vbench ref_clk sky130_fd_sc_hd__inv_2" ""
 
     # run and pump enable edges through kit inverters
     set trun [dict get $opts t_run]
     set tpump [dict get $opts t_pump]
     lappend lines "* control" \
         "vrunsrc runsrc 0 pwl(0 $vdd $trun $vdd [expr {$trun + 100e-12}] 0)" \
-        "xrundrv runsrc 0 0 vdd vdd run sky130_fd_sc_hd__inv_2" \
+        "xrundrv runsrc 0 0 vbench vbench run sky130_fd_sc_hd__inv_2" \
         "vpumpsrc pumpsrc 0 pwl(0 $vdd $tpump $vdd [expr {$tpump + 100e-12}] 0)" \
-        "xpumpdrv pumpsrc 0 0 vdd vdd pump_en sky130_fd_sc_hd__inv_2" \
-        "xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1" ""
+        "xpumpdrv pumpsrc 0 0 vbench vbench pump_en sky130_fd_sc_hd__inv_2" \
+        "xtie 0 0 vbench vbench hi lo sky130_fd_sc_hd__conb_1" ""
 
     set bits {}
     for {set i 0} {$i < 5} {incr i} {
@@ -84,15 +87,21 @@ proc loop::deck {opts} {
         "clctl clk_ctl 0 20f" "clfb2 fb2 0 10f" ""
 
     lappend lines "* preset state" \
-        ".ic v(xpll.vctrl)=[dict get $p vctrl] v(xpll.vcp)=[dict get $p vctrl] v(xpll.xlpf.n1)=[dict get $p vc1]" \
+        ".ic v(xpll.vctrl)=[dict get $p vctrl] v(xpll.vcp)=[dict get $p vctrl] v(xpll.xlpf.zr)=[dict get $p vc1]" \
         ".ic v(xpll.tp)=0.05 v(xpll.tn)=-0.05" ""
 
     lappend lines ".options method=trap" \
-        ".tran [dict get $opts tstep] $tstop 0 [dict get $opts maxstep]" \
+        ".tran [dict get $opts tstep] $tstop [dict get $opts tstart] [dict get $opts maxstep]" \
         ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save [join [dict get $opts save] { }]" "run" \
         {*}[dict get $opts after] "quit" ".endc" ".end"
     return [join $lines \n]
+}
+
+# ref_clk shift that leaves fb offset late by the given time, from the chain latency
+proc loop::offset {{late 0}} {
+    variable latency
+    return [expr {$latency - $late}]
 }
 
 # ngspice in the run folder; any error line voids the run

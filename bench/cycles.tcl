@@ -1,0 +1,25 @@
+#!/usr/bin/env tclsh
+# cycles: ten reference cycles on transistors, started in lock with a small phase offset
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here loop.tcl]
+
+proc main {} {
+    # the pump turns on at 14 ns; ten reference cycles follow from the edge at 18 ns, fb 30 ps late
+    set opts [dict create title "cycles: ten reference cycles at $::env(SIGNOFF_CORNER)" \
+        tstop 100n tstart 17n tstep 2p maxstep 2p t_run 6n t_pump 14n shift_at 15n shift [loop::offset 30e-12] \
+        save {v(ref_clk) v(xpll.fb) v(clk4g_p) v(clk4g_n) v(xpll.vctrl) i(vdd) v(clk1g)} \
+        after [list "let ref = v(ref_clk)" "let fb = v(xpll.fb)" "let vco = v(clk4g_p) - v(clk4g_n)" \
+                   "let vctrl = v(xpll.vctrl)" "let idd = -i(vdd)" "let clk1g = v(clk1g)" \
+                   "linearize ref fb vco vctrl idd clk1g" \
+                   "wrdata cycles.txt ref fb vco vctrl idd clk1g"]]
+    set wall [loop::simulate [loop::deck $opts] cycles]
+    puts [format "wall_s = %.0f" $wall]
+    set post [file join [file dirname [file normalize [info script]]] cycles_post.tcl]
+    puts -nonewline [exec tclsh $post [file join [loop::env SIGNOFF_DIR] cycles.txt]]
+}
+
+if {[catch main message]} {
+    puts stderr $message
+    exit 1
+}

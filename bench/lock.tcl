@@ -1,0 +1,41 @@
+#!/usr/bin/env tclsh
+# lock: the whole transistor loop from preset codes and vctrl, started with a phase error
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here loop.tcl]
+source [file join $here .. scripts measure.tcl]
+
+proc main {} {
+    set dir [loop::env SIGNOFF_DIR]
+    set vdd [loop::env SIGNOFF_VDD]
+    set tstop 3e-6
+
+    # dividers released on the ref edge at 10 ns; later ref edges move so that fb starts 1 ns late
+    set opts [dict create title "lock: whole transistor loop at $::env(SIGNOFF_CORNER)" \
+        tstop $tstop tstart 0 tstep 10p maxstep 5p t_run 6n t_pump 14n shift_at 15n shift [loop::offset 1e-9] \
+        save {v(ref_clk) v(xpll.fb) v(xpll.vctrl)} \
+        after [list "let ref = v(ref_clk)" "let fb = v(xpll.fb)" "let vctrl = v(xpll.vctrl)" \
+                   "linearize ref fb vctrl" "wrdata lock.txt ref fb vctrl"]]
+    set wall [loop::simulate [loop::deck $opts] lock]
+
+    set data [measure::read_columns [file join $dir lock.txt] {time ref fb vctrl}]
+    lassign [measure::paired_errors $data [expr {$vdd / 2.0}]] refEdges errors
+    if {[llength $errors] < 20} {
+        error "lock: only [llength $errors] paired reference edges in the run"
+    }
+    puts [format "init_err_ps = %.1f" [expr {[lindex $errors 1] * 1e12}]]
+    puts [format "phase_err_ps = %.3f" [expr {[measure::worst_abs [lrange $errors end-9 end]] * 1e12}]]
+    if {[catch {measure::settle_time $refEdges $errors 20e-12} settle]} {
+        puts stderr "lock: $settle"
+    } else {
+        puts [format "settle_us = %.4f" [expr {$settle * 1e6}]]
+    }
+    set times [dict get $data time]
+    puts [format "vctrl_final_v = %.4f" [measure::value_at $times [dict get $data vctrl] [lindex $times end]]]
+    puts [format "wall_s = %.0f" $wall]
+}
+
+if {[catch main message]} {
+    puts stderr $message
+    exit 1
+}
