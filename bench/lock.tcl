@@ -12,7 +12,7 @@ proc main {} {
 
     # dividers released on the ref edge at 10 ns; later ref edges move so that fb starts 1 ns late
     set opts [dict create title "lock: whole transistor loop at $::env(SIGNOFF_CORNER)" \
-        tstop $tstop tstart 0 tstep 10p maxstep 5p t_run 6n t_pump 14n shift_at 15n shift [loop::offset 1e-9] \
+        tstop $tstop tstart 0 tstep 10e-12 maxstep 5e-12 t_run 6e-9 t_pump 14e-9 shift_at 15e-9 shift [loop::offset 1e-9] \
         save {v(ref_clk) v(xpll.fb) v(xpll.vctrl)} \
         after [list "let ref = v(ref_clk)" "let fb = v(xpll.fb)" "let vctrl = v(xpll.vctrl)" \
                    "linearize ref fb vctrl" "wrdata lock.txt ref fb vctrl"]]

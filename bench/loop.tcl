@@ -45,6 +45,23 @@ proc loop::ref_pwl {vdd tstop shiftAt shift} {
     return $points
 }
 
+# bench driver cells from the kit's netlist; the cells of the IP bring their own
+proc loop::kit_cells {names} {
+    set path [file join [loop::env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set f [open $path]; set text [read $f]; close $f
+    set out {}
+    foreach name $names {
+        set start [string first "\n.subckt $name " $text]
+        if {$start < 0} {
+            error "loop: $name is not in $path"
+        }
+        set end [string first "\n.ends" $text $start]
+        set block [string range $text [expr {$start + 1}] [expr {$end + 5}]]
+        lappend out $block
+    }
+    return [join $out \n]
+}
+
 proc loop::deck {opts} {
     variable root
     set corner [loop::env SIGNOFF_CORNER]
@@ -56,7 +73,8 @@ proc loop::deck {opts} {
     set lines [list "* [dict get $opts title]" \
         ".include [loop::env SIGNOFF_HEADER]" \
         ".include [loop::env SIGNOFF_NETLIST]" \
-        ".include $root/ip/pll4g.spice" ""]
+        ".include $root/ip/pll4g.spice" \
+        [loop::kit_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1}] ""]
 
     lappend lines "* supplies, the IP apart from the bench drivers" "vdd vdd 0 $vdd" "vbench vbench 0 $vdd" ""
 
@@ -111,7 +129,7 @@ proc loop::simulate {deckText name} {
     set f [open $deck w]; puts $f $deckText; close $f
     set log [file join $dir $name.log]
     set started [clock milliseconds]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} msg]} {
+    if {[catch {exec sh -c "cd '$dir' && exec ngspice -b '$deck'" > $log 2>@1} msg]} {
         error "loop: ngspice failed on $deck ($msg), see $log"
     }
     set f [open $log]; set text [read $f]; close $f
