@@ -4,8 +4,8 @@ namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # presets near lock, from the tt lock run; code and vctrl for 4.0 GHz at each corner
-    # ref_clk to fb delay of the restarted divider chain at tt
-    variable latency 1.5e-9
+    # error of the first fb edge after a restart at 4.0 GHz, tt (divchain bench)
+    variable latency -130e-12
 
     variable presets {
         tt {code 16 vctrl 0.85 vc1 0.85 vaac 0.9}

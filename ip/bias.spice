@@ -4,7 +4,7 @@
 
 * output voltages
 .param vref_v = 0.55
-.param vcm_v = 0.90
+.param vcm_v = 1.26
 .param vbv_v = 0.90
 .param vmid_v = 0.85
 

@@ -15,15 +15,15 @@ xaac vdd vss tp tn vref pll_en hold vtail aac
 
 * 4 GHz path
 xbuf vdd vss tp tn vbn vcm clk4g_p clk4g_n vco_buf
-xdiv4 vdd vss clk4g_p clk4g_n vbn div_rst d2p d2n cml_div2
-xdiv2 vdd vss d2p d2n vbn div_rst d1p d1n cml_div2
-xconv vdd vss d1p d1n c1g cml2cmos
+xdiv4 vdd vss clk4g_n clk4g_p vbn div_rst d2p d2n cml_div2
+xdiv2 vdd vss d2p d2n vbn div_rst d1p d1n cml_div2 wtail=10 lload=3.6
+xconv vdd vss d1n d1p c1g cml2cmos
 xspine vdd vss c1g clk1g clk_buf
 
 * feedback divider, 1 GHz to 125 MHz
 xt1 vdd vss c1g div_run q500 q500b tspc_div2
 xt2 vdd vss q500 div_run q250 q250b tspc_div2
-xt3 vdd vss q250 div_run fb fbb tspc_div2
+xt3 vdd vss q250b div_run fbb fb tspc_div2
 xt4 vdd vss fb div_run fb2 fb2b tspc_div2
 xtctl vdd vss ref_clk pll_en clk_ctl clk_ctlb tspc_div2
 
