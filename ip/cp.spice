@@ -1,0 +1,87 @@
+* cp: current-steering charge pump with replica matching loop
+.subckt cp vdd vss up upb dn dnb iref en vcp
+
+* reference mirror, 20 uA in, 200 uA out
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* ten unit devices each: mult= scales only the mismatch term in these kit models
+xdn0 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xdn1 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xdn2 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xdn3 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xdn4 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xdn5 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xdn6 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xdn7 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xdn8 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xdn9 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xup0 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xup1 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xup2 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xup3 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xup4 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xup5 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xup6 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xup7 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xup8 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xup9 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
+* steering switches; the PMOS wells sit on xu, because with the wells on vdd the body
+* effect leaves the UP source too little headroom at vcp = 1.35 V and 1.71 V
+xsdo vcp dn xd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xsdd dump dnb xd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xsuo vcp upb xu xu sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xsud dump up xu xu sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* UP master: a fixed 20 uA sink plus the matching amplifier's output current
+xmas vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xfix vbp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* replica branch at 1/10 of the pump, switches held on
+xrup xur vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xrsu vrep vss xur xur sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xrsd vrep vdd xdr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xrdn xdr iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* 4 pF sets the matching loop's dominant pole: a 0.1 V step on vcp settles to 90 %
+* in about 50 ns with under 10 % overshoot (bench pump_step)
+xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+
+* matching amplifier drives vrep to vcp; three OTAs in parallel so vrep stays close
+* to vcp where the UP source runs short of headroom (1.35 V at 1.71 V)
+xmatch1 vdd vss vrep vcp vbp iref pb cp_ota
+xmatch2 vdd vss vrep vcp vbp iref pb cp_ota
+xmatch3 vdd vss vrep vcp vbp iref pb cp_ota
+
+* dump node follower; it also sinks the idle UP/DN difference, so three OTAs in
+* parallel, because every mV between dump and vcp is charge on xu and xd in lock
+xfollow1 vdd vss vcp dump dump iref pb cp_ota
+xfollow2 vdd vss vcp dump dump iref pb cp_ota
+xfollow3 vdd vss vcp dump dump iref pb cp_ota
+xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* PMOS tail bias
+xpbn pb iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xpbp pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* disable: every mirror off, so both currents stop
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.0 ps=2.0
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xoffn iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xoffb pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+.ends cp
+
+* complementary-input OTA, 0.35-1.35 V common mode, output current sums both pairs;
+* wide mirror loads keep the input pairs saturated at the ends of the range at ss
+.subckt cp_ota vdd vss inp inn out nb pb
+xnt tn nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xn1 an inp tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xn2 out inn tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xnl1 an an vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xnl2 out an vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
+xpt tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xp1 ap inp tp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xp2 out inn tp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xpl1 ap ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xpl2 out ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+.ends cp_ota

@@ -1,0 +1,41 @@
+* lpf: third-order passive loop filter
+.param lpf_r1 = 13k lpf_c1 = 40p lpf_c2 = 1p lpf_r3 = 2k lpf_c3 = 0.3p
+
+* Geometry from the values at tt: res_high_po_1p41 gives 230.3 ohm/um plus 278 ohm
+* of contact heads, and cap_mim_m3_1 gives 2 fF/um^2 on sides grown by 0.15 um.
+.param lpf_l1 = {(lpf_r1 - 278)/230.3} lpf_l3 = {(lpf_r3 - 278)/230.3}
+.param lpf_s1 = {sqrt(lpf_c1/20/2e-15) - 0.15} lpf_s2 = {sqrt(lpf_c2/2e-15) - 0.15} lpf_s3 = {sqrt(lpf_c3/2e-15) - 0.15}
+
+.subckt lpf vcp vctrl vss
+
+* zero: R1 in series with C1
+xr1 vcp zr vss sky130_fd_pr__res_high_po_1p41 l={lpf_l1}
+* C1 in 20 equal plates, because mult= does not scale the kit capacitor
+xc1_0 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_1 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_2 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_3 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_4 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_5 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_6 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_7 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_8 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_9 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_10 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_11 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_12 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_13 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_14 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_15 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_16 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_17 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_18 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+xc1_19 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
+
+* ripple pole on vcp
+xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s2} l={lpf_s2}
+
+* third pole into the varactors
+xr3 vcp vctrl vss sky130_fd_pr__res_high_po_1p41 l={lpf_l3}
+xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s3} l={lpf_s3}
+.ends lpf
