@@ -3,14 +3,14 @@
 namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # presets near lock, from the tt lock run; code and vctrl for 4.0 GHz at each corner
     # error of the first fb edge after a restart at 4.0 GHz, tt (divchain bench)
     variable latency -130e-12
 
+    # presets near lock: band code, vctrl and AAC state for 4.0 GHz (osc bench, schematic)
     variable presets {
-        tt {code 16 vctrl 0.85 vc1 0.85 vaac 0.9}
-        ss {code 16 vctrl 0.85 vc1 0.85 vaac 0.9}
-        ff {code 16 vctrl 0.85 vc1 0.85 vaac 0.9}
+        tt {code 13 vctrl 0.85 vaac 0.446}
+        ss {code 4 vctrl 0.85 vaac 0.45}
+        ff {code 24 vctrl 0.85 vaac 0.30}
     }
 }
 
@@ -105,7 +105,8 @@ proc loop::deck {opts} {
         "clctl clk_ctl 0 20f" "clfb2 fb2 0 10f" ""
 
     lappend lines "* preset state" \
-        ".ic v(xpll.vctrl)=[dict get $p vctrl] v(xpll.vcp)=[dict get $p vctrl] v(xpll.xlpf.zr)=[dict get $p vc1]" \
+        ".ic v(xpll.vctrl)=[dict get $p vctrl] v(xpll.vcp)=[dict get $p vctrl] v(xpll.xlpf.zr)=[dict get $p vctrl]" \
+        ".ic v(xpll.xaac.vint)=[dict get $p vaac] v(xpll.vtail)=[dict get $p vaac]" \
         ".ic v(xpll.tp)=0.05 v(xpll.tn)=-0.05" ""
 
     lappend lines ".options method=trap" \

@@ -3,9 +3,10 @@
 .subckt bias vdd vss en iref vref vbn vcm vbv vmid
 
 * output voltages
-.param vref_v = 0.55
+.param vref_v = 1.0
 .param vcm_v = 1.26
-.param vbv_v = 0.90
+* the tap sits about 30 mV above vbv because of the follower's offset under the varactor load
+.param vbv_v = 1.23
 .param vmid_v = 0.85
 
 * Tap lengths follow from R = V / Iunit with Iunit = vbg_core / (2 R1), where
@@ -135,23 +136,26 @@ xml2 vmid md vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmidoff vmid enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
 
-* vbv tap, 10 uA, and a follower like vmid's
+* vbv tap, 10 uA, low-pass, then a follower like vmid's
 xpbv bvtap vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xrbv bvtap vss vss sky130_fd_pr__res_high_po_1p41 l={l_bv}
 xcbvt bvtap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xbt tb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xb1 bd bvtap tb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xb2 bvo bvo tb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xbl1 bd bd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xbl2 bvo bd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* 80 uA tail, so the varactor's 7 uA leaves little offset
+xbt tb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xb1 bd bvf tb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xb2 vbv vbv tb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xbl1 bd bd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xbl2 vbv bd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 
-* vbv low-pass, 330 kOhm and 20 pF (24 kHz)
-xrbvf bvo vbv vss sky130_fd_pr__res_high_po_0p35 l=330
-xcbvf vbv vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* vbv low-pass, 330 kOhm and 20 pF (24 kHz), ahead of the follower because the
+* varactor's group divider draws about 7 uA from vbv
+xrbvf bvtap bvf vss sky130_fd_pr__res_high_po_0p35 l=330
+xcbvf bvf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcbvo vbv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbvoff vbv enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
 
 * For about 6 us after en rises, pre shorts the low-pass resistor so that vbv
-* settles with the follower instead of the 7 us RC. The delay is 1 MOhm and
+* settles with the tap instead of the 7 us RC. The delay is 1 MOhm and
 * 8 pF on eni, reset through xdlyoff whenever en is low.
 xrdly eni dly vss sky130_fd_pr__res_high_po_0p35 l=1000
 xcdly dly vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
@@ -165,6 +169,6 @@ xnan preb eni nand vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.1
 xnbn nand dlyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xpip pre preb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xpin pre preb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
-xpsw bvo pre vbv vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xpsw bvtap pre bvf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 .ends bias

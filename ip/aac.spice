@@ -1,0 +1,62 @@
+* aac: automatic amplitude control
+.subckt aac vdd vss tp tn vref en hold vtail
+* hold inverter and reset (en and hold both low)
+xm_hb_p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xm_hb_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16
+xm_rst_p1 nor_a en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xm_rst_p2 rst hold nor_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xm_rst_n1 rst en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16
+xm_rst_n2 rst hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16
+
+* peak detectors
+* 53 fF coupling against about 8 fF of gate; 100 kOhm bias far above its reactance
+xc_dp tp gdp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc_dn tn gdn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xr_gp gdp vgd vss sky130_fd_pr__res_high_po_0p35 l=99
+xr_gn gdn vgd vss sky130_fd_pr__res_high_po_0p35 l=99
+* 4/0.5 devices for matching against the replica; 40 kOhm and 0.25 pF put the hold pole near 16 MHz
+xm_dp vdd gdp vdet vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xm_dn vdd gdn vdet vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xr_det vdet vss vss sky130_fd_pr__res_high_po_0p35 l=39
+xc_det vdet vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* replica at vref, same devices and load
+xm_rp vdd vref vrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xm_rn vdd vref vrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xr_rep vrep vss vss sky130_fd_pr__res_high_po_0p35 l=39
+xc_rep vrep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* detector gate bias at 0.72 vref, so the set swing is a ratio of vref
+xr_top vref vgd vss sky130_fd_pr__res_high_po_0p35 l=55.6
+xr_bot vgd vss vss sky130_fd_pr__res_high_po_0p35 l=143.1
+
+* bias, about 20 uA, off with en
+xm_pb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xr_b pb nb vss sky130_fd_pr__res_high_po_0p35 l=49
+xm_ben nb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+
+* integrator
+* split 40 uA tails joined by 1.2 kOhm; gm near 0.2 mS gives a crossover near 2 MHz
+xm_t1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xm_t2 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xr_deg s1 s2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xm_i1 d1 vdet s1 s1 sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xm_i2 out vrep s2 s2 sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xm_l1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xm_l2 out d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* hold switch and integrating capacitor
+* vint stays below 0.6 V, so an nMOS alone passes it; L = 1 keeps leakage in hold at 125 C low
+xm_hold out holdb vint vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16
+* 10 pF, referred to vdd like the tail's source; large against the 0.4 pF tail gate for wake-up
+xc_int vint vdd sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+
+* reset to the largest tail current for start-up
+xm_rst vint rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=2 ps=2
+
+* output switch
+* vtail follows vint while en is high and is pulled to vdd in the core otherwise, so the held
+* state survives standby; the tail gate's charge moves vint by about 50 mV on wake-up.
+* No pMOS here: with vtail at vdd its leakage would charge vint by volts a millisecond at 125 C
+xm_out vint en vtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+.ends aac
