@@ -22,8 +22,11 @@ signoff:
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# tuning table from the osc_tune bench, and the tt lock run that make leaves
 plots:
-	tclsh scripts/plots.tcl
+	tclsh scripts/tuning.tcl tt build/tuning_tt.txt
+	tclsh scripts/plots.tcl tuning build/tuning_tt.txt doc/tuning_tt.png
+	tclsh scripts/plots.tcl lock build/signoff/pll.sim.lock/spec/lock/tt/lock.txt 1.8 doc/lock_tt.png
 
 clean:
 	rm -rf build

@@ -3,14 +3,16 @@
 namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # error of the first fb edge after a restart at 4.0 GHz, tt (divchain bench)
-    variable latency -130e-12
+    # error of the first fb edge after a restart at 4.0 GHz, tt (lock bench, 1.14 ns
+    # measured for 1.13 ns asked with -130 ps from the divchain bench)
+    variable latency 10e-12
 
-    # presets near lock: band code, vctrl and AAC state for 4.0 GHz (osc bench, schematic)
+    # presets near lock: band code, vctrl and AAC state for 4.0 GHz (osc bench; tt and ff
+    # vctrl from the settled lock bench)
     variable presets {
-        tt {code 13 vctrl 0.85 vaac 0.446}
+        tt {code 13 vctrl 0.845 vaac 0.446}
         ss {code 4 vctrl 0.85 vaac 0.45}
-        ff {code 24 vctrl 0.85 vaac 0.30}
+        ff {code 24 vctrl 0.857 vaac 0.30}
     }
 }
 

@@ -15,7 +15,7 @@ proc gnuplot {script} {
 }
 
 # TABLE holds rows "code vctrl f_ghz"
-proc tuning {table png {title "Tuning at tt, 27 C (schematic)"}} {
+proc tuning {table png {title "Tuning at tt, 27 C, codes 0 to 28 by 4 and 31 (schematic, osc_tune bench)"}} {
     set data [measure::read_columns $table {code vctrl f_ghz}]
     set bands [dict create]
     foreach code [dict get $data code] v [dict get $data vctrl] f [dict get $data f_ghz] {
@@ -46,7 +46,9 @@ proc lock {lockFile vdd png {title "Lock at tt, 27 C (schematic, whole transisto
     set data [measure::read_columns $lockFile {time ref fb vctrl}]
     lassign [measure::paired_errors $data [expr {$vdd / 2.0}]] refEdges errors
     set dat [file tempfile tmp lock.dat]
+    # edges before the pump is enabled (14 ns in the lock bench) are not compared
     foreach t $refEdges e $errors {
+        if {$t < 15e-9} continue
         puts $dat [format "%.6f %.3f %.5f" [expr {$t * 1e6}] [expr {$e * 1e12}] \
             [measure::value_at [dict get $data time] [dict get $data vctrl] $t]]
     }

@@ -1,0 +1,85 @@
+# pll4g
+
+pll4g is a 4.0 GHz integer-N charge-pump LC PLL in SKY130 for the fabric clock of a network
+switch chip, with a 1.0 GHz CMOS tap that drives the clock spine. The reference is 125 MHz and
+N = 32. It runs from 1.8 V ±5 % on a die from −40 to 125 °C, with a nominal loop bandwidth of
+1.5 MHz. The oscillator carries automatic amplitude control: a pMOS cross-coupled core with its
+tank referenced to ground, whose swing is sensed by AC-coupled MOS peak detectors, compared
+with a replica biased at vref, and held at 0.8 V peak differential by pulling the pMOS tail
+current back.
+
+```
+ref_clk ──┬────────────► PFD ══UP/DN══► pump ─vcp─► filter ─vctrl─► varactors ┐
+ 125 MHz  │               ▲                                   ▲ preset vmid    │ coil (pi, Q 11)
+          └─► ÷2 clk_ctl  │ fb 125 MHz                                         │ 5-bit MIM bank
+                          │                                                    │ pMOS core ◄── AAC
+              TSPC ÷8 ◄── CML→CMOS ◄── CML ÷2 ◄── CML ÷2 ◄── VCO buffer ◄──────┘
+                 │          1 GHz        2 GHz               clk4g_p/n (4 GHz)
+                 ├─► fb/2 (band count)
+                 └── spine buffer ─► clk1g (200 fF)
+bias: bandgap → Icp reference, AAC vref, CML tail and buffer bias, varactor bias, vmid
+```
+
+Every block is a hand-written ngspice subcircuit on the kit's devices, one a file under `ip/`,
+and `ip/pll4g.spice` connects them with estimated wire loads (`cw_*`). The sequencer, band
+search and lock detection in SystemVerilog come later. Until then the band code, enables and
+presets are ports of the analog top, driven by the benches.
+
+## Results
+
+Every figure below is from a schematic simulation (no layout is drawn yet) at the corner named,
+and names the bench that made it. Limits are the specification's.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| phase error over the last ten reference cycles, tt | RESULT_LOCK_TT ps | 20 ps | `lock` bench, whole transistor loop, tt 27 °C, from band 13 with fb 1.1 ns late |
+| settling to 20 ps, tt | RESULT_SETTLE_TT us | | same run |
+| phase error, ff −40 °C | RESULT_LOCK_FF ps | 20 ps | `lock` bench, ff |
+| phase error, ss 125 °C | RESULT_LOCK_SS ps | 20 ps | `lock` bench, ss (open, see signoff/pending) |
+| VCO cycles in each feedback period | 32 | 32 | `cycles` bench, tt |
+| supply power in lock | RESULT_POWER_TT mW | 36 mW | `cycles` bench, tt |
+| clk1g duty into 200 fF | RESULT_DUTY_TT % | 45-55 % (stretch) | `cycles` bench, tt |
+| tuning span over 32 bands, vctrl 0.35-1.35 V | 3.635-4.374 GHz | 3.9-4.1 GHz covered | `osc_tune` bench, tt |
+| band step near 4 GHz | 19.5 MHz | | `osc_tune` bench, tt |
+| local Kvco where bands make 4.0 GHz (vctrl 0.5-1.27 V) | 97-152 MHz/V | | `osc` bench, tt, ±50 mV |
+| tank swing with the AAC settled, codes 0 and 31 | 0.806 / 0.812 V | 0.68-0.92 V | `osc` bench, tt |
+| open-loop crossover and margin at the measured Kvco | 1.48-2.29 MHz, ≥ 58° | 1-3 MHz, ≥ 50° | `model/budget.py` on the tt figures above (model) |
+
+The tuning curves at tt and the lock transient at tt:
+
+![tuning](doc/tuning_tt.png)
+![lock](doc/lock_tt.png)
+
+## Sign-off
+
+The project's sign-off is `signoff`, a tested command installed on the machine (`signoff
+help`). Only a run whose last line reads SIGNOFF PASS is signed off. The configuration
+`signoff/pll.toml` includes the specification's locked limits (`signoff/pll.limits.toml`) and
+lists every leaf of `ip/` as a cell. Rows that are not met yet, and parts of the design not yet
+built, stand in `signoff/pending` with their reasons, and CI prints that list.
+
+## Using it
+
+The tools are the ones this machine carries: ngspice, the SKY130 kit under `$PDK_ROOT`, Tcl
+with tcllib, Python 3 with NumPy, gnuplot for the plots, and `signoff`. On a fresh machine two
+commands do all the set-up and work:
+
+| command | what it does |
+|---|---|
+| `make` | the main job: the whole transistor loop locking at tt (`signoff sim signoff/pll.toml lock --corner tt`, about 8 minutes on one core) |
+| `make test` | the measurement and loop-equation tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
+
+`make plots` remakes the two PNG files from the tuning table and a lock run. `tclsh
+scripts/tuning.tcl tt build/tuning_tt.txt` makes the tuning table.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `ip/` | one subcircuit a block, and the top `pll4g.spice` |
+| `bench/` | block testbenches (plain ngspice decks) and the loop benches in Tcl |
+| `model/` | the behavioural loop deck and the loop equations (`budget.py`) |
+| `scripts/` | measurement procedures, tuning table and plots |
+| `tests/` | tests of the measurements and the loop equations, with their cases |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table, design failures and the plots |

@@ -1,0 +1,113 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix now in the design.
+Figures are from schematic simulations with the bench named.
+
+## Oscillator
+
+**First tank ran at 7.2 GHz with a 1.4 V swing.** The tank capacitance had been sized from
+estimates, and the tank needs about 2.9 pF a side. The bank gained a fixed 0.9 pF differential
+MIM and a 31 fF unit, and the varactor grew by half.
+
+**Tail current a twentieth of the design.** A DC check gave 0.2 mA where 4.7 mA was expected,
+because mult= on the kit's FET, MIM and res_high_po devices only scales their mismatch. Every
+device is now sized by w, nf and MIM w/l.
+
+**Resistors off by a factor of six.** res_high_po is about 325 Ohm a square, not 2 kOhm. Every
+bias and coupling resistor was resized from the measured 720 + 997 (l + 0.25) Ohm of the
+0.35 um device.
+
+**AAC too slow.** The integrator slewed at 0.5 V/us on 10 uA through 40 kOhm of degeneration,
+and the swing was still 1.07 V at 300 ns. The tails are now 20 and 40 uA with 1.2 kOhm.
+
+**Kvco from 44 to 218 MHz/V across the window.** A single varactor group has one steep C-V
+step. Two groups with gates at vbv and 0.58 vbv flatten it to 124-152 MHz/V at the lock points.
+
+**Tuning flattened at the top of the window.** With source and drain on the well, the channel
+inverted on negative gate peaks. Source and drain now sit at the tank's DC level.
+
+**Hold leakage of 15 V/ms at ff 125 °C.** The pMOS half of the output transmission gate leaked
+with its gate and source at vdd. The hold and output switches are now nMOS only (vint stays
+below 0.6 V), and leakage is 73 pA.
+
+**Swing dip after wake.** The tail gate's charge dumped onto vint and the swing fell to 0.58 V.
+A 10 pF integrator and a smaller tail gate leave a dip to 0.64 V at ss −40 °C, which recovers
+in 0.4 us (still open for the relock budget).
+
+**vbv pulled down by its load.** The varactor's group divider draws about 7 uA from vbv, which
+the bias block's 330 kOhm output filter could not supply. The filter now sits ahead of a
+follower with an 80 uA tail, and the tap is set 30 mV high for the follower's offset.
+
+## Bias
+
+**Start-up stopped at half current.** At ff and −40 °C the Banba core balanced with the pnp
+devices off and iref settled at 10.3 uA, because the core also balances on its resistors
+alone. The start-up detector now watches a copy of the core current instead of the Vbe node.
+
+**High-current latch.** With the amplifier tail fed from the core, the DC solution at tt and
+at ss −40 °C sat at 2.7 times the design current. The tail is now fed from a resistor that en
+switches off.
+
+**Amplifier pair in triode when cold at low supply.** At ss −40 °C and 1.71 V, vref was 5 %
+low. The amplifier now senses the Vbe nodes 0.12 V higher through an extra resistor in each
+branch.
+
+**Off-switch leakage at ff 125 °C.** Leakage of 0.15 um off-switches on the output gate line,
+through the 50 kOhm filter, pulled every output 3.5 % low. The switches now have L = 1 um.
+
+**Slow vbv.** The vbv low-pass settled in 13 to 15 us. A follower and a one-shot after en that
+shorts the filter resistor bring it to 1.2 to 3 us from en.
+
+**Model bin error.** A pfet with W = 0.42 um and L = 20 um fails the model's parameter check at
+ss. L = 8 um is used.
+
+## Clock path
+
+**Buffer starved at vcm = 0.9 V.** The tail sat at 0.07 V and the buffer ran on 1 mA. The input
+common mode is now 1.26 V with a 24 um input pair.
+
+**First divider stuck balanced.** A 0.39 V clock never fully steered the 6 um clock pair and the
+hold pair's loop gain was below one, so the second divider free-ran at 5.5 GHz. The clock and
+hold pairs are now 12 um with a larger load.
+
+**Release glitch at ff 125 °C, 1.71 V.** The first divider's swing was only 0.28 V and the second
+divider free-ran for 3 ns after release. The load went from 554 to 692 Ohm, giving 0.46 V.
+
+**TSPC stage toggling on release.** With its clock resting high in reset, the precharged node
+floated. Reset now also holds that node high.
+
+**Slow restart.** The larger reset load slowed the dfrtp_1 to 455 ps, so restart uses a
+dfrtp_4.
+
+**cml2cmos duty and clk_buf edges.** The duty was 52.7 % and the spine rise 111 ps at tt. The
+first inverter's pMOS went from 2 to 3 um and the last spine stage was doubled.
+
+## Phase detector and pump
+
+**mult= does nothing to the kit's FET, MIM and res_high_po values.** It only scales their
+mismatch, so a tenfold mirror gave 20 uA. Every multiple is now a repeated instance, and C1 is
+20 equal plates.
+
+**Reset pulse too long.** Waiting for the flip-flops' own reset-to-Q gave 315 ps at ss. The
+outputs are now cut by a separate fast path, with the flip-flop reset only as a hold input.
+
+**Output skew from unequal loads and a slow complement.** Unequal switch loads gave 24 ps of
+skew, and a slow upb left −15 to −21 fC a cycle. Switch widths are now equal and the outputs
+are split by an inverter and a half-width transmission gate before equal drivers.
+
+**Body effect on the UP switches.** With their wells on vdd the UP source fell into triode at
+vcp = 1.35 V. The wells now sit on the switches' own source node.
+
+**Dump follower offset and replica saturation.** At ss −40 °C the dump node sat 72 mV below vcp
+and the replica amplifier saturated at 1.35 V (2.9 % mismatch). Wider loads and three
+amplifiers in parallel fixed both. The offset at ss −40 °C and vcp = 1.35 V is still 19.8 ps,
+against an 8 ps budget (listed in signoff/pending).
+
+## Loop model
+
+**Time step too small at a reference edge.** The behavioural loop stopped at about 300 ns with a
+40 ps step limit under trap. A 20 ps limit runs through.
+
+**False static offset from a sharp pump switch.** A tanh-switched pump put each edge's charge
+between two time points and left 5 to 25 ps of false offset. The behavioural pump's current now
+follows the up/dn voltages linearly.
