@@ -47,7 +47,7 @@ proc loop::ref_pwl {vdd tstop shiftAt shift} {
     return $points
 }
 
-# bench driver cells from the kit's netlist; the cells of the IP bring their own
+# kit cells of the bench drivers and the top, from the kit's netlist; the leaves bring their own
 proc loop::kit_cells {names} {
     set path [file join [loop::env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set f [open $path]; set text [read $f]; close $f
@@ -76,7 +76,7 @@ proc loop::deck {opts} {
         ".include [loop::env SIGNOFF_HEADER]" \
         ".include [loop::env SIGNOFF_NETLIST]" \
         ".include $root/ip/pll4g.spice" \
-        [loop::kit_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1}] ""]
+        [loop::kit_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__inv_1}] ""]
 
     lappend lines "* supplies, the IP apart from the bench drivers" "vdd vdd 0 $vdd" "vbench vbench 0 $vdd" ""
 

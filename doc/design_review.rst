@@ -20,14 +20,19 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - serious
      - Every stage on the tank is AC-coupled through cap_mim_m3_1 with a res_high_po bias to
        its own common mode (vco_buf, aac detectors, varactor gates).
-     - PENDING_R1
+     - The osc_tune and osc benches load the tank with the real vco_buf and first cml_div2. The
+       r1_tank bench drives the chain from the transistor tank with the swing held at 0.68 V at
+       ss 125 C and ff -40 C (results in R1_RESULT).
    * - R2
      - The first-cut filter crosses under 1 MHz at 100 MHz/V and loses margin at 200 MHz/V once
        the varactor capacitance on vctrl and the PFD delay are counted.
      - serious
      - Filter sized from the exact G(s) with varactor load and a half-period PFD delay: Icp
        200 uA, R1 13 kOhm, C1 40 pF, C2 1.0 pF, R3 2 kOhm, C3 0.3 pF.
-     - PENDING_R2
+     - budget.py prints crossover and margin at 100, 150 and 200 MHz/V with R and C at +-20 % and
+       0.3 or 0.7 pF of varactor: 1.21-2.47 MHz and at least 54.3 deg. At the measured tt
+       figures (Kvco 97-152 MHz/V, 0.27-0.73 pF on vctrl, 250 uA near-lock pump gain) it gives
+       1.48-2.29 MHz and at least 58 deg. The bandwidth rows at every corner wait for the model.
    * - R3
      - A chord Kvco over the whole vctrl window misstates the local slope on edge bands by up
        to 50 %, so the model's bandwidth misleads.
@@ -41,7 +46,9 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - serious
      - Replica amplifier in the pump (mismatch under 2 % over 0.35-1.35 V) and a reset pulse of
        100-250 ps at every corner.
-     - PENDING_R4
+     - The pump benches give t_r of 136-243 ps and a mismatch within 1.5 % over 0.35-1.35 V at
+       every corner and temperature end. The measured offset is at most 6.6 ps except at ss
+       -40 C with vcp at 1.35 V, where it is 19.8 ps (listed in signoff/pending).
    * - R5
      - A frequency-count lock detector misses slips under 31 MHz and stays locked when ref_clk
        stops.
@@ -53,12 +60,17 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - serious
      - One transient per corner sweeps all codes, mismatch only at the worst point, and the
        split lock form where the whole loop passes 30 minutes a corner.
-     - PENDING_R6
+     - Measured wall times on one core: the osc bench takes 23 s for 590 ns, the whole loop
+       takes 36 s for the 83 ns of the cycles bench at a 2 ps step and about 480 s for the
+       3 us lock bench at a 5 ps step. The whole loop stays under 30 minutes a corner, so the
+       lock row uses the whole transistor loop.
    * - R7
      - A core sized for unity loop gain on the bare coil never starts once the tank is loaded.
      - serious
      - Start-up rule gm*R_p,loaded >= 4 at ss, 125 C, 1.71 V with the AAC at its largest tail.
-     - PENDING_R7
+     - The osc_gm bench at ss 125 C, 1.71 V with the tail fully on gives gm*R_p of 7.35 at code 0
+       and 4.55 at code 31. The osc_aac bench starts from a 100 uA kick within 8.2 ns at ss
+       125 C and 6.3 ns at ss -40 C at codes 0 and 31, and vint settles inside its range.
    * - R8
      - The drift budget overruns the half-window when the band is chosen at one temperature end.
      - moderate
@@ -77,7 +89,10 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - serious
      - vbv has a kit RC low-pass in the bias block, and the jitter estimate must add the noise
        of vbv and its feed resistors through the simulated tuning gain.
-     - PENDING_C2
+     - The bias_noise bench (.noise, tt) gives vbv 88 nV/rtHz at 100 kHz and 20 nV/rtHz at 1 MHz,
+       with the kit RC filter ahead of the output follower that feeds the varactor's group
+       divider. The jitter estimate that must carry this term is not built (listed in
+       signoff/pending).
    * - C3
      - The drift bench tests one start voltage per corner, while calibration accepts any vctrl
        in 0.705-0.995 V.

@@ -36,10 +36,17 @@ xsud dump up xu xu sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=21.16 ps
 xmas vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xfix vbp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
-* replica branch at 1/10 of the pump, switches held on
+* replica branch at 1/10 of the pump, switches held on while enabled
 xrup xur vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xrsu vrep vss xur xur sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xrsd vrep vdd xdr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xrsu vrep enb xur xur sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xrsd vrep en xdr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+
+* While disabled, vrep is held at vcp and cut from the replica mirrors. Left floating it
+* settles wherever the off devices leak it (1.66 V at ss, 0.43 V at tt), and after en
+* rises the matching amplifier then starves or floods the UP source for the 200 ns that
+* the replica DN current needs to slew 4 pF back to vcp.
+xeqn vrep enb vcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xeqp vrep en vcp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xrdn xdr iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * 4 pF sets the matching loop's dominant pole: a 0.1 V step on vcp settles to 90 %
 * in about 50 ns with under 10 % overshoot (bench pump_step)
@@ -47,15 +54,15 @@ xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * matching amplifier drives vrep to vcp; three OTAs in parallel so vrep stays close
 * to vcp where the UP source runs short of headroom (1.35 V at 1.71 V)
-xmatch1 vdd vss vrep vcp vbp iref pb cp_ota
-xmatch2 vdd vss vrep vcp vbp iref pb cp_ota
-xmatch3 vdd vss vrep vcp vbp iref pb cp_ota
+xmatch1 vdd vss vrep vcp vbp iref pb en cp_ota
+xmatch2 vdd vss vrep vcp vbp iref pb en cp_ota
+xmatch3 vdd vss vrep vcp vbp iref pb en cp_ota
 
 * dump node follower; it also sinks the idle UP/DN difference, so three OTAs in
 * parallel, because every mV between dump and vcp is charge on xu and xd in lock
-xfollow1 vdd vss vcp dump dump iref pb cp_ota
-xfollow2 vdd vss vcp dump dump iref pb cp_ota
-xfollow3 vdd vss vcp dump dump iref pb cp_ota
+xfollow1 vdd vss vcp dump dump iref pb en cp_ota
+xfollow2 vdd vss vcp dump dump iref pb en cp_ota
+xfollow3 vdd vss vcp dump dump iref pb en cp_ota
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * PMOS tail bias
@@ -72,7 +79,7 @@ xoffb pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 p
 
 * complementary-input OTA, 0.35-1.35 V common mode, output current sums both pairs;
 * wide mirror loads keep the input pairs saturated at the ends of the range at ss
-.subckt cp_ota vdd vss inp inn out nb pb
+.subckt cp_ota vdd vss inp inn out nb pb en
 xnt tn nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xn1 an inp tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xn2 out inn tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
@@ -82,6 +89,11 @@ xnl2 out an vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 
 xpt tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xp1 ap inp tp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xp2 out inn tp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xpl1 ap ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xpl2 out ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xpl1 ap ap sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xpl2 out ap sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* With the tails off and both inputs low, the pMOS pair still conducts backwards from
+* out to ap, so the disabled pull-up on the UP master would be dragged 0.27 V below vdd.
+* The load is opened while disabled to stop that.
+xpls sl en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 .ends cp_ota

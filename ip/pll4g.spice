@@ -24,11 +24,16 @@ xspine vdd vss c1g clk1g clk_buf
 xt1 vdd vss c1g div_run q500 q500b tspc_div2
 xt2 vdd vss q500 div_run q250 q250b tspc_div2
 xt3 vdd vss q250b div_run fbb fb tspc_div2
-xt4 vdd vss fb div_run fb2 fb2b tspc_div2
-xtctl vdd vss ref_clk pll_en clk_ctl clk_ctlb tspc_div2
+xt4 vdd vss fbc div_run fb2 fb2b tspc_div2
+xtctl vdd vss refc pll_en clk_ctl clk_ctlb tspc_div2
+
+* Kit clock buffers take the restart flop and both side dividers off the PFD inputs.
+* Their loads slowed ref_clk by 33 ps against fb, which left 18 ps of static offset.
+xrefc ref_clk vss vss vdd vdd refc sky130_fd_sc_hd__clkbuf_2
+xfbc fb vss vss vdd vdd fbc sky130_fd_sc_hd__clkbuf_2
 
 * divider restart on a reference edge
-xrst vdd vss ref_clk run div_run restart
+xrst vdd vss refc run div_run restart
 xrsti div_run vss vss vdd vdd div_rst sky130_fd_sc_hd__inv_1
 
 * phase detector, pump, filter

@@ -111,3 +111,27 @@ against an 8 ps budget (listed in signoff/pending).
 **False static offset from a sharp pump switch.** A tanh-switched pump put each edge's charge
 between two time points and left 5 to 25 ps of false offset. The behavioural pump's current now
 follows the up/dn voltages linearly.
+
+## Loop on transistors
+
+**The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
+tank's swing had collapsed: the bias block's vref was 0.55 V while the AAC needs 1.0 V for
+0.8 V of swing. vref is now 1.0 V from the bandgap, and the buffer's vcm is 1.26 V.
+
+**Loop bench waveforms written into the project root.** The deck's wrdata wrote where ngspice
+was started. The loop benches now start ngspice in their own run folder.
+
+**Kit driver cells missing from the loop benches.** A command bench's netlist holds only the
+kit cells that the listed cells use, so the bench's own kit inverter and tie cell were unknown.
+The bench copies those two subcircuits from the kit's netlist.
+
+**Pump enable moved vctrl.** Turning the pump on charges its internal nodes from vctrl and
+steps vctrl up by about 12 mV at tt, so a run started in lock began 70 ps off. The cycles
+bench presets vctrl below the settled value by that step.
+
+**Static phase offset of 11-13 ps at tt.** The restart flop and the clk_ctl divider on ref_clk,
+and the fb/2 divider on fb, slowed the ref_clk edge to 131 ps against 98 ps on fb, and the
+PFD's flip-flops add delay as their clock edge slows (0.2-0.3 ps per ps). The offset bench
+split it into +18 ps from the ref_clk loads, −10 ps from the fb loads and +3.3 ps from the pump
+and detector. Kit clock buffers now take those three loads off the PFD inputs (7.3 ps in the
+offset bench at tt).
