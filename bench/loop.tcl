@@ -10,8 +10,8 @@ namespace eval loop {
     # presets near lock: band code, vctrl and AAC state for 4.0 GHz (osc bench; tt and ff
     # vctrl from the settled lock bench)
     variable presets {
-        tt {code 13 vctrl 0.845 vaac 0.446}
-        ss {code 4 vctrl 0.85 vaac 0.45}
+        tt {code 13 vctrl 0.845 vaac 0.50}
+        ss {code 4 vctrl 0.85 vaac 0.50}
         ff {code 24 vctrl 0.857 vaac 0.30}
     }
 }

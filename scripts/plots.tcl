@@ -6,8 +6,13 @@
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-proc gnuplot {script} {
+# common terminal and title lines, then the plot's own
+proc gnuplot {png title script} {
     set f [file tempfile tmp plot.gp]
+    puts $f "set terminal pngcairo size 640,420 font \",10\""
+    puts $f "set output \"$png\""
+    puts $f "set title \"$title\""
+    puts $f "set grid"
     puts $f $script
     close $f
     exec gnuplot $tmp
@@ -28,13 +33,9 @@ proc tuning {table png {title "Tuning at tt, 27 C, codes 0 to 28 by 4 and 31 (sc
         puts $dat "\n"
     }
     close $dat
-    gnuplot [string map [list @DAT@ $tmp @PNG@ $png @TITLE@ $title] {
-        set terminal pngcairo size 640,420 font ",10"
-        set output "@PNG@"
-        set title "@TITLE@"
+    gnuplot $png $title [string map [list @DAT@ $tmp] {
         set xlabel "vctrl (V)"
         set ylabel "frequency (GHz)"
-        set grid
         set key off
         set arrow from 0.35,4.0 to 1.35,4.0 nohead dashtype 2
         plot "@DAT@" using 1:2 with linespoints pointsize 0.4
@@ -53,16 +54,12 @@ proc lock {lockFile vdd png {title "Lock at tt, 27 C (schematic, whole transisto
             [measure::value_at [dict get $data time] [dict get $data vctrl] $t]]
     }
     close $dat
-    gnuplot [string map [list @DAT@ $tmp @PNG@ $png @TITLE@ $title] {
-        set terminal pngcairo size 640,420 font ",10"
-        set output "@PNG@"
-        set title "@TITLE@"
+    gnuplot $png $title [string map [list @DAT@ $tmp] {
         set xlabel "time (us)"
         set ylabel "phase error fb - ref (ps)"
         set y2label "vctrl (V)"
         set ytics nomirror
         set y2tics
-        set grid
         plot "@DAT@" using 1:2 axes x1y1 with lines title "phase error", \
              "@DAT@" using 1:3 axes x1y2 with lines title "vctrl"
     }]

@@ -125,6 +125,14 @@ was started. The loop benches now start ngspice in their own run folder.
 kit cells that the listed cells use, so the bench's own kit inverter and tie cell were unknown.
 The bench copies those two subcircuits from the kit's netlist.
 
+**Pump pushed the wrong way at ss.** Nothing set the pump's replica node while the pump was
+disabled, so it rested wherever leakage left it (1.67 V at ss against vcp at 0.85 V). After
+enable the matching amplifier held the UP mirror off for about 200 ns, only DN current flowed,
+and vctrl fell while fb was late (the cycles bench gave correction_sign = 0 at ss). The pump's
+own benches never saw it because their operating point is taken enabled. A transmission gate
+now ties the replica node to vcp while disabled, and each amplifier opens its load then, so
+the disabled leakage stays under 1 nA.
+
 **Pump enable moved vctrl.** Turning the pump on charges its internal nodes from vctrl and
 steps vctrl up by about 12 mV at tt, so a run started in lock began 70 ps off. The cycles
 bench presets vctrl below the settled value by that step.
