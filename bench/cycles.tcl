@@ -5,7 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here loop.tcl]
 
 proc main {} {
-    # the pump turns on at 14 ns; ten reference cycles follow from the edge at 18 ns, fb 100 ps late
+    # the pump turns on at 14 ns; ten reference cycles follow from the edge at 18 ns, fb about 100 ps late
     set opts [dict create title "cycles: ten reference cycles at $::env(SIGNOFF_CORNER)" \
         tstop 100e-9 tstart 17e-9 tstep 2e-12 maxstep 2e-12 t_run 6e-9 t_pump 14e-9 shift_at 15e-9 shift [loop::offset 100e-12] \
         save {v(ref_clk) v(xpll.fb) v(clk4g_p) v(clk4g_n) v(xpll.vctrl) i(vdd) v(clk1g)} \

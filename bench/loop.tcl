@@ -7,8 +7,9 @@ namespace eval loop {
     # measured for 1.13 ns asked with -130 ps from the divchain bench)
     variable latency 10e-12
 
-    # presets near lock: band code, vctrl and AAC state for 4.0 GHz (osc bench; tt and ff
-    # vctrl from the settled lock bench)
+    # presets near lock: band code for 4.0 GHz from the osc bench, vctrl and AAC state from
+    # the settled lock bench. At tt vctrl starts 34 mV under the settled 0.879 V because
+    # enabling the pump steps it up.
     variable presets {
         tt {code 13 vctrl 0.845 vaac 0.50}
         ss {code 4 vctrl 0.85 vaac 0.50}
