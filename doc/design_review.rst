@@ -63,7 +63,8 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - Measured wall times on one core: the osc bench takes 23 s for 590 ns, the whole loop
        takes 36 s for the 83 ns of the cycles bench at a 2 ps step and about 480 s for the
        3 us lock bench at a 5 ps step. The whole loop stays under 30 minutes a corner, so the
-       lock row uses the whole transistor loop.
+       lock row uses the whole transistor loop. The make target that compares 50 and 200
+       steps a cycle on one code is not written yet.
    * - R7
      - A core sized for unity loop gain on the bare coil never starts once the tank is loaded.
      - serious
