@@ -48,15 +48,24 @@ xrsd vrep en xdr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 
 xeqn vrep enb vcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xeqp vrep en vcp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xrdn xdr iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* 4 pF sets the matching loop's dominant pole: a 0.1 V step on vcp settles to 90 %
-* in about 50 ns with under 10 % overshoot (bench pump_step)
+* 4 pF sets the matching loop's dominant pole, about 50 ns to 90 % after a 0.1 V step
+* on the amplifier's input with under 10 % overshoot
 xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
-* matching amplifier drives vrep to vcp; three OTAs in parallel so vrep stays close
+* The matching amplifier sees vcp through a 110 ns low-pass. The replica can only move
+* with a replica UP/DN imbalance, which the UP mirror copies ten times into the pump, so
+* tracking the pulse ripple and the proportional swing of vcp was positive feedback. At ss
+* it held the loop in a 200 ns limit cycle, with vbp shutting the UP source off.
+* 55 kOhm at tt
+xrflt vcp vflt vss sky130_fd_pr__res_high_po_0p35 l=54
+* 2 pF
+xcflt vflt vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* matching amplifier drives vrep to vflt; three OTAs in parallel so vrep stays close
 * to vcp where the UP source runs short of headroom (1.35 V at 1.71 V)
-xmatch1 vdd vss vrep vcp vbp iref pb en cp_ota
-xmatch2 vdd vss vrep vcp vbp iref pb en cp_ota
-xmatch3 vdd vss vrep vcp vbp iref pb en cp_ota
+xmatch1 vdd vss vrep vflt vbp iref pb en cp_ota
+xmatch2 vdd vss vrep vflt vbp iref pb en cp_ota
+xmatch3 vdd vss vrep vflt vbp iref pb en cp_ota
 
 * dump node follower; it also sinks the idle UP/DN difference, so three OTAs in
 * parallel, because every mV between dump and vcp is charge on xu and xd in lock

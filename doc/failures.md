@@ -133,6 +133,14 @@ own benches never saw it because their operating point is taken enabled. A trans
 now ties the replica node to vcp while disabled, and each amplifier opens its load then, so
 the disabled leakage stays under 1 nA.
 
+**Limit cycle at ss.** At ss the loop rang at about 5 MHz with ±250 ps of phase error and vctrl
+clipped flat at 0.72 V each period. The pump's matching amplifier drove the replica node
+straight from vcp, and the replica can only move through an UP/DN imbalance that the UP mirror
+copies ten times into the pump. Tracking the ripple and the proportional swing of vcp was
+positive feedback, worth about −0.95 pF on vcp during a pulse, and at ss it drove the UP gate to
+the rail. The amplifier now sees vcp through a 110 ns kit RC low-pass, which carries no DC
+current, so static matching is unchanged. The loop locks at ss with 9.7 ps.
+
 **Pump enable moved vctrl.** Turning the pump on charges its internal nodes from vctrl and
 steps vctrl up by about 12 mV at tt, so a run started in lock began 70 ps off. The cycles
 bench presets vctrl below the settled value by that step.
