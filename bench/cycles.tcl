@@ -8,11 +8,11 @@ proc main {} {
     # the pump turns on at 14 ns; ten reference cycles follow from the edge at 18 ns, fb about 100 ps late
     set opts [dict create title "cycles: ten reference cycles at $::env(SIGNOFF_CORNER)" \
         tstop 100e-9 tstart 17e-9 tstep 2e-12 maxstep 2e-12 t_run 6e-9 t_pump 14e-9 shift_at 15e-9 shift [loop::offset 100e-12] \
-        save {v(ref_clk) v(xpll.fb) v(clk4g_p) v(clk4g_n) v(xpll.vctrl) i(vdd) v(clk1g)} \
+        save {v(ref_clk) v(xpll.fb) v(clk4g_p) v(clk4g_n) v(xpll.xlpf.zr) i(vdd) v(clk1g)} \
         after [list "let ref = v(ref_clk)" "let fb = v(xpll.fb)" "let vco = v(clk4g_p) - v(clk4g_n)" \
-                   "let vctrl = v(xpll.vctrl)" "let idd = -i(vdd)" "let clk1g = v(clk1g)" \
-                   "linearize ref fb vco vctrl idd clk1g" \
-                   "wrdata cycles.txt ref fb vco vctrl idd clk1g"]]
+                   "let vc1 = v(xpll.xlpf.zr)" "let idd = -i(vdd)" "let clk1g = v(clk1g)" \
+                   "linearize ref fb vco vc1 idd clk1g" \
+                   "wrdata cycles.txt ref fb vco vc1 idd clk1g"]]
     set wall [loop::simulate [loop::deck $opts] cycles]
     puts [format "wall_s = %.0f" $wall]
     set post [file join [file dirname [file normalize [info script]]] cycles_post.tcl]

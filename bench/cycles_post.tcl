@@ -17,7 +17,7 @@ proc main {argv} {
     set vdd $::env(SIGNOFF_VDD)
     set level [expr {$vdd / 2.0}]
 
-    set data [measure::read_columns $file {time ref fb vco vctrl idd clk1g}]
+    set data [measure::read_columns $file {time ref fb vco vc1 idd clk1g}]
     set times [dict get $data time]
     set refEdges [measure::crossings $times [dict get $data ref] $level rise]
     set fbEdges [measure::crossings $times [dict get $data fb] $level rise]
@@ -31,12 +31,14 @@ proc main {argv} {
         puts "ratio = $count"
     }
 
-    # sign of the correction: mean of the first two paired errors against the vctrl change
+    # sign of the correction: mean of the first two paired errors against the change of the
+    # integrating capacitor's voltage, which holds the pump's net charge; vctrl also carries
+    # the proportional step of the last cycles' error
     lassign [measure::paired_errors $data $level] pairedEdges errors
     set initial [expr {[tcl::mathop::+ {*}[lrange $errors 0 1]] / double([llength [lrange $errors 0 1]])}]
-    set vctrl [dict get $data vctrl]
-    set vFirst [measure::mean $times $vctrl [lindex $refEdges 0] [lindex $refEdges 1]]
-    set vLast [measure::mean $times $vctrl [lindex $refEdges end-1] [lindex $refEdges end]]
+    set vc1 [dict get $data vc1]
+    set vFirst [measure::mean $times $vc1 [lindex $refEdges 0] [lindex $refEdges 1]]
+    set vLast [measure::mean $times $vc1 [lindex $refEdges end-1] [lindex $refEdges end]]
     puts "correction_sign = [measure::correction_sign $initial [expr {$vLast - $vFirst}]]"
 
     # power and tap duty over whole reference periods

@@ -3,17 +3,14 @@
 namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # error of the first fb edge after a restart at 4.0 GHz, tt (lock bench, 1.14 ns
-    # measured for 1.13 ns asked with -130 ps from the divchain bench)
-    variable latency 10e-12
-
-    # presets near lock: band code for 4.0 GHz from the osc bench, vctrl and AAC state from
-    # the settled lock bench. At tt vctrl starts 34 mV under the settled 0.879 V because
-    # enabling the pump steps it up.
+    # Presets near lock at each corner: band code for 4.0 GHz from the osc bench, vctrl and
+    # AAC state from the settled lock bench, and the error of the first fb edge after a
+    # restart (latency), from the lock bench's first error less the shift it asked for.
+    # vctrl starts under the settled value by the step that enabling the pump gives it.
     variable presets {
-        tt {code 13 vctrl 0.845 vaac 0.50}
-        ss {code 4 vctrl 0.85 vaac 0.50}
-        ff {code 24 vctrl 0.857 vaac 0.30}
+        tt {code 13 vctrl 0.86 vaac 0.503 latency 60e-12}
+        ss {code 4 vctrl 0.84 vaac 0.499 latency 474e-12}
+        ff {code 24 vctrl 0.86 vaac 0.546 latency -96e-12}
     }
 }
 
@@ -120,10 +117,10 @@ proc loop::deck {opts} {
     return [join $lines \n]
 }
 
-# ref_clk shift that leaves fb offset late by the given time, from the chain latency
-proc loop::offset {{late 0}} {
-    variable latency
-    return [expr {$latency - $late}]
+# ref_clk shift that leaves fb late by the given time, from the chain latency
+proc loop::offset {late} {
+    set p [loop::preset [loop::env SIGNOFF_CORNER]]
+    return [expr {[dict get $p latency] - $late}]
 }
 
 # ngspice in the run folder; any error line voids the run

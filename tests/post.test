@@ -72,7 +72,7 @@ test lock-7 {a file of cycles has no lock columns} -body {
     with_env SIGNOFF_VDD 1.8 {post lock_post.tcl [file join $cases columns.txt]}
 } -match glob -result {1 {*has no column "ref"*}}
 
-# cycles_post: one VCO cycle swallowed in the second period, fb 200 ps late, vctrl up by
+# cycles_post: one VCO cycle swallowed in the second period, fb 200 ps late, C1 up by
 # 20 mV, 9.75 mA at 1.8 V, tap high 480 ps of each ns
 test cycles-1 {ratios, sign, power and duty} -body {
     with_env SIGNOFF_VDD 1.8 {post cycles_post.tcl [file join $cases cycles.txt]}
@@ -83,7 +83,7 @@ correction_sign = 1
 power_mw = 17.5500
 tap_duty_pct = 48.000}}
 
-test cycles-2 {vctrl falling against a late fb is the wrong sign} -body {
+test cycles-2 {C1 falling against a late fb is the wrong sign} -body {
     with_env SIGNOFF_VDD 1.8 {post cycles_post.tcl [file join $cases cycles_falling.txt]}
 } -match glob -result {0 {*correction_sign = 0*}}
 

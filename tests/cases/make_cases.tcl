@@ -95,7 +95,7 @@ lock_case [file join $folder lock_late.txt] [lreplace $delays end end 30] $vdd $
 
 # cycles: four reference cycles, fb late by 200 ps, a 4 GHz VCO with one cycle swallowed
 # in the second feedback period, and a 1 GHz tap high for 480 ps of each 1000 ps
-proc cycles_case {file vctrlEnd vdd period} {
+proc cycles_case {file vc1End vdd period} {
     set refRises [edges 5e-9 $period 4]
     set refFalls [edges 9e-9 $period 4]
     set fbRises [edges 5.2e-9 $period 4]
@@ -125,9 +125,9 @@ proc cycles_case {file vctrlEnd vdd period} {
             [expr {$rise + 1.95e-9}] 12e-3 [expr {$rise + 2.05e-9}] 9e-3
     }
 
-    set vctrl [list 0 0.85 13e-9 0.85 21e-9 $vctrlEnd 30e-9 $vctrlEnd]
-    write_case $file {ref fb vco vctrl idd clk1g} \
-        [list [clock $refRises $refFalls $vdd] [clock $fbRises $fbFalls $vdd] $vco $vctrl $idd \
+    set vc1 [list 0 0.85 13e-9 0.85 21e-9 $vc1End 30e-9 $vc1End]
+    write_case $file {ref fb vco vc1 idd clk1g} \
+        [list [clock $refRises $refFalls $vdd] [clock $fbRises $fbFalls $vdd] $vco $vc1 $idd \
              [clock $tapRises $tapFalls $vdd]] \
         0 30e-9
 }
