@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 # common terminal and title lines, then the plot's own
 proc gnuplot {png title script} {
     set f [file tempfile tmp plot.gp]
-    puts $f "set terminal pngcairo size 640,420 font \",10\""
+    puts $f "set terminal pngcairo noenhanced size 640,420 font \",10\""
     puts $f "set output \"$png\""
     puts $f "set title \"$title\""
     puts $f "set grid"

@@ -32,18 +32,23 @@ and names the bench that made it. Limits are the specification's.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| phase error over the last ten reference cycles, tt | RESULT_LOCK_TT ps | 20 ps | `lock` bench, whole transistor loop, tt 27 °C, from band 13 with fb 1.1 ns late |
-| settling to 20 ps, tt | RESULT_SETTLE_TT us | | same run |
-| phase error, ff −40 °C | RESULT_LOCK_FF ps | 20 ps | `lock` bench, ff |
-| phase error, ss 125 °C | RESULT_LOCK_SS ps | 20 ps | `lock` bench, ss (open, see signoff/pending) |
-| VCO cycles in each feedback period | 32 | 32 | `cycles` bench, tt |
-| supply power in lock | RESULT_POWER_TT mW | 36 mW | `cycles` bench, tt |
-| clk1g duty into 200 fF | RESULT_DUTY_TT % | 45-55 % (stretch) | `cycles` bench, tt |
-| tuning span over 32 bands, vctrl 0.35-1.35 V | 3.635-4.374 GHz | 3.9-4.1 GHz covered | `osc_tune` bench, tt |
+| phase error over the last ten reference cycles | 8.2 ps (tt), 10.8 ps (ss), 5.3 ps (ff) | 20 ps | `lock` bench, whole transistor loop from a preset band with fb 1.0 ns late |
+| settling to within 20 ps | 0.42 us (tt), 0.87 us (ss), 0.71 us (ff) | | same runs |
+| wall time of one lock run, 3 us at a 5 ps step | 450-500 s | | same runs, one core |
+| VCO cycles in each of ten feedback periods | 32 at tt, ss and ff | 32 | `cycles` bench, started in lock with fb 70 ps late |
+| pump's net charge undoes the offset | yes at tt, ss and ff | | `cycles` bench |
+| supply power in lock | 21.4 mW | 36 mW | `cycles` bench, tt |
+| clk1g duty into 200 fF | 49.4 % | 45-55 % (stretch) | `cycles` bench, tt |
+| tuning span over 32 bands, vctrl 0.35-1.35 V | 3.635-4.374 GHz | 3.9-4.1 GHz covered | `osc_tune` bench, tt, bias from kit dividers |
 | band step near 4 GHz | 19.5 MHz | | `osc_tune` bench, tt |
 | local Kvco where bands make 4.0 GHz (vctrl 0.5-1.27 V) | 97-152 MHz/V | | `osc` bench, tt, ±50 mV |
-| tank swing with the AAC settled, codes 0 and 31 | 0.806 / 0.812 V | 0.68-0.92 V | `osc` bench, tt |
-| open-loop crossover and margin at the measured Kvco | 1.48-2.29 MHz, ≥ 58° | 1-3 MHz, ≥ 50° | `model/budget.py` on the tt figures above (model) |
+| tank swing with the AAC settled, codes 0 and 31 | 0.806 and 0.812 V | 0.68-0.92 V | `osc` bench, tt |
+| open-loop crossover and phase margin at the measured Kvco | 1.48-2.29 MHz, at least 58° | 1-3 MHz, at least 50° | `model/budget.py` on the tt figures above (model) |
+
+The band preset for 4.0 GHz is 13 at tt, 4 at ss and 24 at ff. The lock rows of the
+specification (lock_typical, lock_corners, lock_count, lock_sign and power) are met in
+`signoff run`. The other rows need benches, logic or a model that are not built yet, and stand
+in `signoff/pending`.
 
 The tuning curves at tt and the lock transient at tt:
 
