@@ -6,11 +6,10 @@ namespace eval loop {
     # Presets near lock at each corner: band code for 4.0 GHz from the osc bench, vctrl and
     # AAC state from the settled lock bench, and the error of the first fb edge after a
     # restart (latency), from the lock bench's first error less the shift it asked for.
-    # vctrl starts under the settled value by the step that enabling the pump gives it.
     variable presets {
-        tt {code 13 vctrl 0.86 vaac 0.503 latency 60e-12}
-        ss {code 4 vctrl 0.84 vaac 0.499 latency 474e-12}
-        ff {code 24 vctrl 0.86 vaac 0.546 latency -96e-12}
+        tt {code 13 vctrl 0.883 vaac 0.503 latency 60e-12}
+        ss {code 4 vctrl 0.825 vaac 0.499 latency 474e-12}
+        ff {code 24 vctrl 0.857 vaac 0.546 latency -96e-12}
     }
 }
 

@@ -141,9 +141,10 @@ positive feedback, worth about −0.95 pF on vcp during a pulse, and at ss it dr
 the rail. The amplifier now sees vcp through a 110 ns kit RC low-pass, which carries no DC
 current, so static matching is unchanged. The loop locks at ss with 9.7 ps.
 
-**Pump enable moved vctrl.** Turning the pump on charges its internal nodes from vctrl and
-steps vctrl up by about 12 mV at tt, so a run started in lock began 70 ps off. The cycles
-bench presets vctrl below the settled value by that step.
+**Correction sign misread from vctrl.** Over ten cycles the loop takes out most of a 70 ps
+offset and overshoots, so vctrl, which carries the proportional step of the last error, ended
+lower than it began at ss although the pump's net charge was positive. The cycles bench now
+reads the sign from the voltage on C1, which holds the net charge.
 
 **Static phase offset of 11-13 ps at tt.** The restart flop and the clk_ctl divider on ref_clk,
 and the fb/2 divider on fb, slowed the ref_clk edge to 131 ps against 98 ps on fb, and the
