@@ -110,7 +110,7 @@ proc loop::deck {opts} {
 
     lappend lines ".options method=trap" \
         ".tran [dict get $opts tstep] $tstop [dict get $opts tstart] [dict get $opts maxstep]" \
-        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save [join [dict get $opts save] { }]" "run" \
         {*}[dict get $opts after] "quit" ".endc" ".end"
     return [join $lines \n]
@@ -122,7 +122,7 @@ proc loop::offset {late} {
     return [expr {[dict get $p latency] - $late}]
 }
 
-# ngspice in the run folder; any error line voids the run
+# ngspice in the run folder, one thread; any error line voids the run
 proc loop::simulate {deckText name} {
     set dir [loop::env SIGNOFF_DIR]
     set deck [file join $dir $name.sp]
