@@ -49,7 +49,7 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - The pump benches give t_r of 136-243 ps and a mismatch within 1.5 % over 0.35-1.35 V at
        every corner and temperature end. The measured offset is at most 6.6 ps except at ss
        -40 C with vcp at 1.35 V, where it is 19.8 ps (listed in signoff/pending). In the whole
-       loop the lock bench settles at 8.2 ps (tt), 10.8 ps (ss) and 5.3 ps (ff).
+       loop the lock bench settles at 8.1 ps (tt), 11.2 ps (ss) and 5.3 ps (ff).
    * - R5
      - A frequency-count lock detector misses slips under 31 MHz and stays locked when ref_clk
        stops.

@@ -32,9 +32,9 @@ and names the bench that made it. Limits are the specification's.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| phase error over the last ten reference cycles | 8.2 ps (tt), 10.8 ps (ss), 5.3 ps (ff) | 20 ps | `lock` bench, whole transistor loop from a preset band with fb 1.0 ns late |
-| settling to within 20 ps | 0.42 us (tt), 0.87 us (ss), 0.71 us (ff) | | same runs |
-| wall time of one lock run, 3 us at a 5 ps step | 450-500 s | | same runs, one core |
+| phase error over the last ten reference cycles | 8.1 ps (tt), 11.2 ps (ss), 5.3 ps (ff) | 20 ps | `lock` bench, whole transistor loop from a preset band with fb 1.0 ns late (`signoff run`) |
+| settling to within 20 ps | 0.75 us (tt), 0.44 us (ss), 0.70 us (ff) | | same runs |
+| wall time of one lock run, 3 us at a 5 ps step | 474-515 s | | same runs, one core |
 | VCO cycles in each of ten feedback periods | 32 at tt, ss and ff | 32 | `cycles` bench, started in lock with fb 50-90 ps late |
 | pump's net charge undoes the offset | yes at tt, ss and ff | | `cycles` bench |
 | supply power in lock | 21.4 mW | 36 mW | `cycles` bench, tt |
