@@ -41,8 +41,8 @@ and names the bench that made it. Limits are the specification's.
 | clk1g duty into 200 fF | 49.4 % | 45-55 % (stretch) | `cycles` bench, tt |
 | tuning span over 32 bands, vctrl 0.35-1.35 V | 3.635-4.374 GHz | 3.9-4.1 GHz covered | `osc_tune` bench, tt, bias from kit dividers |
 | band step near 4 GHz | 19.5 MHz | | `osc_tune` bench, tt |
-| local Kvco where bands make 4.0 GHz (vctrl 0.5-1.27 V) | 97-152 MHz/V | | `osc` bench, tt, ±50 mV |
-| tank swing with the AAC settled, codes 0 and 31 | 0.806 and 0.812 V | 0.68-0.92 V | `osc` bench, tt |
+| local Kvco where bands make 4.0 GHz (vctrl 0.5-1.27 V) | 97-152 MHz/V | | `osc` bench, tt, ±50 mV, bias from kit dividers |
+| tank swing with the AAC settled, codes 0 and 31 | 0.806 and 0.812 V | 0.68-0.92 V | `osc` bench, tt, bias from kit dividers |
 | open-loop crossover and phase margin at the measured Kvco | 1.48-2.29 MHz, at least 58° | 1-3 MHz, at least 50° | `model/budget.py` on the tt figures above (model) |
 
 The band preset for 4.0 GHz is 13 at tt, 4 at ss and 24 at ff. The lock rows of the
