@@ -74,6 +74,8 @@ commands do all the set-up and work:
 | `make` | the main job: the whole transistor loop locking at tt (`signoff sim signoff/pll.toml lock --corner tt`, about 8 minutes on one core) |
 | `make test` | the measurement and loop-equation tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
+Each block bench runs alone with `signoff sim signoff/pll.toml BENCH --corner tt` (also `ss`,
+`ff`, and `--at temp=-40`), for example `osc` with `--at code=13 --at vctrl=0.85`.
 `make plots` remakes the two PNG files from the tuning table and a lock run. `tclsh
 scripts/tuning.tcl tt build/tuning_tt.txt` makes the tuning table.
 
