@@ -15,8 +15,7 @@ proc main {} {
                    "wrdata cycles.txt ref fb vco vc1 idd clk1g"]]
     set wall [loop::simulate [loop::deck $opts] cycles]
     puts [format "wall_s = %.0f" $wall]
-    set post [file join [file dirname [file normalize [info script]]] cycles_post.tcl]
-    puts -nonewline [exec tclsh $post [file join [loop::env SIGNOFF_DIR] cycles.txt]]
+    puts -nonewline [exec tclsh [file join $::here cycles_post.tcl] [file join [loop::env SIGNOFF_DIR] cycles.txt]]
 }
 
 if {[catch main message]} {

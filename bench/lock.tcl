@@ -19,17 +19,28 @@ proc main {} {
                    "linearize ref fb vctrl vaac" "wrdata lock.txt ref fb vctrl vaac"]]
     set wall [loop::simulate [loop::deck $opts] lock]
 
-    set data [measure::read_columns [file join $dir lock.txt] {time ref fb vctrl vaac}]
+    set file [file join $dir lock.txt]
+    set data [measure::read_columns $file {time ref fb vctrl vaac}]
     lassign [measure::paired_errors $data [expr {$vdd / 2.0}]] refEdges errors
     if {[llength $errors] < 20} {
         error "lock: only [llength $errors] paired reference edges in the run"
     }
     puts [format "init_err_ps = %.1f" [expr {[lindex $errors 1] * 1e12}]]
-    puts [format "phase_err_ps = %.3f" [expr {[measure::worst_abs [lrange $errors end-9 end]] * 1e12}]]
-    if {[catch {measure::settle_time $refEdges $errors 20e-12} settle]} {
-        puts stderr "lock: $settle"
-    } else {
-        puts [format "settle_us = %.4f" [expr {$settle * 1e6}]]
+
+    # phase error and settling as lock_post measures them; a run that has not settled
+    # still prints its error, and the reason goes to stderr
+    set failed [catch {exec tclsh [file join $::here lock_post.tcl] $file} output]
+    set printed 0
+    foreach line [split $output \n] {
+        if {[regexp {^\w+ = } $line]} {
+            puts $line
+            if {[string match "phase_err_ps = *" $line]} {set printed 1}
+        } elseif {$line ne "" && $line ne "child process exited abnormally"} {
+            puts stderr "lock: $line"
+        }
+    }
+    if {$failed && !$printed} {
+        error "lock: lock_post gave no phase error"
     }
     set times [dict get $data time]
     puts [format "vctrl_final_v = %.4f" [measure::value_at $times [dict get $data vctrl] [lindex $times end]]]
