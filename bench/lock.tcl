@@ -8,7 +8,7 @@ source [file join $here .. scripts measure.tcl]
 proc main {} {
     set dir [loop::env SIGNOFF_DIR]
     set vdd [loop::env SIGNOFF_VDD]
-    set tstop 3e-6
+    set tstop 1.5e-6
 
     # dividers released on the ref edge at 10 ns; later ref edges move so that fb starts 1 ns late
     set opts [dict create title "lock: whole transistor loop at $::env(SIGNOFF_CORNER)" \

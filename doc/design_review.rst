@@ -49,7 +49,9 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - The pump benches give t_r of 136-243 ps and a mismatch within 1.5 % over 0.35-1.35 V at
        every corner and temperature end. The measured offset is at most 6.6 ps except at ss
        -40 C with vcp at 1.35 V, where it is 19.8 ps (listed in signoff/pending). In the whole
-       loop the lock bench settles at 8.1 ps (tt), 11.2 ps (ss) and 5.3 ps (ff).
+       loop the lock bench settles at 8.1 ps (tt), 11.2 ps (ss) and 5.3 ps (ff) after 3 us,
+       and reads 2.8, 4.1 and 3.6 ps after 1.5 us, while the error still creeps toward its
+       offset.
    * - R5
      - A frequency-count lock detector misses slips under 31 MHz and stays locked when ref_clk
        stops.
@@ -61,11 +63,13 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - serious
      - One transient per corner sweeps all codes, mismatch only at the worst point, and the
        split lock form where the whole loop passes 30 minutes a corner.
-     - Measured wall times on one core: the osc bench takes 23 s for 590 ns, the whole loop
-       takes 36 s for the 83 ns of the cycles bench at a 2 ps step and about 480 s for the
-       3 us lock bench at a 5 ps step. The whole loop stays under 30 minutes a corner, so the
-       lock row uses the whole transistor loop. The make target that compares 50 and 200
-       steps a cycle on one code is not written yet.
+     - Measured wall times on one core, on the machine the benches were written on: the osc
+       bench takes 23 s for 590 ns, the whole loop 36 s for the 83 ns of the cycles bench at a
+       2 ps step and about 480 s for a 3 us lock run at a 5 ps step. On the slower cores of a
+       later machine the cycles bench takes 198-204 s and the 1.5 us lock run 1178-1274 s
+       (signoff run, six runs side by side). The whole loop stays under 30 minutes a corner,
+       so the lock row uses the whole transistor loop. The make target that compares 50 and
+       200 steps a cycle on one code is not written yet.
    * - R7
      - A core sized for unity loop gain on the bare coil never starts once the tank is loaded.
      - serious

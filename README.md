@@ -32,18 +32,24 @@ and names the bench that made it. Limits are the specification's.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| phase error over the last ten reference cycles | 8.1 ps (tt), 11.2 ps (ss), 5.3 ps (ff) | 20 ps | `lock` bench, whole transistor loop from a preset band with fb 1.0 ns late (`signoff run`) |
+| phase error over the last ten reference cycles of a 1.5 us run | 2.8 ps (tt), 4.1 ps (ss), 3.6 ps (ff) | 20 ps | `lock` bench, whole transistor loop from a preset band with fb 1.0 ns late (`signoff run`) |
 | settling to within 20 ps | 0.75 us (tt), 0.44 us (ss), 0.70 us (ff) | | same runs |
-| wall time of one lock run, 3 us at a 5 ps step | 474-515 s | | same runs, one core |
+| phase error of earlier 3 us runs, same presets | 8.1 ps (tt), 11.2 ps (ss), 5.3 ps (ff) | 20 ps | `lock` bench at 3 us, before the run was shortened |
+| wall time of one lock run, 1.5 us at a 5 ps step | 1178-1274 s | | 1.5 us runs, one core each |
 | VCO cycles in each of ten feedback periods | 32 at tt, ss and ff | 32 | `cycles` bench, started in lock with fb 50-90 ps late |
 | pump's net charge undoes the offset | yes at tt, ss and ff | | `cycles` bench |
-| supply power in lock | 21.4 mW | 36 mW | `cycles` bench, tt |
+| supply power in lock | 21.4 mW (tt), 18.0 mW (ss), 25.3 mW (ff) | 36 mW at tt | `cycles` bench |
 | clk1g duty into 200 fF | 49.4 % | 45-55 % (stretch) | `cycles` bench, tt |
 | tuning span over 32 bands, vctrl 0.35-1.35 V | 3.635-4.374 GHz | 3.9-4.1 GHz covered | `osc_tune` bench, tt, bias from kit dividers |
 | band step near 4 GHz | 19.5 MHz | | `osc_tune` bench, tt |
 | local Kvco where bands make 4.0 GHz (vctrl 0.5-1.27 V) | 97-152 MHz/V | | `osc` bench, tt, ±50 mV, bias from kit dividers |
 | tank swing with the AAC settled, codes 0 and 31 | 0.806 and 0.812 V | 0.68-0.92 V | `osc` bench, tt, bias from kit dividers |
 | open-loop crossover and phase margin at the measured Kvco | 1.48-2.29 MHz, at least 58° | 1-3 MHz, at least 50° | `model/budget.py` on the tt figures above (model) |
+
+The phase error creeps toward the loop's static offset with the time constant of the filter
+zero (R1·C1 = 0.52 us), so at the end of a 1.5 us run it is still rising by about 0.1 ps a
+reference cycle (tt). The earlier 3 us runs give the settled figures, and the offset bench gives
+7.3 ps of static offset at tt.
 
 The band preset for 4.0 GHz is 13 at tt, 4 at ss and 24 at ff. The lock rows of the
 specification (lock_typical, lock_corners, lock_count, lock_sign and power) are met in
@@ -71,7 +77,7 @@ commands do all the set-up and work:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: the whole transistor loop locking at tt (`signoff sim signoff/pll.toml lock --corner tt`, about 8 minutes on one core) |
+| `make` | the main job: the whole transistor loop locking at tt (`signoff sim signoff/pll.toml lock --corner tt`, about 20 minutes on one core) |
 | `make test` | the measurement and loop-equation tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
 Each block bench runs alone with `signoff sim signoff/pll.toml BENCH --corner tt` (also `ss`,

@@ -152,3 +152,9 @@ PFD's flip-flops add delay as their clock edge slows (0.2-0.3 ps per ps). The of
 split it into +18 ps from the ref_clk loads, −10 ps from the fb loads and +3.3 ps from the pump
 and detector. Kit clock buffers now take those three loads off the PFD inputs (7.3 ps in the
 offset bench at tt).
+
+**Lock bench past its time-out in CI.** The lock bench ran 3 us of the whole loop at a 5 ps
+step, which took about 480 s on the machine it was written on. CI failed after 2404 s, just
+past the bench's 40-minute time-out. On a later machine 40 ns of the same deck took 28 s and a
+1.5 us run 1085 s, so 3 us needs about 35 minutes a corner on cores of that speed. The run is
+now 1.5 us, twice the slowest settling time (0.75 us at tt), and the time-out is 60 minutes.
