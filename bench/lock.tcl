@@ -3,7 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here loop.tcl]
-source [file join $here .. scripts measure.tcl]
+source [file join $here lock_post.tcl]
 
 proc main {} {
     set dir [loop::env SIGNOFF_DIR]
@@ -19,28 +19,17 @@ proc main {} {
                    "linearize ref fb vctrl vaac" "wrdata lock.txt ref fb vctrl vaac"]]
     set wall [loop::simulate [loop::deck $opts] lock]
 
-    set file [file join $dir lock.txt]
-    set data [measure::read_columns $file {time ref fb vctrl vaac}]
+    set data [measure::read_columns [file join $dir lock.txt] {time ref fb vctrl vaac}]
     lassign [measure::paired_errors $data [expr {$vdd / 2.0}]] refEdges errors
     if {[llength $errors] < 20} {
         error "lock: only [llength $errors] paired reference edges in the run"
     }
     puts [format "init_err_ps = %.1f" [expr {[lindex $errors 1] * 1e12}]]
 
-    # phase error and settling as lock_post measures them; a run that has not settled
-    # still prints its error, and the reason goes to stderr
-    set failed [catch {exec tclsh [file join $::here lock_post.tcl] $file} output]
-    set printed 0
-    foreach line [split $output \n] {
-        if {[regexp {^\w+ = } $line]} {
-            puts $line
-            if {[string match "phase_err_ps = *" $line]} {set printed 1}
-        } elseif {$line ne "" && $line ne "child process exited abnormally"} {
-            puts stderr "lock: $line"
-        }
-    }
-    if {$failed && !$printed} {
-        error "lock: lock_post gave no phase error"
+    # a run that has not settled still prints its error, and the reason goes to stderr
+    set reason [lock_post::report $refEdges $errors]
+    if {$reason ne ""} {
+        puts stderr "lock: $reason"
     }
     set times [dict get $data time]
     puts [format "vctrl_final_v = %.4f" [measure::value_at $times [dict get $data vctrl] [lindex $times end]]]

@@ -3,7 +3,24 @@
 
 source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
 
-proc main {argv} {
+namespace eval lock_post {}
+
+# prints phase_err_ps and settle_us from the paired errors; returns why the run has not
+# settled, or "" when it has
+proc lock_post::report {refEdges errors} {
+    if {[llength $errors] < 10} {
+        error "lock_post: [llength $errors] paired reference edges, ten are needed"
+    }
+    set lastTen [lrange $errors end-9 end]
+    puts [format "phase_err_ps = %.3f" [expr {[measure::worst_abs $lastTen] * 1e12}]]
+    if {[catch {measure::settle_time $refEdges $errors 20e-12} settle]} {
+        return $settle
+    }
+    puts [format "settle_us = %.4f" [expr {$settle * 1e6}]]
+    return ""
+}
+
+proc lock_post::main {argv} {
     if {[llength $argv] > 0} {
         set file [lindex $argv 0]
     } elseif {[info exists ::env(SIGNOFF_DIR)]} {
@@ -18,16 +35,16 @@ proc main {argv} {
 
     set data [measure::read_columns $file {time ref fb vctrl}]
     lassign [measure::paired_errors $data $level] refEdges errors
-    if {[llength $errors] < 10} {
-        error "lock_post: $file holds [llength $errors] paired reference edges, ten are needed"
+    set reason [lock_post::report $refEdges $errors]
+    if {$reason ne ""} {
+        error $reason
     }
-
-    set lastTen [lrange $errors end-9 end]
-    puts [format "phase_err_ps = %.3f" [expr {[measure::worst_abs $lastTen] * 1e12}]]
-    puts [format "settle_us = %.4f" [expr {[measure::settle_time $refEdges $errors 20e-12] * 1e6}]]
 }
 
-if {[catch {main $argv} message]} {
-    puts stderr $message
-    exit 1
+# run as a script; bench/lock.tcl sources it for lock_post::report
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {lock_post::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }
