@@ -1,5 +1,6 @@
 # pll4g
 PYTHON := /usr/bin/python3
+SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all lock test unit signoff plots clean
@@ -16,11 +17,15 @@ unit:
 	tclsh tests/all.tcl
 	$(PYTHON) tests/test_budget.py
 
+# core-minutes are the user and system CPU time of every finished child of this shell
 signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
-	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	times | tail -n 1 | tr 'ms' '  ' | \
+	  awk '{printf "sign-off CPU: %.1f core-minutes\n", $$1 + $$2/60 + $$3 + $$4/60}'; \
+	exit $$status
 
 # tuning table from the osc_tune bench, and the tt lock run that make leaves
 plots:
