@@ -26,6 +26,9 @@ vtails td 0 0.6
 
 * 1 pF on each voltage output
 xlref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* the AAC's detector bias divider on vref, as in ip/aac.spice
+xlreft vref lrefm 0 sky130_fd_pr__res_high_po_0p35 l=55.6
+xlrefb lrefm 0 0 sky130_fd_pr__res_high_po_0p35 l=143.1
 xlcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xlbv vbv 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xlmid vmid 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22

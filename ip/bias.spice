@@ -3,7 +3,7 @@
 .subckt bias vdd vss en iref vref vbn vcm vbv vmid
 
 * output voltages
-.param vref_v = 1.0
+.param vref_v = 0.89
 .param vcm_v = 1.26
 * the tap sits about 30 mV above vbv because of the follower's offset under the varactor load
 .param vbv_v = 1.23
@@ -113,10 +113,19 @@ xnvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 
 xnvbnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* vref tap, 10 uA
-xpref vref vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xrref vref vss vss sky130_fd_pr__res_high_po_1p41 l={l_ref}
+* vref tap, 10 uA, then a follower like vbv's. The AAC's detector bias divider draws about
+* 5.5 uA from vref, which pulled the bare tap from 1.0 V to 0.66 V and the swing under 0.68 V.
+xpref reftap vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xrref reftap vss vss sky130_fd_pr__res_high_po_1p41 l={l_ref}
+xcreft reftap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 80 uA tail, so the divider's 5.5 uA leaves about 1 % of offset
+xrt tr nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xr1 rd reftap tr vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xr2 vref vref tr vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xrl1 rd rd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xrl2 vref rd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xrefoff vref enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
 
 * vcm tap, 10 uA; the cap holds it against the buffer's input resistors at 4 GHz
 xpcm vcm vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16

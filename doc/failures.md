@@ -158,3 +158,12 @@ step, which took about 480 s on the machine it was written on. CI failed after 2
 past the bench's 40-minute time-out. On a later machine 40 ns of the same deck took 28 s and a
 1.5 us run 1085 s, so 3 us needs about 35 minutes a corner on cores of that speed. The run is
 now 1.5 us, twice the slowest settling time (0.75 us at tt), and the time-out is 60 minutes.
+
+**vref pulled to 0.66 V by the AAC.** The bias block's vref tap drives 10 uA into about
+100 kOhm, and the AAC's detector bias divider (about 180 kOhm) hangs on it, so in the loop vref
+sat at 0.66 V and the tank swing at 0.63 V (ss 125 C, tt), under the 0.68 V limit. The
+oscillator benches took vref from kit dividers and the bias bench loaded vref with a capacitor
+only, so neither showed it; the jitter estimate's bench did. vref now comes from a follower
+like vbv's, and the bias bench carries the divider as a load. With a stiff vref the swing per
+volt of vref is about 0.9 at tt, so vref is set to 0.89 V: the osc bench at code 13 gives
+0.793 V (tt), 0.863 V (ss 125 C) and 0.784 V (ff), with vref at 0.871-0.880 V under the load.
