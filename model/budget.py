@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Crossover and phase margin of the pll4g loop from the exact third-order filter.
+"""Crossover, phase margin and jitter of the pll4g loop from the exact third-order filter.
 
 G(s) = (Icp/2pi) Z(s) (2pi Kvco/s) / N exp(-s T/2), where Z(s) is the pump current to vctrl
 through C2 || (R1 + 1/sC1) on vcp and R3 into C3 plus the varactors on vctrl, and T/2 is the
-PFD's sampling delay of half a reference period.
+PFD's sampling delay of half a reference period. `budget.py jitter` carries each noise source
+through its closed-loop transfer and integrates the output phase noise.
 """
 import argparse
 import itertools
@@ -20,9 +21,20 @@ def impedance(s, r1, c1, c2, r3, c3):
     return 1 / admittance / (1 + s * r3 * c3)
 
 
+def filter_z(f, p):
+    """Pump current to vctrl, from the table p["z"] = (f, complex z) where there is one."""
+    if "z" in p:
+        table_f, table_z = p["z"]
+        magnitude = np.exp(np.interp(np.log(f), np.log(table_f), np.log(np.abs(table_z))))
+        angle = np.interp(np.log(f), np.log(table_f), np.unwrap(np.angle(table_z)))
+        return magnitude * np.exp(1j * angle)
+    s = 2j * np.pi * np.asarray(f)
+    return impedance(s, p["r1"], p["c1"], p["c2"], p["r3"], p["c3"] + p["cvar"])
+
+
 def open_loop(f, p):
     s = 2j * np.pi * f
-    z = impedance(s, p["r1"], p["c1"], p["c2"], p["r3"], p["c3"] + p["cvar"])
+    z = filter_z(f, p)
     g = p["icp"] / (2 * np.pi) * z * 2 * np.pi * p["kvco"] / s / p["n"]
     if p["fref"] > 0:
         g = g * np.exp(-s / (2 * p["fref"]))
@@ -45,8 +57,7 @@ def crossover(p):
     fc = float(np.exp(0.5 * (low + high)))
 
     # sum the angles factor by factor, so nothing wraps past -180 deg
-    s = 2j * np.pi * fc
-    z = impedance(s, p["r1"], p["c1"], p["c2"], p["r3"], p["c3"] + p["cvar"])
+    z = filter_z(fc, p)
     delay = np.degrees(np.pi * fc / p["fref"]) if p["fref"] > 0 else 0.0
     margin = 180 + np.degrees(np.angle(z)) - 90 - delay
     return fc, float(margin)
@@ -66,6 +77,147 @@ def corners(p, kvcos, spread, cvars, icp_tracks_r):
         if icp_tracks_r:
             case["icp"] = p["icp"] / r_scale
         yield case, r_scale, c_scale
+
+
+# source kinds and their units: phase at the output (rad^2/Hz), frequency at the output (Hz^2/Hz),
+# voltage on vctrl (V^2/Hz), current into vcp (A^2/Hz), time at the PFD input (s^2/Hz)
+KINDS = ("vco_phase", "vco_frequency", "vctrl_voltage", "pump_current", "input_time")
+
+
+def noise_transfer(kind, f, p):
+    """|transfer|^2 from a source of this kind to the output phase in rad."""
+    f = np.asarray(f, dtype=float)
+    g = open_loop(f, p)
+    high_pass = np.abs(1 / (1 + g)) ** 2
+    if kind == "vco_phase":
+        return high_pass
+    if kind == "vco_frequency":
+        return high_pass / f ** 2
+    if kind == "vctrl_voltage":
+        return high_pass * (p["kvco"] / f) ** 2
+    if kind == "pump_current":
+        return high_pass * np.abs(filter_z(f, p) * p["kvco"] / f) ** 2
+    if kind == "input_time":
+        return np.abs(p["n"] * g / (1 + g)) ** 2 * (2 * np.pi * p["fref"]) ** 2
+    raise ValueError(f"unknown noise source kind {kind!r}")
+
+
+def integrate_psd(f, psd, low, high):
+    """Integral of a spectrum from low to high, each interval taken as a power law."""
+    f = np.asarray(f, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if f[0] > low or f[-1] < high:
+        raise ValueError(f"spectrum covers {f[0]:g}-{f[-1]:g} Hz, not {low:g}-{high:g} Hz")
+    if np.any(psd < 0) or np.any(np.diff(f) <= 0):
+        raise ValueError("a spectrum needs rising frequencies and no negative density")
+    grid = np.unique(np.concatenate(([low, high], f[(f > low) & (f < high)])))
+    values = np.exp(np.interp(np.log(grid), np.log(f), np.log(np.maximum(psd, 1e-300))))
+    total = 0.0
+    for fa, fb, sa, sb in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        k = np.log(sb / sa) / np.log(fb / fa)
+        if abs(k + 1) < 1e-9:
+            total += sa * fa * np.log(fb / fa)
+        else:
+            total += sa * fa / (k + 1) * ((fb / fa) ** (k + 1) - 1)
+    return float(total)
+
+
+def read_sources(path):
+    """Sources file: 'source NAME KIND' lines, a 'freq NAME ...' header, then rows of numbers."""
+    kinds = {}
+    names = None
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            if fields[0] == "source":
+                if len(fields) != 3 or fields[2] not in KINDS:
+                    raise ValueError(f"{path}:{number}: bad source line {line.strip()!r}")
+                kinds[fields[1]] = fields[2]
+            elif fields[0] == "freq":
+                names = fields[1:]
+                if sorted(names) != sorted(kinds):
+                    raise ValueError(f"{path}:{number}: columns {names} do not match sources {sorted(kinds)}")
+            else:
+                if names is None or len(fields) != len(names) + 1:
+                    raise ValueError(f"{path}:{number}: expected {0 if names is None else len(names) + 1} numbers")
+                try:
+                    values = [float(x) for x in fields]
+                except ValueError:
+                    raise ValueError(f"{path}:{number}: non-numeric field in {line.strip()!r}") from None
+                if not all(np.isfinite(values)):
+                    raise ValueError(f"{path}:{number}: non-finite field in {line.strip()!r}")
+                rows.append(values)
+    if names is None or len(rows) < 2:
+        raise ValueError(f"{path}: no sources or fewer than two rows")
+    table = np.array(rows)
+    return table[:, 0], {name: (kinds[name], table[:, i + 1]) for i, name in enumerate(names)}
+
+
+def read_z(path):
+    """Filter table: rows of 'freq re(z) im(z)' in ohms."""
+    table = np.loadtxt(path, comments="#", ndmin=2)
+    if table.shape[1] != 3 or len(table) < 2 or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: expected rows of three finite numbers")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def output_noise(freqs, sources, p, grid):
+    """Output phase noise of each source in rad^2/Hz on the grid."""
+    result = {}
+    for name, (kind, psd) in sources.items():
+        values = np.exp(np.interp(np.log(grid), np.log(freqs), np.log(np.maximum(psd, 1e-300))))
+        result[name] = values * noise_transfer(kind, grid, p)
+    return result
+
+
+def jitter_main(argv):
+    parser = argparse.ArgumentParser(prog="budget.py jitter",
+                                     description="integrated jitter from noise sources through the closed loop")
+    parser.add_argument("sources", help="sources file written by model/jitter.tcl")
+    parser.add_argument("--kvco", type=float, required=True, help="VCO gain in Hz/V")
+    parser.add_argument("--icp", type=float, required=True, help="pump current in A")
+    parser.add_argument("--z", help="filter table, freq re im (ohm); default the first-cut values")
+    parser.add_argument("--cvar", type=float, default=0.5e-12, help="varactor load without --z")
+    parser.add_argument("--n", type=float, default=32)
+    parser.add_argument("--fref", type=float, default=125e6)
+    parser.add_argument("--f0", type=float, default=4.0e9, help="output frequency in Hz")
+    parser.add_argument("--low", type=float, default=10e3)
+    parser.add_argument("--high", type=float, default=40e6)
+    parser.add_argument("--table", help="write output phase noise per source in dBc/Hz")
+    args = parser.parse_args(argv)
+
+    p = dict(icp=args.icp, kvco=args.kvco, n=args.n, fref=args.fref, cvar=args.cvar,
+             r1=13e3, c1=40e-12, c2=1.0e-12, r3=2e3, c3=0.3e-12)
+    if args.z:
+        p["z"] = read_z(args.z)
+    freqs, sources = read_sources(args.sources)
+    fc, margin = crossover(p)
+    grid = np.logspace(np.log10(args.low), np.log10(args.high), 400)
+    noise = output_noise(freqs, sources, p, grid)
+
+    print("note: jitter is an estimate from simulated sensitivities and device noise, "
+          f"integrated {args.low:g}-{args.high:g} Hz through the closed loop (model)")
+    print(f"loop_fc_mhz = {fc / 1e6:.4f}")
+    print(f"loop_pm_deg = {margin:.2f}")
+    total = 0.0
+    for name, values in noise.items():
+        variance = integrate_psd(grid, values, args.low, args.high)
+        total += variance
+        print(f"jitter_{name}_ps = {np.sqrt(variance) / (2 * np.pi * args.f0) * 1e12:.4f}")
+    print(f"jitter_ps = {np.sqrt(total) / (2 * np.pi * args.f0) * 1e12:.4f}")
+
+    if args.table:
+        names = list(noise)
+        with open(args.table, "w") as handle:
+            handle.write("freq " + " ".join(names) + " total\n")
+            for i, f in enumerate(grid):
+                values = [noise[name][i] for name in names]
+                cells = [10 * np.log10(max(v / 2, 1e-300)) for v in values + [sum(values)]]
+                handle.write(f"{f:.6e} " + " ".join(f"{c:.3f}" for c in cells) + "\n")
+    return 0
 
 
 def main(argv=None):
@@ -118,4 +270,10 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["jitter"]:
+        try:
+            sys.exit(jitter_main(sys.argv[2:]))
+        except (OSError, ValueError) as error:
+            print(f"budget.py jitter: {error}", file=sys.stderr)
+            sys.exit(1)
     sys.exit(main())

@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import budget  # noqa: E402
+import numpy as np  # noqa: E402
 
 # Second-order loop, C1 and R1 alone: G = K (1 + s R1 C1) / (s^2 C1) with K = Icp Kvco / N.
 # With wc R1 C1 = 1 the margin is atan(1) = 45 deg and |G(wc)| = 1 needs K/C1 = wc^2/sqrt(2).
@@ -38,5 +39,71 @@ assert abs(budget.impedance(s, r1, c1, c2, r3, c3) / expected - 1) < 1e-12
 with contextlib.redirect_stdout(io.StringIO()):
     assert budget.main(["--check"]) == 0
     assert budget.main(["--check", "--icp", "50e-6"]) == 1
+
+# ---- noise budget ----------------------------------------------------------------------
+
+cases = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+# White phase noise over 10 kHz-40 MHz integrates to S0 times the band, and 1/f^2 to A (1/a - 1/b)
+f = np.logspace(3, 9, 61)
+assert abs(budget.integrate_psd(f, np.full_like(f, 1e-14), 1e4, 40e6) / (1e-14 * (40e6 - 1e4)) - 1) < 1e-12
+found = budget.integrate_psd(f, 1e-2 / f ** 2, 1e4, 40e6)
+assert abs(found / (1e-2 * (1 / 1e4 - 1 / 40e6)) - 1) < 1e-9, found
+
+# A band outside the spectrum and a negative density must fail
+for bad in (lambda: budget.integrate_psd(f, 1 / f, 1e2, 1e6),
+            lambda: budget.integrate_psd(f, -1 / f, 1e4, 1e6)):
+    try:
+        bad()
+    except ValueError:
+        pass
+    else:
+        raise AssertionError("integrate_psd accepted a bad spectrum")
+
+# First-order loop from a plain resistor: G = wc/s with wc = Icp R Kvco / N, so at fc both the
+# low-pass and the high-pass transfer are 1/2 and the tuning transfer is Kvco^2 / (2 fc^2).
+fc = 2e6
+icp, kvco, n = 100e-6, 100e6, 32
+r = 2 * np.pi * fc * n / (icp * kvco)
+table = (np.array([1.0, 1e12]), np.array([r, r], dtype=complex))
+first_order = dict(icp=icp, kvco=kvco, n=n, fref=0, z=table)
+assert abs(budget.noise_transfer("vco_phase", fc, first_order) - 0.5) < 1e-9
+assert abs(budget.noise_transfer("vctrl_voltage", fc, first_order) / (kvco ** 2 / fc ** 2 / 2) - 1) < 1e-9
+assert abs(budget.noise_transfer("vco_frequency", fc, first_order) * fc ** 2 - 0.5) < 1e-9
+lowpass = budget.noise_transfer("pump_current", fc, first_order) / (r * kvco / fc) ** 2
+assert abs(lowpass - 0.5) < 1e-9, lowpass
+assert budget.noise_transfer("vco_phase", fc / 100, first_order) < 1e-3
+assert budget.noise_transfer("vco_phase", fc * 100, first_order) > 0.999
+
+# White VCO phase noise S0 through that high-pass: S0 (b - a - fc (atan(b/fc) - atan(a/fc)))
+grid = np.logspace(4, np.log10(40e6), 400)
+values = 1e-15 * budget.noise_transfer("vco_phase", grid, first_order)
+expected = 1e-15 * (40e6 - 1e4 - fc * (np.arctan(40e6 / fc) - np.arctan(1e4 / fc)))
+assert abs(budget.integrate_psd(grid, values, 1e4, 40e6) / expected - 1) < 1e-3
+
+# Input time noise at 125 MHz reaches the output N times larger inside the band
+with_ref = dict(first_order, fref=125e6)
+inside = budget.noise_transfer("input_time", 1e3, with_ref)
+assert abs(inside / (n * 2 * np.pi * 125e6) ** 2 - 1) < 1e-4, inside
+
+# End to end on a case file: every figure printed, and the RSS of the parts is the total
+out = io.StringIO()
+with contextlib.redirect_stdout(out):
+    assert budget.jitter_main([os.path.join(cases, "noise_sources.txt"), "--kvco", "150e6",
+                               "--icp", "200e-6"]) == 0
+figures = dict(line.split(" = ") for line in out.getvalue().splitlines() if " = " in line)
+parts = [float(v) for k, v in figures.items() if k.startswith("jitter_") and k != "jitter_ps"]
+assert len(parts) == 3, figures
+assert abs(math.sqrt(sum(x * x for x in parts)) / float(figures["jitter_ps"]) - 1) < 1e-3
+assert "estimate" in out.getvalue()
+
+# A garbled sources file, an unknown kind and a missing file must fail
+for name in ("noise_garbled.txt", "noise_kind.txt", "noise_missing.txt"):
+    try:
+        budget.read_sources(os.path.join(cases, name))
+    except (OSError, ValueError):
+        pass
+    else:
+        raise AssertionError(f"read_sources accepted {name}")
 
 print("test_budget: all passed")
