@@ -1,0 +1,737 @@
+#!/usr/bin/env tclsh
+# jitter: integrated jitter estimate of the loop from simulated sensitivities and device noise
+
+package require Tcl 8.6
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench loop.tcl]
+source [file join $here .. scripts measure.tcl]
+
+namespace eval jitter {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable fref 125e6
+    variable ndiv 32
+    variable band_low 1e4
+    variable band_high 40e6
+
+    # Impulse run: kicks of kick_q coulomb into tp, each moved by a golden-ratio share of a
+    # 4 GHz cycle, so they spread over the cycle even when the oscillator is off 4 GHz.
+    variable timing {
+        settle 30e-9 kicks 24 first 42e-9 spacing 5e-9 walk 250e-12 kick_q 20e-15 kick_width 20e-12
+        pre 3.2e-9 guard 0.15e-9 post_start 1.8e-9 post_end 4.8e-9
+        window 10e-9 step_settle 8e-9 vbv_settle 50e-9 vbv_window 15e-9
+        dv 0.05 ivbv 30e-6 tstep 5e-12
+    }
+    variable points 12
+}
+
+# least-squares line through the points, returns {intercept slope}
+proc jitter::line_fit {xs ys} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} {
+        error "jitter: a line fit needs two or more equal-length points, got $n and [llength $ys]"
+    }
+    set sx 0.0; set sy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    set mx [expr {$sx / $n}]
+    set my [expr {$sy / $n}]
+    set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+    }
+    if {$sxx == 0} {
+        error "jitter: a line fit needs two distinct abscissae"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list [expr {$my - $slope * $mx}] $slope]
+}
+
+# crossings inside [t0, t1] with their running index in the whole list
+proc jitter::indexed {edges t0 t1} {
+    set ns {}
+    set ts {}
+    set i 0
+    foreach t $edges {
+        if {$t >= $t0 && $t <= $t1} {
+            lappend ns $i
+            lappend ts $t
+        }
+        incr i
+    }
+    return [list $ns $ts]
+}
+
+# frequency from the rising crossings inside [t0, t1]
+proc jitter::frequency {edges t0 t1} {
+    lassign [jitter::indexed $edges $t0 $t1] ns ts
+    if {[llength $ts] < 4} {
+        error "jitter: [llength $ts] crossings between $t0 and $t1, too few for a frequency"
+    }
+    lassign [jitter::line_fit $ns $ts] a period
+    return [expr {1.0 / $period}]
+}
+
+# Phase step of each kick. The crossings before and after the kick are fitted as lines in the
+# cycle index, both are read at the kick's own index, and the later crossing gives a positive
+# delay. Returns {phase delay} pairs, phase in cycles after a rising crossing of tp - tn.
+proc jitter::kick_delays {edges kicks pre guard postStart postEnd} {
+    set result {}
+    foreach tk $kicks {
+        lassign [jitter::indexed $edges [expr {$tk - $pre}] [expr {$tk - $guard}]] n0 t0
+        lassign [jitter::indexed $edges [expr {$tk + $postStart}] [expr {$tk + $postEnd}]] n1 t1
+        if {[llength $t0] < 4 || [llength $t1] < 4} {
+            error "jitter: kick at $tk has [llength $t0] crossings before and [llength $t1] after"
+        }
+        lassign [jitter::line_fit $n0 $t0] a0 p0
+        lassign [jitter::line_fit $n1 $t1] a1 p1
+        set index [expr {($tk - $a0) / $p0}]
+        set phase [expr {$index - floor($index)}]
+        set delay [expr {$a1 + $p1 * $index - $tk}]
+        lappend result [list $phase $delay]
+    }
+    return $result
+}
+
+# values of a periodic function sampled at phases (cycles), linearly interpolated on the grid
+# 0, 1/m ... (m-1)/m with wrap-around
+proc jitter::resample {pairs m} {
+    if {[llength $pairs] < 3} {
+        error "jitter: [llength $pairs] samples are too few to resample a cycle"
+    }
+    set sorted [lsort -real -index 0 $pairs]
+    set first [lindex $sorted 0]
+    set last [lindex $sorted end]
+    set padded [list [list [expr {[lindex $last 0] - 1.0}] [lindex $last 1]] {*}$sorted \
+        [list [expr {[lindex $first 0] + 1.0}] [lindex $first 1]]]
+    set result {}
+    set k 0
+    for {set j 0} {$j < $m} {incr j} {
+        set x [expr {double($j) / $m}]
+        while {[lindex $padded $k+1 0] < $x} {
+            incr k
+        }
+        lassign [lindex $padded $k] xa ya
+        lassign [lindex $padded $k+1] xb yb
+        if {$xb == $xa} {
+            lappend result $ya
+        } else {
+            lappend result [expr {$ya + ($yb - $ya) * ($x - $xa) / ($xb - $xa)}]
+        }
+    }
+    return $result
+}
+
+# ascii raw file of one plot: dict of vector name to list of values
+proc jitter::read_raw {file} {
+    if {![file isfile $file]} {
+        error "jitter: no such file: $file"
+    }
+    set f [open $file]
+    set text [read $f]
+    close $f
+    if {![regexp {No\. Variables:\s*(\d+)} $text -> count] || ![regexp {No\. Points:\s*(\d+)} $text -> rows]} {
+        error "jitter: $file is not an ascii raw file"
+    }
+    set start [string first "\nVariables:" $text]
+    set values [string first "\nValues:" $text]
+    if {$start < 0 || $values < 0} {
+        error "jitter: $file has no variable or value section"
+    }
+    set names {}
+    foreach line [split [string range $text [expr {$start + 11}] $values] \n] {
+        if {[llength $line] >= 2} {
+            lappend names [lindex $line 1]
+        }
+    }
+    if {[llength $names] != $count} {
+        error "jitter: $file lists [llength $names] of $count variables"
+    }
+    set numbers [string range $text [expr {$values + 8}] end]
+    if {[llength $numbers] != $rows * ($count + 1)} {
+        error "jitter: $file holds [llength $numbers] numbers, expected [expr {$rows * ($count + 1)}]"
+    }
+    set result [dict create]
+    foreach name $names {
+        dict set result $name {}
+    }
+    set i 0
+    foreach number $numbers {
+        set column [expr {$i % ($count + 1)}]
+        if {$column > 0} {
+            if {![string is double -strict $number] || [string match -nocase *n* $number]} {
+                error "jitter: $file has a non-numeric value \"$number\""
+            }
+            dict lappend result [lindex $names $column-1] $number
+        }
+        incr i
+    }
+    return $result
+}
+
+# Device name of a noise vector, or "" for a part of a device or a total. MOSFETs give
+# onoise.m.PATH.mMODEL with .id, .1overf ... parts; resistors and bipolars give onoise_r.PATH
+# and onoise_q.PATH with _thermal, _1overf, _ib ... parts.
+proc jitter::device {vector} {
+    if {[regexp {^onoise\.m\.(.+)\.m[^.]+$} $vector -> path]} {
+        return $path
+    }
+    if {[regexp {^onoise_[rq]\.(.+)$} $vector -> path]
+        && ![regexp {_(thermal|1overf|ib|ic|rb|rc|re)$} $path]} {
+        return $path
+    }
+    return ""
+}
+
+# squared noise summed by group of devices; groups maps an instance prefix to a group, and
+# devices that match no prefix go to the group named by other
+proc jitter::groups {raw groups other} {
+    set result [dict create]
+    set n [llength [dict get $raw frequency]]
+    foreach {prefix group} $groups {
+        dict set result $group [lrepeat $n 0.0]
+    }
+    dict set result $other [lrepeat $n 0.0]
+    dict for {vector values} $raw {
+        set path [jitter::device $vector]
+        if {$path eq ""} {
+            continue
+        }
+        set target $other
+        foreach {prefix group} $groups {
+            if {[string match $prefix* $path]} {
+                set target $group
+                break
+            }
+        }
+        set sum {}
+        foreach a [dict get $result $target] v $values {
+            lappend sum [expr {$a + $v * $v}]
+        }
+        dict set result $target $sum
+    }
+    return $result
+}
+
+# log-log value of a sampled spectrum at f
+proc jitter::at {freqs values f} {
+    set k 0
+    set last [expr {[llength $freqs] - 2}]
+    while {$k < $last && [lindex $freqs $k+1] < $f} {
+        incr k
+    }
+    set fa [lindex $freqs $k]
+    set fb [lindex $freqs $k+1]
+    set va [expr {max([lindex $values $k], 1e-300)}]
+    set vb [expr {max([lindex $values $k+1], 1e-300)}]
+    set x [expr {log($f / $fa) / log($fb / $fa)}]
+    return [expr {exp(log($va) + $x * (log($vb) - log($va)))}]
+}
+
+# loop::simulate, and then the lines that an analysis leaves when it stopped short
+proc jitter::simulate {deck name} {
+    set wall [loop::simulate $deck $name]
+    set log [file join [loop::env SIGNOFF_DIR] $name.log]
+    set f [open $log]
+    set text [read $f]
+    close $f
+    foreach pattern {aborted {without convergence} {has no AC value} {no such} {not found} {cannot}} {
+        if {[string match -nocase *$pattern* $text]} {
+            error "jitter: ngspice log $log contains \"$pattern\""
+        }
+    }
+    return $wall
+}
+
+# options: -kvco HZ_PER_V -icp A -band CODE -vctrl V -reset S
+proc jitter::options {argv} {
+    set known {-kvco kvco -icp icp -band band -vctrl vctrl -reset reset}
+    set result [dict create kvco "" icp "" band "" vctrl "" reset ""]
+    if {[llength $argv] % 2} {
+        error "jitter: options come in pairs, got \"$argv\""
+    }
+    foreach {flag value} $argv {
+        if {![dict exists $known $flag]} {
+            error "jitter: unknown option $flag (known: [dict keys $known])"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            error "jitter: $flag needs a positive number, got \"$value\""
+        }
+        dict set result [dict get $known $flag] $value
+    }
+    return $result
+}
+
+proc jitter::header {title} {
+    variable root
+    return [list "* $title" \
+        ".include [loop::env SIGNOFF_HEADER]" \
+        ".include [loop::env SIGNOFF_NETLIST]" \
+        [loop::kit_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1}] ""]
+}
+
+# kick times of the impulse run
+proc jitter::kick_times {} {
+    variable timing
+    dict with timing {}
+    set result {}
+    for {set k 0} {$k < $kicks} {incr k} {
+        set share [expr {fmod($k * 0.6180339887, 1.0)}]
+        lappend result [expr {$first + $k * $spacing + $share * $walk}]
+    }
+    return $result
+}
+
+# window starts of the impulse run, after the kicks
+proc jitter::schedule {} {
+    variable timing
+    dict with timing {}
+    set base [expr {[lindex [jitter::kick_times] end] + $spacing + $walk}]
+    set low [expr {$base + $window}]
+    set high [expr {$low + $step_settle + $window}]
+    set back [expr {$high + $step_settle + $window}]
+    return [dict create base $base low $low high $high back $back \
+        vbv [expr {$back + $vbv_settle}] stop [expr {$back + $vbv_settle + $vbv_window}]]
+}
+
+proc jitter::isf_deck {code vctrl vaac} {
+    variable root
+    variable timing
+    dict with timing {}
+    set s [jitter::schedule]
+
+    set lines [jitter::header "isf: oscillator kicks at $::env(SIGNOFF_CORNER), band $code"]
+    lappend lines ".param code=$code" ".include $root/bench/isf_osc.sp" ""
+
+    # vctrl through the filter: -dv and +dv for the local slope, then back
+    set v0 $vctrl
+    set edge 100e-12
+    set pwl [list 0 $v0]
+    foreach {t v} [list [dict get $s low] [expr {$v0 - $dv}] [dict get $s high] [expr {$v0 + $dv}] \
+                       [dict get $s back] $v0] {
+        lappend pwl [expr {$t - $step_settle}] [lindex $pwl end] [expr {$t - $step_settle + $edge}] $v
+    }
+    lappend lines "* tuning" "vcp vcp 0 pwl([join $pwl { }])"
+
+    # triangular kicks into tp
+    set peak [expr {2.0 * $kick_q / $kick_width}]
+    set pwl {0 0}
+    foreach t [jitter::kick_times] {
+        lappend pwl $t 0 [expr {$t + $kick_width / 2}] $peak [expr {$t + $kick_width}] 0
+    }
+    lappend lines "* charge kicks" "ikick 0 tp pwl([join $pwl { }])"
+
+    # current step into vbv for its tuning gain
+    set t [expr {[dict get $s back] - $step_settle}]
+    lappend lines "* vbv step" "ivbv 0 vbv pwl(0 0 $t 0 [expr {$t + $edge}] $ivbv)" ""
+
+    lappend lines ".ic v(xaac.vint)=$vaac v(vtail)=$vaac v(tp)=0.05 v(tn)=-0.05" \
+        ".ic v(vctrl)=$v0 v(vcp)=$v0 v(xlpf.zr)=$v0" \
+        ".options method=trap" \
+        ".tran $tstep [dict get $s stop] 0 $tstep" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
+        "save v(tp) v(tn) v(vctrl) v(vbv) v(xaac.vint)" "run" \
+        "let tp = v(tp)" "let tn = v(tn)" "let vctrl = v(vctrl)" "let vbv = v(vbv)" "let vint = v(xaac.vint)" \
+        "wrdata jitter_isf.txt tp tn vctrl vbv vint" "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# sensitivities from the impulse run
+proc jitter::isf_results {file} {
+    variable timing
+    variable points
+    dict with timing {}
+    set s [jitter::schedule]
+    set data [measure::read_columns $file {time tp tn vctrl vbv vint}]
+    set times [dict get $data time]
+    set vd {}
+    foreach p [dict get $data tp] n [dict get $data tn] {
+        lappend vd [expr {$p - $n}]
+    }
+    set edges [measure::crossings $times $vd 0.0 rise]
+
+    set r [dict create]
+    set base [dict get $s base]
+    dict set r f_start [jitter::frequency $edges $settle [expr {$settle + $window}]]
+    dict set r f0 [jitter::frequency $edges $base [expr {$base + $window}]]
+    foreach name {vctrl vbv vint} {
+        dict set r $name [measure::mean $times [dict get $data $name] $base [expr {$base + $window}]]
+    }
+    set vpk 0.0
+    foreach t $times v $vd {
+        if {$t >= $base && $t <= $base + $window && abs($v) > $vpk} {
+            set vpk [expr {abs($v)}]
+        }
+    }
+    dict set r vpk $vpk
+
+    # local Kvco from the two vctrl steps
+    foreach side {low high} {
+        set t0 [dict get $s $side]
+        set fs($side) [jitter::frequency $edges $t0 [expr {$t0 + $window}]]
+        set vs($side) [measure::mean $times [dict get $data vctrl] $t0 [expr {$t0 + $window}]]
+    }
+    dict set r kvco [expr {($fs(high) - $fs(low)) / ($vs(high) - $vs(low))}]
+
+    # vbv gain from the current step, against the run before the steps
+    set t0 [dict get $s vbv]
+    set t1 [expr {$t0 + $vbv_window}]
+    set fv [jitter::frequency $edges $t0 $t1]
+    set vv [measure::mean $times [dict get $data vbv] $t0 $t1]
+    dict set r dvbv [expr {$vv - [dict get $r vbv]}]
+    dict set r kvbv [expr {($fv - [dict get $r f0]) / ($vv - [dict get $r vbv])}]
+
+    # delay per coulomb over the cycle
+    set pairs {}
+    foreach pair [jitter::kick_delays $edges [jitter::kick_times] $pre $guard $post_start $post_end] {
+        lassign $pair phase delay
+        lappend pairs [list $phase [expr {$delay / $kick_q}]]
+    }
+    dict set r kicks $pairs
+
+    # tank voltages at the noise points, over the first whole cycle after the base window opens
+    set period [expr {1.0 / [dict get $r f0]}]
+    set start ""
+    foreach t $edges {
+        if {$t > $base + $period} {
+            set start $t
+            break
+        }
+    }
+    set bias {}
+    for {set j 0} {$j < $points} {incr j} {
+        set t [expr {$start + $j * $period / $points}]
+        lappend bias [list [measure::value_at $times [dict get $data tp] $t] \
+                           [measure::value_at $times [dict get $data tn] $t]]
+    }
+    dict set r bias $bias
+    return $r
+}
+
+# noise of the tank currents at each bias point of the cycle, with vint held, and the
+# frequency noise of the varactor gates
+proc jitter::osc_noise_deck {code vctrl vint bias kvco kvbv} {
+    variable root
+    set lines [jitter::header "noise_osc: tank noise at $::env(SIGNOFF_CORNER), band $code"]
+    lappend lines ".param code=$code ka=0 kb=0" ".include $root/bench/isf_osc.sp" "" \
+        "* tuning and the held tank and integrator; vfi drives vint for its transfer" \
+        "vcp vcp 0 $vctrl" "vfp tp 0 dc 0" "vfn tn 0 dc 0" "vfi xaac.vint 0 dc $vint ac 1" "" \
+        "* tank currents, differential and common, and the frequency from the gates in Hz" \
+        "bd nd 0 v = 0.5*i(vfp) - 0.5*i(vfn)" \
+        "bc nc 0 v = 0.5*i(vfp) + 0.5*i(vfn)" \
+        "bt nt 0 v = kb*(v(xvar.gbp) + v(xvar.gbn)) + ka*(v(xvar.gap) + v(xvar.gan))" ""
+
+    # group a gates sit at ra vbv, so vctrl and vbv give the two gate gains
+    lappend lines ".control" "set num_threads=1" "set filetype=ascii" "option sparse" \
+        "op" "let ra = v(xvar.vba) / v(vbv)" \
+        "let ka = -($kvco + $kvbv) / (2 * (1 - ra))" "let kb = -$kvco / 2 - ka" \
+        {echo "gate_ratio $&ra $&ka $&kb"} \
+        {alterparam ka = $&ka} {alterparam kb = $&kb} "reset"
+    set j 0
+    foreach point $bias {
+        lassign $point tp tn
+        lappend lines "alter vfp dc = $tp" "alter vfn dc = $tn"
+        foreach mode {d c} {
+            lappend lines "noise v(n$mode) vfi dec 4 1e4 1e10 1" "setplot previous" \
+                "write jitter_osc_${mode}_$j.raw"
+        }
+        lappend lines "ac lin 1 1e4 1e4" \
+            "let hd = 0.5 * real(i(vfp)) - 0.5 * real(i(vfn))" \
+            "let hc = 0.5 * real(i(vfp)) + 0.5 * real(i(vfn))" \
+            "echo \"vint_gain $j \$&hd \$&hc\""
+        incr j
+    }
+    lappend lines "alter vfp dc = 0" "alter vfn dc = 0" \
+        "noise v(nt) vfi dec 4 1e4 1e10 1" "setplot previous" \
+        "write jitter_tune.raw" "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# pump current in each state, and its noise with both switches on and with both off
+proc jitter::pump_deck {vcp} {
+    variable root
+    set lines [jitter::header "noise_cp: pump states at $::env(SIGNOFF_CORNER)"]
+    lappend lines ".param vcp0=$vcp up=0 dn=0" ".include $root/bench/noise_cp.sp" "" \
+        ".control" "set num_threads=1" "set filetype=ascii" "option sparse"
+    foreach {up dn name} {1 0 up 0 1 dn} {
+        lappend lines "alterparam up = $up" "alterparam dn = $dn" "reset" "op" \
+            "let i$name = i(vfcp)" "echo \"pump_$name \$&i$name\""
+    }
+    foreach {up dn name} {1 1 on 0 0 off} {
+        lappend lines "alterparam up = $up" "alterparam dn = $dn" "reset" "op" \
+            "noise v(nout) vfcp dec 4 1e3 1e9 1" "setplot previous" "write jitter_cp_$name.raw"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# filter noise on vctrl and the pump current to vctrl transimpedance
+proc jitter::filter_deck {vcp} {
+    variable root
+    set lines [jitter::header "noise_lpf: filter at $::env(SIGNOFF_CORNER)"]
+    lappend lines ".param vcp0=$vcp" ".include $root/bench/noise_lpf.sp" "" \
+        ".control" "set num_threads=1" "set filetype=ascii" "set wr_singlescale" "set wr_vecnames" \
+        "option sparse" "option numdgt=10" \
+        "noise v(vctrl) iin dec 4 1e3 1e9 1" "setplot previous" "write jitter_lpf.raw" \
+        "ac dec 10 1e3 1e9" "let zr = real(v(vctrl))" "let zi = imag(v(vctrl))" \
+        "wrdata jitter_z.txt zr zi" "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# "key value ..." lines that a run echoed into its log
+proc jitter::log_lines {log key} {
+    set f [open $log]
+    set text [read $f]
+    close $f
+    set result {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq $key} {
+            set values [lrange $line 1 end]
+            foreach value $values {
+                if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                    error "jitter: $log has \"$line\""
+                }
+            }
+            lappend result $values
+        }
+    }
+    if {[llength $result] == 0} {
+        error "jitter: $log has no $key line"
+    }
+    return $result
+}
+
+proc jitter::mean {values} {
+    set sum 0.0
+    foreach v $values {
+        set sum [expr {$sum + $v}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Output phase noise of the oscillator from the impulse sensitivity and the tank currents at
+# each point of the cycle, rad^2/Hz at each frequency of freqs. The cycle average of g*i takes
+# the baseband noise, its variance the noise near the carrier's harmonics, read at f0.
+proc jitter::isf_phase {gd gc sd sc freqs f0} {
+    set m [llength $gd]
+    set result {}
+    foreach f $freqs {
+        set total 0.0
+        foreach g [list $gd $gc] s [list $sd $sc] {
+            set low {}
+            set high {}
+            for {set j 0} {$j < $m} {incr j} {
+                set gj [lindex $g $j]
+                lappend low [expr {$gj * sqrt([jitter::at $freqs [lindex $s $j] $f])}]
+                lappend high [expr {$gj * sqrt([jitter::at $freqs [lindex $s $j] $f0])}]
+            }
+            set mh [jitter::mean $high]
+            set variance 0.0
+            foreach h $high {
+                set variance [expr {$variance + ($h - $mh) ** 2 / $m}]
+            }
+            set total [expr {$total + [jitter::mean $low] ** 2 + $variance}]
+        }
+        lappend result [expr {$total * ($f0 / $f) ** 2}]
+    }
+    return $result
+}
+
+proc jitter::main {argv} {
+    variable root
+    variable fref
+    variable points
+    set dir [loop::env SIGNOFF_DIR]
+    set corner [loop::env SIGNOFF_CORNER]
+    set opts [jitter::options $argv]
+    set preset [loop::preset $corner]
+    set code [expr {[dict get $opts band] ne "" ? int([dict get $opts band]) : [dict get $preset code]}]
+    set vctrl [expr {[dict get $opts vctrl] ne "" ? [dict get $opts vctrl] : [dict get $preset vctrl]}]
+    puts "note: jitter is an estimate from simulated sensitivities and device noise (schematic\
+        sensitivities and noise at $corner, integrated 10 kHz-40 MHz through the loop model)"
+
+    # impulse sensitivity, Kvco and the vbv gain in one transient
+    set wall [jitter::simulate [jitter::isf_deck $code $vctrl [dict get $preset vaac]] jitter_isf]
+    set isf [jitter::isf_results [file join $dir jitter_isf.txt]]
+    jitter::estimate $isf $opts $code $vctrl [list isf $wall]
+}
+
+# the noise runs and the budget, after the impulse run
+proc jitter::estimate {isf opts code vctrl walls} {
+    variable root
+    variable fref
+    variable points
+    set dir [loop::env SIGNOFF_DIR]
+    set corner [loop::env SIGNOFF_CORNER]
+    array set wall $walls
+    set f0 [dict get $isf f0]
+    puts "band = $code"
+    puts [format "vctrl_v = %.4f" [dict get $isf vctrl]]
+    puts [format "f_osc_ghz = %.5f" [expr {$f0 / 1e9}]]
+    puts [format "vpk_v = %.4f" [dict get $isf vpk]]
+    puts [format "kvco_meas_mhz_v = %.2f" [expr {[dict get $isf kvco] / 1e6}]]
+    puts [format "kvbv_mhz_v = %.2f" [expr {[dict get $isf kvbv] / 1e6}]]
+    set kvco [expr {[dict get $opts kvco] ne "" ? [dict get $opts kvco] : [dict get $isf kvco]}]
+    puts [format "kvco_mhz_v = %.2f" [expr {$kvco / 1e6}]]
+    puts "note: Kvco [expr {[dict get $opts kvco] ne "" ? "given as an option" : "measured in the impulse run"}]"
+
+    set gp [jitter::resample [dict get $isf kicks] $points]
+    set gd {}
+    set gc {}
+    for {set j 0} {$j < $points} {incr j} {
+        set opposite [lindex $gp [expr {($j + $points / 2) % $points}]]
+        lappend gd [expr {[lindex $gp $j] - $opposite}]
+        lappend gc [expr {[lindex $gp $j] + $opposite}]
+    }
+    set rms 0.0
+    foreach g $gp {
+        set rms [expr {$rms + $g * $g / $points}]
+    }
+    puts [format "isf_rms_ps_fc = %.4f" [expr {sqrt($rms) * 1e-3}]]
+    puts [format "isf_mean_ps_fc = %.4f" [expr {[jitter::mean $gp] * 1e-3}]]
+
+    # tank noise at each point of the cycle, and the gates' frequency noise
+    set deck [jitter::osc_noise_deck $code $vctrl [dict get $isf vint] [dict get $isf bias] \
+        [dict get $isf kvco] [dict get $isf kvbv]]
+    set wall(osc) [jitter::simulate $deck jitter_osc]
+    set log [file join $dir jitter_osc.log]
+    set vintGain [lsort -integer -index 0 [jitter::log_lines $log vint_gain]]
+    set oscGroups {xbias bias xcoil vco xbank vco xvar vco xcore vco xaac vco xbuf vco xdiv4 vco}
+    foreach mode {d c} {
+        for {set j 0} {$j < $points} {incr j} {
+            set raw [jitter::read_raw [file join $dir jitter_osc_${mode}_$j.raw]]
+            set freqs [dict get $raw frequency]
+            dict for {group values} [jitter::groups $raw $oscGroups vco] {
+                lappend s($group,$mode) $values
+            }
+        }
+    }
+    set grid {}
+    foreach f $freqs {
+        if {$f <= 1.0001e8} {lappend grid $f}
+    }
+    set columns(vco_devices) [list vco_phase [jitter::isf_phase $gd $gc $s(vco,d) $s(vco,c) $grid $f0]]
+    set columns(bias_osc) [list vco_phase [jitter::isf_phase $gd $gc $s(bias,d) $s(bias,c) $grid $f0]]
+
+    # vint pushing through the tail, from the tank current per volt of vint
+    set push 0.0
+    foreach row $vintGain {
+        lassign $row j hd hc
+        set push [expr {$push + ([lindex $gd $j] * $hd + [lindex $gc $j] * $hc) / $points}]
+    }
+    puts [format "kvint_mhz_v = %.2f" [expr {-$f0 * $push / 1e6}]]
+
+    set tune [jitter::read_raw [file join $dir jitter_tune.raw]]
+    set tuneGroups [jitter::groups $tune {xbias vbv xvar varactor} varactor]
+    set tuneFreqs [dict get $tune frequency]
+    foreach {name group} {vco_vbv vbv vco_varactor_bias varactor} {
+        set values {}
+        foreach f $grid {
+            lappend values [jitter::at $tuneFreqs [dict get $tuneGroups $group] $f]
+        }
+        set columns($name) [list vco_frequency $values]
+    }
+    puts [format "vbv_nv_100k = %.2f" [expr {sqrt([jitter::at $tuneFreqs [dict get $tuneGroups vbv] 1e5]) / abs([dict get $isf kvbv]) * 1e9}]]
+
+    # pump states and the on-time of both currents in lock
+    set wall(pump) [jitter::simulate [jitter::pump_deck $vctrl] jitter_cp]
+    set log [file join $dir jitter_cp.log]
+    set icpUp [lindex [jitter::log_lines $log pump_up] 0 0]
+    set icpDn [expr {-[lindex [jitter::log_lines $log pump_dn] 0 0]}]
+    puts [format "icp_up_ua = %.2f" [expr {$icpUp * 1e6}]]
+    puts [format "icp_dn_ua = %.2f" [expr {$icpDn * 1e6}]]
+    set icp [expr {[dict get $opts icp] ne "" ? [dict get $opts icp] : 0.5 * ($icpUp + $icpDn)}]
+    puts "note: Icp [expr {[dict get $opts icp] ne "" ? "given as an option" : "from the pump's operating point at vctrl"}]"
+    set reset [expr {[dict get $opts reset] ne "" ? [dict get $opts reset] : 250e-12}]
+    puts "note: reset pulse [expr {[dict get $opts reset] ne "" ? "given as an option" : "at the 250 ps top of its design window"}]"
+    puts [format "reset_ps = %.1f" [expr {$reset * 1e12}]]
+    set duty [expr {$reset * $fref}]
+    foreach state {on off} {
+        set raw [jitter::read_raw [file join $dir jitter_cp_$state.raw]]
+        set pumpFreqs [dict get $raw frequency]
+        set pump($state) [jitter::groups $raw {xbias bias} pump]
+    }
+    foreach {name group} {pump pump bias_icp bias} {
+        set values {}
+        foreach f $grid {
+            lappend values [expr {$duty * [jitter::at $pumpFreqs [dict get $pump(on) $group] $f]
+                                  + (1 - $duty) * [jitter::at $pumpFreqs [dict get $pump(off) $group] $f]}]
+        }
+        set columns($name) [list pump_current $values]
+    }
+
+    # filter noise and transimpedance
+    set wall(filter) [jitter::simulate [jitter::filter_deck $vctrl] jitter_lpf]
+    set raw [jitter::read_raw [file join $dir jitter_lpf.raw]]
+    set filterGroups [jitter::groups $raw {xlpf filter} other]
+    set values {}
+    foreach f $grid {
+        lappend values [jitter::at [dict get $raw frequency] [dict get $filterGroups filter] $f]
+    }
+    set columns(filter) [list vctrl_voltage $values]
+    set z [measure::read_columns [file join $dir jitter_z.txt] {frequency zr zi}]
+    set zfile [file join $dir jitter_z_table.txt]
+    set f [open $zfile w]
+    foreach fz [dict get $z frequency] re [dict get $z zr] im [dict get $z zi] {
+        puts $f "$fz $re $im"
+    }
+    close $f
+
+    # sources through the closed loop
+    set sources [file join $dir jitter_sources.txt]
+    set names [lsort [array names columns]]
+    set f [open $sources w]
+    puts $f "# noise sources at $corner, band $code, from model/jitter.tcl"
+    foreach name $names {
+        puts $f "source $name [lindex $columns($name) 0]"
+    }
+    puts $f "freq $names"
+    for {set i 0} {$i < [llength $grid]} {incr i} {
+        set row [list [lindex $grid $i]]
+        foreach name $names {
+            lappend row [lindex $columns($name) 1 $i]
+        }
+        puts $f $row
+    }
+    close $f
+    set table [file join $dir jitter_table.txt]
+    set output [exec python3 [file join $root model budget.py] jitter $sources --kvco $kvco --icp $icp \
+        --z $zfile --f0 $f0 --table $table]
+    set parts [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^jitter_(\w+)_ps = (\S+)$} $line -> name value]} {
+            dict set parts $name $value
+        } elseif {![regexp {^jitter_ps = } $line]} {
+            puts $line
+        }
+    }
+
+    # one figure a source of the noise table, then the parts and the total
+    set total 0.0
+    foreach {figure members} {vco {vco_devices vco_vbv vco_varactor_bias} pump {pump} filter {filter}
+                              bias {bias_icp bias_osc}} {
+        set sum 0.0
+        foreach member $members {
+            set sum [expr {$sum + [dict get $parts $member] ** 2}]
+        }
+        set total [expr {$total + $sum}]
+        puts [format "jitter_%s_ps = %.4f" $figure [expr {sqrt($sum)}]]
+    }
+    dict for {name value} $parts {
+        puts "jitter_part_${name}_ps = $value"
+    }
+    puts [format "jitter_ps = %.4f" [expr {sqrt($total)}]]
+    foreach name [array names wall] {
+        puts [format "wall_%s_s = %.0f" $name $wall($name)]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {jitter::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,148 @@
+# tests of the measurements in model/jitter.tcl
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model jitter.tcl]
+set cases [file join $root tests cases]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# rising crossings of a 4 GHz clock, every edge from the kick on moved by shift
+proc edges {count kick shift} {
+    set result {}
+    for {set n 0} {$n < $count} {incr n} {
+        set t [expr {$n * 250e-12}]
+        if {$t > $kick} {
+            set t [expr {$t + $shift}]
+        }
+        lappend result $t
+    }
+    return $result
+}
+
+# line_fit and frequency
+test fit-1 {a line comes back as intercept and slope} -body {
+    lassign [jitter::line_fit {0 1 2 3} {2 5 8 11}] a b
+    list [near $a 2 1e-12] [near $b 3 1e-12]
+} -result {1 1}
+
+test fit-2 {one point is no line} -body {
+    jitter::line_fit {1} {2}
+} -returnCodes error -match glob -result {*two or more*}
+
+test fit-3 {unequal lists fail} -body {
+    jitter::line_fit {1 2 3} {2 3}
+} -returnCodes error -match glob -result {*equal-length*}
+
+test freq-1 {4 GHz edges give 4 GHz} -body {
+    near [jitter::frequency [edges 100 1 0] 1e-9 10e-9] 4e9 1
+} -result 1
+
+test freq-2 {a window with three edges fails} -body {
+    jitter::frequency [edges 100 1 0] 1e-9 1.6e-9
+} -returnCodes error -match glob -result {*too few*}
+
+# kick_delays: the kick at 10.3 cycles delays every later edge by 2 ps, or advances it
+test kick-1 {a late edge after the kick reads as a positive delay at its phase} -body {
+    set tk [expr {10.3 * 250e-12}]
+    lassign [lindex [jitter::kick_delays [edges 60 $tk 2e-12] [list $tk] 2e-9 0.1e-9 0.5e-9 5e-9] 0] phase delay
+    list [near $phase 0.3 1e-6] [near $delay 2e-12 1e-16]
+} -result {1 1}
+
+test kick-2 {an early edge reads as a negative delay} -body {
+    set tk [expr {20.75 * 250e-12}]
+    lassign [lindex [jitter::kick_delays [edges 60 $tk -3e-12] [list $tk] 2e-9 0.1e-9 0.5e-9 5e-9] 0] phase delay
+    list [near $phase 0.75 1e-6] [near $delay -3e-12 1e-16]
+} -result {1 1}
+
+test kick-3 {two kicks come back in their own order} -body {
+    set t1 [expr {10.3 * 250e-12}]
+    set t2 [expr {30.6 * 250e-12}]
+    set edges {}
+    foreach t [edges 80 $t1 1e-12] {
+        lappend edges [expr {$t > $t2 ? $t - 4e-12 : $t}]
+    }
+    set result {}
+    foreach pair [jitter::kick_delays $edges [list $t1 $t2] 2e-9 0.1e-9 0.5e-9 4e-9] {
+        lappend result [format %.2f [lindex $pair 0]] [format %.1f [expr {[lindex $pair 1] * 1e12}]]
+    }
+    set result
+} -result {0.30 1.0 0.60 -4.0}
+
+test kick-4 {a kick near the end of the run fails} -body {
+    set tk [expr {58.5 * 250e-12}]
+    jitter::kick_delays [edges 60 $tk 1e-12] [list $tk] 2e-9 0.1e-9 0.5e-9 5e-9
+} -returnCodes error -match glob -result {*crossings*}
+
+# resample on a wrapped cycle, from samples in any order
+test resample-1 {two samples give the line between them and back across the wrap} -body {
+    jitter::resample {{0.5 3.0} {0.0 1.0} {0.25 2.0}} 4
+} -result {1.0 2.0 3.0 2.0}
+
+test resample-2 {too few samples fail} -body {
+    jitter::resample {{0.5 3.0} {0.0 1.0}} 4
+} -returnCodes error -match glob -result {*too few*}
+
+# read_raw, device names and groups
+test raw-1 {vectors come back by name} -body {
+    set raw [jitter::read_raw [file join $cases noise_raw.txt]]
+    list [dict get $raw frequency] [dict get $raw onoise_r.xvar.xr_bp.x0.rbody]
+} -result {{1.0e4 1.0e6} {4.0e-12 8.0e-12}}
+
+test raw-2 {a file shorter than its header fails} -body {
+    jitter::read_raw [file join $cases noise_raw_short.txt]
+} -returnCodes error -match glob -result {*expected*}
+
+test raw-3 {a nan fails} -body {
+    jitter::read_raw [file join $cases noise_raw_nan.txt]
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test raw-4 {a missing file fails} -body {
+    jitter::read_raw [file join $cases no_such_raw.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test device-1 {device totals name their instance, parts name nothing} -body {
+    lmap v {onoise.m.xcore.xm_p.msky130_fd_pr__pfet_01v8 onoise.m.xcore.xm_p.msky130_fd_pr__pfet_01v8.id
+            onoise_r.xvar.xr_bp.x0.rbody onoise_r.xvar.xr_bp.x0.rbody_thermal
+            onoise_q.xbias.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40 onoise_spectrum} {jitter::device $v}
+} -result {xcore.xm_p {} xvar.xr_bp.x0.rbody {} xbias.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40 {}}
+
+test groups-1 {squares add within a group, parts are not counted twice} -body {
+    set raw [jitter::read_raw [file join $cases noise_raw.txt]]
+    set g [jitter::groups $raw {xbias bias} rest]
+    list [lmap x [dict get $g rest] {format %.3g $x}] [lmap x [dict get $g bias] {format %.3g $x}]
+} -result {{2.5e-23 1e-22} {1e-24 4e-24}}
+
+# isf_phase: white noise S through a flat and through an alternating sensitivity
+test isf-1 {a flat sensitivity takes the baseband noise} -body {
+    set s [lrepeat 4 {1e-22 1e-22 1e-22}]
+    set zero [lrepeat 4 0.0]
+    set result [jitter::isf_phase {1e8 1e8 1e8 1e8} $zero $s $s {1e4 1e6 1e10} 4e9]
+    near [lindex $result 1] 16.0 1e-9
+} -result 1
+
+test isf-2 {an alternating sensitivity takes the noise at the carrier only} -body {
+    set s [list {1e-20 1e-20 1e-22} {1e-20 1e-20 1e-22} {1e-20 1e-20 1e-22} {1e-20 1e-20 1e-22}]
+    set zero [lrepeat 4 0.0]
+    set result [jitter::isf_phase {1e8 -1e8 1e8 -1e8} $zero $s $s {1e4 1e6 4e9} 4e9]
+    near [lindex $result 1] 16.0 1e-9
+} -result 1
+
+# options and echoed lines
+test options-1 {options come back by name} -body {
+    dict get [jitter::options {-kvco 1.5e8 -icp 2e-4}] kvco
+} -result 1.5e8
+
+test options-2 {an unknown option fails} -body {
+    jitter::options {-gain 1}
+} -returnCodes error -match glob -result {*unknown option*}
+
+test options-3 {a negative or missing value fails} -body {
+    list [catch {jitter::options {-icp -1}}] [catch {jitter::options {-icp}}]
+} -result {1 1}
+
+cleanupTests
