@@ -1,5 +1,5 @@
 * isf_osc: oscillator with its load and the bias block, for the impulse sensitivity run
-* model/jitter.tcl sets code, vcp0, vaac and adds the kick, vcp and vbv sources.
+* model/jitter.tcl sets code and adds the kick, vcp, vbv, hold and vint sources.
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -28,7 +28,7 @@ xcoil tp tn 0 coil
 xcore vdd tp tn vtail en vco_core
 xvar tp tn vctrl vbv varactor
 xbank tp tn b0 b1 b2 b3 b4 vdd 0 bank
-xaac vdd 0 tp tn vref en lo vtail aac
+xaac vdd 0 tp tn vref en hold vtail aac
 
 * tuning through the loop filter, preset switch off
 xlpf vcp vctrl 0 lpf

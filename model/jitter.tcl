@@ -20,7 +20,8 @@ namespace eval jitter {
         settle 30e-9 kicks 24 first 42e-9 spacing 5e-9 walk 250e-12 kick_q 20e-15 kick_width 20e-12
         pre 3.2e-9 guard 0.15e-9 post_start 1.8e-9 post_end 4.8e-9
         window 10e-9 step_settle 8e-9 vbv_settle 50e-9 vbv_window 15e-9
-        dv 0.05 ivbv 30e-6 tstep 5e-12
+        dv 0.05 ivbv 30e-6 hold_settle 5e-9 hold_window 10e-9 iint 50e-6 iint_width 4e-9
+        det_settle 40e-9 tstep 5e-12
     }
     variable points 12
 }
@@ -96,31 +97,74 @@ proc jitter::kick_delays {edges kicks pre guard postStart postEnd} {
     return $result
 }
 
-# values of a periodic function sampled at phases (cycles), linearly interpolated on the grid
-# 0, 1/m ... (m-1)/m with wrap-around
-proc jitter::resample {pairs m} {
-    if {[llength $pairs] < 3} {
-        error "jitter: [llength $pairs] samples are too few to resample a cycle"
+# Periodic function sampled at phases (cycles), returned on the grid 0, 1/m ... (m-1)/m from
+# a least-squares Fourier series of up to three harmonics. The kicks land unevenly on the
+# cycle when the oscillator is off 4 GHz, and the series bridges the gaps smoothly.
+proc jitter::resample {pairs m {harmonics 3}} {
+    set n [llength $pairs]
+    set harmonics [expr {min($harmonics, ($n - 1) / 4)}]
+    if {$harmonics < 1} {
+        error "jitter: $n samples are too few to resample a cycle"
     }
-    set sorted [lsort -real -index 0 $pairs]
-    set first [lindex $sorted 0]
-    set last [lindex $sorted end]
-    set padded [list [list [expr {[lindex $last 0] - 1.0}] [lindex $last 1]] {*}$sorted \
-        [list [expr {[lindex $first 0] + 1.0}] [lindex $first 1]]]
+    set size [expr {2 * $harmonics + 1}]
+    set pi [expr {acos(-1)}]
+
+    # normal equations of the fit
+    set a [lrepeat $size [lrepeat $size 0.0]]
+    set b [lrepeat $size 0.0]
+    foreach pair $pairs {
+        lassign $pair phase value
+        set basis [list 1.0]
+        for {set h 1} {$h <= $harmonics} {incr h} {
+            lappend basis [expr {cos(2 * $pi * $h * $phase)}] [expr {sin(2 * $pi * $h * $phase)}]
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            lset b $i [expr {[lindex $b $i] + [lindex $basis $i] * $value}]
+            for {set k 0} {$k < $size} {incr k} {
+                lset a $i $k [expr {[lindex $a $i $k] + [lindex $basis $i] * [lindex $basis $k]}]
+            }
+        }
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set c 0} {$c < $size} {incr c} {
+        set pivot $c
+        for {set r [expr {$c + 1}]} {$r < $size} {incr r} {
+            if {abs([lindex $a $r $c]) > abs([lindex $a $pivot $c])} {
+                set pivot $r
+            }
+        }
+        if {abs([lindex $a $pivot $c]) < 1e-12 * $n} {
+            error "jitter: the samples leave the Fourier fit undetermined"
+        }
+        set row [lindex $a $c]; lset a $c [lindex $a $pivot]; lset a $pivot $row
+        set value [lindex $b $c]; lset b $c [lindex $b $pivot]; lset b $pivot $value
+        for {set r [expr {$c + 1}]} {$r < $size} {incr r} {
+            set factor [expr {[lindex $a $r $c] / [lindex $a $c $c]}]
+            for {set k $c} {$k < $size} {incr k} {
+                lset a $r $k [expr {[lindex $a $r $k] - $factor * [lindex $a $c $k]}]
+            }
+            lset b $r [expr {[lindex $b $r] - $factor * [lindex $b $c]}]
+        }
+    }
+    set coefficients [lrepeat $size 0.0]
+    for {set r [expr {$size - 1}]} {$r >= 0} {incr r -1} {
+        set sum [lindex $b $r]
+        for {set k [expr {$r + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $a $r $k] * [lindex $coefficients $k]}]
+        }
+        lset coefficients $r [expr {$sum / [lindex $a $r $r]}]
+    }
+
     set result {}
-    set k 0
     for {set j 0} {$j < $m} {incr j} {
-        set x [expr {double($j) / $m}]
-        while {[lindex $padded $k+1 0] < $x} {
-            incr k
+        set phase [expr {double($j) / $m}]
+        set value [lindex $coefficients 0]
+        for {set h 1} {$h <= $harmonics} {incr h} {
+            set value [expr {$value + [lindex $coefficients [expr {2 * $h - 1}]] * cos(2 * $pi * $h * $phase)
+                             + [lindex $coefficients [expr {2 * $h}]] * sin(2 * $pi * $h * $phase)}]
         }
-        lassign [lindex $padded $k] xa ya
-        lassign [lindex $padded $k+1] xb yb
-        if {$xb == $xa} {
-            lappend result $ya
-        } else {
-            lappend result [expr {$ya + ($yb - $ya) * ($x - $xa) / ($xb - $xa)}]
-        }
+        lappend result $value
     }
     return $result
 }
@@ -293,8 +337,12 @@ proc jitter::schedule {} {
     set low [expr {$base + $window}]
     set high [expr {$low + $step_settle + $window}]
     set back [expr {$high + $step_settle + $window}]
-    return [dict create base $base low $low high $high back $back \
-        vbv [expr {$back + $vbv_settle}] stop [expr {$back + $vbv_settle + $vbv_window}]]
+    set hold [expr {$back + $vbv_settle + $vbv_window}]
+    set pulse [expr {$hold + $hold_settle + $hold_window}]
+    set after [expr {$pulse + $iint_width + $det_settle}]
+    return [dict create base $base low $low high $high back $back vbv [expr {$back + $vbv_settle}] \
+        hold $hold held [expr {$hold + $hold_settle}] pulse $pulse after $after \
+        stop [expr {$after + $hold_window}]]
 }
 
 proc jitter::isf_deck {code vctrl vaac} {
@@ -328,14 +376,24 @@ proc jitter::isf_deck {code vctrl vaac} {
     set t [expr {[dict get $s back] - $step_settle}]
     lappend lines "* vbv step" "ivbv 0 vbv pwl(0 0 $t 0 [expr {$t + $edge}] $ivbv)" ""
 
+    # AAC held, then a charge on vint for the detector gain and the pushing of vint
+    set t [dict get $s hold]
+    set vdd [loop::env SIGNOFF_VDD]
+    lappend lines "* AAC hold and vint charge" \
+        "vholdin holdin 0 pwl(0 $vdd $t $vdd [expr {$t + $edge}] 0)" \
+        "xi_hold holdin 0 0 vbench vbench hold sky130_fd_sc_hd__inv_2"
+    set t [dict get $s pulse]
+    lappend lines "iint 0 xaac.vint pwl(0 0 $t 0 [expr {$t + $edge}] $iint [expr {$t + $iint_width}] $iint\
+        [expr {$t + $iint_width + $edge}] 0)" ""
+
     lappend lines ".ic v(xaac.vint)=$vaac v(vtail)=$vaac v(tp)=0.05 v(tn)=-0.05" \
         ".ic v(vctrl)=$v0 v(vcp)=$v0 v(xlpf.zr)=$v0" \
         ".options method=trap" \
-        ".tran $tstep [dict get $s stop] 0 $tstep" \
+        ".tran $tstep [expr {[dict get $s stop] + 1e-9}] 0 $tstep" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
-        "save v(tp) v(tn) v(vctrl) v(vbv) v(xaac.vint)" "run" \
+        "save v(tp) v(tn) v(vctrl) v(vbv) v(xaac.vint) v(xaac.vdet)" "run" \
         "let tp = v(tp)" "let tn = v(tn)" "let vctrl = v(vctrl)" "let vbv = v(vbv)" "let vint = v(xaac.vint)" \
-        "wrdata jitter_isf.txt tp tn vctrl vbv vint" "quit" ".endc" ".end"
+        "let vdet = v(xaac.vdet)" "wrdata jitter_isf.txt tp tn vctrl vbv vint vdet" "quit" ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -345,7 +403,7 @@ proc jitter::isf_results {file} {
     variable points
     dict with timing {}
     set s [jitter::schedule]
-    set data [measure::read_columns $file {time tp tn vctrl vbv vint}]
+    set data [measure::read_columns $file {time tp tn vctrl vbv vint vdet}]
     set times [dict get $data time]
     set vd {}
     foreach p [dict get $data tp] n [dict get $data tn] {
@@ -357,7 +415,7 @@ proc jitter::isf_results {file} {
     set base [dict get $s base]
     dict set r f_start [jitter::frequency $edges $settle [expr {$settle + $window}]]
     dict set r f0 [jitter::frequency $edges $base [expr {$base + $window}]]
-    foreach name {vctrl vbv vint} {
+    foreach name {vctrl vbv vint vdet} {
         dict set r $name [measure::mean $times [dict get $data $name] $base [expr {$base + $window}]]
     }
     set vpk 0.0
@@ -383,6 +441,23 @@ proc jitter::isf_results {file} {
     set vv [measure::mean $times [dict get $data vbv] $t0 $t1]
     dict set r dvbv [expr {$vv - [dict get $r vbv]}]
     dict set r kvbv [expr {($fv - [dict get $r f0]) / ($vv - [dict get $r vbv])}]
+
+    # held AAC: vint, vdet and frequency before and after the charge on vint
+    foreach {name t0} [list before [dict get $s held] after [dict get $s after]] {
+        set t1 [expr {$t0 + $hold_window}]
+        set held($name,f) [jitter::frequency $edges $t0 $t1]
+        foreach node {vint vdet} {
+            set held($name,$node) [measure::mean $times [dict get $data $node] $t0 $t1]
+        }
+    }
+    set dvint [expr {$held(after,vint) - $held(before,vint)}]
+    if {abs($dvint) < 1e-3} {
+        error "jitter: the charge on vint moved it by only $dvint V"
+    }
+    dict set r dvint $dvint
+    dict set r cint [expr {$iint * $iint_width / $dvint}]
+    dict set r kdet [expr {($held(after,vdet) - $held(before,vdet)) / $dvint}]
+    dict set r kvint [expr {($held(after,f) - $held(before,f)) / $dvint}]
 
     # delay per coulomb over the cycle
     set pairs {}
@@ -417,7 +492,8 @@ proc jitter::osc_noise_deck {code vctrl vint bias kvco kvbv} {
     variable root
     set lines [jitter::header "noise_osc: tank noise at $::env(SIGNOFF_CORNER), band $code"]
     lappend lines ".param code=$code ka=0 kb=0" ".include $root/bench/isf_osc.sp" "" \
-        "* tuning and the held tank and integrator; vfi drives vint for its transfer" \
+        "* AAC running, tuning, and the held tank and integrator; vfi drives vint for its transfer" \
+        "vholdin holdin 0 {vdd}" "xi_hold holdin 0 0 vbench vbench hold sky130_fd_sc_hd__inv_2" \
         "vcp vcp 0 $vctrl" "vfp tp 0 dc 0" "vfn tn 0 dc 0" "vfi xaac.vint 0 dc $vint ac 1" "" \
         "* tank currents, differential and common, and the frequency from the gates in Hz" \
         "bd nd 0 v = 0.5*i(vfp) - 0.5*i(vfn)" \
@@ -445,8 +521,25 @@ proc jitter::osc_noise_deck {code vctrl vint bias kvco kvbv} {
         incr j
     }
     lappend lines "alter vfp dc = 0" "alter vfn dc = 0" \
-        "noise v(nt) vfi dec 4 1e4 1e10 1" "setplot previous" \
-        "write jitter_tune.raw" "quit" ".endc" ".end"
+        "noise v(nt) vfi dec 4 1e4 1e10 1" "setplot previous" "write jitter_tune.raw" \
+        "noise v(xaac.vdet) vfi dec 4 1e4 1e10 1" "setplot previous" "write jitter_det.raw" \
+        "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# integrator noise current into vint with the detector output held at its lock value, and
+# the integrator's transconductance from vdet
+proc jitter::aac_deck {code vctrl vint vdet} {
+    variable root
+    set lines [jitter::header "noise_aac: AAC integrator at $::env(SIGNOFF_CORNER), band $code"]
+    lappend lines ".param code=$code" ".include $root/bench/isf_osc.sp" "" \
+        "vholdin holdin 0 {vdd}" "xi_hold holdin 0 0 vbench vbench hold sky130_fd_sc_hd__inv_2" \
+        "vcp vcp 0 $vctrl" "vfp tp 0 dc 0" "vfn tn 0 dc 0" "vfi xaac.vint 0 dc $vint" \
+        "vfdet xaac.vdet 0 dc $vdet ac 1" "bi ni 0 v = i(vfi)" "" \
+        ".control" "set num_threads=1" "set filetype=ascii" "option sparse" \
+        "op" "ac lin 1 1e4 1e4" "let gm = real(i(vfi))" {echo "aac_gm $&gm"} \
+        "noise v(ni) vfdet dec 4 1e4 1e10 1" "setplot previous" "write jitter_aac.raw" \
+        "quit" ".endc" ".end"
     return [join $lines \n]
 }
 

@@ -78,13 +78,18 @@ test kick-4 {a kick near the end of the run fails} -body {
     jitter::kick_delays [edges 60 $tk 1e-12] [list $tk] 2e-9 0.1e-9 0.5e-9 5e-9
 } -returnCodes error -match glob -result {*crossings*}
 
-# resample on a wrapped cycle, from samples in any order
-test resample-1 {two samples give the line between them and back across the wrap} -body {
-    jitter::resample {{0.5 3.0} {0.0 1.0} {0.25 2.0}} 4
-} -result {1.0 2.0 3.0 2.0}
+# resample: a cycle with a second harmonic, sampled unevenly and out of order
+test resample-1 {an uneven sampling of two harmonics comes back on the grid} -body {
+    set pi [expr {acos(-1)}]
+    set pairs {}
+    foreach phase {0.61 0.03 0.07 0.12 0.33 0.36 0.4 0.52 0.55 0.8 0.84 0.9 0.95} {
+        lappend pairs [list $phase [expr {0.5 + sin(2 * $pi * $phase) - 0.3 * cos(4 * $pi * $phase)}]]
+    }
+    lmap v [jitter::resample $pairs 4] {format %.6f $v}
+} -result {0.200000 1.800000 0.200000 -0.200000}
 
 test resample-2 {too few samples fail} -body {
-    jitter::resample {{0.5 3.0} {0.0 1.0}} 4
+    jitter::resample {{0.5 3.0} {0.0 1.0} {0.25 2.0}} 4
 } -returnCodes error -match glob -result {*too few*}
 
 # read_raw, device names and groups
