@@ -607,18 +607,20 @@ proc jitter::mean {values} {
 
 # Output phase noise of the oscillator from the impulse sensitivity and the tank currents at
 # each point of the cycle, rad^2/Hz at each frequency of freqs. The cycle average of g*i takes
-# the baseband noise, its variance the noise near the carrier's harmonics, read at f0.
-proc jitter::isf_phase {gd gc sd sc freqs f0} {
+# the baseband noise, its variance the noise near the carrier's harmonics, read at f0. When
+# push is given it replaces the common-mode sensitivity at baseband (1/A).
+proc jitter::isf_phase {gd gc sd sc freqs f0 {push ""}} {
     set m [llength $gd]
     set result {}
     foreach f $freqs {
         set total 0.0
-        foreach g [list $gd $gc] s [list $sd $sc] {
+        foreach g [list $gd $gc] s [list $sd $sc] mode {d c} {
             set low {}
             set high {}
             for {set j 0} {$j < $m} {incr j} {
                 set gj [lindex $g $j]
-                lappend low [expr {$gj * sqrt([jitter::at $freqs [lindex $s $j] $f])}]
+                set amplitude [expr {sqrt([jitter::at $freqs [lindex $s $j] $f])}]
+                lappend low [expr {$mode eq "c" && $push ne "" ? $push * $amplitude : $gj * $amplitude}]
                 lappend high [expr {$gj * sqrt([jitter::at $freqs [lindex $s $j] $f0])}]
             }
             set mh [jitter::mean $high]
@@ -692,7 +694,7 @@ proc jitter::estimate {isf opts code vctrl walls} {
     set wall(osc) [jitter::simulate $deck jitter_osc]
     set log [file join $dir jitter_osc.log]
     set vintGain [lsort -integer -index 0 [jitter::log_lines $log vint_gain]]
-    set oscGroups {xbias bias xcoil vco xbank vco xvar vco xcore vco xaac vco xbuf vco xdiv4 vco}
+    set oscGroups {xbias bias xcore core}
     foreach mode {d c} {
         for {set j 0} {$j < $points} {incr j} {
             set raw [jitter::read_raw [file join $dir jitter_osc_${mode}_$j.raw]]
@@ -706,16 +708,24 @@ proc jitter::estimate {isf opts code vctrl walls} {
     foreach f $freqs {
         if {$f <= 1.0001e8} {lappend grid $f}
     }
-    set columns(vco_devices) [list vco_phase [jitter::isf_phase $gd $gc $s(vco,d) $s(vco,c) $grid $f0]]
-    set columns(bias_osc) [list vco_phase [jitter::isf_phase $gd $gc $s(bias,d) $s(bias,c) $grid $f0]]
 
-    # vint pushing through the tail, from the tank current per volt of vint
-    set push 0.0
+    # The core's common-mode current at baseband moves the pair's source node and its
+    # capacitance, which a charge kick on the tank does not see. It takes the pushing gain
+    # of vint from the held-AAC step instead, per ampere of the common current that vint
+    # drives into the tank.
+    set hc 0.0
+    set kick 0.0
     foreach row $vintGain {
-        lassign $row j hd hc
-        set push [expr {$push + ([lindex $gd $j] * $hd + [lindex $gc $j] * $hc) / $points}]
+        lassign $row j hdj hcj
+        set hc [expr {$hc + $hcj / $points}]
+        set kick [expr {$kick + ([lindex $gd $j] * $hdj + [lindex $gc $j] * $hcj) / $points}]
     }
-    puts [format "kvint_mhz_v = %.2f" [expr {-$f0 * $push / 1e6}]]
+    set push [expr {-[dict get $isf kvint] / ($hc * $f0)}]
+    puts [format "kvint_kick_mhz_v = %.2f" [expr {-$f0 * $kick / 1e6}]]
+    set core [jitter::isf_phase $gd $gc $s(core,d) $s(core,c) $grid $f0 $push]
+    set other [jitter::isf_phase $gd $gc $s(vco,d) $s(vco,c) $grid $f0]
+    set columns(vco_devices) [list vco_phase [lmap a $core b $other {expr {$a + $b}}]]
+    set columns(bias_osc) [list vco_phase [jitter::isf_phase $gd $gc $s(bias,d) $s(bias,c) $grid $f0]]
 
     set tune [jitter::read_raw [file join $dir jitter_tune.raw]]
     set tuneGroups [jitter::groups $tune {xbias vbv xvar varactor} varactor]
@@ -728,6 +738,35 @@ proc jitter::estimate {isf opts code vctrl walls} {
         set columns($name) [list vco_frequency $values]
     }
     puts [format "vbv_nv_100k = %.2f" [expr {sqrt([jitter::at $tuneFreqs [dict get $tuneGroups vbv] 1e5]) / abs([dict get $isf kvbv]) * 1e9}]]
+
+    # AAC noise on vint through its own loop: the integrator's noise current and the detector's
+    # noise against the loop's transconductance gm K and the integrating capacitance
+    set wall(aac) [jitter::simulate [jitter::aac_deck $code $vctrl [dict get $isf vint] [dict get $isf vdet]] jitter_aac]
+    set gm [expr {abs([lindex [jitter::log_lines [file join $dir jitter_aac.log] aac_gm] 0 0])}]
+    set kdet [expr {abs([dict get $isf kdet])}]
+    set cint [expr {abs([dict get $isf cint])}]
+    set kvint [dict get $isf kvint]
+    puts [format "aac_gm_us = %.2f" [expr {$gm * 1e6}]]
+    puts [format "aac_kdet = %.4f" $kdet]
+    puts [format "aac_cint_pf = %.2f" [expr {$cint * 1e12}]]
+    puts [format "aac_loop_mhz = %.3f" [expr {$gm * $kdet / (2 * acos(-1) * $cint) / 1e6}]]
+    puts [format "kvint_mhz_v = %.2f" [expr {$kvint / 1e6}]]
+    set raw [jitter::read_raw [file join $dir jitter_aac.raw]]
+    set aacFreqs [dict get $raw frequency]
+    set integrator [jitter::groups $raw {xbias bias} aac]
+    set raw [jitter::read_raw [file join $dir jitter_det.raw]]
+    set detFreqs [dict get $raw frequency]
+    set detector [jitter::groups $raw {xbias bias} aac]
+    foreach {name group} {vco_aac aac bias_tail bias} {
+        set values {}
+        foreach f $grid {
+            set in [expr {[jitter::at $aacFreqs [dict get $integrator $group] $f]
+                          + $gm ** 2 * [jitter::at $detFreqs [dict get $detector $group] $f]}]
+            set vint [expr {$in / ((2 * acos(-1) * $f * $cint) ** 2 + ($gm * $kdet) ** 2)}]
+            lappend values [expr {$kvint ** 2 * $vint}]
+        }
+        set columns($name) [list vco_frequency $values]
+    }
 
     # pump states and the on-time of both currents in lock
     set wall(pump) [jitter::simulate [jitter::pump_deck $vctrl] jitter_cp]
@@ -804,8 +843,8 @@ proc jitter::estimate {isf opts code vctrl walls} {
 
     # one figure a source of the noise table, then the parts and the total
     set total 0.0
-    foreach {figure members} {vco {vco_devices vco_vbv vco_varactor_bias} pump {pump} filter {filter}
-                              bias {bias_icp bias_osc}} {
+    foreach {figure members} {vco {vco_devices vco_aac vco_vbv vco_varactor_bias} pump {pump}
+                              filter {filter} bias {bias_icp bias_osc bias_tail}} {
         set sum 0.0
         foreach member $members {
             set sum [expr {$sum + [dict get $parts $member] ** 2}]

@@ -137,6 +137,13 @@ test isf-2 {an alternating sensitivity takes the noise at the carrier only} -bod
     near [lindex $result 1] 16.0 1e-9
 } -result 1
 
+test isf-3 {a pushing gain takes the common-mode baseband noise in place of the sensitivity} -body {
+    set s [lrepeat 4 {1e-22 1e-22 1e-22}]
+    set zero [lrepeat 4 0.0]
+    set result [jitter::isf_phase $zero {5e7 -5e7 5e7 -5e7} $s $s {1e4 1e6 4e9} 4e9 1e8]
+    near [lindex $result 1] 20.0 1e-9
+} -result 1
+
 # options and echoed lines
 test options-1 {options come back by name} -body {
     dict get [jitter::options {-kvco 1.5e8 -icp 2e-4}] kvco
