@@ -334,7 +334,7 @@ proc jitter::schedule {} {
     variable timing
     dict with timing {}
     set base [expr {[lindex [jitter::kick_times] end] + $spacing + $walk}]
-    set low [expr {$base + $window}]
+    set low [expr {$base + $window + $step_settle}]
     set high [expr {$low + $step_settle + $window}]
     set back [expr {$high + $step_settle + $window}]
     set hold [expr {$back + $vbv_settle + $vbv_window}]
@@ -434,19 +434,22 @@ proc jitter::isf_results {file} {
     }
     dict set r kvco [expr {($fs(high) - $fs(low)) / ($vs(high) - $vs(low))}]
 
-    # vbv gain from the current step, against the run before the steps
+    # vbv gain from the current step, against the run before the steps; vctrl drifts slowly
+    # while C3 and the varactors settle, so its share of the frequency change is taken out
     set t0 [dict get $s vbv]
     set t1 [expr {$t0 + $vbv_window}]
     set fv [jitter::frequency $edges $t0 $t1]
     set vv [measure::mean $times [dict get $data vbv] $t0 $t1]
+    set vc [measure::mean $times [dict get $data vctrl] $t0 $t1]
+    set df [expr {$fv - [dict get $r f0] - [dict get $r kvco] * ($vc - [dict get $r vctrl])}]
     dict set r dvbv [expr {$vv - [dict get $r vbv]}]
-    dict set r kvbv [expr {($fv - [dict get $r f0]) / ($vv - [dict get $r vbv])}]
+    dict set r kvbv [expr {$df / ($vv - [dict get $r vbv])}]
 
     # held AAC: vint, vdet and frequency before and after the charge on vint
     foreach {name t0} [list before [dict get $s held] after [dict get $s after]] {
         set t1 [expr {$t0 + $hold_window}]
         set held($name,f) [jitter::frequency $edges $t0 $t1]
-        foreach node {vint vdet} {
+        foreach node {vint vdet vctrl vbv} {
             set held($name,$node) [measure::mean $times [dict get $data $node] $t0 $t1]
         }
     }
@@ -457,7 +460,9 @@ proc jitter::isf_results {file} {
     dict set r dvint $dvint
     dict set r cint [expr {$iint * $iint_width / $dvint}]
     dict set r kdet [expr {($held(after,vdet) - $held(before,vdet)) / $dvint}]
-    dict set r kvint [expr {($held(after,f) - $held(before,f)) / $dvint}]
+    set df [expr {$held(after,f) - $held(before,f) - [dict get $r kvco] * ($held(after,vctrl) - $held(before,vctrl))
+                  - [dict get $r kvbv] * ($held(after,vbv) - $held(before,vbv))}]
+    dict set r kvint [expr {$df / $dvint}]
 
     # delay per coulomb over the cycle
     set pairs {}

@@ -25,11 +25,37 @@ proc main {table png} {
         }
     }
 
+    # parts summed by source, the name before the first underscore (vco_aac is vco)
+    set sources {}
+    foreach name [lrange $header 1 end] {
+        set source [lindex [split $name _] 0]
+        if {$source ni $sources} {
+            lappend sources $source
+        }
+    }
+    set data [file tempfile dat noise_plot.dat]
+    foreach line [split [string trim $rows] \n] {
+        set power [dict create]
+        foreach source $sources {
+            dict set power $source 0.0
+        }
+        foreach name [lrange $header 1 end] value [lrange $line 1 end] {
+            dict set power [lindex [split $name _] 0] \
+                [expr {[dict get $power [lindex [split $name _] 0]] + 10 ** ($value / 10.0)}]
+        }
+        set out [list [lindex $line 0]]
+        foreach source $sources {
+            lappend out [format %.3f [expr {10 * log10([dict get $power $source])}]]
+        }
+        puts $data $out
+    }
+    close $data
+
     set plots {}
     set column 2
-    foreach name [lrange $header 1 end] {
-        set style [expr {$name eq "total" ? "lw 2.5 lc rgb \"black\"" : "lw 1.5"}]
-        lappend plots "\"$table\" using 1:$column skip 1 with lines $style title \"[string map {_ { }} $name]\""
+    foreach source $sources {
+        set style [expr {$source eq "total" ? "lw 2.5 lc rgb \"black\"" : "lw 1.5"}]
+        lappend plots "\"$dat\" using 1:$column with lines $style title \"$source\""
         incr column
     }
 
@@ -44,11 +70,11 @@ proc main {table png} {
         "set xlabel \"offset from 4 GHz (Hz)\"" \
         "set ylabel \"L(f) (dBc/Hz)\"" \
         "set yrange \[-170:-80\]" \
-        "set key outside right font \",8\"" \
+        "set key top right" \
         "plot [join $plots {, }]"] \n]
     close $script
     exec gnuplot $tmp
-    file delete $tmp
+    file delete $tmp $dat
 }
 
 if {[llength $argv] != 2} {
