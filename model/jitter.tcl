@@ -611,10 +611,11 @@ proc jitter::mean {values} {
 }
 
 # Output phase noise of the oscillator from the impulse sensitivity and the tank currents at
-# each point of the cycle, rad^2/Hz at each frequency of freqs. The cycle average of g*i takes
+# each point of the cycle, sampled at sfreqs, in rad^2/Hz at each frequency of freqs. The cycle average of g*i takes
 # the baseband noise, its variance the noise near the carrier's harmonics, read at f0. When
-# push is given it replaces the common-mode sensitivity at baseband (1/A).
-proc jitter::isf_phase {gd gc sd sc freqs f0 {push ""}} {
+# push is given it replaces the common-mode sensitivity at baseband (1/A), and push 0 leaves
+# the baseband out.
+proc jitter::isf_phase {gd gc sd sc sfreqs freqs f0 {push ""}} {
     set m [llength $gd]
     set result {}
     foreach f $freqs {
@@ -624,9 +625,15 @@ proc jitter::isf_phase {gd gc sd sc freqs f0 {push ""}} {
             set high {}
             for {set j 0} {$j < $m} {incr j} {
                 set gj [lindex $g $j]
-                set amplitude [expr {sqrt([jitter::at $freqs [lindex $s $j] $f])}]
-                lappend low [expr {$mode eq "c" && $push ne "" ? $push * $amplitude : $gj * $amplitude}]
-                lappend high [expr {$gj * sqrt([jitter::at $freqs [lindex $s $j] $f0])}]
+                set amplitude [expr {sqrt([jitter::at $sfreqs [lindex $s $j] $f])}]
+                if {$push eq ""} {
+                    lappend low [expr {$gj * $amplitude}]
+                } elseif {$push == 0} {
+                    lappend low 0.0
+                } else {
+                    lappend low [expr {$mode eq "c" ? $push * $amplitude : $gj * $amplitude}]
+                }
+                lappend high [expr {$gj * sqrt([jitter::at $sfreqs [lindex $s $j] $f0])}]
             }
             set mh [jitter::mean $high]
             set variance 0.0
@@ -699,7 +706,7 @@ proc jitter::estimate {isf opts code vctrl walls} {
     set wall(osc) [jitter::simulate $deck jitter_osc]
     set log [file join $dir jitter_osc.log]
     set vintGain [lsort -integer -index 0 [jitter::log_lines $log vint_gain]]
-    set oscGroups {xbias bias xcore core}
+    set oscGroups {xbias bias xcore core xcoil coil}
     foreach mode {d c} {
         for {set j 0} {$j < $points} {incr j} {
             set raw [jitter::read_raw [file join $dir jitter_osc_${mode}_$j.raw]]
@@ -727,10 +734,15 @@ proc jitter::estimate {isf opts code vctrl walls} {
     }
     set push [expr {-[dict get $isf kvint] / ($hc * $f0)}]
     puts [format "kvint_kick_mhz_v = %.2f" [expr {-$f0 * $kick / 1e6}]]
-    set core [jitter::isf_phase $gd $gc $s(core,d) $s(core,c) $grid $f0 $push]
-    set other [jitter::isf_phase $gd $gc $s(vco,d) $s(vco,c) $grid $f0]
-    set columns(vco_devices) [list vco_phase [lmap a $core b $other {expr {$a + $b}}]]
-    set columns(bias_osc) [list vco_phase [jitter::isf_phase $gd $gc $s(bias,d) $s(bias,c) $grid $f0]]
+    set core [jitter::isf_phase $gd $gc $s(core,d) $s(core,c) $freqs $grid $f0 $push]
+    set other [jitter::isf_phase $gd $gc $s(vco,d) $s(vco,c) $freqs $grid $f0]
+
+    # The coil's loss resistor sits in series with the coil, so at baseband its Norton current
+    # only circulates through the coil and moves the tank's DC level by nanovolts. It counts
+    # near the carrier's harmonics alone.
+    set coil [jitter::isf_phase $gd $gc $s(coil,d) $s(coil,c) $freqs $grid $f0 0]
+    set columns(vco_devices) [list vco_phase [lmap a $core b $other c $coil {expr {$a + $b + $c}}]]
+    set columns(bias_osc) [list vco_phase [jitter::isf_phase $gd $gc $s(bias,d) $s(bias,c) $freqs $grid $f0]]
 
     set tune [jitter::read_raw [file join $dir jitter_tune.raw]]
     set tuneGroups [jitter::groups $tune {xbias vbv xvar varactor} varactor]

@@ -126,22 +126,28 @@ test groups-1 {squares add within a group, parts are not counted twice} -body {
 test isf-1 {a flat sensitivity takes the baseband noise} -body {
     set s [lrepeat 4 {1e-22 1e-22 1e-22}]
     set zero [lrepeat 4 0.0]
-    set result [jitter::isf_phase {1e8 1e8 1e8 1e8} $zero $s $s {1e4 1e6 1e10} 4e9]
+    set result [jitter::isf_phase {1e8 1e8 1e8 1e8} $zero $s $s {1e4 1e6 1e10} {1e4 1e6 1e10} 4e9]
     near [lindex $result 1] 16.0 1e-9
 } -result 1
 
 test isf-2 {an alternating sensitivity takes the noise at the carrier only} -body {
     set s [list {1e-20 1e-20 1e-22} {1e-20 1e-20 1e-22} {1e-20 1e-20 1e-22} {1e-20 1e-20 1e-22}]
     set zero [lrepeat 4 0.0]
-    set result [jitter::isf_phase {1e8 -1e8 1e8 -1e8} $zero $s $s {1e4 1e6 4e9} 4e9]
+    set result [jitter::isf_phase {1e8 -1e8 1e8 -1e8} $zero $s $s {1e4 1e6 4e9} {1e4 1e6} 4e9]
     near [lindex $result 1] 16.0 1e-9
 } -result 1
 
 test isf-3 {a pushing gain takes the common-mode baseband noise in place of the sensitivity} -body {
     set s [lrepeat 4 {1e-22 1e-22 1e-22}]
     set zero [lrepeat 4 0.0]
-    set result [jitter::isf_phase $zero {5e7 -5e7 5e7 -5e7} $s $s {1e4 1e6 4e9} 4e9 1e8]
+    set result [jitter::isf_phase $zero {5e7 -5e7 5e7 -5e7} $s $s {1e4 1e6 4e9} {1e4 1e6} 4e9 1e8]
     near [lindex $result 1] 20.0 1e-9
+} -result 1
+
+test isf-4 {a pushing gain of zero leaves the baseband out} -body {
+    set s [lrepeat 4 {1e-22 1e-22 1e-22}]
+    set result [jitter::isf_phase {1e8 1e8 1e8 1e8} {1e8 -1e8 1e8 -1e8} $s $s {1e4 1e6 4e9} {1e4 1e6} 4e9 0]
+    near [lindex $result 1] 16.0 1e-9
 } -result 1
 
 # options and echoed lines
