@@ -548,6 +548,41 @@ proc jitter::aac_deck {code vctrl vint vdet} {
     return [join $lines \n]
 }
 
+# detector and pump in lock for two reference periods
+proc jitter::pfd_deck {vcp} {
+    variable root
+    variable fref
+    set lines [jitter::header "noise_pfd: reset pulse at $::env(SIGNOFF_CORNER)"]
+    lappend lines ".param vcp0=$vcp tref=[expr {1.0 / $fref}]" ".include $root/bench/noise_pfd.sp" "" \
+        ".options method=trap" ".tran 2p [expr {2e-9 + 2.0 / $fref}] 0 2p" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        "save v(up) v(dn)" "run" "let up = v(up)" "let dn = v(dn)" "wrdata jitter_pfd.txt up dn" \
+        "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# mean width of the pulses that rise after t0, at half the supply
+proc jitter::pulse_width {times values level t0} {
+    set rises [measure::crossings $times $values $level rise]
+    set falls [measure::crossings $times $values $level fall]
+    set widths {}
+    foreach rise $rises {
+        if {$rise < $t0} {
+            continue
+        }
+        foreach fall $falls {
+            if {$fall > $rise} {
+                lappend widths [expr {$fall - $rise}]
+                break
+            }
+        }
+    }
+    if {[llength $widths] == 0} {
+        error "jitter: no whole pulse after $t0"
+    }
+    return [jitter::mean $widths]
+}
+
 # pump current in each state, and its noise with both switches on and with both off
 proc jitter::pump_deck {vcp} {
     variable root
@@ -586,8 +621,9 @@ proc jitter::log_lines {log key} {
     close $f
     set result {}
     foreach line [split $text \n] {
-        if {[lindex $line 0] eq $key} {
-            set values [lrange $line 1 end]
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq $key} {
+            set values [lrange $fields 1 end]
             foreach value $values {
                 if {![string is double -strict $value] || [string match -nocase *n* $value]} {
                     error "jitter: $log has \"$line\""
@@ -610,10 +646,10 @@ proc jitter::mean {values} {
     return [expr {$sum / [llength $values]}]
 }
 
-# Output phase noise of the oscillator from the impulse sensitivity and the tank currents at
-# each point of the cycle, sampled at sfreqs, in rad^2/Hz at each frequency of freqs. The cycle average of g*i takes
-# the baseband noise, its variance the noise near the carrier's harmonics, read at f0. When
-# push is given it replaces the common-mode sensitivity at baseband (1/A), and push 0 leaves
+# Output phase noise of the oscillator in rad^2/Hz at each frequency of freqs, from the impulse
+# sensitivity and the tank currents at each point of the cycle, sampled at sfreqs. The cycle
+# average of g*i takes the baseband noise, its variance the noise near the carrier's harmonics,
+# read at f0. A push replaces the common-mode sensitivity at baseband (1/A), and push 0 leaves
 # the baseband out.
 proc jitter::isf_phase {gd gc sd sc sfreqs freqs f0 {push ""}} {
     set m [llength $gd]
@@ -670,6 +706,9 @@ proc jitter::main {argv} {
 proc jitter::estimate {isf opts code vctrl walls} {
     variable root
     variable fref
+    variable ndiv
+    variable band_low
+    variable band_high
     variable points
     set dir [loop::env SIGNOFF_DIR]
     set corner [loop::env SIGNOFF_CORNER]
@@ -794,8 +833,20 @@ proc jitter::estimate {isf opts code vctrl walls} {
     puts [format "icp_dn_ua = %.2f" [expr {$icpDn * 1e6}]]
     set icp [expr {[dict get $opts icp] ne "" ? [dict get $opts icp] : 0.5 * ($icpUp + $icpDn)}]
     puts "note: Icp [expr {[dict get $opts icp] ne "" ? "given as an option" : "from the pump's operating point at vctrl"}]"
-    set reset [expr {[dict get $opts reset] ne "" ? [dict get $opts reset] : 250e-12}]
-    puts "note: reset pulse [expr {[dict get $opts reset] ne "" ? "given as an option" : "at the 250 ps top of its design window"}]"
+    if {[dict get $opts reset] ne ""} {
+        set reset [dict get $opts reset]
+        puts "note: reset pulse given as an option"
+    } else {
+        set wall(pfd) [jitter::simulate [jitter::pfd_deck $vctrl] jitter_pfd]
+        set data [measure::read_columns [file join $dir jitter_pfd.txt] {time up dn}]
+        set half [expr {[loop::env SIGNOFF_VDD] / 2.0}]
+        set widths {}
+        foreach name {up dn} {
+            lappend widths [jitter::pulse_width [dict get $data time] [dict get $data $name] $half 3e-9]
+        }
+        set reset [jitter::mean $widths]
+        puts "note: reset pulse from the detector and pump in lock"
+    }
     puts [format "reset_ps = %.1f" [expr {$reset * 1e12}]]
     set duty [expr {$reset * $fref}]
     foreach state {on off} {
@@ -848,7 +899,7 @@ proc jitter::estimate {isf opts code vctrl walls} {
     close $f
     set table [file join $dir jitter_table.txt]
     set output [exec python3 [file join $root model budget.py] jitter $sources --kvco $kvco --icp $icp \
-        --z $zfile --f0 $f0 --table $table]
+        --z $zfile --f0 $f0 --n $ndiv --fref $fref --low $band_low --high $band_high --table $table]
     set parts [dict create]
     foreach line [split $output \n] {
         if {[regexp {^jitter_(\w+)_ps = (\S+)$} $line -> name value]} {

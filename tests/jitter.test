@@ -150,6 +150,17 @@ test isf-4 {a pushing gain of zero leaves the baseband out} -body {
     near [lindex $result 1] 16.0 1e-9
 } -result 1
 
+# pulse_width: pulses of 200 ps and 220 ps after 1 ns, one ahead of it left out
+test width-1 {the mean width of the pulses after t0} -body {
+    set times {0 0.5e-9 0.6e-9 0.8e-9 0.9e-9 2e-9 2.1e-9 2.2e-9 2.3e-9 4e-9 4.1e-9 4.22e-9 4.32e-9 5e-9}
+    set values {0 0 1 1 0 0 1 1 0 0 1 1 0 0}
+    format %.1f [expr {[jitter::pulse_width $times $values 0.5 1e-9] * 1e12}]
+} -result 210.0
+
+test width-2 {no pulse after t0 fails} -body {
+    jitter::pulse_width {0 1e-9 2e-9 3e-9} {0 1 1 1} 0.5 0.1e-9
+} -returnCodes error -match glob -result {*no whole pulse*}
+
 # options and echoed lines
 test options-1 {options come back by name} -body {
     dict get [jitter::options {-kvco 1.5e8 -icp 2e-4}] kvco
@@ -162,5 +173,18 @@ test options-2 {an unknown option fails} -body {
 test options-3 {a negative or missing value fails} -body {
     list [catch {jitter::options {-icp -1}}] [catch {jitter::options {-icp}}]
 } -result {1 1}
+
+test log-1 {echoed lines come back as numbers, past lines that are no lists} -body {
+    list [jitter::log_lines [file join $cases noise_log.txt] pump_dn] \
+        [llength [jitter::log_lines [file join $cases noise_log.txt] pump_up]]
+} -result {-0.000164592 1}
+
+test log-2 {a missing key fails} -body {
+    jitter::log_lines [file join $cases noise_log.txt] aac_gm
+} -returnCodes error -match glob -result {*no aac_gm line*}
+
+test log-3 {a nan in an echoed line fails} -body {
+    jitter::log_lines [file join $cases noise_log.txt] vint_gain
+} -returnCodes error -match glob -result {*vint_gain 1*}
 
 cleanupTests
