@@ -527,23 +527,30 @@ proc jitter::osc_noise_deck {code vctrl vint bias kvco kvbv} {
     }
     lappend lines "alter vfp dc = 0" "alter vfn dc = 0" \
         "noise v(nt) vfi dec 4 1e4 1e10 1" "setplot previous" "write jitter_tune.raw" \
-        "noise v(xaac.vdet) vfi dec 4 1e4 1e10 1" "setplot previous" "write jitter_det.raw" \
         "quit" ".endc" ".end"
     return [join $lines \n]
 }
 
-# integrator noise current into vint with the detector output held at its lock value, and
-# the integrator's transconductance from vdet
-proc jitter::aac_deck {code vctrl vint vdet} {
+# AAC at its lock point with vint held. Without idet the deck finds the current into vdet that
+# puts the detector output at its lock value. With idet it drives that current, so the
+# detector, replica and vref paths all stay live and correlated in the integrator's noise.
+proc jitter::aac_deck {code vctrl vint vdet {idet ""}} {
     variable root
-    set lines [jitter::header "noise_aac: AAC integrator at $::env(SIGNOFF_CORNER), band $code"]
+    set title [expr {$idet eq "" ? "aac_balance" : "noise_aac"}]
+    set lines [jitter::header "$title: AAC integrator at $::env(SIGNOFF_CORNER), band $code"]
     lappend lines ".param code=$code" ".include $root/bench/isf_osc.sp" "" \
         "vholdin holdin 0 {vdd}" "xi_hold holdin 0 0 vbench vbench hold sky130_fd_sc_hd__inv_2" \
-        "vcp vcp 0 $vctrl" "vfp tp 0 dc 0" "vfn tn 0 dc 0" "vfi xaac.vint 0 dc $vint" \
-        "vfdet xaac.vdet 0 dc $vdet ac 1" "bi ni 0 v = i(vfi)" "" \
+        "vcp vcp 0 $vctrl" "vfp tp 0 dc 0" "vfn tn 0 dc 0" "vfi xaac.vint 0 dc $vint"
+    if {$idet eq ""} {
+        lappend lines "vfdet xaac.vdet 0 dc $vdet" "" ".control" "set num_threads=1" "option sparse" \
+            "op" "let idet = -i(vfdet)" {echo "aac_idet $&idet"} "quit" ".endc" ".end"
+        return [join $lines \n]
+    }
+    lappend lines "ifdet 0 xaac.vdet dc $idet ac 1" "bi ni 0 v = i(vfi)" "" \
         ".control" "set num_threads=1" "set filetype=ascii" "option sparse" \
-        "op" "ac lin 1 1e4 1e4" "let gm = real(i(vfi))" {echo "aac_gm $&gm"} \
-        "noise v(ni) vfdet dec 4 1e4 1e10 1" "setplot previous" "write jitter_aac.raw" \
+        "op" "let iint = i(vfi)" "let vdet = v(xaac.vdet)" {echo "aac_op $&iint $&vdet"} \
+        "ac lin 1 1e4 1e4" "let gm = real(i(vfi) / v(xaac.vdet))" {echo "aac_gm $&gm"} \
+        "noise v(ni) ifdet dec 4 1e4 1e10 1" "setplot previous" "write jitter_aac.raw" \
         "quit" ".endc" ".end"
     return [join $lines \n]
 }
@@ -795,13 +802,20 @@ proc jitter::estimate {isf opts code vctrl walls} {
     }
     puts [format "vbv_nv_100k = %.2f" [expr {sqrt([jitter::at $tuneFreqs [dict get $tuneGroups vbv] 1e5]) / abs([dict get $isf kvbv]) * 1e9}]]
 
-    # AAC noise on vint through its own loop: the integrator's noise current and the detector's
-    # noise against the loop's transconductance gm K and the integrating capacitance
-    set wall(aac) [jitter::simulate [jitter::aac_deck $code $vctrl [dict get $isf vint] [dict get $isf vdet]] jitter_aac]
-    set gm [expr {abs([lindex [jitter::log_lines [file join $dir jitter_aac.log] aac_gm] 0 0])}]
+    # AAC noise on vint through its own loop: the integrator's noise current against the
+    # loop's transconductance gm K and the integrating capacitance
+    set wall(aac) [jitter::simulate [jitter::aac_deck $code $vctrl [dict get $isf vint] [dict get $isf vdet]] jitter_aac_balance]
+    set idet [lindex [jitter::log_lines [file join $dir jitter_aac_balance.log] aac_idet] 0 0]
+    set deck [jitter::aac_deck $code $vctrl [dict get $isf vint] [dict get $isf vdet] $idet]
+    set wall(aac) [expr {$wall(aac) + [jitter::simulate $deck jitter_aac]}]
+    set log [file join $dir jitter_aac.log]
+    lassign [lindex [jitter::log_lines $log aac_op] 0] iint vdet
+    set gm [expr {abs([lindex [jitter::log_lines $log aac_gm] 0 0])}]
     set kdet [expr {abs([dict get $isf kdet])}]
     set cint [expr {abs([dict get $isf cint])}]
     set kvint [dict get $isf kvint]
+    puts [format "aac_iint_ua = %.3f" [expr {$iint * 1e6}]]
+    puts [format "aac_vdet_v = %.4f" $vdet]
     puts [format "aac_gm_us = %.2f" [expr {$gm * 1e6}]]
     puts [format "aac_kdet = %.4f" $kdet]
     puts [format "aac_cint_pf = %.2f" [expr {$cint * 1e12}]]
@@ -810,14 +824,10 @@ proc jitter::estimate {isf opts code vctrl walls} {
     set raw [jitter::read_raw [file join $dir jitter_aac.raw]]
     set aacFreqs [dict get $raw frequency]
     set integrator [jitter::groups $raw {xbias bias} aac]
-    set raw [jitter::read_raw [file join $dir jitter_det.raw]]
-    set detFreqs [dict get $raw frequency]
-    set detector [jitter::groups $raw {xbias bias} aac]
     foreach {name group} {vco_aac aac bias_tail bias} {
         set values {}
         foreach f $grid {
-            set in [expr {[jitter::at $aacFreqs [dict get $integrator $group] $f]
-                          + $gm ** 2 * [jitter::at $detFreqs [dict get $detector $group] $f]}]
+            set in [jitter::at $aacFreqs [dict get $integrator $group] $f]
             set vint [expr {$in / ((2 * acos(-1) * $f * $cint) ** 2 + ($gm * $kdet) ** 2)}]
             lappend values [expr {$kvint ** 2 * $vint}]
         }

@@ -63,7 +63,7 @@ proc main {table png} {
     puts $script [join [list \
         "set terminal pngcairo noenhanced size 640,420 font \",10\"" \
         "set output \"$png\"" \
-        "set title \"Output phase noise by source at ss, 125 C, 1.71 V (estimate, schematic)\"" \
+        "set title \"Output phase noise by source at ss, 125 C, 1.71 V\\nestimate from schematic sensitivities and device noise (noise bench, scripts/noise_plot.tcl)\" font \",9\"" \
         "set grid" \
         "set logscale x" \
         "set format x \"%.0e\"" \
