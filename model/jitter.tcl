@@ -310,7 +310,6 @@ proc jitter::options {argv} {
 }
 
 proc jitter::header {title} {
-    variable root
     return [list "* $title" \
         ".include [loop::env SIGNOFF_HEADER]" \
         ".include [loop::env SIGNOFF_NETLIST]" \

@@ -161,6 +161,61 @@ test width-2 {no pulse after t0 fails} -body {
     jitter::pulse_width {0 1e-9 2e-9 3e-9} {0 1 1 1} 0.5 0.1e-9
 } -returnCodes error -match glob -result {*no whole pulse*}
 
+# isf_results on a made-up run of the impulse schedule: 4 GHz with known gains, and kicks
+# whose delay per coulomb is 20 sin(2 pi phase) + 2 s/C
+proc synthetic_run {file} {
+    set pi [expr {acos(-1)}]
+    dict with jitter::timing {}
+    set s [jitter::schedule]
+    set kicks [jitter::kick_times]
+    set stop [expr {[dict get $s stop] + 1e-9}]
+    set kvco 150e6
+    set kvbv -120e6
+    set kvint -180e6
+    set f [open $file w]
+    puts $f "time tp tn vctrl vbv vint vdet"
+    set phase 0.0
+    set k 0
+    set dt 10e-12
+    for {set i 0} {$i * $dt <= $stop} {incr i} {
+        set t [expr {$i * $dt}]
+        set vctrl 0.8
+        if {$t >= [dict get $s low] - $step_settle && $t < [dict get $s high] - $step_settle} {
+            set vctrl [expr {0.8 - $dv}]
+        } elseif {$t >= [dict get $s high] - $step_settle && $t < [dict get $s back] - $step_settle} {
+            set vctrl [expr {0.8 + $dv}]
+        }
+        set vbv [expr {$t >= [dict get $s back] - $step_settle ? 1.25 : 1.2}]
+        set ramp [expr {min(max(($t - [dict get $s pulse]) / $iint_width, 0.0), 1.0)}]
+        set vint [expr {0.5 + 0.02 * $ramp}]
+        set vdet [expr {0.1 - 0.6 * 0.02 * $ramp}]
+        set tp [expr {0.3 * sin(2 * $pi * $phase)}]
+        puts $f "$t $tp [expr {-$tp}] $vctrl $vbv $vint $vdet"
+        set freq [expr {4e9 + $kvco * ($vctrl - 0.8) + $kvbv * ($vbv - 1.2) + $kvint * ($vint - 0.5)}]
+        set phase [expr {$phase + $freq * $dt}]
+        while {$k < [llength $kicks] && [lindex $kicks $k] < $t + $dt} {
+            set kickPhase [expr {$phase - $freq * ($t + $dt - [lindex $kicks $k])}]
+            set g [expr {20.0 * sin(2 * $pi * $kickPhase) + 2.0}]
+            set phase [expr {$phase - $freq * $g * $kick_q}]
+            incr k
+        }
+    }
+    close $f
+}
+
+test isf-run-1 {gains, held-AAC figures and the sensitivity come back from a made-up run} -body {
+    set file [makeFile {} isf_synthetic.txt]
+    synthetic_run $file
+    set r [jitter::isf_results $file]
+    set fit [jitter::resample [dict get $r kicks] 4]
+    list [near [dict get $r f0] 4e9 2e4] [near [dict get $r kvco] 150e6 1e6] \
+        [near [dict get $r kvbv] -120e6 1e6] [near [dict get $r kvint] -180e6 2e6] \
+        [near [dict get $r kdet] -0.6 1e-3] [near [dict get $r cint] [expr {50e-6 * 4e-9 / 0.02}] 1e-14] \
+        [lmap g $fit expected {2.0 22.0 2.0 -18.0} {near $g $expected 0.4}]
+} -cleanup {
+    removeFile isf_synthetic.txt
+} -result {1 1 1 1 1 1 {1 1 1 1}}
+
 # options and echoed lines
 test options-1 {options come back by name} -body {
     dict get [jitter::options {-kvco 1.5e8 -icp 2e-4}] kvco
