@@ -932,6 +932,7 @@ proc jitter::estimate {isf opts code vctrl walls} {
     dict for {name value} $parts {
         puts "jitter_part_${name}_ps = $value"
     }
+    puts "note: the edge noise of the dividers and the PFD is not in this estimate yet"
     puts [format "jitter_ps = %.4f" [expr {sqrt($total)}]]
     foreach name [array names wall] {
         puts [format "wall_%s_s = %.0f" $name $wall($name)]
