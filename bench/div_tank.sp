@@ -11,18 +11,13 @@ vtspc vdd_tspc 0 {vdd}
 vcb vdd_cb 0 {vdd}
 vrs vdd_rs 0 {vdd}
 
-* bias stand-ins: 2 units of vbn from 100 uA, vcm of about 1.26 V from a kit divider
-ibn vdd vbn 100u
-xmbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xrc1 vdd vcm 0 sky130_fd_pr__res_high_po_0p35 l=8
-xrc2 vcm 0 0 sky130_fd_pr__res_high_po_0p35 l=20
-cvcm vcm 0 1p
+* bias block, enabled from t = 0 so the operating point settles it; iref into the pump's diode
+vbias_in bias_in 0 dc 0
+xi_bias bias_in 0 0 vdd vdd bias_en sky130_fd_sc_hd__inv_2
+xbias vdd 0 bias_en iref vref vbn vcm vbv vmid bias
+xm_iref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
-* oscillator as in the top with the AAC on, vref 1.0 V and vbv 1.2 V from kit dividers
-xr_ref1 vdd vref 0 sky130_fd_pr__res_high_po_0p35 l=39
-xr_ref2 vref 0 0 sky130_fd_pr__res_high_po_0p35 l=49
-xr_vbv1 vdd vbv 0 sky130_fd_pr__res_high_po_0p35 l=3.8
-xr_vbv2 vbv 0 0 sky130_fd_pr__res_high_po_0p35 l=9
+* oscillator as in the top with the AAC on
 vctl vctrl 0 {vctrl}
 xi_en enin 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 ven enin 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)

@@ -2,11 +2,12 @@
 .param fin=4e9 amp=0.34
 
 vdd vdd 0 {vdd}
-ibn vdd vbn 150u
-xmbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
-xrc1 vdd vcm 0 sky130_fd_pr__res_high_po_0p35 l=8
-xrc2 vcm 0 0 sky130_fd_pr__res_high_po_0p35 l=20
-cvcm vcm 0 1p
+
+* bias block, enabled from t = 0 so the operating point settles it; iref into the pump's diode
+vbias_in bias_in 0 dc 0
+xi_bias bias_in 0 0 vdd vdd bias_en sky130_fd_sc_hd__inv_2
+xbias vdd 0 bias_en iref vref_bias vbn vcm vbv vmid bias
+xm_iref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * buffer driven straight from the sources, with its real loads
 vsp tp 0 dc 0 ac 1 sin(0 {amp} {fin})

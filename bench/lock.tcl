@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# lock: the whole transistor loop from preset codes and vctrl, started with a phase error
+# lock: the whole transistor loop from the swept band and vctrl, started with a phase error
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here loop.tcl]
@@ -9,15 +9,23 @@ proc main {} {
     set dir [loop::env SIGNOFF_DIR]
     set vdd [loop::env SIGNOFF_VDD]
     set tstop 1.5e-6
+    set late 1e-9
+
+    set state [loop::sweep]
+    loop::print_sweep $state
 
     # dividers released on the ref edge at 10 ns; later ref edges move so that fb starts 1 ns late
     set opts [dict create title "lock: whole transistor loop at $::env(SIGNOFF_CORNER)" \
-        tstop $tstop tstart 0 tstep 10e-12 maxstep 5e-12 t_run 6e-9 t_pump 14e-9 shift_at 15e-9 shift [loop::offset 1e-9] \
+        tstop $tstop tstart 0 tstep 10e-12 maxstep 5e-12 t_run 6e-9 t_pump 14e-9 shift_at 15e-9 shift 0 \
         save {v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.xaac.vint)} \
         after [list "let ref = v(ref_clk)" "let fb = v(xpll.fb)" "let vctrl = v(xpll.vctrl)" \
                    "let vaac = v(xpll.xaac.vint)" \
                    "linearize ref fb vctrl vaac" "wrdata lock.txt ref fb vctrl vaac"]]
-    set wall [loop::simulate [loop::deck $opts] lock]
+    lassign [loop::latency $opts $state lock_latency] latency preWall
+    puts [format "latency_ps = %.1f" [expr {$latency * 1e12}]]
+    puts [format "latency_wall_s = %.0f" $preWall]
+    dict set opts shift [expr {$latency - $late}]
+    set wall [loop::simulate [loop::deck $opts $state] lock]
 
     set data [measure::read_columns [file join $dir lock.txt] {time ref fb vctrl vaac}]
     lassign [measure::paired_errors $data [expr {$vdd / 2.0}]] refEdges errors
@@ -28,13 +36,22 @@ proc main {} {
 
     # a run that has not settled still prints its error, and the reason goes to stderr
     set reason [lock_post::report $refEdges $errors]
+    set times [dict get $data time]
+    set vctrl [measure::value_at $times [dict get $data vctrl] [lindex $times end]]
+    puts [format "vctrl_final_v = %.4f" $vctrl]
+    puts [format "vaac_final_v = %.4f" [measure::value_at $times [dict get $data vaac] [lindex $times end]]]
+    puts [format "wall_s = %.0f" $wall]
+    puts [format "bench_wall_s = %.0f" [expr {[dict get $state wall] + $preWall + $wall}]]
     if {$reason ne ""} {
         puts stderr "lock: $reason"
     }
-    set times [dict get $data time]
-    puts [format "vctrl_final_v = %.4f" [measure::value_at $times [dict get $data vctrl] [lindex $times end]]]
-    puts [format "vaac_final_v = %.4f" [measure::value_at $times [dict get $data vaac] [lindex $times end]]]
-    puts [format "wall_s = %.0f" $wall]
+
+    # the logic's window leaves vctrl within 0.125 V and the comparator's 20 mV of vmid
+    set limit [expr {$band::half_window + 0.02}]
+    if {abs($vctrl - $band::vmid) > $limit} {
+        error [format "lock: settled vctrl %.3f V is outside vmid %.3f V +- %.3f V; the sweep chose band %d for %.3f V" \
+            $vctrl $band::vmid $limit [dict get $state code] [dict get $state vctrl]]
+    }
 }
 
 if {[catch main message]} {

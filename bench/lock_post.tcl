@@ -5,14 +5,15 @@ source [file join [file dirname [file normalize [info script]]] .. scripts measu
 
 namespace eval lock_post {}
 
-# prints phase_err_ps and settle_us from the paired errors; returns why the run has not
-# settled, or "" when it has
+# prints phase_err_ps, phase_drift_ps and settle_us from the paired errors; returns why the
+# run has not settled, or "" when it has
 proc lock_post::report {refEdges errors} {
     if {[llength $errors] < 10} {
         error "lock_post: [llength $errors] paired reference edges, ten are needed"
     }
     set lastTen [lrange $errors end-9 end]
     puts [format "phase_err_ps = %.3f" [expr {[measure::worst_abs $lastTen] * 1e12}]]
+    puts [format "phase_drift_ps = %.3f" [expr {[measure::phase_drift $errors] * 1e12}]]
     if {[catch {measure::settle_time $refEdges $errors 20e-12} settle]} {
         return $settle
     }

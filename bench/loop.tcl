@@ -1,15 +1,21 @@
-# loop: deck writer shared by the lock and cycles benches
+# loop: decks and runs shared by the lock and cycles benches
+
+set loopHere [file dirname [file normalize [info script]]]
+source [file join $loopHere .. scripts measure.tcl]
+source [file join $loopHere .. scripts band.tcl]
 
 namespace eval loop {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable root [file normalize [file join $::loopHere ..]]
 
-    # Presets near lock at each corner: band code for 4.0 GHz from the osc bench, vctrl and
-    # AAC state from the settled lock bench, and the error of the first fb edge after a
-    # restart (latency), from the lock bench's first error less the shift it asked for.
-    variable presets {
-        tt {code 13 vctrl 0.883 vaac 0.503 latency 60e-12}
-        ss {code 4 vctrl 0.825 vaac 0.499 latency 474e-12}
-        ff {code 24 vctrl 0.857 vaac 0.546 latency -96e-12}
+    # Oscillator sweep schedule in seconds. The AAC settles first at code 0, then each code
+    # holds for the dwell of the highest bit that it turns on and is counted over the last
+    # window of it. A bank bit turns on only once its drains have fallen from vdd through
+    # the 20 kOhm bias, which takes about 6 ns for bit 4, and bits 3 and 4 need some 20 ns
+    # more to reach their full capacitance. The varactors follow a vctrl step within 3 ns.
+    variable sweep {
+        step 5e-12 enable 2e-9 settle 250e-9 window 2.5e-9
+        dwell {4.5e-9 6.5e-9 8.5e-9 20e-9 30e-9}
+        code_settle 32.5e-9 vctrl_settle 7.5e-9 slope_step 0.1 final_settle 40e-9 stop 1.5e-6
     }
 }
 
@@ -18,14 +24,6 @@ proc loop::env {name} {
         error "loop: $name is not set; run this bench through signoff"
     }
     return $::env($name)
-}
-
-proc loop::preset {corner} {
-    variable presets
-    if {![dict exists $presets $corner]} {
-        error "loop: no preset for corner $corner"
-    }
-    return [dict get $presets $corner]
 }
 
 # ref_clk edges every 8 ns from 2 ns; from shiftAt on they move by shift
@@ -61,12 +59,20 @@ proc loop::kit_cells {names} {
     return [join $out \n]
 }
 
-proc loop::deck {opts} {
+proc loop::bits {code} {
+    set bits {}
+    for {set i 0} {$i < 5} {incr i} {
+        lappend bits [expr {($code >> $i) & 1}]
+    }
+    return $bits
+}
+
+# whole loop from the sweep's state: dict with code, vctrl, vint and vtail
+proc loop::deck {opts state} {
     variable root
-    set corner [loop::env SIGNOFF_CORNER]
     set vdd [loop::env SIGNOFF_VDD]
-    set p [loop::preset $corner]
-    set code [dict get $p code]
+    set code [dict get $state code]
+    set vctrl [dict get $state vctrl]
     set tstop [dict get $opts tstop]
 
     set lines [list "* [dict get $opts title]" \
@@ -94,18 +100,18 @@ proc loop::deck {opts} {
         "xpumpdrv pumpsrc 0 0 vbench vbench pump_en sky130_fd_sc_hd__inv_2" \
         "xtie 0 0 vbench vbench hi lo sky130_fd_sc_hd__conb_1" ""
 
-    set bits {}
-    for {set i 0} {$i < 5} {incr i} {
-        lappend bits [expr {($code >> $i) & 1 ? "hi" : "lo"}]
+    set levels {}
+    foreach bit [loop::bits $code] {
+        lappend levels [expr {$bit ? "hi" : "lo"}]
     }
-    lappend lines "* the IP, band code $code" \
-        "xpll vdd 0 ref_clk hi pump_en run lo lo [join $bits { }] clk4g_p clk4g_n clk1g clk_ctl fb2 pll4g" \
+    set ports [list vdd 0 ref_clk hi pump_en run lo lo {*}$levels clk4g_p clk4g_n clk1g clk_ctl fb2]
+    lappend lines "* the IP, band code $code" "xpll [join $ports { }] pll4g" \
         "cl4p clk4g_p 0 50f" "cl4n clk4g_n 0 50f" "clspine clk1g 0 200f" \
         "clctl clk_ctl 0 20f" "clfb2 fb2 0 10f" ""
 
-    lappend lines "* preset state" \
-        ".ic v(xpll.vctrl)=[dict get $p vctrl] v(xpll.vcp)=[dict get $p vctrl] v(xpll.xlpf.zr)=[dict get $p vctrl]" \
-        ".ic v(xpll.xaac.vint)=[dict get $p vaac] v(xpll.vtail)=[dict get $p vaac]" \
+    lappend lines "* state from the oscillator sweep" \
+        ".ic v(xpll.vctrl)=$vctrl v(xpll.vcp)=$vctrl v(xpll.xlpf.zr)=$vctrl" \
+        ".ic v(xpll.xaac.vint)=[dict get $state vint] v(xpll.vtail)=[dict get $state vtail]" \
         ".ic v(xpll.tp)=0.05 v(xpll.tn)=-0.05" ""
 
     lappend lines ".options method=trap" \
@@ -114,12 +120,6 @@ proc loop::deck {opts} {
         "save [join [dict get $opts save] { }]" "run" \
         {*}[dict get $opts after] "quit" ".endc" ".end"
     return [join $lines \n]
-}
-
-# ref_clk shift that leaves fb late by the given time, from the chain latency
-proc loop::offset {late} {
-    set p [loop::preset [loop::env SIGNOFF_CORNER]]
-    return [expr {[dict get $p latency] - $late}]
 }
 
 # ngspice in the run folder, one thread; any error line voids the run
@@ -139,4 +139,304 @@ proc loop::simulate {deckText name} {
         }
     }
     return [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+# Restart latency: the deck of the run that follows, with the pump off and no ref_clk
+# shift, up to the first fb edge after the release. Returns {latency wall}.
+proc loop::latency {opts state name} {
+    set vdd [loop::env SIGNOFF_VDD]
+    set tstop [expr {[dict get $opts shift_at] + 8e-9}]
+    set pre [dict merge $opts [dict create title "$name: restart latency, pump off" \
+        tstop $tstop tstart 0 t_pump 1 shift 0 \
+        save {v(ref_clk) v(xpll.fb)} \
+        after [list "let ref = v(ref_clk)" "let fb = v(xpll.fb)" "wrdata $name.txt ref fb"]]]
+    set wall [loop::simulate [loop::deck $pre $state] $name]
+
+    set data [measure::read_columns [file join [loop::env SIGNOFF_DIR] $name.txt] {time ref fb}]
+    set times [dict get $data time]
+    set level [expr {$vdd / 2.0}]
+    set refEdges [measure::crossings $times [dict get $data ref] $level rise]
+    set fbEdges [measure::crossings $times [dict get $data fb] $level rise]
+    set latency [measure::first_edge_error $refEdges $fbEdges [dict get $opts t_run]]
+    return [list $latency $wall]
+}
+
+# ---- oscillator sweep --------------------------------------------------------------------
+
+# oscillator with its load and the bias block; sources are set between stops
+proc loop::sweep_deck {} {
+    variable root
+    set vdd [loop::env SIGNOFF_VDD]
+    set lines [list "* sweep: oscillator over the band codes at [loop::env SIGNOFF_CORNER]" \
+        ".include [loop::env SIGNOFF_HEADER]" \
+        ".include [loop::env SIGNOFF_NETLIST]" \
+        [loop::kit_cells {sky130_fd_sc_hd__inv_2}] ""]
+
+    lappend lines "* supply" "vdd vdd 0 $vdd" ""
+
+    lappend lines "* bias block from t = 0; iref into the pump's diode" \
+        "vbiasin biasin 0 dc 0" \
+        "xibias biasin 0 0 vdd vdd bias_en sky130_fd_sc_hd__inv_2" \
+        "xbias vdd 0 bias_en iref vref vbn vcm vbv vmid bias" \
+        "xmiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16" ""
+
+    # inputs are inverted by the kit inverters; code 0 to start
+    lappend lines "* band code, enable, hold and divider reset through kit inverters"
+    for {set i 0} {$i < 5} {incr i} {
+        lappend lines "vb$i b${i}in 0 dc $vdd" "xib$i b${i}in 0 0 vdd vdd b$i sky130_fd_sc_hd__inv_2"
+    }
+    set enable [dict get $loop::sweep enable]
+    lappend lines "venin enin 0 pwl(0 $vdd $enable $vdd [expr {$enable + 100e-12}] 0)" \
+        "xien enin 0 0 vdd vdd en sky130_fd_sc_hd__inv_2" \
+        "vholdin holdin 0 dc $vdd" "xihold holdin 0 0 vdd vdd hold sky130_fd_sc_hd__inv_2" \
+        "vrstin rstin 0 dc $vdd" "xirst rstin 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2" ""
+
+    lappend lines "* tuning voltage, set to vmid at the first stop" "vctl vctrl 0 dc 0.85" ""
+
+    lappend lines "* tank with the top's wire loads" \
+        "xcoil tp tn 0 coil" \
+        "xcore vdd tp tn vtail en vco_core" \
+        "xvar tp tn vctrl vbv varactor" \
+        "xbank tp tn b0 b1 b2 b3 b4 vdd 0 bank" \
+        "xaac vdd 0 tp tn vref en hold vtail aac" \
+        "ctp tp 0 8f" "ctn tn 0 8f" "cvtail vtail 0 5f" ""
+
+    lappend lines "* load: buffer, first divider, clk4g pads" \
+        "xbuf vdd 0 tp tn vbn vcm clkp clkn vco_buf" \
+        "cclkp clkp 0 50f" "cclkn clkn 0 50f" \
+        "xdiv vdd 0 clkn clkp vbn rst d2p d2n cml_div2" \
+        "cd2p d2p 0 20f" "cd2n d2n 0 20f" ""
+
+    lappend lines "* start-up kick, 100 uA for 0.3 ns" \
+        "ikick 0 tp pwl(0 0 [expr {$enable + 0.2e-9}] 0 [expr {$enable + 0.25e-9}] 100u [expr {$enable + 0.5e-9}] 100u [expr {$enable + 0.55e-9}] 0)" ""
+
+    lappend lines ".options method=trap" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# one ngspice in pipe mode; every command's output goes to the log
+proc loop::session_open {deckText name} {
+    set dir [loop::env SIGNOFF_DIR]
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]; puts $f $deckText; close $f
+    set log [open [file join $dir $name.log] w]
+    set chan [open "|sh -c {cd '$dir' && exec ngspice -p '$deck' 2>&1}" r+]
+    fconfigure $chan -buffering line
+    return [dict create chan $chan log $log name $name time 0.0 started false]
+}
+
+# Sends one command and returns its output lines. A stop on a breakpoint prints
+# "simulation interrupted", which is only an error without the stop's own message.
+proc loop::session_do {session command} {
+    set chan [dict get $session chan]
+    set log [dict get $session log]
+    set marker "@@done@@"
+    puts $chan $command
+    puts $chan "echo $marker"
+    flush $chan
+    set out {}
+    while {1} {
+        if {[gets $chan line] < 0} {
+            error "loop: ngspice ended during '$command', see [dict get $session name].log"
+        }
+        puts $log $line
+        if {[string match "*$marker" [string trim $line]] && ![string match "*echo*" $line]} {
+            break
+        }
+        lappend out $line
+    }
+    flush $log
+    set text [join $out \n]
+    set stopped [regexp {condition met} $text]
+    foreach line $out {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {Timestep too small|singular matrix} $line]
+            || ([regexp {simulation interrupted} $line] && !$stopped)} {
+            error "loop: ngspice reported '$line' during '$command', see [dict get $session name].log"
+        }
+    }
+    return $out
+}
+
+proc loop::session_value {session expression} {
+    set out [loop::session_do $session "print $expression"]
+    foreach line $out {
+        if {[regexp {=\s*(\S+)\s*$} $line -> value] && [string is double -strict $value]} {
+            return $value
+        }
+    }
+    error "loop: no value for $expression in '[join $out { }]'"
+}
+
+# runs the transient on to time t
+proc loop::session_advance {sessionVar t} {
+    upvar 1 $sessionVar session
+    variable sweep
+    loop::session_do $session "delete all"
+    loop::session_do $session "stop when time > $t"
+    if {[dict get $session started]} {
+        loop::session_do $session "resume"
+    } else {
+        loop::session_do $session "save v(tp) v(tn) v(vmid) v(vbv) v(vref) v(vcm) v(xaac.vint) v(vtail)"
+        loop::session_do $session "tran [dict get $sweep step] [dict get $sweep stop] 0 [dict get $sweep step]"
+        dict set session started true
+    }
+    set now [loop::session_value $session "time\[length(time)-1\]"]
+    if {$now < $t} {
+        error "loop: the sweep stopped at $now s, before $t s"
+    }
+    dict set session time $now
+}
+
+proc loop::session_close {session} {
+    catch {puts [dict get $session chan] "quit"; flush [dict get $session chan]}
+    catch {close [dict get $session chan]}
+    close [dict get $session log]
+}
+
+proc loop::set_code {session code} {
+    set vdd [loop::env SIGNOFF_VDD]
+    foreach bit [loop::bits $code] i {0 1 2 3 4} {
+        loop::session_do $session "alter vb$i dc = [expr {$bit ? 0 : $vdd}]"
+    }
+}
+
+# waveform so far, for the frequency and AAC figures
+proc loop::session_data {session} {
+    set file [file join [loop::env SIGNOFF_DIR] [dict get $session name].txt]
+    loop::session_do $session "let vd = v(tp) - v(tn)"
+    loop::session_do $session "let vint = v(xaac.vint)"
+    loop::session_do $session "let vtail = v(vtail)"
+    loop::session_do $session "wrdata $file vd vint vtail"
+    return [measure::read_columns $file {time vd vint vtail}]
+}
+
+# f at vmid, at vmid - slope_step and at vmid again once the bank and the AAC have followed
+# the code; the two vmid windows are averaged, so the tail of the bank's settling cancels.
+# Returns the vctrl for 4.0 GHz and the local slope.
+proc loop::band_point {sessionVar code vmid} {
+    upvar 1 $sessionVar session
+    variable sweep
+    set window [dict get $sweep window]
+    set vlow [expr {$vmid - [dict get $sweep slope_step]}]
+
+    loop::set_code $session $code
+    loop::session_do $session "alter vctl dc = $vmid"
+    set ends {}
+    loop::session_advance session [expr {[dict get $session time] + [dict get $sweep code_settle]}]
+    lappend ends [dict get $session time]
+    loop::session_do $session "alter vctl dc = $vlow"
+    loop::session_advance session [expr {[dict get $session time] + [dict get $sweep vctrl_settle]}]
+    lappend ends [dict get $session time]
+    loop::session_do $session "alter vctl dc = $vmid"
+    loop::session_advance session [expr {[dict get $session time] + [dict get $sweep vctrl_settle]}]
+    lappend ends [dict get $session time]
+
+    set data [loop::session_data $session]
+    set freqs {}
+    foreach end $ends {
+        lappend freqs [measure::frequency [dict get $data time] [dict get $data vd] [expr {$end - $window}] $end]
+    }
+    lassign $freqs fBefore fLow fAfter
+    set fMid [expr {($fBefore + $fAfter) / 2.0}]
+    lassign [measure::target_vctrl $vmid $fMid $vlow $fLow $band::target_hz] vctrl slope
+    return [dict create code $code f_mid $fMid f_low $fLow vctrl $vctrl slope $slope]
+}
+
+# Band code, vctrl for 4.0 GHz and the settled AAC state at this corner, from one
+# transient of the oscillator with its load: f(code) at vmid over the 32 codes, the
+# logic's binary search, the local slope of the chosen band, the logic's window step
+# and the slope of the stepped band, then the AAC settled at the final point.
+proc loop::sweep {} {
+    variable sweep
+    set started [clock milliseconds]
+    set session [loop::session_open [loop::sweep_deck] sweep]
+    try {
+        # vmid from the bias block before the oscillator starts
+        loop::session_advance session [expr {[dict get $sweep enable] / 2}]
+        set vmid [loop::session_value $session "v(vmid)\[length(time)-1\]"]
+        set bias {}
+        foreach node {vbv vref vcm vmid} {
+            dict set bias $node [loop::session_value $session "v($node)\[length(time)-1\]"]
+        }
+        loop::session_do $session "alter vctl dc = $vmid"
+
+        # AAC settles at code 0, then the codes step with its state carried
+        loop::session_advance session [expr {[dict get $sweep enable] + [dict get $sweep settle]}]
+        set windows {}
+        for {set code 0} {$code < 32} {incr code} {
+            if {$code > 0} {
+                loop::set_code $session $code
+            }
+            set bit 0
+            while {$code > 0 && !(($code >> $bit) & 1)} {
+                incr bit
+            }
+            set dwell [lindex [dict get $sweep dwell] $bit]
+            loop::session_advance session [expr {[dict get $session time] + $dwell}]
+            lappend windows [dict get $session time]
+        }
+        set data [loop::session_data $session]
+        set freqs {}
+        foreach end $windows {
+            lappend freqs [measure::frequency [dict get $data time] [dict get $data vd] \
+                [expr {$end - [dict get $sweep window]}] $end]
+        }
+
+        # the logic's search, then its window check on the chosen band
+        lassign [band::search $freqs] searched fail
+        if {$fail} {
+            error "loop: band search fails, no band reaches 4.0 GHz at vmid (f(code) = $freqs)"
+        }
+        set first [loop::band_point session $searched $vmid]
+        lassign [band::window_step $searched [dict get $first vctrl]] code fail
+        if {$fail} {
+            error "loop: band $searched needs vctrl [dict get $first vctrl] V for 4.0 GHz and no band is left to step to"
+        }
+        set chosen $first
+        if {$code != $searched} {
+            set chosen [loop::band_point session $code $vmid]
+        }
+
+        # AAC settled where the loop will lock
+        set vctrl [dict get $chosen vctrl]
+        loop::session_do $session "alter vctl dc = $vctrl"
+        loop::session_advance session [expr {[dict get $session time] + [dict get $sweep final_settle]}]
+        set end [dict get $session time]
+        set data [loop::session_data $session]
+        set times [dict get $data time]
+        set fCheck [measure::frequency $times [dict get $data vd] [expr {$end - [dict get $sweep window]}] $end]
+        set vint [measure::value_at $times [dict get $data vint] $end]
+        set vtail [measure::value_at $times [dict get $data vtail] $end]
+    } finally {
+        loop::session_close $session
+    }
+
+    # f(code) at vmid for the record
+    set f [open [file join [loop::env SIGNOFF_DIR] sweep_codes.txt] w]
+    puts $f "code f_ghz"
+    set c 0
+    foreach freq $freqs {
+        puts $f [format "%d %.5f" $c [expr {$freq / 1e9}]]
+        incr c
+    }
+    close $f
+
+    return [dict create code $code searched $searched vctrl $vctrl vint $vint vtail $vtail \
+        vmid $vmid bias $bias slope [dict get $chosen slope] f_check $fCheck freqs $freqs \
+        wall [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# sweep figures, printed by both loop benches
+proc loop::print_sweep {state} {
+    foreach node {vbv vref vcm vmid} {
+        puts [format "%s_v = %.4f" $node [dict get $state bias $node]]
+    }
+    puts "search_code = [dict get $state searched]"
+    puts "band_code = [dict get $state code]"
+    puts [format "vctrl_start_v = %.4f" [dict get $state vctrl]]
+    puts [format "kvco_mhz_v = %.1f" [expr {[dict get $state slope] / 1e6}]]
+    puts [format "f_start_ghz = %.5f" [expr {[dict get $state f_check] / 1e9}]]
+    puts [format "vint_start_v = %.4f" [dict get $state vint]]
+    puts [format "sweep_wall_s = %.0f" [dict get $state wall]]
 }

@@ -11,17 +11,11 @@ vsup_osc vdd_osc 0 dc {vdd}
 vsup_load vdd_load 0 dc {vdd}
 vsup_ctl vdd_ctl 0 dc {vdd}
 
-* bias estimates from kit dividers: vref 1.0 V, vbv 1.2 V, vcm 0.9 V
-xr_ref1 vdd_ctl vref 0 sky130_fd_pr__res_high_po_0p35 l=39
-xr_ref2 vref 0 0 sky130_fd_pr__res_high_po_0p35 l=49
-xr_vbv1 vdd_ctl vbv 0 sky130_fd_pr__res_high_po_0p35 l=3.8
-xr_vbv2 vbv 0 0 sky130_fd_pr__res_high_po_0p35 l=9
-xr_cm1 vdd_ctl vcm 0 sky130_fd_pr__res_high_po_0p35 l=49
-xr_cm2 vcm 0 0 sky130_fd_pr__res_high_po_0p35 l=49
-
-* vbn: 50 uA unit into a diode, W = 1 um, L = 0.5 um
-xr_bn vdd_ctl vbn 0 sky130_fd_pr__res_high_po_0p35 l=20
-xm_bn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* bias block, enabled from t = 0 so the operating point settles it; iref into the pump's diode
+vbias_in bias_in 0 dc 0
+xi_bias bias_in 0 0 vdd_ctl vdd_ctl bias_en sky130_fd_sc_hd__inv_2
+xbias vdd_ctl 0 bias_en iref vref vbn vcm vbv vmid bias
+xm_iref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * tuning voltage: settle, then -50 mV and +50 mV for the local slope
 vctl vctrl 0 pwl(0 {vctrl} {tset+30n} {vctrl} {tset+30.1n} {vctrl-0.05} {tset+60n} {vctrl-0.05} {tset+60.1n} {vctrl+0.05})
@@ -65,7 +59,7 @@ c_d2n d2n 0 20f
 ikick 0 tp pwl(0 0 2.2n 0 2.25n 100u 2.5n 100u 2.55n 0)
 
 .option method=trap
-.save i(vctl) v(p_tset) v(p_vdd) v(vctrl) v(tp) v(tn) v(xaac.vint) v(xaac.vdet) v(xaac.vrep) v(vtail) i(vsup_osc) v(d2p) v(d2n)
+.save v(vbv) v(vref) v(vcm) v(vmid) v(vbn) i(vctl) v(p_tset) v(p_vdd) v(vctrl) v(tp) v(tn) v(xaac.vint) v(xaac.vdet) v(xaac.vrep) v(vtail) i(vsup_osc) v(d2p) v(d2n)
 .tran 5p {tstop} 0 5p
 
 .control
@@ -113,6 +107,12 @@ meas tran vint_v find v(xaac.vint) at=$&ts
 meas tran iosc avg i(vsup_osc) from=$&ts to=$&tp2
 let idd_ma = -iosc * 1e3
 let p_mw = idd_ma * vsup
+* bias levels
+meas tran vbv_v find v(vbv) at=$&ts
+meas tran vref_v find v(vref) at=$&ts
+meas tran vcm_v find v(vcm) at=$&ts
+meas tran vmid_v find v(vmid) at=$&ts
+meas tran vbn_v find v(vbn) at=$&ts
 echo "f_ghz = $&f_ghz"
 echo "vpk_v = $&vpk_v"
 echo "kvco_mhz_v = $&kvco_mhz_v"

@@ -11,17 +11,11 @@ vsup_osc vdd_osc 0 dc {vdd}
 vsup_load vdd_load 0 dc {vdd}
 vsup_ctl vdd_ctl 0 dc {vdd}
 
-* bias estimates from kit dividers: vref 1.0 V, vbv 1.2 V, vcm 0.9 V
-xr_ref1 vdd_ctl vref 0 sky130_fd_pr__res_high_po_0p35 l=39
-xr_ref2 vref 0 0 sky130_fd_pr__res_high_po_0p35 l=49
-xr_vbv1 vdd_ctl vbv 0 sky130_fd_pr__res_high_po_0p35 l=3.8
-xr_vbv2 vbv 0 0 sky130_fd_pr__res_high_po_0p35 l=9
-xr_cm1 vdd_ctl vcm 0 sky130_fd_pr__res_high_po_0p35 l=49
-xr_cm2 vcm 0 0 sky130_fd_pr__res_high_po_0p35 l=49
-
-* vbn: 50 uA unit into a diode, W = 1 um, L = 0.5 um
-xr_bn vdd_ctl vbn 0 sky130_fd_pr__res_high_po_0p35 l=20
-xm_bn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* bias block, enabled from t = 0 so the operating point settles it; iref into the pump's diode
+vbias_in bias_in 0 dc 0
+xi_bias bias_in 0 0 vdd_ctl vdd_ctl bias_en sky130_fd_sc_hd__inv_2
+xbias vdd_ctl 0 bias_en iref vref vbn vcm vbv vmid bias
+xm_iref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * tuning voltage: +0.3 V step after settling disturbs the amplitude loop
 vctl vctrl 0 pwl(0 {vctrl} {tset} {vctrl} {tset+1n} {vctrl+0.3})

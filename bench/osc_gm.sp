@@ -1,16 +1,12 @@
 * osc_gm: start-up margin, gm of the core at balance against the loaded tank's Rp
 .param code=0 vctrl=0.85
 
-* supplies and bias estimates as in osc.sp
+* supply and the bias block; iref into the pump's diode
 vsup vdd 0 dc {vdd}
-xr_ref1 vdd vref 0 sky130_fd_pr__res_high_po_0p35 l=39
-xr_ref2 vref 0 0 sky130_fd_pr__res_high_po_0p35 l=49
-xr_vbv1 vdd vbv 0 sky130_fd_pr__res_high_po_0p35 l=3.8
-xr_vbv2 vbv 0 0 sky130_fd_pr__res_high_po_0p35 l=9
-xr_cm1 vdd vcm 0 sky130_fd_pr__res_high_po_0p35 l=49
-xr_cm2 vcm 0 0 sky130_fd_pr__res_high_po_0p35 l=49
-xr_bn vdd vbn 0 sky130_fd_pr__res_high_po_0p35 l=20
-xm_bn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+vbias_in bias_in 0 dc 0
+xi_bias bias_in 0 0 vdd vdd bias_en sky130_fd_sc_hd__inv_2
+xbias vdd 0 bias_en iref vref vbn vcm vbv vmid bias
+xm_iref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 vctl vctrl 0 dc {vctrl}
 
 * band code and controls through kit inverters

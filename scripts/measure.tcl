@@ -4,7 +4,8 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_columns crossings phase_errors paired_errors worst_abs settle_time \
-        cycle_counts correction_sign value_at mean average_power duty
+        cycle_counts correction_sign value_at mean average_power duty frequency \
+        target_vctrl first_edge_error phase_drift
 }
 
 # wrdata file, header line of names, then one row of numbers per time point
@@ -279,4 +280,85 @@ proc measure::paired_errors {data level} {
         error "measure: no reference edge has half a period of waveform on each side"
     }
     return [list $kept [phase_errors $kept $fbEdges]]
+}
+
+# mean frequency from the rising zero crossings inside [t0, t1]
+proc measure::frequency {times values t0 t1} {
+    set edges {}
+    foreach t [crossings $times $values 0.0 rise] {
+        if {$t >= $t0 && $t <= $t1} {
+            lappend edges $t
+        }
+    }
+    if {[llength $edges] < 3} {
+        error "measure: frequency needs three rising crossings between $t0 and $t1, found [llength $edges]"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# vctrl where the line through two (vctrl, f) points reaches the target frequency
+proc measure::target_vctrl {v1 f1 v2 f2 target} {
+    foreach value [list $v1 $f1 $v2 $f2 $target] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "measure: \"$value\" is not a number"
+        }
+    }
+    if {$v1 == $v2 || $f1 == $f2} {
+        error "measure: no slope between ($v1, $f1) and ($v2, $f2)"
+    }
+    set slope [expr {($f2 - $f1) / double($v2 - $v1)}]
+    return [list [expr {$v1 + ($target - $f1) / $slope}] $slope]
+}
+
+# first feedback edge after t0 less the reference edge nearest to it
+proc measure::first_edge_error {refEdges fbEdges t0} {
+    set first ""
+    foreach t $fbEdges {
+        if {$t > $t0} {
+            set first $t
+            break
+        }
+    }
+    if {$first eq ""} {
+        error "measure: no feedback edge after $t0"
+    }
+    if {[llength $refEdges] == 0} {
+        error "measure: no reference edge to compare with"
+    }
+    set nearest [lindex $refEdges 0]
+    foreach t $refEdges {
+        if {abs($t - $first) < abs($nearest - $first)} {
+            set nearest $t
+        }
+    }
+    return [expr {$first - $nearest}]
+}
+
+# Movement of the phase error over the last ten reference cycles, from the least-squares
+# line through the last ten errors, so the ripple of single cycles does not count.
+proc measure::phase_drift {errors} {
+    if {[llength $errors] < 10} {
+        error "measure: phase drift needs ten errors, got [llength $errors]"
+    }
+    set lastTen [lrange $errors end-9 end]
+    foreach e $lastTen {
+        if {![string is double -strict $e] || [string match -nocase *n* $e]} {
+            error "measure: phase error \"$e\" is not a number"
+        }
+    }
+    set sum 0.0
+    foreach e $lastTen {
+        set sum [expr {$sum + $e}]
+    }
+    set mean [expr {$sum / 10.0}]
+    set num 0.0
+    set den 0.0
+    set k 0
+    foreach e $lastTen {
+        set x [expr {$k - 4.5}]
+        set num [expr {$num + $x * ($e - $mean)}]
+        set den [expr {$den + $x * $x}]
+        incr k
+    }
+    return [expr {10.0 * $num / $den}]
 }

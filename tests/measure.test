@@ -179,4 +179,101 @@ test duty-2 {one rising edge in the window fails} -body {
     measure::duty $square(t) $square(v) 0.5 0 10.5
 } -returnCodes error -match glob -result {*two rising edges*}
 
+# frequency
+set sine(t) {}
+set sine(v) {}
+for {set i 0} {$i <= 2000} {incr i} {
+    set t [expr {$i * 1e-12}]
+    lappend sine(t) $t
+    lappend sine(v) [expr {sin(2 * 3.141592653589793 * 4.0e9 * $t + 0.3)}]
+}
+
+test frequency-1 {a 4 GHz sine over a window of 1.5 ns} -body {
+    near [measure::frequency $sine(t) $sine(v) 0.2e-9 1.7e-9] 4.0e9 2e6
+} -result 1
+
+test frequency-2 {only crossings inside the window count} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 1e-12}]
+        lappend times $t
+        lappend values [expr {$t < 2e-9 ? sin(2 * 3.141592653589793 * 2.0e9 * $t + 0.3) : sin(2 * 3.141592653589793 * 4.0e9 * $t + 0.3)}]
+    }
+    list [near [measure::frequency $times $values 0 1.99e-9] 2.0e9 2e6] \
+        [near [measure::frequency $times $values 2.01e-9 4e-9] 4.0e9 2e6]
+} -result {1 1}
+
+test frequency-3 {a window with two crossings fails} -body {
+    measure::frequency $sine(t) $sine(v) 0.2e-9 0.6e-9
+} -returnCodes error -match glob -result {*three rising crossings*found 2}
+
+# target_vctrl
+test target-1 {vctrl and slope for 4.0 GHz between two points} -body {
+    lassign [measure::target_vctrl 0.85 4.02e9 0.75 4.005e9 4.0e9] v slope
+    list [near $v [expr {0.85 - 0.02e9 / 150e6}] 1e-9] [near $slope 150e6 1]
+} -result {1 1}
+
+test target-2 {the points in either order give the same answer} -body {
+    lassign [measure::target_vctrl 0.75 4.005e9 0.85 4.02e9 4.0e9] v slope
+    list [near $v [expr {0.85 - 0.02e9 / 150e6}] 1e-9] [near $slope 150e6 1]
+} -result {1 1}
+
+test target-3 {a target above the points extrapolates upward} -body {
+    lassign [measure::target_vctrl 0.85 3.99e9 0.95 4.00e9 4.01e9] v slope
+    near $v 1.05 1e-9
+} -result 1
+
+test target-4 {equal frequencies or a garbled value fail} -body {
+    list [catch {measure::target_vctrl 0.85 4e9 0.75 4e9 4e9} a] $a \
+        [catch {measure::target_vctrl 0.85 nan 0.75 4e9 4e9} b] $b
+} -match glob -result {1 {*no slope*} 1 {*is not a number}}
+
+# first_edge_error
+test first-edge-1 {fb 60 ps late, and 96 ps early} -body {
+    set refs {2e-9 10e-9 18e-9 26e-9}
+    list [near [measure::first_edge_error $refs {1e-9 18.06e-9 26.06e-9} 6e-9] 60e-12 1e-18] \
+        [near [measure::first_edge_error $refs {17.904e-9 25.904e-9} 6e-9] -96e-12 1e-18]
+} -result {1 1}
+
+test first-edge-2 {edges before t0 are skipped} -body {
+    near [measure::first_edge_error {2e-9 10e-9 18e-9} {3e-9 9.5e-9 18.474e-9} 10e-9] 474e-12 1e-18
+} -result 1
+
+test first-edge-3 {no feedback edge after t0 fails} -body {
+    measure::first_edge_error {2e-9 10e-9} {3e-9} 6e-9
+} -returnCodes error -match glob -result {*no feedback edge after*}
+
+# phase_drift
+test drift-1 {0.1 ps a cycle gives 1 ps over ten cycles, either sign} -body {
+    set up {}
+    set down {}
+    for {set k 0} {$k < 30} {incr k} {
+        lappend up [expr {(5.0 + 0.1 * $k) * 1e-12}]
+        lappend down [expr {(5.0 - 0.1 * $k) * 1e-12}]
+    }
+    list [near [measure::phase_drift $up] 1e-12 1e-18] [near [measure::phase_drift $down] -1e-12 1e-18]
+} -result {1 1}
+
+test drift-2 {alternating ripple on a flat error does not count as drift} -body {
+    set errors {}
+    for {set k 0} {$k < 20} {incr k} {
+        lappend errors [expr {(3.0 + ($k % 2 ? 0.5 : -0.5)) * 1e-12}]
+    }
+    expr {abs([measure::phase_drift $errors]) < 0.35e-12}
+} -result 1
+
+test drift-3 {only the last ten errors count} -body {
+    set errors {50e-12 40e-12 30e-12}
+    for {set k 0} {$k < 10} {incr k} {
+        lappend errors [expr {$k * 0.2e-12}]
+    }
+    near [measure::phase_drift $errors] 2e-12 1e-18
+} -result 1
+
+test drift-4 {nine errors or a garbled one fail} -body {
+    list [catch {measure::phase_drift {1 2 3 4 5 6 7 8 9}} a] $a \
+        [catch {measure::phase_drift {1 2 3 4 5 6 7 8 9 x}} b] $b
+} -match glob -result {1 {*ten errors, got 9} 1 {*"x" is not a number}}
+
 cleanupTests

@@ -32,10 +32,12 @@ proc with_env {names values body} {
     }
 }
 
-# lock_post: errors in ps, last ten 3 -5 8 -12 6 -4 2 1 -1 2, last one outside 20 ps at 205 ns
+# lock_post: errors in ps, last ten 3 -5 8 -12 6 -4 2 1 -1 2, last one outside 20 ps at 205 ns;
+# their least-squares line rises 0.97 ps over ten cycles (16.24 ps with the last at 30 ps)
 test lock-1 {worst of the last ten and the settling time} -body {
     with_env SIGNOFF_VDD 1.8 {post lock_post.tcl [file join $cases lock.txt]}
 } -result {0 {phase_err_ps = 12.000
+phase_drift_ps = 0.970
 settle_us = 0.2050}}
 
 test lock-2 {the file is found in SIGNOFF_DIR} -setup {
@@ -46,11 +48,13 @@ test lock-2 {the file is found in SIGNOFF_DIR} -setup {
 } -cleanup {
     removeDirectory lock_run
 } -result {0 {phase_err_ps = 12.000
+phase_drift_ps = 0.970
 settle_us = 0.2050}}
 
 test lock-3 {a loop still 30 ps out prints its error and fails} -body {
     with_env SIGNOFF_VDD 1.8 {post lock_post.tcl [file join $cases lock_late.txt]}
 } -match glob -result {1 {phase_err_ps = 30.000
+phase_drift_ps = 16.242
 measure: error still 3*e-11 at the last edge*}}
 
 test lock-4 {a garbled file fails} -body {
