@@ -406,6 +406,13 @@ proc loop::sweep {} {
         set data [loop::session_data $session]
         set times [dict get $data time]
         set fCheck [measure::frequency $times [dict get $data vd] [expr {$end - [dict get $sweep window]}] $end]
+        set swing {}
+        foreach t $times v [dict get $data vd] {
+            if {$t >= $end - [dict get $sweep window]} {
+                lappend swing $v
+            }
+        }
+        set vpk [measure::worst_abs $swing]
         set vint [measure::value_at $times [dict get $data vint] $end]
         set vtail [measure::value_at $times [dict get $data vtail] $end]
     } finally {
@@ -423,7 +430,7 @@ proc loop::sweep {} {
     close $f
 
     return [dict create code $code searched $searched vctrl $vctrl vint $vint vtail $vtail \
-        vmid $vmid bias $bias slope [dict get $chosen slope] f_check $fCheck freqs $freqs \
+        vmid $vmid bias $bias slope [dict get $chosen slope] f_check $fCheck vpk $vpk freqs $freqs \
         wall [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
@@ -437,6 +444,7 @@ proc loop::print_sweep {state} {
     puts [format "vctrl_start_v = %.4f" [dict get $state vctrl]]
     puts [format "kvco_mhz_v = %.1f" [expr {[dict get $state slope] / 1e6}]]
     puts [format "f_start_ghz = %.5f" [expr {[dict get $state f_check] / 1e9}]]
+    puts [format "vpk_start_v = %.4f" [dict get $state vpk]]
     puts [format "vint_start_v = %.4f" [dict get $state vint]]
     puts [format "sweep_wall_s = %.0f" [dict get $state wall]]
 }

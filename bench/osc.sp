@@ -46,6 +46,10 @@ xcore vdd_osc tp tn vtail en vco_core
 xvar tp tn vctrl vbv varactor
 xbank tp tn b0 b1 b2 b3 b4 vdd_osc 0 bank
 xaac vdd_osc 0 tp tn vref en hold vtail aac
+* the top's estimated wire loads
+c_tp tp 0 8f
+c_tn tn 0 8f
+c_vtail vtail 0 5f
 
 * load: buffer, first divider, clk4g pads
 xbuf vdd_load 0 tp tn vbn vcm clkp clkn vco_buf

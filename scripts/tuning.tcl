@@ -15,7 +15,9 @@ if {[llength $codes] == 0} {set codes {0 4 8 12 16 20 24 28 31}}
 set out [open $table w]
 puts $out "code vctrl f_ghz"
 foreach code $codes {
-    set text [exec signoff sim signoff/pll.toml osc_tune --corner $corner --at code=$code 2>@1]
+    # a folder a code, so two tables can be made side by side
+    set folder build/signoff/osc_tune.$corner.$code
+    set text [exec signoff sim signoff/pll.toml osc_tune --corner $corner --at code=$code --out $folder 2>@1]
     set found 0
     foreach {- step f} [regexp -all -inline {f_ghz_(\d+)=([0-9.eE+-]+)} $text] {
         puts $out [format "%d %.2f %s" $code [expr {0.35 + 0.1 * $step}] $f]
