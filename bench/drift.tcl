@@ -1,0 +1,151 @@
+#!/usr/bin/env tclsh
+# drift: vctrl for 4.0 GHz from -40 to 125 C in the band the logic picks at this temperature
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here loop.tcl]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts osc_sweep.tcl]
+source [file join $here .. scripts band.tcl]
+
+set temps {-40 27 125}
+set curve_vctrl {0.35 0.6 0.85 1.1 1.35}
+# calibration accepts vmid +- (window half-width + comparator offset)
+set accept_half 0.145
+
+# f(code) at vmid, with vctrl held by the preset gate: four oscillators, one for each setting
+# of bits 3 and 4, sweep the lower bits in Gray order as in the tune bench
+proc search_sweep {dir} {
+    lassign [osc_sweep::schedule [osc_sweep::gray_order 3] 6e-9 {2e-9 3e-9 8e-9} 2e-9] tstop rows
+    set copies {}
+    foreach base {0 8 16 24} {
+        lappend copies [list mid$base preset $base]
+    }
+    set opts [dict create title "drift: band codes at vmid, $::env(SIGNOFF_CORNER) $::env(SIGNOFF_TEMP) C" \
+        copies $copies rows $rows tstop $tstop temps {} file search vint0 0.5]
+    set wall [loop::simulate [osc_sweep::deck $opts] search]
+
+    set columns {time}
+    foreach copy $copies {lappend columns vd_[lindex $copy 0] vctrl_[lindex $copy 0]}
+    set data [measure::read_columns [file join $dir search.txt] $columns]
+    set times [dict get $data time]
+    set freqs [lrepeat 32 {}]
+    set vmids {}
+    foreach copy $copies {
+        lassign $copy name - base
+        foreach row $rows {
+            lassign $row code t1 t2
+            lset freqs [expr {$base + $code}] [osc_sweep::frequency $times [dict get $data vd_$name] $t1 $t2]
+        }
+        lappend vmids [measure::mean $times [dict get $data vctrl_$name] [expr {$tstop - 4e-9}] $tstop]
+    }
+    set vmid [expr {[tcl::mathop::+ {*}$vmids] / double([llength $vmids])}]
+    return [list $freqs $vmid $wall]
+}
+
+# f(vctrl) of one band at each temperature: one oscillator at each vctrl, settled from the
+# operating point, so no vctrl step has to settle inside the run
+proc band_curves {dir code} {
+    global temps curve_vctrl
+    set copies {}
+    set names {}
+    foreach v $curve_vctrl {
+        set name v[string map {. p} $v]
+        lappend copies [list $name $v]
+        lappend names $name
+    }
+    set opts [dict create title "drift: band $code at five vctrl, $::env(SIGNOFF_CORNER)" \
+        copies $copies code $code tstop 10e-9 temps $temps file curve$code vint0 0.5]
+    set wall [loop::simulate [osc_sweep::deck $opts] curve$code]
+
+    set curves [dict create]
+    foreach temp $temps {
+        set columns {time}
+        foreach name $names {lappend columns vd_$name}
+        set data [measure::read_columns [file join $dir curve${code}_$temp.txt] $columns]
+        set fs {}
+        foreach name $names {
+            lappend fs [osc_sweep::frequency [dict get $data time] [dict get $data vd_$name] 6e-9 10e-9]
+        }
+        dict set curves $temp $fs
+    }
+    return [list $curves $wall]
+}
+
+proc main {} {
+    global temps curve_vctrl accept_half
+    set dir [loop::env SIGNOFF_DIR]
+    set tChoose [loop::env SIGNOFF_TEMP]
+    set tKey ""
+    foreach temp $temps {
+        if {abs($temp - $tChoose) < 0.01} {set tKey $temp}
+    }
+    if {$tKey eq ""} {
+        error "drift: temperature $tChoose is not one of $temps"
+    }
+
+    # band search at vmid, then the window check after the first lock
+    lassign [search_sweep $dir] freqs vmid wallSearch
+    set band::vmid $vmid
+    lassign [band::search $freqs] searched fail
+    if {$fail} {
+        error "drift: no band reaches 4.0 GHz at vmid [format %.3f $vmid] V (calibration fails)"
+    }
+    lassign [band_curves $dir $searched] curves wallCurves
+    lassign [osc_sweep::vctrl_for $curve_vctrl [dict get $curves $tKey] 4.0e9] vFirst
+    lassign [band::window_step $searched $vFirst] code fail
+    if {$fail} {
+        error "drift: the window step leaves the bank from band $searched"
+    }
+    if {$code != $searched} {
+        lassign [band_curves $dir $code] curves wallStep
+        set wallCurves [expr {$wallCurves + $wallStep}]
+    }
+
+    # vctrl for 4.0 GHz at each temperature, with the lock point found at this end
+    set lock [dict create]
+    set kvco {}
+    foreach temp $temps {
+        set fs [dict get $curves $temp]
+        lassign [osc_sweep::vctrl_for $curve_vctrl $fs 4.0e9] v inside
+        dict set lock $temp $v
+        lappend kvco [expr {[osc_sweep::local_slope $curve_vctrl $fs $v] / 1e6}]
+    }
+
+    # Each start holds the frequency that the chosen band makes at an accepted edge at this
+    # temperature, as a band whose lock point sits at that edge would. Its drift is then read
+    # off the band's own curves at the other temperatures.
+    set vMin Inf
+    set vMax -Inf
+    set starts {}
+    foreach edge [list [expr {$vmid - $accept_half}] [expr {$vmid + $accept_half}]] {
+        set target [osc_sweep::curve_value $curve_vctrl [dict get $curves $tKey] $edge]
+        foreach temp $temps {
+            lassign [osc_sweep::vctrl_for $curve_vctrl [dict get $curves $temp] $target] v
+            set vMin [expr {min($vMin, $v)}]
+            set vMax [expr {max($vMax, $v)}]
+            lappend starts [format "%.3f@%s" $v $temp]
+        }
+    }
+
+    set values [dict values $lock]
+    puts "searched_code = $searched"
+    puts "code = $code"
+    puts [format "vmid_v = %.4f" $vmid]
+    puts [format "f_vmid_ghz = %.4f" [expr {[lindex $freqs $code] / 1e9}]]
+    foreach temp $temps {
+        puts [format "vctrl_4g_%s_v = %.4f" [string map {- m} $temp] [dict get $lock $temp]]
+    }
+    puts [format "vctrl_shift_v = %.4f" [expr {[dict get $lock 125] - [dict get $lock -40]}]]
+    puts [format "vctrl_min_v = %.4f" $vMin]
+    puts [format "vctrl_max_v = %.4f" $vMax]
+    puts [format "kvco_min_mhz_v = %.1f" [tcl::mathfunc::min {*}$kvco]]
+    puts [format "kvco_max_mhz_v = %.1f" [tcl::mathfunc::max {*}$kvco]]
+    puts [format "wall_search_s = %.0f" $wallSearch]
+    puts [format "wall_curves_s = %.0f" $wallCurves]
+    puts stderr "drift: starts at the accepted edges, vctrl@temp: $starts"
+}
+
+if {[catch main message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,137 @@
+#!/usr/bin/env tclsh
+# tune: every band code at both ends of the vctrl window, one transient
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here loop.tcl]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts osc_sweep.tcl]
+
+# One oscillator at each end of the window sweeps every code in Gray order, so vctrl never
+# steps and each code step toggles one bit. The bank's off drains sit at vdd through 20 kOhm,
+# so a bit settles slower the larger its capacitor (settling by bit, in ns).
+set settle_ns {2 3 6 16 32}
+set start_ns 6
+set window_ns 1.5
+set ends {lo 0.35 hi 1.35}
+
+# f of every code at both ends, from a sweep with the given schedule
+proc sweep {dir} {
+    global settle_ns start_ns window_ns ends
+    set settle {}
+    foreach t $settle_ns {lappend settle [expr {$t * 1e-9}]}
+    lassign [osc_sweep::schedule [osc_sweep::gray_order 5] [expr {$start_ns * 1e-9}] $settle \
+        [expr {$window_ns * 1e-9}]] tstop rows
+    set opts [dict create title "tune: 32 band codes at vctrl 0.35 and 1.35 V, $::env(SIGNOFF_CORNER)" \
+        copies [list {lo 0.35} {hi 1.35}] rows $rows tstop $tstop temps {} file tune vint0 0.5]
+    set wall [loop::simulate [osc_sweep::deck $opts] tune]
+
+    set data [measure::read_columns [file join $dir tune.txt] {time vd_lo vint_lo vd_hi vint_hi}]
+    set times [dict get $data time]
+    set result [dict create wall $wall tstop $tstop drift 0.0 swing_min Inf swing_max 0.0]
+    foreach end {lo hi} {
+        set vd [dict get $data vd_$end]
+        set freqs [lrepeat 32 {}]
+        foreach row $rows {
+            lassign $row code t1 t2
+            lset freqs $code [osc_sweep::frequency $times $vd $t1 $t2]
+
+            # change between the first and the last nanosecond of the window
+            set f1 [osc_sweep::frequency $times $vd $t1 [expr {$t1 + 1e-9}]]
+            set f2 [osc_sweep::frequency $times $vd [expr {$t2 - 1e-9}] $t2]
+            dict set result drift [expr {max([dict get $result drift], abs($f2 - $f1))}]
+
+            # peak differential swing in the window
+            set i1 [lsearch -sorted -real -bisect $times $t1]
+            set i2 [lsearch -sorted -real -bisect $times $t2]
+            set peak 0.0
+            foreach v [lrange $vd $i1 $i2] {
+                set peak [expr {max($peak, abs($v))}]
+            }
+            dict set result swing_min [expr {min([dict get $result swing_min], $peak)}]
+            dict set result swing_max [expr {max([dict get $result swing_max], $peak)}]
+        }
+        dict set result $end $freqs
+        dict set result vint_$end [lindex [dict get $data vint_$end] end]
+    }
+    return $result
+}
+
+proc main {} {
+    set dir [loop::env SIGNOFF_DIR]
+    set result [sweep $dir]
+    set fLow [dict get $result lo]
+    set fHigh [dict get $result hi]
+    set tstop [dict get $result tstop]
+    set wall [dict get $result wall]
+    set drift [dict get $result drift]
+
+    set figures [osc_sweep::band_figures $fLow $fHigh]
+    puts [format "f_low_ghz = %.4f" [expr {[dict get $figures f_low] / 1e9}]]
+    puts [format "f_high_ghz = %.4f" [expr {[dict get $figures f_high] / 1e9}]]
+    puts [format "overlap_min_pct = %.1f" [dict get $figures overlap_min_pct]]
+    lassign [dict get $figures overlap_pair] k1 k2
+    puts "overlap_min_code = $k1"
+
+    # largest band step at each end, and the frequency drift inside a window
+    set stepMax 0.0
+    for {set k 0} {$k < 31} {incr k} {
+        foreach list [list $fLow $fHigh] {
+            set stepMax [expr {max($stepMax, [lindex $list $k] - [lindex $list $k+1])}]
+        }
+    }
+    puts [format "step_max_mhz = %.2f" [expr {$stepMax / 1e6}]]
+    puts [format "window_drift_mhz = %.3f" [expr {$drift / 1e6}]]
+    puts [format "swing_min_v = %.3f" [dict get $result swing_min]]
+    puts [format "swing_max_v = %.3f" [dict get $result swing_max]]
+    puts [format "vint_lo_end_v = %.4f" [dict get $result vint_lo]]
+    puts [format "vint_hi_end_v = %.4f" [dict get $result vint_hi]]
+    puts [format "sim_ns = %.0f" [expr {$tstop * 1e9}]]
+    puts [format "wall_s = %.0f" $wall]
+
+    # the table behind the figures
+    set out [open [file join $dir tune_table.txt] w]
+    puts $out "code f_lo_ghz f_hi_ghz"
+    for {set k 0} {$k < 32} {incr k} {
+        puts $out [format "%d %.5f %.5f" $k [expr {[lindex $fLow $k] / 1e9}] [expr {[lindex $fHigh $k] / 1e9}]]
+    }
+    close $out
+}
+
+# One code held at both ends until the AAC has settled, to check the sweep against; it prints
+# the frequency every 100 ns so the settling shows.
+proc settled {code tstop} {
+    global ends
+    set dir [loop::env SIGNOFF_DIR]
+    set copies {}
+    foreach {end vctrl} $ends {
+        lappend copies [list $end $vctrl 0]
+    }
+    set opts [dict create title "tune, settled check: band $code at vctrl 0.35 and 1.35 V" \
+        copies $copies code $code tstop $tstop temps {} file settled vint0 0.5]
+    set wall [loop::simulate [osc_sweep::deck $opts] settled]
+
+    set data [measure::read_columns [file join $dir settled.txt] {time vd_lo vint_lo vd_hi vint_hi}]
+    set times [dict get $data time]
+    puts "code = $code"
+    foreach end {lo hi} {
+        for {set t 100e-9} {$t <= $tstop + 1e-12} {set t [expr {$t + 100e-9}]} {
+            set f [osc_sweep::frequency $times [dict get $data vd_$end] [expr {$t - 2e-9}] $t]
+            puts [format "f_%s_%.0fns_ghz = %.5f" $end [expr {$t * 1e9}] [expr {$f / 1e9}]]
+        }
+        puts [format "vint_%s_end_v = %.4f" $end [lindex [dict get $data vint_$end] end]]
+    }
+    puts [format "wall_s = %.0f" $wall]
+}
+
+if {[lindex $argv 0] eq "settled"} {
+    if {[catch {settled [lindex $argv 1] [lindex $argv 2]} message]} {
+        puts stderr $message
+        exit 1
+    }
+    exit 0
+}
+
+if {[catch main message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,357 @@
+# osc_sweep: band sweeps of the loaded oscillator, and the figures taken from them
+
+package require Tcl 8.6
+
+namespace eval osc_sweep {
+    namespace export gray_order schedule bit_pwl frequency band_figures vctrl_for curve_value \
+        local_slope deck
+}
+
+# codes 0 to 2^bits - 1 in reflected Gray order, so every step toggles one bit
+proc osc_sweep::gray_order {bits} {
+    set codes {}
+    for {set i 0} {$i < (1 << $bits)} {incr i} {
+        lappend codes [expr {$i ^ ($i >> 1)}]
+    }
+    return $codes
+}
+
+# Times of a code sweep. A step that toggles bit k waits settle(k) before its window opens;
+# the first code waits start. Returns {tstop {code t_from t_to} ...}.
+proc osc_sweep::schedule {codes start settle window} {
+    set rows {}
+    set t $start
+    set previous ""
+    foreach code $codes {
+        if {$previous ne ""} {
+            set diff [expr {$code ^ $previous}]
+            if {$diff == 0 || ($diff & ($diff - 1)) != 0} {
+                error "osc_sweep: step $previous to $code does not toggle exactly one bit"
+            }
+            set bit 0
+            while {!(($diff >> $bit) & 1)} {incr bit}
+            if {$bit >= [llength $settle]} {
+                error "osc_sweep: no settling time for bit $bit"
+            }
+            set t [expr {$t + [lindex $settle $bit]}]
+        }
+        lappend rows [list $code $t [expr {$t + $window}]]
+        set t [expr {$t + $window}]
+        set previous $code
+    }
+    return [list $t $rows]
+}
+
+# PWL points of a bit's inverter input: the code changes at the end of each window, and the
+# kit inverter in between gives the bank its real edge
+proc osc_sweep::bit_pwl {rows bit vdd edge} {
+    set level [expr {(([lindex $rows 0 0] >> $bit) & 1) ? 0.0 : $vdd}]
+    set points [list 0 $level]
+    foreach row [lrange $rows 0 end-1] next [lrange $rows 1 end] {
+        set new [expr {(([lindex $next 0] >> $bit) & 1) ? 0.0 : $vdd}]
+        if {$new != $level} {
+            set t [lindex $row 2]
+            lappend points $t $level [expr {$t + $edge}] $new
+            set level $new
+        }
+    }
+    return $points
+}
+
+# frequency from the rising zero crossings of a differential waveform inside [t1, t2]
+proc osc_sweep::frequency {times values t1 t2} {
+    if {[llength $times] != [llength $values]} {
+        error "osc_sweep: [llength $times] times against [llength $values] values"
+    }
+    set first [lsearch -sorted -real -bisect $times $t1]
+    if {$first < 0} {set first 0}
+    set crossings {}
+    set tp [lindex $times $first]
+    set vp [lindex $values $first]
+    foreach t [lrange $times $first+1 end] v [lrange $values $first+1 end] {
+        if {$t > $t2} break
+        if {$vp < 0 && $v >= 0 && $tp >= $t1} {
+            lappend crossings [expr {$tp - $vp * ($t - $tp) / double($v - $vp)}]
+        }
+        set tp $t
+        set vp $v
+    }
+    set n [llength $crossings]
+    if {$n < 3} {
+        error "osc_sweep: $n rising crossings in [format %.4g $t1]-[format %.4g $t2] s, at least 3 are needed"
+    }
+    return [expr {($n - 1) / ([lindex $crossings end] - [lindex $crossings 0])}]
+}
+
+# Tuning figures from f at the low and high vctrl end of every code, code order.
+# The overlap of bands k and k+1 is the shared part of their ranges over the window as a
+# share of the narrower band; a gap between them counts negative.
+proc osc_sweep::band_figures {fLow fHigh} {
+    set n [llength $fLow]
+    if {$n < 2 || $n != [llength $fHigh]} {
+        error "osc_sweep: band figures need two equal lists of two codes or more, got $n and [llength $fHigh]"
+    }
+    set ranges {}
+    foreach a $fLow b $fHigh {
+        foreach f [list $a $b] {
+            if {![string is double -strict $f] || !($f > 0)} {
+                error "osc_sweep: frequency \"$f\" is not a positive number"
+            }
+        }
+        lappend ranges [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+    }
+
+    set fMin Inf
+    set fMax -Inf
+    foreach range $ranges {
+        set fMin [expr {min($fMin, [lindex $range 0])}]
+        set fMax [expr {max($fMax, [lindex $range 1])}]
+    }
+
+    set worst Inf
+    set worstPair {}
+    for {set k 0} {$k < $n - 1} {incr k} {
+        lassign [lindex $ranges $k] lo1 hi1
+        lassign [lindex $ranges $k+1] lo2 hi2
+        set narrower [expr {min($hi1 - $lo1, $hi2 - $lo2)}]
+        if {$narrower <= 0} {
+            error "osc_sweep: code [expr {$hi1 - $lo1 <= 0 ? $k : $k + 1}] does not tune"
+        }
+        set share [expr {100.0 * (min($hi1, $hi2) - max($lo1, $lo2)) / $narrower}]
+        if {$share < $worst} {
+            set worst $share
+            set worstPair [list $k [expr {$k + 1}]]
+        }
+    }
+    return [dict create f_low $fMin f_high $fMax overlap_min_pct $worst overlap_pair $worstPair]
+}
+
+# value at v of the parabola through three points
+proc osc_sweep::parabola {xs ys v} {
+    lassign $xs x0 x1 x2
+    lassign $ys y0 y1 y2
+    return [expr {$y0 * ($v - $x1) * ($v - $x2) / (($x0 - $x1) * ($x0 - $x2))
+                + $y1 * ($v - $x0) * ($v - $x2) / (($x1 - $x0) * ($x1 - $x2))
+                + $y2 * ($v - $x0) * ($v - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+}
+
+proc osc_sweep::check_curve {vs fs} {
+    set n [llength $vs]
+    if {$n < 3 || $n != [llength $fs]} {
+        error "osc_sweep: a curve needs three points or more, got $n voltages and [llength $fs] frequencies"
+    }
+    foreach v $vs f $fs {
+        if {![string is double -strict $v] || ![string is double -strict $f] || !($f > 0)} {
+            error "osc_sweep: point \"$v $f\" is not a voltage and a positive frequency"
+        }
+    }
+    set rising [expr {[lindex $fs 1] > [lindex $fs 0]}]
+    for {set i 1} {$i < $n} {incr i} {
+        if {!([lindex $vs $i] > [lindex $vs $i-1])} {
+            error "osc_sweep: voltages must rise, got [lindex $vs $i-1] then [lindex $vs $i]"
+        }
+        if {([lindex $fs $i] > [lindex $fs $i-1]) != $rising || [lindex $fs $i] == [lindex $fs $i-1]} {
+            error "osc_sweep: frequency is not monotonic in vctrl near [lindex $vs $i] V"
+        }
+    }
+}
+
+# The three samples around v: the segment that holds v and its neighbour nearer to v.
+proc osc_sweep::three_near {vs v} {
+    set n [llength $vs]
+    set i [lsearch -sorted -real -bisect $vs $v]
+    set i [expr {max(0, min($n - 2, $i))}]
+    if {$i == 0} {
+        set j 0
+    } elseif {$i == $n - 2} {
+        set j [expr {$n - 3}]
+    } elseif {$v - [lindex $vs $i] < [lindex $vs $i+1] - $v} {
+        set j [expr {$i - 1}]
+    } else {
+        set j $i
+    }
+    return [list $j [expr {$j + 1}] [expr {$j + 2}]]
+}
+
+# vctrl at which the sampled curve f(vctrl) makes target, on a parabola through the three
+# nearest samples. Outside the samples the end slope extends the curve by at most reach volts,
+# and the answer comes back flagged: {vctrl inside}.
+proc osc_sweep::vctrl_for {vs fs target {reach 0.3}} {
+    osc_sweep::check_curve $vs $fs
+    set n [llength $vs]
+    set rising [expr {[lindex $fs 1] > [lindex $fs 0]}]
+    set sign [expr {$rising ? 1.0 : -1.0}]
+
+    # below the first or above the last sample
+    foreach {end other} [list 0 1 [expr {$n - 1}] [expr {$n - 2}]] {
+        set fEnd [lindex $fs $end]
+        set beyond [expr {$end == 0 ? ($target - $fEnd) * $sign < 0 : ($target - $fEnd) * $sign > 0}]
+        if {$beyond} {
+            set slope [expr {([lindex $fs $end] - [lindex $fs $other]) / ([lindex $vs $end] - [lindex $vs $other])}]
+            set v [expr {[lindex $vs $end] + ($target - $fEnd) / $slope}]
+            if {abs($v - [lindex $vs $end]) > $reach} {
+                error "osc_sweep: [format %.6g $target] is more than $reach V outside the sampled curve"
+            }
+            return [list $v 0]
+        }
+    }
+
+    # bisection on the parabola inside the bracketing segment
+    set i 0
+    while {($target - [lindex $fs $i+1]) * $sign > 0} {incr i}
+    set a [lindex $vs $i]
+    set b [lindex $vs $i+1]
+    set idx [osc_sweep::three_near $vs [expr {($a + $b) / 2.0}]]
+    set xs {}
+    set ys {}
+    foreach k $idx {
+        lappend xs [lindex $vs $k]
+        lappend ys [lindex $fs $k]
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set m [expr {($a + $b) / 2.0}]
+        if {([osc_sweep::parabola $xs $ys $m] - $target) * $sign < 0} {
+            set a $m
+        } else {
+            set b $m
+        }
+    }
+    return [list [expr {($a + $b) / 2.0}] 1]
+}
+
+# f at v on the parabola through the three nearest samples
+proc osc_sweep::curve_value {vs fs v} {
+    osc_sweep::check_curve $vs $fs
+    set xs {}
+    set ys {}
+    foreach k [osc_sweep::three_near $vs $v] {
+        lappend xs [lindex $vs $k]
+        lappend ys [lindex $fs $k]
+    }
+    return [osc_sweep::parabola $xs $ys $v]
+}
+
+# slope df/dvctrl at v from the parabola through the three nearest samples
+proc osc_sweep::local_slope {vs fs v} {
+    osc_sweep::check_curve $vs $fs
+    lassign [osc_sweep::three_near $vs $v] i j k
+    lassign [list [lindex $vs $i] [lindex $vs $j] [lindex $vs $k]] x0 x1 x2
+    lassign [list [lindex $fs $i] [lindex $fs $j] [lindex $fs $k]] y0 y1 y2
+    return [expr {$y0 * (2 * $v - $x1 - $x2) / (($x0 - $x1) * ($x0 - $x2))
+                + $y1 * (2 * $v - $x0 - $x2) / (($x1 - $x0) * ($x1 - $x2))
+                + $y2 * (2 * $v - $x0 - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+}
+
+# Deck of loaded oscillators, each with its own bias block. opts: title; copies, each
+# {name vctrl base} with vctrl a voltage or "preset" and base the copy's fixed upper code bits;
+# rows (from schedule, the swept lower bits, shared by every copy) or code; tstop; temps (empty
+# for the header's); file (wrdata base name); vint0 (AAC start).
+proc osc_sweep::deck {opts} {
+    set vdd $::env(SIGNOFF_VDD)
+    set tstop [dict get $opts tstop]
+    set lines [list "* [dict get $opts title]" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        [loop::kit_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__conb_1}] ""]
+
+    lappend lines "* supplies: oscillators, their loads, bias and drivers" \
+        "vsup_osc vdd_osc 0 $vdd" "vsup_load vdd_load 0 $vdd" "vsup_ctl vdd_ctl 0 $vdd" ""
+
+    # swept bits, inverted by the kit inverters of each copy
+    set swept 0
+    if {[dict exists $opts rows]} {
+        foreach row [dict get $opts rows] {
+            set swept [expr {$swept | [lindex $row 0]}]
+        }
+        lappend lines "* swept band code bits"
+        for {set bit 0} {$swept >> $bit} {incr bit} {
+            set text {}
+            foreach {t v} [osc_sweep::bit_pwl [dict get $opts rows] $bit $vdd 100e-12] {
+                lappend text [format "%.6g %.4g" $t $v]
+            }
+            lappend lines "vb$bit b${bit}_in 0 pwl([join $text { }])"
+        }
+        lappend lines ""
+    }
+
+    set saves {}
+    set ics {}
+    foreach copy [dict get $opts copies] {
+        lassign $copy name vctrl base
+        if {$base eq ""} {set base 0}
+        if {[dict exists $opts code]} {
+            set base [expr {$base | [dict get $opts code]}]
+        }
+        if {$base & $swept} {
+            error "osc_sweep: copy $name fixes bits that the sweep drives"
+        }
+        set s _$name
+        lappend lines "* oscillator $name, vctrl $vctrl, fixed code bits $base" \
+            "xtie$s 0 0 vdd_ctl vdd_ctl hi$s lo$s sky130_fd_sc_hd__conb_1" \
+            "xbias$s vdd_ctl 0 hi$s iref$s vref$s vbn$s vcm$s vbv$s vmid$s bias" \
+            "xpump_diode$s iref$s iref$s 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16"
+        for {set bit 0} {$bit < 5} {incr bit} {
+            if {($swept >> $bit) & 1} {
+                set in b${bit}_in
+            } else {
+                set in [expr {($base >> $bit) & 1 ? "lo$s" : "hi$s"}]
+            }
+            lappend lines "xi_b$bit$s $in 0 0 vdd_ctl vdd_ctl b$bit$s sky130_fd_sc_hd__inv_1"
+        }
+        if {$vctrl eq "preset"} {
+            # vctrl held at the bias block's vmid by the preset gate, with the loop filter on it
+            lappend lines "xpre$s vdd_ctl 0 vctrl$s vmid$s hi$s preset" "xlpf$s vcp$s vctrl$s 0 lpf" \
+                "cw_vctrl$s vctrl$s 0 15f"
+        } else {
+            lappend lines "vctl$s vctrl$s 0 $vctrl"
+        }
+        lappend lines "xcoil$s tp$s tn$s 0 coil" \
+            "xcore$s vdd_osc tp$s tn$s vtail$s hi$s vco_core" \
+            "xvar$s tp$s tn$s vctrl$s vbv$s varactor" \
+            "xbank$s tp$s tn$s b0$s b1$s b2$s b3$s b4$s vdd_osc 0 bank" \
+            "xaac$s vdd_osc 0 tp$s tn$s vref$s hi$s lo$s vtail$s aac" \
+            "xbuf$s vdd_load 0 tp$s tn$s vbn$s vcm$s clkp$s clkn$s vco_buf" \
+            "xdiv$s vdd_load 0 clkn$s clkp$s vbn$s lo$s d2p$s d2n$s cml_div2" \
+            "* wire loads as in the top, clk4g pads, and the second divider's input" \
+            "cw_tp$s tp$s 0 8f" "cw_tn$s tn$s 0 8f" \
+            "c_clkp$s clkp$s 0 50f" "c_clkn$s clkn$s 0 50f" \
+            "c_d2p$s d2p$s 0 25f" "c_d2n$s d2n$s 0 25f" ""
+        lappend saves v(tp$s) v(tn$s) v(xaac$s.vint) v(vctrl$s)
+        lappend ics "v(xaac$s.vint)=[dict get $opts vint0] v(vtail$s)=[dict get $opts vint0]" \
+            "v(tp$s)=0.01 v(tn$s)=-0.01"
+    }
+
+    # The AAC starts from a mid-range state, not from reset: from reset the tail runs at its
+    # largest current and the integrator needs over 400 ns to pull the swing back.
+    lappend lines "* start: small tank imbalance and mid-range AAC state"
+    foreach ic $ics {
+        lappend lines ".ic $ic"
+    }
+    lappend lines "" ".options method=trap" ".control" "set num_threads=1" "set wr_singlescale" \
+        "set wr_vecnames" "option numdgt=10" "save [join $saves { }]"
+
+    set temps [dict get $opts temps]
+    if {[llength $temps] == 0} {
+        set temps {""}
+    }
+    foreach temp $temps {
+        if {$temp ne ""} {
+            lappend lines "option temp=$temp"
+        }
+        lappend lines "tran 5p $tstop 0 5p"
+        set columns {}
+        foreach copy [dict get $opts copies] {
+            set name [lindex $copy 0]
+            lappend lines "let vd_$name = v(tp_$name) - v(tn_$name)" "let vint_$name = v(xaac_$name.vint)" \
+                "let vctrl_$name = v(vctrl_$name)"
+            lappend columns vd_$name vint_$name vctrl_$name
+        }
+        set file [dict get $opts file]
+        if {$temp ne ""} {
+            append file _$temp
+        }
+        lappend lines "wrdata $file.txt [join $columns { }]"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]
+}

@@ -1,0 +1,196 @@
+# tests of scripts/osc_sweep.tcl
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts osc_sweep.tcl]
+set cases [file join $root tests cases]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# f(v) samples of a curve given as an expression in v
+proc curve {body} {
+    set vs {0.35 0.6 0.85 1.1 1.35}
+    set fs {}
+    foreach v $vs {
+        lappend fs [expr $body]
+    }
+    return [list $vs $fs]
+}
+
+# Gray order and the sweep schedule
+test gray-1 {three bits in reflected Gray order} -body {
+    osc_sweep::gray_order 3
+} -result {0 1 3 2 6 7 5 4}
+
+test gray-2 {every step of the five-bit order toggles one bit, and every code comes once} -body {
+    set codes [osc_sweep::gray_order 5]
+    set single 1
+    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] {
+        set d [expr {$a ^ $b}]
+        if {$d & ($d - 1)} {set single 0}
+    }
+    list $single [llength [lsort -integer -unique $codes]]
+} -result {1 32}
+
+test schedule-1 {each window opens after the settling of the bit that toggled} -body {
+    osc_sweep::schedule {0 1 3 2} 8 {2 3} 1
+} -result {19 {{0 8 9} {1 11 12} {3 15 16} {2 18 19}}}
+
+test schedule-2 {a step of two bits fails} -body {
+    osc_sweep::schedule {0 3} 8 {2 3} 1
+} -returnCodes error -match glob -result {*does not toggle exactly one bit*}
+
+test schedule-3 {a bit with no settling time fails} -body {
+    osc_sweep::schedule {0 4} 8 {2 3} 1
+} -returnCodes error -match glob -result {*no settling time for bit 2*}
+
+test pwl-1 {a set bit drives the inverter input low, and the change follows the window} -body {
+    osc_sweep::bit_pwl {{0 8 9} {1 11 12} {3 15 16} {2 18 19}} 0 1.8 0.1
+} -result {0 1.8 9 1.8 9.1 0.0 16 0.0 16.1 1.8}
+
+test pwl-2 {a bit that never changes stays at one level} -body {
+    osc_sweep::bit_pwl {{0 8 9} {1 11 12}} 3 1.8 0.1
+} -result {0 1.8}
+
+# frequency from the case waveform: 4.0 GHz to 5 ns, then 3.9 GHz
+test frequency-1 {4.0 GHz and 3.9 GHz come back within 0.1 MHz} -body {
+    set data [measure::read_columns [file join $cases osc_sine.txt] {time vd}]
+    set t [dict get $data time]
+    set v [dict get $data vd]
+    set a [osc_sweep::frequency $t $v 1e-9 4.5e-9]
+    set b [osc_sweep::frequency $t $v 5.5e-9 9.5e-9]
+    list [near $a 4.0e9 1e5] [near $b 3.9e9 1e5]
+} -result {1 1}
+
+test frequency-2 {a short window of three rising crossings still gives 4.0 GHz} -body {
+    set data [measure::read_columns [file join $cases osc_sine.txt] {time vd}]
+    near [osc_sweep::frequency [dict get $data time] [dict get $data vd] 1e-9 1.8e-9] 4.0e9 1e6
+} -result 1
+
+test frequency-3 {falling crossings are not counted: an inverted wave gives the same frequency} -body {
+    set data [measure::read_columns [file join $cases osc_sine.txt] {time vd}]
+    set inverted {}
+    foreach v [dict get $data vd] {lappend inverted [expr {-$v}]}
+    near [osc_sweep::frequency [dict get $data time] $inverted 1e-9 4.5e-9] 4.0e9 1e5
+} -result 1
+
+test frequency-4 {a window with too few crossings fails} -body {
+    set data [measure::read_columns [file join $cases osc_sine.txt] {time vd}]
+    osc_sweep::frequency [dict get $data time] [dict get $data vd] 1e-9 1.4e-9
+} -returnCodes error -match glob -result {*at least 3 are needed*}
+
+test frequency-5 {a window past the end of the run fails} -body {
+    set data [measure::read_columns [file join $cases osc_sine.txt] {time vd}]
+    osc_sweep::frequency [dict get $data time] [dict get $data vd] 20e-9 30e-9
+} -returnCodes error -match glob -result {*0 rising crossings*}
+
+test frequency-6 {a garbled run file fails before any frequency is taken} -body {
+    measure::read_columns [file join $cases osc_garbled.txt] {time vd}
+} -returnCodes error -match glob -result {*has 2 fields, expected 3*}
+
+# band figures: code order, band 0 fastest
+test bands-1 {least overlap, its pair, and the span} -body {
+    # bands 0 and 1 share 80 MHz of 100; bands 1 and 2 share 30 of the narrower 50
+    set fLow  {4.00e9 3.98e9 3.90e9}
+    set fHigh {4.10e9 4.08e9 3.95e9}
+    set r [osc_sweep::band_figures $fLow $fHigh]
+    list [dict get $r f_low] [dict get $r f_high] [format %.3f [dict get $r overlap_min_pct]] \
+        [dict get $r overlap_pair]
+} -result {3900000000.0 4100000000.0 -60.000 {1 2}}
+
+test bands-2 {the same bands in the other order pick the other pair} -body {
+    set fLow  {3.90e9 3.98e9 4.00e9}
+    set fHigh {3.95e9 4.08e9 4.10e9}
+    set r [osc_sweep::band_figures $fLow $fHigh]
+    list [format %.3f [dict get $r overlap_min_pct]] [dict get $r overlap_pair]
+} -result {-60.000 {0 1}}
+
+test bands-3 {overlap is a share of the narrower band, not the wider} -body {
+    # band 0 spans 200 MHz, band 1 spans 100 MHz inside it: 100 %
+    set r [osc_sweep::band_figures {3.9e9 3.95e9} {4.1e9 4.05e9}]
+    format %.3f [dict get $r overlap_min_pct]
+} -result 100.000
+
+test bands-4 {ends given the other way round give the same figures} -body {
+    set a [osc_sweep::band_figures {4.00e9 3.98e9 3.90e9} {4.10e9 4.08e9 3.95e9}]
+    set b [osc_sweep::band_figures {4.10e9 4.08e9 3.95e9} {4.00e9 3.98e9 3.90e9}]
+    expr {$a eq $b}
+} -result 1
+
+test bands-5 {unequal lists, a garbled value and a band that does not tune all fail} -body {
+    list [catch {osc_sweep::band_figures {4e9 3.9e9} {4.1e9}} a] \
+        [catch {osc_sweep::band_figures {4e9 nan} {4.1e9 4.0e9}} b] \
+        [catch {osc_sweep::band_figures {4e9 3.9e9} {4.1e9 3.9e9}} c] $c
+} -result {1 1 1 {osc_sweep: code 1 does not tune}}
+
+# vctrl for a frequency, and the local slope
+test vctrl-1 {a straight 150 MHz/V curve: 4.0 GHz at 1.0167 V} -body {
+    lassign [curve {3.9e9 + 150e6 * ($v - 0.35)}] vs fs
+    lassign [osc_sweep::vctrl_for $vs $fs 4.0e9] v inside
+    list [format %.5f $v] $inside
+} -result {1.01667 1}
+
+test vctrl-2 {a parabola comes back exactly, between samples} -body {
+    lassign [curve {3.9e9 + 200e6 * ($v - 0.35) - 50e6 * ($v - 0.35) ** 2}] vs fs
+    # f = 4.0 GHz where 200 x - 50 x^2 = 100 (MHz), x = v - 0.35
+    set x [expr {(200 - sqrt(200 * 200 - 4 * 50 * 100)) / 100.0}]
+    lassign [osc_sweep::vctrl_for $vs $fs 4.0e9] v inside
+    near $v [expr {0.35 + $x}] 1e-9
+} -result 1
+
+test vctrl-3 {a falling curve is solved too} -body {
+    lassign [curve {4.1e9 - 150e6 * ($v - 0.35)}] vs fs
+    format %.5f [lindex [osc_sweep::vctrl_for $vs $fs 4.05e9] 0]
+} -result 0.68333
+
+test vctrl-4 {past the last sample the end slope extends the curve, flagged outside} -body {
+    lassign [curve {3.9e9 + 100e6 * ($v - 0.35)}] vs fs
+    lassign [osc_sweep::vctrl_for $vs $fs 4.01e9] v inside
+    list [format %.4f $v] $inside
+} -result {1.4500 0}
+
+test vctrl-5 {below the first sample too} -body {
+    lassign [curve {3.9e9 + 100e6 * ($v - 0.35)}] vs fs
+    lassign [osc_sweep::vctrl_for $vs $fs 3.89e9] v inside
+    list [format %.4f $v] $inside
+} -result {0.2500 0}
+
+test vctrl-6 {far outside the curve fails} -body {
+    lassign [curve {3.9e9 + 100e6 * ($v - 0.35)}] vs fs
+    osc_sweep::vctrl_for $vs $fs 4.2e9
+} -returnCodes error -match glob -result {*outside the sampled curve*}
+
+test vctrl-7 {a curve that turns back fails} -body {
+    osc_sweep::vctrl_for {0.35 0.6 0.85} {3.9e9 4.0e9 3.95e9} 3.97e9
+} -returnCodes error -match glob -result {*not monotonic*}
+
+test vctrl-8 {a missing frequency fails} -body {
+    osc_sweep::vctrl_for {0.35 0.6 0.85} {3.9e9 {} 4.0e9} 3.95e9
+} -returnCodes error -match glob -result {*not a voltage and a positive frequency*}
+
+test value-1 {the curve value of a parabola is exact between samples, and a sample is itself} -body {
+    lassign [curve {3.9e9 + 200e6 * ($v - 0.35) - 50e6 * ($v - 0.35) ** 2}] vs fs
+    list [format %.1f [expr {[osc_sweep::curve_value $vs $fs 0.705] / 1e6}]] \
+        [format %.1f [expr {[osc_sweep::curve_value $vs $fs 0.85] / 1e6}]]
+} -result {3964.7 3987.5}
+
+test slope-1 {the slope of a parabola is exact anywhere} -body {
+    lassign [curve {3.9e9 + 200e6 * ($v - 0.35) - 50e6 * ($v - 0.35) ** 2}] vs fs
+    list [format %.3f [expr {[osc_sweep::local_slope $vs $fs 0.5] / 1e6}]] \
+        [format %.3f [expr {[osc_sweep::local_slope $vs $fs 1.3] / 1e6}]]
+} -result {185.000 105.000}
+
+test slope-2 {on a tanh curve, 200 and 84 MHz/V come back within 10 %, not the 152 of the chord} -body {
+    # 100 MHz tanh of width 0.5 V centred at 0.6 V: 200 MHz/V at 0.6 V, 84 MHz/V at 1.1 V
+    lassign [curve {4.0e9 + 100e6 * tanh(($v - 0.6) / 0.5)}] vs fs
+    set a [expr {[osc_sweep::local_slope $vs $fs 0.6] / 1e6}]
+    set b [expr {[osc_sweep::local_slope $vs $fs 1.1] / 1e6}]
+    list [expr {abs($a / 200.0 - 1) < 0.1}] [expr {abs($b / 84.0 - 1) < 0.1}]
+} -result {1 1}
+
+cleanupTests
