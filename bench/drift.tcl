@@ -12,33 +12,22 @@ set curve_vctrl {0.35 0.6 0.85 1.1 1.35}
 # calibration accepts vmid +- (window half-width + comparator offset)
 set accept_half 0.145
 
-# f(code) at vmid, with vctrl held by the preset gate: four oscillators, one for each setting
-# of bits 3 and 4, sweep the lower bits in Gray order as in the tune bench
+# f(code) at vmid, with vctrl held by the preset gate, swept in Gray order as in the tune bench
 proc search_sweep {dir} {
-    lassign [osc_sweep::schedule [osc_sweep::gray_order 3] 6e-9 {2e-9 3e-9 8e-9} 2e-9] tstop rows
-    set copies {}
-    foreach base {0 8 16 24} {
-        lappend copies [list mid$base preset $base]
-    }
+    lassign [osc_sweep::schedule [osc_sweep::gray_order 5] 6e-9 {2e-9 3e-9 6e-9 16e-9 32e-9} 1.5e-9] \
+        tstop rows
     set opts [dict create title "drift: band codes at vmid, $::env(SIGNOFF_CORNER) $::env(SIGNOFF_TEMP) C" \
-        copies $copies rows $rows tstop $tstop temps {} file search vint0 0.5]
+        copies {{mid preset}} rows $rows tstop $tstop temps {} file search vint0 0.5]
     set wall [loop::simulate [osc_sweep::deck $opts] search]
 
-    set columns {time}
-    foreach copy $copies {lappend columns vd_[lindex $copy 0] vctrl_[lindex $copy 0]}
-    set data [measure::read_columns [file join $dir search.txt] $columns]
+    set data [measure::read_columns [file join $dir search.txt] {time vd_mid vctrl_mid}]
     set times [dict get $data time]
     set freqs [lrepeat 32 {}]
-    set vmids {}
-    foreach copy $copies {
-        lassign $copy name - base
-        foreach row $rows {
-            lassign $row code t1 t2
-            lset freqs [expr {$base + $code}] [osc_sweep::frequency $times [dict get $data vd_$name] $t1 $t2]
-        }
-        lappend vmids [measure::mean $times [dict get $data vctrl_$name] [expr {$tstop - 4e-9}] $tstop]
+    foreach row $rows {
+        lassign $row code t1 t2
+        lset freqs $code [osc_sweep::frequency $times [dict get $data vd_mid] $t1 $t2]
     }
-    set vmid [expr {[tcl::mathop::+ {*}$vmids] / double([llength $vmids])}]
+    set vmid [measure::mean $times [dict get $data vctrl_mid] [expr {$tstop - 4e-9}] $tstop]
     return [list $freqs $vmid $wall]
 }
 
@@ -54,7 +43,7 @@ proc band_curves {dir code} {
         lappend names $name
     }
     set opts [dict create title "drift: band $code at five vctrl, $::env(SIGNOFF_CORNER)" \
-        copies $copies code $code tstop 10e-9 temps $temps file curve$code vint0 0.5]
+        copies $copies code $code tstop 8e-9 temps $temps file curve$code vint0 0.5]
     set wall [loop::simulate [osc_sweep::deck $opts] curve$code]
 
     set curves [dict create]
@@ -64,7 +53,7 @@ proc band_curves {dir code} {
         set data [measure::read_columns [file join $dir curve${code}_$temp.txt] $columns]
         set fs {}
         foreach name $names {
-            lappend fs [osc_sweep::frequency [dict get $data time] [dict get $data vd_$name] 6e-9 10e-9]
+            lappend fs [osc_sweep::frequency [dict get $data time] [dict get $data vd_$name] 5e-9 8e-9]
         }
         dict set curves $temp $fs
     }
@@ -127,7 +116,6 @@ proc main {} {
         }
     }
 
-    set values [dict values $lock]
     puts "searched_code = $searched"
     puts "code = $code"
     puts [format "vmid_v = %.4f" $vmid]
@@ -140,6 +128,8 @@ proc main {} {
     puts [format "vctrl_max_v = %.4f" $vMax]
     puts [format "kvco_min_mhz_v = %.1f" [tcl::mathfunc::min {*}$kvco]]
     puts [format "kvco_max_mhz_v = %.1f" [tcl::mathfunc::max {*}$kvco]]
+    puts [format "start_low_v = %.4f" [expr {$vmid - $accept_half}]]
+    puts [format "start_high_v = %.4f" [expr {$vmid + $accept_half}]]
     puts [format "wall_search_s = %.0f" $wallSearch]
     puts [format "wall_curves_s = %.0f" $wallCurves]
     puts stderr "drift: starts at the accepted edges, vctrl@temp: $starts"
