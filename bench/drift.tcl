@@ -90,30 +90,19 @@ proc main {} {
         set wallCurves [expr {$wallCurves + $wallStep}]
     }
 
-    # vctrl for 4.0 GHz at each temperature, with the lock point found at this end
-    set lock [dict create]
+    # Each start is formed by holding the frequency that the chosen band makes at an accepted
+    # edge at this temperature, as a band whose lock point sat at that edge would; its drift is
+    # read off the band's own curves at the other temperatures.
+    set edges [list [expr {$vmid - $accept_half}] [expr {$vmid + $accept_half}]]
+    set drift [osc_sweep::drift_figures $curve_vctrl $curves $tKey $edges 4.0e9]
+    set lock [dict get $drift lock]
     set kvco {}
-    foreach temp $temps {
-        set fs [dict get $curves $temp]
-        lassign [osc_sweep::vctrl_for $curve_vctrl $fs 4.0e9] v inside
-        dict set lock $temp $v
-        lappend kvco [expr {[osc_sweep::local_slope $curve_vctrl $fs $v] / 1e6}]
+    foreach value [dict values [dict get $drift kvco]] {
+        lappend kvco [expr {$value / 1e6}]
     }
-
-    # Each start holds the frequency that the chosen band makes at an accepted edge at this
-    # temperature, as a band whose lock point sits at that edge would. Its drift is then read
-    # off the band's own curves at the other temperatures.
-    set vMin Inf
-    set vMax -Inf
     set starts {}
-    foreach edge [list [expr {$vmid - $accept_half}] [expr {$vmid + $accept_half}]] {
-        set target [osc_sweep::curve_value $curve_vctrl [dict get $curves $tKey] $edge]
-        foreach temp $temps {
-            lassign [osc_sweep::vctrl_for $curve_vctrl [dict get $curves $temp] $target] v
-            set vMin [expr {min($vMin, $v)}]
-            set vMax [expr {max($vMax, $v)}]
-            lappend starts [format "%.3f@%s" $v $temp]
-        }
+    foreach start [dict get $drift starts] {
+        lappend starts [format "%.3f V from %.3f V at %s C" [lindex $start 2] [lindex $start 0] [lindex $start 1]]
     }
 
     puts "searched_code = $searched"
@@ -124,15 +113,15 @@ proc main {} {
         puts [format "vctrl_4g_%s_v = %.4f" [string map {- m} $temp] [dict get $lock $temp]]
     }
     puts [format "vctrl_shift_v = %.4f" [expr {[dict get $lock 125] - [dict get $lock -40]}]]
-    puts [format "vctrl_min_v = %.4f" $vMin]
-    puts [format "vctrl_max_v = %.4f" $vMax]
-    puts [format "kvco_min_mhz_v = %.1f" [tcl::mathfunc::min {*}$kvco]]
-    puts [format "kvco_max_mhz_v = %.1f" [tcl::mathfunc::max {*}$kvco]]
-    puts [format "start_low_v = %.4f" [expr {$vmid - $accept_half}]]
-    puts [format "start_high_v = %.4f" [expr {$vmid + $accept_half}]]
+    puts [format "vctrl_min_v = %.4f" [dict get $drift vmin]]
+    puts [format "vctrl_max_v = %.4f" [dict get $drift vmax]]
+    puts [format "kvco_lock_min_mhz_v = %.1f" [tcl::mathfunc::min {*}$kvco]]
+    puts [format "kvco_lock_max_mhz_v = %.1f" [tcl::mathfunc::max {*}$kvco]]
+    puts [format "start_low_v = %.4f" [lindex $edges 0]]
+    puts [format "start_high_v = %.4f" [lindex $edges 1]]
     puts [format "wall_search_s = %.0f" $wallSearch]
     puts [format "wall_curves_s = %.0f" $wallCurves]
-    puts stderr "drift: starts at the accepted edges, vctrl@temp: $starts"
+    puts stderr "drift: vctrl for the held frequency: [join $starts {; }]"
 }
 
 if {[catch main message]} {

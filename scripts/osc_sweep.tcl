@@ -4,7 +4,7 @@ package require Tcl 8.6
 
 namespace eval osc_sweep {
     namespace export gray_order schedule bit_pwl frequency band_figures vctrl_for curve_value \
-        local_slope deck
+        local_slope drift_figures deck
 }
 
 # codes 0 to 2^bits - 1 in reflected Gray order, so every step toggles one bit
@@ -240,6 +240,38 @@ proc osc_sweep::local_slope {vs fs v} {
     return [expr {$y0 * (2 * $v - $x1 - $x2) / (($x0 - $x1) * ($x0 - $x2))
                 + $y1 * (2 * $v - $x0 - $x2) / (($x1 - $x0) * ($x1 - $x2))
                 + $y2 * (2 * $v - $x0 - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+}
+
+# Drift figures of one band from its curves f(vctrl) at each temperature (dict temp -> fs).
+# The lock point at each temperature is where the band makes target. Each start holds the
+# frequency that the band makes at one accepted edge at the choosing temperature, as a band
+# whose lock point sat at that edge would, and reads the vctrl for it off every curve.
+# Returns a dict: lock and kvco (by temperature), vmin and vmax over both starts, starts.
+proc osc_sweep::drift_figures {vs curves tChoose edges target} {
+    if {![dict exists $curves $tChoose]} {
+        error "osc_sweep: no curve at the choosing temperature $tChoose"
+    }
+    set lock [dict create]
+    set kvco [dict create]
+    dict for {temp fs} $curves {
+        set v [lindex [osc_sweep::vctrl_for $vs $fs $target] 0]
+        dict set lock $temp $v
+        dict set kvco $temp [osc_sweep::local_slope $vs $fs $v]
+    }
+
+    set vMin Inf
+    set vMax -Inf
+    set starts {}
+    foreach edge $edges {
+        set held [osc_sweep::curve_value $vs [dict get $curves $tChoose] $edge]
+        dict for {temp fs} $curves {
+            set v [lindex [osc_sweep::vctrl_for $vs $fs $held] 0]
+            set vMin [expr {min($vMin, $v)}]
+            set vMax [expr {max($vMax, $v)}]
+            lappend starts [list $edge $temp $v]
+        }
+    }
+    return [dict create lock $lock kvco $kvco vmin $vMin vmax $vMax starts $starts]
 }
 
 # Deck of loaded oscillators, each with its own bias block. opts: title; copies, each

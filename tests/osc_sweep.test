@@ -193,4 +193,40 @@ test slope-2 {on a tanh curve, 200 and 84 MHz/V come back within 10 %, not the 1
     list [expr {abs($a / 200.0 - 1) < 0.1}] [expr {abs($b / 84.0 - 1) < 0.1}]
 } -result {1 1}
 
+# drift: linear 150 MHz/V curves, 15 MHz faster at 27 C and 30 MHz faster at 125 C than at -40 C
+proc drift_curves {} {
+    set curves [dict create]
+    foreach {temp offset} {-40 0 27 15e6 125 30e6} {
+        dict set curves $temp [lindex [curve "3.9e9 + $offset + 150e6 * (\$v - 0.35)"] 1]
+    }
+    return $curves
+}
+
+test drift-1 {chosen cold: lock points fall with temperature, the low start sets the minimum} -body {
+    set vs [lindex [curve 0] 0]
+    set r [osc_sweep::drift_figures $vs [drift_curves] -40 {0.705 0.995} 4.0e9]
+    set lock {}
+    dict for {temp v} [dict get $r lock] {lappend lock [format %.4f $v]}
+    list $lock [format %.4f [dict get $r vmin]] [format %.4f [dict get $r vmax]] \
+        [format %.1f [expr {[dict get $r kvco 27] / 1e6}]]
+} -result {{1.0167 0.9167 0.8167} 0.5050 0.9950 150.0}
+
+test drift-2 {chosen hot, the same curves: the high start sets the maximum at -40 C} -body {
+    set vs [lindex [curve 0] 0]
+    set r [osc_sweep::drift_figures $vs [drift_curves] 125 {0.705 0.995} 4.0e9]
+    list [format %.4f [dict get $r vmin]] [format %.4f [dict get $r vmax]] [llength [dict get $r starts]]
+} -result {0.7050 1.1950 6}
+
+test drift-3 {no curve at the choosing temperature fails} -body {
+    set vs [lindex [curve 0] 0]
+    osc_sweep::drift_figures $vs [dict remove [drift_curves] 125] 125 {0.705 0.995} 4.0e9
+} -returnCodes error -match glob -result {*no curve at the choosing temperature 125*}
+
+test drift-4 {a lock point far outside the curves fails} -body {
+    # 300 MHz faster hot: the cold lock points sit 2 V away
+    set curves [drift_curves]
+    dict set curves 125 [lindex [curve {4.2e9 + 150e6 * ($v - 0.35)}] 1]
+    osc_sweep::drift_figures [lindex [curve 0] 0] $curves 125 {0.705 0.995} 4.0e9
+} -returnCodes error -match glob -result {*outside the sampled curve*}
+
 cleanupTests
