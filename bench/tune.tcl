@@ -118,6 +118,12 @@ proc settled {code tstop} {
             set f [osc_sweep::frequency $times [dict get $data vd_$end] [expr {$t - 2e-9}] $t]
             puts [format "f_%s_%.0fns_ghz = %.5f" $end [expr {$t * 1e9}] [expr {$f / 1e9}]]
         }
+        set vd [dict get $data vd_$end]
+        set peak 0.0
+        foreach v [lrange $vd [lsearch -sorted -real -bisect $times [expr {$tstop - 2e-9}]] end] {
+            set peak [expr {max($peak, abs($v))}]
+        }
+        puts [format "swing_%s_end_v = %.3f" $end $peak]
         puts [format "vint_%s_end_v = %.4f" $end [lindex [dict get $data vint_$end] end]]
     }
     puts [format "wall_s = %.0f" $wall]
