@@ -17,7 +17,8 @@ proc search_sweep {dir} {
     lassign [osc_sweep::schedule [osc_sweep::gray_order 5] 6e-9 {2e-9 3e-9 6e-9 16e-9 32e-9} 1.5e-9] \
         tstop rows
     set opts [dict create title "drift: band codes at vmid, $::env(SIGNOFF_CORNER) $::env(SIGNOFF_TEMP) C" \
-        copies {{mid preset}} rows $rows tstop $tstop temps {} file search vint0 0.5]
+        copies {{mid preset}} rows $rows tstop $tstop temps {} file search \
+        vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]]
     set wall [loop::simulate [osc_sweep::deck $opts] search]
 
     set data [measure::read_columns [file join $dir search.txt] {time vd_mid vctrl_mid}]
@@ -25,7 +26,7 @@ proc search_sweep {dir} {
     set freqs [lrepeat 32 {}]
     foreach row $rows {
         lassign $row code t1 t2
-        lset freqs $code [osc_sweep::frequency $times [dict get $data vd_mid] $t1 $t2]
+        lset freqs $code [lindex [osc_sweep::running_frequency $times [dict get $data vd_mid] $t1 $t2 0.2] 0]
     }
     set vmid [measure::mean $times [dict get $data vctrl_mid] [expr {$tstop - 4e-9}] $tstop]
     return [list $freqs $vmid $wall]
@@ -43,7 +44,8 @@ proc band_curves {dir code} {
         lappend names $name
     }
     set opts [dict create title "drift: band $code at five vctrl, $::env(SIGNOFF_CORNER)" \
-        copies $copies code $code tstop 8e-9 temps $temps file curve$code vint0 0.5]
+        copies $copies code $code tstop 8e-9 temps $temps file curve$code \
+        vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]]
     set wall [loop::simulate [osc_sweep::deck $opts] curve$code]
 
     set curves [dict create]
@@ -53,7 +55,7 @@ proc band_curves {dir code} {
         set data [measure::read_columns [file join $dir curve${code}_$temp.txt] $columns]
         set fs {}
         foreach name $names {
-            lappend fs [osc_sweep::frequency [dict get $data time] [dict get $data vd_$name] 5e-9 8e-9]
+            lappend fs [lindex [osc_sweep::running_frequency [dict get $data time] [dict get $data vd_$name] 5e-9 8e-9 0.2] 0]
         }
         dict set curves $temp $fs
     }

@@ -13,16 +13,18 @@ set settle_ns {2 3 6 16 32}
 set start_ns 6
 set window_ns 1.5
 set ends {lo 0.35 hi 1.35}
+set swing_floor 0.2
 
 # f of every code at both ends, from a sweep with the given schedule
 proc sweep {dir} {
-    global settle_ns start_ns window_ns ends
+    global settle_ns start_ns window_ns ends swing_floor
     set settle {}
     foreach t $settle_ns {lappend settle [expr {$t * 1e-9}]}
     lassign [osc_sweep::schedule [osc_sweep::gray_order 5] [expr {$start_ns * 1e-9}] $settle \
         [expr {$window_ns * 1e-9}]] tstop rows
     set opts [dict create title "tune: 32 band codes at vctrl 0.35 and 1.35 V, $::env(SIGNOFF_CORNER)" \
-        copies [list {lo 0.35} {hi 1.35}] rows $rows tstop $tstop temps {} file tune vint0 0.5]
+        copies [list {lo 0.35} {hi 1.35}] rows $rows tstop $tstop temps {} file tune \
+        vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]]
     set wall [loop::simulate [osc_sweep::deck $opts] tune]
 
     set data [measure::read_columns [file join $dir tune.txt] {time vd_lo vint_lo vd_hi vint_hi}]
@@ -33,22 +35,15 @@ proc sweep {dir} {
         set freqs [lrepeat 32 {}]
         foreach row $rows {
             lassign $row code t1 t2
-            lset freqs $code [osc_sweep::frequency $times $vd $t1 $t2]
+            lassign [osc_sweep::running_frequency $times $vd $t1 $t2 $swing_floor] f peak
+            lset freqs $code $f
+            dict set result swing_min [expr {min([dict get $result swing_min], $peak)}]
+            dict set result swing_max [expr {max([dict get $result swing_max], $peak)}]
 
             # change between the first and the last nanosecond of the window
             set f1 [osc_sweep::frequency $times $vd $t1 [expr {$t1 + 1e-9}]]
             set f2 [osc_sweep::frequency $times $vd [expr {$t2 - 1e-9}] $t2]
             dict set result drift [expr {max([dict get $result drift], abs($f2 - $f1))}]
-
-            # peak differential swing in the window
-            set i1 [lsearch -sorted -real -bisect $times $t1]
-            set i2 [lsearch -sorted -real -bisect $times $t2]
-            set peak 0.0
-            foreach v [lrange $vd $i1 $i2] {
-                set peak [expr {max($peak, abs($v))}]
-            }
-            dict set result swing_min [expr {min([dict get $result swing_min], $peak)}]
-            dict set result swing_max [expr {max([dict get $result swing_max], $peak)}]
         }
         dict set result $end $freqs
         dict set result vint_$end [lindex [dict get $data vint_$end] end]
@@ -107,7 +102,8 @@ proc settled {code tstop} {
         lappend copies [list $end $vctrl 0]
     }
     set opts [dict create title "tune, settled check: band $code at vctrl 0.35 and 1.35 V" \
-        copies $copies code $code tstop $tstop temps {} file settled vint0 0.5]
+        copies $copies code $code tstop $tstop temps {} file settled \
+        vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]]
     set wall [loop::simulate [osc_sweep::deck $opts] settled]
 
     set data [measure::read_columns [file join $dir settled.txt] {time vd_lo vint_lo vd_hi vint_hi}]

@@ -4,7 +4,7 @@ package require Tcl 8.6
 
 namespace eval osc_sweep {
     namespace export gray_order schedule bit_pwl frequency band_figures vctrl_for curve_value \
-        local_slope drift_figures deck
+        local_slope drift_figures running_frequency aac_start deck
 }
 
 # codes 0 to 2^bits - 1 in reflected Gray order, so every step toggles one bit
@@ -81,6 +81,29 @@ proc osc_sweep::frequency {times values t1 t2} {
         error "osc_sweep: $n rising crossings in [format %.4g $t1]-[format %.4g $t2] s, at least 3 are needed"
     }
     return [expr {($n - 1) / ([lindex $crossings end] - [lindex $crossings 0])}]
+}
+
+# frequency and peak swing in [t1, t2]; a swing under floor means the oscillator has stopped,
+# and its ringing would still give a frequency
+proc osc_sweep::running_frequency {times values t1 t2 floor} {
+    set f [osc_sweep::frequency $times $values $t1 $t2]
+    set i1 [lsearch -sorted -real -bisect $times $t1]
+    set i2 [lsearch -sorted -real -bisect $times $t2]
+    set peak 0.0
+    foreach v [lrange $values [expr {max(0, $i1)}] $i2] {
+        set peak [expr {max($peak, abs($v))}]
+    }
+    if {$peak < $floor} {
+        error "osc_sweep: swing [format %.3f $peak] V in [format %.4g $t1]-[format %.4g $t2] s is under $floor V, the oscillator is not running"
+    }
+    return [list $f $peak]
+}
+
+# AAC integrator start, 1.45 V of tail gate drive. The lock runs settle 1.2-1.35 V below vdd,
+# and at ss 27 C a start 1.21 V below vdd let the oscillation die before the integrator,
+# with its time constant of about 150 ns, could catch it.
+proc osc_sweep::aac_start {vdd} {
+    return [expr {$vdd - 1.45}]
 }
 
 # Tuning figures from f at the low and high vctrl end of every code, code order.

@@ -93,6 +93,21 @@ test frequency-6 {a garbled run file fails before any frequency is taken} -body 
     measure::read_columns [file join $cases osc_garbled.txt] {time vd}
 } -returnCodes error -match glob -result {*has 2 fields, expected 3*}
 
+test running-1 {a running oscillator gives its frequency and peak swing} -body {
+    set data [measure::read_columns [file join $cases osc_sine.txt] {time vd}]
+    lassign [osc_sweep::running_frequency [dict get $data time] [dict get $data vd] 1e-9 4.5e-9 0.2] f peak
+    list [near $f 4.0e9 1e5] [format %.2f $peak]
+} -result {1 0.80}
+
+test running-2 {a swing under the floor fails, though its zero crossings still give a frequency} -body {
+    set data [measure::read_columns [file join $cases osc_sine.txt] {time vd}]
+    osc_sweep::running_frequency [dict get $data time] [dict get $data vd] 1e-9 4.5e-9 0.9
+} -returnCodes error -match glob -result {*swing 0.800 V*not running*}
+
+test start-1 {the AAC starts 1.45 V below the supply} -body {
+    list [format %.2f [osc_sweep::aac_start 1.8]] [format %.2f [osc_sweep::aac_start 1.71]]
+} -result {0.35 0.26}
+
 # band figures: code order, band 0 fastest
 test bands-1 {least overlap, its pair, and the span} -body {
     # bands 0 and 1 share 80 MHz of 100; bands 1 and 2 share 30 of the narrower 50
