@@ -92,41 +92,31 @@ proc main {} {
     close $out
 }
 
-# One code held at both ends until the AAC has settled, to check the sweep against; it prints
-# the frequency every 100 ns so the settling shows.
-proc settled {code tstop} {
-    global ends
+# One code at one vctrl, held until the AAC has settled, to check the sweep against. It prints
+# the frequency and swing every 100 ns so the settling shows.
+proc settled {code vctrl tstop} {
     set dir [loop::env SIGNOFF_DIR]
-    set copies {}
-    foreach {end vctrl} $ends {
-        lappend copies [list $end $vctrl 0]
-    }
-    set opts [dict create title "tune, settled check: band $code at vctrl 0.35 and 1.35 V" \
-        copies $copies code $code tstop $tstop temps {} file settled \
+    set opts [dict create title "tune, settled check: band $code at vctrl $vctrl V" \
+        copies [list [list one $vctrl]] code $code tstop $tstop temps {} file settled \
         vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]]
     set wall [loop::simulate [osc_sweep::deck $opts] settled]
 
-    set data [measure::read_columns [file join $dir settled.txt] {time vd_lo vint_lo vd_hi vint_hi}]
+    set data [measure::read_columns [file join $dir settled.txt] {time vd_one vint_one}]
     set times [dict get $data time]
+    set vd [dict get $data vd_one]
     puts "code = $code"
-    foreach end {lo hi} {
-        for {set t 100e-9} {$t <= $tstop + 1e-12} {set t [expr {$t + 100e-9}]} {
-            set f [osc_sweep::frequency $times [dict get $data vd_$end] [expr {$t - 2e-9}] $t]
-            puts [format "f_%s_%.0fns_ghz = %.5f" $end [expr {$t * 1e9}] [expr {$f / 1e9}]]
-        }
-        set vd [dict get $data vd_$end]
-        set peak 0.0
-        foreach v [lrange $vd [lsearch -sorted -real -bisect $times [expr {$tstop - 2e-9}]] end] {
-            set peak [expr {max($peak, abs($v))}]
-        }
-        puts [format "swing_%s_end_v = %.3f" $end $peak]
-        puts [format "vint_%s_end_v = %.4f" $end [lindex [dict get $data vint_$end] end]]
+    for {set t 100e-9} {$t <= $tstop + 1e-12} {set t [expr {$t + 100e-9}]} {
+        lassign [osc_sweep::running_frequency $times $vd [expr {$t - 2e-9}] $t 0.2] f peak
+        set ns [format %.0f [expr {$t * 1e9}]]
+        puts [format "f_%sns_ghz = %.5f" $ns [expr {$f / 1e9}]]
+        puts [format "swing_%sns_v = %.3f" $ns $peak]
+        puts [format "vint_%sns_v = %.4f" $ns [measure::value_at $times [dict get $data vint_one] $t]]
     }
     puts [format "wall_s = %.0f" $wall]
 }
 
 if {[lindex $argv 0] eq "settled"} {
-    if {[catch {settled [lindex $argv 1] [lindex $argv 2]} message]} {
+    if {[catch {settled {*}[lrange $argv 1 3]} message]} {
         puts stderr $message
         exit 1
     }
