@@ -10,7 +10,7 @@ source [file join $here .. scripts osc_sweep.tcl]
 # steps and each code step toggles one bit. The bank's off drains sit at vdd through 20 kOhm,
 # so a bit settles slower the larger its capacitor (settling by bit, in ns).
 set settle_ns {2 3 6 16 32}
-set start_ns 6
+set start_ns 8
 set window_ns 1.5
 set ends {lo 0.35 hi 1.35}
 set swing_floor 0.2
@@ -20,8 +20,10 @@ proc sweep {dir} {
     global settle_ns start_ns window_ns ends swing_floor
     set settle {}
     foreach t $settle_ns {lappend settle [expr {$t * 1e-9}]}
-    lassign [osc_sweep::schedule [osc_sweep::gray_order 5] [expr {$start_ns * 1e-9}] $settle \
-        [expr {$window_ns * 1e-9}]] tstop rows
+    # Gray order backwards, so codes 0 and 31, which set the span, come after the AAC has had
+    # most of the run to settle rather than in the start-up transient
+    lassign [osc_sweep::schedule [lreverse [osc_sweep::gray_order 5]] [expr {$start_ns * 1e-9}] \
+        $settle [expr {$window_ns * 1e-9}]] tstop rows
     set opts [dict create title "tune: 32 band codes at vctrl 0.35 and 1.35 V, $::env(SIGNOFF_CORNER)" \
         copies [list {lo 0.35} {hi 1.35}] rows $rows tstop $tstop temps {} file tune \
         vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]]
