@@ -242,12 +242,14 @@ proc osc_sweep::vctrl_for {vs fs target {reach 0.3}} {
     return [list [expr {($a + $b) / 2.0}] 1]
 }
 
-# f at v on the parabola through the three nearest samples
+# f at v on the parabola that vctrl_for uses in the segment holding v, so the two invert
 proc osc_sweep::curve_value {vs fs v} {
     osc_sweep::check_curve $vs $fs
+    set n [llength $vs]
+    set i [expr {max(0, min($n - 2, [lsearch -sorted -real -bisect $vs $v]))}]
     set xs {}
     set ys {}
-    foreach k [osc_sweep::three_near $vs $v] {
+    foreach k [osc_sweep::three_near $vs [expr {([lindex $vs $i] + [lindex $vs $i+1]) / 2.0}]] {
         lappend xs [lindex $vs $k]
         lappend ys [lindex $fs $k]
     }

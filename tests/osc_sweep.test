@@ -194,6 +194,12 @@ test value-1 {the curve value of a parabola is exact between samples, and a samp
         [format %.1f [expr {[osc_sweep::curve_value $vs $fs 0.85] / 1e6}]]
 } -result {3964.7 3987.5}
 
+test value-2 {vctrl_for undoes curve_value on a curve no parabola fits} -body {
+    lassign [curve {4.0e9 + 100e6 * tanh(($v - 0.6) / 0.5)}] vs fs
+    set f [osc_sweep::curve_value $vs $fs 0.704]
+    format %.6f [lindex [osc_sweep::vctrl_for $vs $fs $f] 0]
+} -result 0.704000
+
 test slope-1 {the slope of a parabola is exact anywhere} -body {
     lassign [curve {3.9e9 + 200e6 * ($v - 0.35) - 50e6 * ($v - 0.35) ** 2}] vs fs
     list [format %.3f [expr {[osc_sweep::local_slope $vs $fs 0.5] / 1e6}]] \
