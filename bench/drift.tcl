@@ -11,31 +11,68 @@ set temps {-40 27 125}
 set curve_vctrl {0.35 0.6 0.85 1.1 1.35}
 # calibration accepts vmid +- (window half-width + comparator offset)
 set accept_half 0.145
+# AAC pre-run, as in the tune bench
+set prerun 120e-9
+# vctrl of the two copies whose settled AAC state the curve copies interpolate
+set prerun_vctrl {0.35 1.35}
 
 # f(code) at vmid, with vctrl held by the preset gate, swept in Gray order as in the tune bench
 proc search_sweep {dir} {
+    global prerun
     lassign [osc_sweep::schedule [osc_sweep::gray_order 5] 6e-9 {2e-9 3e-9 6e-9 16e-9 32e-9} 1.5e-9] \
         tstop rows
-    set opts [dict create title "drift: band codes at vmid, $::env(SIGNOFF_CORNER) $::env(SIGNOFF_TEMP) C" \
-        copies {{mid preset}} rows $rows tstop $tstop temps {} file search \
+    set where "$::env(SIGNOFF_CORNER) $::env(SIGNOFF_TEMP) C"
+    set first [lindex $rows 0 0]
+    set pre [osc_sweep::aac_prerun [dict create title "drift: AAC pre-run at band $first, $where" \
+        copies {{mid preset}} code $first temps {} vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]] \
+        search_pre $prerun]
+    set opts [dict create title "drift: band codes at vmid, $where" \
+        copies {{mid preset}} rows $rows tstop $tstop temps {} file search starts [dict get $pre ""] \
         vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]]
-    set wall [loop::simulate [osc_sweep::deck $opts] search]
+    set wall [expr {[dict get $pre wall] + [loop::simulate [osc_sweep::deck $opts] search]}]
 
     set data [measure::read_columns [file join $dir search.txt] {time vd_mid vctrl_mid}]
     set times [dict get $data time]
     set freqs [lrepeat 32 {}]
+    set swings {}
+    set unsettled {}
     foreach row $rows {
         lassign $row code t1 t2
-        lset freqs $code [lindex [osc_sweep::running_frequency $times [dict get $data vd_mid] $t1 $t2 0.2] 0]
+        lassign [osc_sweep::running_frequency $times [dict get $data vd_mid] $t1 $t2 0.2] f peak
+        lset freqs $code $f
+        lappend swings $peak
+        set message [osc_sweep::check_swing $peak "search, code $code"]
+        if {$message ne ""} {
+            lappend unsettled $message
+        }
     }
     set vmid [measure::mean $times [dict get $data vctrl_mid] [expr {$tstop - 4e-9}] $tstop]
-    return [list $freqs $vmid $wall]
+    return [list $freqs $vmid $wall $swings $unsettled]
+}
+
+# linear interpolation in vctrl between the two pre-run copies
+proc interpolate {v a b} {
+    global prerun_vctrl
+    lassign $prerun_vctrl va vb
+    return [expr {$a + ($b - $a) * ($v - $va) / ($vb - $va)}]
 }
 
 # f(vctrl) of one band at each temperature: one oscillator at each vctrl, settled from the
-# operating point, so no vctrl step has to settle inside the run
+# operating point, so no vctrl step has to settle inside the run. A pre-run of the two end
+# copies at all temperatures gives the settled AAC state, which the curve copies take by
+# interpolation in vctrl. Each temperature is a run of its own, since .ic holds one state.
 proc band_curves {dir code} {
-    global temps curve_vctrl
+    global temps curve_vctrl prerun prerun_vctrl
+    set where "$::env(SIGNOFF_CORNER)"
+    set preCopies {}
+    foreach v $prerun_vctrl {
+        lappend preCopies [list e[string map {. p} $v] $v]
+    }
+    set pre [osc_sweep::aac_prerun [dict create title "drift: AAC pre-run of band $code at the window ends, $where" \
+        copies $preCopies code $code temps $temps vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]] \
+        pre$code $prerun]
+    set wall [dict get $pre wall]
+
     set copies {}
     set names {}
     foreach v $curve_vctrl {
@@ -43,23 +80,40 @@ proc band_curves {dir code} {
         lappend copies [list $name $v]
         lappend names $name
     }
-    set opts [dict create title "drift: band $code at five vctrl, $::env(SIGNOFF_CORNER)" \
-        copies $copies code $code tstop 8e-9 temps $temps file curve$code \
-        vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]]
-    set wall [loop::simulate [osc_sweep::deck $opts] curve$code]
-
     set curves [dict create]
+    set swings [dict create]
+    set steps {}
+    set unsettled {}
     foreach temp $temps {
+        lassign [lmap copy $preCopies {dict get $pre $temp [lindex $copy 0]}] a b
+        lappend steps [dict get $a step] [dict get $b step]
+        set starts [dict create]
+        foreach v $curve_vctrl name $names {
+            foreach key {vint vdet} {
+                dict set starts $name $key [interpolate $v [dict get $a $key] [dict get $b $key]]
+            }
+        }
+        set opts [dict create title "drift: band $code at five vctrl, $where $temp C" \
+            copies $copies code $code tstop 8e-9 temps [list $temp] file curve$code starts $starts \
+            vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]]
+        set wall [expr {$wall + [loop::simulate [osc_sweep::deck $opts] curve${code}_$temp]}]
+
         set columns {time}
         foreach name $names {lappend columns vd_$name}
         set data [measure::read_columns [file join $dir curve${code}_$temp.txt] $columns]
         set fs {}
-        foreach name $names {
-            lappend fs [lindex [osc_sweep::running_frequency [dict get $data time] [dict get $data vd_$name] 5e-9 8e-9 0.2] 0]
+        foreach name $names v $curve_vctrl {
+            lassign [osc_sweep::running_frequency [dict get $data time] [dict get $data vd_$name] 5e-9 8e-9 0.2] f peak
+            lappend fs $f
+            dict lappend swings $temp $peak
+            set message [osc_sweep::check_swing $peak "band $code at $v V, $temp C"]
+            if {$message ne ""} {
+                lappend unsettled $message
+            }
         }
         dict set curves $temp $fs
     }
-    return [list $curves $wall]
+    return [list $curves $wall $swings $steps $unsettled]
 }
 
 proc main {} {
@@ -75,20 +129,22 @@ proc main {} {
     }
 
     # band search at vmid, then the window check after the first lock
-    lassign [search_sweep $dir] freqs vmid wallSearch
+    lassign [search_sweep $dir] freqs vmid wallSearch searchSwings unsettled
     set band::vmid $vmid
     lassign [band::search $freqs] searched fail
     if {$fail} {
         error "drift: no band reaches 4.0 GHz at vmid [format %.3f $vmid] V (calibration fails)"
     }
-    lassign [band_curves $dir $searched] curves wallCurves
+    lassign [band_curves $dir $searched] curves wallCurves swings steps more
+    lappend unsettled {*}$more
     lassign [osc_sweep::vctrl_for $curve_vctrl [dict get $curves $tKey] 4.0e9] vFirst
     lassign [band::window_step $searched $vFirst] code fail
     if {$fail} {
         error "drift: the window step leaves the bank from band $searched"
     }
     if {$code != $searched} {
-        lassign [band_curves $dir $code] curves wallStep
+        lassign [band_curves $dir $code] curves wallStep swings steps more
+        lappend unsettled {*}$more
         set wallCurves [expr {$wallCurves + $wallStep}]
     }
 
@@ -121,9 +177,21 @@ proc main {} {
     puts [format "kvco_lock_max_mhz_v = %.1f" [tcl::mathfunc::max {*}$kvco]]
     puts [format "start_low_v = %.4f" [lindex $edges 0]]
     puts [format "start_high_v = %.4f" [lindex $edges 1]]
+    set curveSwings [concat {*}[dict values $swings]]
+    puts [format "swing_search_min_v = %.3f" [tcl::mathfunc::min {*}$searchSwings]]
+    puts [format "swing_search_max_v = %.3f" [tcl::mathfunc::max {*}$searchSwings]]
+    puts [format "swing_curve_min_v = %.3f" [tcl::mathfunc::min {*}$curveSwings]]
+    puts [format "swing_curve_max_v = %.3f" [tcl::mathfunc::max {*}$curveSwings]]
+    puts [format "prerun_step_max_v = %.4f" [tcl::mathfunc::max {*}[lmap step $steps {expr {abs($step)}}]]]
     puts [format "wall_search_s = %.0f" $wallSearch]
     puts [format "wall_curves_s = %.0f" $wallCurves]
     puts stderr "drift: vctrl for the held frequency: [join $starts {; }]"
+    foreach temp $temps {
+        puts stderr "drift: swing at $temp C by vctrl: [lmap peak [dict get $swings $temp] {format %.3f $peak}]"
+    }
+    if {[llength $unsettled] > 0} {
+        error "drift: [join $unsettled {; }]"
+    }
 }
 
 if {[catch main message]} {

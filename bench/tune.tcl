@@ -14,33 +14,52 @@ set start_ns 8
 set window_ns 1.5
 set ends {lo 0.35 hi 1.35}
 set swing_floor 0.2
+# AAC pre-run at the first code, three integrator time constants short of settled; its last
+# 80 ns give the settled state by extrapolation
+set prerun_ns 120
 
 # f of every code at both ends, from a sweep with the given schedule
 proc sweep {dir} {
-    global settle_ns start_ns window_ns ends swing_floor
+    global settle_ns start_ns window_ns ends swing_floor prerun_ns
     set settle {}
     foreach t $settle_ns {lappend settle [expr {$t * 1e-9}]}
     # Gray order backwards, so codes 0 and 31, which set the span, come after the AAC has had
     # most of the run to settle rather than in the start-up transient
     lassign [osc_sweep::schedule [lreverse [osc_sweep::gray_order 5]] [expr {$start_ns * 1e-9}] \
         $settle [expr {$window_ns * 1e-9}]] tstop rows
+    set copies [list {lo 0.35} {hi 1.35}]
+
+    # settled AAC state of each copy at the first code
+    set first [lindex $rows 0 0]
+    set pre [osc_sweep::aac_prerun [dict create title "tune: AAC pre-run at band $first, $::env(SIGNOFF_CORNER)" \
+        copies $copies code $first temps {} vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]] \
+        tune_pre [expr {$prerun_ns * 1e-9}]]
+    set starts [dict get $pre ""]
+
     set opts [dict create title "tune: 32 band codes at vctrl 0.35 and 1.35 V, $::env(SIGNOFF_CORNER)" \
-        copies [list {lo 0.35} {hi 1.35}] rows $rows tstop $tstop temps {} file tune \
+        copies $copies rows $rows tstop $tstop temps {} file tune starts $starts \
         vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]]
     set wall [loop::simulate [osc_sweep::deck $opts] tune]
 
     set data [measure::read_columns [file join $dir tune.txt] {time vd_lo vint_lo vd_hi vint_hi}]
     set times [dict get $data time]
-    set result [dict create wall $wall tstop $tstop drift 0.0 swing_min Inf swing_max 0.0]
+    set result [dict create wall $wall wall_pre [dict get $pre wall] pre $starts tstop $tstop drift 0.0 \
+        swing_min Inf swing_max 0.0 unsettled {}]
     foreach end {lo hi} {
         set vd [dict get $data vd_$end]
         set freqs [lrepeat 32 {}]
+        set swings [lrepeat 32 {}]
         foreach row $rows {
             lassign $row code t1 t2
             lassign [osc_sweep::running_frequency $times $vd $t1 $t2 $swing_floor] f peak
             lset freqs $code $f
+            lset swings $code $peak
             dict set result swing_min [expr {min([dict get $result swing_min], $peak)}]
             dict set result swing_max [expr {max([dict get $result swing_max], $peak)}]
+            set message [osc_sweep::check_swing $peak "code $code at the $end end"]
+            if {$message ne ""} {
+                dict lappend result unsettled $message
+            }
 
             # change between the first and the last nanosecond of the window
             set f1 [osc_sweep::frequency $times $vd $t1 [expr {$t1 + 1e-9}]]
@@ -48,6 +67,7 @@ proc sweep {dir} {
             dict set result drift [expr {max([dict get $result drift], abs($f2 - $f1))}]
         }
         dict set result $end $freqs
+        dict set result swing_$end $swings
         dict set result vint_$end [lindex [dict get $data vint_$end] end]
     }
     return $result
@@ -80,18 +100,30 @@ proc main {} {
     puts [format "window_drift_mhz = %.3f" [expr {$drift / 1e6}]]
     puts [format "swing_min_v = %.3f" [dict get $result swing_min]]
     puts [format "swing_max_v = %.3f" [dict get $result swing_max]]
-    puts [format "vint_lo_end_v = %.4f" [dict get $result vint_lo]]
-    puts [format "vint_hi_end_v = %.4f" [dict get $result vint_hi]]
+    foreach end {lo hi} {
+        set state [dict get $result pre $end]
+        puts [format "prerun_swing_%s_v = %.3f" $end [dict get $state swing]]
+        puts [format "prerun_step_%s_v = %.4f" $end [dict get $state step]]
+        puts [format "vint_%s_start_v = %.4f" $end [dict get $state vint]]
+        puts [format "vint_%s_end_v = %.4f" $end [dict get $result vint_$end]]
+    }
     puts [format "sim_ns = %.0f" [expr {$tstop * 1e9}]]
-    puts [format "wall_s = %.0f" $wall]
+    puts [format "wall_prerun_s = %.0f" [dict get $result wall_pre]]
+    puts [format "wall_s = %.0f" [expr {$wall + [dict get $result wall_pre]}]]
 
     # the table behind the figures
     set out [open [file join $dir tune_table.txt] w]
-    puts $out "code f_lo_ghz f_hi_ghz"
+    puts $out "code f_lo_ghz swing_lo_v f_hi_ghz swing_hi_v"
     for {set k 0} {$k < 32} {incr k} {
-        puts $out [format "%d %.5f %.5f" $k [expr {[lindex $fLow $k] / 1e9}] [expr {[lindex $fHigh $k] / 1e9}]]
+        puts $out [format "%d %.5f %.3f %.5f %.3f" $k [expr {[lindex $fLow $k] / 1e9}] \
+            [lindex [dict get $result swing_lo] $k] [expr {[lindex $fHigh $k] / 1e9}] \
+            [lindex [dict get $result swing_hi] $k]]
     }
     close $out
+
+    if {[llength [dict get $result unsettled]] > 0} {
+        error "tune: [join [dict get $result unsettled] {; }]"
+    }
 }
 
 # One code at one vctrl, held until the AAC has settled, to check the sweep against. It prints

@@ -4,8 +4,12 @@ package require Tcl 8.6
 
 namespace eval osc_sweep {
     namespace export gray_order schedule bit_pwl frequency band_figures vctrl_for curve_value \
-        local_slope drift_figures running_frequency aac_start deck
+        local_slope drift_figures running_frequency aac_start settled_value check_swing \
+        aac_prerun deck
 }
+
+# window of a settled tank swing; the AAC holds 0.79 V at tt and 0.86 V at ss 125 C
+set osc_sweep::swing_range {0.6 1.0}
 
 # codes 0 to 2^bits - 1 in reflected Gray order, so every step toggles one bit
 proc osc_sweep::gray_order {bits} {
@@ -104,6 +108,86 @@ proc osc_sweep::running_frequency {times values t1 t2 floor} {
 # with its time constant of about 150 ns, could catch it.
 proc osc_sweep::aac_start {vdd} {
     return [expr {$vdd - 1.45}]
+}
+
+# Settled value of a waveform that approaches it as one exponential, from its means over the
+# last nanosecond before tEnd - 2 spacing, tEnd - spacing and tEnd (Aitken's extrapolation).
+# Returns {value step}, step being the part still to come after tEnd. A waveform that rings
+# or no longer moves gives its last mean; one that runs away fails.
+proc osc_sweep::settled_value {times values tEnd spacing} {
+    if {!($spacing >= 2e-9)} {
+        error "osc_sweep: sample spacing $spacing s is under 2 ns"
+    }
+    set samples {}
+    foreach k {2 1 0} {
+        set t [expr {$tEnd - $k * $spacing}]
+        lappend samples [measure::mean $times $values [expr {$t - 1e-9}] $t]
+    }
+    lassign $samples x0 x1 x2
+    set d1 [expr {$x1 - $x0}]
+    set d2 [expr {$x2 - $x1}]
+    if {abs($d1) < 1e-4 && abs($d2) < 1e-4} {
+        return [list $x2 0.0]
+    }
+    if {$d1 == 0 || $d2 / $d1 <= 0} {
+        return [list $x2 0.0]
+    }
+    set r [expr {$d2 / $d1}]
+    if {$r >= 0.9} {
+        error "osc_sweep: the waveform does not settle, its steps are [format %.4g $d1] then [format %.4g $d2]"
+    }
+    set step [expr {$d2 * $r / (1.0 - $r)}]
+    return [list [expr {$x2 + $step}] $step]
+}
+
+# a message for a window whose swing lies outside the settled range, or ""
+proc osc_sweep::check_swing {peak where} {
+    lassign $osc_sweep::swing_range low high
+    if {![string is double -strict $peak]} {
+        return "$where: swing \"$peak\" is not a number"
+    }
+    if {$peak < $low || $peak > $high} {
+        return [format "%s: swing %.3f V outside %.2f-%.2f V, the AAC is not settled" $where $peak $low $high]
+    }
+    return ""
+}
+
+# Pre-run of the oscillator copies in opts at a fixed code from the AAC start, long enough
+# for the AAC to near its settled state, which it then extrapolates. Returns a dict with wall
+# and, by temperature ("" for the header's), by copy: vint, vdet, step (vint still to come at
+# the end) and swing at the end.
+proc osc_sweep::aac_prerun {opts name length} {
+    set dir [loop::env SIGNOFF_DIR]
+    dict set opts tstop $length
+    dict set opts file $name
+    set wall [loop::simulate [osc_sweep::deck $opts] $name]
+
+    set temps [dict get $opts temps]
+    if {[llength $temps] == 0} {
+        set temps {""}
+    }
+    set result [dict create wall $wall]
+    foreach temp $temps {
+        set file [expr {$temp eq "" ? $name : "${name}_$temp"}]
+        set names {}
+        set columns {time}
+        foreach copy [dict get $opts copies] {
+            set copyName [lindex $copy 0]
+            lappend names $copyName
+            lappend columns vd_$copyName vint_$copyName vdet_$copyName
+        }
+        set data [measure::read_columns [file join $dir $file.txt] $columns]
+        set times [dict get $data time]
+        foreach copyName $names {
+            lassign [osc_sweep::settled_value $times [dict get $data vint_$copyName] $length \
+                [expr {$length / 3.0}]] vint step
+            set vdet [measure::mean $times [dict get $data vdet_$copyName] [expr {$length - 1e-9}] $length]
+            lassign [osc_sweep::running_frequency $times [dict get $data vd_$copyName] \
+                [expr {$length - 2e-9}] $length 0.2] f swing
+            dict set result $temp $copyName [dict create vint $vint vdet $vdet step $step swing $swing]
+        }
+    }
+    return $result
 }
 
 # Tuning figures from f at the low and high vctrl end of every code, code order.
@@ -302,7 +386,8 @@ proc osc_sweep::drift_figures {vs curves tChoose edges target} {
 # Deck of loaded oscillators, each with its own bias block. opts: title; copies, each
 # {name vctrl base} with vctrl a voltage or "preset" and base the copy's fixed upper code bits;
 # rows (from schedule, the swept lower bits, shared by every copy) or code; tstop; temps (empty
-# for the header's); file (wrdata base name); vint0 (AAC start).
+# for the header's); file (wrdata base name); vint0 (AAC start); optionally starts, by copy
+# name a dict of the settled vint and vdet from a pre-run, which replace vint0.
 proc osc_sweep::deck {opts} {
     set vdd $::env(SIGNOFF_VDD)
     set tstop [dict get $opts tstop]
@@ -373,14 +458,21 @@ proc osc_sweep::deck {opts} {
             "cw_tp$s tp$s 0 8f" "cw_tn$s tn$s 0 8f" \
             "c_clkp$s clkp$s 0 50f" "c_clkn$s clkn$s 0 50f" \
             "c_d2p$s d2p$s 0 25f" "c_d2n$s d2n$s 0 25f" ""
-        lappend saves v(tp$s) v(tn$s) v(xaac$s.vint) v(vctrl$s)
-        lappend ics "v(xaac$s.vint)=[dict get $opts vint0] v(vtail$s)=[dict get $opts vint0]" \
-            "v(tp$s)=0.01 v(tn$s)=-0.01"
+        lappend saves v(tp$s) v(tn$s) v(xaac$s.vint) v(xaac$s.vdet) v(vctrl$s)
+        if {[dict exists $opts starts $name]} {
+            set vint [dict get $opts starts $name vint]
+            lappend ics "v(xaac$s.vint)=$vint v(vtail$s)=$vint v(xaac$s.vdet)=[dict get $opts starts $name vdet]"
+        } else {
+            lappend ics "v(xaac$s.vint)=[dict get $opts vint0] v(vtail$s)=[dict get $opts vint0]"
+        }
+        lappend ics "v(tp$s)=0.01 v(tn$s)=-0.01"
     }
 
-    # The AAC starts from a mid-range state, not from reset: from reset the tail runs at its
-    # largest current and the integrator needs over 400 ns to pull the swing back.
-    lappend lines "* start: small tank imbalance and mid-range AAC state"
+    # The AAC starts from a mid-range state or a pre-run's settled one, not from reset: from
+    # reset the tail runs at its largest current and the integrator needs over 400 ns to pull
+    # the swing back. The detector starts at its settled level too, so the few nanoseconds in
+    # which the tank builds up do not kick vint.
+    lappend lines "* start: small tank imbalance and the AAC state"
     foreach ic $ics {
         lappend lines ".ic $ic"
     }
@@ -400,8 +492,8 @@ proc osc_sweep::deck {opts} {
         foreach copy [dict get $opts copies] {
             set name [lindex $copy 0]
             lappend lines "let vd_$name = v(tp_$name) - v(tn_$name)" "let vint_$name = v(xaac_$name.vint)" \
-                "let vctrl_$name = v(vctrl_$name)"
-            lappend columns vd_$name vint_$name vctrl_$name
+                "let vdet_$name = v(xaac_$name.vdet)" "let vctrl_$name = v(vctrl_$name)"
+            lappend columns vd_$name vint_$name vdet_$name vctrl_$name
         }
         set file [dict get $opts file]
         if {$temp ne ""} {

@@ -250,4 +250,55 @@ test drift-4 {a lock point far outside the curves fails} -body {
     osc_sweep::drift_figures [lindex [curve 0] 0] $curves 125 {0.705 0.995} 4.0e9
 } -returnCodes error -match glob -result {*outside the sampled curve*}
 
+# settled AAC state from a pre-run, and the swing window
+proc waveform {body} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1200} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        lappend times $t
+        lappend values [expr $body]
+    }
+    return [list $times $values]
+}
+
+test settled-1 {a rising exponential gives its end value 0.45 V and the 90 mV still to come} -body {
+    lassign [waveform {0.45 - 0.2 * exp(-$t / 150e-9)}] times values
+    lassign [osc_sweep::settled_value $times $values 120e-9 40e-9] v step
+    list [near $v 0.45 1e-6] [format %.4f $step]
+} -result {1 0.0902}
+
+test settled-2 {a falling exponential with another time constant comes back too} -body {
+    lassign [waveform {0.53 + 0.1 * exp(-$t / 60e-9)}] times values
+    lassign [osc_sweep::settled_value $times $values 120e-9 40e-9] v step
+    list [near $v 0.53 1e-6] [expr {$step < 0}]
+} -result {1 1}
+
+test settled-3 {a flat waveform gives its value, nothing to come} -body {
+    lassign [waveform {0.37}] times values
+    osc_sweep::settled_value $times $values 120e-9 40e-9
+} -result {0.37 0.0}
+
+test settled-4 {a ringing waveform gives its last mean, not an extrapolation} -body {
+    lassign [waveform {0.45 + 0.02 * cos(2 * acos(-1) * $t / 80e-9)}] times values
+    lassign [osc_sweep::settled_value $times $values 120e-9 40e-9] v step
+    list [format %.3f $v] $step
+} -result {0.430 0.0}
+
+test settled-5 {a ramp that does not settle fails} -body {
+    lassign [waveform {0.3 + 1e6 * $t}] times values
+    osc_sweep::settled_value $times $values 120e-9 40e-9
+} -returnCodes error -match glob -result {*does not settle*}
+
+test settled-6 {a spacing under 2 ns and a sample past the run both fail} -body {
+    lassign [waveform {0.45}] times values
+    list [catch {osc_sweep::settled_value $times $values 120e-9 1e-9}] \
+        [catch {osc_sweep::settled_value $times $values 200e-9 40e-9}]
+} -result {1 1}
+
+test swing-1 {0.79 V passes, 0.59 and 1.01 V and a garbled swing fail} -body {
+    list [osc_sweep::check_swing 0.79 a] [osc_sweep::check_swing 0.59 b] \
+        [osc_sweep::check_swing 1.01 c] [osc_sweep::check_swing 0.8x d]
+} -match glob -result {{} {b: swing 0.590 V outside 0.60-1.00 V*} {c: swing 1.010 V outside*} {d: swing "0.8x" is not a number}}
+
 cleanupTests
