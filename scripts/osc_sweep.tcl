@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval osc_sweep {
     namespace export gray_order schedule bit_pwl frequency band_figures vctrl_for curve_value \
         local_slope drift_figures running_frequency aac_start settled_value check_swing \
-        aac_prerun deck
+        aac_prerun aac_state deck
 }
 
 # window of a settled tank swing; the AAC holds 0.79 V at tt and 0.86 V at ss 125 C
@@ -154,8 +154,7 @@ proc osc_sweep::check_swing {peak where} {
 
 # Pre-run of the oscillator copies in opts at a fixed code from the AAC start, long enough
 # for the AAC to near its settled state, which it then extrapolates. Returns a dict with wall
-# and, by temperature ("" for the header's), by copy: vint, vdet, step (vint still to come at
-# the end) and swing at the end.
+# and, by temperature ("" for the header's), the settled state of each copy (aac_state).
 proc osc_sweep::aac_prerun {opts name length} {
     set dir [loop::env SIGNOFF_DIR]
     dict set opts tstop $length
@@ -166,26 +165,53 @@ proc osc_sweep::aac_prerun {opts name length} {
     if {[llength $temps] == 0} {
         set temps {""}
     }
+    set names [lmap copy [dict get $opts copies] {lindex $copy 0}]
     set result [dict create wall $wall]
     foreach temp $temps {
         set file [expr {$temp eq "" ? $name : "${name}_$temp"}]
-        set names {}
-        set columns {time}
-        foreach copy [dict get $opts copies] {
-            set copyName [lindex $copy 0]
-            lappend names $copyName
-            lappend columns vd_$copyName vint_$copyName vdet_$copyName
+        dict set result $temp [osc_sweep::aac_state [file join $dir $file.txt] $names $length]
+    }
+    return $result
+}
+
+# Settled AAC state of each named copy in a pre-run file: by copy, vint, vdet, step (the vint
+# still to come after the run) and swing at the end of the run.
+proc osc_sweep::aac_state {path names length} {
+    set columns {time}
+    foreach name $names {
+        lappend columns vd_$name vint_$name vdet_$name
+    }
+    set data [measure::read_columns $path $columns]
+    set times [dict get $data time]
+
+    # the run may end a rounding error short of its stop time
+    set tEnd [lindex $times end]
+    if {abs($tEnd - $length) > 1e-12} {
+        error "osc_sweep: the pre-run ends at $tEnd s, not at $length s"
+    }
+    set tEarly [expr {$tEnd - 2.0 * $length / 3.0}]
+
+    set result [dict create]
+    foreach name $names {
+        lassign [osc_sweep::settled_value $times [dict get $data vint_$name] $tEnd \
+            [expr {$length / 3.0}]] vint step
+
+        # vdet follows vint in the same slow mode, so it moves in proportion over the step
+        set moved {}
+        foreach column [list vint_$name vdet_$name] {
+            set values [dict get $data $column]
+            set early [measure::mean $times $values [expr {$tEarly - 1e-9}] $tEarly]
+            set late [measure::mean $times $values [expr {$tEnd - 1e-9}] $tEnd]
+            lappend moved [expr {$late - $early}] $late
         }
-        set data [measure::read_columns [file join $dir $file.txt] $columns]
-        set times [dict get $data time]
-        foreach copyName $names {
-            lassign [osc_sweep::settled_value $times [dict get $data vint_$copyName] $length \
-                [expr {$length / 3.0}]] vint step
-            set vdet [measure::mean $times [dict get $data vdet_$copyName] [expr {$length - 1e-9}] $length]
-            lassign [osc_sweep::running_frequency $times [dict get $data vd_$copyName] \
-                [expr {$length - 2e-9}] $length 0.2] f swing
-            dict set result $temp $copyName [dict create vint $vint vdet $vdet step $step swing $swing]
+        lassign $moved dVint vintEnd dVdet vdet
+        if {abs($dVint) > 1e-4} {
+            set vdet [expr {$vdet + $step * $dVdet / $dVint}]
         }
+
+        lassign [osc_sweep::running_frequency $times [dict get $data vd_$name] \
+            [expr {$tEnd - 2e-9}] $tEnd 0.2] f swing
+        dict set result $name [dict create vint $vint vdet $vdet step $step swing $swing]
     }
     return $result
 }
