@@ -301,4 +301,23 @@ test swing-1 {0.79 V passes, 0.59 and 1.01 V and a garbled swing fail} -body {
         [osc_sweep::check_swing 1.01 c] [osc_sweep::check_swing 0.8x d]
 } -match glob -result {{} {b: swing 0.590 V outside 0.60-1.00 V*} {c: swing 1.010 V outside*} {d: swing "0.8x" is not a number}}
 
+test state-1 {a pre-run settling towards 0.45 V gives vint 0.45 V, vdet 0.25 V and the swing} -body {
+    set state [dict get [osc_sweep::aac_state [file join $cases prerun.txt] a 60e-9] a]
+    list [near [dict get $state vint] 0.45 1e-5] [near [dict get $state vdet] 0.25 1e-5] \
+        [format %.3f [dict get $state step]] [near [dict get $state swing] 0.9 0.01]
+} -result {1 1 0.135 1}
+
+test state-2 {a copy missing from the file fails} -body {
+    osc_sweep::aac_state [file join $cases prerun.txt] {a b} 60e-9
+} -returnCodes error -match glob -result {*no column "vd_b"*}
+
+test state-3 {a run that stops short of its length fails} -body {
+    osc_sweep::aac_state [file join $cases prerun.txt] a 120e-9
+} -returnCodes error -match glob -result {*ends at 6*not at 120e-9 s}
+
+test state-4 {a garbled or missing file fails} -body {
+    list [catch {osc_sweep::aac_state [file join $cases osc_garbled.txt] a 60e-9}] \
+        [catch {osc_sweep::aac_state [file join $cases nothing.txt] a 60e-9}]
+} -result {1 1}
+
 cleanupTests
