@@ -6,74 +6,102 @@ source [file join $here loop.tcl]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts osc_sweep.tcl]
 
-# One oscillator at each end of the window sweeps every code in Gray order, so vctrl never
-# steps and each code step toggles one bit. The bank's off drains sit at vdd through 20 kOhm,
-# so a bit settles slower the larger its capacitor (settling by bit, in ns).
-set settle_ns {2 3 6 16 32}
+# Each end of the window has eight oscillators, one for each group of four codes. Each sweeps
+# its group's two low bits in Gray order, so vctrl never steps and each code step toggles one
+# bit, and carries its AAC state from code to code (settling by bit, in ns).
+set settle_ns {2 3}
 set start_ns 8
 set window_ns 1.5
 set ends {lo 0.35 hi 1.35}
+set group_bits 2
 set swing_floor 0.2
-# AAC pre-run at the first code, three integrator time constants short of settled; its last
-# 80 ns give the settled state by extrapolation
+
+# The settled AAC state moves so far with the band code that one integrator, with its time
+# constant near 190 ns, can't follow a sweep of all 32 codes: started settled at code 16, it
+# read 0.61 V at code 31 and 1.07 V at code 0 (ss 125 C). So each group starts from the
+# settled state at its middle code, interpolated between pre-runs at three codes.
+set prerun_codes {0 16 31}
 set prerun_ns 120
 
-# f of every code at both ends, from a sweep with the given schedule
+# f of every code at both ends
 proc sweep {dir} {
-    global settle_ns start_ns window_ns ends swing_floor prerun_ns
+    global settle_ns start_ns window_ns ends group_bits swing_floor prerun_codes prerun_ns
     set settle {}
     foreach t $settle_ns {lappend settle [expr {$t * 1e-9}]}
-    # Gray order backwards, so codes 0 and 31, which set the span, come after the AAC has had
-    # most of the run to settle rather than in the start-up transient
-    lassign [osc_sweep::schedule [lreverse [osc_sweep::gray_order 5]] [expr {$start_ns * 1e-9}] \
+    lassign [osc_sweep::schedule [osc_sweep::gray_order $group_bits] [expr {$start_ns * 1e-9}] \
         $settle [expr {$window_ns * 1e-9}]] tstop rows
-    set copies [list {lo 0.35} {hi 1.35}]
+    set size [expr {1 << $group_bits}]
+    set vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]
 
-    # settled AAC state of each copy at the first code
-    set first [lindex $rows 0 0]
-    set pre [osc_sweep::aac_prerun [dict create title "tune: AAC pre-run at band $first, $::env(SIGNOFF_CORNER)" \
-        copies $copies code $first temps {} vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]] \
-        tune_pre [expr {$prerun_ns * 1e-9}]]
-    set starts [dict get $pre ""]
+    # settled AAC state at three codes
+    set preCopies {}
+    foreach {end vctrl} $ends {
+        foreach code $prerun_codes {
+            lappend preCopies [list $end$code $vctrl $code]
+        }
+    }
+    set pre [osc_sweep::aac_prerun [dict create title "tune: AAC pre-run at bands $prerun_codes, $::env(SIGNOFF_CORNER)" \
+        copies $preCopies temps {} vint0 $vint0] tune_pre [expr {$prerun_ns * 1e-9}]]
+    set preState [dict get $pre ""]
 
+    # group copies, each from the state interpolated at its middle code
+    set copies {}
+    set starts [dict create]
+    foreach {end vctrl} $ends {
+        for {set base 0} {$base < 32} {incr base $size} {
+            set name $end$base
+            lappend copies [list $name $vctrl $base]
+            set middle [expr {$base + ($size - 1) / 2.0}]
+            foreach key {vint vdet} {
+                set ys [lmap code $prerun_codes {dict get $preState $end$code $key}]
+                dict set starts $name $key [osc_sweep::parabola $prerun_codes $ys $middle]
+            }
+        }
+    }
     set opts [dict create title "tune: 32 band codes at vctrl 0.35 and 1.35 V, $::env(SIGNOFF_CORNER)" \
-        copies $copies rows $rows tstop $tstop temps {} file tune starts $starts \
-        vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]]
+        copies $copies rows $rows tstop $tstop temps {} file tune starts $starts vint0 $vint0]
     set wall [loop::simulate [osc_sweep::deck $opts] tune]
 
-    set data [measure::read_columns [file join $dir tune.txt] {time vd_lo vint_lo vd_hi vint_hi}]
+    set columns {time}
+    foreach copy $copies {
+        lappend columns vd_[lindex $copy 0]
+    }
+    set data [measure::read_columns [file join $dir tune.txt] $columns]
     set times [dict get $data time]
-    set result [dict create wall $wall wall_pre [dict get $pre wall] pre $starts tstop $tstop drift 0.0 \
-        swing_min Inf swing_max 0.0 unsettled {}]
-    foreach end {lo hi} {
-        set vd [dict get $data vd_$end]
+    set result [dict create wall $wall wall_pre [dict get $pre wall] pre $preState tstop $tstop \
+        drift 0.0 swing_min Inf swing_max 0.0 unsettled {}]
+    foreach {end vctrl} $ends {
         set freqs [lrepeat 32 {}]
         set swings [lrepeat 32 {}]
-        foreach row $rows {
-            lassign $row code t1 t2
-            lassign [osc_sweep::running_frequency $times $vd $t1 $t2 $swing_floor] f peak
-            lset freqs $code $f
-            lset swings $code $peak
-            dict set result swing_min [expr {min([dict get $result swing_min], $peak)}]
-            dict set result swing_max [expr {max([dict get $result swing_max], $peak)}]
-            set message [osc_sweep::check_swing $peak "code $code at the $end end"]
-            if {$message ne ""} {
-                dict lappend result unsettled $message
-            }
+        for {set base 0} {$base < 32} {incr base $size} {
+            set vd [dict get $data vd_$end$base]
+            foreach row $rows {
+                lassign $row low t1 t2
+                set code [expr {$base + $low}]
+                lassign [osc_sweep::running_frequency $times $vd $t1 $t2 $swing_floor] f peak
+                lset freqs $code $f
+                lset swings $code $peak
+                dict set result swing_min [expr {min([dict get $result swing_min], $peak)}]
+                dict set result swing_max [expr {max([dict get $result swing_max], $peak)}]
+                set message [osc_sweep::check_swing $peak "code $code at the $end end"]
+                if {$message ne ""} {
+                    dict lappend result unsettled $message
+                }
 
-            # change between the first and the last nanosecond of the window
-            set f1 [osc_sweep::frequency $times $vd $t1 [expr {$t1 + 1e-9}]]
-            set f2 [osc_sweep::frequency $times $vd [expr {$t2 - 1e-9}] $t2]
-            dict set result drift [expr {max([dict get $result drift], abs($f2 - $f1))}]
+                # change between the first and the last nanosecond of the window
+                set f1 [osc_sweep::frequency $times $vd $t1 [expr {$t1 + 1e-9}]]
+                set f2 [osc_sweep::frequency $times $vd [expr {$t2 - 1e-9}] $t2]
+                dict set result drift [expr {max([dict get $result drift], abs($f2 - $f1))}]
+            }
         }
         dict set result $end $freqs
         dict set result swing_$end $swings
-        dict set result vint_$end [lindex [dict get $data vint_$end] end]
     }
     return $result
 }
 
 proc main {} {
+    global prerun_codes
     set dir [loop::env SIGNOFF_DIR]
     set result [sweep $dir]
     set fLow [dict get $result lo]
@@ -101,11 +129,12 @@ proc main {} {
     puts [format "swing_min_v = %.3f" [dict get $result swing_min]]
     puts [format "swing_max_v = %.3f" [dict get $result swing_max]]
     foreach end {lo hi} {
-        set state [dict get $result pre $end]
-        puts [format "prerun_swing_%s_v = %.3f" $end [dict get $state swing]]
-        puts [format "prerun_step_%s_v = %.4f" $end [dict get $state step]]
-        puts [format "vint_%s_start_v = %.4f" $end [dict get $state vint]]
-        puts [format "vint_%s_end_v = %.4f" $end [dict get $result vint_$end]]
+        foreach code $prerun_codes {
+            set state [dict get $result pre $end$code]
+            puts [format "prerun_%s%d_swing_v = %.3f" $end $code [dict get $state swing]]
+            puts [format "prerun_%s%d_step_v = %.4f" $end $code [dict get $state step]]
+            puts [format "prerun_%s%d_vint_v = %.4f" $end $code [dict get $state vint]]
+        }
     }
     puts [format "sim_ns = %.0f" [expr {$tstop * 1e9}]]
     puts [format "wall_prerun_s = %.0f" [dict get $result wall_pre]]
