@@ -11,42 +11,54 @@ set temps {-40 27 125}
 set curve_vctrl {0.35 0.6 0.85 1.1 1.35}
 # calibration accepts vmid +- (window half-width + comparator offset)
 set accept_half 0.145
-# AAC pre-run, as in the tune bench
+# AAC pre-runs, as in the tune bench
 set prerun 120e-9
+set prerun_codes {0 16 31}
 # vctrl of the two copies whose settled AAC state the curve copies interpolate
 set prerun_vctrl {0.35 1.35}
 
-# f(code) at vmid, with vctrl held by the preset gate, swept in Gray order as in the tune bench
+# f(code) at vmid, with vctrl held by the preset gate, by groups of four codes as in the tune
+# bench, each group from the settled AAC state at its middle code
 proc search_sweep {dir} {
-    global prerun
-    lassign [osc_sweep::schedule [osc_sweep::gray_order 5] 6e-9 {2e-9 3e-9 6e-9 16e-9 32e-9} 1.5e-9] \
-        tstop rows
+    global prerun prerun_codes
+    lassign [osc_sweep::schedule [osc_sweep::gray_order 2] 6e-9 {2e-9 3e-9} 1.5e-9] tstop rows
     set where "$::env(SIGNOFF_CORNER) $::env(SIGNOFF_TEMP) C"
-    set first [lindex $rows 0 0]
-    set pre [osc_sweep::aac_prerun [dict create title "drift: AAC pre-run at band $first, $where" \
-        copies {{mid preset}} code $first temps {} vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]] \
+    set vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]
+    set pre [osc_sweep::aac_prerun [dict create title "drift: AAC pre-run at bands $prerun_codes, $where" \
+        copies [lmap code $prerun_codes {list mid$code preset $code}] temps {} vint0 $vint0] \
         search_pre $prerun]
+    set copies {}
+    for {set base 0} {$base < 32} {incr base 4} {
+        lappend copies [list mid$base preset $base]
+    }
+    set starts [osc_sweep::group_starts [dict get $pre ""] mid $prerun_codes 4]
     set opts [dict create title "drift: band codes at vmid, $where" \
-        copies {{mid preset}} rows $rows tstop $tstop temps {} file search starts [dict get $pre ""] \
-        vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]]
+        copies $copies rows $rows tstop $tstop temps {} file search starts $starts vint0 $vint0]
     set wall [expr {[dict get $pre wall] + [loop::simulate [osc_sweep::deck $opts] search]}]
 
-    set data [measure::read_columns [file join $dir search.txt] {time vd_mid vctrl_mid}]
+    set columns {time vctrl_mid0}
+    foreach copy $copies {
+        lappend columns vd_[lindex $copy 0]
+    }
+    set data [measure::read_columns [file join $dir search.txt] $columns]
     set times [dict get $data time]
     set freqs [lrepeat 32 {}]
     set swings {}
     set unsettled {}
-    foreach row $rows {
-        lassign $row code t1 t2
-        lassign [osc_sweep::running_frequency $times [dict get $data vd_mid] $t1 $t2 0.2] f peak
-        lset freqs $code $f
-        lappend swings $peak
-        set message [osc_sweep::check_swing $peak "search, code $code"]
-        if {$message ne ""} {
-            lappend unsettled $message
+    for {set base 0} {$base < 32} {incr base 4} {
+        foreach row $rows {
+            lassign $row low t1 t2
+            set code [expr {$base + $low}]
+            lassign [osc_sweep::running_frequency $times [dict get $data vd_mid$base] $t1 $t2 0.2] f peak
+            lset freqs $code $f
+            lappend swings $peak
+            set message [osc_sweep::check_swing $peak "search, code $code"]
+            if {$message ne ""} {
+                lappend unsettled $message
+            }
         }
     }
-    set vmid [measure::mean $times [dict get $data vctrl_mid] [expr {$tstop - 4e-9}] $tstop]
+    set vmid [measure::mean $times [dict get $data vctrl_mid0] [expr {$tstop - 4e-9}] $tstop]
     return [list $freqs $vmid $wall $swings $unsettled]
 }
 

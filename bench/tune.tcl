@@ -49,14 +49,9 @@ proc sweep {dir} {
     set starts [dict create]
     foreach {end vctrl} $ends {
         for {set base 0} {$base < 32} {incr base $size} {
-            set name $end$base
-            lappend copies [list $name $vctrl $base]
-            set middle [expr {$base + ($size - 1) / 2.0}]
-            foreach key {vint vdet} {
-                set ys [lmap code $prerun_codes {dict get $preState $end$code $key}]
-                dict set starts $name $key [osc_sweep::parabola $prerun_codes $ys $middle]
-            }
+            lappend copies [list $end$base $vctrl $base]
         }
+        set starts [dict merge $starts [osc_sweep::group_starts $preState $end $prerun_codes $size]]
     }
     set opts [dict create title "tune: 32 band codes at vctrl 0.35 and 1.35 V, $::env(SIGNOFF_CORNER)" \
         copies $copies rows $rows tstop $tstop temps {} file tune starts $starts vint0 $vint0]

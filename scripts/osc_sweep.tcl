@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval osc_sweep {
     namespace export gray_order schedule bit_pwl frequency band_figures vctrl_for curve_value \
         local_slope drift_figures running_frequency aac_start settled_value check_swing \
-        aac_prerun aac_state deck
+        aac_prerun aac_state group_starts deck
 }
 
 # window of a settled tank swing; the AAC holds 0.79 V at tt and 0.86 V at ss 125 C
@@ -214,6 +214,24 @@ proc osc_sweep::aac_state {path names length} {
         dict set result $name [dict create vint $vint vdet $vdet step $step swing $swing]
     }
     return $result
+}
+
+# Start states of group copies named PREFIX BASE, for groups of size codes from base 0 to 31:
+# vint and vdet at the group's middle code on the parabola through the pre-run states of copies
+# PREFIX CODE at the three codes.
+proc osc_sweep::group_starts {state prefix codes size} {
+    if {[llength $codes] != 3} {
+        error "osc_sweep: group starts need pre-runs at three codes, got [llength $codes]"
+    }
+    set starts [dict create]
+    for {set base 0} {$base < 32} {incr base $size} {
+        set middle [expr {$base + ($size - 1) / 2.0}]
+        foreach key {vint vdet} {
+            set ys [lmap code $codes {dict get $state $prefix$code $key}]
+            dict set starts $prefix$base $key [osc_sweep::parabola $codes $ys $middle]
+        }
+    }
+    return $starts
 }
 
 # Tuning figures from f at the low and high vctrl end of every code, code order.

@@ -320,4 +320,21 @@ test state-4 {a garbled or missing file fails} -body {
         [catch {osc_sweep::aac_state [file join $cases nothing.txt] a 60e-9}]
 } -result {1 1}
 
+test groups-1 {groups of four start at codes 1.5 to 29.5 on the parabola through three pre-runs} -body {
+    set state [dict create]
+    foreach code {0 16 31} {
+        dict set state a$code [dict create vint [expr {0.3 + 0.004 * $code + 1e-4 * $code * $code}] \
+            vdet [expr {0.2 + 0.001 * $code}]]
+    }
+    set starts [osc_sweep::group_starts $state a {0 16 31} 4]
+    list [dict keys $starts] [format %.5f [dict get $starts a0 vint]] \
+        [format %.5f [dict get $starts a28 vint]] [format %.5f [dict get $starts a12 vdet]]
+} -result {{a0 a4 a8 a12 a16 a20 a24 a28} 0.30622 0.50502 0.21350}
+
+test groups-2 {a missing pre-run copy and two pre-run codes both fail} -body {
+    set state [dict create a0 {vint 0.3 vdet 0.2} a16 {vint 0.4 vdet 0.2}]
+    list [catch {osc_sweep::group_starts $state a {0 16 31} 4}] \
+        [catch {osc_sweep::group_starts $state a {0 16} 4}]
+} -result {1 1}
+
 cleanupTests
