@@ -12,7 +12,7 @@ set curve_vctrl {0.35 0.6 0.85 1.1 1.35}
 # calibration accepts vmid +- (window half-width + comparator offset)
 set accept_half 0.145
 # AAC pre-runs, as in the tune bench
-set prerun 120e-9
+set prerun 90e-9
 set prerun_codes {0 16 31}
 # vctrl of the two copies whose settled AAC state the curve copies interpolate
 set prerun_vctrl {0.35 1.35}

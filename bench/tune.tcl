@@ -21,7 +21,7 @@ set swing_floor 0.2
 # read 0.61 V at code 31 and 1.07 V at code 0 (ss 125 C). So each group starts from the
 # settled state at its middle code, interpolated between pre-runs at three codes.
 set prerun_codes {0 16 31}
-set prerun_ns 120
+set prerun_ns 90
 
 # f of every code at both ends
 proc sweep {dir} {

@@ -153,12 +153,14 @@ proc osc_sweep::check_swing {peak where} {
 }
 
 # Pre-run of the oscillator copies in opts at a fixed code from the AAC start, long enough
-# for the AAC to near its settled state, which it then extrapolates. Returns a dict with wall
+# for the AAC to near its settled state, which it then extrapolates. It runs at a 10 ps step,
+# 25 a cycle, which keeps the swing but not the phase, to halve its cost. Returns a dict with wall
 # and, by temperature ("" for the header's), the settled state of each copy (aac_state).
 proc osc_sweep::aac_prerun {opts name length} {
     set dir [loop::env SIGNOFF_DIR]
     dict set opts tstop $length
     dict set opts file $name
+    dict set opts step 10p
     set wall [loop::simulate [osc_sweep::deck $opts] $name]
 
     set temps [dict get $opts temps]
@@ -430,8 +432,9 @@ proc osc_sweep::drift_figures {vs curves tChoose edges target} {
 # Deck of loaded oscillators, each with its own bias block. opts: title; copies, each
 # {name vctrl base} with vctrl a voltage or "preset" and base the copy's fixed upper code bits;
 # rows (from schedule, the swept lower bits, shared by every copy) or code; tstop; temps (empty
-# for the header's); file (wrdata base name); vint0 (AAC start); optionally starts, by copy
-# name a dict of the settled vint and vdet from a pre-run, which replace vint0.
+# for the header's); file (wrdata base name); vint0 (AAC start); optionally step (5p if not
+# given) and starts, by copy name a dict of the settled vint and vdet from a pre-run, which
+# replace vint0.
 proc osc_sweep::deck {opts} {
     set vdd $::env(SIGNOFF_VDD)
     set tstop [dict get $opts tstop]
@@ -531,7 +534,8 @@ proc osc_sweep::deck {opts} {
         if {$temp ne ""} {
             lappend lines "option temp=$temp"
         }
-        lappend lines "tran 5p $tstop 0 5p"
+        set step [expr {[dict exists $opts step] ? [dict get $opts step] : "5p"}]
+        lappend lines "tran $step $tstop 0 $step"
         set columns {}
         foreach copy [dict get $opts copies] {
             set name [lindex $copy 0]
