@@ -5,20 +5,25 @@ package require Tcl 8.6
 namespace eval osc_swing {
     namespace export plan peaks amplitude line settled worst check_samples
 
-    # mismatch samples run at these points only; every nominal run checks that its own
-    # worst points are among them (check_samples)
-    variable sample_points {{0 0.35} {31 0.35} {31 1.35} {0 1.35}}
-    variable tolerance 0.005
+    # Mismatch samples run at these points only, the least swing at the low end of the
+    # window and the greatest at the high end. Every nominal run checks that its own worst
+    # points lie within the tolerance of them (check_samples); the tolerance is about twice
+    # the point-to-point scatter of the settled estimate.
+    variable sample_points {{31 0.35} {0 1.35}}
+    variable tolerance 0.010
 }
 
 # Sweep: every code upward at vctrl 0.35 V, then every code downward at 1.35 V. A sample
-# run visits only the sample points. Each point dwells, and is read over the end of its dwell.
+# run visits only the sample points. Each point dwells, and is read over the end of its
+# dwell. A bank switch that turns on waits for its drains to fall through the 20 kOhm bias
+# resistors, about 0.6 ns for each unit of its weight, so a code step dwells 2 ns longer
+# for each unit of the largest bit that changes.
 proc osc_swing::plan {mode} {
     variable sample_points
-    set settle 400e-9
+    set settle 350e-9
     set ramp 60e-9
     if {$mode eq "sweep"} {
-        set dwell 15e-9
+        set dwell 10e-9
         set order {}
         for {set code 0} {$code < 32} {incr code} {
             lappend order [list $code 0.35]
@@ -27,7 +32,7 @@ proc osc_swing::plan {mode} {
             lappend order [list $code 1.35]
         }
     } elseif {$mode eq "sample"} {
-        set dwell 60e-9
+        set dwell 20e-9
         set order $sample_points
     } else {
         error "osc_swing: plan mode must be sweep or sample, not \"$mode\""
@@ -42,15 +47,22 @@ proc osc_swing::plan {mode} {
         set start $t
         if {$previous eq ""} {
             set t [expr {$t + $settle}]
-        } elseif {$vctrl != $previous} {
-            set t [expr {$t + $ramp + $dwell}]
         } else {
-            set t [expr {$t + $dwell}]
+            lassign $previous lastCode lastVctrl
+            set changed [expr {$code ^ $lastCode}]
+            set weight 0
+            for {set bit 16} {$bit > 0} {set bit [expr {$bit >> 1}]} {
+                if {$changed & $bit} {
+                    set weight $bit
+                    break
+                }
+            }
+            set t [expr {$t + $dwell + $weight * 2e-9 + ($vctrl != $lastVctrl ? $ramp : 0.0)}]
         }
         lappend points [dict create code $code vctrl $vctrl start $start end $t]
-        set previous $vctrl
+        set previous $pair
     }
-    return [dict create points $points window 5e-9 ramp $ramp settle $settle tstop $t]
+    return [dict create points $points window 4e-9 ramp $ramp settle $settle tstop $t]
 }
 
 # Parabolic vertex through three samples round each sampled extreme, one a half cycle.

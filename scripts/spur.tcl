@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval spur {
-    namespace export frequency local_slope harmonic net_charges static_offset pulse_width dbc
+    namespace export frequency local_slope phasor harmonic net_charges static_offset pulse_width dbc
 }
 
 # mean frequency from the rising zero crossings inside [t0, t1]
@@ -29,10 +29,10 @@ proc spur::local_slope {fLowBefore fHigh fLowAfter dv} {
     return [expr {($fHigh - 0.5 * ($fLowBefore + $fLowAfter)) / (2.0 * $dv)}]
 }
 
-# Amplitude of harmonic k of a waveform over n whole periods from t0. A linear drift is
-# taken out first, its slope from the means of the first and last period, which a
-# periodic ripple leaves unchanged.
-proc spur::harmonic {times values t0 period n k} {
+# Harmonic k of a waveform over n whole periods from t0, as {re im} with
+# A cos(w t + phi) giving {A cos(phi) -A sin(phi)}. A linear drift is taken out first, its
+# slope from the means of the first and last period, which a periodic ripple leaves unchanged.
+proc spur::phasor {times values t0 period n k} {
     if {$n < 2} {
         error "spur: harmonic needs two periods or more, not $n"
     }
@@ -45,7 +45,7 @@ proc spur::harmonic {times values t0 period n k} {
     set re 0.0
     set im 0.0
     set tPrevious $t0
-    set gPrevious [expr {[measure::value_at $times $values $t0] - $slope * 0.0}]
+    set gPrevious [measure::value_at $times $values $t0]
     set inside 0
     foreach t $times v $values {
         if {$t <= $t0} {
@@ -67,7 +67,12 @@ proc spur::harmonic {times values t0 period n k} {
     set g [expr {[measure::value_at $times $values $t1] - $slope * ($t1 - $t0)}]
     set re [expr {$re + 0.5 * ($g * cos($w * $t1) + $gPrevious * cos($w * $tPrevious)) * ($t1 - $tPrevious)}]
     set im [expr {$im + 0.5 * ($g * sin($w * $t1) + $gPrevious * sin($w * $tPrevious)) * ($t1 - $tPrevious)}]
-    return [expr {2.0 * hypot($re, $im) / ($t1 - $t0)}]
+    return [list [expr {2.0 * $re / ($t1 - $t0)}] [expr {2.0 * $im / ($t1 - $t0)}]]
+}
+
+proc spur::harmonic {times values t0 period n k} {
+    lassign [phasor $times $values $t0 $period $n $k] re im
+    return [expr {hypot($re, $im)}]
 }
 
 # charge of each period [t0 + i T, t0 + (i+1) T]

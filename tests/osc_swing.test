@@ -106,7 +106,7 @@ test worst-3 {no points fails} -body {
     osc_swing::worst {} vpk
 } -returnCodes error -match glob -result {*no points*}
 
-# check_samples: the four corners of the sweep and two inner codes
+# check_samples: the two sample points, the other ends of the sweep and two inner codes
 proc sweep {inner0 inner1} {
     list [result 0 0.35 0.75] [result 31 0.35 0.72] [result 31 1.35 0.80] [result 0 1.35 0.83] \
          [result 12 0.35 $inner0] [result 20 1.35 $inner1]
@@ -117,20 +117,25 @@ test check-1 {worst points at the sample points pass} -body {
 } -result 1
 
 test check-2 {an inner code within the tolerance passes} -body {
-    osc_swing::check_samples [sweep 0.716 0.834] vpk
+    osc_swing::check_samples [sweep 0.711 0.839] vpk
 } -result 1
 
 test check-3 {an inner code well below the sample points fails and names it} -body {
-    osc_swing::check_samples [sweep 0.70 0.81] vpk
-} -returnCodes error -match glob -result {*0.7000 V at code 12, vctrl 0.35 V*0.7200 V}
+    osc_swing::check_samples [sweep 0.705 0.81] vpk
+} -returnCodes error -match glob -result {*0.7050 V at code 12, vctrl 0.35 V*0.7200 V}
 
 test check-4 {an inner code well above the sample points fails too} -body {
-    osc_swing::check_samples [sweep 0.74 0.85] vpk
-} -returnCodes error -match glob -result {*0.8500 V at code 20, vctrl 1.35 V*0.8300 V}
+    osc_swing::check_samples [sweep 0.74 0.845] vpk
+} -returnCodes error -match glob -result {*0.8450 V at code 20, vctrl 1.35 V*0.8300 V}
 
 test check-5 {a sweep without every sample point fails} -body {
-    osc_swing::check_samples [lrange [sweep 0.74 0.81] 1 end] vpk
-} -returnCodes error -match glob -result {*holds 3 of the 4 sample points}
+    osc_swing::check_samples [lreplace [sweep 0.74 0.81] 1 1] vpk
+} -returnCodes error -match glob -result {*holds 1 of the 2 sample points}
+
+test check-6 {a worst point beyond the other end of the sweep fails too} -body {
+    # code 0 at 0.35 V is not a sample point, and 15 mV under code 31 there
+    osc_swing::check_samples [lreplace [sweep 0.74 0.81] 0 0 [result 0 0.35 0.705]] vpk
+} -returnCodes error -match glob -result {*at code 0, vctrl 0.35 V*}
 
 # plan
 test plan-1 {the sweep visits 64 points, each code once at each end, in order} -body {
@@ -141,6 +146,21 @@ test plan-1 {the sweep visits 64 points, each code once at each end, in order} -
          [dict get [lindex $points 31] code] [dict get $turn code] [dict get $turn vctrl] \
          [dict get [lindex $points end] code]
 } -result {64 0 0.35 31 31 1.35 0}
+
+test plan-2a {a code step dwells 10 ns and 2 ns more a unit of the largest bit it changes} -body {
+    set points [dict get [osc_swing::plan sweep] points]
+    set dwells {}
+    foreach i {1 2 16 33} {
+        set p [lindex $points $i]
+        lappend dwells [format %.0f [expr {1e9 * ([dict get $p end] - [dict get $p start])}]]
+    }
+    set dwells
+} -result {12 14 42 12}
+
+test plan-2b {the first point at 1.35 V carries the 60 ns ramp} -body {
+    set p [lindex [dict get [osc_swing::plan sweep] points] 32]
+    format %.0f [expr {1e9 * ([dict get $p end] - [dict get $p start])}]
+} -result 70
 
 test plan-2 {points follow each other without gaps} -body {
     set points [dict get [osc_swing::plan sweep] points]
@@ -159,7 +179,7 @@ test plan-3 {a sample run visits the sample points only} -body {
         lappend order [list [dict get $p code] [dict get $p vctrl]]
     }
     set order
-} -result {{0 0.35} {31 0.35} {31 1.35} {0 1.35}}
+} -result {{31 0.35} {0 1.35}}
 
 test plan-4 {an unknown mode fails} -body {
     osc_swing::plan all

@@ -73,6 +73,12 @@ test harmonic-3 {a narrow pulse train: 2 fref Q for each harmonic} -body {
     list [near [spur::harmonic $t $v 0 8e-9 4 1] 5e-3 1e-4] [near [spur::harmonic $t $v 0 8e-9 4 2] 5e-3 1e-4]
 } -result {1 1}
 
+test harmonic-3b {the phasor keeps the phase, and its sign} -body {
+    lassign [wave {expr {0.85 + 1e-3 * cos(2 * acos(-1) * 125e6 * $t + 0.4)}} 5e-12 32e-9] t v
+    lassign [spur::phasor $t $v 0 8e-9 3 1] re im
+    list [near $re [expr {1e-3 * cos(0.4)}] 1e-6] [near $im [expr {-1e-3 * sin(0.4)}] 1e-6]
+} -result {1 1}
+
 test harmonic-4 {one period is too few} -body {
     lassign [wave {expr {0.85}} 5e-12 16e-9] t v
     spur::harmonic $t $v 0 8e-9 1 1
