@@ -115,6 +115,9 @@ proc spur_bench::fb_pwl {vdd tstop tswitch} {
 # Detector, pump and filter in lock at one vctrl, with the top's clock loads. fb sits at a
 # fixed skew on each side of the static offset rather than following the pump's charge,
 # because over a few cycles the loop would move it by far less than the skew we step.
+# The pump is on from the operating point, so its matching loop starts settled, while the
+# detector is held reset until after the first ref edge: a flip-flop state from the
+# operating point would otherwise pump a long pulse before fb starts.
 proc spur_bench::lock_deck {vc tstop tswitch} {
     variable period
     set vdd [loop::env SIGNOFF_VDD]
@@ -124,8 +127,9 @@ proc spur_bench::lock_deck {vc tstop tswitch} {
         "xtie 0 0 vbench vbench hi lo sky130_fd_sc_hd__conb_1" \
         "vrunsrc runsrc 0 pwl(0 $vdd 1n $vdd 1.1n 0)" \
         "xrundrv runsrc 0 0 vbench vbench run sky130_fd_sc_hd__inv_2" \
-        "vpumpsrc pumpsrc 0 pwl(0 $vdd 6n $vdd 6.1n 0)" \
-        "xpumpdrv pumpsrc 0 0 vbench vbench pump_en sky130_fd_sc_hd__inv_2" ""
+        "xpumpdrv lo 0 0 vbench vbench pump_en sky130_fd_sc_hd__inv_2" \
+        "vpfdsrc pfdsrc 0 pwl(0 $vdd 6n $vdd 6.1n 0)" \
+        "xpfddrv pfdsrc 0 0 vbench vbench pfd_en sky130_fd_sc_hd__inv_2" ""
 
     lappend lines "* reference through a kit inverter, with the top's loads" \
         "vrefsrc refsrc 0 pulse($vdd 0 2n 100p 100p [expr {$period/2 - 100e-12}] $period)" \
@@ -146,7 +150,7 @@ proc spur_bench::lock_deck {vc tstop tswitch} {
 
     lappend lines "* bias, detector, pump, filter, preset off, varactor load" \
         "xbias vdd 0 hi iref vref vbn vcm vbv vmid bias" \
-        "xpfd vdd 0 ref_clk fb pump_en up upb dn dnb pfd" \
+        "xpfd vdd 0 ref_clk fb pfd_en up upb dn dnb pfd" \
         "xcp vdd 0 up upb dn dnb iref pump_en vcp_out cp" \
         "vprobe vcp_out vcp 0" \
         "xlpf vcp vctrl 0 lpf" \
@@ -221,7 +225,7 @@ proc spur_bench::main {} {
         puts [format "f_osc_ghz_at_%s = %.4f" $vc [expr {$fmid / 1e9}]]
     }
 
-    # Detector, pump and filter in lock at each point. The pump starts on the second ref
+    # Detector, pump and filter in lock at each point. The detector starts on the second ref
     # edge, and the shift moves half a period before the cycle after the first set, which
     # is left out.
     set tswitch [expr {2e-9 + ($settle + $cycles + 0.5) * $period}]

@@ -149,7 +149,10 @@ proc swing::main {} {
     set wall [loop::simulate [swing::deck $points $opts] swing]
     set data [measure::read_columns [file join $dir swing.txt] {time vd vsd vdsat vint verr}]
 
-    # end of the start-up: detector gain from swing against error, integrator null from its slope
+    # The AAC settles with a time constant of 60 to 250 ns, far longer than a point's dwell,
+    # so each point's settled swing is estimated from the detector error it still has (see
+    # osc_swing::settled). The detector gain comes from the end of the start-up, and the
+    # integrator's null from its slope against the error over every window.
     set settle [dict get $plan settle]
     set start {}
     for {set t [expr {$settle - 150e-9}]} {$t < $settle - 1e-12} {set t [expr {$t + 10e-9}]} {
