@@ -158,10 +158,18 @@ proc swing::main {} {
     for {set t [expr {$settle - 150e-9}]} {$t < $settle - 1e-12} {set t [expr {$t + 10e-9}]} {
         lappend start [swing::read_window $data $t [expr {$t + $window}]]
     }
+    # long dwells add windows every 10 ns, from 30 ns after the step, for the null
     set results {}
+    set track {}
     foreach point $points {
         set t1 [dict get $point end]
         lappend results [dict merge $point [swing::read_window $data [expr {$t1 - $window}] $t1]]
+        if {$point eq [lindex $points 0]} {
+            continue
+        }
+        for {set t [expr {[dict get $point start] + 30e-9}]} {$t < $t1 - $window - 10e-9} {set t [expr {$t + 10e-9}]} {
+            lappend track [swing::read_window $data $t [expr {$t + $window}]]
+        }
     }
     set amplitudes {}
     set errors {}
@@ -172,7 +180,7 @@ proc swing::main {} {
     set gain [lindex [osc_swing::line $amplitudes $errors] 0]
     set rates {}
     set errors {}
-    foreach r [concat $start $results] {
+    foreach r [concat $start $track $results] {
         lappend rates [dict get $r rate]
         lappend errors [dict get $r error]
     }

@@ -32,7 +32,7 @@ proc osc_swing::plan {mode} {
             lappend order [list $code 1.35]
         }
     } elseif {$mode eq "sample"} {
-        set dwell 20e-9
+        set dwell 150e-9
         set order $sample_points
     } else {
         error "osc_swing: plan mode must be sweep or sample, not \"$mode\""
