@@ -17,10 +17,24 @@ namespace eval spur_bench {
     variable ftarget 4.0e9
 
     # fb moves by these shifts on each side of the static offset, after the pump has
-    # settled for some cycles, and each shift gets a number of cycles
+    # settled for some cycles, and each shift gets a number of cycles. The net charge
+    # settles within one cycle of the pump's start and of the shift, and then drifts by
+    # under 2 % a cycle as vctrl walks, so two settle cycles are enough.
     variable shifts {50e-12 100e-12}
-    variable settle 6
+    variable settle 2
     variable cycles 2
+
+    # lock transient step and its ceiling
+    variable lock_step {10e-12 20e-12}
+
+    # Mismatch samples lock at this vctrl only, where the nominal runs see the most ripple,
+    # and take Kvco at the top of the architecture's range instead of an oscillator run,
+    # because pump and detector mismatch does not move the oscillator. Every nominal run
+    # checks that each measured Kvco stays under the bound and that the sample point, at the
+    # bound, lies within the margin of its own worst spur.
+    variable sample_point 0.35
+    variable kvco_bound 200e6
+    variable sample_margin 3.0
 }
 
 proc spur_bench::header {title cells} {
@@ -31,8 +45,7 @@ proc spur_bench::header {title cells} {
 }
 
 # Pump currents with the switches held, into vcp held at each point, as in the cp bench
-proc spur_bench::dc_deck {} {
-    variable points
+proc spur_bench::dc_deck {points} {
     set vdd [loop::env SIGNOFF_VDD]
     set lines [spur_bench::header "spur: pump currents at $::env(SIGNOFF_CORNER)" \
         {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1}]
@@ -160,7 +173,9 @@ proc spur_bench::lock_deck {vc tstop tswitch} {
         "cw_upb upb 0 3f" "cw_dnb dnb 0 3f" "cw_iref iref 0 20f" \
         ".ic v(vcp)=$vc v(vctrl)=$vc v(xlpf.zr)=$vc" ""
 
-    lappend lines ".options method=trap" ".tran 2p $tstop 0 5p" \
+    variable lock_step
+    lassign $lock_step tstep maxstep
+    lappend lines ".options method=trap" ".tran $tstep $tstop 0 $maxstep" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save v(ref_clk) v(fb) v(up) v(dn) v(vctrl) i(vprobe)" "run" \
         "let ref = v(ref_clk)" "let fb = v(fb)" "let up = v(up)" "let dn = v(dn)" \
@@ -169,33 +184,14 @@ proc spur_bench::lock_deck {vc tstop tswitch} {
     return [join $lines \n]
 }
 
-proc spur_bench::main {} {
-    variable points
+# Oscillator gain: 6 ns at v - dv, v + dv and v - dv round each point, read from 1 ns after
+# each step. That is the gain a 125 MHz ripple meets, because the varactor gates follow
+# vctrl through their bias resistors only over tens of ns.
+proc spur_bench::measure_kvco {points resultName} {
     variable step
-    variable period
-    variable fref
     variable ftarget
-    variable settle
-    variable cycles
+    upvar $resultName kvco
     set dir [loop::env SIGNOFF_DIR]
-    set vdd [loop::env SIGNOFF_VDD]
-    set level [expr {$vdd / 2.0}]
-    set wall 0.0
-
-    # pump mismatch from held switches
-    set wall [expr {$wall + [loop::simulate [spur_bench::dc_deck] spur_dc]}]
-    set f [open [file join $dir spur_dc.log]]; set text [read $f]; close $f
-    foreach vc $points {
-        if {![regexp -line "^dc $vc (\\S+) (\\S+)\\s*$" $text -> iup idn]
-            || ![string is double -strict $iup] || ![string is double -strict $idn] || $iup <= 0 || $idn <= 0} {
-            error "spur: no pump currents at vcp $vc in spur_dc.log"
-        }
-        set mismatch($vc) [expr {($iup - $idn) / (0.5 * ($iup + $idn))}]
-    }
-
-    # Oscillator gain: 6 ns at v - dv, v + dv and v - dv round each point, read from 1 ns after
-    # each step. That is the gain a 125 MHz ripple meets, because the varactor gates follow
-    # vctrl through their bias resistors only over tens of ns.
     set tsettle 200e-9
     set dwell 6e-9
     set schedule [list 0 [expr {[lindex $points 0] - $step}]]
@@ -206,7 +202,7 @@ proc spur_bench::main {} {
             set t [expr {$t + $dwell}]
         }
     }
-    set wall [expr {$wall + [loop::simulate [spur_bench::osc_deck $schedule [expr {$t + 1e-9}]] spur_osc]}]
+    set wall [loop::simulate [spur_bench::osc_deck $schedule [expr {$t + 1e-9}]] spur_osc]
     set osc [measure::read_columns [file join $dir spur_osc.txt] {time vd}]
     set times [dict get $osc time]
     set vd [dict get $osc vd]
@@ -224,68 +220,125 @@ proc spur_bench::main {} {
         puts [format "kvco_mhz_v_at_%s = %.1f" $vc [expr {$kvco($vc) / 1e6}]]
         puts [format "f_osc_ghz_at_%s = %.4f" $vc [expr {$fmid / 1e9}]]
     }
+    return $wall
+}
 
-    # Detector, pump and filter in lock at each point. The detector starts on the second ref
-    # edge, and the shift moves half a period before the cycle after the first set, which
-    # is left out.
+# Static offset, reset pulse, lock vctrl and ripple harmonics at one vctrl. The detector
+# starts on the second ref edge, and the shift moves half a period before the cycle after
+# the first set, which is left out.
+proc spur_bench::lock_point {vc} {
+    variable period
+    variable settle
+    variable cycles
+    set dir [loop::env SIGNOFF_DIR]
+    set level [expr {[loop::env SIGNOFF_VDD] / 2.0}]
     set tswitch [expr {2e-9 + ($settle + $cycles + 0.5) * $period}]
     set tstop [expr {2e-9 + ($settle + 2 * $cycles + 2) * $period}]
-    set worst -Inf
-    foreach vc $points {
-        set wall [expr {$wall + [loop::simulate [spur_bench::lock_deck $vc $tstop $tswitch] spur_lock]}]
-        set data [measure::read_columns [file join $dir spur_lock.txt] {time ref fb up dn vctrl icp}]
-        set times [dict get $data time]
+    set wall [loop::simulate [spur_bench::lock_deck $vc $tstop $tswitch] spur_lock]
+    set data [measure::read_columns [file join $dir spur_lock.txt] {time ref fb up dn vctrl icp}]
+    set times [dict get $data time]
 
-        # skew, net charge and ripple at each shift, each cycle from a quarter period before its ref edge
-        set refEdges [measure::crossings $times [dict get $data ref] $level rise]
-        set fbEdges [measure::crossings $times [dict get $data fb] $level rise]
-        set side {}
-        foreach first [list [expr {$settle + 1}] [expr {$settle + $cycles + 2}]] {
-            set kept [lrange $refEdges $first [expr {$first + $cycles - 1}]]
-            if {[llength $kept] != $cycles} {
-                error "spur: [llength $refEdges] reference edges at vctrl $vc, too few"
-            }
-            set skews [measure::phase_errors $kept $fbEdges]
-            set t0 [expr {[lindex $kept 0] - 0.25 * $period}]
-            set charges [spur::net_charges $times [dict get $data icp] $t0 $period $cycles]
-            set ripple {}
-            foreach k {1 2 3} {
-                lappend ripple [spur::phasor $times [dict get $data vctrl] $t0 $period $cycles $k]
-            }
-
-            # the reset pulse is the shorter of UP and DN
-            set t1 [expr {$t0 + $cycles * $period}]
-            set width [expr {min([spur::pulse_width $times [dict get $data up] $level $t0 $t1], \
-                                 [spur::pulse_width $times [dict get $data dn] $level $t0 $t1])}]
-            lappend side [dict create skew [expr {[tcl::mathop::+ {*}$skews] / $cycles}] \
-                charge [expr {[tcl::mathop::+ {*}$charges] / $cycles}] ripple $ripple width $width \
-                vctrl [measure::mean $times [dict get $data vctrl] $t0 $t1]]
+    # skew, net charge and ripple at each shift, each cycle from a quarter period before its ref edge
+    set refEdges [measure::crossings $times [dict get $data ref] $level rise]
+    set fbEdges [measure::crossings $times [dict get $data fb] $level rise]
+    set side {}
+    foreach first [list [expr {$settle + 1}] [expr {$settle + $cycles + 2}]] {
+        set kept [lrange $refEdges $first [expr {$first + $cycles - 1}]]
+        if {[llength $kept] != $cycles} {
+            error "spur: [llength $refEdges] reference edges at vctrl $vc, too few"
         }
-        lassign $side a b
-        set offset [spur::static_offset [dict get $a skew] [dict get $a charge] [dict get $b skew] [dict get $b charge]]
-        set x [expr {($offset - [dict get $a skew]) / ([dict get $b skew] - [dict get $a skew])}]
-        set tr [expr {0.5 * ([dict get $a width] + [dict get $b width])}]
-        set vlock [expr {[dict get $a vctrl] + $x * ([dict get $b vctrl] - [dict get $a vctrl])}]
+        set skews [measure::phase_errors $kept $fbEdges]
+        set t0 [expr {[lindex $kept 0] - 0.25 * $period}]
+        set charges [spur::net_charges $times [dict get $data icp] $t0 $period $cycles]
+        set ripple {}
+        foreach k {1 2 3} {
+            lappend ripple [spur::phasor $times [dict get $data vctrl] $t0 $period $cycles $k]
+        }
 
-        puts [format "tr_ps_at_%s = %.1f" $vc [expr {$tr * 1e12}]]
+        # the reset pulse is the shorter of UP and DN
+        set t1 [expr {$t0 + $cycles * $period}]
+        set width [expr {min([spur::pulse_width $times [dict get $data up] $level $t0 $t1], \
+                             [spur::pulse_width $times [dict get $data dn] $level $t0 $t1])}]
+        lappend side [dict create skew [expr {[tcl::mathop::+ {*}$skews] / $cycles}] \
+            charge [expr {[tcl::mathop::+ {*}$charges] / $cycles}] ripple $ripple width $width \
+            vctrl [measure::mean $times [dict get $data vctrl] $t0 $t1]]
+    }
+    lassign $side a b
+    set offset [spur::static_offset [dict get $a skew] [dict get $a charge] [dict get $b skew] [dict get $b charge]]
+    set x [expr {($offset - [dict get $a skew]) / ([dict get $b skew] - [dict get $a skew])}]
+
+    # ripple phasors are linear in the skew near lock, so they are interpolated to the offset
+    set amplitudes {}
+    foreach ra [dict get $a ripple] rb [dict get $b ripple] {
+        set re [expr {[lindex $ra 0] + $x * ([lindex $rb 0] - [lindex $ra 0])}]
+        set im [expr {[lindex $ra 1] + $x * ([lindex $rb 1] - [lindex $ra 1])}]
+        lappend amplitudes [expr {hypot($re, $im)}]
+    }
+    return [dict create wall $wall offset $offset ripple $amplitudes \
+        tr [expr {0.5 * ([dict get $a width] + [dict get $b width])}] \
+        vctrl [expr {[dict get $a vctrl] + $x * ([dict get $b vctrl] - [dict get $a vctrl])}]]
+}
+
+proc spur_bench::main {} {
+    variable fref
+    variable sample_point
+    variable kvco_bound
+    variable sample_margin
+    set dir [loop::env SIGNOFF_DIR]
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    set mode [expr {$seed eq "" ? "nominal" : "sample"}]
+    set points [list $sample_point]
+    if {$mode eq "nominal"} {
+        set points $spur_bench::points
+    }
+    set wall 0.0
+
+    # pump mismatch from held switches
+    set wall [expr {$wall + [loop::simulate [spur_bench::dc_deck $points] spur_dc]}]
+    set f [open [file join $dir spur_dc.log]]; set text [read $f]; close $f
+    foreach vc $points {
+        if {![regexp -line "^dc $vc (\\S+) (\\S+)\\s*$" $text -> iup idn]
+            || ![string is double -strict $iup] || ![string is double -strict $idn] || $iup <= 0 || $idn <= 0} {
+            error "spur: no pump currents at vcp $vc in spur_dc.log"
+        }
+        set mismatch($vc) [expr {($iup - $idn) / (0.5 * ($iup + $idn))}]
+    }
+
+    if {$mode eq "nominal"} {
+        set wall [expr {$wall + [spur_bench::measure_kvco $points kvco]}]
+    } else {
+        puts stderr [format "spur: sample run, Kvco taken as its bound of %.0f MHz/V at vctrl %s V, without an oscillator run" \
+            [expr {$kvco_bound / 1e6}] $sample_point]
+        puts [format "kvco_bound_mhz_v = %.1f" [expr {$kvco_bound / 1e6}]]
+        set kvco($sample_point) $kvco_bound
+    }
+
+    # Detector, pump and filter in lock at each point
+    set worst -Inf
+    set fundamental {}
+    foreach vc $points {
+        set lock [spur_bench::lock_point $vc]
+        set wall [expr {$wall + [dict get $lock wall]}]
+        puts [format "tr_ps_at_%s = %.1f" $vc [expr {[dict get $lock tr] * 1e12}]]
         puts [format "eps_pct_at_%s = %.2f" $vc [expr {100.0 * $mismatch($vc)}]]
-        puts [format "offset_ps_at_%s = %.2f" $vc [expr {$offset * 1e12}]]
-        puts [format "vctrl_lock_v_at_%s = %.3f" $vc $vlock]
+        puts [format "offset_ps_at_%s = %.2f" $vc [expr {[dict get $lock offset] * 1e12}]]
+        puts [format "vctrl_lock_v_at_%s = %.3f" $vc [dict get $lock vctrl]]
 
-        # ripple phasors are linear in the skew near lock, so they are interpolated to the offset
         set k 1
-        foreach ra [dict get $a ripple] rb [dict get $b ripple] {
-            set re [expr {[lindex $ra 0] + $x * ([lindex $rb 0] - [lindex $ra 0])}]
-            set im [expr {[lindex $ra 1] + $x * ([lindex $rb 1] - [lindex $ra 1])}]
-            set amplitude [expr {hypot($re, $im)}]
+        foreach amplitude [dict get $lock ripple] {
             set sideband [spur::dbc $kvco($vc) $amplitude [expr {$k * $fref}]]
             puts [format "ripple_uv_h%d_at_%s = %.2f" $k $vc [expr {$amplitude * 1e6}]]
             puts [format "spur_dbc_h%d_at_%s = %.1f" $k $vc $sideband]
-            if {$k == 1 && $sideband > $worst} {
-                set worst $sideband
+            if {$k == 1} {
+                dict set fundamental $vc [dict create kvco $kvco($vc) ripple $amplitude]
+                set worst [expr {max($worst, $sideband)}]
             }
             incr k
         }
+    }
+    if {$mode eq "nominal"} {
+        set gap [spur::sample_check $fundamental $sample_point $kvco_bound $fref $sample_margin]
+        puts [format "sample_point_gap_db = %.1f" $gap]
     }
     puts [format "spur_dbc = %.2f" $worst]
     puts [format "wall_s = %.0f" $wall]

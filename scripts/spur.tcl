@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval spur {
-    namespace export frequency local_slope phasor harmonic net_charges static_offset pulse_width dbc
+    namespace export frequency local_slope phasor harmonic net_charges static_offset pulse_width dbc sample_check
 }
 
 # mean frequency from the rising zero crossings inside [t0, t1]
@@ -127,4 +127,26 @@ proc spur::dbc {kvco amplitude f} {
         error "spur: gain $kvco Hz/V, ripple $amplitude V and offset $f Hz must all be positive"
     }
     return [expr {20.0 * log10($kvco * $amplitude / (2.0 * $f))}]
+}
+
+# Spur at the sample point with Kvco at its bound, less the worst spur of the measured
+# gains, from {vctrl {kvco K ripple A} ...}. Fails when a measured gain reaches the bound or
+# the sample point falls short of the worst by more than the margin.
+proc spur::sample_check {points point bound f margin} {
+    if {![dict exists $points $point]} {
+        error "spur: no ripple at the sample point $point"
+    }
+    set worst -Inf
+    dict for {vc r} $points {
+        if {[dict get $r kvco] >= $bound} {
+            error [format "spur: Kvco %.1f MHz/V at vctrl %s reaches the bound of %.1f MHz/V" \
+                [expr {[dict get $r kvco] / 1e6}] $vc [expr {$bound / 1e6}]]
+        }
+        set worst [expr {max($worst, [dbc [dict get $r kvco] [dict get $r ripple] $f])}]
+    }
+    set gap [expr {[dbc $bound [dict get $points $point ripple] $f] - $worst}]
+    if {$gap < -$margin} {
+        error [format "spur: the sample point %s at the bound lies %.1f dB under the worst spur" $point [expr {-$gap}]]
+    }
+    return $gap
 }

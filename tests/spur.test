@@ -157,4 +157,25 @@ test dbc-3 {a ripple of zero fails} -body {
     spur::dbc 150e6 0 125e6
 } -returnCodes error -match glob -result {*must all be positive}
 
+# sample point
+test sample-1 {gap of the sample point at the bound to the worst measured spur: 20 log10(8/4.8)} -body {
+    near [spur::sample_check {0.35 {kvco 100e6 ripple 100e-6} 0.85 {kvco 150e6 ripple 80e-6}} 0.35 200e6 125e6 3.0] 4.437 0.001
+} -result 1
+
+test sample-2 {the same gap with the points in the other order} -body {
+    near [spur::sample_check {0.85 {kvco 150e6 ripple 80e-6} 0.35 {kvco 100e6 ripple 100e-6}} 0.35 200e6 125e6 3.0] 4.437 0.001
+} -result 1
+
+test sample-3 {a sample point 11.6 dB under the worst fails} -body {
+    spur::sample_check {0.35 {kvco 190e6 ripple 400e-6} 0.85 {kvco 100e6 ripple 100e-6}} 0.85 200e6 125e6 3.0
+} -returnCodes error -match glob -result {*0.85 at the bound lies 11.6 dB under*}
+
+test sample-4 {a measured Kvco at the bound fails} -body {
+    spur::sample_check {0.35 {kvco 100e6 ripple 100e-6} 1.35 {kvco 210e6 ripple 10e-6}} 0.35 200e6 125e6 3.0
+} -returnCodes error -match glob -result {*210.0 MHz/V at vctrl 1.35 reaches the bound*}
+
+test sample-5 {a missing sample point fails} -body {
+    spur::sample_check {0.85 {kvco 150e6 ripple 80e-6}} 0.35 200e6 125e6 3.0
+} -returnCodes error -match glob -result {*no ripple at the sample point 0.35}
+
 cleanupTests
