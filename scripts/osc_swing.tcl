@@ -14,8 +14,10 @@ namespace eval osc_swing {
 }
 
 # Sweep: every code upward at vctrl 0.35 V, then every code downward at 1.35 V. A sample
-# run visits only the sample points. Each point dwells, and is read over the end of its
-# dwell. A bank switch that turns on waits for its drains to fall through the 20 kOhm bias
+# run starts as the sweep does, at code 0 and 0.35 V, so that the start-up that gives the
+# detector's gain is the sweep's own, and then visits the sample points. Starting at code 31
+# read about 30 mV above the sweep there. Each point dwells, and is read over the end of
+# its dwell. A bank switch that turns on waits for its drains to fall through the 20 kOhm bias
 # resistors, about 0.6 ns for each unit of its weight, so a code step dwells 2 ns longer
 # for each unit of the largest bit that changes.
 proc osc_swing::plan {mode} {
@@ -32,8 +34,8 @@ proc osc_swing::plan {mode} {
             lappend order [list $code 1.35]
         }
     } elseif {$mode eq "sample"} {
-        set dwell 150e-9
-        set order $sample_points
+        set dwell 100e-9
+        set order [concat {{0 0.35}} $sample_points]
     } else {
         error "osc_swing: plan mode must be sweep or sample, not \"$mode\""
     }

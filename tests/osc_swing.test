@@ -173,13 +173,21 @@ test plan-2 {points follow each other without gaps} -body {
     set gaps
 } -result 0
 
-test plan-3 {a sample run visits the sample points only} -body {
+test plan-3 {a sample run starts as the sweep does and then visits the sample points} -body {
     set order {}
     foreach p [dict get [osc_swing::plan sample] points] {
         lappend order [list [dict get $p code] [dict get $p vctrl]]
     }
     set order
-} -result {{31 0.35} {0 1.35}}
+} -result {{0 0.35} {31 0.35} {0 1.35}}
+
+test plan-3b {sample points dwell 100 ns, with the bit wait and the ramp} -body {
+    set dwells {}
+    foreach p [dict get [osc_swing::plan sample] points] {
+        lappend dwells [format %.0f [expr {1e9 * ([dict get $p end] - [dict get $p start])}]]
+    }
+    set dwells
+} -result {350 132 192}
 
 test plan-4 {an unknown mode fails} -body {
     osc_swing::plan all
