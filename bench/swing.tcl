@@ -144,8 +144,10 @@ proc swing::main {} {
     set plan [osc_swing::plan $mode]
     set points [dict get $plan points]
     set window [dict get $plan window]
+    # Steps of 20 ps, 12.5 a cycle, read the sweep's extremes at tt within 5 mV of a 10 ps
+    # run, at 0.6 of its cost.
     set opts [dict merge $plan [dict create title "swing: tank swing over the codes at $corner ($mode)" \
-        tstep 10e-12 maxstep 10e-12 t_en 2e-9]]
+        tstep 20e-12 maxstep 20e-12 t_en 2e-9]]
     set wall [loop::simulate [swing::deck $points $opts] swing]
     set data [measure::read_columns [file join $dir swing.txt] {time vd vsd vdsat vint verr}]
 
