@@ -24,8 +24,10 @@ namespace eval spur_bench {
     variable settle 2
     variable cycles 2
 
-    # lock transient step and its ceiling
-    variable lock_step {10e-12 20e-12}
+    # Steps of 5 ps, at most 10 ps, in the lock runs. At tt and vctrl 0.35 V they gave the
+    # ripple within 0.1 dB and the static offset within 0.3 ps of 2 ps steps at most 5 ps, in
+    # about half the time. A 20 ps ceiling moved the offset by 4.4 ps.
+    variable lock_step {5e-12 10e-12}
 
     # Mismatch samples lock at this vctrl only, where the nominal runs see the most ripple,
     # and take Kvco at the top of the architecture's range instead of an oscillator run,
