@@ -19,7 +19,7 @@ namespace eval spur_bench {
     # fb moves by these shifts on each side of the static offset, after the pump has
     # settled for some cycles, and each shift gets a number of cycles. The net charge
     # settles within one cycle of the pump's start and of the shift, and then drifts by
-    # under 2 % a cycle as vctrl walks, so two settle cycles are enough.
+    # about 2 % a cycle as vctrl walks, so two settle cycles are enough.
     variable shifts {50e-12 100e-12}
     variable settle 2
     variable cycles 2
