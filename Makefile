@@ -2,13 +2,20 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock test unit signoff plots clean
+.PHONY: all lock test unit signoff plots clean logic logic_unit
 
 all: lock
 
 # the whole transistor loop at typical
 lock:
 	signoff sim signoff/pll.toml lock --corner tt
+
+# logic: Icarus cases of each module, and the bench around the loop model
+logic_unit:
+	tclsh bench/logic_unit.tcl
+
+logic:
+	signoff sim signoff/pll.toml logic --corner tt
 
 test: unit signoff
 
