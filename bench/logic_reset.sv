@@ -6,16 +6,17 @@ module logic_reset;
   logic       clk_ctl, fb2, rst_n, pll_en, standby, late, window_high, window_low, reg_we;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
-  wire        run, pump_en, preset, hold, lock, cal_fail;
+  wire        run, pump_en, preset, hold, window_en, lock, cal_fail;
   wire  [4:0] band;
   wire  [1:0] icp_trim;
   wire  [7:0] reg_rdata;
 
   pll_logic dut (.*);
 
-  wire [20:0] outputs = {run, pump_en, preset, hold, lock, cal_fail, band, icp_trim, reg_rdata};
+  wire [21:0] outputs = {run, pump_en, preset, hold, window_en, lock, cal_fail, band, icp_trim,
+                        reg_rdata};
 
-  function automatic int unknown_bits(input logic [20:0] value);
+  function automatic int unknown_bits(input logic [21:0] value);
     int n = 0;
     foreach (value[i]) if (value[i] !== 1'b0 && value[i] !== 1'b1) n++;
     return n;

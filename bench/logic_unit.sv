@@ -13,7 +13,7 @@ module logic_unit;
   logic [3:0] reg_addr = '0;
   logic [7:0] reg_wdata = '0;
   logic       reg_we = 1'b0;
-  wire        run, pump_en, preset, hold, lock, cal_fail;
+  wire        run, pump_en, preset, hold, window_en, lock, cal_fail;
   wire  [4:0] band;
   wire  [1:0] icp_trim;
   wire  [7:0] reg_rdata;
@@ -59,8 +59,10 @@ module logic_unit;
     end
     plant_locked = pump_en && reference_on && (vctrl - lock_voltage(band)) ** 2 < 4e-6;
     late = !plant_locked || forced_late;
-    window_high = (vctrl > 0.975);
-    window_low = (vctrl < 0.725);
+    if (window_en) begin
+      window_high = (vctrl > 0.975);
+      window_low = (vctrl < 0.725);
+    end
   end
 
   // fb/2 from the oscillator, exactly 62.5 MHz in lock; swallowed edges model slips

@@ -99,7 +99,7 @@ proc loop::deck {opts} {
         lappend bits [expr {($code >> $i) & 1 ? "hi" : "lo"}]
     }
     lappend lines "* the IP, band code $code" \
-        "xpll vdd 0 ref_clk hi pump_en run lo lo [join $bits { }] clk4g_p clk4g_n clk1g clk_ctl fb2 pll4g" \
+        "xpll vdd 0 ref_clk hi pump_en run lo lo [join $bits { }] clk4g_p clk4g_n clk1g clk_ctl fb2 late lo window_high window_low pll4g" \
         "cl4p clk4g_p 0 50f" "cl4n clk4g_n 0 50f" "clspine clk1g 0 200f" \
         "clctl clk_ctl 0 20f" "clfb2 fb2 0 10f" ""
 

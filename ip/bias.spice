@@ -1,6 +1,6 @@
 * bias: bandgap-referenced currents and voltages
 
-.subckt bias vdd vss en iref vref vbn vcm vbv vmid
+.subckt bias vdd vss en iref vref vbn vcm vbv vmid vwin_hi vwin_lo
 
 * output voltages
 .param vref_v = 1.0
@@ -8,6 +8,8 @@
 * the tap sits about 30 mV above vbv because of the follower's offset under the varactor load
 .param vbv_v = 1.23
 .param vmid_v = 0.85
+.param vwin_hi_v = {vmid_v + 0.125}
+.param vwin_lo_v = {vmid_v - 0.125}
 
 * Tap lengths follow from R = V / Iunit with Iunit = vbg_core / (2 R1), where
 * vbg_core = Itot * R1 is the core's zero-TC product, fitted at tt 27 C. Every
@@ -23,6 +25,8 @@
 .param l_cm = {2*vcm_v/vbg_core*(l_r1+lhead) - lhead}
 .param l_bv = {2*vbv_v/vbg_core*(l_r1+lhead) - lhead}
 .param l_mid = {2*vmid_v/vbg_core*(l_r1+lhead) - lhead}
+.param l_hi = {2*vwin_hi_v/vbg_core*(l_r1+lhead) - lhead}
+.param l_lo = {2*vwin_lo_v/vbg_core*(l_r1+lhead) - lhead}
 
 * enable buffer
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
@@ -135,6 +139,14 @@ xml1 md md vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21
 xml2 vmid md vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmidoff vmid enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
+
+* window thresholds, 10 uA taps like vmid's; the comparators draw no current, so no follower
+xphi vwin_hi vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xrhi vwin_hi vss vss sky130_fd_pr__res_high_po_1p41 l={l_hi}
+xchi vwin_hi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xplo vwin_lo vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xrlo vwin_lo vss vss sky130_fd_pr__res_high_po_1p41 l={l_lo}
+xclo vwin_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * vbv tap, 10 uA, low-pass, then a follower like vmid's
 xpbv bvtap vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16

@@ -1,10 +1,10 @@
 * pll4g: 4.0 GHz charge-pump LC PLL, analog top
 
 .subckt pll4g vdd vss ref_clk pll_en pump_en run preset hold b0 b1 b2 b3 b4
-+ clk4g_p clk4g_n clk1g clk_ctl fb2
++ clk4g_p clk4g_n clk1g clk_ctl fb2 late window_en window_high window_low
 
 * bias
-xbias vdd vss pll_en iref vref vbn vcm vbv vmid bias
+xbias vdd vss pll_en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias
 
 * oscillator
 xcoil tp tn vss coil
@@ -42,6 +42,11 @@ xcp vdd vss up upb dn dnb iref pump_en vcp cp
 xlpf vcp vctrl vss lpf
 xpre vdd vss vctrl vmid preset preset
 
+* lock window and vctrl window for the logic
+* The window's delay cells hang on both detector inputs alike, so they add no skew.
+xlockwin vdd vss up dn ref_clk fb late lockwin
+xvwin vdd vss vctrl clk_ctl window_en vwin_hi vwin_lo window_high window_low vwin
+
 * estimated wire loads
 cw_tp tp vss 8f
 cw_tn tn vss 8f
@@ -60,5 +65,8 @@ cw_d1n d1n vss 5f
 cw_c1g c1g vss 10f
 cw_iref iref vss 20f
 cw_vtail vtail vss 5f
+cw_late late vss 5f
+cw_vwin_hi vwin_hi vss 20f
+cw_vwin_lo vwin_lo vss 20f
 
 .ends pll4g

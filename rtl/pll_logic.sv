@@ -18,6 +18,7 @@ module pll_logic
   output logic       pump_en,
   output logic       preset,
   output logic       hold,
+  output logic       window_en,
   output logic [4:0] band,
   output logic [1:0] icp_trim,
   output logic       lock,
@@ -66,7 +67,8 @@ module pll_logic
     .clk(clk_ctl), .rst_n(ctl_rst_n), .enable, .recalibrate, .override, .override_band,
     .search_done, .search_trial, .search_code, .search_fail, .locked, .lost,
     .window_high(high_sync), .window_low(low_sync), .state, .search_start, .lockdet_enable,
-    .run, .pump_en(seq_pump_en), .preset, .hold, .band, .lock(seq_lock), .cal_fail, .losses
+    .run, .pump_en(seq_pump_en), .preset, .hold, .window_en, .band, .lock(seq_lock), .cal_fail,
+    .losses
   );
 
   regs registers (

@@ -30,6 +30,7 @@ module seq
   output logic       pump_en,
   output logic       preset,
   output logic       hold,
+  output logic       window_en,
   output logic [4:0] band,
   output logic       lock,
   output logic       cal_fail,
@@ -66,6 +67,7 @@ module seq
   end
 
   assign hold = 1'b0;
+  assign window_en = (state == CHECK);
   assign lock = (state == LOCKED);
   assign cal_fail = (state == FAIL);
 
