@@ -74,8 +74,8 @@ module pll_logic
   regs registers (
     .clk(clk_ctl), .rst_n(ctl_rst_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
     .state, .lock, .cal_fail, .window_high(high_sync), .window_low(low_sync), .band,
-    .last_count, .losses, .standby(standby_sync), .override, .override_band, .icp_trim, .recalibrate,
-    .rdata(reg_rdata)
+    .last_count, .losses, .standby(standby_sync), .override, .override_band, .icp_trim,
+    .recalibrate, .rdata(reg_rdata)
   );
 
   // the watchdog acts without clk_ctl
