@@ -212,7 +212,22 @@ proc logic::deck {title shift tEnd events image} {
     return [join $lines \n]
 }
 
-# ngspice in the run folder; any error line voids the run, measures come back as a dict
+# measures echoed as "m_NAME = VALUE"; an error line in the log voids the run
+proc logic::measures {text} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]
+            || [regexp {simulation interrupted|Timestep too small|singular matrix} $line]} {
+            error "logic: ngspice reported '$line'"
+        }
+        if {[regexp {^m_(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
+            dict set values $key $value
+        }
+    }
+    return $values
+}
+
+# ngspice in the run folder, one thread
 proc logic::simulate {deckText name} {
     set dir [logic::env SIGNOFF_DIR]
     set deck [file join $dir $name.sp]
@@ -223,14 +238,8 @@ proc logic::simulate {deckText name} {
         error "logic: ngspice failed on $deck ($msg), see $log"
     }
     set f [open $log]; set text [read $f]; close $f
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {simulation interrupted|Timestep too small|singular matrix} $line]} {
-            error "logic: ngspice reported '$line' in $log"
-        }
-        if {[regexp {^m_(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
-            dict set values $key $value
-        }
+    if {[catch {logic::measures $text} values]} {
+        error "$values in $log"
     }
     puts [format "wall_%s_s = %.1f" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $values
@@ -374,7 +383,9 @@ proc logic::main {} {
     puts "failures = $failures"
 }
 
-if {[catch logic::main message]} {
-    puts stderr $message
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch logic::main message]} {
+        puts stderr $message
+        exit 1
+    }
 }

@@ -2,14 +2,19 @@
 .subckt lockwin vdd vss up dn ref fb late
 
 * Both edges open a sampling point, because an early fb resets the detector before a
-* ref-only sampler looks. The delay cells put it about t_r + 100 ps behind the detector's
-* own flip-flops at every corner, since they slow down with the reset pulse.
-xdr1 ref vss vss vdd vdd refm sky130_fd_sc_hd__dlygate4sd3_1
-xdr2 refm vss vss vdd vdd refn sky130_fd_sc_hd__dlymetal6s6s_1
-xdr3 refn vss vss vdd vdd refd sky130_fd_sc_hd__dlygate4sd1_1
-xdf1 fb vss vss vdd vdd fbm sky130_fd_sc_hd__dlygate4sd3_1
-xdf2 fbm vss vss vdd vdd fbn sky130_fd_sc_hd__dlymetal6s6s_1
-xdf3 fbn vss vss vdd vdd fbd sky130_fd_sc_hd__dlygate4sd1_1
+* ref-only sampler looks. Each point comes from a replica detector with both inputs on one
+* edge, whose UP pulse ends where a locked cycle's would. Kit delay cells did not track the
+* reset pulse (35 % slower at ss against 6 % for the cells), so the replica sets the time.
+xrepr vdd vss ref ref vdd repr_up repr_upb repr_dn repr_dnb pfd
+xrepf vdd vss fb fb vdd repf_up repf_upb repf_dn repf_dnb pfd
+
+* The sampling clocks rise about 170 ps after the replica pulse ends. The flip-flop's setup
+* time puts its actual sampling instant some 90 ps ahead of the clock, which centres it in
+* the 200 ps between a locked cycle's pulse end and that of a cycle 200 ps off.
+xir repr_up vss vss vdd vdd refe sky130_fd_sc_hd__inv_1
+xbr refe vss vss vdd vdd refd sky130_fd_sc_hd__dlygate4sd2_1
+xif repf_up vss vss vdd vdd fbe sky130_fd_sc_hd__inv_1
+xbf fbe vss vss vdd vdd fbd sky130_fd_sc_hd__dlygate4sd2_1
 
 * UP and DN go straight to the flip-flops; an OR ahead of them cost 170 ps of window
 xsru refd up vss vss vdd vdd sru sky130_fd_sc_hd__dfxtp_1
