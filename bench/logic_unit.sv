@@ -95,7 +95,8 @@ module logic_unit;
     data = reg_rdata;
   endtask
 
-  // waits until the sequencer reaches one of two states, or the limit in ns passes
+  // waits until the sequencer reaches one of two states and its registered outputs follow,
+  // or the limit in ns passes
   task automatic wait_state(input state_t first, input state_t second, input real limit,
                             output bit reached);
     real start = $realtime;
@@ -103,6 +104,7 @@ module logic_unit;
     while ($realtime - start < limit) begin
       if (dut.state == first || dut.state == second) begin
         reached = 1'b1;
+        #40;
         return;
       end
       #16;

@@ -41,35 +41,57 @@ module seq
   logic [4:0] code;
   logic       checked;
   logic       presetting;
+  logic       run_next, pump_next, preset_next, enable_next;
+  logic [4:0] band_next;
 
   // outputs by state
   always_comb begin
-    run = 1'b0;
-    pump_en = 1'b0;
-    preset = 1'b1;
-    lockdet_enable = 1'b0;
-    band = code;
+    run_next = 1'b0;
+    pump_next = 1'b0;
+    preset_next = 1'b1;
+    enable_next = 1'b0;
+    band_next = code;
     case (state)
       SEARCH: begin
-        run = 1'b1;
-        band = search_trial;
+        run_next = 1'b1;
+        band_next = search_trial;
       end
       LOCKING, CHECK, LOCKED, LOST: begin
-        run = 1'b1;
-        pump_en = !presetting;
-        preset = presetting;
-        lockdet_enable = !presetting;
+        run_next = 1'b1;
+        pump_next = !presetting;
+        preset_next = presetting;
+        enable_next = !presetting;
       end
       FAIL:
-        run = 1'b1;
+        run_next = 1'b1;
       default: ;
     endcase
   end
 
+  // Outputs to the analog blocks come from flip-flops, so a state change never glitches an
+  // enable or the divider restart.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      run <= 1'b0;
+      pump_en <= 1'b0;
+      preset <= 1'b1;
+      lockdet_enable <= 1'b0;
+      band <= '0;
+      window_en <= 1'b0;
+      lock <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      run <= run_next;
+      pump_en <= pump_next;
+      preset <= preset_next;
+      lockdet_enable <= enable_next;
+      band <= band_next;
+      window_en <= (state == CHECK);
+      lock <= (state == LOCKED);
+      cal_fail <= (state == FAIL);
+    end
+
   assign hold = 1'b0;
-  assign window_en = (state == CHECK);
-  assign lock = (state == LOCKED);
-  assign cal_fail = (state == FAIL);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
