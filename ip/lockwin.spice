@@ -8,15 +8,15 @@
 xrepr vdd vss ref ref vdd repr_up repr_upb repr_dn repr_dnb pfd
 xrepf vdd vss fb fb vdd repf_up repf_upb repf_dn repf_dnb pfd
 
-* The sampling clocks rise about 170 ps after the replica pulse ends. The flip-flop's setup
-* time puts its actual sampling instant some 90 ps ahead of the clock, which centres it in
-* the 200 ps between a locked cycle's pulse end and that of a cycle 200 ps off.
+* The sampling clocks rise 140 ps after a locked cycle's UP ends at tt (110 at ff, 200 at
+* ss). A clock only 80 ps after it still caught the pulse, because of the flip-flop's setup
+* time, and a cycle 200 ps off must still be caught.
 xir repr_up vss vss vdd vdd refe sky130_fd_sc_hd__inv_1
 xbr refe vss vss vdd vdd refd sky130_fd_sc_hd__dlygate4sd2_1
 xif repf_up vss vss vdd vdd fbe sky130_fd_sc_hd__inv_1
 xbf fbe vss vss vdd vdd fbd sky130_fd_sc_hd__dlygate4sd2_1
 
-* UP and DN go straight to the flip-flops; an OR ahead of them cost 170 ps of window
+* UP and DN go straight to the flip-flops, since an OR ahead of them cost 170 ps of window
 xsru refd up vss vss vdd vdd sru sky130_fd_sc_hd__dfxtp_1
 xsrd refd dn vss vss vdd vdd srd sky130_fd_sc_hd__dfxtp_1
 xsfu fbd up vss vss vdd vdd sfu sky130_fd_sc_hd__dfxtp_1
