@@ -112,7 +112,7 @@ proc logic::deck {title shift tEnd events image} {
 
     set lines [list "* $title" ""]
 
-    lappend lines "* digital models; XSPICE's default delay is 1 ns, so every delay is set" \
+    lappend lines "* digital models, each delay set because XSPICE's default is 1 ns" \
         ".model adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)" \
         ".model dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=10e-12 t_fall=10e-12)" \
         ".model inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)" \
@@ -156,7 +156,7 @@ proc logic::deck {title shift tEnd events image} {
     lappend lines "actlin \[[join $analogIn { }]\] \[[join $digitalIn { }]\] adc" ""
 
     # oscillator: fb directly from a phase-continuous oscillator at f(band, vctrl)/32
-    lappend lines "* oscillator and dividers; kick adds fb frequency in MHz for phase steps" \
+    lappend lines "* oscillator and dividers, with kick adding fb frequency in MHz for phase steps" \
         "adacband \[b4 b3 b2 b1 b0\] \[ba4 ba3 ba2 ba1 ba0\] dac" \
         "bcode code 0 v = 16*v(ba4) + 8*v(ba3) + 4*v(ba2) + 2*v(ba1) + v(ba0)" \
         "vkick kick 0 [dict get $events kick]" \
@@ -212,7 +212,7 @@ proc logic::deck {title shift tEnd events image} {
     return [join $lines \n]
 }
 
-# measures echoed as "m_NAME = VALUE"; an error line in the log voids the run
+# measures echoed as "m_NAME = VALUE", and any error line in the log voids the run
 proc logic::measures {text} {
     set values {}
     foreach line [split $text \n] {
@@ -339,14 +339,16 @@ proc logic::main {} {
     lappend m "calfail_max max v(calfaila) from=0.1u to=${t_end}u"
 
     set events [dict create stimuli $stimuli kick $kick measures $m]
-    set values [logic::simulate [logic::deck "logic: loop model with the logic, tt" 0 $t_end $events $image] logic_cases]
+    set deck [logic::deck "logic: loop model with the logic, tt" 0 $t_end $events $image]
+    set values [logic::simulate $deck logic_cases]
 
     logic::check $values "no lock during the search" lock_search {$x < 0.5}
     logic::check $values "cold lock" lock_cold {$x > 0.5}
     if {[dict exists $values t_lock]} {
         puts [format "cold_lock_us = %.2f" [expr {[dict get $values t_lock] * 1e6}]]
     }
-    logic::check $values "band $band from the search and window check" band_cold "abs(\$x - $band) < 0.25"
+    logic::check $values "band $band from the search and window check" band_cold \
+        "abs(\$x - $band) < 0.25"
     logic::check $values "fb 1 ns early drops lock" drop_early {$x < 0.5}
     logic::check $values "relock after fb early" relock_early {$x > 0.5}
     logic::check $values "fb 1 ns late drops lock" drop_late {$x < 0.5}
@@ -356,7 +358,8 @@ proc logic::main {} {
     logic::check $values "lock low with the reference stopped" lock_stopped {$x < 0.5}
     logic::check $values "pump off with the reference stopped" pump_stopped {$x < 0.5}
     if {[dict exists $values vctrl_stop] && [dict exists $values vctrl_resume]} {
-        dict set values vctrl_drift_mv [expr {1e3 * abs([dict get $values vctrl_resume] - [dict get $values vctrl_stop])}]
+        set drift [expr {[dict get $values vctrl_resume] - [dict get $values vctrl_stop]}]
+        dict set values vctrl_drift_mv [expr {1e3 * abs($drift)}]
     }
     logic::check $values "vctrl held while stopped" vctrl_drift_mv {$x < 20}
     logic::check $values "relock after the reference returns" relock_stop {$x > 0.5}
@@ -375,7 +378,8 @@ proc logic::main {} {
         "lock_fail max v(locka) from=0.1u to=${t_fail_end}u" \
         "pump_fail find v(pumpa) at=${t_fail_end}u"]
     set events [dict create stimuli $stimuli kick "0" measures $m]
-    set values [logic::simulate [logic::deck "logic: no band reaches the target, tt" $fail_shift $t_fail_end $events $image] logic_calfail]
+    set deck [logic::deck "logic: no band reaches the target, tt" $fail_shift $t_fail_end $events $image]
+    set values [logic::simulate $deck logic_calfail]
     set flagged [expr {[logic::check $values "cal_fail set" calfail_end {$x > 0.5}]
         & [logic::check $values "lock never high" lock_fail {$x < 0.5}]
         & [logic::check $values "pump off in FAIL" pump_fail {$x < 0.5}]}]
