@@ -10,8 +10,8 @@ xhigh vdd vss vctrl vhi clkg high vwin_cmp
 xlow vdd vss vlo vctrl clkg low vwin_cmp
 .ends vwin
 
-* StrongARM latch with a NAND set-reset latch; out is high when inp was above inn at the
-* last rising clock edge
+* StrongARM latch with a NOR set-reset latch, whose out is high when inp was above inn at
+* the last rising clock edge
 .subckt vwin_cmp vdd vss inp inn clk out
 
 * tail and input pair; lvt inputs keep headroom at 0.725 V at ff, -40 C
@@ -31,7 +31,13 @@ xr2 outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2
 xr3 dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
 xr4 dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
 
-* hold between evaluations; outp falls when inp wins
-xsr1 outp outb vss vss vdd vdd out sky130_fd_sc_hd__nand2_1
-xsr2 outn out vss vss vdd vdd outb sky130_fd_sc_hd__nand2_1
+* Equal inverters load both latch nodes ahead of the hold latch. With the NAND latch on
+* them directly, its state loaded one side more and the trip point moved 12 mV toward
+* the last decision.
+xbp outp vss vss vdd vdd setp sky130_fd_sc_hd__inv_1
+xbn outn vss vss vdd vdd resetp sky130_fd_sc_hd__inv_1
+
+* hold latch, set when outp falls because inp won
+xsr1 resetp outb vss vss vdd vdd out sky130_fd_sc_hd__nor2_1
+xsr2 setp out vss vss vdd vdd outb sky130_fd_sc_hd__nor2_1
 .ends vwin_cmp
