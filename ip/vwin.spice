@@ -15,8 +15,8 @@ xlow vdd vss vlo vctrl clkg low vwin_cmp
 .subckt vwin_cmp vdd vss inp inn clk out
 
 * Tail and input pair. The lvt inputs keep headroom at 0.725 V at ff, -40 C. The tail is
-* long because at 0.97 V of input the pair pulled both latch nodes down before the latch
-* could regenerate, and the high comparator tripped 20-25 mV early at ss and ff.
+* long and the latch pMOS wide, because with a 2 um tail and 1 um pMOS the high comparator
+* (inputs near 0.97 V) tripped 20-25 mV early at ss and ff.
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xinp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xinn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
