@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 iiref vdd iref 20u
 
-* reference and feedback through kit inverters; lead > 0 delays fb
+* reference and feedback through kit inverters, with lead > 0 delaying fb
 vrefin refin 0 pulse({vdd} 0 2n 100p 100p {tref/2-100p} {tref})
 vfbin fbin 0 pulse({vdd} 0 {2n+lead} 100p 100p {tref/2-100p} {tref})
 xiref refin 0 0 vbench vbench ref sky130_fd_sc_hd__inv_2

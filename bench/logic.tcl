@@ -54,7 +54,7 @@ proc logic::table {shift} {
     return $freqs
 }
 
-# the band the logic must end on, from the Tcl rule; {code fail}
+# the band the logic must end on by the Tcl rule, as {code fail}
 proc logic::expected {shift} {
     variable kvco
     set freqs [logic::table $shift]
@@ -66,7 +66,7 @@ proc logic::expected {shift} {
     return [band::window_step $code $vlock]
 }
 
-# PWL text of a level that takes value v from time t on; changes is a list of {t v}, t in us
+# PWL text of a level from a list of changes {t v}, each taking value v from t in us on
 proc logic::pwl {changes} {
     set level 0
     if {[llength $changes] && [lindex $changes 0 0] == 0} {
@@ -83,7 +83,7 @@ proc logic::pwl {changes} {
     return "pwl([join $points { }])"
 }
 
-# one PWL a bit for a bus written at the given times; writes is a list of {t value}
+# one PWL a bit, MSB first, for a bus written as a list of {t value}
 proc logic::bus_pwl {width writes} {
     set lines {}
     for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
