@@ -104,7 +104,8 @@ proc loop::deck {opts state} {
     foreach bit [loop::bits $code] {
         lappend levels [expr {$bit ? "hi" : "lo"}]
     }
-    set ports [list vdd 0 ref_clk hi pump_en run lo lo {*}$levels clk4g_p clk4g_n clk1g clk_ctl fb2]
+    set ports [list vdd 0 ref_clk hi pump_en run lo lo {*}$levels clk4g_p clk4g_n clk1g clk_ctl fb2 \
+        late lo window_high window_low]
     lappend lines "* the IP, band code $code" "xpll [join $ports { }] pll4g" \
         "cl4p clk4g_p 0 50f" "cl4n clk4g_n 0 50f" "clspine clk1g 0 200f" \
         "clctl clk_ctl 0 20f" "clfb2 fb2 0 10f" ""
