@@ -1,0 +1,638 @@
+#!/usr/bin/env tclsh
+# characterise: block benches at the corner, loop fit and model (bench model), model against transistors (bench agree)
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here kvco.tcl]
+source [file join $here loop.tcl]
+source [file join $here .. scripts measure.tcl]
+
+namespace eval characterise {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable target 4.0e9
+    variable vlow 0.35
+    variable vhigh 1.35
+    variable vmid 0.85
+}
+
+proc characterise::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "characterise: $name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# kit cells that the bench drivers use; the leaves bring their own
+proc characterise::kit_cells {names} {
+    set path [file join [env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set out {}
+    foreach name $names {
+        set start [string first "\n.subckt $name " $text]
+        if {$start < 0} {
+            error "characterise: $name is not in $path"
+        }
+        set end [string first "\n.ends" $text $start]
+        lappend out [string range $text [expr {$start + 1}] [expr {$end + 5}]]
+    }
+    return [join $out \n]
+}
+
+# ngspice in the run folder; any error line voids the run
+proc characterise::simulate {text name} {
+    set dir [env SIGNOFF_DIR]
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]
+    puts $f $text
+    close $f
+    set log [file join $dir $name.log]
+    set started [clock milliseconds]
+    if {[catch {exec sh -c "cd '$dir' && exec ngspice -b '$deck'" > $log 2>@1} message]} {
+        error "characterise: ngspice failed on $deck ($message), see $log"
+    }
+    set f [open $log]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]
+            || [regexp {simulation interrupted|Timestep too small|singular matrix|failed} $line]} {
+            error "characterise: ngspice reported '$line' in $log"
+        }
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts stderr [format "characterise: %s took %.0f s" $name $seconds]
+    return $text
+}
+
+# "name = value" lines that a deck echoed
+proc characterise::echoed {log names} {
+    set result [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            dict set result $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $result $name]} {
+            error "characterise: the log has no \"$name = \" line"
+        }
+        set value [dict get $result $name]
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "characterise: $name = $value is not a number"
+        }
+    }
+    return $result
+}
+
+# piecewise-linear source through a list of {time value} steps with 100 ps edges
+proc characterise::steps_pwl {initial changes} {
+    set points [list 0 $initial]
+    set level $initial
+    foreach {t value} $changes {
+        lappend points [format %.4g $t] $level [format %.4g [expr {$t + 100e-12}]] $value
+        set level $value
+    }
+    return "pwl([join $points { }])"
+}
+
+# Oscillator with its bias block, buffer and first divider as load, stepped through
+# segments of {code vctrl dwell}. The tank waveform, vctrl and the vctrl current are written.
+proc characterise::oscillator_deck {title segments vint} {
+    set vdd [env SIGNOFF_VDD]
+    set t 0.0
+    set vctrlChanges {}
+    set bitChanges [lrepeat 5 {}]
+    lassign [lindex $segments 0] code0 vctrl0
+    foreach segment [lrange $segments 1 end] previous [lrange $segments 0 end-1] {
+        set t [expr {$t + [lindex $previous 2]}]
+        lassign $segment code vctrl
+        if {$vctrl != [lindex $previous 1]} {
+            lappend vctrlChanges $t $vctrl
+        }
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set now [expr {($code >> $bit) & 1}]
+            if {$now != ((([lindex $previous 0]) >> $bit) & 1)} {
+                lset bitChanges $bit [concat [lindex $bitChanges $bit] [list $t [expr {$now ? 0 : $vdd}]]]
+            }
+        }
+    }
+    set tstop [expr {$t + [lindex $segments end 2]}]
+
+    set lines [list "* $title" ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" \
+        [kit_cells {sky130_fd_sc_hd__inv_2}] ""]
+
+    lappend lines "* supplies, oscillator apart from its load and the bias" \
+        "vsup_osc vdd_osc 0 $vdd" "vsup_load vdd_load 0 $vdd" "vsup_ctl vdd_ctl 0 $vdd" ""
+
+    lappend lines "* bias block, with the pump's reference diode on iref" \
+        "ven en_in 0 0" "xi_en en_in 0 0 vdd_ctl vdd_ctl en sky130_fd_sc_hd__inv_2" \
+        "xbias vdd_ctl 0 en iref vref vbn vcm vbv vmid bias" \
+        "xmref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16" ""
+
+    lappend lines "* tuning voltage and band code; the bits go through kit inverters" \
+        "vctl vctrl 0 [steps_pwl $vctrl0 $vctrlChanges]"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set level [expr {(($code0 >> $bit) & 1) ? 0 : $vdd}]
+        lappend lines "vb$bit b${bit}_in 0 [steps_pwl $level [lindex $bitChanges $bit]]" \
+            "xi_b$bit b${bit}_in 0 0 vdd_ctl vdd_ctl b$bit sky130_fd_sc_hd__inv_2"
+    }
+    lappend lines "vhold hold_in 0 $vdd" "xi_hold hold_in 0 0 vdd_ctl vdd_ctl hold sky130_fd_sc_hd__inv_2" \
+        "vrst rst_in 0 $vdd" "xi_rst rst_in 0 0 vdd_ctl vdd_ctl rst sky130_fd_sc_hd__inv_2" ""
+
+    lappend lines "* tank and oscillator" \
+        "xcoil tp tn 0 coil" \
+        "xcore vdd_osc tp tn vtail en vco_core" \
+        "xvar tp tn vctrl vbv varactor" \
+        "xbank tp tn b0 b1 b2 b3 b4 vdd_osc 0 bank" \
+        "xaac vdd_osc 0 tp tn vref en hold vtail aac" ""
+
+    lappend lines "* load: buffer, first divider, clk4g pads" \
+        "xbuf vdd_load 0 tp tn vbn vcm clkp clkn vco_buf" "c_clkp clkp 0 50f" "c_clkn clkn 0 50f" \
+        "xdiv vdd_load 0 clkp clkn vbn rst d2p d2n cml_div2" "c_d2p d2p 0 20f" "c_d2n d2n 0 20f" ""
+
+    # The AAC starts near its settled state rather than from reset, which saves about
+    # 0.4 us of start-up; the kick starts the oscillation.
+    lappend lines "* start" ".ic v(xaac.vint)=$vint" \
+        "ikick 0 tp pwl(0 0 0.2n 0 0.25n 100u 0.5n 100u 0.55n 0)" ""
+
+    lappend lines ".option method=trap" ".tran 5p [format %.4g $tstop] 0 5p" \
+        ".control" "set num_threads=1" "run" "let vd = v(tp) - v(tn)" "let ictl = i(vctl)" \
+        "let vint = v(xaac.vint)" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        "wrdata tuning.txt vd v(vctrl) ictl vint" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Tuning run: the sweep of vctrl on one band gives the varactor's share of 1/f^2, the single
+# bits at vmid give the bank's, and a 50 mV step held over the bank part gives the varactor's
+# capacitance on vctrl. Each segment is {code vctrl dwell}.
+proc characterise::tuning_plan {} {
+    variable vmid
+    set sweepCode 16
+    set plan [list [list $sweepCode 0.80 60e-9] [list $sweepCode $vmid 25e-9]]
+    foreach code {0 1 2 4 8} {
+        lappend plan [list $code $vmid [expr {$code == 0 ? 30e-9 : 20e-9}]]
+    }
+    lappend plan [list $sweepCode 0.35 30e-9]
+    foreach v {0.475 0.6 0.725 0.85 0.975 1.1 1.225 1.35} {
+        lappend plan [list $sweepCode $v 16e-9]
+    }
+    return $plan
+}
+
+# rising tank edges, and segment start times
+proc characterise::tuning_read {file plan} {
+    set data [measure::read_columns $file {time vd v(vctrl) ictl vint}]
+    set times [dict get $data time]
+    dict set data edges [measure::crossings $times [dict get $data vd] 0 rise]
+    set starts {}
+    set t 0.0
+    foreach segment $plan {
+        lappend starts $t
+        set t [expr {$t + [lindex $segment 2]}]
+    }
+    dict set data starts $starts
+    return $data
+}
+
+# frequency over the last 5 ns of a segment
+proc characterise::segment_frequency {data plan index} {
+    set end [expr {[lindex [dict get $data starts] $index] + [lindex $plan $index 2]}]
+    return [kvco::frequency [dict get $data edges] [expr {$end - 5e-9}] $end]
+}
+
+# mean current out of the vctrl source over whole tank cycles inside [t1, t2]
+proc characterise::vctrl_current {data t1 t2} {
+    set edges [dict get $data edges]
+    set first {}
+    set last {}
+    foreach edge $edges {
+        if {$edge >= $t1 && $first eq ""} {
+            set first $edge
+        }
+        if {$edge <= $t2} {
+            set last $edge
+        }
+    }
+    if {$first eq "" || $last eq "" || $last <= $first} {
+        error "characterise: no whole tank cycle between $t1 and $t2"
+    }
+    return [list [measure::mean [dict get $data time] [dict get $data ictl] $first $last] $first $last]
+}
+
+# 1/f^2 = a(code) + b(vctrl): the bank and the varactor add their capacitance
+proc characterise::tuning_fit {data plan} {
+    variable vmid
+    set starts [dict get $data starts]
+
+    # bank at vmid, from the single bits
+    set inverse [dict create]
+    for {set index 1} {$index <= 6} {incr index} {
+        set code [lindex $plan $index 0]
+        dict set inverse $code [expr {1.0 / [segment_frequency $data $plan $index] ** 2}]
+    }
+    set a0 [dict get $inverse 0]
+    set bits {}
+    foreach code {1 2 4 8 16} {
+        lappend bits [expr {[dict get $inverse $code] - $a0}]
+    }
+    foreach step $bits {
+        if {$step <= 0} {
+            error "characterise: a bank bit raised the frequency (steps in 1/f^2: $bits)"
+        }
+    }
+
+    # varactor, from the sweep on one band, referred to its own value at vmid
+    set volts {}
+    set freqs {}
+    for {set index 7} {$index < [llength $plan]} {incr index} {
+        lappend volts [lindex $plan $index 1]
+        lappend freqs [segment_frequency $data $plan $index]
+    }
+    set sweepCode [lindex $plan 7 0]
+    set centre [lsearch -real $volts $vmid]
+    if {$centre < 0} {
+        error "characterise: the sweep has no point at $vmid V"
+    }
+    set share {}
+    foreach f $freqs {
+        lappend share [expr {1.0 / $f ** 2 - 1.0 / [lindex $freqs $centre] ** 2}]
+    }
+
+    # capacitance on vctrl: the 50 mV step's charge over the bank part, less the leakage
+    set stepAt [lindex $starts 1]
+    set holdEnd [lindex $starts 7]
+    lassign [vctrl_current $data [expr {$stepAt - 10e-9}] $stepAt] leak
+    lassign [vctrl_current $data $stepAt $holdEnd] current first last
+    set dv [expr {[lindex $plan 1 1] - [lindex $plan 0 1]}]
+    set cvar [expr {-($current - $leak) * ($last - $first) / $dv}]
+    if {$cvar <= 0} {
+        error "characterise: the vctrl step drew no charge (leakage $leak A, mean $current A)"
+    }
+
+    set vint [measure::value_at [dict get $data time] [dict get $data vint] [lindex [dict get $data time] end]]
+    return [dict create a0 $a0 bits $bits volts $volts share $share sweep_code $sweepCode \
+        sweep_freqs $freqs cvar $cvar leak $leak vint $vint]
+}
+
+# a(code) from the single bits
+proc characterise::bank_term {fit code} {
+    set a [dict get $fit a0]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set a [expr {$a + [lindex [dict get $fit bits] $bit]}]
+        }
+    }
+    return $a
+}
+
+proc characterise::band_curve {fit code} {
+    set a [bank_term $fit $code]
+    set freqs {}
+    foreach b [dict get $fit share] {
+        lappend freqs [expr {1.0 / sqrt($a + $b)}]
+    }
+    return $freqs
+}
+
+# every band that makes the target inside the window: {code vlock kvco}
+proc characterise::lock_points {fit} {
+    variable target
+    set result {}
+    for {set code 0} {$code < 32} {incr code} {
+        set point [kvco::lock_point [dict get $fit volts] [band_curve $fit $code] $target]
+        if {$point ne ""} {
+            lappend result [list $code {*}$point]
+        }
+    }
+    return $result
+}
+
+# Detector and pump with iref from the bias block, vcp held by the bench to read the charge
+# of each reference period. fb lags ref by 0, 0, +250 and -250 ps in periods 0 to 3, and
+# period 0 is left out while the detector starts. Each vcp is a fresh run from its own
+# operating point, because the pump's matching loop takes about 100 ns to follow a step.
+proc characterise::pump_deck {volts} {
+    set vdd [env SIGNOFF_VDD]
+    set leads {0 0 250e-12 -250e-12}
+    set ref {}
+    set fb {}
+    set k 0
+    foreach lead $leads {
+        set t [expr {2e-9 + $k * 8e-9}]
+        foreach {wave shift} [list ref 0 fb $lead] {
+            set rise [expr {$t + $shift}]
+            set fall [expr {$rise + 4e-9}]
+            lappend $wave [format %.5g [expr {$rise - 50e-12}]] $vdd [format %.5g [expr {$rise + 50e-12}]] 0 \
+                [format %.5g [expr {$fall - 50e-12}]] 0 [format %.5g [expr {$fall + 50e-12}]] $vdd
+        }
+        incr k
+    }
+    set lines [list "* pump: charge against phase error at [env SIGNOFF_CORNER]" \
+        ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" \
+        [kit_cells {sky130_fd_sc_hd__inv_2}] "" \
+        "vdd vdd 0 $vdd" "vbench vbench 0 $vdd" "" \
+        "* bias block, enabled through a kit inverter" \
+        "ven en_in 0 0" "xi_en en_in 0 0 vbench vbench en sky130_fd_sc_hd__inv_2" \
+        "xbias vdd 0 en iref vref vbn vcm vbv vmid bias" "" \
+        "* reference and feedback, inverted sources through kit inverters" \
+        "vrefin refin 0 pwl(0 $vdd [join $ref { }])" \
+        "vfbin fbin 0 pwl(0 $vdd [join $fb { }])" \
+        "xiref refin 0 0 vbench vbench ref sky130_fd_sc_hd__inv_2" \
+        "xifb fbin 0 0 vbench vbench fb sky130_fd_sc_hd__inv_2" "" \
+        "xpfd vdd 0 ref fb en up upb dn dnb pfd" \
+        "xcp vdd 0 up upb dn dnb iref en vcp cp" \
+        "vhold vcp 0 [lindex $volts 0]" "" ".control" "set num_threads=1"]
+    foreach vcp $volts {
+        set key [string map {. p} $vcp]
+        lappend lines "alter vhold dc = $vcp" "tran 10p 32n"
+        for {set k 1} {$k < 4} {incr k} {
+            lappend lines "meas tran q${k}_$key integ i(vhold) from=[expr {8 * $k}]n to=[expr {8 * $k + 8}]n" \
+                "echo \"q${k}_$key = \$&q${k}_$key\""
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# {vcp up down zero}: gains in A and the charge at zero phase error in C
+proc characterise::pump_fit {volts log} {
+    set result {}
+    foreach vcp $volts {
+        set key [string map {. p} $vcp]
+        set q [echoed $log [lmap k {1 2 3} {string cat q$k _ $key}]]
+        set zero [dict get $q q1_$key]
+        set up [expr {([dict get $q q2_$key] - $zero) / 250e-12}]
+        set down [expr {($zero - [dict get $q q3_$key]) / 250e-12}]
+        if {$up <= 0 || $down <= 0} {
+            error "characterise: pump gain at vcp $vcp is not positive (up $up A, down $down A)"
+        }
+        lappend result [list $vcp $up $down $zero]
+    }
+    return $result
+}
+
+# pump figures at vcp by linear interpolation between the bench's points
+proc characterise::pump_at {pump vcp} {
+    set v [expr {min(max($vcp, [lindex $pump 0 0]), [lindex $pump end 0])}]
+    foreach lower [lrange $pump 0 end-1] upper [lrange $pump 1 end] {
+        if {$v <= [lindex $upper 0]} {
+            set w [expr {($v - [lindex $lower 0]) / ([lindex $upper 0] - [lindex $lower 0])}]
+            set out {}
+            foreach x [lrange $lower 1 end] y [lrange $upper 1 end] {
+                lappend out [expr {$x + $w * ($y - $x)}]
+            }
+            return $out
+        }
+    }
+}
+
+# Filter values at the corner from the filter block itself: R3 from a DC current with vctrl
+# grounded, R1, C1 and C2 from the AC response at 2 MHz, and C3 from a second copy left open.
+proc characterise::filter_deck {} {
+    set lines [list "* filter: element values at [env SIGNOFF_CORNER]" \
+        ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" "" \
+        "iin 0 vcp dc 1u ac 1" "xlpf vcp vctrl 0 lpf" "vshort vctrl 0 0" "" \
+        "iin2 0 vcp2 dc 0 ac 1" "xlpf2 vcp2 vctrl2 0 lpf" "rdc2 vcp2 0 1e12" "" \
+        ".control" "set num_threads=1" "op" "let r3 = v(vcp) / 1u" "echo \"r3 = \$&r3\"" \
+        "ac lin 1 2e6 2e6"]
+    foreach {name expression} {vr {real(v(vcp))} vi {imag(v(vcp))} zr {real(v(xlpf.zr))} zi {imag(v(xlpf.zr))}
+                               ar {real(v(vcp2))} ai {imag(v(vcp2))} wr {real(v(vctrl2))} wi {imag(v(vctrl2))}} {
+        lappend lines "let $name = $expression" "echo \"$name = \$&$name\""
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc characterise::filter_fit {log} {
+    set d [echoed $log {r3 vr vi zr zi ar ai wr wi}]
+    dict with d {}
+    set w [expr {2 * acos(-1) * 2e6}]
+
+    # (V - Z) / Z = j w R1 C1
+    set den [expr {$zr * $zr + $zi * $zi}]
+    set ratioIm [expr {(($vi - $zi) * $zr - ($vr - $zr) * $zi) / $den}]
+    set r1c1 [expr {$ratioIm / $w}]
+
+    # 1 - V/R3 = C2 (j w V) + (V - Z)/R1, real and imaginary parts
+    set ar_ [expr {1 - $vr / $r3}]
+    set ai_ [expr {-$vi / $r3}]
+    set m11 [expr {-$w * $vi}]
+    set m12 [expr {$vr - $zr}]
+    set m21 [expr {$w * $vr}]
+    set m22 [expr {$vi - $zi}]
+    set det [expr {$m11 * $m22 - $m12 * $m21}]
+    set c2 [expr {($ar_ * $m22 - $m12 * $ai_) / $det}]
+    set g1 [expr {($m11 * $ai_ - $ar_ * $m21) / $det}]
+    set r1 [expr {1.0 / $g1}]
+    set c1 [expr {$r1c1 / $r1}]
+
+    # (V2 - W) / W = j w R3 C3
+    set den [expr {$wr * $wr + $wi * $wi}]
+    set ratioIm [expr {(($ai - $wi) * $wr - ($ar - $wr) * $wi) / $den}]
+    set c3 [expr {$ratioIm / $w / $r3}]
+
+    foreach {name value} [list r1 $r1 c1 $c1 c2 $c2 r3 $r3 c3 $c3] {
+        if {$value <= 0} {
+            error "characterise: filter $name came out as $value"
+        }
+    }
+    return [dict create r1 $r1 c1 $c1 c2 $c2 r3 $r3 c3 $c3]
+}
+
+# crossover and margin of one band from the loop equations (model/budget.py)
+proc characterise::crossover {filter icp kvco cvar} {
+    variable root
+    set command [list python3 [file join $root model budget.py] --kvco $kvco --icp $icp \
+        --cvar $cvar --spread 0 --fixed-icp]
+    foreach name {r1 c1 c2 r3 c3} {
+        lappend command --$name [dict get $filter $name]
+    }
+    set text [exec {*}$command]
+    set values [echoed $text {bw_min_mhz pm_min_deg}]
+    return [list [dict get $values bw_min_mhz] [dict get $values pm_min_deg]]
+}
+
+# least-squares polynomial without a constant term: y = p1 x + ... + pm x^m
+proc characterise::polyfit {xs ys order} {
+    set size $order
+    set matrix {}
+    for {set r 1} {$r <= $size} {incr r} {
+        set row {}
+        for {set c 1} {$c <= $size} {incr c} {
+            set sum 0.0
+            foreach x $xs {
+                set sum [expr {$sum + $x ** ($r + $c)}]
+            }
+            lappend row $sum
+        }
+        set sum 0.0
+        foreach x $xs y $ys {
+            set sum [expr {$sum + $y * $x ** $r}]
+        }
+        lappend row $sum
+        lappend matrix $row
+    }
+
+    # Gauss-Jordan with partial pivoting
+    for {set c 0} {$c < $size} {incr c} {
+        set pivot $c
+        for {set r $c} {$r < $size} {incr r} {
+            if {abs([lindex $matrix $r $c]) > abs([lindex $matrix $pivot $c])} {
+                set pivot $r
+            }
+        }
+        if {abs([lindex $matrix $pivot $c]) < 1e-300} {
+            error "characterise: the polynomial fit is singular"
+        }
+        set swap [lindex $matrix $c]
+        lset matrix $c [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        set lead [lindex $matrix $c $c]
+        lset matrix $c [lmap value [lindex $matrix $c] {expr {$value / $lead}}]
+        for {set r 0} {$r < $size} {incr r} {
+            if {$r == $c} {
+                continue
+            }
+            set factor [lindex $matrix $r $c]
+            lset matrix $r [lmap a [lindex $matrix $r] b [lindex $matrix $c] {expr {$a - $factor * $b}}]
+        }
+    }
+    return [lmap row $matrix {lindex $row end}]
+}
+
+# fitted table of the corner from the block benches
+proc characterise::fit_loop {} {
+    variable vmid
+    variable vlow
+    variable vhigh
+    set dir [env SIGNOFF_DIR]
+
+    set plan [tuning_plan]
+    simulate [oscillator_deck "tuning: oscillator at [env SIGNOFF_CORNER]" $plan 0.47] tuning
+    set tuning [tuning_fit [tuning_read [file join $dir tuning.txt] $plan] $plan]
+
+    # the varactor's share in 1/GHz^2 as a quartic about vmid
+    set xs [lmap v [dict get $tuning volts] {expr {$v - $vmid}}]
+    set ys [lmap b [dict get $tuning share] {expr {$b * 1e18}}]
+    set poly [polyfit $xs $ys 4]
+    set worst 0.0
+    foreach x $xs y $ys f [dict get $tuning sweep_freqs] {
+        lassign $poly p1 p2 p3 p4
+        set model [expr {$x * ($p1 + $x * ($p2 + $x * ($p3 + $x * $p4)))}]
+        set error [expr {abs($model - $y) * 1e-18 * $f ** 3 / 2}]
+        set worst [expr {max($worst, $error)}]
+    }
+
+    set volts {0.35 0.85 1.35}
+    set pump [pump_fit $volts [simulate [pump_deck $volts] pump]]
+    set filter [filter_fit [simulate [filter_deck] filter]]
+
+    set fit [dict create corner [env SIGNOFF_CORNER] vdd [env SIGNOFF_VDD] temp [env SIGNOFF_TEMP] \
+        a0 [expr {[dict get $tuning a0] * 1e18}] \
+        bits [lmap d [dict get $tuning bits] {expr {$d * 1e18}}] \
+        vc $vmid poly $poly vlo $vlow vhi $vhigh \
+        volts [dict get $tuning volts] share $ys pump $pump filter $filter \
+        cvar [dict get $tuning cvar] leak [dict get $tuning leak]]
+    dict set fit bands [lock_points $tuning]
+    dict set fit fit_error_hz $worst
+    dict set fit vint [dict get $tuning vint]
+    return $fit
+}
+
+# bandwidth and margin of every band that makes the target inside the window
+proc characterise::loop_figures {fit} {
+    set filter [dict create {*}[dict get $fit filter]]
+    set rows {}
+    foreach band [dict get $fit bands] {
+        lassign $band code vlock kvco
+        lassign [pump_at [dict get $fit pump] $vlock] up down
+        set icp [expr {($up + $down) / 2}]
+        lassign [crossover $filter $icp $kvco [dict get $fit cvar]] bw pm
+        lappend rows [list $code $vlock $kvco $icp $bw $pm]
+        puts stderr [format "characterise: band %2d locks at %.3f V, Kvco %.1f MHz/V, Icp %.1f uA, fc %.3f MHz, PM %.1f deg" \
+            $code $vlock [expr {$kvco / 1e6}] [expr {$icp * 1e6}] $bw $pm]
+    }
+    if {[llength $rows] == 0} {
+        error "characterise: no band makes 4.0 GHz inside the window"
+    }
+    return $rows
+}
+
+proc characterise::compile_model {} {
+    variable root
+    set osdi [file join [env SIGNOFF_DIR] vco.osdi]
+    if {[catch {exec openvaf [file join $root model vco.va] -o $osdi 2>@1} message]} {
+        error "characterise: openvaf failed on model/vco.va: $message"
+    }
+    return $osdi
+}
+
+# band whose lock point lies nearest vmid, as the window check leaves it
+proc characterise::middle_band {fit} {
+    variable vmid
+    set best {}
+    foreach band [dict get $fit bands] {
+        if {$best eq "" || abs([lindex $band 1] - $vmid) < abs([lindex $best 1] - $vmid)} {
+            set best $band
+        }
+    }
+    return $best
+}
+
+# held band from a 1 ns phase error: settling to 20 ps and the last ten errors
+proc characterise::model_lock {fit osdi band vlock tstop} {
+    set dir [env SIGNOFF_DIR]
+    set opts [dict create title "model lock at [dict get $fit corner], band $band" tstop $tstop \
+        maxstep 20e-12 osdi $osdi band $band phase 1e-9 vctrl $vlock \
+        save {v(dphase) v(trun) v(vctrl)} \
+        after [list "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
+                   "wrdata model_lock.txt v(dphase) v(trun) v(vctrl)"]]
+    simulate [model::deck $fit $opts] model_lock
+    set data [measure::read_columns [file join $dir model_lock.txt] {time v(dphase) v(trun) v(vctrl)}]
+    set errors [model::phase_errors [dict get $data time] [dict get $data v(dphase)] [dict get $data v(trun)] 2e-9]
+    return $errors
+}
+
+proc characterise::model_bench {} {
+    set dir [env SIGNOFF_DIR]
+    set fit [fit_loop]
+    model::write_fit [file join $dir fit.txt] $fit \
+        "model/characterise.tcl (bench model) at [env SIGNOFF_CORNER], [env SIGNOFF_VDD] V, [env SIGNOFF_TEMP] C"
+
+    set rows [loop_figures $fit]
+    set kvcos [lmap row $rows {lindex $row 2}]
+    set bws [lmap row $rows {lindex $row 4}]
+    set pms [lmap row $rows {lindex $row 5}]
+    puts [format "bands = %d" [llength $rows]]
+    puts [format "kvco_max_mhz_v = %.2f" [expr {[tcl::mathfunc::max {*}$kvcos] / 1e6}]]
+    puts [format "kvco_min_mhz_v = %.2f" [expr {[tcl::mathfunc::min {*}$kvcos] / 1e6}]]
+    puts [format "bw_min_mhz = %.4f" [tcl::mathfunc::min {*}$bws]]
+    puts [format "bw_max_mhz = %.4f" [tcl::mathfunc::max {*}$bws]]
+    puts [format "pm_min_deg = %.2f" [tcl::mathfunc::min {*}$pms]]
+    puts [format "cvar_pf = %.4f" [expr {[dict get $fit cvar] * 1e12}]]
+    puts [format "tuning_fit_err_mhz = %.3f" [expr {[dict get $fit fit_error_hz] / 1e6}]]
+
+    set osdi [compile_model]
+    lassign [middle_band $fit] band vlock
+    set errors [model_lock $fit $osdi $band $vlock 2e-6]
+    set times [lmap pair $errors {lindex $pair 0}]
+    set values [lmap pair $errors {lindex $pair 1}]
+    puts [format "model_settle_us = %.4f" [expr {[measure::settle_time $times $values 20e-12] * 1e6}]]
+    puts [format "model_phase_err_ps = %.3f" [expr {[measure::worst_abs [lrange $values end-9 end]] * 1e12}]]
+}
+
+proc characterise::main {bench} {
+    switch -- $bench {
+        model {model_bench}
+        default {error "characterise: unknown bench \"$bench\"; use model or agree"}
+    }
+}
+
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {characterise::main [lindex $argv 0]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
