@@ -595,6 +595,63 @@ proc characterise::model_lock {fit osdi band vlock tstop} {
     return $errors
 }
 
+# Logic from rtl/ compiled for d_cosim, or "" when the logic is not in the tree
+proc characterise::compile_logic {} {
+    variable root
+    set sources {}
+    foreach name {pll_pkg synchroniser reset_sync fcount band_search lockdet seq regs pll_logic} {
+        lappend sources [file join $root rtl $name.sv]
+    }
+    lappend sources [file join $root bench logic_cosim.sv]
+    foreach file $sources {
+        if {![file isfile $file]} {
+            return ""
+        }
+    }
+    set image [file join [env SIGNOFF_DIR] logic_cosim]
+    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
+        error "characterise: iverilog failed on the logic: $message"
+    }
+    return $image
+}
+
+# Cold start with the logic: pll_en and rst_n rise at 0.1 us; time from there until the phase
+# error stays within 20 ps, and the time of the lock flag
+proc characterise::cold_lock {fit osdi image tstop} {
+    set dir [env SIGNOFF_DIR]
+    set ten 0.1e-6
+    set inputs {d_clk_ctl d_fb2 d_rst_n d_pll_en d_zero d_late d_high d_low d_zero
+                d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero}
+    set outputs {d_run d_pump_en d_preset d_hold d_window_en d_band4 d_band3 d_band2 d_band1 d_band0
+                 d_trim1 d_trim0 d_lock d_cal_fail d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0}
+    set logic [dict create vvp $image inputs $inputs outputs $outputs \
+        stimuli [list "aflags \[d_lock d_cal_fail\] \[locka calfaila\] bridge_out"]]
+    set opts [dict create title "cold lock at [dict get $fit corner]" tstop $tstop maxstep 100e-12 tstep 1e-9 \
+        osdi $osdi band logic logic $logic t_en $ten vctrl 0.85 \
+        save {v(dphase) v(trun) v(vctrl) v(locka) v(calfaila) v(ba0) v(ba1) v(ba2) v(ba3) v(ba4)} \
+        after [list "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "linearize" \
+                   "wrdata cold.txt v(dphase) v(trun) v(vctrl) v(locka) v(calfaila) v(ba0) v(ba1) v(ba2) v(ba3) v(ba4)"]]
+    simulate [model::deck $fit $opts] cold
+    set data [measure::read_columns [file join $dir cold.txt] \
+        {time v(dphase) v(trun) v(vctrl) v(locka) v(calfaila) v(ba0) v(ba1) v(ba2) v(ba3) v(ba4)}]
+    set times [dict get $data time]
+    set errors [model::phase_errors $times [dict get $data v(dphase)] [dict get $data v(trun)] $ten]
+    set edges [lmap pair $errors {lindex $pair 0}]
+    set values [lmap pair $errors {lindex $pair 1}]
+    set settled [measure::settle_time $edges $values 20e-12]
+    set band 0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {[lindex [dict get $data v(ba$bit)] end] > 0.5} {
+            incr band [expr {1 << $bit}]
+        }
+    }
+    set lockAt [measure::crossings $times [dict get $data v(locka)] 0.5 rise]
+    return [dict create cold_lock [expr {$settled - $ten}] band $band \
+        lock_flag [expr {[llength $lockAt] ? [lindex $lockAt 0] - $ten : -1}] \
+        cal_fail [expr {[lindex [dict get $data v(calfaila)] end] > 0.5}] \
+        vctrl [lindex [dict get $data v(vctrl)] end] last_error [lindex $values end]]
+}
+
 proc characterise::model_bench {} {
     set dir [env SIGNOFF_DIR]
     set fit [fit_loop]
@@ -623,9 +680,149 @@ proc characterise::model_bench {} {
     puts [format "model_phase_err_ps = %.3f" [expr {[measure::worst_abs [lrange $values end-9 end]] * 1e12}]]
 }
 
+# Step figures of a phase error sequence {{t e} ...} from its first edge: the time and size
+# of the overshoot past zero, and the settling time into 10 % of the first error
+proc characterise::step_figures {errors} {
+    if {[llength $errors] < 4} {
+        error "characterise: [llength $errors] phase errors, too few for a step response"
+    }
+    lassign [lindex $errors 0] t0 e0
+    if {$e0 == 0} {
+        error "characterise: the step starts with no phase error"
+    }
+    set sign [expr {$e0 > 0 ? 1 : -1}]
+    set crossed 0
+    set peak 0.0
+    set peakTime {}
+    set settle {}
+    foreach pair $errors {
+        lassign $pair t e
+        if {$sign * $e < 0} {
+            set crossed 1
+        }
+        if {$crossed && -$sign * $e > $peak} {
+            set peak [expr {-$sign * $e}]
+            set peakTime [expr {$t - $t0}]
+        }
+        if {abs($e) > 0.1 * abs($e0)} {
+            set settle {}
+        } elseif {$settle eq ""} {
+            set settle [expr {$t - $t0}]
+        }
+    }
+    if {$peakTime eq ""} {
+        error "characterise: the phase error never crosses zero"
+    }
+    if {$settle eq ""} {
+        error "characterise: the phase error is still outside 10 % of the step at the end"
+    }
+    return [dict create peak_time $peakTime overshoot [expr {$peak / abs($e0)}] settle $settle]
+}
+
+# Model of one band from a short oscillator run at the preset: 1/f^2 through three vctrl
+# points 50 mV apart, the bank folded into a0
+proc characterise::band_fit {code vctrl vaac} {
+    variable target
+    set dir [env SIGNOFF_DIR]
+    set plan [list [list $code [expr {$vctrl - 0.05}] 50e-9] [list $code $vctrl 40e-9] \
+        [list $code [expr {$vctrl + 0.05}] 16e-9]]
+    simulate [oscillator_deck "band: oscillator at [env SIGNOFF_CORNER], band $code" $plan $vaac] band
+    set data [tuning_read [file join $dir tuning.txt] $plan]
+    set volts {}
+    set freqs {}
+    for {set index 0} {$index < 3} {incr index} {
+        lappend volts [lindex $plan $index 1]
+        lappend freqs [segment_frequency $data $plan $index]
+    }
+
+    # varactor charge of the middle step over its whole dwell, less the leakage before it
+    set starts [dict get $data starts]
+    lassign [vctrl_current $data [expr {[lindex $starts 1] - 10e-9}] [lindex $starts 1]] leak
+    lassign [vctrl_current $data [lindex $starts 1] [lindex $starts 2]] current first last
+    set cvar [expr {-($current - $leak) * ($last - $first) / 0.05}]
+
+    set inverse [lmap f $freqs {expr {1e18 / $f ** 2}}]
+    lassign [kvco::quadratic $volts $inverse $vctrl 3] c0 c1 c2
+    set kvco [kvco::local_slope $volts $freqs $vctrl]
+    puts stderr [format "characterise: band %d at %.3f V makes %.4f GHz, Kvco %.1f MHz/V, %.3f pF on vctrl" \
+        $code $vctrl [expr {[lindex $freqs 1] / 1e9}] [expr {$kvco / 1e6}] [expr {$cvar * 1e12}]]
+    return [dict create a0 $c0 bits {0 0 0 0 0} vc $vctrl poly [list $c1 $c2 0 0] \
+        vlo [expr {$vctrl - 0.3}] vhi [expr {$vctrl + 0.3}] volts $volts share $inverse \
+        cvar $cvar leak $leak kvco $kvco freqs $freqs]
+}
+
+# Whole transistor loop and the model of its band on the same phase step from lock
+proc characterise::agree_bench {} {
+    variable root
+    source [file join $root bench loop.tcl]
+    set dir [env SIGNOFF_DIR]
+    set corner [env SIGNOFF_CORNER]
+    set vdd [env SIGNOFF_VDD]
+    set preset [loop::preset $corner]
+    set code [dict get $preset code]
+    set vctrl [dict get $preset vctrl]
+    set tstop 0.4e-6
+
+    # model of the band
+    set fit [band_fit $code $vctrl [dict get $preset vaac]]
+    set pump [pump_fit [list $vctrl] [simulate [pump_deck [list $vctrl]] pump]]
+    set filter [filter_fit [simulate [filter_deck] filter]]
+    dict set fit pump [concat [list [lreplace [lindex $pump 0] 0 0 0.0]] $pump [list [lreplace [lindex $pump 0] 0 0 2.0]]]
+    dict set fit filter $filter
+    dict set fit corner $corner
+    dict set fit vdd $vdd
+    dict set fit temp [env SIGNOFF_TEMP]
+    dict set fit bands [list [list $code $vctrl [dict get $fit kvco]]]
+    model::write_fit [file join $dir fit_band.txt] $fit \
+        "model/characterise.tcl (bench agree) at $corner, band $code"
+
+    # transistors: dividers released at 6 ns, pump on at 14 ns, fb 1 ns late from then on
+    set opts [dict create title "agree: whole transistor loop at $corner" \
+        tstop $tstop tstart 0 tstep 10e-12 maxstep 5e-12 t_run 6e-9 t_pump 14e-9 shift_at 15e-9 \
+        shift [loop::offset 1e-9] save {v(ref_clk) v(xpll.fb)} \
+        after [list "let ref = v(ref_clk)" "let fb = v(xpll.fb)" "linearize ref fb" "wrdata loop.txt ref fb"]]
+    set started [clock milliseconds]
+    loop::simulate [loop::deck $opts] loop
+    puts stderr [format "characterise: transistor loop took %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set data [measure::read_columns [file join $dir loop.txt] {time ref fb}]
+    lassign [measure::paired_errors $data [expr {$vdd / 2.0}]] refEdges errors
+    set transistor {}
+    foreach t $refEdges e $errors {
+        if {$t > 18e-9} {
+            lappend transistor [list $t $e]
+        }
+    }
+
+    # model from the transistors' first error after the pump starts
+    lassign [lindex $transistor 0] tFirst eFirst
+    set opts [dict create title "agree: model at $corner, band $code" tstop [expr {$tstop - $tFirst + 2e-9}] \
+        maxstep 20e-12 osdi [compile_model] band 0 phase $eFirst vctrl $vctrl save {v(dphase) v(trun)} \
+        after [list "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "wrdata model_step.txt v(dphase) v(trun)"]]
+    simulate [model::deck $fit $opts] model_step
+    set data [measure::read_columns [file join $dir model_step.txt] {time v(dphase) v(trun)}]
+    set model [model::phase_errors [dict get $data time] [dict get $data v(dphase)] [dict get $data v(trun)] 0]
+
+    set figures {}
+    foreach name {transistor model} {
+        set f [step_figures [set $name]]
+        lappend figures $f
+        puts [format "${name}_peak_ns = %.2f" [expr {[dict get $f peak_time] * 1e9}]]
+        puts [format "${name}_overshoot_pct = %.2f" [expr {[dict get $f overshoot] * 100}]]
+        puts [format "${name}_settle_ns = %.2f" [expr {[dict get $f settle] * 1e9}]]
+    }
+    lassign $figures t m
+    set worst 0.0
+    foreach key {peak_time overshoot settle} {
+        set error [expr {100.0 * abs([dict get $m $key] - [dict get $t $key]) / [dict get $t $key]}]
+        set worst [expr {max($worst, $error)}]
+    }
+    puts [format "step_err_pct = %.2f" $worst]
+}
+
 proc characterise::main {bench} {
     switch -- $bench {
         model {model_bench}
+        agree {agree_bench}
         default {error "characterise: unknown bench \"$bench\"; use model or agree"}
     }
 }

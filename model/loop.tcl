@@ -90,11 +90,13 @@ proc model::pump_pwl {fit column} {
 }
 
 # Behavioural loop around the fitted oscillator. Options:
-#   title, tstop, maxstep, osdi (compiled model/vco.va)
+#   title, tstop, maxstep, tstep (print step, 10 ps unless given), osdi (compiled model/vco.va)
 #   band         held band code, or "logic" for the SystemVerilog logic through d_cosim
-#   logic        with band logic: dict of vvp (compiled pll_logic), inputs and outputs (digital
-#                net names in the order of the module's input and output vectors), and
-#                stimuli (extra deck lines, for example register writes)
+#   logic        with band logic: dict of vvp (compiled logic for d_cosim), inputs and outputs
+#                (digital net names in the order of its input and output vectors) and stimuli
+#                (more deck lines, for example register writes). The deck drives d_clk_ctl,
+#                d_fb2, d_rst_n, d_pll_en, d_late, d_high, d_low, d_one and d_zero, and reads
+#                d_band0-d_band4, d_pump_en, d_preset and d_run.
 #   phase        fb lag at the start in seconds (held band)
 #   vctrl        filter state at the start
 #   t_en         pll_en and rst_n rise here (logic)
@@ -140,8 +142,8 @@ proc model::deck {fit opts} {
         ".model gate_or d_or(rise_delay=10p fall_delay=10p)" \
         ".model gate_inv d_inverter(rise_delay=10p fall_delay=10p)" \
         ".model sample_delay d_buffer(rise_delay=[expr {$reset_pulse + 100e-12}] fall_delay=[expr {$reset_pulse + 100e-12}])" \
-        ".model high d_pullup(load=0)" \
-        "ahigh d_one high" \
+        ".model high d_pullup(load=0)" ".model low d_pulldown(load=0)" \
+        "ahigh d_one high" "alow d_zero low" \
         "abridge \[ref fb\] \[d_ref d_fb\] bridge_in" \
         "aup d_one d_ref NULL d_rst d_up NULL flop" \
         "adn d_one d_fb NULL d_rst d_dn NULL flop" \
@@ -207,7 +209,7 @@ proc model::deck {fit opts} {
     # at a ref edge the divided phase (t - trun) fref + dphase is whole when fb is on time
     set phase [expr {$band eq "logic" ? 0 : -([dict get $opts phase] + $tref0) / $period}]
     lappend lines ".ic v(vctrl)=$vctrl v(vcp)=$vctrl v(zr)=$vctrl v(dphase)=$phase v(trun)=0" \
-        ".tran 10p [dict get $opts tstop] 0 [dict get $opts maxstep]" \
+        ".tran [expr {[dict exists $opts tstep] ? [dict get $opts tstep] : 10e-12}] [dict get $opts tstop] 0 [dict get $opts maxstep]" \
         ".control" "pre_osdi [dict get $opts osdi]" "set num_threads=1" \
         "save [join [dict get $opts save] { }]" "run" \
         {*}[dict get $opts after] "quit" ".endc" ".end"
