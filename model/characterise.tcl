@@ -170,9 +170,9 @@ proc characterise::oscillator_deck {title segments vint} {
 proc characterise::tuning_plan {} {
     variable vmid
     set sweepCode 16
-    set plan [list [list $sweepCode 0.80 60e-9] [list $sweepCode $vmid 25e-9]]
+    set plan [list [list $sweepCode 0.80 50e-9] [list $sweepCode $vmid 25e-9]]
     foreach code {0 1 2 4 8} {
-        lappend plan [list $code $vmid [expr {$code == 0 ? 30e-9 : 20e-9}]]
+        lappend plan [list $code $vmid [expr {$code == 0 ? 24e-9 : 16e-9}]]
     }
     lappend plan [list $sweepCode 0.35 30e-9]
     foreach v {0.475 0.6 0.725 0.85 0.975 1.1 1.225 1.35} {
@@ -310,12 +310,11 @@ proc characterise::lock_points {fit} {
 }
 
 # Detector and pump with iref from the bias block, vcp held by the bench to read the charge
-# of each reference period. fb lags ref by 0, 0, +250 and -250 ps in periods 0 to 3, and
-# period 0 is left out while the detector starts. Each vcp is a fresh run from its own
+# of each reference period. fb lags ref by 0, +250 and -250 ps in periods 0 to 2. Each vcp is a fresh run from its own
 # operating point, because the pump's matching loop takes about 100 ns to follow a step.
 proc characterise::pump_deck {volts} {
     set vdd [env SIGNOFF_VDD]
-    set leads {0 0 250e-12 -250e-12}
+    set leads {0 250e-12 -250e-12}
     set ref {}
     set fb {}
     set k 0
@@ -346,8 +345,8 @@ proc characterise::pump_deck {volts} {
         "vhold vcp 0 [lindex $volts 0]" "" ".control" "set num_threads=1"]
     foreach vcp $volts {
         set key [string map {. p} $vcp]
-        lappend lines "alter vhold dc = $vcp" "tran 10p 32n"
-        for {set k 1} {$k < 4} {incr k} {
+        lappend lines "alter vhold dc = $vcp" "tran 10p 24n"
+        for {set k 0} {$k < 3} {incr k} {
             lappend lines "meas tran q${k}_$key integ i(vhold) from=[expr {8 * $k}]n to=[expr {8 * $k + 8}]n" \
                 "echo \"q${k}_$key = \$&q${k}_$key\""
         }
@@ -361,10 +360,10 @@ proc characterise::pump_fit {volts log} {
     set result {}
     foreach vcp $volts {
         set key [string map {. p} $vcp]
-        set q [echoed $log [lmap k {1 2 3} {string cat q$k _ $key}]]
-        set zero [dict get $q q1_$key]
-        set up [expr {([dict get $q q2_$key] - $zero) / 250e-12}]
-        set down [expr {($zero - [dict get $q q3_$key]) / 250e-12}]
+        set q [echoed $log [lmap k {0 1 2} {string cat q$k _ $key}]]
+        set zero [dict get $q q0_$key]
+        set up [expr {([dict get $q q1_$key] - $zero) / 250e-12}]
+        set down [expr {($zero - [dict get $q q2_$key]) / 250e-12}]
         if {$up <= 0 || $down <= 0} {
             error "characterise: pump gain at vcp $vcp is not positive (up $up A, down $down A)"
         }
@@ -678,6 +677,18 @@ proc characterise::model_bench {} {
     set values [lmap pair $errors {lindex $pair 1}]
     puts [format "model_settle_us = %.4f" [expr {[measure::settle_time $times $values 20e-12] * 1e6}]]
     puts [format "model_phase_err_ps = %.3f" [expr {[measure::worst_abs [lrange $values end-9 end]] * 1e12}]]
+
+    # cold start through the band search needs the logic
+    set image [compile_logic]
+    if {$image eq ""} {
+        puts stderr "characterise: rtl/ or bench/logic_cosim.sv is missing, so there is no cold lock figure"
+        return
+    }
+    set cold [cold_lock $fit $osdi $image 32e-6]
+    puts [format "cold_lock_us = %.3f" [expr {[dict get $cold cold_lock] * 1e6}]]
+    puts [format "cold_band = %d" [dict get $cold band]]
+    puts [format "cold_lock_flag_us = %.3f" [expr {[dict get $cold lock_flag] * 1e6}]]
+    puts [format "cold_cal_fail = %d" [dict get $cold cal_fail]]
 }
 
 # Step figures of a phase error sequence {{t e} ...} from its first edge: the time and size
