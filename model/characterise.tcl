@@ -637,7 +637,10 @@ proc characterise::cold_lock {fit osdi image tstop} {
     set errors [model::phase_errors $times [dict get $data v(dphase)] [dict get $data v(trun)] $ten]
     set edges [lmap pair $errors {lindex $pair 0}]
     set values [lmap pair $errors {lindex $pair 1}]
-    set settled [measure::settle_time $edges $values 20e-12]
+    if {[catch {measure::settle_time $edges $values 20e-12} settled]} {
+        puts stderr "characterise: cold start not settled ($settled)"
+        set settled ""
+    }
     set band 0
     for {set bit 0} {$bit < 5} {incr bit} {
         if {[lindex [dict get $data v(ba$bit)] end] > 0.5} {
@@ -645,8 +648,8 @@ proc characterise::cold_lock {fit osdi image tstop} {
         }
     }
     set lockAt [measure::crossings $times [dict get $data v(locka)] 0.5 rise]
-    return [dict create cold_lock [expr {$settled - $ten}] band $band \
-        lock_flag [expr {[llength $lockAt] ? [lindex $lockAt 0] - $ten : -1}] \
+    return [dict create cold_lock [expr {$settled eq "" ? "" : $settled - $ten}] band $band \
+        lock_flag [expr {[llength $lockAt] ? [lindex $lockAt 0] - $ten : ""}] \
         cal_fail [expr {[lindex [dict get $data v(calfaila)] end] > 0.5}] \
         vctrl [lindex [dict get $data v(vctrl)] end] last_error [lindex $values end]]
 }
@@ -685,9 +688,13 @@ proc characterise::model_bench {} {
         return
     }
     set cold [cold_lock $fit $osdi $image 32e-6]
-    puts [format "cold_lock_us = %.3f" [expr {[dict get $cold cold_lock] * 1e6}]]
+    # a start that never settles, or never raises lock, leaves its figure out, so its row fails
+    foreach {key name} {cold_lock cold_lock_us lock_flag cold_lock_flag_us} {
+        if {[dict get $cold $key] ne ""} {
+            puts [format "$name = %.3f" [expr {[dict get $cold $key] * 1e6}]]
+        }
+    }
     puts [format "cold_band = %d" [dict get $cold band]]
-    puts [format "cold_lock_flag_us = %.3f" [expr {[dict get $cold lock_flag] * 1e6}]]
     puts [format "cold_cal_fail = %d" [dict get $cold cal_fail]]
 }
 
