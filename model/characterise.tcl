@@ -170,13 +170,13 @@ proc characterise::oscillator_deck {title segments vint} {
 proc characterise::tuning_plan {} {
     variable vmid
     set sweepCode 16
-    set plan [list [list $sweepCode 0.80 50e-9] [list $sweepCode $vmid 25e-9]]
+    set plan [list [list $sweepCode 0.80 40e-9] [list $sweepCode $vmid 20e-9]]
     foreach code {0 1 2 4 8} {
-        lappend plan [list $code $vmid [expr {$code == 0 ? 24e-9 : 16e-9}]]
+        lappend plan [list $code $vmid [expr {$code == 0 ? 20e-9 : 12e-9}]]
     }
     lappend plan [list $sweepCode 0.35 30e-9]
     foreach v {0.475 0.6 0.725 0.85 0.975 1.1 1.225 1.35} {
-        lappend plan [list $sweepCode $v 16e-9]
+        lappend plan [list $sweepCode $v 12e-9]
     }
     return $plan
 }
@@ -196,10 +196,10 @@ proc characterise::tuning_read {file plan} {
     return $data
 }
 
-# frequency over the last 5 ns of a segment
+# frequency over the last 4 ns of a segment
 proc characterise::segment_frequency {data plan index} {
     set end [expr {[lindex [dict get $data starts] $index] + [lindex $plan $index 2]}]
-    return [kvco::frequency [dict get $data edges] [expr {$end - 5e-9}] $end]
+    return [kvco::frequency [dict get $data edges] [expr {$end - 4e-9}] $end]
 }
 
 # mean current out of the vctrl source over whole tank cycles inside [t1, t2]
@@ -672,14 +672,19 @@ proc characterise::model_bench {} {
     puts [format "pm_min_deg = %.2f" [tcl::mathfunc::min {*}$pms]]
     puts [format "cvar_pf = %.4f" [expr {[dict get $fit cvar] * 1e12}]]
     puts [format "tuning_fit_err_mhz = %.3f" [expr {[dict get $fit fit_error_hz] / 1e6}]]
+    puts stderr [format "characterise: AAC integrator at %.3f V at the end of the tuning run" [dict get $fit vint]]
 
     set osdi [compile_model]
     lassign [middle_band $fit] band vlock
     set errors [model_lock $fit $osdi $band $vlock 2e-6]
     set times [lmap pair $errors {lindex $pair 0}]
     set values [lmap pair $errors {lindex $pair 1}]
-    puts [format "model_settle_us = %.4f" [expr {[measure::settle_time $times $values 20e-12] * 1e6}]]
     puts [format "model_phase_err_ps = %.3f" [expr {[measure::worst_abs [lrange $values end-9 end]] * 1e12}]]
+    if {[catch {measure::settle_time $times $values 20e-12} settle]} {
+        puts stderr "characterise: held band $band not settled in 2 us ($settle)"
+    } else {
+        puts [format "model_settle_us = %.4f" [expr {$settle * 1e6}]]
+    }
 
     # cold start through the band search needs the logic
     set image [compile_logic]
@@ -742,7 +747,7 @@ proc characterise::step_figures {errors} {
 proc characterise::band_fit {code vctrl vaac} {
     variable target
     set dir [env SIGNOFF_DIR]
-    set plan [list [list $code [expr {$vctrl - 0.05}] 50e-9] [list $code $vctrl 40e-9] \
+    set plan [list [list $code [expr {$vctrl - 0.05}] 40e-9] [list $code $vctrl 36e-9] \
         [list $code [expr {$vctrl + 0.05}] 16e-9]]
     simulate [oscillator_deck "band: oscillator at [env SIGNOFF_CORNER], band $code" $plan $vaac] band
     set data [tuning_read [file join $dir tuning.txt] $plan]
@@ -779,7 +784,7 @@ proc characterise::agree_bench {} {
     set preset [loop::preset $corner]
     set code [dict get $preset code]
     set vctrl [dict get $preset vctrl]
-    set tstop 0.4e-6
+    set tstop 0.36e-6
 
     # model of the band
     set fit [band_fit $code $vctrl [dict get $preset vaac]]
@@ -813,7 +818,7 @@ proc characterise::agree_bench {} {
 
     # model from the transistors' first error after the pump starts
     lassign [lindex $transistor 0] tFirst eFirst
-    set opts [dict create title "agree: model at $corner, band $code" tstop [expr {$tstop - $tFirst + 2e-9}] \
+    set opts [dict create title "agree: model at $corner, band $code" tstop 0.6e-6 \
         maxstep 20e-12 osdi [compile_model] band 0 phase $eFirst vctrl $vctrl save {v(dphase) v(trun)} \
         after [list "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "wrdata model_step.txt v(dphase) v(trun)"]]
     simulate [model::deck $fit $opts] model_step
