@@ -743,12 +743,13 @@ proc characterise::step_figures {errors} {
 }
 
 # Model of one band from a short oscillator run at the preset: 1/f^2 through three vctrl
-# points 50 mV apart, the bank folded into a0
+# points 50 mV apart, the bank folded into a0. The middle point is held 60 ns, because the
+# varactor keeps drawing charge for about 100 ns after a step.
 proc characterise::band_fit {code vctrl vaac} {
     variable target
     set dir [env SIGNOFF_DIR]
-    set plan [list [list $code [expr {$vctrl - 0.05}] 40e-9] [list $code $vctrl 36e-9] \
-        [list $code [expr {$vctrl + 0.05}] 16e-9]]
+    set plan [list [list $code [expr {$vctrl - 0.05}] 50e-9] [list $code $vctrl 60e-9] \
+        [list $code [expr {$vctrl + 0.05}] 30e-9]]
     simulate [oscillator_deck "band: oscillator at [env SIGNOFF_CORNER], band $code" $plan $vaac] band
     set data [tuning_read [file join $dir tuning.txt] $plan]
     set volts {}
@@ -777,7 +778,7 @@ proc characterise::band_fit {code vctrl vaac} {
 # Whole transistor loop and the model of its band on the same phase step from lock
 proc characterise::agree_bench {} {
     variable root
-    source [file join $root bench loop.tcl]
+    uplevel #0 [list source [file join $root bench loop.tcl]]
     set dir [env SIGNOFF_DIR]
     set corner [env SIGNOFF_CORNER]
     set vdd [env SIGNOFF_VDD]
