@@ -165,12 +165,13 @@ proc characterise::oscillator_deck {title segments vint} {
 }
 
 # Tuning run: the sweep of vctrl on one band gives the varactor's share of 1/f^2, the single
-# bits at vmid give the bank's, and a 50 mV step held over the bank part gives the varactor's
-# capacitance on vctrl. Each segment is {code vctrl dwell}.
+# bits at vmid give the bank's, and a 50 mV step held 60 ns gives the varactor's capacitance
+# on vctrl. No code changes during that hold, since the swing settling after a bank step moves
+# charge through the varactor wells. Each segment is {code vctrl dwell}.
 proc characterise::tuning_plan {} {
     variable vmid
     set sweepCode 16
-    set plan [list [list $sweepCode 0.80 40e-9] [list $sweepCode $vmid 20e-9]]
+    set plan [list [list $sweepCode 0.80 40e-9] [list $sweepCode $vmid 60e-9]]
     foreach code {0 1 2 4 8} {
         lappend plan [list $code $vmid [expr {$code == 0 ? 20e-9 : 12e-9}]]
     }
@@ -260,9 +261,9 @@ proc characterise::tuning_fit {data plan} {
         lappend share [expr {1.0 / $f ** 2 - 1.0 / [lindex $freqs $centre] ** 2}]
     }
 
-    # capacitance on vctrl: the 50 mV step's charge over the bank part, less the leakage
+    # capacitance on vctrl: the 50 mV step's charge over its hold, less the leakage
     set stepAt [lindex $starts 1]
-    set holdEnd [lindex $starts 7]
+    set holdEnd [lindex $starts 2]
     lassign [vctrl_current $data [expr {$stepAt - 10e-9}] $stepAt] leak
     lassign [vctrl_current $data $stepAt $holdEnd] current first last
     set dv [expr {[lindex $plan 1 1] - [lindex $plan 0 1]}]

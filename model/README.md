@@ -1,0 +1,90 @@
+# Loop model
+
+The loop model is a behavioural ngspice deck built around the transistor blocks' own figures
+at each corner. The oscillator and the ÷32 are one Verilog-A module (`vco.va`, compiled with
+OpenVAF), the detector, lock window sampler, dividers and window comparator are XSPICE, and
+the logic joins in through d_cosim. Pump and filter are behavioural elements whose values come
+from the pump and filter benches at the same corner.
+
+## Oscillator fit
+
+The tank sees the bank and the varactors as parallel capacitance, so we fit
+
+1/f² = a(band) + b(vctrl)
+
+with a(band) the sum of a band-0 term and one term for each set bit, and b(vctrl) the
+varactor's share, zero at vmid (0.85 V). The tuning run in `characterise.tcl` gets both from
+one transient with the oscillator's real load and its bias from the bias block. It sweeps
+vctrl over 0.35-1.35 V in nine steps on band 16, and steps through the single bits at vmid.
+Each band's tuning curve then follows, and `kvco.tcl` finds where it crosses 4.0 GHz and the
+local slope there from a quadratic through the three nearest points. A chord over the window
+would mislead, because the slope halves from one end to the other in some bands.
+
+`vco.va` holds b(vctrl) as a quartic about vmid, continued as a straight line outside the
+window. It integrates the phase as a deviation from 4.0 GHz, so the phase node stays small
+against the simulator's relative tolerance, and fb rises where the divided phase passes a whole
+cycle. While `run` is low the divider is held and restarts with fb's phase at zero.
+
+The varactor keeps drawing charge from vctrl for about 100 ns after a step, and the frequency
+follows with a few percent of lag over the same time. The tuning run holds its steps 12 ns,
+so the sweep lags by about 10 mV. The slope is not affected, because every point lags alike.
+
+## Table
+
+`characterise.tcl` writes one table a corner and temperature (`fit.txt` in the run folder);
+`tests/cases/fit_tt.txt` is the one at tt, 27 °C. Its first line names the generator.
+
+| key | contents |
+|---|---|
+| corner, vdd, temp | where the table was fitted |
+| a0, bits | band-0 term and the five bit terms of 1/f², in 1/GHz² |
+| vc, poly, vlo, vhi | the varactor's share as p1 x + p2 x² + p3 x³ + p4 x⁴ in x = vctrl − vc, and the window where the quartic holds |
+| volts, share | the sweep points behind the quartic |
+| pump | rows of vcp, UP gain, DN gain (A) and the charge left at zero phase error (C) |
+| filter | R1, C1, C2, R3 and C3 of the filter block at the corner |
+| cvar | varactor capacitance on vctrl (F) |
+| leak | mean current of the vctrl source before the step (A, negative when the varactors draw) |
+| bands | every band that makes 4.0 GHz inside the window: code, lock vctrl, local Kvco (Hz/V) |
+
+## Deck writer
+
+`loop.tcl` reads a table (`model::read_fit`) and writes the deck (`model::deck fit opts`).
+
+| option | meaning |
+|---|---|
+| title, tstop, maxstep | title line, stop time and largest step |
+| tstep | print step, 10 ps unless given |
+| osdi | compiled `vco.va` |
+| band | held band code, or `logic` for the logic through d_cosim |
+| phase | fb lag at the start, held band |
+| vctrl | filter state at the start |
+| t_en | pll_en and rst_n rise here, with the logic |
+| logic | with the logic: `vvp` (compiled image), `inputs` and `outputs` (digital nets in the order of the d_cosim vectors) and `stimuli` (more deck lines) |
+| save, after | vectors to save and control lines after the run |
+
+With the logic the deck drives these digital nets and reads the ones below.
+
+| net | direction | source or use |
+|---|---|---|
+| d_clk_ctl | to the logic | ref ÷2 |
+| d_fb2 | to the logic | fb ÷2 |
+| d_rst_n, d_pll_en | to the logic | rise at t_en |
+| d_late | to the logic | UP or DN still high 100 ps after the reset pulse that follows either edge |
+| d_high, d_low | to the logic | vctrl above vmid + 0.125 V or below vmid − 0.125 V, sampled on clk_ctl |
+| d_one, d_zero | to the logic | constants, for unused inputs such as the register bus |
+| d_band0-d_band4 | from the logic | band code into the oscillator |
+| d_pump_en | from the logic | holds the detector in reset while low |
+| d_preset | from the logic | ties vctrl to vmid through 500 Ω |
+| d_run | from the logic | releases the divider |
+
+`model::phase_errors` gives fb's phase error at every reference edge from the phase nodes
+(dphase and trun), positive when fb is late.
+
+## Benches
+
+`characterise.tcl model` fits the table, prints the crossover and margin of every band that
+makes 4.0 GHz (through `budget.py`), runs a held band from a 1 ns phase error, and with the
+logic in the tree runs a cold start through the band search. `characterise.tcl agree` fits
+the preset band of the whole-loop benches from a ±50 mV oscillator run, then runs the whole
+transistor loop and the model on the same 1 ns phase step from lock and compares peak time,
+overshoot and settling into 10 % of the step.
