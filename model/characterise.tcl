@@ -222,6 +222,33 @@ proc characterise::vctrl_current {data t1 t2} {
     return [list [measure::mean [dict get $data time] [dict get $data ictl] $first $last] $first $last]
 }
 
+# Varactor load on vctrl from the charge of one step, as a fast capacitance and a slow one
+# behind a resistor: Q(t)/dv = cfast + cslow (1 - exp(-t/tau)), from the charge after a
+# third, two thirds and all of the hold. The window opens on the last tank edge before the
+# step, so the fast charge of the step's own edge is inside it.
+proc characterise::vctrl_load {data stepAt hold dv leak} {
+    set charges {}
+    set times {}
+    foreach share {1 2 3} {
+        lassign [vctrl_current $data [expr {$stepAt - 0.26e-9}] [expr {$stepAt + $share * $hold / 3}]] current first last
+        lappend charges [expr {-($current - $leak) * ($last - $first) / $dv}]
+        lappend times [expr {$last - $stepAt}]
+    }
+    lassign $charges q1 q2 q3
+    lassign $times t1 t2 t3
+    set ratio [expr {($q2 - $q1) == 0 ? 0 : ($q3 - $q2) / ($q2 - $q1)}]
+    if {$q1 <= 0 || $ratio <= 0 || $ratio >= 1} {
+        error "characterise: the vctrl step's charge does not settle like one slow branch ($charges F)"
+    }
+    set tau [expr {-($t3 - $t2) / log($ratio)}]
+    set cslow [expr {($q2 - $q1) / (exp(-$t1 / $tau) - exp(-$t2 / $tau))}]
+    set cfast [expr {$q1 - $cslow * (1 - exp(-$t1 / $tau))}]
+    if {$cfast <= 0 || $cslow <= 0} {
+        error "characterise: the vctrl step's charge gives cfast $cfast F and cslow $cslow F"
+    }
+    return [list $cfast $cslow [expr {$tau / $cslow}]]
+}
+
 # 1/f^2 = a(code) + b(vctrl): the bank and the varactor add their capacitance
 proc characterise::tuning_fit {data plan} {
     variable vmid
@@ -261,20 +288,15 @@ proc characterise::tuning_fit {data plan} {
         lappend share [expr {1.0 / $f ** 2 - 1.0 / [lindex $freqs $centre] ** 2}]
     }
 
-    # capacitance on vctrl: the 50 mV step's charge over its hold, less the leakage
+    # load on vctrl: the 50 mV step's charge over its hold, less the leakage
     set stepAt [lindex $starts 1]
-    set holdEnd [lindex $starts 2]
     lassign [vctrl_current $data [expr {$stepAt - 10e-9}] $stepAt] leak
-    lassign [vctrl_current $data $stepAt $holdEnd] current first last
     set dv [expr {[lindex $plan 1 1] - [lindex $plan 0 1]}]
-    set cvar [expr {-($current - $leak) * ($last - $first) / $dv}]
-    if {$cvar <= 0} {
-        error "characterise: the vctrl step drew no charge (leakage $leak A, mean $current A)"
-    }
+    lassign [vctrl_load $data $stepAt [lindex $plan 1 2] $dv $leak] cvar cslow rslow
 
     set vint [measure::value_at [dict get $data time] [dict get $data vint] [lindex [dict get $data time] end]]
     return [dict create a0 $a0 bits $bits volts $volts share $share sweep_code $sweepCode \
-        sweep_freqs $freqs cvar $cvar leak $leak vint $vint]
+        sweep_freqs $freqs cvar $cvar cslow $cslow rslow $rslow leak $leak vint $vint]
 }
 
 # a(code) from the single bits
@@ -534,7 +556,8 @@ proc characterise::fit_loop {} {
         bits [lmap d [dict get $tuning bits] {expr {$d * 1e18}}] \
         vc $vmid poly $poly vlo $vlow vhi $vhigh \
         volts [dict get $tuning volts] share $ys pump $pump filter $filter \
-        cvar [dict get $tuning cvar] leak [dict get $tuning leak]]
+        cvar [dict get $tuning cvar] cslow [dict get $tuning cslow] rslow [dict get $tuning rslow] \
+        leak [dict get $tuning leak]]
     dict set fit bands [lock_points $tuning]
     dict set fit fit_error_hz $worst
     dict set fit vint [dict get $tuning vint]
@@ -549,7 +572,7 @@ proc characterise::loop_figures {fit} {
         lassign $band code vlock kvco
         lassign [pump_at [dict get $fit pump] $vlock] up down
         set icp [expr {($up + $down) / 2}]
-        lassign [crossover $filter $icp $kvco [dict get $fit cvar]] bw pm
+        lassign [crossover $filter $icp $kvco [expr {[dict get $fit cvar] + [dict get $fit cslow]}]] bw pm
         lappend rows [list $code $vlock $kvco $icp $bw $pm]
         puts stderr [format "characterise: band %2d locks at %.3f V, Kvco %.1f MHz/V, Icp %.1f uA, fc %.3f MHz, PM %.1f deg" \
             $code $vlock [expr {$kvco / 1e6}] [expr {$icp * 1e6}] $bw $pm]
@@ -672,6 +695,7 @@ proc characterise::model_bench {} {
     puts [format "bw_max_mhz = %.4f" [tcl::mathfunc::max {*}$bws]]
     puts [format "pm_min_deg = %.2f" [tcl::mathfunc::min {*}$pms]]
     puts [format "cvar_pf = %.4f" [expr {[dict get $fit cvar] * 1e12}]]
+    puts [format "cvar_slow_pf = %.4f" [expr {[dict get $fit cslow] * 1e12}]]
     puts [format "tuning_fit_err_mhz = %.3f" [expr {[dict get $fit fit_error_hz] / 1e6}]]
     puts stderr [format "characterise: AAC integrator at %.3f V at the end of the tuning run" [dict get $fit vint]]
 
@@ -760,20 +784,20 @@ proc characterise::band_fit {code vctrl vaac} {
         lappend freqs [segment_frequency $data $plan $index]
     }
 
-    # varactor charge of the middle step over its whole dwell, less the leakage before it
+    # varactor charge of the middle step over its hold, less the leakage before it
     set starts [dict get $data starts]
     lassign [vctrl_current $data [expr {[lindex $starts 1] - 10e-9}] [lindex $starts 1]] leak
-    lassign [vctrl_current $data [lindex $starts 1] [lindex $starts 2]] current first last
-    set cvar [expr {-($current - $leak) * ($last - $first) / 0.05}]
+    lassign [vctrl_load $data [lindex $starts 1] [lindex $plan 1 2] 0.05 $leak] cvar cslow rslow
 
     set inverse [lmap f $freqs {expr {1e18 / $f ** 2}}]
     lassign [kvco::quadratic $volts $inverse $vctrl 3] c0 c1 c2
     set kvco [kvco::local_slope $volts $freqs $vctrl]
-    puts stderr [format "characterise: band %d at %.3f V makes %.4f GHz, Kvco %.1f MHz/V, %.3f pF on vctrl" \
-        $code $vctrl [expr {[lindex $freqs 1] / 1e9}] [expr {$kvco / 1e6}] [expr {$cvar * 1e12}]]
+    puts stderr [format "characterise: band %d at %.3f V makes %.4f GHz, Kvco %.1f MHz/V, %.3f pF and %.3f pF behind %.0f kOhm on vctrl" \
+        $code $vctrl [expr {[lindex $freqs 1] / 1e9}] [expr {$kvco / 1e6}] [expr {$cvar * 1e12}] \
+        [expr {$cslow * 1e12}] [expr {$rslow / 1e3}]]
     return [dict create a0 $c0 bits {0 0 0 0 0} vc $vctrl poly [list $c1 $c2 0 0] \
         vlo [expr {$vctrl - 0.3}] vhi [expr {$vctrl + 0.3}] volts $volts share $inverse \
-        cvar $cvar leak $leak kvco $kvco freqs $freqs]
+        cvar $cvar cslow $cslow rslow $rslow leak $leak kvco $kvco freqs $freqs]
 }
 
 # Whole transistor loop and the model of its band on the same phase step from lock
@@ -786,7 +810,7 @@ proc characterise::agree_bench {} {
     set preset [loop::preset $corner]
     set code [dict get $preset code]
     set vctrl [dict get $preset vctrl]
-    set tstop 0.36e-6
+    set tstop 0.42e-6
 
     # model of the band
     set fit [band_fit $code $vctrl [dict get $preset vaac]]

@@ -17,7 +17,7 @@ namespace eval model {
 
     # keys of a fitted table, each with its count of numbers
     variable keys {corner 1 vdd 1 temp 1 a0 1 bits 5 vc 1 poly 4 vlo 1 vhi 1 volts -1 share -1
-                   pump -1 filter 5 cvar 1 leak 1 bands -1}
+                   pump -1 filter 5 cvar 1 cslow 1 rslow 1 leak 1 bands -1}
 }
 
 # Table file: a first line naming the generator, then "key value" lines
@@ -178,7 +178,8 @@ proc model::deck {fit opts} {
         "bcp 0 vcp i = v(up) * pwl(v(vcp), $up) - v(dn) * pwl(v(vcp), $down)" \
         "+ + (pwl(v(vcp), $zero) - $reset_pulse * (pwl(v(vcp), $up) - pwl(v(vcp), $down))) * v(pumpon) / $period" \
         "cc2 vcp 0 $c2" "rr1 vcp zr $r1" "cc1 zr 0 $c1" "rr3 vcp vctrl $r3" "cc3 vctrl 0 $c3" \
-        "cvar vctrl 0 [dict get $fit cvar]" \
+        "* varactor load: the fast part, and the part that follows through the wells and drains" \
+        "cvar vctrl 0 [dict get $fit cvar]" "rslow vctrl slow [dict get $fit rslow]" "cslow slow 0 [dict get $fit cslow]" \
         "* leakage that the tuning bench read on vctrl" \
         "ileak vctrl 0 dc [expr {-[dict get $fit leak]}]" \
         "bpre vctrl 0 i = v(presetv) * (v(vctrl) - $vmid) / 500" ""
@@ -208,7 +209,7 @@ proc model::deck {fit opts} {
     set vctrl [dict get $opts vctrl]
     # at a ref edge the divided phase (t - trun) fref + dphase is whole when fb is on time
     set phase [expr {$band eq "logic" ? 0 : -([dict get $opts phase] + $tref0) / $period}]
-    lappend lines ".ic v(vctrl)=$vctrl v(vcp)=$vctrl v(zr)=$vctrl v(dphase)=$phase v(trun)=0" \
+    lappend lines ".ic v(vctrl)=$vctrl v(vcp)=$vctrl v(zr)=$vctrl v(slow)=$vctrl v(dphase)=$phase v(trun)=0" \
         ".tran [expr {[dict exists $opts tstep] ? [dict get $opts tstep] : 10e-12}] [dict get $opts tstop] 0 [dict get $opts maxstep]" \
         ".control" "pre_osdi [dict get $opts osdi]" "set num_threads=1" \
         "save [join [dict get $opts save] { }]" "run" \

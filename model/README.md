@@ -42,7 +42,7 @@ so the sweep lags by about 10 mV. The slope is not affected, because every point
 | volts, share | the sweep points behind the quartic |
 | pump | rows of vcp, UP gain, DN gain (A) and the charge left at zero phase error (C) |
 | filter | R1, C1, C2, R3 and C3 of the filter block at the corner |
-| cvar | varactor capacitance on vctrl (F) |
+| cvar, cslow, rslow | varactor load on vctrl: a capacitance, and a second one behind a resistor for the charge that follows a step over about 100 ns |
 | leak | mean current of the vctrl source before the step (A, negative when the varactors draw) |
 | bands | every band that makes 4.0 GHz inside the window: code, lock vctrl, local Kvco (Hz/V) |
 
