@@ -1,0 +1,158 @@
+# tests of the measurements in model/characterise.tcl
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model characterise.tcl]
+
+# Tank edges every 0.25 ns and the vctrl source's current for a 50 mV step at 50 ns with a
+# 100 ps edge: cfast charges on the edge, cslow through tau afterwards, on a steady leakage.
+proc step_data {cfast cslow tau leak} {
+    set times {}
+    set current {}
+    for {set i 0} {$i <= 12000} {incr i} {
+        set t [expr {$i * 10e-12}]
+        set i_ $leak
+        if {$t >= 50e-9 && $t < 50.1e-9} {
+            set i_ [expr {$i_ - $cfast * 0.05 / 100e-12}]
+        }
+        if {$t >= 50.1e-9} {
+            set i_ [expr {$i_ - $cslow * 0.05 / $tau * exp(-($t - 50.1e-9) / $tau)}]
+        }
+        lappend times $t
+        lappend current $i_
+    }
+    set edges {}
+    for {set k 0} {$k < 480} {incr k} {
+        lappend edges [expr {0.13e-9 + $k * 0.25e-9}]
+    }
+    return [dict create time $times ictl $current edges $edges]
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value / $expected - 1) < $tolerance}]
+}
+
+test load-1 {a fast and a slow capacitance come back from the step's charge} -body {
+    set data [step_data 0.45e-12 0.26e-12 29e-9 -2e-9]
+    lassign [characterise::vctrl_load $data 50e-9 60e-9 0.05 -2e-9] cfast cslow rslow
+    list [near $cfast 0.45e-12 0.03] [near $cslow 0.26e-12 0.05] [near [expr {$rslow * $cslow}] 29e-9 0.05]
+} -result {1 1 1}
+
+test load-2 {twice the capacitance reads twice, and the leakage is taken off with its sign} -body {
+    set data [step_data 0.9e-12 0.52e-12 29e-9 0]
+    lassign [characterise::vctrl_load $data 50e-9 60e-9 0.05 0] cfast cslow
+    set data [step_data 0.45e-12 0.26e-12 29e-9 -20e-9]
+    lassign [characterise::vctrl_load $data 50e-9 60e-9 0.05 -20e-9] right
+    # the leakage added instead of taken off moves the slow part well away
+    lassign [characterise::vctrl_load $data 50e-9 60e-9 0.05 20e-9] - wrong
+    list [near $cfast 0.9e-12 0.03] [near $cslow 0.52e-12 0.05] [near $right 0.45e-12 0.03] \
+        [near $wrong 0.26e-12 0.2]
+} -result {1 1 1 0}
+
+test load-3 {a step that draws no charge, or charge that grows, fails} -body {
+    set flat [step_data 0 0 29e-9 0]
+    set rising [step_data 0.45e-12 -0.26e-12 29e-9 0]
+    list [catch {characterise::vctrl_load $flat 50e-9 60e-9 0.05 0}] \
+        [catch {characterise::vctrl_load $rising 50e-9 60e-9 0.05 0}]
+} -result {1 1}
+
+# phase errors every 8 ns, as {t e} pairs
+proc sequence {values} {
+    set result {}
+    set t 0.0
+    foreach value $values {
+        lappend result [list $t [expr {$value * 1e-12}]]
+        set t [expr {$t + 8e-9}]
+    }
+    return $result
+}
+
+test step-1 {overshoot, its time and the settling into 10 % of the step} -body {
+    set f [characterise::step_figures [sequence {1000 600 200 -100 -250 -180 -120 -90 -50 -20}]]
+    list [format %.0f [expr {[dict get $f peak_time] * 1e9}]] [format %.2f [dict get $f overshoot]] \
+        [format %.0f [expr {[dict get $f settle] * 1e9}]]
+} -result {32 0.25 56}
+
+test step-2 {a negative step gives the same figures} -body {
+    set f [characterise::step_figures [sequence {-1000 -600 -200 100 250 180 120 90 50 20}]]
+    list [format %.0f [expr {[dict get $f peak_time] * 1e9}]] [format %.2f [dict get $f overshoot]] \
+        [format %.0f [expr {[dict get $f settle] * 1e9}]]
+} -result {32 0.25 56}
+
+test step-3 {a response that leaves 10 % again settles only after its last excursion} -body {
+    set f [characterise::step_figures [sequence {1000 50 -300 -50 120 40 10 0}]]
+    format %.0f [expr {[dict get $f settle] * 1e9}]
+} -result 40
+
+test step-4 {no crossing, no settling, too few points or no step fail} -body {
+    list [catch {characterise::step_figures [sequence {1000 800 600 400 200 90 50}]}] \
+        [catch {characterise::step_figures [sequence {1000 500 -300 -200 -150}]}] \
+        [catch {characterise::step_figures [sequence {1000 -50 10}]}] \
+        [catch {characterise::step_figures [sequence {0 0 0 0 0}]}]
+} -result {1 1 1 1}
+
+# filter values from the AC response of a known network at 2 MHz
+proc filter_log {r1 c1 c2 r3 c3} {
+    set w [expr {2 * acos(-1) * 2e6}]
+    # vctrl grounded: Y = j w C2 + 1/(R1 + 1/(j w C1)) + 1/R3, driven by 1 A
+    set zr1 $r1
+    set zi1 [expr {-1.0 / ($w * $c1)}]
+    set d [expr {$zr1 * $zr1 + $zi1 * $zi1}]
+    set yr [expr {$zr1 / $d + 1.0 / $r3}]
+    set yi [expr {-$zi1 / $d + $w * $c2}]
+    set d [expr {$yr * $yr + $yi * $yi}]
+    set vr [expr {$yr / $d}]
+    set vi [expr {-$yi / $d}]
+    # zr = V (1/(j w C1)) / (R1 + 1/(j w C1)) = V / (1 + j w R1 C1)
+    set a [expr {$w * $r1 * $c1}]
+    set d [expr {1 + $a * $a}]
+    set zr [expr {($vr + $vi * $a) / $d}]
+    set zi [expr {($vi - $vr * $a) / $d}]
+    # vctrl open: V2 over W = 1 + j w R3 C3, with V2 from Y2 = j w C2 + 1/(R1 + 1/(j w C1)) + 1/(R3 + 1/(j w C3))
+    set zr3 $r3
+    set zi3 [expr {-1.0 / ($w * $c3)}]
+    set d3 [expr {$zr3 * $zr3 + $zi3 * $zi3}]
+    set d1 [expr {$zr1 * $zr1 + $zi1 * $zi1}]
+    set yr [expr {$zr1 / $d1 + $zr3 / $d3}]
+    set yi [expr {-$zi1 / $d1 - $zi3 / $d3 + $w * $c2}]
+    set d [expr {$yr * $yr + $yi * $yi}]
+    set ar [expr {$yr / $d}]
+    set ai [expr {-$yi / $d}]
+    set b [expr {$w * $r3 * $c3}]
+    set d [expr {1 + $b * $b}]
+    set wr [expr {($ar + $ai * $b) / $d}]
+    set wi [expr {($ai - $ar * $b) / $d}]
+    set lines [list "r3 = $r3"]
+    foreach name {vr vi zr zi ar ai wr wi} {
+        lappend lines "$name = [set $name]"
+    }
+    return [join $lines \n]
+}
+
+test filter-1 {R1, C1, C2, R3 and C3 come back from the AC figures} -body {
+    set f [characterise::filter_fit [filter_log 13e3 40e-12 1e-12 2e3 0.3e-12]]
+    list [near [dict get $f r1] 13e3 1e-6] [near [dict get $f c1] 40e-12 1e-6] \
+        [near [dict get $f c2] 1e-12 1e-6] [near [dict get $f r3] 2e3 1e-6] [near [dict get $f c3] 0.3e-12 1e-6]
+} -result {1 1 1 1 1}
+
+test filter-2 {a missing or garbled figure fails} -body {
+    set log [filter_log 13e3 40e-12 1e-12 2e3 0.3e-12]
+    list [catch {characterise::filter_fit [string map {"zi = " "zq = "} $log]}] \
+        [catch {characterise::filter_fit [regsub {vr = \S+} $log {vr = nan}]}]
+} -result {1 1}
+
+test pump-1 {gains from the charge of periods with 0, +250 and -250 ps of lag} -body {
+    set log "q0_0p85 = 1e-16\nq1_0p85 = [expr {1e-16 + 200e-6 * 250e-12}]\nq2_0p85 = [expr {1e-16 - 210e-6 * 250e-12}]"
+    lassign [lindex [characterise::pump_fit {0.85} $log] 0] vcp up down zero
+    list $vcp [near $up 200e-6 1e-9] [near $down 210e-6 1e-9] $zero
+} -result {0.85 1 1 1e-16}
+
+test pump-2 {a pump that pushes the wrong way, or a missing period, fails} -body {
+    set swapped "q0_0p85 = 0\nq1_0p85 = -5e-14\nq2_0p85 = 5e-14"
+    list [catch {characterise::pump_fit {0.85} $swapped}] \
+        [catch {characterise::pump_fit {0.85} "q0_0p85 = 0\nq1_0p85 = 5e-14"}]
+} -result {1 1}
+
+cleanupTests
