@@ -678,6 +678,22 @@ proc characterise::cold_lock {fit osdi image tstop} {
         vctrl [lindex [dict get $data v(vctrl)] end] last_error [lindex $values end]]
 }
 
+# model/jitter.tcl with the fitted Kvco, Icp and band; its figures pass through
+proc characterise::jitter {kvco icp band vctrl} {
+    variable root
+    set script [file join $root model jitter.tcl]
+    if {![file isfile $script]} {
+        puts stderr "characterise: model/jitter.tcl is missing, so there is no jitter figure"
+        return
+    }
+    set started [clock milliseconds]
+    if {[catch {exec tclsh $script -kvco $kvco -icp $icp -band $band -vctrl $vctrl 2>@stderr} output]} {
+        error "characterise: model/jitter.tcl failed: $output"
+    }
+    puts $output
+    puts stderr [format "characterise: jitter took %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
 proc characterise::model_bench {} {
     set dir [env SIGNOFF_DIR]
     set fit [fit_loop]
@@ -699,8 +715,14 @@ proc characterise::model_bench {} {
     puts [format "tuning_fit_err_mhz = %.3f" [expr {[dict get $fit fit_error_hz] / 1e6}]]
     puts stderr [format "characterise: AAC integrator at %.3f V at the end of the tuning run" [dict get $fit vint]]
 
-    set osdi [compile_model]
+    # jitter estimate at the slow corner, hot, on the band nearest vmid
     lassign [middle_band $fit] band vlock
+    if {[env SIGNOFF_CORNER] eq "ss" && [env SIGNOFF_TEMP] == 125} {
+        set row [lsearch -inline -index 0 $rows $band]
+        jitter [lindex $row 2] [lindex $row 3] $band $vlock
+    }
+
+    set osdi [compile_model]
     set errors [model_lock $fit $osdi $band $vlock 2e-6]
     set times [lmap pair $errors {lindex $pair 0}]
     set values [lmap pair $errors {lindex $pair 1}]
