@@ -12,6 +12,14 @@ namespace eval characterise {
     variable vlow 0.35
     variable vhigh 1.35
     variable vmid 0.85
+
+    # AAC integrator at the start of the tuning run, near where it settled in this bench at
+    # each corner and temperature end. At ss, -40 C the core does not start with 0.47 V.
+    variable aac_start {
+        tt {-40 0.42 27 0.50 125 0.60}
+        ss {-40 0.38 27 0.45 125 0.50}
+        ff {-40 0.57 27 0.62 125 0.72}
+    }
 }
 
 proc characterise::env {name} {
@@ -182,6 +190,21 @@ proc characterise::tuning_plan {} {
     return $plan
 }
 
+# AAC start for the corner at the nearest listed temperature
+proc characterise::aac_start {corner temp} {
+    variable aac_start
+    if {![dict exists $aac_start $corner]} {
+        error "characterise: no AAC start for corner $corner"
+    }
+    set best {}
+    foreach {t v} [dict get $aac_start $corner] {
+        if {$best eq "" || abs($t - $temp) < abs([lindex $best 0] - $temp)} {
+            set best [list $t $v]
+        }
+    }
+    return [lindex $best 1]
+}
+
 # rising tank edges, and segment start times
 proc characterise::tuning_read {file plan} {
     set data [measure::read_columns $file {time vd v(vctrl) ictl vint}]
@@ -194,6 +217,18 @@ proc characterise::tuning_read {file plan} {
         set t [expr {$t + [lindex $segment 2]}]
     }
     dict set data starts $starts
+
+    # the tank must swing by the end of the first segment, or every frequency is noise
+    set end [lindex $starts 1]
+    set peak 0.0
+    foreach t $times v [dict get $data vd] {
+        if {$t >= $end - 4e-9 && $t <= $end} {
+            set peak [expr {max($peak, abs($v))}]
+        }
+    }
+    if {$peak < 0.3} {
+        error [format "characterise: the tank swings %.3f V at %.0f ns; the oscillator has not started" $peak [expr {$end * 1e9}]]
+    }
     return $data
 }
 
@@ -532,7 +567,8 @@ proc characterise::fit_loop {} {
     set dir [env SIGNOFF_DIR]
 
     set plan [tuning_plan]
-    simulate [oscillator_deck "tuning: oscillator at [env SIGNOFF_CORNER]" $plan 0.47] tuning
+    set vint [aac_start [env SIGNOFF_CORNER] [env SIGNOFF_TEMP]]
+    simulate [oscillator_deck "tuning: oscillator at [env SIGNOFF_CORNER]" $plan $vint] tuning
     set tuning [tuning_fit [tuning_read [file join $dir tuning.txt] $plan] $plan]
 
     # the varactor's share in 1/GHz^2 as a quartic about vmid
