@@ -24,6 +24,26 @@ namespace eval jitter {
         det_settle 40e-9 tstep 5e-12
     }
     variable points 12
+
+    # Feedback path at gate level, upstream first: block, then one node or a differential
+    # pair. Each edge is the last crossing of its node before the edge it drives.
+    variable div_path {
+        vco_buf {clk4g_p clk4g_n} cml_div2 {d2p d2n} cml_div2 {d1p d1n}
+        cml2cmos xconv.d2 cml2cmos xconv.x cml2cmos c1g
+        tspc_div2 xt1.x tspc_div2 q500 tspc_div2 xt2.x tspc_div2 q250 tspc_div2 q250b
+        tspc_div2 xt3.x tspc_div2 fbb tspc_div2 fb
+        pfd xpfd.xffd.a_27_47# pfd xpfd.xffd.a_193_47# pfd xpfd.xffd.a_1108_47#
+        pfd xpfd.xffd.a_1283_21# pfd xpfd.qd pfd xpfd.xod.qb pfd xpfd.xod.c pfd dn
+    }
+
+    # nodes held at their values of the moment in the noise runs, so no latch or dynamic
+    # node settles to a state it never has at the edge
+    variable div_held {
+        tp tn xbuf.gp xbuf.gn xdiv4.mp xdiv4.mn xdiv2.mp xdiv2.mn xt1.n1 xt1.n2 xt2.n1 xt2.n2 xt3.n1 xt3.n2
+        xpfd.xffd.a_543_47# xpfd.xffd.a_761_289# xpfd.xffd.a_448_47# xpfd.xffd.a_639_47#
+        xpfd.rstb xpfd.cutb xpfd.cut up upb dnb
+    }
+    variable div_timing {enable 6e-9 span 8.8e-9 tstep 2e-12 delay 1e-9}
 }
 
 # least-squares line through the points, returns {intercept slope}
@@ -620,6 +640,190 @@ proc jitter::filter_deck {vcp} {
     return [join $lines \n]
 }
 
+# Path nodes as {name nodes} pairs, and every node the noise runs hold
+proc jitter::div_nodes {} {
+    variable div_path
+    variable div_held
+    set edges {}
+    set held {}
+    foreach {block nodes} $div_path {
+        lappend edges [join $nodes /] $nodes
+        lappend held {*}$nodes
+    }
+    return [list $edges [concat $held $div_held]]
+}
+
+# A probe a node, because transient vectors of kit-cell nodes carry a "#" that the control
+# language would take for a comment.
+proc jitter::probe {node} {
+    return p_[string map {. _ # h} $node]
+}
+
+# feedback path from a tank of the oscillator's swing and frequency, enable stepped at its time
+proc jitter::div_tran_deck {f0 vpk vcp} {
+    variable root
+    variable div_timing
+    dict with div_timing {}
+    lassign [jitter::div_nodes] edges held
+    set vdd [loop::env SIGNOFF_VDD]
+    set lines [jitter::header "noise_div: feedback path edges at $::env(SIGNOFF_CORNER)"]
+    lset lines 3 [loop::kit_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__clkbuf_2}]
+    lappend lines ".param vcp0=$vcp" ".include $root/bench/noise_div.sp" ""
+
+    # The tank is the oscillator's own swing through 20 Ohm into 0.5 pF a side, as in divchain.
+    set amp [expr {$vpk / 2.0}]
+    lappend lines "* tank" "vsp sp 0 sin(0 $amp $f0)" "vsn sn 0 sin(0 -$amp $f0)" \
+        "rsp sp tp 20" "rsn sn tn 20" "ctp tp 0 0.5p" "ctn tn 0 0.5p" "" \
+        "* pump_en" "vpenin penin 0 pwl(0 $vdd $enable $vdd [expr {$enable + 100e-12}] 0)" \
+        "xi_pen penin 0 0 vbench vbench pump_en sky130_fd_sc_hd__inv_2" "" "* probes"
+    foreach node $held {
+        lappend lines "v[jitter::probe $node] [jitter::probe $node] $node 0"
+    }
+    set names {}
+    foreach node $held {
+        lappend names [jitter::probe $node]
+    }
+    lappend lines "" ".options method=trap" ".tran $tstep [expr {$enable + $span}] 0 $tstep" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        "save [join [lmap n $names {format v(%s) $n}] { }]" "run"
+    foreach n $names {
+        lappend lines "let $n = v($n)"
+    }
+    lappend lines "wrdata jitter_div.txt [join $names { }]" "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Last crossing of level before t1 and after t1 - window, either way, with the slope there
+# from the two samples around it. Returns {time slope}.
+proc jitter::last_edge {times values level t1 window} {
+    set result ""
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {$t0 >= $t1} {
+            break
+        }
+        if {($v0 - $level) * ($v - $level) < 0 || ($v == $level && $v0 != $level)} {
+            set tc [expr {$t0 + ($level - $v0) * ($t - $t0) / double($v - $v0)}]
+            if {$tc < $t1 && $tc > $t1 - $window} {
+                set result [list $tc [expr {($v - $v0) / double($t - $t0)}]]
+            }
+        }
+        set t0 $t
+        set v0 $v
+    }
+    if {$result eq ""} {
+        error "jitter: no crossing of $level in the [expr {$window * 1e12}] ps before $t1"
+    }
+    return $result
+}
+
+# Edges of the path back from the first rise of its last node after t0. waves maps each edge
+# name to its samples. Returns one {name time slope swing} a node, upstream first.
+proc jitter::trace {times waves names t0 window} {
+    set result {}
+    set t1 ""
+    foreach name [lreverse $names] {
+        if {![dict exists $waves $name]} {
+            error "jitter: no waveform for $name"
+        }
+        set values [dict get $waves $name]
+        set low [tcl::mathfunc::min {*}$values]
+        set high [tcl::mathfunc::max {*}$values]
+        set level [expr {0.5 * ($low + $high)}]
+        if {$t1 eq ""} {
+            set rises {}
+            foreach t [measure::crossings $times $values $level rise] {
+                if {$t > $t0} {
+                    lappend rises $t
+                }
+            }
+            if {[llength $rises] == 0} {
+                error "jitter: $name does not rise after $t0"
+            }
+            set t1 [lindex $rises 0]
+            set i [lsearch -sorted -real -bisect $times $t1]
+            set slope [expr {([lindex $values $i+1] - [lindex $values $i]) / ([lindex $times $i+1] - [lindex $times $i])}]
+            set edge [list $t1 $slope]
+        } else {
+            set edge [jitter::last_edge $times $values $level $t1 $window]
+        }
+        lassign $edge t1 slope
+        set result [linsert $result 0 [list $name $t1 $slope [expr {$high - $low}]]]
+    }
+    return $result
+}
+
+# Timing noise of one edge in s^2/Hz on grid, sampled once a reference period. A noise
+# current i into the node during the edge moves its crossing by the charge over the edge's
+# own current, q/I, and the edge gathers that charge from its start to its crossing, over
+# tw = swing/2 over the slope. Noise well below 1/tw moves the crossing as it is; the rest is
+# white to the sampling and folds into the band as 2/fref of its windowed power. Above the
+# last frequency the current is taken as white.
+proc jitter::edge_psd {freqs si tw current fref grid} {
+    if {$tw <= 0 || $current == 0 || [llength $freqs] != [llength $si] || [llength $freqs] < 2} {
+        error "jitter: an edge needs a window, a current and a spectrum, got $tw s, $current A, [llength $freqs] and [llength $si] points"
+    }
+    set pi [expr {acos(-1)}]
+    set gain [expr {($tw / $current) ** 2}]
+    set folded 0.0
+    set f0 [expr {$fref / 2.0}]
+    set steps 400
+    set last [lindex $freqs end]
+    set ratio [expr {($last / $f0) ** (1.0 / $steps)}]
+    for {set k 0} {$k < $steps} {incr k} {
+        set fa [expr {$f0 * $ratio ** $k}]
+        set fb [expr {$fa * $ratio}]
+        set fm [expr {sqrt($fa * $fb)}]
+        set x [expr {$pi * $fm * $tw}]
+        set window [expr {(sin($x) / $x) ** 2}]
+        set folded [expr {$folded + [jitter::at $freqs $si $fm] * $window * ($fb - $fa)}]
+    }
+    set tail [expr {[lindex $si end] / (2 * $pi ** 2 * $last * $tw ** 2)}]
+    set white [expr {2.0 / $fref * ($folded + $tail)}]
+    set result {}
+    foreach f $grid {
+        lappend result [expr {$gain * ([jitter::at $freqs $si $f] + $white)}]
+    }
+    return $result
+}
+
+# every path node held at its value at each edge in turn, the current into it and its noise
+proc jitter::div_noise_deck {vcp edges values} {
+    variable root
+    lassign [jitter::div_nodes] paths held
+    set lines [jitter::header "noise_div: held edges at $::env(SIGNOFF_CORNER)"]
+    lset lines 3 [loop::kit_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__clkbuf_2}]
+    lappend lines ".param vcp0=$vcp" ".include $root/bench/noise_div.sp" "" \
+        "vpenin penin 0 0" "xi_pen penin 0 0 vbench vbench pump_en sky130_fd_sc_hd__inv_2" "" "* held nodes"
+    foreach node $held {
+        lappend lines "v[jitter::probe $node] $node 0 dc 0[expr {$node eq "tp" ? " ac 1" : ""}]"
+    }
+    lappend lines "" "* edge currents, half the difference of a pair"
+    set k 0
+    foreach {name nodes} $paths {
+        if {[llength $nodes] == 2} {
+            lassign $nodes p n
+            lappend lines "be$k ne$k 0 v = 0.5*i(v[jitter::probe $p]) - 0.5*i(v[jitter::probe $n])"
+        } else {
+            lappend lines "be$k ne$k 0 v = i(v[jitter::probe $nodes])"
+        }
+        incr k
+    }
+    lappend lines "" ".control" "set num_threads=1" "set filetype=ascii" "option sparse"
+    set k 0
+    foreach {name nodes} $paths row $values {
+        foreach node $held value $row {
+            lappend lines "alter v[jitter::probe $node] dc = $value"
+        }
+        lappend lines "op" "let ie = v(ne$k)" "echo \"edge_current $k \$&ie\"" \
+            "noise v(ne$k) v[jitter::probe tp] dec 4 1e4 1e11 1" "setplot previous" "write jitter_div_$k.raw"
+        incr k
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
 # "key value ..." lines that a run echoed into its log
 proc jitter::log_lines {log key} {
     set f [open $log]
@@ -889,6 +1093,53 @@ proc jitter::estimate {isf opts code vctrl walls} {
     }
     close $f
 
+    # feedback path and PFD edges, referred to the PFD input as time
+    variable div_timing
+    lassign [jitter::div_nodes] paths held
+    set deck [jitter::div_tran_deck $f0 [dict get $isf vpk] $vctrl]
+    set wall(div) [jitter::simulate $deck jitter_div_tran]
+    set data [measure::read_columns [file join $dir jitter_div.txt] [concat time [lmap n $held {jitter::probe $n}]]]
+    set times [dict get $data time]
+    set waves [dict create]
+    foreach {name nodes} $paths {
+        if {[llength $nodes] == 2} {
+            dict set waves $name [lmap p [dict get $data [jitter::probe [lindex $nodes 0]]] \
+                                       n [dict get $data [jitter::probe [lindex $nodes 1]]] {expr {$p - $n}}]
+        } else {
+            dict set waves $name [dict get $data [jitter::probe $nodes]]
+        }
+    }
+    set edges [jitter::trace $times $waves [dict keys $waves] [dict get $div_timing enable] [dict get $div_timing delay]]
+    set values {}
+    foreach edge $edges {
+        set t [lindex $edge 1]
+        lappend values [lmap n $held {format %.6g [measure::value_at $times [dict get $data [jitter::probe $n]] $t]}]
+    }
+    set wall(div) [expr {$wall(div) + [jitter::simulate [jitter::div_noise_deck $vctrl $edges $values] jitter_div]}]
+    set currents [lsort -integer -index 0 [jitter::log_lines [file join $dir jitter_div.log] edge_current]]
+    foreach name {div_feedback div_pfd} {
+        set sum($name) [lrepeat [llength $grid] 0.0]
+    }
+    set k 0
+    foreach edge $edges row $currents {
+        lassign $edge name t slope swing
+        set current [lindex $row 1]
+        set tw [expr {0.5 * $swing / abs($slope)}]
+        set raw [jitter::read_raw [file join $dir jitter_div_$k.raw]]
+        set si [dict get [jitter::groups $raw {xi_ bench xtie bench} path] path]
+        set psd [jitter::edge_psd [dict get $raw frequency] $si $tw $current $fref $grid]
+        set target [expr {[string match xpfd.* $name] || $name eq "dn" ? "div_pfd" : "div_feedback"}]
+        set sum($target) [lmap a $sum($target) b $psd {expr {$a + $b}}]
+        puts [format "edge %-24s t_ns = %.4f slope_v_ns = %7.3f tw_ps = %6.1f i_ua = %8.2f sigma_fs = %6.1f" \
+            $name [expr {$t * 1e9}] [expr {$slope * 1e-9}] [expr {$tw * 1e12}] [expr {abs($current) * 1e6}] \
+            [expr {sqrt([lindex $psd end] * $fref / 2) * 1e15}]]
+        incr k
+    }
+
+    # The ref side of the PFD is the same flip-flop and driver as the fb side.
+    set columns(div_feedback) [list input_time $sum(div_feedback)]
+    set columns(div_pfd) [list input_time [lmap v $sum(div_pfd) {expr {2 * $v}}]]
+
     # sources through the closed loop
     set sources [file join $dir jitter_sources.txt]
     set names [lsort [array names columns]]
@@ -921,7 +1172,8 @@ proc jitter::estimate {isf opts code vctrl walls} {
     # one figure a source of the noise table, then the parts and the total
     set total 0.0
     foreach {figure members} {vco {vco_devices vco_aac vco_vbv vco_varactor_bias} pump {pump}
-                              filter {filter} bias {bias_icp bias_osc bias_tail}} {
+                              filter {filter} bias {bias_icp bias_osc bias_tail}
+                              div {div_feedback div_pfd}} {
         set sum 0.0
         foreach member $members {
             set sum [expr {$sum + [dict get $parts $member] ** 2}]
@@ -932,7 +1184,8 @@ proc jitter::estimate {isf opts code vctrl walls} {
     dict for {name value} $parts {
         puts "jitter_part_${name}_ps = $value"
     }
-    puts "note: the edge noise of the dividers and the PFD is not in this estimate yet"
+    puts "note: divider and PFD edge noise from held-node .noise at each edge of the feedback path\
+        and the PFD, referred to the PFD input; the reference source outside the IP is not counted"
     puts [format "jitter_ps = %.4f" [expr {sqrt($total)}]]
     foreach name [array names wall] {
         puts [format "wall_%s_s = %.0f" $name $wall($name)]
