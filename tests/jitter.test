@@ -242,4 +242,113 @@ test log-3 {a nan in an echoed line fails} -body {
     jitter::log_lines [file join $cases noise_log.txt] vint_gain
 } -returnCodes error -match glob -result {*vint_gain 1*}
 
+# edges of the feedback path: a 1.8 V ramp over 100 ps is 18 V/ns, and it reaches its middle
+# 50 ps after it starts
+proc ramp {start rise} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 5e-12}]
+        lappend times $t
+        lappend values [expr {$rise > 0 ? min(1.8, max(0.0, 1.8 * ($t - $start) / $rise))
+                                        : max(0.0, min(1.8, 1.8 - 1.8 * ($t - $start) / -$rise))}]
+    }
+    return [list $times $values]
+}
+
+test edge-1 {a ramp gives its crossing and slope} -body {
+    lassign [ramp 0.5e-9 100e-12] times values
+    lassign [jitter::last_edge $times $values 0.9 1e-9 1e-9] t slope
+    list [format %.1f [expr {$t * 1e12}]] [format %.2f [expr {$slope * 1e-9}]]
+} -result {550.0 18.00}
+
+test edge-2 {a falling ramp gives a negative slope} -body {
+    lassign [ramp 0.5e-9 -200e-12] times values
+    lassign [jitter::last_edge $times $values 0.9 1e-9 1e-9] t slope
+    list [format %.1f [expr {$t * 1e12}]] [format %.2f [expr {$slope * 1e-9}]]
+} -result {600.0 -9.00}
+
+test edge-3 {of two crossings the later one before t1 is taken} -body {
+    set times {0 1e-10 2e-10 3e-10 4e-10 5e-10}
+    set values {0 1 1 0 0 1}
+    format %.0f [expr {[lindex [jitter::last_edge $times $values 0.5 4.5e-10 1e-9] 0] * 1e12}]
+} -result 250
+
+test edge-4 {no crossing inside the window fails} -body {
+    lassign [ramp 0.5e-9 100e-12] times values
+    jitter::last_edge $times $values 0.9 1.8e-9 0.5e-9
+} -returnCodes error -match glob -result {*no crossing*}
+
+test trace-1 {each node takes the edge that leads the next, upstream first} -body {
+    lassign [ramp 0.5e-9 -200e-12] times down
+    lassign [ramp 1.2e-9 100e-12] times up
+    set result {}
+    foreach edge [jitter::trace $times [dict create a $down b $up] {a b} 0.2e-9 1e-9] {
+        lassign $edge name t slope swing
+        lappend result $name [format %.0f [expr {$t * 1e12}]] [format %.1f [expr {$slope * 1e-9}]] $swing
+    }
+    set result
+} -result {a 600 -9.0 1.8 b 1250 18.0 1.8}
+
+test trace-2 {a last node that does not rise after t0 fails} -body {
+    lassign [ramp 0.5e-9 100e-12] times up
+    lassign [ramp 0.6e-9 -200e-12] times down
+    jitter::trace $times [dict create a $up b $down] {a b} 0.2e-9 1e-9
+} -returnCodes error -match glob -result {*b does not rise*}
+
+test trace-3 {a missing waveform fails} -body {
+    lassign [ramp 0.5e-9 100e-12] times up
+    jitter::trace $times [dict create a $up] {a b} 0.2e-9 1e-9
+} -returnCodes error -match glob -result {*no waveform for b*}
+
+# White noise of 1e-22 A^2/Hz against 100 uA over a 50 ps window gives 0.5 ps an edge, which
+# sampled at 125 MHz is 2 (0.5 ps)^2 / 125 MHz = 4e-33 s^2/Hz.
+proc white {level} {
+    set freqs {}
+    set si {}
+    for {set k 0} {$k <= 32} {incr k} {
+        lappend freqs [expr {1e4 * 10 ** ($k / 4.0)}]
+        lappend si $level
+    }
+    return [list $freqs $si]
+}
+
+test edgepsd-1 {a ramp through white noise gives its known jitter} -body {
+    lassign [ramp 0.5e-9 100e-12] times values
+    lassign [lindex [jitter::trace $times [dict create a $values] {a} 0.2e-9 1e-9] 0] name t slope swing
+    set tw [expr {0.5 * $swing / $slope}]
+    lassign [white 1e-22] freqs si
+    set psd [jitter::edge_psd $freqs $si $tw 1e-4 125e6 {1e4 1e6 4e7}]
+    set sigma [expr {sqrt([lindex $psd 1] * 125e6 / 2)}]
+    list [near $tw 50e-12 1e-15] [near $sigma 0.5e-12 0.01e-12] [near [lindex $psd 0] [lindex $psd 2] 1e-40]
+} -result {1 1 1}
+
+test edgepsd-2 {twice the current gives a quarter of the noise, whatever its sign} -body {
+    lassign [white 1e-22] freqs si
+    set a [lindex [jitter::edge_psd $freqs $si 50e-12 1e-4 125e6 {1e6}] 0]
+    set b [lindex [jitter::edge_psd $freqs $si 50e-12 -2e-4 125e6 {1e6}] 0]
+    near [expr {$a / $b}] 4.0 1e-9
+} -result 1
+
+test edgepsd-3 {flicker well below the window moves the edge as it is} -body {
+    set freqs {}
+    set si {}
+    for {set k 0} {$k <= 32} {incr k} {
+        set f [expr {1e4 * 10 ** ($k / 4.0)}]
+        lappend freqs $f
+        lappend si [expr {1e-22 * (1 + 1e8 / $f)}]
+    }
+    lassign [white 1e-22] wf ws
+    set psd [jitter::edge_psd $freqs $si 50e-12 1e-4 125e6 {1e4}]
+    set floor [jitter::edge_psd $wf $ws 50e-12 1e-4 125e6 {1e4}]
+    set expected [expr {(50e-12 / 1e-4) ** 2 * 1e-22 * 1e4}]
+    near [expr {[lindex $psd 0] - [lindex $floor 0]}] $expected [expr {0.01 * $expected}]
+} -result 1
+
+test edgepsd-4 {no current or a short spectrum fails} -body {
+    lassign [white 1e-22] freqs si
+    list [catch {jitter::edge_psd $freqs $si 50e-12 0 125e6 {1e6}}] \
+         [catch {jitter::edge_psd $freqs [lrange $si 1 end] 50e-12 1e-4 125e6 {1e6}}]
+} -result {1 1}
+
 cleanupTests
