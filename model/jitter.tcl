@@ -1118,7 +1118,7 @@ proc jitter::estimate {isf opts code vctrl walls} {
     set wall(div) [expr {$wall(div) + [jitter::simulate [jitter::div_noise_deck $vctrl $edges $values] jitter_div]}]
     set currents [lsort -integer -index 0 [jitter::log_lines [file join $dir jitter_div.log] edge_current]]
     foreach name {div_feedback div_pfd} {
-        set sum($name) [lrepeat [llength $grid] 0.0]
+        set edgeSum($name) [lrepeat [llength $grid] 0.0]
     }
     set k 0
     foreach edge $edges row $currents {
@@ -1129,7 +1129,7 @@ proc jitter::estimate {isf opts code vctrl walls} {
         set si [dict get [jitter::groups $raw {xi_ bench xtie bench} path] path]
         set psd [jitter::edge_psd [dict get $raw frequency] $si $tw $current $fref $grid]
         set target [expr {[string match xpfd.* $name] || $name eq "dn" ? "div_pfd" : "div_feedback"}]
-        set sum($target) [lmap a $sum($target) b $psd {expr {$a + $b}}]
+        set edgeSum($target) [lmap a $edgeSum($target) b $psd {expr {$a + $b}}]
         puts [format "edge %-24s t_ns = %.4f slope_v_ns = %7.3f tw_ps = %6.1f i_ua = %8.2f sigma_fs = %6.1f" \
             $name [expr {$t * 1e9}] [expr {$slope * 1e-9}] [expr {$tw * 1e12}] [expr {abs($current) * 1e6}] \
             [expr {sqrt([lindex $psd end] * $fref / 2) * 1e15}]]
@@ -1137,8 +1137,8 @@ proc jitter::estimate {isf opts code vctrl walls} {
     }
 
     # The ref side of the PFD is the same flip-flop and driver as the fb side.
-    set columns(div_feedback) [list input_time $sum(div_feedback)]
-    set columns(div_pfd) [list input_time [lmap v $sum(div_pfd) {expr {2 * $v}}]]
+    set columns(div_feedback) [list input_time $edgeSum(div_feedback)]
+    set columns(div_pfd) [list input_time [lmap v $edgeSum(div_pfd) {expr {2 * $v}}]]
 
     # sources through the closed loop
     set sources [file join $dir jitter_sources.txt]
