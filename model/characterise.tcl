@@ -751,14 +751,8 @@ proc characterise::model_bench {} {
     puts [format "tuning_fit_err_mhz = %.3f" [expr {[dict get $fit fit_error_hz] / 1e6}]]
     puts stderr [format "characterise: AAC integrator at %.3f V at the end of the tuning run" [dict get $fit vint]]
 
-    # jitter estimate at the slow corner, hot, on the band nearest vmid
-    lassign [middle_band $fit] band vlock
-    if {[env SIGNOFF_CORNER] eq "ss" && [env SIGNOFF_TEMP] == 125} {
-        set row [lsearch -inline -index 0 $rows $band]
-        jitter [lindex $row 2] [lindex $row 3] $band $vlock
-    }
-
     set osdi [compile_model]
+    lassign [middle_band $fit] band vlock
     set errors [model_lock $fit $osdi $band $vlock 2e-6]
     set times [lmap pair $errors {lindex $pair 0}]
     set values [lmap pair $errors {lindex $pair 1}]
@@ -772,8 +766,7 @@ proc characterise::model_bench {} {
     # cold start through the band search needs the logic
     set image [compile_logic]
     if {$image eq ""} {
-        puts stderr "characterise: rtl/ or bench/logic_cosim.sv is missing, so there is no cold lock figure"
-        return
+        error "characterise: rtl/ or bench/logic_cosim.sv is missing, so there is no cold lock figure"
     }
     set cold [cold_lock $fit $osdi $image 32e-6]
     # a start that never settles, or never raises lock, leaves its figure out, so its row fails
@@ -784,6 +777,12 @@ proc characterise::model_bench {} {
     }
     puts [format "cold_band = %d" [dict get $cold band]]
     puts [format "cold_cal_fail = %d" [dict get $cold cal_fail]]
+
+    # jitter estimate at the slow corner, hot, on the band nearest vmid
+    if {[env SIGNOFF_CORNER] eq "ss" && [env SIGNOFF_TEMP] == 125} {
+        set row [lsearch -inline -index 0 $rows $band]
+        jitter [lindex $row 2] [lindex $row 3] $band $vlock
+    }
 }
 
 # Step figures of a phase error sequence {{t e} ...} from its first edge: the time and size
