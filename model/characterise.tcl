@@ -766,17 +766,19 @@ proc characterise::model_bench {} {
     # cold start through the band search needs the logic
     set image [compile_logic]
     if {$image eq ""} {
-        error "characterise: rtl/ or bench/logic_cosim.sv is missing, so there is no cold lock figure"
-    }
-    set cold [cold_lock $fit $osdi $image 32e-6]
-    # a start that never settles, or never raises lock, leaves its figure out, so its row fails
-    foreach {key name} {cold_lock cold_lock_us lock_flag cold_lock_flag_us} {
-        if {[dict get $cold $key] ne ""} {
-            puts [format "$name = %.3f" [expr {[dict get $cold $key] * 1e6}]]
+        puts stderr "characterise: rtl/ or bench/logic_cosim.sv is missing, so there is no cold lock figure"
+    } else {
+        set cold [cold_lock $fit $osdi $image 32e-6]
+
+        # a start that never settles, or never raises lock, leaves its figure out, so its row fails
+        foreach {key name} {cold_lock cold_lock_us lock_flag cold_lock_flag_us} {
+            if {[dict get $cold $key] ne ""} {
+                puts [format "$name = %.3f" [expr {[dict get $cold $key] * 1e6}]]
+            }
         }
+        puts [format "cold_band = %d" [dict get $cold band]]
+        puts [format "cold_cal_fail = %d" [dict get $cold cal_fail]]
     }
-    puts [format "cold_band = %d" [dict get $cold band]]
-    puts [format "cold_cal_fail = %d" [dict get $cold cal_fail]]
 
     # jitter estimate at the slow corner, hot, on the band nearest vmid
     if {[env SIGNOFF_CORNER] eq "ss" && [env SIGNOFF_TEMP] == 125} {
