@@ -17,7 +17,7 @@ namespace eval characterise {
     # each corner and temperature end. At ss, -40 C the core does not start with 0.47 V.
     variable aac_start {
         tt {-40 0.42 27 0.50 125 0.60}
-        ss {-40 0.38 27 0.45 125 0.50}
+        ss {-40 0.30 27 0.45 125 0.50}
         ff {-40 0.57 27 0.62 125 0.72}
     }
 }
