@@ -10,7 +10,8 @@ namespace eval model {
     variable half_window 0.125
 
     # XSPICE delays: flip-flop clock and reset 50 ps, reset gates 90 and 10 ps, so the
-    # detector's reset pulse is 150 ps, inside the 100-250 ps of the transistor detector
+    # detector's reset pulse is 150 ps, inside the 100-250 ps of the transistor detector. The
+    # flip-flops' own output delays default to 1 ns and are set to 1 ps.
     variable clk_delay 50e-12
     variable gate_delay 90e-12
     variable reset_pulse 150e-12
@@ -136,8 +137,8 @@ proc model::deck {fit opts} {
     lappend lines "* detector, lock window sampler and dividers in XSPICE" \
         ".model bridge_in adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1e-12 fall_delay=1e-12)" \
         ".model bridge_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)" \
-        ".model flop d_dff(clk_delay=$clk_delay set_delay=$clk_delay reset_delay=$clk_delay ic=0)" \
-        ".model toggle d_tff(clk_delay=$clk_delay set_delay=$clk_delay reset_delay=$clk_delay ic=0)" \
+        ".model flop d_dff(clk_delay=$clk_delay set_delay=$clk_delay reset_delay=$clk_delay rise_delay=1e-12 fall_delay=1e-12 ic=0)" \
+        ".model toggle d_tff(clk_delay=$clk_delay set_delay=$clk_delay reset_delay=$clk_delay rise_delay=1e-12 fall_delay=1e-12 ic=0)" \
         ".model gate_and d_and(rise_delay=$gate_delay fall_delay=$gate_delay)" \
         ".model gate_or d_or(rise_delay=10p fall_delay=10p)" \
         ".model gate_inv d_inverter(rise_delay=10p fall_delay=10p)" \
