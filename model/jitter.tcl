@@ -329,11 +329,11 @@ proc jitter::options {argv} {
     return $result
 }
 
-proc jitter::header {title} {
+proc jitter::header {title {cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1}}} {
     return [list "* $title" \
         ".include [loop::env SIGNOFF_HEADER]" \
         ".include [loop::env SIGNOFF_NETLIST]" \
-        [loop::kit_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1}] ""]
+        [loop::kit_cells $cells] ""]
 }
 
 # kick times of the impulse run
@@ -653,8 +653,8 @@ proc jitter::div_nodes {} {
     return [list $edges [concat $held $div_held]]
 }
 
-# A probe a node, because transient vectors of kit-cell nodes carry a "#" that the control
-# language would take for a comment.
+# Each node is read through a probe of its own name, since kit-cell nodes carry a "#" that
+# the control language would take for a comment.
 proc jitter::probe {node} {
     return p_[string map {. _ # h} $node]
 }
@@ -664,10 +664,10 @@ proc jitter::div_tran_deck {f0 vpk vcp} {
     variable root
     variable div_timing
     dict with div_timing {}
-    lassign [jitter::div_nodes] edges held
+    set held [lindex [jitter::div_nodes] 1]
     set vdd [loop::env SIGNOFF_VDD]
-    set lines [jitter::header "noise_div: feedback path edges at $::env(SIGNOFF_CORNER)"]
-    lset lines 3 [loop::kit_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__clkbuf_2}]
+    set lines [jitter::header "noise_div: feedback path edges at $::env(SIGNOFF_CORNER)" \
+        {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__clkbuf_2}]
     lappend lines ".param vcp0=$vcp" ".include $root/bench/noise_div.sp" ""
 
     # The tank is the oscillator's own swing through 20 Ohm into 0.5 pF a side, as in divchain.
@@ -676,12 +676,10 @@ proc jitter::div_tran_deck {f0 vpk vcp} {
         "rsp sp tp 20" "rsn sn tn 20" "ctp tp 0 0.5p" "ctn tn 0 0.5p" "" \
         "* pump_en" "vpenin penin 0 pwl(0 $vdd $enable $vdd [expr {$enable + 100e-12}] 0)" \
         "xi_pen penin 0 0 vbench vbench pump_en sky130_fd_sc_hd__inv_2" "" "* probes"
-    foreach node $held {
-        lappend lines "v[jitter::probe $node] [jitter::probe $node] $node 0"
-    }
     set names {}
     foreach node $held {
         lappend names [jitter::probe $node]
+        lappend lines "v[jitter::probe $node] [jitter::probe $node] $node 0"
     }
     lappend lines "" ".options method=trap" ".tran $tstep [expr {$enable + $span}] 0 $tstep" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
@@ -754,12 +752,12 @@ proc jitter::trace {times waves names t0 window} {
     return $result
 }
 
-# Timing noise of one edge in s^2/Hz on grid, sampled once a reference period. A noise
-# current i into the node during the edge moves its crossing by the charge over the edge's
-# own current, q/I, and the edge gathers that charge from its start to its crossing, over
-# tw = swing/2 over the slope. Noise well below 1/tw moves the crossing as it is; the rest is
-# white to the sampling and folds into the band as 2/fref of its windowed power. Above the
-# last frequency the current is taken as white.
+# Timing noise of one edge in s^2/Hz on grid, for one edge a reference period. A noise
+# current into the node moves the crossing by the charge it brings over the edge's own
+# current I, gathered from the edge's start to its crossing, tw = swing/2 over the slope.
+# Noise well below 1/tw moves the crossing as it is. The rest is white to the sampling and
+# folds into the band as 2/fref of its power through the window, taken as white above the
+# last frequency.
 proc jitter::edge_psd {freqs si tw current fref grid} {
     if {$tw <= 0 || $current == 0 || [llength $freqs] != [llength $si] || [llength $freqs] < 2} {
         error "jitter: an edge needs a window, a current and a spectrum, got $tw s, $current A, [llength $freqs] and [llength $si] points"
@@ -789,11 +787,11 @@ proc jitter::edge_psd {freqs si tw current fref grid} {
 }
 
 # every path node held at its value at each edge in turn, the current into it and its noise
-proc jitter::div_noise_deck {vcp edges values} {
+proc jitter::div_noise_deck {vcp values} {
     variable root
     lassign [jitter::div_nodes] paths held
-    set lines [jitter::header "noise_div: held edges at $::env(SIGNOFF_CORNER)"]
-    lset lines 3 [loop::kit_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__clkbuf_2}]
+    set lines [jitter::header "noise_div: held edges at $::env(SIGNOFF_CORNER)" \
+        {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__clkbuf_2}]
     lappend lines ".param vcp0=$vcp" ".include $root/bench/noise_div.sp" "" \
         "vpenin penin 0 0" "xi_pen penin 0 0 vbench vbench pump_en sky130_fd_sc_hd__inv_2" "" "* held nodes"
     foreach node $held {
@@ -1115,7 +1113,7 @@ proc jitter::estimate {isf opts code vctrl walls} {
         set t [lindex $edge 1]
         lappend values [lmap n $held {format %.6g [measure::value_at $times [dict get $data [jitter::probe $n]] $t]}]
     }
-    set wall(div) [expr {$wall(div) + [jitter::simulate [jitter::div_noise_deck $vctrl $edges $values] jitter_div]}]
+    set wall(div) [expr {$wall(div) + [jitter::simulate [jitter::div_noise_deck $vctrl $values] jitter_div]}]
     set currents [lsort -integer -index 0 [jitter::log_lines [file join $dir jitter_div.log] edge_current]]
     foreach name {div_feedback div_pfd} {
         set edgeSum($name) [lrepeat [llength $grid] 0.0]
