@@ -2,7 +2,7 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock test unit signoff plots clean
+.PHONY: all lock test unit signoff plots crossings step-bound clean
 
 all: lock
 
@@ -27,6 +27,10 @@ plots:
 	tclsh scripts/tuning.tcl tt build/tuning_tt.txt
 	tclsh scripts/plots.tcl tuning build/tuning_tt.txt doc/tuning_tt.png
 	tclsh scripts/plots.tcl lock build/signoff/pll.sim.lock/spec/lock/tt/lock.txt 1.8 doc/lock_tt.png
+
+# each block's shortest bench at the crossings of the ranges, outside CI (build/crossings)
+crossings:
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build
