@@ -32,5 +32,9 @@ plots:
 crossings:
 	tclsh scripts/crossings.tcl
 
+# the osc bench at 50 and 200 steps a cycle (build/step_bound)
+step-bound:
+	tclsh scripts/step_bound.tcl
+
 clean:
 	rm -rf build

@@ -85,12 +85,17 @@ proc crossings::main {argv} {
     variable runs
     cd $root
 
+    set table [dict create]
+    foreach {bench settings blocks} $runs {
+        dict set table $bench $settings
+    }
+
     # arguments: bench names to run, all when none
-    set chosen [dict keys $runs]
+    set chosen [dict keys $table]
     if {[llength $argv] > 0} {
         set chosen $argv
         foreach bench $chosen {
-            if {![dict exists $runs $bench]} {
+            if {![dict exists $table $bench]} {
                 error "crossings: no bench \"$bench\" in the list"
             }
         }
@@ -100,7 +105,7 @@ proc crossings::main {argv} {
     file mkdir $out
     set status 0
     foreach bench $chosen {
-        set settings [lindex [dict get $runs $bench] 0]
+        set settings [dict get $table $bench]
         foreach corner $corners {
             foreach at $settings {
                 set label [string map {= _} [join [concat $corner $at] _]]
