@@ -56,7 +56,7 @@ proc crossings::read_figures {log} {
 # One bench at one corner through signoff sim; returns the figures and the wall time.
 proc crossings::run {config bench corner at} {
     variable root
-    set arguments [list signoff sim $config $bench --corner $corner -j 1]
+    set arguments [list signoff sim $config $bench --corner $corner --schematic -j 1]
     foreach setting $at {
         lappend arguments --at $setting
     }
