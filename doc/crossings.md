@@ -43,6 +43,9 @@ line.
 | tspc_div2 | works | works | works | works |
 | clock path | works | works | works | works |
 
+The detector's UP and DN paths also differ by more than their 3 ps design target at every
+crossing, as they already do at tt (see below).
+
 ## Bias
 
 | figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | tt |
