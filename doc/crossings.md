@@ -29,7 +29,9 @@ line.
 | lpf | `pump_lpf` | R1, C1, C2, R3 and C3 as the kit makes them | 2 s |
 | preset | `pump_preset` | on-resistance, settling from 0.35 V, injection, off leakage | 8-9 s |
 | tspc_div2 | `div_tspc` | division at 1.2 GHz into its next stage | 34-43 s |
-| vco_buf, cml_div2, cml2cmos, clk_buf, restart, tspc_div2 | `divchain` | the ÷32 chain from a 4 GHz tank-like source, release, duty and edges of clk1g | 43-56 s |
+| vco_buf, cml_div2, cml2cmos, clk_buf, restart, tspc_div2 | `divchain` | the ÷32 chain from a 4 GHz tank-like source, release, duty and edges of clk1g | 38-49 s |
+| coil, vco_core, varactor, bank, aac | `osc` at codes 0 and 31, vctrl 0.85 V | start-up, frequency, settled swing, local Kvco, AAC state, first ÷2 as load | 250-420 s |
+| vco_core with the loaded tank | `osc_gm` at codes 0 and 31 | start-up margin gm·Rp | 2 s |
 
 ## Summary
 
@@ -42,6 +44,7 @@ line.
 | preset | works, settles in 1.24 µs | works | works | works |
 | tspc_div2 | works | works | works | works |
 | clock path | works | works | works | works |
+| oscillator and AAC | misses the swing (0.58 V) | works, swing 0.70-0.71 V | misses the swing (0.61 V) | works, swing 0.69 V |
 
 The detector's UP and DN paths also differ by more than their 3 ps design target at every
 crossing, as they already do at tt (see below).
@@ -141,15 +144,71 @@ settles, before the first decision. The tt and ss columns are the `pump_preset` 
 | `div_tspc`: q duty | 55.7 % | 54.6 % | 53.5 % | 56.2 % |
 | `divchain`: input cycles a fb cycle | 32 | 32 | 32 | 32 |
 | `divchain`: first fb period after release (cycles) | 32.02 | 32.02 | 32.02 | 32.02 |
-| `divchain`: first fb edge against its ref edge (ps) | 282 | −156 | −257 | 275 |
-| `divchain`: clk4g swing, peak differential (V) | 0.619 | 0.449 | 0.658 | 0.430 |
-| `divchain`: cml2cmos duty | 49.7 % | 50.8 % | 51.1 % | 49.5 % |
-| `divchain`: clk1g duty into 200 fF | 49.1 % | 48.9 % | 48.1 % | 51.0 % |
+| `divchain`: first fb edge against its ref edge (ps) | 279 | −159 | −255 | 270 |
+| `divchain`: clk4g swing, peak differential (V) | 0.657 | 0.494 | 0.625 | 0.488 |
+| `divchain`: cml2cmos duty | 49.9 % | 51.0 % | 51.0 % | 49.9 % |
+| `divchain`: clk1g duty into 200 fF | 48.9 % | 48.8 % | 48.2 % | 50.6 % |
 | `divchain`: clk1g rise and fall (ps) | 83, 56 | 71, 60 | 55, 40 | 83, 67 |
-| `divchain`: chain latency (ps) | 926 | 705 | 605 | 899 |
+| `divchain`: chain latency (ps) | 923 | 703 | 607 | 894 |
 
 The whole chain divides by 32 with no slip at every crossing, the first fb edge after release
-lands within 0.3 ns of its ref edge, and clk1g keeps its duty and edges inside the design
-targets (45-55 % and 100 ps). The `divchain` bench drives the buffer from a 20 Ω sine source at
-4 GHz with 0.68 V peak differential and takes vbn and vcm from stand-ins, so it shows the chain at
-4 GHz only and leaves out the bias block's spread.
+lands within 0.28 ns of its ref edge, and clk1g keeps its duty and edges inside the design
+targets (45-55 % and 100 ps). The `divchain` bench, as merged from the oscillator work, takes vbn and vcm
+from the bias block and drives the buffer from a 20 Ω sine source at 4 GHz with 0.68 V peak
+differential. It shows the chain at 4 GHz only. The `osc` runs below add the first ÷2 on the
+real tank from 3.48 to 4.51 GHz.
+
+## Oscillator and amplitude control
+
+The `osc` bench runs as merged from the oscillator work, with every bias from the bias block and
+the top's wire loads on the tank. Each run settles for 500 ns at vctrl 0.85 V and then steps
+vctrl by ±50 mV for the local gain.
+
+| figure | code | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|
+| frequency (GHz) | 0 | 4.070 | 4.505 | 4.076 | 4.496 |
+| | 31 | 3.486 | 3.909 | 3.480 | 3.912 |
+| settled swing, peak differential (V) | 0 | 0.576 | 0.711 | 0.608 | 0.695 |
+| | 31 | 0.579 | 0.704 | 0.613 | 0.693 |
+| local Kvco (MHz/V) | 0 | 166 | 179 | 152 | 195 |
+| | 31 | 103 | 122 | 94 | 131 |
+| AAC integrator vint (V) | 0 | 0.32 | 0.60 | 0.56 | 0.55 |
+| | 31 | 0.23 | 0.48 | 0.48 | 0.43 |
+| core and AAC power (mW) | 0 | 5.2 | 6.1 | 6.4 | 5.4 |
+| | 31 | 7.9 | 9.3 | 9.3 | 8.2 |
+| vref at the AAC (V) | both | 0.665 | 0.671 | 0.682 | 0.660 |
+| vbv at the varactors (V) | both | 1.119 | 1.164 | 1.210 | 1.161 |
+
+The oscillator starts from its kick at every crossing and code, and the first ÷2 toggles at
+half the tank frequency each time. The AAC settles inside its range, with vint between 0.23 and
+0.60 V and no rail reached.
+
+| `osc_gm`, core at its largest tail | code | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|
+| gm of the pair (mS) | both | 25.3 | 22.1 | 31.9 | 22.3 |
+| tail current (mA) | both | 8.8 | 14.5 | 16.5 | 11.7 |
+| Rp of the loaded tank (Ω) | 0 | 302 | 394 | 302 | 386 |
+| | 31 | 209 | 263 | 218 | 258 |
+| gm·Rp | 0 | 7.6 | 8.7 | 9.6 | 8.6 |
+| | 31 | 5.3 | 5.8 | 7.0 | 5.7 |
+
+Start-up keeps a gm·Rp of at least 5.3 against the design rule of 4.
+
+The swing misses the specification's 0.68 V floor at both cold crossings, 0.58 V at ss_cold and
+0.61 V at ff_rc_high, and sits only 13 mV above it at ss_rc_low. The cause is vref, which reads
+0.66-0.68 V at the AAC against 0.99-1.00 V in the `bias` bench. The bias block's vref is a
+10 µA tap into 100 kΩ of res_high_po, and the AAC's detector-bias divider (0.72·vref, about
+200 kΩ to ground) hangs on it directly. That pulls vref down to about 10 µA × (100 kΩ ∥
+200 kΩ) = 0.67 V, and the set swing, a ratio of vref, follows it. The top connects the two
+blocks the same way, and the loss is not a crossing effect. A DC check of the bias block with
+the AAC on vref reads 0.673 V at tt against 0.998 V without it (schematic, not committed). The
+`bias` bench loads vref with 1 pF only and can't show it. On top of the low vref the swing is about 0.1 V lower cold than hot
+(ff_rc_high against ff_hot_low). We changed no circuit. A buffer on vref, or a divider
+ten times higher in value, would remove the loading, and the swing rows must then be rerun at
+every corner and at both temperature ends.
+
+The frequency at vctrl 0.85 V spans 3.48-4.08 GHz with high capacitance and 3.91-4.51 GHz with
+low. With high capacitance code 0 reaches 4.1 GHz only above vctrl 0.85 V, and the tune bench
+must show that it does inside the window. The local Kvco ranges from 94 MHz/V (ff_rc_high,
+code 31) to 195 MHz/V (ss_rc_low, code 0), close to the 100-200 MHz/V of the design, though
+these codes at 0.85 V are not all lock points.
