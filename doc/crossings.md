@@ -30,7 +30,7 @@ line.
 | preset | `pump_preset` | on-resistance, settling from 0.35 V, injection, off leakage | 8-9 s |
 | tspc_div2 | `div_tspc` | division at 1.2 GHz into its next stage | 34-43 s |
 | vco_buf, cml_div2, cml2cmos, clk_buf, restart, tspc_div2 | `divchain` | the ÷32 chain from a 4 GHz tank-like source, release, duty and edges of clk1g | 38-49 s |
-| coil, vco_core, varactor, bank, aac | `osc` at codes 0 and 31, vctrl 0.85 V | start-up, frequency, settled swing, local Kvco, AAC state, first ÷2 as load | 250-420 s |
+| coil, vco_core, varactor, bank, aac | `osc` at codes 0 and 31, vctrl 0.85 V | start-up, frequency, settled swing, local Kvco, AAC state, first ÷2 as load | 228-416 s |
 | vco_core with the loaded tank | `osc_gm` at codes 0 and 31 | start-up margin gm·Rp | 2 s |
 
 ## Summary
@@ -46,8 +46,9 @@ line.
 | clock path | works | works | works | works |
 | oscillator and AAC | misses the swing (0.58 V) | works, swing 0.70-0.71 V | misses the swing (0.61 V) | works, swing 0.69 V |
 
-The detector's UP and DN paths also differ by more than their 3 ps design target at every
-crossing, as they already do at tt (see below).
+The swing is low because the AAC loads vref to 0.66-0.68 V, at every crossing and at tt (see
+the oscillator section). The detector's UP and DN paths also differ by more than their 3 ps
+design target at every crossing, as they already do at tt.
 
 ## Bias
 
@@ -64,8 +65,8 @@ crossing, as they already do at tt (see below).
 | vbv within 1 % after en (µs) | over 10 | 8.96 | over 10 | over 10 | 8.92 |
 
 The block starts and holds every output at all four crossings. Icp·R1 stays within 1.1 % of
-tt while Icp itself moves by ±12 %, and the loop gain does not follow the res corner. The tt column
-is the `bias` bench at tt from `signoff/pll.toml`, for comparison.
+tt while Icp itself moves by ±12 %, and the loop gain does not follow the res corner. The tt
+column is the `bias` bench at tt from `signoff/pll.toml`, for comparison.
 
 Two figures need attention, although neither is new at the crossings. vbv is lowest at ss_cold,
 78 mV under tt, and the varactors' C–V curve moves with it. vbv also settles slowly. After en
@@ -116,8 +117,7 @@ effect is inside the offset row above. The tt column is the `pfd` bench at tt fr
 The filter follows its passive corner and little else. Because Icp tracks 1/R, Icp·R1 and
 with it the crossover hold, while the zero and poles move with R1·C1 from 0.41 µs (ss_rc_low)
 to 0.65 µs (ff_rc_high). The model's margin rows must cover that spread with either
-transistor corner. The extraction
-check on a known network reads 0.34 % at every crossing.
+transistor corner. The extraction check on a known network reads 0.34 % at every crossing.
 
 ## Preset
 
@@ -153,9 +153,9 @@ settles, before the first decision. The tt and ss columns are the `pump_preset` 
 
 The whole chain divides by 32 with no slip at every crossing, the first fb edge after release
 lands within 0.28 ns of its ref edge, and clk1g keeps its duty and edges inside the design
-targets (45-55 % and 100 ps). The `divchain` bench, as merged from the oscillator work, takes vbn and vcm
-from the bias block and drives the buffer from a 20 Ω sine source at 4 GHz with 0.68 V peak
-differential. It shows the chain at 4 GHz only. The `osc` runs below add the first ÷2 on the
+targets (45-55 % and 100 ps). The `divchain` bench, as merged from the oscillator work, takes
+vbn and vcm from the bias block and drives the buffer from a 20 Ω sine source at 4 GHz with
+0.68 V peak differential. It shows the chain at 4 GHz only. The `osc` runs below add the first ÷2 on the
 real tank from 3.48 to 4.51 GHz.
 
 ## Oscillator and amplitude control
@@ -180,8 +180,8 @@ vctrl by ±50 mV for the local gain.
 | vbv at the varactors (V) | both | 1.119 | 1.164 | 1.210 | 1.161 |
 
 The oscillator starts from its kick at every crossing and code, and the first ÷2 toggles at
-half the tank frequency each time. The AAC settles inside its range, with vint between 0.23 and
-0.60 V and no rail reached.
+half the tank frequency each time. After 500 ns the AAC integrator sits between 0.23 and 0.60 V,
+away from both rails.
 
 | `osc_gm`, core at its largest tail | code | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
