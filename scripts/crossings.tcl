@@ -87,7 +87,7 @@ proc crossings::main {argv} {
 
     set table [dict create]
     foreach {bench settings blocks} $runs {
-        dict set table $bench $settings
+        dict set table $bench [list $settings $blocks]
     }
 
     # arguments: bench names to run, all when none
@@ -105,7 +105,7 @@ proc crossings::main {argv} {
     file mkdir $out
     set status 0
     foreach bench $chosen {
-        set settings [dict get $table $bench]
+        lassign [dict get $table $bench] settings blocks
         foreach corner $corners {
             foreach at $settings {
                 set label [string map {= _} [join [concat $corner $at] _]]
@@ -121,7 +121,7 @@ proc crossings::main {argv} {
                 }
                 lassign $result figures seconds
                 set chan [open $file w]
-                puts $chan "# $bench $label, schematic, [format %.1f $seconds] s wall on one core"
+                puts $chan "# $bench $label ([join $blocks {, }]), schematic, [format %.1f $seconds] s wall on one core"
                 dict for {name value} $figures {
                     puts $chan "$name = $value"
                 }

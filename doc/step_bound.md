@@ -17,7 +17,9 @@ bench at 5 ps and at 1.25 ps (200 steps a cycle) with nothing else changed.
 Both runs are schematic simulations of the `osc` bench at tt (1.80 V, 27 °C) with code 13 and
 vctrl at 0.85 V, with the deck as committed in b91c190, which still takes its bias from kit
 dividers. `make step-bound` repeats them (`scripts/step_bound.tcl` with
-`bench/step_bound.toml`) and writes the figures to `build/step_bound/step_bound.txt`.
+`bench/step_bound.toml`) and writes the figures to `build/step_bound/step_bound.txt`. The bench
+has since moved to the bias block, and the pair was not rerun on that version. The bias comes
+from trap on the tank, not from the bias network, so we expect the same figure.
 
 The 50-step frequency is 0.127 % low, close to the 0.132 % that (ωh)²/12 predicts, and the
 200-step run is itself within about 0.01 % by the same estimate. At 4 GHz the bias is 5 MHz, a
