@@ -3,7 +3,7 @@ PYTHON := /usr/bin/python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock test unit signoff plots clean logic logic_unit
+.PHONY: all lock test unit signoff plots crossings step-bound clean logic logic_unit
 
 all: lock
 
@@ -39,6 +39,14 @@ plots:
 	tclsh scripts/tuning.tcl tt build/tuning_tt.txt
 	tclsh scripts/plots.tcl tuning build/tuning_tt.txt doc/tuning_tt.png
 	tclsh scripts/plots.tcl lock build/signoff/pll.sim.lock/spec/lock/tt/lock.txt 1.8 doc/lock_tt.png
+
+# each block's shortest bench at the crossings of the ranges, outside CI (build/crossings)
+crossings:
+	tclsh scripts/crossings.tcl
+
+# the osc bench at 50 and 200 steps a cycle (build/step_bound)
+step-bound:
+	tclsh scripts/step_bound.tcl
 
 clean:
 	rm -rf build
