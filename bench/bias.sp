@@ -7,7 +7,7 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 vctl ctl 0 pwl(0 0 15u 0 15.0001u {vdd} 20u {vdd} 20.0001u 0)
 xinv ctl 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
-xdut vdd 0 en iref vref vbn vcm vbv vmid bias
+xdut vdd 0 en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias
 
 * pump diode (nfet 2/1) on iref
 vsiref iref ipin 0

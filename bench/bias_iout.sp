@@ -2,7 +2,7 @@
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-xdut vdd 0 en iref vref vbn vcm vbv vmid bias
+xdut vdd 0 en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias
 
 * iref pin held by a swept source in place of the pump diode
 vpin iref 0 0.87

@@ -2,7 +2,7 @@
 
 vsup vdd 0 dc {vdd} ac 1
 ven en 0 {vdd}
-xdut vdd 0 en iref vref vbn vcm vbv vmid bias
+xdut vdd 0 en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias
 
 * pump diode on iref; hsense turns the pin current into volts for .noise
 vsiref iref ipin 0

@@ -1,5 +1,5 @@
 * bias_vbv: vbv against its load, operating point
-xb vdd 0 en iref vref vbn vcm vbv vmid bias
+xb vdd 0 en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 * pump diode and varactor divider as loads

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * bias, with the pump's reference diode on iref
-xbias vdd 0 en iref vref vbn vcm vbv vmid bias
+xbias vdd 0 en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias
 xmref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * controls through kit inverters

@@ -178,7 +178,7 @@ proc loop::sweep_deck {} {
     lappend lines "* bias block from t = 0; iref into the pump's diode" \
         "vbiasin biasin 0 dc 0" \
         "xibias biasin 0 0 vdd vdd bias_en sky130_fd_sc_hd__inv_2" \
-        "xbias vdd 0 bias_en iref vref vbn vcm vbv vmid bias" \
+        "xbias vdd 0 bias_en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" \
         "xmiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16" ""
 
     # inputs are inverted by the kit inverters; code 0 to start
@@ -431,7 +431,7 @@ proc loop::sweep {} {
     close $f
 
     return [dict create code $code searched $searched vctrl $vctrl vint $vint vtail $vtail \
-        vmid $vmid bias $bias slope [dict get $chosen slope] f_check $fCheck vpk $vpk freqs $freqs \
+        vmid $vmid vwin_hi vwin_lo bias $bias slope [dict get $chosen slope] f_check $fCheck vpk $vpk freqs $freqs \
         wall [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 

@@ -3,7 +3,7 @@
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-xbias vdd 0 en iref vref vbn vcm vbv vmid bias
+xbias vdd 0 en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias
 
 * enable and switch state through kit inverters, as the PFD's drivers would
 xtie 0 0 vbench vbench hi lo sky130_fd_sc_hd__conb_1

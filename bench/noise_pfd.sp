@@ -3,7 +3,7 @@
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-xbias vdd 0 en iref vref vbn vcm vbv vmid bias
+xbias vdd 0 en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias
 
 xtie 0 0 vbench vbench hi lo sky130_fd_sc_hd__conb_1
 xi_en lo 0 0 vbench vbench en sky130_fd_sc_hd__inv_2

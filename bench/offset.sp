@@ -39,7 +39,7 @@ cw_fb fb 0 10f
 clfb2 fb2 0 10f
 
 * bias, detector, pump, filter and preset as in the top
-xbias vdd 0 hi iref vref vbn vcm vbv vmid bias
+xbias vdd 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias
 xpfd vdd 0 ref_clk fb pump_en up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb iref pump_en vcp cp
 xlpf vcp vctrl 0 lpf

@@ -14,7 +14,7 @@ vsup_ctl vdd_ctl 0 dc {vdd}
 * bias block, enabled from t = 0 so the operating point settles it; iref into the pump's diode
 vbias_in bias_in 0 dc 0
 xi_bias bias_in 0 0 vdd_ctl vdd_ctl bias_en sky130_fd_sc_hd__inv_2
-xbias vdd_ctl 0 bias_en iref vref vbn vcm vbv vmid bias
+xbias vdd_ctl 0 bias_en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias
 xm_iref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * tuning voltage: settle, then -50 mV and +50 mV for the local slope

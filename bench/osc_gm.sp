@@ -5,7 +5,7 @@
 vsup vdd 0 dc {vdd}
 vbias_in bias_in 0 dc 0
 xi_bias bias_in 0 0 vdd vdd bias_en sky130_fd_sc_hd__inv_2
-xbias vdd 0 bias_en iref vref vbn vcm vbv vmid bias
+xbias vdd 0 bias_en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias
 xm_iref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 vctl vctrl 0 dc {vctrl}
 

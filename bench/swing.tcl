@@ -37,7 +37,7 @@ proc swing::deck {points opts} {
         "vbench vbench 0 $vdd" "xtie 0 0 vbench vbench hi lo sky130_fd_sc_hd__conb_1" ""
 
     lappend lines "* bias block, iref into the pump's reference diode" \
-        "xbias vdd_bias 0 hi iref vref vbn vcm vbv vmid bias" \
+        "xbias vdd_bias 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" \
         "xm_iref iref iref 0 0 $dev w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16" \
         "cw_iref iref 0 20f" ""
 
