@@ -723,7 +723,8 @@ proc characterise::jitter {kvco icp band vctrl} {
         return
     }
     set started [clock milliseconds]
-    if {[catch {exec tclsh $script -kvco $kvco -icp $icp -band $band -vctrl $vctrl 2>@stderr} output]} {
+    set vaac [aac_start [env SIGNOFF_CORNER] [env SIGNOFF_TEMP]]
+    if {[catch {exec tclsh $script -kvco $kvco -icp $icp -band $band -vctrl $vctrl -vaac $vaac 2>@stderr} output]} {
         error "characterise: model/jitter.tcl failed: $output"
     }
     puts $output

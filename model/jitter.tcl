@@ -312,8 +312,8 @@ proc jitter::simulate {deck name} {
 
 # options: -kvco HZ_PER_V -icp A -band CODE -vctrl V -reset S
 proc jitter::options {argv} {
-    set known {-kvco kvco -icp icp -band band -vctrl vctrl -reset reset}
-    set result [dict create kvco "" icp "" band "" vctrl "" reset ""]
+    set known {-kvco kvco -icp icp -band band -vctrl vctrl -reset reset -vaac vaac}
+    set result [dict create kvco "" icp "" band "" vctrl "" reset "" vaac ""]
     if {[llength $argv] % 2} {
         error "jitter: options come in pairs, got \"$argv\""
     }
@@ -898,14 +898,18 @@ proc jitter::main {argv} {
     set dir [loop::env SIGNOFF_DIR]
     set corner [loop::env SIGNOFF_CORNER]
     set opts [jitter::options $argv]
-    set preset [loop::preset $corner]
-    set code [expr {[dict get $opts band] ne "" ? int([dict get $opts band]) : [dict get $preset code]}]
-    set vctrl [expr {[dict get $opts vctrl] ne "" ? [dict get $opts vctrl] : [dict get $preset vctrl]}]
+    foreach name {band vctrl vaac} {
+        if {[dict get $opts $name] eq ""} {
+            error "jitter: give -band, -vctrl and -vaac; the model bench passes its fitted band, lock point and AAC start"
+        }
+    }
+    set code [expr {int([dict get $opts band])}]
+    set vctrl [dict get $opts vctrl]
     puts "note: jitter is an estimate from simulated sensitivities and device noise (schematic\
         sensitivities and noise at $corner, integrated 10 kHz-40 MHz through the loop model)"
 
     # impulse sensitivity, Kvco and the vbv gain in one transient
-    set wall [jitter::simulate [jitter::isf_deck $code $vctrl [dict get $preset vaac]] jitter_isf]
+    set wall [jitter::simulate [jitter::isf_deck $code $vctrl [dict get $opts vaac]] jitter_isf]
     set isf [jitter::isf_results [file join $dir jitter_isf.txt]]
     jitter::estimate $isf $opts $code $vctrl [list isf $wall]
 }
