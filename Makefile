@@ -3,7 +3,7 @@ PYTHON := /usr/bin/python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock test unit signoff plots crossings step-bound clean logic logic_unit
+.PHONY: all lock test unit signoff plots crossings step-bound agree clean logic logic_unit
 
 all: lock
 
@@ -39,6 +39,10 @@ plots:
 	tclsh scripts/tuning.tcl tt build/tuning_tt.txt
 	tclsh scripts/plots.tcl tuning build/tuning_tt.txt doc/tuning_tt.png
 	tclsh scripts/plots.tcl lock build/signoff/pll.sim.lock/spec/lock/tt/lock.txt 1.8 doc/lock_tt.png
+
+# model against the whole transistor loop on a phase step, outside CI for its cost
+agree:
+	for corner in tt ss ff; do signoff sim bench/long.toml agree --corner $$corner || exit 1; done
 
 # each block's shortest bench at the crossings of the ranges, outside CI (build/crossings)
 crossings:
