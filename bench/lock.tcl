@@ -8,7 +8,9 @@ source [file join $here lock_post.tcl]
 proc main {} {
     set dir [loop::env SIGNOFF_DIR]
     set vdd [loop::env SIGNOFF_VDD]
-    set tstop 1.5e-6
+    # 1 us, about 0.3 us past the slowest settling seen (0.70 us at ff); the lock window
+    # and window comparator took the whole loop from 483 to 893 devices
+    set tstop 1.0e-6
     set late 1e-9
 
     set state [loop::sweep]
