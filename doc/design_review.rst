@@ -38,8 +38,12 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
        to 50 %, so the model's bandwidth misleads.
      - serious
      - Kvco is the local slope where a band makes 4.0 GHz, from a +-50 mV step.
-     - Local slopes are reported by the oscillator bench. The slope-extraction test and the
-       model comparison on both edge bands wait for the loop model.
+     - The model bench takes Kvco as the local slope of a quadratic through the three nearest
+       of nine vctrl points, at each band's own lock point, and prints Kvco max/min. The
+       measurement test (tests/model_kvco.test) returns 200 and 84 MHz/V on a tanh curve whose
+       chord is 152. The fitted Kvco at tt, band 13, is 167.1 MHz/V at 0.869 V against 164.6
+       MHz/V from a +-50 mV transistor step at 0.883 V (model bench and agree bench at tt).
+       agree on both edge bands is not run (make agree, outside CI).
    * - R4
      - A 5 % pump mismatch with a 400 ps reset pulse gives a 20 ps static offset, the whole
        lock limit.
@@ -57,7 +61,11 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
        stops.
      - serious
      - Lock from phase, declared after 64 clean cycles, lost on a slip; a watchdog on fb/2.
-     - Waits for the logic and the lock window sampler (listed in signoff/pending).
+     - The logic bench (RTL in Icarus through d_cosim around a behavioural loop) runs a cold
+       lock, fb 1 ns early and late, a two-cycle slip, the reference stopped for 1 us, a band
+       forced by register and a calibration that can't succeed: 0 failed checks, cal_fail set
+       with lock low. A single-cycle slip is caught by the lock window, which flags every
+       cycle of it; the edge difference ignores one count of synchroniser skew.
    * - R6
      - Sign-off CPU time of the first plan was about 48 core-hours.
      - serious
@@ -81,28 +89,37 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - The drift budget overruns the half-window when the band is chosen at one temperature end.
      - moderate
      - Lock in the chosen band, check vctrl against Vmid +- 0.125 V, step one band if outside.
-     - Waits for the logic, the window comparator and the drift bench (listed).
+     - The window comparator (vwin bench) trips within 5.8 mV of vmid +- 0.125 V at tt, ss and
+       ff. The drift bench picks the band by the logic's rule (scripts/band.tcl, the same
+       rule as rtl/band_search.sv, checked against each other by make logic_unit) at each
+       temperature end; its figures are in the README and drift_high stays in
+       signoff/pending.
    * - C1
      - fb leading ref resets the PFD before the lock window samples, so an early fb is never
        flagged and lock is declared while the loop still acquires.
      - serious
      - The lock window samples UP and DN at t_r + 100 ps after both the ref and the fb edge,
        and flags a cycle if either sample is high. The logic bench tests both signs.
-     - Waits for the lock window sampler and the logic (listed in signoff/pending).
+     - The lockwin bench flags fb 200 ps early and 200 ps late and passes a locked cycle at
+       tt, ss and ff, with its sampling clock 141 ps (tt), 197 ps (ss) and 110 ps (ff) after a
+       locked cycle's UP pulse ends. The logic bench runs both signs of phase error.
    * - C2
      - Noise on the varactor bias vbv tunes the oscillator with about the gain of vctrl but is
        left out of the jitter estimate.
      - serious
      - vbv has a kit RC low-pass in the bias block, and the jitter estimate must add the noise
        of vbv and its feed resistors through the simulated tuning gain.
-     - The bias_noise bench (.noise, tt) gives vbv 88 nV/rtHz at 100 kHz and 20 nV/rtHz at 1 MHz,
-       with the kit RC filter ahead of the output follower that feeds the varactor's group
-       divider. The jitter estimate that must carry this term is not built (listed in
-       signoff/pending).
+     - The jitter estimate (model/jitter.tcl, run by the model bench at ss 125 C) weighs the
+       .noise of the varactor gates, which carries vbv, its feed resistors and the varactor
+       bias resistors, with the tuning gain of vbv measured in the same impulse run (-130
+       MHz/V at ss 125 C).
    * - C3
      - The drift bench tests one start voltage per corner, while calibration accepts any vctrl
        in 0.705-0.995 V.
      - moderate
      - The drift bench starts each chosen band at both edges of the accepted range and reports
        the worst vctrl across temperature.
-     - Waits for the drift bench (listed in signoff/pending).
+     - The drift bench holds, at each temperature end, the frequency that the chosen band makes
+       at vmid - 0.145 V and at vmid + 0.145 V, and reads the vctrl for it from the band's
+       own curves at -40, 27 and 125 C; vctrl_min_v and vctrl_max_v are the worst of both
+       starts.
