@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# tune: every band code at both ends of the vctrl window, one transient
+# tune: every band code at both ends of the vctrl window
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here loop.tcl]
