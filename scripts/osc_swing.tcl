@@ -34,7 +34,7 @@ proc osc_swing::plan {mode} {
             lappend order [list $code 1.35]
         }
     } elseif {$mode eq "sample"} {
-        set dwell 100e-9
+        set dwell 60e-9
         set order [concat {{0 0.35}} $sample_points]
     } else {
         error "osc_swing: plan mode must be sweep or sample, not \"$mode\""

@@ -181,13 +181,13 @@ test plan-3 {a sample run starts as the sweep does and then visits the sample po
     set order
 } -result {{0 0.35} {31 0.35} {0 1.35}}
 
-test plan-3b {sample points dwell 100 ns, with the bit wait and the ramp} -body {
+test plan-3b {sample points dwell 60 ns, with the bit wait and the ramp} -body {
     set dwells {}
     foreach p [dict get [osc_swing::plan sample] points] {
         lappend dwells [format %.0f [expr {1e9 * ([dict get $p end] - [dict get $p start])}]]
     }
     set dwells
-} -result {350 132 192}
+} -result {350 92 152}
 
 test plan-4 {an unknown mode fails} -body {
     osc_swing::plan all
