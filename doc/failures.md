@@ -167,3 +167,58 @@ only, so neither showed it; the jitter estimate's bench did. vref now comes from
 like vbv's, and the bias bench carries the divider as a load. With a stiff vref the swing per
 volt of vref is about 0.9 at tt, so vref is set to 0.89 V: the osc bench at code 13 gives
 0.793 V (tt), 0.863 V (ss 125 C) and 0.784 V (ff), with vref at 0.871-0.880 V under the load.
+
+## Logic, model and corner benches
+
+**Oscillator benches biased from supply dividers.** The oscillator benches took vref, vbv, vcm
+and vbn from kit resistor dividers on the supply, so vbv followed vdd and the sheet corner (1.14 V
+at ss, 1.26 V at ff against 1.18-1.20 V from the bias block). Every oscillator and divider bench
+now instantiates the bias block, enabled from t = 0.
+
+**Band sweep misread a code whose bank bit had not turned on.** With 8 ns a code, the loop
+benches' sweep read code 16 about 330 MHz high, because an off bit holds its switch drains at
+vdd through 20 kOhm and a switch conducts only after they fall by a threshold. The sweep now
+holds each code according to the highest bit it turns on (4.5-30 ns).
+
+**Tune and drift read frequency before the AAC settled.** The integrator's time constant is
+about 190 ns, so a reading 5-8 ns after a start saw 0.4-1.8 V of swing, and frequency moves with
+swing. drift_high missed at 1.43 V (tt -40 C) and 1.49 V (ff -40 C) from this alone. The benches
+now start each group of four codes from a settled state extrapolated from short pre-runs, and
+the same runs give 0.994 and 0.995 V. One settled state can't serve all 32 codes, since the
+settled vint spans 0.27-0.49 V across the bank at ss 125 C.
+
+**Lock window sampled too early at ss.** Kit delay cells moved from 660 to 699 ps across the
+corners while the detector's locked UP pulse moved from 581 to 784 ps, so every locked cycle
+was flagged at ss. The sampling clocks now come from replica detectors with both inputs on one
+edge, and UP and DN have their own flip-flops, because an OR of the two cost 170 ps of window.
+
+**Window comparator followed its last decision.** The StrongARM latch nodes drove the hold
+latch directly, and the loaded side moved the high trip point up to 12 mV toward the last
+decision. Equal inverters now load both nodes ahead of a NOR hold latch (worst trip error
+-5.8 mV at tt, ss and ff).
+
+**Model detector flip-flops at the 1 ns XSPICE default.** Only clock and reset delays had been
+set, so UP and DN overlapped for 1.15 ns a cycle and the model locked 37-46 ps early at ff 125 C.
+The output delays are now 1 ps.
+
+**Varactor load on vctrl read at a third of its value.** The charge window opened on the first
+tank edge after the step and missed the fast charge. The model now fits a fast capacitance and a
+slow one behind a resistor (0.47 pF and 0.26 pF behind 111 kOhm at tt).
+
+**Jitter kicks bunched on the cycle, and spectra read on the wrong grid.** Kicks offset by
+golden-ratio shares of 250 ps fell in four groups, so the sensitivity is now a three-harmonic
+least-squares fit. Tank spectra interpolated onto the output grid were extrapolated at 4 GHz
+and put the coil at 0.48 ps instead of 0.05 ps; each spectrum is now read on its own grid.
+
+**A .noise that never ran.** With both pump switches on, .noise stopped without convergence and
+the script read the operating-point plot as noise. An explicit operating point now precedes
+each .noise, and the script fails on an aborted analysis or an unknown plot.
+
+**Spur bench start-up pulse.** With the detector enabled in the operating point, one flip-flop
+state pumped 256 fC before fb started and moved vctrl by 90 mV. The pump now starts from the
+operating point and the detector reset is held over the first ref edge.
+
+**Whole loop slowed by the lock window and window comparator.** The two blocks take the top
+from 483 to 893 devices, and a 1.5 us lock run at tt passed its 90-minute time-out on one core.
+The lock bench now runs 1.0 us, 0.3 us past the slowest settling seen, and the split form of
+the lock row is the way out (listed in signoff/pending).
