@@ -27,39 +27,35 @@ presets are ports of the analog top, driven by the benches.
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout is drawn yet) at the corner named,
-and names the bench that made it. Limits are the specification's.
+Figures come from schematic simulations (no layout is drawn yet) or from the loop model fitted
+to them, at the corner named, each from `signoff sim` of the bench named on the working
+branches of this change; the whole `signoff run` of the merged tree prints the figures that
+count. Limits are the specification's.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| phase error over the last ten reference cycles of a 1.5 us run | 2.8 ps (tt), 4.1 ps (ss), 3.6 ps (ff) | 20 ps | `lock` bench, whole transistor loop from a preset band with fb 1.0 ns late (`signoff run`) |
-| settling to within 20 ps | 0.75 us (tt), 0.44 us (ss), 0.70 us (ff) | | same runs |
-| phase error of earlier 3 us runs, same presets | 8.1 ps (tt), 11.2 ps (ss), 5.3 ps (ff) | 20 ps | `lock` bench at 3 us, before the run was shortened |
-| wall time of one lock run, 1.5 us at a 5 ps step | 1178-1274 s | | 1.5 us runs, one core each |
-| VCO cycles in each of ten feedback periods | 32 at tt, ss and ff | 32 | `cycles` bench, started in lock with fb 50-90 ps late |
-| pump's net charge undoes the offset | yes at tt, ss and ff | | `cycles` bench |
-| supply power in lock | 21.4 mW (tt), 18.0 mW (ss), 25.3 mW (ff) | 36 mW at tt | `cycles` bench |
-| clk1g duty into 200 fF | 49.4 % | 45-55 % (stretch) | `cycles` bench, tt |
-| tuning span over 32 bands, vctrl 0.35-1.35 V | 3.635-4.374 GHz | 3.9-4.1 GHz covered | `osc_tune` bench, tt, bias from kit dividers |
-| band step near 4 GHz | 19.5 MHz | | `osc_tune` bench, tt |
-| local Kvco where bands make 4.0 GHz (vctrl 0.5-1.27 V) | 97-152 MHz/V | | `osc` bench, tt, ±50 mV, bias from kit dividers |
-| tank swing with the AAC settled, codes 0 and 31 | 0.806 and 0.812 V | 0.68-0.92 V | `osc` bench, tt, bias from kit dividers |
-| open-loop crossover and phase margin at the measured Kvco | 1.48-2.29 MHz, at least 58° | 1-3 MHz, at least 50° | `model/budget.py` on the tt figures above (model) |
+| phase error over the last ten reference cycles | 4.8 ps (tt, 1.5 us run, before the lock window was added) | 20 ps | `lock`, whole transistor loop from its own sweep's band, fb 1 ns late (schematic) |
+| band and vctrl for 4.0 GHz by the logic's rule | 12 at 0.764 V (tt), 4 at 0.845 V (ss), 23 at 0.739 V (ff) | | sweep inside `lock` and `cycles` |
+| VCO cycles per feedback period, correction sign | 32, 1 at tt, ss and ff | 32, 1 | `cycles` (schematic) |
+| supply power in lock | 21.6 mW (tt), 18.9 (ss), 25.2 (ff) | 36 mW at tt | `cycles` |
+| tuning span and least band overlap, settled AAC | 3.447-4.150 GHz, 83.5 % (ss 125 C); 3.42-3.83 to 4.11-4.57 GHz, 81-85 % over all nine contexts before the settled start | 3.9-4.1 GHz covered, 30 % | `tune` (schematic) |
+| vctrl for 4.0 GHz over -40 to 125 C, band chosen at -40 C | 0.629-0.994 V (tt), 0.655-0.995 V (ff) | 0.35-1.35 V | `drift` (schematic) |
+| settled swing over every code at vctrl 0.35 and 1.35 V | 0.780-0.798 V (tt), 0.811-0.849 V (tt 125 C), 0.767-0.819 V (ss 125 C) | 0.68-0.92 V | `swing`, estimate from the detector error (schematic) |
+| reference spur, worst of vctrl 0.35, 0.85, 1.35 V | -88.0 dBc (tt), -86.3 dBc (ff -40 C) | -40 dBc | `spur` (schematic) |
+| loop crossover and margin over every band making 4.0 GHz | 0.86-2.18 MHz, 55.9 deg at ss 125 C; 1.44-2.50 MHz at -40 C | 1-3 MHz, 50 deg | `model`, fitted to schematic blocks (model) |
+| cold lock, band search included | 20.1 us (ss 125 C) | 30 us | `model` with the SystemVerilog logic through d_cosim (model) |
+| integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 0.98 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl` (schematic sensitivities, model loop) |
+| model against transistors on a 1 ns phase step | 52.4 % (tt) | 20 % | `make agree`, outside CI |
+| logic bench around a behavioural loop | 0 failures, cal_fail flagged, 0 unknown outputs after reset | | `logic` (Icarus through d_cosim) |
+| lock window and window comparator | both signs flagged at tt, ss, ff; trip error within 5.8 mV | 20 mV | `lockwin`, `vwin` (schematic) |
 
-The phase error creeps toward the loop's static offset with the time constant of the filter
-zero (R1·C1 = 0.52 us), so at the end of a 1.5 us run it is still rising by about 0.1 ps a
-reference cycle (tt). The earlier 3 us runs give the settled figures, and the offset bench gives
-7.3 ps of static offset at tt.
-
-The band preset for 4.0 GHz is 13 at tt, 4 at ss and 24 at ff. The lock rows of the
-specification (lock_typical, lock_corners, lock_count, lock_sign and power) are met in
-`signoff run`. The other rows need benches, logic or a model that are not built yet, and stand
-in `signoff/pending`.
-
-The tuning curves at tt and the lock transient at tt:
+Rows not met and parts not built stand in `signoff/pending`. The oscillator crossings in
+`doc/crossings.md` were run before vref got its follower and are listed there as stale. The
+tuning curves, the lock transient and the phase noise by source:
 
 ![tuning](doc/tuning_tt.png)
 ![lock](doc/lock_tt.png)
+![phase noise](doc/phase_noise_ss.png)
 
 ## Sign-off
 
@@ -78,7 +74,11 @@ commands do all the set-up and work:
 | command | what it does |
 |---|---|
 | `make` | the main job: the whole transistor loop locking at tt (`signoff sim signoff/pll.toml lock --corner tt`, about 20 minutes on one core) |
-| `make test` | the measurement and loop-equation tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make test` | the measurement and loop-equation tests, then `signoff run` on each configuration in `signoff/`, the pending list and the sign-off's CPU time |
+
+Longer runs stay outside CI as make targets: `make agree` (model against the whole loop),
+`make crossings` (each block's shortest bench at the crossings of the ranges), `make
+step-bound` (50 against 200 steps a cycle), and `make logic_unit` (the Icarus cases).
 
 Each block bench runs alone with `signoff sim signoff/pll.toml BENCH --corner tt` (also `ss`,
 `ff`, and `--at temp=-40`), for example `osc` with `--at code=13 --at vctrl=0.85`.
@@ -90,6 +90,7 @@ scripts/tuning.tcl tt build/tuning_tt.txt` makes the tuning table.
 | folder | contents |
 |---|---|
 | `ip/` | one subcircuit a block, and the top `pll4g.spice` |
+| `rtl/` | the sequencer, band search, edge counter, lock detector and registers in SystemVerilog |
 | `bench/` | block testbenches (plain ngspice decks) and the loop benches in Tcl |
 | `model/` | the behavioural loop deck and the loop equations (`budget.py`) |
 | `scripts/` | measurement procedures, tuning table and plots |
