@@ -6,6 +6,11 @@ so we ran each block's shortest bench once, outside CI, at four crossings. Every
 from a schematic simulation of the bench named, at the crossing named. The circuits were not
 changed for these runs.
 
+Note that these runs were made before vref got its follower in the bias block. At that time
+the AAC's detector divider pulled vref to about 0.67 V, so the oscillator rows below show the
+low swing of that fault, not of the present design. The other blocks do not use vref. The
+oscillator crossings must be run again with `make crossings` (listed in signoff/pending).
+
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
 | ss_cold | ss | 1.71 V | −40 °C | high |
