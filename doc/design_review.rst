@@ -50,12 +50,10 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - serious
      - Replica amplifier in the pump (mismatch under 2 % over 0.35-1.35 V) and a reset pulse of
        100-250 ps at every corner.
-     - The pump benches give t_r of 136-243 ps and a mismatch within 1.5 % over 0.35-1.35 V at
-       every corner and temperature end. The measured offset is at most 6.6 ps except at ss
-       -40 C with vcp at 1.35 V, where it is 19.8 ps (listed in signoff/pending). In the whole
-       loop the lock bench settles at 8.1 ps (tt), 11.2 ps (ss) and 5.3 ps (ff) after 3 us,
-       and reads 2.8, 4.1 and 3.6 ps after 1.5 us, while the error still creeps toward its
-       offset.
+     - The spur bench prints t_r, eps and the settled static offset at vctrl 0.35, 0.85 and
+       1.35 V at every corner and temperature end: 157-163 ps, -0.2 to -0.4 % and 7.5-8.8 ps at
+       tt, and at ss -40 C up to -1.42 % and 22.7 ps at 1.35 V, over the 8 ps budget (listed in
+       signoff/pending as pump_offset). The lock bench gives 4.8 ps at tt.
    * - R5
      - A frequency-count lock detector misses slips under 31 MHz and stays locked when ref_clk
        stops.
@@ -71,13 +69,13 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - serious
      - One transient per corner sweeps all codes, mismatch only at the worst point, and the
        split lock form where the whole loop passes 30 minutes a corner.
-     - Measured wall times on one core, on the machine the benches were written on: the osc
-       bench takes 23 s for 590 ns, the whole loop 36 s for the 83 ns of the cycles bench at a
-       2 ps step and about 480 s for a 3 us lock run at a 5 ps step. On the slower cores of a
-       later machine the cycles bench takes 198-204 s and the 1.5 us lock run 1178-1274 s
-       (signoff run, six runs side by side). The whole loop stays under 30 minutes a corner,
-       so the lock row uses the whole transistor loop. The make target that compares 50 and
-       200 steps a cycle on one code is not written yet.
+     - make signoff prints the sign-off's CPU time. Measured on a shared machine, the whole loop
+       runs about 0.3 ns/s with the lock window and window comparator, so the lock bench runs
+       1.0 us and the split form is listed in signoff/pending. Tune and drift sweep groups of
+       four codes from settled AAC states, swing and spur mismatch samples run at the nominal
+       runs' worst points with a check in each nominal run, and agree runs outside CI (make
+       agree). make step-bound gives a 0.127 % low frequency at 50 steps a cycle against 200
+       (doc/step_bound.md).
    * - R7
      - A core sized for unity loop gain on the bare coil never starts once the tank is loaded.
      - serious
@@ -123,3 +121,39 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
        at vmid - 0.145 V and at vmid + 0.145 V, and reads the vctrl for it from the band's
        own curves at -40, 27 and 125 C; vctrl_min_v and vctrl_max_v are the worst of both
        starts.
+   * - A1
+     - The oscillator benches took their bias from supply dividers, so vbv, the varactor's C-V
+       position and the 4.0 GHz band at ss and ff were not the loop's.
+     - serious
+     - Every oscillator bench instantiates the bias block. That showed the AAC's divider pulling
+       the bias block's vref to 0.66 V (swing 0.63 V); vref now has a follower and is set to
+       0.89 V.
+     - osc bench at code 13 with the bias block: 0.793 V (tt), 0.863 V (ss 125 C), 0.784 V (ff);
+       the bias bench carries the AAC divider as vref's load.
+   * - A2
+     - The loop benches held band, vctrl, AAC state and restart latency typed in from earlier runs.
+     - moderate
+     - The lock and cycles benches sweep the oscillator at vmid, pick the band by the logic's rule
+       and measure the restart latency in a pre-run; lock fails if vctrl leaves vmid +- 0.145 V.
+     - lock and cycles benches at tt, ss and ff (README).
+   * - A3
+     - The lock run ends while the error still creeps toward the static offset.
+     - minor
+     - The lock bench prints phase_drift_ps, the movement over its last ten cycles.
+     - lock bench: 0.81 ps over ten cycles at tt (1.5 us run).
+   * - A4
+     - Kvco falls to 50-70 MHz/V near the top of the window at 125 C, which takes the crossover
+       under 1 MHz.
+     - serious
+     - Not fixed yet: a third varactor group or a pump current set by band.
+     - model bench: 0.86 MHz at ss 125 C (loop_bw_low in signoff/pending).
+   * - A5
+     - The tuning range has little margin at the corners.
+     - moderate
+     - None needed so far.
+     - tune bench: f_high 4.150 GHz at ss 125 C and f_low at most 3.83 GHz (ff 125 C).
+   * - A6
+     - The AAC must keep the core current-limited.
+     - serious
+     - The swing bench prints the tail's saturation margin at its worst point.
+     - swing bench: at least 0.295 V at ss 125 C, read while the AAC moves.
