@@ -16,6 +16,7 @@ namespace eval crossings {
         pfd         {{}}               {pfd cp}
         pump_lpf    {{}}               {lpf}
         pump_preset {{}}               {preset}
+        preset_vmid {{}}               {preset bias}
         div_tspc    {{}}               {tspc_div2}
         divchain    {{}}               {vco_buf cml_div2 cml2cmos clk_buf restart tspc_div2}
         osc_gm      {code=0 code=31}   {vco_core coil varactor bank}

@@ -3,13 +3,13 @@
 The sign-off corners pair slow transistors with heat and high passives (ss) and fast transistors
 with cold and low passives (ff). The specification's ranges also allow the other combinations,
 so we ran each block's shortest bench once, outside CI, at four crossings. Every figure here is
-from a schematic simulation of the bench named, at the crossing named. The circuits were not
-changed for these runs.
+from a schematic simulation of the bench named, at the crossing named.
 
-Note that these runs were made before vref got its follower in the bias block. At that time
-the AAC's detector divider pulled vref to about 0.67 V, so the oscillator rows below show the
-low swing of that fault, not of the present design. The other blocks do not use vref. The
-oscillator crossings must be run again with `make crossings` (listed in signoff/pending).
+The first pass found two faults that have since been mended, and the affected runs were made
+again on the mended circuits. vref now reaches the AAC through a follower in the bias block, and
+the `bias`, `osc_gm` and `osc` runs below were repeated after that change with
+`scripts/crossings.tcl`. The preset now has an lvt nMOS, and its runs (`pump_preset` and the new
+`preset_vmid`) were made the same way. The other blocks are as they were in the first pass.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -22,7 +22,7 @@ The last two keep the supply and temperature of the ff and ss sign-off corners a
 passives. The crossings live in `bench/crossings.toml`, outside `signoff/`, so that CI never runs
 them. `make crossings` runs the list one bench at a time through `signoff sim` and writes each
 run's printed figures to `build/crossings/BENCH.CROSSING.txt`, with its wall time in the first
-line.
+line. Bench names given to `scripts/crossings.tcl` run only those benches.
 
 ## Benches
 
@@ -32,10 +32,11 @@ line.
 | cp | `cp` | UP and DN currents, mismatch and disabled leakage at vcp 0.35, 0.85 and 1.35 V | 4-5 s |
 | pfd (with cp) | `pfd` | reset pulse, path skew, static offset and gain sign | 280-499 s |
 | lpf | `pump_lpf` | R1, C1, C2, R3 and C3 as the kit makes them | 2 s |
-| preset | `pump_preset` | on-resistance, settling from 0.35 V, injection, off leakage | 8-9 s |
+| preset | `pump_preset` | on-resistance, settling from 0.35 V, injection, off leakage | 3 s |
+| preset with the bias block | `preset_vmid` | settling from 0.35 V with vmid from the bias block's follower | 2-3 s |
 | tspc_div2 | `div_tspc` | division at 1.2 GHz into its next stage | 34-43 s |
 | vco_buf, cml_div2, cml2cmos, clk_buf, restart, tspc_div2 | `divchain` | the ÷32 chain from a 4 GHz tank-like source, release, duty and edges of clk1g | 38-49 s |
-| coil, vco_core, varactor, bank, aac | `osc` at codes 0 and 31, vctrl 0.85 V | start-up, frequency, settled swing, local Kvco, AAC state, first ÷2 as load | 228-416 s |
+| coil, vco_core, varactor, bank, aac | `osc` at codes 0 and 31, vctrl 0.85 V | start-up, frequency, settled swing, local Kvco, AAC state, first ÷2 as load | 124-144 s |
 | vco_core with the loaded tank | `osc_gm` at codes 0 and 31 | start-up margin gm·Rp | 2 s |
 
 ## Summary
@@ -46,37 +47,61 @@ line.
 | cp | works | works | works | works |
 | pfd | misses the offset budget (19.8 ps) | works | works | works |
 | lpf | works | works | works | works |
-| preset | works, settles in 1.24 µs | works | works | works |
+| preset | works | works | works | works |
+| preset fed from the bias block | slow (2.95 µs) | slow (2.29 µs) | slow (2.65 µs) | slow (2.35 µs) |
 | tspc_div2 | works | works | works | works |
 | clock path | works | works | works | works |
-| oscillator and AAC | misses the swing (0.58 V) | works, swing 0.70-0.71 V | misses the swing (0.61 V) | works, swing 0.69 V |
+| oscillator and AAC | works, swing 0.73 V | works, swing 0.86 V | works, swing 0.76 V | works, swing 0.85 V |
 
-The swing is low because the AAC loads vref to 0.66-0.68 V, at every crossing and at tt (see
-the oscillator section). The detector's UP and DN paths also differ by more than their 3 ps
-design target at every crossing, as they already do at tt.
+Every oscillator swing is inside the specification's 0.68-0.92 V, with 48 mV left at ss_cold.
+
+Besides the detector's offset at ss_cold, two items stay open. The preset switch now settles vctrl in under 10 ns when vmid comes from a source, but
+in the top vmid comes from the bias block's follower, which takes 2.3-3.0 µs to recharge the
+loop filter (see the preset section). vbv also settles slowly after en, as it does at tt (see
+the bias section). The detector's UP and DN paths differ by more than their 3 ps design target
+at every crossing, as they already do at tt.
 
 ## Bias
+
+The bias runs were repeated with the vref follower in place, since it changes vref and the
+block's power.
 
 | figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | tt |
 |---|---|---|---|---|---|
 | iref (µA) | 18.15 | 21.73 | 17.90 | 22.18 | 20.01 |
 | Icp from the pump mirror (µA) | 185.0 | 215.5 | 176.4 | 224.1 | 200.5 |
 | Icp·R1 (V) | 2.533 | 2.518 | 2.538 | 2.530 | 2.544 |
-| vref (V) | 0.994 | 0.987 | 1.003 | 0.987 | 0.998 |
+| vref (V) | 0.875 | 0.867 | 0.885 | 0.866 | 0.879 |
 | vbv (V) | 1.055 | 1.140 | 1.120 | 1.134 | 1.133 |
 | vmid (V) | 0.844 | 0.839 | 0.852 | 0.839 | 0.848 |
-| supply power (mW) | 0.44 | 0.52 | 0.52 | 0.53 | 0.53 |
-| Icp within 1 % after power-up (µs) | 2.10 | 2.00 | 1.50 | 1.66 | 1.03 |
-| vbv within 1 % after en (µs) | over 10 | 8.96 | over 10 | over 10 | 8.92 |
+| supply power (mW) | 0.59 | 0.69 | 0.70 | 0.70 | 0.71 |
+| Icp within 1 % after power-up (µs) | 1.88 | 2.10 | 0.95 | 1.70 | 1.15 |
+| vbv within 1 % after en (µs) | 9.90 | 9.09 | over 10 | over 10 | 8.89 |
 
 The block starts and holds every output at all four crossings. Icp·R1 stays within 1.1 % of
-tt while Icp itself moves by ±12 %, and the loop gain does not follow the res corner. The tt
-column is the `bias` bench at tt from `signoff/pll.toml`, for comparison.
+tt while Icp itself moves by ±12 %, and the loop gain does not follow the res corner. vref
+stays 5-24 mV under its 0.89 V tap, which is the follower's offset under the AAC's divider. The
+follower's 80 µA tail raised the power by 0.15-0.18 mW against the first pass. The tt column is
+the `bias` bench at tt from `signoff/pll.toml`, for comparison.
 
 Two figures need attention, although neither is new at the crossings. vbv is lowest at ss_cold,
 78 mV under tt, and the varactors' C–V curve moves with it. vbv also settles slowly. After en
-the bench reads 8.9 µs at tt, and at three crossings vbv is still outside 1 % at the end of the
-bench's 10 µs window, against the 2 µs that the cold-lock budget gives the bias.
+the bench reads 8.9 µs at tt and 9.1-9.9 µs at two crossings, and at the other two vbv is
+still outside 1 % at the end of the bench's 10 µs window. The cold-lock budget gives the bias
+2 µs.
+
+The slow vbv comes from its low-pass. Only the 10 µA tap charges the 20 pF capacitor, and the
+tap looks like 1.2 V behind its own 120 kΩ resistor. Even with the low-pass resistor shorted,
+the capacitor settles with a time constant of 120 kΩ × 21.8 pF = 2.6 µs, which is about 12 µs
+to 1 % from zero. The one-shot's short is also an nMOS with its gate at vdd, and it stops
+conducting about 0.2 V below the tap. In a probe of the `bias` bench at ss_cold (a copy with
+extra measures, not committed), bvf stalled at 0.86-0.98 V while the tap rose from 1.0 to 1.15 V,
+so the last part went through the 330 kΩ resistor (6.6 µs). The bench's reference value at
+14 µs is still on this tail, and so the vbv row above reads low. The operating point in the
+`osc` runs, with the varactors' load, gives 1.118 V at ss_cold, 63 mV above the bench's
+reading. A fix must drive the capacitor from a low impedance at
+exactly the tap's level while the one-shot runs. The bias block is unchanged, and
+`vbv_settle` stays in signoff/pending.
 
 ## Charge pump
 
@@ -126,20 +151,50 @@ transistor corner. The extraction check on a known network reads 0.34 % at every
 
 ## Preset
 
-| figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | tt | ss |
-|---|---|---|---|---|---|---|
-| on-resistance at vmid (Ω) | 2090 | 237 | 80 | 463 | 234 | 463 |
-| settling from 0.35 V to within 10 mV (ns) | 1239 | 5.4 | 1.6 | 222 | 5.4 | 140 |
-| injection step at release (mV) | −5.3 | −2.5 | −6.2 | −3.0 | −4.5 | −5.0 |
-| C1 behind vctrl after 3 µs (mV) | −13.2 | −1.2 | −9.9 | −1.2 | −3.9 | −13.9 |
-| leakage with en low (pA) | 1.1 | −123 | 1.4 | −63 | 1.2 | −63 |
+The preset is a transmission gate from vmid to vctrl. In the first pass its nMOS and pMOS were
+standard 20 µm devices, and at ss_cold both saw only about 0.85 V of gate drive with their body
+effect, so the pair read 2.1 kΩ at vmid and a preset from 0.35 V took 1.24 µs. The sequencer
+gives a band step 16 reference-logic cycles (256 ns) of preset before the pump turns on. The nMOS
+is now an lvt device of the same size, and the pMOS is 32 µm wide to take back the larger
+turn-off charge of the lvt channel. With en low the nMOS gate sits at least 0.35 V below both
+of its terminals, because vctrl stays inside 0.35-1.35 V. At 125 °C a 20 µm lvt nMOS then leaks
+no more than the standard one (an operating-point comparison at ss and ff, not committed).
 
-The preset holds vctrl at vmid everywhere, but at ss_cold its transmission gate is nearly off.
-Both devices see only about 0.85 V of gate drive at −40 °C, and the on-resistance is nine
-times that at tt. A preset from the bottom of the window then takes 1.24 µs, five times the
-0.25 µs settle of one band-search decision. The sequencer should apply the preset while the bias
-settles, before the first decision. The tt and ss columns are the `pump_preset` bench from
-`signoff/pll.toml`.
+| figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| on-resistance at vmid (Ω) | 323 | 132 | 59 | 253 | 120 | 253 | 59 |
+| settling from 0.35 V to within 10 mV (ns) | 8.5 | 2.8 | 0.7 | 6.2 | 2.7 | 6.7 | 1.0 |
+| injection step at release (mV) | −4.8 | −1.4 | −6.1 | −2.3 | −4.2 | −4.3 | −4.7 |
+| C1 behind vctrl after 3 µs (mV) | −9.8 | −1.2 | −9.8 | −1.1 | −3.7 | −13.3 | −0.7 |
+| leakage with en low at vctrl 0.35 V, 1.35 V (pA) | 1.1, −1.0 | 35, −70 | 1.5, −0.8 | 27, 25 | 1.3, −0.9 | 27, 25 | 1.5, −0.8 |
+
+The figures are from the `pump_preset` bench, at the four crossings and at tt, ss and ff from
+`signoff/pll.toml`. Against the first pass, the on-resistance at ss_cold fell from 2090 to
+323 Ω and the settling from 1239 to 8.5 ns. The injection step is smaller at every point (it
+was −5.3 mV at ss_cold and −4.5 mV at tt), and the leakage at 125 °C is lower because the wider
+pMOS drain cancels part of the nMOS drain leakage (it was −53 and −123 pA at ff_hot_low). Note
+that the settling is a threshold effect. C1 sits behind about 16 kΩ of R1 and R3, so vctrl lands
+within 10 mV at once only while the on-resistance stays under roughly 400 Ω, and beyond that it
+waits for C1. A 14 µm lvt nMOS read 464 Ω and 143 ns at ss_cold.
+
+The `pump_preset` bench drives vmid from a source. In the top, vmid comes from the bias block's
+unity-gain follower with its 20 µA tail, and the `preset_vmid` bench puts that follower in.
+
+| `preset_vmid` | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|
+| vmid before the preset (V) | 0.844 | 0.839 | 0.852 | 0.839 |
+| vmid dip after en (mV) | −240 | −241 | −223 | −250 |
+| vctrl against vmid 250 ns after en (mV) | −205 | −179 | −157 | −192 |
+| vctrl within 10 mV of vmid after (µs) | 2.95 | 2.29 | 2.65 | 2.35 |
+
+When the preset closes, the vctrl node's 2 pF shares its charge with the follower's 1.8 pF,
+and C1 then draws about 30 µA through R1, more than the follower can source. The switch is no
+longer the limit, but vctrl is still 0.16-0.21 V from vmid when the pump turns on 256 ns after a
+band step. A tail of 80 or 160 µA in a trial copy of the bias block (ss_cold and ff_hot_low, not
+committed) brought this only to 57-74 mV and moved vmid itself by up to 21 mV. A band step can
+start from either side of vmid, so the follower needs an output stage that both sources and
+sinks about 100 µA, or the preset phase must last about 3 µs. This is listed as `preset_vmid`
+in signoff/pending.
 
 ## Dividers and clock path
 
@@ -167,53 +222,53 @@ real tank from 3.48 to 4.51 GHz.
 
 The `osc` bench runs as merged from the oscillator work, with every bias from the bias block and
 the top's wire loads on the tank. Each run settles for 500 ns at vctrl 0.85 V and then steps
-vctrl by ±50 mV for the local gain.
+vctrl by ±50 mV for the local gain. These runs were made after vref got its follower, and every
+figure below replaces the first pass.
 
 | figure | code | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
-| frequency (GHz) | 0 | 4.070 | 4.505 | 4.076 | 4.496 |
-| | 31 | 3.486 | 3.909 | 3.480 | 3.912 |
-| settled swing, peak differential (V) | 0 | 0.576 | 0.711 | 0.608 | 0.695 |
-| | 31 | 0.579 | 0.704 | 0.613 | 0.693 |
-| local Kvco (MHz/V) | 0 | 166 | 179 | 152 | 195 |
-| | 31 | 103 | 122 | 94 | 131 |
-| AAC integrator vint (V) | 0 | 0.32 | 0.60 | 0.56 | 0.55 |
-| | 31 | 0.23 | 0.48 | 0.48 | 0.43 |
-| core and AAC power (mW) | 0 | 5.2 | 6.1 | 6.4 | 5.4 |
-| | 31 | 7.9 | 9.3 | 9.3 | 8.2 |
-| vref at the AAC (V) | both | 0.665 | 0.671 | 0.682 | 0.660 |
-| vbv at the varactors (V) | both | 1.119 | 1.164 | 1.210 | 1.161 |
+| frequency (GHz) | 0 | 4.081 | 4.495 | 4.084 | 4.494 |
+| | 31 | 3.492 | 3.904 | 3.485 | 3.912 |
+| settled swing, peak differential (V) | 0 | 0.730 | 0.858 | 0.758 | 0.853 |
+| | 31 | 0.728 | 0.857 | 0.763 | 0.853 |
+| local Kvco (MHz/V) | 0 | 182 | 161 | 170 | 175 |
+| | 31 | 113 | 113 | 105 | 121 |
+| AAC integrator vint (V) | 0 | 0.28 | 0.55 | 0.52 | 0.50 |
+| | 31 | 0.18 | 0.42 | 0.43 | 0.37 |
+| core and AAC power (mW) | 0 | 6.4 | 7.4 | 7.7 | 6.6 |
+| | 31 | 9.7 | 11.0 | 11.2 | 9.8 |
+| vref at the AAC (V) | both | 0.875 | 0.867 | 0.885 | 0.866 |
+| vbv at the varactors (V) | both | 1.118 | 1.164 | 1.210 | 1.161 |
 
 The oscillator starts from its kick at every crossing and code, and the first ÷2 toggles at
-half the tank frequency each time. After 500 ns the AAC integrator sits between 0.23 and 0.60 V,
-away from both rails.
+half the tank frequency each time. The wall time was 124-144 s a run.
+
+Every settled swing is inside the specification's 0.8 V ±15 % (0.68-0.92 V). The lowest is
+0.728 V at ss_cold and code 31, 48 mV above the floor, and the highest 0.858 V at ff_hot_low,
+62 mV under the ceiling. vref at the AAC now reads 0.87-0.89 V against the 0.66-0.68 V of the
+first pass, and the swing rose by 0.15-0.16 V at every crossing. The swing still falls by
+0.10-0.12 V from 125 to −40 °C (ss_rc_low to ss_cold, ff_hot_low to ff_rc_high). That uses about
+half of the ±15 % band, so mismatch must fit in what is left, mostly at the cold end. The power rose by 1.2-1.9 mW with
+the larger swing.
+
+The integrator sits between 0.18 and 0.55 V after 500 ns. Its lowest value, at ss_cold and
+code 31, leaves the tail the least current in reserve. The oscillator supply carries 5.6 mA
+there, while `osc_gm` gives 8.8 mA of tail with the tail gate at ground.
 
 | `osc_gm`, core at its largest tail | code | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
-| gm of the pair (mS) | both | 25.3 | 22.1 | 31.9 | 22.3 |
+| gm of the pair (mS) | both | 25.3 | 22.1 | 31.9 | 22.2 |
 | tail current (mA) | both | 8.8 | 14.5 | 16.5 | 11.7 |
 | Rp of the loaded tank (Ω) | 0 | 302 | 394 | 302 | 386 |
 | | 31 | 209 | 263 | 218 | 258 |
 | gm·Rp | 0 | 7.6 | 8.7 | 9.6 | 8.6 |
 | | 31 | 5.3 | 5.8 | 7.0 | 5.7 |
 
-Start-up keeps a gm·Rp of at least 5.3 against the design rule of 4.
+Start-up keeps a gm·Rp of at least 5.3 against the design rule of 4. The `osc_gm` figures are the
+same as in the first pass, since that bench does not use vref.
 
-The swing misses the specification's 0.68 V floor at both cold crossings, 0.58 V at ss_cold and
-0.61 V at ff_rc_high, and sits only 13 mV above it at ss_rc_low. The cause is vref, which reads
-0.66-0.68 V at the AAC against 0.99-1.00 V in the `bias` bench. The bias block's vref is a
-10 µA tap into 100 kΩ of res_high_po, and the AAC's detector-bias divider (0.72·vref, about
-200 kΩ to ground) hangs on it directly. That pulls vref down to about 10 µA × (100 kΩ ∥
-200 kΩ) = 0.67 V, and the set swing, a ratio of vref, follows it. The top connects the two
-blocks the same way, and the loss is not a crossing effect. A DC check of the bias block with
-the AAC on vref reads 0.673 V at tt against 0.998 V without it (schematic, not committed). The
-`bias` bench loads vref with 1 pF only and can't show it. On top of the low vref the swing is about 0.1 V lower cold than hot
-(ff_rc_high against ff_hot_low). We changed no circuit. A buffer on vref, or a divider
-ten times higher in value, would remove the loading, and the swing rows must then be rerun at
-every corner and at both temperature ends.
-
-The frequency at vctrl 0.85 V spans 3.48-4.08 GHz with high capacitance and 3.91-4.51 GHz with
+The frequency at vctrl 0.85 V spans 3.49-4.08 GHz with high capacitance and 3.90-4.50 GHz with
 low. With high capacitance code 0 reaches 4.1 GHz only above vctrl 0.85 V, and the tune bench
-must show that it does inside the window. The local Kvco ranges from 94 MHz/V (ff_rc_high,
-code 31) to 195 MHz/V (ss_rc_low, code 0), close to the 100-200 MHz/V of the design, though
-these codes at 0.85 V are not all lock points.
+must show that it does inside the window. The local Kvco ranges from 105 MHz/V (ff_rc_high,
+code 31) to 182 MHz/V (ss_cold, code 0), inside the 100-200 MHz/V of the design, though these
+codes at 0.85 V are not all lock points.

@@ -61,6 +61,14 @@ shorts the filter resistor bring it to 1.2 to 3 us from en.
 **Model bin error.** A pfet with W = 0.42 um and L = 20 um fails the model's parameter check at
 ss. L = 8 um is used.
 
+**vbv one-shot short off near the tap level.** With the vbv tap raised to 1.23 V, the nMOS that
+shorts the low-pass during the one-shot stops conducting about 0.2 V below the tap, and the
+20 pF charges through the tap's own 120 kOhm in any case (2.6 us). vbv takes 8.9 us at tt to
+settle within 1 % after en. Three trial changes on the schematic did not fix it: a pMOS beside
+the short stays limited by the tap, an unloaded follower of the tap on the capacitor leaves its
+40 mV offset, and an eight-times copy of the tap came out 3 % low and disturbed Icp through vgo.
+Open, listed in signoff/pending.
+
 ## Clock path
 
 **Buffer starved at vcm = 0.9 V.** The tail sat at 0.07 V and the buffer ran on 1 mA. The input
@@ -102,6 +110,17 @@ vcp = 1.35 V. The wells now sit on the switches' own source node.
 and the replica amplifier saturated at 1.35 V (2.9 % mismatch). Wider loads and three
 amplifiers in parallel fixed both. The offset at ss −40 °C and vcp = 1.35 V is still 19.8 ps,
 against an 8 ps budget (listed in signoff/pending).
+
+**Preset switch nearly off when cold at low supply.** At ss −40 °C and 1.71 V both 20 um devices
+of the preset's transmission gate had about 0.85 V of gate drive with their source at vmid, and
+the pair read 2.1 kOhm. A preset from 0.35 V took 1.24 us against the 256 ns preset phase of a
+band step. The nMOS is now lvt (323 Ohm and 8.5 ns there), and the pMOS is 32 um wide to balance
+the larger turn-off charge.
+
+**vmid follower too weak for the preset.** With vmid from the bias block's follower (20 uA tail),
+a preset from 0.35 V takes 2.3-3.0 us at the crossings, and vctrl is still 0.16-0.21 V off after
+256 ns, because C1 draws more current through R1 than the follower can source. Open, listed in
+signoff/pending.
 
 ## Loop model
 
