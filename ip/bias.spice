@@ -98,7 +98,8 @@ xoffo vgo en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=
 * The output mirrors hang on vgo, an RC copy of vgp (pole near 500 kHz), which
 * keeps the amplifier's noise out of the outputs above the loop bandwidth.
 xrgo vgp vgo vss sky130_fd_pr__res_high_po_0p35 l=50
-xcgo vdd vgo sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 45 um sides, because the vbv tap's eight gates add about 1 pF
+xcgo vdd vgo sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * shorted while the start-up pulls, so vgo starts from vgp and not from vdd;
 * st is buffered to full swing because the switch passes a 0.6 V level
 xsb1p stb st vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
@@ -157,9 +158,25 @@ xplo vwin_lo vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16
 xrlo vwin_lo vss vss sky130_fd_pr__res_high_po_1p41 l={l_lo}
 xclo vwin_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* vbv tap, 10 uA, low-pass, then a follower like vmid's
-xpbv bvtap vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xrbv bvtap vss vss sky130_fd_pr__res_high_po_1p41 l={l_bv}
+* vbv tap, eight 10 uA units into eight resistors in parallel, low-pass, then a follower like
+* vmid's. The tap alone charges the 20 pF low-pass during the one-shot, and one unit's 120 kOhm
+* took 2.6 us where the 15 kOhm of eight takes 0.3 us.
+xpbv0 bvtap vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xpbv1 bvtap vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xpbv2 bvtap vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xpbv3 bvtap vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xpbv4 bvtap vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xpbv5 bvtap vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xpbv6 bvtap vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xpbv7 bvtap vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xrbv0 bvtap vss vss sky130_fd_pr__res_high_po_1p41 l={l_bv}
+xrbv1 bvtap vss vss sky130_fd_pr__res_high_po_1p41 l={l_bv}
+xrbv2 bvtap vss vss sky130_fd_pr__res_high_po_1p41 l={l_bv}
+xrbv3 bvtap vss vss sky130_fd_pr__res_high_po_1p41 l={l_bv}
+xrbv4 bvtap vss vss sky130_fd_pr__res_high_po_1p41 l={l_bv}
+xrbv5 bvtap vss vss sky130_fd_pr__res_high_po_1p41 l={l_bv}
+xrbv6 bvtap vss vss sky130_fd_pr__res_high_po_1p41 l={l_bv}
+xrbv7 bvtap vss vss sky130_fd_pr__res_high_po_1p41 l={l_bv}
 xcbvt bvtap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 80 uA tail, so the varactor's 7 uA leaves little offset
 xbt tb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
@@ -168,15 +185,15 @@ xb2 vbv vbv tb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41
 xbl1 bd bd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 xbl2 vbv bd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 
-* vbv low-pass, 330 kOhm and 20 pF (24 kHz), ahead of the follower because the
+* vbv low-pass, 443 kOhm and 20 pF (18 kHz with the tap), ahead of the follower because the
 * varactor's group divider draws about 7 uA from vbv
-xrbvf bvtap bvf vss sky130_fd_pr__res_high_po_0p35 l=330
+xrbvf bvtap bvf vss sky130_fd_pr__res_high_po_0p35 l=443
 xcbvf bvf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcbvo vbv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbvoff vbv enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
 
 * For about 6 us after en rises, pre shorts the low-pass resistor so that vbv
-* settles with the tap instead of the 7 us RC. The delay is 1 MOhm and
+* settles with the tap instead of the 9 us RC. The delay is 1 MOhm and
 * 8 pF on eni, reset through xdlyoff whenever en is low.
 xrdly eni dly vss sky130_fd_pr__res_high_po_0p35 l=1000
 xcdly dly vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
@@ -191,5 +208,8 @@ xnbn nand dlyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.1
 xpip pre preb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xpin pre preb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
 xpsw bvtap pre bvf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* The nMOS alone is off in the top 0.2 V of the tap. 20 um keeps the pair well under the tap's
+* 15 kOhm at ss, -40 C.
+xpswp bvtap preb bvf vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 .ends bias

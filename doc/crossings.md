@@ -5,11 +5,11 @@ with cold and low passives (ff). The specification's ranges also allow the other
 so we ran each block's shortest bench once, outside CI, at four crossings. Every figure here is
 from a schematic simulation of the bench named, at the crossing named.
 
-The first pass found two faults that have since been mended, and the affected runs were made
-again on the mended circuits. vref now reaches the AAC through a follower in the bias block, and
-the `bias`, `osc_gm` and `osc` runs below were repeated after that change with
-`scripts/crossings.tcl`. The preset now has an lvt nMOS, and its runs (`pump_preset` and the new
-`preset_vmid`) were made the same way. The other blocks are as they were in the first pass.
+The first pass found faults that have since been mended, and the affected runs were made
+again on the mended circuits with `scripts/crossings.tcl`. vref now reaches the AAC through a
+follower in the bias block, vbv has a stronger tap, and the preset has an lvt nMOS. The `bias`,
+`pump_preset`, `preset_vmid` (a new bench), `osc_gm` and `osc` runs below are from the present
+circuits. The other blocks are as they were in the first pass.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ line. Bench names given to `scripts/crossings.tcl` run only those benches.
 | preset with the bias block | `preset_vmid` | settling from 0.35 V with vmid from the bias block's follower | 2-3 s |
 | tspc_div2 | `div_tspc` | division at 1.2 GHz into its next stage | 34-43 s |
 | vco_buf, cml_div2, cml2cmos, clk_buf, restart, tspc_div2 | `divchain` | the ÷32 chain from a 4 GHz tank-like source, release, duty and edges of clk1g | 38-49 s |
-| coil, vco_core, varactor, bank, aac | `osc` at codes 0 and 31, vctrl 0.85 V | start-up, frequency, settled swing, local Kvco, AAC state, first ÷2 as load | 124-144 s |
+| coil, vco_core, varactor, bank, aac | `osc` at codes 0 and 31, vctrl 0.85 V | start-up, frequency, settled swing, local Kvco, AAC state, first ÷2 as load | 124-161 s |
 | vco_core with the loaded tank | `osc_gm` at codes 0 and 31 | start-up margin gm·Rp | 2 s |
 
 ## Summary
@@ -55,16 +55,16 @@ line. Bench names given to `scripts/crossings.tcl` run only those benches.
 
 Every oscillator swing is inside the specification's 0.68-0.92 V, with 48 mV left at ss_cold.
 
-Besides the detector's offset at ss_cold, two items stay open. The preset switch now settles vctrl in under 10 ns when vmid comes from a source, but
-in the top vmid comes from the bias block's follower, which takes 2.3-3.0 µs to recharge the
-loop filter (see the preset section). vbv also settles slowly after en, as it does at tt (see
-the bias section). The detector's UP and DN paths differ by more than their 3 ps design target
+Besides the detector's offset at ss_cold, two items stay open. The preset switch now settles
+vctrl in under 10 ns when vmid comes from a source, but in the top vmid comes from the bias
+block's follower, which takes 2.3-3.0 µs to recharge the loop filter (see the preset section). vbv now settles within 2 µs after en at every crossing,
+but takes 2.17 µs at the ss corner (see the bias section). The detector's UP and DN paths differ by more than their 3 ps design target
 at every crossing, as they already do at tt.
 
 ## Bias
 
-The bias runs were repeated with the vref follower in place, since it changes vref and the
-block's power.
+The bias runs were repeated on the present block, which has the vref follower and a stronger
+vbv tap (both described below).
 
 | figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | tt |
 |---|---|---|---|---|---|
@@ -72,37 +72,45 @@ block's power.
 | Icp from the pump mirror (µA) | 185.0 | 215.5 | 176.4 | 224.1 | 200.5 |
 | Icp·R1 (V) | 2.533 | 2.518 | 2.538 | 2.530 | 2.544 |
 | vref (V) | 0.875 | 0.867 | 0.885 | 0.866 | 0.879 |
-| vbv (V) | 1.055 | 1.140 | 1.120 | 1.134 | 1.133 |
+| vbv (V) | 1.134 | 1.183 | 1.220 | 1.181 | 1.204 |
 | vmid (V) | 0.844 | 0.839 | 0.852 | 0.839 | 0.848 |
-| supply power (mW) | 0.59 | 0.69 | 0.70 | 0.70 | 0.71 |
-| Icp within 1 % after power-up (µs) | 1.88 | 2.10 | 0.95 | 1.70 | 1.15 |
-| vbv within 1 % after en (µs) | 9.90 | 9.09 | over 10 | over 10 | 8.89 |
+| supply power (mW) | 0.70 | 0.82 | 0.82 | 0.83 | 0.84 |
+| Icp within 1 % after power-up (µs) | 1.98 | 2.05 | 0.99 | 1.99 | 2.19 |
+| vbv within 1 % after power-up (µs) | 2.56 | 2.43 | 2.87 | 2.41 | 2.79 |
+| Icp within 1 % after en (µs) | 0.39 | 1.27 | 0.22 | 0.60 | 0.69 |
+| vbv within 1 % after en (µs) | 1.71 | 1.63 | 1.78 | 1.34 | 1.37 |
 
 The block starts and holds every output at all four crossings. Icp·R1 stays within 1.1 % of
 tt while Icp itself moves by ±12 %, and the loop gain does not follow the res corner. vref
-stays 5-24 mV under its 0.89 V tap, which is the follower's offset under the AAC's divider. The
-follower's 80 µA tail raised the power by 0.15-0.18 mW against the first pass. The tt column is
-the `bias` bench at tt from `signoff/pll.toml`, for comparison.
+stays 5-24 mV under its 0.89 V tap, which is the follower's offset under the AAC's divider. vbv
+is lowest at ss_cold, 70 mV under tt, and the varactors' C–V curve moves with it. The tt column
+is the `bias` bench at tt from `signoff/pll.toml`, for comparison. The bench ramps the supply
+over the first 1 µs, so the power-up rows include the ramp.
 
-Two figures need attention, although neither is new at the crossings. vbv is lowest at ss_cold,
-78 mV under tt, and the varactors' C–V curve moves with it. vbv also settles slowly. After en
-the bench reads 8.9 µs at tt and 9.1-9.9 µs at two crossings, and at the other two vbv is
-still outside 1 % at the end of the bench's 10 µs window. The cold-lock budget gives the bias
-2 µs.
+In the first pass vbv took 8.9 µs after en at tt, and at three crossings it was still outside
+1 % at the end of the bench's 10 µs window. Only the 10 µA tap charged the 20 pF low-pass
+capacitor, and the tap looks like 1.2 V behind its own 120 kΩ resistor. Even with the low-pass
+resistor shorted by the one-shot, the capacitor settled with a time constant of 120 kΩ × 21.8 pF
+= 2.6 µs, which is about 12 µs to 1 % from zero. The one-shot's short was also an nMOS with its
+gate at vdd, which stops conducting about 0.2 V below the tap. In a probe of the `bias` bench
+at ss_cold (a copy with extra measures, not committed), bvf stalled at 0.86-0.98 V while the tap
+rose from 1.0 to 1.15 V, so the last part went through the 330 kΩ resistor.
 
-The slow vbv comes from its low-pass. Only the 10 µA tap charges the 20 pF capacitor, and the
-tap looks like 1.2 V behind its own 120 kΩ resistor. Even with the low-pass resistor shorted,
-the capacitor settles with a time constant of 120 kΩ × 21.8 pF = 2.6 µs, which is about 12 µs
-to 1 % from zero. The one-shot's short is also an nMOS with its gate at vdd, and it stops
-conducting about 0.2 V below the tap. In a probe of the `bias` bench at ss_cold (a copy with
-extra measures, not committed), bvf stalled at 0.86-0.98 V while the tap rose from 1.0 to 1.15 V,
-so the last part went through the 330 kΩ resistor (6.6 µs). The bench's reference value at
-14 µs is still on this tail, and so the vbv row above reads low. The operating point in the
-`osc` runs, with the varactors' load, gives 1.118 V at ss_cold, 63 mV above the bench's
-reading. A fix must drive the capacitor from a low impedance at
-exactly the tap's level while the one-shot runs. The bias block is unchanged, and
-`vbv_settle` stays in signoff/pending.
+The vbv tap is now eight 10 µA units into eight tap resistors in parallel. This gives the same
+voltage from 15 kΩ, and the capacitor charges in about 0.3 µs. A pMOS beside the nMOS short
+passes the top of the range. The low-pass resistor grew from 330 to 443 kΩ, so that the pole
+with the tap's resistance stays at about 18 kHz, and the output mirrors' filter capacitor shrank
+from 50 to 45 µm sides to make room for the eight new gates on vgo. The DC levels are unchanged
+(`bias_vbv` at tt, ss and ff reads the same vbv, bvtap and bvf to 0.1 mV), vbv's noise at
+100 kHz went from 87.5 to 84.5 nV/√Hz and iref's stayed at 9.9 pA/√Hz (`bias_noise`, tt), and
+the block draws 0.11-0.13 mW more.
 
+vbv now settles within 1 % in 1.3-1.8 µs after en at the crossings and at tt, and in 0.90 µs
+at ff. At ss (125 °C with high passives) it takes 2.17 µs, so it is still just over the 2 µs
+that the cold-lock budget gives the bias, and `vbv_settle` stays in signoff/pending with that
+figure. The price is a slower Icp after en at tt, 0.69 µs against 0.17 µs, and 2.19 µs against
+1.15 µs after power-up. The eight new gates load vgo, and their drains' fast swing at start-up
+is the likely coupling path. Icp stays within the 2 µs after en at every run.
 ## Charge pump
 
 | figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
@@ -170,12 +178,13 @@ no more than the standard one (an operating-point comparison at ss and ff, not c
 
 The figures are from the `pump_preset` bench, at the four crossings and at tt, ss and ff from
 `signoff/pll.toml`. Against the first pass, the on-resistance at ss_cold fell from 2090 to
-323 Ω and the settling from 1239 to 8.5 ns. The injection step is smaller at every point (it
-was −5.3 mV at ss_cold and −4.5 mV at tt), and the leakage at 125 °C is lower because the wider
-pMOS drain cancels part of the nMOS drain leakage (it was −53 and −123 pA at ff_hot_low). Note
+323 Ω and the settling from 1239 to 8.5 ns. The injection step is smaller at every point that
+the first pass ran (it was −5.3 mV at ss_cold and −4.5 mV at tt), and the leakage at 125 °C is
+lower because the wider pMOS drain cancels part of the nMOS drain leakage (it was −123 pA at
+ff_hot_low and 1.35 V). Note
 that the settling is a threshold effect. C1 sits behind about 16 kΩ of R1 and R3, so vctrl lands
 within 10 mV at once only while the on-resistance stays under roughly 400 Ω, and beyond that it
-waits for C1. A 14 µm lvt nMOS read 464 Ω and 143 ns at ss_cold.
+waits for C1. In a trial, a 14 µm lvt nMOS read 464 Ω and 143 ns at ss_cold.
 
 The `pump_preset` bench drives vmid from a source. In the top, vmid comes from the bias block's
 unity-gain follower with its 20 µA tail, and the `preset_vmid` bench puts that follower in.
@@ -241,7 +250,9 @@ figure below replaces the first pass.
 | vbv at the varactors (V) | both | 1.118 | 1.164 | 1.210 | 1.161 |
 
 The oscillator starts from its kick at every crossing and code, and the first ÷2 toggles at
-half the tank frequency each time. The wall time was 124-144 s a run.
+half the tank frequency each time. The runs were made twice, before and after the vbv tap
+change in the bias block, and agree to 0.1 mV of swing and 0.4 MHz/V of Kvco. The wall time
+was 124-161 s a run.
 
 Every settled swing is inside the specification's 0.8 V ±15 % (0.68-0.92 V). The lowest is
 0.728 V at ss_cold and code 31, 48 mV above the floor, and the highest 0.858 V at ff_hot_low,

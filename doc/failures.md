@@ -62,12 +62,13 @@ shorts the filter resistor bring it to 1.2 to 3 us from en.
 ss. L = 8 um is used.
 
 **vbv one-shot short off near the tap level.** With the vbv tap raised to 1.23 V, the nMOS that
-shorts the low-pass during the one-shot stops conducting about 0.2 V below the tap, and the
-20 pF charges through the tap's own 120 kOhm in any case (2.6 us). vbv takes 8.9 us at tt to
-settle within 1 % after en. Three trial changes on the schematic did not fix it: a pMOS beside
-the short stays limited by the tap, an unloaded follower of the tap on the capacitor leaves its
-40 mV offset, and an eight-times copy of the tap came out 3 % low and disturbed Icp through vgo.
-Open, listed in signoff/pending.
+shorts the low-pass during the one-shot stopped conducting about 0.2 V below the tap, and the
+20 pF charged through the tap's own 120 kOhm in any case (2.6 us), so vbv took 8.9 us at tt to
+settle within 1 % after en. Three trial changes on the schematic did not help: a pMOS beside
+the short alone stayed limited by the tap, an unloaded follower of the tap on the capacitor left
+its 40 mV offset, and a switched eight-times copy of the tap came out 3 % low and disturbed Icp
+through vgo. The tap itself is now eight units into eight resistors in parallel (15 kOhm), with a
+pMOS beside the short, and vbv settles in 1.3-1.8 us at tt and the crossings and 2.17 us at ss.
 
 ## Clock path
 
