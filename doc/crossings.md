@@ -106,7 +106,9 @@ from 50 to 45 µm sides to make room for the eight new gates on vgo. The DC leve
 the block draws 0.11-0.13 mW more.
 
 vbv now settles within 1 % in 1.3-1.8 µs after en at the crossings and at tt, and in 0.90 µs
-at ff. At ss (125 °C with high passives) it takes 2.17 µs, so it is still just over the 2 µs
+at ff. The `bias` bench from `signoff/pll.toml` at the other temperature end of each corner
+(tt at −40 and 125 °C, ss at −40 °C, ff at 125 °C) gives 0.73-1.86 µs. At ss (125 °C with high
+passives) it takes 2.17 µs, so it is still just over the 2 µs
 that the cold-lock budget gives the bias, and `vbv_settle` stays in signoff/pending with that
 figure. The price is a slower Icp after en at tt, 0.69 µs against 0.17 µs, and 2.19 µs against
 1.15 µs after power-up. The eight new gates load vgo, and their drains' fast swing at start-up
