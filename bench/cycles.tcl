@@ -45,6 +45,7 @@ proc cycles::main {} {
     dict set opts tstart 0
     set deck [loop::deck $opts $state]
     regsub -all -line {^(run|quit)$} $deck {} deck
+    regsub -line {^\.options method=trap$} $deck {.options method=trap klu} deck
 
     set started [clock milliseconds]
     set session [loop::session_open $deck cycles]

@@ -211,7 +211,7 @@ proc loop::sweep_deck {} {
     lappend lines "* start-up kick, 100 uA for 0.3 ns" \
         "ikick 0 tp pwl(0 0 [expr {$enable + 0.2e-9}] 0 [expr {$enable + 0.25e-9}] 100u [expr {$enable + 0.5e-9}] 100u [expr {$enable + 0.55e-9}] 0)" ""
 
-    lappend lines ".options method=trap" \
+    lappend lines ".options method=trap klu" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" ".endc" ".end"
     return [join $lines \n]
 }
