@@ -4,11 +4,11 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here loop.tcl]
 
-# Run released at 6 ns; the dividers restart on the ref edge at 10 ns, so the first fb
-# edge falls within 4 ns of the ref edge at 18 ns. The run stops at 22 ns to measure that
-# latency, moves every ref edge from 26 ns on so that fb is 100 ps late, and goes on with
-# the pump on for ten reference cycles. One run replaces a separate latency run, which
-# took as long as the first 23 ns of the loop.
+# The run is released at 6 ns and the dividers restart on the ref edge at 10 ns, so the
+# first fb edge falls within 4 ns of the ref edge at 18 ns. We stop at 22 ns to read that
+# latency, move every ref edge from 26 ns on so that fb comes 100 ps late, and resume with
+# the pump on for ten reference cycles. This costs 8 ns more of the loop than starting the
+# pump at 14 ns, but saves a separate 23 ns latency run.
 namespace eval cycles {
     variable late 100e-12
     variable probe 22e-9
@@ -45,6 +45,7 @@ proc cycles::main {} {
     dict set opts tstart 0
     set deck [loop::deck $opts $state]
     regsub -all -line {^(run|quit)$} $deck {} deck
+    # KLU takes about a third off the whole loop's run time against ngspice's default solver
     regsub -line {^\.options method=trap$} $deck {.options method=trap klu} deck
 
     set started [clock milliseconds]
