@@ -168,6 +168,14 @@ like vbv's, and the bias bench carries the divider as a load. With a stiff vref 
 volt of vref is about 0.9 at tt, so vref is set to 0.89 V: the osc bench at code 13 gives
 0.793 V (tt), 0.863 V (ss 125 C) and 0.784 V (ff), with vref at 0.871-0.880 V under the load.
 
+**Correction sign blind to a swapped pump at ss.** With fb 100 ps late, the cycles bench at
+ss gave correction_sign = 1 even with UP and DN exchanged at the pump (the cp_up_dn_swap
+fault). The oscillator starts about 0.07 % fast at ss (4.0026 GHz from the sweep), so even
+against the swapped pump the error fell from 71 ps through zero within seven cycles, and C1
+still ended 0.36 mV higher. fb now starts 300 ps late. At ss the error then falls from 271 to
+56 ps with C1 rising 4.9 mV, and with the swapped pump it turns back up from 245 ps with C1
+falling 3.7 mV (correction_sign = 0).
+
 ## Logic, model and corner benches
 
 **Oscillator benches biased from supply dividers.** The oscillator benches took vref, vbv, vcm
