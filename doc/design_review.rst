@@ -134,7 +134,8 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - The loop benches held band, vctrl, AAC state and restart latency typed in from earlier runs.
      - moderate
      - The lock and cycles benches sweep the oscillator at vmid, pick the band by the logic's rule
-       and measure the restart latency in a pre-run; lock fails if vctrl leaves vmid +- 0.145 V.
+       and measure the restart latency, lock in a pre-run and cycles by stopping its own run
+       before the pump starts; lock fails if vctrl leaves vmid +- 0.145 V.
      - lock and cycles benches at tt, ss and ff (README).
    * - A3
      - The lock run ends while the error still creeps toward the static offset.

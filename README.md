@@ -35,9 +35,9 @@ count. Limits are the specification's.
 | figure | value | limit | run |
 |---|---|---|---|
 | phase error over the last ten reference cycles | 4.8 ps (tt, 1.5 us run, before the lock window was added) | 20 ps | `lock`, whole transistor loop from its own sweep's band, fb 1 ns late (schematic) |
-| band and vctrl for 4.0 GHz by the logic's rule | 12 at 0.764 V (tt), 4 at 0.845 V (ss), 23 at 0.739 V (ff) | | sweep inside `lock` and `cycles` |
-| VCO cycles per feedback period, correction sign | 32, 1 at tt, ss and ff | 32, 1 | `cycles` (schematic) |
-| supply power in lock | 21.6 mW (tt), 18.9 (ss), 25.2 (ff) | 36 mW at tt | `cycles` |
+| band and vctrl for 4.0 GHz by the logic's rule | 13 at 0.849 V (tt), 3 at 0.739 V (ss), 24 at 0.822 V (ff) | | sweep inside `cycles` (schematic) |
+| VCO cycles per feedback period, correction sign | 32, 1 at tt, ss and ff | 32, 1 | `cycles`, whole transistor loop from its own sweep's state, fb 300 ps late (schematic) |
+| supply power in lock | 23.6 mW (tt), 21.0 (ss), 27.6 (ff) | 36 mW at tt | `cycles` (schematic) |
 | tuning span and least band overlap, settled AAC | 3.447-4.150 GHz, 83.5 % (ss 125 C); 3.42-3.83 to 4.11-4.57 GHz, 81-85 % over all nine contexts before the settled start | 3.9-4.1 GHz covered, 30 % | `tune` (schematic) |
 | vctrl for 4.0 GHz over -40 to 125 C, band chosen at -40 C | 0.629-0.994 V (tt), 0.655-0.995 V (ff) | 0.35-1.35 V | `drift` (schematic) |
 | settled swing over every code at vctrl 0.35 and 1.35 V | 0.780-0.798 V (tt), 0.811-0.849 V (tt 125 C), 0.767-0.819 V (ss 125 C) | 0.68-0.92 V | `swing`, estimate from the detector error (schematic) |
