@@ -34,18 +34,15 @@ proc search_sweep {dir} {
     set starts [osc_sweep::group_starts [dict get $pre ""] mid $prerun_codes 4]
     set opts [dict create title "drift: band codes at vmid, $where" \
         copies $copies rows $rows tstop $tstop temps {} file search starts $starts vint0 $vint0]
-    set wall [expr {[dict get $pre wall] + [loop::simulate [osc_sweep::deck $opts] search]}]
+    set wall [expr {[dict get $pre wall] + [osc_sweep::simulate $opts search]}]
 
-    set columns {time vctrl_mid0}
-    foreach copy $copies {
-        lappend columns vd_[lindex $copy 0]
-    }
-    set data [measure::read_columns [file join $dir search.txt] $columns]
-    set times [dict get $data time]
     set freqs [lrepeat 32 {}]
     set swings {}
     set unsettled {}
     for {set base 0} {$base < 32} {incr base 4} {
+        set data [measure::read_columns [file join $dir [osc_sweep::copy_file search mid$base ""]] \
+            [list time vd_mid$base vctrl_mid$base]]
+        set times [dict get $data time]
         foreach row $rows {
             lassign $row low t1 t2
             set code [expr {$base + $low}]
@@ -57,8 +54,12 @@ proc search_sweep {dir} {
                 lappend unsettled $message
             }
         }
+        if {$base == 0} {
+            set vctrlMid [dict get $data vctrl_mid0]
+            set timesMid $times
+        }
     }
-    set vmid [measure::mean $times [dict get $data vctrl_mid0] [expr {$tstop - 4e-9}] $tstop]
+    set vmid [measure::mean $timesMid $vctrlMid [expr {$tstop - 4e-9}] $tstop]
     return [list $freqs $vmid $wall $swings $unsettled]
 }
 
@@ -108,13 +109,12 @@ proc band_curves {dir code} {
         set opts [dict create title "drift: band $code at five vctrl, $where $temp C" \
             copies $copies code $code tstop 8e-9 temps [list $temp] file curve$code starts $starts \
             vint0 [osc_sweep::aac_start $::env(SIGNOFF_VDD)]]
-        set wall [expr {$wall + [loop::simulate [osc_sweep::deck $opts] curve${code}_$temp]}]
+        set wall [expr {$wall + [osc_sweep::simulate $opts curve$code]}]
 
-        set columns {time}
-        foreach name $names {lappend columns vd_$name}
-        set data [measure::read_columns [file join $dir curve${code}_$temp.txt] $columns]
         set fs {}
         foreach name $names v $curve_vctrl {
+            set data [measure::read_columns [file join $dir [osc_sweep::copy_file curve$code $name $temp]] \
+                [list time vd_$name]]
             lassign [osc_sweep::running_frequency [dict get $data time] [dict get $data vd_$name] 5e-9 8e-9 0.2] f peak
             lappend fs $f
             dict lappend swings $temp $peak

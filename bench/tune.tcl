@@ -55,20 +55,17 @@ proc sweep {dir} {
     }
     set opts [dict create title "tune: 32 band codes at vctrl 0.35 and 1.35 V, $::env(SIGNOFF_CORNER)" \
         copies $copies rows $rows tstop $tstop temps {} file tune starts $starts vint0 $vint0]
-    set wall [loop::simulate [osc_sweep::deck $opts] tune]
+    set wall [osc_sweep::simulate $opts tune]
 
-    set columns {time}
-    foreach copy $copies {
-        lappend columns vd_[lindex $copy 0]
-    }
-    set data [measure::read_columns [file join $dir tune.txt] $columns]
-    set times [dict get $data time]
     set result [dict create wall $wall wall_pre [dict get $pre wall] pre $preState tstop $tstop \
         drift 0.0 swing_min Inf swing_max 0.0 unsettled {}]
     foreach {end vctrl} $ends {
         set freqs [lrepeat 32 {}]
         set swings [lrepeat 32 {}]
         for {set base 0} {$base < 32} {incr base $size} {
+            set data [measure::read_columns [file join $dir [osc_sweep::copy_file tune $end$base ""]] \
+                [list time vd_$end$base]]
+            set times [dict get $data time]
             set vd [dict get $data vd_$end$base]
             foreach row $rows {
                 lassign $row low t1 t2

@@ -75,7 +75,12 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
        four codes from settled AAC states, swing and spur mismatch samples run at the nominal
        runs' worst points with a check in each nominal run, and agree runs outside CI (make
        agree). make step-bound gives a 0.127 % low frequency at 50 steps a cycle against 200
-       (doc/step_bound.md).
+       (doc/step_bound.md). Tune and drift run each oscillator copy in a deck of its own,
+       because ngspice's subcircuit expansion grows with the square of the deck. Sixteen
+       copies spent 82 s of a 108 s run in it. With the judged figures unchanged to 0.1 mV and
+       0.1 MHz, tune took 145 s instead of 303 s at ss 125 C and 127 s instead of 500 s at ff -40
+       C, and drift 151 s instead of 232 s and 146 s instead of 298 s (`signoff sim` of each
+       bench, schematic).
    * - R7
      - A core sized for unity loop gain on the bare coil never starts once the tank is loaded.
      - serious

@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval osc_sweep {
     namespace export gray_order schedule bit_pwl frequency band_figures vctrl_for curve_value \
         local_slope drift_figures running_frequency aac_start settled_value check_swing \
-        aac_prerun aac_state group_starts deck
+        aac_prerun aac_state group_starts deck split simulate copy_file
 }
 
 # window of a settled tank swing; the AAC holds 0.79 V at tt and 0.86 V at ss 125 C
@@ -159,19 +159,22 @@ proc osc_sweep::check_swing {peak where} {
 proc osc_sweep::aac_prerun {opts name length} {
     set dir [loop::env SIGNOFF_DIR]
     dict set opts tstop $length
-    dict set opts file $name
     dict set opts step 10p
-    set wall [loop::simulate [osc_sweep::deck $opts] $name]
+    set wall [osc_sweep::simulate $opts $name]
 
     set temps [dict get $opts temps]
     if {[llength $temps] == 0} {
         set temps {""}
     }
-    set names [lmap copy [dict get $opts copies] {lindex $copy 0}]
     set result [dict create wall $wall]
     foreach temp $temps {
-        set file [expr {$temp eq "" ? $name : "${name}_$temp"}]
-        dict set result $temp [osc_sweep::aac_state [file join $dir $file.txt] $names $length]
+        set states [dict create]
+        foreach copy [dict get $opts copies] {
+            set copyName [lindex $copy 0]
+            set path [file join $dir [osc_sweep::copy_file $name $copyName $temp]]
+            set states [dict merge $states [osc_sweep::aac_state $path [list $copyName] $length]]
+        }
+        dict set result $temp $states
     }
     return $result
 }
@@ -523,7 +526,8 @@ proc osc_sweep::deck {opts} {
     foreach ic $ics {
         lappend lines ".ic $ic"
     }
-    lappend lines "" ".options method=trap" ".control" "set num_threads=1" "set wr_singlescale" \
+    # KLU gave the same waveforms as Sparse 1.3 to 0.1 mV at about 12 % less time
+    lappend lines "" ".options method=trap klu" ".control" "set num_threads=1" "set wr_singlescale" \
         "set wr_vecnames" "option numdgt=10" "save [join $saves { }]"
 
     set temps [dict get $opts temps]
@@ -551,4 +555,50 @@ proc osc_sweep::deck {opts} {
     }
     lappend lines "quit" ".endc" ".end"
     return [join $lines \n]
+}
+
+# One run for each copy in opts, named NAME_COPY, with its own file of the same name.
+# Returns a list of {run opts}.
+proc osc_sweep::split {opts name} {
+    set copies [dict get $opts copies]
+    if {[llength $copies] == 0} {
+        error "osc_sweep: no oscillator copies to run"
+    }
+    set runs {}
+    set seen {}
+    foreach copy $copies {
+        set copyName [lindex $copy 0]
+        if {$copyName in $seen} {
+            error "osc_sweep: copy $copyName comes twice"
+        }
+        lappend seen $copyName
+        set one [dict replace $opts copies [list $copy] file ${name}_$copyName]
+        if {[dict exists $opts starts]} {
+            dict set one starts [dict filter [dict get $opts starts] key $copyName]
+        }
+        lappend runs [list ${name}_$copyName $one]
+    }
+    return $runs
+}
+
+# Each copy runs in a deck of its own, one after the other, because ngspice's subcircuit
+# expansion grows with the square of the deck. Sixteen copies spent 82 s of a 108 s run in it
+# (0.6 s for one copy), and their 3 ns transient took 2.6 times as long per copy as one alone.
+# Returns the wall time of all runs.
+proc osc_sweep::simulate {opts name} {
+    set wall 0.0
+    foreach run [osc_sweep::split $opts $name] {
+        lassign $run runName one
+        set wall [expr {$wall + [loop::simulate [osc_sweep::deck $one] $runName]}]
+    }
+    return $wall
+}
+
+# file that a copy's run writes, at one temperature ("" for the header's)
+proc osc_sweep::copy_file {name copy temp} {
+    set file ${name}_$copy
+    if {$temp ne ""} {
+        append file _$temp
+    }
+    return $file.txt
 }
