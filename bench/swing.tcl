@@ -89,7 +89,7 @@ proc swing::deck {points opts} {
         "ikick 0 tp pwl(0 0 $tk 0 [expr {$tk + 50e-12}] 100u [expr {$tk + 300e-12}] 100u [expr {$tk + 350e-12}] 0)" ""
 
     set tail "@m.xcore.xm_tail.msky130_fd_pr__pfet_01v8"
-    # KLU gave the same waveforms as Sparse 1.3 to 0.1 mV at about 12 % less time
+    # KLU gave the waveforms of Sparse 1.3 to 0.1 mV, and ran this bench 4-12 % faster
     lappend lines ".options method=trap klu" \
         ".tran [dict get $opts tstep] $tstop 0 [dict get $opts maxstep]" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \

@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval osc_sweep {
     namespace export gray_order schedule bit_pwl frequency band_figures vctrl_for curve_value \
         local_slope drift_figures running_frequency aac_start settled_value check_swing \
-        aac_prerun aac_state group_starts deck split simulate copy_file
+        aac_prerun aac_state group_starts deck copy_runs simulate copy_file
 }
 
 # window of a settled tank swing; the AAC holds 0.79 V at tt and 0.86 V at ss 125 C
@@ -526,7 +526,7 @@ proc osc_sweep::deck {opts} {
     foreach ic $ics {
         lappend lines ".ic $ic"
     }
-    # KLU gave the same waveforms as Sparse 1.3 to 0.1 mV at about 12 % less time
+    # KLU and Sparse 1.3 gave the same waveforms to 0.1 mV
     lappend lines "" ".options method=trap klu" ".control" "set num_threads=1" "set wr_singlescale" \
         "set wr_vecnames" "option numdgt=10" "save [join $saves { }]"
 
@@ -559,7 +559,7 @@ proc osc_sweep::deck {opts} {
 
 # One run for each copy in opts, named NAME_COPY, with its own file of the same name.
 # Returns a list of {run opts}.
-proc osc_sweep::split {opts name} {
+proc osc_sweep::copy_runs {opts name} {
     set copies [dict get $opts copies]
     if {[llength $copies] == 0} {
         error "osc_sweep: no oscillator copies to run"
@@ -587,7 +587,7 @@ proc osc_sweep::split {opts name} {
 # Returns the wall time of all runs.
 proc osc_sweep::simulate {opts name} {
     set wall 0.0
-    foreach run [osc_sweep::split $opts $name] {
+    foreach run [osc_sweep::copy_runs $opts $name] {
         lassign $run runName one
         set wall [expr {$wall + [loop::simulate [osc_sweep::deck $one] $runName]}]
     }

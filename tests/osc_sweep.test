@@ -339,24 +339,24 @@ test groups-2 {a missing pre-run copy and two pre-run codes both fail} -body {
 
 # one deck for each copy
 
-test split-1 {three copies give three runs of one copy each, with their own file and start} -body {
+test runs-1 {three copies give three runs of one copy each, with their own file and start} -body {
     set opts [dict create title t copies {{a 0.35 0} {b 1.35 4} {c 0.35 8}} temps {} file x \
         starts {a {vint 0.3 vdet 0.2} b {vint 0.4 vdet 0.25} c {vint 0.5 vdet 0.3}}]
-    set runs [osc_sweep::split $opts tune]
+    set runs [osc_sweep::copy_runs $opts tune]
     lassign [lindex $runs 1] run one
     list [lmap r $runs {lindex $r 0}] $run [dict get $one copies] [dict get $one file] \
         [dict get $one starts] [dict get $one title]
 } -result {{tune_a tune_b tune_c} tune_b {{b 1.35 4}} tune_b {b {vint 0.4 vdet 0.25}} t}
 
-test split-2 {copies without starts keep none, and the order of the copies is kept} -body {
-    set runs [osc_sweep::split [dict create copies {{z 0.35} {y 1.35}} temps {-40 125}] pre]
+test runs-2 {copies without starts keep none, and the order of the copies is kept} -body {
+    set runs [osc_sweep::copy_runs [dict create copies {{z 0.35} {y 1.35}} temps {-40 125}] pre]
     list [lmap r $runs {lindex $r 0}] [dict exists [lindex $runs 0 1] starts] \
         [dict get [lindex $runs 0 1] temps]
 } -result {{pre_z pre_y} 0 {-40 125}}
 
-test split-3 {no copies, and a copy named twice, both fail} -body {
-    list [catch {osc_sweep::split [dict create copies {}] x} m1] $m1 \
-        [catch {osc_sweep::split [dict create copies {{a 0.35} {a 1.35}}] x} m2] $m2
+test runs-3 {no copies, and a copy named twice, both fail} -body {
+    list [catch {osc_sweep::copy_runs [dict create copies {}] x} m1] $m1 \
+        [catch {osc_sweep::copy_runs [dict create copies {{a 0.35} {a 1.35}}] x} m2] $m2
 } -result {1 {osc_sweep: no oscillator copies to run} 1 {osc_sweep: copy a comes twice}}
 
 test file-1 {a copy's file carries the temperature only when one is given} -body {
