@@ -106,7 +106,7 @@ proc spur_bench::osc_deck {schedule tstop} {
         "xdiv vdd_load 0 clkp clkn vbn rst d2p d2n cml_div2" \
         "c_d2p d2p 0 25f" "c_d2n d2n 0 25f" \
         "ikick 0 tp pwl(0 0 2.2e-9 0 2.25e-9 100u 2.5e-9 100u 2.55e-9 0)" "" \
-        ".options method=trap" ".tran 10p $tstop 0 10p" \
+        ".options method=trap klu" ".tran 10p $tstop 0 10p" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save v(tp) v(tn)" "run" "let vd = v(tp) - v(tn)" "wrdata spur_osc.txt vd" "quit" ".endc" ".end"
     return [join $lines \n]
@@ -177,7 +177,7 @@ proc spur_bench::lock_deck {vc tstop tswitch} {
 
     variable lock_step
     lassign $lock_step tstep maxstep
-    lappend lines ".options method=trap" ".tran $tstep $tstop 0 $maxstep" \
+    lappend lines ".options method=trap klu" ".tran $tstep $tstop 0 $maxstep" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save v(ref_clk) v(fb) v(up) v(dn) v(vctrl) i(vprobe)" "run" \
         "let ref = v(ref_clk)" "let fb = v(fb)" "let up = v(up)" "let dn = v(dn)" \
