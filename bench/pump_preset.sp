@@ -12,9 +12,12 @@ xf vcp vctrl 0 lpf
 cvar vctrl 0 0.5p
 .ic v(vctrl)=0.35 v(vcp)=0.35 v(xf.zr)=0.35
 
-* static copies: on-resistance at vmid + 10 mV, leakage with en low at both window ends
-xpon vdd 0 von vmid vdd preset
-von von 0 0.86
+* static copies: 20 uA drawn from and pushed into vctrl with en high, leakage with en low at
+* both window ends
+xpsrc vdd 0 vsrc vmid vdd preset
+isrc vsrc 0 20u
+xpsnk vdd 0 vsnk vmid vdd preset
+isnk 0 vsnk 20u
 xplo vdd 0 vlo vmid 0 preset
 vlo vlo 0 0.35
 xphi vdd 0 vhi vmid 0 preset
@@ -22,10 +25,14 @@ vhi vhi 0 1.35
 
 .control
 op
-let ron = 0.01/(-i(von))
+let ron = (v(xpsrc.vset) - v(vsrc))/20u
+let error_src = 1000*(v(vsrc) - 0.85)
+let error_snk = 1000*(v(vsnk) - 0.85)
 let leak_lo = 1e12*i(vlo)
 let leak_hi = 1e12*i(vhi)
 echo "ron_ohm = $&ron"
+echo "error_20ua_out_mv = $&error_src"
+echo "error_20ua_in_mv = $&error_snk"
 echo "leak_off_pa_at_0.35 = $&leak_lo"
 echo "leak_off_pa_at_1.35 = $&leak_hi"
 

@@ -137,11 +137,10 @@ xpcm vcm vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=
 xrcm vcm vss vss sky130_fd_pr__res_high_po_1p41 l={l_cm}
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* vmid tap, 10 uA, and a unity-gain follower for the preset
+* vmid tap, 10 uA, and a unity-gain follower; the preset block takes vmid on a gate only
 xpmid midtap vgo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xrmid midtap vss vss sky130_fd_pr__res_high_po_1p41 l={l_mid}
 xcmidt midtap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* 20 uA tail, so a preset of the 40 pF loop cap takes about 2 us
 xmt tm nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xm1 md midtap tm vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xm2 vmid vmid tm vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=21.16 ps=21.16

@@ -7,7 +7,7 @@ from a schematic simulation of the bench named, at the crossing named.
 
 The first pass found faults that have since been mended, and the affected runs were made
 again on the mended circuits with `scripts/crossings.tcl`. vref now reaches the AAC through a
-follower in the bias block, vbv has a stronger tap, and the preset has an lvt nMOS. The `bias`,
+follower in the bias block, vbv has a stronger tap, and the preset has an lvt nMOS and its own buffer. The `bias`,
 `pump_preset`, `preset_vmid` (a new bench), `osc_gm` and `osc` runs below are from the present
 circuits. The other blocks are as they were in the first pass.
 
@@ -32,8 +32,8 @@ line. Bench names given to `scripts/crossings.tcl` run only those benches.
 | cp | `cp` | UP and DN currents, mismatch and disabled leakage at vcp 0.35, 0.85 and 1.35 V | 4-5 s |
 | pfd (with cp) | `pfd` | reset pulse, path skew, static offset and gain sign | 280-499 s |
 | lpf | `pump_lpf` | R1, C1, C2, R3 and C3 as the kit makes them | 2 s |
-| preset | `pump_preset` | on-resistance, settling from 0.35 V, injection, off leakage | 3 s |
-| preset with the bias block | `preset_vmid` | settling from 0.35 V with vmid from the bias block's follower | 2-3 s |
+| preset | `pump_preset` | buffer error under load, on-resistance, settling from 0.35 V, injection, off leakage | 11-13 s |
+| preset with the bias block | `preset_vmid` | settling from 0.35 V and from 1.35 V with vmid from the bias block, error while the band count runs | 5-7 s |
 | tspc_div2 | `div_tspc` | division at 1.2 GHz into its next stage | 34-43 s |
 | vco_buf, cml_div2, cml2cmos, clk_buf, restart, tspc_div2 | `divchain` | the ÷32 chain from a 4 GHz tank-like source, release, duty and edges of clk1g | 38-49 s |
 | coil, vco_core, varactor, bank, aac | `osc` at codes 0 and 31, vctrl 0.85 V | start-up, frequency, settled swing, local Kvco, AAC state, first ÷2 as load | 124-161 s |
@@ -48,17 +48,15 @@ line. Bench names given to `scripts/crossings.tcl` run only those benches.
 | pfd | misses the offset budget (19.8 ps) | works | works | works |
 | lpf | works | works | works | works |
 | preset | works | works | works | works |
-| preset fed from the bias block | slow (2.95 µs) | slow (2.29 µs) | slow (2.65 µs) | slow (2.35 µs) |
+| preset fed from the bias block | works | works | works | works |
 | tspc_div2 | works | works | works | works |
 | clock path | works | works | works | works |
 | oscillator and AAC | works, swing 0.73 V | works, swing 0.86 V | works, swing 0.76 V | works, swing 0.85 V |
 
 Every oscillator swing is inside the specification's 0.68-0.92 V, with 48 mV left at ss_cold.
 
-Besides the detector's offset at ss_cold, two items stay open. The preset switch now settles
-vctrl in under 10 ns when vmid comes from a source, but in the top vmid comes from the bias
-block's follower, which takes 2.3-3.0 µs to recharge the loop filter (see the preset section). vbv now settles within 2 µs after en at every crossing,
-but takes 2.17 µs at the ss corner (see the bias section). The detector's UP and DN paths differ by more than their 3 ps design target
+Besides the detector's offset at ss_cold, one item stays open. vbv now settles within 2 µs after
+en at every crossing, but takes 2.17 µs at the ss corner (see the bias section). The detector's UP and DN paths differ by more than their 3 ps design target
 at every crossing, as they already do at tt.
 
 ## Bias
@@ -161,51 +159,86 @@ transistor corner. The extraction check on a known network reads 0.34 % at every
 
 ## Preset
 
-The preset is a transmission gate from vmid to vctrl. In the first pass its nMOS and pMOS were
-standard 20 µm devices, and at ss_cold both saw only about 0.85 V of gate drive with their body
-effect, so the pair read 2.1 kΩ at vmid and a preset from 0.35 V took 1.24 µs. The sequencer
-gives a band step 16 reference-logic cycles (256 ns) of preset before the pump turns on. The nMOS
-is now an lvt device of the same size, and the pMOS is 32 µm wide to take back the larger
-turn-off charge of the lvt channel. With en low the nMOS gate sits at least 0.35 V below both
-of its terminals, because vctrl stays inside 0.35-1.35 V. At 125 °C a 20 µm lvt nMOS then leaks
-no more than the standard one (an operating-point comparison at ss and ff, not committed).
+The preset holds vctrl at vmid during the band search and for the 256 ns after a band step. A
+transmission gate connects vctrl to a local node, vset, and a two-stage amplifier in unity gain
+drives vset from vmid. The amplifier's inverting input is vctrl itself, so the gate's drop while
+C1 charges sits inside the loop, and only that input's gate (about 50 fF) is added to vctrl.
+The output stage is a 64 µm pMOS against a 160 µA nMOS sink, so it sources and sinks well over
+the 30-40 µA that C1 draws through R1 and R3 from either window end. The amplifier is sized for
+about 220 µA while en is high and draws nothing with en low. vset is then tied to vmid through a
+small gate, so the open switch sees the same voltages as before and leaks the same. vmid from
+the bias block now drives only a gate.
+
+### What the band count needs
+
+During the search, preset stays high. Each trial band gets 16 clk_ctl cycles (256 ns) before
+the edge count is sampled, and the count then runs for 192 cycles (3.072 µs). The count passes
+through a two-flop synchroniser, so the edges it sees can be up to two cycles older. vctrl must
+therefore sit at vmid from 224 ns after preset rises to the end of the count. The first trial
+after a lock timeout starts from wherever the loop left vctrl, and we take the two window ends
+(0.35 V and 1.35 V) as the cases to cover.
+
+We require vctrl within 10 mV of vmid over that whole interval. At the steepest local Kvco at
+vmid in the oscillator runs (182 MHz/V, ss_cold, code 0), 10 mV moves the frequency by 1.8 MHz.
+That is a fifth of one count (4 GHz / 384 = 10.4 MHz) and under 3 % of a 60-100 MHz band step.
+The window check's band step gets the same 256 ns before the pump turns on.
+
+### Switch
+
+In the first pass the gate's nMOS and pMOS were standard 20 µm devices, and at ss_cold both saw
+only about 0.85 V of gate drive with their body effect, so the pair read 2.1 kΩ at vmid and a
+preset from 0.35 V took 1.24 µs. The nMOS is now an lvt device of the same size, and the pMOS is
+32 µm wide to take back the larger turn-off charge of the lvt channel. With en low the nMOS gate
+sits at least 0.35 V below both of its terminals, because vctrl stays inside 0.35-1.35 V. At
+125 °C a 20 µm lvt nMOS then leaks no more than the standard one (an operating-point comparison
+at ss and ff, not committed).
+
+The `pump_preset` bench drives vmid from a source and checks the block alone. The buffer error
+is the offset of vctrl from vmid with 20 µA drawn from or pushed into vctrl, and the
+on-resistance is the gate's drop at 20 µA.
 
 | figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
-| on-resistance at vmid (Ω) | 323 | 132 | 59 | 253 | 120 | 253 | 59 |
-| settling from 0.35 V to within 10 mV (ns) | 8.5 | 2.8 | 0.7 | 6.2 | 2.7 | 6.7 | 1.0 |
-| injection step at release (mV) | −4.8 | −1.4 | −6.1 | −2.3 | −4.2 | −4.3 | −4.7 |
-| C1 behind vctrl after 3 µs (mV) | −9.8 | −1.2 | −9.8 | −1.1 | −3.7 | −13.3 | −0.7 |
+| buffer error, 20 µA drawn, pushed (mV) | −1.2, −0.1 | −1.2, −0.1 | −0.5, 0.0 | −1.3, −0.3 | −0.8, −0.1 | −1.0, 0.0 | −0.6, −0.1 |
+| on-resistance at vmid (Ω) | 312 | 132 | 58 | 251 | 118 | 251 | 58 |
+| settling from 0.35 V to within 10 mV (ns) | 50 | 36 | 45 | 36 | 39 | 49 | 31 |
+| injection step at release (mV) | −2.4 | −1.6 | −4.7 | −0.7 | −2.2 | −3.0 | −2.9 |
+| C1 behind vctrl after 3 µs (mV) | −10.2 | −1.8 | −10.4 | −1.8 | −4.2 | −13.5 | −1.0 |
 | leakage with en low at vctrl 0.35 V, 1.35 V (pA) | 1.1, −1.0 | 35, −70 | 1.5, −0.8 | 27, 25 | 1.3, −0.9 | 27, 25 | 1.5, −0.8 |
 
-The figures are from the `pump_preset` bench, at the four crossings and at tt, ss and ff from
-`signoff/pll.toml`. Against the first pass, the on-resistance at ss_cold fell from 2090 to
-323 Ω and the settling from 1239 to 8.5 ns. The injection step is smaller at every point that
-the first pass ran (it was −5.3 mV at ss_cold and −4.5 mV at tt), and the leakage at 125 °C is
-lower because the wider pMOS drain cancels part of the nMOS drain leakage (it was −123 pA at
-ff_hot_low and 1.35 V). Note
-that the settling is a threshold effect. C1 sits behind about 16 kΩ of R1 and R3, so vctrl lands
-within 10 mV at once only while the on-resistance stays under roughly 400 Ω, and beyond that it
-waits for C1. In a trial, a 14 µm lvt nMOS read 464 Ω and 143 ns at ss_cold.
+These are schematic runs of `pump_preset`, at the crossings through `scripts/crossings.tcl` and at
+tt, ss and ff through `signoff sim signoff/pll.toml`. The leakage is the same as with the switch
+alone at every point. The injection step is smaller than with the switch alone (−4.8, −1.4,
+−6.1, −2.3, −4.2, −4.3 and −4.7 mV in the same order) everywhere except ff_hot_low, where it
+grew by 0.2 mV. The settling now takes 31-50 ns instead of 1-9 ns, because the buffer needs that
+long to start (see below). C1 still lags vctrl because it sits behind R1 and R3, but the count
+only sees vctrl.
 
-The `pump_preset` bench drives vmid from a source. In the top, vmid comes from the bias block's
-unity-gain follower with its 20 µA tail, and the `preset_vmid` bench puts that follower in.
+### With the bias block
 
-| `preset_vmid` | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
-|---|---|---|---|---|
-| vmid before the preset (V) | 0.844 | 0.839 | 0.852 | 0.839 |
-| vmid dip after en (mV) | −240 | −241 | −223 | −250 |
-| vctrl against vmid 250 ns after en (mV) | −205 | −179 | −157 | −192 |
-| vctrl within 10 mV of vmid after (µs) | 2.95 | 2.29 | 2.65 | 2.35 |
+The `preset_vmid` bench feeds each of two copies of the block from its own bias block, with the
+loop filter and a 0.5 pF varactor estimate on vctrl. One copy starts from 0.35 V and the other
+from 1.35 V, and the error is taken against vmid just before en rises.
 
-When the preset closes, the vctrl node's 2 pF shares its charge with the follower's 1.8 pF,
-and C1 then draws about 30 µA through R1, more than the follower can source. The switch is no
-longer the limit, but vctrl is still 0.16-0.21 V from vmid when the pump turns on 256 ns after a
-band step. A tail of 80 or 160 µA in a trial copy of the bias block (ss_cold and ff_hot_low, not
-committed) brought this only to 57-74 mV and moved vmid itself by up to 21 mV. A band step can
-start from either side of vmid, so the follower needs an output stage that both sources and
-sinks about 100 µA, or the preset phase must last about 3 µs. This is listed as `preset_vmid`
-in signoff/pending.
+| figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| vmid before the preset (V) | 0.844 | 0.839 | 0.852 | 0.839 | 0.848 | 0.841 | 0.848 |
+| within 10 mV of vmid from 0.35 V, 1.35 V (ns after en) | 81, 82 | 50, 53 | 67, 69 | 54, 56 | 60, 62 | 77, 79 | 46, 48 |
+| vctrl against vmid 224 ns after en, from 0.35 V, 1.35 V (mV) | −1.0, −0.3 | −1.0, −0.4 | −0.4, −0.2 | −1.0, −0.6 | −0.6, −0.3 | −0.7, −0.3 | −0.5, −0.3 |
+| worst error from 224 ns to the end of the count (mV) | 1.0, 0.6 | 1.0, 0.6 | 0.4, 0.3 | 1.0, 0.8 | 0.6, 0.4 | 0.7, 0.5 | 0.5, 0.4 |
+| vmid swing after en, from 0.35 V, 1.35 V (mV) | 4.0, 3.3 | 7.2, 5.8 | 5.5, 3.9 | 6.6, 5.6 | 6.0, 4.5 | 5.0, 4.3 | 6.8, 5.0 |
+
+At every point the worst error during the count is about a tenth of the 10 mV allowed. Before the buffer, with the bias
+block's follower driving vctrl through the gate, vctrl was 0.16-0.21 V from vmid 256 ns after en
+and needed 2.3-3.0 µs at the crossings to come within 10 mV. The runs have no mismatch samples,
+so the random offset of the buffer's input pair is not in these figures.
+
+Note that vctrl first moves the wrong way. With en low the amplifier's first-stage output sits at
+vdd, which keeps the output pMOS off, and for the first 20-30 ns after en the sink alone pulls
+vctrl towards ground from either window end, and then the loop takes over. A delay on the
+sink's bias (100 kΩ and 0.3 pF, tried at tt, ss and ff and not committed) cut the dip but left
+the sink still rising during the count, with 4.1-4.6 mV of error at ss 224 ns after en. The dip ends long before the count starts, and vctrl stays
+inside the supply, so we kept the simpler circuit.
 
 ## Dividers and clock path
 

@@ -119,9 +119,17 @@ band step. The nMOS is now lvt (323 Ohm and 8.5 ns there), and the pMOS is 32 um
 the larger turn-off charge.
 
 **vmid follower too weak for the preset.** With vmid from the bias block's follower (20 uA tail),
-a preset from 0.35 V takes 2.3-3.0 us at the crossings, and vctrl is still 0.16-0.21 V off after
-256 ns, because C1 draws more current through R1 than the follower can source. Open, listed in
-signoff/pending.
+a preset from 0.35 V took 2.3-3.0 us at the crossings, and vctrl was still 0.16-0.21 V off after
+256 ns, because C1 draws more current through R1 than the follower can source, and a 5T follower's
+error grows with its load as I/gm. The preset block now has its own two-stage buffer that senses
+vctrl and is sized to source and sink well over 100 uA. vctrl is within 1.1 mV of vmid from 224 ns after en
+to the end of the band count, from either window end, at tt, ss, ff and the crossings.
+
+**Preset buffer out of headroom at ss 125 C.** The first buffer had 4/1 pMOS loads and a 32/1
+output device for 160 uA, and at ss 125 C and 1.71 V the output gate sat at 0.39 V with the
+first stage in triode, so vctrl was 4-8 mV off during the count. A 1 pF delay on the sink's
+bias also stretched the bias ramp to about 100 ns. Doubling the pMOS widths, a 20 uA bias and
+the sink's gate straight on the bias brought the error under 1 mV.
 
 ## Loop model
 
