@@ -163,7 +163,8 @@ The preset holds vctrl at vmid during the band search and for the 256 ns after a
 transmission gate connects vctrl to a local node, vset, and a two-stage amplifier in unity gain
 drives vset from vmid. The amplifier's inverting input is vctrl itself, so the gate's drop while
 C1 charges sits inside the loop, and only that input's gate (about 50 fF) is added to vctrl.
-The output stage is a 64 µm pMOS against a 160 µA nMOS sink, so it sources and sinks well over
+With the preset off, that gate changed the `pump_loop` bench's 100 mV lead step by 0.09 mV at
+tt (schematic, against the switch alone). The output stage is a 64 µm pMOS against a 160 µA nMOS sink, so it sources and sinks well over
 the 30-40 µA that C1 draws through R1 and R3 from either window end. The amplifier is sized for
 about 220 µA while en is high and draws nothing with en low. vset is then tied to vmid through a
 small gate, so the open switch sees the same voltages as before and leaks the same. vmid from
@@ -180,7 +181,8 @@ after a lock timeout starts from wherever the loop left vctrl, and we take the t
 
 We require vctrl within 10 mV of vmid over that whole interval. At the steepest local Kvco at
 vmid in the oscillator runs (182 MHz/V, ss_cold, code 0), 10 mV moves the frequency by 1.8 MHz.
-That is a fifth of one count (4 GHz / 384 = 10.4 MHz) and under 3 % of a 60-100 MHz band step.
+That is a fifth of one count (4 GHz / 384 = 10.4 MHz) and under a tenth of the 19.5 MHz band
+step quoted in "Time step of the oscillator benches".
 The window check's band step gets the same 256 ns before the pump turns on.
 
 ### Switch
