@@ -20,18 +20,19 @@ xmb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.16 
 xboff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.0 ps=2.0
 
 * The buffer senses vctrl itself, so the pass gate's drop while C1 charges sits inside the loop.
-* Only the pair's gate is on vctrl, which adds no leakage and about 50 fF.
+* Only the pair's gate is on vctrl, which adds no leakage and about 0.1 pF.
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* lvt pair for tail headroom at vmid at ss, -40 C
-xm1 o1 vmid tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.16 ps=12.16
-xm2 d2 vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.16 ps=12.16
-xm3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xm4 o1 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* lvt pair for tail headroom at vmid at ss, -40 C. At 12 um^2 the charge M2's gate returns at
+* turn-off about cancels the pass gate's injection, and mismatch samples gave 2.5 mV rms offset.
+xm1 o1 vmid tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2 d2 vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xm4 o1 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * output stage, 160 uA standing
 * M5 has eight times the load's W/L at eight times its current, so the pair balances at vmid.
-* o1 starts from vdd, so for the first 20-30 ns the sink alone pulls vctrl towards ground
-* from either window end. vctrl is back within 10 mV of vmid by 82 ns at worst, well before
+* o1 starts from vdd, so until it reaches M5's threshold the sink alone pulls vctrl towards
+* ground from either window end. vctrl is back within 10 mV of vmid by 92 ns at worst, well before
 * the band count starts.
 xm5 vset o1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=129.16 ps=129.16
 xm6 vset nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=65.16 ps=65.16

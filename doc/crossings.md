@@ -162,8 +162,8 @@ transistor corner. The extraction check on a known network reads 0.34 % at every
 The preset holds vctrl at vmid during the band search and for the 256 ns after a band step. A
 transmission gate connects vctrl to a local node, vset, and a two-stage amplifier in unity gain
 drives vset from vmid. The amplifier's inverting input is vctrl itself, so the gate's drop while
-C1 charges sits inside the loop, and only that input's gate (about 50 fF) is added to vctrl.
-With the preset off, that gate changed the `pump_loop` bench's 100 mV lead step by 0.09 mV at
+C1 charges sits inside the loop, and only that input's gate (about 0.1 pF) is added to vctrl.
+With the preset off, that gate changed the `pump_loop` bench's 100 mV lead step by 0.17 mV at
 tt (schematic, against the switch alone). The output stage is a 64 µm pMOS against a 160 µA nMOS sink, so it sources and sinks well over
 the 30-40 µA that C1 draws through R1 and R3 from either window end. The amplifier is sized for
 about 220 µA while en is high and draws nothing with en low. vset is then tied to vmid through a
@@ -201,20 +201,20 @@ on-resistance is the gate's drop at 20 µA.
 
 | figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
-| buffer error, 20 µA drawn, pushed (mV) | −1.2, −0.1 | −1.2, −0.1 | −0.5, 0.0 | −1.3, −0.3 | −0.8, −0.1 | −1.0, 0.0 | −0.6, −0.1 |
-| on-resistance at vmid (Ω) | 312 | 132 | 58 | 251 | 118 | 251 | 58 |
-| settling from 0.35 V to within 10 mV (ns) | 50 | 36 | 45 | 36 | 39 | 49 | 31 |
-| injection step at release (mV) | −2.4 | −1.6 | −4.7 | −0.7 | −2.2 | −3.0 | −2.9 |
-| C1 behind vctrl after 3 µs (mV) | −10.2 | −1.8 | −10.4 | −1.8 | −4.2 | −13.5 | −1.0 |
+| buffer error, 20 µA drawn, pushed (mV) | −0.6, 0.5 | −0.5, 0.5 | −0.1, 0.3 | −0.8, 0.2 | −0.3, 0.3 | −0.5, 0.4 | −0.1, 0.3 |
+| on-resistance at vmid (Ω) | 315 | 132 | 58 | 252 | 118 | 252 | 58 |
+| settling from 0.35 V to within 10 mV (ns) | 45 | 34 | 39 | 34 | 36 | 40 | 31 |
+| injection step at release (mV) | −0.2 | 1.3 | −2.5 | 2.2 | 0.3 | −0.5 | −0.4 |
+| C1 behind vctrl after 3 µs (mV) | −9.5 | −1.1 | −10.0 | −1.3 | −3.7 | −13.1 | −0.6 |
 | leakage with en low at vctrl 0.35 V, 1.35 V (pA) | 1.1, −1.0 | 35, −70 | 1.5, −0.8 | 27, 25 | 1.3, −0.9 | 27, 25 | 1.5, −0.8 |
 
 These are schematic runs of `pump_preset`, at the crossings through `scripts/crossings.tcl` and at
 tt, ss and ff through `signoff sim signoff/pll.toml`. The leakage is the same as with the switch
-alone at every point. The injection step is smaller than with the switch alone (−4.8, −1.4,
-−6.1, −2.3, −4.2, −4.3 and −4.7 mV in the same order) everywhere except ff_hot_low, where it
-grew by 0.2 mV. The settling now takes 31-50 ns instead of 1-9 ns, because the buffer needs that
-long to start (see below). C1 still lags vctrl because it sits behind R1 and R3, but the count
-only sees vctrl.
+alone at every point. The injection step is smaller everywhere than with the switch alone
+(−4.8, −1.4, −6.1, −2.3, −4.2, −4.3 and −4.7 mV in the same order), because the charge that the
+buffer's input gate gives back at turn-off has the other sign. The settling now takes 31-45 ns
+instead of 1-9 ns, because the buffer needs that long to start (see below). C1 still lags vctrl
+because it sits behind R1 and R3, but the count only sees vctrl.
 
 ### With the bias block
 
@@ -225,22 +225,30 @@ from 1.35 V, and the error is taken against vmid just before en rises.
 | figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
 | vmid before the preset (V) | 0.844 | 0.839 | 0.852 | 0.839 | 0.848 | 0.841 | 0.848 |
-| within 10 mV of vmid from 0.35 V, 1.35 V (ns after en) | 81, 82 | 50, 53 | 67, 69 | 54, 56 | 60, 62 | 77, 79 | 46, 48 |
-| vctrl against vmid 224 ns after en, from 0.35 V, 1.35 V (mV) | −1.0, −0.3 | −1.0, −0.4 | −0.4, −0.2 | −1.0, −0.6 | −0.6, −0.3 | −0.7, −0.3 | −0.5, −0.3 |
-| worst error from 224 ns to the end of the count (mV) | 1.0, 0.6 | 1.0, 0.6 | 0.4, 0.3 | 1.0, 0.8 | 0.6, 0.4 | 0.7, 0.5 | 0.5, 0.4 |
-| vmid swing after en, from 0.35 V, 1.35 V (mV) | 4.0, 3.3 | 7.2, 5.8 | 5.5, 3.9 | 6.6, 5.6 | 6.0, 4.5 | 5.0, 4.3 | 6.8, 5.0 |
+| within 10 mV of vmid from 0.35 V, 1.35 V (ns after en) | 86, 79 | 66, 67 | 69, 66 | 73, 72 | 69, 70 | 92, 89 | 53, 54 |
+| vctrl against vmid 224 ns after en, from 0.35 V, 1.35 V (mV) | −0.45, 0.28 | −0.21, 0.12 | 0.03, 0.17 | −0.43, −0.22 | −0.08, 0.11 | −0.17, 0.00 | 0.00, 0.11 |
+| worst error from 224 ns to the end of the count (mV) | 0.45, 0.28 | 0.22, 0.12 | 0.10, 0.17 | 0.43, 0.27 | 0.08, 0.11 | 0.17, 0.05 | 0.07, 0.12 |
+| vmid swing after en, from 0.35 V, 1.35 V (mV) | 8.2, 6.9 | 14.1, 11.4 | 9.5, 6.9 | 13.3, 11.4 | 11.7, 8.8 | 10.2, 8.6 | 12.7, 9.4 |
 
-At every point the worst error during the count is about a tenth of the 10 mV allowed. Before the buffer, with the bias
-block's follower driving vctrl through the gate, vctrl was 0.16-0.21 V from vmid 256 ns after en
-and needed 2.3-3.0 µs at the crossings to come within 10 mV. The runs have no mismatch samples,
-so the random offset of the buffer's input pair is not in these figures.
+Without mismatch the worst error during the count is under 0.5 mV at every point. Before the
+buffer, with the bias block's follower driving vctrl through the gate, vctrl was 0.16-0.21 V
+from vmid 256 ns after en and needed 2.3-3.0 µs at the crossings to come within 10 mV. vmid
+itself is kicked by up to 14 mV through the input pair's gate when en rises and is back before
+the count starts.
+
+The buffer's own offset comes from mismatch. We ran the tt deck of `preset_vmid` by hand with the
+kit's mismatch switched on, for seeds 1-10 (20 copies of the buffer, schematic, not committed).
+The worst error during the count was 2.5 mV rms and 5.8 mV at most, so the 10 mV limit is
+about four times the rms. The same samples put vmid anywhere from 0.80 to 0.90 V,
+which moves the tuning point and is a matter for the bias block, not the preset.
 
 Note that vctrl first moves the wrong way. With en low the amplifier's first-stage output sits at
-vdd, which keeps the output pMOS off, and for the first 20-30 ns after en the sink alone pulls
-vctrl towards ground from either window end, and then the loop takes over. A delay on the
-sink's bias (100 kΩ and 0.3 pF, tried at tt, ss and ff and not committed) cut the dip but left
-the sink still rising during the count, with 4.1-4.6 mV of error at ss 224 ns after en. The dip ends long before the count starts, and vctrl stays
-inside the supply, so we kept the simpler circuit.
+vdd, which keeps the output pMOS off, and until o1 has fallen to the pMOS threshold the sink
+alone pulls vctrl towards ground from either window end. At ss vctrl reached about 0.03 V before
+the loop took over. A delay on the sink's bias (100 kΩ and 0.3 pF, tried at tt, ss and ff on an
+earlier sizing and not committed) cut the dip but left the sink still rising during the count,
+with 4.1-4.6 mV of error at ss 224 ns after en. The dip ends long before the count starts and
+vctrl stays inside the supply, so we kept the simpler circuit.
 
 ## Dividers and clock path
 

@@ -122,14 +122,21 @@ the larger turn-off charge.
 a preset from 0.35 V took 2.3-3.0 us at the crossings, and vctrl was still 0.16-0.21 V off after
 256 ns, because C1 draws more current through R1 than the follower can source, and a 5T follower's
 error grows with its load as I/gm. The preset block now has its own two-stage buffer that senses
-vctrl and is sized to source and sink well over 100 uA. vctrl is within 1.1 mV of vmid from 224 ns after en
-to the end of the band count, from either window end, at tt, ss, ff and the crossings.
+vctrl and is sized to source and sink well over 100 uA. Without mismatch, vctrl is within 0.5 mV
+of vmid from 224 ns after en to the end of the band count, from either window end, at tt, ss,
+ff and the crossings.
 
 **Preset buffer out of headroom at ss 125 C.** The first buffer had 4/1 pMOS loads and a 32/1
 output device for 160 uA, and at ss 125 C and 1.71 V the output gate sat at 0.39 V with the
 first stage in triode, so vctrl was 4-8 mV off during the count. A 1 pF delay on the sink's
 bias also stretched the bias ramp to about 100 ns. Doubling the pMOS widths, a 20 uA bias and
 the sink's gate straight on the bias brought the error under 1 mV.
+
+**Preset buffer offset and turn-off charge.** With a 6/1 lvt input pair, mismatch samples at tt
+put vctrl up to 8.4 mV from vmid (16 copies). A 12/2 pair brought that to 4.0 mV, but the charge
+its gate gives back at turn-off stepped vctrl by +3.3 to +4.2 mV, against −4.2 to −4.7 mV from
+the switch alone. An 8/1.5 pair with 16/2 loads sits between the two. It gives 2.5 mV rms
+(20 copies, 5.8 mV at most), and the two charges nearly cancel (−2.5 to +2.2 mV at every point).
 
 ## Loop model
 
