@@ -32,7 +32,7 @@ line. Bench names given to `scripts/crossings.tcl` run only those benches.
 | cp | `cp` | UP and DN currents, mismatch and disabled leakage at vcp 0.35, 0.85 and 1.35 V | 4-5 s |
 | pfd (with cp) | `pfd` | reset pulse, path skew, static offset and gain sign | 280-499 s |
 | lpf | `pump_lpf` | R1, C1, C2, R3 and C3 as the kit makes them | 2 s |
-| preset | `pump_preset` | buffer error under load, on-resistance, settling from 0.35 V, injection, off leakage | 11-13 s |
+| preset | `pump_preset` | buffer error under load, on-resistance, settling from 0.35 V, injection, off leakage | 13-15 s |
 | preset with the bias block | `preset_vmid` | settling from 0.35 V and from 1.35 V with vmid from the bias block, error while the band count runs | 5-7 s |
 | tspc_div2 | `div_tspc` | division at 1.2 GHz into its next stage | 34-43 s |
 | vco_buf, cml_div2, cml2cmos, clk_buf, restart, tspc_div2 | `divchain` | the ÷32 chain from a 4 GHz tank-like source, release, duty and edges of clk1g | 38-49 s |
@@ -235,6 +235,10 @@ buffer, with the bias block's follower driving vctrl through the gate, vctrl was
 from vmid 256 ns after en and needed 2.3-3.0 µs at the crossings to come within 10 mV. vmid
 itself is kicked by up to 14 mV through the input pair's gate when en rises and is back before
 the count starts.
+
+A 20 µA step drawn from vctrl 2 µs after en (hand runs of the ss and ff decks, not committed)
+pulled vctrl down by 21 and 10 mV, and it came back within 35 and 10 ns with under 0.2 mV of
+overshoot, so the buffer's loop is well damped with the filter on it.
 
 The buffer's own offset comes from mismatch. We ran the tt deck of `preset_vmid` by hand with the
 kit's mismatch switched on, for seeds 1-10 (20 copies of the buffer, schematic, not committed).
