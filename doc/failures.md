@@ -112,6 +112,51 @@ against an 8 ps budget (listed in signoff/pending).
 between two time points and left 5 to 25 ps of false offset. The behavioural pump's current now
 follows the up/dn voltages linearly.
 
+**Least crossover under 1 MHz at the top of the window when hot.** The varactor's C-V curve
+moves about 0.25 V lower from −40 to 125 °C. At 125 °C the band that makes 4.0 GHz near the top
+of the window therefore sits on the tail of the upper varactor group, with a local Kvco of
+62 MHz/V (ss), 66 MHz/V (tt) and 70 MHz/V (ff). The steepest band, at ss −40 °C, has 186 MHz/V,
+so the spread is 3.0:1 against a 3:1 bandwidth window. Icp·R1 is not the cause, because it stays
+within 2.80-2.88 V at all six points. With 200 µA and C2 = 1 pF the `model` bench gave the
+figures below (model fitted to schematic blocks, `signoff sim ... model --samples 0`, one run a
+point).
+
+| corner, temp | Kvco (MHz/V) | crossover (MHz) | margin (deg) |
+|---|---|---|---|
+| tt −40 °C | 132-174 | 1.63-2.20 | 58.1 |
+| tt 125 °C | 66-149 | 0.92-1.92 | 60.2 |
+| ss −40 °C | 149-186 | 1.89-2.31 | 54.7 |
+| ss 125 °C | 62-185 | 0.86-2.18 | 55.9 |
+| ff −40 °C | 105-166 | 1.29-2.11 | 60.0 |
+| ff 125 °C | 70-136 | 0.99-1.76 | 59.8 |
+
+We kept every band that makes 4.0 GHz in the figure and fitted the loop around the spread.
+Crossover rises more slowly than Kvco where the loop gain falls faster than 1/f, so the
+3.0:1 Kvco spread gives about 2.75:1 in crossover when the C2 pole sits close above the fastest
+band. Trial values on the six fitted tables (model/budget.py) led to a pump of 240 µA (twelve
+units a side instead of ten) and C2 of 0.3 pF. The extra gain lifts the slow bands, and the
+smaller C2 moves the pole of C2, C3 and the varactors from about 6 MHz to about 8 MHz (tt), which
+keeps the margin of the fast bands. C1 stays at 40 pF, so the preset and start-up timing do
+not change. A filter-only change (R1 up by a fifth, C1 and C2 smaller) reached the same
+crossover window but left 51-54 deg of margin, so it was not used. The same `model` runs after
+the change give these figures.
+
+| corner, temp | crossover (MHz) | margin (deg) |
+|---|---|---|
+| tt −40 °C | 1.99-2.71 | 61.5 |
+| tt 125 °C | 1.11-2.37 | 64.1 |
+| ss −40 °C | 2.34-2.87 | 58.5 |
+| ss 125 °C | 1.04-2.72 | 60.3 |
+| ff −40 °C | 1.56-2.57 | 63.3 |
+| ff 125 °C | 1.19-2.15 | 64.0 |
+
+Rows loop_bw_low, loop_bw_high and phase_margin are met at every point, and the jitter
+estimate at ss 125 °C is 0.976 ps (0.979 ps before). The `spur` bench at ss 125 °C reads
+−80.9 dBc with the smaller C2 (schematic). The crossover window keeps only about 4 %
+at each end (1.041 MHz at ss 125 °C and 2.872 MHz at ss −40 °C), because the spread still comes
+from the oscillator. A flatter Kvco at the top of the window when hot would widen it, for
+example a third varactor group whose transition lies above the upper group's.
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
