@@ -1,10 +1,9 @@
 * cp: current-steering charge pump with replica matching loop
 .subckt cp vdd vss up upb dn dnb iref en vcp
 
-* reference mirror, 20 uA in, 240 uA out
+* reference mirror, 20 uA in, 200 uA out
 xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* Twelve unit devices each, because 240 uA puts the crossover of every band inside
-* 1-3 MHz for Kvco of 62-186 MHz/V. mult= scales only the mismatch term in these kit models.
+* ten unit devices each: mult= scales only the mismatch term in these kit models
 xdn0 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xdn1 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xdn2 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
@@ -15,8 +14,6 @@ xdn6 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=
 xdn7 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xdn8 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xdn9 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xdn10 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xdn11 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xup0 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xup1 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xup2 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
@@ -27,8 +24,6 @@ xup6 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 
 xup7 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xup8 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xup9 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xup10 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xup11 xu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * steering switches; the PMOS wells sit on xu, because with the wells on vdd the body
 * effect leaves the UP source too little headroom at vcp = 1.35 V and 1.71 V
@@ -41,7 +36,7 @@ xsud dump up xu xu sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=21.16 ps
 xmas vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xfix vbp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
-* replica branch at 1/12 of the pump, switches held on while enabled
+* replica branch at 1/10 of the pump, switches held on while enabled
 xrup xur vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xrsu vrep enb xur xur sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xrsd vrep en xdr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
@@ -58,7 +53,7 @@ xrdn xdr iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps
 xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * The matching amplifier sees vcp through a 110 ns low-pass. The replica can only move
-* with a replica UP/DN imbalance, which the UP mirror copies twelve times into the pump, so
+* with a replica UP/DN imbalance, which the UP mirror copies ten times into the pump, so
 * tracking the pulse ripple and the proportional swing of vcp was positive feedback. At ss
 * it held the loop in a 200 ns limit cycle, with vbp shutting the UP source off.
 * 55 kOhm at tt

@@ -131,31 +131,53 @@ point).
 | ff 125 °C | 70-136 | 0.99-1.76 | 59.8 |
 
 We kept every band that makes 4.0 GHz in the figure and fitted the loop around the spread.
-Crossover rises more slowly than Kvco where the loop gain falls faster than 1/f, so the
-3.0:1 Kvco spread gives about 2.75:1 in crossover when the C2 pole sits close above the fastest
-band. Trial values on the six fitted tables (model/budget.py) led to a pump of 240 µA (twelve
-units a side instead of ten) and C2 of 0.3 pF. The extra gain lifts the slow bands, and the
-smaller C2 moves the pole of C2, C3 and the varactors from about 6 MHz to about 8 MHz (tt), which
-keeps the margin of the fast bands. C1 stays at 40 pF, so the preset and start-up timing do
-not change. A filter-only change (R1 up by a fifth, C1 and C2 smaller) reached the same
-crossover window but left 51-54 deg of margin, so it was not used. The same `model` runs after
-the change give these figures.
+Crossover rises more slowly than Kvco where the loop gain falls faster than 1/f, so the 3.0:1
+Kvco spread gives about 2.75:1 in crossover when the pole of C2, C3 and the varactors sits close
+above the fastest band. Trial values on the six fitted tables (model/budget.py) led to R1 of
+15.8 kOhm and C2 of 0.2 pF. The larger R1 lifts the slow bands, and the smaller C2 keeps the
+pole near 7 MHz (tt), so the fast bands keep their margin. The pump stays at 200 µA and C1 at 40
+pF, so the preset and start-up timing hardly change. The same `model` runs after the change give
+these figures.
 
 | corner, temp | crossover (MHz) | margin (deg) |
 |---|---|---|
-| tt −40 °C | 1.99-2.71 | 61.5 |
-| tt 125 °C | 1.11-2.37 | 64.1 |
-| ss −40 °C | 2.34-2.87 | 58.5 |
-| ss 125 °C | 1.04-2.72 | 60.3 |
-| ff −40 °C | 1.56-2.57 | 63.3 |
-| ff 125 °C | 1.19-2.15 | 64.0 |
+| tt −40 °C | 2.00-2.71 | 60.7 |
+| tt 125 °C | 1.11-2.38 | 63.6 |
+| ss −40 °C | 2.34-2.87 | 57.2 |
+| ss 125 °C | 1.05-2.72 | 59.2 |
+| ff −40 °C | 1.56-2.58 | 63.3 |
+| ff 125 °C | 1.19-2.16 | 65.5 |
 
-Rows loop_bw_low, loop_bw_high and phase_margin are met at every point, and the jitter
-estimate at ss 125 °C is 0.976 ps (0.979 ps before). The `spur` bench at ss 125 °C reads
-−80.9 dBc with the smaller C2 (schematic). The crossover window keeps only about 4 %
-at each end (1.041 MHz at ss 125 °C and 2.872 MHz at ss −40 °C), because the spread still comes
-from the oscillator. A flatter Kvco at the top of the window when hot would widen it, for
-example a third varactor group whose transition lies above the upper group's.
+Rows loop_bw_low, loop_bw_high and phase_margin are met at every point, and the jitter estimate
+at ss 125 °C is 0.980 ps (0.979 ps before). The `spur` bench reads −80.4 dBc at ss 125 °C and
+−78.4 dBc at ss −40 °C (schematic). The crossover window keeps only about 5 % at each end (1.049
+MHz at ss 125 °C and 2.866 MHz at ss −40 °C), because the spread still comes from the
+oscillator. A flatter Kvco at the top of the window when hot would widen it, for example a third
+varactor group whose transition lies above the upper group's.
+
+The first attempt raised the pump to 240 µA (twelve units a side) with C2 at 0.3 pF. It gave
+1.04-2.87 MHz and at least 58.5 deg at the same six points and a jitter estimate of 0.976 ps,
+but the pump's charge at zero phase error grew from −1.1 to −1.8 fC (ss −40 °C, vcp 0.85 V). The
+static offset of the `spur` bench at ss −40 °C, which has an 8 ps budget, shows the cost of each
+attempt, with the original values in the first row (schematic).
+
+| pump, R1, C2 | offset at 0.35 V | at 0.85 V | at 1.35 V | spur |
+|---|---|---|---|---|
+| 200 µA, 13 kOhm, 1 pF | 13.3 ps | 13.6 ps | 22.4 ps | −84.2 dBc |
+| 240 µA, 13 kOhm, 0.3 pF | 17.9 ps | 15.8 ps | 24.9 ps | −78.6 dBc |
+| 200 µA, 15.8 kOhm, 0.2 pF | 16.3 ps | 14.4 ps | 22.6 ps | −78.4 dBc |
+
+The filter change costs less offset and leaves the pump alone, so it was kept.
+
+A further attempt, not kept, put the upper varactor group on pfet_01v8_hvt devices, which moves
+its C-V transition about 0.08 V higher. It was run as the `model` bench's tuning deck alone at
+the six points. The tuning slope at 4.0 GHz, taken over each 125 mV step of the sweep, then
+spans 69-177 MHz/V instead of 59-187 MHz/V across the six points, and with the present filter
+the crossover spans 1.05-2.67 MHz. The least crossover only moves to ff 125 °C (band 29 at 1.32
+V, 62 MHz/V), because at ff 125 °C the C-V curve is too narrow for the window at both ends (94
+MHz/V at the bottom, 69 MHz/V at the top). That half percent at the low end did not justify new
+tune, drift and swing runs. An lvt upper group moves the transition the other way (42 MHz/V at
+1.12 V, ss 125 °C).
 
 ## Loop on transistors
 
