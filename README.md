@@ -41,7 +41,7 @@ count. Limits are the specification's.
 | tuning span and least band overlap, settled AAC | 3.447-4.150 GHz, 83.5 % (ss 125 C); 3.42-3.83 to 4.11-4.57 GHz, 81-85 % over all nine contexts before the settled start | 3.9-4.1 GHz covered, 30 % | `tune` (schematic) |
 | vctrl for 4.0 GHz over -40 to 125 C, band chosen at -40 C | 0.629-0.994 V (tt), 0.655-0.995 V (ff) | 0.35-1.35 V | `drift` (schematic) |
 | settled swing over every code at vctrl 0.35 and 1.35 V | 0.780-0.798 V (tt), 0.811-0.849 V (tt 125 C), 0.767-0.819 V (ss 125 C) | 0.68-0.92 V | `swing`, estimate from the detector error (schematic) |
-| reference spur, worst of vctrl 0.35, 0.85, 1.35 V | -80.4 dBc (ss 125 C), -78.4 dBc (ss -40 C) | -40 dBc | `spur` (schematic) |
+| reference spur, worst of vctrl 0.35, 0.85, 1.35 V | -78.4 dBc (ss -40 C), -80.4 to -83.8 dBc at tt, ss and ff, -40 and 125 C otherwise | -40 dBc | `spur` (schematic) |
 | loop crossover and margin over every band making 4.0 GHz | 1.05-2.87 MHz and at least 57.2 deg over tt, ss and ff at -40 and 125 C (1.05-2.72 MHz, 59.2 deg at ss 125 C) | 1-3 MHz, 50 deg | `model`, fitted to schematic blocks (model) |
 | cold lock, band search included | 19.5 us (ss 125 C) | 30 us | `model` with the SystemVerilog logic through d_cosim (model) |
 | integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 0.98 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl` (schematic sensitivities, model loop) |

@@ -114,11 +114,11 @@ follows the up/dn voltages linearly.
 
 **Least crossover under 1 MHz at the top of the window when hot.** The varactor's C-V curve
 moves about 0.25 V lower from −40 to 125 °C. At 125 °C the band that makes 4.0 GHz near the top
-of the window therefore sits on the tail of the upper varactor group, with a local Kvco of
-62 MHz/V (ss), 66 MHz/V (tt) and 70 MHz/V (ff). The steepest band, at ss −40 °C, has 186 MHz/V,
-so the spread is 3.0:1 against a 3:1 bandwidth window. Icp·R1 is not the cause, because it stays
-within 2.80-2.88 V at all six points. With 200 µA and C2 = 1 pF the `model` bench gave the
-figures below (model fitted to schematic blocks, `signoff sim ... model --samples 0`, one run a
+of the window therefore sits on the tail of the upper varactor group, with a local Kvco of 62
+MHz/V (ss), 66 MHz/V (tt) and 70 MHz/V (ff). The steepest band, at ss −40 °C, has 186 MHz/V, so
+the spread is 3.0:1 against a 3:1 bandwidth window. Icp·R1 is not the cause, because it stays
+within 2.74-2.89 V at all six points (pump gain at vcp 0.85 V). With 200 µA and C2 = 1 pF the
+`model` bench gave the figures below (model fitted to schematic blocks, one `signoff sim` run a
 point).
 
 | corner, temp | Kvco (MHz/V) | crossover (MHz) | margin (deg) |
@@ -149,11 +149,11 @@ these figures.
 | ff 125 °C | 1.19-2.16 | 65.5 |
 
 Rows loop_bw_low, loop_bw_high and phase_margin are met at every point, and the jitter estimate
-at ss 125 °C is 0.980 ps (0.979 ps before). The `spur` bench reads −80.4 dBc at ss 125 °C and
-−78.4 dBc at ss −40 °C (schematic). The crossover window keeps only about 5 % at each end (1.049
-MHz at ss 125 °C and 2.866 MHz at ss −40 °C), because the spread still comes from the
-oscillator. A flatter Kvco at the top of the window when hot would widen it, for example a third
-varactor group whose transition lies above the upper group's.
+at ss 125 °C is 0.980 ps (0.979 ps before). The `spur` bench reads −78.4 dBc at ss −40 °C and
+−80.4 to −83.8 dBc at the other five points (schematic). The crossover window keeps only about 5
+% at each end (1.049 MHz at ss 125 °C and 2.866 MHz at ss −40 °C), because the spread still
+comes from the oscillator. A flatter Kvco at the top of the window when hot would widen it, for
+example a third varactor group whose transition lies above the upper group's.
 
 The first attempt raised the pump to 240 µA (twelve units a side) with C2 at 0.3 pF. It gave
 1.04-2.87 MHz and at least 58.5 deg at the same six points and a jitter estimate of 0.976 ps,
