@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root scripts band.tcl]
+source [file join $root scripts spice.tcl]
 
 namespace eval logic {
     variable sources {
@@ -227,21 +228,13 @@ proc logic::measures {text} {
     return $values
 }
 
-# ngspice in the run folder, one thread
+# batch run under a 300 s timeout; returns the m_ measures
 proc logic::simulate {deckText name} {
-    set dir [logic::env SIGNOFF_DIR]
-    set deck [file join $dir $name.sp]
-    set f [open $deck w]; puts $f $deckText; close $f
-    set log [file join $dir $name.log]
-    set started [clock milliseconds]
-    if {[catch {exec sh -c "cd '$dir' && exec timeout 300 ngspice -b '$deck'" > $log 2>@1} msg]} {
-        error "logic: ngspice failed on $deck ($msg), see $log"
+    set run [spice::simulate $deckText $name 300]
+    if {[catch {logic::measures [dict get $run log]} values]} {
+        error "$values in [file join [logic::env SIGNOFF_DIR] $name.log]"
     }
-    set f [open $log]; set text [read $f]; close $f
-    if {[catch {logic::measures $text} values]} {
-        error "$values in $log"
-    }
-    puts [format "wall_%s_s = %.1f" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    puts [format "wall_%s_s = %.1f" $name [dict get $run wall]]
     return $values
 }
 

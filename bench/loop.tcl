@@ -3,6 +3,7 @@
 set loopHere [file dirname [file normalize [info script]]]
 source [file join $loopHere .. scripts measure.tcl]
 source [file join $loopHere .. scripts band.tcl]
+source [file join $loopHere .. scripts spice.tcl]
 
 namespace eval loop {
     variable root [file normalize [file join $::loopHere ..]]
@@ -42,23 +43,6 @@ proc loop::ref_pwl {vdd tstop shiftAt shift} {
     return $points
 }
 
-# kit cells of the bench drivers and the top, from the kit's netlist; the leaves bring their own
-proc loop::kit_cells {names} {
-    set path [file join [loop::env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set f [open $path]; set text [read $f]; close $f
-    set out {}
-    foreach name $names {
-        set start [string first "\n.subckt $name " $text]
-        if {$start < 0} {
-            error "loop: $name is not in $path"
-        }
-        set end [string first "\n.ends" $text $start]
-        set block [string range $text [expr {$start + 1}] [expr {$end + 5}]]
-        lappend out $block
-    }
-    return [join $out \n]
-}
-
 proc loop::bits {code} {
     set bits {}
     for {set i 0} {$i < 5} {incr i} {
@@ -79,7 +63,7 @@ proc loop::deck {opts state} {
         ".include [loop::env SIGNOFF_HEADER]" \
         ".include [loop::env SIGNOFF_NETLIST]" \
         ".include $root/ip/pll4g.spice" \
-        [loop::kit_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__inv_1}] ""]
+        [spice::kit_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__inv_1}] ""]
 
     lappend lines "* supplies, the IP apart from the bench drivers" "vdd vdd 0 $vdd" "vbench vbench 0 $vdd" ""
 
@@ -123,23 +107,9 @@ proc loop::deck {opts state} {
     return [join $lines \n]
 }
 
-# ngspice in the run folder, one thread; any error line voids the run
+# batch run; returns the wall time in s
 proc loop::simulate {deckText name} {
-    set dir [loop::env SIGNOFF_DIR]
-    set deck [file join $dir $name.sp]
-    set f [open $deck w]; puts $f $deckText; close $f
-    set log [file join $dir $name.log]
-    set started [clock milliseconds]
-    if {[catch {exec sh -c "cd '$dir' && exec ngspice -b '$deck'" > $log 2>@1} msg]} {
-        error "loop: ngspice failed on $deck ($msg), see $log"
-    }
-    set f [open $log]; set text [read $f]; close $f
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {simulation interrupted|Timestep too small|singular matrix} $line]} {
-            error "loop: ngspice reported '$line' in $log"
-        }
-    }
-    return [expr {([clock milliseconds] - $started) / 1000.0}]
+    return [dict get [spice::simulate $deckText $name] wall]
 }
 
 # Restart latency: the deck of the run that follows, with the pump off and no ref_clk
@@ -171,7 +141,7 @@ proc loop::sweep_deck {} {
     set lines [list "* sweep: oscillator over the band codes at [loop::env SIGNOFF_CORNER]" \
         ".include [loop::env SIGNOFF_HEADER]" \
         ".include [loop::env SIGNOFF_NETLIST]" \
-        [loop::kit_cells {sky130_fd_sc_hd__inv_2}] ""]
+        [spice::kit_cells {sky130_fd_sc_hd__inv_2}] ""]
 
     lappend lines "* supply" "vdd vdd 0 $vdd" ""
 

@@ -43,7 +43,7 @@ proc spur_bench::header {title cells} {
     return [list "* $title" \
         ".include [loop::env SIGNOFF_HEADER]" \
         ".include [loop::env SIGNOFF_NETLIST]" \
-        [loop::kit_cells $cells] ""]
+        [spice::kit_cells $cells] ""]
 }
 
 # Pump currents with the switches held, into vcp held at each point, as in the cp bench

@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here kvco.tcl]
 source [file join $here loop.tcl]
 source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts spice.tcl]
 
 namespace eval characterise {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -29,48 +30,17 @@ proc characterise::env {name} {
     return $::env($name)
 }
 
-# kit cells that the bench drivers use; the leaves bring their own
-proc characterise::kit_cells {names} {
-    set path [file join [env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set out {}
-    foreach name $names {
-        set start [string first "\n.subckt $name " $text]
-        if {$start < 0} {
-            error "characterise: $name is not in $path"
-        }
-        set end [string first "\n.ends" $text $start]
-        lappend out [string range $text [expr {$start + 1}] [expr {$end + 5}]]
-    }
-    return [join $out \n]
-}
-
-# ngspice in the run folder; any error line voids the run
+# batch run through spice::simulate; a "failed" line voids it as well, for the decks' meas lines
 proc characterise::simulate {text name} {
-    set dir [env SIGNOFF_DIR]
-    set deck [file join $dir $name.sp]
-    set f [open $deck w]
-    puts $f $text
-    close $f
-    set log [file join $dir $name.log]
-    set started [clock milliseconds]
-    if {[catch {exec sh -c "cd '$dir' && exec ngspice -b '$deck'" > $log 2>@1} message]} {
-        error "characterise: ngspice failed on $deck ($message), see $log"
-    }
-    set f [open $log]
-    set text [read $f]
-    close $f
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]
-            || [regexp {simulation interrupted|Timestep too small|singular matrix|failed} $line]} {
+    set run [spice::simulate $text $name]
+    set log [file join [env SIGNOFF_DIR] $name.log]
+    foreach line [split [dict get $run log] \n] {
+        if {[regexp {failed} $line]} {
             error "characterise: ngspice reported '$line' in $log"
         }
     }
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts stderr [format "characterise: %s took %.0f s" $name $seconds]
-    return $text
+    puts stderr [format "characterise: %s took %.0f s" $name [dict get $run wall]]
+    return [dict get $run log]
 }
 
 # "name = value" lines that a deck echoed
@@ -128,7 +98,7 @@ proc characterise::oscillator_deck {title segments vint} {
     set tstop [expr {$t + [lindex $segments end 2]}]
 
     set lines [list "* $title" ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" \
-        [kit_cells {sky130_fd_sc_hd__inv_2}] ""]
+        [spice::kit_cells {sky130_fd_sc_hd__inv_2}] ""]
 
     lappend lines "* supplies, oscillator apart from its load and the bias" \
         "vsup_osc vdd_osc 0 $vdd" "vsup_load vdd_load 0 $vdd" "vsup_ctl vdd_ctl 0 $vdd" ""
@@ -388,7 +358,7 @@ proc characterise::pump_deck {volts} {
     }
     set lines [list "* pump: charge against phase error at [env SIGNOFF_CORNER]" \
         ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" \
-        [kit_cells {sky130_fd_sc_hd__inv_2}] "" \
+        [spice::kit_cells {sky130_fd_sc_hd__inv_2}] "" \
         "vdd vdd 0 $vdd" "vbench vbench 0 $vdd" "" \
         "* bias block, enabled through a kit inverter" \
         "ven en_in 0 0" "xi_en en_in 0 0 vbench vbench en sky130_fd_sc_hd__inv_2" \

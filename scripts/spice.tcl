@@ -1,0 +1,59 @@
+# spice: kit cells and batch ngspice runs for the Tcl benches
+
+package require Tcl 8.6
+
+namespace eval spice {}
+
+proc spice::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "spice: $name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# kit cells of the bench drivers, from the kit's netlist; the leaves bring their own
+proc spice::kit_cells {names} {
+    set path [file join [spice::env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set out {}
+    foreach name $names {
+        set start [string first "\n.subckt $name " $text]
+        if {$start < 0} {
+            error "spice: $name is not in $path"
+        }
+        set end [string first "\n.ends" $text $start]
+        lappend out [string range $text [expr {$start + 1}] [expr {$end + 5}]]
+    }
+    return [join $out \n]
+}
+
+# Batch ngspice in the run folder, one thread, under timeout when seconds are given.
+# Any error line voids the run. Returns a dict of the log text and the wall time in s.
+proc spice::simulate {deckText name {seconds ""}} {
+    set dir [spice::env SIGNOFF_DIR]
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]
+    puts $f $deckText
+    close $f
+    set log [file join $dir $name.log]
+    set command "exec ngspice -b '$deck'"
+    if {$seconds ne ""} {
+        set command "exec timeout $seconds ngspice -b '$deck'"
+    }
+    set started [clock milliseconds]
+    if {[catch {exec sh -c "cd '$dir' && $command" > $log 2>@1} message]} {
+        error "spice: ngspice failed on $deck ($message), see $log"
+    }
+    set f [open $log]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]
+            || [regexp {simulation interrupted|Timestep too small|singular matrix} $line]} {
+            error "spice: ngspice reported '$line' in $log"
+        }
+    }
+    return [dict create log $text wall [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
