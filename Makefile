@@ -3,13 +3,17 @@ PYTHON := /usr/bin/python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock test unit signoff plots crossings step-bound agree clean logic logic_unit
+.PHONY: all lock lock-full test unit signoff plots crossings step-bound agree clean logic logic_unit
 
 all: lock
 
-# the whole transistor loop at typical
+# settling run at typical: oscillator and dividers fitted to their benches, the rest on transistors
 lock:
 	signoff sim signoff/pll.toml lock --corner tt
+
+# the whole transistor loop locking at each corner, outside CI for its cost (about an hour a corner)
+lock-full:
+	for corner in tt ss ff; do signoff sim bench/long.toml lock_full --corner $$corner || exit 1; done
 
 # logic: Icarus cases of each module, and the bench around the loop model
 logic_unit:
@@ -34,7 +38,7 @@ signoff:
 	  awk '{printf "sign-off CPU: %.1f core-minutes\n", $$1 + $$2/60 + $$3 + $$4/60}'; \
 	exit $$status
 
-# tuning table from the osc_tune bench, and the tt lock run that make leaves
+# tuning table from the osc_tune bench, and the tt settling run that make leaves
 plots:
 	tclsh scripts/tuning.tcl tt build/tuning_tt.txt
 	tclsh scripts/plots.tcl tuning build/tuning_tt.txt doc/tuning_tt.png

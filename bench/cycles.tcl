@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here loop.tcl]
 
 proc main {} {
+    puts "run: ten reference cycles, whole transistor loop at $::env(SIGNOFF_CORNER), started in lock"
     set state [loop::sweep]
     loop::print_sweep $state
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# lock: the whole transistor loop from the swept band and vctrl, started with a phase error
+# lock_full: the whole transistor loop from the swept band and vctrl, started with a phase error
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here loop.tcl]
@@ -17,7 +17,7 @@ proc main {} {
     loop::print_sweep $state
 
     # dividers released on the ref edge at 10 ns; later ref edges move so that fb starts 1 ns late
-    set opts [dict create title "lock: whole transistor loop at $::env(SIGNOFF_CORNER)" \
+    set opts [dict create title "lock_full: whole transistor loop at $::env(SIGNOFF_CORNER)" \
         tstop $tstop tstart 0 tstep 10e-12 maxstep 5e-12 t_run 6e-9 t_pump 14e-9 shift_at 15e-9 shift 0 \
         save {v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.xaac.vint)} \
         after [list "let ref = v(ref_clk)" "let fb = v(xpll.fb)" "let vctrl = v(xpll.vctrl)" \
@@ -32,7 +32,7 @@ proc main {} {
     set data [measure::read_columns [file join $dir lock.txt] {time ref fb vctrl vaac}]
     lassign [measure::paired_errors $data [expr {$vdd / 2.0}]] refEdges errors
     if {[llength $errors] < 20} {
-        error "lock: only [llength $errors] paired reference edges in the run"
+        error "lock_full: only [llength $errors] paired reference edges in the run"
     }
     puts [format "init_err_ps = %.1f" [expr {[lindex $errors 1] * 1e12}]]
 
@@ -45,13 +45,13 @@ proc main {} {
     puts [format "wall_s = %.0f" $wall]
     puts [format "bench_wall_s = %.0f" [expr {[dict get $state wall] + $preWall + $wall}]]
     if {$reason ne ""} {
-        puts stderr "lock: $reason"
+        puts stderr "lock_full: $reason"
     }
 
     # the logic's window leaves vctrl within 0.125 V and the comparator's 20 mV of vmid
     set limit [expr {$band::half_window + 0.02}]
     if {abs($vctrl - $band::vmid) > $limit} {
-        error [format "lock: settled vctrl %.3f V is outside vmid %.3f V +- %.3f V; the sweep chose band %d for %.3f V" \
+        error [format "lock_full: settled vctrl %.3f V is outside vmid %.3f V +- %.3f V; the sweep chose band %d for %.3f V" \
             $vctrl $band::vmid $limit [dict get $state code] [dict get $state vctrl]]
     }
 }

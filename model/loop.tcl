@@ -90,6 +90,16 @@ proc model::pump_pwl {fit column} {
     return [join $points ,]
 }
 
+# .model lines of model/vco.va (module vco) with the fitted table, as model vcofit
+proc model::vco_model {fit} {
+    variable ndiv
+    lassign [dict get $fit bits] d0 d1 d2 d3 d4
+    lassign [dict get $fit poly] p1 p2 p3 p4
+    return [list ".model vcofit vco a0=[dict get $fit a0] d0=$d0 d1=$d1 d2=$d2 d3=$d3 d4=$d4" \
+        "+ vc=[dict get $fit vc] p1=$p1 p2=$p2 p3=$p3 p4=$p4 vlo=[dict get $fit vlo] vhi=[dict get $fit vhi]" \
+        "+ f0=4.0e9 ndiv=$ndiv vdd=[dict get $fit vdd]"]
+}
+
 # Behavioural loop around the fitted oscillator. Options:
 #   title, tstop, maxstep, tstep (print step, 10 ps unless given), osdi (compiled model/vco.va)
 #   band         held band code, or "logic" for the SystemVerilog logic through d_cosim
@@ -115,8 +125,6 @@ proc model::deck {fit opts} {
     set period [expr {1.0 / $fref}]
     set tref0 2e-9
     set band [dict get $opts band]
-    lassign [dict get $fit bits] d0 d1 d2 d3 d4
-    lassign [dict get $fit poly] p1 p2 p3 p4
     lassign [dict get $fit filter] - r1 - c1 - c2 - r3 - c3
 
     set lines [list "* [dict get $opts title]" \
@@ -127,10 +135,7 @@ proc model::deck {fit opts} {
     lappend lines "* reference" \
         "vref ref 0 pulse(0 $vdd [expr {$tref0 - 10e-12}] 20p 20p [expr {$period / 2 - 20e-12}] $period)" ""
 
-    lappend lines "* oscillator and divider" \
-        ".model vcofit vco a0=[dict get $fit a0] d0=$d0 d1=$d1 d2=$d2 d3=$d3 d4=$d4" \
-        "+ vc=[dict get $fit vc] p1=$p1 p2=$p2 p3=$p3 p4=$p4 vlo=[dict get $fit vlo] vhi=[dict get $fit vhi]" \
-        "+ f0=4.0e9 ndiv=$ndiv vdd=$vdd" \
+    lappend lines "* oscillator and divider" {*}[model::vco_model $fit] \
         "nvco vctrl b0 b1 b2 b3 b4 run fb dphase trun vcofit" ""
 
     # digital side

@@ -43,7 +43,7 @@ proc tuning {table png {title "Tuning at tt, 27 C, codes 0 to 28 by 4 and 31 (sc
     file delete $tmp
 }
 
-proc lock {lockFile vdd png {title "Lock at tt, 27 C (schematic, whole transistor loop)"}} {
+proc lock {lockFile vdd png {title "Lock at tt, 27 C (settling run: model/vco.va fitted at tt, the rest schematic)"}} {
     set data [measure::read_columns $lockFile {time ref fb vctrl}]
     lassign [measure::paired_errors $data [expr {$vdd / 2.0}]] refEdges errors
     set dat [file tempfile tmp lock.dat]
