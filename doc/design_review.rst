@@ -70,8 +70,10 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - One transient per corner sweeps all codes, mismatch only at the worst point, and the
        split lock form where the whole loop passes 30 minutes a corner.
      - make signoff prints the sign-off's CPU time. Measured on a shared machine, the whole loop
-       runs about 0.3 ns/s with the lock window and window comparator, so the lock bench runs
-       1.0 us and the split form is listed in signoff/pending. Tune and drift sweep groups of
+       runs about 0.3 ns/s with the lock window and window comparator, so CI runs the split
+       form: the lock bench settles the loop with the oscillator and dividers fitted at its
+       corner (19-22 minutes a corner), cycles runs ten cycles of the whole loop, and the
+       whole loop locks outside CI (make lock-full). Tune and drift sweep groups of
        four codes from settled AAC states, swing and spur mismatch samples run at the nominal
        runs' worst points with a check in each nominal run, and agree runs outside CI (make
        agree). make step-bound gives a 0.127 % low frequency at 50 steps a cycle against 200
@@ -133,14 +135,15 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
    * - A2
      - The loop benches held band, vctrl, AAC state and restart latency typed in from earlier runs.
      - moderate
-     - The lock and cycles benches sweep the oscillator at vmid, pick the band by the logic's rule
-       and measure the restart latency in a pre-run; lock fails if vctrl leaves vmid +- 0.145 V.
+     - The cycles and lock_full benches sweep the oscillator at vmid, pick the band by the logic's
+       rule and measure the restart latency in a pre-run. The lock bench applies the same rule
+       to its fitted oscillator. lock and lock_full fail if vctrl leaves vmid +- 0.145 V.
      - lock and cycles benches at tt, ss and ff (README).
    * - A3
      - The lock run ends while the error still creeps toward the static offset.
      - minor
      - The lock bench prints phase_drift_ps, the movement over its last ten cycles.
-     - lock bench: 0.81 ps over ten cycles at tt (1.5 us run).
+     - lock bench: 0.21 ps over ten cycles at tt (settling run, 2.5 us).
    * - A4
      - Kvco falls to 50-70 MHz/V near the top of the window at 125 C, which takes the crossover
        under 1 MHz.

@@ -77,6 +77,9 @@ With the logic the deck drives these digital nets and reads the ones below.
 | d_preset | from the logic | ties vctrl to vmid through 500 Ω |
 | d_run | from the logic | releases the divider |
 
+`model::vco_model fit` gives the `.model` lines of the fitted oscillator alone, for decks that
+put it among transistor blocks.
+
 `model::phase_errors` gives fb's phase error at every reference edge from the phase nodes
 (dphase and trun), positive when fb is late.
 
@@ -88,3 +91,13 @@ logic in the tree runs a cold start through the band search. `characterise.tcl a
 the preset band of the whole-loop benches from a ±50 mV oscillator run, then runs the whole
 transistor loop and the model on the same 1 ns phase step from lock and compares peak time,
 overshoot and settling into 10 % of the step.
+
+The `lock` bench (`bench/lock.tcl`) is the settling run of the split lock form. It fits the
+table at its corner as the model bench does, picks the band by the logic's rule on the fitted
+f(code) at vmid and the window step, and runs `vco.va` with that band held among the
+transistor bias, detector, pump, filter, preset, lock window and window comparator, with the
+kit clock buffers and the wire loads of `pll4g.spice`. The model's fb reaches the detector
+through a kit inverter, as ref_clk does. The varactor's load on vctrl and its leakage come
+from the table. We leave the divider chain's delay (607-923 ps over the crossings in
+`doc/crossings.md`) out of the model. A constant delay inside the loop only moves the
+oscillator's phase in lock, and at a 2.5 MHz crossover it costs under 1 degree of margin.
