@@ -39,6 +39,7 @@ proc cycles::main {} {
     variable probe
     set vdd [loop::env SIGNOFF_VDD]
     set dir [loop::env SIGNOFF_DIR]
+    puts "run: ten reference cycles, whole transistor loop at $::env(SIGNOFF_CORNER), started in lock"
     set state [loop::sweep]
     loop::print_sweep $state
 
