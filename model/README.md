@@ -74,7 +74,7 @@ With the logic the deck drives these digital nets and reads the ones below.
 | d_one, d_zero | to the logic | constants, for unused inputs such as the register bus |
 | d_band0-d_band4 | from the logic | band code into the oscillator |
 | d_pump_en | from the logic | holds the detector in reset while low |
-| d_preset | from the logic | ties vctrl to vmid through 500 Ω |
+| d_preset | from the logic | ties vctrl to vmid through 500 Ω (the transistor preset's buffer lands vctrl within 10 mV of vmid in 53-92 ns, well inside the 224 ns before the count) |
 | d_run | from the logic | releases the divider |
 
 `model::vco_model fit` gives the `.model` lines of the fitted oscillator alone, for decks that
