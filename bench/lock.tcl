@@ -7,7 +7,9 @@ source [file join $lockHere lock_post.tcl]
 source [file join $lockHere .. model characterise.tcl]
 
 namespace eval lock {
-    variable tstop 2.5e-6
+    # about twice the slowest settling into 20 ps (0.97 us at ss); at 1.6 us the ff error
+    # still moved 3 ps over the last ten cycles
+    variable tstop 2.0e-6
     variable late 1e-9
     variable t_pump 14e-9
 }
@@ -129,7 +131,7 @@ proc lock::deck {fit osdi choice title} {
     lappend lines "* filter at the band's vctrl, fb late by [expr {$late * 1e9}] ns" \
         ".ic v(vctrl)=$vctrl v(vcp)=$vctrl v(xlpf.zr)=$vctrl v(slow)=$vctrl v(dphase)=$phase v(trun)=0" ""
 
-    lappend lines ".options method=trap" \
+    lappend lines ".options method=trap klu" \
         ".tran 10p $tstop 0 20p" \
         ".control" "pre_osdi $osdi" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save v(ref_clk) v(fb) v(vctrl)" "run" \
