@@ -278,6 +278,16 @@ still ended 0.36 mV higher. fb now starts 300 ps late. At ss the error then fall
 56 ps with C1 rising 4.9 mV, and with the swapped pump it turns back up from 245 ps with C1
 falling 3.7 mV (correction_sign = 0).
 
+**Whole-loop lock runs too long for CI.** With the lock window and the window comparator the
+whole loop grew to 893 devices, and a 1.5 us run passed 90 minutes at tt. CI was cut at its
+two-hour limit with the three lock corners still running. The lock bench is now the settling
+run that the specification allows in its place: the oscillator and dividers as `model/vco.va`
+fitted at the corner, everything else on transistors, and `cycles` shows ten reference cycles
+of the whole transistor loop. The settling run still costs about 9 ms a time point, more than
+half of it in the lock window's 358 devices, and needs 20 ps steps to place the model's fb
+edge within about 1 ps, so 2.0 us takes some 15 minutes a corner. The whole loop stays
+available as `make lock-full`.
+
 ## Logic, model and corner benches
 
 **Oscillator benches biased from supply dividers.** The oscillator benches took vref, vbv, vcm
