@@ -41,9 +41,9 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - The model bench takes Kvco as the local slope of a quadratic through the three nearest
        of nine vctrl points, at each band's own lock point, and prints Kvco max/min. The
        measurement test (tests/model_kvco.test) returns 200 and 84 MHz/V on a tanh curve whose
-       chord is 152. The fitted Kvco at tt, band 13, is 167.1 MHz/V at 0.869 V against 164.6
-       MHz/V from a +-50 mV transistor step at 0.883 V (model bench and agree bench at tt).
-       agree on both edge bands is not run (make agree, outside CI).
+       chord is 152. The fitted Kvco at tt, band 13, is 167.1 MHz/V at 0.869 V (model bench)
+       against 154.5 MHz/V from a +-50 mV transistor step at 0.849 V with the top's tank wire
+       loads (agree bench at tt). agree on both edge bands is not run (make agree, outside CI).
    * - R4
      - A 5 % pump mismatch with a 400 ps reset pulse gives a 20 ps static offset, the whole
        lock limit.
@@ -74,7 +74,7 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
        1.0 us and the split form is listed in signoff/pending. Tune and drift sweep groups of
        four codes from settled AAC states, swing and spur mismatch samples run at the nominal
        runs' worst points with a check in each nominal run, and agree runs outside CI (make
-       agree). make step-bound gives a 0.127 % low frequency at 50 steps a cycle against 200
+       agree, 20 minutes at tt, of which the transistor loop takes 16.5). make step-bound gives a 0.127 % low frequency at 50 steps a cycle against 200
        (doc/step_bound.md). Tune and drift run each oscillator copy in a deck of its own,
        because ngspice's subcircuit expansion grows with the square of the deck. Sixteen
        copies spent 82 s of a 108 s run in it. With the judged figures unchanged to 0.1 mV and

@@ -835,7 +835,13 @@ proc characterise::band_fit {code vctrl vaac} {
     set dir [env SIGNOFF_DIR]
     set plan [list [list $code [expr {$vctrl - 0.05}] 50e-9] [list $code $vctrl 60e-9] \
         [list $code [expr {$vctrl + 0.05}] 30e-9]]
-    simulate [oscillator_deck "band: oscillator at [env SIGNOFF_CORNER], band $code" $plan $vaac] band
+    # the tank carries the top's wire loads, as in the loop benches' sweep
+    set deck [oscillator_deck "band: oscillator at [env SIGNOFF_CORNER], band $code" $plan $vaac]
+    set loads "* the top's wire loads\nctp tp 0 8f\nctn tn 0 8f\ncvtail vtail 0 5f\n\n* load: buffer"
+    if {![regsub {\* load: buffer} $deck $loads deck]} {
+        error "characterise: the oscillator deck has no load section for the wire loads"
+    }
+    simulate $deck band
     set data [tuning_read [file join $dir tuning.txt] $plan]
     set volts {}
     set freqs {}
@@ -860,57 +866,193 @@ proc characterise::band_fit {code vctrl vaac} {
         cvar $cvar cslow $cslow rslow $rslow leak $leak kvco $kvco freqs $freqs]
 }
 
+# True once a step response has crossed zero, entered 10 % of its first error for good and
+# stayed there for margin seconds up to its last edge
+proc characterise::step_done {errors margin} {
+    if {[catch {step_figures $errors} figures]} {
+        return 0
+    }
+    set first [lindex $errors 0 0]
+    set last [lindex $errors end 0]
+    return [expr {$last - $first - [dict get $figures settle] >= $margin}]
+}
+
+# Step run on transistors. The run is released at 6 ns and the dividers restart on the ref
+# edge at 10 ns. At 22 ns the first fb edge gives the restart latency, and the ref edges
+# from 58 ns on move so that fb comes 1 ns late. The run then goes on in chunks until the
+# error has stayed inside 10 % of the step for the margin, or fails at the limit.
+#
+# The pump is enabled at 10.5 ns, just after the restart edge, and so has 47 ns to wake
+# before the step. Its mirrors and matching loop take some 20 ns to deliver after pump_en,
+# and with the step 3 ns after pump_en the first two pulses of the step moved nothing.
+namespace eval characterise {
+    variable agree {
+        late 1e-9 probe 22e-9 chunk 16e-9 margin 32e-9 limit 0.7e-6
+        tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 10.5e-9 shift_at 55e-9
+    }
+}
+
+proc characterise::transistor_step {state} {
+    variable agree
+    set dir [env SIGNOFF_DIR]
+    set vdd [env SIGNOFF_VDD]
+    set level [expr {$vdd / 2.0}]
+    set limit [dict get $agree limit]
+    set probe [dict get $agree probe]
+
+    set opts [dict merge $agree [dict create title "agree: whole transistor loop at [env SIGNOFF_CORNER]" \
+        tstop $limit tstart 0 shift 0 save {v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.xlpf.zr)} after {}]]
+    set deck [loop::deck $opts $state]
+    regsub -all -line {^(run|quit)$} $deck {} deck
+    regsub -line {^\.options method=trap$} $deck {.options method=trap klu} deck
+
+    set file [file join $dir agree_loop.txt]
+    set session [loop::session_open $deck agree_loop]
+    try {
+        # restart latency
+        loop::session_do $session "stop when time > $probe"
+        loop::session_do $session "run"
+        set now [loop::session_value $session "time\[length(time)-1\]"]
+        if {$now < $probe} {
+            error "characterise: the loop stopped at $now s, before $probe s"
+        }
+        loop::session_do $session "wrdata $file v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.xlpf.zr)"
+        set data [measure::read_columns $file {time v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.xlpf.zr)}]
+        set times [dict get $data time]
+        set refEdges [measure::crossings $times [dict get $data v(ref_clk)] $level rise]
+        set fbEdges [measure::crossings $times [dict get $data v(xpll.fb)] $level rise]
+        set latency [measure::first_edge_error $refEdges $fbEdges [dict get $opts t_run]]
+        puts [format "latency_ps = %.1f" [expr {$latency * 1e12}]]
+
+        # ref edges from 58 ns on move; those up to the stop must stay as they were
+        set shift [expr {$latency - [dict get $agree late]}]
+        set unshifted [loop::ref_pwl $vdd $limit [dict get $opts shift_at] 0]
+        set shifted [loop::ref_pwl $vdd $limit [dict get $opts shift_at] $shift]
+        foreach {t0 v0} $unshifted {t v} $shifted {
+            if {$t != $t0} {
+                if {$t <= $now} {
+                    error "characterise: latency [format %.0f [expr {$latency * 1e12}]] ps moves a ref edge behind the stop at $now s"
+                }
+                break
+            }
+        }
+        set inverted {}
+        foreach {t v} $shifted {
+            lappend inverted $t [expr {$vdd - $v}]
+        }
+
+        # ngspice refuses an alter of some 1000 numbers with a message and carries on
+        set out [loop::session_do $session "alter @vrefsrc\[pwl\] = \[ [join $inverted { }] \]"]
+        foreach line $out {
+            if {[regexp {^\s*alter:} $line]} {
+                error "characterise: ngspice did not move the reference edges: $line"
+            }
+        }
+
+        # chunks until settled
+        set errors {}
+        while {![step_done $errors [dict get $agree margin]]} {
+            set next [expr {$now + [dict get $agree chunk]}]
+            if {$next > $limit} {
+                error "characterise: the transistor loop has not settled into 10 % of its step by [format %.0f [expr {$now * 1e9}]] ns"
+            }
+            loop::session_do $session "delete all"
+            loop::session_do $session "stop when time > $next"
+            loop::session_do $session "resume"
+            set now [loop::session_value $session "time\[length(time)-1\]"]
+            if {$now < $next} {
+                error "characterise: the loop stopped at $now s, before $next s"
+            }
+            loop::session_do $session "wrdata $file v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.xlpf.zr)"
+            set data [measure::read_columns $file {time v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.xlpf.zr)}]
+            lassign [measure::paired_errors [dict create time [dict get $data time] \
+                ref [dict get $data v(ref_clk)] fb [dict get $data v(xpll.fb)]] $level] refEdges values
+            set errors {}
+            foreach t $refEdges e $values {
+                if {$t > [dict get $opts shift_at]} {
+                    lappend errors [list $t $e]
+                }
+            }
+        }
+    } finally {
+        loop::session_close $session
+    }
+    set times [dict get $data time]
+    set first [lindex $errors 0 0]
+    return [dict create errors $errors tstop $now \
+        vctrl [measure::value_at $times [dict get $data v(xpll.vctrl)] $first] \
+        zr [measure::value_at $times [dict get $data v(xpll.xlpf.zr)] $first]]
+}
+
+# Model of the sweep's band at the corner from its block benches
+proc characterise::agree_fit {state} {
+    set corner [env SIGNOFF_CORNER]
+    set code [dict get $state code]
+    set vctrl [dict get $state vctrl]
+    set fit [band_fit $code $vctrl [dict get $state vint]]
+    # pump at the lock point and at the window ends, since vcp swings some 0.3 V in the step
+    set volts [lsort -real -unique [list 0.35 [format %.4f $vctrl] 1.35]]
+    set pump [pump_fit $volts [simulate [pump_deck $volts] pump]]
+    set filter [filter_fit [simulate [filter_deck] filter]]
+    dict set fit pump $pump
+    dict set fit filter $filter
+    dict set fit corner $corner
+    dict set fit vdd [env SIGNOFF_VDD]
+    dict set fit temp [env SIGNOFF_TEMP]
+    dict set fit bands [list [list $code $vctrl [dict get $fit kvco]]]
+    model::write_fit [file join [env SIGNOFF_DIR] fit_band.txt] $fit \
+        "model/characterise.tcl (bench agree) at $corner, band $code"
+    return $fit
+}
+
+proc characterise::write_errors {file errors} {
+    set f [open $file w]
+    puts $f "time error"
+    foreach pair $errors {
+        puts $f [format "%.6e %.6e" {*}$pair]
+    }
+    close $f
+}
+
 # Whole transistor loop and the model of its band on the same phase step from lock
 proc characterise::agree_bench {} {
     variable root
     uplevel #0 [list source [file join $root bench loop.tcl]]
     set dir [env SIGNOFF_DIR]
-    set corner [env SIGNOFF_CORNER]
-    set vdd [env SIGNOFF_VDD]
-    set preset [loop::preset $corner]
-    set code [dict get $preset code]
-    set vctrl [dict get $preset vctrl]
-    set tstop 0.42e-6
-
-    # model of the band
-    set fit [band_fit $code $vctrl [dict get $preset vaac]]
-    set pump [pump_fit [list $vctrl] [simulate [pump_deck [list $vctrl]] pump]]
-    set filter [filter_fit [simulate [filter_deck] filter]]
-    dict set fit pump [concat [list [lreplace [lindex $pump 0] 0 0 0.0]] $pump [list [lreplace [lindex $pump 0] 0 0 2.0]]]
-    dict set fit filter $filter
-    dict set fit corner $corner
-    dict set fit vdd $vdd
-    dict set fit temp [env SIGNOFF_TEMP]
-    dict set fit bands [list [list $code $vctrl [dict get $fit kvco]]]
-    model::write_fit [file join $dir fit_band.txt] $fit \
-        "model/characterise.tcl (bench agree) at $corner, band $code"
-
-    # transistors: dividers released at 6 ns, pump on at 14 ns, fb 1 ns late from then on
-    set opts [dict create title "agree: whole transistor loop at $corner" \
-        tstop $tstop tstart 0 tstep 10e-12 maxstep 5e-12 t_run 6e-9 t_pump 14e-9 shift_at 15e-9 \
-        shift [loop::offset 1e-9] save {v(ref_clk) v(xpll.fb)} \
-        after [list "let ref = v(ref_clk)" "let fb = v(xpll.fb)" "linearize ref fb" "wrdata loop.txt ref fb"]]
     set started [clock milliseconds]
-    loop::simulate [loop::deck $opts] loop
-    puts stderr [format "characterise: transistor loop took %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
-    set data [measure::read_columns [file join $dir loop.txt] {time ref fb}]
-    lassign [measure::paired_errors $data [expr {$vdd / 2.0}]] refEdges errors
-    set transistor {}
-    foreach t $refEdges e $errors {
-        if {$t > 18e-9} {
-            lappend transistor [list $t $e]
-        }
-    }
 
-    # model from the transistors' first error after the pump starts
+    set state [loop::sweep]
+    loop::print_sweep $state
+
+    set mark [clock milliseconds]
+    set fit [agree_fit $state]
+    set fitWall [expr {([clock milliseconds] - $mark) / 1000.0}]
+
+    set mark [clock milliseconds]
+    set step [transistor_step $state]
+    set loopWall [expr {([clock milliseconds] - $mark) / 1000.0}]
+    set transistor [dict get $step errors]
+    write_errors [file join $dir agree_transistor.txt] $transistor
+
+    # The model starts from the transistors' first error, with its whole filter at the
+    # transistors' C1 voltage, because vctrl itself still carries the start-up transient of
+    # the varactors' charge at that edge. It runs twice as long as the transistors.
+    set mark [clock milliseconds]
     lassign [lindex $transistor 0] tFirst eFirst
-    set opts [dict create title "agree: model at $corner, band $code" tstop 0.6e-6 \
-        maxstep 20e-12 osdi [compile_model] band 0 phase $eFirst vctrl $vctrl save {v(dphase) v(trun)} \
+    set span [expr {2 * ([dict get $step tstop] - $tFirst)}]
+    set opts [dict create title "agree: model at [env SIGNOFF_CORNER], band [dict get $state code]" \
+        tstop $span maxstep 20e-12 osdi [compile_model] band 0 phase $eFirst vctrl [dict get $step zr] \
+        save {v(dphase) v(trun)} \
         after [list "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "wrdata model_step.txt v(dphase) v(trun)"]]
     simulate [model::deck $fit $opts] model_step
     set data [measure::read_columns [file join $dir model_step.txt] {time v(dphase) v(trun)}]
     set model [model::phase_errors [dict get $data time] [dict get $data v(dphase)] [dict get $data v(trun)] 0]
+    write_errors [file join $dir agree_model.txt] $model
+    set modelWall [expr {([clock milliseconds] - $mark) / 1000.0}]
 
+    puts [format "step_vctrl_v = %.4f" [dict get $step vctrl]]
+    puts [format "step_c1_v = %.4f" [dict get $step zr]]
+    puts [format "step_first_ps = %.1f" [expr {$eFirst * 1e12}]]
     set figures {}
     foreach name {transistor model} {
         set f [step_figures [set $name]]
@@ -926,6 +1068,12 @@ proc characterise::agree_bench {} {
         set worst [expr {max($worst, $error)}]
     }
     puts [format "step_err_pct = %.2f" $worst]
+
+    puts [format "fit_wall_s = %.0f" $fitWall]
+    puts [format "loop_wall_s = %.0f" $loopWall]
+    puts [format "loop_stop_ns = %.0f" [expr {[dict get $step tstop] * 1e9}]]
+    puts [format "model_wall_s = %.0f" $modelWall]
+    puts [format "bench_wall_s = %.0f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
 proc characterise::main {bench} {

@@ -93,6 +93,17 @@ test step-4 {no crossing, no settling, too few points or no step fail} -body {
         [catch {characterise::step_figures [sequence {0 0 0 0 0}]}]
 } -result {1 1 1 1}
 
+test done-1 {a run is done once it has held 10 % for the margin after settling} -body {
+    set errors [sequence {1000 600 200 -100 -250 -180 -120 -90 -50 -20}]
+    list [characterise::step_done $errors 15e-9] [characterise::step_done $errors 17e-9]
+} -result {1 0}
+
+test done-2 {a run that leaves 10 % again, never crosses zero or has no edges is not done} -body {
+    list [characterise::step_done [sequence {1000 600 200 -100 -250 -180 -90 -50 -20 150}] 0] \
+        [characterise::step_done [sequence {1000 600 200 90 50 20 10 5}] 0] \
+        [characterise::step_done {} 0]
+} -result {0 0 0}
+
 # filter values from the AC response of a known network at 2 MHz
 proc filter_log {r1 c1 c2 r3 c3} {
     set w [expr {2 * acos(-1) * 2e6}]

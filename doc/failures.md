@@ -132,6 +132,30 @@ signoff/pending.
 between two time points and left 5 to 25 ps of false offset. The behavioural pump's current now
 follows the up/dn voltages linearly.
 
+**Model oscillator 5.8 MHz fast without the top's wire loads.** The agree bench's band fit ran
+the oscillator without the 8 fF tank and 5 fF vtail wire loads that the top and the loop
+benches' sweep carry. At the sweep's 0.849 V for 4.0 GHz it gave 4.0056 GHz at tt, so the model
+started a step with a frequency error of its own. With the loads the fit gives 3.9999 GHz. The
+model bench's tuning run still has the same gap.
+
+**Agree step taken before the pump woke.** With the pump enabled 3 ns before the 1 ns step, as
+in the cycles bench, the pump's mirrors and matching loop delivered almost nothing for the first
+two reference cycles, and vctrl still carried a 17 mV dip from the varactors' start-up. At tt
+the transistors peaked at 216 ns with 26.6 % overshoot and settled in 416 ns, against 248 ns,
+9.0 % and 120 ns in the model (71 % apart). The pump is now enabled at 10.5 ns, the step comes
+at 58 ns, and the model starts from the transistors' C1 voltage rather than from vctrl.
+
+**Overshoot 24 % on transistors against 13 % in the model.** With the pump awake, the model
+follows the transistors within 35 ps while the error falls from 1 ns to 300 ps (80 ns). Below
+that the transistors' error keeps falling about 75 ps a cycle through zero, while the model's
+rate drops to 40 ps. On transistors the mean of vctrl over a cycle is still 0.11 V above C1 at
+36 ps of error, so vcp comes down late. At tt the figures are peak 208 against 240 ns,
+overshoot 24.3 against 12.9 % and settling 400 against 376 ns (46.9 %). The pump bench holds
+vcp with a source and reads each point from a settled state, so it can't see a pump current
+that depends on where vcp has just been. The matching loop (110 ns low-pass on vcp) and the
+dump follower are the suspects, and bench/pump_step.sp already measures how they settle after
+a vcp step. The model is not mended yet.
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the

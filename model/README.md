@@ -84,7 +84,13 @@ With the logic the deck drives these digital nets and reads the ones below.
 
 `characterise.tcl model` fits the table, prints the crossover and margin of every band that
 makes 4.0 GHz (through `budget.py`), runs a held band from a 1 ns phase error, and with the
-logic in the tree runs a cold start through the band search. `characterise.tcl agree` fits
-the preset band of the whole-loop benches from a ±50 mV oscillator run, then runs the whole
-transistor loop and the model on the same 1 ns phase step from lock and compares peak time,
-overshoot and settling into 10 % of the step.
+logic in the tree runs a cold start through the band search. `characterise.tcl agree` takes
+the band, vctrl and AAC state from the oscillator sweep of the whole-loop benches
+(`loop::sweep`), fits that band from a ±50 mV oscillator run, and the pump and filter at the
+corner. The whole transistor loop reads its restart latency in the same ngspice session as
+`bench/cycles.tcl`, runs in lock with the pump on for 47 ns, and then takes the step with fb
+1 ns late. It goes on in 16 ns chunks and stops once the error has stayed inside 10 % of the
+step for 32 ns, so the run is only as long as the loop's own settling (0.7 us at most). The model starts from the
+transistors' first error and vctrl, and the bench compares peak time, overshoot and settling
+into 10 % of the step. Both error sequences are written to the run folder
+(`agree_transistor.txt`, `agree_model.txt`).
