@@ -45,7 +45,7 @@ count. Limits are the specification's.
 | loop crossover and margin over every band making 4.0 GHz | 0.86-2.18 MHz, 55.9 deg at ss 125 C; 1.44-2.50 MHz at -40 C | 1-3 MHz, 50 deg | `model`, fitted to schematic blocks (model) |
 | cold lock, band search included | 20.1 us (ss 125 C) | 30 us | `model` with the SystemVerilog logic through d_cosim (model) |
 | integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 0.98 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl` (schematic sensitivities, model loop) |
-| model against transistors on a 1 ns phase step, worst of peak time, overshoot and settling | 46.9 % (tt: overshoot 24.3 % against 12.9 % in the model) | 20 % | `agree` via `make agree`, outside CI: the whole transistor loop and the model of its band (schematic and model) |
+| model against transistors on a 1 ns phase step, worst of peak time, overshoot and settling | 46.9 % (tt: overshoot 24.3 % against 12.9 % in the model), 46.7 % (ss: 39.9 % against 21.3 %); ff not run | 20 % | `agree` via `make agree`, outside CI: the whole transistor loop and the model of its band (schematic and model) |
 | logic bench around a behavioural loop | 0 failures, cal_fail flagged, 0 unknown outputs after reset | | `logic` (Icarus through d_cosim) |
 | lock window and window comparator | both signs flagged at tt, ss, ff; trip error within 5.8 mV | 20 mV | `lockwin`, `vwin` (schematic) |
 

@@ -156,6 +156,13 @@ that depends on where vcp has just been. The matching loop (110 ns low-pass on v
 dump follower are the suspects, and bench/pump_step.sp already measures how they settle after
 a vcp step. The model is not mended yet.
 
+At ss the same bench gives peak 208 against 240 ns, overshoot 39.9 against 21.3 % and settling
+528 against 608 ns (46.7 %). The restart latency there is 457 ps, and the loop, with the pump
+already on, is still taking it out when the step comes at 58 ns. The step starts from 881 ps
+with vctrl 0.11 V above C1, so at ss the bench compares the model with a loop that is not yet
+quiet. The ref edges from 26 ns on should first move by the latency alone, so that the loop
+waits in lock for the step.
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
