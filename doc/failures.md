@@ -148,13 +148,15 @@ at 58 ns, and the model starts from the transistors' C1 voltage rather than from
 **Overshoot 24 % on transistors against 13 % in the model.** With the pump awake, the model
 follows the transistors within 35 ps while the error falls from 1 ns to 300 ps (80 ns). Below
 that the transistors' error keeps falling about 75 ps a cycle through zero, while the model's
-rate drops to 40 ps. On transistors the mean of vctrl over a cycle is still 0.11 V above C1 at
-36 ps of error, so vcp comes down late. At tt the figures are peak 208 against 240 ns,
-overshoot 24.3 against 12.9 % and settling 400 against 376 ns (46.9 %). The pump bench holds
-vcp with a source and reads each point from a settled state, so it can't see a pump current
-that depends on where vcp has just been. The matching loop (110 ns low-pass on vcp) and the
-dump follower are the suspects, and bench/pump_step.sp already measures how they settle after
-a vcp step. The model is not mended yet.
+rate drops to 40 ps. C1 agrees within 2 mV all the way, but the mean of vctrl over a cycle
+rises later and falls later on transistors (20 mV lower than the model 16 ns into the step, 43
+mV higher at 88 ns), so the proportional path lags more than the filter and varactor values
+give. At tt the figures are peak 208 against 240 ns, overshoot 24.3 against 12.9 % and
+settling 400 against 376 ns (46.9 %). Two block effects are suspected. The varactor's slow
+charge is read from a 50 mV step while the loop moves vctrl by 0.25 V. The pump bench holds
+vcp with a source, so it can't see a pump current that depends on where vcp has just been
+(matching loop and dump follower, whose settling bench/pump_step.sp measures). The model is
+not mended yet.
 
 At ss the same bench gives peak 208 against 240 ns, overshoot 39.9 against 21.3 % and settling
 528 against 608 ns (46.7 %). The restart latency there is 457 ps, and the loop, with the pump
