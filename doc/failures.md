@@ -148,7 +148,7 @@ at 58 ns, and the model starts from the transistors' C1 voltage rather than from
 **Overshoot 24 % on transistors against 13 % in the model.** With the pump awake, the model
 follows the transistors within 35 ps while the error falls from 1 ns to 300 ps (80 ns). Below
 that the transistors' error keeps falling about 75 ps a cycle through zero, while the model's
-rate drops to 40 ps. C1 agrees within 2 mV all the way, but the mean of vctrl over a cycle
+rate drops to 40 ps. C1 agrees within 2 mV for 220 ns, but the mean of vctrl over a cycle
 rises later and falls later on transistors (20 mV lower than the model 16 ns into the step, 43
 mV higher at 88 ns), so the proportional path lags more than the filter and varactor values
 give. At tt the figures are peak 208 against 240 ns, overshoot 24.3 against 12.9 % and
