@@ -214,6 +214,39 @@ MHz/V at the bottom, 69 MHz/V at the top). That half percent at the low end did 
 tune, drift and swing runs. An lvt upper group moves the transition the other way (42 MHz/V at
 1.12 V, ss 125 °C).
 
+**Model oscillator 5.8 MHz fast without the top's wire loads.** The agree bench's band fit ran
+the oscillator without the 8 fF tank and 5 fF vtail wire loads that the top and the loop
+benches' sweep carry. At the sweep's 0.849 V for 4.0 GHz it gave 4.0056 GHz at tt, so the model
+started a step with a frequency error of its own. With the loads the fit gives 3.9999 GHz. The
+model bench's tuning run still has the same gap.
+
+**Agree step taken before the pump woke.** With the pump enabled 3 ns before the 1 ns step, as
+in the cycles bench, the pump's mirrors and matching loop delivered almost nothing for the first
+two reference cycles, and vctrl still carried a 17 mV dip from the varactors' start-up. At tt
+the transistors peaked at 216 ns with 26.6 % overshoot and settled in 416 ns, against 248 ns,
+9.0 % and 120 ns in the model (71 % apart). The pump is now enabled at 10.5 ns, the step comes
+at 58 ns, and the model starts from the transistors' C1 voltage rather than from vctrl.
+
+**Overshoot 24 % on transistors against 13 % in the model.** With the pump awake, the model
+follows the transistors within 35 ps while the error falls from 1 ns to 300 ps (80 ns). Below
+that the transistors' error keeps falling about 75 ps a cycle through zero, while the model's
+rate drops to 40 ps. C1 agrees within 2 mV for 220 ns, but the mean of vctrl over a cycle
+rises later and falls later on transistors (20 mV lower than the model 16 ns into the step, 43
+mV higher at 88 ns), so the proportional path lags more than the filter and varactor values
+give. At tt the figures are peak 208 against 240 ns, overshoot 24.3 against 12.9 % and
+settling 400 against 376 ns (46.9 %). Two block effects are suspected. The varactor's slow
+charge is read from a 50 mV step while the loop moves vctrl by 0.25 V. The pump bench holds
+vcp with a source, so it can't see a pump current that depends on where vcp has just been
+(matching loop and dump follower, whose settling bench/pump_step.sp measures). The model is
+not mended yet.
+
+At ss the same bench gives peak 208 against 240 ns, overshoot 39.9 against 21.3 % and settling
+528 against 608 ns (46.7 %). The restart latency there is 457 ps, and the loop, with the pump
+already on, is still taking it out when the step comes at 58 ns. The step starts from 881 ps
+with vctrl 0.11 V above C1, so at ss the bench compares the model with a loop that is not yet
+quiet. The ref edges from 26 ns on should first move by the latency alone, so that the loop
+waits in lock for the step.
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
