@@ -220,8 +220,10 @@ proc loop::session_do {session command} {
     flush $log
     set text [join $out \n]
     set stopped [regexp {condition met} $text]
+
+    # An alter with too long a list prints "too many args" and keeps the old source.
     foreach line $out {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {Timestep too small|singular matrix} $line]
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {Timestep too small|singular matrix|too many args} $line]
             || ([regexp {simulation interrupted} $line] && !$stopped)} {
             error "loop: ngspice reported '$line' during '$command', see [dict get $session name].log"
         }
