@@ -125,6 +125,9 @@ proc characterise::oscillator_deck {title segments vint} {
         "xbank tp tn b0 b1 b2 b3 b4 vdd_osc 0 bank" \
         "xaac vdd_osc 0 tp tn vref en hold vtail aac" ""
 
+    # without these the fit ran 5.8 MHz fast against the loop benches' sweep (tt)
+    lappend lines "* the top's wire loads" "ctp tp 0 8f" "ctn tn 0 8f" "cvtail vtail 0 5f" ""
+
     lappend lines "* load: buffer, first divider, clk4g pads" \
         "xbuf vdd_load 0 tp tn vbn vcm clkp clkn vco_buf" "c_clkp clkp 0 50f" "c_clkn clkn 0 50f" \
         "xdiv vdd_load 0 clkp clkn vbn rst d2p d2n cml_div2" "c_d2p d2p 0 20f" "c_d2n d2n 0 20f" ""
@@ -805,13 +808,7 @@ proc characterise::band_fit {code vctrl vaac} {
     set dir [env SIGNOFF_DIR]
     set plan [list [list $code [expr {$vctrl - 0.05}] 50e-9] [list $code $vctrl 60e-9] \
         [list $code [expr {$vctrl + 0.05}] 30e-9]]
-    # the tank carries the top's wire loads, as in the loop benches' sweep
-    set deck [oscillator_deck "band: oscillator at [env SIGNOFF_CORNER], band $code" $plan $vaac]
-    set loads "* the top's wire loads\nctp tp 0 8f\nctn tn 0 8f\ncvtail vtail 0 5f\n\n* load: buffer"
-    if {![regsub {\* load: buffer} $deck $loads deck]} {
-        error "characterise: the oscillator deck has no load section for the wire loads"
-    }
-    simulate $deck band
+    simulate [oscillator_deck "band: oscillator at [env SIGNOFF_CORNER], band $code" $plan $vaac] band
     set data [tuning_read [file join $dir tuning.txt] $plan]
     set volts {}
     set freqs {}

@@ -333,7 +333,7 @@ proc jitter::header {title {cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_
     return [list "* $title" \
         ".include [loop::env SIGNOFF_HEADER]" \
         ".include [loop::env SIGNOFF_NETLIST]" \
-        [loop::kit_cells $cells] ""]
+        [spice::kit_cells $cells] ""]
 }
 
 # kick times of the impulse run

@@ -444,7 +444,7 @@ proc osc_sweep::deck {opts} {
     set lines [list "* [dict get $opts title]" \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
-        [loop::kit_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__conb_1}] ""]
+        [spice::kit_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__conb_1}] ""]
 
     lappend lines "* supplies: oscillators, their loads, bias and drivers" \
         "vsup_osc vdd_osc 0 $vdd" "vsup_load vdd_load 0 $vdd" "vsup_ctl vdd_ctl 0 $vdd" ""
