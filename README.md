@@ -28,24 +28,24 @@ presets are ports of the analog top, driven by the benches.
 ## Results
 
 Figures come from schematic simulations (no layout is drawn yet) or from the loop model fitted
-to them, at the corner named, each from `signoff sim` of the bench named on the working
-branches of this change; the whole `signoff run` of the merged tree prints the figures that
-count. Limits are the specification's.
+to them, at the corner named. Lock, power, loop, jitter, spur and cold-lock figures are from
+one whole `signoff run` of this tree (165.5 core-minutes, 34 minutes on 8 cores); the others
+from `signoff sim` of the bench named. Limits are the specification's.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| phase error over the last ten reference cycles, 2.5 us from fb 1 ns late | 4.36 ps (tt), 3.34 ps (ss 125 C), 6.96 ps (ff -40 C); settled within 20 ps after 0.83, 0.97 and 0.78 us | 20 ps | `lock`, settling run: oscillator and dividers as `model/vco.va` fitted at the corner (model), bias, detector, pump, filter, preset and windows on transistors (schematic) |
+| phase error over the last ten reference cycles, 2.0 us from fb 1 ns late | 5.91 ps (tt), 1.39 ps (ss 125 C), 3.79 ps (ff -40 C); settled within 20 ps after 0.79, 0.91 and 0.82 us | 20 ps | `lock`, settling run: oscillator and dividers as `model/vco.va` fitted at the corner (model), bias, detector, pump, filter, preset and windows on transistors (schematic) |
 | band and vctrl for 4.0 GHz by the logic's rule | 12 at 0.764 V (tt), 4 at 0.845 V (ss), 23 at 0.739 V (ff) on transistors; 13 at 0.820 V (tt), 4 at 0.813 V (ss 125 C), 24 at 0.812 V (ff -40 C) on the fit | | sweep inside `cycles` and `lock_full` (schematic); fit inside `lock` (model) |
 | VCO cycles per feedback period, correction sign | 32, 1 at tt, ss and ff | 32, 1 | `cycles`, whole transistor loop from its own sweep's state, fb 300 ps late (schematic) |
-| supply power in lock | 23.6 mW (tt), 21.0 (ss), 27.6 (ff) | 36 mW at tt | `cycles` (schematic) |
+| supply power in lock | 23.7 mW (tt), 21.1 (ss), 27.7 (ff) | 36 mW at tt | `cycles` (schematic) |
 | tuning span and least band overlap, settled AAC | 3.447-4.150 GHz, 83.5 % (ss 125 C); 3.42-3.83 to 4.11-4.57 GHz, 81-85 % over all nine contexts before the settled start | 3.9-4.1 GHz covered, 30 % | `tune` (schematic) |
 | vctrl for 4.0 GHz over -40 to 125 C, band chosen at -40 C | 0.629-0.994 V (tt), 0.655-0.995 V (ff) | 0.35-1.35 V | `drift` (schematic) |
 | settled swing over every code at vctrl 0.35 and 1.35 V | 0.780-0.798 V (tt), 0.811-0.849 V (tt 125 C), 0.767-0.819 V (ss 125 C) | 0.68-0.92 V | `swing`, estimate from the detector error (schematic) |
-| reference spur, worst of vctrl 0.35, 0.85, 1.35 V | -78.4 dBc (ss -40 C), -80.4 to -83.8 dBc at tt, ss and ff, -40 and 125 C otherwise | -40 dBc | `spur` (schematic) |
-| loop crossover and margin over every band making 4.0 GHz | 1.05-2.87 MHz and at least 57.2 deg over tt, ss and ff at -40 and 125 C (1.05-2.72 MHz, 59.2 deg at ss 125 C) | 1-3 MHz, 50 deg | `model`, fitted to schematic blocks (model) |
-| cold lock, band search included | 19.5 us (ss 125 C) | 30 us | `model` with the SystemVerilog logic through d_cosim (model) |
-| integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 0.98 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl` (schematic sensitivities, model loop) |
-| model against transistors on a 1 ns phase step, worst of peak time, overshoot and settling | 46.9 % (tt: overshoot 24.3 % against 12.9 % in the model), 46.7 % (ss: 39.9 % against 21.3 %); ff not run | 20 % | `agree` via `make agree`, outside CI: the whole transistor loop and the model of its band (schematic and model) |
+| reference spur, worst of vctrl 0.35, 0.85, 1.35 V | -78.5 dBc (ss -40 C), down to -84.0 dBc elsewhere; -75.7 dBc worst of ten tt mismatch samples | -40 dBc | `spur` (schematic) |
+| loop crossover and margin over every band making 4.0 GHz | 0.92-2.88 MHz and at least 57.3 deg over tt, ss and ff at -40 and 125 C; 0.92 MHz at ff 125 C misses | 1-3 MHz, 50 deg | `model`, fitted to schematic blocks (model) |
+| cold lock, band search included | 19.6-21.6 us | 30 us | `model` with the SystemVerilog logic through d_cosim (model) |
+| integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 0.96 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl` (schematic sensitivities, model loop) |
+| model against transistors on a 1 ns phase step | 46.9 % (tt), 46.7 % (ss) | 20 % | `make agree`, outside CI |
 | logic bench around a behavioural loop | 0 failures, cal_fail flagged, 0 unknown outputs after reset | | `logic` (Icarus through d_cosim) |
 | lock window and window comparator | both signs flagged at tt, ss, ff; trip error within 5.8 mV | 20 mV | `lockwin`, `vwin` (schematic) |
 
@@ -79,7 +79,7 @@ commands do all the set-up and work:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: the settling run at tt (`signoff sim signoff/pll.toml lock --corner tt`, about 20 minutes on one core) |
+| `make` | the main job: the settling run at tt (`signoff sim signoff/pll.toml lock --corner tt`, about 12 minutes on one core) |
 | `make test` | the measurement and loop-equation tests, then `signoff run` on each configuration in `signoff/`, the pending list and the sign-off's CPU time |
 
 Longer runs stay outside CI as make targets: `make lock-full` (the whole transistor loop

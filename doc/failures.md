@@ -247,6 +247,14 @@ with vctrl 0.11 V above C1, so at ss the bench compares the model with a loop th
 quiet. The ref edges from 26 ns on should first move by the latency alone, so that the loop
 waits in lock for the step.
 
+**Crossover under 1 MHz at ff 125 C once the fit carried the wire loads.** The model and lock
+benches' tuning run lacked the top's 8 fF tank and 5 fF vtail wire loads, so the fit ran about
+5.8 MHz fast against the loop benches' sweep (tt). With the loads the fit and the transistor
+sweep pick the same band at tt (12), and the lock bench settles there at 5.9 ps. At ff 125 C a
+band now makes 4.0 GHz near the top of the window at 53 MHz/V, and the least crossover is
+0.92 MHz (whole `signoff run`), under the 1 MHz row. The filter values above were chosen on the
+faster fit. The remedy stays a flatter Kvco at the top of the window.
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
