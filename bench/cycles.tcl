@@ -43,55 +43,18 @@ proc cycles::main {} {
     set state [loop::sweep]
     loop::print_sweep $state
 
-    # whole loop with the reference unshifted; the session runs it, so no run or quit in the deck
+    # whole loop with the reference unshifted
     set opts [dict merge $cycles::opts [dict create \
-        title "cycles: ten reference cycles at $::env(SIGNOFF_CORNER)" shift 0 \
+        title "cycles: ten reference cycles at $::env(SIGNOFF_CORNER)" shift 0 probe $probe \
         save {v(ref_clk) v(xpll.fb) v(clk4g_p) v(clk4g_n) v(xpll.xlpf.zr) i(vdd) v(clk1g)} after {}]]
     set tstart [dict get $opts tstart]
     dict set opts tstart 0
-    set deck [loop::deck $opts $state]
-    regsub -all -line {^(run|quit)$} $deck {} deck
-    # KLU takes about a third off the whole loop's run time against ngspice's default solver
-    regsub -line {^\.options method=trap$} $deck {.options method=trap klu} deck
 
     set started [clock milliseconds]
-    set session [loop::session_open $deck cycles]
+    set session [loop::session_open [loop::session_deck $opts $state] cycles]
     try {
-        # restart latency, up to the first fb edge after the release
-        loop::session_do $session "stop when time > $probe"
-        loop::session_do $session "run"
-        set now [loop::session_value $session "time\[length(time)-1\]"]
-        if {$now < $probe} {
-            error "cycles: the run stopped at $now s, before $probe s"
-        }
-        loop::session_do $session "let ref = v(ref_clk)"
-        loop::session_do $session "let fb = v(xpll.fb)"
-        loop::session_do $session "wrdata [file join $dir cycles_latency.txt] ref fb"
-        set data [measure::read_columns [file join $dir cycles_latency.txt] {time ref fb}]
-        set times [dict get $data time]
-        set refEdges [measure::crossings $times [dict get $data ref] [expr {$vdd / 2.0}] rise]
-        set fbEdges [measure::crossings $times [dict get $data fb] [expr {$vdd / 2.0}] rise]
-        set latency [measure::first_edge_error $refEdges $fbEdges [dict get $opts t_run]]
+        lassign [loop::restart_shift $session $opts $late [file join $dir cycles_latency.txt]] latency
         puts [format "latency_ps = %.1f" [expr {$latency * 1e12}]]
-
-        # The moved edges must all lie ahead of the stop. Points up to the stop stay as they
-        # were, so ngspice's chain of source breakpoints carries on across the change.
-        set shift [expr {$latency - $late}]
-        set unshifted [loop::ref_pwl $vdd [dict get $opts tstop] [dict get $opts shift_at] 0]
-        set shifted [loop::ref_pwl $vdd [dict get $opts tstop] [dict get $opts shift_at] $shift]
-        foreach {t0 v0} $unshifted {t v} $shifted {
-            if {$t != $t0} {
-                if {$t <= $now} {
-                    error "cycles: latency [format %.0f [expr {$latency * 1e12}]] ps moves a ref edge behind the stop at $now s"
-                }
-                break
-            }
-        }
-        set inverted {}
-        foreach {t v} $shifted {
-            lappend inverted $t [expr {$vdd - $v}]
-        }
-        loop::session_do $session "alter @vrefsrc\[pwl\] = \[ [join $inverted { }] \]"
 
         # ten cycles with the pump on
         loop::session_do $session "delete all"

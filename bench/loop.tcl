@@ -221,9 +221,9 @@ proc loop::session_do {session command} {
     set text [join $out \n]
     set stopped [regexp {condition met} $text]
 
-    # An alter with too long a list prints "too many args" and keeps the old source.
+    # A refused alter (too long a list, say) prints "alter: ..." and keeps the old source.
     foreach line $out {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {Timestep too small|singular matrix|too many args} $line]
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {Timestep too small|singular matrix|^\s*alter:} $line]
             || ([regexp {simulation interrupted} $line] && !$stopped)} {
             error "loop: ngspice reported '$line' during '$command', see [dict get $session name].log"
         }
@@ -259,6 +259,54 @@ proc loop::session_advance {sessionVar t} {
         error "loop: the sweep stopped at $now s, before $t s"
     }
     dict set session time $now
+}
+
+# whole-loop deck for a session: the session runs it, so no run or quit, and KLU, which
+# takes about a third off the whole loop's run time against ngspice's default solver
+proc loop::session_deck {opts state} {
+    set deck [loop::deck $opts $state]
+    regsub -all -line {^(run|quit)$} $deck {} deck
+    regsub -line {^\.options method=trap$} $deck {.options method=trap klu} deck
+    return $deck
+}
+
+# Runs to opts' probe, reads the restart latency from the first fb edge and moves the ref
+# edges from shift_at on, up to tstop, so that fb comes late by the given time. Points up to
+# the stop stay as they were, so ngspice's chain of source breakpoints carries on across the
+# change, and the moved edges must all lie ahead of the stop. Returns {latency now}.
+proc loop::restart_shift {session opts late file} {
+    set vdd [loop::env SIGNOFF_VDD]
+    set probe [dict get $opts probe]
+    loop::session_do $session "stop when time > $probe"
+    loop::session_do $session "run"
+    set now [loop::session_value $session "time\[length(time)-1\]"]
+    if {$now < $probe} {
+        error "loop: the run stopped at $now s, before $probe s"
+    }
+    loop::session_do $session "wrdata $file v(ref_clk) v(xpll.fb)"
+    set data [measure::read_columns $file {time v(ref_clk) v(xpll.fb)}]
+    set times [dict get $data time]
+    set refEdges [measure::crossings $times [dict get $data v(ref_clk)] [expr {$vdd / 2.0}] rise]
+    set fbEdges [measure::crossings $times [dict get $data v(xpll.fb)] [expr {$vdd / 2.0}] rise]
+    set latency [measure::first_edge_error $refEdges $fbEdges [dict get $opts t_run]]
+
+    set shift [expr {$latency - $late}]
+    set unshifted [loop::ref_pwl $vdd [dict get $opts tstop] [dict get $opts shift_at] 0]
+    set shifted [loop::ref_pwl $vdd [dict get $opts tstop] [dict get $opts shift_at] $shift]
+    foreach {t0 v0} $unshifted {t v} $shifted {
+        if {$t != $t0} {
+            if {$t <= $now} {
+                error "loop: latency [format %.0f [expr {$latency * 1e12}]] ps moves a ref edge behind the stop at $now s"
+            }
+            break
+        }
+    }
+    set inverted {}
+    foreach {t v} $shifted {
+        lappend inverted $t [expr {$vdd - $v}]
+    }
+    loop::session_do $session "alter @vrefsrc\[pwl\] = \[ [join $inverted { }] \]"
+    return [list $latency $now]
 }
 
 proc loop::session_close {session} {

@@ -865,56 +865,16 @@ proc characterise::transistor_step {state} {
     set vdd [env SIGNOFF_VDD]
     set level [expr {$vdd / 2.0}]
     set limit [dict get $agree limit]
-    set probe [dict get $agree probe]
 
     set opts [dict merge $agree [dict create title "agree: whole transistor loop at [env SIGNOFF_CORNER]" \
         tstop $limit tstart 0 shift 0 save {v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.xlpf.zr)} after {}]]
-    set deck [loop::deck $opts $state]
-    regsub -all -line {^(run|quit)$} $deck {} deck
-    regsub -line {^\.options method=trap$} $deck {.options method=trap klu} deck
 
     set file [file join $dir agree_loop.txt]
-    set session [loop::session_open $deck agree_loop]
+    set session [loop::session_open [loop::session_deck $opts $state] agree_loop]
     try {
-        # restart latency
-        loop::session_do $session "stop when time > $probe"
-        loop::session_do $session "run"
-        set now [loop::session_value $session "time\[length(time)-1\]"]
-        if {$now < $probe} {
-            error "characterise: the loop stopped at $now s, before $probe s"
-        }
-        loop::session_do $session "wrdata $file v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.xlpf.zr)"
-        set data [measure::read_columns $file {time v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.xlpf.zr)}]
-        set times [dict get $data time]
-        set refEdges [measure::crossings $times [dict get $data v(ref_clk)] $level rise]
-        set fbEdges [measure::crossings $times [dict get $data v(xpll.fb)] $level rise]
-        set latency [measure::first_edge_error $refEdges $fbEdges [dict get $opts t_run]]
+        # ref edges from 58 ns on move so that fb comes late by the step
+        lassign [loop::restart_shift $session $opts [dict get $agree late] $file] latency now
         puts [format "latency_ps = %.1f" [expr {$latency * 1e12}]]
-
-        # ref edges from 58 ns on move; those up to the stop must stay as they were
-        set shift [expr {$latency - [dict get $agree late]}]
-        set unshifted [loop::ref_pwl $vdd $limit [dict get $opts shift_at] 0]
-        set shifted [loop::ref_pwl $vdd $limit [dict get $opts shift_at] $shift]
-        foreach {t0 v0} $unshifted {t v} $shifted {
-            if {$t != $t0} {
-                if {$t <= $now} {
-                    error "characterise: latency [format %.0f [expr {$latency * 1e12}]] ps moves a ref edge behind the stop at $now s"
-                }
-                break
-            }
-        }
-        set inverted {}
-        foreach {t v} $shifted {
-            lappend inverted $t [expr {$vdd - $v}]
-        }
-
-        # ngspice refuses an alter of some 1000 numbers with a message and carries on
-        set out [loop::session_do $session "alter @vrefsrc\[pwl\] = \[ [join $inverted { }] \]"]
-        foreach line $out {
-            if {[regexp {^\s*alter:} $line]} {
-                error "characterise: ngspice did not move the reference edges: $line"
-            }
-        }
 
         # chunks until settled
         set errors {}
