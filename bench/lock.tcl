@@ -162,30 +162,13 @@ proc lock::main {} {
 
     set wall [dict get [spice::simulate [lock::deck $fit $osdi $choice "lock: $name"] lock] wall]
 
-    set data [measure::read_columns [file join $dir lock.txt] {time ref fb vctrl}]
-    lassign [measure::paired_errors $data [expr {$vdd / 2.0}]] refEdges errors
-    if {[llength $errors] < 20} {
-        error "lock: only [llength $errors] paired reference edges in the run"
-    }
-    puts [format "init_err_ps = %.1f" [expr {[lindex $errors 1] * 1e12}]]
-
-    # a run that has not settled still prints its error, and the reason goes to stderr
-    set reason [lock_post::report $refEdges $errors]
-    set times [dict get $data time]
-    set vctrl [measure::value_at $times [dict get $data vctrl] [lindex $times end]]
-    puts [format "vctrl_final_v = %.4f" $vctrl]
+    lassign [lock_post::judge lock [file join $dir lock.txt] {time ref fb vctrl} $vdd] data vctrl reason
     puts [format "wall_s = %.0f" $wall]
     puts [format "bench_wall_s = %.0f" [expr {$fitWall + $wall}]]
     if {$reason ne ""} {
         puts stderr "lock: $reason"
     }
-
-    # the logic's window leaves vctrl within 0.125 V and the comparator's 20 mV of vmid
-    set limit [expr {$band::half_window + 0.02}]
-    if {abs($vctrl - $band::vmid) > $limit} {
-        error [format "lock: settled vctrl %.3f V is outside vmid %.3f V +- %.3f V; the fit chose band %d for %.3f V" \
-            $vctrl $band::vmid $limit [dict get $choice code] [dict get $choice vctrl]]
-    }
+    lock_post::window_check lock $vctrl [dict get $choice code] [dict get $choice vctrl] fit
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {

@@ -29,31 +29,15 @@ proc main {} {
     dict set opts shift [expr {$latency - $late}]
     set wall [loop::simulate [loop::deck $opts $state] lock]
 
-    set data [measure::read_columns [file join $dir lock.txt] {time ref fb vctrl vaac}]
-    lassign [measure::paired_errors $data [expr {$vdd / 2.0}]] refEdges errors
-    if {[llength $errors] < 20} {
-        error "lock_full: only [llength $errors] paired reference edges in the run"
-    }
-    puts [format "init_err_ps = %.1f" [expr {[lindex $errors 1] * 1e12}]]
-
-    # a run that has not settled still prints its error, and the reason goes to stderr
-    set reason [lock_post::report $refEdges $errors]
+    lassign [lock_post::judge lock_full [file join $dir lock.txt] {time ref fb vctrl vaac} $vdd] data vctrl reason
     set times [dict get $data time]
-    set vctrl [measure::value_at $times [dict get $data vctrl] [lindex $times end]]
-    puts [format "vctrl_final_v = %.4f" $vctrl]
     puts [format "vaac_final_v = %.4f" [measure::value_at $times [dict get $data vaac] [lindex $times end]]]
     puts [format "wall_s = %.0f" $wall]
     puts [format "bench_wall_s = %.0f" [expr {[dict get $state wall] + $preWall + $wall}]]
     if {$reason ne ""} {
         puts stderr "lock_full: $reason"
     }
-
-    # the logic's window leaves vctrl within 0.125 V and the comparator's 20 mV of vmid
-    set limit [expr {$band::half_window + 0.02}]
-    if {abs($vctrl - $band::vmid) > $limit} {
-        error [format "lock_full: settled vctrl %.3f V is outside vmid %.3f V +- %.3f V; the sweep chose band %d for %.3f V" \
-            $vctrl $band::vmid $limit [dict get $state code] [dict get $state vctrl]]
-    }
+    lock_post::window_check lock_full $vctrl [dict get $state code] [dict get $state vctrl] sweep
 }
 
 if {[catch main message]} {

@@ -21,6 +21,33 @@ proc lock_post::report {refEdges errors} {
     return ""
 }
 
+# Edges, errors and figures of a lock bench's waveform (columns time ref fb vctrl, and more):
+# prints init_err_ps, the report's figures and vctrl_final_v. Returns {data vctrl reason}.
+proc lock_post::judge {name file columns vdd} {
+    set data [measure::read_columns $file $columns]
+    lassign [measure::paired_errors $data [expr {$vdd / 2.0}]] refEdges errors
+    if {[llength $errors] < 20} {
+        error "$name: only [llength $errors] paired reference edges in the run"
+    }
+    puts [format "init_err_ps = %.1f" [expr {[lindex $errors 1] * 1e12}]]
+
+    # a run that has not settled still prints its error, and the caller gives the reason
+    set reason [lock_post::report $refEdges $errors]
+    set times [dict get $data time]
+    set vctrl [measure::value_at $times [dict get $data vctrl] [lindex $times end]]
+    puts [format "vctrl_final_v = %.4f" $vctrl]
+    return [list $data $vctrl $reason]
+}
+
+# the logic's window leaves vctrl within 0.125 V and the comparator's 20 mV of vmid
+proc lock_post::window_check {name vctrl code vstart chooser} {
+    set limit [expr {$band::half_window + 0.02}]
+    if {abs($vctrl - $band::vmid) > $limit} {
+        error [format "%s: settled vctrl %.3f V is outside vmid %.3f V +- %.3f V; the %s chose band %d for %.3f V" \
+            $name $vctrl $band::vmid $limit $chooser $code $vstart]
+    }
+}
+
 proc lock_post::main {argv} {
     if {[llength $argv] > 0} {
         set file [lindex $argv 0]
