@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 * pump diode and varactor divider as loads
 xmd iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-rl vbv 0 171k
+rl vbv 0 210k
 .op
 .control
 run

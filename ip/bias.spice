@@ -5,8 +5,9 @@
 * output voltages
 .param vref_v = 0.89
 .param vcm_v = 1.26
-* the tap sits about 30 mV above vbv because of the follower's offset under the varactor load
-.param vbv_v = 1.23
+* The vbv tap sits near the top of the supply, because the varactor's highest group needs it there.
+* It reads 2-5 % low at 1.71 V, where the tap pMOS runs out of headroom, and vbv follows it 15-25 mV lower.
+.param vbv_v = 1.50
 .param vmid_v = 0.85
 .param vwin_hi_v = {vmid_v + 0.125}
 .param vwin_lo_v = {vmid_v - 0.125}
@@ -181,8 +182,10 @@ xcbvt bvtap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbt tb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 xb1 bd bvf tb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xb2 vbv vbv tb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xbl1 bd bd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
-xbl2 vbv bd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+* lvt loads, because the l=2 pfet_01v8 diode needs 1.35 V at ss -40 C, which put xb1 in triode
+* and held vbv 80 mV under its tap even at 1.23 V
+xbl1 bd bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xbl2 vbv bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 
 * vbv low-pass, 443 kOhm and 20 pF (18 kHz with the tap), ahead of the follower because the
 * varactor's group divider draws about 7 uA from vbv

@@ -1,23 +1,32 @@
-* varactor: AC-coupled pfet_01v8 accumulation varactors in two offset groups
+* varactor: AC-coupled pfet_01v8 accumulation varactors in three offset groups
 .subckt varactor tp tn vctrl vbv
-* group b: gates at vbv, wells on vctrl; raising vctrl lowers C and raises f
-xc_bp tp gbp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-xc_bn tn gbn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-xr_bp gbp vbv vbv sky130_fd_pr__res_high_po_0p35 l=19
-xr_bn gbn vbv vbv sky130_fd_pr__res_high_po_0p35 l=19
-xm_bp vsd gbp vsd vctrl sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=133.9 ps=133.9
-xm_bn vsd gbn vsd vctrl sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=133.9 ps=133.9
+* group c: gates at vbv, wells on vctrl; raising vctrl lowers C and raises f
+xc_cp tp gcp sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+xc_cn tn gcn sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+xr_cp gcp vbv vbv sky130_fd_pr__res_high_po_0p35 l=19
+xr_cn gcn vbv vbv sky130_fd_pr__res_high_po_0p35 l=19
+xm_cp vsd gcp vsd vctrl sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=7 ad=10.15 as=10.15 pd=78.12 ps=78.12
+xm_cn vsd gcn vsd vctrl sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=7 ad=10.15 as=10.15 pd=78.12 ps=78.12
 
-* group a: gates at 0.58 vbv, which moves its transition 0.5 V lower and flattens Kvco
-xc_ap tp gap sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-xc_an tn gan sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+* group b: gates at 0.82 vbv
+xc_bp tp gbp sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+xc_bn tn gbn sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+xr_bp gbp vbb vbv sky130_fd_pr__res_high_po_0p35 l=19
+xr_bn gbn vbb vbv sky130_fd_pr__res_high_po_0p35 l=19
+xm_bp vsd gbp vsd vctrl sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=7 ad=10.15 as=10.15 pd=78.12 ps=78.12
+xm_bn vsd gbn vsd vctrl sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=7 ad=10.15 as=10.15 pd=78.12 ps=78.12
+
+* group a: gates at 0.48 vbv, the largest, because it carries the bottom of the window hot and cold
+xc_ap tp gap sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
+xc_an tn gan sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 xr_ap gap vba vbv sky130_fd_pr__res_high_po_0p35 l=19
 xr_an gan vba vbv sky130_fd_pr__res_high_po_0p35 l=19
-xm_ap vsd gap vsd vctrl sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=133.9 ps=133.9
-xm_an vsd gan vsd vctrl sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=133.9 ps=133.9
+xm_ap vsd gap vsd vctrl sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=111.6 ps=111.6
+xm_an vsd gan vsd vctrl sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=111.6 ps=111.6
 
 * divider to the tank's DC level (0 V through the coil), split so the swing cancels at vba
-xr_top vbv vba vbv sky130_fd_pr__res_high_po_0p35 l=70.8
+xr_top vbv vbb vbv sky130_fd_pr__res_high_po_0p35 l=36.84
+xr_mid vbb vba vbv sky130_fd_pr__res_high_po_0p35 l=70.95
 xr_dp vba tp vbv sky130_fd_pr__res_high_po_0p35 l=199.9
 xr_dn vba tn vbv sky130_fd_pr__res_high_po_0p35 l=199.9
 
