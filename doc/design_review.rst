@@ -116,7 +116,7 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
        of vbv and its feed resistors through the simulated tuning gain.
      - The jitter estimate (model/jitter.tcl, run by the model bench at ss 125 C) weighs the
        .noise of the varactor gates, which carries vbv, its feed resistors and the varactor
-       bias resistors, with the tuning gain of vbv measured in the same impulse run (-130
+       bias resistors, with the tuning gain of vbv measured in the same impulse run (-81
        MHz/V at ss 125 C).
    * - C3
      - The drift bench tests one start voltage per corner, while calibration accepts any vctrl
@@ -154,8 +154,10 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - Kvco falls to 50-70 MHz/V near the top of the window at 125 C, which takes the crossover
        under 1 MHz.
      - serious
-     - Not fixed yet: a third varactor group or a pump current set by band.
-     - model bench: 0.86 MHz at ss 125 C (loop_bw_low in signoff/pending).
+     - A third varactor group with its gates at vbv, now 1.50 V, above the former upper group,
+       which moves to 0.82 vbv.
+     - model bench: Kvco 86-173 MHz/V and crossover 1.43-2.66 MHz over tt, ss and ff at -40
+       and 125 C (model fitted to schematic blocks).
    * - A5
      - The tuning range has little margin at the corners.
      - moderate

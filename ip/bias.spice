@@ -5,8 +5,8 @@
 * output voltages
 .param vref_v = 0.89
 .param vcm_v = 1.26
-* The vbv tap sits near the top of the supply, because the varactor's highest group needs it there.
-* It reads 2-5 % low at 1.71 V, where the tap pMOS runs out of headroom, and vbv follows it 15-25 mV lower.
+* vbv sits near the top of the supply because the varactor's upper group needs it there. The tap
+* reads 2-4 % low for want of pMOS headroom, and vbv follows it 13-24 mV lower.
 .param vbv_v = 1.50
 .param vmid_v = 0.85
 .param vwin_hi_v = {vmid_v + 0.125}

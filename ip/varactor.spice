@@ -1,6 +1,8 @@
 * varactor: AC-coupled pfet_01v8 accumulation varactors in three offset groups
 .subckt varactor tp tn vctrl vbv
-* group c: gates at vbv, wells on vctrl; raising vctrl lowers C and raises f
+* group c: gates at vbv, wells on vctrl; raising vctrl lowers C and raises f. Its transition
+* lies above group b's so that Kvco holds up at the top of the window at 125 C, where the C-V
+* curve sits 0.25 V lower than at -40 C.
 xc_cp tp gcp sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
 xc_cn tn gcn sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
 xr_cp gcp vbv vbv sky130_fd_pr__res_high_po_0p35 l=19
@@ -16,7 +18,7 @@ xr_bn gbn vbb vbv sky130_fd_pr__res_high_po_0p35 l=19
 xm_bp vsd gbp vsd vctrl sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=7 ad=10.15 as=10.15 pd=78.12 ps=78.12
 xm_bn vsd gbn vsd vctrl sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=7 ad=10.15 as=10.15 pd=78.12 ps=78.12
 
-* group a: gates at 0.48 vbv, the largest, because it carries the bottom of the window hot and cold
+* group a: gates at 0.48 vbv, wider than the others for the bottom of the window when cold
 xc_ap tp gap sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 xc_an tn gan sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 xr_ap gap vba vbv sky130_fd_pr__res_high_po_0p35 l=19
@@ -24,7 +26,8 @@ xr_an gan vba vbv sky130_fd_pr__res_high_po_0p35 l=19
 xm_ap vsd gap vsd vctrl sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=111.6 ps=111.6
 xm_an vsd gan vsd vctrl sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=111.6 ps=111.6
 
-* divider to the tank's DC level (0 V through the coil), split so the swing cancels at vba
+* divider to the tank's DC level (0 V through the coil), split so the swing cancels at vba;
+* about 7 uA from vbv
 xr_top vbv vbb vbv sky130_fd_pr__res_high_po_0p35 l=36.84
 xr_mid vbb vba vbv sky130_fd_pr__res_high_po_0p35 l=70.95
 xr_dp vba tp vbv sky130_fd_pr__res_high_po_0p35 l=199.9

@@ -42,7 +42,7 @@ from `signoff sim` of the bench named. Limits are the specification's.
 | vctrl for 4.0 GHz over -40 to 125 C, band chosen at -40 C | 0.629-0.994 V (tt), 0.655-0.995 V (ff) | 0.35-1.35 V | `drift` (schematic) |
 | settled swing over every code at vctrl 0.35 and 1.35 V | 0.780-0.798 V (tt), 0.811-0.849 V (tt 125 C), 0.767-0.819 V (ss 125 C) | 0.68-0.92 V | `swing`, estimate from the detector error (schematic) |
 | reference spur, worst of vctrl 0.35, 0.85, 1.35 V | -78.5 dBc (ss -40 C), down to -84.0 dBc elsewhere; -75.7 dBc worst of ten tt mismatch samples | -40 dBc | `spur` (schematic) |
-| loop crossover and margin over every band making 4.0 GHz | 0.92-2.88 MHz and at least 57.3 deg over tt, ss and ff at -40 and 125 C; 0.92 MHz at ff 125 C misses | 1-3 MHz, 50 deg | `model`, fitted to schematic blocks (model) |
+| loop crossover and margin over every band making 4.0 GHz | 1.43-2.66 MHz and at least 57.9 deg over tt, ss and ff at -40 and 125 C, with Kvco 86-173 MHz/V | 1-3 MHz, 50 deg | `model`, fitted to schematic blocks (model), one `signoff sim` a point |
 | cold lock, band search included | 19.6-21.6 us | 30 us | `model` with the SystemVerilog logic through d_cosim (model) |
 | integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 0.96 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl` (schematic sensitivities, model loop) |
 | model against transistors on a 1 ns phase step | 46.9 % (tt), 46.7 % (ss) | 20 % | `make agree`, outside CI |

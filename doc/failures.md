@@ -70,6 +70,13 @@ its 40 mV offset, and a switched eight-times copy of the tap came out 3 % low an
 through vgo. The tap itself is now eight units into eight resistors in parallel (15 kOhm), with a
 pMOS beside the short, and vbv settles in 1.3-1.8 us at tt and the crossings and 2.17 us at ss.
 
+**vbv follower in triode when cold.** The follower's pMOS mirror load (pfet_01v8, L = 2 um)
+needs 1.35 V of gate drive at ss −40 °C, so at 1.71 V the drain of the input device sat 34 mV
+above the tail and vbv read 1.134 V against a tap of 1.217 V (operating point of the bias block
+with 7.5 uA on vbv, schematic). That shifted the varactor's C-V curve about 0.08 V lower at
+that corner alone. The loads are now pfet_01v8_lvt, and the same operating point gives vbv within
+13-24 mV of its tap at every corner, also with vbv raised to 1.50 V for the third varactor group.
+
 ## Clock path
 
 **Buffer starved at vcm = 0.9 V.** The tail sat at 0.07 V and the buffer ran on 1 mA. The input
@@ -254,6 +261,41 @@ sweep pick the same band at tt (12), and the lock bench settles there at 5.9 ps.
 band now makes 4.0 GHz near the top of the window at 53 MHz/V, and the least crossover is
 0.92 MHz (whole `signoff run`), under the 1 MHz row. The filter values above were chosen on the
 faster fit. The remedy stays a flatter Kvco at the top of the window.
+
+**Kvco spread of 3.5:1 with two varactor groups.** After the fit carried the wire loads, the
+bands that make 4.0 GHz spanned 53-187 MHz/V over the six points, 53 MHz/V at the top of the
+window at ff 125 °C and 187 MHz/V in the middle at ss −40 °C. The two groups' transitions lie
+0.5 V apart, so their slopes add up to one hump about 1 V wide, and the 0.25 V shift of the C-V
+curve with temperature leaves one end of the window on a tail of that hump. The pump and the
+filter were left alone. The varactor now has a third group whose gates sit above the upper
+group's, so that its transition covers the top of the window when hot. Its gates take vbv, which
+is raised from 1.23 V to 1.50 V, and a three-tap divider puts the other two groups at 0.82 vbv
+and 0.48 vbv, close to their former 1.23 V and 0.717 V. A separate bias output for the new group
+would have changed the port list of the bias block and the varactor in every bench. The groups
+are 35, 35 and 50 µm a side (upper, middle, lower), so the total width and the tuning range stay
+about the same. The weights came from a scan on a short large-signal C-V deck of one group at a
+time, and were then checked on the model bench's own tuning deck.
+
+The `model` bench gives these figures with the same pump and filter (one `signoff sim` run a
+point, model fitted to schematic blocks). The first pair of columns is from the same bench on the
+two-group varactor.
+
+| corner, temp | Kvco before (MHz/V) | crossover before (MHz) | Kvco (MHz/V) | crossover (MHz) | margin (deg) |
+|---|---|---|---|---|---|
+| tt −40 °C | 115-175 | 1.72-2.73 | 106-167 | 1.61-2.58 | 61.0 |
+| tt 125 °C | 131-149 | 2.00-2.35 | 109-140 | 1.67-2.25 | 63.3 |
+| ss −40 °C | 137-187 | 2.18-2.88 | 126-173 | 1.96-2.66 | 57.9 |
+| ss 125 °C | 101-176 | 1.67-2.61 | 101-163 | 1.66-2.46 | 60.2 |
+| ff −40 °C | 113-165 | 1.68-2.57 | 102-156 | 1.55-2.44 | 63.5 |
+| ff 125 °C | 53-136 | 0.92-2.17 | 86-131 | 1.43-2.11 | 65.1 |
+
+The spread is now 86-173 MHz/V (2.0:1), and the crossover keeps 43 % above the 1 MHz row and
+11 % under the 3 MHz row. The jitter estimate at ss 125 °C is 0.969 ps (0.964 ps before), and
+the tuning gain of vbv there falls from −116 to −81 MHz/V. Two trial varactors with ideal sources on
+the gates (1.23 V and 0.717 V on the two lower groups) went through the bench's tuning deck with
+the pump and filter fits of the two-group runs. With the upper group at 1.45 V they gave
+1.43-2.73 MHz at ss −40 °C, ss 125 °C, ff 125 °C and tt 125 °C, and at 1.55 V 1.34-2.64 MHz at
+all six points.
 
 ## Loop on transistors
 
