@@ -297,6 +297,19 @@ the pump and filter fits of the two-group runs. With the upper group at 1.45 V t
 1.43-2.73 MHz at ss −40 °C, ss 125 °C, ff 125 °C and tt 125 °C, and at 1.55 V 1.34-2.64 MHz at
 all six points.
 
+The upper group adds capacitance at the top of the window, so the tuning range moves down a
+little. The `tune` bench gives f_high 4.136 GHz at ss −40 °C (4.168 GHz before), 4.141 GHz at
+ss 27 °C and 4.140 GHz at ss 125 °C (4.150 GHz before), and f_low 3.824 GHz at ff 125 °C, with
+at least 82.8 % overlap. `drift` gives 0.596-0.989 V (ss, band chosen at −40 °C) and 0.682-1.014
+V (ff, chosen at 125 °C). `swing` gives 0.703-0.723 V at ss −40 °C (0.717-0.732 V before),
+0.768-0.810 V at ss 125 °C and 0.846-0.873 V at ff 125 °C. `lock` at tt settles to 1.17 ps and
+`cycles` at tt reads 32, 1 and 23.7 mW (all schematic). Two benches stop on their own checks.
+`drift` at ss with the band chosen at 125 °C stops in the AAC pre-run at −40 °C and 0.35 V,
+where vint starts within 0.3 mV of its settled value and then creeps by 0.15 and 0.18 mV over
+the last two thirds, which the settling check reads as a run-away. `swing` at ss 27 °C finds its
+greatest swing at code 19 and 1.35 V, 10.8 mV above its sample points, against a 10 mV
+tolerance. Both still need a fix.
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
