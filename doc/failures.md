@@ -305,10 +305,13 @@ V (ff, chosen at 125 °C). `swing` gives 0.703-0.723 V at ss −40 °C (0.717-0.
 0.768-0.810 V at ss 125 °C and 0.846-0.873 V at ff 125 °C. `lock` at tt settles to 1.17 ps and
 `cycles` at tt reads 32, 1 and 23.7 mW (all schematic). Two benches stop on their own checks.
 `drift` at ss with the band chosen at 125 °C stops in the AAC pre-run at −40 °C and 0.35 V,
-where vint starts within 0.3 mV of its settled value and then creeps by 0.15 and 0.18 mV over
-the last two thirds, which the settling check reads as a run-away. `swing` at ss 27 °C finds its
+where vint comes within 1 mV of its settled value in 10 ns and then creeps by 0.15 and 0.18 mV
+over the last two thirds of the run, which the settling check reads as a run-away. Run on to 600 ns, the same
+pre-run deck settles at 0.2550 V, 0.65 mV under its value at 90 ns, so vint approaches in two
+modes of opposite sign and the check misreads it. `swing` at ss 27 °C finds its
 greatest swing at code 19 and 1.35 V, 10.8 mV above its sample points, against a 10 mV
-tolerance. Both still need a fix.
+tolerance. A trial with vbv at 1.45 V and the divider re-ratioed stopped in both benches the
+same way. Both still need a fix.
 
 ## Loop on transistors
 
