@@ -76,6 +76,10 @@ above the tail and vbv read 1.134 V against a tap of 1.217 V (operating point of
 with 7.5 uA on vbv, schematic). That shifted the varactor's C-V curve about 0.08 V lower at
 that corner alone. The loads are now pfet_01v8_lvt, and the same operating point gives vbv within
 13-24 mV of its tap at every corner, also with vbv raised to 1.50 V for the third varactor group.
+With that tap the `bias` bench reads vbv 1.466 V (tt), settling within 1 % in 1.79 µs after en at
+tt, 2.23 µs at ss (2.17 µs before) and 1.13 µs at ff, and `bias_noise` reads 108 nV/√Hz on vbv
+at 100 kHz (84.5 before), which the lower tuning gain of vbv more than offsets in the jitter
+estimate.
 
 ## Clock path
 
