@@ -78,8 +78,8 @@ that corner alone. The loads are now pfet_01v8_lvt, and the same operating point
 13-24 mV of its tap at every corner, also with vbv raised to 1.50 V for the third varactor group.
 With that tap the `bias` bench reads vbv 1.466 V (tt), settling within 1 % in 1.79 µs after en at
 tt, 2.23 µs at ss (2.17 µs before) and 1.13 µs at ff, and `bias_noise` reads 108 nV/√Hz on vbv
-at 100 kHz (84.5 before), which the lower tuning gain of vbv more than offsets in the jitter
-estimate.
+at 100 kHz (84.5 before). The tuning gain of vbv falls by about a third at the same time, and
+the jitter estimate hardly moves (Loop model).
 
 ## Clock path
 
