@@ -6,9 +6,13 @@ source [file join $here loop.tcl]
 
 # The run is released at 6 ns and the dividers restart on the ref edge at 10 ns, so the
 # first fb edge falls within 4 ns of the ref edge at 18 ns. We stop at 22 ns to read that
-# latency, move every ref edge from 26 ns on so that fb comes late, and resume with the
-# pump on for ten reference cycles. This costs 8 ns more of the loop than starting the
-# pump at 14 ns, but saves a separate 23 ns latency run.
+# latency, move every ref edge from 26 ns on so that fb comes late, and resume for ten
+# reference cycles. This costs 8 ns more of the loop than starting the pump at 14 ns, but
+# saves a separate 23 ns latency run.
+#
+# The pump is enabled at 10.5 ns, because its mirrors and matching loop take about 20 ns to
+# deliver after pump_en. Enabled at 22 ns it moved almost nothing in the first two of the ten
+# cycles. The one pulse it gives at 18 ns, on the restart latency, comes before the count.
 #
 # Steps are 5 ps, as in the sweep, so the loop starts at the frequency that the sweep found.
 # At 2 ps the error fell by about 10 ps more in the first reference cycle at tt.
@@ -18,7 +22,7 @@ namespace eval cycles {
     variable late 300e-12
     variable probe 22e-9
     variable opts {
-        tstop 108e-9 tstart 25e-9 tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 22e-9 shift_at 23e-9
+        tstop 108e-9 tstart 25e-9 tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 10.5e-9 shift_at 23e-9
     }
 }
 

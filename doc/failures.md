@@ -329,6 +329,19 @@ half of it in the lock window's 358 devices, and needs 20 ps steps to place the 
 edge within about 1 ps, so 2.0 us takes some 15 minutes a corner. The whole loop stays
 available as `make lock-full`.
 
+**Settling run at a 50 ps step.** To save sign-off time the settling run was tried with a 50 ps
+step limit in place of 20 ps (`signoff sim signoff/pll.toml lock`, schematic with the fitted
+oscillator). It ran in about half the time at tt and ss, but the figures moved: 5.46 against
+5.91 ps at tt, 5.28 against 1.39 ps at ss with settling at 1.20 against 0.91 us, and at ff the
+error still moved 7.4 ps over the last ten cycles against 1.4 ps. A 10 ps run at tt gave 3.58
+ps. The run stays at 20 ps, and its phase error carries about 2 ps of step dependence.
+
+**Pump asleep for the first cycles of `cycles`.** The cycles bench enabled the pump at 22 ns,
+3 ns before the first moved ref edge, while the pump's mirrors and matching loop take about 20
+ns to deliver after pump_en, so the first two of the ten cycles ran on a pump that moved almost
+nothing. The pump is now enabled at 10.5 ns, as in `agree`. At ss the error then falls from
+271 to 36 ps over the ten cycles (schematic, `signoff sim signoff/pll.toml cycles --corner ss`).
+
 ## Logic, model and corner benches
 
 **Oscillator benches biased from supply dividers.** The oscillator benches took vref, vbv, vcm
