@@ -156,7 +156,30 @@ proc osc_sweep::check_swing {peak where} {
 # for the AAC to near its settled state, which it then extrapolates. It runs at a 10 ps step,
 # 25 a cycle, which keeps the swing but not the phase, to halve its cost. Returns a dict with wall
 # and, by temperature ("" for the header's), the settled state of each copy (aac_state).
+#
+# A copy whose integrator still moves in two modes at the end (ss 125 C, -40 C copy at 0.35 V
+# with the three-group varactor) fails the extrapolation, so the pre-run is repeated once at
+# twice its length before the bench gives up.
 proc osc_sweep::aac_prerun {opts name length} {
+    set wall 0.0
+    foreach attempt {1 2} {
+        set result [osc_sweep::prerun_once $opts $name $length]
+        set wall [expr {$wall + [dict get $result wall]}]
+        if {[dict get $result failed] eq ""} {
+            dict unset result failed
+            dict set result wall $wall
+            dict set result length $length
+            return $result
+        }
+        if {$attempt == 2 || ![string match "*does not settle*" [dict get $result failed]]} {
+            error [dict get $result failed]
+        }
+        puts stderr "osc_sweep: $name: [dict get $result failed]; pre-run repeated at [format %.0f [expr {2e9 * $length}]] ns"
+        set length [expr {2.0 * $length}]
+    }
+}
+
+proc osc_sweep::prerun_once {opts name length} {
     set dir [loop::env SIGNOFF_DIR]
     dict set opts tstop $length
     dict set opts step 10p
@@ -166,13 +189,17 @@ proc osc_sweep::aac_prerun {opts name length} {
     if {[llength $temps] == 0} {
         set temps {""}
     }
-    set result [dict create wall $wall]
+    set result [dict create wall $wall failed ""]
     foreach temp $temps {
         set states [dict create]
         foreach copy [dict get $opts copies] {
             set copyName [lindex $copy 0]
             set path [file join $dir [osc_sweep::copy_file $name $copyName $temp]]
-            set states [dict merge $states [osc_sweep::aac_state $path [list $copyName] $length]]
+            if {[catch {osc_sweep::aac_state $path [list $copyName] $length} state]} {
+                dict set result failed $state
+                return $result
+            }
+            set states [dict merge $states $state]
         }
         dict set result $temp $states
     }

@@ -5,11 +5,12 @@ package require Tcl 8.6
 namespace eval osc_swing {
     namespace export plan peaks amplitude line settled worst check_samples
 
-    # Mismatch samples run at these points only, the least swing at the low end of the
-    # window and the greatest at the high end. Every nominal run checks that its own worst
-    # points lie within the tolerance of them (check_samples); the tolerance is about twice
-    # the point-to-point scatter of the settled estimate.
-    variable sample_points {{31 0.35} {0 1.35}}
+    # Mismatch samples run at these points only: both window ends at code 31, 16 and 0. Every
+    # nominal run checks that its own worst points lie within the tolerance of them
+    # (check_samples); the tolerance is about twice the point-to-point scatter of the settled
+    # estimate. With three varactor groups the extremes moved to the middle codes at some
+    # corners (greatest at code 19, 1.35 V, at ss 27 C), hence code 16 at both ends.
+    variable sample_points {{31 0.35} {16 0.35} {0 1.35} {16 1.35}}
     variable tolerance 0.010
 }
 

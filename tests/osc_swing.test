@@ -106,10 +106,10 @@ test worst-3 {no points fails} -body {
     osc_swing::worst {} vpk
 } -returnCodes error -match glob -result {*no points*}
 
-# check_samples: the two sample points, the other ends of the sweep and two inner codes
+# check_samples: the four sample points, the other ends of the sweep and two inner codes
 proc sweep {inner0 inner1} {
     list [result 0 0.35 0.75] [result 31 0.35 0.72] [result 31 1.35 0.80] [result 0 1.35 0.83] \
-         [result 12 0.35 $inner0] [result 20 1.35 $inner1]
+         [result 16 0.35 0.74] [result 16 1.35 0.81] [result 12 0.35 $inner0] [result 20 1.35 $inner1]
 }
 
 test check-1 {worst points at the sample points pass} -body {
@@ -130,7 +130,7 @@ test check-4 {an inner code well above the sample points fails too} -body {
 
 test check-5 {a sweep without every sample point fails} -body {
     osc_swing::check_samples [lreplace [sweep 0.74 0.81] 1 1] vpk
-} -returnCodes error -match glob -result {*holds 1 of the 2 sample points}
+} -returnCodes error -match glob -result {*holds 3 of the 4 sample points}
 
 test check-6 {a worst point beyond the other end of the sweep fails too} -body {
     # code 0 at 0.35 V is not a sample point, and 15 mV under code 31 there
@@ -179,7 +179,7 @@ test plan-3 {a sample run starts as the sweep does and then visits the sample po
         lappend order [list [dict get $p code] [dict get $p vctrl]]
     }
     set order
-} -result {{0 0.35} {31 0.35} {0 1.35}}
+} -result {{0 0.35} {31 0.35} {16 0.35} {0 1.35} {16 1.35}}
 
 test plan-3b {sample points dwell 60 ns, with the bit wait and the ramp} -body {
     set dwells {}
@@ -187,7 +187,7 @@ test plan-3b {sample points dwell 60 ns, with the bit wait and the ramp} -body {
         lappend dwells [format %.0f [expr {1e9 * ([dict get $p end] - [dict get $p start])}]]
     }
     set dwells
-} -result {350 92 152}
+} -result {350 92 76 152 92}
 
 test plan-4 {an unknown mode fails} -body {
     osc_swing::plan all
