@@ -315,7 +315,14 @@ pre-run deck settles at 0.2550 V, 0.65 mV under its value at 90 ns, so vint appr
 modes of opposite sign and the check misreads it. `swing` at ss 27 °C finds its
 greatest swing at code 19 and 1.35 V, 10.8 mV above its sample points, against a 10 mV
 tolerance. A trial with vbv at 1.45 V and the divider re-ratioed stopped in both benches the
-same way. Both still need a fix.
+same way.
+
+Both are mended in the benches, with their checks as they were. The AAC pre-run is repeated
+once at twice its length when its integrator fails the settling check, so `drift` at ss 125 °C
+reruns that pre-run at 180 ns and gives 0.696-1.123 V. The swing's mismatch samples now also
+visit code 16 at both window ends, so `swing` at ss 27 °C finds its extremes within the
+tolerance of a sample point (0.741-0.758 V), and a tt −40 °C run with two samples gives
+0.733-0.810 V (all schematic, one `signoff sim` run each).
 
 ## Loop on transistors
 
