@@ -418,6 +418,131 @@ proc characterise::pump_at {pump vcp} {
     }
 }
 
+# Phase errors of the pump's lag run, one a reference period, fb late positive. Six quiet
+# periods, then a falling error that changes sign, roughly as the loop takes out a step.
+proc characterise::lag_errors {} {
+    return [concat [lrepeat 6 0] [lrepeat 6 1e-9] [lrepeat 6 0.5e-9] [lrepeat 8 -0.2e-9] [lrepeat 6 0]]
+}
+
+# Detector and pump driving the filter block, with the varactors as a capacitor on vctrl, so
+# vcp moves as it does in the loop. vsense carries the pump's output current.
+proc characterise::pump_lag_deck {errors vcp cload} {
+    set vdd [env SIGNOFF_VDD]
+    set ref {}
+    set fb {}
+    set k 0
+    foreach lead $errors {
+        set t [expr {2e-9 + $k * 8e-9}]
+        foreach {wave shift} [list ref 0 fb $lead] {
+            set rise [expr {$t + $shift}]
+            set fall [expr {$rise + 4e-9}]
+            lappend $wave [format %.6g [expr {$rise - 50e-12}]] $vdd [format %.6g [expr {$rise + 50e-12}]] 0 \
+                [format %.6g [expr {$fall - 50e-12}]] 0 [format %.6g [expr {$fall + 50e-12}]] $vdd
+        }
+        incr k
+    }
+    set tstop [expr {2e-9 + $k * 8e-9}]
+    set lines [list "* pump lag: detector, pump and filter at [env SIGNOFF_CORNER]" \
+        ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" \
+        [spice::kit_cells {sky130_fd_sc_hd__inv_2}] "" \
+        "vdd vdd 0 $vdd" "vbench vbench 0 $vdd" "" \
+        "* bias block, enabled through a kit inverter" \
+        "ven en_in 0 0" "xi_en en_in 0 0 vbench vbench en sky130_fd_sc_hd__inv_2" \
+        "xbias vdd 0 en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" "" \
+        "* reference and feedback, inverted sources through kit inverters" \
+        "vrefin refin 0 pwl(0 $vdd [join $ref { }])" \
+        "vfbin fbin 0 pwl(0 $vdd [join $fb { }])" \
+        "xiref refin 0 0 vbench vbench ref sky130_fd_sc_hd__inv_2" \
+        "xifb fbin 0 0 vbench vbench fb sky130_fd_sc_hd__inv_2" "" \
+        "xpfd vdd 0 ref fb en up upb dn dnb pfd" \
+        "xcp vdd 0 up upb dn dnb iref en vout cp" \
+        "vsense vout vcp 0" \
+        "xlpf vcp vctrl 0 lpf" \
+        "* varactors, fast and slow charge together" \
+        "cload vctrl 0 $cload" "" \
+        ".ic v(vcp)=$vcp v(vctrl)=$vcp v(xlpf.zr)=$vcp" \
+        ".option method=trap" ".tran 10p [format %.6g $tstop] 0 10p" ".control" "set num_threads=1" "run"]
+    for {set k 0} {$k < [llength $errors]} {incr k} {
+        set t [expr {2e-9 + $k * 8e-9}]
+        lappend lines "meas tran q$k integ i(vsense) from=[format %.6g [expr {$t - 1e-9}]] to=[format %.6g [expr {$t + 7e-9}]]" \
+            "echo \"q$k = \$&q$k\""
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Errors through a first-order lag of alpha a period, the period's own error included
+proc characterise::lagged {errors alpha} {
+    set state 0.0
+    set result {}
+    foreach e $errors {
+        set state [expr {$state + $alpha * ($e - $state)}]
+        lappend result $state
+    }
+    return $result
+}
+
+# Pump charge a period as q = q0 + fast e + slow L(e, tau), where L is the error through a
+# first-order lag. q0 is the mean of the quiet periods before the first error; fast and slow
+# come in A from least squares at each tau of a geometric grid, and the best tau is kept.
+proc characterise::pump_lag_fit {errors charges period} {
+    set n [llength $errors]
+    if {$n != [llength $charges] || $n < 8} {
+        error "characterise: the pump's lag run gives [llength $charges] charges for $n errors"
+    }
+    foreach value [concat $errors $charges] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "characterise: the pump's lag run has a value \"$value\" that is not a number"
+        }
+    }
+    set quiet {}
+    foreach e $errors q $charges {
+        if {$e != 0} {
+            break
+        }
+        lappend quiet $q
+    }
+    if {[llength $quiet] < 2 || [llength $quiet] == $n} {
+        error "characterise: the pump's lag run needs quiet periods before its errors"
+    }
+    set q0 [expr {[tcl::mathop::+ {*}$quiet] / [llength $quiet]}]
+
+    set best {}
+    for {set tau 4e-9} {$tau <= 400e-9} {set tau [expr {$tau * 1.05}]} {
+        set lag [lagged $errors [expr {1 - exp(-$period / $tau)}]]
+        set sxx 0.0; set sxl 0.0; set sll 0.0; set sxq 0.0; set slq 0.0
+        foreach e $errors l $lag q $charges {
+            set y [expr {$q - $q0}]
+            set sxx [expr {$sxx + $e * $e}]
+            set sxl [expr {$sxl + $e * $l}]
+            set sll [expr {$sll + $l * $l}]
+            set sxq [expr {$sxq + $e * $y}]
+            set slq [expr {$slq + $l * $y}]
+        }
+        set det [expr {$sxx * $sll - $sxl * $sxl}]
+        if {abs($det) < 1e-12 * $sxx * $sll} {
+            continue
+        }
+        set fast [expr {($sxq * $sll - $slq * $sxl) / $det}]
+        set slow [expr {($sxx * $slq - $sxl * $sxq) / $det}]
+        set residual 0.0
+        foreach e $errors l $lag q $charges {
+            set residual [expr {$residual + ($q - $q0 - $fast * $e - $slow * $l) ** 2}]
+        }
+        if {$best eq "" || $residual < [lindex $best 3]} {
+            set best [list $fast $slow $tau $residual]
+        }
+    }
+    if {$best eq ""} {
+        error "characterise: the pump's lag run's errors give no fit"
+    }
+    lassign $best fast slow tau
+    if {$fast <= 0 || $slow < 0} {
+        error "characterise: the pump's lag fit gives fast [format %.3g $fast] A and slow [format %.3g $slow] A"
+    }
+    return [dict create fast $fast slow $slow tau $tau q0 $q0]
+}
+
 # Filter values at the corner from the filter block itself: R3 from a DC current with vctrl
 # grounded, R1, C1 and C2 from the AC response at 2 MHz, and C3 from a second copy left open.
 proc characterise::filter_deck {} {
@@ -800,19 +925,21 @@ proc characterise::step_figures {errors} {
     return [dict create peak_time $peakTime overshoot [expr {$peak / abs($e0)}] settle $settle]
 }
 
-# Model of one band from a short oscillator run at the preset: 1/f^2 through three vctrl
-# points 50 mV apart, the bank folded into a0. The middle point is held 60 ns, because the
-# varactor keeps drawing charge for about 100 ns after a step.
+# Model of one band from a short oscillator run at the preset: 1/f^2 at three vctrl points
+# 50 mV apart and one 0.25 V up, the bank folded into a0. The middle point is held 60 ns,
+# because the varactor keeps drawing charge for about 100 ns after a step. The far point
+# sets the curvature, since the loop moves vctrl about 0.3 V up on the agree step and a
+# quadratic through 50 mV alone read 180 MHz/V there against 160 MHz/V (tt).
 proc characterise::band_fit {code vctrl vaac} {
     variable target
     set dir [env SIGNOFF_DIR]
     set plan [list [list $code [expr {$vctrl - 0.05}] 50e-9] [list $code $vctrl 60e-9] \
-        [list $code [expr {$vctrl + 0.05}] 30e-9]]
+        [list $code [expr {$vctrl + 0.05}] 30e-9] [list $code [expr {$vctrl + 0.25}] 30e-9]]
     simulate [oscillator_deck "band: oscillator at [env SIGNOFF_CORNER], band $code" $plan $vaac] band
     set data [tuning_read [file join $dir tuning.txt] $plan]
     set volts {}
     set freqs {}
-    for {set index 0} {$index < 3} {incr index} {
+    for {set index 0} {$index < 4} {incr index} {
         lappend volts [lindex $plan $index 1]
         lappend freqs [segment_frequency $data $plan $index]
     }
@@ -823,11 +950,14 @@ proc characterise::band_fit {code vctrl vaac} {
     lassign [vctrl_load $data [lindex $starts 1] [lindex $plan 1 2] 0.05 $leak] cvar cslow rslow
 
     set inverse [lmap f $freqs {expr {1e18 / $f ** 2}}]
-    lassign [kvco::quadratic $volts $inverse $vctrl 3] c0 c1 c2
-    set kvco [kvco::local_slope $volts $freqs $vctrl]
-    puts stderr [format "characterise: band %d at %.3f V makes %.4f GHz, Kvco %.1f MHz/V, %.3f pF and %.3f pF behind %.0f kOhm on vctrl" \
-        $code $vctrl [expr {[lindex $freqs 1] / 1e9}] [expr {$kvco / 1e6}] [expr {$cvar * 1e12}] \
-        [expr {$cslow * 1e12}] [expr {$rslow / 1e3}]]
+    lassign [kvco::quadratic $volts $inverse $vctrl 3] c0
+    set xs [lmap v $volts {expr {$v - $vctrl}}]
+    set ys [lmap y $inverse {expr {$y - $c0}}]
+    lassign [polyfit $xs $ys 2] c1 c2
+    set kvco [kvco::local_slope [lrange $volts 0 2] [lrange $freqs 0 2] $vctrl]
+    puts stderr [format "characterise: band %d at %.3f V makes %.4f GHz, Kvco %.1f MHz/V, %.4f GHz at %.3f V, %.3f pF and %.3f pF behind %.0f kOhm on vctrl" \
+        $code $vctrl [expr {[lindex $freqs 1] / 1e9}] [expr {$kvco / 1e6}] [expr {[lindex $freqs 3] / 1e9}] \
+        [lindex $volts 3] [expr {$cvar * 1e12}] [expr {$cslow * 1e12}] [expr {$rslow / 1e3}]]
     return [dict create a0 $c0 bits {0 0 0 0 0} vc $vctrl poly [list $c1 $c2 0 0] \
         vlo [expr {$vctrl - 0.3}] vhi [expr {$vctrl + 0.3}] volts $volts share $inverse \
         cvar $cvar cslow $cslow rslow $rslow leak $leak kvco $kvco freqs $freqs]
@@ -855,7 +985,7 @@ proc characterise::step_done {errors margin} {
 namespace eval characterise {
     variable agree {
         late 1e-9 probe 22e-9 chunk 16e-9 margin 32e-9 limit 0.7e-6
-        tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 10.5e-9 shift_at 55e-9
+        tstep 10e-12 maxstep 10e-12 t_run 6e-9 t_pump 10.5e-9 shift_at 55e-9
     }
 }
 
@@ -923,6 +1053,19 @@ proc characterise::agree_fit {state} {
     set filter [filter_fit [simulate [filter_deck] filter]]
     dict set fit pump $pump
     dict set fit filter $filter
+
+    # pump's lag, as shares of its gain at the lock point
+    set errors [lag_errors]
+    set log [simulate [pump_lag_deck $errors $vctrl [expr {[dict get $fit cvar] + [dict get $fit cslow]}]] pump_lag]
+    set names [lmap k [lsearch -all $errors *] {string cat q $k}]
+    set echoes [echoed $log $names]
+    set charges [lmap name $names {dict get $echoes $name}]
+    set lag [pump_lag_fit $errors $charges 8e-9]
+    lassign [pump_at $pump $vctrl] up down
+    set gain [expr {($up + $down) / 2}]
+    dict set fit lag [list [expr {[dict get $lag fast] / $gain}] [expr {[dict get $lag slow] / $gain}] [dict get $lag tau]]
+    puts stderr [format "characterise: pump lag at %.3f V: %.1f uA at once and %.1f uA through %.1f ns, against %.1f uA" \
+        $vctrl [expr {[dict get $lag fast] * 1e6}] [expr {[dict get $lag slow] * 1e6}] [expr {[dict get $lag tau] * 1e9}] [expr {$gain * 1e6}]]
     dict set fit corner $corner
     dict set fit vdd [env SIGNOFF_VDD]
     dict set fit temp [env SIGNOFF_TEMP]
