@@ -166,4 +166,38 @@ test pump-2 {a pump that pushes the wrong way, or a missing period, fails} -body
         [catch {characterise::pump_fit {0.85} "q0_0p85 = 0\nq1_0p85 = 5e-14"}]
 } -result {1 1}
 
+# charges a period from a pump with fast and slow gains in A, the slow part through a lag of tau
+proc lag_charges {fast slow tau q0} {
+    set errors [characterise::lag_errors]
+    set lag [characterise::lagged $errors [expr {1 - exp(-8e-9 / $tau)}]]
+    return [lmap e $errors l $lag {expr {$q0 + $fast * $e + $slow * $l}}]
+}
+
+test lagged-1 {a first-order lag of one error} -body {
+    characterise::lagged {1 0 0} 0.5
+} -result {0.5 0.25 0.125}
+
+test lag-1 {fast and slow gains and the lag's time constant come back} -body {
+    set f [characterise::pump_lag_fit [characterise::lag_errors] [lag_charges 150e-6 100e-6 40e-9 -0.4e-15] 8e-9]
+    list [near [dict get $f fast] 150e-6 0.03] [near [dict get $f slow] 100e-6 0.05] \
+        [near [dict get $f tau] 40e-9 0.03] [near [dict get $f q0] -0.4e-15 1e-6]
+} -result {1 1 1 1}
+
+test lag-2 {twice the slow gain reads twice, and a longer lag reads longer} -body {
+    set errors [characterise::lag_errors]
+    set f [characterise::pump_lag_fit $errors [lag_charges 150e-6 200e-6 40e-9 0] 8e-9]
+    set g [characterise::pump_lag_fit $errors [lag_charges 150e-6 100e-6 80e-9 0] 8e-9]
+    list [near [dict get $f slow] 200e-6 0.05] [near [dict get $f fast] 150e-6 0.03] \
+        [near [dict get $g tau] 80e-9 0.03] [near [dict get $g tau] 40e-9 0.3]
+} -result {1 1 1 0}
+
+test lag-3 {a pump that pushes the wrong way, a garbled or missing charge, or no quiet periods, fail} -body {
+    set errors [characterise::lag_errors]
+    set charges [lag_charges 150e-6 100e-6 40e-9 0]
+    list [catch {characterise::pump_lag_fit $errors [lmap q $charges {expr {-$q}}] 8e-9}] \
+        [catch {characterise::pump_lag_fit $errors [lreplace $charges 8 8 nan] 8e-9}] \
+        [catch {characterise::pump_lag_fit $errors [lrange $charges 1 end] 8e-9}] \
+        [catch {characterise::pump_lag_fit [lrange $errors 6 end] [lrange $charges 6 end] 8e-9}]
+} -result {1 1 1 1}
+
 cleanupTests
