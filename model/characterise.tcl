@@ -985,7 +985,7 @@ proc characterise::step_done {errors margin} {
 namespace eval characterise {
     variable agree {
         late 1e-9 probe 22e-9 chunk 16e-9 margin 32e-9 limit 0.7e-6
-        tstep 10e-12 maxstep 10e-12 t_run 6e-9 t_pump 10.5e-9 shift_at 55e-9
+        tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 10.5e-9 shift_at 55e-9
     }
 }
 
