@@ -27,15 +27,20 @@ proc loop::env {name} {
     return $::env($name)
 }
 
-# ref_clk edges every 8 ns from 2 ns; from shiftAt on they move by shift
-proc loop::ref_pwl {vdd tstop shiftAt shift} {
+# ref_clk edges every 8 ns from 2 ns; from shiftAt on they move by shift, and from holdAt
+# up to shiftAt by hold
+proc loop::ref_pwl {vdd tstop shiftAt shift {holdAt {}} {hold 0}} {
     set period 8e-9
     set edge 100e-12
     set points {0 0}
     set t 2e-9
     while {$t < $tstop} {
         set start $t
-        if {$t >= $shiftAt} {set start [expr {$t + $shift}]}
+        if {$t >= $shiftAt} {
+            set start [expr {$t + $shift}]
+        } elseif {$holdAt ne "" && $t >= $holdAt} {
+            set start [expr {$t + $hold}]
+        }
         lappend points [expr {$start - $edge/2}] 0 [expr {$start + $edge/2}] $vdd
         lappend points [expr {$start + $period/2 - $edge/2}] $vdd [expr {$start + $period/2 + $edge/2}] 0
         set t [expr {$t + $period}]
@@ -271,7 +276,9 @@ proc loop::session_deck {opts state} {
 }
 
 # Runs to opts' probe, reads the restart latency from the first fb edge and moves the ref
-# edges from shift_at on, up to tstop, so that fb comes late by the given time. Points up to
+# edges from shift_at on, up to tstop, so that fb comes late by the given time. With hold_at in
+# opts the edges from there to shift_at move by the latency alone, so the loop waits in lock
+# for the step. Points up to
 # the stop stay as they were, so ngspice's chain of source breakpoints carries on across the
 # change, and the moved edges must all lie ahead of the stop. Returns {latency now}.
 proc loop::restart_shift {session opts late file} {
@@ -291,8 +298,9 @@ proc loop::restart_shift {session opts late file} {
     set latency [measure::first_edge_error $refEdges $fbEdges [dict get $opts t_run]]
 
     set shift [expr {$latency - $late}]
+    set holdAt [expr {[dict exists $opts hold_at] ? [dict get $opts hold_at] : ""}]
     set unshifted [loop::ref_pwl $vdd [dict get $opts tstop] [dict get $opts shift_at] 0]
-    set shifted [loop::ref_pwl $vdd [dict get $opts tstop] [dict get $opts shift_at] $shift]
+    set shifted [loop::ref_pwl $vdd [dict get $opts tstop] [dict get $opts shift_at] $shift $holdAt $latency]
     foreach {t0 v0} $unshifted {t v} $shifted {
         if {$t != $t0} {
             if {$t <= $now} {

@@ -975,8 +975,9 @@ proc characterise::step_done {errors margin} {
 }
 
 # Step run on transistors. The run is released at 6 ns and the dividers restart on the ref
-# edge at 10 ns. At 22 ns the first fb edge gives the restart latency, and the ref edges
-# from 58 ns on move so that fb comes 1 ns late. The run then goes on in chunks until the
+# edge at 10 ns. At 22 ns the first fb edge gives the restart latency. The ref edges from 26
+# ns move by the latency alone, so the loop waits in lock, and those from 58 ns on move so
+# that fb comes 1 ns late. The run then goes on in chunks until the
 # error has stayed inside 10 % of the step for the margin, or fails at the limit.
 #
 # The pump is enabled at 10.5 ns, just after the restart edge, and so has 47 ns to wake
@@ -985,7 +986,7 @@ proc characterise::step_done {errors margin} {
 namespace eval characterise {
     variable agree {
         late 1e-9 probe 22e-9 chunk 16e-9 margin 32e-9 limit 0.7e-6
-        tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 10.5e-9 shift_at 55e-9
+        tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 10.5e-9 hold_at 24e-9 shift_at 55e-9
     }
 }
 

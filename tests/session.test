@@ -38,4 +38,19 @@ test session-2 {an alter too long for ngspice fails instead of keeping the old s
     }
 } -returnCodes error -match glob -result {*too many args*}
 
+# rising ref edges of a pwl point list, in ns
+proc rises {points} {
+    set result {}
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$v0 == 0 && $v1 > 0} {
+            lappend result [format %.3f [expr {($t0 + $t1) / 2 * 1e9}]]
+        }
+    }
+    return [lsort -unique -real $result]
+}
+
+test ref-1 {edges from the hold move by the latency, and from the shift by the shift} -body {
+    list [rises [loop::ref_pwl 1.8 50e-9 34e-9 -0.5e-9]] [rises [loop::ref_pwl 1.8 50e-9 34e-9 -0.5e-9 18e-9 0.4e-9]]
+} -result {{2.000 10.000 18.000 26.000 33.500 41.500} {2.000 10.000 18.400 26.400 33.500 41.500}}
+
 cleanupTests
