@@ -76,7 +76,7 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
        whole loop locks outside CI (make lock-full). Tune and drift sweep groups of
        four codes from settled AAC states, swing and spur mismatch samples run at the nominal
        runs' worst points with a check in each nominal run, and agree runs outside CI (make
-       agree, 20 minutes at tt and 27 at ss, of which the transistor loop takes 16.5 and 23). make step-bound gives a 0.127 % low frequency at 50 steps a cycle against 200
+       agree, 16 minutes at tt, 21 at ss and 18 at ff, of which the transistor loop takes 12, 16 and 13.5). make step-bound gives a 0.127 % low frequency at 50 steps a cycle against 200
        (doc/step_bound.md). Tune and drift run each oscillator copy in a deck of its own,
        because ngspice's subcircuit expansion grows with the square of the deck. Sixteen
        copies spent 82 s of a 108 s run in it. With the judged figures unchanged to 0.1 mV and

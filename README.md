@@ -45,7 +45,7 @@ from `signoff sim` of the bench named. Limits are the specification's.
 | loop crossover and margin over every band making 4.0 GHz | 0.92-2.88 MHz and at least 57.3 deg over tt, ss and ff at -40 and 125 C; 0.92 MHz at ff 125 C misses | 1-3 MHz, 50 deg | `model`, fitted to schematic blocks (model) |
 | cold lock, band search included | 19.6-21.6 us | 30 us | `model` with the SystemVerilog logic through d_cosim (model) |
 | integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 0.96 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl` (schematic sensitivities, model loop) |
-| model against transistors on a 1 ns phase step | 46.9 % (tt), 46.7 % (ss) | 20 % | `make agree`, outside CI |
+| model against transistors on a 1 ns phase step | 13.6 % (tt), 21.2 % (ss), 22.9 % (ff) | 20 % | `make agree`, outside CI (model against schematic) |
 | logic bench around a behavioural loop | 0 failures, cal_fail flagged, 0 unknown outputs after reset | | `logic` (Icarus through d_cosim) |
 | lock window and window comparator | both signs flagged at tt, ss, ff; trip error within 5.8 mV | 20 mV | `lockwin`, `vwin` (schematic) |
 

@@ -237,8 +237,8 @@ give. At tt the figures are peak 208 against 240 ns, overshoot 24.3 against 12.9
 settling 400 against 376 ns (46.9 %). Two block effects are suspected. The varactor's slow
 charge is read from a 50 mV step while the loop moves vctrl by 0.25 V. The pump bench holds
 vcp with a source, so it can't see a pump current that depends on where vcp has just been
-(matching loop and dump follower, whose settling bench/pump_step.sp measures). The model is
-not mended yet.
+(matching loop and dump follower, whose settling bench/pump_step.sp measures). The block runs
+in the next entries found the cause in the pump.
 
 At ss the same bench gives peak 208 against 240 ns, overshoot 39.9 against 21.3 % and settling
 528 against 608 ns (46.7 %). The restart latency there is 457 ps, and the loop, with the pump
@@ -246,6 +246,82 @@ already on, is still taking it out when the step comes at 58 ns. The step starts
 with vctrl 0.11 V above C1, so at ss the bench compares the model with a loop that is not yet
 quiet. The ref edges from 26 ns on should first move by the latency alone, so that the loop
 waits in lock for the step.
+
+**Overshoot 22.5 % on transistors against 8.9 % in the model (present filter).** With R1 15.8
+kOhm and C2 0.2 pF the agree bench at tt gave peak 176 against 208 ns, overshoot 22.5 against
+8.9 % and settling 320 against 96 ns (70 %, schematic, 893 s). We looked for the missing lag in
+four blocks, each driven as in the loop.
+
+The oscillator (band 13, AAC from the sweep, tt) was stepped on vctrl by +50, −50, +250 and −250
+mV from 0.849 V and held 300-400 ns each, through the deck of characterise::oscillator_deck.
+About 92 % of the frequency change comes within one 4 ns window, and the other 8 % follows with
+a time constant of about 25 ns (7.72 of 8.38 MHz on the −50 mV step, 37.2 of 40.5 MHz on +250
+mV). That adds about 1 degree of lag at 2 MHz, too little to matter. The same oscillator driven
+with the transistor loop's own vctrl waveform from the step followed the loop's frequency within
+a steady 1.5-2.7 MHz offset. The model's curve, a quadratic through three points 50 mV apart,
+read 50.9 MHz at the peak of the excursion (1.133 V) where the oscillator gave 44.3 MHz, so the
+band fit now adds a point 0.25 V above the lock point and fits the curvature through all four.
+Alone, that moved the comparison from 70 to 67 % (model rerun on the saved transistor step).
+
+The varactor's charge on the same steps gave 0.45 pF at once, 0.60-0.66 pF after 40 ns and a
+tail that keeps growing for some 300 ns on the +50 mV step, against 0.479 pF and 0.284 pF behind
+110 kOhm in the band fit. On the 250 mV steps it was smaller (0.41 pF at once and 0.60 pF after
+80 ns). The fit is close enough for the loop, and the varactors were left as they were.
+
+The pump was the cause. Driven by the detector with the loop's own phase errors from the step,
+and with vcp following the loop's vctrl, it delivered 173 fC in the first period for 994 ps,
+where its 250 ps gain of 218 µA gives 217 fC. Later in the step it delivered more than the gain
+gives (140 against 101 fC at 467 ps), and it still pushed up 31 fC with fb already 2 ps early.
+The matching amplifier's 2 pF low-pass on vcp takes 15-25 fC a period while vcp rises and gives
+it back as vcp falls. The rest comes from the pump's own currents, which follow long pulses with
+a lag. The bench now measures it at the
+corner as a block. characterise::pump_lag_deck drives the detector, the pump and the filter,
+with the varactors as a capacitor, through 32 periods of 0, 1 ns, 0.5 ns, −0.2 ns and 0 error,
+and pump_lag_fit reads the charge of each period as a part at once and a part through a
+first-order lag. At tt it gives 146.3 µA at once and 109.7 µA through 61.5 ns, against the
+218.4 µA gain (52 s). The model's pump now sends those two shares of its pulses' current, the
+second through a lag of that time constant. On the saved transistor step at tt the model then
+gives peak 184 ns, overshoot 21.7 % and settling 296 ns (7.5 %).
+
+The detector's delay at the reference edge was not measured on its own. It is inside the pump
+runs above, since they count charge per period from the detector's inputs.
+
+**Transistor loop at a 10 ps step.** Doubling the step of the agree bench's transistor run read a
+restart latency of 89.7 ps against 20.8 ps at 5 ps (tt). Trapezoidal integration at 25 points a
+cycle runs the tank about 0.5 % (some 21 MHz) slower than at 5 ps, so the sweep's vctrl, found
+at 5 ps, no longer gives 4.0 GHz and the loop would still be pulling in at the step. The run was
+stopped there and stays at 5 ps.
+
+**Agree within 20 % at tt only, once the pump's lag was in the model.** With the lag and the
+wider band fit, the agree bench gave these figures (schematic, one `signoff sim` run each).
+They come from the bench with the hold described in the next entry. Before the hold, tt gave
+9.1 % (model peak 192 ns) and ff 21.3 % (settling 376 against 296 ns).
+
+| corner | transistors: peak, overshoot, settling | model | worst | wall |
+|---|---|---|---|---|
+| tt | 176 ns, 22.5 %, 320 ns | 200 ns, 20.5 %, 304 ns | 13.6 % | 974 s |
+| ss | 192 ns, 33.6 %, 416 ns | 200 ns, 29.5 %, 328 ns | 21.2 % | 1264 s |
+| ff | 184 ns, 20.7 %, 384 ns | 176 ns, 19.9 %, 296 ns | 22.9 % | 1074 s |
+
+The first periods now agree closely. At ss the two errors stay within 6 ps for the first 48 ns
+of the step and within 26 ps at 80 ns. The miss is in the settling time, because after the
+overshoot both tails pass slowly through the 10 % band (94 ps at ss), so a small difference in
+the tail moves the settling time by several periods. At ss the transistors sat at −62 ps before
+the step and their tail is still at −83 ps 456 ns into it. The model's tail reaches −38 ps at
+420 ns and then drifts away from zero again (−56 ps at 552 ns), so its static point differs
+from the transistors'. The model takes that point from the pump bench's charge at zero error
+and the leakage on vctrl, and why the loop sits further out is not found yet.
+
+Each run costs 16 to 21 core-minutes. The transistor loop takes 706-979 s of it, the sweep
+135-156 s, the block fits 122-128 s (of which the pump's lag run 52-57 s) and the model 1-2 s.
+That is above the 12 minutes a corner that the CI sign-off can take, so the bench stays in
+bench/long.toml.
+
+**Agree step at ss taken while the loop still pulled in.** At ss the restart latency is 457
+ps, and the step at 58 ns came while the loop was still taking it out (861 ps at the step,
+vctrl 0.838 V against 0.742 V on C1). That run gave 23.6 %. The ref edges from 26 ns now move
+by the latency alone, so the loop waits in lock for the step (938 ps at the step, vctrl 0.721
+V against 0.739 V on C1), and ss gave 21.2 %.
 
 **Crossover under 1 MHz at ff 125 C once the fit carried the wire loads.** The model and lock
 benches' tuning run lacked the top's 8 fF tank and 5 fF vtail wire loads, so the fit ran about
