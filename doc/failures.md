@@ -280,8 +280,9 @@ with the varactors as a capacitor, through 32 periods of 0, 1 ns, 0.5 ns, −0.2
 and pump_lag_fit reads the charge of each period as a part at once and a part through a
 first-order lag. At tt it gives 146.3 µA at once and 109.7 µA through 61.5 ns, against the
 218.4 µA gain (52 s). The model's pump now sends those two shares of its pulses' current, the
-second through a lag of that time constant. On the saved transistor step at tt the model then
-gives peak 184 ns, overshoot 21.7 % and settling 296 ns (7.5 %).
+second through a lag of that time constant. Rerun on the saved transistor step at tt, with the
+curve from the oscillator steps above, the model then gave peak 184 ns, overshoot 21.7 % and
+settling 296 ns (7.5 %).
 
 The detector's delay at the reference edge was not measured on its own. It is inside the pump
 runs above, since they count charge per period from the detector's inputs.
