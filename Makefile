@@ -46,9 +46,9 @@ plots:
 	tclsh scripts/plots.tcl tuning build/tuning_tt.txt doc/tuning_tt.png
 	tclsh scripts/plots.tcl lock build/signoff/pll.sim.lock/spec/lock/tt/lock.txt 1.8 doc/lock_tt.png
 
-# model against the whole transistor loop on a phase step, outside CI for its cost
+# model against the whole transistor loop on a phase step (also part of `make signoff`)
 agree:
-	for corner in tt ss ff; do signoff sim bench/long.toml agree --corner $$corner || exit 1; done
+	for corner in tt ss ff; do signoff sim signoff/pll.toml agree --corner $$corner || exit 1; done
 
 # each block's shortest bench at the crossings of the ranges, outside CI (build/crossings)
 crossings:
