@@ -32,10 +32,22 @@ def filter_z(f, p):
     return impedance(s, p["r1"], p["c1"], p["c2"], p["r3"], p["c3"] + p["cvar"])
 
 
+def pump_shape(f, p):
+    """Pump current per unit of its static gain: a share at once and a share through a
+    first-order lag, normalised so the loop keeps the static gain at DC. 1 without p["lag"]."""
+    if not p.get("lag"):
+        return np.ones_like(np.asarray(f, dtype=float)) + 0j
+    fast, slow, tau = p["lag"]
+    if fast < 0 or slow < 0 or fast + slow <= 0 or tau <= 0:
+        raise ValueError(f"pump lag needs shares >= 0 with a positive sum and tau > 0, not {p['lag']}")
+    s = 2j * np.pi * np.asarray(f)
+    return (fast + slow / (1 + s * tau)) / (fast + slow)
+
+
 def open_loop(f, p):
     s = 2j * np.pi * f
     z = filter_z(f, p)
-    g = p["icp"] / (2 * np.pi) * z * 2 * np.pi * p["kvco"] / s / p["n"]
+    g = p["icp"] / (2 * np.pi) * z * 2 * np.pi * p["kvco"] / s / p["n"] * pump_shape(f, p)
     if p["fref"] > 0:
         g = g * np.exp(-s / (2 * p["fref"]))
     return g
@@ -59,7 +71,7 @@ def crossover(p):
     # sum the angles factor by factor, so nothing wraps past -180 deg
     z = filter_z(fc, p)
     delay = np.degrees(np.pi * fc / p["fref"]) if p["fref"] > 0 else 0.0
-    margin = 180 + np.degrees(np.angle(z)) - 90 - delay
+    margin = 180 + np.degrees(np.angle(z)) + np.degrees(np.angle(pump_shape(fc, p))) - 90 - delay
     return fc, float(margin)
 
 
@@ -238,11 +250,13 @@ def main(argv=None):
     parser.add_argument("--spread", type=float, default=0.2, help="R and C spread, 0.2 = +-20 %%")
     parser.add_argument("--fixed-icp", action="store_true",
                         help="keep Icp at its value at every R corner instead of Icp*R fixed")
+    parser.add_argument("--lag", type=float, nargs=3, metavar=("FAST", "SLOW", "TAU"),
+                        help="pump current as a share at once and a share through a lag of TAU s")
     parser.add_argument("--check", action="store_true",
                         help="exit 1 if any case is outside 1-3 MHz or below 50 deg")
     args = parser.parse_args(argv)
 
-    nominal = {name: getattr(args, name) for name in ("icp", "r1", "c1", "c2", "r3", "c3", "n", "fref")}
+    nominal = {name: getattr(args, name) for name in ("icp", "r1", "c1", "c2", "r3", "c3", "n", "fref", "lag")}
     rows = []
     for case, r_scale, c_scale in corners(nominal, args.kvco, args.spread, args.cvar,
                                           not args.fixed_icp):

@@ -597,10 +597,13 @@ proc characterise::filter_fit {log} {
 }
 
 # crossover and margin of one band from the loop equations (model/budget.py)
-proc characterise::crossover {filter icp kvco cvar} {
+proc characterise::crossover {filter icp kvco cvar {lag {}}} {
     variable root
     set command [list python3 [file join $root model budget.py] --kvco $kvco --icp $icp \
         --cvar $cvar --spread 0 --fixed-icp]
+    if {[llength $lag]} {
+        lappend command --lag {*}$lag
+    }
     foreach name {r1 c1 c2 r3 c3} {
         lappend command --$name [dict get $filter $name]
     }
@@ -706,7 +709,8 @@ proc characterise::loop_figures {fit} {
         lassign $band code vlock kvco
         lassign [pump_at [dict get $fit pump] $vlock] up down
         set icp [expr {($up + $down) / 2}]
-        lassign [crossover $filter $icp $kvco [expr {[dict get $fit cvar] + [dict get $fit cslow]}]] bw pm
+        set lag [expr {[dict exists $fit lag] ? [dict get $fit lag] : {}}]
+        lassign [crossover $filter $icp $kvco [expr {[dict get $fit cvar] + [dict get $fit cslow]}] $lag] bw pm
         lappend rows [list $code $vlock $kvco $icp $bw $pm]
         puts stderr [format "characterise: band %2d locks at %.3f V, Kvco %.1f MHz/V, Icp %.1f uA, fc %.3f MHz, PM %.1f deg" \
             $code $vlock [expr {$kvco / 1e6}] [expr {$icp * 1e6}] $bw $pm]
@@ -830,8 +834,19 @@ proc characterise::jitter {kvco icp band vctrl} {
 }
 
 proc characterise::model_bench {} {
+    variable vmid
     set dir [env SIGNOFF_DIR]
     set fit [fit_loop]
+
+    # The pump's lag at vmid goes into every band's crossover and margin and into the model
+    # runs, because the agree bench showed that the loop's step follows it.
+    set lag [pump_lag [dict get $fit pump] $vmid [expr {[dict get $fit cvar] + [dict get $fit cslow]}]]
+    dict set fit lag $lag
+    lassign $lag fast slow tau
+    puts [format "pump_fast_share = %.4f" $fast]
+    puts [format "pump_slow_share = %.4f" $slow]
+    puts [format "pump_lag_ns = %.2f" [expr {$tau * 1e9}]]
+
     model::write_fit [file join $dir fit.txt] $fit \
         "model/characterise.tcl (bench model) at [env SIGNOFF_CORNER], [env SIGNOFF_VDD] V, [env SIGNOFF_TEMP] C"
 
@@ -1042,6 +1057,22 @@ proc characterise::transistor_step {state} {
         zr [measure::value_at $times [dict get $data v(xpll.xlpf.zr)] $first]]
 }
 
+# The pump's lag at vcp from the detector, pump and filter run, as {fast slow tau}: the
+# shares of the pump's gain there that come at once and through the lag
+proc characterise::pump_lag {pump vctrl cload} {
+    set errors [lag_errors]
+    set log [simulate [pump_lag_deck $errors $vctrl $cload] pump_lag]
+    set names [lmap k [lsearch -all $errors *] {string cat q $k}]
+    set echoes [echoed $log $names]
+    set charges [lmap name $names {dict get $echoes $name}]
+    set lag [pump_lag_fit $errors $charges 8e-9]
+    lassign [pump_at $pump $vctrl] up down
+    set gain [expr {($up + $down) / 2}]
+    puts stderr [format "characterise: pump lag at %.3f V: %.1f uA at once and %.1f uA through %.1f ns, against %.1f uA" \
+        $vctrl [expr {[dict get $lag fast] * 1e6}] [expr {[dict get $lag slow] * 1e6}] [expr {[dict get $lag tau] * 1e9}] [expr {$gain * 1e6}]]
+    return [list [expr {[dict get $lag fast] / $gain}] [expr {[dict get $lag slow] / $gain}] [dict get $lag tau]]
+}
+
 # Model of the sweep's band at the corner from its block benches
 proc characterise::agree_fit {state} {
     set corner [env SIGNOFF_CORNER]
@@ -1056,17 +1087,7 @@ proc characterise::agree_fit {state} {
     dict set fit filter $filter
 
     # pump's lag, as shares of its gain at the lock point
-    set errors [lag_errors]
-    set log [simulate [pump_lag_deck $errors $vctrl [expr {[dict get $fit cvar] + [dict get $fit cslow]}]] pump_lag]
-    set names [lmap k [lsearch -all $errors *] {string cat q $k}]
-    set echoes [echoed $log $names]
-    set charges [lmap name $names {dict get $echoes $name}]
-    set lag [pump_lag_fit $errors $charges 8e-9]
-    lassign [pump_at $pump $vctrl] up down
-    set gain [expr {($up + $down) / 2}]
-    dict set fit lag [list [expr {[dict get $lag fast] / $gain}] [expr {[dict get $lag slow] / $gain}] [dict get $lag tau]]
-    puts stderr [format "characterise: pump lag at %.3f V: %.1f uA at once and %.1f uA through %.1f ns, against %.1f uA" \
-        $vctrl [expr {[dict get $lag fast] * 1e6}] [expr {[dict get $lag slow] * 1e6}] [expr {[dict get $lag tau] * 1e9}] [expr {$gain * 1e6}]]
+    dict set fit lag [pump_lag $pump $vctrl [expr {[dict get $fit cvar] + [dict get $fit cslow]}]]
     dict set fit corner $corner
     dict set fit vdd [env SIGNOFF_VDD]
     dict set fit temp [env SIGNOFF_TEMP]

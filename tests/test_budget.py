@@ -28,6 +28,33 @@ found_fc, found_pm = budget.crossover(delayed)
 assert abs(found_fc / fc - 1) < 1e-6, found_fc
 assert abs(found_pm - (45.0 - math.degrees(wc * 4e-9))) < 1e-6, found_pm
 
+# A pump that delivers half its current at once and half through a 100 ns lag. The loop is
+# worked here from G = K (1 + s R1 C1) / (s^2 C1) times (1 + 1 / (1 + s tau)) / 2 on a fine grid.
+tau = 100e-9
+grid = np.logspace(5, 7, 200001)
+sg = 2j * np.pi * grid
+by_hand = icp * kvco / n * (1 + sg * second_order["r1"] * second_order["c1"]) / (sg ** 2 * second_order["c1"]) \
+    * (1 + 1 / (1 + sg * tau)) / 2
+k = np.argmin(abs(abs(by_hand) - 1))
+lagged = dict(second_order, lag=(0.5, 0.5, tau))
+found_fc, found_pm = budget.crossover(lagged)
+assert abs(found_fc / grid[k] - 1) < 1e-4, (found_fc, grid[k])
+assert abs(found_pm - (180 + math.degrees(np.angle(by_hand[k])))) < 0.01, found_pm
+assert found_pm < 40, found_pm
+
+# No lagged share leaves the loop as it was, in either order of the shares' sizes
+assert budget.crossover(dict(second_order, lag=(1.0, 0.0, tau)))[1] == budget.crossover(second_order)[1]
+assert budget.crossover(dict(second_order, lag=(0.8, 0.2, tau)))[1] > budget.crossover(dict(second_order, lag=(0.2, 0.8, tau)))[1]
+
+# A lag with no time constant, or with no current, must fail
+for bad in ((0.5, 0.5, 0.0), (0.0, 0.0, tau), (0.5, -0.1, tau)):
+    try:
+        budget.crossover(dict(second_order, lag=bad))
+    except ValueError:
+        pass
+    else:
+        raise AssertionError(f"lag {bad} was accepted")
+
 # Third-order impedance at one frequency, against the network worked by hand
 s = 2j * math.pi * 2e6
 r1, c1, c2, r3, c3 = 13e3, 40e-12, 1e-12, 2e3, 0.8e-12
