@@ -177,7 +177,7 @@ proc logic::deck {title shift tEnd events image} {
     lappend lines "* pump, filter and preset" \
         "adacpump \[up dn preset\] \[upa dna preseta\] dac" \
         "bcp 0 vcp i = $icp*(v(upa) - v(dna))" \
-        "r1 vcp n1 15.8k" "c1 n1 0 40p" "c2 vcp 0 0.2p" "r3 vcp vctrl 2k" \
+        "r1 vcp n1 13k" "c1 n1 0 60p" "c2 vcp 0 0.2p" "r3 vcp vctrl 2k" \
         "* C3 and the varactors" "c3 vctrl 0 0.8p" \
         "bpreset 0 vctrl i = v(preseta)*(0.85 - v(vctrl))/500" ""
 

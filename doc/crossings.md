@@ -146,17 +146,18 @@ effect is inside the offset row above. The tt column is the `pfd` bench at tt fr
 
 | element | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|
-| R1 (kΩ) | 17.34 | 14.40 | 17.62 | 14.18 |
-| C1 (pF) | 44.77 | 35.35 | 44.76 | 35.35 |
-| C2 (pF) | 0.236 | 0.182 | 0.236 | 0.182 |
+| R1 (kΩ) | 14.27 | 11.85 | 14.50 | 11.66 |
+| C1 (pF) | 66.99 | 53.06 | 66.98 | 53.06 |
+| C2 (pF) | 0.235 | 0.181 | 0.235 | 0.182 |
 | R3 (kΩ) | 2.20 | 1.82 | 2.23 | 1.79 |
 | C3 (pF) | 0.341 | 0.263 | 0.341 | 0.263 |
 
-These are from `tclsh scripts/crossings.tcl pump_lpf` with R1 at 15.8 kΩ and C2 at 0.2 pF.
+These are from `tclsh scripts/crossings.tcl pump_lpf` with R1 at 13 kΩ, C1 at 60 pF and C2 at
+0.2 pF.
 
 The filter follows its passive corner and little else. Because Icp tracks 1/R, Icp·R1 and
-with it the crossover hold, while the zero and poles move with R1·C1 from 0.50 µs (ss_rc_low)
-to 0.79 µs (ff_rc_high). The model's margin rows must cover that spread with either
+with it the crossover hold, while the zero and poles move with R1·C1 from 0.62 µs (ss_rc_low)
+to 0.97 µs (ff_rc_high). The model's margin rows must cover that spread with either
 transistor corner. The extraction check on a known network reads 0.34 % at every crossing.
 
 ## Preset
