@@ -32,7 +32,7 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - budget.py prints crossover and margin at 100, 150 and 200 MHz/V with R and C at +-20 % and
        0.3 or 0.7 pF of varactor: 1.21-2.47 MHz and at least 54.3 deg. At the measured tt
        figures (Kvco 97-152 MHz/V, 0.27-0.73 pF on vctrl, 250 uA near-lock pump gain) it gives
-       1.48-2.29 MHz and at least 58 deg. The bandwidth rows at every corner wait for the model.
+       1.48-2.29 MHz and at least 58 deg. The model bench gives the rows at every corner (A4, A7).
    * - R3
      - A chord Kvco over the whole vctrl window misstates the local slope on edge bands by up
        to 50 %, so the model's bandwidth misleads.
@@ -157,7 +157,8 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - A third varactor group with its gates at vbv, now 1.50 V, above the former upper group,
        which moves to 0.82 vbv.
      - model bench: Kvco 86-173 MHz/V and crossover 1.43-2.66 MHz over tt, ss and ff at -40
-       and 125 C (model fitted to schematic blocks).
+       and 125 C with the former filter and a static pump; 1.18-2.01 MHz with the pump's lag and
+       the filter of A7 (model fitted to schematic blocks).
    * - A5
      - The tuning range has little margin at the corners.
      - moderate
@@ -168,3 +169,13 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - serious
      - The swing bench prints the tail's saturation margin at its worst point.
      - swing bench: at least 0.295 V at ss 125 C, read while the AAC moves.
+   * - A7
+     - The model's crossover took the pump as its static gain, while the transistor loop follows
+       a pump that delivers part of each pulse's charge through a 30-80 ns lag. With the lag the
+       least margin is 46.5 deg at ss -40 C.
+     - serious
+     - The model bench measures the lag at vmid with the detector, pump and filter blocks and
+       carries it into every band's crossover and margin and into its model runs. The filter
+       moves to R1 13 kOhm and C1 60 pF, which lowers the crossover away from the lag.
+     - model bench at tt, ss and ff, -40 and 125 C: 1.18-2.01 MHz and at least 54.2 deg
+       (model fitted to schematic blocks, one run a point); agree bench at tt, ss and ff.

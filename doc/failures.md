@@ -401,6 +401,29 @@ visit code 16 at both window ends, so `swing` at ss 27 °C finds its extremes wi
 tolerance of a sample point (0.741-0.758 V), and a tt −40 °C run with two samples gives
 0.733-0.810 V (all schematic, one `signoff sim` run each).
 
+**Margin under 50° once the crossover carried the pump's lag.** The agree bench showed that the
+loop's step follows a pump that delivers part of its charge through a lag of 40-80 ns, and the
+model bench's crossover and margin had taken the pump as its static gain alone. The model bench
+now runs the same detector, pump and filter deck at vmid and carries the lag's shape, normalised
+to the static gain, into every band's open loop (model/budget.py, `--lag`). With R1 15.8 kOhm
+and C1 40 pF the least margin fell to 46.5° at ss −40 °C (band 5, 173 MHz/V, pump 141 µA at
+once and 101 µA through 82 ns), while ff 125 °C kept 55.9°. The loop equations with that lag
+gave R1 13 kOhm and C1 60 pF, which lower the crossover away from the lag and keep the zero at
+0.78 µs. The pump and C2 stay as they were. The same bench then gives these figures (model
+fitted to schematic blocks, one `signoff sim` run a point).
+
+| corner, temp | crossover (MHz) | margin (deg) | lag (ns) | cold lock (µs) |
+|---|---|---|---|---|
+| tt −40 °C | 1.30-2.01 | 57.3 | 50.6 | 21.7 |
+| tt 125 °C | 1.35-1.79 | 60.1 | 43.7 | 21.8 |
+| ss −40 °C | 1.51-1.99 | 54.2 | 71.2 | 22.6 |
+| ss 125 °C | 1.30-1.86 | 55.5 | 64.5 | 22.0 |
+| ff −40 °C | 1.27-1.96 | 60.8 | 37.7 | 21.3 |
+| ff 125 °C | 1.18-1.74 | 63.8 | 28.2 | 21.3 |
+
+The jitter estimate at ss 125 °C is 0.967 ps. The lag is measured at vmid only, and the jitter
+estimate's closed-loop transfers still take the pump without it.
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the

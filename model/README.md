@@ -44,6 +44,7 @@ so the sweep lags by about 10 mV. The slope is not affected, because every point
 | filter | R1, C1, C2, R3 and C3 of the filter block at the corner |
 | cvar, cslow, rslow | varactor load on vctrl: a capacitance, and a second one behind a resistor for the charge that follows a step over about 100 ns |
 | leak | mean current of the vctrl source before the step (A, negative when the varactors draw) |
+| lag | optional: the pump's charge as a share of its gain at once, a share through a first-order lag, and the lag's time constant (s) |
 | bands | every band that makes 4.0 GHz inside the window: code, lock vctrl, local Kvco (Hz/V) |
 
 ## Deck writer
@@ -85,17 +86,23 @@ put it among transistor blocks.
 
 ## Benches
 
-`characterise.tcl model` fits the table, prints the crossover and margin of every band that
-makes 4.0 GHz (through `budget.py`), runs a held band from a 1 ns phase error, and with the
-logic in the tree runs a cold start through the band search. `characterise.tcl agree` takes
-the band, vctrl and AAC state from the oscillator sweep of the whole-loop benches
-(`loop::sweep`), fits that band from a ±50 mV oscillator run, and the pump and filter at the
-corner. The whole transistor loop reads its restart latency in the same ngspice session as
-`bench/cycles.tcl`, runs in lock with the pump on for 47 ns, and then takes the step with fb
-1 ns late. It goes on in 16 ns chunks and stops once the error has stayed inside 10 % of the
-step for 32 ns, so the run is only as long as the loop's own settling (0.7 us at most). The
-model starts from the transistors' first error and vctrl, and the bench compares peak time,
-overshoot and settling into 10 % of the step. Both error sequences are written to the run
+`characterise.tcl model` fits the table, measures the pump's lag at vmid, prints the crossover
+and margin of every band that makes 4.0 GHz (through `budget.py`, with the lag), runs a held
+band from a 1 ns phase error, and with the logic in the tree runs a cold start through the
+band search. The lag comes from the detector, the pump and the filter block with the varactors
+as a capacitor, driven through 32 reference periods of 0, 1 ns, 0.5 ns and −0.2 ns of error
+(`pump_lag_deck`). Each period's charge is fitted as a share at once and a share through a
+first-order lag (`pump_lag_fit`). In the crossover the two shares are normalised, so the
+loop keeps the pump's static gain at DC. `characterise.tcl agree` takes the band, vctrl and AAC
+state from the oscillator sweep of the whole-loop benches (`loop::sweep`), fits that band from
+an oscillator run at three points 50 mV apart and one 0.25 V above the lock point, and fits
+the pump, its lag and the filter at the corner. The whole transistor loop reads its restart
+latency in the same ngspice session as `bench/cycles.tcl`, waits in lock with the pump on, and
+then takes the step with fb 1 ns late at 58 ns. It goes on in 16 ns chunks and stops once the
+error has stayed inside 10 % of the step for 32 ns, so the run is only as long as the loop's
+own settling (0.7 us at most). The model starts from the transistors' first error and C1
+voltage, and the bench compares peak time, overshoot and settling into 10 % of the step.
+Both error sequences are written to the run
 folder (`agree_transistor.txt`, `agree_model.txt`).
 
 The `lock` bench (`bench/lock.tcl`) is the settling run of the split lock form. It fits the
