@@ -340,12 +340,9 @@ proc characterise::lock_points {fit} {
     return $result
 }
 
-# Detector and pump with iref from the bias block, vcp held by the bench to read the charge
-# of each reference period. fb lags ref by 0, +250 and -250 ps in periods 0 to 2. Each vcp is a fresh run from its own
-# operating point, because the pump's matching loop takes about 100 ns to follow a step.
-proc characterise::pump_deck {volts} {
+# ref and fb pwl points for kit inverters (so inverted), one 8 ns period a lead of fb
+proc characterise::edge_pwl {leads} {
     set vdd [env SIGNOFF_VDD]
-    set leads {0 250e-12 -250e-12}
     set ref {}
     set fb {}
     set k 0
@@ -354,12 +351,19 @@ proc characterise::pump_deck {volts} {
         foreach {wave shift} [list ref 0 fb $lead] {
             set rise [expr {$t + $shift}]
             set fall [expr {$rise + 4e-9}]
-            lappend $wave [format %.5g [expr {$rise - 50e-12}]] $vdd [format %.5g [expr {$rise + 50e-12}]] 0 \
-                [format %.5g [expr {$fall - 50e-12}]] 0 [format %.5g [expr {$fall + 50e-12}]] $vdd
+            lappend $wave [format %.6g [expr {$rise - 50e-12}]] $vdd [format %.6g [expr {$rise + 50e-12}]] 0 \
+                [format %.6g [expr {$fall - 50e-12}]] 0 [format %.6g [expr {$fall + 50e-12}]] $vdd
         }
         incr k
     }
-    set lines [list "* pump: charge against phase error at [env SIGNOFF_CORNER]" \
+    return [list $ref $fb]
+}
+
+# supplies, bias block and the two clock drivers of the pump decks
+proc characterise::detector_head {title leads} {
+    set vdd [env SIGNOFF_VDD]
+    lassign [edge_pwl $leads] ref fb
+    return [list "* $title" \
         ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" \
         [spice::kit_cells {sky130_fd_sc_hd__inv_2}] "" \
         "vdd vdd 0 $vdd" "vbench vbench 0 $vdd" "" \
@@ -370,10 +374,18 @@ proc characterise::pump_deck {volts} {
         "vrefin refin 0 pwl(0 $vdd [join $ref { }])" \
         "vfbin fbin 0 pwl(0 $vdd [join $fb { }])" \
         "xiref refin 0 0 vbench vbench ref sky130_fd_sc_hd__inv_2" \
-        "xifb fbin 0 0 vbench vbench fb sky130_fd_sc_hd__inv_2" "" \
+        "xifb fbin 0 0 vbench vbench fb sky130_fd_sc_hd__inv_2" ""]
+}
+
+# Detector and pump with iref from the bias block, vcp held by the bench to read the charge
+# of each reference period. fb lags ref by 0, +250 and -250 ps in periods 0 to 2. Each vcp is a fresh run from its own
+# operating point, because the pump's matching loop takes about 100 ns to follow a step.
+proc characterise::pump_deck {volts} {
+    set lines [concat [detector_head "pump: charge against phase error at [env SIGNOFF_CORNER]" \
+        {0 250e-12 -250e-12}] [list \
         "xpfd vdd 0 ref fb en up upb dn dnb pfd" \
         "xcp vdd 0 up upb dn dnb iref en vcp cp" \
-        "vhold vcp 0 [lindex $volts 0]" "" ".control" "set num_threads=1"]
+        "vhold vcp 0 [lindex $volts 0]" "" ".control" "set num_threads=1"]]
     foreach vcp $volts {
         set key [string map {. p} $vcp]
         lappend lines "alter vhold dc = $vcp" "tran 10p 24n"
@@ -427,33 +439,9 @@ proc characterise::lag_errors {} {
 # Detector and pump driving the filter block, with the varactors as a capacitor on vctrl, so
 # vcp moves as it does in the loop. vsense carries the pump's output current.
 proc characterise::pump_lag_deck {errors vcp cload} {
-    set vdd [env SIGNOFF_VDD]
-    set ref {}
-    set fb {}
-    set k 0
-    foreach lead $errors {
-        set t [expr {2e-9 + $k * 8e-9}]
-        foreach {wave shift} [list ref 0 fb $lead] {
-            set rise [expr {$t + $shift}]
-            set fall [expr {$rise + 4e-9}]
-            lappend $wave [format %.6g [expr {$rise - 50e-12}]] $vdd [format %.6g [expr {$rise + 50e-12}]] 0 \
-                [format %.6g [expr {$fall - 50e-12}]] 0 [format %.6g [expr {$fall + 50e-12}]] $vdd
-        }
-        incr k
-    }
-    set tstop [expr {2e-9 + $k * 8e-9}]
-    set lines [list "* pump lag: detector, pump and filter at [env SIGNOFF_CORNER]" \
-        ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" \
-        [spice::kit_cells {sky130_fd_sc_hd__inv_2}] "" \
-        "vdd vdd 0 $vdd" "vbench vbench 0 $vdd" "" \
-        "* bias block, enabled through a kit inverter" \
-        "ven en_in 0 0" "xi_en en_in 0 0 vbench vbench en sky130_fd_sc_hd__inv_2" \
-        "xbias vdd 0 en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" "" \
-        "* reference and feedback, inverted sources through kit inverters" \
-        "vrefin refin 0 pwl(0 $vdd [join $ref { }])" \
-        "vfbin fbin 0 pwl(0 $vdd [join $fb { }])" \
-        "xiref refin 0 0 vbench vbench ref sky130_fd_sc_hd__inv_2" \
-        "xifb fbin 0 0 vbench vbench fb sky130_fd_sc_hd__inv_2" "" \
+    set tstop [expr {2e-9 + [llength $errors] * 8e-9}]
+    set lines [concat [detector_head "pump lag: detector, pump and filter at [env SIGNOFF_CORNER]" \
+        $errors] [list \
         "xpfd vdd 0 ref fb en up upb dn dnb pfd" \
         "xcp vdd 0 up upb dn dnb iref en vout cp" \
         "vsense vout vcp 0" \
@@ -461,7 +449,7 @@ proc characterise::pump_lag_deck {errors vcp cload} {
         "* varactors, fast and slow charge together" \
         "cload vctrl 0 $cload" "" \
         ".ic v(vcp)=$vcp v(vctrl)=$vcp v(xlpf.zr)=$vcp" \
-        ".option method=trap" ".tran 10p [format %.6g $tstop] 0 10p" ".control" "set num_threads=1" "run"]
+        ".option method=trap" ".tran 10p [format %.6g $tstop] 0 10p" ".control" "set num_threads=1" "run"]]
     for {set k 0} {$k < [llength $errors]} {incr k} {
         set t [expr {2e-9 + $k * 8e-9}]
         lappend lines "meas tran q$k integ i(vsense) from=[format %.6g [expr {$t - 1e-9}]] to=[format %.6g [expr {$t + 7e-9}]]" \
