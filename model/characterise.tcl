@@ -1097,6 +1097,7 @@ proc characterise::write_errors {file errors} {
 # Whole transistor loop and the model of its band on the same phase step from lock
 proc characterise::agree_bench {} {
     variable root
+    variable agree
     uplevel #0 [list source [file join $root bench loop.tcl]]
     set dir [env SIGNOFF_DIR]
     set started [clock milliseconds]
@@ -1116,10 +1117,11 @@ proc characterise::agree_bench {} {
 
     # The model starts from the transistors' first error, with its whole filter at the
     # transistors' C1 voltage, because vctrl itself still carries the start-up transient of
-    # the varactors' charge at that edge. It runs twice as long as the transistors.
+    # the varactors' charge at that edge. It runs twice as long as the transistors, and at
+    # least as long as the transistors may run, so a model that rings longer still settles.
     set mark [clock milliseconds]
     lassign [lindex $transistor 0] tFirst eFirst
-    set span [expr {2 * ([dict get $step tstop] - $tFirst)}]
+    set span [expr {max(2 * ([dict get $step tstop] - $tFirst), [dict get $agree limit])}]
     set opts [dict create title "agree: model at [env SIGNOFF_CORNER], band [dict get $state code]" \
         tstop $span maxstep 20e-12 osdi [compile_model] band 0 phase $eFirst vctrl [dict get $step zr] \
         save {v(dphase) v(trun)} \
