@@ -424,6 +424,17 @@ fitted to schematic blocks, one `signoff sim` run a point).
 The jitter estimate at ss 125 °C is 0.967 ps. The lag is measured at vmid only, and the jitter
 estimate's closed-loop transfers still take the pump without it.
 
+**Agree far apart once the filter damped the transistor loop.** With R1 13 kOhm and C1 60 pF
+the transistor loop at tt takes the 1 ns step with a peak at 152 ns, 4.4 % overshoot and
+settling into 10 % at 120 ns (agree bench, schematic), where the former filter gave 176 ns, 22.5
+% and 320 ns. The model of the same band, run again on the saved transistor step, gives 280 ns,
+12.4 % and 392 ns with the pump's lag, and 424 ns, 8.5 % and 144 ns without it. Either way the
+figures are more than 20 % apart. The bench also stopped at tt and ff, because the model, run
+twice as long as the quickly settling transistors, was still outside 10 % at its end. The model
+now runs at least as long as the transistor loop may (0.7 us). The lag fitted from errors of
+0.2-1 ns makes the model slower than the transistors with this filter, so the margin figures
+that carry it are on the safe side. The agreement row stays open.
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
