@@ -12,6 +12,7 @@ if {$corner eq "" || $table eq ""} {
 }
 if {[llength $codes] == 0} {set codes {0 4 8 12 16 20 24 28 31}}
 
+file mkdir [file dirname $table]
 set out [open $table w]
 puts $out "code vctrl f_ghz"
 foreach code $codes {
