@@ -38,6 +38,12 @@ in 0.4 us (still open for the relock budget).
 the bias block's 330 kOhm output filter could not supply. The filter now sits ahead of a
 follower with an 80 uA tail, and the tap is set 30 mV high for the follower's offset.
 
+**Swing under 0.68 V in one mismatch sample with three varactor groups.** The whole sign-off
+run after the varactor moved to three groups, with vbv at 1.50 V, gave 0.664 V in tt −40 °C
+mismatch sample 5, where every sample had stayed at 0.717 V or more with two groups. The least
+nominal swing fell from 0.717 to 0.703 V (ss −40 °C). The cause is not found yet, and the row
+is listed.
+
 ## Bias
 
 **Start-up stopped at half current.** At ff and −40 °C the Banba core balanced with the pnp
@@ -433,7 +439,9 @@ figures are more than 20 % apart. The bench also stopped at tt and ff, because t
 twice as long as the quickly settling transistors, was still outside 10 % at its end. The model
 now runs at least as long as the transistor loop may (0.7 us). The lag fitted from errors of
 0.2-1 ns makes the model slower than the transistors with this filter, so the margin figures
-that carry it are on the safe side. The agreement row stays open.
+that carry it are on the safe side. In the whole sign-off run the bench gives 226.7 % at tt and
+194.1 % at ff, and at ss the transistor loop had not settled into 10 % of the step by 694 ns, so
+that corner has no figure. The agreement row stays open.
 
 ## Loop on transistors
 
