@@ -163,7 +163,8 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - The tuning range has little margin at the corners.
      - moderate
      - None needed so far.
-     - tune bench: f_high 4.150 GHz at ss 125 C and f_low at most 3.83 GHz (ff 125 C).
+     - tune bench: f_high at least 4.136 GHz (ss -40 C) and f_low at most 3.827 GHz (ff -40 C),
+       with the three-group varactor (whole sign-off run).
    * - A6
      - The AAC must keep the core current-limited.
      - serious
