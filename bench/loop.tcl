@@ -278,9 +278,9 @@ proc loop::session_deck {opts state} {
 # Runs to opts' probe, reads the restart latency from the first fb edge and moves the ref
 # edges from shift_at on, up to tstop, so that fb comes late by the given time. With hold_at in
 # opts the edges from there to shift_at move by the latency alone, so the loop waits in lock
-# for the step. Points up to
-# the stop stay as they were, so ngspice's chain of source breakpoints carries on across the
-# change, and the moved edges must all lie ahead of the stop. Returns {latency now}.
+# for the step. Points up to the stop stay as they were, so ngspice's chain of source
+# breakpoints carries on across the change, and the moved edges must all lie ahead of the
+# stop. Returns {latency now}.
 proc loop::restart_shift {session opts late file} {
     set vdd [loop::env SIGNOFF_VDD]
     set probe [dict get $opts probe]
