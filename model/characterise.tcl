@@ -966,14 +966,20 @@ proc characterise::band_fit {code vctrl vaac} {
         cvar $cvar cslow $cslow rslow $rslow leak $leak kvco $kvco freqs $freqs]
 }
 
-# True once a step response has crossed zero, entered 10 % of its first error for good and
-# stayed there for margin seconds up to its last edge
+# True once a step response has crossed zero, passed the peak of its overshoot, entered 10 %
+# of its first error for good and stayed there for margin seconds up to its last edge. The
+# overshoot counts as passed once the last error has fallen a quarter below it, since a loop
+# that enters 10 % before its overshoot peaks would otherwise stop on the way to the peak.
 proc characterise::step_done {errors margin} {
     if {[catch {step_figures $errors} figures]} {
         return 0
     }
-    set first [lindex $errors 0 0]
-    set last [lindex $errors end 0]
+    lassign [lindex $errors 0] first e0
+    lassign [lindex $errors end] last eLast
+    set peak [expr {[dict get $figures overshoot] * abs($e0)}]
+    if {abs($eLast) > 0.75 * $peak} {
+        return 0
+    }
     return [expr {$last - $first - [dict get $figures settle] >= $margin}]
 }
 
@@ -988,7 +994,7 @@ proc characterise::step_done {errors margin} {
 # and with the step 3 ns after pump_en the first two pulses of the step moved nothing.
 namespace eval characterise {
     variable agree {
-        late 1e-9 probe 22e-9 chunk 16e-9 margin 32e-9 limit 0.7e-6
+        late 1e-9 probe 22e-9 chunk 16e-9 margin 32e-9 limit 1.0e-6
         tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 10.5e-9 hold_at 24e-9 shift_at 55e-9
     }
 }

@@ -104,6 +104,13 @@ test done-2 {a run that leaves 10 % again, never crosses zero or has no edges is
         [characterise::step_done {} 0]
 } -result {0 0 0}
 
+test done-3 {a run inside 10 % is not done before its overshoot has passed its peak} -body {
+    list [characterise::step_done [sequence {1000 400 80 -20 -60 -80 -85}] 0] \
+        [characterise::step_done [sequence {1000 400 80 -20 -60 -80 -85 -70}] 0] \
+        [characterise::step_done [sequence {1000 400 80 -20 -60 -80 -85 -70 -60}] 0] \
+        [characterise::step_done [sequence {-1000 -400 -80 20 60 80 85 70 60}] 0]
+} -result {0 0 1 1}
+
 # filter values from the AC response of a known network at 2 MHz
 proc filter_log {r1 c1 c2 r3 c3} {
     set w [expr {2 * acos(-1) * 2e6}]
