@@ -313,6 +313,9 @@ proc loop::restart_shift {session opts late file} {
     foreach {t v} $shifted {
         lappend inverted $t [expr {$vdd - $v}]
     }
+    if {[llength $inverted] > 990} {
+        error "loop: [llength $inverted] numbers for the moved reference, more than ngspice's alter takes; shorten the run"
+    }
     loop::session_do $session "alter @vrefsrc\[pwl\] = \[ [join $inverted { }] \]"
     return [list $latency $now]
 }

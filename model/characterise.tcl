@@ -989,12 +989,14 @@ proc characterise::step_done {errors margin} {
 # that fb comes 1 ns late. The run then goes on in chunks until the
 # error has stayed inside 10 % of the step for the margin, or fails at the limit.
 #
+# The limit keeps the moved reference under the thousand words that ngspice's alter takes.
+#
 # The pump is enabled at 10.5 ns, just after the restart edge, and so has 47 ns to wake
 # before the step. Its mirrors and matching loop take some 20 ns to deliver after pump_en,
 # and with the step 3 ns after pump_en the first two pulses of the step moved nothing.
 namespace eval characterise {
     variable agree {
-        late 1e-9 probe 22e-9 chunk 16e-9 margin 32e-9 limit 1.0e-6
+        late 1e-9 probe 22e-9 chunk 16e-9 margin 32e-9 limit 0.96e-6
         tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 10.5e-9 hold_at 24e-9 shift_at 55e-9
     }
 }
@@ -1035,9 +1037,12 @@ proc characterise::transistor_step {state} {
             lassign [measure::paired_errors [dict create time [dict get $data time] \
                 ref [dict get $data v(ref_clk)] fb [dict get $data v(xpll.fb)]] $level] refEdges values
             set errors {}
+            set held {}
             foreach t $refEdges e $values {
                 if {$t > [dict get $opts shift_at]} {
                     lappend errors [list $t $e]
+                } elseif {$t > [dict get $opts hold_at]} {
+                    lappend held [list $t $e]
                 }
             }
         }
@@ -1046,7 +1051,7 @@ proc characterise::transistor_step {state} {
     }
     set times [dict get $data time]
     set first [lindex $errors 0 0]
-    return [dict create errors $errors tstop $now \
+    return [dict create errors $errors held $held tstop $now \
         vctrl [measure::value_at $times [dict get $data v(xpll.vctrl)] $first] \
         zr [measure::value_at $times [dict get $data v(xpll.xlpf.zr)] $first]]
 }
@@ -1091,6 +1096,46 @@ proc characterise::agree_fit {state} {
     return $fit
 }
 
+# Oscillator frequency that the last two errors before the step give, from the feedback
+# period between them
+proc characterise::held_frequency {held} {
+    variable target
+    if {[llength $held] < 2} {
+        error "characterise: [llength $held] errors before the step, two are needed for its frequency"
+    }
+    lassign [lindex $held end-1] t1 e1
+    lassign [lindex $held end] t2 e2
+    set period [expr {$t2 - $t1}]
+    if {$period <= 0} {
+        error "characterise: the errors before the step are not in time order"
+    }
+    return [expr {$target * $period / ($period + $e2 - $e1)}]
+}
+
+# vctrl at which a band's fitted curve makes a frequency, by Newton's method inside vlo..vhi
+proc characterise::band_vctrl {fit freq} {
+    set goal [expr {1e18 / $freq ** 2 - [dict get $fit a0]}]
+    lassign [dict get $fit poly] p1 p2 p3 p4
+    set x 0.0
+    for {set i 0} {$i < 30} {incr i} {
+        set share [expr {$x * ($p1 + $x * ($p2 + $x * ($p3 + $x * $p4)))}]
+        set slope [expr {$p1 + $x * (2 * $p2 + $x * (3 * $p3 + $x * 4 * $p4))}]
+        if {$slope == 0} {
+            break
+        }
+        set step [expr {($share - $goal) / $slope}]
+        set x [expr {$x - $step}]
+        if {abs($step) < 1e-9} {
+            set v [expr {[dict get $fit vc] + $x}]
+            if {$v < [dict get $fit vlo] || $v > [dict get $fit vhi]} {
+                break
+            }
+            return $v
+        }
+    }
+    error [format "characterise: the band's curve does not reach %.4f GHz inside its fit" [expr {$freq / 1e9}]]
+}
+
 proc characterise::write_errors {file errors} {
     set f [open $file w]
     puts $f "time error"
@@ -1104,6 +1149,7 @@ proc characterise::write_errors {file errors} {
 proc characterise::agree_bench {} {
     variable root
     variable agree
+    variable target
     uplevel #0 [list source [file join $root bench loop.tcl]]
     set dir [env SIGNOFF_DIR]
     set started [clock milliseconds]
@@ -1121,15 +1167,19 @@ proc characterise::agree_bench {} {
     set transistor [dict get $step errors]
     write_errors [file join $dir agree_transistor.txt] $transistor
 
-    # The model starts from the transistors' first error, with its whole filter at the
-    # transistors' C1 voltage, because vctrl itself still carries the start-up transient of
-    # the varactors' charge at that edge. It runs twice as long as the transistors, and at
-    # least as long as the transistors may run, so a model that rings longer still settles.
+    # The model starts from the transistors' first error and from their frequency just before
+    # the step, with its whole filter at the vctrl where its curve gives that frequency. The
+    # transistor loop starts from the sweep's point, which can leave its oscillator a few MHz
+    # off 4.0 GHz when the step comes (5 MHz at ss), and the pull-in shows in the step's tail.
+    # The model runs twice as long as the transistors, and at least as long as the
+    # transistors may run, so a model that rings longer still settles.
     set mark [clock milliseconds]
     lassign [lindex $transistor 0] tFirst eFirst
+    set fStep [held_frequency [dict get $step held]]
+    set vStart [band_vctrl $fit $fStep]
     set span [expr {max(2 * ([dict get $step tstop] - $tFirst), [dict get $agree limit])}]
     set opts [dict create title "agree: model at [env SIGNOFF_CORNER], band [dict get $state code]" \
-        tstop $span maxstep 20e-12 osdi [compile_model] band 0 phase $eFirst vctrl [dict get $step zr] \
+        tstop $span maxstep 20e-12 osdi [compile_model] band 0 phase $eFirst vctrl $vStart \
         save {v(dphase) v(trun)} \
         after [list "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "wrdata model_step.txt v(dphase) v(trun)"]]
     simulate [model::deck $fit $opts] model_step
@@ -1141,6 +1191,8 @@ proc characterise::agree_bench {} {
     puts [format "step_vctrl_v = %.4f" [dict get $step vctrl]]
     puts [format "step_c1_v = %.4f" [dict get $step zr]]
     puts [format "step_first_ps = %.1f" [expr {$eFirst * 1e12}]]
+    puts [format "step_offset_mhz = %.2f" [expr {($fStep - $target) / 1e6}]]
+    puts [format "model_vctrl_v = %.4f" $vStart]
     set figures {}
     foreach name {transistor model} {
         set f [step_figures [set $name]]

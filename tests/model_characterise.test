@@ -111,6 +111,31 @@ test done-3 {a run inside 10 % is not done before its overshoot has passed its p
         [characterise::step_done [sequence {-1000 -400 -80 20 60 80 85 70 60}] 0]
 } -result {0 0 1 1}
 
+test held-1 {fb early by more each period means a fast oscillator, late a slow one} -body {
+    list [format %.4f [expr {[characterise::held_frequency {{0 0} {8e-9 -10e-12}}] / 1e9}]] \
+        [format %.4f [expr {[characterise::held_frequency {{-8e-9 5e-12} {0 0} {8e-9 10e-12}}] / 1e9}]]
+} -result {4.0050 3.9950}
+
+test held-2 {one error, or errors out of time order, give no frequency} -body {
+    list [catch {characterise::held_frequency {{0 0}}}] \
+        [catch {characterise::held_frequency {{8e-9 0} {0 1e-12}}}]
+} -result {1 1}
+
+test band-vctrl-1 {vctrl for a frequency on a linear and on a curved fit} -body {
+    set fit [dict create a0 0.0625 vc 0.85 vlo 0.55 vhi 1.15 poly {-0.004 0 0 0}]
+    set linear [characterise::band_vctrl $fit 4.01e9]
+    dict set fit poly {-0.004 0.002 0 0}
+    set curved [characterise::band_vctrl $fit 4.01e9]
+    set x [expr {$curved - 0.85}]
+    list [format %.4f $linear] [format %.6f [expr {0.0625 - 0.004 * $x + 0.002 * $x * $x - 1e18 / 4.01e9 ** 2}]] \
+        [expr {$curved > $linear}]
+} -result {0.9278 0.000000 1}
+
+test band-vctrl-2 {a frequency beyond the fit fails} -body {
+    set fit [dict create a0 0.0625 vc 0.85 vlo 0.55 vhi 1.15 poly {-0.004 0 0 0}]
+    catch {characterise::band_vctrl $fit 4.2e9}
+} -result 1
+
 # filter values from the AC response of a known network at 2 MHz
 proc filter_log {r1 c1 c2 r3 c3} {
     set w [expr {2 * acos(-1) * 2e6}]
