@@ -1172,14 +1172,17 @@ proc characterise::agree_bench {} {
     # transistor loop starts from the sweep's point, which can leave its oscillator a few MHz
     # off 4.0 GHz when the step comes (5 MHz at ss), and the pull-in shows in the step's tail.
     # The model runs twice as long as the transistors, and at least as long as the
-    # transistors may run, so a model that rings longer still settles.
+    # transistors may run, so a model that rings longer still settles. Its step is 5 ps,
+    # because the detector's bridge sees fb only at time points, and at 20 ps the tail stalled
+    # in steps of some 10 ps near the 10 % band (settling 696 against 584 ns at ss, where 2 ps
+    # also gave 584 ns).
     set mark [clock milliseconds]
     lassign [lindex $transistor 0] tFirst eFirst
     set fStep [held_frequency [dict get $step held]]
     set vStart [band_vctrl $fit $fStep]
     set span [expr {max(2 * ([dict get $step tstop] - $tFirst), [dict get $agree limit])}]
     set opts [dict create title "agree: model at [env SIGNOFF_CORNER], band [dict get $state code]" \
-        tstop $span maxstep 20e-12 osdi [compile_model] band 0 phase $eFirst vctrl $vStart \
+        tstop $span maxstep 5e-12 osdi [compile_model] band 0 phase $eFirst vctrl $vStart \
         save {v(dphase) v(trun)} \
         after [list "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "wrdata model_step.txt v(dphase) v(trun)"]]
     simulate [model::deck $fit $opts] model_step
