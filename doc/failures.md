@@ -443,6 +443,33 @@ that carry it are on the safe side. In the whole sign-off run the bench gives 22
 194.1 % at ff, and at ss the transistor loop had not settled into 10 % of the step by 694 ns, so
 that corner has no figure. The agreement row stays open.
 
+**Agree transistor run stopped before its overshoot.** The bench ended the transistor run once
+the error had stayed inside 10 % of the step for 32 ns. With the damped loop that came before
+the overshoot had peaked, so at tt the run stopped at 214 ns with the error at −43 ps and still
+growing, and printed 4.4 % overshoot and 120 ns settling. Run on, the same step peaks at −140 ps
+264 ns after the step and settles in 432 ns. The run now goes on until the error has also fallen a
+quarter below its overshoot, and its limit rose from 0.7 to 0.96 µs. The limit is set by
+ngspice's alter, which takes under a thousand words, and the moved reference of a 1.0 µs run
+has 1002 (alter: too many args).
+
+**Transistor oscillator off frequency when the step comes.** The sweep's vctrl left the ss
+oscillator 5.4 MHz fast at the step (the last two errors before it fell by 10.7 ps in a period),
+and the model's curve put the same C1 voltage 3.2 MHz fast, so the two loops pulled in from
+different frequencies during the step. Driven on its own with the loop's vctrl waveform, the ss
+oscillator ran 2.7 to 4.7 MHz faster than the band fit over the whole step, and part of its
+tuning followed vctrl through a lag of some 20-40 ns. The gates' 20 kOhm bias resistors with
+their coupling capacitors, and the divider behind groups a and b, give time constants of that
+order, but this was not run on its own. The model now starts at the vctrl where its curve gives the transistors' frequency
+before the step. On the saved ss step this moved the model from 248 ns, 21.1 % and 464 ns
+to 248 ns, 25.1 % and 696 ns, against the transistors' 232 ns and 25.0 %. Adding the
+oscillator's lag (20 % through 20 ns) to the model moved overshoot by 2 points only and is
+not in the model.
+
+**Model tail stalled at a 20 ps step.** The detector's bridge sees fb only at time points, so
+at a 20 ps step the model's tail moved in stairs of about 10 ps near the 10 % band and settled
+in 696 ns at ss, against 584 ns at 5 ps and at 2 ps. The model of the agree bench runs at 5 ps
+(6 s instead of 3 s).
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
