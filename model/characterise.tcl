@@ -986,8 +986,8 @@ proc characterise::step_done {errors margin} {
 # Step run on transistors. The run is released at 6 ns and the dividers restart on the ref
 # edge at 10 ns. At 22 ns the first fb edge gives the restart latency. The ref edges from 26
 # ns move by the latency alone, so the loop waits in lock, and those from 58 ns on move so
-# that fb comes 1 ns late. The run then goes on in chunks until the
-# error has stayed inside 10 % of the step for the margin, or fails at the limit.
+# that fb comes 1 ns late. The run then goes on in chunks until the overshoot has passed and
+# the error has stayed inside 10 % of the step for the margin, or fails at the limit.
 #
 # The limit keeps the moved reference under the thousand words that ngspice's alter takes.
 #

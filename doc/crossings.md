@@ -61,8 +61,9 @@ at every crossing, as they already do at tt.
 
 ## Bias
 
-The bias runs were repeated on the present block, which has the vref follower and a stronger
-vbv tap (both described below).
+The bias runs were repeated on the present block, with the vbv tap at 1.50 V and the vbv
+follower's lvt loads (`make crossings`, run `bias` at each crossing, December 2026 tree; the tt
+column is `signoff sim signoff/pll.toml bias --corner tt` of the same tree).
 
 | figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | tt |
 |---|---|---|---|---|---|
@@ -70,18 +71,19 @@ vbv tap (both described below).
 | Icp from the pump mirror (µA) | 185.0 | 215.5 | 176.4 | 224.1 | 200.5 |
 | Icp·R1 (V) | 2.533 | 2.518 | 2.538 | 2.530 | 2.544 |
 | vref (V) | 0.875 | 0.867 | 0.885 | 0.866 | 0.879 |
-| vbv (V) | 1.134 | 1.183 | 1.220 | 1.181 | 1.204 |
+| vbv (V) | 1.449 | 1.418 | 1.484 | 1.415 | 1.466 |
 | vmid (V) | 0.844 | 0.839 | 0.852 | 0.839 | 0.848 |
 | supply power (mW) | 0.70 | 0.82 | 0.82 | 0.83 | 0.84 |
-| Icp within 1 % after power-up (µs) | 1.98 | 2.05 | 0.99 | 1.99 | 2.19 |
-| vbv within 1 % after power-up (µs) | 2.56 | 2.43 | 2.87 | 2.41 | 2.79 |
-| Icp within 1 % after en (µs) | 0.39 | 1.27 | 0.22 | 0.60 | 0.69 |
-| vbv within 1 % after en (µs) | 1.71 | 1.63 | 1.78 | 1.34 | 1.37 |
+| Icp within 1 % after power-up (µs) | 1.94 | 2.10 | 1.00 | 1.90 | 2.21 |
+| vbv within 1 % after power-up (µs) | 3.00 | 2.42 | 3.19 | 2.34 | 3.03 |
+| Icp within 1 % after en (µs) | 0.77 | 1.18 | 1.10 | 1.38 | 0.65 |
+| vbv within 1 % after en (µs) | 1.99 | 1.50 | 1.72 | 1.62 | 1.79 |
 
 The block starts and holds every output at all four crossings. Icp·R1 stays within 1.1 % of
 tt while Icp itself moves by ±12 %, and the loop gain does not follow the res corner. vref
 stays 5-24 mV under its 0.89 V tap, which is the follower's offset under the AAC's divider. vbv
-is lowest at ss_cold, 70 mV under tt, and the varactors' C–V curve moves with it. The tt column
+spans 1.415-1.484 V, lowest at ss_rc_low (51 mV under tt), and the varactors' C–V curve moves
+with it. Before the lvt loads, vbv at ss_cold sat 70 mV under tt with its 1.23 V tap. The tt column
 is the `bias` bench at tt from `signoff/pll.toml`, for comparison. The bench ramps the supply
 over the first 1 µs, so the power-up rows include the ramp.
 
@@ -103,13 +105,14 @@ from 50 to 45 µm sides to make room for the eight new gates on vgo. The DC leve
 100 kHz went from 87.5 to 84.5 nV/√Hz and iref's stayed at 9.9 pA/√Hz (`bias_noise`, tt), and
 the block draws 0.11-0.13 mW more.
 
-vbv now settles within 1 % in 1.3-1.8 µs after en at the crossings and at tt, and in 0.90 µs
-at ff. The `bias` bench from `signoff/pll.toml` at the other temperature end of each corner
-(tt at −40 and 125 °C, ss at −40 °C, ff at 125 °C) gives 0.73-1.86 µs. At ss (125 °C with high
-passives) it takes 2.17 µs, so it is still just over the 2 µs
+With the 1.23 V tap, vbv settled within 1 % in 1.3-1.8 µs after en at the crossings and at tt,
+and in 0.90 µs at ff. With the 1.50 V tap it takes 1.50-1.99 µs at the crossings and 1.79 µs at
+tt (runs above). The `bias` bench from `signoff/pll.toml` at the other temperature end of each
+corner (tt at −40 and 125 °C, ss at −40 °C, ff at 125 °C) gives 1.42-1.99 µs, and ff at −40 °C
+1.13 µs. At ss (125 °C with high passives) it takes 2.23 µs, so it is still just over the 2 µs
 that the cold-lock budget gives the bias, and `vbv_settle` stays in signoff/pending with that
-figure. The price is a slower Icp after en at tt, 0.69 µs against 0.17 µs, and 2.19 µs against
-1.15 µs after power-up. The eight new gates load vgo, and their drains' fast swing at start-up
+figure. The price of the stronger tap was a slower Icp after en at tt, 0.69 µs against 0.17 µs,
+and 2.19 µs against 1.15 µs after power-up (1.23 V tap). The eight new gates load vgo, and their drains' fast swing at start-up
 is the likely coupling path. Icp stays within the 2 µs after en at every run.
 ## Charge pump
 
