@@ -9,7 +9,8 @@ The first pass found faults that have since been mended, and the affected runs w
 again on the mended circuits with `scripts/crossings.tcl`. vref now reaches the AAC through a
 follower in the bias block, vbv has a stronger tap, and the preset has an lvt nMOS and its own buffer. The `bias`,
 `pump_preset`, `preset_vmid` (a new bench), `osc_gm` and `osc` runs below are from the present
-circuits. The other blocks are as they were in the first pass.
+circuits, and the `bias`, `osc` and `osc_gm` runs were made again after vbv moved to 1.50 V and
+the varactor to three groups. The other blocks are as they were in the first pass.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -51,12 +52,12 @@ line. Bench names given to `scripts/crossings.tcl` run only those benches.
 | preset fed from the bias block | works | works | works | works |
 | tspc_div2 | works | works | works | works |
 | clock path | works | works | works | works |
-| oscillator and AAC | works, swing 0.73 V | works, swing 0.86 V | works, swing 0.76 V | works, swing 0.85 V |
+| oscillator and AAC | works, swing 0.73 V | works, swing 0.85 V | works, swing 0.76 V | works, swing 0.85 V |
 
-Every oscillator swing is inside the specification's 0.68-0.92 V, with 48 mV left at ss_cold.
+Every oscillator swing is inside the specification's 0.68-0.92 V, with 50 mV left at ss_cold.
 
 Besides the detector's offset at ss_cold, one item stays open. vbv now settles within 2 µs after
-en at every crossing, but takes 2.17 µs at the ss corner (see the bias section). The detector's UP and DN paths differ by more than their 3 ps design target
+en at every crossing, but takes 2.23 µs at the ss corner (see the bias section). The detector's UP and DN paths differ by more than their 3 ps design target
 at every crossing, as they already do at tt.
 
 ## Bias
@@ -284,57 +285,58 @@ real tank from 3.48 to 4.51 GHz.
 
 ## Oscillator and amplitude control
 
-The `osc` bench runs as merged from the oscillator work, with every bias from the bias block and
-the top's wire loads on the tank. Each run settles for 500 ns at vctrl 0.85 V and then steps
-vctrl by ±50 mV for the local gain. These runs were made after vref got its follower, and every
-figure below replaces the first pass.
+The `osc` bench runs with every bias from the bias block and the top's wire loads on the tank.
+Each run settles for 500 ns at vctrl 0.85 V and then steps vctrl by ±50 mV for the local gain.
+The runs below are from the present oscillator, with the three-group varactor and vbv at 1.50 V
+(`make crossings`, December 2026 tree, 139-164 s a run).
 
 | figure | code | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
-| frequency (GHz) | 0 | 4.081 | 4.495 | 4.084 | 4.494 |
-| | 31 | 3.492 | 3.904 | 3.485 | 3.912 |
-| settled swing, peak differential (V) | 0 | 0.730 | 0.858 | 0.758 | 0.853 |
-| | 31 | 0.728 | 0.857 | 0.763 | 0.853 |
-| local Kvco (MHz/V) | 0 | 182 | 161 | 170 | 175 |
-| | 31 | 113 | 113 | 105 | 121 |
-| AAC integrator vint (V) | 0 | 0.28 | 0.55 | 0.52 | 0.50 |
-| | 31 | 0.18 | 0.42 | 0.43 | 0.37 |
-| core and AAC power (mW) | 0 | 6.4 | 7.4 | 7.7 | 6.6 |
-| | 31 | 9.7 | 11.0 | 11.2 | 9.8 |
+| frequency (GHz) | 0 | 4.054 | 4.467 | 4.066 | 4.466 |
+| | 31 | 3.475 | 3.886 | 3.473 | 3.893 |
+| settled swing, peak differential (V) | 0 | 0.732 | 0.851 | 0.758 | 0.846 |
+| | 31 | 0.730 | 0.854 | 0.764 | 0.850 |
+| local Kvco at 0.85 V (MHz/V) | 0 | 134 | 167 | 132 | 173 |
+| | 31 | 83 | 114 | 82 | 117 |
+| AAC integrator vint (V) | 0 | 0.28 | 0.55 | 0.53 | 0.50 |
+| | 31 | 0.17 | 0.42 | 0.44 | 0.37 |
+| core and AAC power (mW) | 0 | 6.4 | 7.4 | 7.6 | 6.6 |
+| | 31 | 9.7 | 11.1 | 11.2 | 9.8 |
 | vref at the AAC (V) | both | 0.875 | 0.867 | 0.885 | 0.866 |
-| vbv at the varactors (V) | both | 1.118 | 1.164 | 1.210 | 1.161 |
+| vbv at the varactors (V) | both | 1.438 | 1.403 | 1.475 | 1.400 |
 
 The oscillator starts from its kick at every crossing and code, and the first ÷2 toggles at
-half the tank frequency each time. The runs were made twice, before and after the vbv tap
-change in the bias block, and agree to 0.1 mV of swing and 0.4 MHz/V of Kvco. The wall time
-was 124-161 s a run.
+half the tank frequency each time. With the two-group varactor and vbv at 1.23 V the same runs
+gave 4.081-4.495 GHz at code 0 and 3.485-3.912 GHz at code 31, swings of 0.728-0.858 V, and a
+Kvco at 0.85 V of 161-182 MHz/V at code 0 and 105-121 MHz/V at code 31. Only the tuning moved
+much: the third group flattens the C-V curve, so the slope at 0.85 V is lower at the crossings
+that run cold, where vctrl for 4.0 GHz sits higher in the window.
 
 Every settled swing is inside the specification's 0.8 V ±15 % (0.68-0.92 V). The lowest is
-0.728 V at ss_cold and code 31, 48 mV above the floor, and the highest 0.858 V at ff_hot_low,
-62 mV under the ceiling. vref at the AAC now reads 0.87-0.89 V against the 0.66-0.68 V of the
-first pass, and the swing rose by 0.15-0.16 V at every crossing. The swing still falls by
-0.10-0.12 V from 125 to −40 °C (ss_rc_low to ss_cold, ff_hot_low to ff_rc_high). That uses about
-half of the ±15 % band, so mismatch must fit in what is left, mostly at the cold end. The power rose by 1.2-1.9 mW with
-the larger swing.
+0.730 V at ss_cold and code 31, 50 mV above the floor, and the highest 0.854 V at ff_hot_low,
+66 mV under the ceiling. The swing falls by 0.09-0.12 V from 125 to −40 °C (ss_rc_low to
+ss_cold, ff_hot_low to ff_rc_high). That uses about half of the ±15 % band, so mismatch must
+fit in what is left, mostly at the cold end.
 
-The integrator sits between 0.18 and 0.55 V after 500 ns. Its lowest value, at ss_cold and
-code 31, leaves the tail the least current in reserve. The oscillator supply carries 5.6 mA
+The integrator sits between 0.17 and 0.55 V after 500 ns. Its lowest value, at ss_cold and
+code 31, leaves the tail the least current in reserve. The oscillator supply carries 5.7 mA
 there, while `osc_gm` gives 8.8 mA of tail with the tail gate at ground.
 
 | `osc_gm`, core at its largest tail | code | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
 | gm of the pair (mS) | both | 25.3 | 22.1 | 31.9 | 22.2 |
 | tail current (mA) | both | 8.8 | 14.5 | 16.5 | 11.7 |
-| Rp of the loaded tank (Ω) | 0 | 302 | 394 | 302 | 386 |
-| | 31 | 209 | 263 | 218 | 258 |
-| gm·Rp | 0 | 7.6 | 8.7 | 9.6 | 8.6 |
-| | 31 | 5.3 | 5.8 | 7.0 | 5.7 |
+| Rp of the loaded tank (Ω) | 0 | 304 | 386 | 307 | 379 |
+| | 31 | 210 | 260 | 219 | 255 |
+| gm·Rp | 0 | 7.7 | 8.5 | 9.8 | 8.4 |
+| | 31 | 5.3 | 5.7 | 7.0 | 5.7 |
 
-Start-up keeps a gm·Rp of at least 5.3 against the design rule of 4. The `osc_gm` figures are the
-same as in the first pass, since that bench does not use vref.
+Start-up keeps a gm·Rp of at least 5.3 against the design rule of 4 (`osc_gm`, rerun with the
+three-group varactor).
 
-The frequency at vctrl 0.85 V spans 3.49-4.08 GHz with high capacitance and 3.90-4.50 GHz with
+The frequency at vctrl 0.85 V spans 3.47-4.07 GHz with high capacitance and 3.89-4.47 GHz with
 low. With high capacitance code 0 reaches 4.1 GHz only above vctrl 0.85 V, and the tune bench
-must show that it does inside the window. The local Kvco ranges from 105 MHz/V (ff_rc_high,
-code 31) to 182 MHz/V (ss_cold, code 0), inside the 100-200 MHz/V of the design, though these
-codes at 0.85 V are not all lock points.
+shows that it does inside the window (f_high at least 4.136 GHz over the sign-off corners). The
+local Kvco at 0.85 V ranges from 82 MHz/V (ff_rc_high, code 31) to 173 MHz/V (ss_rc_low, code
+0). Code 31 at 0.85 V is not a lock point at any of these crossings, since it makes 3.47-3.89
+GHz there.
