@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding
-below stands with the failing case they worked, its severity, the fix now in the design, and
-the test or run that covers it. A later reading of the plan added C1 to C3.
+Each finding of the plan's design review stands below with its failing case, its severity,
+the fix now in the design, and the test or run that covers it. A later reading of the plan
+added C1 to C3, and the A rows come from the design work itself.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +180,15 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
        moves to R1 13 kOhm and C1 60 pF, which lowers the crossover away from the lag.
      - model bench at tt, ss and ff, -40 and 125 C: 1.18-2.01 MHz and at least 54.2 deg
        (model fitted to schematic blocks, one run a point); agree bench at tt, ss and ff.
+   * - A8
+     - The agree bench compared a model with a transistor loop that was not in the same state.
+       The transistor run stopped once the error had entered 10 % of the step, before its
+       overshoot had peaked, and its oscillator was up to 5.4 MHz off 4.0 GHz at the step
+       (ss), where the model started on frequency. Model and transistors looked 194-227 % apart.
+     - serious
+     - The transistor run goes on until its overshoot has passed, up to 0.96 us. The model
+       starts at the frequency that the last two errors before the step give, and runs at a 5 ps
+       step so that its detector sees fb to within 5 ps.
+     - agree bench at tt, ss and ff (schematic against the model fitted to it): 3.7 %, 13.3 %
+       and 11.4 % from one transistor run a corner with the model rerun at 5 ps
+       (doc/failures.md, Loop model); the CI figures are in README.md.

@@ -470,6 +470,18 @@ at a 20 ps step the model's tail moved in stairs of about 10 ps near the 10 % ba
 in 696 ns at ss, against 584 ns at 5 ps and at 2 ps. The model of the agree bench runs at 5 ps
 (6 s instead of 3 s).
 
+With these three changes one `signoff sim` run of the agree bench a corner gave the transistor
+figures below, and the model, rerun at 5 ps on each saved transistor step, the model figures.
+
+| corner | transistors: peak, overshoot, settling | model | worst | transistor run |
+|---|---|---|---|---|
+| tt | 264 ns, 14.1 %, 432 ns | 272 ns, 14.5 %, 448 ns | 3.7 % | 534 ns in 784 s |
+| ss | 232 ns, 25.0 %, 664 ns | 248 ns, 24.4 %, 576 ns | 13.3 % | 758 ns in 1061 s |
+| ff | 320 ns, 16.3 %, 552 ns | 304 ns, 14.4 %, 520 ns | 11.4 % | 662 ns in 1056 s |
+
+The settling times fall on the slow tail of the loop's zero (R1·C1 = 780 ns), which crosses the
+10 % band at 1-3 ps a period, so a tail 5 ps apart moves the settling time by 20-40 ns.
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
