@@ -480,7 +480,8 @@ figures below, and the model, rerun at 5 ps on each saved transistor step, the m
 | ff | 320 ns, 16.3 %, 552 ns | 304 ns, 14.4 %, 520 ns | 11.4 % | 662 ns in 1056 s |
 
 The settling times fall on the slow tail of the loop's zero (R1·C1 = 780 ns), which crosses the
-10 % band at 1-3 ps a period, so a tail 5 ps apart moves the settling time by 20-40 ns.
+10 % band at 0.7 ps a period at ss and 2.6 ps at ff (transistor runs above), so a tail 5 ps
+apart moves the settling time by 15-60 ns.
 
 ## Loop on transistors
 
