@@ -40,9 +40,8 @@ xm_ben nb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xm_t1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xm_t2 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xr_deg s1 s2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
-* Pair and mirror are large for offset, at the W/L of the first 4/0.5 and 4/1 sizes. A mV at
-* the integrator's input moves the settled swing by about 3.5 mV, because the detector gives
-* only 0.28 V of error a volt of swing.
+* 16/2 pair and 16/4 mirror for offset, at W/L 8 and 4. A mV at the input moves the settled
+* swing by about 3.5 mV, since the detector gives only 0.28-0.30 V of error a volt of swing.
 xm_i1 d1 vdet s1 s1 sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xm_i2 out vrep s2 s2 sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xm_l1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=33.16 ps=33.16

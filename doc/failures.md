@@ -39,10 +39,43 @@ the bias block's 330 kOhm output filter could not supply. The filter now sits ah
 follower with an 80 uA tail, and the tap is set 30 mV high for the follower's offset.
 
 **Swing under 0.68 V in one mismatch sample with three varactor groups.** The whole sign-off
-run after the varactor moved to three groups, with vbv at 1.50 V, gave 0.664 V in tt −40 °C
-mismatch sample 5, where every sample had stayed at 0.717 V or more with two groups. The least
-nominal swing fell from 0.717 to 0.703 V (ss −40 °C). The cause is not found yet, and the row
-is listed.
+run gave 0.664 V at tt −40 °C in mismatch sample 5, and `swing` at that corner with 10 samples
+gave the same 0.664 V, at code 0 and vctrl 1.35 V. Most of the spread comes from the AAC.
+Mismatch is drawn device by device in netlist order, so the added varactor devices gave the AAC
+a new draw in every sample. With the two-group varactor and vbv back at 1.23 V, the same run
+gave sample 5 0.745 V and no sample under 0.720 V. The new draw put sample 5's integrator null
+at −24.5 mV against −9.4 mV nominal. The detector gives only 0.28-0.30 V of error a volt of
+swing, so every mV at the integrator's input moves the settled swing by about 3.5 mV. DC runs of
+the integrator alone (40 seeds at tt −40 °C) give its 4/0.5 pMOS pair and 4/1 mirror a null
+sigma of 6.1 mV, about 21 mV of swing, and the bench's own nulls over its 10 samples had a sigma
+of 6.6 mV. All figures here are from the schematic.
+
+The three groups also lower the nominal swing at the top of the window, which left less room for
+that draw. At tt −40 °C, code 0 and 1.35 V the settled swing is 0.730 V against 0.748 V with two
+groups. The detector holds the positive peaks of tp and tn at 0.432 V in both cases, but with
+three groups the negative peaks are 25 mV shallower, and the tank's common mode swings 67 mV
+peak to peak at twice the frequency against 43 mV (nominal runs of the sample deck with tp and
+tn saved).
+
+We kept the detector as it is and enlarged the integrator pair to 16/2 and its mirror to 16/4,
+at the same W/L, which adds no current. The DC runs then give a null sigma of 1.55 mV. The
+nominal null also moves from −7.7 to −2.2 mV, because the longer mirror is less sensitive to
+the 0.3-0.4 V between its two drains, and this raises every settled swing by 10-35 mV. The fix
+was kept. `swing` gives:
+
+| run | before | after |
+|---|---|---|
+| tt −40 °C, 10 samples | 0.664-0.810 V, sample 5 at 0.664 V | 0.727-0.815 V, sample 5 at 0.729 V |
+| tt 125 °C, 10 samples | 0.736-0.879 V | 0.757-0.881 V |
+| tt −40 °C, tt 27 °C | 0.730-0.757 V at −40 °C | 0.755-0.783 V, 0.795-0.812 V |
+| ss −40 °C, 27 °C, 125 °C | 0.703-0.723 V at −40 °C, 0.768-0.810 V at 125 °C | 0.734-0.760 V, 0.773-0.791 V, 0.803-0.843 V |
+| ff −40 °C, 27 °C, 125 °C | 0.846-0.873 V at 125 °C | 0.774-0.809 V, 0.817-0.840 V, 0.856-0.885 V |
+
+The ff figure under "before" is from the whole sign-off run, the others from `swing` runs with
+the former integrator. The integrator null's sigma over the samples fell from 6.6 to 1.6 mV at
+−40 °C and from 6.4 to 1.5 mV at 125 °C. The higher swing takes a little margin from the tail,
+which reads 0.238 V at ss −40 °C and 0.289 V at ss 125 °C (0.248 and 0.303 V before). `tune` at ss −40 °C gives f_high 4.137 GHz and 82.7 % overlap, against 4.136 GHz and
+at least 82.8 % in the whole sign-off run.
 
 ## Bias
 
@@ -584,3 +617,13 @@ operating point and the detector reset is held over the first ref edge.
 from 483 to 893 devices, and a 1.5 us lock run at tt passed its 90-minute time-out on one core.
 The lock bench now runs 1.0 us, 0.3 us past the slowest settling seen, and the split form of
 the lock row is the way out (listed in signoff/pending).
+
+**Bias core pushed off its point by trapezoidal ringing.** In `swing` at tt 125 °C, mismatch
+sample 3 reads 0.757 V against 0.831 V nominal (0.736 V with the former AAC integrator), because
+vref falls from 0.889 to about 0.82 V during the run. From about 110 ns the bias block's enb and
+its start-up node st alternate at every time step, by up to 0.25 V on enb. The core amplifier
+then loses balance (x and y end up 19 mV apart) and the core current falls by 6 %, which
+accounts for about 50 mV of the sample's low swing. The same deck holds vref at 0.889 V with
+gear, the bias block alone holds it with trap, and Sparse in place of KLU rings as well, so the
+integration method causes it and not the circuit (schematic, first 300 ns of the sample's deck).
+It is not fixed yet. The row holds, and the other samples were not checked for it.
