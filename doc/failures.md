@@ -74,8 +74,11 @@ was kept. `swing` gives:
 The ff figure under "before" is from the whole sign-off run, the others from `swing` runs with
 the former integrator. The integrator null's sigma over the samples fell from 6.6 to 1.6 mV at
 −40 °C and from 6.4 to 1.5 mV at 125 °C. The higher swing takes a little margin from the tail,
-which reads 0.238 V at ss −40 °C and 0.289 V at ss 125 °C (0.248 and 0.303 V before). `tune` at ss −40 °C gives f_high 4.137 GHz and 82.7 % overlap, against 4.136 GHz and
-at least 82.8 % in the whole sign-off run.
+which reads 0.238 V at ss −40 °C and 0.289 V at ss 125 °C (0.248 and 0.303 V before). `tune` gives f_high 4.137 GHz at ss −40 °C and 4.140 GHz at ss 125 °C, f_low
+3.828 GHz at ff −40 °C and at least 82.7 % overlap, against 4.136, 4.140 and 3.827 GHz and at
+least 82.8 % in the whole sign-off run. The larger pair loads vdet and vrep with more gate, but
+`osc_aac` at ss −40 °C reads the same loop as before (72.8° against 72.5°, settling in 357
+against 385 ns), and 0.687 V of swing after wake-up against 0.650 V.
 
 ## Bias
 
