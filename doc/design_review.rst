@@ -169,7 +169,8 @@ the test or run that covers it. A later reading of the plan added C1 to C3.
      - The AAC must keep the core current-limited.
      - serious
      - The swing bench prints the tail's saturation margin at its worst point.
-     - swing bench: 0.238 V at ss -40 C and 0.289 V at ss 125 C, read while the AAC moves.
+     - swing bench (schematic): 0.238 V at ss -40 C and 0.289 V at ss 125 C, read while the AAC
+       moves.
    * - A7
      - The model's crossover took the pump as its static gain, while the transistor loop follows
        a pump that delivers part of each pulse's charge through a 30-80 ns lag. With the lag the
