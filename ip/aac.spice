@@ -30,13 +30,13 @@ xc_rep vrep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xr_top vref vgd vss sky130_fd_pr__res_high_po_0p35 l=55.6
 xr_bot vgd vss vss sky130_fd_pr__res_high_po_0p35 l=143.1
 
-* bias, about 20 uA, off with en
+* bias, off with en (8 uA at tt -40 C)
 xm_pb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xr_b pb nb vss sky130_fd_pr__res_high_po_0p35 l=49
 xm_ben nb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
 * integrator
-* split 40 uA tails joined by 1.2 kOhm; gm near 0.2 mS gives a crossover near 2 MHz
+* split tails, twice the bias (9-22 uA over the corners), joined by 1.2 kOhm of degeneration
 xm_t1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xm_t2 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xr_deg s1 s2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
