@@ -52,9 +52,10 @@ line. Bench names given to `scripts/crossings.tcl` run only those benches.
 | preset fed from the bias block | works | works | works | works |
 | tspc_div2 | works | works | works | works |
 | clock path | works | works | works | works |
-| oscillator and AAC | works, swing 0.73 V | works, swing 0.85 V | works, swing 0.76 V | works, swing 0.85 V |
+| oscillator and AAC | works, swing 0.75 V | works, swing 0.86 V | works, swing 0.77 V | works, swing 0.86 V |
 
-Every oscillator swing is inside the specification's 0.68-0.92 V, with 50 mV left at ss_cold.
+Every oscillator swing is inside the specification's 0.68-0.92 V, with 44 mV left at ff_hot_low
+and 74 mV at ss_cold.
 
 Besides the detector's offset at ss_cold, one item stays open. vbv now settles within 2 µs after
 en at every crossing, but takes 2.23 µs at the ss corner (see the bias section). The detector's UP and DN paths differ by more than their 3 ps design target
@@ -287,23 +288,24 @@ real tank from 3.48 to 4.51 GHz.
 
 The `osc` bench runs with every bias from the bias block and the top's wire loads on the tank.
 Each run settles for 500 ns at vctrl 0.85 V and then steps vctrl by ±50 mV for the local gain.
-The runs below are from the present oscillator, with the three-group varactor and vbv at 1.50 V
-(`make crossings`, December 2026 tree, 139-164 s a run).
+The runs below are from the present oscillator, with the three-group varactor, vbv at 1.50 V
+and the AAC integrator's 16/2 pair (`signoff sim bench/crossings.toml osc` at each crossing and
+code, December 2026 tree, 2.5-3 minutes a run).
 
 | figure | code | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
-| frequency (GHz) | 0 | 4.054 | 4.467 | 4.066 | 4.466 |
-| | 31 | 3.475 | 3.886 | 3.473 | 3.893 |
-| settled swing, peak differential (V) | 0 | 0.732 | 0.851 | 0.758 | 0.846 |
-| | 31 | 0.730 | 0.854 | 0.764 | 0.850 |
-| local Kvco at 0.85 V (MHz/V) | 0 | 134 | 167 | 132 | 173 |
-| | 31 | 83 | 114 | 82 | 117 |
-| AAC integrator vint (V) | 0 | 0.28 | 0.55 | 0.53 | 0.50 |
-| | 31 | 0.17 | 0.42 | 0.44 | 0.37 |
-| core and AAC power (mW) | 0 | 6.4 | 7.4 | 7.6 | 6.6 |
-| | 31 | 9.7 | 11.1 | 11.2 | 9.8 |
+| frequency (GHz) | 0 | 4.055 | 4.467 | 4.066 | 4.465 |
+| | 31 | 3.476 | 3.885 | 3.474 | 3.893 |
+| settled swing, peak differential (V) | 0 | 0.754 | 0.862 | 0.769 | 0.861 |
+| | 31 | 0.760 | 0.876 | 0.780 | 0.875 |
+| local Kvco at 0.85 V (MHz/V) | 0 | 135 | 166 | 133 | 171 |
+| | 31 | 85 | 113 | 82 | 116 |
+| AAC integrator vint (V) | 0 | 0.27 | 0.55 | 0.52 | 0.49 |
+| | 31 | 0.16 | 0.42 | 0.43 | 0.36 |
+| core and AAC power (mW) | 0 | 6.6 | 7.5 | 7.7 | 6.7 |
+| | 31 | 10.1 | 11.3 | 11.4 | 10.1 |
 | vref at the AAC (V) | both | 0.875 | 0.867 | 0.885 | 0.866 |
-| vbv at the varactors (V) | both | 1.438 | 1.403 | 1.475 | 1.400 |
+| vbv at the varactors (V) | both | 1.438 | 1.403 | 1.474 | 1.400 |
 
 The oscillator starts from its kick at every crossing and code, and the first ÷2 toggles at
 half the tank frequency each time. With the two-group varactor and vbv at 1.23 V the same runs
@@ -313,13 +315,15 @@ much: the third group flattens the C-V curve, so the slope at 0.85 V is lower at
 that run cold, where vctrl for 4.0 GHz sits higher in the window.
 
 Every settled swing is inside the specification's 0.8 V ±15 % (0.68-0.92 V). The lowest is
-0.730 V at ss_cold and code 31, 50 mV above the floor, and the highest 0.854 V at ff_hot_low,
-66 mV under the ceiling. The swing falls by 0.09-0.12 V from 125 to −40 °C (ss_rc_low to
+0.754 V at ss_cold and code 0, 74 mV above the floor, and the highest 0.876 V at ff_hot_low and
+code 31, 44 mV under the ceiling. The larger integrator pair raised the swing by 11-30 mV
+against the same runs with the former 4/0.5 pair. The swing falls by 0.09-0.11 V from 125 to
+−40 °C (ss_rc_low to
 ss_cold, ff_hot_low to ff_rc_high). That uses about half of the ±15 % band, so mismatch must
 fit in what is left, mostly at the cold end.
 
-The integrator sits between 0.17 and 0.55 V after 500 ns. Its lowest value, at ss_cold and
-code 31, leaves the tail the least current in reserve. The oscillator supply carries 5.7 mA
+The integrator sits between 0.16 and 0.55 V after 500 ns. Its lowest value, at ss_cold and
+code 31, leaves the tail the least current in reserve. The oscillator supply carries 5.9 mA
 there, while `osc_gm` gives 8.8 mA of tail with the tail gate at ground.
 
 | `osc_gm`, core at its largest tail | code | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
@@ -337,6 +341,6 @@ three-group varactor).
 The frequency at vctrl 0.85 V spans 3.47-4.07 GHz with high capacitance and 3.89-4.47 GHz with
 low. With high capacitance code 0 reaches 4.1 GHz only above vctrl 0.85 V, and the tune bench
 shows that it does inside the window (f_high at least 4.136 GHz over the sign-off corners). The
-local Kvco at 0.85 V ranges from 82 MHz/V (ff_rc_high, code 31) to 173 MHz/V (ss_rc_low, code
+local Kvco at 0.85 V ranges from 82 MHz/V (ff_rc_high, code 31) to 171 MHz/V (ss_rc_low, code
 0). Code 31 at 0.85 V is not a lock point at any of these crossings, since it makes 3.47-3.89
 GHz there.
