@@ -3,7 +3,7 @@ PYTHON := /usr/bin/python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock lock-full test unit signoff plots crossings step-bound agree clean logic logic_unit
+.PHONY: all lock lock-full test unit signoff plots crossings step-bound agree agree-edges clean logic logic_unit
 
 all: lock
 
@@ -49,6 +49,13 @@ plots:
 # model against the whole transistor loop on a phase step (also part of `make signoff`)
 agree:
 	for corner in tt ss ff; do signoff sim signoff/pll.toml agree --corner $$corner || exit 1; done
+
+# agree on the bands locking nearest each end of the vctrl window, outside CI for its cost
+# (17-30 core-minutes a run); every run goes ahead when one fails
+agree-edges:
+	@status=0; for edge in low high; do for corner in tt ss ff; do \
+	  signoff sim bench/long.toml agree_$$edge --corner $$corner || status=1; \
+	done; done; exit $$status
 
 # each block's shortest bench at the crossings of the ranges, outside CI (build/crossings)
 crossings:

@@ -18,6 +18,12 @@ namespace eval loop {
         dwell {4.5e-9 6.5e-9 8.5e-9 20e-9 30e-9}
         code_settle 32.5e-9 vctrl_settle 7.5e-9 slope_step 0.1 final_settle 40e-9 stop 1.5e-6
     }
+
+    # Lock points allowed for the agree bench's edge bands. On the 1 ns step the pump's
+    # proportional kick (about 218 uA x 13 kOhm x 1/8) lifts vctrl some 0.3 V above its lock
+    # point, and the cycle mean dips about 10 mV below it on the way back (agree at tt, middle
+    # band), so the whole step stays inside the window that the pump and band fits cover.
+    variable edge_limits {vlow 0.35 vhigh 1.35 below 0.05 above 0.30 tries 8}
 }
 
 proc loop::env {name} {
@@ -375,11 +381,98 @@ proc loop::band_point {sessionVar code vmid} {
     return [dict create code $code f_mid $fMid f_low $fLow vctrl $vctrl slope $slope]
 }
 
+# Band that locks nearest one end of the window (edge low or high) with room for the agree
+# step. The first guess comes from f(code) at vmid and the middle band's slope; measure, a
+# command prefix run in the caller's frame with a code and a vctrl guess, returns that band's
+# lock point and local slope. Higher codes carry more capacitance and lock higher, so the
+# search walks outwards while bands lock inside the limits and back in once one does not.
+proc loop::edge_band {edge freqs vmid slope measure} {
+    variable edge_limits
+    set limits $edge_limits
+    set lowest [expr {[dict get $limits vlow] + [dict get $limits below]}]
+    set highest [expr {[dict get $limits vhigh] - [dict get $limits above]}]
+    switch -- $edge {
+        low {set outward -1}
+        high {set outward 1}
+        default {error "loop: unknown window end \"$edge\"; use low or high"}
+    }
+    if {[llength $freqs] != 32} {
+        error "loop: 32 frequencies are needed, got [llength $freqs]"
+    }
+    if {$slope <= 0} {
+        error "loop: the middle band's slope [format %.3g $slope] Hz/V is not positive"
+    }
+    set target $band::target_hz
+
+    # first guess: the band estimated inside and nearest the end, else nearest the limit
+    set end [expr {$edge eq "low" ? $lowest : $highest}]
+    set code {}
+    set best {}
+    for {set c 0} {$c < 32} {incr c} {
+        set guess [expr {$vmid + ($target - [lindex $freqs $c]) / $slope}]
+        set inside [expr {$guess >= $lowest && $guess <= $highest}]
+        set rank [list [expr {!$inside}] [expr {abs($guess - $end)}]]
+        if {$best eq "" || [lindex $rank 0] < [lindex $best 0]
+            || ([lindex $rank 0] == [lindex $best 0] && [lindex $rank 1] < [lindex $best 1])} {
+            set best $rank
+            set code $c
+            set centre $guess
+        }
+    }
+
+    # walk band by band
+    set measured [dict create]
+    set chosen {}
+    set done 0
+    for {set try 0} {$try < [dict get $limits tries]} {incr try} {
+        set centre [expr {min(max($centre, [dict get $limits vlow] - 0.1), [dict get $limits vhigh] + 0.1)}]
+        set point [uplevel 1 [list {*}$measure $code $centre]]
+        set vctrl [dict get $point vctrl]
+        dict set measured $code $vctrl
+        if {$vctrl < $lowest} {
+            set next [expr {$code + 1}]
+        } elseif {$vctrl > $highest} {
+            set next [expr {$code - 1}]
+        } else {
+            if {$chosen eq "" || $outward * ($vctrl - [dict get $chosen vctrl]) > 0} {
+                set chosen $point
+            }
+            set next [expr {$code + $outward}]
+        }
+        if {$next < 0 || $next > 31 || [dict exists $measured $next]} {
+            set done 1
+            break
+        }
+        set centre [expr {$vctrl + ([lindex $freqs $code] - [lindex $freqs $next]) / [dict get $point slope]}]
+        set code $next
+    }
+
+    set record [join [lmap {c v} $measured {format "%d at %.3f V" $c $v}] ", "]
+    if {!$done} {
+        error "loop: no $edge-end band found in [dict get $limits tries] bands ($record)"
+    }
+    if {$chosen eq ""} {
+        error [format "loop: no band locks inside %.2f-%.2f V for the %s end (%s)" $lowest $highest $edge $record]
+    }
+    return $chosen
+}
+
+# band_point about a guessed lock point, for loop::edge_band
+proc loop::edge_measure {sessionVar code centre} {
+    upvar 1 $sessionVar session
+    variable sweep
+    set point [loop::band_point session $code [expr {$centre + [dict get $sweep slope_step] / 2}]]
+    puts stderr [format "loop: band %d makes 4.0 GHz at %.3f V, %.1f MHz/V" \
+        $code [dict get $point vctrl] [expr {[dict get $point slope] / 1e6}]]
+    return $point
+}
+
 # Band code, vctrl for 4.0 GHz and the settled AAC state at this corner, from one
 # transient of the oscillator with its load: f(code) at vmid over the 32 codes, the
 # logic's binary search, the local slope of the chosen band, the logic's window step
-# and the slope of the stepped band, then the AAC settled at the final point.
-proc loop::sweep {} {
+# and the slope of the stepped band, then the AAC settled at the final point. With edge low
+# or high the agree bench's edge band replaces the logic's choice before the AAC settles.
+proc loop::sweep {{edge middle}} {
     variable sweep
     set started [clock milliseconds]
     set session [loop::session_open [loop::sweep_deck] sweep]
@@ -429,6 +522,11 @@ proc loop::sweep {} {
         if {$code != $searched} {
             set chosen [loop::band_point session $code $vmid]
         }
+        set middle $code
+        if {$edge ne "middle"} {
+            set chosen [loop::edge_band $edge $freqs $vmid [dict get $chosen slope] {loop::edge_measure session}]
+            set code [dict get $chosen code]
+        }
 
         # AAC settled where the loop will lock
         set vctrl [dict get $chosen vctrl]
@@ -461,7 +559,7 @@ proc loop::sweep {} {
     }
     close $f
 
-    return [dict create code $code searched $searched vctrl $vctrl vint $vint vtail $vtail \
+    return [dict create code $code searched $searched middle $middle edge $edge vctrl $vctrl vint $vint vtail $vtail \
         vmid $vmid vwin_hi vwin_lo bias $bias slope [dict get $chosen slope] f_check $fCheck vpk $vpk freqs $freqs \
         wall [expr {([clock milliseconds] - $started) / 1000.0}]]
 }

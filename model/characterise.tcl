@@ -1073,7 +1073,7 @@ proc characterise::pump_lag {pump vctrl cload} {
 }
 
 # Model of the sweep's band at the corner from its block benches
-proc characterise::agree_fit {state} {
+proc characterise::agree_fit {state {bench agree}} {
     set corner [env SIGNOFF_CORNER]
     set code [dict get $state code]
     set vctrl [dict get $state vctrl]
@@ -1092,7 +1092,7 @@ proc characterise::agree_fit {state} {
     dict set fit temp [env SIGNOFF_TEMP]
     dict set fit bands [list [list $code $vctrl [dict get $fit kvco]]]
     model::write_fit [file join [env SIGNOFF_DIR] fit_band.txt] $fit \
-        "model/characterise.tcl (bench agree) at $corner, band $code"
+        "model/characterise.tcl (bench $bench) at $corner, band $code"
     return $fit
 }
 
@@ -1145,20 +1145,26 @@ proc characterise::write_errors {file errors} {
     close $f
 }
 
-# Whole transistor loop and the model of its band on the same phase step from lock
-proc characterise::agree_bench {} {
+# Whole transistor loop and the model of its band on the same phase step from lock, on the
+# band that the logic's rule picks (edge middle) or on the one locking nearest the low or
+# high end of the vctrl window
+proc characterise::agree_bench {{edge middle}} {
     variable root
     variable agree
     variable target
     uplevel #0 [list source [file join $root bench loop.tcl]]
     set dir [env SIGNOFF_DIR]
     set started [clock milliseconds]
+    set bench [expr {$edge eq "middle" ? "agree" : "agree_$edge"}]
 
-    set state [loop::sweep]
+    set state [loop::sweep $edge]
     loop::print_sweep $state
+    if {$edge ne "middle"} {
+        puts "middle_code = [dict get $state middle]"
+    }
 
     set mark [clock milliseconds]
-    set fit [agree_fit $state]
+    set fit [agree_fit $state $bench]
     set fitWall [expr {([clock milliseconds] - $mark) / 1000.0}]
 
     set mark [clock milliseconds]
@@ -1219,16 +1225,17 @@ proc characterise::agree_bench {} {
     puts [format "bench_wall_s = %.0f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
-proc characterise::main {bench} {
-    switch -- $bench {
-        model {model_bench}
-        agree {agree_bench}
-        default {error "characterise: unknown bench \"$bench\"; use model or agree"}
+proc characterise::main {{bench {}} args} {
+    switch -- $bench/$args {
+        model/ {model_bench}
+        agree/ {agree_bench}
+        agree/low - agree/high {agree_bench $args}
+        default {error "characterise: unknown bench \"[string trim "$bench $args"]\"; use model, agree, agree low or agree high"}
     }
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {characterise::main [lindex $argv 0]} message]} {
+    if {[catch {characterise::main {*}$argv} message]} {
         puts stderr $message
         exit 1
     }
