@@ -19,10 +19,10 @@ namespace eval loop {
         code_settle 32.5e-9 vctrl_settle 7.5e-9 slope_step 0.1 final_settle 40e-9 stop 1.5e-6
     }
 
-    # Lock points allowed for the agree bench's edge bands. On the 1 ns step the pump's
-    # proportional kick (about 218 uA x 13 kOhm x 1/8) lifts vctrl some 0.3 V above its lock
-    # point, and the cycle mean dips about 10 mV below it on the way back (agree at tt, middle
-    # band), so the whole step stays inside the window that the pump and band fits cover.
+    # Lock points allowed for the agree bench's edge bands. The 1 ns step lifts vctrl about
+    # 0.3 V above its lock point (the pump's kick through R1) and barely below it, so the
+    # high end keeps the larger margin and the whole step stays inside the window that the
+    # pump and band fits cover.
     variable edge_limits {vlow 0.35 vhigh 1.35 below 0.05 above 0.30 tries 8}
 }
 
@@ -526,6 +526,9 @@ proc loop::sweep {{edge middle}} {
         if {$edge ne "middle"} {
             set chosen [loop::edge_band $edge $freqs $vmid [dict get $chosen slope] {loop::edge_measure session}]
             set code [dict get $chosen code]
+
+            # the search may end on a neighbour, so the chosen code goes back in
+            loop::set_code $session $code
         }
 
         # AAC settled where the loop will lock

@@ -105,6 +105,14 @@ voltage, and the bench compares peak time, overshoot and settling into 10 % of t
 Both error sequences are written to the run
 folder (`agree_transistor.txt`, `agree_model.txt`).
 
+`characterise.tcl agree low` and `agree high` make the same comparison on the band that locks
+nearest the low or the high end of the vctrl window (benches `agree_low` and `agree_high` in
+`bench/long.toml`, run by `make agree-edges` outside CI). The sweep carries on from the
+logic's band in the same transient and measures lock points band by band (`loop::edge_band`)
+until it has the outermost band that locks within 0.40-1.05 V. The step lifts vctrl about
+0.3 V above its lock point and barely below it, so the high end keeps the larger margin. The
+figures are in doc/agree_edges.md.
+
 The `lock` bench (`bench/lock.tcl`) is the settling run of the split lock form. It fits the
 table at its corner as the model bench does, picks the band by the logic's rule on the fitted
 f(code) at vmid and the window step, and runs `vco.va` with that band held among the
