@@ -470,6 +470,17 @@ at a 20 ps step the model's tail moved in stairs of about 10 ps near the 10 % ba
 in 696 ns at ss, against 584 ns at 5 ps and at 2 ps. The model of the agree bench runs at 5 ps
 (6 s instead of 3 s).
 
+**Agree on the low-end band at ff 65 % apart on settling alone.** On band 21 at ff, which locks
+at 0.485 V with the flattest local Kvco of the six edge runs (79.7 MHz/V in the band fit), the
+model follows the transistors within 5 ps for the first 200 ns of the step. Past the zero
+crossing the transistors' error goes on to −115 ps and the model's to −97 ps, on either side of
+the 10 % band (103 ps). The transistors therefore settle after their overshoot (480 ns) and the
+model before it (168 ns), while peak time and overshoot are 6.3 % and 15.6 % apart (`agree_low`
+at ff, schematic, doc/agree_edges.md). The settling figure jumps wherever the overshoot lies
+near 10 % of the step, so there a small difference in overshoot shows as a large one in
+settling. Why the model overshoots less on this band is not found yet. The other five edge runs
+are within 9.7-19.5 %.
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
