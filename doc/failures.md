@@ -519,6 +519,17 @@ The settling times fall on the slow tail of the loop's zero (R1·C1 = 780 ns), w
 10 % band at 0.7 ps a period at ss and 2.6 ps at ff (transistor runs above), so a tail 5 ps
 apart moves the settling time by 15-60 ns.
 
+**Agree on the low-end band at ff 65 % apart on settling alone.** On band 21 at ff, which locks
+at 0.485 V with the flattest local Kvco of the six edge runs (79.7 MHz/V in the band fit), the
+model follows the transistors within 5 ps for the first 200 ns of the step. Past the zero
+crossing the transistors' error goes on to −115 ps and the model's to −97 ps, on either side of
+the 10 % band (103 ps). The transistors therefore settle after their overshoot (480 ns) and the
+model before it (168 ns), while peak time and overshoot are 6.3 % and 15.6 % apart (`agree_low`
+at ff, schematic, doc/agree_edges.md). The settling figure jumps wherever the overshoot lies
+near 10 % of the step, so there a small difference in overshoot shows as a large one in
+settling. Why the model overshoots less on this band is not found yet. The other five edge runs
+are within 9.7-19.5 %.
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
