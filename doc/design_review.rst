@@ -43,7 +43,10 @@ added C1 to C3, and the A rows come from the design work itself.
        measurement test (tests/model_kvco.test) returns 200 and 84 MHz/V on a tanh curve whose
        chord is 152. The fitted Kvco at tt, band 13, is 167.1 MHz/V at 0.869 V (model bench)
        against 154.5 MHz/V from a +-50 mV transistor step at 0.849 V with the top's tank wire
-       loads (agree bench at tt). agree on both edge bands is not run (make agree, outside CI).
+       loads (agree bench at tt). make agree-edges runs agree on the bands that lock nearest each
+       end of the window at tt, ss and ff (doc/agree_edges.md): five of the six runs agree
+       within 9.7-19.5 %, and the low-end band at ff misses at 65 % on settling (listed in
+       signoff/pending).
    * - R4
      - A 5 % pump mismatch with a 400 ps reset pulse gives a 20 ps static offset, the whole
        lock limit.
@@ -75,8 +78,9 @@ added C1 to C3, and the A rows come from the design work itself.
        corner (19-22 minutes a corner), cycles runs ten cycles of the whole loop, and the
        whole loop locks outside CI (make lock-full). Tune and drift sweep groups of
        four codes from settled AAC states, swing and spur mismatch samples run at the nominal
-       runs' worst points with a check in each nominal run, and agree runs outside CI (make
-       agree, 16 minutes at tt, 21 at ss and 18 at ff, of which the transistor loop takes 12, 16 and 13.5). make step-bound gives a 0.127 % low frequency at 50 steps a cycle against 200
+       runs' worst points with a check in each nominal run, and agree runs in CI on the middle
+       band only (17-22 minutes a corner on its own, of which the transistor loop takes 13-18),
+       with the edge bands outside CI (make agree-edges). make step-bound gives a 0.127 % low frequency at 50 steps a cycle against 200
        (doc/step_bound.md). Tune and drift run each oscillator copy in a deck of its own,
        because ngspice's subcircuit expansion grows with the square of the deck. Sixteen
        copies spent 82 s of a 108 s run in it. With the judged figures unchanged to 0.1 mV and
