@@ -86,7 +86,7 @@ commands do all the set-up and work:
 Longer runs stay outside CI as make targets: `make lock-full` (the whole transistor loop
 locking at tt, ss and ff, about an hour a corner), `make crossings` (each block's shortest
 bench at the crossings of the ranges), `make step-bound` (50 against 200 steps a cycle), and
-`make logic_unit` (the Icarus cases). `make agree` runs the agree bench alone at tt, ss and ff.
+`make logic_unit` (the Icarus cases). `make agree` runs the agree bench alone at tt, ss and ff, and `make agree-edges` runs it on the bands that lock nearest each end of the window (doc/agree_edges.md).
 
 Each block bench runs alone with `signoff sim signoff/pll.toml BENCH --corner tt` (also `ss`,
 `ff`, and `--at temp=-40`), for example `osc` with `--at code=13 --at vctrl=0.85`.
