@@ -131,7 +131,9 @@ proc lock::deck {fit osdi choice title} {
     lappend lines "* filter at the band's vctrl, fb late by [expr {$late * 1e9}] ns" \
         ".ic v(vctrl)=$vctrl v(vcp)=$vctrl v(xlpf.zr)=$vctrl v(slow)=$vctrl v(dphase)=$phase v(trun)=0" ""
 
-    lappend lines ".options method=trap klu" \
+    # The model's phase nodes are held by .ic alone in the operating point, so it converges
+    # slowly; at ff the default 100 iterations ran out in every gmin and source step.
+    lappend lines ".options method=trap klu itl1=1000" \
         ".tran 10p $tstop 0 20p" \
         ".control" "pre_osdi $osdi" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save v(ref_clk) v(fb) v(vctrl)" "run" \
