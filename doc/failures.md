@@ -617,6 +617,16 @@ ns to deliver after pump_en, so the first two of the ten cycles ran on a pump th
 nothing. The pump is now enabled at 10.5 ns, as in `agree`. At ss the error then falls from
 271 to 36 ps over the ten cycles (schematic, `signoff sim signoff/pll.toml cycles --corner ss`).
 
+**Lock bench stopped in its operating point at ff.** After the AAC's integrator pair grew, the
+fitted oscillator moved slightly and the whole sign-off run's lock deck at ff failed its
+operating point: dynamic and true gmin stepping and source stepping all ran out, and ngspice
+stopped with "Transient op failed, timestep too small" at the fb driver's nMOS drain. The
+model's phase nodes are held only by their .ic there. The same deck converged under ngspice's own start-up
+file and failed under the sign-off's (ngbehavior hsa), with vctrl at 0.800, 0.804 or 0.810 V.
+The previous run's deck, which passed, had already failed dynamic gmin stepping and needed true
+gmin stepping. The deck now allows 1000
+iterations a step (itl1), with which true gmin stepping converges at ff.
+
 ## Logic, model and corner benches
 
 **Oscillator benches biased from supply dividers.** The oscillator benches took vref, vbv, vcm
