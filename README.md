@@ -29,24 +29,26 @@ presets are ports of the analog top, driven by the benches.
 
 Figures come from schematic simulations (no layout is drawn yet) or from the loop model fitted
 to them, at the corner named. The figures in the table are from one whole `signoff run` of
-this tree (230.8 core-minutes, 45 minutes on 8 cores, over the 200 core-minute aim), except the
-lock window and window comparator row, which is from `signoff sim` of those benches. Limits are
+this tree (268.4 core-minutes, 53 minutes on 8 cores, over the 200 core-minute aim), except the
+lock window and window comparator row, which is from `signoff sim` of those benches, and the
+lock figure at ff, which is from the CI run that followed (the first run's lock at ff stopped in
+its operating point, see doc/failures.md). Limits are
 the specification's.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| phase error over the last ten reference cycles, 2.0 us from fb 1 ns late | 1.50 ps (tt), 3.36 ps (ss), 3.03 ps (ff); settled within 20 ps after 1.10, 0.99 and 1.15 us | 20 ps | `lock`, settling run: oscillator and dividers as `model/vco.va` fitted at the corner (model), bias, detector, pump, filter, preset and windows on transistors (schematic) |
-| band and vctrl for 4.0 GHz by the logic's rule | 12 at 0.861 V (tt), 3 at 0.868 V (ss), 23 at 0.783 V (ff) on transistors; 12 at 0.883 V (tt), 3 at 0.828 V (ss), 23 at 0.804 V (ff) on the fit | | sweep inside `cycles` (schematic); fit inside `lock` (model) |
+| phase error over the last ten reference cycles, 2.0 us from fb 1 ns late | 1.44 ps (tt), 3.22 ps (ss), 2.42 ps (ff); settled within 20 ps after 1.09, 0.99 and 1.15 us | 20 ps | `lock`, settling run: oscillator and dividers as `model/vco.va` fitted at the corner (model), bias, detector, pump, filter, preset and windows on transistors (schematic) |
+| band and vctrl for 4.0 GHz by the logic's rule | 12 at 0.856 V (tt), 2 at 0.731 V (ss), 23 at 0.776 V (ff) on transistors; 12 at 0.871 V (tt), 3 at 0.829 V (ss), 23 at 0.800 V (ff) on the fit | | sweep inside `cycles` (schematic); fit inside `lock` (model) |
 | VCO cycles per feedback period, correction sign | 32, 1 at tt, ss and ff | 32, 1 | `cycles`, whole transistor loop from its own sweep's state, fb 300 ps late (schematic) |
-| supply power in lock | 23.8 mW (tt), 20.8 (ss), 27.6 (ff) | 36 mW at tt | `cycles` (schematic) |
-| tuning span and least band overlap, settled AAC | 3.43-4.14 GHz (ss) to 3.83-4.56 GHz (ff); f_high at least 4.136 GHz (ss -40 C), f_low at most 3.827 GHz (ff -40 C); overlap at least 82.8 % | 3.9-4.1 GHz covered, 30 % | `tune` (schematic) |
-| vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.596-1.123 V over tt, ss and ff | 0.35-1.35 V | `drift` (schematic) |
-| settled swing over every code at vctrl 0.35 and 1.35 V | 0.703-0.873 V over tt, ss and ff at -40, 27 and 125 C; 0.664-0.879 V over twenty tt mismatch samples at -40 and 125 C, under 0.68 V in one | 0.68-0.92 V | `swing`, estimate from the detector error (schematic) |
-| reference spur, worst of vctrl 0.35, 0.85, 1.35 V | -81.7 dBc (ss -40 C), down to -86.8 dBc elsewhere; -75.2 dBc worst of ten tt mismatch samples | -40 dBc | `spur` (schematic) |
-| loop crossover and margin over every band making 4.0 GHz, with the pump's lag | 1.18-2.01 MHz and at least 54.3 deg over tt, ss and ff at -40 and 125 C, with Kvco 86-173 MHz/V | 1-3 MHz, 50 deg | `model`, fitted to schematic blocks (model) |
-| cold lock, band search included | 21.3-22.6 us | 30 us | `model` with the SystemVerilog logic through d_cosim (model) |
-| integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 0.97 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl` (schematic sensitivities, model loop) |
-| model against transistors on a 1 ns phase step | 226.7 % (tt), 194.1 % (ff); no figure at ss, where the transistor loop had not settled by 694 ns | 20 % | `agree` (model against schematic) |
+| supply power in lock | 24.1 mW (tt), 21.5 (ss), 27.9 (ff) | 36 mW at tt | `cycles` (schematic) |
+| tuning span and least band overlap, settled AAC | 3.43-4.14 GHz (ss) to 3.83-4.56 GHz (ff); f_high at least 4.137 GHz (ss -40 C), f_low at most 3.828 GHz (ff -40 C); overlap at least 82.7 % | 3.9-4.1 GHz covered, 30 % | `tune` (schematic) |
+| vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.605-1.112 V over tt, ss and ff | 0.35-1.35 V | `drift` (schematic) |
+| settled swing over every code at vctrl 0.35 and 1.35 V | 0.734-0.885 V over tt, ss and ff at -40, 27 and 125 C; 0.727-0.881 V over twenty tt mismatch samples at -40 and 125 C | 0.68-0.92 V | `swing`, estimate from the detector error (schematic) |
+| reference spur, worst of vctrl 0.35, 0.85, 1.35 V | -81.7 dBc (ss -40 C), down to -86.7 dBc elsewhere; -75.2 dBc worst of ten tt mismatch samples | -40 dBc | `spur` (schematic) |
+| loop crossover and margin over every band making 4.0 GHz, with the pump's lag | 1.19-1.99 MHz and at least 54.5 deg over tt, ss and ff at -40 and 125 C, with Kvco 88-170 MHz/V | 1-3 MHz, 50 deg | `model`, fitted to schematic blocks (model) |
+| cold lock, band search included | 21.7-22.4 us | 30 us | `model` with the SystemVerilog logic through d_cosim (model) |
+| integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 0.91 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl` (schematic sensitivities, model loop) |
+| model against transistors on a 1 ns phase step | 9.09 % (tt), 20.39 % (ss), 7.18 % (ff); at ss the transistors settle in 824 ns against the model's 656 ns | 20 % | `agree` (model against schematic) |
 | logic bench around a behavioural loop | 0 failures, cal_fail flagged, 0 unknown outputs after reset | | `logic` (Icarus through d_cosim) |
 | lock window and window comparator | both signs flagged at tt, ss, ff; trip error within 5.8 mV | 20 mV | `lockwin`, `vwin` (schematic) |
 
@@ -57,7 +59,7 @@ transistor loop from lock. Each prints a `run:` line that names what it simulate
 loop still locks outside CI with `make lock-full`.
 
 Rows not met and parts not built stand in `signoff/pending`. At the crossings in
-`doc/crossings.md` the settled swing is 0.73-0.86 V (schematic), inside the 0.68-0.92 V row. The
+`doc/crossings.md` the settled swing is 0.75-0.88 V (schematic), inside the 0.68-0.92 V row. The
 tuning curves, the lock transient and the phase noise by source:
 
 ![tuning](doc/tuning_tt.png)
