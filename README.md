@@ -29,7 +29,7 @@ presets are ports of the analog top, driven by the benches.
 
 Figures come from schematic simulations (no layout is drawn yet) or from the loop model fitted
 to them, at the corner named. The figures in the table are from one whole `signoff run` of
-this tree (268.4 core-minutes, 53 minutes on 8 cores, over the 200 core-minute aim), except the
+this tree (268.4 core-minutes, 53 minutes on 8 cores; the CI run that followed took 281.5, over the 200 core-minute aim), except the
 lock window and window comparator row, which is from `signoff sim` of those benches, and the
 lock figure at ff, which is from the CI run that followed (the first run's lock at ff stopped in
 its operating point, see doc/failures.md). Limits are
