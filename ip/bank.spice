@@ -1,7 +1,9 @@
 * bank: 5-bit switched MIM bank with the tank's fixed capacitor
 .subckt bank tp tn b0 b1 b2 b3 b4 vdd vss
-* fixed part, about 0.9 pF across the tank (1.8 pF a side)
-xc_fix tp tn sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* fixed part, about 0.9 pF across the tank (1.8 pF a side), in two halves facing opposite
+* ways so that their bottom plates load both sides alike
+xc_fix0 tp tn sky130_fd_pr__cap_mim_m3_1 w=14.79 l=14.79
+xc_fix1 tn tp sky130_fd_pr__cap_mim_m3_1 w=14.79 l=14.79
 
 * off-drain bias, 0.58 vdd (1.04 V at 1.8 V)
 * Off drains sit here rather than at vdd, so the gate-drain voltage of an off switch
@@ -9,7 +11,10 @@ xc_fix tp tn sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * differential swing. The 4 pF holds it while a large bit charges its plates.
 xr_btop vdd voff vss sky130_fd_pr__res_high_po_0p35 l=24.1
 xr_bbot voff vss vss sky130_fd_pr__res_high_po_0p35 l=33.6
-xc_boff voff vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xc_boff0 voff vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc_boff1 voff vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc_boff2 voff vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc_boff3 voff vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * bit 0: one 31 fF unit plate a side and a 6.5 um switch; each bit doubles both.
 * The bias pMOS has its well on voff, because with the well at vdd its threshold nears the

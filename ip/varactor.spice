@@ -37,11 +37,22 @@ xr_mid vbb vba vbv sky130_fd_pr__res_high_po_0p35 l=70.95
 xr_dp vba tp vbv sky130_fd_pr__res_high_po_0p35 l=199.9
 xr_dn vba tn vbv sky130_fd_pr__res_high_po_0p35 l=199.9
 
-* Divider taps bypassed to vbv. Unbypassed, the gate charge of groups a and b returned through
-* the divider in 50-120 ns. Now it lands on vbv, which the bias block's follower pulls back in
-* about 20 ns, and a few percent of it leaks back through the divider over some 0.5 us.
-xc_bb vbb vbv sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xc_ba vba vbv sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* Divider taps bypassed to vbv, 10 pF each in plates of 30 um or less. Unbypassed, the gate
+* charge of groups a and b returned through the divider in 50-120 ns. Now it lands on vbv,
+* which the bias block's follower pulls back in about 20 ns, and a few percent of it leaks
+* back through the divider over some 0.5 us.
+xc_bb0 vbb vbv sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xc_bb1 vbb vbv sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xc_bb2 vbb vbv sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xc_bb3 vbb vbv sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xc_bb4 vbb vbv sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xc_bb5 vbb vbv sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xc_ba0 vba vbv sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xc_ba1 vba vbv sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xc_ba2 vba vbv sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xc_ba3 vba vbv sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xc_ba4 vba vbv sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xc_ba5 vba vbv sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 
 * Source and drain at the tank's DC level, below the well, so the channel never inverts. A
 * vctrl step lifts them through their junctions, and through 200 kOhm they returned in about
