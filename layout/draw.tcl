@@ -1,0 +1,71 @@
+# Drawing primitives shared by the cell scripts, in um on Magic's 5 nm grid
+
+snap internal
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# vias from one metal to another, centred on (x, y), each metal 0.05 um beyond its cuts
+proc stack {x y from to {size 0.4}} {
+    set layers {li m1 m2 m3 m4}
+    set cuts {mcon via1 via2 via3}
+    set half [expr {$size / 2.0}]
+    set pad [expr {$half + 0.05}]
+    for {set i [lsearch $layers $from]} {$i <= [lsearch $layers $to]} {incr i} {
+        if {$i > 0} {
+            rect [lindex $layers $i] [expr {$x - $pad}] [expr {$y - $pad}] \
+                [expr {$x + $pad}] [expr {$y + $pad}]
+        }
+    }
+    for {set i [lsearch $layers $from]} {$i < [lsearch $layers $to]} {incr i} {
+        rect [lindex $cuts $i] [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# a kit device from its generator; w is the width of one finger
+proc device {type args} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
+}
+
+# an instance with its origin at (x, y); orient is "" or a getcell orientation (h, v, 180)
+proc place {cell name x y {orient ""}} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    if {$orient eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+    identify $name
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# write the cell and its device cells, then report Magic's full rule count
+proc finish {cell folder} {
+    file mkdir $folder
+    cd $folder
+    set cells [lsearch -all -inline -not [cellname list allcells] (UNNAMED)]
+    writeall force {*}$cells
+    gds write $cell.gds
+    drc style drc(full)
+    drc check
+    drc catchup
+    select top cell
+    puts "$cell: Magic DRC errors [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        set first [lmap v [lindex $boxes 0] {expr {$v * 0.005}}]
+        puts "  $why: [llength $boxes] at $first"
+    }
+}
