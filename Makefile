@@ -3,7 +3,7 @@ PYTHON := /usr/bin/python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock lock-full test unit signoff plots crossings step-bound agree agree-edges clean logic logic_unit
+.PHONY: all lock lock-full test unit signoff plots crossings step-bound agree agree-edges clean logic logic_unit layout layout-plots
 
 all: lock
 
@@ -23,6 +23,23 @@ logic:
 	signoff sim signoff/pll.toml logic --corner tt
 
 test: unit signoff
+
+# the bank and varactor drawn in Magic from the kit's generators, into build/layout;
+# Magic exits 0 after a script error, so a missing GDS is what fails the target
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := bank varactor
+
+layout:
+	@mkdir -p build/layout; for cell in $(LAYOUT_CELLS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout_$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { tail -n 20 build/layout_$$cell.log; exit 1; }; \
+	  echo "build/layout/$$cell.gds"; \
+	done
+
+# pictures of the drawn cells from their GDS
+layout-plots: layout
+	for cell in $(LAYOUT_CELLS); do $$PYTHON_EXE scripts/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 unit:
 	tclsh tests/all.tcl

@@ -6,7 +6,9 @@ set unit 3.8
 set finger 6.5
 set bias_length 19
 set fixed_side 21
-set hold_sides {44}
+# hold capacitor plates for voff, in a grid of two columns
+set hold_plates 4
+set hold_side 22
 set divider {r_btop 24.1 vdd voff r_bbot 33.6 voff vss}
 
 # plate pitch in the column and band pitch between the columns
@@ -194,19 +196,12 @@ set sheet_in [expr {$plate_x - $half_unit + 0.195}]
 set sheet_out [expr {$plate_x + $half_unit - 0.195}]
 set sheet_bottom [expr {$column_y - $half_unit + 0.195}]
 
-# hold capacitor for voff above the columns: top plate voff, bottom plate vss
+# hold capacitor for voff above the columns: top plates voff, bottom plates vss
 set hold_y [expr {max($rail_top, $column_top + $half_unit + 0.2) + 2.0}]
-set x [expr {-([llength $hold_sides] - 1) * 0.5}]
-set hold_top $hold_y
-set hold_x 0
-foreach side $hold_sides {
-    set cell [device cap_mim_m3_1 w $side l $side]
-    place $cell xc_boff [expr {0.73}] [expr {$hold_y + 0.2 + $side / 2.0}]
-    set hold_top [expr {max($hold_top, $hold_y + 0.4 + $side)}]
-    rect m3 [expr {$rail_vss - 0.5}] [expr {$rail_top - 1.0}] [expr {$rail_vss + 0.5}] [expr {$hold_y + 1.0}]
-    stack $rail_voff [expr {$rail_top - 0.5}] m3 m4
-    rect m4 [expr {$rail_voff - 0.25}] [expr {$rail_top - 1.0}] [expr {$rail_voff + 0.25}] [expr {$hold_y + 2.0}]
-}
+set hold_top [lindex [plates xc_boff $hold_plates $hold_side 0 $hold_y] 3]
+rect m3 [expr {$rail_vss - 0.5}] [expr {$rail_top - 1.0}] [expr {$rail_vss + 0.5}] [expr {$hold_y + 1.0}]
+stack $rail_voff [expr {$rail_top - 0.5}] m3 m4
+rect m4 [expr {$rail_voff - 0.25}] [expr {$rail_top - 1.0}] [expr {$rail_voff + 0.25}] [expr {$hold_y + 2.0}]
 
 # fixed capacitor at the top: tp on its top plate, tn on its bottom contact
 set fixed_y [expr {$hold_top + 2.0 + $fixed_side / 2.0}]

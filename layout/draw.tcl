@@ -46,26 +46,39 @@ proc place {cell name x y {orient ""}} {
     identify $name
 }
 
+# MIM plates in two columns centred on x from y up, bottom contacts facing out so that
+# the top plates join across the middle on metal 4 and the bottom plates on metal 3;
+# returns the outline
+proc plates {name count side x y} {
+    set cell [device cap_mim_m3_1 w $side l $side]
+    set pitch [expr {$side + 1.6}]
+    set columns [expr {min($count, 2)}]
+    set rows [expr {($count + 1) / 2}]
+    for {set i 0} {$i < $count} {incr i} {
+        set column [expr {$columns == 1 ? 0 : ($i % 2 == 0 ? -1 : 1)}]
+        set cx [expr {$x + $column * $pitch / 2.0}]
+        set cy [expr {$y + 0.2 + $side / 2.0 + ($i / 2) * $pitch}]
+        place $cell ${name}_$i [expr {$cx + ($column < 0 ? -0.73 : 0.73)}] $cy [expr {$column < 0 ? "h" : ""}]
+    }
+    set half [expr {($columns - 1) * $pitch / 2.0 + $side / 2.0}]
+    set top [expr {$y + $rows * $pitch - 1.2}]
+    rect m3 [expr {$x - $half - 0.2}] $y [expr {$x + $half + 0.2}] $top
+    rect m4 [expr {$x - $half + 0.195}] [expr {$y + 0.395}] [expr {$x + $half - 0.195}] [expr {$top - 0.395}]
+    return [list [expr {$x - $half - ($columns == 1 ? 0.2 : 1.66)}] $y [expr {$x + $half + 1.66}] $top]
+}
+
 proc pin {name index layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
 }
 
-# write the cell and its device cells, then report Magic's full rule count
+# write the cell with its device cells, then leave Magic
 proc finish {cell folder} {
     file mkdir $folder
     cd $folder
     set cells [lsearch -all -inline -not [cellname list allcells] (UNNAMED)]
     writeall force {*}$cells
     gds write $cell.gds
-    drc style drc(full)
-    drc check
-    drc catchup
-    select top cell
-    puts "$cell: Magic DRC errors [drc list count total]"
-    foreach {why boxes} [drc listall why] {
-        set first [lmap v [lindex $boxes 0] {expr {$v * 0.005}}]
-        puts "  $why: [llength $boxes] at $first"
-    }
+    quit -noprompt
 }
