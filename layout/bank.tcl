@@ -106,7 +106,7 @@ for {set i 0} {$i < $bits} {incr i} {
 
         # drain bias resistor, top end on the link
         set rx [expr {$side * $resistor_x}]
-        place $bias_cell xr_$tank$k $rx [expr {$yv - 10.5}]
+        place $bias_cell xr_$tank$k $rx [expr {$yv - $bias_length / 2.0 - 1.0}]
         stack $rx $yv m1 m2
     }
 
@@ -147,8 +147,8 @@ for {set i 0} {$i < $bits} {incr i} {
     rect m3 [expr {-$resistor_x - 0.25}] [expr {$yn - 0.405}] [expr {$resistor_x + 0.25}] [expr {$yn + 0.095}]
     foreach side {-1 1} yv [list $y_d $y_s] {
         set rx [expr {$side * $resistor_x}]
-        rect m3 [expr {$rx - 0.25}] [expr {$yv - 21.0}] [expr {$rx + 0.25}] [expr {$yn + 0.095}]
-        stack $rx [expr {$yv - 21.0}] m1 m3
+        rect m3 [expr {$rx - 0.25}] [expr {$yv - $bias_length - 2.0}] [expr {$rx + 0.25}] [expr {$yn + 0.095}]
+        stack $rx [expr {$yv - $bias_length - 2.0}] m1 m3
     }
 
     # inverter gates to the b rail

@@ -62,9 +62,10 @@ proc plates {name count side x y} {
     }
     set half [expr {($columns - 1) * $pitch / 2.0 + $side / 2.0}]
     set top [expr {$y + $rows * $pitch - 1.2}]
-    rect m3 [expr {$x - $half - 0.2}] $y [expr {$x + $half + 0.2}] $top
+    set outline [list [expr {$x - $half - ($columns == 1 ? 0.2 : 1.66)}] $y [expr {$x + $half + 1.66}] $top]
+    rect m3 {*}$outline
     rect m4 [expr {$x - $half + 0.195}] [expr {$y + 0.395}] [expr {$x + $half - 0.195}] [expr {$top - 0.395}]
-    return [list [expr {$x - $half - ($columns == 1 ? 0.2 : 1.66)}] $y [expr {$x + $half + 1.66}] $top]
+    return $outline
 }
 
 proc pin {name index layer x1 y1 x2 y2} {

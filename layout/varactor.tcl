@@ -24,6 +24,9 @@ set chain_n {
 }
 set lines {vba vbb vbv}
 
+# bypass of the divider taps to vbv under the chain: name, tap, side of one square MIM
+set bypass {}
+
 set inner 4.0
 set gap 2.0
 set channel 2.5
@@ -44,13 +47,26 @@ foreach {name length a b} [concat $chain_p $chain_n] {
     lassign [snake $length] cell segments l
     set longest [expr {max($longest, $l)}]
 }
-set pad_top [expr {1.0 + $longest + 0.8}]
+set base 1.0
+set grids {}
+foreach {name tap side} $bypass {
+    set count [expr {2 * int(ceil($side * $side / 1800.0))}]
+    set plate [grid [expr {sqrt($side * $side / $count)}]]
+    set half [expr {$plate + 0.8 + 1.66}]
+    lappend grids $name $tap $count $plate $half
+    set base [expr {max($base, 1.0 + ($count / 2) * ($plate + 1.6) - 1.2 + 2.0)}]
+}
+set pad_top [expr {$base + $longest + 0.8}]
 set line_y {}
 for {set i 0} {$i < [llength $lines]} {incr i} {
     lappend line_y [expr {$pad_top + 2.3 + 1.2 * $i}]
 }
-set res_y [expr {[lindex $line_y end] + 2.1 + 12.355}]
-set fet_y [expr {$res_y + 12.355 + 1.2 + 3.8}]
+set gate_longest 0
+foreach {name side fingers rlength net} $groups {
+    set gate_longest [expr {max($gate_longest, $rlength)}]
+}
+set ring_top [expr {[lindex $line_y end] + 2.1 + $gate_longest + 5.71}]
+set fet_y [expr {$ring_top + 5.0}]
 set plate_bottom [expr {$fet_y + 3.595 + 2.5}]
 set widest 0
 foreach {name side fingers rlength net} $groups {
@@ -73,18 +89,18 @@ foreach {name side fingers rlength net} $groups {
         set cx [expr {$s * -$x}]
         place $plate xc_$name$tank [expr {$cx + $s * 0.73}] $py [expr {$s < 0 ? "h" : ""}]
         place $fet xm_$name$tank $cx $fet_y
-        place $res xr_$name$tank $cx $res_y
+        place $res xr_$name$tank $cx [expr {$ring_top - $rlength / 2.0 - 2.855}]
 
         # top plate up to the tank bar
         rect m4 [expr {$cx - $side / 2.0 + 0.195}] [expr {$py + $side / 2.0 - 0.195}] \
             [expr {$cx + $side / 2.0 - 0.195}] [expr {$bar_y + 1.0}]
 
         # gate node: bottom plate down over the pfet to its resistor
-        rect m3 [expr {$cx - 0.5}] [expr {$res_y + 10.3}] [expr {$cx + 0.5}] $py
+        rect m3 [expr {$cx - 0.5}] [expr {$ring_top - 2.055}] [expr {$cx + 0.5}] $py
         rect m1 [expr {$cx - $half}] [expr {$fet_y + 2.705}] [expr {$cx + $half}] [expr {$fet_y + 2.935}]
         rect m1 [expr {$cx - 0.2}] [expr {$fet_y + 2.705}] [expr {$cx + 0.2}] [expr {$fet_y + 4.1}]
         stack $cx [expr {$fet_y + 3.9}] m1 m3
-        stack $cx [expr {$res_y + 10.5}] m1 m3
+        stack $cx [expr {$ring_top - 1.855}] m1 m3
 
         # sources and drains onto the vsd bus
         for {set i 0} {$i <= $fingers} {incr i} {
@@ -95,7 +111,7 @@ foreach {name side fingers rlength net} $groups {
 
         # gate resistor down to its bias line
         set ly [lindex $line_y [lsearch $lines $net]]
-        rect m1 [expr {$cx - 0.2}] [expr {$ly - 0.3}] [expr {$cx + 0.2}] [expr {$res_y - 9.6}]
+        rect m1 [expr {$cx - 0.2}] [expr {$ly - 0.3}] [expr {$cx + 0.2}] [expr {$ring_top - $rlength - 3.955}]
         stack $cx $ly m1 m2
         lappend fets [expr {$cx - $half - 1.0}] [expr {$cx + $half + 1.0}]
     }
@@ -147,6 +163,18 @@ foreach s {-1 1} chain [list $chain_p $chain_n] {
             }
         }
     }
+}
+
+# bypass plates, p side tap on the left; bottom plates on vbv, top plates up to their line
+set s -1
+foreach {name tap count plate half} $grids {
+    set outline [plates $name $count $plate [expr {$s * ($half + 0.5)}] 1.0]
+    set rx [expr {$s * 3.0}]
+    set ly [lindex $line_y [lsearch $lines $tap]]
+    rect m4 [expr {$rx - 0.4}] [expr {[lindex $outline 3] - 2.0}] [expr {$rx + 0.4}] $ly
+    stack $rx $ly m2 m4
+    rect m3 -0.6 1.0 0.6 [lindex $outline 3]
+    set s 1
 }
 
 # ports: tank bars on m4, vctrl and vbv at the bottom edge
