@@ -28,13 +28,15 @@ unit:
 	tclsh tests/all.tcl
 	$(PYTHON) tests/test_budget.py
 
-# core-minutes are the user and system CPU time of every finished child of this shell;
-# times writes to a file because in a pipeline it would run in a subshell and read zero
+# The sum is the user and system CPU time of every finished child of this shell; times
+# writes to a file because in a pipeline it would run in a subshell and read zero. Each
+# bench's share is read from its runs' start and end files.
 signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
+	tclsh scripts/bench_minutes.tcl build/signoff || echo "bench minutes not read, see the line above"; \
 	mkdir -p build; times > build/times.txt; \
 	tail -n 1 build/times.txt | tr 'ms' '  ' | \
 	  awk '{printf "sign-off CPU: %.1f core-minutes\n", $$1 + $$2/60 + $$3 + $$4/60}'; \
