@@ -3,6 +3,9 @@ source [file join [file dirname [info script]] draw.tcl]
 
 set bits 5
 set unit 3.8
+# top plate contacts cover this share of a plate, on its outer side: Magic counts metal 4
+# over a MIM as coupling to its bottom plate, which the MIM's own top plate shields
+set contact 30
 set finger 6.5
 set bias_length 19
 set fixed_side 21
@@ -23,7 +26,7 @@ set rail_b 9.3
 set rail_vss 9.5
 set rail_voff 11.2
 set trunk_inner 15.5
-set trunk_pitch 1.6
+set trunk_pitch 2.4
 set plate_inner [expr {$trunk_inner + 1.0 + $bits * $trunk_pitch + 1.0}]
 
 # slot s of 1 .. 2^bits - 1 holds bit (bits - 1 - trailing zeros of s), so every bit is centred
@@ -45,7 +48,7 @@ proc snake {length} {
 cellname create bank
 load bank
 
-set unit_cell [device cap_mim_m3_1 w $unit l $unit]
+set unit_cell [device cap_mim_m3_1 w $unit l $unit ccov +$contact]
 set bias_cell [device res_high_po_0p35 l $bias_length]
 set pull_up [device pfet_01v8 w 1 l 0.15 nf 1 topc 0 viagt 100]
 set pull_down [device nfet_01v8 w 0.5 l 0.15 nf 1 botc 0 viagb 100]
@@ -55,7 +58,7 @@ set column_y 30.0
 set slots [expr {(1 << $bits) - 1}]
 set column_top [expr {$column_y + ($slots - 1) * $slot}]
 set centre [expr {($column_y + $column_top) / 2.0}]
-set plate_x [expr {$plate_inner + $unit / 2.0 + 0.2}]
+set plate_x [expr {$plate_inner + $unit / 2.0 + 1.66}]
 set half_unit [expr {$unit / 2.0}]
 
 # unit plates; bottom plates reach their bit's trunk on metal 3
@@ -66,9 +69,9 @@ for {set s 1} {$s <= $slots} {incr s} {
     foreach side {-1 1} tank {p n} {
         set cx [expr {$side * $plate_x}]
         set name xc_$tank${k}_$s
-        place $unit_cell $name [expr {$cx + $side * 0.73}] $y [expr {$side < 0 ? "h" : ""}]
+        place $unit_cell $name [expr {$cx - $side * 0.73}] $y [expr {$side > 0 ? "h" : ""}]
         set trunk [expr {$side * ($trunk_inner + 0.5 + $k * $trunk_pitch + 0.5)}]
-        rect m3 [expr {$side * ($plate_inner + 0.1)}] [expr {$y - 0.5}] [expr {$trunk - $side * 0.4}] [expr {$y + 0.5}]
+        rect m3 [expr {$side * ($plate_inner + 0.1)}] [expr {$y - 0.25}] [expr {$trunk - $side * 0.25}] [expr {$y + 0.25}]
         stack $trunk $y m2 m3
     }
     dict lappend trunk_span $k $y
@@ -182,7 +185,7 @@ for {set k 0} {$k < $bits} {incr k} {
     set high [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
     foreach side {-1 1} {
         set trunk [expr {$side * ($trunk_inner + 0.5 + $k * $trunk_pitch + 0.5)}]
-        rect m2 [expr {$trunk - 0.5}] $low [expr {$trunk + 0.5}] $high
+        rect m2 [expr {$trunk - 0.3}] $low [expr {$trunk + 0.3}] $high
     }
 }
 
@@ -192,8 +195,9 @@ rect m3 [expr {$rail_vss - 0.5}] 0 [expr {$rail_vss + 0.5}] $rail_top
 rect m3 [expr {$rail_voff - 0.5}] 8.0 [expr {$rail_voff + 0.5}] $rail_top
 
 # tank sheets over the top plates, joined at the top
-set sheet_in [expr {$plate_x - $half_unit + 0.195}]
-set sheet_out [expr {$plate_x + $half_unit - 0.195}]
+set width [expr {max(($unit - 0.4) * $contact / 100.0, 0.32)}]
+set sheet_in [expr {$plate_x + $half_unit - 0.205 - $width}]
+set sheet_out [expr {$plate_x + $half_unit + 3.0}]
 set sheet_bottom [expr {$column_y - $half_unit + 0.195}]
 
 # hold capacitor for voff above the columns: top plates voff, bottom plates vss
@@ -205,7 +209,7 @@ rect m4 [expr {$rail_voff - 0.25}] [expr {$rail_top - 1.0}] [expr {$rail_voff + 
 
 # fixed capacitor at the top: tp on its top plate, tn on its bottom contact
 set fixed_y [expr {$hold_top + 2.0 + $fixed_side / 2.0}]
-set fixed [device cap_mim_m3_1 w $fixed_side l $fixed_side]
+set fixed [device cap_mim_m3_1 w $fixed_side l $fixed_side ccov +20]
 place $fixed xc_fix 0 $fixed_y
 set fixed_top [expr {$fixed_y + $fixed_side / 2.0 + 0.2}]
 set half_fixed [expr {$fixed_side / 2.0}]

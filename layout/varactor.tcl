@@ -11,6 +11,10 @@ set finger 5
 set gate_length 0.5
 set pitch 0.79
 
+# top plate contacts cover this share of a plate, on its inner side: Magic counts metal 4
+# over a MIM as coupling to its bottom plate, which the MIM's own top plate shields
+set contact 30
+
 # bias chain under the lines, from the centre outwards: name, length, inner net, outer net
 set chain_p {
     r_top 36.84 vbv vbb
@@ -80,7 +84,8 @@ set fets {}
 foreach {name side fingers rlength net} $groups {
     set x [expr {$edge - 0.2 - $side / 2.0}]
     set edge [expr {$x - $side / 2.0 - 1.66 - $gap}]
-    set plate [device cap_mim_m3_1 w $side l $side]
+    set plate [device cap_mim_m3_1 w $side l $side ccov +$contact]
+    set width [expr {max(($side - 0.4) * $contact / 100.0, 0.32) + 0.01}]
     set fet [device pfet_01v8 w $finger l $gate_length nf $fingers viagb 100]
     set res [device res_high_po_0p35 l $rlength]
     set py [expr {$plate_bottom + $side / 2.0}]
@@ -92,8 +97,8 @@ foreach {name side fingers rlength net} $groups {
         place $res xr_$name$tank $cx [expr {$ring_top - $rlength / 2.0 - 2.855}]
 
         # top plate up to the tank bar
-        rect m4 [expr {$cx - $side / 2.0 + 0.195}] [expr {$py + $side / 2.0 - 0.195}] \
-            [expr {$cx + $side / 2.0 - 0.195}] [expr {$bar_y + 1.0}]
+        set inner_edge [expr {$cx - $s * ($side / 2.0 - 0.195)}]
+        rect m4 $inner_edge [expr {$py + $side / 2.0 - 0.195}] [expr {$inner_edge + $s * $width}] [expr {$bar_y + 1.0}]
 
         # gate node: bottom plate down over the pfet to its resistor
         rect m3 [expr {$cx - 0.5}] [expr {$ring_top - 2.055}] [expr {$cx + 0.5}] $py
