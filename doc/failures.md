@@ -691,3 +691,34 @@ accounts for about 50 mV of the sample's low swing. The same deck holds vref at 
 gear, the bias block alone holds it with trap, and Sparse in place of KLU rings as well, so the
 integration method causes it and not the circuit (schematic, first 300 ns of the sample's deck).
 It is not fixed yet. The row holds, and the other samples were not checked for it.
+
+## Layout
+
+The bank and the varactor are drawn by `layout/bank.tcl` and `layout/varactor.tcl` (`make
+layout`), and `make layout-plots` makes `doc/bank.png` and `doc/varactor.png` from the built GDS.
+Figures here come from `signoff run signoff/bank.toml` or `signoff sim signoff/bank.toml
+bankcap` on the extracted layout, unless they name the schematic.
+
+**Device generators drew broken devices.** With `units microns` set in the cell script, the
+first varactor had 910 errors in Magic's full rules, most of them inside the kit's pfets and
+resistors (contacts under 0.17 um, diffusion under 0.42 um). The generators read the box in
+Magic's internal units. The scripts now keep the internal units and give every coordinate in um.
+
+**Hold capacitor over the MIM size limit.** The schematic's xc_boff on voff is one 44 x 44 um
+plate, and the generator's limit is 30 um. It is drawn as four 22 x 22 um plates in parallel, and
+LVS matches them with the schematic's plate by area.
+
+**Extracted tank capacitance above the schematic.** The first extracted bank and varactor gave
+1153.7-1661.5 fF across the tank at tt 27 C against 1031.5-1555.0 fF on the schematic, and the
+least overlap fell from 86.2 % (codes 15 and 16) to 78.2 % (codes 7 and 8). About 40 fF came
+from Magic counting metal 4 over each MIM as coupling to its bottom plate (39.6 fF tp-tn over
+the fixed capacitor, 2.0 fF on every unit plate), which the MIM's own top plate shields. The top
+contacts now cover 30 % of each plate (20 % of the fixed one), the tank sheets run beside the
+columns instead of over them, and the trunks are 0.6 um wide at a 2.4 um pitch instead of 1.0 at
+1.6 um, which cut dp3-dp4 coupling from 16.8 to 10.6 fF. The same run now gives 1127.6-1618.6 fF
+and 78.3 % at codes 15 and 16. Of the 96 fF still added at code 0, the bank brings 69 fF and
+the varactor 27 fF (the bench's deck with one cell extracted and the other schematic). Most of
+it is real. The bottom plates, stubs and trunk of bit 4 put 31 fF from dp4 to vss, and the
+switch's own drain and source strips put 18 fF between dp4 and dn4, so every bit's off
+capacitance rises. The loop has not been run on the extracted cells yet, and a tuning range
+lower by roughly this capacitance is to be expected there.
