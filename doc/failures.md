@@ -709,7 +709,7 @@ plate, and the generator's limit is 30 um. It is drawn as four 22 x 22 um plates
 LVS matches them with the schematic's plate by area.
 
 **Extracted tank capacitance above the schematic.** The first extracted bank and varactor gave
-1153.7-1661.5 fF across the tank at tt 27 C against 1031.5-1555.0 fF on the schematic, and the
+1153.7-1661.5 fF across the tank at tt 27 °C against 1031.5-1555.0 fF on the schematic, and the
 least overlap fell from 86.2 % (codes 15 and 16) to 78.2 % (codes 7 and 8). About 40 fF came
 from Magic counting metal 4 over each MIM as coupling to its bottom plate (39.6 fF tp-tn over
 the fixed capacitor, 2.0 fF on every unit plate), which the MIM's own top plate shields. The top
