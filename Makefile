@@ -37,6 +37,9 @@ layout:
 	  echo "build/layout/$$cell.gds"; \
 	done
 
+# the bank's configuration signs off the built layout
+signoff: layout
+
 # pictures of the drawn cells from their GDS
 layout-plots: layout
 	for cell in $(LAYOUT_CELLS); do $$PYTHON_EXE scripts/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
