@@ -77,6 +77,16 @@ for {set s 1} {$s <= $slots} {incr s} {
     dict lappend trunk_span $k $y
 }
 
+# a dummy plate at each end of both columns, both plates on the tank node
+foreach y [list [expr {$column_y - $slot}] [expr {$column_top + $slot}]] end {bottom top} {
+    foreach side {-1 1} tank {p n} {
+        set cx [expr {$side * $plate_x}]
+        place $unit_cell xc_dummy_$tank$end [expr {$cx - $side * 0.73}] $y [expr {$side > 0 ? "h" : ""}]
+        rect m3 [expr {$cx + $side * ($half_unit + 0.1)}] [expr {$y - 0.5}] [expr {$cx + $side * ($half_unit + 2.2)}] [expr {$y + 0.5}]
+        stack [expr {$cx + $side * ($half_unit + 1.7)}] $y m3 m4
+    }
+}
+
 # bands: switch, its drain bias and the bias inverter
 set band_y {}
 for {set i 0} {$i < $bits} {incr i} {
@@ -198,10 +208,10 @@ rect m3 [expr {$rail_voff - 0.5}] 8.0 [expr {$rail_voff + 0.5}] $rail_top
 set width [expr {max(($unit - 0.4) * $contact / 100.0, 0.32)}]
 set sheet_in [expr {$plate_x + $half_unit - 0.205 - $width}]
 set sheet_out [expr {$plate_x + $half_unit + 3.0}]
-set sheet_bottom [expr {$column_y - $half_unit + 0.195}]
+set sheet_bottom [expr {$column_y - $slot - $half_unit + 0.195}]
 
 # hold capacitor for voff above the columns: top plates voff, bottom plates vss
-set hold_y [expr {max($rail_top, $column_top + $half_unit + 0.2) + 2.0}]
+set hold_y [expr {max($rail_top, $column_top + $slot + $half_unit + 0.2) + 2.0}]
 set hold_top [lindex [plates xc_boff $hold_plates $hold_side 0 $hold_y] 3]
 rect m3 [expr {$rail_vss - 0.5}] [expr {$rail_top - 1.0}] [expr {$rail_vss + 0.5}] [expr {$hold_y + 1.0}]
 stack $rail_voff [expr {$rail_top - 0.5}] m3 m4
