@@ -715,8 +715,9 @@ from Magic counting metal 4 over each MIM as coupling to its bottom plate (39.6 
 the fixed capacitor, 2.0 fF on every unit plate), which the MIM's own top plate shields. The top
 contacts now cover 30 % of each plate (20 % of the fixed one), the tank sheets run beside the
 columns instead of over them, and the trunks are 0.6 um wide at a 2.4 um pitch instead of 1.0 at
-1.6 um, which cut dp3-dp4 coupling from 16.8 to 10.6 fF. The same run now gives 1127.6-1618.6 fF
-and 78.3 % at codes 15 and 16. Of the 96 fF still added at code 0, the bank brings 69 fF and
+1.6 um, which cut dp3-dp4 coupling from 16.8 to 10.6 fF. The same run then gave 1127.6-1618.6 fF
+and 78.3 % at codes 15 and 16, and 1129.1-1620.6 fF and 77.9 % with the dummy plates added at
+the column ends since. Of the 96 fF still added at code 0, the bank brings 69 fF and
 the varactor 27 fF (the bench's deck with one cell extracted and the other schematic). Most of
 it is real. The bottom plates, stubs and trunk of bit 4 put 31 fF from dp4 to vss, and the
 switch's own drain and source strips put 18 fF between dp4 and dn4, so every bit's off
