@@ -39,12 +39,6 @@ proc slot_bit {s bits} {
     return [expr {$bits - 1 - $zeros}]
 }
 
-proc snake {length} {
-    set segments [expr {max(4, 2 * round($length / 40.0))}]
-    set l [expr {($length + 4.29 - 0.13 * $segments) / $segments}]
-    return [list [device res_high_po_0p35 l [grid $l] nx $segments snake 1] $segments [grid $l]]
-}
-
 cellname create bank
 load bank
 

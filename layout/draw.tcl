@@ -68,6 +68,14 @@ proc plates {name count side x y} {
     return $outline
 }
 
+# res_high_po_0p35 folded into an even number of segments near 20 um, both ends at one side;
+# Magic reads its length as segments * l - 4.29 + 0.13 segments
+proc snake {length} {
+    set segments [expr {max(4, 2 * round($length / 40.0))}]
+    set l [expr {($length + 4.29 - 0.13 * $segments) / $segments}]
+    return [list [device res_high_po_0p35 l [grid $l] nx $segments snake 1] $segments [grid $l]]
+}
+
 proc pin {name index layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer

@@ -35,13 +35,6 @@ set inner 4.0
 set gap 2.0
 set channel 2.5
 
-# snake of segments near 20 um; Magic reads its length as segments * l - 4.29 + 0.13 segments
-proc snake {length} {
-    set segments [expr {max(2, 2 * round($length / 40.0))}]
-    set l [expr {($length + 4.29 - 0.13 * $segments) / $segments}]
-    return [list [device res_high_po_0p35 l [grid $l] nx $segments snake 1] $segments [grid $l]]
-}
-
 cellname create varactor
 load varactor
 
