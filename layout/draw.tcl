@@ -69,11 +69,12 @@ proc plates {name count side x y} {
 }
 
 # res_high_po_0p35 folded into an even number of segments near 20 um, both ends at one side;
-# Magic reads its length as segments * l - 4.29 + 0.13 segments
+# Magic reads its length as segments * l - 4.29 + 0.13 segments. A segment length on the
+# 5 nm grid but off the 10 nm one reads 0.35 um long from the GDS, so it is kept on 10 nm.
 proc snake {length} {
     set segments [expr {max(4, 2 * round($length / 40.0))}]
-    set l [expr {($length + 4.29 - 0.13 * $segments) / $segments}]
-    return [list [device res_high_po_0p35 l [grid $l] nx $segments snake 1] $segments [grid $l]]
+    set l [format %.2f [expr {($length + 4.29 - 0.13 * $segments) / $segments}]]
+    return [list [device res_high_po_0p35 l $l nx $segments snake 1] $segments $l]
 }
 
 proc pin {name index layer x1 y1 x2 y2} {

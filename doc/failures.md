@@ -704,6 +704,12 @@ first varactor had 910 errors in Magic's full rules, most of them inside the kit
 resistors (contacts under 0.17 um, diffusion under 0.42 um). The generators read the box in
 Magic's internal units. The scripts now keep the internal units and give every coordinate in um.
 
+**Folded resistors read 0.35 um long.** The chain's resistors are the generator's snakes, and
+Magic reads their length from the GDS as the segments' sum less a fixed share for the bends. A
+19 um resistor drawn as four 5.695 um segments read 19.36 um, 1.9 % long, and failed LVS against
+the 1 % tolerance, while segments on the 10 nm grid read within 0.01 um. Segment lengths are now
+rounded to 10 nm.
+
 **Hold capacitor over the MIM size limit.** The schematic's xc_boff on voff is one 44 x 44 um
 plate, and the generator's limit is 30 um. It is drawn as four 22 x 22 um plates in parallel, and
 LVS matches them with the schematic's plate by area.
