@@ -3,7 +3,7 @@ PYTHON := /usr/bin/python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock lock-full test unit signoff plots crossings step-bound agree agree-edges clean logic logic_unit
+.PHONY: all lock lock-full test unit signoff plots crossings step-bound agree agree-edges clean logic logic_unit layout layout-plots
 
 all: lock
 
@@ -24,17 +24,39 @@ logic:
 
 test: unit signoff
 
+# the bank and varactor drawn in Magic from the kit's generators, into build/layout;
+# Magic exits 0 after a script error, so a missing GDS is what fails the target
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := bank varactor
+
+layout:
+	@mkdir -p build/layout; for cell in $(LAYOUT_CELLS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout_$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { tail -n 20 build/layout_$$cell.log; exit 1; }; \
+	  echo "build/layout/$$cell.gds"; \
+	done
+
+# the bank's configuration signs off the built layout
+signoff: layout
+
+# pictures of the drawn cells from their GDS
+layout-plots: layout
+	for cell in $(LAYOUT_CELLS); do $$PYTHON_EXE scripts/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
+
 unit:
 	tclsh tests/all.tcl
 	$(PYTHON) tests/test_budget.py
 
-# core-minutes are the user and system CPU time of every finished child of this shell;
-# times writes to a file because in a pipeline it would run in a subshell and read zero
+# The sum is the user and system CPU time of every finished child of this shell; times
+# writes to a file because in a pipeline it would run in a subshell and read zero. Each
+# bench's share is read from its runs' start and end files.
 signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
+	tclsh scripts/bench_minutes.tcl build/signoff || echo "bench minutes not read, see the line above"; \
 	mkdir -p build; times > build/times.txt; \
 	tail -n 1 build/times.txt | tr 'ms' '  ' | \
 	  awk '{printf "sign-off CPU: %.1f core-minutes\n", $$1 + $$2/60 + $$3 + $$4/60}'; \
