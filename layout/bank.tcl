@@ -8,7 +8,8 @@ set unit 3.8
 set contact 30
 set finger 6.5
 set bias_length 19
-set fixed_side 21
+# fixed capacitor in two halves, one above the other, facing opposite ways
+set fixed_side 14.79
 # hold capacitor plates for voff, in a grid of two columns
 set hold_plates 4
 set hold_side 22
@@ -211,16 +212,21 @@ rect m3 [expr {$rail_vss - 0.5}] [expr {$rail_top - 1.0}] [expr {$rail_vss + 0.5
 stack $rail_voff [expr {$rail_top - 0.5}] m3 m4
 rect m4 [expr {$rail_voff - 0.25}] [expr {$rail_top - 1.0}] [expr {$rail_voff + 0.25}] [expr {$hold_y + 2.0}]
 
-# fixed capacitor at the top: tp on its top plate, tn on its bottom contact
-set fixed_y [expr {$hold_top + 2.0 + $fixed_side / 2.0}]
-set fixed [device cap_mim_m3_1 w $fixed_side l $fixed_side ccov +20]
-place $fixed xc_fix 0 $fixed_y
-set fixed_top [expr {$fixed_y + $fixed_side / 2.0 + 0.2}]
+# fixed capacitor at the top: the lower half has tp on its top plate and its bottom contact
+# to the right, the upper half is its mirror image with tn on its top plate
 set half_fixed [expr {$fixed_side / 2.0}]
-rect m4 [expr {-$sheet_out}] [expr {$fixed_y - 2.0}] [expr {-0.73 - $half_fixed + 1.0}] [expr {$fixed_y + 2.0}]
-rect m4 [expr {-0.73 + $half_fixed + 1.16}] [expr {$fixed_y - 2.0}] $sheet_out [expr {$fixed_y + 2.0}]
+set fixed [device cap_mim_m3_1 w $fixed_side l $fixed_side ccov +20]
+set fixed_y {}
+foreach i {0 1} side {1 -1} {
+    set y [expr {$hold_top + 2.0 + $half_fixed + $i * ($fixed_side + 2.4)}]
+    lappend fixed_y $y
+    place $fixed xc_fix$i [expr {$side * 0.73}] $y [expr {$side < 0 ? "h" : ""}]
+    rect m4 [expr {-$side * $sheet_out}] [expr {$y - 2.0}] [expr {-$side * ($half_fixed - 1.0)}] [expr {$y + 2.0}]
+    rect m4 [expr {$side * ($half_fixed + 1.16)}] [expr {$y - 2.0}] [expr {$side * $sheet_out}] [expr {$y + 2.0}]
+}
+set sheet_top [expr {[lindex $fixed_y end] + 2.0}]
 foreach side {-1 1} {
-    rect m4 [expr {$side * $sheet_in}] $sheet_bottom [expr {$side * $sheet_out}] [expr {$fixed_y + 2.0}]
+    rect m4 [expr {$side * $sheet_in}] $sheet_bottom [expr {$side * $sheet_out}] $sheet_top
 }
 
 # divider for voff under the columns, both ends of each snake facing up
@@ -256,9 +262,8 @@ foreach {name length high low} $divider {
 stack $rail_voff [expr {$pad_top - 1.0}] m2 m3
 
 # ports
-set sheet_mid [expr {($sheet_in + $sheet_out) / 2.0}]
-pin tp 1 m4 [expr {-$sheet_out}] [expr {$fixed_y + 1.0}] [expr {-$sheet_in}] [expr {$fixed_y + 2.0}]
-pin tn 2 m4 $sheet_in [expr {$fixed_y + 1.0}] $sheet_out [expr {$fixed_y + 2.0}]
+pin tp 1 m4 [expr {-$sheet_out}] [expr {$sheet_top - 1.0}] [expr {-$sheet_in}] $sheet_top
+pin tn 2 m4 $sheet_in [expr {$sheet_top - 1.0}] $sheet_out $sheet_top
 for {set k 0} {$k < $bits} {incr k} {
     set b_x [expr {-($rail_b + 0.3 + $k * 1.2)}]
     pin b$k [expr {3 + $k}] m3 [expr {$b_x - 0.3}] 0 [expr {$b_x + 0.3}] 0.6

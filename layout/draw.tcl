@@ -58,7 +58,7 @@ proc plates {name count side x y} {
         set column [expr {$columns == 1 ? 0 : ($i % 2 == 0 ? -1 : 1)}]
         set cx [expr {$x + $column * $pitch / 2.0}]
         set cy [expr {$y + 0.2 + $side / 2.0 + ($i / 2) * $pitch}]
-        place $cell ${name}_$i [expr {$cx + ($column < 0 ? -0.73 : 0.73)}] $cy [expr {$column < 0 ? "h" : ""}]
+        place $cell $name$i [expr {$cx + ($column < 0 ? -0.73 : 0.73)}] $cy [expr {$column < 0 ? "h" : ""}]
     }
     set half [expr {($columns - 1) * $pitch / 2.0 + $side / 2.0}]
     set top [expr {$y + $rows * $pitch - 1.2}]

@@ -3,9 +3,9 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # groups from the centre outwards: name, MIM side, pfet fingers of 5 um, gate resistor, bias net
 set groups {
-    c 14.8 7 19 vbv
-    b 14.8 7 19 vbb
-    a 17.7 10 19 vba
+    c 14.8 7 5.05 vbv
+    b 14.8 7 5.05 vbb
+    a 17.7 10 3.54 vba
 }
 set finger 5
 set gate_length 0.5
@@ -18,18 +18,21 @@ set contact 30
 # bias chain under the lines, from the centre outwards: name, length, inner net, outer net
 set chain_p {
     r_top 36.84 vbv vbb
-    r_sp 199.9 vsd tp
+    r_sp 19 vsd tp
     r_dp 199.9 vba tp
 }
 set chain_n {
     r_mid 70.95 vbb vba
-    r_sn 199.9 vsd tn
+    r_sn 19 vsd tn
     r_dn 199.9 vba tn
 }
 set lines {vba vbb vbv}
 
-# bypass of the divider taps to vbv under the chain: name, tap, side of one square MIM
-set bypass {}
+# bypass of the divider taps to vbv under the chain: name, tap, plates, side of one plate
+set bypass {
+    xc_bb vbb 6 28.5
+    xc_ba vba 6 28.5
+}
 
 set inner 4.0
 set gap 2.0
@@ -46,9 +49,7 @@ foreach {name length a b} [concat $chain_p $chain_n] {
 }
 set base 1.0
 set grids {}
-foreach {name tap side} $bypass {
-    set count [expr {2 * int(ceil($side * $side / 1800.0))}]
-    set plate [grid [expr {sqrt($side * $side / $count)}]]
+foreach {name tap count plate} $bypass {
     set half [expr {$plate + 0.8 + 1.66}]
     lappend grids $name $tap $count $plate $half
     set base [expr {max($base, 1.0 + ($count / 2) * ($plate + 1.6) - 1.2 + 2.0)}]
