@@ -711,8 +711,17 @@ the 1 % tolerance, while segments on the 10 nm grid read within 0.01 um. Segment
 rounded to 10 nm.
 
 **Hold capacitor over the MIM size limit.** The schematic's xc_boff on voff is one 44 x 44 um
-plate, and the generator's limit is 30 um. It is drawn as four 22 x 22 um plates in parallel, and
-LVS matches them with the schematic's plate by area.
+plate, and the generator's limit is 30 um. It was drawn as four 22 x 22 um plates in parallel,
+which LVS matched with the schematic's plate by area. The schematic now lists four 22 um plates
+itself, and the varactor's tap bypass as six 28.5 um plates a tap, so both match plate by plate.
+
+**Tank nodes loaded unequally by the fixed capacitor.** The fixed capacitor was one 21 um plate
+with tn on its bottom plate, and the bottom plate's capacitance to the substrate loaded tn alone.
+`signoff extract` of that bank gave 69.9 fF of wiring on tp and 79.6 fF on tn. The schematic now
+splits it into two 14.79 um halves facing opposite ways. They are drawn one above the other as
+mirror images, each with its top plate on the near sheet and its bottom contact on the far one,
+and the run gives 81.2 fF on tp and 81.4 fF on tn (44.0 fF on each in the varactor). Both sides
+rose because the second pair of bars and the longer sheets add metal to the substrate.
 
 **Extracted tank capacitance above the schematic.** The first extracted bank and varactor gave
 1153.7-1661.5 fF across the tank at tt 27 °C against 1031.5-1555.0 fF on the schematic, and the
@@ -729,3 +738,11 @@ it is real. The bottom plates, stubs and trunk of bit 4 put 31 fF from dp4 to vs
 switch's own drain and source strips put 18 fF between dp4 and dn4, so every bit's off
 capacitance rises. The loop has not been run on the extracted cells yet, and a tuning range
 lower by roughly this capacitance is to be expected there.
+
+With the varactor's short gate resistors, 20 kOhm source returns and tap bypass plates, and the
+fixed capacitor in halves, the run gives 1129.1-1620.7 fF at tt 27 °C against 1028.0-1551.7 fF on
+the schematic (`signoff sim signoff/bank.toml bankcap --schematic`), and the least overlap over
+every corner and temperature is 72.85 % at ss 125 °C against 82.65 % on the schematic, both at
+codes 15 and 16. The varactor's wiring rose from 312 to 1401 fF. Most of it is the metal 4 sheet
+over each bypass grid, counted as 460 fF from vbb and 454 fF from vba to the vbv bottom plates,
+in parallel with the 10 pF that the schematic asks for, and 173 fF from vbv to the substrate.
