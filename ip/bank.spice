@@ -1,9 +1,10 @@
 * bank: 5-bit switched MIM bank with the tank's fixed capacitor
 .subckt bank tp tn b0 b1 b2 b3 b4 vdd vss
-* fixed part, about 0.9 pF across the tank (1.8 pF a side), in two halves facing opposite
-* ways so that their bottom plates load both sides alike
-xc_fix0 tp tn sky130_fd_pr__cap_mim_m3_1 w=14.79 l=14.79
-xc_fix1 tn tp sky130_fd_pr__cap_mim_m3_1 w=14.79 l=14.79
+* fixed part, about 0.8 pF across the tank, in two halves facing opposite ways so that
+* their bottom plates load both sides alike. It is 0.1 pF less than the schematic alone
+* would take, because the drawn cells' tank wiring adds that much across the tank.
+xc_fix0 tp tn sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
+xc_fix1 tn tp sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95
 
 * off-drain bias, 0.58 vdd (1.04 V at 1.8 V)
 * Off drains sit here rather than at vdd, so the gate-drain voltage of an off switch

@@ -9,7 +9,7 @@ set contact 30
 set finger 6.5
 set bias_length 19
 # fixed capacitor in two halves, one above the other, facing opposite ways
-set fixed_side 14.79
+set fixed_side 13.95
 # hold capacitor plates for voff, in a grid of two columns
 set hold_plates 4
 set hold_side 22
