@@ -43,8 +43,8 @@ cl2p d2p 0 20f
 cl2n d2n 0 20f
 
 * wire loads of the top
-cw_tp tp 0 8f
-cw_tn tn 0 8f
+cw_tp tp 0 4f
+cw_tn tn 0 4f
 cw_vctrl vctrl 0 15f
 cw_vcp vcp 0 10f
 cw_vtail vtail 0 5f

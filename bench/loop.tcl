@@ -181,7 +181,7 @@ proc loop::sweep_deck {} {
         "xvar tp tn vctrl vbv varactor" \
         "xbank tp tn b0 b1 b2 b3 b4 vdd 0 bank" \
         "xaac vdd 0 tp tn vref en hold vtail aac" \
-        "ctp tp 0 8f" "ctn tn 0 8f" "cvtail vtail 0 5f" ""
+        "ctp tp 0 4f" "ctn tn 0 4f" "cvtail vtail 0 5f" ""
 
     lappend lines "* load: buffer, first divider, clk4g pads" \
         "xbuf vdd 0 tp tn vbn vcm clkp clkn vco_buf" \

@@ -36,8 +36,8 @@ xcp vdd 0 up upb dn dnb iref pump_en vcp cp
 vfcp vcp 0 dc {vcp0}
 
 * wire loads of the top
-cw_tp tp 0 8f
-cw_tn tn 0 8f
+cw_tp tp 0 4f
+cw_tn tn 0 4f
 cw_ref ref_clk 0 10f
 cw_fb fb 0 10f
 cw_up up 0 3f

@@ -47,8 +47,8 @@ xvar tp tn vctrl vbv varactor
 xbank tp tn b0 b1 b2 b3 b4 vdd_osc 0 bank
 xaac vdd_osc 0 tp tn vref en hold vtail aac
 * the top's estimated wire loads
-c_tp tp 0 8f
-c_tn tn 0 8f
+c_tp tp 0 4f
+c_tn tn 0 4f
 c_vtail vtail 0 5f
 
 * load: buffer, first divider, clk4g pads

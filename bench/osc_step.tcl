@@ -67,7 +67,7 @@ proc step_deck {title code vctrl state copies name} {
             "xaac_$s vdd_osc 0 tp_$s tn_$s vref_$s hi_$s hold_$s vtail_$s aac" \
             "xbuf_$s vdd_load 0 tp_$s tn_$s vbn_$s vcm_$s clkp_$s clkn_$s vco_buf" \
             "xdiv_$s vdd_load 0 clkn_$s clkp_$s vbn_$s lo_$s d2p_$s d2n_$s cml_div2" \
-            "cw_tp_$s tp_$s 0 8f" "cw_tn_$s tn_$s 0 8f" "cw_vtail_$s vtail_$s 0 5f" \
+            "cw_tp_$s tp_$s 0 4f" "cw_tn_$s tn_$s 0 4f" "cw_vtail_$s vtail_$s 0 5f" \
             "c_clkp_$s clkp_$s 0 50f" "c_clkn_$s clkn_$s 0 50f" "c_d2p_$s d2p_$s 0 25f" "c_d2n_$s d2n_$s 0 25f" ""
         set vint [dict get $state vint]
         lappend ics ".ic v(xaac_$s.vint)=$vint v(vtail_$s)=$vint v(xaac_$s.vdet)=[dict get $state vdet]" \

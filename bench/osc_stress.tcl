@@ -54,7 +54,7 @@ proc stress_deck {title code vctrl control saves name} {
         "xaac vdd_osc 0 tp tn vref en hold vtail aac" \
         "xbuf vdd_load 0 tp tn vbn vcm clkp clkn vco_buf" \
         "xdiv vdd_load 0 clkn clkp vbn lo d2p d2n cml_div2" \
-        "cw_tp tp 0 8f" "cw_tn tn 0 8f" "cw_vtail vtail 0 5f" \
+        "cw_tp tp 0 4f" "cw_tn tn 0 4f" "cw_vtail vtail 0 5f" \
         "c_clkp clkp 0 50f" "c_clkn clkn 0 50f" "c_d2p d2p 0 25f" "c_d2n d2n 0 25f" \
         "ikick 0 tp pwl(0 0 [expr {$enable + 0.2e-9}] 0 [expr {$enable + 0.25e-9}] 100u [expr {$enable + 0.5e-9}] 100u [expr {$enable + 0.55e-9}] 0)" ""
 

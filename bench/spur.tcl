@@ -101,7 +101,7 @@ proc spur_bench::osc_deck {schedule tstop} {
         "xi_rst hi 0 0 vbench vbench rst sky130_fd_sc_hd__inv_2" \
         "xcoil tp tn 0 coil" "xcore vdd_osc tp tn vtail en vco_core" "xvar tp tn vctrl vbv varactor" \
         "xbank tp tn b0 b1 b2 b3 b4 vdd_osc 0 bank" "xaac vdd_osc 0 tp tn vref en hold vtail aac" \
-        "cw_tp tp 0 8f" "cw_tn tn 0 8f" "cw_vtail vtail 0 5f" "cw_vctrl vctrl 0 15f" \
+        "cw_tp tp 0 4f" "cw_tn tn 0 4f" "cw_vtail vtail 0 5f" "cw_vctrl vctrl 0 15f" \
         "xbuf vdd_load 0 tp tn vbn vcm clkp clkn vco_buf" "c_clkp clkp 0 50f" "c_clkn clkn 0 50f" \
         "xdiv vdd_load 0 clkp clkn vbn rst d2p d2n cml_div2" \
         "c_d2p d2p 0 25f" "c_d2n d2n 0 25f" \

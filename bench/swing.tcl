@@ -76,7 +76,7 @@ proc swing::deck {points opts} {
         "xvar tp tn vctrl vbv varactor" \
         "xbank tp tn b0 b1 b2 b3 b4 vdd_osc 0 bank" \
         "xaac vdd_osc 0 tp tn vref en hold vtail aac" \
-        "cw_tp tp 0 8f" "cw_tn tn 0 8f" "cw_vtail vtail 0 5f" "cw_vctrl vctrl 0 15f" ""
+        "cw_tp tp 0 4f" "cw_tn tn 0 4f" "cw_vtail vtail 0 5f" "cw_vctrl vctrl 0 15f" ""
 
     lappend lines "* load: buffer, first divider, clk4g pads" \
         "xbuf vdd_load 0 tp tn vbn vcm clkp clkn vco_buf" \

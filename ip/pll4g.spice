@@ -47,9 +47,10 @@ xpre vdd vss vctrl vmid preset preset
 xlockwin vdd vss up dn ref_clk fb late lockwin
 xvwin vdd vss vctrl clk_ctl window_en vwin_hi vwin_lo window_high window_low vwin
 
-* estimated wire loads
-cw_tp tp vss 8f
-cw_tn tn vss 8f
+* estimated wire loads; the tank's are the coil's and the core's leads, as the bank and
+* varactor wiring is in their extracted netlists
+cw_tp tp vss 4f
+cw_tn tn vss 4f
 cw_vctrl vctrl vss 15f
 cw_vcp vcp vss 10f
 cw_ref ref_clk vss 10f

@@ -126,7 +126,7 @@ proc characterise::oscillator_deck {title segments vint} {
         "xaac vdd_osc 0 tp tn vref en hold vtail aac" ""
 
     # without these the fit ran 5.8 MHz fast against the loop benches' sweep (tt)
-    lappend lines "* the top's wire loads" "ctp tp 0 8f" "ctn tn 0 8f" "cvtail vtail 0 5f" ""
+    lappend lines "* the top's wire loads" "ctp tp 0 4f" "ctn tn 0 4f" "cvtail vtail 0 5f" ""
 
     lappend lines "* load: buffer, first divider, clk4g pads" \
         "xbuf vdd_load 0 tp tn vbn vcm clkp clkn vco_buf" "c_clkp clkp 0 50f" "c_clkn clkn 0 50f" \

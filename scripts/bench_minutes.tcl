@@ -17,12 +17,17 @@ proc bench_minutes::files {dir} {
 }
 
 # the path from root to the bench, with the spec folder left out: pll/swing, or a fault's
-# copy such as pll/faults/lpf_r1_decade/.../model
+# copy such as pll/faults/lpf_r1_decade/.../model, or a fault's own run, pll/faults/NAME
 proc bench_minutes::label {root file} {
     set parts [file split [string range [file dirname $file] [string length $root] end]]
     set parts [lsearch -all -inline -not -exact $parts /]
     set at [lsearch -exact -all $parts spec]
     if {$at eq "" || [lindex $at end] + 1 >= [llength $parts]} {
+        # a fault's own run, such as the patch and build, sits in faults/NAME
+        set fault [lsearch -exact $parts faults]
+        if {$fault >= 0 && $fault + 2 == [llength $parts]} {
+            return [join $parts /]
+        }
         error "bench_minutes: $file lies in no spec/BENCH folder"
     }
     set last [lindex $at end]

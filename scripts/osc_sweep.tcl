@@ -532,7 +532,7 @@ proc osc_sweep::deck {opts} {
             "xbuf$s vdd_load 0 tp$s tn$s vbn$s vcm$s clkp$s clkn$s vco_buf" \
             "xdiv$s vdd_load 0 clkn$s clkp$s vbn$s lo$s d2p$s d2n$s cml_div2" \
             "* wire loads as in the top, clk4g pads, and the second divider's input" \
-            "cw_tp$s tp$s 0 8f" "cw_tn$s tn$s 0 8f" \
+            "cw_tp$s tp$s 0 4f" "cw_tn$s tn$s 0 4f" \
             "c_clkp$s clkp$s 0 50f" "c_clkn$s clkn$s 0 50f" \
             "c_d2p$s d2p$s 0 25f" "c_d2n$s d2n$s 0 25f" ""
         lappend saves v(tp$s) v(tn$s) v(xaac$s.vint) v(xaac$s.vdet) v(vctrl$s)

@@ -81,4 +81,23 @@ test minutes-7 {a run outside any spec folder fails} -setup {
     removeDirectory minutes7
 } -returnCodes error -match glob -result {*no spec/BENCH folder}
 
+test minutes-8 {a fault's own run counts under the fault} -setup {
+    set build [makeDirectory minutes8]
+    run_files [file join $build pll faults logic_band_order] run $t0 30
+    run_files [file join $build pll faults logic_band_order spec logic no_corners] command $t0 50
+} -body {
+    lsort -stride 2 [bench_minutes::collect $build]
+} -cleanup {
+    removeDirectory minutes8
+} -result {pll/faults/logic_band_order 30 pll/faults/logic_band_order/logic 50}
+
+test minutes-9 {a run deeper in a fault's folder but outside spec fails} -setup {
+    set build [makeDirectory minutes9]
+    run_files [file join $build pll faults cp other] run $t0 10
+} -body {
+    bench_minutes::collect $build
+} -cleanup {
+    removeDirectory minutes9
+} -returnCodes error -match glob -result {*no spec/BENCH folder}
+
 cleanupTests
