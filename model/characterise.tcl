@@ -14,6 +14,10 @@ namespace eval characterise {
     variable vhigh 1.35
     variable vmid 0.85
 
+    # The vctrl step's charge reads within this share of its own end value over the hold
+    # when it has no slow branch; the tank's ripple left 0.7 % (tt -40 C, extracted varactor).
+    variable settled_spread 0.02
+
     # AAC integrator at the start of the tuning run, near where it settled in this bench at
     # each corner and temperature end. At ss, -40 C the core does not start with 0.47 V.
     variable aac_start {
@@ -233,8 +237,13 @@ proc characterise::vctrl_current {data t1 t2} {
 # Varactor load on vctrl from the charge of one step, as a fast capacitance and a slow one
 # behind a resistor: Q(t)/dv = cfast + cslow (1 - exp(-t/tau)), from the charge after a
 # third, two thirds and all of the hold. The window opens on the last tank edge before the
-# step, so the fast charge of the step's own edge is inside it.
+# step, so the fast charge of the step's own edge is inside it. Where the three charges
+# agree within settled_spread of the last, the step has settled inside the first third
+# (gate resistors of a few ns) and the load is one capacitance, their mean. cslow is then 0
+# behind 1 Ohm, an empty branch, because the tank's ripple on the charge would make a
+# slow branch out of noise.
 proc characterise::vctrl_load {data stepAt hold dv leak} {
+    variable settled_spread
     set charges {}
     set times {}
     foreach share {1 2 3} {
@@ -244,9 +253,20 @@ proc characterise::vctrl_load {data stepAt hold dv leak} {
     }
     lassign $charges q1 q2 q3
     lassign $times t1 t2 t3
+    if {$q1 <= 0 || $q3 <= 0} {
+        error "characterise: the vctrl step draws no charge ($charges F)"
+    }
+
+    # one capacitance
+    set spread [expr {max($q1, $q2, $q3) - min($q1, $q2, $q3)}]
+    if {$spread <= $settled_spread * $q3} {
+        return [list [expr {($q1 + $q2 + $q3) / 3.0}] 0.0 1.0]
+    }
+
+    # a fast and a slow branch
     set ratio [expr {($q2 - $q1) == 0 ? 0 : ($q3 - $q2) / ($q2 - $q1)}]
-    if {$q1 <= 0 || $ratio <= 0 || $ratio >= 1} {
-        error "characterise: the vctrl step's charge does not settle like one slow branch ($charges F)"
+    if {$ratio <= 0 || $ratio >= 1} {
+        error "characterise: the vctrl step's charge settles neither at once nor like one slow branch ($charges F)"
     }
     set tau [expr {-($t3 - $t2) / log($ratio)}]
     set cslow [expr {($q2 - $q1) / (exp(-$t1 / $tau) - exp(-$t2 / $tau))}]

@@ -8,7 +8,7 @@ source [file join $root model characterise.tcl]
 
 # Tank edges every 0.25 ns and the vctrl source's current for a 50 mV step at 50 ns with a
 # 100 ps edge: cfast charges on the edge, cslow through tau afterwards, on a steady leakage.
-proc step_data {cfast cslow tau leak} {
+proc step_data {cfast cslow tau leak {wobble 0}} {
     set times {}
     set current {}
     for {set i 0} {$i <= 12000} {incr i} {
@@ -20,6 +20,8 @@ proc step_data {cfast cslow tau leak} {
         if {$t >= 50.1e-9} {
             set i_ [expr {$i_ - $cslow * 0.05 / $tau * exp(-($t - 50.1e-9) / $tau)}]
         }
+        # slow ripple on the current, as the tank's swing leaves it
+        set i_ [expr {$i_ + $wobble * sin(2 * 3.141592653589793 * 37e6 * $t)}]
         lappend times $t
         lappend current $i_
     }
@@ -57,6 +59,26 @@ test load-3 {a step that draws no charge, or charge that grows, fails} -body {
     list [catch {characterise::vctrl_load $flat 50e-9 60e-9 0.05 0}] \
         [catch {characterise::vctrl_load $rising 50e-9 60e-9 0.05 0}]
 } -result {1 1}
+
+test load-4 {charge that has settled at once reads as one capacitance, through the ripple} -body {
+    set data [step_data 0.9e-12 0 29e-9 -2e-9 20e-9]
+    lassign [characterise::vctrl_load $data 50e-9 60e-9 0.05 -2e-9] cfast cslow rslow
+    list [near $cfast 0.9e-12 0.02] $cslow $rslow
+} -result {1 0.0 1.0}
+
+test load-5 {a branch of 3 ns folds into the fast capacitance, and one of 29 ns does not} -body {
+    set data [step_data 0.5e-12 0.4e-12 3e-9 0]
+    lassign [characterise::vctrl_load $data 50e-9 60e-9 0.05 0] short shortSlow
+    set data [step_data 0.4e-12 0.5e-12 29e-9 0]
+    lassign [characterise::vctrl_load $data 50e-9 60e-9 0.05 0] long longSlow
+    list [near $short 0.9e-12 0.02] $shortSlow [near $long 0.4e-12 0.03] [near $longSlow 0.5e-12 0.05]
+} -result {1 0.0 1 1}
+
+test load-6 {charge that wanders beyond the ripple without a branch's shape fails} -body {
+    set data [step_data 0.9e-12 0 29e-9 0 200e-9]
+    catch {characterise::vctrl_load $data 50e-9 60e-9 0.05 0} message
+    string match {*neither at once nor like one slow branch*} $message
+} -result 1
 
 # phase errors every 8 ns, as {t e} pairs
 proc sequence {values} {
