@@ -66,6 +66,35 @@ tuning curves, the lock transient and the phase noise by source:
 ![lock](doc/lock_tt.png)
 ![phase noise](doc/phase_noise_ss.png)
 
+## Layout
+
+The bank and the varactors are the drawn part of the oscillator. `layout/bank.tcl` and
+`layout/varactor.tcl` are Magic batch scripts that place the kit's device generators (MIM,
+nfet, pfet, res_high_po), wire them with straight, hand-placed segments on metal, label every
+port in the top cell and write the .mag and GDS into `build/layout/` (`make layout`, a few
+seconds). `layout/draw.tcl` holds their few shared drawing procedures. Nothing drawn or
+extracted is committed, and the schematic stays the hand-written `ip/bank.spice` and
+`ip/varactor.spice`.
+
+In the bank each side of the tank has one column of 31 unit plates of 3.8 um with a dummy
+plate at each end. Slot s holds the bit given by the trailing zeros of s, so every bit's
+plates are interleaved and centred on the column. The switches and their drain bias sit in
+bands between the two columns, each beside its own trunk, so every bit's wiring has the same
+shape. The fixed capacitor is two mirrored halves, one with its bottom plate on each tank
+node. The varactor places its three groups from the centre outwards under their coupling
+MIMs, with the gate resistors, the bias divider and the tap bypass plates below.
+
+![bank](doc/bank.png) ![varactor](doc/varactor.png)
+
+`signoff run signoff/bank.toml` signs both cells off as an analog block: DRC, LVS against
+the schematics, extraction, and the bench `bench/bankcap.sp`, which reads the differential
+capacitance at 4 GHz for every code at vctrl 0.35 and 1.35 V and prints the least overlap of
+neighbouring codes (overlap_min_pct). Its fault `bank_switch_fingers` draws bit 4's switch
+with bit 3's fingers and LVS finds it. In `signoff/pll.toml` the same layout keys make every
+oscillator and loop bench simulate the two cells' extracted netlists, while the other blocks
+stay schematic. `doc/failures.md` (Layout) records the DRC, LVS and capacitance problems met
+on the way. `make layout-plots` remakes the two pictures from the built GDS.
+
 ## Sign-off
 
 The project's sign-off is `signoff`, a tested command installed on the machine (`signoff
@@ -76,14 +105,15 @@ built, stand in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Using it
 
-The tools are the ones this machine carries: ngspice, the SKY130 kit under `$PDK_ROOT`, Tcl
+The tools are the ones this machine carries: ngspice, OpenVAF, Icarus Verilog, the SKY130
+kit under `$PDK_ROOT`, Magic and Netgen for the drawn cells, KLayout for their pictures, Tcl
 with tcllib, Python 3 with NumPy, gnuplot for the plots, and `signoff`. On a fresh machine two
 commands do all the set-up and work:
 
 | command | what it does |
 |---|---|
 | `make` | the main job: the settling run at tt (`signoff sim signoff/pll.toml lock --corner tt`, about 12 minutes on one core) |
-| `make test` | the measurement and loop-equation tests, then `signoff run` on each configuration in `signoff/`, the pending list and the sign-off's CPU time |
+| `make test` | the measurement and loop-equation tests, `make layout`, then `signoff run` on each configuration in `signoff/`, the pending list and the sign-off's CPU time |
 
 Longer runs stay outside CI as make targets: `make lock-full` (the whole transistor loop
 locking at tt, ss and ff, about an hour a corner), `make crossings` (each block's shortest
