@@ -7,27 +7,16 @@ source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts osc_swing.tcl]
 
 namespace eval swing {
-    variable edge 100e-12
+    variable step 20e-12
 }
 
-# piecewise-linear source that holds each level from its time and moves in one edge
-proc swing::steps {times levels} {
-    variable edge
-    set points [list 0 [lindex $levels 0]]
-    foreach t [lrange $times 1 end] level [lrange $levels 1 end] previous [lrange $levels 0 end-1] {
-        if {$level != $previous} {
-            lappend points $t $previous [expr {$t + $edge}] $level
-        }
-    }
-    return "pwl([join $points { }])"
-}
-
-proc swing::deck {points opts} {
+# Oscillator, load and bias block for a session. vint is held by vpre throughout, and the
+# bench moves vpre, the code and vctrl between stops.
+proc swing::deck {title} {
     set vdd [loop::env SIGNOFF_VDD]
-    set tstop [expr {[dict get $opts tstop] + 1e-9}]
     set dev "sky130_fd_pr__nfet_01v8"
 
-    set lines [list "* [dict get $opts title]" \
+    set lines [list "* $title" \
         ".include [loop::env SIGNOFF_HEADER]" \
         ".include [loop::env SIGNOFF_NETLIST]" \
         [spice::kit_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1}] ""]
@@ -41,34 +30,26 @@ proc swing::deck {points opts} {
         "xm_iref iref iref 0 0 $dev w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16" \
         "cw_iref iref 0 20f" ""
 
-    # code and vctrl schedule
-    set times {}
-    set codes {}
-    set vctrls {}
-    foreach point $points {
-        lappend times [dict get $point start]
-        lappend codes [dict get $point code]
-        lappend vctrls [dict get $point vctrl]
-    }
-    lappend lines "* tuning voltage" "vctl vctrl 0 [swing::vctrl_pwl $times $vctrls [dict get $opts ramp]]" ""
-    lappend lines "* band code through kit inverters"
+    lappend lines "* tuning voltage, a pwl so that a new level comes in a ramp" \
+        "vctl vctrl 0 pwl(0 0.35 1 0.35)" ""
+    lappend lines "* band code through kit inverters, code 0 to start"
     for {set bit 0} {$bit < 5} {incr bit} {
-        set levels {}
-        foreach code $codes {
-            lappend levels [expr {($code >> $bit) & 1 ? 0 : $vdd}]
-        }
-        lappend lines "vb$bit b${bit}_in 0 [swing::steps $times $levels]" \
+        lappend lines "vb$bit b${bit}_in 0 dc $vdd" \
             "xi_b$bit b${bit}_in 0 0 vbench vbench b$bit sky130_fd_sc_hd__inv_2"
     }
     lappend lines ""
 
-    # en rises at 2 ns, so the AAC leaves its reset at the largest tail current
-    set ten [dict get $opts t_en]
+    # en rises at 2 ns
     lappend lines "* enable, hold low" \
-        "ven en_in 0 pwl(0 $vdd $ten $vdd [expr {$ten + 100e-12}] 0)" \
+        "ven en_in 0 pwl(0 $vdd 2n $vdd 2.1n 0)" \
         "xi_en en_in 0 0 vbench vbench en sky130_fd_sc_hd__inv_2" \
         "xi_hold hi 0 0 vbench vbench hold sky130_fd_sc_hd__inv_2" \
         "xi_rst hi 0 0 vbench vbench rst sky130_fd_sc_hd__inv_2" ""
+
+    # A step of vpre onto the 10 pF would ring under trap after a resume, since no breakpoint
+    # marks it, so vint is reached through 100 Ohm.
+    lappend lines "* integrator level held by the bench; its current is the integrator's output" \
+        "vpre preset 0 dc 0.4" "rpre preset xaac.vint 100" ""
 
     lappend lines "* tank and oscillator" \
         "xcoil tp tn 0 coil" \
@@ -84,56 +65,118 @@ proc swing::deck {points opts} {
         "xdiv vdd_load 0 clkp clkn vbn rst d2p d2n cml_div2" \
         "cw_d2p d2p 0 5f" "cw_d2n d2n 0 5f" "c_d2p d2p 0 20f" "c_d2n d2n 0 20f" ""
 
-    set tk [expr {$ten + 0.2e-9}]
     lappend lines "* start-up kick, 100 uA for 0.3 ns" \
-        "ikick 0 tp pwl(0 0 $tk 0 [expr {$tk + 50e-12}] 100u [expr {$tk + 300e-12}] 100u [expr {$tk + 350e-12}] 0)" ""
+        "ikick 0 tp pwl(0 0 2.2n 0 2.25n 100u 2.5n 100u 2.55n 0)" ""
 
-    set tail "@m.xcore.xm_tail.msky130_fd_pr__pfet_01v8"
     # KLU gave the waveforms of Sparse 1.3 to 0.1 mV, and ran this bench 4-12 % faster
     lappend lines ".options method=trap klu" \
-        ".tran [dict get $opts tstep] $tstop 0 [dict get $opts maxstep]" \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
-        "save v(tp) v(tn) v(vdd_osc) v(xcore.vs) v(xaac.vint) v(xaac.vdet) v(xaac.vrep) $tail\[vdsat\]" \
-        "run" \
-        "let vd = v(tp) - v(tn)" \
-        "let vsd = v(vdd_osc) - v(xcore.vs)" \
-        "let vdsat = abs($tail\[vdsat\])" \
-        "let vint = v(xaac.vint)" \
-        "let verr = v(xaac.vdet) - v(xaac.vrep)" \
-        "wrdata swing.txt vd vsd vdsat vint verr" \
-        "quit" ".endc" ".end"
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        ".endc" ".end"
     return [join $lines \n]
 }
 
-# vctrl holds each point's level and moves between levels in a slow ramp
-proc swing::vctrl_pwl {times levels ramp} {
-    set points [list 0 [lindex $levels 0]]
-    foreach t [lrange $times 1 end] level [lrange $levels 1 end] previous [lrange $levels 0 end-1] {
-        if {$level != $previous} {
-            lappend points $t $previous [expr {$t + $ramp}] $level
-        }
+# runs the transient on to time t
+proc swing::advance {sessionVar t} {
+    upvar 1 $sessionVar session
+    variable step
+    set tail "@m.xcore.xm_tail.msky130_fd_pr__pfet_01v8"
+    loop::session_do $session "delete all"
+    loop::session_do $session "stop when time > $t"
+    if {[dict get $session started]} {
+        loop::session_do $session "resume"
+    } else {
+        loop::session_do $session "save v(tp) v(tn) v(vdd_osc) v(xcore.vs) v(xaac.vint) v(xaac.vdet) v(xaac.vrep) vpre#branch $tail\[vdsat\]"
+        loop::session_do $session "tran $step 100u 0 $step"
+        dict set session started true
     }
-    return "pwl([join $points { }])"
+    set now [loop::session_value $session "time\[length(time)-1\]"]
+    if {$now < $t} {
+        error "swing: the run stopped at $now s, before $t s"
+    }
+    dict set session time $now
 }
 
-# amplitude, detector error, integrator slope and tail margin over one window
-proc swing::read_window {data t0 t1} {
-    set times [dict get $data time]
-    set inside {}
-    set vint {}
-    foreach t $times v [dict get $data vint] {
-        if {$t >= $t0 && $t <= $t1} {
-            lappend inside $t
-            lappend vint $v
-        }
+# Holds vint at level for the given time and returns the trial: vint, the integrator's mean
+# output current and a quick amplitude (sampled extremes) over the window at its end.
+proc swing::trial {sessionVar level hold window} {
+    upvar 1 $sessionVar session
+    loop::session_do $session "alter vpre dc = $level"
+    set t1 [expr {[dict get $session time] + $hold}]
+    swing::advance session $t1
+    set t1 [dict get $session time]
+    set t0 [expr {$t1 - $window}]
+    loop::session_do $session "meas tran held_i avg i(vpre) from=$t0 to=$t1"
+    loop::session_do $session "meas tran held_v avg v(xaac.vint) from=$t0 to=$t1"
+    loop::session_do $session "let vd = v(tp) - v(tn)"
+    loop::session_do $session "meas tran vd_max max vd from=$t0 to=$t1"
+    loop::session_do $session "meas tran vd_min min vd from=$t0 to=$t1"
+    # vpre's branch current flows into the node's source from vint, so the integrator
+    # drives vint up where it is positive
+    set current [loop::session_value $session held_i]
+    set amplitude [expr {([loop::session_value $session vd_max] - [loop::session_value $session vd_min]) / 2.0}]
+    set vint [loop::session_value $session held_v]
+    return [dict create vint $vint current $current amplitude $amplitude start $t0 end $t1]
+}
+
+proc swing::set_point {sessionVar code vctrl lastVctrl ramp} {
+    upvar 1 $sessionVar session
+    set vdd [loop::env SIGNOFF_VDD]
+    foreach i {0 1 2 3 4} {
+        loop::session_do $session "alter vb$i dc = [expr {($code >> $i) & 1 ? 0 : $vdd}]"
     }
-    set vsd [measure::mean $times [dict get $data vsd] $t0 $t1]
-    set vdsat [measure::mean $times [dict get $data vdsat] $t0 $t1]
-    return [dict create amplitude [osc_swing::amplitude $times [dict get $data vd] $t0 $t1] \
-        error [measure::mean $times [dict get $data verr] $t0 $t1] \
-        rate [lindex [osc_swing::line $inside $vint] 0] \
-        margin [expr {$vsd - $vdsat}] \
-        vint [measure::mean $times [dict get $data vint] $t0 $t1]]
+    if {$vctrl != $lastVctrl} {
+        set t [dict get $session time]
+        loop::session_do $session "alter @vctl\[pwl\] = \[ 0 $lastVctrl $t $lastVctrl [expr {$t + $ramp}] $vctrl \]"
+    }
+}
+
+# Every point holds vint at trial levels until the estimate of the settled level moves the
+# swing by no more than accept; the first trial is the previous point's estimate.
+proc swing::run {plan title} {
+    set session [loop::session_open [swing::deck $title] swing]
+    dict set session started false
+    set window [dict get $plan window]
+    set level [dict get $plan vint_start]
+    set fallback [dict create]
+    set lastVctrl 0.35
+    set results {}
+    try {
+        foreach point [dict get $plan points] {
+            set code [dict get $point code]
+            set vctrl [dict get $point vctrl]
+            swing::set_point session $code $vctrl $lastVctrl [dict get $plan ramp]
+            set lastVctrl $vctrl
+            set hold [dict get $point first]
+            set tries {}
+            while {1} {
+                lappend tries [swing::trial session $level $hold $window]
+                set hold [dict get $plan retry]
+                if {[llength $tries] == 1 && [dict size $fallback] == 0} {
+                    set level [expr {$level + [dict get $plan probe]}]
+                    continue
+                }
+                set next [osc_swing::next_vint $tries $fallback]
+                set level [expr {[dict get $next vint] - [dict get [lindex $tries end] vint] + $level}]
+                if {abs([dict get $next shift]) <= [dict get $plan accept] || [llength $tries] >= [dict get $plan tries]} {
+                    break
+                }
+            }
+            if {[llength $tries] >= 2} {
+                set fallback [dict create slope [dict get $next slope] gain [dict get $next gain]]
+            }
+            lappend results [dict merge $point [dict create tries $tries]]
+        }
+        set file [file join [loop::env SIGNOFF_DIR] swing.txt]
+        set tail "@m.xcore.xm_tail.msky130_fd_pr__pfet_01v8"
+        foreach command [list "let vd = v(tp) - v(tn)" "let vsd = v(vdd_osc) - v(xcore.vs)" \
+                "let vdsat = abs($tail\[vdsat\])" "let verr = v(xaac.vdet) - v(xaac.vrep)" \
+                "let current = vpre#branch" "wrdata $file vd vsd vdsat verr current"] {
+            loop::session_do $session $command
+        }
+    } finally {
+        loop::session_close $session
+    }
+    return $results
 }
 
 proc swing::main {} {
@@ -142,87 +185,72 @@ proc swing::main {} {
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
     set mode [expr {$seed eq "" ? "sweep" : "sample"}]
 
-    set plan [osc_swing::plan $mode]
-    set points [dict get $plan points]
-    set window [dict get $plan window]
     # Steps of 20 ps, 12.5 a cycle, read the sweep's extremes at tt within 5 mV of a 10 ps
     # run, at 0.6 of its cost.
-    set opts [dict merge $plan [dict create title "swing: tank swing over the codes at $corner ($mode)" \
-        tstep 20e-12 maxstep 20e-12 t_en 2e-9]]
-    set wall [loop::simulate [swing::deck $points $opts] swing]
-    set data [measure::read_columns [file join $dir swing.txt] {time vd vsd vdsat vint verr}]
+    set plan [osc_swing::plan $mode]
+    set started [clock milliseconds]
+    set points [swing::run $plan "swing: tank swing over the codes at $corner ($mode)"]
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    set data [measure::read_columns [file join $dir swing.txt] {time vd vsd vdsat verr current}]
+    set times [dict get $data time]
 
-    # The AAC settles with a time constant of 60 to 250 ns, far longer than a point's dwell,
-    # so each point's settled swing is estimated from the detector error it still has (see
-    # osc_swing::settled). The detector gain comes from the end of the start-up, and the
-    # integrator's null from its slope against the error over every window.
-    set settle [dict get $plan settle]
-    set start {}
-    for {set t [expr {$settle - 150e-9}]} {$t < $settle - 1e-12} {set t [expr {$t + 10e-9}]} {
-        lappend start [swing::read_window $data $t [expr {$t + $window}]]
-    }
-    # long dwells add windows every 10 ns, from 30 ns after the step, for the null
+    # The swing still to come from each point's last trial is taken from the local slopes of
+    # its last two trials, with the quick amplitudes replaced by the parabolic ones.
     set results {}
-    set track {}
-    foreach point $points {
-        set t1 [dict get $point end]
-        lappend results [dict merge $point [swing::read_window $data [expr {$t1 - $window}] $t1]]
-        if {$point eq [lindex $points 0]} {
-            continue
-        }
-        for {set t [expr {[dict get $point start] + 30e-9}]} {$t < $t1 - $window - 10e-9} {set t [expr {$t + 10e-9}]} {
-            lappend track [swing::read_window $data $t [expr {$t + $window}]]
-        }
-    }
-    set amplitudes {}
-    set errors {}
-    foreach r $start {
-        lappend amplitudes [dict get $r amplitude]
-        lappend errors [dict get $r error]
-    }
-    set gain [lindex [osc_swing::line $amplitudes $errors] 0]
-    set rates {}
-    set errors {}
-    foreach r [concat $start $track $results] {
-        lappend rates [dict get $r rate]
-        lappend errors [dict get $r error]
-    }
-    lassign [osc_swing::line $errors $rates] k b
-    if {$k <= 0} {
-        error "swing: the integrator's slope does not rise with the detector error (gain $k /s)"
-    }
-    set null [expr {-$b / $k}]
-
-    set corrected {}
     set largest 0.0
-    foreach r $results {
-        set vpk [osc_swing::settled [dict get $r amplitude] [dict get $r error] $null $gain]
-        set shift [expr {$vpk - [dict get $r amplitude]}]
+    set fallback [dict create]
+    set most 0
+    foreach point $points {
+        set tries {}
+        foreach try [dict get $point tries] {
+            dict set try amplitude [osc_swing::amplitude $times [dict get $data vd] [dict get $try start] [dict get $try end]]
+            lappend tries $try
+        }
+        if {[llength $tries] > $most} {
+            set most [llength $tries]
+        }
+        set next [osc_swing::next_vint $tries $fallback]
+        if {[llength $tries] >= 2} {
+            set fallback [dict create slope [dict get $next slope] gain [dict get $next gain]]
+        }
+        set last [lindex $tries end]
+        set t0 [dict get $last start]
+        set t1 [dict get $last end]
+        set shift [dict get $next shift]
         if {abs($shift) > abs($largest)} {
             set largest $shift
         }
-        lappend corrected [dict replace $r vpk $vpk]
-        puts stderr [format "code %2d vctrl %.2f swing %.4f settled %.4f error %+.5f vint %.4f margin %.3f" \
-            [dict get $r code] [dict get $r vctrl] [dict get $r amplitude] $vpk [dict get $r error] \
-            [dict get $r vint] [dict get $r margin]]
+        set r [dict create code [dict get $point code] vctrl [dict get $point vctrl] \
+            amplitude [dict get $last amplitude] vpk [expr {[dict get $last amplitude] + $shift}] \
+            vint [dict get $next vint] tries [llength $tries] \
+            error [measure::mean $times [dict get $data verr] $t0 $t1] \
+            margin [osc_swing::least_margin $times [dict get $data vsd] [dict get $data vdsat] $t0 $t1]]
+        lappend results $r
+        puts stderr [format "code %2d vctrl %.2f swing %.4f settled %.4f vint %.4f tries %d error %+.5f margin %.3f" \
+            [dict get $r code] [dict get $r vctrl] [dict get $r amplitude] [dict get $r vpk] \
+            [dict get $r vint] [dict get $r tries] [dict get $r error] [dict get $r margin]]
     }
-    lassign [osc_swing::worst $corrected vpk] low high
-    lassign [osc_swing::worst $corrected margin] tight
+    lassign [osc_swing::worst $results vpk] low high
+    lassign [osc_swing::worst $results margin] tight
     puts [format "vpk_min_v = %.4f" [dict get $low vpk]]
     puts [format "vpk_max_v = %.4f" [dict get $high vpk]]
     puts [format "vpk_min_code = %d" [dict get $low code]]
     puts [format "vpk_min_vctrl_v = %.2f" [dict get $low vctrl]]
     puts [format "vpk_max_code = %d" [dict get $high code]]
     puts [format "vpk_max_vctrl_v = %.2f" [dict get $high vctrl]]
-    puts [format "tail_margin_v = %.4f" [dict get $tight margin]]
+    puts [format "tail_margin_min_v = %.4f" [dict get $tight margin]]
     puts [format "tail_margin_code = %d" [dict get $tight code]]
     puts [format "tail_margin_vctrl_v = %.2f" [dict get $tight vctrl]]
     puts [format "settle_shift_mv = %.1f" [expr {1e3 * $largest}]]
-    puts [format "detector_gain = %.3f" $gain]
-    puts [format "integrator_null_mv = %.2f" [expr {1e3 * $null}]]
+    puts [format "trials_max = %d" $most]
     puts [format "wall_s = %.0f" $wall]
+
+    # a larger shift means the point was read away from its settled state
+    if {abs($largest) > 0.030} {
+        error [format "swing: the settled estimate still moves a swing by %.1f mV, more than 30 mV" [expr {1e3 * $largest}]]
+    }
     if {$mode eq "sweep"} {
-        osc_swing::check_samples $corrected vpk
+        osc_swing::check_samples $results vpk
     }
 }
 

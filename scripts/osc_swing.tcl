@@ -3,30 +3,25 @@
 package require Tcl 8.6
 
 namespace eval osc_swing {
-    namespace export plan peaks amplitude line settled worst check_samples
+    namespace export plan peaks amplitude line next_vint least_margin worst check_samples
 
-    # Mismatch samples run at these points only: both window ends at code 31, 16 and 0. Every
-    # nominal run checks that its own worst points lie within the tolerance of them
-    # (check_samples); the tolerance is about twice the point-to-point scatter of the settled
-    # estimate. With three varactor groups the extremes moved to the middle codes at some
-    # corners (greatest at code 19, 1.35 V, at ss 27 C), hence code 16 at both ends.
-    variable sample_points {{31 0.35} {16 0.35} {0 1.35} {16 1.35}}
+    # Mismatch samples run at these points only: code 0 and 31 at 0.35 V, code 0 at 1.35 V
+    # and code 16 at both. Every nominal run checks that its own worst points lie within the
+    # tolerance of them (check_samples). With three varactor groups the extremes moved to the
+    # middle codes at some corners (greatest at code 19, 1.35 V, at ss 27 C), hence code 16.
+    variable sample_points {{0 0.35} {31 0.35} {16 0.35} {0 1.35} {16 1.35}}
     variable tolerance 0.010
 }
 
 # Sweep: every code upward at vctrl 0.35 V, then every code downward at 1.35 V. A sample
-# run starts as the sweep does, at code 0 and 0.35 V, so that the start-up that gives the
-# detector's gain is the sweep's own, and then visits the sample points. Starting at code 31
-# read about 30 mV above the sweep there. Each point dwells, and is read over the end of
-# its dwell. A bank switch that turns on waits for its drains to fall through the 20 kOhm bias
-# resistors, about 0.6 ns for each unit of its weight, so a code step dwells 2 ns longer
-# for each unit of the largest bit that changes.
+# run visits the sample points, from code 0 and 0.35 V as the sweep does.
+# Every point holds vint at trial levels until the integrator's output current there is
+# nearly zero (next_vint). A bank switch that turns on waits for its drains to fall through
+# the 20 kOhm bias resistors, about 0.6 ns for each unit of its weight, so the first trial
+# after a code step holds 2 ns longer for each unit of the largest bit that changes.
 proc osc_swing::plan {mode} {
     variable sample_points
-    set settle 350e-9
-    set ramp 60e-9
     if {$mode eq "sweep"} {
-        set dwell 10e-9
         set order {}
         for {set code 0} {$code < 32} {incr code} {
             lappend order [list $code 0.35]
@@ -35,21 +30,18 @@ proc osc_swing::plan {mode} {
             lappend order [list $code 1.35]
         }
     } elseif {$mode eq "sample"} {
-        set dwell 60e-9
-        set order [concat {{0 0.35}} $sample_points]
+        set order $sample_points
     } else {
         error "osc_swing: plan mode must be sweep or sample, not \"$mode\""
     }
 
-    # the first point also carries the start-up, the first at a new vctrl the ramp
+    # first trial: start-up, bank bit wait and vctrl ramp
     set points {}
-    set t 0.0
     set previous ""
     foreach pair $order {
         lassign $pair code vctrl
-        set start $t
         if {$previous eq ""} {
-            set t [expr {$t + $settle}]
+            set first 60e-9
         } else {
             lassign $previous lastCode lastVctrl
             set changed [expr {$code ^ $lastCode}]
@@ -60,12 +52,67 @@ proc osc_swing::plan {mode} {
                     break
                 }
             }
-            set t [expr {$t + $dwell + $weight * 2e-9 + ($vctrl != $lastVctrl ? $ramp : 0.0)}]
+            set first [expr {20e-9 + $weight * 2e-9 + ($vctrl != $lastVctrl ? 60e-9 : 0.0)}]
         }
-        lappend points [dict create code $code vctrl $vctrl start $start end $t]
+        lappend points [dict create code $code vctrl $vctrl first $first]
         set previous $pair
     }
-    return [dict create points $points window 4e-9 ramp $ramp settle $settle tstop $t]
+    return [dict create points $points window 4e-9 ramp 60e-9 retry 20e-9 tries 5 \
+        vint_start 0.40 probe 0.01 accept 0.005]
+}
+
+# Settled integrator level from the trials at one point, each a dict of vint, current (the
+# integrator's mean output current with vint held) and amplitude. The last two trials give
+# the local slopes, a single one takes them from the previous point (fallback, a dict of
+# slope and gain). Returns vint, the settled estimate, shift, the swing still to come
+# from the last trial, and the slope (A/V) and gain (V/V) used.
+proc osc_swing::next_vint {tries fallback} {
+    if {[llength $tries] == 0} {
+        error "osc_swing: no trials to settle from"
+    }
+    set last [lindex $tries end]
+    if {[llength $tries] >= 2} {
+        set before [lindex $tries end-1]
+        set dv [expr {[dict get $last vint] - [dict get $before vint]}]
+        if {$dv == 0} {
+            error "osc_swing: the last two trials hold vint at the same level"
+        }
+        set slope [expr {([dict get $last current] - [dict get $before current]) / $dv}]
+        set gain [expr {([dict get $last amplitude] - [dict get $before amplitude]) / $dv}]
+    } elseif {[dict size $fallback] > 0} {
+        set slope [dict get $fallback slope]
+        set gain [dict get $fallback gain]
+    } else {
+        error "osc_swing: one trial and no slope to go on"
+    }
+
+    # the loop is negative feedback only if the held current falls as vint rises
+    if {$slope >= 0} {
+        error [format "osc_swing: the integrator current rises with vint (%.3g A/V), no settled state" $slope]
+    }
+    set step [expr {-[dict get $last current] / $slope}]
+    return [dict create vint [expr {[dict get $last vint] + $step}] shift [expr {$gain * $step}] \
+        slope $slope gain $gain]
+}
+
+# least of a over b over the window, sample by sample: the tail's Vsd over its Vdsat
+proc osc_swing::least_margin {times vsd vdsat t0 t1} {
+    if {[llength $times] != [llength $vsd] || [llength $times] != [llength $vdsat]} {
+        error "osc_swing: [llength $times] times against [llength $vsd] and [llength $vdsat] values"
+    }
+    set least ""
+    foreach t $times a $vsd b $vdsat {
+        if {$t >= $t0 && $t <= $t1} {
+            set margin [expr {$a - $b}]
+            if {$least eq "" || $margin < $least} {
+                set least $margin
+            }
+        }
+    }
+    if {$least eq ""} {
+        error "osc_swing: no samples between $t0 and $t1"
+    }
+    return $least
 }
 
 # Parabolic vertex through three samples round each sampled extreme, one a half cycle.
@@ -141,15 +188,6 @@ proc osc_swing::line {xs ys} {
     }
     set slope [expr {$sxy / $sxx}]
     return [list $slope [expr {$my - $slope * $mx}]]
-}
-
-# Swing at which the AAC's integrator would stop: the detector error less its null, over the
-# detector's gain, is what the swing still has to move.
-proc osc_swing::settled {amplitude error null gain} {
-    if {$gain <= 0} {
-        error "osc_swing: detector gain $gain is not positive"
-    }
-    return [expr {$amplitude - ($error - $null) / $gain}]
 }
 
 # the points with the least and greatest value of key

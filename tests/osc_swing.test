@@ -78,18 +78,74 @@ test line-4 {all x equal fails} -body {
     osc_swing::line {1 1 1} {1 2 3}
 } -returnCodes error -match glob -result {*no slope}
 
-# settled
-test settled-1 {an error above the null means the swing must still fall} -body {
-    osc_swing::settled 0.85 0.012 -0.003 0.25
-} -result 0.79
+# next_vint: trials as vint (V), held current (A) and amplitude (V)
+proc trial {vint current amplitude} {
+    dict create vint $vint current $current amplitude $amplitude
+}
 
-test settled-2 {an error below the null means the swing must still rise} -body {
-    near [osc_swing::settled 0.70 -0.018 -0.003 0.25] 0.76 1e-12
+test next-1 {two trials: the secant's zero of the current and the swing still to come} -body {
+    # -0.15 mA/V and -4 V/V; zero current 10 mV above the last trial
+    set next [osc_swing::next_vint [list [trial 0.40 3.0e-6 0.84] [trial 0.41 1.5e-6 0.80]] {}]
+    list [near [dict get $next vint] 0.42 1e-9] [near [dict get $next shift] -0.04 1e-9] \
+         [near [dict get $next slope] -1.5e-4 1e-12] [near [dict get $next gain] -4.0 1e-9]
+} -result {1 1 1 1}
+
+test next-2 {the same two trials the other way round give the same zero} -body {
+    set next [osc_swing::next_vint [list [trial 0.41 1.5e-6 0.80] [trial 0.40 3.0e-6 0.84]] {}]
+    list [near [dict get $next vint] 0.42 1e-9] [near [dict get $next shift] -0.08 1e-9]
+} -result {1 1}
+
+test next-3 {a negative current means vint must still fall, and the swing rise} -body {
+    set next [osc_swing::next_vint [list [trial 0.35 -0.6e-6 0.70]] {slope -2e-4 gain -3.0}]
+    list [near [dict get $next vint] 0.347 1e-9] [near [dict get $next shift] 0.009 1e-9]
+} -result {1 1}
+
+test next-4 {only the last two trials count} -body {
+    set next [osc_swing::next_vint [list [trial 0.30 9e-6 0.99] [trial 0.40 3.0e-6 0.84] [trial 0.41 1.5e-6 0.80]] {}]
+    near [dict get $next vint] 0.42 1e-9
 } -result 1
 
-test settled-3 {a gain that is not positive fails} -body {
-    osc_swing::settled 0.8 0.01 0 0
-} -returnCodes error -match glob -result {*gain 0 is not positive}
+test next-5 {a current that rises with vint is no settled state and fails} -body {
+    osc_swing::next_vint [list [trial 0.40 1.5e-6 0.84] [trial 0.41 3.0e-6 0.80]] {}
+} -returnCodes error -match glob -result {*rises with vint*}
+
+test next-6 {one trial and no slope fails, as do no trials} -body {
+    list [catch {osc_swing::next_vint [list [trial 0.40 1e-6 0.8]] {}} a] $a \
+         [catch {osc_swing::next_vint {} {}} b] $b
+} -match glob -result {1 *no slope* 1 *no trials*}
+
+test next-7 {two trials at one level fail} -body {
+    osc_swing::next_vint [list [trial 0.40 1e-6 0.8] [trial 0.40 2e-6 0.8]] {}
+} -returnCodes error -match glob -result {*same level}
+
+# least_margin
+test margin-1 {the least of the difference, not the difference of the means} -body {
+    # vsd 0.5 V with 0.13 V of ripple, vdsat 0.3 V with 0.02 V in phase: means give 0.2 V
+    set times {}
+    set vsd {}
+    set vdsat {}
+    for {set i 0} {$i <= 100} {incr i} {
+        set s [expr {sin(2 * acos(-1) * $i / 20.0)}]
+        lappend times [expr {$i * 1e-11}]
+        lappend vsd [expr {0.5 + 0.13 * $s}]
+        lappend vdsat [expr {0.3 + 0.02 * $s}]
+    }
+    near [osc_swing::least_margin $times $vsd $vdsat 0 1e-9] 0.09 1e-6
+} -result 1
+
+test margin-2 {the least is found wherever it lies in the window} -body {
+    list [osc_swing::least_margin {0 1 2 3} {0.5 0.2 0.6 0.6} {0.1 0.1 0.1 0.1} 0 3] \
+         [osc_swing::least_margin {0 1 2 3} {0.6 0.6 0.2 0.5} {0.1 0.1 0.1 0.1} 0 3]
+} -result {0.1 0.1}
+
+test margin-3 {samples outside the window do not count} -body {
+    osc_swing::least_margin {0 1 2 3} {0.1 0.5 0.6 0.1} {0 0 0 0} 1 2
+} -result 0.5
+
+test margin-4 {an empty window or unequal columns fail} -body {
+    list [catch {osc_swing::least_margin {0 1} {0.5 0.5} {0.1 0.1} 2 3} a] $a \
+         [catch {osc_swing::least_margin {0 1} {0.5} {0.1 0.1} 0 1} b] $b
+} -match glob -result {1 *no samples* 1 *2 times against 1 and 2*}
 
 # worst
 test worst-1 {least and greatest in one order} -body {
@@ -106,7 +162,7 @@ test worst-3 {no points fails} -body {
     osc_swing::worst {} vpk
 } -returnCodes error -match glob -result {*no points*}
 
-# check_samples: the four sample points, the other ends of the sweep and two inner codes
+# check_samples: the five sample points, the other end of the sweep and two inner codes
 proc sweep {inner0 inner1} {
     list [result 0 0.35 0.75] [result 31 0.35 0.72] [result 31 1.35 0.80] [result 0 1.35 0.83] \
          [result 16 0.35 0.74] [result 16 1.35 0.81] [result 12 0.35 $inner0] [result 20 1.35 $inner1]
@@ -130,12 +186,12 @@ test check-4 {an inner code well above the sample points fails too} -body {
 
 test check-5 {a sweep without every sample point fails} -body {
     osc_swing::check_samples [lreplace [sweep 0.74 0.81] 1 1] vpk
-} -returnCodes error -match glob -result {*holds 3 of the 4 sample points}
+} -returnCodes error -match glob -result {*holds 4 of the 5 sample points}
 
 test check-6 {a worst point beyond the other end of the sweep fails too} -body {
-    # code 0 at 0.35 V is not a sample point, and 15 mV under code 31 there
-    osc_swing::check_samples [lreplace [sweep 0.74 0.81] 0 0 [result 0 0.35 0.705]] vpk
-} -returnCodes error -match glob -result {*at code 0, vctrl 0.35 V*}
+    # code 31 at 1.35 V is not a sample point, and 15 mV under code 31 at 0.35 V
+    osc_swing::check_samples [lreplace [sweep 0.74 0.81] 2 2 [result 31 1.35 0.705]] vpk
+} -returnCodes error -match glob -result {*at code 31, vctrl 1.35 V*}
 
 # plan
 test plan-1 {the sweep visits 64 points, each code once at each end, in order} -body {
@@ -147,31 +203,10 @@ test plan-1 {the sweep visits 64 points, each code once at each end, in order} -
          [dict get [lindex $points end] code]
 } -result {64 0 0.35 31 31 1.35 0}
 
-test plan-2a {a code step dwells 10 ns and 2 ns more a unit of the largest bit it changes} -body {
+test plan-2 {a first trial holds 20 ns and 2 ns more a unit of the largest bit it changes} -body {
     set points [dict get [osc_swing::plan sweep] points]
-    set dwells {}
-    foreach i {1 2 16 33} {
-        set p [lindex $points $i]
-        lappend dwells [format %.0f [expr {1e9 * ([dict get $p end] - [dict get $p start])}]]
-    }
-    set dwells
-} -result {12 14 42 12}
-
-test plan-2b {the first point at 1.35 V carries the 60 ns ramp} -body {
-    set p [lindex [dict get [osc_swing::plan sweep] points] 32]
-    format %.0f [expr {1e9 * ([dict get $p end] - [dict get $p start])}]
-} -result 70
-
-test plan-2 {points follow each other without gaps} -body {
-    set points [dict get [osc_swing::plan sweep] points]
-    set gaps 0
-    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
-        if {[dict get $a end] != [dict get $b start]} {
-            incr gaps
-        }
-    }
-    set gaps
-} -result 0
+    lmap i {0 1 2 16 32 33} {format %.0f [expr {1e9 * [dict get [lindex $points $i] first]}]}
+} -result {60 22 24 52 80 22}
 
 test plan-3 {a sample run starts as the sweep does and then visits the sample points} -body {
     set order {}
@@ -180,14 +215,6 @@ test plan-3 {a sample run starts as the sweep does and then visits the sample po
     }
     set order
 } -result {{0 0.35} {31 0.35} {16 0.35} {0 1.35} {16 1.35}}
-
-test plan-3b {sample points dwell 60 ns, with the bit wait and the ramp} -body {
-    set dwells {}
-    foreach p [dict get [osc_swing::plan sample] points] {
-        lappend dwells [format %.0f [expr {1e9 * ([dict get $p end] - [dict get $p start])}]]
-    }
-    set dwells
-} -result {350 92 76 152 92}
 
 test plan-4 {an unknown mode fails} -body {
     osc_swing::plan all
