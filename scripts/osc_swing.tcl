@@ -57,41 +57,71 @@ proc osc_swing::plan {mode} {
         lappend points [dict create code $code vctrl $vctrl first $first]
         set previous $pair
     }
-    return [dict create points $points window 4e-9 ramp 60e-9 retry 20e-9 tries 5 \
+    return [dict create points $points window 4e-9 ramp 60e-9 retry 20e-9 tries 8 \
         vint_start 0.40 probe 0.01 accept 0.005]
 }
 
 # Settled integrator level from the trials at one point, each a dict of vint, current (the
-# integrator's mean output current with vint held) and amplitude. The last two trials give
-# the local slopes, a single one takes them from the previous point (fallback, a dict of
-# slope and gain). Returns vint, the settled estimate, shift, the swing still to come
-# from the last trial, and the slope (A/V) and gain (V/V) used.
+# integrator's mean output current with vint held) and amplitude. Trials on both sides of
+# the zero current bracket it, and the nearest pair is interpolated; otherwise the last
+# trial and the latest one at least a mV from it give the slopes, and a single trial takes
+# them from the previous point (fallback, a dict of slope and gain). A step out of a bracket
+# is limited to 100 mV, since a saturated integrator gives next to no slope. Returns vint, the
+# settled estimate, shift, the swing still to come from the last trial, and the slope (A/V)
+# and gain (V/V) used.
 proc osc_swing::next_vint {tries fallback} {
     if {[llength $tries] == 0} {
         error "osc_swing: no trials to settle from"
     }
     set last [lindex $tries end]
-    if {[llength $tries] >= 2} {
-        set before [lindex $tries end-1]
-        set dv [expr {[dict get $last vint] - [dict get $before vint]}]
-        if {$dv == 0} {
-            error "osc_swing: the last two trials hold vint at the same level"
+    set v [dict get $last vint]
+    set i [dict get $last current]
+
+    # nearest trial across the zero, else the latest one far enough away
+    set pair ""
+    foreach try [lrange $tries 0 end-1] {
+        if {[dict get $try current] * $i < 0 && ($pair eq "" || abs([dict get $try current]) < abs([dict get $pair current]))} {
+            set pair $try
         }
-        set slope [expr {([dict get $last current] - [dict get $before current]) / $dv}]
-        set gain [expr {([dict get $last amplitude] - [dict get $before amplitude]) / $dv}]
+    }
+    set bracketed [expr {$pair ne ""}]
+    if {!$bracketed} {
+        foreach try [lreverse [lrange $tries 0 end-1]] {
+            if {abs([dict get $try vint] - $v) >= 1e-3} {
+                set pair $try
+                break
+            }
+        }
+    }
+    if {$pair ne ""} {
+        set dv [expr {[dict get $pair vint] - $v}]
+        set slope [expr {([dict get $pair current] - $i) / $dv}]
+        set gain [expr {([dict get $pair amplitude] - [dict get $last amplitude]) / $dv}]
     } elseif {[dict size $fallback] > 0} {
         set slope [dict get $fallback slope]
         set gain [dict get $fallback gain]
     } else {
-        error "osc_swing: one trial and no slope to go on"
+        error "osc_swing: no trial a mV or more from the last, and no slope to go on"
     }
 
-    # the loop is negative feedback only if the held current falls as vint rises
-    if {$slope >= 0} {
+    # The loop is negative feedback only if the held current falls as vint rises. Two
+    # trials on one side can read a rising slope from a saturated integrator or from noise
+    # near the zero, so they fall back on the previous slope or a full step.
+    if {$slope >= 0 && $bracketed} {
         error [format "osc_swing: the integrator current rises with vint (%.3g A/V), no settled state" $slope]
     }
-    set step [expr {-[dict get $last current] / $slope}]
-    return [dict create vint [expr {[dict get $last vint] + $step}] shift [expr {$gain * $step}] \
+    if {$slope >= 0 && [dict size $fallback] > 0} {
+        set slope [dict get $fallback slope]
+    }
+    if {$slope >= 0} {
+        set step [expr {$i > 0 ? 0.1 : -0.1}]
+    } else {
+        set step [expr {-$i / $slope}]
+    }
+    if {!$bracketed && abs($step) > 0.1} {
+        set step [expr {$step > 0 ? 0.1 : -0.1}]
+    }
+    return [dict create vint [expr {$v + $step}] shift [expr {$gain * $step}] \
         slope $slope gain $gain]
 }
 

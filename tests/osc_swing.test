@@ -100,23 +100,41 @@ test next-3 {a negative current means vint must still fall, and the swing rise} 
     list [near [dict get $next vint] 0.347 1e-9] [near [dict get $next shift] 0.009 1e-9]
 } -result {1 1}
 
-test next-4 {only the last two trials count} -body {
-    set next [osc_swing::next_vint [list [trial 0.30 9e-6 0.99] [trial 0.40 3.0e-6 0.84] [trial 0.41 1.5e-6 0.80]] {}]
-    near [dict get $next vint] 0.42 1e-9
+test next-4 {trials across the zero are interpolated, not the last two} -body {
+    # the secant of the last two would give 0.42 V
+    set next [osc_swing::next_vint [list [trial 0.30 9e-6 0.99] [trial 0.45 -3e-6 0.70] [trial 0.44 -2e-6 0.72]] {}]
+    near [dict get $next vint] [expr {0.44 - 0.14 * 2.0 / 11.0}] 1e-9
 } -result 1
 
-test next-5 {a current that rises with vint is no settled state and fails} -body {
-    osc_swing::next_vint [list [trial 0.40 1.5e-6 0.84] [trial 0.41 3.0e-6 0.80]] {}
+test next-4b {a saturated integrator steps 100 mV at most, in the current's direction} -body {
+    set up [osc_swing::next_vint [list [trial 0.40 24.0e-6 1.78] [trial 0.41 23.9e-6 1.75]] {}]
+    set down [osc_swing::next_vint [list [trial 0.41 -24.0e-6 0.30] [trial 0.40 -23.9e-6 0.32]] {}]
+    list [near [dict get $up vint] 0.51 1e-9] [near [dict get $down vint] 0.30 1e-9]
+} -result {1 1}
+
+test next-4c {a trial under a mV from the last takes the previous point's slopes} -body {
+    set next [osc_swing::next_vint [list [trial 0.4000 -1e-6 0.80] [trial 0.4002 -0.5e-6 0.80]] {slope -2e-4 gain -4.0}]
+    list [near [dict get $next vint] 0.3977 1e-9] [near [dict get $next shift] 0.01 1e-9]
+} -result {1 1}
+
+test next-5 {a current that rises with vint across the zero is no settled state and fails} -body {
+    osc_swing::next_vint [list [trial 0.40 -1.5e-6 0.84] [trial 0.41 3.0e-6 0.80]] {}
 } -returnCodes error -match glob -result {*rises with vint*}
+
+test next-5b {a rising slope on one side takes the previous slope, or else a full step} -body {
+    set tries [list [trial 0.40 1.5e-6 0.84] [trial 0.41 3.0e-6 0.80]]
+    list [near [dict get [osc_swing::next_vint $tries {slope -1.5e-4 gain -4.0}] vint] 0.43 1e-9] \
+         [near [dict get [osc_swing::next_vint $tries {}] vint] 0.51 1e-9]
+} -result {1 1}
 
 test next-6 {one trial and no slope fails, as do no trials} -body {
     list [catch {osc_swing::next_vint [list [trial 0.40 1e-6 0.8]] {}} a] $a \
          [catch {osc_swing::next_vint {} {}} b] $b
 } -match glob -result {1 *no slope* 1 *no trials*}
 
-test next-7 {two trials at one level fail} -body {
+test next-7 {two trials at one level and no slope fail} -body {
     osc_swing::next_vint [list [trial 0.40 1e-6 0.8] [trial 0.40 2e-6 0.8]] {}
-} -returnCodes error -match glob -result {*same level}
+} -returnCodes error -match glob -result {*no slope*}
 
 # least_margin
 test margin-1 {the least of the difference, not the difference of the means} -body {
