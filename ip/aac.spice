@@ -20,15 +20,19 @@ xm_dn vdd gdn vdet vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 xr_det vdet vss vss sky130_fd_pr__res_high_po_0p35 l=39
 xc_det vdet vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-* replica at vref, same devices and load
+* replica at vref, same devices
+* The detector conducts only near the peaks, at several times its mean current. The replica
+* runs at eight times that mean (5 kOhm), so its Vgs tracks the detector's peak Vgs over
+* temperature and corner. Loaded like the detector, it set a swing 0.26 V higher at ff 125 C
+* than at ss -40 C.
 xm_rp vdd vref vrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xm_rn vdd vref vrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xr_rep vrep vss vss sky130_fd_pr__res_high_po_0p35 l=39
+xr_rep vrep vss vss sky130_fd_pr__res_high_po_0p35 l=4
 xc_rep vrep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-* detector gate bias at 0.72 vref, so the set swing is a ratio of vref
-xr_top vref vgd vss sky130_fd_pr__res_high_po_0p35 l=55.6
-xr_bot vgd vss vss sky130_fd_pr__res_high_po_0p35 l=143.1
+* detector gate bias at 0.57 vref, so the set swing is a ratio of vref
+xr_top vref vgd vss sky130_fd_pr__res_high_po_0p35 l=85.29
+xr_bot vgd vss vss sky130_fd_pr__res_high_po_0p35 l=113.37
 
 * bias, off with en (8 uA at tt -40 C)
 xm_pb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16

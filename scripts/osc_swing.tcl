@@ -58,7 +58,7 @@ proc osc_swing::plan {mode} {
         set previous $pair
     }
     return [dict create points $points window 4e-9 ramp 60e-9 retry 20e-9 tries 8 \
-        vint_start 0.40 probe 0.01 accept 0.005]
+        vint_start 0.40 probe 0.01 accept 0.008]
 }
 
 # Settled integrator level from the trials at one point, each a dict of vint, current (the
