@@ -110,8 +110,7 @@ proc swing::trial {sessionVar level hold window} {
     loop::session_do $session "let vd = v(tp) - v(tn)"
     loop::session_do $session "meas tran vd_max max vd from=$t0 to=$t1"
     loop::session_do $session "meas tran vd_min min vd from=$t0 to=$t1"
-    # vpre's branch current flows into the node's source from vint, so the integrator
-    # drives vint up where it is positive
+    # vpre's branch current is positive where the integrator drives vint up
     set current [loop::session_value $session held_i]
     set amplitude [expr {([loop::session_value $session vd_max] - [loop::session_value $session vd_min]) / 2.0}]
     set vint [loop::session_value $session held_v]
@@ -194,8 +193,8 @@ proc swing::main {} {
     set data [measure::read_columns [file join $dir swing.txt] {time vd vsd vdsat verr current}]
     set times [dict get $data time]
 
-    # The swing still to come from each point's last trial is taken from the local slopes of
-    # its last two trials, with the quick amplitudes replaced by the parabolic ones.
+    # The swing still to come from each point's last trial is found as during the run
+    # (osc_swing::next_vint), with the quick amplitudes replaced by the parabolic ones.
     set results {}
     set largest 0.0
     set fallback [dict create]

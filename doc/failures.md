@@ -80,6 +80,31 @@ least 82.8 % in the whole sign-off run. The larger pair loads vdet and vrep with
 `osc_aac` at ss −40 °C reads the same loop as before (72.8° against 72.5°, settling in 357
 against 385 ns), and 0.687 V of swing after wake-up against 0.650 V.
 
+**Swing read long before the AAC settled.** The `swing` bench dwelt 10 ns on a point against an
+AAC time constant of 60-250 ns and extrapolated the settled swing from the detector error, with
+the detector gain taken from the start-up and the integrator null from a fit of its slope. The
+extrapolation moved a swing by up to 71 mV at tt −40 °C and 150 mV in a mismatch sample, and the
+sweep failed its own sample-point check at every corner. The bench now holds vint through
+100 Ohm at trial levels and finds, point by point, the level at which the integrator's mean output
+current is zero, which is the settled state. Two trials a point are usual. The swing still to
+come from the last trial is printed as `settle_shift_mv`, and the bench fails above 30 mV. With
+the former AAC the nominal sweep at tt −40 °C read 0.698-0.791 V with a largest shift of −4.8 mV
+(the mean-based estimate gave 0.688-0.791 V with −71.3 mV). The tail margin is now the least of
+Vsd − Vdsat over the window (`tail_margin_min_v`), which reads 0.389 V there against 0.453 V for
+the difference of the means. A step of vint onto the 10 pF rang under trap after a resume,
+because no breakpoint marks an alter, hence the 100 Ohm.
+
+**Set swing climbed with temperature and corner.** With the settled swing measured, the former
+AAC gave 0.687-0.744 V at ss −40 °C and 0.834-0.951 V at ff 125 °C (nominal sweeps, without
+code 0 at 0.35 V, whose trials had not yet converged in those runs).
+The detector conducts only near the peaks, at several times its mean current, while the replica
+ran at the mean current. The difference of their Vgs grows with temperature and sets part of
+the swing. The replica now runs at eight times the detector's mean current (5 kOhm load), and
+the detector's gate bias moved from 0.72 to 0.57 vref to bring the swing back to the middle of
+the window. The set swing then spans 0.739-0.813 V at ss −40 °C and 0.776-0.882 V at ff 125 °C,
+and the tail margin is at least 0.145 V (ss −40 °C, code 31). All figures here are from the
+schematic.
+
 ## Bias
 
 **Start-up stopped at half current.** At ff and −40 °C the Banba core balanced with the pnp
