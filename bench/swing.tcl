@@ -130,7 +130,9 @@ proc swing::set_point {sessionVar code vctrl lastVctrl ramp} {
 }
 
 # Every point holds vint at trial levels until the estimate of the settled level moves the
-# swing by no more than accept; the first trial is the previous point's estimate.
+# swing by no more than accept. The first trial is the previous point's estimate, and a
+# second one always follows, since a bank bit that is still turning on can pass for settled
+# on the previous point's slopes.
 proc swing::run {plan title} {
     set session [loop::session_open [swing::deck $title] swing]
     dict set session started false
@@ -149,14 +151,24 @@ proc swing::run {plan title} {
             set tries {}
             while {1} {
                 lappend tries [swing::trial session $level $hold $window]
-                set hold [dict get $plan retry]
+                set previous $level
                 if {[llength $tries] == 1 && [dict size $fallback] == 0} {
                     set level [expr {$level + [dict get $plan probe]}]
+                } else {
+                    set next [osc_swing::next_vint $tries $fallback]
+                    set level [expr {[dict get $next vint] - [dict get [lindex $tries end] vint] + $level}]
+                }
+                # A large step moves the swing by a large part of itself, and the detector
+                # follows a fall only with its 10 ns pole, so such a trial holds longer.
+                set hold [dict get $plan retry]
+                if {abs($level - $previous) > 0.01} {
+                    set hold [dict get $plan retry_long]
+                }
+                if {[llength $tries] == 1 && [dict size $fallback] == 0} {
                     continue
                 }
-                set next [osc_swing::next_vint $tries $fallback]
-                set level [expr {[dict get $next vint] - [dict get [lindex $tries end] vint] + $level}]
-                if {abs([dict get $next shift]) <= [dict get $plan accept] || [llength $tries] >= [dict get $plan tries]} {
+                if {(abs([dict get $next shift]) <= [dict get $plan accept] && [llength $tries] >= 2)
+                        || [llength $tries] >= [dict get $plan tries]} {
                     break
                 }
             }

@@ -57,7 +57,7 @@ proc osc_swing::plan {mode} {
         lappend points [dict create code $code vctrl $vctrl first $first]
         set previous $pair
     }
-    return [dict create points $points window 4e-9 ramp 60e-9 retry 20e-9 tries 8 \
+    return [dict create points $points window 4e-9 ramp 60e-9 retry 20e-9 retry_long 50e-9 tries 8 \
         vint_start 0.40 probe 0.01 accept 0.008]
 }
 
