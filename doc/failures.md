@@ -101,9 +101,26 @@ The detector conducts only near the peaks, at several times its mean current, wh
 ran at the mean current. The difference of their Vgs grows with temperature and sets part of
 the swing. The replica now runs at eight times the detector's mean current (5 kOhm load), and
 the detector's gate bias moved from 0.72 to 0.57 vref to bring the swing back to the middle of
-the window. The set swing then spans 0.739-0.813 V at ss −40 °C and 0.776-0.882 V at ff 125 °C,
-and the tail margin is at least 0.145 V (ss −40 °C, code 31). All figures here are from the
-schematic.
+the window. The set swing then spanned 0.739-0.813 V at ss −40 °C and 0.776-0.882 V at ff
+125 °C. Ten mismatch samples at tt −40 °C read 0.681 V at the least (code 0, 1.35 V), so the bias
+moved on to 0.56 vref. All figures here are from the schematic.
+
+| run (0.56 vref) | least | greatest | tail margin |
+|---|---|---|---|
+| ss −40 °C, nominal sweep | 0.755 V | 0.833 V | 0.137 V |
+| tt −40 °C, nominal sweep | 0.764 V | 0.880 V | 0.369 V |
+| ff 125 °C, nominal sweep | 0.796 V | 0.910 V | 0.631 V |
+
+The ss −40 °C sweep ran before the longer hold below. The swing still varies by about 0.12 V
+across the codes and both ends of vctrl at tt −40 °C, the least at code 0 and 1.35 V. That
+spread, and not the corners, now uses most of the window, and ff 125 °C reads within 10 mV of
+its top.
+
+**Mismatch sample read low after a large trial step.** A trial held 20 ns after a vint step of
+tens of mV read the detector while it was still falling through its 10 ns pole. In one tt −40 °C
+sample the code 0 point at 1.35 V read 0.666 V with a detector error of −12.8 mV at zero
+integrator current. A trial after a step over 10 mV now holds 50 ns, and every point takes two
+trials at least. The same sample then reads 0.738 V there, with −2.2 mV of error.
 
 ## Bias
 
