@@ -112,7 +112,7 @@ aside one that the bench misread, so the bias moved on to 0.56 vref. All figures
 | ff 125 °C, nominal sweep | 0.796 V | 0.910 V | 0.631 V |
 | tt −40 °C, 10 mismatch samples | 0.738 V | 0.905 V | 0.360 V |
 | tt 125 °C, nominal sweep | 0.773 V | 0.872 V | 0.457 V |
-| tt 125 °C, mismatch samples 1-9 | 0.745 V | 0.894 V | 0.467 V |
+| tt 125 °C, mismatch samples 1-9 | 0.745 V | 0.894 V | 0.466 V |
 
 The ss −40 °C sweep ran before the longer hold below. The swing still varies by about 0.12 V
 across the codes and both ends of vctrl at tt −40 °C, the least at code 0 and 1.35 V. That
