@@ -80,6 +80,51 @@ least 82.8 % in the whole sign-off run. The larger pair loads vdet and vrep with
 `osc_aac` at ss −40 °C reads the same loop as before (72.8° against 72.5°, settling in 357
 against 385 ns), and 0.687 V of swing after wake-up against 0.650 V.
 
+**Swing read long before the AAC settled.** The `swing` bench dwelt 10 ns on a point against an
+AAC time constant of 60-250 ns and extrapolated the settled swing from the detector error, with
+the detector gain taken from the start-up and the integrator null from a fit of its slope. The
+extrapolation moved a swing by up to 71 mV at tt −40 °C and 150 mV in a mismatch sample, and the
+sweep failed its own sample-point check at every corner. The bench now holds vint through
+100 Ohm at trial levels and finds, point by point, the level at which the integrator's mean output
+current is zero, which is the settled state. Two trials a point are usual. The swing still to
+come from the last trial is printed as `settle_shift_mv`, and the bench fails above 30 mV. With
+the former AAC the nominal sweep at tt −40 °C read 0.698-0.791 V with a largest shift of −4.8 mV
+(the mean-based estimate gave 0.688-0.791 V with −71.3 mV). The tail margin is now the least of
+Vsd − Vdsat over the window (`tail_margin_min_v`), which reads 0.389 V there against 0.453 V for
+the difference of the means. A step of vint onto the 10 pF rang under trap after a resume,
+because no breakpoint marks an alter, hence the 100 Ohm.
+
+**Set swing climbed with temperature and corner.** With the settled swing measured, the former
+AAC gave 0.687-0.744 V at ss −40 °C and 0.834-0.951 V at ff 125 °C (nominal sweeps, without
+code 0 at 0.35 V, whose trials had not yet converged in those runs).
+The detector conducts only near the peaks, at several times its mean current, while the replica
+ran at the mean current. The difference of their Vgs grows with temperature and sets part of
+the swing. The replica now runs at eight times the detector's mean current (5 kOhm load), and
+the detector's gate bias moved from 0.72 to 0.57 vref to bring the swing back to the middle of
+the window. The set swing then spanned 0.739-0.813 V at ss −40 °C and 0.776-0.882 V at ff
+125 °C. Ten mismatch samples at tt −40 °C read 0.681 V at the least (code 0, 1.35 V), leaving
+aside one that the bench misread, so the bias moved on to 0.56 vref. All figures here are from the schematic.
+
+| run (0.56 vref) | least | greatest | tail margin |
+|---|---|---|---|
+| ss −40 °C, nominal sweep | 0.755 V | 0.833 V | 0.137 V |
+| tt −40 °C, nominal sweep | 0.764 V | 0.880 V | 0.369 V |
+| ff 125 °C, nominal sweep | 0.796 V | 0.910 V | 0.631 V |
+| tt −40 °C, 10 mismatch samples | 0.738 V | 0.905 V | 0.360 V |
+| tt 125 °C, nominal sweep | 0.773 V | 0.872 V | 0.457 V |
+| tt 125 °C, mismatch samples 1-9 | 0.745 V | 0.894 V | 0.466 V |
+
+The ss −40 °C sweep ran before the longer hold below. The swing still varies by about 0.12 V
+across the codes and both ends of vctrl at tt −40 °C, the least at code 0 and 1.35 V. That
+spread, and not the corners, now uses most of the window, and ff 125 °C reads within 10 mV of
+its top.
+
+**Mismatch sample read low after a large trial step.** A trial held 20 ns after a vint step of
+tens of mV read the detector while it was still falling through its 10 ns pole. In one tt −40 °C
+sample the code 0 point at 1.35 V read 0.666 V with a detector error of −12.8 mV at zero
+integrator current. A trial after a step over 10 mV now holds 50 ns, and every point takes two
+trials at least. The same sample then reads 0.738 V there, with −2.2 mV of error.
+
 ## Bias
 
 **Start-up stopped at half current.** At ff and −40 °C the Banba core balanced with the pnp
