@@ -144,7 +144,11 @@ proc main {} {
             lassign [dict get $waves ${case}_twin] times values
             lassign [freq_step::binned $times $values {*}$span] - twin
             set bf [lmap a $bf b $twin {expr {$a - $b}}]
-            if {[catch {freq_step::figures $bt $bf $t_step $fit} f]} {
+
+            # The twin takes the baseline to exactly zero, so the bins' floor of scatter is
+            # given from the twin's own frequency.
+            set floor [expr {1e-6 * [tcl::mathop::+ {*}$twin] / [llength $twin]}]
+            if {[catch {freq_step::figures $bt $bf $t_step [dict merge $fit [list floor $floor]]} f]} {
                 error "osc_step: AAC $case at $v V: $f"
             }
             set label ${case}_[string map {. p} $v]
@@ -152,6 +156,13 @@ proc main {} {
             puts [format "%s_t95_ns = %.2f" $label [expr {[dict get $f t95] * 1e9}]]
             puts [format "%s_slow_share_pct = %.2f" $label [expr {100.0 * [dict get $f slow_share]}]]
             puts [format "%s_slow_tau_ns = %.1f" $label [expr {[dict get $f tau] * 1e9}]]
+            set index 0
+            foreach mode [dict get $f modes] {
+                lassign $mode share tau
+                incr index
+                puts [format "%s_mode%d_share_pct = %.2f" $label $index [expr {100.0 * $share}]]
+                puts [format "%s_mode%d_tau_ns = %.1f" $label $index [expr {$tau * 1e9}]]
+            }
             puts [format "%s_fit_rms_pct = %.2f" $label [expr {100.0 * [dict get $f fit_rms]}]]
             dict lappend worst ${case}_t95 [dict get $f t95]
             dict lappend worst ${case}_share [dict get $f slow_share]

@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval freq_step {
-    namespace export binned baseline response fit_exponential figures
+    namespace export binned baseline response fit_exponential fit_two figures
 }
 
 # Frequency in consecutive bins of width seconds from t0 to t1, each from the rising zero
@@ -143,21 +143,130 @@ proc freq_step::fit_at {xs ys tau} {
     return [list $a $b $tau [expr {sqrt($sum / $n)}]]
 }
 
+# Least squares of y = a - b1 exp(-x / tau1) - b2 exp(-x / tau2) over x >= 0, tau1 < tau2. The
+# slow return of the varactor gates mixes paths of some 5 to 500 ns, and one exponential
+# over them either lands its time constant on the range's end or leaves a bent residual that
+# moves the asymptote. a, b1 and b2 are linear at each pair; pairs come from a logarithmic
+# grid between tauMin and tauMax, then from a pattern search around the best one.
+# Returns {a b1 tau1 b2 tau2 rms}.
+proc freq_step::fit_two {xs ys tauMin tauMax} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 6} {
+        error "freq_step: a two-mode fit needs six points or more and equal lists"
+    }
+    if {!($tauMin > 0) || !($tauMax > $tauMin)} {
+        error "freq_step: time constant range $tauMin to $tauMax is not increasing and positive"
+    }
+    set points 24
+    set step [expr {log($tauMax / double($tauMin)) / ($points - 1)}]
+    set logMin [expr {log($tauMin)}]
+    set logMax [expr {log($tauMax)}]
+    set best ""
+    for {set i 0} {$i < $points} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $points} {incr j} {
+            set fit [freq_step::fit_pair $xs $ys [expr {exp($logMin + $i * $step)}] [expr {exp($logMin + $j * $step)}]]
+            if {$best eq "" || [lindex $fit 5] < [lindex $best 5]} {
+                set best $fit
+            }
+        }
+    }
+
+    # pattern search in log tau from there, the step halved whenever no move gains
+    set l1 [expr {log([lindex $best 2])}]
+    set l2 [expr {log([lindex $best 4])}]
+    while {$step > 1e-4} {
+        set moved 0
+        foreach {d1 d2} {1 0 -1 0 0 1 0 -1 1 1 -1 -1 1 -1 -1 1} {
+            set n1 [expr {min(max($l1 + $d1 * $step, $logMin), $logMax)}]
+            set n2 [expr {min(max($l2 + $d2 * $step, $logMin), $logMax)}]
+            if {$n2 - $n1 < 1e-3} {
+                continue
+            }
+            set fit [freq_step::fit_pair $xs $ys [expr {exp($n1)}] [expr {exp($n2)}]]
+            if {[lindex $fit 5] < [lindex $best 5]} {
+                set best $fit
+                set l1 $n1
+                set l2 $n2
+                set moved 1
+                break
+            }
+        }
+        if {!$moved} {
+            set step [expr {$step / 2.0}]
+        }
+    }
+    return $best
+}
+
+# linear least squares of y = a - b1 exp(-x / tau1) - b2 exp(-x / tau2) at one pair
+proc freq_step::fit_pair {xs ys tau1 tau2} {
+    set n [llength $xs]
+    set s1 0.0; set s2 0.0; set s11 0.0; set s12 0.0; set s22 0.0
+    set sy 0.0; set s1y 0.0; set s2y 0.0
+    foreach x $xs y $ys {
+        set e1 [expr {-exp(-$x / $tau1)}]
+        set e2 [expr {-exp(-$x / $tau2)}]
+        set s1 [expr {$s1 + $e1}]
+        set s2 [expr {$s2 + $e2}]
+        set s11 [expr {$s11 + $e1 * $e1}]
+        set s12 [expr {$s12 + $e1 * $e2}]
+        set s22 [expr {$s22 + $e2 * $e2}]
+        set sy [expr {$sy + $y}]
+        set s1y [expr {$s1y + $e1 * $y}]
+        set s2y [expr {$s2y + $e2 * $y}]
+    }
+
+    # Cramer's rule on the normal equations; a pair the points can't tell apart gives none
+    set m [list [list $n $s1 $s2] [list $s1 $s11 $s12] [list $s2 $s12 $s22]]
+    set r [list $sy $s1y $s2y]
+    set det [freq_step::det3 $m]
+    set scale [expr {$n * $s11 * $s22}]
+    if {!(abs($det) > 1e-12 * $scale)} {
+        return [list 0.0 0.0 $tau1 0.0 $tau2 Inf]
+    }
+    set coefficients {}
+    foreach column {0 1 2} {
+        set mc $m
+        foreach row {0 1 2} {
+            lset mc $row $column [lindex $r $row]
+        }
+        lappend coefficients [expr {[freq_step::det3 $mc] / $det}]
+    }
+    lassign $coefficients a b1 b2
+    set sum 0.0
+    foreach x $xs y $ys {
+        set residual [expr {$y - ($a - $b1 * exp(-$x / $tau1) - $b2 * exp(-$x / $tau2))}]
+        set sum [expr {$sum + $residual * $residual}]
+    }
+    return [list $a $b1 $tau1 $b2 $tau2 [expr {sqrt($sum / $n)}]]
+}
+
+proc freq_step::det3 {m} {
+    lassign $m r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h i
+    expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}
+}
+
 # Step figures from binned frequencies around a step at tStep. opts (all in s): pre, the
 # baseline window before the step (it ends one bin before the step); fast, the time after the
 # step that splits the fast part from the slow one; tau_min, tau_max, the range of the slow
-# time constant. The frequency step is taken from the exponential fitted to the bins from fast
-# on, whose asymptote is the final step. Returns a dict:
+# time constants; floor (Hz, optional), the least scatter the bins can show, 1 ppm of the
+# baseline unless given. The bins from fast on are fitted with one exponential and with two
+# (fit_two), and two are kept where they take a tenth or more off the rms residual. The fit's
+# asymptote is the final step. Returns a dict:
 #   final       final frequency step (Hz)
 #   t95         time after the step from which every bin holds 95 % of the final step or more
 #   slow_share  share of the final step that arrives after fast, from the data
-#   tau         time constant of the fitted slow part
-#   fit_rms     rms residual of that fit as a share of the final step
+#   modes       {share tau} of each fitted slow mode, the share being its part of the final
+#               step extrapolated back to the step; a negative share overshoots
+#   tau         time constant of the mode with the larger share
+#   fit_rms     rms residual of the fit as a share of the final step
 #   drift       baseline slope times the time the bins run after the step, as a share of the
 #               final step
 # A slope of the baseline worth over a tenth of the step, a step under ten times the baseline's
-# scatter, or a time constant at the top of its range (the run too short to show the final
-# frequency while a slow share is still on its way) fails.
+# scatter, or a mode over 1 % at fast whose time constant is at the top of its range (the run
+# too short to show the final frequency) fails.
 proc freq_step::figures {times freqs tStep opts} {
     foreach key {pre fast tau_min tau_max} {
         if {![dict exists $opts $key]} {
@@ -182,7 +291,8 @@ proc freq_step::figures {times freqs tStep opts} {
         }
     }
     # a part per million of the frequency is as fine as the bins resolve
-    set scatter [expr {max(sqrt($scatter / $count), 1e-6 * $f0)}]
+    set floor [expr {[dict exists $opts floor] ? [dict get $opts floor] : 1e-6 * abs($f0)}]
+    set scatter [expr {max(sqrt($scatter / $count), $floor)}]
 
     set xs {}
     set ys {}
@@ -200,7 +310,18 @@ proc freq_step::figures {times freqs tStep opts} {
         error "freq_step: [llength $xs] bins after the fast part, at least 4 are needed"
     }
     set span [expr {[lindex $after end 0]}]
-    lassign [freq_step::fit_exponential $xs $ys [dict get $opts tau_min] [dict get $opts tau_max]] final b tau rms
+    set tauMin [dict get $opts tau_min]
+    set tauMax [dict get $opts tau_max]
+    lassign [freq_step::fit_exponential $xs $ys $tauMin $tauMax] final b tau rms
+    set modes [list [list $b $tau]]
+    if {[llength $xs] >= 6} {
+        lassign [freq_step::fit_two $xs $ys $tauMin $tauMax] a2 b1 tau1 b2 tau2 rms2
+        if {$rms2 < 0.9 * $rms} {
+            set final $a2
+            set rms $rms2
+            set modes [list [list $b1 $tau1] [list $b2 $tau2]]
+        }
+    }
 
     if {!(abs($final) > 10.0 * $scatter)} {
         error [format "freq_step: step %.4g Hz is under ten times the baseline's scatter of %.3g Hz" $final $scatter]
@@ -210,21 +331,38 @@ proc freq_step::figures {times freqs tStep opts} {
         error [format "freq_step: the baseline drifts by %.1f %% of the step over the run" [expr {100.0 * $drift}]]
     }
 
-    # share still to come at fast, from the bins around it
-    set near {}
+    # share still to come at fast, between the bins on either side of it
+    set yFast ""
+    set previous ""
     foreach point $after {
         lassign $point x y
-        if {abs($x - $fast) <= 0.5 * $width + 1e-15} {
-            lappend near $y
+        if {$x > $fast} {
+            if {$previous ne ""} {
+                lassign $previous xp yp
+                set yFast [expr {$yp + ($y - $yp) * ($fast - $xp) / ($x - $xp)}]
+            }
+            break
         }
+        set previous $point
     }
-    if {[llength $near] == 0} {
-        error "freq_step: no bin at [format %.3g $fast] s after the step"
+    if {$yFast eq ""} {
+        error "freq_step: no bins on both sides of [format %.3g $fast] s after the step"
     }
-    set yFast [expr {[tcl::mathop::+ {*}$near] / double([llength $near])}]
     set slowShare [expr {1.0 - $yFast / $final}]
-    if {abs($b / $final) * exp(-$fast / $tau) > 0.01 && $tau >= 0.99 * [dict get $opts tau_max]} {
-        error [format "freq_step: the slow part's time constant reaches the %.3g s limit, the run is too short" [dict get $opts tau_max]]
+    set shares {}
+    set tau 0.0
+    set largest -1.0
+    foreach mode $modes {
+        lassign $mode b tauMode
+        set share [expr {$b / $final}]
+        if {abs($share) * exp(-$fast / $tauMode) > 0.01 && $tauMode >= 0.99 * $tauMax} {
+            error [format "freq_step: a slow mode's time constant reaches the %.3g s limit, the run is too short" $tauMax]
+        }
+        if {abs($share) > $largest} {
+            set largest [expr {abs($share)}]
+            set tau $tauMode
+        }
+        lappend shares [list $share $tauMode]
     }
 
     # 95 % crossing after the last bin under it, interpolated from that bin (or from the step)
@@ -244,8 +382,8 @@ proc freq_step::figures {times freqs tStep opts} {
     if {$t95 eq ""} {
         error "freq_step: the frequency never holds 95 % of its final step"
     }
-    return [dict create f0 $f0 final $final t95 $t95 slow_share $slowShare tau $tau \
-        fit_rms [expr {$rms / abs($final)}] drift $drift scatter $scatter]
+    return [dict create f0 $f0 final $final t95 $t95 slow_share $slowShare modes $shares \
+        tau $tau fit_rms [expr {$rms / abs($final)}] drift $drift scatter $scatter]
 }
 
 # Band code whose frequency lies nearest target, from the frequencies at three codes: the

@@ -14,7 +14,8 @@ proc near {a b tolerance} {
 }
 
 # Differential tank voltage at 5 ps steps whose frequency is f0 (plus slope times t) up to
-# tStep and then f0 + step (1 - share exp(-(t - tStep) / tau)), phase continuous.
+# tStep and then f0 + step (1 - share exp(-(t - tStep) / tau)), phase continuous. share and
+# tau may be lists, one a mode.
 proc step_wave {f0 step share tau tStep tEnd {slope 0.0}} {
     set pi [expr {acos(-1)}]
     set times {}
@@ -28,7 +29,11 @@ proc step_wave {f0 step share tau tStep tEnd {slope 0.0}} {
         lappend values [expr {0.8 * sin($phase)}]
         set f [expr {$f0 + $slope * $t}]
         if {$t > $tStep} {
-            set f [expr {$f + $step * (1.0 - $share * exp(-($t - $tStep) / $tau))}]
+            set rest 1.0
+            foreach k $share tk $tau {
+                set rest [expr {$rest - $k * exp(-($t - $tStep) / $tk)}]
+            }
+            set f [expr {$f + $step * $rest}]
         }
         set phase [expr {$phase + 2 * $pi * $f * $dt}]
     }
@@ -108,6 +113,47 @@ test figures-8 {no step at all fails} -body {
     step_figures [step_wave 4e9 0.0 0.2 30e-9 50e-9 150e-9] 50e-9 150e-9 $opts
 } -returnCodes error -match glob -result {*scatter*}
 
+# a fast return and an overshoot that comes back, as the AAC gives
+test figures-9 {two modes of either sign read with their shares and time constants} -body {
+    set f [step_figures [step_wave 4e9 3e6 {0.15 -0.05} {10e-9 100e-9} 50e-9 550e-9] 50e-9 550e-9 $opts]
+    lassign [dict get $f modes] fastMode slowMode
+    list [llength [dict get $f modes]] [near [dict get $f final] 3e6 0.015e6] \
+        [near [lindex $fastMode 0] 0.15 0.01] [near [lindex $fastMode 1] 10e-9 1e-9] \
+        [near [lindex $slowMode 0] -0.05 0.005] [near [lindex $slowMode 1] 100e-9 10e-9] \
+        [near [dict get $f slow_share] [expr {0.15 * exp(-0.4) - 0.05 * exp(-0.04)}] 0.01] \
+        [near [dict get $f tau] 10e-9 1e-9]
+} -result {2 1 1 1 1 1 1 1}
+
+test figures-10 {with the slow mode the larger, tau is its time constant} -body {
+    set f [step_figures [step_wave 4e9 3e6 {0.05 0.15} {10e-9 100e-9} 50e-9 750e-9] 50e-9 750e-9 $opts]
+    list [llength [dict get $f modes]] [near [dict get $f final] 3e6 0.015e6] [near [dict get $f tau] 100e-9 10e-9]
+} -result {2 1 1}
+
+test figures-11 {one mode is kept where a second gains nothing} -body {
+    set f [step_figures [step_wave 4e9 3e6 0.2 30e-9 50e-9 300e-9] 50e-9 300e-9 $opts]
+    list [llength [dict get $f modes]] [near [lindex [dict get $f modes] 0 0] 0.2 0.01]
+} -result {1 1}
+
+# bins of a twin-subtracted run: exactly zero before a 3 kHz step
+proc zero_bins {} {
+    set times {}
+    set freqs {}
+    for {set i 0} {$i <= 300} {incr i} {
+        lappend times [expr {$i * 1e-9}]
+        lappend freqs [expr {$i > 50 ? 3e3 * (1 - 0.2 * exp(-($i - 50) / 30.0)) : 0.0}]
+    }
+    return [list $times $freqs]
+}
+
+test figures-12 {a zero baseline reads against the given floor} -body {
+    set f [freq_step::figures {*}[zero_bins] 50e-9 [dict merge $opts {floor 100.0}]]
+    near [dict get $f final] 3e3 30
+} -result 1
+
+test figures-13 {a step under ten times the given floor fails} -body {
+    freq_step::figures {*}[zero_bins] 50e-9 [dict merge $opts {floor 1e3}]
+} -returnCodes error -match glob -result {*scatter*}
+
 # the exponential fit alone
 test fit-1 {an exact exponential comes back} -body {
     set xs {}
@@ -127,6 +173,42 @@ test fit-2 {too few points fail} -body {
 
 test fit-3 {a reversed time constant range fails} -body {
     freq_step::fit_exponential {0 1 2 3} {1 2 3 4} 10 1
+} -returnCodes error -match glob -result {*not increasing*}
+
+# two modes: a fast return and a slow one, in either order of size and with either sign
+proc two_modes {a b1 tau1 b2 tau2} {
+    set xs {}
+    set ys {}
+    for {set i 4} {$i <= 500} {incr i} {
+        set x [expr {$i * 1e-9}]
+        lappend xs $x
+        lappend ys [expr {$a - $b1 * exp(-$x / $tau1) - $b2 * exp(-$x / $tau2)}]
+    }
+    return [list $xs $ys]
+}
+
+test two-1 {two exact modes come back} -body {
+    lassign [freq_step::fit_two {*}[two_modes 5.0 1.5 8e-9 0.5 150e-9] 1e-9 500e-9] a b1 tau1 b2 tau2 rms
+    list [near $a 5.0 0.01] [near $b1 1.5 0.03] [near $tau1 8e-9 0.2e-9] [near $b2 0.5 0.01] \
+        [near $tau2 150e-9 5e-9] [expr {$rms < 1e-3}]
+} -result {1 1 1 1 1 1}
+
+test two-2 {the larger share on the slow mode reads as such} -body {
+    lassign [freq_step::fit_two {*}[two_modes 5.0 0.5 8e-9 1.5 150e-9] 1e-9 500e-9] a b1 tau1 b2 tau2
+    list [near $a 5.0 0.01] [near $b1 0.5 0.02] [near $tau1 8e-9 0.4e-9] [near $b2 1.5 0.01] [near $tau2 150e-9 3e-9]
+} -result {1 1 1 1 1}
+
+test two-3 {a slow mode of the other sign reads negative} -body {
+    lassign [freq_step::fit_two {*}[two_modes 5.0 1.5 8e-9 -0.4 150e-9] 1e-9 500e-9] a b1 tau1 b2 tau2
+    list [near $a 5.0 0.01] [near $b1 1.5 0.03] [near $b2 -0.4 0.01] [near $tau2 150e-9 5e-9]
+} -result {1 1 1 1}
+
+test two-4 {too few points fail} -body {
+    freq_step::fit_two {0 1 2 3 4} {1 2 3 4 5} 1 10
+} -returnCodes error -match glob -result {*six points*}
+
+test two-5 {a reversed time constant range fails} -body {
+    freq_step::fit_two {0 1 2 3 4 5} {1 2 3 4 5 6} 10 1
 } -returnCodes error -match glob -result {*not increasing*}
 
 # band choice: f = 1 / (2 pi sqrt(L (c0 + code dc))), with L 1.1 nH, for 4.0 GHz at code 12.3
