@@ -127,62 +127,97 @@ proc main {} {
     foreach v $vctrl_points {
         set point v[string map {. p} $v]
         # each copy in a deck of its own, which runs faster than four in one
-        set waves [dict create]
         foreach {copy stepped held} {free 1 0 free_twin 0 0 held 1 1 held_twin 0 1} {
             set name step_${point}_$copy
             set title "osc_step: band $code, vctrl $v V[expr {$stepped ? " + [format %.0f [expr {$step_v * 1e3}]] mV" : ""}], AAC [expr {$held ? "held" : "free"}], $where"
             set deck [step_deck $title $code $v [dict get $states $point] [list [list $copy $stepped $held]] $name]
             set wall [expr {$wall + [loop::simulate $deck $name]}]
-            set data [measure::read_columns [file join $dir $name.txt] [list time vd_$copy]]
-            dict set waves $copy [list [dict get $data time] [dict get $data vd_$copy]]
         }
+        point_figures $dir $v worst
+    }
+    print_worst $worst
+    puts [format "wall_s = %.0f" $wall]
+}
 
-        foreach case {free held} {
-            lassign [dict get $waves $case] times values
-            set span [list [lindex $times 0] [lindex $times end] $bin]
-            lassign [freq_step::binned $times $values {*}$span] bt bf
-            lassign [dict get $waves ${case}_twin] times values
-            lassign [freq_step::binned $times $values {*}$span] - twin
-            set bf [lmap a $bf b $twin {expr {$a - $b}}]
-
-            # The twin takes the baseline to exactly zero, so the bins' floor of scatter is
-            # given from the twin's own frequency.
-            set floor [expr {1e-6 * [tcl::mathop::+ {*}$twin] / [llength $twin]}]
-            if {[catch {freq_step::figures $bt $bf $t_step [dict merge $fit [list floor $floor]]} f]} {
-                error "osc_step: AAC $case at $v V: $f"
-            }
-            set label ${case}_[string map {. p} $v]
-            puts [format "%s_kvco_mhz_v = %.2f" $label [expr {[dict get $f final] / $step_v / 1e6}]]
-            puts [format "%s_t95_ns = %.2f" $label [expr {[dict get $f t95] * 1e9}]]
-            puts [format "%s_slow_share_pct = %.2f" $label [expr {100.0 * [dict get $f slow_share]}]]
-            puts [format "%s_slow_tau_ns = %.1f" $label [expr {[dict get $f tau] * 1e9}]]
-            set index 0
-            foreach mode [dict get $f modes] {
-                lassign $mode share tau
-                incr index
-                puts [format "%s_mode%d_share_pct = %.2f" $label $index [expr {100.0 * $share}]]
-                puts [format "%s_mode%d_tau_ns = %.1f" $label $index [expr {$tau * 1e9}]]
-            }
-            puts [format "%s_fit_rms_pct = %.2f" $label [expr {100.0 * [dict get $f fit_rms]}]]
-            dict lappend worst ${case}_t95 [dict get $f t95]
-            dict lappend worst ${case}_share [dict get $f slow_share]
-
-            # the response itself, for the model's fit
-            set out [open [file join $dir step_${point}_$case.response.txt] w]
-            puts $out "t_ns df_mhz"
-            foreach t $bt df $bf {
-                puts $out [format "%.3f %.5f" [expr {($t - $t_step) * 1e9}] [expr {$df / 1e6}]]
-            }
-            close $out
-        }
+# Figures of one vctrl point from its four waveforms in dir, printed, and each case's t95 and
+# slow share added to the dict in worstVar
+proc point_figures {dir v worstVar} {
+    global step_v t_step bin fit
+    upvar $worstVar worst
+    set point v[string map {. p} $v]
+    set waves [dict create]
+    foreach copy {free free_twin held held_twin} {
+        set data [measure::read_columns [file join $dir step_${point}_$copy.txt] [list time vd_$copy]]
+        dict set waves $copy [list [dict get $data time] [dict get $data vd_$copy]]
     }
 
-    # worst over the vctrl points
+    foreach case {free held} {
+        lassign [dict get $waves $case] times values
+        set span [list [lindex $times 0] [lindex $times end] $bin]
+        lassign [freq_step::binned $times $values {*}$span] bt bf
+        lassign [dict get $waves ${case}_twin] times values
+        lassign [freq_step::binned $times $values {*}$span] - twin
+        set bf [lmap a $bf b $twin {expr {$a - $b}}]
+
+        # The twin takes the baseline to exactly zero, so the bins' floor of scatter is given
+        # from the twin's own frequency.
+        set floor [expr {1e-6 * [tcl::mathop::+ {*}$twin] / [llength $twin]}]
+        if {[catch {freq_step::figures $bt $bf $t_step [dict merge $fit [list floor $floor]]} f]} {
+            error "osc_step: AAC $case at $v V: $f"
+        }
+        set label ${case}_[string map {. p} $v]
+        puts [format "%s_kvco_mhz_v = %.2f" $label [expr {[dict get $f final] / $step_v / 1e6}]]
+        puts [format "%s_t95_ns = %.2f" $label [expr {[dict get $f t95] * 1e9}]]
+        puts [format "%s_slow_share_pct = %.2f" $label [expr {100.0 * [dict get $f slow_share]}]]
+        puts [format "%s_slow_tau_ns = %.1f" $label [expr {[dict get $f tau] * 1e9}]]
+        set index 0
+        foreach mode [dict get $f modes] {
+            lassign $mode share tau
+            incr index
+            puts [format "%s_mode%d_share_pct = %.2f" $label $index [expr {100.0 * $share}]]
+            puts [format "%s_mode%d_tau_ns = %.1f" $label $index [expr {$tau * 1e9}]]
+        }
+        puts [format "%s_fit_rms_pct = %.2f" $label [expr {100.0 * [dict get $f fit_rms]}]]
+        dict lappend worst ${case}_t95 [dict get $f t95]
+        dict lappend worst ${case}_share [dict get $f slow_share]
+
+        # the response itself, for the model's fit
+        set out [open [file join $dir step_${point}_$case.response.txt] w]
+        puts $out "t_ns df_mhz"
+        foreach t $bt df $bf {
+            puts $out [format "%.3f %.5f" [expr {($t - $t_step) * 1e9}] [expr {$df / 1e6}]]
+        }
+        close $out
+    }
+}
+
+# worst over the vctrl points
+proc print_worst {worst} {
     foreach case {free held} {
         puts [format "%s_t95_max_ns = %.2f" $case [expr {[measure::worst_abs [dict get $worst ${case}_t95]] * 1e9}]]
         puts [format "%s_slow_share_max_pct = %.2f" $case [expr {100.0 * [measure::worst_abs [dict get $worst ${case}_share]]}]]
     }
-    puts [format "wall_s = %.0f" $wall]
+}
+
+# Figures again from a finished run's waveforms: tclsh bench/osc_step.tcl reread DIR
+proc reread {dir} {
+    global vctrl_points
+    if {[info exists ::env(SIGNOFF_VCTRL)] && $::env(SIGNOFF_VCTRL) ne ""} {
+        set vctrl_points [list $::env(SIGNOFF_VCTRL)]
+    }
+    set worst [dict create]
+    foreach v $vctrl_points {
+        point_figures $dir $v worst
+    }
+    print_worst $worst
+}
+
+if {[lindex $argv 0] eq "reread"} {
+    if {[llength $argv] != 2 || [catch {reread [lindex $argv 1]} message]} {
+        puts stderr [expr {[llength $argv] != 2 ? "osc_step: reread needs one run directory" : $message}]
+        exit 1
+    }
+    exit 0
 }
 
 if {[catch main message]} {
