@@ -253,8 +253,10 @@ proc freq_step::det3 {m} {
 # step that splits the fast part from the slow one; tau_min, tau_max, the range of the slow
 # time constants; floor (Hz, optional), the least scatter the bins can show, 1 ppm of the
 # baseline unless given. The bins from fast on are fitted with one exponential and with two
-# (fit_two), and two are kept where they take a tenth or more off the rms residual. The fit's
-# asymptote is the final step. Returns a dict:
+# (fit_two). Two are kept where they take a tenth or more off the rms residual and both time
+# constants lie inside the range; a mode on the range's end is drift the run can't resolve
+# (the divider's leak of some 0.5 us), and it would move the asymptote. The fit's asymptote
+# is the final step. Returns a dict:
 #   final       final frequency step (Hz)
 #   t95         time after the step from which every bin holds 95 % of the final step or more
 #   slow_share  share of the final step that arrives after fast, from the data
@@ -316,7 +318,8 @@ proc freq_step::figures {times freqs tStep opts} {
     set modes [list [list $b $tau]]
     if {[llength $xs] >= 6} {
         lassign [freq_step::fit_two $xs $ys $tauMin $tauMax] a2 b1 tau1 b2 tau2 rms2
-        if {$rms2 < 0.9 * $rms} {
+        set inside [expr {$tau1 > 1.01 * $tauMin && $tau2 < 0.99 * $tauMax}]
+        if {$rms2 < 0.9 * $rms && $inside} {
             set final $a2
             set rms $rms2
             set modes [list [list $b1 $tau1] [list $b2 $tau2]]

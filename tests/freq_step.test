@@ -134,6 +134,11 @@ test figures-11 {one mode is kept where a second gains nothing} -body {
     list [llength [dict get $f modes]] [near [lindex [dict get $f modes] 0 0] 0.2 0.01]
 } -result {1 1}
 
+test figures-14 {a second mode beyond the run is left to the one-mode fit} -body {
+    set f [step_figures [step_wave 4e9 3e6 {0.15 0.02} {10e-9 3e-6} 50e-9 550e-9] 50e-9 550e-9 $opts]
+    list [llength [dict get $f modes]] [near [dict get $f tau] 10e-9 1.5e-9] [near [dict get $f final] 3e6 0.06e6]
+} -result {1 1 1}
+
 # bins of a twin-subtracted run: exactly zero before a 3 kHz step
 proc zero_bins {} {
     set times {}
