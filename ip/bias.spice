@@ -192,6 +192,10 @@ xbl2 vbv bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=81.1
 xrbvf bvtap bvf vss sky130_fd_pr__res_high_po_0p35 l=443
 xcbvf bvf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcbvo vbv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* A vctrl step pushes the varactor gates' charge onto vbv through their bias resistors and
+* the tap bypass, and the follower took 12-19 ns to pull it back, with 6-11 % of the tuning
+* step. 20 pF more holds vbv still for that charge.
+xcbvd vbv vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xbvoff vbv enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
 
 * For about 6 us after en rises, pre shorts the low-pass resistor so that vbv

@@ -253,8 +253,9 @@ proc freq_step::det3 {m} {
 # step that splits the fast part from the slow one; tau_min, tau_max, the range of the slow
 # time constants; floor (Hz, optional), the least scatter the bins can show, 1 ppm of the
 # baseline unless given. The bins from fast on are fitted with one exponential and with two
-# (fit_two). Two are kept where they take a tenth or more off the rms residual and both time
-# constants lie inside the range; a mode on the range's end is drift the run can't resolve
+# (fit_two). Two are kept where they take a tenth or more off the rms residual, both time
+# constants lie inside the range at least a factor of 2 apart, and neither mode outweighs the
+# step; two near-equal modes of opposite sign fit noise. A mode on the range's end is drift the run can't resolve
 # (the divider's leak of some 0.5 us), and it would move the asymptote. The fit's asymptote
 # is the final step. Returns a dict:
 #   final       final frequency step (Hz)
@@ -318,7 +319,8 @@ proc freq_step::figures {times freqs tStep opts} {
     set modes [list [list $b $tau]]
     if {[llength $xs] >= 6} {
         lassign [freq_step::fit_two $xs $ys $tauMin $tauMax] a2 b1 tau1 b2 tau2 rms2
-        set inside [expr {$tau1 > 1.01 * $tauMin && $tau2 < 0.99 * $tauMax}]
+        set inside [expr {$tau1 > 1.01 * $tauMin && $tau2 < 0.99 * $tauMax && $tau2 >= 2.0 * $tau1
+            && abs($b1) <= abs($a2) && abs($b2) <= abs($a2)}]
         if {$rms2 < 0.9 * $rms && $inside} {
             set final $a2
             set rms $rms2

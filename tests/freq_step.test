@@ -139,6 +139,20 @@ test figures-14 {a second mode beyond the run is left to the one-mode fit} -body
     list [llength [dict get $f modes]] [near [dict get $f tau] 10e-9 1.5e-9] [near [dict get $f final] 3e6 0.06e6]
 } -result {1 1 1}
 
+test figures-15 {two near-equal modes of opposite sign are not kept} -body {
+    # a step with one 20 ns mode and bin noise of 1 % of the step
+    set times {}
+    set freqs {}
+    for {set i 0} {$i <= 600} {incr i} {
+        lappend times [expr {$i * 1e-9}]
+        set noise [expr {0.01 * 3e6 * sin($i * 2.399)}]
+        lappend freqs [expr {$i > 100 ? 3e6 * (1 - 0.03 * exp(-($i - 100) / 20.0)) + $noise : $noise}]
+    }
+    set f [freq_step::figures $times $freqs 100e-9 [dict merge $opts {floor 1e3}]]
+    set sizes [lmap mode [dict get $f modes] {expr {abs([lindex $mode 0]) < 1}}]
+    list [near [dict get $f final] 3e6 0.03e6] [expr {[lsearch $sizes 0] < 0}]
+} -result {1 1}
+
 # bins of a twin-subtracted run: exactly zero before a 3 kHz step
 proc zero_bins {} {
     set times {}
