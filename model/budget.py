@@ -44,10 +44,26 @@ def pump_shape(f, p):
     return (fast + slow / (1 + s * tau)) / (fast + slow)
 
 
+def tuning_shape(f, p):
+    """Frequency per unit of static Kvco: the step reaches the tank at once but for shares that
+    come through first-order lags, p["tuning_lag"] = (share, tau, ...). A negative share
+    overshoots. 1 without p["tuning_lag"]."""
+    lag = p.get("tuning_lag")
+    if not lag:
+        return np.ones_like(np.asarray(f, dtype=float)) + 0j
+    if len(lag) % 2 or any(tau <= 0 for tau in lag[1::2]) or sum(lag[0::2]) >= 1:
+        raise ValueError(f"tuning lag needs (share, tau) pairs with tau > 0 and shares under 1, not {lag}")
+    s = 2j * np.pi * np.asarray(f)
+    shape = np.ones_like(s)
+    for share, tau in zip(lag[0::2], lag[1::2]):
+        shape = shape - share * s * tau / (1 + s * tau)
+    return shape
+
+
 def open_loop(f, p):
     s = 2j * np.pi * f
     z = filter_z(f, p)
-    g = p["icp"] / (2 * np.pi) * z * 2 * np.pi * p["kvco"] / s / p["n"] * pump_shape(f, p)
+    g = p["icp"] / (2 * np.pi) * z * 2 * np.pi * p["kvco"] / s / p["n"] * pump_shape(f, p) * tuning_shape(f, p)
     if p["fref"] > 0:
         g = g * np.exp(-s / (2 * p["fref"]))
     return g
@@ -71,7 +87,8 @@ def crossover(p):
     # sum the angles factor by factor, so nothing wraps past -180 deg
     z = filter_z(fc, p)
     delay = np.degrees(np.pi * fc / p["fref"]) if p["fref"] > 0 else 0.0
-    margin = 180 + np.degrees(np.angle(z)) + np.degrees(np.angle(pump_shape(fc, p))) - 90 - delay
+    margin = 180 + np.degrees(np.angle(z)) + np.degrees(np.angle(pump_shape(fc, p))) \
+        + np.degrees(np.angle(tuning_shape(fc, p))) - 90 - delay
     return fc, float(margin)
 
 
@@ -252,11 +269,14 @@ def main(argv=None):
                         help="keep Icp at its value at every R corner instead of Icp*R fixed")
     parser.add_argument("--lag", type=float, nargs=3, metavar=("FAST", "SLOW", "TAU"),
                         help="pump current as a share at once and a share through a lag of TAU s")
+    parser.add_argument("--tuning-lag", type=float, nargs="+", metavar="SHARE TAU",
+                        help="shares of Kvco that come through lags of TAU s, in pairs")
     parser.add_argument("--check", action="store_true",
                         help="exit 1 if any case is outside 1-3 MHz or below 50 deg")
     args = parser.parse_args(argv)
 
-    nominal = {name: getattr(args, name) for name in ("icp", "r1", "c1", "c2", "r3", "c3", "n", "fref", "lag")}
+    nominal = {name: getattr(args, name) for name in ("icp", "r1", "c1", "c2", "r3", "c3", "n", "fref", "lag",
+                                                 "tuning_lag")}
     rows = []
     for case, r_scale, c_scale in corners(nominal, args.kvco, args.spread, args.cvar,
                                           not args.fixed_icp):

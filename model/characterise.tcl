@@ -25,6 +25,40 @@ namespace eval characterise {
         ss {-40 0.30 27 0.45 125 0.50}
         ff {-40 0.57 27 0.62 125 0.72}
     }
+
+    # Tuning lag of the loaded oscillator, AAC free, from the osc_step bench (extracted bank
+    # and varactor) at tt 27 C, ss 125 C and ff -40 C: {vctrl {share tau ...}} at each point,
+    # the shares of the final frequency step that arrive through first-order lags. Only modes
+    # slower than the bench's 4 ns fast window are kept, so tt 0.35 V has none. ff was run at
+    # 0.35 and 0.85 V only.
+    variable tuning_lag {
+        tt {0.35 {0.0 4e-9} 0.85 {0.0235 30.6e-9} 1.35 {0.0259 47.0e-9}}
+        ss {0.35 {0.0364 17.1e-9} 0.85 {0.0230 34.4e-9} 1.35 {0.0319 37.2e-9}}
+        ff {0.35 {-0.0303 48.4e-9} 0.85 {0.0242 65.1e-9}}
+    }
+}
+
+# Tuning lag at the corner from the measured point nearest vctrl, as {share tau ...}
+proc characterise::tuning_lag {corner vctrl} {
+    variable tuning_lag
+    if {![dict exists $tuning_lag $corner]} {
+        error "characterise: no tuning lag for corner $corner"
+    }
+    set best {}
+    foreach {v lag} [dict get $tuning_lag $corner] {
+        if {[llength $lag] == 0 || [llength $lag] % 2} {
+            error "characterise: tuning lag \"$lag\" at $corner, $v V is not in share and tau pairs"
+        }
+        foreach {share tau} $lag {
+            if {![string is double -strict $share] || ![string is double -strict $tau] || !($tau > 0)} {
+                error "characterise: tuning lag \"$lag\" at $corner, $v V needs numbers and tau > 0"
+            }
+        }
+        if {$best eq "" || abs($v - $vctrl) < abs([lindex $best 0] - $vctrl)} {
+            set best [list $v $lag]
+        }
+    }
+    return [lindex $best 1]
 }
 
 proc characterise::env {name} {
@@ -605,12 +639,15 @@ proc characterise::filter_fit {log} {
 }
 
 # crossover and margin of one band from the loop equations (model/budget.py)
-proc characterise::crossover {filter icp kvco cvar {lag {}}} {
+proc characterise::crossover {filter icp kvco cvar {lag {}} {tuningLag {}}} {
     variable root
     set command [list python3 [file join $root model budget.py] --kvco $kvco --icp $icp \
         --cvar $cvar --spread 0 --fixed-icp]
     if {[llength $lag]} {
         lappend command --lag {*}$lag
+    }
+    if {[llength $tuningLag]} {
+        lappend command --tuning-lag {*}$tuningLag
     }
     foreach name {r1 c1 c2 r3 c3} {
         lappend command --$name [dict get $filter $name]
@@ -704,6 +741,7 @@ proc characterise::fit_loop {} {
         cvar [dict get $tuning cvar] cslow [dict get $tuning cslow] rslow [dict get $tuning rslow] \
         leak [dict get $tuning leak]]
     dict set fit bands [lock_points $tuning]
+    dict set fit tuning_lag [tuning_lag [env SIGNOFF_CORNER] $vmid]
     dict set fit fit_error_hz $worst
     dict set fit vint [dict get $tuning vint]
     return $fit
@@ -718,7 +756,8 @@ proc characterise::loop_figures {fit} {
         lassign [pump_at [dict get $fit pump] $vlock] up down
         set icp [expr {($up + $down) / 2}]
         set lag [expr {[dict exists $fit lag] ? [dict get $fit lag] : {}}]
-        lassign [crossover $filter $icp $kvco [expr {[dict get $fit cvar] + [dict get $fit cslow]}] $lag] bw pm
+        set tuningLag [tuning_lag [dict get $fit corner] $vlock]
+        lassign [crossover $filter $icp $kvco [expr {[dict get $fit cvar] + [dict get $fit cslow]}] $lag $tuningLag] bw pm
         lappend rows [list $code $vlock $kvco $icp $bw $pm]
         puts stderr [format "characterise: band %2d locks at %.3f V, Kvco %.1f MHz/V, Icp %.1f uA, fc %.3f MHz, PM %.1f deg" \
             $code $vlock [expr {$kvco / 1e6}] [expr {$icp * 1e6}] $bw $pm]

@@ -21,8 +21,8 @@ namespace eval model {
                    pump -1 filter 5 cvar 1 cslow 1 rslow 1 leak 1 bands -1}
 
     # keys that a table may leave out: the pump's lag as fast and slow shares of its gain
-    # and the lag's time constant
-    variable optional {lag 3}
+    # and the lag's time constant, and the tuning lag as share and tau pairs
+    variable optional {lag 3 tuning_lag -1}
 }
 
 # Table file: a first line naming the generator, then "key value" lines
@@ -114,7 +114,25 @@ proc model::vco_model {fit} {
     lassign [dict get $fit poly] p1 p2 p3 p4
     return [list ".model vcofit vco a0=[dict get $fit a0] d0=$d0 d1=$d1 d2=$d2 d3=$d3 d4=$d4" \
         "+ vc=[dict get $fit vc] p1=$p1 p2=$p2 p3=$p3 p4=$p4 vlo=[dict get $fit vlo] vhi=[dict get $fit vhi]" \
-        "+ f0=4.0e9 ndiv=$ndiv vdd=[dict get $fit vdd]"]
+        "+ f0=4.0e9 ndiv=$ndiv vdd=[dict get $fit vdd]" {*}[model::tuning_lag_line $fit]]
+}
+
+# the tuning lag's parameters of model/vco.va, two pairs at most, none without a lag
+proc model::tuning_lag_line {fit} {
+    if {![dict exists $fit tuning_lag] || [llength [dict get $fit tuning_lag]] == 0} {
+        return {}
+    }
+    set lag [dict get $fit tuning_lag]
+    if {[llength $lag] % 2 || [llength $lag] > 4} {
+        error "model: tuning lag \"$lag\" is not one or two share and tau pairs"
+    }
+    set words {}
+    set index 0
+    foreach {share tau} $lag {
+        incr index
+        lappend words share$index=$share tau$index=$tau
+    }
+    return [list "+ [join $words { }]"]
 }
 
 # Behavioural loop around the fitted oscillator. Options:

@@ -8,6 +8,7 @@ module vco(vctrl, b0, b1, b2, b3, b4, run, fb, dphase, trun);
     output fb;
     inout dphase, trun;
     electrical vctrl, b0, b1, b2, b3, b4, run, fb, dphase, trun;
+    electrical lagged1, lagged2;
 
     // 1/f^2 in 1/GHz^2 is a(band) + b(vctrl): a0 at band 0, d0-d4 for the bank bits, and the
     // varactor's share as a quartic in vctrl - vc, held linear outside vlo..vhi
@@ -25,12 +26,20 @@ module vco(vctrl, b0, b1, b2, b3, b4, run, fb, dphase, trun);
     parameter real vlo = 0.35;
     parameter real vhi = 1.35;
 
+    // Tuning lag: shares of a vctrl step that reach the frequency through first-order lags
+    // (the varactor gates' return to their bias, and the AAC), as the osc_step bench reads
+    // them at the corner. A negative share overshoots and comes back.
+    parameter real share1 = 0.0;
+    parameter real tau1 = 10e-9 from (0:inf);
+    parameter real share2 = 0.0;
+    parameter real tau2 = 100e-9 from (0:inf);
+
     parameter real f0 = 4.0e9;
     parameter real ndiv = 32;
     parameter real vdd = 1.8;
     parameter real sharp = 40;
 
-    real a, b, x, xlo, xhi, f, on, theta;
+    real a, b, v, x, xlo, xhi, f, on, theta;
 
     analog function real share;
         input x, p1, p2, p3, p4;
@@ -55,8 +64,13 @@ module vco(vctrl, b0, b1, b2, b3, b4, run, fb, dphase, trun);
         a = a0 + d0 * level(V(b0), vdd) + d1 * level(V(b1), vdd) + d2 * level(V(b2), vdd)
             + d3 * level(V(b3), vdd) + d4 * level(V(b4), vdd);
 
+        // vctrl through the lags, 1 S and tau F at each internal node
+        I(lagged1) <+ V(lagged1) - V(vctrl) + ddt(tau1 * V(lagged1));
+        I(lagged2) <+ V(lagged2) - V(vctrl) + ddt(tau2 * V(lagged2));
+        v = V(vctrl) - share1 * (V(vctrl) - V(lagged1)) - share2 * (V(vctrl) - V(lagged2));
+
         // varactor
-        x = V(vctrl) - vc;
+        x = v - vc;
         xlo = vlo - vc;
         xhi = vhi - vc;
         if (x < xlo)

@@ -55,6 +55,27 @@ for bad in ((0.5, 0.5, 0.0), (0.0, 0.0, tau), (0.5, -0.1, tau)):
     else:
         raise AssertionError(f"lag {bad} was accepted")
 
+# Half of Kvco through a 100 ns tuning lag is the same loop as half the pump current through it:
+# 1 - 0.5 s tau / (1 + s tau) = (0.5 + 0.5 / (1 + s tau)).
+tuned = budget.crossover(dict(second_order, tuning_lag=(0.5, tau)))
+assert abs(tuned[0] / found_fc - 1) < 1e-9 and abs(tuned[1] - found_pm) < 1e-9, (tuned, found_fc, found_pm)
+
+# A lagging share takes margin, an overshooting one gives it, and two pairs add
+plain = budget.crossover(second_order)[1]
+assert budget.crossover(dict(second_order, tuning_lag=(0.2, tau)))[1] < plain
+assert budget.crossover(dict(second_order, tuning_lag=(-0.2, tau)))[1] > plain
+both = budget.crossover(dict(second_order, tuning_lag=(0.2, tau, -0.2, tau)))
+assert abs(both[1] - plain) < 1e-9, both
+
+# A tuning lag with no time constant, an odd list or the whole gain lagging must fail
+for bad in ((0.5, 0.0), (0.5,), (1.0, tau), (0.6, tau, 0.5, tau)):
+    try:
+        budget.crossover(dict(second_order, tuning_lag=bad))
+    except ValueError:
+        pass
+    else:
+        raise AssertionError(f"tuning lag {bad} was accepted")
+
 # Third-order impedance at one frequency, against the network worked by hand
 s = 2j * math.pi * 2e6
 r1, c1, c2, r3, c3 = 13e3, 40e-12, 1e-12, 2e3, 0.8e-12

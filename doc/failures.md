@@ -80,6 +80,41 @@ least 82.8 % in the whole sign-off run. The larger pair loads vdet and vrep with
 `osc_aac` at ss −40 °C reads the same loop as before (72.8° against 72.5°, settling in 357
 against 385 ns), and 0.687 V of swing after wake-up against 0.650 V.
 
+**Tuning step fit of `osc_step` broke at ss.** The bench fitted one exponential to the bins from
+4 ns after the step and took the slow share from the bins within half a bin of 4 ns. At ss
+125 °C and 1.35 V no bin centre fell inside that window, so the run stopped after its last
+point. One exponential also fits the response poorly where the AAC is free, because the
+frequency overshoots and comes back by a few percent over some 60 ns (tt 27 °C, 0.35 V: a
+return of 18 % through 11.5 ns and −4.4 % through 58 ns). The bench now fits one and two
+exponentials and keeps two where they take a tenth or more off the residual and both time
+constants lie inside the fitted range. A mode at the range's end is the divider's slow leak,
+which a 500 ns run can't resolve (tt 27 °C, 0.85 V, AAC held). The slow share is interpolated
+between the bins on either side of 4 ns. `tclsh bench/osc_step.tcl reread DIR` prints the
+figures of a finished run again.
+
+**Tuning lag of 6-11 % through the vbv follower.** A vctrl step couples about a quarter of
+itself onto the varactor gates, and their resistors return that charge to vbv and the bypassed
+divider taps within about 4 ns. The taps' bypass lands it on vbv, which had only the follower's
+1.8 pF. In a 300 ns copy of the ss 125 °C, 0.35 V, AAC held deck with vbv saved, vbv jumped
+1.7 mV on the 20 mV step and rang back over some 50 ns. The frequency followed vbv, with 9.6 %
+of the step still to come 4 ns after it and 95 % reached after 16.7 ns. The same deck with 20 pF
+more on vbv kept vbv within 0.4 mV. The bias block now has a further 20 pF MIM on vbv, which
+also keeps the follower's output pole dominant. `osc_step` gives (extracted bank and varactor,
+worst of 0.35, 0.85 and 1.35 V, time to 95 % and share still to come at 4 ns):
+
+| corner | AAC | before | after |
+|---|---|---|---|
+| tt 27 °C | free | 8.1 ns, 7.7 % | 3.4 ns, 4.2 % |
+| tt 27 °C | held | 14.7 ns, 11.0 % | 5.4 ns, 6.5 % |
+| ss 125 °C | free | 12.6 ns, 8.0 % | 3.4 ns, 4.5 % |
+| ss 125 °C | held | 16.7 ns, 9.6 % | 5.2 ns, 6.3 % |
+| ff −40 °C | free | not run | 3.1 ns, 3.4 % (0.35 and 0.85 V only) |
+| ff −40 °C | held | not run | 8.1 ns, 8.6 % (0.35 and 0.85 V only) |
+
+The remaining slow modes, 2-4 % of the step through 17-65 ns with the AAC free, are carried in
+`vco.va` (Loop model). The `bias`, `bias_noise` and loop benches have not been rerun with the
+larger vbv capacitance.
+
 ## Bias
 
 **Start-up stopped at half current.** At ff and −40 °C the Banba core balanced with the pnp

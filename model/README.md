@@ -29,6 +29,18 @@ The varactor keeps drawing charge from vctrl for about 100 ns after a step, and 
 follows with a few percent of lag over the same time. The tuning run holds its steps 12 ns,
 so the sweep lags by about 10 mV. The slope is not affected, because every point lags alike.
 
+The frequency itself also lags a vctrl step by a little. Most of the step reaches the tank at
+once, but a share of it waits for the varactor gates to return to their bias, and with the AAC
+free the swing moves the frequency back by a smaller share over some 60 ns. `vco.va` carries
+up to two such shares, each through a first-order lag (`share1`, `tau1`, `share2`, `tau2`).
+The frequency follows vctrl less each share times the difference between vctrl and vctrl
+through its lag, so a step s gives s (1 − share1 e^(−t/tau1) − share2 e^(−t/tau2)). A negative
+share overshoots and comes back. The shares and time constants come from the `osc_step` bench
+with the AAC free, because the logic never holds the AAC in a locked loop. `characterise.tcl`
+keeps them at 0.35, 0.85 and 1.35 V for each corner (`tuning_lag`), takes the point nearest
+vmid for the deck and the point nearest each band's lock vctrl for that band's margin
+(`budget.py --tuning-lag`).
+
 ## Table
 
 `characterise.tcl` writes one table a corner and temperature (`fit.txt` in the run folder);
@@ -45,6 +57,7 @@ so the sweep lags by about 10 mV. The slope is not affected, because every point
 | cvar, cslow, rslow | varactor load on vctrl: a capacitance, and a second one behind a resistor for the charge that follows a step over about 100 ns |
 | leak | mean current of the vctrl source before the step (A, negative when the varactors draw) |
 | lag | optional: the pump's charge as a share of its gain at once, a share through a first-order lag, and the lag's time constant (s) |
+| tuning_lag | optional: share and time constant (s) of each lagging part of the tuning step, one or two pairs |
 | bands | every band that makes 4.0 GHz inside the window: code, lock vctrl, local Kvco (Hz/V) |
 
 ## Deck writer
