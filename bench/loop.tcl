@@ -62,7 +62,8 @@ proc loop::bits {code} {
     return $bits
 }
 
-# whole loop from the sweep's state: dict with code, vctrl, vint and vtail
+# whole loop from the sweep's state: dict with code, vctrl, vint and vtail, and optionally
+# vcp and zr (C1) where they differ from vctrl
 proc loop::deck {opts state} {
     variable root
     set vdd [loop::env SIGNOFF_VDD]
@@ -105,8 +106,10 @@ proc loop::deck {opts state} {
         "cl4p clk4g_p 0 50f" "cl4n clk4g_n 0 50f" "clspine clk1g 0 200f" \
         "clctl clk_ctl 0 20f" "clfb2 fb2 0 10f" ""
 
+    set vcp [expr {[dict exists $state vcp] ? [dict get $state vcp] : $vctrl}]
+    set zr [expr {[dict exists $state zr] ? [dict get $state zr] : $vctrl}]
     lappend lines "* state from the oscillator sweep" \
-        ".ic v(xpll.vctrl)=$vctrl v(xpll.vcp)=$vctrl v(xpll.xlpf.zr)=$vctrl" \
+        ".ic v(xpll.vctrl)=$vctrl v(xpll.vcp)=$vcp v(xpll.xlpf.zr)=$zr" \
         ".ic v(xpll.xaac.vint)=[dict get $state vint] v(xpll.vtail)=[dict get $state vtail]" \
         ".ic v(xpll.tp)=0.05 v(xpll.tn)=-0.05" ""
 
@@ -284,10 +287,10 @@ proc loop::session_deck {opts state} {
 # Runs to opts' probe, reads the restart latency from the first fb edge and moves the ref
 # edges from shift_at on, up to tstop, so that fb comes late by the given time. With hold_at in
 # opts the edges from there to shift_at move by the latency alone, so the loop waits in lock
-# for the step. Points up to the stop stay as they were, so ngspice's chain of source
-# breakpoints carries on across the change, and the moved edges must all lie ahead of the
-# stop. Returns {latency now}.
-proc loop::restart_shift {session opts late file} {
+# for the step, fb late by static there and by static + late from shift_at on. Points up to
+# the stop stay as they were, so ngspice's chain of source breakpoints carries on across the
+# change, and the moved edges must all lie ahead of the stop. Returns {latency now}.
+proc loop::restart_shift {session opts late file {static 0.0}} {
     set vdd [loop::env SIGNOFF_VDD]
     set probe [dict get $opts probe]
     loop::session_do $session "stop when time > $probe"
@@ -303,10 +306,11 @@ proc loop::restart_shift {session opts late file} {
     set fbEdges [measure::crossings $times [dict get $data v(xpll.fb)] [expr {$vdd / 2.0}] rise]
     set latency [measure::first_edge_error $refEdges $fbEdges [dict get $opts t_run]]
 
-    set shift [expr {$latency - $late}]
+    set shift [expr {$latency - $static - $late}]
     set holdAt [expr {[dict exists $opts hold_at] ? [dict get $opts hold_at] : ""}]
     set unshifted [loop::ref_pwl $vdd [dict get $opts tstop] [dict get $opts shift_at] 0]
-    set shifted [loop::ref_pwl $vdd [dict get $opts tstop] [dict get $opts shift_at] $shift $holdAt $latency]
+    set shifted [loop::ref_pwl $vdd [dict get $opts tstop] [dict get $opts shift_at] $shift $holdAt \
+        [expr {$latency - $static}]]
     foreach {t0 v0} $unshifted {t v} $shifted {
         if {$t != $t0} {
             if {$t <= $now} {

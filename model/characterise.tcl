@@ -909,12 +909,17 @@ proc characterise::model_bench {} {
     }
 }
 
-# Step figures of a phase error sequence {{t e} ...} from its first edge: the time and size
-# of the overshoot past zero, and the settling time into 10 % of the first error
-proc characterise::step_figures {errors} {
+# Step figures of a phase error sequence {{t e} ...} from its first edge, taken about the
+# loop's own final error: the time and size of the overshoot past it, and the settling time
+# into 10 % of the first error's distance from it
+proc characterise::step_figures {errors {final 0.0}} {
     if {[llength $errors] < 4} {
         error "characterise: [llength $errors] phase errors, too few for a step response"
     }
+    if {![string is double -strict $final] || [string match -nocase *n* $final]} {
+        error "characterise: the final error \"$final\" is not a number"
+    }
+    set errors [lmap pair $errors {list [lindex $pair 0] [expr {[lindex $pair 1] - $final}]}]
     lassign [lindex $errors 0] t0 e0
     if {$e0 == 0} {
         error "characterise: the step starts with no phase error"
@@ -986,16 +991,18 @@ proc characterise::band_fit {code vctrl vaac} {
         cvar $cvar cslow $cslow rslow $rslow leak $leak kvco $kvco freqs $freqs]
 }
 
-# True once a step response has crossed zero, passed the peak of its overshoot, entered 10 %
-# of its first error for good and stayed there for margin seconds up to its last edge. The
+# True once a step response has crossed its final error, passed the peak of its overshoot,
+# entered 10 % of its first error for good and stayed there for margin seconds up to its last edge. The
 # overshoot counts as passed once the last error has fallen a quarter below it, since a loop
 # that enters 10 % before its overshoot peaks would otherwise stop on the way to the peak.
-proc characterise::step_done {errors margin} {
-    if {[catch {step_figures $errors} figures]} {
+proc characterise::step_done {errors margin {final 0.0}} {
+    if {[catch {step_figures $errors $final} figures]} {
         return 0
     }
     lassign [lindex $errors 0] first e0
     lassign [lindex $errors end] last eLast
+    set e0 [expr {$e0 - $final}]
+    set eLast [expr {$eLast - $final}]
     set peak [expr {[dict get $figures overshoot] * abs($e0)}]
     if {abs($eLast) > 0.75 * $peak} {
         return 0
@@ -1005,42 +1012,170 @@ proc characterise::step_done {errors margin} {
 
 # Step run on transistors. The run is released at 6 ns and the dividers restart on the ref
 # edge at 10 ns. At 22 ns the first fb edge gives the restart latency. The ref edges from 26
-# ns move by the latency alone, so the loop waits in lock, and those from 58 ns on move so
-# that fb comes 1 ns late. The run then goes on in chunks until the overshoot has passed and
-# the error has stayed inside 10 % of the step for the margin, or fails at the limit.
+# ns move so that fb keeps the static error of the loop in lock, and those from 186 ns on
+# move so that fb comes 1 ns later still. The run then goes on in chunks until the overshoot
+# has passed and the error has stayed inside 10 % of the step for the margin, or fails at the
+# limit.
 #
-# The limit keeps the moved reference under the thousand words that ngspice's alter takes.
-#
-# The pump is enabled at 10.5 ns, just after the restart edge, and so has 47 ns to wake
-# before the step. Its mirrors and matching loop take some 20 ns to deliver after pump_en,
-# and with the step 3 ns after pump_en the first two pulses of the step moved nothing.
+# The loop starts at its lock point (agree_preset), so the hold only has to let the pump's
+# mirrors, matching loop and lag (some 50 ns) come up after pump_en at 10.5 ns. The limit
+# keeps the moved reference under the thousand words that ngspice's alter takes.
 namespace eval characterise {
     variable agree {
         late 1e-9 probe 22e-9 chunk 16e-9 margin 32e-9 limit 0.96e-6
-        tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 10.5e-9 hold_at 24e-9 shift_at 55e-9
+        tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 10.5e-9 hold_at 24e-9 shift_at 183e-9
+        free_from 28e-9 free_stop 70e-9 model_lock 3e-6 final_count 4 settled_pct 1.0
     }
 }
 
-proc characterise::transistor_step {state} {
+# Free-running frequency from fb's rising edges after t0, over whole periods
+proc characterise::fb_frequency {fbEdges t0} {
+    set edges {}
+    foreach t $fbEdges {
+        if {$t >= $t0} {
+            lappend edges $t
+        }
+    }
+    if {[llength $edges] < 3} {
+        error "characterise: [llength $edges] fb edges after [format %.0f [expr {$t0 * 1e9}]] ns, three are needed for a frequency"
+    }
+    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+    if {$span <= 0} {
+        error "characterise: the fb edges are not in time order"
+    }
+    return [expr {$::model::ndiv * ([llength $edges] - 1) / $span}]
+}
+
+# Mean of the last count errors of a sequence {{t e} ...}
+proc characterise::final_error {errors count} {
+    if {[llength $errors] < $count} {
+        error "characterise: [llength $errors] phase errors, $count are needed for a final error"
+    }
+    set sum 0.0
+    foreach pair [lrange $errors end-[expr {$count - 1}] end] {
+        set e [lindex $pair 1]
+        if {![string is double -strict $e] || [string match -nocase *n* $e]} {
+            error "characterise: phase error \"$e\" is not a number"
+        }
+        set sum [expr {$sum + $e}]
+    }
+    return [expr {$sum / $count}]
+}
+
+# Rms difference of two step responses edge by edge, each about its own final error, over
+# the edges that both have
+proc characterise::trajectory_rms {first firstFinal second secondFinal} {
+    set count [expr {min([llength $first], [llength $second])}]
+    if {$count == 0} {
+        error "characterise: no phase errors to compare"
+    }
+    set sum 0.0
+    foreach a [lrange $first 0 $count-1] b [lrange $second 0 $count-1] {
+        set ea [lindex $a 1]
+        set eb [lindex $b 1]
+        foreach value [list $ea $eb] {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "characterise: phase error \"$value\" is not a number"
+            }
+        }
+        set sum [expr {$sum + (($ea - $firstFinal) - ($eb - $secondFinal)) ** 2}]
+    }
+    return [expr {sqrt($sum / $count)}]
+}
+
+# Worst distance in percent of a state {name value ...} from its final one
+proc characterise::state_offset {state final} {
+    set worst 0.0
+    foreach {name value} $state {
+        if {![dict exists $final $name]} {
+            error "characterise: no final value of $name"
+        }
+        set end [dict get $final $name]
+        if {$end == 0} {
+            error "characterise: the final value of $name is zero"
+        }
+        set worst [expr {max($worst, 100.0 * abs($value - $end) / abs($end))}]
+    }
+    return $worst
+}
+
+# Lock point of the transistor loop, so that its step starts settled. A short run with the
+# pump off gives the loop's own frequency and mean vctrl, and the sweep's slope moves vctrl
+# to 4.0 GHz. The sweep's point alone left the whole loop 9 MHz fast (tt), and the pull-in
+# then runs on the R1 C1 tail for microseconds. The mean vctrl counts, not the start, since
+# the tank's start-up pushes vctrl some 10 mV up for about 100 ns. The model in lock at the band's
+# fit gives the static error and the offsets of vcp and C1 from vctrl.
+proc characterise::agree_preset {state fit osdi} {
+    variable agree
+    variable target
+    set dir [env SIGNOFF_DIR]
+    set vdd [env SIGNOFF_VDD]
+    set started [clock milliseconds]
+
+    # loop frequency with the pump off
+    set opts [dict merge $agree [dict create title "agree: free-running loop at [env SIGNOFF_CORNER]" \
+        tstop [dict get $agree free_stop] tstart 0 t_pump 1 shift 0 shift_at 1 \
+        save {v(xpll.fb) v(xpll.vctrl)} after {"wrdata agree_free.txt v(xpll.fb) v(xpll.vctrl)"}]]
+    simulate [loop::deck $opts $state] agree_free
+    set data [measure::read_columns [file join $dir agree_free.txt] {time v(xpll.fb) v(xpll.vctrl)}]
+    set times [dict get $data time]
+    set fbEdges [measure::crossings $times [dict get $data v(xpll.fb)] [expr {$vdd / 2.0}] rise]
+    set free [fb_frequency $fbEdges [dict get $agree free_from]]
+    set used [lmap t $fbEdges {expr {$t >= [dict get $agree free_from] ? $t : [continue]}}]
+    set vfree [measure::mean $times [dict get $data v(xpll.vctrl)] [lindex $used 0] [lindex $used end]]
+    set vlock [expr {$vfree - ($free - $target) / [dict get $state slope]}]
+
+    # model in lock
+    set vmodel [band_vctrl $fit $target]
+    set span [dict get $agree model_lock]
+    set opts [dict create title "agree: model in lock at [env SIGNOFF_CORNER]" tstop $span maxstep 5e-12 \
+        osdi $osdi band 0 phase 0 vctrl $vmodel save {v(dphase) v(trun) v(vctrl) v(vcp) v(zr)} \
+        after [list "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
+                   "wrdata model_lock.txt v(dphase) v(trun) v(vctrl) v(vcp) v(zr)"]]
+    simulate [model::deck $fit $opts] model_lock
+    set data [measure::read_columns [file join $dir model_lock.txt] {time v(dphase) v(trun) v(vctrl) v(vcp) v(zr)}]
+    set times [dict get $data time]
+    set errors [model::phase_errors $times [dict get $data v(dphase)] [dict get $data v(trun)] 0]
+    set static [final_error $errors [dict get $agree final_count]]
+    set t1 [lindex $errors end 0]
+    set t0 [expr {$t1 - [dict get $agree final_count] / $::model::fref}]
+    set means {}
+    foreach node {vctrl vcp zr} {
+        dict set means $node [measure::mean $times [dict get $data v($node)] $t0 $t1]
+    }
+
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts stderr [format "characterise: loop free at %.4f GHz at %.4f V, so lock at %.4f V; model static error %.1f ps (%.0f s)" \
+        [expr {$free / 1e9}] $vfree $vlock [expr {$static * 1e12}] $wall]
+    return [dict create free $free vfree $vfree vlock $vlock static $static wall $wall \
+        vcp [expr {$vlock + [dict get $means vcp] - [dict get $means vctrl]}] \
+        zr [expr {$vlock + [dict get $means zr] - [dict get $means vctrl]}]]
+}
+
+proc characterise::transistor_step {state preset} {
     variable agree
     set dir [env SIGNOFF_DIR]
     set vdd [env SIGNOFF_VDD]
     set level [expr {$vdd / 2.0}]
     set limit [dict get $agree limit]
+    set state [dict merge $state [dict create vctrl [dict get $preset vlock] vcp [dict get $preset vcp] \
+        zr [dict get $preset zr]]]
+    set nodes {v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.vcp) v(xpll.xlpf.zr) v(xpll.xaac.vint)}
 
     set opts [dict merge $agree [dict create title "agree: whole transistor loop at [env SIGNOFF_CORNER]" \
-        tstop $limit tstart 0 shift 0 save {v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.xlpf.zr)} after {}]]
+        tstop $limit tstart 0 shift 0 save $nodes after {}]]
 
     set file [file join $dir agree_loop.txt]
     set session [loop::session_open [loop::session_deck $opts $state] agree_loop]
     try {
-        # ref edges from 58 ns on move so that fb comes late by the step
-        lassign [loop::restart_shift $session $opts [dict get $agree late] $file] latency now
+        # ref edges from 26 ns on hold fb at the static error, from 186 ns late by the step
+        lassign [loop::restart_shift $session $opts [dict get $agree late] $file [dict get $preset static]] latency now
         puts [format "latency_ps = %.1f" [expr {$latency * 1e12}]]
 
-        # chunks until settled
+        # chunks until settled about the error held before the step
         set errors {}
-        while {![step_done $errors [dict get $agree margin]]} {
+        set final 0.0
+        while {![step_done $errors [dict get $agree margin] $final]} {
             set next [expr {$now + [dict get $agree chunk]}]
             if {$next > $limit} {
                 error "characterise: the transistor loop has not settled into 10 % of its step by [format %.0f [expr {$now * 1e9}]] ns"
@@ -1052,8 +1187,8 @@ proc characterise::transistor_step {state} {
             if {$now < $next} {
                 error "characterise: the loop stopped at $now s, before $next s"
             }
-            loop::session_do $session "wrdata $file v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.xlpf.zr)"
-            set data [measure::read_columns $file {time v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.xlpf.zr)}]
+            loop::session_do $session "wrdata $file [join $nodes { }]"
+            set data [measure::read_columns $file [list time {*}$nodes]]
             lassign [measure::paired_errors [dict create time [dict get $data time] \
                 ref [dict get $data v(ref_clk)] fb [dict get $data v(xpll.fb)]] $level] refEdges values
             set errors {}
@@ -1065,15 +1200,25 @@ proc characterise::transistor_step {state} {
                     lappend held [list $t $e]
                 }
             }
+            if {[llength $errors]} {
+                set final [final_error $held [dict get $agree final_count]]
+            }
         }
     } finally {
         loop::session_close $session
     }
+
+    # state just before the first step edge and before the last edge of the run
     set times [dict get $data time]
     set first [lindex $errors 0 0]
-    return [dict create errors $errors held $held tstop $now \
-        vctrl [measure::value_at $times [dict get $data v(xpll.vctrl)] $first] \
-        zr [measure::value_at $times [dict get $data v(xpll.xlpf.zr)] $first]]
+    set last [lindex $errors end 0]
+    set before {}
+    set after {}
+    foreach {name node} {vctrl v(xpll.vctrl) vcp v(xpll.vcp) zr v(xpll.xlpf.zr) vint v(xpll.xaac.vint)} {
+        dict set before $name [measure::value_at $times [dict get $data $node] [expr {$first - 0.2e-9}]]
+        dict set after $name [measure::value_at $times [dict get $data $node] [expr {$last - 0.2e-9}]]
+    }
+    return [dict create errors $errors held $held tstop $now final $final before $before after $after]
 }
 
 # The pump's lag at vcp from the detector, pump and filter run, as {fast slow tau}: the
@@ -1185,30 +1330,33 @@ proc characterise::agree_bench {{edge middle}} {
 
     set mark [clock milliseconds]
     set fit [agree_fit $state $bench]
+    set osdi [compile_model]
     set fitWall [expr {([clock milliseconds] - $mark) / 1000.0}]
 
+    set preset [agree_preset $state $fit $osdi]
+
     set mark [clock milliseconds]
-    set step [transistor_step $state]
+    set step [transistor_step $state $preset]
     set loopWall [expr {([clock milliseconds] - $mark) / 1000.0}]
     set transistor [dict get $step errors]
     write_errors [file join $dir agree_transistor.txt] $transistor
 
     # The model starts from the transistors' first error and from their frequency just before
-    # the step, with its whole filter at the vctrl where its curve gives that frequency. The
-    # transistor loop starts from the sweep's point, which can leave its oscillator a few MHz
-    # off 4.0 GHz when the step comes (5 MHz at ss), and the pull-in shows in the step's tail.
-    # The model runs twice as long as the transistors, and at least as long as the
-    # transistors may run, so a model that rings longer still settles. Its step is 5 ps,
-    # because the detector's bridge sees fb only at time points, and at 20 ps the tail stalled
-    # in steps of some 10 ps near the 10 % band (settling 696 against 584 ns at ss, where 2 ps
-    # also gave 584 ns).
+    # the step, with vctrl where its own curve gives that frequency and vcp and C1 as far from
+    # vctrl as on transistors. It runs twice as long as the transistors and at least 2 us, so
+    # that its last errors give its own final error. Its step is 5 ps, because the detector's
+    # bridge sees fb only at time points, and at 20 ps the tail stalled in steps of some 10 ps
+    # near the 10 % band (settling 696 against 584 ns at ss, where 2 ps also gave 584 ns).
     set mark [clock milliseconds]
     lassign [lindex $transistor 0] tFirst eFirst
     set fStep [held_frequency [dict get $step held]]
     set vStart [band_vctrl $fit $fStep]
-    set span [expr {max(2 * ([dict get $step tstop] - $tFirst), [dict get $agree limit])}]
+    set before [dict get $step before]
+    set span [expr {max(2 * ([dict get $step tstop] - $tFirst), 2e-6)}]
     set opts [dict create title "agree: model at [env SIGNOFF_CORNER], band [dict get $state code]" \
-        tstop $span maxstep 5e-12 osdi [compile_model] band 0 phase $eFirst vctrl $vStart \
+        tstop $span maxstep 5e-12 osdi $osdi band 0 phase $eFirst vctrl $vStart \
+        vcp [expr {$vStart + [dict get $before vcp] - [dict get $before vctrl]}] \
+        zr [expr {$vStart + [dict get $before zr] - [dict get $before vctrl]}] \
         save {v(dphase) v(trun)} \
         after [list "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "wrdata model_step.txt v(dphase) v(trun)"]]
     simulate [model::deck $fit $opts] model_step
@@ -1217,15 +1365,31 @@ proc characterise::agree_bench {{edge middle}} {
     write_errors [file join $dir agree_model.txt] $model
     set modelWall [expr {([clock milliseconds] - $mark) / 1000.0}]
 
-    puts [format "step_vctrl_v = %.4f" [dict get $step vctrl]]
-    puts [format "step_c1_v = %.4f" [dict get $step zr]]
+    # each loop about its own final error: the transistors' held error before the step, the
+    # model's last errors
+    set finals [list [dict get $step final] [final_error $model [dict get $agree final_count]]]
+    set after [dict get $step after]
+    puts [format "free_ghz = %.5f" [expr {[dict get $preset free] / 1e9}]]
+    puts [format "free_vctrl_v = %.4f" [dict get $preset vfree]]
+    puts [format "preset_vctrl_v = %.4f" [dict get $preset vlock]]
+    puts [format "step_vctrl_v = %.4f" [dict get $before vctrl]]
+    puts [format "step_vcp_v = %.4f" [dict get $before vcp]]
+    puts [format "step_c1_v = %.4f" [dict get $before zr]]
+    puts [format "step_vint_v = %.4f" [dict get $before vint]]
+    foreach {name key} {vctrl vctrl c1 zr vint vint} {
+        puts [format "end_${name}_v = %.4f" [dict get $after $key]]
+    }
+    set offset [state_offset [dict filter $before key vctrl zr vint] $after]
+    puts [format "step_state_off_pct = %.3f" $offset]
+    puts [format "hold_drift_ps = %.2f" [expr {[measure::phase_drift [lmap pair [dict get $step held] {lindex $pair 1}]] * 1e12}]]
     puts [format "step_first_ps = %.1f" [expr {$eFirst * 1e12}]]
-    puts [format "step_offset_mhz = %.2f" [expr {($fStep - $target) / 1e6}]]
+    puts [format "step_offset_mhz = %.3f" [expr {($fStep - $target) / 1e6}]]
     puts [format "model_vctrl_v = %.4f" $vStart]
     set figures {}
-    foreach name {transistor model} {
-        set f [step_figures [set $name]]
+    foreach name {transistor model} final $finals {
+        set f [step_figures [set $name] $final]
         lappend figures $f
+        puts [format "${name}_final_ps = %.2f" [expr {$final * 1e12}]]
         puts [format "${name}_peak_ns = %.2f" [expr {[dict get $f peak_time] * 1e9}]]
         puts [format "${name}_overshoot_pct = %.2f" [expr {[dict get $f overshoot] * 100}]]
         puts [format "${name}_settle_ns = %.2f" [expr {[dict get $f settle] * 1e9}]]
@@ -1237,12 +1401,20 @@ proc characterise::agree_bench {{edge middle}} {
         set worst [expr {max($worst, $error)}]
     }
     puts [format "step_err_pct = %.2f" $worst]
+    puts [format "traj_rms_ps = %.2f" [expr {[trajectory_rms $transistor [lindex $finals 0] $model [lindex $finals 1]] * 1e12}]]
 
     puts [format "fit_wall_s = %.0f" $fitWall]
+    puts [format "preset_wall_s = %.0f" [dict get $preset wall]]
     puts [format "loop_wall_s = %.0f" $loopWall]
     puts [format "loop_stop_ns = %.0f" [expr {[dict get $step tstop] * 1e9}]]
     puts [format "model_wall_s = %.0f" $modelWall]
     puts [format "bench_wall_s = %.0f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+
+    # a step from a loop that had not settled compares set-up as much as the model
+    if {$offset > [dict get $agree settled_pct]} {
+        error [format "characterise: the transistor loop took the step %.2f %% away from its final vctrl, C1 or AAC state, more than %.1f %%" \
+            $offset [dict get $agree settled_pct]]
+    }
 }
 
 proc characterise::main {{bench {}} args} {

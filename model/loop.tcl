@@ -127,6 +127,7 @@ proc model::vco_model {fit} {
 #                d_band0-d_band4, d_pump_en, d_preset and d_run.
 #   phase        fb lag at the start in seconds (held band)
 #   vctrl        filter state at the start
+#   vcp, zr      pump node and C1 at the start where they differ from vctrl
 #   t_en         pll_en and rst_n rise here (logic)
 #   save, after  vectors to save and control lines after the run
 proc model::deck {fit opts} {
@@ -242,7 +243,9 @@ proc model::deck {fit opts} {
     # at a ref edge the divided phase (t - trun) fref + dphase is whole when fb is on time
     set phase [expr {$band eq "logic" ? 0 : -([dict get $opts phase] + $tref0) / $period}]
     set lagStart [expr {[dict exists $fit lag] ? " v(plag)=0 v(ipulse)=0" : ""}]
-    lappend lines ".ic v(vctrl)=$vctrl v(vcp)=$vctrl v(zr)=$vctrl v(slow)=$vctrl v(dphase)=$phase v(trun)=0$lagStart" \
+    set vcp [expr {[dict exists $opts vcp] ? [dict get $opts vcp] : $vctrl}]
+    set zr [expr {[dict exists $opts zr] ? [dict get $opts zr] : $vctrl}]
+    lappend lines ".ic v(vctrl)=$vctrl v(vcp)=$vcp v(zr)=$zr v(slow)=$vctrl v(dphase)=$phase v(trun)=0$lagStart" \
         ".tran [expr {[dict exists $opts tstep] ? [dict get $opts tstep] : 10e-12}] [dict get $opts tstop] 0 [dict get $opts maxstep]" \
         ".control" "pre_osdi [dict get $opts osdi]" "set num_threads=1" \
         "save [join [dict get $opts save] { }]" "run" \

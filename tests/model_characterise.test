@@ -255,3 +255,86 @@ test lag-3 {a pump that pushes the wrong way, a garbled or missing charge, or no
 } -result {1 1 1 1}
 
 cleanupTests
+
+test final-1 {step figures taken about a final error} -body {
+    # the 'step-1' response moved by -60 ps reads the same about -60 ps
+    set errors [sequence {940 540 140 -160 -310 -240 -180 -150 -110 -80}]
+    set f [characterise::step_figures $errors -60e-12]
+    set zero [characterise::step_figures $errors]
+    list [format %.0f [expr {[dict get $f peak_time] * 1e9}]] [format %.2f [dict get $f overshoot]] \
+        [format %.0f [expr {[dict get $f settle] * 1e9}]] [format %.2f [dict get $zero overshoot]]
+} -result {32 0.25 56 0.33}
+
+test final-2 {a final error of the wrong sign never settles, a garbled one fails} -body {
+    set errors [sequence {940 540 140 -160 -310 -240 -180 -150 -110 -80}]
+    list [catch {characterise::step_figures $errors 60e-12}] [catch {characterise::step_figures $errors nan}] \
+        [catch {characterise::step_figures $errors {}}]
+} -result {1 1 1}
+
+test final-3 {done about the final error, not about zero} -body {
+    set errors [sequence {940 540 140 -160 -310 -240 -180 -150 -110 -80}]
+    list [characterise::step_done $errors 15e-9 -60e-12] [characterise::step_done $errors 15e-9]
+} -result {1 0}
+
+test final-4 {mean of the last errors; too few or garbled fail} -body {
+    set errors [sequence {300 -40 -50 -70 -80}]
+    list [format %.1f [expr {[characterise::final_error $errors 4] * 1e12}]] \
+        [format %.1f [expr {[characterise::final_error $errors 2] * 1e12}]] \
+        [catch {characterise::final_error $errors 6}] \
+        [catch {characterise::final_error {{0 1e-12} {8e-9 x}} 2}]
+} -result {-60.0 -75.0 1 1}
+
+test traj-1 {rms difference of two responses, each about its own final error} -body {
+    set a [sequence {1000 500 0 -100}]
+    set b [sequence {1020 540 20 -80}]
+    set same [characterise::trajectory_rms $a 0 $b 20e-12]
+    set c [sequence {1010 510 10 -90}]
+    list [format %.2f [expr {$same * 1e12}]] \
+        [format %.2f [expr {[characterise::trajectory_rms $a 0 $c 0] * 1e12}]] \
+        [format %.2f [expr {[characterise::trajectory_rms $c 0 $a 0] * 1e12}]] \
+        [format %.2f [expr {[characterise::trajectory_rms $a 0 $b 0] * 1e12}]]
+} -result {10.00 10.00 10.00 26.46}
+
+test traj-2 {twice the difference reads twice, a sign change reads the whole sum, the shorter length counts} -body {
+    set a [sequence {1000 500 0 -100 -50 0}]
+    set double [sequence {1020 520 20 -80}]
+    set flipped [sequence {-1000 -500 0 100}]
+    list [format %.2f [expr {[characterise::trajectory_rms $a 0 $double 0] * 1e12}]] \
+        [format %.2f [expr {[characterise::trajectory_rms $a 0 $flipped 0] * 1e12}]]
+} -result {20.00 1122.50}
+
+test traj-3 {no errors or a garbled one fail} -body {
+    list [catch {characterise::trajectory_rms {} 0 [sequence {1 2}] 0}] \
+        [catch {characterise::trajectory_rms {{0 1e-12}} 0 {{0 abc}} 0}]
+} -result {1 1}
+
+test state-1 {worst distance of a state from its final one, in both orders} -body {
+    set final {vctrl 0.800 zr 0.800 vint 0.500}
+    list [format %.3f [characterise::state_offset {vctrl 0.808 zr 0.802 vint 0.500} $final]] \
+        [format %.3f [characterise::state_offset {vctrl 0.800 zr 0.804 vint 0.490} $final]] \
+        [format %.3f [characterise::state_offset {vctrl 0.792 zr 0.800 vint 0.500} $final]] \
+        [format %.3f [characterise::state_offset {vctrl 0.816 zr 0.800 vint 0.500} $final]]
+} -result {1.000 2.000 1.000 2.000}
+
+test state-2 {a missing or zero final value fails} -body {
+    list [catch {characterise::state_offset {vctrl 0.8 zr 0.8} {vctrl 0.8}}] \
+        [catch {characterise::state_offset {vctrl 0.8} {vctrl 0}}]
+} -result {1 1}
+
+test free-1 {fb edges every 8 ns give 4.0 GHz, every 8.008 ns 3.996 GHz, earlier edges left out} -body {
+    set edges {3e-9 13e-9}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend edges [expr {30e-9 + $k * 8e-9}]
+    }
+    set slow {}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend slow [expr {30e-9 + $k * 8.008e-9}]
+    }
+    list [format %.4f [expr {[characterise::fb_frequency $edges 28e-9] / 1e9}]] \
+        [format %.4f [expr {[characterise::fb_frequency $slow 28e-9] / 1e9}]]
+} -result {4.0000 3.9960}
+
+test free-2 {too few edges, or edges out of order, fail} -body {
+    list [catch {characterise::fb_frequency {30e-9 38e-9} 28e-9}] \
+        [catch {characterise::fb_frequency {46e-9 38e-9 30e-9} 28e-9}]
+} -result {1 1}

@@ -59,6 +59,7 @@ so the sweep lags by about 10 mV. The slope is not affected, because every point
 | band | held band code, or `logic` for the logic through d_cosim |
 | phase | fb lag at the start, held band |
 | vctrl | filter state at the start |
+| vcp, zr | pump node and C1 at the start, where they differ from vctrl |
 | t_en | pll_en and rst_n rise here, with the logic |
 | logic | with the logic: `vvp` (compiled image), `inputs` and `outputs` (digital nets in the order of the d_cosim vectors) and `stimuli` (more deck lines) |
 | save, after | vectors to save and control lines after the run |
@@ -96,14 +97,28 @@ first-order lag (`pump_lag_fit`). In the crossover the two shares are normalised
 loop keeps the pump's static gain at DC. `characterise.tcl agree` takes the band, vctrl and AAC
 state from the oscillator sweep of the whole-loop benches (`loop::sweep`), fits that band from
 an oscillator run at three points 50 mV apart and one 0.25 V above the lock point, and fits
-the pump, its lag and the filter at the corner. The whole transistor loop reads its restart
-latency in the same ngspice session as `bench/cycles.tcl`, waits in lock with the pump on, and
-then takes the step with fb 1 ns late at 58 ns. It goes on in 16 ns chunks and stops once the
-error has stayed inside 10 % of the step for 32 ns, so the run is only as long as the loop's
-own settling (0.7 us at most). The model starts from the transistors' first error and C1
-voltage, and the bench compares peak time, overshoot and settling into 10 % of the step.
-Both error sequences are written to the run
-folder (`agree_transistor.txt`, `agree_model.txt`).
+the pump, its lag and the filter at the corner.
+
+Both loops take the step from the same settled state. The sweep's vctrl alone is not a lock
+point for the whole loop. At tt, 27 °C, the schematic loop ran 8 MHz faster there than the
+sweep read, and a loop pulling in from there is still on the R1·C1 tail at the step. So the
+bench first runs the whole transistor loop for 70 ns with the pump off and reads its own
+frequency and mean vctrl from fb, and the sweep's slope gives the vctrl for 4.0 GHz. The model,
+run in lock for 3 us on the band's fit, gives the static phase error and the offsets of vcp and
+C1 from vctrl. The transistor loop then starts with vctrl, vcp and C1 at that point, reads its
+restart latency in the same ngspice session as `bench/cycles.tcl`, and the reference edges from
+26 ns hold fb at the static error with the pump on. The step comes at 186 ns with fb 1 ns later
+still. The run goes on in 16 ns chunks and stops once the error has stayed inside 10 % of the
+step for 32 ns. The bench fails when vctrl, C1 or the AAC's integrator was more than 1 % away
+from its value at the end of the run when the step came (`step_state_off_pct`).
+
+The model starts from the transistors' first error and frequency, with vctrl where its own
+curve makes that frequency and vcp and C1 as far from vctrl as on transistors. Each loop is
+judged about its own final error, the mean of the transistors' last four errors before the step
+and of the model's last four after at least 2 us. The bench compares peak time, overshoot and
+settling into 10 % of the step (`step_err_pct`, the worst of the three) and prints the rms
+difference of the two error sequences edge by edge (`traj_rms_ps`). Both error sequences are
+written to the run folder (`agree_transistor.txt`, `agree_model.txt`).
 
 `characterise.tcl agree low` and `agree high` make the same comparison on the band that locks
 nearest the low or the high end of the vctrl window (benches `agree_low` and `agree_high` in
