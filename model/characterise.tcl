@@ -1099,31 +1099,49 @@ proc characterise::state_offset {state final} {
     return $worst
 }
 
+# Frequency and mean vctrl of the whole loop with the pump off, from vctrl at the start:
+# {freq vctrl}
+proc characterise::free_run {state vctrl name} {
+    variable agree
+    set dir [env SIGNOFF_DIR]
+    set opts [dict merge $agree [dict create title "agree: free-running loop at [env SIGNOFF_CORNER]" \
+        tstop [dict get $agree free_stop] tstart 0 t_pump 1 shift 0 shift_at 1 \
+        save {v(xpll.fb) v(xpll.vctrl)} after [list "wrdata $name.txt v(xpll.fb) v(xpll.vctrl)"]]]
+    simulate [loop::deck $opts [dict replace $state vctrl $vctrl]] $name
+    set data [measure::read_columns [file join $dir $name.txt] {time v(xpll.fb) v(xpll.vctrl)}]
+    set times [dict get $data time]
+    set fbEdges [measure::crossings $times [dict get $data v(xpll.fb)] [expr {[env SIGNOFF_VDD] / 2.0}] rise]
+    set freq [fb_frequency $fbEdges [dict get $agree free_from]]
+    set used [lmap t $fbEdges {expr {$t >= [dict get $agree free_from] ? $t : [continue]}}]
+    return [list $freq [measure::mean $times [dict get $data v(xpll.vctrl)] [lindex $used 0] [lindex $used end]]]
+}
+
 # Lock point of the transistor loop, so that its step starts settled. A short run with the
-# pump off gives the loop's own frequency and mean vctrl, and the sweep's slope moves vctrl
-# to 4.0 GHz. The sweep's point alone left the whole loop 9 MHz fast (tt), and the pull-in
-# then runs on the R1 C1 tail for microseconds. The mean vctrl counts, not the start, since
-# the tank's start-up pushes vctrl some 10 mV up for about 100 ns. The model in lock at the band's
+# pump off gives the loop's own frequency and mean vctrl, the sweep's slope moves vctrl
+# towards 4.0 GHz, and a second run there gives the secant. The sweep's point alone left the
+# whole loop 8 MHz fast (tt, 27 C), and the pull-in then runs on the R1 C1 tail for
+# microseconds. The sweep's slope alone left it 0.6 MHz slow there. The model in lock at the band's
 # fit gives the static error and the offsets of vcp and C1 from vctrl.
 proc characterise::agree_preset {state fit osdi} {
     variable agree
     variable target
     set dir [env SIGNOFF_DIR]
-    set vdd [env SIGNOFF_VDD]
     set started [clock milliseconds]
 
-    # loop frequency with the pump off
-    set opts [dict merge $agree [dict create title "agree: free-running loop at [env SIGNOFF_CORNER]" \
-        tstop [dict get $agree free_stop] tstart 0 t_pump 1 shift 0 shift_at 1 \
-        save {v(xpll.fb) v(xpll.vctrl)} after {"wrdata agree_free.txt v(xpll.fb) v(xpll.vctrl)"}]]
-    simulate [loop::deck $opts $state] agree_free
-    set data [measure::read_columns [file join $dir agree_free.txt] {time v(xpll.fb) v(xpll.vctrl)}]
-    set times [dict get $data time]
-    set fbEdges [measure::crossings $times [dict get $data v(xpll.fb)] [expr {$vdd / 2.0}] rise]
-    set free [fb_frequency $fbEdges [dict get $agree free_from]]
-    set used [lmap t $fbEdges {expr {$t >= [dict get $agree free_from] ? $t : [continue]}}]
-    set vfree [measure::mean $times [dict get $data v(xpll.vctrl)] [lindex $used 0] [lindex $used end]]
-    set vlock [expr {$vfree - ($free - $target) / [dict get $state slope]}]
+    # loop frequency with the pump off at the sweep's point, then a secant through a second run
+    # where the sweep's slope puts 4.0 GHz
+    lassign [free_run $state [dict get $state vctrl] agree_free] f0 v0
+    set v1 [expr {$v0 - ($f0 - $target) / [dict get $state slope]}]
+    lassign [free_run $state $v1 agree_free2] free vfree
+    if {$vfree == $v0} {
+        error "characterise: the two free runs have one mean vctrl, [format %.4f $v0] V"
+    }
+    set slope [expr {($free - $f0) / ($vfree - $v0)}]
+    if {$slope <= 0} {
+        error [format "characterise: the free runs give %.4f GHz at %.4f V and %.4f GHz at %.4f V, no rising curve" \
+            [expr {$f0 / 1e9}] $v0 [expr {$free / 1e9}] $vfree]
+    }
+    set vlock [expr {$vfree - ($free - $target) / $slope}]
 
     # model in lock
     set vmodel [band_vctrl $fit $target]
@@ -1145,9 +1163,9 @@ proc characterise::agree_preset {state fit osdi} {
     }
 
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts stderr [format "characterise: loop free at %.4f GHz at %.4f V, so lock at %.4f V; model static error %.1f ps (%.0f s)" \
-        [expr {$free / 1e9}] $vfree $vlock [expr {$static * 1e12}] $wall]
-    return [dict create free $free vfree $vfree vlock $vlock static $static wall $wall \
+    puts stderr [format "characterise: loop free at %.4f GHz at %.4f V and %.4f GHz at %.4f V, so lock at %.4f V; model static error %.1f ps (%.0f s)" \
+        [expr {$f0 / 1e9}] $v0 [expr {$free / 1e9}] $vfree $vlock [expr {$static * 1e12}] $wall]
+    return [dict create free $free vfree $vfree vlock $vlock slope $slope static $static wall $wall \
         vcp [expr {$vlock + [dict get $means vcp] - [dict get $means vctrl]}] \
         zr [expr {$vlock + [dict get $means zr] - [dict get $means vctrl]}]]
 }
@@ -1371,6 +1389,7 @@ proc characterise::agree_bench {{edge middle}} {
     set after [dict get $step after]
     puts [format "free_ghz = %.5f" [expr {[dict get $preset free] / 1e9}]]
     puts [format "free_vctrl_v = %.4f" [dict get $preset vfree]]
+    puts [format "free_kvco_mhz_v = %.1f" [expr {[dict get $preset slope] / 1e6}]]
     puts [format "preset_vctrl_v = %.4f" [dict get $preset vlock]]
     puts [format "step_vctrl_v = %.4f" [dict get $before vctrl]]
     puts [format "step_vcp_v = %.4f" [dict get $before vcp]]
