@@ -1107,7 +1107,10 @@ proc characterise::free_run {state vctrl name} {
     set opts [dict merge $agree [dict create title "agree: free-running loop at [env SIGNOFF_CORNER]" \
         tstop [dict get $agree free_stop] tstart 0 t_pump 1 shift 0 shift_at 1 \
         save {v(xpll.fb) v(xpll.vctrl)} after [list "wrdata $name.txt v(xpll.fb) v(xpll.vctrl)"]]]
-    simulate [loop::deck $opts [dict replace $state vctrl $vctrl]] $name
+    # Gmin stepping may fail at some vctrl before source stepping finds the operating point,
+    # so the warning that the block benches' check reads as a failed measurement is let by.
+    set run [spice::simulate [loop::deck $opts [dict replace $state vctrl $vctrl]] $name]
+    puts stderr [format "characterise: %s took %.0f s" $name [dict get $run wall]]
     set data [measure::read_columns [file join $dir $name.txt] {time v(xpll.fb) v(xpll.vctrl)}]
     set times [dict get $data time]
     set fbEdges [measure::crossings $times [dict get $data v(xpll.fb)] [expr {[env SIGNOFF_VDD] / 2.0}] rise]
