@@ -1119,11 +1119,41 @@ proc characterise::free_run {state vctrl name} {
     return [list $freq [measure::mean $times [dict get $data v(xpll.vctrl)] [lindex $used 0] [lindex $used end]]]
 }
 
+# Limit of a quantity that settles exponentially, from three samples evenly spaced in time
+# (Aitken); the last sample where the changes do not shrink geometrically
+proc characterise::settled_limit {x0 x1 x2} {
+    foreach value [list $x0 $x1 $x2] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "characterise: sample \"$value\" is not a number"
+        }
+    }
+    set d1 [expr {$x1 - $x0}]
+    set d2 [expr {$x2 - $x1}]
+    if {$d1 == 0 || $d2 / $d1 <= 0 || $d2 / $d1 >= 0.9} {
+        return $x2
+    }
+    return [expr {$x2 - $d2 * $d2 / ($d2 - $d1)}]
+}
+
+# AAC integrator settled on a band at vctrl, from the oscillator with its load over 360 ns
+proc characterise::aac_settled {code vctrl vint} {
+    set dir [env SIGNOFF_DIR]
+    set plan [list [list $code $vctrl 160e-9] [list $code $vctrl 200e-9]]
+    simulate [oscillator_deck "agree: AAC at [env SIGNOFF_CORNER], band $code" $plan $vint] aac
+    set data [tuning_read [file join $dir tuning.txt] $plan]
+    set samples [lmap t {160e-9 260e-9 360e-9} {measure::value_at [dict get $data time] [dict get $data vint] $t}]
+    set limit [settled_limit {*}$samples]
+    puts stderr [format "characterise: AAC integrator at %.4f V, %.4f V and %.4f V at 160, 260 and 360 ns, so %.4f V" \
+        {*}$samples $limit]
+    return $limit
+}
+
 # Lock point of the transistor loop, so that its step starts settled. A short run with the
-# pump off gives the loop's own frequency and mean vctrl, the sweep's slope moves vctrl
-# towards 4.0 GHz, and a second run there gives the secant. The sweep's point alone left the
-# whole loop 8 MHz fast (tt, 27 C), and the pull-in then runs on the R1 C1 tail for
-# microseconds. The sweep's slope alone left it 0.6 MHz slow there. The model in lock at the band's
+# pump off gives the loop's own frequency and mean vctrl, and the sweep's slope moves vctrl
+# towards 4.0 GHz. The sweep's point alone left the whole loop 8 MHz fast (tt, 27 C), and the
+# pull-in then runs on the R1 C1 tail for microseconds. The AAC from the sweep, which holds
+# the last point only 40 ns, moved 4 % during the hold (ss, 27 C) and pulled vctrl 11 mV with it,
+# so it now starts from its limit on the oscillator alone. The model in lock at the band's
 # fit gives the static error and the offsets of vcp and C1 from vctrl.
 proc characterise::agree_preset {state fit osdi} {
     variable agree
@@ -1131,20 +1161,15 @@ proc characterise::agree_preset {state fit osdi} {
     set dir [env SIGNOFF_DIR]
     set started [clock milliseconds]
 
-    # loop frequency with the pump off at the sweep's point, then a secant through a second run
-    # where the sweep's slope puts 4.0 GHz
+    # loop frequency with the pump off at the sweep's point, and the sweep's slope towards 4.0
+    # GHz; there the AAC settles in the oscillator's own deck, and a second free run from that
+    # AAC state gives the last correction
     lassign [free_run $state [dict get $state vctrl] agree_free] f0 v0
     set v1 [expr {$v0 - ($f0 - $target) / [dict get $state slope]}]
+    set vint [aac_settled [dict get $state code] $v1 [dict get $state vint]]
+    set state [dict replace $state vint $vint]
     lassign [free_run $state $v1 agree_free2] free vfree
-    if {$vfree == $v0} {
-        error "characterise: the two free runs have one mean vctrl, [format %.4f $v0] V"
-    }
-    set slope [expr {($free - $f0) / ($vfree - $v0)}]
-    if {$slope <= 0} {
-        error [format "characterise: the free runs give %.4f GHz at %.4f V and %.4f GHz at %.4f V, no rising curve" \
-            [expr {$f0 / 1e9}] $v0 [expr {$free / 1e9}] $vfree]
-    }
-    set vlock [expr {$vfree - ($free - $target) / $slope}]
+    set vlock [expr {$vfree - ($free - $target) / [dict get $state slope]}]
 
     # model in lock
     set vmodel [band_vctrl $fit $target]
@@ -1168,7 +1193,7 @@ proc characterise::agree_preset {state fit osdi} {
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
     puts stderr [format "characterise: loop free at %.4f GHz at %.4f V and %.4f GHz at %.4f V, so lock at %.4f V; model static error %.1f ps (%.0f s)" \
         [expr {$f0 / 1e9}] $v0 [expr {$free / 1e9}] $vfree $vlock [expr {$static * 1e12}] $wall]
-    return [dict create free $free vfree $vfree vlock $vlock slope $slope static $static wall $wall \
+    return [dict create free $free vfree $vfree vlock $vlock vint $vint static $static wall $wall \
         vcp [expr {$vlock + [dict get $means vcp] - [dict get $means vctrl]}] \
         zr [expr {$vlock + [dict get $means zr] - [dict get $means vctrl]}]]
 }
@@ -1180,7 +1205,7 @@ proc characterise::transistor_step {state preset} {
     set level [expr {$vdd / 2.0}]
     set limit [dict get $agree limit]
     set state [dict merge $state [dict create vctrl [dict get $preset vlock] vcp [dict get $preset vcp] \
-        zr [dict get $preset zr]]]
+        zr [dict get $preset zr] vint [dict get $preset vint]]]
     set nodes {v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.vcp) v(xpll.xlpf.zr) v(xpll.xaac.vint)}
 
     set opts [dict merge $agree [dict create title "agree: whole transistor loop at [env SIGNOFF_CORNER]" \
@@ -1392,7 +1417,7 @@ proc characterise::agree_bench {{edge middle}} {
     set after [dict get $step after]
     puts [format "free_ghz = %.5f" [expr {[dict get $preset free] / 1e9}]]
     puts [format "free_vctrl_v = %.4f" [dict get $preset vfree]]
-    puts [format "free_kvco_mhz_v = %.1f" [expr {[dict get $preset slope] / 1e6}]]
+    puts [format "preset_vint_v = %.4f" [dict get $preset vint]]
     puts [format "preset_vctrl_v = %.4f" [dict get $preset vlock]]
     puts [format "step_vctrl_v = %.4f" [dict get $before vctrl]]
     puts [format "step_vcp_v = %.4f" [dict get $before vcp]]

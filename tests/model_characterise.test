@@ -338,3 +338,14 @@ test free-2 {too few edges, or edges out of order, fail} -body {
     list [catch {characterise::fb_frequency {30e-9 38e-9} 28e-9}] \
         [catch {characterise::fb_frequency {46e-9 38e-9 30e-9} 28e-9}]
 } -result {1 1}
+
+test limit-1 {the limit of an exponential from three samples, rising or falling} -body {
+    set rise [lmap t {160 260 360} {expr {0.44 - 0.04 * exp(-$t / 190.0)}}]
+    set fall [lmap t {160 260 360} {expr {0.44 + 0.02 * exp(-$t / 95.0)}}]
+    list [format %.5f [characterise::settled_limit {*}$rise]] [format %.5f [characterise::settled_limit {*}$fall]]
+} -result {0.44000 0.44000}
+
+test limit-2 {settled or ringing samples give the last one, a garbled one fails} -body {
+    list [characterise::settled_limit 0.43 0.43 0.43] [characterise::settled_limit 0.42 0.44 0.43] \
+        [characterise::settled_limit 0.40 0.41 0.42] [catch {characterise::settled_limit 0.4 x 0.42}]
+} -result {0.43 0.43 0.42 1}
