@@ -1119,6 +1119,24 @@ proc characterise::free_run {state vctrl name} {
     return [list $freq [measure::mean $times [dict get $data v(xpll.vctrl)] [lindex $used 0] [lindex $used end]]]
 }
 
+# Frequency of a band's fitted curve at vctrl
+proc characterise::curve_frequency {fit vctrl} {
+    lassign [dict get $fit poly] p1 p2 p3 p4
+    set x [expr {$vctrl - [dict get $fit vc]}]
+    set inverse [expr {[dict get $fit a0] + $x * ($p1 + $x * ($p2 + $x * ($p3 + $x * $p4)))}]
+    if {$inverse <= 0} {
+        error "characterise: the band's curve has no frequency at $vctrl V"
+    }
+    return [expr {1e9 / sqrt($inverse)}]
+}
+
+# The band's fit with a0 moved so that its curve makes freq at vctrl
+proc characterise::shift_curve {fit vctrl freq} {
+    set now [curve_frequency $fit $vctrl]
+    dict set fit a0 [expr {[dict get $fit a0] + 1e18 / $freq ** 2 - 1e18 / $now ** 2}]
+    return $fit
+}
+
 # Limit of a quantity that settles exponentially, from three samples evenly spaced in time
 # (Aitken); the last sample where the changes do not shrink geometrically
 proc characterise::settled_limit {x0 x1 x2} {
@@ -1155,10 +1173,8 @@ proc characterise::aac_settled {code vctrl vint} {
 # the last point only 40 ns, moved 4 % during the hold (ss, 27 C) and pulled vctrl 11 mV with it,
 # so it now starts from its limit on the oscillator alone. The model in lock at the band's
 # fit gives the static error and the offsets of vcp and C1 from vctrl.
-proc characterise::agree_preset {state fit osdi} {
-    variable agree
+proc characterise::agree_preset {state} {
     variable target
-    set dir [env SIGNOFF_DIR]
     set started [clock milliseconds]
 
     # loop frequency with the pump off at the sweep's point, and the sweep's slope towards 4.0
@@ -1171,11 +1187,21 @@ proc characterise::agree_preset {state fit osdi} {
     lassign [free_run $state $v1 agree_free2] free vfree
     set vlock [expr {$vfree - ($free - $target) / [dict get $state slope]}]
 
-    # model in lock
-    set vmodel [band_vctrl $fit $target]
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts stderr [format "characterise: loop free at %.4f GHz at %.4f V and %.4f GHz at %.4f V, so lock at %.4f V (%.0f s)" \
+        [expr {$f0 / 1e9}] $v0 [expr {$free / 1e9}] $vfree $vlock $wall]
+    return [dict create free $free vfree $vfree vlock $vlock vint $vint wall $wall]
+}
+
+# Static phase error of the model in lock on the band's fit, and the offsets of vcp and C1
+# from vctrl there: {static vcp zr}
+proc characterise::model_static {fit osdi} {
+    variable agree
+    variable target
+    set dir [env SIGNOFF_DIR]
     set span [dict get $agree model_lock]
     set opts [dict create title "agree: model in lock at [env SIGNOFF_CORNER]" tstop $span maxstep 5e-12 \
-        osdi $osdi band 0 phase 0 vctrl $vmodel save {v(dphase) v(trun) v(vctrl) v(vcp) v(zr)} \
+        osdi $osdi band 0 phase 0 vctrl [band_vctrl $fit $target] save {v(dphase) v(trun) v(vctrl) v(vcp) v(zr)} \
         after [list "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
                    "wrdata model_lock.txt v(dphase) v(trun) v(vctrl) v(vcp) v(zr)"]]
     simulate [model::deck $fit $opts] model_lock
@@ -1189,13 +1215,9 @@ proc characterise::agree_preset {state fit osdi} {
     foreach node {vctrl vcp zr} {
         dict set means $node [measure::mean $times [dict get $data v($node)] $t0 $t1]
     }
-
-    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts stderr [format "characterise: loop free at %.4f GHz at %.4f V and %.4f GHz at %.4f V, so lock at %.4f V; model static error %.1f ps (%.0f s)" \
-        [expr {$f0 / 1e9}] $v0 [expr {$free / 1e9}] $vfree $vlock [expr {$static * 1e12}] $wall]
-    return [dict create free $free vfree $vfree vlock $vlock vint $vint static $static wall $wall \
-        vcp [expr {$vlock + [dict get $means vcp] - [dict get $means vctrl]}] \
-        zr [expr {$vlock + [dict get $means zr] - [dict get $means vctrl]}]]
+    puts stderr [format "characterise: model static error %.1f ps" [expr {$static * 1e12}]]
+    return [list $static [expr {[dict get $means vcp] - [dict get $means vctrl]}] \
+        [expr {[dict get $means zr] - [dict get $means vctrl]}]]
 }
 
 proc characterise::transistor_step {state preset} {
@@ -1374,12 +1396,16 @@ proc characterise::agree_bench {{edge middle}} {
         puts "middle_code = [dict get $state middle]"
     }
 
+    # the transistors' lock point first, so that the band's fit is taken about it
+    set preset [agree_preset $state]
     set mark [clock milliseconds]
-    set fit [agree_fit $state $bench]
+    set fit [agree_fit [dict merge $state [dict create vctrl [dict get $preset vlock] vint [dict get $preset vint]]] $bench]
     set osdi [compile_model]
+    lassign [model_static $fit $osdi] static dvcp dzr
+    dict set preset static $static
+    dict set preset vcp [expr {[dict get $preset vlock] + $dvcp}]
+    dict set preset zr [expr {[dict get $preset vlock] + $dzr}]
     set fitWall [expr {([clock milliseconds] - $mark) / 1000.0}]
-
-    set preset [agree_preset $state $fit $osdi]
 
     set mark [clock milliseconds]
     set step [transistor_step $state $preset]
@@ -1387,25 +1413,25 @@ proc characterise::agree_bench {{edge middle}} {
     set transistor [dict get $step errors]
     write_errors [file join $dir agree_transistor.txt] $transistor
 
-    # The model starts from the transistors' first error and from their frequency just before
-    # the step, with vctrl where its own curve gives that frequency and vcp and C1 as far from
-    # vctrl as on transistors. It runs twice as long as the transistors and at least 2 us, so
+    # The model starts from the transistors' first error, their vctrl, vcp and C1 just before
+    # the step and their frequency there, its curve moved by a constant in 1/f^2 to give that
+    # frequency at that vctrl. The oscillator's own deck runs 8-20 MHz away from the whole loop
+    # (tt and ss, 27 C), and the model would otherwise step with the slope of another vctrl. It runs twice as long as the transistors and at least 2 us, so
     # that its last errors give its own final error. Its step is 5 ps, because the detector's
     # bridge sees fb only at time points, and at 20 ps the tail stalled in steps of some 10 ps
     # near the 10 % band (settling 696 against 584 ns at ss, where 2 ps also gave 584 ns).
     set mark [clock milliseconds]
     lassign [lindex $transistor 0] tFirst eFirst
     set fStep [held_frequency [dict get $step held]]
-    set vStart [band_vctrl $fit $fStep]
     set before [dict get $step before]
+    set shifted [shift_curve $fit [dict get $before vctrl] $fStep]
     set span [expr {max(2 * ([dict get $step tstop] - $tFirst), 2e-6)}]
     set opts [dict create title "agree: model at [env SIGNOFF_CORNER], band [dict get $state code]" \
-        tstop $span maxstep 5e-12 osdi $osdi band 0 phase $eFirst vctrl $vStart \
-        vcp [expr {$vStart + [dict get $before vcp] - [dict get $before vctrl]}] \
-        zr [expr {$vStart + [dict get $before zr] - [dict get $before vctrl]}] \
+        tstop $span maxstep 5e-12 osdi $osdi band 0 phase $eFirst vctrl [dict get $before vctrl] \
+        vcp [dict get $before vcp] zr [dict get $before zr] \
         save {v(dphase) v(trun)} \
         after [list "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "wrdata model_step.txt v(dphase) v(trun)"]]
-    simulate [model::deck $fit $opts] model_step
+    simulate [model::deck $shifted $opts] model_step
     set data [measure::read_columns [file join $dir model_step.txt] {time v(dphase) v(trun)}]
     set model [model::phase_errors [dict get $data time] [dict get $data v(dphase)] [dict get $data v(trun)] 0]
     write_errors [file join $dir agree_model.txt] $model
@@ -1426,12 +1452,17 @@ proc characterise::agree_bench {{edge middle}} {
     foreach {name key} {vctrl vctrl c1 zr vint vint} {
         puts [format "end_${name}_v = %.4f" [dict get $after $key]]
     }
-    set offset [state_offset [dict filter $before key vctrl zr vint] $after]
+    # vctrl and C1 are judged against the lock point that the step's frequency gives, since
+    # the run ends inside 10 % of the step, not in lock; the AAC against its end value
+    set vfinal [expr {[dict get $before vctrl] - ($fStep - $target) / [dict get $state slope]}]
+    set offset [state_offset [dict filter $before key vctrl zr vint] \
+        [dict create vctrl $vfinal zr $vfinal vint [dict get $after vint]]]
+    puts [format "lock_vctrl_v = %.4f" $vfinal]
     puts [format "step_state_off_pct = %.3f" $offset]
     puts [format "hold_drift_ps = %.2f" [expr {[measure::phase_drift [lmap pair [dict get $step held] {lindex $pair 1}]] * 1e12}]]
     puts [format "step_first_ps = %.1f" [expr {$eFirst * 1e12}]]
     puts [format "step_offset_mhz = %.3f" [expr {($fStep - $target) / 1e6}]]
-    puts [format "model_vctrl_v = %.4f" $vStart]
+    puts [format "model_curve_shift_mhz = %.3f" [expr {([curve_frequency $fit [dict get $before vctrl]] - $fStep) / 1e6}]]
     set figures {}
     foreach name {transistor model} final $finals {
         set f [step_figures [set $name] $final]

@@ -349,3 +349,18 @@ test limit-2 {settled or ringing samples give the last one, a garbled one fails}
     list [characterise::settled_limit 0.43 0.43 0.43] [characterise::settled_limit 0.42 0.44 0.43] \
         [characterise::settled_limit 0.40 0.41 0.42] [catch {characterise::settled_limit 0.4 x 0.42}]
 } -result {0.43 0.43 0.42 1}
+
+test curve-1 {a curve's frequency, and a0 moved so that it makes another frequency at a vctrl} -body {
+    set fit [dict create a0 0.0625 vc 0.85 vlo 0.55 vhi 1.15 poly {-0.004 0.002 0 0}]
+    set at [characterise::curve_frequency $fit 0.85]
+    set shifted [characterise::shift_curve $fit 0.75 4.01e9]
+    set low [characterise::shift_curve $fit 0.75 3.99e9]
+    list [format %.4f [expr {$at / 1e9}]] \
+        [format %.4f [expr {[characterise::curve_frequency $shifted 0.75] / 1e9}]] \
+        [format %.4f [expr {[characterise::curve_frequency $low 0.75] / 1e9}]] \
+        [expr {[dict get $shifted poly] eq [dict get $fit poly]}]
+} -result {4.0000 4.0100 3.9900 1}
+
+test curve-2 {a curve with no frequency at vctrl fails} -body {
+    catch {characterise::curve_frequency [dict create a0 -1.0 vc 0.85 poly {0 0 0 0}] 0.85}
+} -result 1

@@ -103,14 +103,18 @@ Both loops take the step from the same settled state. The sweep's vctrl alone is
 point for the whole loop. At tt, 27 °C, the schematic loop ran 8 MHz faster there than the
 sweep read, and a loop pulling in from there is still on the R1·C1 tail at the step. So the
 bench first runs the whole transistor loop for 70 ns with the pump off and reads its own
-frequency and mean vctrl from fb, and the sweep's slope gives the vctrl for 4.0 GHz. The model,
-run in lock for 3 us on the band's fit, gives the static phase error and the offsets of vcp and
-C1 from vctrl. The transistor loop then starts with vctrl, vcp and C1 at that point, reads its
-restart latency in the same ngspice session as `bench/cycles.tcl`, and the reference edges from
-26 ns hold fb at the static error with the pump on. The step comes at 186 ns with fb 1 ns later
-still. The run goes on in 16 ns chunks and stops once the error has stayed inside 10 % of the
-step for 32 ns. The bench fails when vctrl, C1 or the AAC's integrator was more than 1 % away
-from its value at the end of the run when the step came (`step_state_off_pct`).
+frequency and mean vctrl from fb, and the sweep's slope moves vctrl towards 4.0 GHz. There the
+AAC settles on the oscillator with its load alone (its integrator at 160, 260 and 360 ns,
+extrapolated as an exponential), since the sweep holds its last point only 40 ns against the
+AAC's 190 ns. A second free run from that AAC state gives the last correction of vctrl. The
+model, run in lock for 3 us on the band's fit, gives the static phase error and the offsets of
+vcp and C1 from vctrl. The transistor loop then starts with vctrl, vcp, C1 and the AAC at that
+point, reads its restart latency in the same ngspice session as `bench/cycles.tcl`, and the
+reference edges from 26 ns hold fb at the static error with the pump on. The step comes at 186
+ns with fb 1 ns later still. The run goes on in 16 ns chunks and stops once the error has
+stayed inside 10 % of the step for 32 ns. The bench fails when vctrl, C1 or the AAC's
+integrator was more than 1 % away from its value at the end of the run when the step came
+(`step_state_off_pct`).
 
 The model starts from the transistors' first error and frequency, with vctrl where its own
 curve makes that frequency and vcp and C1 as far from vctrl as on transistors. Each loop is
