@@ -530,6 +530,30 @@ near 10 % of the step, so there a small difference in overshoot shows as a large
 settling. Why the model overshoots less on this band is not found yet. The other five edge runs
 are within 9.7-19.5 %.
 
+**Agree step taken from a loop still pulling in.** The step came at 58 ns, 47 ns after the pump
+woke, from the sweep's vctrl with vcp, C1 and vctrl equal, and the 10 % band was taken about
+zero. At tt, 27 °C, the whole schematic loop ran at 4.0108 GHz at the sweep's 0.8246 V with the
+pump off, where the sweep read 4.0024 GHz, so the transistors were still pulling in on the
+R1·C1 tail at the step. The bench now finds the whole loop's own lock point with the pump off,
+holds the loop there with the pump on until 186 ns, judges each loop about its own final error
+and prints an rms trajectory error. The attempts, each one `signoff sim` run (schematic):
+
+1. One free run and the sweep's slope (119 MHz/V), tt. Stopped at 154 ns, because the error
+   still rose 1.1 ps a period with C1 10 mV below vctrl, so the loop sat about 0.6 MHz slow.
+2. Secant through two free runs, ss. The loop held −14 ps before the step, but the AAC,
+   which the sweep holds at its last point only 40 ns, rose from 0.402 to 0.418 V during the
+   hold and to 0.435 V by the end, and vctrl followed it 11 mV down. Transistors peak 232 ns,
+   overshoot 13.8 %, settling 328 ns, model 216 ns, 19.3 % and 328 ns, so 39.0 %, with a
+   trajectory error of 59.3 ps rms. The bench failed its own check (state 4.1 % off, the AAC)
+   after 1726 s. The band's fit was still taken about the sweep's 0.879 V, and the model
+   stepped at 0.775 V where the transistors sat at 0.715 V.
+3. The AAC from its exponential limit on the oscillator alone at the lock point, the band's
+   fit about the lock point, and the model started at the transistors' vctrl with its curve
+   moved to their frequency (ss and ff). The AAC now stays within 0.7 % through the hold at
+   ss (0.4369 to 0.4393 V), but vctrl still sinks 22 mV below C1 during the hold (0.714 to
+   0.692 V against 0.715 V), so the pump's start-up is not over by 186 ns at ss. At ff the
+   hold held 13 ps with vctrl 4 mV below C1.
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
