@@ -552,7 +552,13 @@ and prints an rms trajectory error. The attempts, each one `signoff sim` run (sc
    moved to their frequency (ss and ff). The AAC now stays within 0.7 % through the hold at
    ss (0.4369 to 0.4393 V), but vctrl still sinks 22 mV below C1 during the hold (0.714 to
    0.692 V against 0.715 V), so the pump's start-up is not over by 186 ns at ss. At ff the
-   hold held 13 ps with vctrl 4 mV below C1.
+   hold held 13 ps with vctrl 4 mV below C1. At ss the transistors peak at 224 ns with
+   12.4 % overshoot and settle in 296 ns about their own 4.3 ps, and the model gives 240 ns,
+   16.9 % and 376 ns about −16.1 ps, so 37.0 %, with a trajectory error of 35.5 ps rms. The
+   error still drifted 20 ps over the last ten periods of the hold, and C1 sat 2.5 % above the
+   lock point that the step's frequency gives (0.715 against 0.698 V), so the bench failed its
+   own check after 2112 s (685 s of it the free runs and the AAC run). A longer hold, or C1
+   preset below vctrl by the pump's start-up charge, is the next thing to try.
 
 ## Loop on transistors
 
