@@ -113,16 +113,18 @@ point, reads its restart latency in the same ngspice session as `bench/cycles.tc
 reference edges from 26 ns hold fb at the static error with the pump on. The step comes at 186
 ns with fb 1 ns later still. The run goes on in 16 ns chunks and stops once the error has
 stayed inside 10 % of the step for 32 ns. The bench fails when vctrl, C1 or the AAC's
-integrator was more than 1 % away from its value at the end of the run when the step came
-(`step_state_off_pct`).
+integrator was more than 1 % away from its final value when the step came (vctrl and C1 against
+the lock point that the step's frequency gives, the AAC against its value at the end of the
+run) (`step_state_off_pct`).
 
-The model starts from the transistors' first error and frequency, with vctrl where its own
-curve makes that frequency and vcp and C1 as far from vctrl as on transistors. Each loop is
-judged about its own final error, the mean of the transistors' last four errors before the step
-and of the model's last four after at least 2 us. The bench compares peak time, overshoot and
-settling into 10 % of the step (`step_err_pct`, the worst of the three) and prints the rms
-difference of the two error sequences edge by edge (`traj_rms_ps`). Both error sequences are
-written to the run folder (`agree_transistor.txt`, `agree_model.txt`).
+The band's fit is taken about the transistors' lock point. The model starts from the
+transistors' first error, their vctrl, vcp and C1 just before the step and their frequency
+there, with its curve moved by a constant in 1/f² to give that frequency at that vctrl. Each
+loop is judged about its own final error, the mean of the transistors' last four errors before
+the step and of the model's last four after at least 2 us. The bench compares peak time,
+overshoot and settling into 10 % of the step (`step_err_pct`, the worst of the three) and
+prints the rms difference of the two error sequences edge by edge (`traj_rms_ps`). Both error
+sequences are written to the run folder (`agree_transistor.txt`, `agree_model.txt`).
 
 `characterise.tcl agree low` and `agree high` make the same comparison on the band that locks
 nearest the low or the high end of the vctrl window (benches `agree_low` and `agree_high` in
