@@ -72,6 +72,7 @@ vmid for the deck and the point nearest each band's lock vctrl for that band's m
 | band | held band code, or `logic` for the logic through d_cosim |
 | phase | fb lag at the start, held band |
 | vctrl | filter state at the start |
+| vcp, zr | pump node and C1 at the start, where they differ from vctrl |
 | t_en | pll_en and rst_n rise here, with the logic |
 | logic | with the logic: `vvp` (compiled image), `inputs` and `outputs` (digital nets in the order of the d_cosim vectors) and `stimuli` (more deck lines) |
 | save, after | vectors to save and control lines after the run |
@@ -109,14 +110,34 @@ first-order lag (`pump_lag_fit`). In the crossover the two shares are normalised
 loop keeps the pump's static gain at DC. `characterise.tcl agree` takes the band, vctrl and AAC
 state from the oscillator sweep of the whole-loop benches (`loop::sweep`), fits that band from
 an oscillator run at three points 50 mV apart and one 0.25 V above the lock point, and fits
-the pump, its lag and the filter at the corner. The whole transistor loop reads its restart
-latency in the same ngspice session as `bench/cycles.tcl`, waits in lock with the pump on, and
-then takes the step with fb 1 ns late at 58 ns. It goes on in 16 ns chunks and stops once the
-error has stayed inside 10 % of the step for 32 ns, so the run is only as long as the loop's
-own settling (0.7 us at most). The model starts from the transistors' first error and C1
-voltage, and the bench compares peak time, overshoot and settling into 10 % of the step.
-Both error sequences are written to the run
-folder (`agree_transistor.txt`, `agree_model.txt`).
+the pump, its lag and the filter at the corner.
+
+Both loops take the step from the same settled state. The sweep's vctrl alone is not a lock
+point for the whole loop. At tt, 27 °C, the schematic loop ran 8 MHz faster there than the
+sweep read, and a loop pulling in from there is still on the R1·C1 tail at the step. So the
+bench first runs the whole transistor loop for 70 ns with the pump off and reads its own
+frequency and mean vctrl from fb, and the sweep's slope moves vctrl towards 4.0 GHz. There the
+AAC settles on the oscillator with its load alone (its integrator at 160, 260 and 360 ns,
+extrapolated as an exponential), since the sweep holds its last point only 40 ns against the
+AAC's 190 ns. A second free run from that AAC state gives the last correction of vctrl. The
+model, run in lock for 3 us on the band's fit, gives the static phase error and the offsets of
+vcp and C1 from vctrl. The transistor loop then starts with vctrl, vcp, C1 and the AAC at that
+point, reads its restart latency in the same ngspice session as `bench/cycles.tcl`, and the
+reference edges from 26 ns hold fb at the static error with the pump on. The step comes at 186
+ns with fb 1 ns later still. The run goes on in 16 ns chunks and stops once the error has
+stayed inside 10 % of the step for 32 ns. The bench fails when vctrl, C1 or the AAC's
+integrator was more than 1 % away from its final value when the step came (vctrl and C1 against
+the lock point that the step's frequency gives, the AAC against its value at the end of the
+run) (`step_state_off_pct`).
+
+The band's fit is taken about the transistors' lock point. The model starts from the
+transistors' first error, their vctrl, vcp and C1 just before the step and their frequency
+there, with its curve moved by a constant in 1/f² to give that frequency at that vctrl. Each
+loop is judged about its own final error, the mean of the transistors' last four errors before
+the step and of the model's last four after at least 2 us. The bench compares peak time,
+overshoot and settling into 10 % of the step (`step_err_pct`, the worst of the three) and
+prints the rms difference of the two error sequences edge by edge (`traj_rms_ps`). Both error
+sequences are written to the run folder (`agree_transistor.txt`, `agree_model.txt`).
 
 `characterise.tcl agree low` and `agree high` make the same comparison on the band that locks
 nearest the low or the high end of the vctrl window (benches `agree_low` and `agree_high` in
