@@ -197,3 +197,57 @@ added C1 to C3, and the A rows come from the design work itself.
      - agree bench at tt, ss and ff (schematic against the model fitted to it): 3.7 %, 13.3 %
        and 11.4 % from one transistor run a corner with the model rerun at 5 ps
        (doc/failures.md, Loop model); the CI figures are in README.md.
+   * - V2
+     - The swing rows were extrapolated. Each point dwelt 10 ns against an AAC time constant
+       of 60-250 ns, and the settled swing came from the detector error, which moved a point
+       by up to 71 mV at tt -40 C and 150 mV in a mismatch sample.
+     - serious
+     - The swing bench holds vint at trial levels and takes each point where the integrator's
+       mean current is zero, its own settled state, and fails where the swing still to come
+       exceeds 30 mV. The AAC's replica runs at eight times the detector's mean current and
+       the detector's gate bias moved to 0.56 vref, so the set swing no longer climbs with
+       temperature.
+     - swing at every corner and temperature end and its mismatch samples: 0.738-0.905 V
+       over ten tt samples at -40 C, 0.748-0.838 V at ss, but 0.926 V at ff 27 C and a
+       failed sample-point check at ff -40 C (schematic core and AAC, extracted bank and
+       varactor; open in signoff/pending).
+   * - V5
+     - agree stepped a loop that had not settled, with the model starting from equal vcp, C1
+       and vctrl and both judged about zero.
+     - serious
+     - The transistors' lock point comes from two free runs, the AAC starts from its limit
+       there, the loop holds with the pump on before the step, the model starts from the
+       transistors' vctrl, vcp, C1 and frequency, each loop is judged about its own final
+       error, and an rms trajectory error is printed. The bench fails when the state is more
+       than 1 % off at the step.
+     - agree at ss: 37.0 % with 35.5 ps rms, set-up check failed with C1 2.5 % off; ff and tt
+       not yet run with it (open in signoff/pending, attempts in doc/failures.md).
+   * - V6
+     - A vctrl step returned through slow varactor gate bias paths and the AAC, a 20-40 ns lag
+       at ss that the model lacked.
+     - moderate
+     - Gate resistors of about 4 ns, divider taps bypassed to vbv, and 20 pF more on vbv in
+       the bias block. The remaining slow modes are two lags in model/vco.va and in each
+       band's margin.
+     - osc_step at tt 27 C, ss 125 C and ff -40 C (extracted bank and varactor): 95 % within
+       3.1-3.4 ns with the AAC free and 5.2-8.1 ns held; ff at 1.35 V not run.
+   * - V7
+     - Off bank switches had drains at vdd, and the start-up swing reached 1.55 V peak
+       differential.
+     - moderate
+     - Off drains biased at 0.58 vdd. The AAC soft start is not built yet.
+     - osc_stress; not rerun at ff -40 C and ss 125 C with the present AAC (open in
+       signoff/pending).
+   * - V8
+     - No row held the core current-limited, and the tail margin was printed as a mean.
+     - moderate
+     - Row tail_margin reads the cycle's least Vsd - Vdsat of the tail at the settled swing.
+     - swing: 0.137 V at ss -40 C, 0.178 V at ss 27 C, 0.222 V at ss 125 C, 0.415 V at tt
+       27 C (one run each).
+   * - P2
+     - An AAC below 150 kHz recovers a wake dip too slowly, one above 20 MHz loses its margin
+       to the detector pole.
+     - serious
+     - The detector and integrator keep their bandwidth; the tuning lag is handled as in V6.
+     - osc_aac at ss -40 C gave 72.8 deg and 357 ns of settling before the replica change;
+       the wake recovery within 0.3 us is not met or rerun yet (open in signoff/pending).
