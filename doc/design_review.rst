@@ -207,9 +207,9 @@ added C1 to C3, and the A rows come from the design work itself.
        exceeds 30 mV. The AAC's replica runs at eight times the detector's mean current and
        the detector's gate bias moved to 0.56 vref, so the set swing no longer climbs with
        temperature.
-     - swing at every corner and temperature end and its mismatch samples: 0.738-0.905 V
-       over ten tt samples at -40 C, 0.748-0.838 V at ss, but 0.926 V at ff 27 C and a
-       failed sample-point check at ff -40 C (schematic core and AAC, extracted bank and
+     - swing at every corner and temperature end and its mismatch samples: 0.748-0.838 V at
+       ss, but 0.926 V at ff 27 C, a failed sample-point check at ff -40 C, and 0.725-0.921 V
+       over ten tt samples at -40 C (schematic core and AAC, extracted bank and
        varactor; open in signoff/pending).
    * - V5
      - agree stepped a loop that had not settled, with the model starting from equal vcp, C1
