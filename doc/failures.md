@@ -119,6 +119,18 @@ across the codes and both ends of vctrl at tt −40 °C, the least at code 0 and
 spread, and not the corners, now uses most of the window, and ff 125 °C reads within 10 mV of
 its top.
 
+**Settled swing over the row at ff.** With the detector bias at 0.56 vref the nominal sweeps
+at the corners not run while the AAC was changed gave 0.797-0.926 V at ff 27 °C, over the
+0.92 V row at code 0 and 0.35 V, and 0.792-0.919 V at ff −40 °C, where the bench stopped on
+its sample-point check because the least swing (code 8, 1.35 V) lay 16 mV under the sample
+points' least. Ten tt mismatch samples at −40 °C read 0.725-0.921 V, over the row in one
+sample. ss read 0.748-0.838 V and tt 27 °C 0.775-0.889 V (one `signoff sim swing` run a
+point, core and AAC schematic, bank and varactor extracted). The spread over codes and both
+vctrl ends, about 0.12 V at one corner, is now the larger part of the window. Moving the
+detector bias back up lowers the top but brings the tt mismatch samples' least towards
+0.68 V, so the fix has to narrow the spread over codes, which is not done yet. The sample
+points also need a code in the middle at 1.35 V.
+
 **Mismatch sample read low after a large trial step.** A trial held 20 ns after a vint step of
 tens of mV read the detector while it was still falling through its 10 ns pole. In one tt −40 °C
 sample the code 0 point at 1.35 V read 0.666 V with a detector error of −12.8 mV at zero
