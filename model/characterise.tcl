@@ -17,6 +17,7 @@ namespace eval characterise {
     # The vctrl step's charge reads within this share of its own end value over the hold
     # when it has no slow branch; the tank's ripple left 0.7 % (tt -40 C, extracted varactor).
     variable settled_spread 0.02
+    variable drift_spread 0.10
 
     # AAC integrator at the start of the tuning run, near where it settled in this bench at
     # each corner and temperature end. At ss, -40 C the core does not start with 0.47 V.
@@ -278,6 +279,7 @@ proc characterise::vctrl_current {data t1 t2} {
 # slow branch out of noise.
 proc characterise::vctrl_load {data stepAt hold dv leak} {
     variable settled_spread
+    variable drift_spread
     set charges {}
     set times {}
     foreach share {1 2 3} {
@@ -300,6 +302,14 @@ proc characterise::vctrl_load {data stepAt hold dv leak} {
     # a fast and a slow branch
     set ratio [expr {($q2 - $q1) == 0 ? 0 : ($q3 - $q2) / ($q2 - $q1)}]
     if {$ratio <= 0 || $ratio >= 1} {
+        # Charge that drifts after the first third without a branch's shape is not the step's
+        # own: the gates return within some 4 ns. At ff -40 C the charge fell 5 % over the
+        # hold as the AAC moved, and at tt it rose in a straight line, a change of leakage.
+        if {$spread <= $drift_spread * $q1} {
+            puts stderr [format "characterise: the vctrl step's charge drifts %.1f %% after its first third, load taken from it ($charges F)" \
+                [expr {100.0 * $spread / $q1}]]
+            return [list $q1 0.0 1.0]
+        }
         error "characterise: the vctrl step's charge settles neither at once nor like one slow branch ($charges F)"
     }
     set tau [expr {-($t3 - $t2) / log($ratio)}]

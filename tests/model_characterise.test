@@ -74,11 +74,22 @@ test load-5 {a branch of 3 ns folds into the fast capacitance, and one of 29 ns 
     list [near $short 0.9e-12 0.02] $shortSlow [near $long 0.4e-12 0.03] [near $longSlow 0.5e-12 0.05]
 } -result {1 0.0 1 1}
 
-test load-6 {charge that wanders beyond the ripple without a branch's shape fails} -body {
-    set data [step_data 0.9e-12 0 29e-9 0 200e-9]
+test load-6 {charge that wanders by a tenth or more without a branch's shape fails} -body {
+    set data [step_data 0.9e-12 0 29e-9 0 2e-6]
     catch {characterise::vctrl_load $data 50e-9 60e-9 0.05 0} message
     string match {*neither at once nor like one slow branch*} $message
 } -result 1
+
+test load-7 {charge that drifts a few percent after the first third reads from the first third} -body {
+    # 80 nA of leakage left in: the charge climbs in a straight line, about 3.5 % a third
+    set data [step_data 0.9e-12 0 29e-9 -80e-9]
+    lassign [characterise::vctrl_load $data 50e-9 60e-9 0.05 0] cvar cslow rslow
+    set rising [list [near $cvar 0.9e-12 0.05] $cslow $rslow]
+    # the same leakage the other way: the charge falls
+    set data [step_data 0.9e-12 0 29e-9 80e-9]
+    lassign [characterise::vctrl_load $data 50e-9 60e-9 0.05 0] cvar
+    list {*}$rising [near $cvar 0.9e-12 0.05] [expr {$cvar < 0.9e-12}]
+} -result {1 0.0 1.0 1 1}
 
 # phase errors every 8 ns, as {t e} pairs
 proc sequence {values} {
