@@ -41,6 +41,8 @@ before the layout. Limits are the specification's.
 | settled swing and least tail margin over every code at vctrl 0.35 and 1.35 V | 0.748-0.838 V, 0.137 V (ss); 0.775-0.889 V, 0.415 V (tt 27 C); 0.797-0.926 V (ff 27 C), over the row | 0.734-0.885 V over every corner, estimated from the detector error | 0.68-0.92 V, 0.1 V | `swing` at commit a9c20ce, each point at its settled AAC state (ss -40 C from an earlier run with the same AAC) |
 | time to 95 % of a 20 mV vctrl step, AAC free and held | 3.1-3.4 ns and 5.2-8.1 ns | 8.1-12.6 ns and 14.7-16.7 ns before the vbv capacitor | 15 ns aim | `osc_step` at tt 27 C, ss 125 C, ff -40 C (doc/failures.md, Oscillator) |
 | model against transistors on a 1 ns phase step | 37.0 % (ss), from a settled lock point, set-up check failed | 20.39 % (ss) from an unsettled start | 20 % | `agree --corner ss` (doc/failures.md, Loop model) |
+| tuning span and least band overlap, settled AAC | f_high at least 4.146 GHz (ss -40 C), f_low at most 3.874 GHz (ff -40 C), overlap at least 73.6 % (ss 125 C) | 4.137 GHz, 3.828 GHz, 82.7 % | 4.1 GHz, 3.9 GHz, 30 % | `tune` in the whole CI run of commit 5135524 |
+| vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.616-1.100 V over tt, ss and ff | 0.605-1.112 V | 0.35-1.35 V | `drift` in the whole CI run of commit 5135524 |
 | least overlap of neighbouring codes | 72.85 % (ss 125 C) | 82.65 % | 30 % | `signoff run signoff/bank.toml` and `bankcap --schematic` |
 
 The rest of this section is the last whole `signoff run` on the schematic, before the layout
