@@ -652,6 +652,16 @@ and prints an rms trajectory error. The attempts, each one `signoff sim` run (sc
    own check after 2112 s (685 s of it the free runs and the AAC run). A longer hold, or C1
    preset below vctrl by the pump's start-up charge, is the next thing to try.
 
+**vctrl load read from a drifting charge.** With the varactor's 4 ns gate resistors the
+load on vctrl is one capacitance, but in the whole CI run of commit 5135524 the step's charge
+fell from 0.871 to 0.829 pF over the hold at ff −40 °C (model and lock benches) and rose in a
+straight line from 0.907 to 0.926 pF at tt (agree), neither settled nor shaped like one slow
+branch, and the benches stopped. The drift comes after the step's own charge is in, from the
+AAC moving and from leakage that differs from the 10 ns before the step. Where the three
+charges lie within 10 % of the first third's, the load is now that first third's charge, and
+the bench prints the drift. The model bench at ff −40 °C then gave 1.17-1.76 MHz, 60.8° and
+a cold lock in 21.6 us, and lock at ff 2.26 ps (one `signoff sim` run each, commit 4f4646b).
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
