@@ -255,17 +255,23 @@ proc loop::session_value {session expression} {
     error "loop: no value for $expression in '[join $out { }]'"
 }
 
-# runs the transient on to time t
-proc loop::session_advance {sessionVar t} {
+# runs the transient on to time t; saves and tran start the run (the sweep's by default)
+proc loop::session_advance {sessionVar t {saves {}} {tran {}}} {
     upvar 1 $sessionVar session
     variable sweep
+    if {$saves eq ""} {
+        set saves "v(tp) v(tn) v(vmid) v(vbv) v(vref) v(vcm) v(xaac.vint) v(vtail)"
+    }
+    if {$tran eq ""} {
+        set tran "[dict get $sweep step] [dict get $sweep stop] 0 [dict get $sweep step]"
+    }
     loop::session_do $session "delete all"
     loop::session_do $session "stop when time > $t"
     if {[dict get $session started]} {
         loop::session_do $session "resume"
     } else {
-        loop::session_do $session "save v(tp) v(tn) v(vmid) v(vbv) v(vref) v(vcm) v(xaac.vint) v(vtail)"
-        loop::session_do $session "tran [dict get $sweep step] [dict get $sweep stop] 0 [dict get $sweep step]"
+        loop::session_do $session "save $saves"
+        loop::session_do $session "tran $tran"
         dict set session started true
     }
     set now [loop::session_value $session "time\[length(time)-1\]"]

@@ -80,20 +80,9 @@ proc swing::advance {sessionVar t} {
     upvar 1 $sessionVar session
     variable step
     set tail "@m.xcore.xm_tail.msky130_fd_pr__pfet_01v8"
-    loop::session_do $session "delete all"
-    loop::session_do $session "stop when time > $t"
-    if {[dict get $session started]} {
-        loop::session_do $session "resume"
-    } else {
-        loop::session_do $session "save v(tp) v(tn) v(vdd_osc) v(xcore.vs) v(xaac.vint) v(xaac.vdet) v(xaac.vrep) vpre#branch $tail\[vdsat\]"
-        loop::session_do $session "tran $step 100u 0 $step"
-        dict set session started true
-    }
-    set now [loop::session_value $session "time\[length(time)-1\]"]
-    if {$now < $t} {
-        error "swing: the run stopped at $now s, before $t s"
-    }
-    dict set session time $now
+    loop::session_advance session $t \
+        "v(tp) v(tn) v(vdd_osc) v(xcore.vs) v(xaac.vint) v(xaac.vdet) v(xaac.vrep) vpre#branch $tail\[vdsat\]" \
+        "$step 100u 0 $step"
 }
 
 # Holds vint at level for the given time and returns the trial: vint, the integrator's mean
