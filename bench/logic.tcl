@@ -125,7 +125,7 @@ proc logic::deck {title shift tEnd events image} {
         ".model window_delay d_buffer(rise_delay=$lockwin_delay fall_delay=$lockwin_delay)" \
         ".model refosc d_osc(cntl_array=\[100 150\] freq_array=\[100e6 150e6\] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)" \
         ".model vcoosc d_osc(cntl_array=\[50 200\] freq_array=\[50e6 200e6\] duty_cycle=0.5 init_phase=180 rise_delay=1e-12 fall_delay=1e-12)" \
-        ".model cosim d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\]" ""
+        ".model cosim d_cosim simulation=\"ivlng\" sim_args=\[\"[spice::cosim_image $image]\"\]" ""
 
     lappend lines "* levels" "vlow lowa 0 0" "alow \[lowa\] \[d_lo\] adc" "ahigh d_lo d_hi inv" ""
 
@@ -218,7 +218,8 @@ proc logic::measures {text} {
     set values {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]
-            || [regexp {simulation interrupted|Timestep too small|singular matrix} $line]} {
+            || [regexp {simulation interrupted|Timestep too small|singular matrix} $line]
+            || [regexp {Unable to open input file|mismatched XSPICE/co-simulator} $line]} {
             error "logic: ngspice reported '$line'"
         }
         if {[regexp {^m_(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {

@@ -241,7 +241,7 @@ proc model::deck {fit opts} {
         lappend lines "* logic through d_cosim" \
             "ven pll_en 0 pwl(0 0 $ten 0 [expr {$ten + 100e-12}] $vdd)" \
             "abench \[pll_en pll_en\] \[d_pll_en d_rst_n\] bridge_in" \
-            ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[dict get $logic vvp]\"\]" \
+            ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[spice::cosim_image [dict get $logic vvp]]\"\]" \
             "alogic \[[join [dict get $logic inputs] { }]\] \[[join [dict get $logic outputs] { }]\] logic" \
             "aband \[d_band0 d_band1 d_band2 d_band3 d_band4 d_pump_en d_preset d_run\] \[ba0 ba1 ba2 ba3 ba4 pumpon presetv runa\] bridge_out" \
             "bbits0 b0 0 v = $vdd * v(ba0)" "bbits1 b1 0 v = $vdd * v(ba1)" "bbits2 b2 0 v = $vdd * v(ba2)" \

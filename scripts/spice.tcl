@@ -29,6 +29,25 @@ proc spice::kit_cells {names} {
     return [join $out \n]
 }
 
+# The name by which a d_cosim model gives ngspice an Icarus image built in the run folder.
+# ngspice lowercases a model line, quoted strings too, so an image path with a capital in it
+# names a file that does not exist, and vvp leaves the logic dead with no error line. ngspice
+# runs in the run folder, so the image goes by its own lower-case name.
+proc spice::cosim_image {path} {
+    set dir [file normalize [spice::env SIGNOFF_DIR]]
+    if {[file normalize [file dirname $path]] ne $dir} {
+        error "spice: the d_cosim image $path is not in the run folder $dir"
+    }
+    set name [file tail $path]
+    if {$name ne [string tolower $name]} {
+        error "spice: the d_cosim image name $name has capitals, which ngspice lowercases"
+    }
+    if {![file isfile $path]} {
+        error "spice: the d_cosim image $path does not exist"
+    }
+    return $name
+}
+
 # Batch ngspice in the run folder, one thread, under timeout when seconds are given.
 # Any error line voids the run. Returns a dict of the log text and the wall time in s.
 proc spice::simulate {deckText name {seconds ""}} {
@@ -51,7 +70,8 @@ proc spice::simulate {deckText name {seconds ""}} {
     close $f
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]
-            || [regexp {simulation interrupted|Timestep too small|singular matrix} $line]} {
+            || [regexp {simulation interrupted|Timestep too small|singular matrix} $line]
+            || [regexp {Unable to open input file|mismatched XSPICE/co-simulator} $line]} {
             error "spice: ngspice reported '$line' in $log"
         }
     }
