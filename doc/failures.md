@@ -824,6 +824,15 @@ gear, the bias block alone holds it with trap, and Sparse in place of KLU rings 
 integration method causes it and not the circuit (schematic, first 300 ns of the sample's deck).
 It is not fixed yet. The row holds, and the other samples were not checked for it.
 
+**Logic left dead by a capital in the run folder's path.** In a whole CI run from a clone under
+`mktemp -d` (a folder named with capitals), the logic bench's behavioural loop never locked and
+the model bench's cold lock ran past its 45 minutes, while the same sources passed elsewhere.
+ngspice lowercases a whole model line, its quoted strings too, so d_cosim handed vvp an image
+path that did not exist; vvp printed "Unable to open input file" and the co-simulation went on
+with no ports (or hung), with no line that the benches took for an error. The image now goes by
+its own lower-case name, as ngspice runs in the run folder, and both lines vvp and d_cosim print
+then void the run (tests/spice.test).
+
 ## Layout
 
 The bank and the varactor are drawn by `layout/bank.tcl` and `layout/varactor.tcl` (`make
