@@ -17,7 +17,9 @@ proc bench_minutes::files {dir} {
 }
 
 # the path from root to the bench, with the spec folder left out: pll/swing, or a fault's
-# copy such as pll/faults/lpf_r1_decade/.../model, or a fault's own run, pll/faults/NAME
+# copy such as pll/faults/lpf_r1_decade/.../model, or a fault's own run, pll/faults/NAME,
+# or a drawn cell's runs, pll/cells/bank or pll/faults/NAME/cells/bank, or a whole-layout
+# check, bank/drc
 proc bench_minutes::label {root file} {
     set parts [file split [string range [file dirname $file] [string length $root] end]]
     set parts [lsearch -all -inline -not -exact $parts /]
@@ -26,6 +28,19 @@ proc bench_minutes::label {root file} {
         # a fault's own run, such as the patch and build, sits in faults/NAME
         set fault [lsearch -exact $parts faults]
         if {$fault >= 0 && $fault + 2 == [llength $parts]} {
+            return [join $parts /]
+        }
+        # a whole-layout check of a configuration, such as bank/drc
+        if {[llength $parts] == 2} {
+            return [join $parts /]
+        }
+        # a drawn cell's extraction and comparison sit in cells/CELL, and in a fault's copy
+        # in faults/NAME/run/cells/CELL, which counts as faults/NAME/cells/CELL
+        set cells [lsearch -exact $parts cells]
+        if {$cells >= 0 && $cells + 2 == [llength $parts]} {
+            if {$fault >= 0 && $cells == $fault + 3 && [lindex $parts $fault+2] eq "run"} {
+                set parts [lreplace $parts $fault+2 $fault+2]
+            }
             return [join $parts /]
         }
         error "bench_minutes: $file lies in no spec/BENCH folder"
@@ -43,6 +58,11 @@ proc bench_minutes::collect {root} {
     }
     set seconds [dict create]
     foreach cmd $runs {
+        # a fault's run.log spans the copy's whole sign-off, whose runs count on their own
+        if {[file tail $cmd] eq "run.log.cmd"
+            && [file tail [file dirname [file dirname $cmd]]] eq "faults"} {
+            continue
+        }
         set log [string range $cmd 0 end-4]
         if {![file exists $log]} {
             error "bench_minutes: $cmd has no $log, so its run did not finish"

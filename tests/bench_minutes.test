@@ -81,15 +81,16 @@ test minutes-7 {a run outside any spec folder fails} -setup {
     removeDirectory minutes7
 } -returnCodes error -match glob -result {*no spec/BENCH folder}
 
-test minutes-8 {a fault's own run counts under the fault} -setup {
+test minutes-8 {a fault's patch counts under the fault, its wrapping run not at all} -setup {
     set build [makeDirectory minutes8]
-    run_files [file join $build pll faults logic_band_order] run $t0 30
+    run_files [file join $build pll faults logic_band_order] patch $t0 2
+    run_files [file join $build pll faults logic_band_order] run $t0 80
     run_files [file join $build pll faults logic_band_order spec logic no_corners] command $t0 50
 } -body {
     lsort -stride 2 [bench_minutes::collect $build]
 } -cleanup {
     removeDirectory minutes8
-} -result {pll/faults/logic_band_order 30 pll/faults/logic_band_order/logic 50}
+} -result {pll/faults/logic_band_order 2 pll/faults/logic_band_order/logic 50}
 
 test minutes-9 {a run deeper in a fault's folder but outside spec fails} -setup {
     set build [makeDirectory minutes9]
@@ -98,6 +99,27 @@ test minutes-9 {a run deeper in a fault's folder but outside spec fails} -setup 
     bench_minutes::collect $build
 } -cleanup {
     removeDirectory minutes9
+} -returnCodes error -match glob -result {*no spec/BENCH folder}
+
+test minutes-10 {a drawn cell's runs count under the cell, in a fault's copy too} -setup {
+    set build [makeDirectory minutes10]
+    run_files [file join $build pll cells bank] extract $t0 12
+    run_files [file join $build pll cells bank] netgen $t0 3
+    run_files [file join $build pll faults cp run cells varactor] extract $t0 7
+    run_files [file join $build bank drc] main $t0 4
+} -body {
+    lsort -stride 2 [bench_minutes::collect $build]
+} -cleanup {
+    removeDirectory minutes10
+} -result {bank/drc 4 pll/cells/bank 15 pll/faults/cp/cells/varactor 7}
+
+test minutes-11 {a folder deeper than cells/CELL fails} -setup {
+    set build [makeDirectory minutes11]
+    run_files [file join $build pll cells bank extra] extract $t0 12
+} -body {
+    bench_minutes::collect $build
+} -cleanup {
+    removeDirectory minutes11
 } -returnCodes error -match glob -result {*no spec/BENCH folder}
 
 cleanupTests
