@@ -5,11 +5,12 @@ package require Tcl 8.6
 namespace eval osc_swing {
     namespace export plan peaks amplitude line next_vint least_margin worst check_samples
 
-    # Mismatch samples run at these points only: code 0 and 31 at 0.35 V, code 0 at 1.35 V
-    # and code 16 at both. Every nominal run checks that its own worst points lie within the
-    # tolerance of them (check_samples). With three varactor groups the extremes moved to the
-    # middle codes at some corners (greatest at code 19, 1.35 V, at ss 27 C), hence code 16.
-    variable sample_points {{0 0.35} {31 0.35} {16 0.35} {0 1.35} {16 1.35}}
+    # Mismatch samples run at these points only, in this order. Every nominal run checks that
+    # its own worst points lie within the tolerance of them (check_samples). With three
+    # varactor groups the extremes moved to the middle codes at some corners: the greatest
+    # to code 19, 1.35 V at ss 27 C, hence code 16, and the least to code 8, 1.35 V at
+    # ff -40 C, 16 mV under the other points' least, hence code 8.
+    variable sample_points {{0 0.35} {31 0.35} {16 0.35} {16 1.35} {8 1.35} {0 1.35}}
     variable tolerance 0.010
 }
 
