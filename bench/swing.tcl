@@ -85,25 +85,47 @@ proc swing::advance {sessionVar t} {
         "$step 100u 0 $step"
 }
 
-# Holds vint at level for the given time and returns the trial: vint, the integrator's mean
-# output current and a quick amplitude (sampled extremes) over the window at its end.
-proc swing::trial {sessionVar level hold window} {
-    upvar 1 $sessionVar session
-    loop::session_do $session "alter vpre dc = $level"
-    set t1 [expr {[dict get $session time] + $hold}]
-    swing::advance session $t1
+# Mean held current, vint and amplitude over the window up to now. The amplitude is the rms
+# one times sqrt 2, since the sampled extremes of a 4 ns window at 20 ps steps scatter by
+# several mV and once gave a tenth of the true swing's slope against vint.
+proc swing::reading {session window} {
     set t1 [dict get $session time]
     set t0 [expr {$t1 - $window}]
     loop::session_do $session "meas tran held_i avg i(vpre) from=$t0 to=$t1"
     loop::session_do $session "meas tran held_v avg v(xaac.vint) from=$t0 to=$t1"
     loop::session_do $session "let vd = v(tp) - v(tn)"
-    loop::session_do $session "meas tran vd_max max vd from=$t0 to=$t1"
-    loop::session_do $session "meas tran vd_min min vd from=$t0 to=$t1"
+    loop::session_do $session "meas tran vd_rms rms vd from=$t0 to=$t1"
     # vpre's branch current is positive where the integrator drives vint up
     set current [loop::session_value $session held_i]
-    set amplitude [expr {([loop::session_value $session vd_max] - [loop::session_value $session vd_min]) / 2.0}]
+    set amplitude [expr {sqrt(2.0) * [loop::session_value $session vd_rms]}]
     set vint [loop::session_value $session held_v]
     return [dict create vint $vint current $current amplitude $amplitude start $t0 end $t1]
+}
+
+# Holds vint at level for the given time and then a step at a time until the held current
+# settles (osc_swing::plan), and returns the last window's reading with the time held. A
+# current over far ends the trial as well, since another trial will follow it anyway.
+proc swing::trial {sessionVar level hold plan far} {
+    upvar 1 $sessionVar session
+    set window [dict get $plan window]
+    loop::session_do $session "alter vpre dc = $level"
+    set start [dict get $session time]
+    swing::advance session [expr {$start + $hold}]
+    set reading [swing::reading $session $window]
+    # windows overlap, so settle is taken over the step between them
+    set step [dict get $plan check]
+    set settle [expr {[dict get $plan settle] * $step / $window}]
+    while {1} {
+        swing::advance session [expr {[dict get $session time] + $step}]
+        set next [swing::reading $session $window]
+        set drift [expr {[dict get $next current] - [dict get $reading current]}]
+        set reading $next
+        if {abs($drift) <= $settle || abs([dict get $reading current]) > $far
+                || [dict get $session time] - $start >= [dict get $plan hold_max]} {
+            break
+        }
+    }
+    return [dict merge $reading [dict create held [expr {[dict get $session time] - $start}] drift $drift]]
 }
 
 proc swing::set_point {sessionVar code vctrl lastVctrl ramp} {
@@ -119,52 +141,67 @@ proc swing::set_point {sessionVar code vctrl lastVctrl ramp} {
 }
 
 # Every point holds vint at trial levels until the estimate of the settled level moves the
-# swing by no more than accept. The first trial is the previous point's estimate, and a
-# second one always follows, since a bank bit that is still turning on can pass for settled
-# on the previous point's slopes.
+# swing by no more than accept. The first trial is at the level predicted from the points
+# before (osc_swing::predict_vint). A second one follows unless the first moves the swing
+# by no more than accept_single on the slopes of the points before (osc_swing::fallback).
 proc swing::run {plan title} {
     set session [loop::session_open [swing::deck $title] swing]
     dict set session started false
-    set window [dict get $plan window]
     set level [dict get $plan vint_start]
     set fallback [dict create]
+    set history {}
+    set settled {}
     set lastVctrl 0.35
     set results {}
     try {
         foreach point [dict get $plan points] {
+            set started [clock milliseconds]
             set code [dict get $point code]
             set vctrl [dict get $point vctrl]
             swing::set_point session $code $vctrl $lastVctrl [dict get $plan ramp]
             set lastVctrl $vctrl
+            if {[llength $settled] > 0} {
+                set level [expr {$level + [osc_swing::predict_vint $settled $code $vctrl] - [dict get [lindex $settled end] vint]}]
+            }
             set hold [dict get $point first]
             set tries {}
             while {1} {
-                lappend tries [swing::trial session $level $hold $window]
+                # the held current that moves the swing by far_shift on the slopes so far
+                set far Inf
+                if {[dict exists $fallback ratio]} {
+                    set far [expr {abs([dict get $plan far_shift] * [dict get $fallback ratio])}]
+                }
+                lappend tries [swing::trial session $level $hold $plan $far]
                 set previous $level
                 if {[llength $tries] == 1 && [dict size $fallback] == 0} {
-                    set level [expr {$level + [dict get $plan probe]}]
-                } else {
-                    set next [osc_swing::next_vint $tries $fallback]
+                    set next [osc_swing::next_vint $tries [dict create slope [dict get $plan slope_start] gain 0.0]]
                     set level [expr {[dict get $next vint] - [dict get [lindex $tries end] vint] + $level}]
+                    set hold [dict get $plan retry_long]
+                    continue
                 }
+                set next [osc_swing::next_vint $tries $fallback]
+                set shift [expr {abs([dict get $next shift])}]
+                if {($shift <= [dict get $plan accept] && [llength $tries] >= 2)
+                        || ($shift <= [dict get $plan accept_single] && [llength $tries] == 1)
+                        || [llength $tries] >= [dict get $plan tries]} {
+                    break
+                }
+                set level [expr {[dict get $next vint] - [dict get [lindex $tries end] vint] + $level}]
                 # A large step moves the swing by a large part of itself, and the detector
                 # follows a fall only with its 10 ns pole, so such a trial holds longer.
                 set hold [dict get $plan retry]
                 if {abs($level - $previous) > 0.01} {
                     set hold [dict get $plan retry_long]
                 }
-                if {[llength $tries] == 1 && [dict size $fallback] == 0} {
-                    continue
-                }
-                if {(abs([dict get $next shift]) <= [dict get $plan accept] && [llength $tries] >= 2)
-                        || [llength $tries] >= [dict get $plan tries]} {
-                    break
-                }
             }
-            if {[llength $tries] >= 2} {
-                set fallback [dict create slope [dict get $next slope] gain [dict get $next gain]]
+            if {[llength $tries] >= 2 && [dict get $next measured] ni {"" 0 0.0}} {
+                lappend history [dict create slope [dict get $next slope] gain [dict get $next measured]]
+                set fallback [osc_swing::fallback $history]
             }
-            lappend results [dict merge $point [dict create tries $tries]]
+            set level [expr {[dict get $next vint] - [dict get [lindex $tries end] vint] + $level}]
+            lappend settled [dict create code $code vctrl $vctrl vint [dict get $next vint]]
+            lappend results [dict merge $point [dict create tries $tries \
+                seconds [expr {([clock milliseconds] - $started) / 1000.0}]]]
         }
         set file [file join [loop::env SIGNOFF_DIR] swing.txt]
         set tail "@m.xcore.xm_tail.msky130_fd_pr__pfet_01v8"
@@ -195,23 +232,22 @@ proc swing::main {} {
     set times [dict get $data time]
 
     # The swing still to come from each point's last trial is found as during the run
-    # (osc_swing::next_vint), with the quick amplitudes replaced by the parabolic ones.
+    # (osc_swing::next_vint, on the rms amplitudes), and added to the last trial's parabolic
+    # amplitude.
     set results {}
     set largest 0.0
     set fallback [dict create]
+    set history {}
     set most 0
     foreach point $points {
-        set tries {}
-        foreach try [dict get $point tries] {
-            dict set try amplitude [osc_swing::amplitude $times [dict get $data vd] [dict get $try start] [dict get $try end]]
-            lappend tries $try
-        }
+        set tries [dict get $point tries]
         if {[llength $tries] > $most} {
             set most [llength $tries]
         }
         set next [osc_swing::next_vint $tries $fallback]
-        if {[llength $tries] >= 2} {
-            set fallback [dict create slope [dict get $next slope] gain [dict get $next gain]]
+        if {[llength $tries] >= 2 && [dict get $next measured] ni {"" 0 0.0}} {
+            lappend history [dict create slope [dict get $next slope] gain [dict get $next measured]]
+            set fallback [osc_swing::fallback $history]
         }
         set last [lindex $tries end]
         set t0 [dict get $last start]
@@ -220,15 +256,18 @@ proc swing::main {} {
         if {abs($shift) > abs($largest)} {
             set largest $shift
         }
+        set amplitude [osc_swing::amplitude $times [dict get $data vd] $t0 $t1]
+        set held [lmap try $tries {format %.0f [expr {1e9 * [dict get $try held]}]}]
         set r [dict create code [dict get $point code] vctrl [dict get $point vctrl] \
-            amplitude [dict get $last amplitude] vpk [expr {[dict get $last amplitude] + $shift}] \
-            vint [dict get $next vint] tries [llength $tries] \
+            amplitude $amplitude vpk [expr {$amplitude + $shift}] \
+            vint [dict get $next vint] tries [llength $tries] held $held seconds [dict get $point seconds] \
             error [measure::mean $times [dict get $data verr] $t0 $t1] \
             margin [osc_swing::least_margin $times [dict get $data vsd] [dict get $data vdsat] $t0 $t1]]
         lappend results $r
-        puts stderr [format "code %2d vctrl %.2f swing %.4f settled %.4f vint %.4f tries %d error %+.5f margin %.3f" \
+        puts stderr [format "code %2d vctrl %.2f swing %.4f settled %.4f vint %.4f tries %d error %+.5f margin %.4f held %s ns wall %.1f s" \
             [dict get $r code] [dict get $r vctrl] [dict get $r amplitude] [dict get $r vpk] \
-            [dict get $r vint] [dict get $r tries] [dict get $r error] [dict get $r margin]]
+            [dict get $r vint] [dict get $r tries] [dict get $r error] [dict get $r margin] \
+            [join $held +] [dict get $r seconds]]
     }
     lassign [osc_swing::worst $results vpk] low high
     lassign [osc_swing::worst $results margin] tight

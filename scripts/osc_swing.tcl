@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval osc_swing {
-    namespace export plan peaks amplitude line next_vint least_margin worst check_samples
+    namespace export plan predict_vint fallback peaks amplitude line next_vint least_margin worst check_samples
 
     # Mismatch samples run at these points only, in this order. Every nominal run checks that
     # its own worst points lie within the tolerance of them (check_samples). With three
@@ -17,9 +17,12 @@ namespace eval osc_swing {
 # Sweep: every code upward at vctrl 0.35 V, then every code downward at 1.35 V. A sample
 # run visits the sample points, from code 0 and 0.35 V as the sweep does.
 # Every point holds vint at trial levels until the integrator's output current there is
-# nearly zero (next_vint). A bank switch that turns on waits for its drains to fall through
-# the 20 kOhm bias resistors, about 0.6 ns for each unit of its weight, so the first trial
-# after a code step holds 2 ns longer for each unit of the largest bit that changes.
+# nearly zero (next_vint). A trial holds for its least time and then a check step at a
+# time until the held current over the last window moves by no more than settle a window,
+# or until hold_max. The first point steps from its first trial on slope_start, about the
+# integrator's slope at every corner (0.08-0.12 mA/V at tt 27 C and ss -40 C). A bank switch that turns on waits for its drains to fall through the
+# 20 kOhm bias resistors, about 0.6 ns for each unit of its weight, so the first trial after
+# a code step holds 1.5 ns longer for each unit of the largest bit that changes.
 proc osc_swing::plan {mode} {
     variable sample_points
     if {$mode eq "sweep"} {
@@ -53,23 +56,75 @@ proc osc_swing::plan {mode} {
                     break
                 }
             }
-            set first [expr {20e-9 + $weight * 2e-9 + ($vctrl != $lastVctrl ? 60e-9 : 0.0)}]
+            set first [expr {6e-9 + $weight * 1.5e-9 + ($vctrl != $lastVctrl ? 20e-9 : 0.0)}]
         }
         lappend points [dict create code $code vctrl $vctrl first $first]
         set previous $pair
     }
-    return [dict create points $points window 4e-9 ramp 60e-9 retry 20e-9 retry_long 50e-9 tries 8 \
-        vint_start 0.40 probe 0.01 accept 0.008]
+    return [dict create points $points window 4e-9 check 4e-9 ramp 20e-9 retry 8e-9 \
+        retry_long 20e-9 settle 0.01e-6 hold_max 120e-9 tries 8 vint_start 0.40 \
+        slope_start -1e-4 accept 0.008 accept_single 0.004 far_shift 0.02]
+}
+
+# First trial level at a point from the settled ones before it, each a dict of code, vctrl
+# and vint. The change of vint repeats that of the latest step between the same two codes'
+# bits at this vctrl (7 to 8 as 23 to 24), since the bank's units do not match. Else it
+# follows the code along the line through the latest two points at one vctrl with different
+# codes, at this vctrl if it has two, and else it stays at the latest point's.
+proc osc_swing::predict_vint {settled code vctrl} {
+    if {[llength $settled] == 0} {
+        error "osc_swing: no settled point to start from"
+    }
+    set last [lindex $settled end]
+    set lastCode [dict get $last code]
+    set vint [dict get $last vint]
+    if {$vctrl == [dict get $last vctrl] && $code != $lastCode} {
+        set changed [expr {$code ^ $lastCode}]
+        set up [expr {$code > $lastCode}]
+        for {set i [expr {[llength $settled] - 1}]} {$i > 0} {incr i -1} {
+            set after [lindex $settled $i]
+            set before [lindex $settled $i-1]
+            set from [dict get $before code]
+            set to [dict get $after code]
+            if {[dict get $after vctrl] == $vctrl && [dict get $before vctrl] == $vctrl
+                    && ($from ^ $to) == $changed && ($to > $from) == $up} {
+                return [expr {$vint + [dict get $after vint] - [dict get $before vint]}]
+            }
+        }
+    }
+    if {$code == $lastCode} {
+        return $vint
+    }
+    foreach same {1 0} {
+        set latest [dict create]
+        foreach point [lreverse $settled] {
+            set at [dict get $point vctrl]
+            if {$same && $at != $vctrl} {
+                continue
+            }
+            if {![dict exists $latest $at]} {
+                dict set latest $at $point
+                continue
+            }
+            set a [dict get $latest $at]
+            if {[dict get $point code] != [dict get $a code]} {
+                set slope [expr {([dict get $a vint] - [dict get $point vint]) / double([dict get $a code] - [dict get $point code])}]
+                return [expr {$vint + $slope * ($code - $lastCode)}]
+            }
+        }
+    }
+    return $vint
 }
 
 # Settled integrator level from the trials at one point, each a dict of vint, current (the
 # integrator's mean output current with vint held) and amplitude. Trials on both sides of
 # the zero current bracket it, and the nearest pair is interpolated; otherwise the last
 # trial and the latest one at least a mV from it give the slopes, and a single trial takes
-# them from the previous point (fallback, a dict of slope and gain). A step out of a bracket
+# them from the previous points (fallback, a dict of slope and gain, see osc_swing::fallback).
+# With a ratio of slope to gain in fallback the gain is the slope over it. A step out of a bracket
 # is limited to 100 mV, since a saturated integrator gives next to no slope. Returns vint, the
-# settled estimate, shift, the swing still to come from the last trial, and the slope (A/V)
-# and gain (V/V) used.
+# settled estimate, shift, the swing still to come from the last trial, the slope (A/V) and
+# gain (V/V) used, and the trials' own gain (measured, empty for a single trial).
 proc osc_swing::next_vint {tries fallback} {
     if {[llength $tries] == 0} {
         error "osc_swing: no trials to settle from"
@@ -98,9 +153,14 @@ proc osc_swing::next_vint {tries fallback} {
         set dv [expr {[dict get $pair vint] - $v}]
         set slope [expr {([dict get $pair current] - $i) / $dv}]
         set gain [expr {([dict get $pair amplitude] - [dict get $last amplitude]) / $dv}]
+        set measured $gain
+        if {[dict exists $fallback ratio]} {
+            set gain [expr {$slope / [dict get $fallback ratio]}]
+        }
     } elseif {[dict size $fallback] > 0} {
         set slope [dict get $fallback slope]
         set gain [dict get $fallback gain]
+        set measured ""
     } else {
         error "osc_swing: no trial a mV or more from the last, and no slope to go on"
     }
@@ -123,7 +183,37 @@ proc osc_swing::next_vint {tries fallback} {
         set step [expr {$step > 0 ? 0.1 : -0.1}]
     }
     return [dict create vint [expr {$v + $step}] shift [expr {$gain * $step}] \
-        slope $slope gain $gain]
+        slope $slope gain $gain measured $measured]
+}
+
+# Slopes for the next point from the points before it that took two or more trials, each a
+# dict of slope and gain: the median slope of the latest eight and the median ratio of slope
+# to gain, with the gain that they give. The ratio is the integrator's and detector's gain
+# alone, so it changes little with code and vctrl, while a gain read off two trials a mV or
+# two apart was out by half at some points (swing amplitudes drift by a mV in a bank's tail).
+proc osc_swing::fallback {history} {
+    if {[llength $history] == 0} {
+        return [dict create]
+    }
+    set recent [lrange $history end-7 end]
+    set slopes [lsort -real [lmap entry $recent {dict get $entry slope}]]
+    set ratios [lsort -real [lmap entry $recent {
+        if {[dict get $entry gain] == 0} {
+            error "osc_swing: a gain of zero gives no ratio of slope to gain"
+        }
+        expr {[dict get $entry slope] / double([dict get $entry gain])}
+    }]]
+    set slope [median $slopes]
+    set ratio [median $ratios]
+    return [dict create slope $slope gain [expr {$slope / $ratio}] ratio $ratio]
+}
+
+proc osc_swing::median {sorted} {
+    set n [llength $sorted]
+    if {$n % 2} {
+        return [lindex $sorted [expr {$n / 2}]]
+    }
+    return [expr {([lindex $sorted [expr {$n / 2 - 1}]] + [lindex $sorted [expr {$n / 2}]]) / 2.0}]
 }
 
 # least of a over b over the window, sample by sample: the tail's Vsd over its Vdsat

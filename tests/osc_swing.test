@@ -117,6 +117,14 @@ test next-4c {a trial under a mV from the last takes the previous point's slopes
     list [near [dict get $next vint] 0.3977 1e-9] [near [dict get $next shift] 0.01 1e-9]
 } -result {1 1}
 
+test next-4d {a ratio of slope to gain in the fallback sets the gain of two trials} -body {
+    # the trials' own gain is -4 V/V; 2.5e-5 A/V gives -6 V/V
+    set next [osc_swing::next_vint [list [trial 0.40 3.0e-6 0.84] [trial 0.41 1.5e-6 0.80]] \
+        {slope -1e-4 gain -4.0 ratio 2.5e-5}]
+    list [near [dict get $next vint] 0.42 1e-9] [near [dict get $next gain] -6.0 1e-9] \
+         [near [dict get $next shift] -0.06 1e-9] [near [dict get $next measured] -4.0 1e-9]
+} -result {1 1 1 1}
+
 test next-5 {a current that rises with vint across the zero is no settled state and fails} -body {
     osc_swing::next_vint [list [trial 0.40 -1.5e-6 0.84] [trial 0.41 3.0e-6 0.80]] {}
 } -returnCodes error -match glob -result {*rises with vint*}
@@ -135,6 +143,38 @@ test next-6 {one trial and no slope fails, as do no trials} -body {
 test next-7 {two trials at one level and no slope fail} -body {
     osc_swing::next_vint [list [trial 0.40 1e-6 0.8] [trial 0.40 2e-6 0.8]] {}
 } -returnCodes error -match glob -result {*no slope*}
+
+# fallback: slopes and gains of earlier points with two or more trials
+proc slopes {args} {
+    lmap {slope gain} $args {dict create slope $slope gain $gain}
+}
+
+test fallback-1 {the median slope, and the gain from the median ratio of slope to gain} -body {
+    # ratios 2.5e-5, 3.0e-5 and 2.0e-5 A/V; a noisy gain of -0.6 would give 1.7e-4
+    set next [osc_swing::fallback [slopes -1.0e-4 -4.0 -1.2e-4 -4.0 -0.9e-4 -4.5]]
+    list [near [dict get $next slope] -1.0e-4 1e-12] [near [dict get $next gain] -4.0 1e-9] \
+         [near [dict get $next ratio] 2.5e-5 1e-15]
+} -result {1 1 1}
+
+test fallback-2 {an outlier moves neither, in either order} -body {
+    set history [slopes -1.0e-4 -4.0 -1.1e-4 -4.4 -1.0e-4 -0.6 -0.9e-4 -3.6]
+    lmap order [list $history [lreverse $history]] {
+        set next [osc_swing::fallback $order]
+        list [format %.2e [dict get $next slope]] [format %.2f [dict get $next gain]]
+    }
+} -result {{-1.00e-04 -4.00} {-1.00e-04 -4.00}}
+
+test fallback-3 {only the latest eight count} -body {
+    set old [slopes -5e-4 -1.0 -5e-4 -1.0 -5e-4 -1.0 -5e-4 -1.0 -5e-4 -1.0]
+    set new [slopes -1e-4 -4.0 -1e-4 -4.0 -1e-4 -4.0 -1e-4 -4.0 -1e-4 -4.0]
+    dict get [osc_swing::fallback [concat $old $new]] gain
+} -result -4.0
+
+test fallback-4 {no history gives none, and a zero or missing gain fails} -body {
+    list [dict size [osc_swing::fallback {}]] \
+         [catch {osc_swing::fallback [slopes -1e-4 0.0]} a] $a \
+         [catch {osc_swing::fallback [list [dict create slope -1e-4]]} b]
+} -match glob -result {0 1 *gain of zero* 1}
 
 # least_margin
 test margin-1 {the least of the difference, not the difference of the means} -body {
@@ -239,10 +279,10 @@ test plan-1 {the sweep visits 64 points, each code once at each end, in order} -
          [dict get [lindex $points end] code]
 } -result {64 0 0.35 31 31 1.35 0}
 
-test plan-2 {a first trial holds 20 ns and 2 ns more a unit of the largest bit it changes} -body {
+test plan-2 {a first trial holds 6 ns, 1.5 ns more a unit of the largest bit it changes} -body {
     set points [dict get [osc_swing::plan sweep] points]
-    lmap i {0 1 2 16 32 33} {format %.0f [expr {1e9 * [dict get [lindex $points $i] first]}]}
-} -result {60 22 24 52 80 22}
+    lmap i {0 1 2 16 32 33} {format %.1f [expr {1e9 * [dict get [lindex $points $i] first]}]}
+} -result {60.0 7.5 9.0 30.0 26.0 7.5}
 
 test plan-3 {a sample run starts as the sweep does and then visits the sample points} -body {
     set order {}
@@ -255,5 +295,43 @@ test plan-3 {a sample run starts as the sweep does and then visits the sample po
 test plan-4 {an unknown mode fails} -body {
     osc_swing::plan all
 } -returnCodes error -match glob -result {*sweep or sample*}
+
+# predict_vint: settled points as code, vctrl and vint
+proc settled {args} {
+    lmap {code vctrl vint} $args {dict create code $code vctrl $vctrl vint $vint}
+}
+
+test predict-1 {a step repeats the latest one between the same bits, not the line} -body {
+    # 7 to 8 fell 6.5 mV and the line through 8 and 9 gives -1 mV a code
+    set history [settled 6 0.35 0.4485 7 0.35 0.4464 8 0.35 0.4399 9 0.35 0.4388 \
+        10 0.35 0.4359 11 0.35 0.4343 12 0.35 0.4307 13 0.35 0.4292]
+    list [format %.4f [osc_swing::predict_vint $history 14 0.35]] \
+         [format %.4f [osc_swing::predict_vint [lrange $history 0 3] 10 0.35]]
+} -result {0.4263 0.4377}
+
+test predict-2 {a step takes only earlier steps the same way, and at this vctrl} -body {
+    # 9 to 8 rose 3.2 mV and 8 to 9 then fell as much; 8 to 9 at 0.35 V fell 1.1 mV
+    set history [settled 8 0.35 0.4399 9 0.35 0.4388 10 1.35 0.4622 9 1.35 0.4669 \
+        8 1.35 0.4701 9 1.35 0.4669]
+    list [format %.4f [osc_swing::predict_vint $history 8 1.35]] \
+         [format %.4f [osc_swing::predict_vint [concat $history [settled 8 0.35 0.4399]] 9 0.35]]
+} -result {0.4701 0.4388}
+
+test predict-3 {with no repeated step the line through two codes at this vctrl, else another} -body {
+    set history [settled 0 0.35 0.47 31 0.35 0.38]
+    list [format %.4f [osc_swing::predict_vint $history 16 0.35]] \
+         [format %.4f [osc_swing::predict_vint [concat $history [settled 16 1.35 0.43]] 8 1.35]] \
+         [format %.4f [osc_swing::predict_vint [concat $history [settled 16 1.35 0.43 8 1.35 0.46]] 0 1.35]]
+} -result {0.4235 0.4532 0.4900}
+
+test predict-4 {the same code or a single point keeps the latest level} -body {
+    list [osc_swing::predict_vint [settled 31 0.35 0.38] 31 1.35] \
+         [osc_swing::predict_vint [settled 0 0.35 0.47] 31 0.35]
+} -result {0.38 0.47}
+
+test predict-5 {no settled point, or a point without its vint, fails} -body {
+    list [catch {osc_swing::predict_vint {} 3 0.35} a] $a \
+         [catch {osc_swing::predict_vint [list [dict create code 2 vctrl 0.35]] 3 0.35} b]
+} -match glob -result {1 *no settled point* 1}
 
 cleanupTests
