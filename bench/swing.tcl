@@ -102,7 +102,7 @@ proc swing::reading {session window} {
     return [dict create vint $vint current $current amplitude $amplitude start $t0 end $t1]
 }
 
-# Holds vint at level for the given time and then a step at a time until the held current
+# Holds vint at level for the given time and then a window at a time until the held current
 # settles (osc_swing::plan), and returns the last window's reading with the time held. A
 # current over far ends the trial as well, since another trial will follow it anyway.
 proc swing::trial {sessionVar level hold plan far} {
@@ -112,15 +112,12 @@ proc swing::trial {sessionVar level hold plan far} {
     set start [dict get $session time]
     swing::advance session [expr {$start + $hold}]
     set reading [swing::reading $session $window]
-    # windows overlap, so settle is taken over the step between them
-    set step [dict get $plan check]
-    set settle [expr {[dict get $plan settle] * $step / $window}]
     while {1} {
-        swing::advance session [expr {[dict get $session time] + $step}]
+        swing::advance session [expr {[dict get $session time] + $window}]
         set next [swing::reading $session $window]
         set drift [expr {[dict get $next current] - [dict get $reading current]}]
         set reading $next
-        if {abs($drift) <= $settle || abs([dict get $reading current]) > $far
+        if {abs($drift) <= [dict get $plan settle] || abs([dict get $reading current]) > $far
                 || [dict get $session time] - $start >= [dict get $plan hold_max]} {
             break
         }

@@ -17,12 +17,12 @@ namespace eval osc_swing {
 # Sweep: every code upward at vctrl 0.35 V, then every code downward at 1.35 V. A sample
 # run visits the sample points, from code 0 and 0.35 V as the sweep does.
 # Every point holds vint at trial levels until the integrator's output current there is
-# nearly zero (next_vint). A trial holds for its least time and then a check step at a
-# time until the held current over the last window moves by no more than settle a window,
-# or until hold_max. The first point steps from its first trial on slope_start, about the
+# nearly zero (next_vint). A trial holds for its least time and then a window at a time
+# until the held current moves by no more than settle from one window to the next, or until
+# hold_max. The first point steps from its first trial on slope_start, about the
 # integrator's slope at every corner (0.08-0.12 mA/V at tt 27 C and ss -40 C). A bank switch that turns on waits for its drains to fall through the
 # 20 kOhm bias resistors, about 0.6 ns for each unit of its weight, so the first trial after
-# a code step holds 1.5 ns longer for each unit of the largest bit that changes.
+# a code step holds 2 ns longer for each unit of the largest bit that changes.
 proc osc_swing::plan {mode} {
     variable sample_points
     if {$mode eq "sweep"} {
@@ -56,14 +56,14 @@ proc osc_swing::plan {mode} {
                     break
                 }
             }
-            set first [expr {6e-9 + $weight * 1.5e-9 + ($vctrl != $lastVctrl ? 20e-9 : 0.0)}]
+            set first [expr {8e-9 + $weight * 2e-9 + ($vctrl != $lastVctrl ? 60e-9 : 0.0)}]
         }
         lappend points [dict create code $code vctrl $vctrl first $first]
         set previous $pair
     }
-    return [dict create points $points window 4e-9 check 4e-9 ramp 20e-9 retry 8e-9 \
+    return [dict create points $points window 4e-9 ramp 60e-9 retry 8e-9 \
         retry_long 20e-9 settle 0.01e-6 hold_max 120e-9 tries 8 vint_start 0.40 \
-        slope_start -1e-4 accept 0.008 accept_single 0.004 far_shift 0.02]
+        slope_start -1e-4 accept 0.008 accept_single 0.006 far_shift 0.02]
 }
 
 # First trial level at a point from the settled ones before it, each a dict of code, vctrl
