@@ -137,6 +137,41 @@ sample the code 0 point at 1.35 V read 0.666 V with a detector error of −12.8 
 integrator current. A trial after a step over 10 mV now holds 50 ns, and every point takes two
 trials at least. The same sample then reads 0.738 V there, with −2.2 mV of error.
 
+**Swing bench read some points before the bank settled.** Every point held its first trial
+20 ns (2 ns more a unit of the largest bit changed) and every further one 20 or 50 ns, settled
+or not. After a code step that switches bits off, their drains recharge from the 4 pF on voff
+and the swing still creeps for some 50 ns, so those points read up to 4.8 mV from a copy of the
+bench at 2915148 with three times the holds (first trial 60 ns and 4 ns a unit, then 40 or
+80 ns), which we take as the reference. Two trials a mV or two apart also gave the swing's
+slope against vint only to within a factor of two at some points. In a trial version of the
+new bench at ss −40 °C a swing read from the sampled extremes of a 4 ns window gave a sixth
+of that slope and let single-trial points through with up to 22 mV still to come.
+
+The bench now starts each point at a level predicted from the points before it and holds a
+trial until the held current moves by at most 0.01 uA from one 4 ns window to the next. Slopes
+for a single trial are medians over the earlier points, with the gain taken from the median
+ratio of current slope to swing slope, and the slope against vint uses the rms swing. A point
+stops after one trial where that moves the swing by at most 6 mV. The sample points gained
+code 8 at 1.35 V, where the ff −40 °C sweep found its least swing. Nominal sweeps (bank and
+varactor extracted, the rest schematic, one `signoff sim swing` run each at 2915148 and
+df30c14, beside other jobs on the same machine):
+
+| run | largest difference from the reference | points over 3 mV | simulated | wall_s |
+|---|---|---|---|---|
+| tt 27 °C, fixed holds (2915148) | 3.7 mV | 3 | 3.06 us | 304 |
+| tt 27 °C, settled holds | 2.3 mV | 0 | 2.07 us | 199 |
+| ss −40 °C, fixed holds (2915148) | 4.8 mV | 9 | 3.50 us | 347 |
+| ss −40 °C, settled holds | 2.2 mV | 0 | 2.30 us | 229 |
+
+Against the fixed holds the new bench moves a point's swing by up to 4.1 mV at tt 27 °C and
+4.3 mV at ss −40 °C, a point's tail margin by up to 8.4 mV (lower, where the margin is 0.18 V
+or more) and the least tail margin by 1.4 mV. The cost falls to two thirds, not half. Most
+of what is left is the 54 single-trial points (23 ns on average) and the bank's tail after
+the larger steps, and shorter holds (6 ns and 1.5 ns a unit) read points up to 5.6 mV off the
+reference at tt 27 °C. Mismatch sample 1 at tt −40 °C and at 125 °C took 51 and 50 s for six
+points at df30c14 against 75 and 68 s for five at 2915148, and the points both visit moved by
+3.3 mV at most.
+
 **Tuning step fit of `osc_step` broke at ss.** The bench fitted one exponential to the bins from
 4 ns after the step and took the slow share from the bins within half a bin of 4 ns. At ss
 125 °C and 1.35 V no bin centre fell inside that window, so the run stopped after its last
