@@ -152,7 +152,8 @@ trial until the held current moves by at most 0.01 uA from one 4 ns window to th
 for a single trial are medians over the earlier points, with the gain taken from the median
 ratio of current slope to swing slope, and the slope against vint uses the rms swing. A point
 stops after one trial where that moves the swing by at most 6 mV. The sample points gained
-code 8 at 1.35 V, where the ff −40 °C sweep found its least swing. Nominal sweeps (bank and
+code 8 at 1.35 V, where the ff −40 °C sweep found its least swing, so that sweep now passes
+its sample-point check and reads 0.792-0.918 V (df30c14, wall_s 190). Nominal sweeps (bank and
 varactor extracted, the rest schematic, one `signoff sim swing` run each at 2915148 and
 df30c14, beside other jobs on the same machine):
 
