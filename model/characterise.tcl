@@ -30,12 +30,12 @@ namespace eval characterise {
     # Tuning lag of the loaded oscillator, AAC free, from the osc_step bench (extracted bank
     # and varactor) at tt 27 C, ss 125 C and ff -40 C: {vctrl {share tau ...}} at each point,
     # the shares of the final frequency step that arrive through first-order lags. Only modes
-    # slower than the bench's 4 ns fast window are kept, so tt 0.35 V has none. ff was run at
-    # 0.35 and 0.85 V only.
+    # slower than the bench's 4 ns fast window are kept, so tt 0.35 V has none. The ff row
+    # comes from a later run of the bench (commit 68d021e), the first at ff with 1.35 V.
     variable tuning_lag {
         tt {0.35 {0.0 4e-9} 0.85 {0.0235 30.6e-9} 1.35 {0.0259 47.0e-9}}
         ss {0.35 {0.0364 17.1e-9} 0.85 {0.0230 34.4e-9} 1.35 {0.0319 37.2e-9}}
-        ff {0.35 {-0.0303 48.4e-9} 0.85 {0.0242 65.1e-9}}
+        ff {0.35 {-0.0263 58.3e-9} 0.85 {0.0266 64.5e-9} 1.35 {0.0258 40.8e-9}}
     }
 }
 
