@@ -131,6 +131,34 @@ detector bias back up lowers the top but brings the tt mismatch samples' least t
 0.68 V, so the fix has to narrow the spread over codes, which is not done yet. The sample
 points also need a code in the middle at 1.35 V.
 
+**Most of the swing spread came from the 20 ps step.** We looked for what the detector sees
+besides the amplitude by holding vint at the swing bench's settled levels in short decks of
+the same circuit (tt 27 °C, core and AAC schematic, bank and varactor extracted) and reading
+the tank and the detector at several maximum steps. The tank's common mode does carry a
+component at twice the frequency, 50-145 mV peak to peak and changing with code and vctrl, and
+the detector follows the positive single-ended peaks. But the swing for a given tail current
+and the detector's reading both move with the time step, by different amounts at each code:
+
+| code, vctrl, vint | 20 ps | 10 ps | 5 ps | 2.5 ps |
+|---|---|---|---|---|
+| 0, 0.35 V, 0.4689 V | 0.890 V, −1.9 mV | 0.865 V, +6.6 mV | 0.858 V, +10.7 mV | not run |
+| 0, 1.35 V, 0.5072 V | 0.777 V, −2.0 mV | 0.791 V, −7.7 mV | 0.792 V, −9.1 mV | not run |
+| 0, 0.35 V, 0.4815 V | not run | not run | 0.812 V, −2.0 mV | 0.811 V, −1.2 mV |
+
+Each entry gives the swing and the detector's output less the replica's. The integrator's null
+is near −2 mV, so at 5 ps the first row's level is far from settled, although the bench at
+20 ps reads it as settled at 0.889 V. A copy of the `swing` bench with a 5 ps step (the bench's
+only change, sample points, tt 27 °C, nominal) read 0.812-0.836 V where the bench itself reads
+0.775-0.889 V at the same five points. At 5 ps the present AAC therefore holds the swing
+within about 25 mV over codes and vctrl at that corner, and the 0.12 V spread is mostly an
+error of the 20 ps step. The 5 ps copy took about four times as long (sample run 6 min
+against 89 s). The corners and the mismatch samples have not been rerun at 5 ps.
+
+We also tried a peak-to-peak detector, with pMOS followers on the same gates for the negative
+peaks and a second input stage into the integrator's mirror, so that the common mode cancels.
+The bench at 20 ps still read 0.825-0.925 V over the sample points at tt 27 °C, and the pMOS
+followers sat at 1.31 V, which leaves no headroom for their loads at 1.71 V. It was not kept.
+
 **Mismatch sample read low after a large trial step.** A trial held 20 ns after a vint step of
 tens of mV read the detector while it was still falling through its 10 ns pole. In one tt −40 °C
 sample the code 0 point at 1.35 V read 0.666 V with a detector error of −12.8 mV at zero
