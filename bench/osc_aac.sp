@@ -1,6 +1,6 @@
 * osc_aac: AAC settling, loop step response and standby hold
 .param code=13 vctrl=0.85 tset=500n
-.param tstop={tset+800n}
+.param tstop={tset+1000n}
 
 * parameters as node voltages for the measurements
 vp_tset p_tset 0 dc {tset}
@@ -123,14 +123,34 @@ let vpk_wake_v = vmax1
 if -vmin1 > vmax1
   let vpk_wake_v = -vmin1
 end
-let t7 = ts + 790n
-let t8 = ts + 800n
+let t7 = ts + 990n
+let t8 = ts + 1000n
 meas tran vmax2 max vd from=$&t7 to=$&t8
 meas tran vmin2 min vd from=$&t7 to=$&t8
 let vpk_end_v = vmax2
 if -vmin2 > vmax2
   let vpk_end_v = -vmin2
 end
+
+* wake recovery: from en rising to the end of the last 1 ns window whose swing lies more
+* than 1 % from the final swing; read from the tank, so the detector's lag is in it
+let tw = ts + 502.1n
+let trec = tw
+let tx = tw
+while tx < t7
+  let ty = tx + 1n
+  meas tran wmax max vd from=$&tx to=$&ty
+  meas tran wmin min vd from=$&tx to=$&ty
+  let wpk = wmax
+  if -wmin > wmax
+    let wpk = -wmin
+  end
+  if abs(wpk - vpk_end_v) > 0.01 * vpk_end_v
+    let trec = ty
+  end
+  let tx = ty
+end
+let recover_ns = (trec - tw) * 1e9
 echo "start_ns = $&start_ns"
 echo "settle_ns = $&settle_ns"
 echo "vpk_v = $&vpk_v"
@@ -140,5 +160,6 @@ echo "pm_deg = $&pm_deg"
 echo "hold_drift_mv = $&hold_drift_mv"
 echo "vpk_wake_v = $&vpk_wake_v"
 echo "vpk_end_v = $&vpk_end_v"
+echo "recover_ns = $&recover_ns"
 .endc
 .end
