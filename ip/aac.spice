@@ -40,9 +40,11 @@ xr_b pb nb vss sky130_fd_pr__res_high_po_0p35 l=49
 xm_ben nb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
 * integrator
-* split tails, twice the bias (9-22 uA over the corners), joined by 1.2 kOhm of degeneration
-xm_t1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xm_t2 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* split tails, four times the bias (18-44 uA over the corners), joined by 1.2 kOhm of degeneration.
+* At twice the bias the swing took 280 ns to come back within 1 % of its level after a wake
+* at ss -40 C, against the 300 ns of the relock budget; four times gives 229 ns.
+xm_t1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xm_t2 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xr_deg s1 s2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
 * 16/2 pair and 16/4 mirror for offset, at W/L 8 and 4. A mV at the input moves the settled
 * swing by about 3.5 mV, since the detector gives only 0.28-0.30 V of error a volt of swing.
