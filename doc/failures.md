@@ -152,7 +152,18 @@ only change, sample points, tt 27 °C, nominal) read 0.812-0.836 V where the ben
 0.775-0.889 V at the same five points. At 5 ps the present AAC therefore holds the swing
 within about 25 mV over codes and vctrl at that corner, and the 0.12 V spread is mostly an
 error of the 20 ps step. The 5 ps copy took about four times as long (sample run 6 min
-against 89 s). The corners and the mismatch samples have not been rerun at 5 ps.
+against 89 s). Over the five sample points, nominal unless a sample is named:
+
+| run | bench, 20 ps | copy, 5 ps |
+|---|---|---|
+| tt 27 °C | 0.775-0.889 V | 0.812-0.836 V |
+| ss −40 °C | 0.748-0.838 V (ss, all temperatures) | 0.790-0.823 V |
+| ff 27 °C | 0.797-0.926 V (sweep) | 0.824-0.875 V |
+| tt −40 °C, mismatch sample 2 | 0.800-0.921 V | 0.841-0.892 V |
+
+These ran with the AAC before its integrator tails were doubled. At ff the spread is still
+about 50 mV at 5 ps, the most at code 0 and 0.35 V. Full sweeps, the other corners and the
+other mismatch samples have not been run at 5 ps.
 
 We also tried a peak-to-peak detector, with pMOS followers on the same gates for the negative
 peaks and a second input stage into the integrator's mirror, so that the common mode cancels.
@@ -199,6 +210,25 @@ worst of 0.35, 0.85 and 1.35 V, time to 95 % and share still to come at 4 ns):
 The remaining slow modes, 2-4 % of the step through 17-65 ns with the AAC free, are carried in
 `vco.va` (Loop model). The `bias`, `bias_noise` and loop benches have not been rerun with the
 larger vbv capacitance.
+
+**Wake recovery close to the relock budget.** `osc_aac` now prints `recover_ns`, the time from
+en rising to the end of the last 1 ns window whose swing lies more than 1 % from the final
+swing. It reads the tank, so the detector's 16 MHz pole and the core's restart from standby
+are in it, and the run goes on 1 us past the tuning step so that the final swing is read
+500 ns after the wake. With the integrator tails at twice the bias the swing came back in
+280 ns at ss −40 °C, against the 300 ns of the relock budget. The tails now run at four times
+the bias (`osc_aac`, schematic, code 13, 0.85 V):
+
+| run | tails | recover_ns | settle_ns | swing after wake, 30-40 ns |
+|---|---|---|---|---|
+| ss −40 °C | twice the bias | 280 | 333 | 0.729 V of 0.811 V |
+| ss −40 °C | four times | 229 | 267 | 0.726 V of 0.805 V |
+| ss −40 °C | eight times | 206 | 225 | 0.705 V of 0.789 V |
+| ff 125 °C | four times | 90 | 374 | 0.791 V of 0.810 V |
+
+Eight times gained little more and moved the integrator's null, which lowered the swing by
+18 mV against four times, so four times was kept. Its effect on the settled swing over the codes has not been
+measured.
 
 ## Bias
 
