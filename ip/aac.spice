@@ -59,8 +59,16 @@ xm_hold out holdb vint vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.
 * 10 pF, referred to vdd like the tail's source; large against the 0.4 pF tail gate for wake-up
 xc_int vint vdd sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 
-* reset to the largest tail current for start-up
-xm_rst vint rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=2 ps=2
+* reset to a replica of the tail
+* A 2/0.25 pMOS diode, 1/85 of the tail, carries the current that a 6 kOhm load draws at its
+* drain, so the tail leaves reset at about 4-6 mA instead of its 11-13 mA with vint at vss, and
+* the start-up swing stays near the settled one instead of reaching 2.6 V at ff -40 C. Where
+* that current is too little to start the core (ss 125 C, code 31), the integrator lowers vint
+* until it starts. The path draws current only in reset.
+xm_rst vint rst vrr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=2 ps=2
+xm_rd vrr vrr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xm_rr vrr rst vrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xr_rr vrl vss vss sky130_fd_pr__res_high_po_0p35 l=6
 
 * output switch
 * vtail follows vint while en is high and is pulled to vdd in the core otherwise, so the held
