@@ -230,6 +230,33 @@ Eight times gained little more and moved the integrator's null, which lowered th
 18 mV against four times, so four times was kept. Its effect on the settled swing over the codes has not been
 measured.
 
+**Start-up swing of 2.6 V at ff −40 °C.** The AAC left reset with vint at vss, so the tail
+started at its largest current (11-13 mA), and the swing rose long before the
+integrator could act. `osc_stress` at ff −40 °C gave a start-up peak of 2.632 V differential at
+6.8 ns (code 0), with 2.80 V across the core pair's gate and source and 208 terminal voltages
+over the 1.95 V rating during start-up, none once settled. A fixed reset level does not serve
+every corner. In short decks of the `swing` circuit started from enable (5 ps step, not kept),
+vint reset to 0.45 V kept ff −40 °C, code 0 at 1.08 V, but ff 125 °C went to 1.51 V at 0.44 V,
+and ss 125 °C, code 31 did not start at 0.50 V (4.5 mA) within 150 ns. The core there needs
+about 4.7 mA to start at all, while ff −40 °C, code 0 passes 1.2 V at about 4.6 mA, so no start
+current is right at both ends.
+
+vint now resets to the gate voltage of a 2/0.25 pMOS diode, a 1/85 replica of the tail, loaded
+by 6 kOhm, so the start current tracks the tail's threshold and the supply. Where it is too
+little to start the core, the integrator lowers vint until the core starts, so the start stays
+certain but slow. `osc_stress` (schematic core and AAC, extracted bank and varactor):
+
+| run | start-up peak | at | settled swing | over rating |
+|---|---|---|---|---|
+| ff −40 °C, vint reset to vss | 2.632 V | 6.8 ns (code 0) | 0.878, 0.856 V | 208 |
+| ff −40 °C, tail replica | 1.035 V | 10.7 ns (code 0) | 0.878, 0.856 V | 0 |
+| ss 125 °C, tail replica | 0.753 V, no overshoot | 662 ns (code 31) | 0.742, 0.753 V | 0 |
+
+At ss 125 °C the swing reaches its settled level only after 300 ns at code 0 and 662 ns at
+code 31. The former reset was not run at ss 125 °C for comparison. The loop benches settle the AAC for 250 ns at code 0
+after enable and have not been rerun, so their bands at ss 125 °C may be read before the
+swing has settled.
+
 ## Bias
 
 **Start-up stopped at half current.** At ff and −40 °C the Banba core balanced with the pnp
