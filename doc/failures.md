@@ -251,11 +251,14 @@ certain but slow. `osc_stress` (schematic core and AAC, extracted bank and varac
 | ff −40 °C, vint reset to vss | 2.632 V | 6.8 ns (code 0) | 0.878, 0.856 V | 208 |
 | ff −40 °C, tail replica | 1.035 V | 10.7 ns (code 0) | 0.878, 0.856 V | 0 |
 | ss 125 °C, tail replica | 0.753 V, no overshoot | 662 ns (code 31) | 0.742, 0.753 V | 0 |
+| ff 125 °C, tail replica | 1.105 V | 14.1 ns (code 0) | 0.817, 0.800 V | 0 |
 
 At ss 125 °C the swing reaches its settled level only after 300 ns at code 0 and 662 ns at
 code 31. The former reset was not run at ss 125 °C for comparison. The loop benches settle the AAC for 250 ns at code 0
 after enable and have not been rerun, so their bands at ss 125 °C may be read before the
-swing has settled.
+swing has settled. `osc_aac` at ss −40 °C (code 13, 0.85 V) now reaches 0.4 V of swing 76 ns
+after enable instead of 4.5 ns, settles in 355 ns instead of 267 ns, and still recovers from a
+wake in 230 ns.
 
 ## Bias
 
