@@ -131,6 +131,45 @@ detector bias back up lowers the top but brings the tt mismatch samples' least t
 0.68 V, so the fix has to narrow the spread over codes, which is not done yet. The sample
 points also need a code in the middle at 1.35 V.
 
+**Most of the swing spread came from the 20 ps step.** We looked for what the detector sees
+besides the amplitude by holding vint at the swing bench's settled levels in short decks of
+the same circuit (tt 27 °C, core and AAC schematic, bank and varactor extracted) and reading
+the tank and the detector at several maximum steps. The tank's common mode does carry a
+component at twice the frequency, 50-145 mV peak to peak and changing with code and vctrl, and
+the detector follows the positive single-ended peaks. But the swing for a given tail current
+and the detector's reading both move with the time step, by different amounts at each code:
+
+| code, vctrl, vint | 20 ps | 10 ps | 5 ps | 2.5 ps |
+|---|---|---|---|---|
+| 0, 0.35 V, 0.4689 V | 0.890 V, −1.9 mV | 0.865 V, +6.6 mV | 0.858 V, +10.7 mV | not run |
+| 0, 1.35 V, 0.5072 V | 0.777 V, −2.0 mV | 0.791 V, −7.7 mV | 0.792 V, −9.1 mV | not run |
+| 0, 0.35 V, 0.4815 V | not run | not run | 0.812 V, −2.0 mV | 0.811 V, −1.2 mV |
+
+Each entry gives the swing and the detector's output less the replica's. The integrator's null
+is near −2 mV, so at 5 ps the first row's level is far from settled, although the bench at
+20 ps reads it as settled at 0.889 V. A copy of the `swing` bench with a 5 ps step (the bench's
+only change, sample points, tt 27 °C, nominal) read 0.812-0.836 V where the bench itself reads
+0.775-0.889 V at the same five points. At 5 ps the present AAC therefore holds the swing
+within about 25 mV over codes and vctrl at that corner, and the 0.12 V spread is mostly an
+error of the 20 ps step. The 5 ps copy took about four times as long (sample run 6 min
+against 89 s). Over the five sample points, nominal unless a sample is named:
+
+| run | bench, 20 ps | copy, 5 ps |
+|---|---|---|
+| tt 27 °C | 0.775-0.889 V | 0.812-0.836 V |
+| ss −40 °C | 0.748-0.838 V (ss, all temperatures) | 0.790-0.823 V |
+| ff 27 °C | 0.797-0.926 V (sweep) | 0.824-0.875 V |
+| tt −40 °C, mismatch sample 2 | 0.800-0.921 V | 0.841-0.892 V |
+
+These ran with the AAC before its integrator tails were doubled. At ff the spread is still
+about 50 mV at 5 ps, the most at code 0 and 0.35 V. Full sweeps, the other corners and the
+other mismatch samples have not been run at 5 ps.
+
+We also tried a peak-to-peak detector, with pMOS followers on the same gates for the negative
+peaks and a second input stage into the integrator's mirror, so that the common mode cancels.
+The bench at 20 ps still read 0.825-0.925 V over the sample points at tt 27 °C, and the pMOS
+followers sat at 1.31 V, which leaves no headroom for their loads at 1.71 V. It was not kept.
+
 **Mismatch sample read low after a large trial step.** A trial held 20 ns after a vint step of
 tens of mV read the detector while it was still falling through its 10 ns pole. In one tt −40 °C
 sample the code 0 point at 1.35 V read 0.666 V with a detector error of −12.8 mV at zero
@@ -207,6 +246,55 @@ worst of 0.35, 0.85 and 1.35 V, time to 95 % and share still to come at 4 ns):
 The remaining slow modes, 2-4 % of the step through 17-65 ns with the AAC free, are carried in
 `vco.va` (Loop model). The `bias`, `bias_noise` and loop benches have not been rerun with the
 larger vbv capacitance.
+
+**Wake recovery close to the relock budget.** `osc_aac` now prints `recover_ns`, the time from
+en rising to the end of the last 1 ns window whose swing lies more than 1 % from the final
+swing. It reads the tank, so the detector's 16 MHz pole and the core's restart from standby
+are in it, and the run goes on 1 us past the tuning step so that the final swing is read
+500 ns after the wake. With the integrator tails at twice the bias the swing came back in
+280 ns at ss −40 °C, against the 300 ns of the relock budget. The tails now run at four times
+the bias (`osc_aac`, schematic, code 13, 0.85 V):
+
+| run | tails | recover_ns | settle_ns | swing after wake, 30-40 ns |
+|---|---|---|---|---|
+| ss −40 °C | twice the bias | 280 | 333 | 0.729 V of 0.811 V |
+| ss −40 °C | four times | 229 | 267 | 0.726 V of 0.805 V |
+| ss −40 °C | eight times | 206 | 225 | 0.705 V of 0.789 V |
+| ff 125 °C | four times | 90 | 374 | 0.791 V of 0.810 V |
+
+Eight times gained little more and moved the integrator's null, which lowered the swing by
+18 mV against four times, so four times was kept. Its effect on the settled swing over the codes has not been
+measured.
+
+**Start-up swing of 2.6 V at ff −40 °C.** The AAC left reset with vint at vss, so the tail
+started at its largest current (11-13 mA), and the swing rose long before the
+integrator could act. `osc_stress` at ff −40 °C gave a start-up peak of 2.632 V differential at
+6.8 ns (code 0), with 2.80 V across the core pair's gate and source and 208 terminal voltages
+over the 1.95 V rating during start-up, none once settled. A fixed reset level does not serve
+every corner. In short decks of the `swing` circuit started from enable (5 ps step, not kept),
+vint reset to 0.45 V kept ff −40 °C, code 0 at 1.08 V, but ff 125 °C went to 1.51 V at 0.44 V,
+and ss 125 °C, code 31 did not start at 0.50 V (4.5 mA) within 150 ns. The core there needs
+about 4.7 mA to start at all, while ff −40 °C, code 0 passes 1.2 V at about 4.6 mA, so no start
+current is right at both ends.
+
+vint now resets to the gate voltage of a 2/0.25 pMOS diode, a 1/85 replica of the tail, loaded
+by 6 kOhm, so the start current tracks the tail's threshold and the supply. Where it is too
+little to start the core, the integrator lowers vint until the core starts, so the start stays
+certain but slow. `osc_stress` (schematic core and AAC, extracted bank and varactor):
+
+| run | start-up peak | at | settled swing | over rating |
+|---|---|---|---|---|
+| ff −40 °C, vint reset to vss | 2.632 V | 6.8 ns (code 0) | 0.878, 0.856 V | 208 |
+| ff −40 °C, tail replica | 1.035 V | 10.7 ns (code 0) | 0.878, 0.856 V | 0 |
+| ss 125 °C, tail replica | 0.753 V, no overshoot | 662 ns (code 31) | 0.742, 0.753 V | 0 |
+| ff 125 °C, tail replica | 1.105 V | 14.1 ns (code 0) | 0.817, 0.800 V | 0 |
+
+At ss 125 °C the swing reaches its settled level only after 300 ns at code 0 and 662 ns at
+code 31. The former reset was not run at ss 125 °C for comparison. The loop benches settle the AAC for 250 ns at code 0
+after enable and have not been rerun, so their bands at ss 125 °C may be read before the
+swing has settled. `osc_aac` at ss −40 °C (code 13, 0.85 V) now reaches 0.4 V of swing 76 ns
+after enable instead of 4.5 ns, settles in 355 ns instead of 267 ns, and still recovers from a
+wake in 230 ns.
 
 ## Bias
 
