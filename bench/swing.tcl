@@ -7,7 +7,7 @@ source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts osc_swing.tcl]
 
 namespace eval swing {
-    variable step 20e-12
+    variable step 5e-12
 }
 
 # Oscillator, load and bias block for a session. vint is held by vpre throughout, and the

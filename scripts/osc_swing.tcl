@@ -39,7 +39,9 @@ proc osc_swing::plan {mode} {
         error "osc_swing: plan mode must be sweep or sample, not \"$mode\""
     }
 
-    # first trial: start-up, bank bit wait and vctrl ramp
+    # first trial: start-up, bank bit wait, and the vctrl ramp with 140 ns after it for the
+    # varactor gates, which a 1 V step pushes by about a quarter and which return through
+    # lags of up to 65 ns
     set points {}
     set previous ""
     foreach pair $order {
@@ -56,7 +58,7 @@ proc osc_swing::plan {mode} {
                     break
                 }
             }
-            set first [expr {8e-9 + $weight * 2e-9 + ($vctrl != $lastVctrl ? 60e-9 : 0.0)}]
+            set first [expr {8e-9 + $weight * 2e-9 + ($vctrl != $lastVctrl ? 200e-9 : 0.0)}]
         }
         lappend points [dict create code $code vctrl $vctrl first $first]
         set previous $pair

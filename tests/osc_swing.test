@@ -282,7 +282,7 @@ test plan-1 {the sweep visits 64 points, each code once at each end, in order} -
 test plan-2 {a first trial holds 8 ns and 2 ns more a unit of the largest bit it changes} -body {
     set points [dict get [osc_swing::plan sweep] points]
     lmap i {0 1 2 16 32 33} {format %.0f [expr {1e9 * [dict get [lindex $points $i] first]}]}
-} -result {60 10 12 40 68 10}
+} -result {60 10 12 40 208 10}
 
 test plan-3 {a sample run starts as the sweep does and then visits the sample points} -body {
     set order {}
