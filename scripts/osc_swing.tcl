@@ -5,12 +5,12 @@ package require Tcl 8.6
 namespace eval osc_swing {
     namespace export plan predict_vint fallback peaks amplitude line next_vint least_margin worst check_samples
 
-    # Mismatch samples run at these points only, in this order. Every nominal run checks that
-    # its own worst points lie within the tolerance of them (check_samples). With three
-    # varactor groups the extremes moved to the middle codes at some corners: the greatest
-    # to code 19, 1.35 V at ss 27 C, hence code 16, and the least to code 8, 1.35 V at
-    # ff -40 C, 16 mV under the other points' least, hence code 8.
-    variable sample_points {{0 0.35} {31 0.35} {16 0.35} {16 1.35} {8 1.35} {0 1.35}}
+    # Mismatch samples run at these points only, upward at 0.35 V and downward at 1.35 V as
+    # the sweep does, so each point comes after the same kind of bank change. Every nominal run
+    # checks that its own worst points lie within the tolerance of them (check_samples). At
+    # 5 ps the least swing lay near code 8 at 0.35 V (tt) or 1.35 V (ff -40 C), and the
+    # greatest at code 31, 1.35 V, the first point after the vctrl ramp (tt -40 C).
+    variable sample_points {{0 0.35} {8 0.35} {16 0.35} {31 0.35} {31 1.35} {16 1.35} {8 1.35} {0 1.35}}
     variable tolerance 0.010
 }
 

@@ -220,10 +220,10 @@ test worst-3 {no points fails} -body {
     osc_swing::worst {} vpk
 } -returnCodes error -match glob -result {*no points*}
 
-# check_samples: the six sample points, the other end of the sweep and two inner codes
+# check_samples: the eight sample points and two inner codes
 proc sweep {inner0 inner1} {
     list [result 0 0.35 0.75] [result 31 0.35 0.72] [result 31 1.35 0.80] [result 0 1.35 0.83] \
-         [result 16 0.35 0.74] [result 16 1.35 0.81] [result 8 1.35 0.78] \
+         [result 16 0.35 0.74] [result 16 1.35 0.81] [result 8 1.35 0.78] [result 8 0.35 0.76] \
          [result 12 0.35 $inner0] [result 20 1.35 $inner1]
 }
 
@@ -245,12 +245,12 @@ test check-4 {an inner code well above the sample points fails too} -body {
 
 test check-5 {a sweep without every sample point fails} -body {
     osc_swing::check_samples [lreplace [sweep 0.74 0.81] 1 1] vpk
-} -returnCodes error -match glob -result {*holds 5 of the 6 sample points}
+} -returnCodes error -match glob -result {*holds 7 of the 8 sample points}
 
-test check-6 {a worst point beyond the other end of the sweep fails too} -body {
-    # code 31 at 1.35 V is not a sample point, and 15 mV under code 31 at 0.35 V
+test check-6 {a worst point at the first code after the vctrl ramp is a sample point's own} -body {
+    # 15 mV under code 31 at 0.35 V
     osc_swing::check_samples [lreplace [sweep 0.74 0.81] 2 2 [result 31 1.35 0.705]] vpk
-} -returnCodes error -match glob -result {*at code 31, vctrl 1.35 V*}
+} -result 1
 
 test check-7 {a least swing at code 8 and 1.35 V is a sample point's own} -body {
     # 16 mV under the other sample points' least
@@ -258,8 +258,8 @@ test check-7 {a least swing at code 8 and 1.35 V is a sample point's own} -body 
 } -result 1
 
 test check-8 {a code beside a sample point fails just beyond the tolerance, not within it} -body {
-    set within [lreplace [sweep 0.74 0.81] 8 8 [result 9 1.35 0.7105]]
-    set beyond [lreplace [sweep 0.74 0.81] 8 8 [result 9 1.35 0.7095]]
+    set within [lreplace [sweep 0.74 0.81] 9 9 [result 9 1.35 0.7105]]
+    set beyond [lreplace [sweep 0.74 0.81] 9 9 [result 9 1.35 0.7095]]
     list [osc_swing::check_samples $within vpk] \
          [catch {osc_swing::check_samples $beyond vpk} message] $message
 } -match glob -result {1 1 {*0.7095 V at code 9, vctrl 1.35 V*0.7200 V}}
@@ -290,7 +290,7 @@ test plan-3 {a sample run starts as the sweep does and then visits the sample po
         lappend order [list [dict get $p code] [dict get $p vctrl]]
     }
     set order
-} -result {{0 0.35} {31 0.35} {16 0.35} {16 1.35} {8 1.35} {0 1.35}}
+} -result {{0 0.35} {8 0.35} {16 0.35} {31 0.35} {31 1.35} {16 1.35} {8 1.35} {0 1.35}}
 
 test plan-4 {an unknown mode fails} -body {
     osc_swing::plan all
