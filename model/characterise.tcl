@@ -1067,12 +1067,15 @@ proc characterise::step_done {errors margin {final 0.0}} {
 # limit.
 #
 # The loop starts at its lock point (agree_preset), so the hold only has to let the pump's
-# mirrors, matching loop and lag (some 50 ns) come up after pump_en at 10.5 ns. The limit
-# keeps the moved reference under the thousand words that ngspice's alter takes.
+# mirrors, matching loop and lag (some 50 ns) come up after pump_en. The pump is enabled
+# after fb's first edge (18 ns plus the latency). Enabled at 10.5 ns, it took the whole
+# restart latency as one error at 18 ns (482 ps at ss), and the kick still rang through the
+# hold at the step (vctrl 17 mV peak to peak). The limit keeps the moved reference under
+# the thousand words that ngspice's alter takes.
 namespace eval characterise {
     variable agree {
         late 1e-9 probe 22e-9 chunk 16e-9 margin 32e-9 limit 0.96e-6
-        tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 10.5e-9 hold_at 24e-9 shift_at 183e-9
+        tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 20e-9 hold_at 24e-9 shift_at 183e-9
         free_from 28e-9 free_stop 70e-9 model_lock 3e-6 final_count 4 settled_pct 1.0
     }
 }
@@ -1158,7 +1161,9 @@ proc characterise::free_run {state vctrl name} {
         save {v(xpll.fb) v(xpll.vctrl)} after [list "wrdata $name.txt v(xpll.fb) v(xpll.vctrl)"]]]
     # Gmin stepping may fail at some vctrl before source stepping finds the operating point,
     # so the warning that the block benches' check reads as a failed measurement is let by.
-    set run [spice::simulate [loop::deck $opts [dict replace $state vctrl $vctrl]] $name]
+    set deck [loop::deck $opts [dict replace $state vctrl $vctrl]]
+    regsub -line {^\.options method=trap$} $deck {.options method=trap klu} deck
+    set run [spice::simulate $deck $name]
     puts stderr [format "characterise: %s took %.0f s" $name [dict get $run wall]]
     set data [measure::read_columns [file join $dir $name.txt] {time v(xpll.fb) v(xpll.vctrl)}]
     set times [dict get $data time]
@@ -1288,6 +1293,12 @@ proc characterise::transistor_step {state preset} {
         # ref edges from 26 ns on hold fb at the static error, from 186 ns late by the step
         lassign [loop::restart_shift $session $opts [dict get $agree late] $file [dict get $preset static]] latency now
         puts [format "latency_ps = %.1f" [expr {$latency * 1e12}]]
+        set data [measure::read_columns $file {time v(ref_clk) v(xpll.fb)}]
+        set fbEdges [measure::crossings [dict get $data time] [dict get $data v(xpll.fb)] $level rise]
+        set firstFb [lindex [lmap t $fbEdges {expr {$t > [dict get $opts t_run] ? $t : [continue]}}] 0]
+        if {$firstFb eq "" || $firstFb >= [dict get $opts t_pump]} {
+            error "characterise: fb's first edge came after the pump was enabled at [dict get $opts t_pump] s"
+        }
 
         # chunks until settled about the error held before the step
         set errors {}
@@ -1325,17 +1336,27 @@ proc characterise::transistor_step {state preset} {
         loop::session_close $session
     }
 
-    # state just before the first step edge and before the last edge of the run
-    set times [dict get $data time]
-    set first [lindex $errors 0 0]
-    set last [lindex $errors end 0]
-    set before {}
-    set after {}
-    foreach {name node} {vctrl v(xpll.vctrl) vcp v(xpll.vcp) zr v(xpll.xlpf.zr) vint v(xpll.xaac.vint)} {
-        dict set before $name [measure::value_at $times [dict get $data $node] [expr {$first - 0.2e-9}]]
-        dict set after $name [measure::value_at $times [dict get $data $node] [expr {$last - 0.2e-9}]]
-    }
+    # state over the last held period, the one that gives the step's frequency, and over the
+    # last period of the run
+    set nodes {vctrl v(xpll.vctrl) vcp v(xpll.vcp) zr v(xpll.xlpf.zr) vint v(xpll.xaac.vint)}
+    set before [period_means $data $nodes [lindex $held end-1 0] [lindex $held end 0]]
+    set after [period_means $data $nodes [lindex $errors end-1 0] [lindex $errors end 0]]
     return [dict create errors $errors held $held tstop $now final $final before $before after $after]
+}
+
+# Means of the named nodes {name node ...} over one reference period. The tank leaves some
+# 40 mV peak to peak at twice its frequency on vctrl, so a single sample reads the state up
+# to 20 mV off (ss, 27 C), and the phase of that ripple is fixed in lock.
+proc characterise::period_means {data nodes t0 t1} {
+    set times [dict get $data time]
+    set means {}
+    foreach {name node} $nodes {
+        if {![dict exists $data $node]} {
+            error "characterise: no $node in the run's waveforms"
+        }
+        dict set means $name [measure::mean $times [dict get $data $node] $t0 $t1]
+    }
+    return $means
 }
 
 # The pump's lag at vcp from the detector, pump and filter run, as {fast slow tau}: the
