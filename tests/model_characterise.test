@@ -375,3 +375,36 @@ test curve-1 {a curve's frequency, and a0 moved so that it makes another frequen
 test curve-2 {a curve with no frequency at vctrl fails} -body {
     catch {characterise::curve_frequency [dict create a0 -1.0 vc 0.85 poly {0 0 0 0}] 0.85}
 } -result 1
+
+# vctrl on a level with 20 mV of ripple at 8 GHz, C1 as a ramp, 5 ps points over 0-16 ns
+proc ripple_data {level slope} {
+    set times {}
+    set vctrl {}
+    set zr {}
+    for {set i 0} {$i <= 3200} {incr i} {
+        set t [expr {$i * 5e-12}]
+        lappend times $t
+        lappend vctrl [expr {$level + 0.02 * sin(2 * 3.141592653589793 * 8e9 * $t)}]
+        lappend zr [expr {0.7 + $slope * $t}]
+    }
+    return [dict create time $times v(vctrl) $vctrl v(zr) $zr]
+}
+
+test period-1 {means over a period see through the ripple and read a ramp at its middle} -body {
+    set data [ripple_data 0.70 1e6]
+    set means [characterise::period_means $data {vctrl v(vctrl) zr v(zr)} 4e-9 12e-9]
+    list [format %.4f [dict get $means vctrl]] [format %.4f [dict get $means zr]] \
+        [format %.3f [measure::value_at [dict get $data time] [dict get $data v(vctrl)] 4.09375e-9]]
+} -result {0.7000 0.7080 0.680}
+
+test period-2 {twice the level reads twice, a falling ramp reads below its start} -body {
+    set data [ripple_data 1.40 -1e6]
+    set means [characterise::period_means $data {vctrl v(vctrl) zr v(zr)} 4e-9 12e-9]
+    list [format %.4f [dict get $means vctrl]] [format %.4f [dict get $means zr]]
+} -result {1.4000 0.6920}
+
+test period-3 {a node missing from the run, or an empty period, fails} -body {
+    set data [ripple_data 0.70 0]
+    list [catch {characterise::period_means $data {vcp v(vcp)} 4e-9 12e-9}] \
+        [catch {characterise::period_means $data {vctrl v(vctrl)} 12e-9 4e-9}]
+} -result {1 1}
