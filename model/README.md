@@ -115,24 +115,27 @@ the pump, its lag and the filter at the corner.
 Both loops take the step from the same settled state. The sweep's vctrl alone is not a lock
 point for the whole loop. At tt, 27 °C, the schematic loop ran 8 MHz faster there than the
 sweep read, and a loop pulling in from there is still on the R1·C1 tail at the step. So the
-bench first runs the whole transistor loop for 70 ns with the pump off and reads its own
+bench first runs the whole transistor loop for 48 ns with the pump off and reads its own
 frequency and mean vctrl from fb, and the sweep's slope moves vctrl towards 4.0 GHz. There the
 AAC settles on the oscillator with its load alone (its integrator at 160, 260 and 360 ns,
 extrapolated as an exponential), since the sweep holds its last point only 40 ns against the
 AAC's 190 ns. A second free run from that AAC state gives the last correction of vctrl. The
 model, run in lock for 3 us on the band's fit, gives the static phase error and the offsets of
 vcp and C1 from vctrl. The transistor loop then starts with vctrl, vcp, C1 and the AAC at that
-point, reads its restart latency in the same ngspice session as `bench/cycles.tcl`, and the
-reference edges from 26 ns hold fb at the static error with the pump on. The step comes at 186
-ns with fb 1 ns later still. The run goes on in 16 ns chunks and stops once the error has
+point and reads its restart latency in the same ngspice session as `bench/cycles.tcl`. The
+pump is enabled at 20 ns, after fb's first edge, so that the detector never sees the latency
+as an error, and the reference edges from 26 ns hold fb at the static error. The step comes at
+106 ns with fb 1 ns later still. The run goes on in 16 ns chunks and stops once the error has
 stayed inside 10 % of the step for 32 ns. The bench fails when vctrl, C1 or the AAC's
 integrator was more than 1 % away from its final value when the step came (vctrl and C1 against
 the lock point that the step's frequency gives, the AAC against its value at the end of the
-run) (`step_state_off_pct`).
+run) (`step_state_off_pct`). Each of these is a mean over one reference period, the last whole
+one of the hold and the last one of the run, because the tank leaves about 40 mV peak to peak
+at twice its frequency on vctrl.
 
 The band's fit is taken about the transistors' lock point. The model starts from the
-transistors' first error, their vctrl, vcp and C1 just before the step and their frequency
-there, with its curve moved by a constant in 1/f² to give that frequency at that vctrl. Each
+transistors' first error, their vctrl, vcp and C1 over the last whole period of the hold and
+their frequency there, with its curve moved by a constant in 1/f² to give that frequency at that vctrl. Each
 loop is judged about its own final error, the mean of the transistors' last four errors before
 the step and of the model's last four after at least 2 us. The bench compares peak time,
 overshoot and settling into 10 % of the step (`step_err_pct`, the worst of the three) and
