@@ -1061,7 +1061,7 @@ proc characterise::step_done {errors margin {final 0.0}} {
 
 # Step run on transistors. The run is released at 6 ns and the dividers restart on the ref
 # edge at 10 ns. At 22 ns the first fb edge gives the restart latency. The ref edges from 26
-# ns move so that fb keeps the static error of the loop in lock, and those from 106 ns on
+# ns move so that fb keeps the static error of the loop in lock, and those from 186 ns on
 # move so that fb comes 1 ns later still. The run then goes on in chunks until the overshoot
 # has passed and the error has stayed inside 10 % of the step for the margin, or fails at the
 # limit.
@@ -1070,8 +1070,9 @@ proc characterise::step_done {errors margin {final 0.0}} {
 # first edge, because at 10.5 ns the detector took the whole restart latency as one error at
 # 18 ns (482 ps at ss), and that kick still rang on vctrl at the step. The pump's own wake-up
 # leaves some 5 fC of UP charge a period that fades over about 60 ns, so at ss the loop still
-# rings through the hold (9 ps, 8 mV on vctrl). At 106 ns that ring leaves vctrl and C1 within
-# 0.3 % of the lock point (0.96 % at 186 ns, ss).
+# rings through the hold (9 ps, 8 mV on vctrl). The step stays at 186 ns, since a step at 106
+# ns came at the ring's far end, and the transistors' final error read -6.5 ps instead of
+# 3.4 ps (ss).
 #
 # The free runs count fb from its second edge to 48 ns. On the two free runs of the ss agree
 # run at commit 5135524 (schematic), that moved the lock point by 1 mV against a count from
@@ -1080,7 +1081,7 @@ proc characterise::step_done {errors margin {final 0.0}} {
 namespace eval characterise {
     variable agree {
         late 1e-9 probe 22e-9 chunk 16e-9 margin 32e-9 limit 0.96e-6
-        tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 20e-9 hold_at 24e-9 shift_at 103e-9
+        tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 20e-9 hold_at 24e-9 shift_at 183e-9
         free_from 20e-9 free_stop 48e-9 model_lock 3e-6 final_count 4 settled_pct 1.0
     }
 }

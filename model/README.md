@@ -125,7 +125,7 @@ vcp and C1 from vctrl. The transistor loop then starts with vctrl, vcp, C1 and t
 point and reads its restart latency in the same ngspice session as `bench/cycles.tcl`. The
 pump is enabled at 20 ns, after fb's first edge, so that the detector never sees the latency
 as an error, and the reference edges from 26 ns hold fb at the static error. The step comes at
-106 ns with fb 1 ns later still. The run goes on in 16 ns chunks and stops once the error has
+186 ns with fb 1 ns later still. The run goes on in 16 ns chunks and stops once the error has
 stayed inside 10 % of the step for 32 ns. The bench fails when vctrl, C1 or the AAC's
 integrator was more than 1 % away from its final value when the step came (vctrl and C1 against
 the lock point that the step's frequency gives, the AAC against its value at the end of the
