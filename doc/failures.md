@@ -651,6 +651,43 @@ and prints an rms trajectory error. The attempts, each one `signoff sim` run (sc
    lock point that the step's frequency gives (0.715 against 0.698 V), so the bench failed its
    own check after 2112 s (685 s of it the free runs and the AAC run). A longer hold, or C1
    preset below vctrl by the pump's start-up charge, is the next thing to try.
+4. The state read as means over one reference period, and the pump enabled at 20 ns, ss and
+   tt (commit f0d731e). The 2.4 % of attempt 3 was mostly the reading. The tank leaves about
+   40 mV peak to peak at 8 GHz on vctrl, and the sample 0.2 ns before the step fell near its
+   trough (0.6905 V against a period mean of 0.7086 V, ss). The check had judged C1 against a
+   lock point 17 mV too low, and the model had started with vctrl 18 mV under vcp, its curve
+   moved by 5.8 MHz, and C1 17 mV above its own lock point, so it pulled in along the R1·C1
+   tail through the whole step. The model alone, rerun on the saved ss step of attempt 3 with
+   the means, gave 240 ns, 13.2 % and 320 ns against 224 ns, 12.0 % and 288 ns (11.1 %, 13.0
+   ps rms). The pump at 10.5 ns also took the restart latency as one error at 18 ns (482 ps
+   at ss), and that kick rang through the hold, so it now comes on after fb's first edge. Its
+   own wake-up still leaves some 5 fC of UP charge a period that fades over about 60 ns, and at
+   ss the hold rings with 9 ps and 8 mV on vctrl. Figures of this attempt: ss 0.96 % off at
+   the step, 224 ns, 11.9 % and 288 ns against 240 ns, 13.3 % and 320 ns (11.86 %, 13.3 ps
+   rms, 1605 s), tt 0.09 % off, 288 ns, 11.5 % and 408 ns against 264 ns, 12.3 % and 360 ns
+   (11.76 %, 12.2 ps rms, 1879 s).
+5. The step at 106 ns, ss (commit 97cd01f). The hold's ring left vctrl and C1 within 0.05 %,
+   but the step came at its far end, and the transistors' final error read −6.5 ps against
+   3.4 ps at 186 ns. Transistors 224 ns, 10.5 % and 256 ns, model 240 ns, 13.2 % and 320 ns,
+   so 25.5 % (18.2 ps rms, 1183 s). The step went back to 186 ns.
+
+Between attempts 4 and 5 the model still overshoots by about a point and a half, and its
+peak comes 16 ns late at ss. C1 follows the transistors within 1 mV through the whole step, so
+the net charge agrees. The difference lies in the mean of vctrl over a period. The model's
+is up to 6 mV higher in the first 24 ns, up to 9 mV lower at 64-112 ns, and up to 18 mV
+higher at 160-200 ns, where the error has turned negative and the pump's lagged UP charge
+keeps vctrl up. The pump's lag is the likely cause. Its run (pump_lag_deck) gives 137, 136,
+143, 152, 162 and 171 fC for the six 1 ns periods at ss, a charge that starts late and then
+climbs, and one pole through 58.5 ns fits it with 5.4 fC rms. The model alone, rerun on the
+saved ss step of attempt 4, moves little with two or three poles fitted to the same run (13.3
+and 13.4 % overshoot), and a 40 ns lag with the same shares gave 232 ns, 11.4 % and 280 ns.
+The pump run itself prefers 58.5 ns (6.3 fC rms at 40 ns), so the lag is left as fitted.
+
+The bench's wall at ss went from 2073 s to 1605 s (attempt 4) with the free runs on KLU, as the
+loop run already was. The free runs also stop at 48 ns and the oscillator decks use KLU in the
+run that follows. The transistor loop alone takes 925 s at ss and 1184 s at tt, at 1.8 s a
+nanosecond with the 5 ps step, and the step needs some 330 ns after it to settle and pass its
+overshoot. One corner therefore can't come under 15 minutes on one core with this bench.
 
 **vctrl load read from a drifting charge.** With the varactor's 4 ns gate resistors the
 load on vctrl is one capacitance, but in the whole CI run of commit 5135524 the step's charge
