@@ -670,9 +670,18 @@ and prints an rms trajectory error. The attempts, each one `signoff sim` run (sc
    but the step came at its far end, and the transistors' final error read −6.5 ps against
    3.4 ps at 186 ns. Transistors 224 ns, 10.5 % and 256 ns, model 240 ns, 13.2 % and 320 ns,
    so 25.5 % (18.2 ps rms, 1183 s). The step went back to 186 ns.
+6. Attempt 4 with the free runs stopped at 48 ns and the oscillator decks on KLU (commit
+   f233adb), one `signoff sim` run a corner (schematic). The set-up check passes at every
+   corner, though at ss only just, because the step comes while the wake-up ring still holds
+   vctrl 7 mV under its lock point.
 
-Between attempts 4 and 5 the model still overshoots by about a point and a half, and its
-peak comes 16 ns late at ss. C1 follows the transistors within 1 mV through the whole step, so
+| corner | state off | transistors: peak, overshoot, settling | model | worst | rms | wall |
+|---|---|---|---|---|---|---|
+| ss | 0.97 % | 224 ns, 11.9 %, 288 ns | 240 ns, 13.0 %, 320 ns | 11.1 % | 13.1 ps | 1259 s |
+| ff | 0.12 % | 360 ns, 14.3 %, 592 ns | 400 ns, 12.3 %, 584 ns | 13.4 % | 27.2 ps | 1863 s |
+
+At ss the model still overshoots by about a point, and its peak comes 16 ns late. At ff it
+overshoots two points less than the transistors and peaks 40 ns late. At ss C1 follows the transistors within 1 mV through the whole step, so
 the net charge agrees. The difference lies in the mean of vctrl over a period. The model's
 is up to 6 mV higher in the first 24 ns, up to 9 mV lower at 64-112 ns, and up to 18 mV
 higher at 160-200 ns, where the error has turned negative and the pump's lagged UP charge
@@ -683,11 +692,21 @@ saved ss step of attempt 4, moves little with two or three poles fitted to the s
 and 13.4 % overshoot), and a 40 ns lag with the same shares gave 232 ns, 11.4 % and 280 ns.
 The pump run itself prefers 58.5 ns (6.3 fC rms at 40 ns), so the lag is left as fitted.
 
-The bench's wall at ss went from 2073 s to 1605 s (attempt 4) with the free runs on KLU, as the
-loop run already was. The free runs also stop at 48 ns and the oscillator decks use KLU in the
-run that follows. The transistor loop alone takes 925 s at ss and 1184 s at tt, at 1.8 s a
-nanosecond with the 5 ps step, and the step needs some 330 ns after it to settle and pass its
-overshoot. One corner therefore can't come under 15 minutes on one core with this bench.
+The parts of the bench's wall in attempt 6 are below, against the CI run of commit 5135524 at
+ss. The free runs gained most from KLU, which the loop run already used. The transistor loop
+takes 1.4-1.8 s a nanosecond with the 5 ps step, and it must run some 330 ns (ss) to 640 ns
+(ff) past the step before the error has settled and passed its overshoot. One corner therefore
+can't come under 15 minutes on one core with this bench. The wall also moves with the load
+that other runs put on the machine (the loop took 925 s at ss in attempt 4 and 702 s in
+attempt 6 for the same 518 ns).
+
+| part | ss, 5135524 | ss | ff |
+|---|---|---|---|
+| sweep | 215 s | 172 s | 182 s |
+| free runs and AAC | 543 s | 245 s | 305 s |
+| band, pump, filter and lag fits | 172 s | 133 s | 137 s |
+| transistor loop | 1133 s | 702 s (518 ns) | 1232 s (822 ns) |
+| whole bench | 2073 s | 1259 s | 1863 s |
 
 **vctrl load read from a drifting charge.** With the varactor's 4 ns gate resistors the
 load on vctrl is one capacitance, but in the whole CI run of commit 5135524 the step's charge
