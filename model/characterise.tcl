@@ -1352,7 +1352,7 @@ proc characterise::transistor_step {state preset} {
 
 # Means of the named nodes {name node ...} over one reference period. The tank leaves some
 # 40 mV peak to peak at twice its frequency on vctrl, so a single sample reads the state up
-# to 20 mV off (ss, 27 C), and the phase of that ripple is fixed in lock.
+# to 20 mV off (ss, 125 C), and the phase of that ripple is fixed in lock.
 proc characterise::period_means {data nodes t0 t1} {
     set times [dict get $data time]
     set means {}
