@@ -677,12 +677,14 @@ and prints an rms trajectory error. The attempts, each one `signoff sim` run (sc
 
 | corner | state off | transistors: peak, overshoot, settling | model | worst | rms | wall |
 |---|---|---|---|---|---|---|
-| ss | 0.97 % | 224 ns, 11.9 %, 288 ns | 240 ns, 13.0 %, 320 ns | 11.1 % | 13.1 ps | 1259 s |
-| ff | 0.12 % | 360 ns, 14.3 %, 592 ns | 400 ns, 12.3 %, 584 ns | 13.4 % | 27.2 ps | 1863 s |
+| ss, 125 °C | 0.97 % | 224 ns, 11.9 %, 288 ns | 240 ns, 13.0 %, 320 ns | 11.1 % | 13.1 ps | 1259 s |
+| tt, 27 °C | 0.09 % | 288 ns, 11.5 %, 408 ns | 264 ns, 12.3 %, 360 ns | 11.8 % | 12.5 ps | 1541 s |
+| ff, −40 °C | 0.12 % | 360 ns, 14.3 %, 592 ns | 400 ns, 12.3 %, 584 ns | 13.4 % | 27.2 ps | 1863 s |
 
-At ss the model still overshoots by about a point, and its peak comes 16 ns late. At ff it
-overshoots two points less than the transistors and peaks 40 ns late. At ss C1 follows the transistors within 1 mV through the whole step, so
-the net charge agrees. The difference lies in the mean of vctrl over a period. The model's
+At ss and tt the model still overshoots by about a point. Its peak comes 16 ns late at ss
+and 24 ns early at tt. At ff it overshoots two points less than the transistors and peaks 40
+ns late. At ss C1 follows the transistors within 1 mV through the whole step, so the net
+charge agrees. The difference lies in the mean of vctrl over a period. The model's
 is up to 6 mV higher in the first 24 ns, up to 9 mV lower at 64-112 ns, and up to 18 mV
 higher at 160-200 ns, where the error has turned negative and the pump's lagged UP charge
 keeps vctrl up. The pump's lag is the likely cause. Its run (pump_lag_deck) gives 137, 136,
@@ -700,13 +702,13 @@ can't come under 15 minutes on one core with this bench. The wall also moves wit
 that other runs put on the machine (the loop took 925 s at ss in attempt 4 and 702 s in
 attempt 6 for the same 518 ns).
 
-| part | ss, 5135524 | ss | ff |
-|---|---|---|---|
-| sweep | 215 s | 172 s | 182 s |
-| free runs and AAC | 543 s | 245 s | 305 s |
-| band, pump, filter and lag fits | 172 s | 133 s | 137 s |
-| transistor loop | 1133 s | 702 s (518 ns) | 1232 s (822 ns) |
-| whole bench | 2073 s | 1259 s | 1863 s |
+| part | ss, 5135524 | ss | tt | ff |
+|---|---|---|---|---|
+| sweep | 215 s | 172 s | 182 s | 182 s |
+| free runs and AAC | 543 s | 245 s | 240 s | 305 s |
+| band, pump, filter and lag fits | 172 s | 133 s | 130 s | 137 s |
+| transistor loop | 1133 s | 702 s (518 ns) | 981 s (662 ns) | 1232 s (822 ns) |
+| whole bench | 2073 s | 1259 s | 1541 s | 1863 s |
 
 **vctrl load read from a drifting charge.** With the varactor's 4 ns gate resistors the
 load on vctrl is one capacitance, but in the whole CI run of commit 5135524 the step's charge
