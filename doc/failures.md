@@ -775,6 +775,64 @@ and prints an rms trajectory error. The attempts, each one `signoff sim` run (sc
    lock point that the step's frequency gives (0.715 against 0.698 V), so the bench failed its
    own check after 2112 s (685 s of it the free runs and the AAC run). A longer hold, or C1
    preset below vctrl by the pump's start-up charge, is the next thing to try.
+4. The state read as means over one reference period, and the pump enabled at 20 ns, ss and
+   tt (commit f0d731e). The 2.4 % of attempt 3 was mostly the reading. The tank leaves about
+   40 mV peak to peak at 8 GHz on vctrl, and the sample 0.2 ns before the step fell near its
+   trough (0.6905 V against a period mean of 0.7086 V, ss). The check had judged C1 against a
+   lock point 17 mV too low, and the model had started with vctrl 18 mV under vcp, its curve
+   moved by 5.8 MHz, and C1 17 mV above its own lock point, so it pulled in along the R1·C1
+   tail through the whole step. The model alone, rerun on the saved ss step of attempt 3 with
+   the means, gave 240 ns, 13.2 % and 320 ns against 224 ns, 12.0 % and 288 ns (11.1 %, 13.0
+   ps rms). The pump at 10.5 ns also took the restart latency as one error at 18 ns (482 ps
+   at ss), and that kick rang through the hold, so it now comes on after fb's first edge. Its
+   own wake-up still leaves some 5 fC of UP charge a period that fades over about 60 ns, and at
+   ss the hold rings with 9 ps and 8 mV on vctrl. Figures of this attempt: ss 0.96 % off at
+   the step, 224 ns, 11.9 % and 288 ns against 240 ns, 13.3 % and 320 ns (11.86 %, 13.3 ps
+   rms, 1605 s), tt 0.09 % off, 288 ns, 11.5 % and 408 ns against 264 ns, 12.3 % and 360 ns
+   (11.76 %, 12.2 ps rms, 1879 s).
+5. The step at 106 ns, ss (commit 97cd01f). The hold's ring left vctrl and C1 within 0.05 %,
+   but the step came at its far end, and the transistors' final error read −6.5 ps against
+   3.4 ps at 186 ns. Transistors 224 ns, 10.5 % and 256 ns, model 240 ns, 13.2 % and 320 ns,
+   so 25.5 % (18.2 ps rms, 1183 s). The step went back to 186 ns.
+6. Attempt 4 with the free runs stopped at 48 ns and the oscillator decks on KLU (commit
+   f233adb), one `signoff sim` run a corner (schematic). The set-up check passes at every
+   corner, though at ss only just, because the step comes while the wake-up ring still holds
+   vctrl 7 mV under its lock point.
+
+| corner | state off | transistors: peak, overshoot, settling | model | worst | rms | wall |
+|---|---|---|---|---|---|---|
+| ss, 125 °C | 0.97 % | 224 ns, 11.9 %, 288 ns | 240 ns, 13.0 %, 320 ns | 11.1 % | 13.1 ps | 1259 s |
+| tt, 27 °C | 0.09 % | 288 ns, 11.5 %, 408 ns | 264 ns, 12.3 %, 360 ns | 11.8 % | 12.5 ps | 1541 s |
+| ff, −40 °C | 0.12 % | 360 ns, 14.3 %, 592 ns | 400 ns, 12.3 %, 584 ns | 13.4 % | 27.2 ps | 1863 s |
+
+At ss and tt the model still overshoots by about a point. Its peak comes 16 ns late at ss
+and 24 ns early at tt. At ff it overshoots two points less than the transistors and peaks 40
+ns late. At ss C1 follows the transistors within 1 mV through the whole step, so the net
+charge agrees. The difference lies in the mean of vctrl over a period. The model's
+is up to 6 mV higher in the first 24 ns, up to 9 mV lower at 64-112 ns, and up to 18 mV
+higher at 160-200 ns, where the error has turned negative and the pump's lagged UP charge
+keeps vctrl up. The pump's lag is the likely cause. Its run (pump_lag_deck) gives 137, 136,
+143, 152, 162 and 171 fC for the six 1 ns periods at ss, a charge that starts late and then
+climbs, and one pole through 58.5 ns fits it with 5.4 fC rms. The model alone, rerun on the
+saved ss step of attempt 4, moves little with two or three poles fitted to the same run (13.3
+and 13.4 % overshoot), and a 40 ns lag with the same shares gave 232 ns, 11.4 % and 280 ns.
+The pump run itself prefers 58.5 ns (6.3 fC rms at 40 ns), so the lag is left as fitted.
+
+The parts of the bench's wall in attempt 6 are below, against the CI run of commit 5135524 at
+ss. The free runs gained most from KLU, which the loop run already used. The transistor loop
+takes 1.4-1.8 s a nanosecond with the 5 ps step, and it must run some 330 ns (ss) to 640 ns
+(ff) past the step before the error has settled and passed its overshoot. One corner therefore
+can't come under 15 minutes on one core with this bench. The wall also moves with the load
+that other runs put on the machine (the loop took 925 s at ss in attempt 4 and 702 s in
+attempt 6 for the same 518 ns).
+
+| part | ss, 5135524 | ss | tt | ff |
+|---|---|---|---|---|
+| sweep | 215 s | 172 s | 182 s | 182 s |
+| free runs and AAC | 543 s | 245 s | 240 s | 305 s |
+| band, pump, filter and lag fits | 172 s | 133 s | 130 s | 137 s |
+| transistor loop | 1133 s | 702 s (518 ns) | 981 s (662 ns) | 1232 s (822 ns) |
+| whole bench | 2073 s | 1259 s | 1541 s | 1863 s |
 
 **vctrl load read from a drifting charge.** With the varactor's 4 ns gate resistors the
 load on vctrl is one capacitance, but in the whole CI run of commit 5135524 the step's charge
