@@ -206,11 +206,13 @@ added C1 to C3, and the A rows come from the design work itself.
        mean current is zero, its own settled state, and fails where the swing still to come
        exceeds 30 mV. The AAC's replica runs at eight times the detector's mean current and
        the detector's gate bias moved to 0.56 vref, so the set swing no longer climbs with
-       temperature.
-     - swing at every corner and temperature end and its mismatch samples: 0.748-0.838 V at
-       ss, but 0.926 V at ff 27 C, a failed sample-point check at ff -40 C, and 0.725-0.921 V
-       over ten tt samples at -40 C (schematic core and AAC, extracted bank and
-       varactor; open in signoff/pending).
+       temperature. The bench runs at a 5 ps step, because at 20 ps the detector misread the
+       peaks and spread the swing over codes by 0.12 V where the circuit spreads it by 25-50 mV.
+       Mismatch samples take codes 0, 8, 16 and 31 at both vctrl ends.
+     - swing at 5 ps (schematic core and AAC, extracted bank and varactor, one signoff sim run
+       each): 0.782-0.814 V at ss -40 C, 0.797-0.877 V at tt -40 C, 0.813-0.880 V at ff
+       -40 C, 0.819-0.872 V at ff 27 C (before the soft start); the CI run gives every corner
+       and the mismatch samples (README.md).
    * - V5
      - agree stepped a loop that had not settled, with the model starting from equal vcp, C1
        and vctrl and both judged about zero.
@@ -220,8 +222,9 @@ added C1 to C3, and the A rows come from the design work itself.
        transistors' vctrl, vcp, C1 and frequency, each loop is judged about its own final
        error, and an rms trajectory error is printed. The bench fails when the state is more
        than 1 % off at the step.
-     - agree at ss: 37.0 % with 35.5 ps rms, set-up check failed with C1 2.5 % off; ff and tt
-       not yet run with it (open in signoff/pending, attempts in doc/failures.md).
+     - agree, state read as means over a reference period and the pump enabled after fb's
+       first edge: 11.1 % at ss (0.97 % off at the step), 11.8 % at tt, 13.4 % at ff, one run
+       a corner at commit f233adb (attempts in doc/failures.md, Loop model).
    * - V6
      - A vctrl step returned through slow varactor gate bias paths and the AAC, a 20-40 ns lag
        at ss that the model lacked.
@@ -235,19 +238,23 @@ added C1 to C3, and the A rows come from the design work itself.
      - Off bank switches had drains at vdd, and the start-up swing reached 1.55 V peak
        differential.
      - moderate
-     - Off drains biased at 0.58 vdd. The AAC soft start is not built yet.
-     - osc_stress; not rerun at ff -40 C and ss 125 C with the present AAC (open in
-       signoff/pending).
+     - Off drains biased at 0.58 vdd. The AAC's integrator resets to a 1/85 replica of the
+       tail instead of vss, so the tail leaves reset at 4-6 mA, and where that does not start
+       the core the integrator lowers vint until it does.
+     - osc_stress (schematic core and AAC, extracted bank and varactor): start-up peak
+       1.035 V at ff -40 C, 1.105 V at ff 125 C, 0.799 V at ss -40 C, 0.753 V at ss 125 C,
+       no terminal over the rating (doc/failures.md, Oscillator).
    * - V8
      - No row held the core current-limited, and the tail margin was printed as a mean.
      - moderate
      - Row tail_margin reads the cycle's least Vsd - Vdsat of the tail at the settled swing.
-     - swing: 0.137 V at ss -40 C, 0.178 V at ss 27 C, 0.222 V at ss 125 C, 0.415 V at tt
-       27 C (one run each).
+     - swing at 5 ps: 0.133 V at ss -40 C, 0.347 V at tt -40 C, 0.582 V at ff -40 C (one run
+       each, schematic core and AAC, extracted bank and varactor).
    * - P2
      - An AAC below 150 kHz recovers a wake dip too slowly, one above 20 MHz loses its margin
        to the detector pole.
      - serious
-     - The detector and integrator keep their bandwidth; the tuning lag is handled as in V6.
-     - osc_aac at ss -40 C gave 72.8 deg and 357 ns of settling before the replica change;
-       the wake recovery within 0.3 us is not met or rerun yet (open in signoff/pending).
+     - The integrator's tails run at four times the bias, and the tuning lag is handled as in
+       V6.
+     - osc_aac prints recover_ns, read from the tank: 229 ns at ss -40 C and 90 ns at ff
+       125 C after a wake (code 13, 0.85 V, schematic); tt was not run.

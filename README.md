@@ -38,9 +38,10 @@ before the layout. Limits are the specification's.
 | phase error over the last ten reference cycles | 1.02 ps (tt), 2.26 ps (ff) | 1.44 ps (tt), 2.42 ps (ff) | 20 ps | `lock` at tt at commit a5b24eb, before the AAC and vbv changes, and at ff at commit 4f4646b |
 | VCO cycles per feedback period, correction sign, power, tap duty | 32, 1, 24.14 mW, 49.4 % (tt) | 32, 1, 24.1 mW (tt) | 32, 1, 36 mW, 45-55 % | `cycles --corner tt` at commit 28b6245 |
 | crossover and margin over every band making 4.0 GHz, cold lock | 1.34-1.87 MHz, 54.1 deg, 22.4 us (ss -40 C); 1.42-1.92 MHz, 57.6 deg, 22.0 us (tt -40 C); 1.17-1.76 MHz, 60.8 deg, 21.6 us (ff -40 C) | 1.19-1.99 MHz and at least 54.5 deg over every corner | 1-3 MHz, 50 deg, 30 us | `model`, ss at commit a9c20ce and ff at 4f4646b with the tuning lag in the model, tt at ad57be9 without it (model fitted to the blocks) |
-| settled swing and least tail margin over every code at vctrl 0.35 and 1.35 V | 0.748-0.838 V, 0.137 V (ss); 0.775-0.889 V, 0.415 V (tt 27 C); 0.797-0.926 V (ff 27 C), over the row | 0.734-0.885 V over every corner, estimated from the detector error | 0.68-0.92 V, 0.1 V | `swing` at commit a9c20ce, each point at its settled AAC state (ss -40 C from an earlier run with the same AAC) |
+| settled swing and least tail margin over every code at vctrl 0.35 and 1.35 V | 0.782-0.814 V, 0.133 V (ss -40 C); 0.797-0.877 V, 0.347 V (tt -40 C); 0.813-0.880 V, 0.582 V (ff -40 C); 0.830-0.875 V in tt mismatch sample 1 at -40 C | 0.734-0.885 V over every corner, estimated from the detector error | 0.68-0.92 V, 0.1 V | `swing` at a 5 ps step, each point at its settled AAC state, at commits a4680fc (ss) and 17cbabc (tt, ff) |
+| start-up peak differential swing, wake recovery to 1 % | 0.753-1.105 V over ss and ff at both temperature ends; 229 ns (ss -40 C), 90 ns (ff 125 C) | 1.55 V (ss -40 C) before the soft start | 1.2 V aim, 0.3 us | `osc_stress`, `osc_aac` at commit d8fd25f (doc/failures.md, Oscillator) |
 | time to 95 % of a 20 mV vctrl step, AAC free and held | 3.1-3.4 ns and 5.2-8.1 ns | 8.1-12.6 ns and 14.7-16.7 ns before the vbv capacitor | 15 ns aim | `osc_step` at tt 27 C, ss 125 C, ff -40 C (doc/failures.md, Oscillator) |
-| model against transistors on a 1 ns phase step | 37.0 % (ss), from a settled lock point, set-up check failed | 20.39 % (ss) from an unsettled start | 20 % | `agree --corner ss` (doc/failures.md, Loop model) |
+| model against transistors on a 1 ns phase step | 11.1 % (ss), 11.8 % (tt), 13.4 % (ff), from the transistors' settled lock point | 20.39 % (ss) from an unsettled start | 20 % | `agree` at commit f233adb, before the AAC's soft start (doc/failures.md, Loop model) |
 | tuning span and least band overlap, settled AAC | f_high at least 4.146 GHz (ss -40 C), f_low at most 3.874 GHz (ff -40 C), overlap at least 73.6 % (ss 125 C) | 4.137 GHz, 3.828 GHz, 82.7 % | 4.1 GHz, 3.9 GHz, 30 % | `tune` in the whole CI run of commit 5135524 |
 | vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.616-1.100 V over tt, ss and ff | 0.605-1.112 V | 0.35-1.35 V | `drift` in the whole CI run of commit 5135524 |
 | least overlap of neighbouring codes | 72.85 % (ss 125 C) | 82.65 % | 30 % | `signoff run signoff/bank.toml` and `bankcap --schematic` |

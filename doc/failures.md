@@ -163,7 +163,9 @@ against 89 s). Over the five sample points, nominal unless a sample is named:
 
 These ran with the AAC before its integrator tails were doubled. At ff the spread is still
 about 50 mV at 5 ps, the most at code 0 and 0.35 V. Full sweeps, the other corners and the
-other mismatch samples have not been run at 5 ps.
+other mismatch samples have not been run at 5 ps. The swing bench now runs at 5 ps, 50 steps a cycle, as the tool notes give
+for frequency, and its mismatch samples take codes 0, 8, 16 and 31 at both vctrl ends. At tt
+-40 C it then read 0.797-0.877 V nominal and 0.830-0.888 V in samples 1 and 2 (commit 17cbabc).
 
 We also tried a peak-to-peak detector, with pMOS followers on the same gates for the negative
 peaks and a second input stage into the integrator's mirror, so that the common mode cancels.
