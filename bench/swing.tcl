@@ -86,7 +86,7 @@ proc swing::advance {sessionVar t} {
 }
 
 # Mean held current, vint and amplitude over the window up to now. The amplitude is the rms
-# one times sqrt 2, since the sampled extremes of a 4 ns window at 20 ps steps scatter by
+# one times sqrt 2, since the sampled extremes of a 4 ns window at 20 ps steps scattered by
 # several mV and once gave a tenth of the true swing's slope against vint.
 proc swing::reading {session window} {
     set t1 [dict get $session time]
@@ -219,8 +219,8 @@ proc swing::main {} {
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
     set mode [expr {$seed eq "" ? "sweep" : "sample"}]
 
-    # Steps of 20 ps, 12.5 a cycle, read the sweep's extremes at tt within 5 mV of a 10 ps
-    # run, at 0.6 of its cost.
+    # Steps of 5 ps, 50 a cycle. At 20 ps and at 10 ps the detector misreads the peaks, and
+    # the settled swing moved by up to 30 mV against a 5 ps or 2.5 ps run at the same vint.
     set plan [osc_swing::plan $mode]
     set started [clock milliseconds]
     set points [swing::run $plan "swing: tank swing over the codes at $corner ($mode)"]
