@@ -298,6 +298,15 @@ swing has settled. `osc_aac` at ss −40 °C (code 13, 0.85 V) now reaches 0.4 V
 after enable instead of 4.5 ns, settles in 355 ns instead of 267 ns, and still recovers from a
 wake in 230 ns.
 
+**Swing mismatch sample stalled at 5 ps.** In the whole CI run of commit 1320132, tt mismatch
+sample 3 at -40 C stopped making progress at code 31, 0.35 V, after the bench had stepped vint
+down to 0.325 V: its ngspice ran at full CPU for over ten minutes on a 12 ns stretch of the
+transient, where a sample's whole run takes about 4.5 minutes. Sample 3 at 125 C was also past
+that time when the run was stopped, and both stalled again in the next whole run (commit c8688ad).
+Every other sample that ran to its end read within the rows. The cause is not found. The bias
+block's ringing under trapezoidal integration (Bias) met the same sample number at 125 C
+before, and is the first suspect. The row stands in signoff/pending until it is found.
+
 ## Bias
 
 **Start-up stopped at half current.** At ff and −40 °C the Banba core balanced with the pnp
