@@ -952,6 +952,15 @@ The previous run's deck, which passed, had already failed dynamic gmin stepping 
 gmin stepping. The deck now allows 1000
 iterations a step (itl1), with which true gmin stepping converges at ff.
 
+**Lock at ss voided by the bias block's operating point.** In the whole CI run of commit
+c8688ad the lock deck at ss printed "Warning: singular matrix" at the emitter of the bias
+block's pnp xq2b before its operating point, which ngspice then found by gmin stepping. The
+run went to its end, but the bench voids any run with such a line, so lock_corners at ss had
+no value. The same bench at ss had given 1.391 ps in a single run a little earlier, without
+the agree bench's KLU changes, and a copy of the CI deck cut to 20 ps needed gmin stepping
+but printed no such line. The bias block's start-up operating point is fragile. The cause is
+not found yet.
+
 ## Logic, model and corner benches
 
 **Oscillator benches biased from supply dividers.** The oscillator benches took vref, vbv, vcm
