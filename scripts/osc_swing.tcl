@@ -20,7 +20,8 @@ namespace eval osc_swing {
 # nearly zero (next_vint). A trial holds for its least time and then a window at a time
 # until the held current moves by no more than settle from one window to the next, or until
 # hold_max. The first point steps from its first trial on slope_start, about the
-# integrator's slope at every corner (0.08-0.12 mA/V at tt 27 C and ss -40 C). A bank switch that turns on waits for its drains to fall through the
+# integrator's slope at every corner (0.08-0.12 mA/V at tt 27 C and ss -40 C). A bank
+# switch that turns on waits for its drains to fall through the
 # 20 kOhm bias resistors, about 0.6 ns for each unit of its weight, so the first trial after
 # a code step holds 2 ns longer for each unit of the largest bit that changes.
 proc osc_swing::plan {mode} {
