@@ -157,10 +157,51 @@ proc osc_sweep::check_swing {peak where} {
 # 25 a cycle, which keeps the swing but not the phase, to halve its cost. Returns a dict with wall
 # and, by temperature ("" for the header's), the settled state of each copy (aac_state).
 #
-# A copy whose integrator still moves in two modes at the end (ss 125 C, -40 C copy at 0.35 V
-# with the three-group varactor) fails the extrapolation, so the pre-run is repeated once at
-# twice its length before the bench gives up.
+# Far from its settled state the integrator slews (ff 125 C: vint rose a straight 2 mV/ns over
+# the whole 90 ns from the start), and the extrapolation from such a run missed by 0.2 V, so the
+# sweep's copies started with the swing at 0.53-0.57 V. A copy whose extrapolated step exceeds
+# refine_step is run again from its extrapolated state, up to refine_passes times.
+set osc_sweep::refine_step 0.02
+set osc_sweep::refine_passes 2
+
 proc osc_sweep::aac_prerun {opts name length} {
+    set result [osc_sweep::prerun_retry $opts $name $length]
+    set temps [dict get $opts temps]
+    if {[llength $temps] == 0} {
+        set temps {""}
+    }
+    for {set pass 1} {$pass <= $osc_sweep::refine_passes} {incr pass} {
+        set again 0
+        foreach temp $temps {
+            set copies {}
+            set starts [dict create]
+            foreach copy [dict get $opts copies] {
+                set state [dict get $result $temp [lindex $copy 0]]
+                if {abs([dict get $state step]) > $osc_sweep::refine_step} {
+                    lappend copies $copy
+                    dict set starts [lindex $copy 0] [dict filter $state key vint vdet]
+                }
+            }
+            if {[llength $copies] == 0} {
+                continue
+            }
+            set again 1
+            set one [dict replace $opts copies $copies starts $starts \
+                temps [expr {$temp eq "" ? {} : [list $temp]}]]
+            set refined [osc_sweep::prerun_retry $one ${name}_r$pass [dict get $result length]]
+            dict set result wall [expr {[dict get $result wall] + [dict get $refined wall]}]
+            dict set result $temp [dict merge [dict get $result $temp] [dict get $refined $temp]]
+        }
+        if {!$again} {
+            break
+        }
+    }
+    return $result
+}
+
+# one pre-run, repeated once at twice its length where a copy's integrator still moves in two
+# modes at the end (ss 125 C, -40 C copy at 0.35 V with the three-group varactor)
+proc osc_sweep::prerun_retry {opts name length} {
     set wall 0.0
     foreach attempt {1 2} {
         set result [osc_sweep::prerun_once $opts $name $length]

@@ -363,4 +363,56 @@ test file-1 {a copy's file carries the temperature only when one is given} -body
     list [osc_sweep::copy_file tune lo4 ""] [osc_sweep::copy_file curve7 v0p35 -40]
 } -result {tune_lo4.txt curve7_v0p35_-40.txt}
 
+# pre-run refinement, on a stand-in for the simulated pre-run that answers from a list
+
+rename osc_sweep::prerun_once prerun_once_simulated
+proc osc_sweep::prerun_once {opts name length} {
+    global answers calls
+    lappend calls [list $name [lmap c [dict get $opts copies] {lindex $c 0}] \
+        [expr {[dict exists $opts starts] ? [dict get $opts starts] : {}}] [dict get $opts temps]]
+    set answer [lindex $answers 0]
+    set answers [lrange $answers 1 end]
+    return [dict merge [dict create wall 10.0 failed ""] $answer]
+}
+
+proc state {vint step} {
+    dict create vint $vint vdet [expr {$vint / 2}] step $step swing 0.8
+}
+
+test refine-1 {only the copy with a large step runs again, from its extrapolated state} -body {
+    set calls {}
+    set answers [list [dict create "" [dict create a [state 0.60 0.10] b [state 0.50 0.005]]] \
+        [dict create "" [dict create a [state 0.55 0.004]]]]
+    set result [osc_sweep::aac_prerun [dict create copies {{a 0.35 0} {b 1.35 0}} temps {}] pre 90e-9]
+    list $calls [dict get $result "" a vint] [dict get $result "" b vint] [dict get $result wall]
+} -result {{{pre {a b} {} {}} {pre_r1 a {a {vint 0.60 vdet 0.3}} {}}} 0.55 0.50 20.0}
+
+test refine-2 {a negative step refines too, and a copy still moving after two passes keeps its last state} -body {
+    set calls {}
+    set answers [list [dict create "" [dict create a [state 0.40 -0.08] b [state 0.70 0.03]]] \
+        [dict create "" [dict create a [state 0.45 0.001] b [state 0.74 0.05]]] \
+        [dict create "" [dict create b [state 0.80 0.04]]]]
+    set result [osc_sweep::aac_prerun [dict create copies {{a 0.35 0} {b 1.35 0}} temps {}] pre 90e-9]
+    list [lmap c $calls {lrange $c 0 1}] [dict get $result "" a vint] [dict get $result "" b vint] \
+        [dict get $result "" b step]
+} -result {{{pre {a b}} {pre_r1 {a b}} {pre_r2 b}} 0.45 0.80 0.04}
+
+test refine-3 {with temperatures, only the temperature whose copy moves runs again, alone} -body {
+    set calls {}
+    set answers [list [dict create -40 [dict create a [state 0.50 0.001]] 125 [dict create a [state 0.70 0.2]]] \
+        [dict create 125 [dict create a [state 0.75 0.01]]]]
+    set result [osc_sweep::aac_prerun [dict create copies {{a 0.35 0}} temps {-40 125}] pre 90e-9]
+    list [lindex $calls 1] [dict get $result -40 a vint] [dict get $result 125 a vint]
+} -result {{pre_r1 a {a {vint 0.70 vdet 0.35}} 125} 0.50 0.75}
+
+test refine-4 {a refinement run that fails stops the pre-run} -body {
+    set calls {}
+    set answers [list [dict create "" [dict create a [state 0.60 0.10]]] \
+        [dict create failed "osc_sweep: the pre-run ends at 1e-9 s, not at 9e-8 s"]]
+    list [catch {osc_sweep::aac_prerun [dict create copies {{a 0.35 0}} temps {}] pre 90e-9} message] $message
+} -result {1 {osc_sweep: the pre-run ends at 1e-9 s, not at 9e-8 s}}
+
+rename osc_sweep::prerun_once {}
+rename prerun_once_simulated osc_sweep::prerun_once
+
 cleanupTests

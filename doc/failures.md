@@ -980,6 +980,16 @@ now start each group of four codes from a settled state extrapolated from short 
 the same runs give 0.994 and 0.995 V. One settled state can't serve all 32 codes, since the
 settled vint spans 0.27-0.49 V across the bank at ss 125 C.
 
+**Pre-run extrapolated from a slewing integrator.** In the whole CI run of commit c8688ad, tune
+at tt 125 °C read code 3 at 0.573 V and drift at ff 125 °C read codes 0-3 at 0.53-0.57 V, and both
+benches stopped on their own swing check. From the AAC start the integrator slews rather than
+settles (vint rose a straight 2 mV/ns for the whole 90 ns pre-run at ff 125 °C), so the
+extrapolation reached 0.83 V for a settled 0.74 V, with up to 0.25 V still to come at the other
+corners. A copy whose extrapolated remainder exceeds 20 mV is now run again from its
+extrapolated state, twice at most (ff 125 °C: 0.856 V after the first pass, 0.746 V after the
+second, search codes then at 0.814-0.856 V, `signoff sim` drift at ff 125 °C; tune at tt 125 °C
+0.757-0.841 V). The tune run took 356 s instead of 213 s.
+
 **Lock window sampled too early at ss.** Kit delay cells moved from 660 to 699 ps across the
 corners while the detector's locked UP pulse moved from 581 to 784 ps, so every locked cycle
 was flagged at ss. The sampling clocks now come from replica detectors with both inputs on one
