@@ -137,6 +137,20 @@ proc swing::set_point {sessionVar code vctrl lastVctrl ramp} {
     }
 }
 
+# trial level moved by the step from the last trial's vint to the estimate in next
+proc swing::retarget {level next tries} {
+    return [expr {[dict get $next vint] - [dict get [lindex $tries end] vint] + $level}]
+}
+
+# a point with two trials and a measured gain joins the slope history and its fallback
+proc swing::learn {historyVar fallbackVar next tries} {
+    upvar $historyVar history $fallbackVar fallback
+    if {[llength $tries] >= 2 && [dict get $next measured] ni {"" 0 0.0}} {
+        lappend history [dict create slope [dict get $next slope] gain [dict get $next measured]]
+        set fallback [osc_swing::fallback $history]
+    }
+}
+
 # Every point holds vint at trial levels until the estimate of the settled level moves the
 # swing by no more than accept. The first trial is at the level predicted from the points
 # before (osc_swing::predict_vint). A second one follows unless the first moves the swing
@@ -172,7 +186,7 @@ proc swing::run {plan title} {
                 set previous $level
                 if {[llength $tries] == 1 && [dict size $fallback] == 0} {
                     set next [osc_swing::next_vint $tries [dict create slope [dict get $plan slope_start] gain 0.0]]
-                    set level [expr {[dict get $next vint] - [dict get [lindex $tries end] vint] + $level}]
+                    set level [swing::retarget $level $next $tries]
                     set hold [dict get $plan retry_long]
                     continue
                 }
@@ -183,7 +197,7 @@ proc swing::run {plan title} {
                         || [llength $tries] >= [dict get $plan tries]} {
                     break
                 }
-                set level [expr {[dict get $next vint] - [dict get [lindex $tries end] vint] + $level}]
+                set level [swing::retarget $level $next $tries]
                 # A large step moves the swing by a large part of itself, and the detector
                 # follows a fall only with its 10 ns pole, so such a trial holds longer.
                 set hold [dict get $plan retry]
@@ -191,11 +205,8 @@ proc swing::run {plan title} {
                     set hold [dict get $plan retry_long]
                 }
             }
-            if {[llength $tries] >= 2 && [dict get $next measured] ni {"" 0 0.0}} {
-                lappend history [dict create slope [dict get $next slope] gain [dict get $next measured]]
-                set fallback [osc_swing::fallback $history]
-            }
-            set level [expr {[dict get $next vint] - [dict get [lindex $tries end] vint] + $level}]
+            swing::learn history fallback $next $tries
+            set level [swing::retarget $level $next $tries]
             lappend settled [dict create code $code vctrl $vctrl vint [dict get $next vint]]
             lappend results [dict merge $point [dict create tries $tries \
                 seconds [expr {([clock milliseconds] - $started) / 1000.0}]]]
@@ -242,10 +253,7 @@ proc swing::main {} {
             set most [llength $tries]
         }
         set next [osc_swing::next_vint $tries $fallback]
-        if {[llength $tries] >= 2 && [dict get $next measured] ni {"" 0 0.0}} {
-            lappend history [dict create slope [dict get $next slope] gain [dict get $next measured]]
-            set fallback [osc_swing::fallback $history]
-        }
+        swing::learn history fallback $next $tries
         set last [lindex $tries end]
         set t0 [dict get $last start]
         set t1 [dict get $last end]
