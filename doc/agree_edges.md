@@ -5,7 +5,7 @@ from lock, on the band that the logic's rule picks at vmid. The local Kvco diffe
 that middle band near the ends of the 0.35-1.35 V vctrl window (design review, R3), so two more
 benches make the same comparison on the bands that lock nearest each end. `agree_low` and
 `agree_high` run `tclsh model/characterise.tcl agree low` and `agree high`. They sit in
-`bench/long.toml` next to `lock_full`, because a run takes 19-29 minutes of one core, and
+`bench/long.toml` next to `lock_full`, because a run takes 24-35 minutes of one core, and
 `make agree-edges` runs both at tt, ss and ff. The CI bench `agree` is unchanged.
 
 ## Choosing the band
@@ -19,45 +19,51 @@ outwards while a band locks inside the limits and back in once one does not. The
 inside is kept, its code is set again, and the AAC settles there before the loop starts.
 
 The limits are 0.40 V and 1.05 V. On the step, the mean of vctrl over a reference period rises
-0.23-0.31 V above its lock point and falls at most 40 mV below it (the six runs below). A
-high-end band therefore needs 0.30 V of room and a low-end band 0.05 V, and then the whole step
-stays inside the window where the pump and the band fit are measured. The highest vctrl seen
-was 1.327 V (high end, tt). Because the bands lie 0.12-0.19 V apart at the ends, the low-end
-bands lock 0.09-0.14 V above 0.40 V, and the high-end band is the middle band's neighbour at all
-three corners.
+0.23-0.31 V above its lock point and falls at most 40 mV below it (the first six runs, at
+commit f7b768e). A high-end band therefore needs 0.30 V of room and a low-end band 0.05 V, and
+then the whole step stays inside the window where the pump and the band fit are measured.
 
-| corner | middle band | low-end band | next band out | high-end band | next band out |
+The sweep's lock point is only a guess for the whole loop. With the pump off, the loop at that
+point ran 4-13 MHz fast, and the free runs of `agree_preset` moved the lock point 0.05-0.10 V
+down (table below). The low-end band at ff lands at 0.365 V, below the 0.40 V limit.
+
+| corner | middle band | low-end band: sweep, loop | next band out | high-end band: sweep, loop | next band out |
 |---|---|---|---|---|---|
-| tt | 12 | 10 at 0.537 V | 9 at 0.367 V | 13 at 1.003 V | 14 at 1.136 V |
-| ss | 3 | 1 at 0.517 V | 0 at 0.330 V | 4 at 1.006 V | 5 at 1.170 V |
-| ff | 23 | 21 at 0.485 V | 20 at 0.311 V | 24 at 0.943 V | 25 at 1.067 V |
+| tt | 12 | 10 at 0.507 V, 0.450 V | 9 at 0.322 V | 14 at 1.033 V, 0.987 V | 15 at 1.137 V |
+| ss | 3 | 1 at 0.511 V, 0.417 V | 0 at 0.303 V | 4 at 0.985 V, 0.894 V | 5 at 1.095 V |
+| ff | 25 | 22 at 0.413 V, 0.365 V | 21 at 0.207 V | 27 at 1.050 V, 1.013 V | 28 at 1.170 V |
 
 ## Results
 
 Each row is one `signoff sim bench/long.toml agree_low --corner C` (or `agree_high`) run at
-commit f7b768e. The transistor loop is the schematic, and the model is fitted to schematic
-blocks at the same corner (tt 1.80 V and 27 °C, ss 1.71 V and 125 °C, ff 1.89 V and −40 °C).
-Kvco is the sweep's slope over 0.1 V around the lock point, and in brackets the band fit's local
-slope from ±50 mV, which the model uses. The error is the largest of the three relative
-differences, against the 20 % of the agreement row.
+commit da2c7c2, with the agree bench's settled set-up: the loop takes the step from its lock
+point, the state is read as means over a reference period, and each loop is judged about its own
+final error. The bank and varactor are the extracted cells, the rest of the transistor loop is
+the schematic, and the model is fitted to blocks at the same corner (tt 1.80 V and 27 °C, ss
+1.71 V and 125 °C, ff 1.89 V and −40 °C). Kvco is the sweep's slope at its lock point. The error
+is the largest of the three relative differences, against the 20 % of the agreement row.
 
 | run | band | lock vctrl | Kvco (MHz/V) | transistors: peak, overshoot, settling | model | error | wall |
 |---|---|---|---|---|---|---|---|
-| agree_low, tt | 10 | 0.537 V | 110.1 (103.6) | 296 ns, 8.13 %, 144 ns | 320 ns, 7.56 %, 160 ns | 11.11 % | 1333 s |
-| agree_low, ss | 1 | 0.517 V | 119.2 (126.3) | 264 ns, 11.49 %, 328 ns | 288 ns, 12.55 %, 392 ns | 19.51 % | 1144 s |
-| agree_low, ff | 21 | 0.485 V | 98.5 (79.7) | 384 ns, 11.20 %, 480 ns | 408 ns, 9.45 %, 168 ns | 65.00 % | 1525 s |
-| agree_high, tt | 13 | 1.003 V | 132.3 (133.4) | 248 ns, 14.72 %, 448 ns | 272 ns, 13.97 %, 432 ns | 9.68 % | 1325 s |
-| agree_high, ss | 4 | 1.006 V | 122.5 (142.8) | 256 ns, 21.56 %, 680 ns | 280 ns, 20.40 %, 560 ns | 17.65 % | 1714 s |
-| agree_high, ff | 24 | 0.943 V | 111.8 (109.0) | 328 ns, 17.91 %, 616 ns | 312 ns, 15.88 %, 600 ns | 11.31 % | 1596 s |
+| agree_low, tt | 10 | 0.449 V | 108.7 | 368 ns, 11.56 %, 504 ns | 352 ns, 11.27 %, 464 ns | 7.94 % | 2117 s |
+| agree_low, ss | 1 | 0.416 V | 110.1 | 288 ns, 9.39 %, 152 ns | 304 ns, 10.86 %, 360 ns | 136.8 %, failed | 1709 s |
+| agree_low, ff | 22 | 0.365 V | 92.5 (55.3 in the band fit) | not settled by 950 ns | | failed | |
+| agree_high, tt | 14 | 0.988 V | 139.2 | 272 ns, 10.38 %, 320 ns | 272 ns, 10.74 %, 328 ns | 3.48 % | 1638 s |
+| agree_high, ss | 4 | 0.895 V | 137.8 | 240 ns, 11.98 %, 296 ns | 256 ns, 13.72 %, 336 ns | 14.52 % | 1434 s |
+| agree_high, ff | 27 | 1.014 V | 123.3 | 352 ns, 12.57 %, 528 ns | 336 ns, 11.30 %, 448 ns | 15.15 % | 1837 s |
 
-Every run finished and settled inside its 0.96 µs limit (the transistor runs stopped at 438-790
-ns). The six ran at the same time on a shared 8-core machine, so the wall times are longer than
-those of a lone run. The transistor loop took 755-1434 s of them, the sweep 156-233 s, the block
-fits 114-158 s and the model 4-6 s.
+The six ran three at a time beside other work on a shared 8-core machine. Four are within 20 %.
 
-Five of the six runs are within 20 %. The low-end band at ff misses by 65 % on settling alone,
-while its peak time and overshoot are 6.3 % and 15.6 % apart. Both overshoots lie close to the
-10 % band there, and the settling time jumps from before the overshoot to after it when the
-overshoot crosses 10 % (doc/failures.md, Loop model). The two ss runs come closest to the limit,
-and there too settling gives the largest difference, because the tails pass slowly through the
-10 % band.
+The low-end run at ss stopped on the bench's own check, because the transistor loop took the step
+1.72 % away from its final state (vctrl, C1 or AAC), against 1 %, and the ref-held error drifted
+8.3 ps in the hold. Its figures are printed all the same. Both overshoots lie near 10 %, on
+either side of it (9.39 % and 10.86 %), so the transistors settle before the overshoot and the
+model after it. Peak time and overshoot are 5.6 % and 15.7 % apart.
+
+The low-end run at ff locks in the flat bottom of the varactor's curve. The band fit gives 55.3
+MHz/V at 0.365 V, about half of the middle band's, so the loop's bandwidth halves and the step
+does not settle into 10 % within the bench's 0.96 µs.
+
+The first set of runs (commit f7b768e, schematic bank and varactor, before the settled set-up)
+gave 9.7-19.5 % on five runs and 65 % on the low-end band at ff, again with the overshoots on
+either side of 10 % (doc/failures.md, Loop model).
