@@ -44,9 +44,11 @@ added C1 to C3, and the A rows come from the design work itself.
        chord is 152. The fitted Kvco at tt, band 13, is 167.1 MHz/V at 0.869 V (model bench)
        against 154.5 MHz/V from a +-50 mV transistor step at 0.849 V with the top's tank wire
        loads (agree bench at tt). make agree-edges runs agree on the bands that lock nearest each
-       end of the window at tt, ss and ff (doc/agree_edges.md): five of the six runs agree
-       within 9.7-19.5 %, and the low-end band at ff misses at 65 % on settling (listed in
-       signoff/pending).
+       end of the window at tt, ss and ff (doc/agree_edges.md). With the settled set-up
+       (commit da2c7c2, extracted bank and varactor) four of the six runs agree within
+       3.5-15.2 %. The low-end band misses at ss (136.8 %, overshoots either side of the 10 %
+       band) and at ff, where it locks at 0.365 V on 55 MHz/V and does not settle in the
+       bench's time (listed in signoff/pending).
    * - R4
      - A 5 % pump mismatch with a 400 ps reset pulse gives a 20 ps static offset, the whole
        lock limit.
