@@ -106,7 +106,7 @@ proc lock::deck {fit osdi choice title} {
         "cslow slow 0 [dict get $fit cslow]" "ileak vctrl 0 dc [expr {-[dict get $fit leak]}]" ""
 
     lappend lines "* blocks as in pll4g" \
-        "xbias vdd 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" \
+        "xbias vdd 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" [spice::bias_nodeset xbias] \
         "xrefc ref_clk 0 0 vdd vdd refc sky130_fd_sc_hd__clkbuf_2" \
         "xfbc fb 0 0 vdd vdd fbc sky130_fd_sc_hd__clkbuf_2" \
         "xrst vdd 0 refc hi div_run restart" \

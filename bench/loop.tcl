@@ -102,7 +102,7 @@ proc loop::deck {opts state} {
     }
     set ports [list vdd 0 ref_clk hi pump_en run lo lo {*}$levels clk4g_p clk4g_n clk1g clk_ctl fb2 \
         late lo window_high window_low]
-    lappend lines "* the IP, band code $code" "xpll [join $ports { }] pll4g" \
+    lappend lines "* the IP, band code $code" "xpll [join $ports { }] pll4g" [spice::bias_nodeset xpll.xbias] \
         "cl4p clk4g_p 0 50f" "cl4n clk4g_n 0 50f" "clspine clk1g 0 200f" \
         "clctl clk_ctl 0 20f" "clfb2 fb2 0 10f" ""
 
@@ -162,7 +162,7 @@ proc loop::sweep_deck {} {
     lappend lines "* bias block from t = 0; iref into the pump's diode" \
         "vbiasin biasin 0 dc 0" \
         "xibias biasin 0 0 vdd vdd bias_en sky130_fd_sc_hd__inv_2" \
-        "xbias vdd 0 bias_en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" \
+        "xbias vdd 0 bias_en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" [spice::bias_nodeset xbias] \
         "xmiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16" ""
 
     # inputs are inverted by the kit inverters; code 0 to start

@@ -44,6 +44,7 @@ proc step_deck {title code vctrl state copies name} {
         lappend lines "* oscillator $s, band $code, vctrl $vctrl V[expr {$stepped ? " stepped" : ""}][expr {$held ? ", AAC held" : ""}]" \
             "xtie_$s 0 0 vdd_ctl vdd_ctl hi_$s lo_$s sky130_fd_sc_hd__conb_1" \
             "xbias_$s vdd_ctl 0 hi_$s iref_$s vref_$s vbn_$s vcm_$s vbv_$s vmid_$s vwin_hi_$s vwin_lo_$s bias" \
+            [spice::bias_nodeset xbias_$s] \
             "xpump_diode_$s iref_$s iref_$s 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16"
         for {set bit 0} {$bit < 5} {incr bit} {
             set in [expr {($code >> $bit) & 1 ? "lo_$s" : "hi_$s"}]

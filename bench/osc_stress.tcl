@@ -33,7 +33,7 @@ proc stress_deck {title code vctrl control saves name} {
     lappend lines "* supplies: oscillator, its load, bias and drivers" \
         "vsup_osc vdd_osc 0 $vdd" "vsup_load vdd_load 0 $vdd" "vsup_ctl vdd_ctl 0 $vdd" "" \
         "xtie 0 0 vdd_ctl vdd_ctl hi lo sky130_fd_sc_hd__conb_1" \
-        "xbias vdd_ctl 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" \
+        "xbias vdd_ctl 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" [spice::bias_nodeset xbias] \
         "xpump_diode iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16" ""
 
     lappend lines "* band code $code, enable and hold through kit inverters"

@@ -52,7 +52,7 @@ proc spur_bench::dc_deck {points} {
     set lines [spur_bench::header "spur: pump currents at $::env(SIGNOFF_CORNER)" \
         {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1}]
     lappend lines "vdd vdd 0 $vdd" "xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1" \
-        "xbias vdd 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" \
+        "xbias vdd 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" [spice::bias_nodeset xbias] \
         "vupin upin 0 0" "vdnin dnin 0 0" \
         "xiu1 upin 0 0 vdd vdd up sky130_fd_sc_hd__inv_2" \
         "xiu2 up 0 0 vdd vdd upb sky130_fd_sc_hd__inv_2" \
@@ -79,7 +79,7 @@ proc spur_bench::osc_deck {schedule tstop} {
         {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__conb_1}]
     lappend lines "vsup_osc vdd_osc 0 $vdd" "vsup_load vdd_load 0 $vdd" "vsup_bias vdd_bias 0 $vdd" \
         "vbench vbench 0 $vdd" "xtie 0 0 vbench vbench hi lo sky130_fd_sc_hd__conb_1" \
-        "xbias vdd_bias 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" \
+        "xbias vdd_bias 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" [spice::bias_nodeset xbias] \
         "xm_iref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16" ""
 
     set pwl {}
@@ -164,7 +164,7 @@ proc spur_bench::lock_deck {vc tstop tswitch} {
         "cw_fb fb 0 10f" "clfb2 fb2 0 10f" ""
 
     lappend lines "* bias, detector, pump, filter, preset off, varactor load" \
-        "xbias vdd 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" \
+        "xbias vdd 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" [spice::bias_nodeset xbias] \
         "xpfd vdd 0 ref_clk fb pfd_en up upb dn dnb pfd" \
         "xcp vdd 0 up upb dn dnb iref pump_en vcp_out cp" \
         "vprobe vcp_out vcp 0" \

@@ -23,10 +23,10 @@ proc swing::deck {title} {
 
     lappend lines "* supplies: oscillator, its load, bias block and the bench drivers apart" \
         "vsup_osc vdd_osc 0 $vdd" "vsup_load vdd_load 0 $vdd" "vsup_bias vdd_bias 0 $vdd" \
-        "vbench vbench 0 $vdd" "xtie 0 0 vbench vbench hi lo sky130_fd_sc_hd__conb_1" ""
+        "vbench vbench 0 $vdd" "xtie 0 0 vbench vbench tie_hi tie_lo sky130_fd_sc_hd__conb_1" ""
 
     lappend lines "* bias block, iref into the pump's reference diode" \
-        "xbias vdd_bias 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" \
+        "xbias vdd_bias 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" [spice::bias_nodeset xbias] \
         "xm_iref iref iref 0 0 $dev w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16" \
         "cw_iref iref 0 20f" ""
 
@@ -67,6 +67,14 @@ proc swing::deck {title} {
 
     lappend lines "* start-up kick, 100 uA for 0.3 ns" \
         "ikick 0 tp pwl(0 0 2.2n 0 2.25n 100u 2.5n 100u 2.55n 0)" ""
+
+    # The bias block's en and the hold and rst inverters take hi from a kit inverter, not from
+    # the tie cell. The tie's 5 Ohm poly resistor with only gates on it is far stiffer than the
+    # 5 ps step, and trap let it swing from -4.7 to 7.3 V at every step, which pulled vref down
+    # and stalled ngspice (tt -40 C, mismatch sample 3, schematic). The tie cell stays, because
+    # mismatch is drawn in netlist order and the driver comes last so that no sample changes.
+    lappend lines "* enable level" "vhi_in hi_in 0 0" \
+        "xi_hi hi_in 0 0 vbench vbench hi sky130_fd_sc_hd__inv_2" ""
 
     # KLU gave the waveforms of Sparse 1.3 to 0.1 mV, and ran this bench 4-12 % faster
     lappend lines ".options method=trap klu" \

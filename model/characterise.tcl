@@ -144,7 +144,7 @@ proc characterise::oscillator_deck {title segments vint} {
 
     lappend lines "* bias block, with the pump's reference diode on iref" \
         "ven en_in 0 0" "xi_en en_in 0 0 vdd_ctl vdd_ctl en sky130_fd_sc_hd__inv_2" \
-        "xbias vdd_ctl 0 en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" \
+        "xbias vdd_ctl 0 en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" [spice::bias_nodeset xbias] \
         "xmref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16" ""
 
     lappend lines "* tuning voltage and band code; the bits go through kit inverters" \
@@ -433,7 +433,7 @@ proc characterise::detector_head {title leads} {
         "vdd vdd 0 $vdd" "vbench vbench 0 $vdd" "" \
         "* bias block, enabled through a kit inverter" \
         "ven en_in 0 0" "xi_en en_in 0 0 vbench vbench en sky130_fd_sc_hd__inv_2" \
-        "xbias vdd 0 en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" "" \
+        "xbias vdd 0 en iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" [spice::bias_nodeset xbias] "" \
         "* reference and feedback, inverted sources through kit inverters" \
         "vrefin refin 0 pwl(0 $vdd [join $ref { }])" \
         "vfbin fbin 0 pwl(0 $vdd [join $fb { }])" \

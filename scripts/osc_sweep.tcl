@@ -508,6 +508,7 @@ proc osc_sweep::deck {opts} {
         lappend lines "* oscillator $name, vctrl $vctrl, fixed code bits $base" \
             "xtie$s 0 0 vdd_ctl vdd_ctl hi$s lo$s sky130_fd_sc_hd__conb_1" \
             "xbias$s vdd_ctl 0 hi$s iref$s vref$s vbn$s vcm$s vbv$s vmid$s vwin_hi$s vwin_lo$s bias" \
+            [spice::bias_nodeset xbias$s] \
             "xpump_diode$s iref$s iref$s 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16"
         for {set bit 0} {$bit < 5} {incr bit} {
             if {($swept >> $bit) & 1} {

@@ -77,3 +77,20 @@ proc spice::simulate {deckText name {seconds ""}} {
     }
     return [dict create log $text wall [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
+
+# .nodeset of a bias block's core near its operating point at the run's temperature. Newton
+# from all nodes at zero reaches the core only by gmin stepping in the loop decks, and in lock
+# at ss it met a singular matrix at a pnp emitter on the way. The Vbe-side nodes are fitted to
+# the bias block alone at tt 27 C, ss 125 C and ff -40 C (x at 0.735, 0.567 and 0.841 V).
+proc spice::bias_nodeset {instance} {
+    set dt [expr {[spice::env SIGNOFF_TEMP] - 27.0}]
+    set x [expr {0.735 - 1.66e-3 * $dt}]
+    set values [dict create x $x y $x yq [expr {0.680 - 1.85e-3 * $dt}] \
+        xp [expr {$x + 0.117}] yp [expr {$x + 0.117}] vgp 0.54 vgo 0.54 ad 0.54 \
+        ta [expr {0.211 - 0.78e-3 * $dt}] nb 0.75 det 1.14 st 0.05]
+    set terms {}
+    dict for {node value} $values {
+        lappend terms [format "v(%s.%s)=%.3f" $instance $node $value]
+    }
+    return ".nodeset [join $terms { }]"
+}

@@ -45,4 +45,32 @@ test simulate-1 {a d_cosim image that vvp cannot open voids the run} -body {
     spice::simulate $deck no_image 5
 } -returnCodes error -match glob -result {spice: ngspice *}
 
+# bias core nodeset: known values at 27 C and 125 C, the Vbe side falling with temperature,
+# and no run temperature refused
+proc nodeset_value {line node} {
+    regexp "v\\($node\\)=(\\S+)" $line -> value
+    return $value
+}
+
+test bias_nodeset-1 {x and xp at 27 C are the fitted tt values} -setup {
+    set env(SIGNOFF_TEMP) 27
+} -body {
+    set line [spice::bias_nodeset xbias]
+    list [lindex $line 0] [nodeset_value $line xbias.x] [nodeset_value $line xbias.xp]
+} -result {.nodeset 0.735 0.852}
+
+test bias_nodeset-2 {x follows Vbe down with temperature, on the instance path given} -body {
+    set env(SIGNOFF_TEMP) 125
+    set hot [nodeset_value [spice::bias_nodeset xpll.xbias] xpll.xbias.x]
+    set env(SIGNOFF_TEMP) -40
+    set cold [nodeset_value [spice::bias_nodeset xpll.xbias] xpll.xbias.x]
+    list $hot $cold
+} -result {0.572 0.846}
+
+test bias_nodeset-3 {no run temperature is refused} -setup {
+    unset -nocomplain env(SIGNOFF_TEMP)
+} -body {
+    spice::bias_nodeset xbias
+} -returnCodes error -match glob -result {*SIGNOFF_TEMP is not set*}
+
 cleanupTests
