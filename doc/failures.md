@@ -353,36 +353,35 @@ the jitter estimate hardly moves (Loop model).
 deck from all nodes at zero, and from there it reached the bias core only by gmin stepping in
 nearly every loop and oscillator deck of the whole CI run of commit c8688ad. In lock at ss it
 met a singular matrix at the emitter of the pnp xq2b on the way, so the run was voided, although
-gmin stepping then found the same point as the bias block alone (vref 0.880 V). The path
-depends on the whole deck. A copy cut to 20 ps repeats the line when run with the project's
-ngspice settings (hsa compatibility), Sparse 1.3 fails the direct solve without the line, and an
-ideal en in place of the tie cell converges directly. The block's operating point is right, so
-the block is unchanged. Every deck that holds the bias block now sets its core nodes (x, y, yq,
-xp, yp, vgp, vgo, ad, ta, nb, det, st) with a .nodeset at values fitted to the block alone at
-tt 27 °C, ss 125 °C and ff −40 °C, with the Vbe side linear in temperature
-(`spice::bias_nodeset`). Copies of the CI decks of lock, cycles, agree, tune, drift, swing and
-spur at ss, tt and ff, cut to 20 ps, then print no singular line, and at ss and tt most of them
-converge without gmin stepping. At ff every one still needs it, with or without the nodeset.
-`lock` at ss now runs without the line (it still takes gmin stepping) and reads 1.391 ps, as
-before the KLU change.
+gmin stepping then found the same point as the bias block alone (vref 0.880 V). The path depends
+on the whole deck. A copy cut to 20 ps repeats the line when run with the project's ngspice
+settings (hsa compatibility), Sparse 1.3 fails the direct solve without the line, and an ideal
+en in place of the tie cell converges directly. The block's operating point is right, so the
+block is unchanged. Every deck that holds the bias block now sets its core nodes (x, y, yq, xp,
+yp, vgp, vgo, ad, ta, nb, det, st) with a .nodeset at values fitted to the block alone at tt 27
+°C, ss 125 °C and ff −40 °C, with the Vbe side linear in temperature (`spice::bias_nodeset`).
+Copies of the CI decks of lock, cycles, agree, tune, drift, swing and spur at ss, tt and ff, cut
+to 20 ps, then print no singular line, and at ss and tt most of them converge without gmin
+stepping. At ff every one still needs it, with or without the nodeset. `lock` at ss now runs
+without the line (it still takes gmin stepping) and reads 1.391 ps, as before the KLU change.
 
-**Tie cell ringing under trap stalled a swing sample.** In `swing` at tt −40 °C, mismatch
-sample 3, the output hi of the kit tie cell (conb_1), which enabled the bias block and fed the
-hold and rst inverters, swung between −4.7 and 7.3 V at every time step from 18 ns on. The
-cell's 5 Ohm poly resistor with only gates on it has a time constant far below the 5 ps step,
-and trap does not damp such a node. The bias block's enb rose to 0.32 V and st to 0.45 V on the
-negative swings, vref fell from 0.836 V at the operating point to 0.792 V at 528 ns, and right
-after the resume at 528.04 ns the step fell to about 1 fs, where ngspice stalled (replay of the
-CI run's session commands, schematic). In the first 60 ns of that sample, 2 fF on enb and st
-left hi swinging as before, 5 fF on en cut it to −0.8 to 4.4 V, a 10 kOhm resistor into en kept
-the bias block quiet while hi rang on, and 20 fF on hi stalled the run before 60 ns. The bias
-block is not the source of the ringing, so it is unchanged. The swing bench now takes hi from a
-kit inverter placed last in the deck, and the tie cell stays in its place so that mismatch is
-still drawn in the same order. The same 60 ns then hold hi within 0.4 mV of 1.8 V and vref at
-0.8362 V. `swing` at tt −40 °C with 3 samples then runs sample 3 to its end in 240 s, with a swing of
-0.7653-0.7969 V (0.7653-0.8884 V over the 3 samples, nominal 0.7966-0.8767 V).
-The spur, osc_step, osc_stress, lock and oscillator sweep decks still
-enable from tie cells and were not checked for this ringing.
+**Tie cell ringing under trap stalled a swing sample.** In `swing` at tt −40 °C, mismatch sample
+3, the output hi of the kit tie cell (conb_1), which enabled the bias block and fed the hold and
+rst inverters, swung between −4.7 and 7.3 V at every time step from 18 ns on. The cell's 5 Ohm
+poly resistor with only gates on it has a time constant far below the 5 ps step, and trap does
+not damp such a node. The bias block's enb rose to 0.32 V and st to 0.45 V on the negative
+swings, vref fell from 0.836 V at the operating point to 0.792 V at 528 ns, and right after the
+resume at 528.04 ns the step fell to about 1 fs, where ngspice stalled (replay of the CI run's
+session commands, schematic). In the first 60 ns of that sample, 2 fF on enb and st left hi
+swinging as before, 5 fF on en cut it to −0.8 to 4.4 V, a 10 kOhm resistor into en kept the bias
+block quiet while hi rang on, and 20 fF on hi stalled the run before 60 ns. The bias block is
+not the source of the ringing, so it is unchanged. The swing bench now takes hi from a kit
+inverter placed last in the deck, and the tie cell stays in its place so that mismatch is still
+drawn in the same order. The same 60 ns then hold hi within 0.4 mV of 1.8 V and vref at 0.8362
+V. `swing` at tt −40 °C with 3 samples then runs sample 3 to its end in 240 s, with a swing of
+0.7653-0.7969 V (0.7653-0.8884 V over the 3 samples, nominal 0.7966-0.8767 V). The spur,
+osc_step, osc_stress, lock and oscillator sweep decks still enable from tie cells and were not
+checked for this ringing.
 
 ## Clock path
 
