@@ -1057,8 +1057,9 @@ then loses balance (x and y end up 19 mV apart) and the core current falls by 6 
 accounts for about 50 mV of the sample's low swing. The same deck holds vref at 0.889 V with
 gear, the bias block alone holds it with trap, and Sparse in place of KLU rings as well, so the
 integration method causes it and not the circuit (schematic, first 300 ns of the sample's deck).
-The bench's tie cell ringing under trap (Bias) is the likely source, but the fix there was run
-at −40 °C only, and the other samples were not checked for it.
+The bench's tie cell ringing under trap (Bias) is the likely source. With the fix there, `swing`
+at tt 125 °C with 3 samples runs sample 3 to its end with 0.7256-0.7737 V (nominal
+0.7641-0.8166 V), and vref was not read in that run.
 
 **Logic left dead by a capital in the run folder's path.** In a whole CI run from a clone under
 `mktemp -d` (a folder named with capitals), the logic bench's behavioural loop never locked and
