@@ -60,7 +60,7 @@ first run's lock at ff stopped in its operating point, see doc/failures.md).
 | supply power in lock | 24.1 mW (tt), 21.5 (ss), 27.9 (ff) | 36 mW at tt | `cycles` (schematic) |
 | tuning span and least band overlap, settled AAC | 3.43-4.14 GHz (ss) to 3.83-4.56 GHz (ff); f_high at least 4.137 GHz (ss -40 C), f_low at most 3.828 GHz (ff -40 C); overlap at least 82.7 % | 3.9-4.1 GHz covered, 30 % | `tune` (schematic) |
 | vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.605-1.112 V over tt, ss and ff | 0.35-1.35 V | `drift` (schematic) |
-| settled swing over every code at vctrl 0.35 and 1.35 V | 0.734-0.885 V over tt, ss and ff at -40, 27 and 125 C; 0.727-0.881 V over twenty tt mismatch samples at -40 and 125 C | 0.68-0.92 V | `swing`, estimate from the detector error (schematic) |
+| settled swing over every code at vctrl 0.35 and 1.35 V | 0.734-0.885 V over tt, ss and ff at -40, 27 and 125 C; 0.726-0.888 V over twenty tt mismatch samples at -40 and 125 C (`signoff sim` swing --samples 10 at commit 4c64214) | 0.68-0.92 V | `swing`, estimate from the detector error (schematic) |
 | reference spur, worst of vctrl 0.35, 0.85, 1.35 V | -81.7 dBc (ss -40 C), down to -86.7 dBc elsewhere; -75.2 dBc worst of ten tt mismatch samples | -40 dBc | `spur` (schematic) |
 | loop crossover and margin over every band making 4.0 GHz, with the pump's lag | 1.19-1.99 MHz and at least 54.5 deg over tt, ss and ff at -40 and 125 C, with Kvco 88-170 MHz/V | 1-3 MHz, 50 deg | `model`, fitted to schematic blocks (model) |
 | cold lock, band search included | 21.7-22.4 us | 30 us | `model` with the SystemVerilog logic through d_cosim (model) |
