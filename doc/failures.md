@@ -862,6 +862,14 @@ saved ss step of attempt 4, moves little with two or three poles fitted to the s
 and 13.4 % overshoot), and a 40 ns lag with the same shares gave 232 ns, 11.4 % and 280 ns.
 The pump run itself prefers 58.5 ns (6.3 fC rms at 40 ns), so the lag is left as fitted.
 
+7. Attempt 6 after the AAC's soft start and fourfold integrator tails, in the whole CI run of
+   commit a85a853 (extracted bank and varactor). ss and tt hold (11.37 % and 11.76 %), but ff
+   reads 21.13 %: transistors 352 ns, 14.06 % and 568 ns, close to attempt 6, against a model
+   that now peaks at 304 ns and settles in 448 ns (19.4 ps rms). The model moved, not the
+   transistors. The pump's lag fit at ff gives 191.8 µA at once and 95.8 µA through 39.6 ns
+   against 249.2 µA of pump gain, 15 % over it (8 % at ss, 12 % at tt), which would make the
+   model's loop fast; that is not shown yet. The row is listed in signoff/pending.
+
 The parts of the bench's wall in attempt 6 are below, against the CI run of commit 5135524 at
 ss. The free runs gained most from KLU, which the loop run already used. The transistor loop
 takes 1.4-1.8 s a nanosecond with the 5 ps step, and it must run some 330 ns (ss) to 640 ns
