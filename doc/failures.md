@@ -868,7 +868,20 @@ The pump run itself prefers 58.5 ns (6.3 fC rms at 40 ns), so the lag is left as
    that now peaks at 304 ns and settles in 448 ns (19.4 ps rms). The model moved, not the
    transistors. The pump's lag fit at ff gives 191.8 µA at once and 95.8 µA through 39.6 ns
    against 249.2 µA of pump gain, 15 % over it (8 % at ss, 12 % at tt), which would make the
-   model's loop fast; that is not shown yet. The row is listed in signoff/pending.
+   model's loop fast. The row is listed in signoff/pending.
+
+   The model alone was rerun on the saved steps of that CI run (same fit, one fit entry
+   changed at a time). At ff the lag shares move the model most: scaled to sum to one (0.667
+   and 0.333) it gives 360 ns, 12.97 % and 552 ns (7.7 %), and attempt 6's shares (0.899 and
+   0.146 through 55.8 ns) give 368 ns, 11.8 % and 512 ns. The slow vctrl branch of attempt 6
+   (3.16 pF through 1.2 MOhm) alone moves nothing. Attempt 6 at ff found that branch, so its
+   lag run had 4.1 pF on vctrl, against 0.91 pF now, where the step's charge drifted 5.0 %
+   and was read as one capacitance, as at tt and ss. Scaling the shares is no fix, though.
+   At ss the model is already slower than the transistors, and scaled it gives 264 ns against
+   224 ns, and the trajectory error grows at every corner (ss 13.4 to 36.0 ps rms, tt 12.7 to
+   41.2, ff 19.4 to 31.6). So the lag run's extra 9-15 % of charge is real in that run but
+   does not carry over to the loop's step the same way at each corner, and it was left as
+   fitted.
 
 The parts of the bench's wall in attempt 6 are below, against the CI run of commit 5135524 at
 ss. The free runs gained most from KLU, which the loop run already used. The transistor loop
