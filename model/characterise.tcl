@@ -1157,6 +1157,20 @@ proc characterise::state_offset {state final} {
     return $worst
 }
 
+# A node's first sample against the .ic that the run set. ngspice drops every .ic where gmin
+# and source stepping both fail and it falls back to a transient operating point (vctrl at
+# 0.221 V for an .ic of 0.832 V, agree free run at ff -40 C with inverters on the tie levels).
+proc characterise::check_start {times values level what} {
+    if {[llength $times] == 0 || [lindex $times 0] != 0} {
+        error "characterise: $what has no sample at time 0"
+    }
+    set start [lindex $values 0]
+    if {![string is double -strict $start] || [string match -nocase *n* $start]
+            || abs($start - $level) > 1e-3} {
+        error "characterise: $what starts at $start V, not at its .ic of [format %.4f $level] V"
+    }
+}
+
 # Frequency and mean vctrl of the whole loop with the pump off, from vctrl at the start:
 # {freq vctrl}
 proc characterise::free_run {state vctrl name} {
@@ -1173,6 +1187,7 @@ proc characterise::free_run {state vctrl name} {
     puts stderr [format "characterise: %s took %.0f s" $name [dict get $run wall]]
     set data [measure::read_columns [file join $dir $name.txt] {time v(xpll.fb) v(xpll.vctrl)}]
     set times [dict get $data time]
+    check_start $times [dict get $data v(xpll.vctrl)] $vctrl "the free run's vctrl ($name)"
     set fbEdges [measure::crossings $times [dict get $data v(xpll.fb)] [expr {[env SIGNOFF_VDD] / 2.0}] rise]
     set freq [fb_frequency $fbEdges [dict get $agree free_from]]
     set used [lmap t $fbEdges {expr {$t >= [dict get $agree free_from] ? $t : [continue]}}]

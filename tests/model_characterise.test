@@ -265,8 +265,6 @@ test lag-3 {a pump that pushes the wrong way, a garbled or missing charge, or no
         [catch {characterise::pump_lag_fit [lrange $errors 6 end] [lrange $charges 6 end] 8e-9}]
 } -result {1 1 1 1}
 
-cleanupTests
-
 test final-1 {step figures taken about a final error} -body {
     # the 'step-1' response moved by -60 ps reads the same about -60 ps
     set errors [sequence {940 540 140 -160 -310 -240 -180 -150 -110 -80}]
@@ -408,3 +406,25 @@ test period-3 {a node missing from the run, or an empty period, fails} -body {
     list [catch {characterise::period_means $data {vcp v(vcp)} 4e-9 12e-9}] \
         [catch {characterise::period_means $data {vctrl v(vctrl)} 12e-9 4e-9}]
 } -result {1 1}
+
+test start-1 {a run that starts at its .ic passes, half a millivolt off too} -body {
+    characterise::check_start {0 1e-12 2e-12} {0.8320 0.85 0.86} 0.832 vctrl
+    characterise::check_start {0 1e-12} {0.8325 0.80} 0.832 vctrl
+} -result {}
+
+test start-2 {a start that lost its .ic, or 2 mV off either way, fails} -body {
+    set caught {}
+    foreach start {0.221 0.834 0.830} {
+        lappend caught [catch {characterise::check_start {0 1e-12} [list $start 0.8] 0.832 vctrl}]
+    }
+    set caught
+} -result {1 1 1}
+
+test start-3 {no sample at time 0, no samples, or a garbled value fails} -body {
+    list [catch {characterise::check_start {1e-12 2e-12} {0.832 0.832} 0.832 vctrl}] \
+        [catch {characterise::check_start {} {} 0.832 vctrl}] \
+        [catch {characterise::check_start {0 1e-12} {nan 0.832} 0.832 vctrl}] \
+        [catch {characterise::check_start {0 1e-12} {x 0.832} 0.832 vctrl}]
+} -result {1 1 1 1}
+
+cleanupTests

@@ -379,9 +379,35 @@ not the source of the ringing, so it is unchanged. The swing bench now takes hi 
 inverter placed last in the deck, and the tie cell stays in its place so that mismatch is still
 drawn in the same order. The same 60 ns then hold hi within 0.4 mV of 1.8 V and vref at 0.8362
 V. `swing` at tt −40 °C with 3 samples then runs sample 3 to its end in 240 s, with a swing of
-0.7653-0.7969 V (0.7653-0.8884 V over the 3 samples, nominal 0.7966-0.8767 V). The spur,
-osc_step, osc_stress, lock and oscillator sweep decks still enable from tie cells and were not
-checked for this ringing.
+0.7653-0.7969 V (0.7653-0.8884 V over the 3 samples, nominal 0.7966-0.8767 V).
+
+**Tie cell in the other bench decks.** The decks that still enable from the tie cell were
+probed at tt −40 °C (schematic, one `signoff sim` run each at commit 7387f12 with hi and lo
+saved), and none rang:
+
+| Deck | hi | lo |
+|---|---|---|
+| tune, oscillator sweep (22 runs) | 1.79997-1.80003 V | −38.5 to +54.8 µV |
+| spur, oscillator deck | 1.79999-1.80001 V | −61.8 to +69.8 µV |
+| spur, lock deck, nominal and samples 1-3 | 1.79989-1.80007 V | −0.3 to +0.6 µV |
+| osc_stress | 1.79999-1.80001 V | −38.6 to +53.5 µV |
+| osc_step at 0.85 V, with its pre-runs | 1.79997-1.80003 V | −39.9 to +68.3 µV |
+| cycles, whole loop | 1.79857-1.80174 V | −1.04 to +1.15 mV |
+| lock | 1.79986-1.80013 V | −4.1 to +3.3 µV |
+
+The cycles extremes fall in the first 52 ps, as the run leaves its initial state. The spur DC
+deck solves operating points only and the plain `.sp` block decks were not probed.
+
+We then drove hi and lo from kit inverters placed last in every one of these decks, as in
+swing. At tt the reruns matched (tune identical, lock 0.503 ps, agree 11.76 %, spur −86.78
+against −86.77 dBc, agree at ss 11.11 against 11.37 %). At ff −40 °C, however, the free-running
+loop deck of agree then failed source stepping as well as gmin stepping, and ngspice's
+fallback transient operating point started vctrl at 0.221 V in place of its .ic of 0.832 V.
+Two copies of that deck cut to 20 ps, differing only in the two inverters, repeat both starts.
+From the wrong start the bench put lock at 0.985 V against 0.794 V, and its transistor loop had
+not settled when the run reached its 60 minutes. Because no deck rang and the inverters cost
+the loop deck its operating point at ff, the decks keep the tie cell. The free runs now check
+that vctrl starts at the value they set.
 
 ## Clock path
 
