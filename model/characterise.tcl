@@ -1165,8 +1165,7 @@ proc characterise::check_start {times values level what} {
         error "characterise: $what has no sample at time 0"
     }
     set start [lindex $values 0]
-    if {![string is double -strict $start] || [string match -nocase *n* $start]
-            || abs($start - $level) > 1e-3} {
+    if {abs($start - $level) > 1e-3} {
         error "characterise: $what starts at $start V, not at its .ic of [format %.4f $level] V"
     }
 }
