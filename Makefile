@@ -25,7 +25,10 @@ logic:
 test: unit signoff
 
 # the bank and varactor drawn in Magic from the kit's generators, into build/layout;
-# Magic exits 0 after a script error, so a missing GDS is what fails the target
+# Magic exits 0 after a script error, so a missing GDS is what fails the target.
+# Then Magic's extraction of each cell with its transistors' fingers merged, into
+# build/merged, which the benches simulate. A layout that does not match its schematic
+# gets no merged netlist and the target still succeeds, so that LVS can judge it.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := bank varactor
 
@@ -35,6 +38,14 @@ layout:
 	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout_$$cell.log 2>&1; \
 	  test -s build/layout/$$cell.gds || { tail -n 20 build/layout_$$cell.log; exit 1; }; \
 	  echo "build/layout/$$cell.gds"; \
+	done; \
+	mkdir -p build/magic build/merged; for cell in $(LAYOUT_CELLS); do \
+	  rm -f build/merged/$$cell.spice; \
+	  if ! signoff extract signoff/bank.toml -D extracted= $$cell --to build/magic > build/extract_$$cell.log 2>&1; then \
+	    echo "no merged netlist of $$cell: $$(grep -m 1 FAIL build/extract_$$cell.log)"; continue; \
+	  fi; \
+	  tclsh scripts/fingers.tcl build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	  echo "build/merged/$$cell.spice"; \
 	done
 
 # the bank's configuration signs off the built layout
