@@ -1,4 +1,4 @@
-# fingers: an extracted netlist with each transistor's parallel fingers merged into one device
+# fingers: an extracted netlist with each transistor's identical parallel fingers merged into one device
 
 package require Tcl 8.6
 
@@ -39,12 +39,12 @@ proc fingers::is_mosfet {model} {
     regexp -nocase {^sky130_fd_pr__(special_)?[np]fet_} $model
 }
 
-proc fingers::number {value} {
-    format %.6g $value
-}
-
-# Merge MOSFETs of one model, length, finger width, gate, bulk and drain-source pair, the
-# pair either way round. Sizes add up and nf counts the fingers; every other line stays.
+# Identical MOSFETs in parallel become one with m fingers: one model, the same four nodes
+# in the same order and the same sizes. We keep each finger's w and areas rather than sum
+# them into nf, because the kit's models give every device its own 50 Ohm body resistors
+# (rbodymod 1), which nf would share among the fingers. A finger with drain and source
+# swapped stays apart, because at Vds = 0 the model splits its channel charge differently.
+# mult takes the count too, since it scales only the mismatch. Every other line stays.
 proc fingers::merge {text} {
     variable sizes
 
@@ -64,7 +64,7 @@ proc fingers::merge {text} {
     set kept {}
     set place -1
     set names {}
-    set groups [dict create]
+    set counts [dict create]
     set subckt 0
     set ends 0
     foreach line $lines {
@@ -98,34 +98,16 @@ proc fingers::merge {text} {
                 error "fingers: MOSFET $name has no positive $key"
             }
         }
-        set count [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
-        if {$count < 1 || $count != round($count)} {
-            error "fingers: MOSFET $name has nf=$count"
-        }
-        set count [expr {int(round($count))}]
 
-        lassign $nodes drain gate source bulk
-        set pair [lsort [list $drain $source]]
-        set width [number [expr {[dict get $params w] / $count}]]
-        set key [list $model [number [dict get $params l]] $width $gate $bulk {*}$pair]
-        if {![dict exists $groups $key]} {
-            dict set groups $key {w 0 ad 0 as 0 pd 0 ps 0 nf 0}
-        }
-
-        # areas and perimeters follow the terminal they belong to
-        set swapped [expr {$drain ne [lindex $pair 0]}]
-        foreach size {ad as pd ps} {
-            if {![dict exists $params $size]} {
-                continue
+        set key [list $model {*}$nodes]
+        set values {}
+        foreach size $sizes {
+            if {[dict exists $params $size]} {
+                lappend values $size [format %.15g [dict get $params $size]]
             }
-            set target $size
-            if {$swapped} {
-                set target [string map {d s s d} $size]
-            }
-            dict set groups $key $target [expr {[dict get $groups $key $target] + [dict get $params $size]}]
         }
-        dict set groups $key w [expr {[dict get $groups $key w] + [dict get $params w]}]
-        dict set groups $key nf [expr {[dict get $groups $key nf] + $count}]
+        lappend key $values
+        dict incr counts $key
         if {$place < 0} {
             set place [llength $kept]
         }
@@ -140,17 +122,19 @@ proc fingers::merge {text} {
     # merged devices in a fixed order, since Magic's order varies from run to run
     set merged {}
     set n 0
-    foreach key [lsort -dictionary [dict keys $groups]] {
-        lassign $key model length width gate bulk drain source
+    foreach key [lsort -dictionary [dict keys $counts]] {
+        lassign $key model drain gate source bulk values
+        set count [dict get $counts $key]
         while {[dict exists $names [string tolower "xm$n"]]} {
             incr n
         }
-        set sum [dict get $groups $key]
         set line "Xm$n $drain $gate $source $bulk $model"
-        foreach size {ad pd as ps} {
-            append line " $size=[number [dict get $sum $size]]"
+        dict for {size value} $values {
+            append line " $size=$value"
         }
-        append line " w=[number [dict get $sum w]] l=$length nf=[dict get $sum nf]"
+        if {$count > 1} {
+            append line " m=$count mult=$count"
+        }
         lappend merged $line
         incr n
     }

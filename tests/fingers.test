@@ -18,17 +18,17 @@ proc mosfets {text} {
     lsearch -all -inline -regexp [split $text \n] {fet_}
 }
 
-test merge-1 {three fingers, one of them reversed, make one device with their sums} -body {
+test merge-1 {three identical fingers make one device of m=3; an edge finger and a reversed one stay apart} -body {
     mosfets [merged fingers_known.spice]
-} -result {{Xm0 a g b vss sky130_fd_pr__nfet_01v8 ad=1.7 pd=11 as=1.8 ps=12 w=6 l=0.15 nf=3}}
+} -result {{Xm0 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.5 as=0.5 pd=3 ps=3 m=3 mult=3} {Xm1 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.5 as=1.2 pd=3 ps=8} {Xm2 b g a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.5 as=0.5 pd=3 ps=3}}
 
 test merge-2 {capacitors, resistors and the subcircuit lines stay as they were} -body {
     lrange [split [merged fingers_known.spice] \n] 0 end-1
-} -result {{* one switch in three fingers, extracted by Magic} {.subckt sw a b g vss} {Xm0 a g b vss sky130_fd_pr__nfet_01v8 ad=1.7 pd=11 as=1.8 ps=12 w=6 l=0.15 nf=3} {X1 tp a sky130_fd_pr__cap_mim_m3_1 l=3.8 w=3.8} {X4 a b vss sky130_fd_pr__res_high_po_0p35 l=19} {Cw0 a b 1.5e-15} {Cw1 a g 2.5e-16} {Rsubstrate untied_substrate 0 1m} {.ends sw}}
+} -result {{* one switch in five fingers, extracted by Magic} {.subckt sw a b g vss} {Xm0 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.5 as=0.5 pd=3 ps=3 m=3 mult=3} {Xm1 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.5 as=1.2 pd=3 ps=8} {Xm2 b g a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.5 as=0.5 pd=3 ps=3} {X1 tp a sky130_fd_pr__cap_mim_m3_1 l=3.8 w=3.8} {X4 a b vss sky130_fd_pr__res_high_po_0p35 l=19} {Cw0 a b 1.5e-15} {Cw1 a g 2.5e-16} {Rsubstrate untied_substrate 0 1m} {.ends sw}}
 
-test merge-3 {other lengths, gates, finger widths and bodies stay apart; nf=2 of the same width joins} -body {
+test merge-3 {other lengths, gates, widths, models and bodies stay apart; w=2.0 joins w=2} -body {
     mosfets [merged fingers_apart.spice]
-} -result {{Xm0 a g b vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.3 nf=1} {Xm1 a g b vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=1 l=0.15 nf=1} {Xm2 a g b vss sky130_fd_pr__nfet_01v8 ad=1.5 pd=9 as=1.5 ps=9 w=6 l=0.15 nf=3} {Xm3 a h b vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.15 nf=1} {Xm4 a g b vdd sky130_fd_pr__pfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.15 nf=1}}
+} -result {{Xm0 a g b vdd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.5 as=0.5 pd=3 ps=3} {Xm1 a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3} {Xm2 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.5 as=0.5 pd=3 ps=3} {Xm3 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.5 as=0.5 pd=3 ps=3 m=2 mult=2} {Xm4 a h b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.5 as=0.5 pd=3 ps=3} {Xm5 a g b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.5 as=0.5 pd=3 ps=3}}
 
 test merge-4 {the order of the input lines does not change the output} -body {
     set f [open [file join $cases fingers_apart.spice]]
