@@ -7,12 +7,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: lock
 
-# settling run at typical: oscillator and dividers fitted to their benches, the rest on transistors
-lock:
+# settling run at typical: oscillator and dividers fitted to their benches, the rest on
+# transistors; every loop bench simulates the drawn cells, so the layout comes first
+lock: layout
 	signoff sim signoff/pll.toml lock --corner tt
 
 # the whole transistor loop locking at each corner, outside CI for its cost (about an hour a corner)
-lock-full:
+lock-full: layout
 	for corner in tt ss ff; do signoff sim bench/long.toml lock_full --corner $$corner || exit 1; done
 
 # logic: Icarus cases of each module, and the bench around the loop model
@@ -52,7 +53,7 @@ unit:
 # writes to a file because in a pipeline it would run in a subshell and read zero. Each
 # bench's share is read from its runs' start and end files.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
+	@started=$$(date +%s); status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
@@ -60,6 +61,7 @@ signoff:
 	mkdir -p build; times > build/times.txt; \
 	tail -n 1 build/times.txt | tr 'ms' '  ' | \
 	  awk '{printf "sign-off CPU: %.1f core-minutes\n", $$1 + $$2/60 + $$3 + $$4/60}'; \
+	echo "sign-off wall: $$(( ($$(date +%s) - started) / 60 )) minutes on $$(nproc) cores"; \
 	exit $$status
 
 # tuning table from the osc_tune bench, and the tt settling run that make leaves
@@ -69,22 +71,22 @@ plots:
 	tclsh scripts/plots.tcl lock build/signoff/pll.sim.lock/spec/lock/tt/lock.txt 1.8 doc/lock_tt.png
 
 # model against the whole transistor loop on a phase step (also part of `make signoff`)
-agree:
+agree: layout
 	for corner in tt ss ff; do signoff sim signoff/pll.toml agree --corner $$corner || exit 1; done
 
 # agree on the bands locking nearest each end of the vctrl window, outside CI for its cost
 # (17-30 core-minutes a run); every run goes ahead when one fails
-agree-edges:
+agree-edges: layout
 	@status=0; for edge in low high; do for corner in tt ss ff; do \
 	  signoff sim bench/long.toml agree_$$edge --corner $$corner || status=1; \
 	done; done; exit $$status
 
 # each block's shortest bench at the crossings of the ranges, outside CI (build/crossings)
-crossings:
+crossings: layout
 	tclsh scripts/crossings.tcl
 
 # the osc bench at 50 and 200 steps a cycle (build/step_bound)
-step-bound:
+step-bound: layout
 	tclsh scripts/step_bound.tcl
 
 clean:
