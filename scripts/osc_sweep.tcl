@@ -74,6 +74,9 @@ proc osc_sweep::frequency {times values t1 t2} {
     set vp [lindex $values $first]
     foreach t [lrange $times $first+1 end] v [lrange $values $first+1 end] {
         if {$t > $t2} break
+        if {![string is double -strict $v]} {
+            error "osc_sweep: sample \"$v\" at $t s is not a number"
+        }
         if {$vp < 0 && $v >= 0 && $tp >= $t1} {
             lappend crossings [expr {$tp - $vp * ($t - $tp) / double($v - $vp)}]
         }

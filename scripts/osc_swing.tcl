@@ -1,9 +1,10 @@
-# osc_swing: tank swing, AAC residual and tail margin over a code sweep
+# osc_swing: tank swing, AAC residual, tail margin and tuning over a code sweep
 
 package require Tcl 8.6
 
 namespace eval osc_swing {
-    namespace export plan predict_vint fallback peaks amplitude line next_vint least_margin worst check_samples
+    namespace export plan predict_vint fallback peaks amplitude line next_vint least_margin worst check_samples \
+        settled_frequency tuning
 
     # Mismatch samples run at these points only, upward at 0.35 V and downward at 1.35 V as
     # the sweep does, so each point comes after the same kind of bank change. Every nominal run
@@ -355,4 +356,49 @@ proc osc_swing::check_samples {results key} {
         }
     }
     return 1
+}
+
+# frequency at a point's settled state, over the last trial's window (osc_sweep::frequency)
+proc osc_swing::settled_frequency {times values tries} {
+    if {[llength $tries] == 0} {
+        error "osc_swing: no trials to read a frequency from"
+    }
+    set last [lindex $tries end]
+    return [osc_sweep::frequency $times $values [dict get $last start] [dict get $last end]]
+}
+
+# Tuning figures from settled points, each a dict of code, vctrl and f, in any order. Every
+# code from 0 up must stand once at each of two vctrl levels, and the figures are those of
+# osc_sweep::band_figures over the codes in code order.
+proc osc_swing::tuning {results} {
+    set levels [lsort -real -unique [lmap r $results {dict get $r vctrl}]]
+    if {[llength $levels] != 2} {
+        error "osc_swing: tuning needs points at two vctrl levels, got [llength $levels]"
+    }
+    set found [dict create]
+    foreach r $results {
+        set code [dict get $r code]
+        set level [lsearch -real -exact $levels [dict get $r vctrl]]
+        if {![string is integer -strict $code] || $code < 0} {
+            error "osc_swing: code \"$code\" is not a band code"
+        }
+        if {[dict exists $found $level $code]} {
+            error "osc_swing: code $code comes twice at vctrl [lindex $levels $level] V"
+        }
+        dict set found $level $code [dict get $r f]
+    }
+
+    set count [expr {[llength $results] / 2}]
+    set lists {}
+    foreach level {0 1} {
+        set fs {}
+        for {set code 0} {$code < $count} {incr code} {
+            if {![dict exists $found $level $code]} {
+                error "osc_swing: no point at code $code, vctrl [lindex $levels $level] V"
+            }
+            lappend fs [dict get $found $level $code]
+        }
+        lappend lists $fs
+    }
+    return [osc_sweep::band_figures {*}$lists]
 }

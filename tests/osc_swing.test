@@ -5,7 +5,9 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts osc_sweep.tcl]
 source [file join $root scripts osc_swing.tcl]
+set cases [file join $root tests cases]
 
 proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}
@@ -333,5 +335,66 @@ test predict-5 {no settled point, or a point without its vint, fails} -body {
     list [catch {osc_swing::predict_vint {} 3 0.35} a] $a \
          [catch {osc_swing::predict_vint [list [dict create code 2 vctrl 0.35]] 3 0.35} b]
 } -match glob -result {1 *no settled point* 1}
+
+# settled_frequency: osc_sine.txt runs at 4.0 GHz to 5 ns, then at 3.9 GHz
+proc window {t0 t1} {
+    dict create start $t0 end $t1
+}
+
+test frequency-1 {the last trial's window gives 3.9 GHz within 0.1 MHz, not the first's 4.0 GHz} -body {
+    set data [measure::read_columns [file join $cases osc_sine.txt] {time vd}]
+    set t [dict get $data time]
+    set v [dict get $data vd]
+    set late [osc_swing::settled_frequency $t $v [list [window 1e-9 4.5e-9] [window 5.5e-9 9.5e-9]]]
+    set early [osc_swing::settled_frequency $t $v [list [window 5.5e-9 9.5e-9] [window 1e-9 4.5e-9]]]
+    list [near $late 3.9e9 1e5] [near $early 4.0e9 1e5]
+} -result {1 1}
+
+test frequency-2 {no trial, a window past the run and a garbled sample all fail} -body {
+    set data [measure::read_columns [file join $cases osc_sine.txt] {time vd}]
+    set t [dict get $data time]
+    set v [dict get $data vd]
+    list [catch {osc_swing::settled_frequency $t $v {}} a] $a \
+         [catch {osc_swing::settled_frequency $t $v [list [window 20e-9 24e-9]]} b] $b \
+         [catch {osc_swing::settled_frequency $t [lreplace $v 300 300 0.4x] [list [window 1e-9 4.5e-9]]} c] $c
+} -match glob -result {1 *no trials* 1 *0 rising crossings* 1 {*sample "0.4x"*not a number}}
+
+# tuning: points of code, vctrl and f; three codes, band 0 fastest
+proc tuned {args} {
+    set points {}
+    foreach {code vctrl f} $args {
+        lappend points [dict create code $code vctrl $vctrl f $f]
+    }
+    return $points
+}
+
+proc three_bands {} {
+    # bands 0 and 1 share 80 MHz of 100; bands 1 and 2 share 30 of the narrower 50
+    tuned 0 0.35 4.00e9 1 0.35 3.98e9 2 0.35 3.90e9 2 1.35 3.95e9 1 1.35 4.08e9 0 1.35 4.10e9
+}
+
+proc figures {r} {
+    list [dict get $r f_low] [dict get $r f_high] [format %.3f [dict get $r overlap_min_pct]] \
+        [dict get $r overlap_pair]
+}
+
+test tuning-1 {span and least overlap of the sweep's points, as band_figures gives them} -body {
+    figures [osc_swing::tuning [three_bands]]
+} -result {3900000000.0 4100000000.0 -60.000 {1 2}}
+
+test tuning-2 {a swapped pair of points gives the same figures; swapped codes move the pair} -body {
+    set points [three_bands]
+    set reordered [lreplace $points 0 1 [lindex $points 1] [lindex $points 0]]
+    set relabelled [tuned 2 0.35 4.00e9 1 0.35 3.98e9 0 0.35 3.90e9 0 1.35 3.95e9 1 1.35 4.08e9 2 1.35 4.10e9]
+    list [figures [osc_swing::tuning $reordered]] [figures [osc_swing::tuning $relabelled]]
+} -result {{3900000000.0 4100000000.0 -60.000 {1 2}} {3900000000.0 4100000000.0 -60.000 {0 1}}}
+
+test tuning-3 {a garbled frequency, a missing or repeated code and a third vctrl all fail} -body {
+    set points [three_bands]
+    list [catch {osc_swing::tuning [lreplace $points 2 2 [dict create code 2 vctrl 0.35 f 3.9e9x]]} a] $a \
+         [catch {osc_swing::tuning [lrange $points 0 end-1]} b] $b \
+         [catch {osc_swing::tuning [lreplace $points 0 0 [dict create code 1 vctrl 0.35 f 4.0e9]]} c] $c \
+         [catch {osc_swing::tuning [lreplace $points 0 0 [dict create code 0 vctrl 0.85 f 4.0e9]]} d] $d
+} -match glob -result {1 {*"3.9e9x" is not a positive number} 1 {*no point at code 0, vctrl 1.35 V} 1 {*code 1 comes twice at vctrl 0.35 V} 1 {*two vctrl levels, got 3}}
 
 cleanupTests

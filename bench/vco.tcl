@@ -1,18 +1,19 @@
 #!/usr/bin/env tclsh
-# swing: settled tank swing and tail margin over every code at both ends of the vctrl window
+# vco: settled tank swing, tail margin and frequency over every code at both ends of the vctrl window
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here loop.tcl]
 source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts osc_sweep.tcl]
 source [file join $here .. scripts osc_swing.tcl]
 
-namespace eval swing {
+namespace eval vco {
     variable step 5e-12
 }
 
 # Oscillator, load and bias block for a session. vint is held by vpre throughout, and the
 # bench moves vpre, the code and vctrl between stops.
-proc swing::deck {title} {
+proc vco::deck {title} {
     set vdd [loop::env SIGNOFF_VDD]
     set dev "sky130_fd_pr__nfet_01v8"
 
@@ -84,7 +85,7 @@ proc swing::deck {title} {
 }
 
 # runs the transient on to time t
-proc swing::advance {sessionVar t} {
+proc vco::advance {sessionVar t} {
     upvar 1 $sessionVar session
     variable step
     set tail "@m.xcore.xm_tail.msky130_fd_pr__pfet_01v8"
@@ -96,7 +97,7 @@ proc swing::advance {sessionVar t} {
 # Mean held current, vint and amplitude over the window up to now. The amplitude is the rms
 # one times sqrt 2, since the sampled extremes of a 4 ns window at 20 ps steps scattered by
 # several mV and once gave a tenth of the true swing's slope against vint.
-proc swing::reading {session window} {
+proc vco::reading {session window} {
     set t1 [dict get $session time]
     set t0 [expr {$t1 - $window}]
     loop::session_do $session "meas tran held_i avg i(vpre) from=$t0 to=$t1"
@@ -113,16 +114,16 @@ proc swing::reading {session window} {
 # Holds vint at level for the given time and then a window at a time until the held current
 # settles (osc_swing::plan), and returns the last window's reading with the time held. A
 # current over far ends the trial as well, since another trial will follow it anyway.
-proc swing::trial {sessionVar level hold plan far} {
+proc vco::trial {sessionVar level hold plan far} {
     upvar 1 $sessionVar session
     set window [dict get $plan window]
     loop::session_do $session "alter vpre dc = $level"
     set start [dict get $session time]
-    swing::advance session [expr {$start + $hold}]
-    set reading [swing::reading $session $window]
+    vco::advance session [expr {$start + $hold}]
+    set reading [vco::reading $session $window]
     while {1} {
-        swing::advance session [expr {[dict get $session time] + $window}]
-        set next [swing::reading $session $window]
+        vco::advance session [expr {[dict get $session time] + $window}]
+        set next [vco::reading $session $window]
         set drift [expr {[dict get $next current] - [dict get $reading current]}]
         set reading $next
         if {abs($drift) <= [dict get $plan settle] || abs([dict get $reading current]) > $far
@@ -133,7 +134,7 @@ proc swing::trial {sessionVar level hold plan far} {
     return [dict merge $reading [dict create held [expr {[dict get $session time] - $start}] drift $drift]]
 }
 
-proc swing::set_point {sessionVar code vctrl lastVctrl ramp} {
+proc vco::set_point {sessionVar code vctrl lastVctrl ramp} {
     upvar 1 $sessionVar session
     set vdd [loop::env SIGNOFF_VDD]
     foreach i {0 1 2 3 4} {
@@ -146,12 +147,12 @@ proc swing::set_point {sessionVar code vctrl lastVctrl ramp} {
 }
 
 # trial level moved by the step from the last trial's vint to the estimate in next
-proc swing::retarget {level next tries} {
+proc vco::retarget {level next tries} {
     return [expr {[dict get $next vint] - [dict get [lindex $tries end] vint] + $level}]
 }
 
 # a point with two trials and a measured gain joins the slope history and its fallback
-proc swing::learn {historyVar fallbackVar next tries} {
+proc vco::learn {historyVar fallbackVar next tries} {
     upvar $historyVar history $fallbackVar fallback
     if {[llength $tries] >= 2 && [dict get $next measured] ni {"" 0 0.0}} {
         lappend history [dict create slope [dict get $next slope] gain [dict get $next measured]]
@@ -163,8 +164,8 @@ proc swing::learn {historyVar fallbackVar next tries} {
 # swing by no more than accept. The first trial is at the level predicted from the points
 # before (osc_swing::predict_vint). A second one follows unless the first moves the swing
 # by no more than accept_single on the slopes of the points before (osc_swing::fallback).
-proc swing::run {plan title} {
-    set session [loop::session_open [swing::deck $title] swing]
+proc vco::run {plan title} {
+    set session [loop::session_open [vco::deck $title] vco]
     dict set session started false
     set level [dict get $plan vint_start]
     set fallback [dict create]
@@ -177,7 +178,7 @@ proc swing::run {plan title} {
             set started [clock milliseconds]
             set code [dict get $point code]
             set vctrl [dict get $point vctrl]
-            swing::set_point session $code $vctrl $lastVctrl [dict get $plan ramp]
+            vco::set_point session $code $vctrl $lastVctrl [dict get $plan ramp]
             set lastVctrl $vctrl
             if {[llength $settled] > 0} {
                 set level [expr {$level + [osc_swing::predict_vint $settled $code $vctrl] - [dict get [lindex $settled end] vint]}]
@@ -190,11 +191,11 @@ proc swing::run {plan title} {
                 if {[dict exists $fallback ratio]} {
                     set far [expr {abs([dict get $plan far_shift] * [dict get $fallback ratio])}]
                 }
-                lappend tries [swing::trial session $level $hold $plan $far]
+                lappend tries [vco::trial session $level $hold $plan $far]
                 set previous $level
                 if {[llength $tries] == 1 && [dict size $fallback] == 0} {
                     set next [osc_swing::next_vint $tries [dict create slope [dict get $plan slope_start] gain 0.0]]
-                    set level [swing::retarget $level $next $tries]
+                    set level [vco::retarget $level $next $tries]
                     set hold [dict get $plan retry_long]
                     continue
                 }
@@ -205,7 +206,7 @@ proc swing::run {plan title} {
                         || [llength $tries] >= [dict get $plan tries]} {
                     break
                 }
-                set level [swing::retarget $level $next $tries]
+                set level [vco::retarget $level $next $tries]
                 # A large step moves the swing by a large part of itself, and the detector
                 # follows a fall only with its 10 ns pole, so such a trial holds longer.
                 set hold [dict get $plan retry]
@@ -213,13 +214,13 @@ proc swing::run {plan title} {
                     set hold [dict get $plan retry_long]
                 }
             }
-            swing::learn history fallback $next $tries
-            set level [swing::retarget $level $next $tries]
+            vco::learn history fallback $next $tries
+            set level [vco::retarget $level $next $tries]
             lappend settled [dict create code $code vctrl $vctrl vint [dict get $next vint]]
             lappend results [dict merge $point [dict create tries $tries \
                 seconds [expr {([clock milliseconds] - $started) / 1000.0}]]]
         }
-        set file [file join [loop::env SIGNOFF_DIR] swing.txt]
+        set file [file join [loop::env SIGNOFF_DIR] vco.txt]
         set tail "@m.xcore.xm_tail.msky130_fd_pr__pfet_01v8"
         foreach command [list "let vd = v(tp) - v(tn)" "let vsd = v(vdd_osc) - v(xcore.vs)" \
                 "let vdsat = abs($tail\[vdsat\])" "let verr = v(xaac.vdet) - v(xaac.vrep)" \
@@ -232,7 +233,16 @@ proc swing::run {plan title} {
     return $results
 }
 
-proc swing::main {} {
+proc vco::by_point {a b} {
+    foreach key {vctrl code} {
+        if {[dict get $a $key] != [dict get $b $key]} {
+            return [expr {[dict get $a $key] < [dict get $b $key] ? -1 : 1}]
+        }
+    }
+    return 0
+}
+
+proc vco::main {} {
     set dir [loop::env SIGNOFF_DIR]
     set corner [loop::env SIGNOFF_CORNER]
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
@@ -242,9 +252,9 @@ proc swing::main {} {
     # the settled swing moved by up to 30 mV against a 5 ps or 2.5 ps run at the same vint.
     set plan [osc_swing::plan $mode]
     set started [clock milliseconds]
-    set points [swing::run $plan "swing: tank swing over the codes at $corner ($mode)"]
+    set points [vco::run $plan "vco: tank swing and frequency over the codes at $corner ($mode)"]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
-    set data [measure::read_columns [file join $dir swing.txt] {time vd vsd vdsat verr current}]
+    set data [measure::read_columns [file join $dir vco.txt] {time vd vsd vdsat verr current}]
     set times [dict get $data time]
 
     # The swing still to come from each point's last trial is found as during the run
@@ -261,7 +271,7 @@ proc swing::main {} {
             set most [llength $tries]
         }
         set next [osc_swing::next_vint $tries $fallback]
-        swing::learn history fallback $next $tries
+        vco::learn history fallback $next $tries
         set last [lindex $tries end]
         set t0 [dict get $last start]
         set t1 [dict get $last end]
@@ -270,15 +280,16 @@ proc swing::main {} {
             set largest $shift
         }
         set amplitude [osc_swing::amplitude $times [dict get $data vd] $t0 $t1]
+        set f [osc_swing::settled_frequency $times [dict get $data vd] $tries]
         set held [lmap try $tries {format %.0f [expr {1e9 * [dict get $try held]}]}]
         set r [dict create code [dict get $point code] vctrl [dict get $point vctrl] \
             amplitude $amplitude vpk [expr {$amplitude + $shift}] \
-            vint [dict get $next vint] tries [llength $tries] held $held seconds [dict get $point seconds] \
+            f $f vint [dict get $next vint] tries [llength $tries] held $held seconds [dict get $point seconds] \
             error [measure::mean $times [dict get $data verr] $t0 $t1] \
             margin [osc_swing::least_margin $times [dict get $data vsd] [dict get $data vdsat] $t0 $t1]]
         lappend results $r
-        puts stderr [format "code %2d vctrl %.2f swing %.4f settled %.4f vint %.4f tries %d error %+.5f margin %.4f held %s ns wall %.1f s" \
-            [dict get $r code] [dict get $r vctrl] [dict get $r amplitude] [dict get $r vpk] \
+        puts stderr [format "code %2d vctrl %.2f f %.5f GHz swing %.4f settled %.4f vint %.4f tries %d error %+.5f margin %.4f held %s ns wall %.1f s" \
+            [dict get $r code] [dict get $r vctrl] [expr {$f / 1e9}] [dict get $r amplitude] [dict get $r vpk] \
             [dict get $r vint] [dict get $r tries] [dict get $r error] [dict get $r margin] \
             [join $held +] [dict get $r seconds]]
     }
@@ -293,20 +304,39 @@ proc swing::main {} {
     puts [format "tail_margin_min_v = %.4f" [dict get $tight margin]]
     puts [format "tail_margin_code = %d" [dict get $tight code]]
     puts [format "tail_margin_vctrl_v = %.2f" [dict get $tight vctrl]]
+
+    # A sample run visits only the sample points, which give no band overlap.
+    if {$mode eq "sweep"} {
+        set tuning [osc_swing::tuning $results]
+        puts [format "f_low_ghz = %.4f" [expr {[dict get $tuning f_low] / 1e9}]]
+        puts [format "f_high_ghz = %.4f" [expr {[dict get $tuning f_high] / 1e9}]]
+        puts [format "overlap_min_pct = %.1f" [dict get $tuning overlap_min_pct]]
+        puts "overlap_min_code = [lindex [dict get $tuning overlap_pair] 0]"
+    }
     puts [format "settle_shift_mv = %.1f" [expr {1e3 * $largest}]]
     puts [format "trials_max = %d" $most]
     puts [format "wall_s = %.0f" $wall]
 
+    # the table behind the figures
+    set out [open [file join $dir vco_table.txt] w]
+    puts $out "code vctrl_v f_ghz vpk_v tail_margin_v vint_v tries"
+    foreach r [lsort -command vco::by_point $results] {
+        puts $out [format "%d %.2f %.5f %.4f %.4f %.4f %d" [dict get $r code] [dict get $r vctrl] \
+            [expr {[dict get $r f] / 1e9}] [dict get $r vpk] [dict get $r margin] [dict get $r vint] \
+            [dict get $r tries]]
+    }
+    close $out
+
     # a larger shift means the point was read away from its settled state
     if {abs($largest) > 0.030} {
-        error [format "swing: the settled estimate still moves a swing by %.1f mV, more than 30 mV" [expr {1e3 * $largest}]]
+        error [format "vco: the settled estimate still moves a swing by %.1f mV, more than 30 mV" [expr {1e3 * $largest}]]
     }
     if {$mode eq "sweep"} {
         osc_swing::check_samples $results vpk
     }
 }
 
-if {[catch swing::main message]} {
+if {[catch vco::main message]} {
     puts stderr $message
     exit 1
 }
