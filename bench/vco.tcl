@@ -9,6 +9,19 @@ source [file join $here .. scripts osc_swing.tcl]
 
 namespace eval vco {
     variable step 5e-12
+    variable spent [dict create advance 0.0 reading 0.0]
+}
+
+# wall time of a script in the caller, added to spent under key
+proc vco::timed {key script} {
+    variable spent
+    set started [clock microseconds]
+    try {
+        uplevel 1 $script
+    } finally {
+        dict incr spent $key 0
+        dict set spent $key [expr {[dict get $spent $key] + ([clock microseconds] - $started) / 1e6}]
+    }
 }
 
 # Oscillator, load and bias block for a session. vint is held by vpre throughout, and the
@@ -89,9 +102,11 @@ proc vco::advance {sessionVar t} {
     upvar 1 $sessionVar session
     variable step
     set tail "@m.xcore.xm_tail.msky130_fd_pr__pfet_01v8"
-    loop::session_advance session $t \
-        "v(tp) v(tn) v(vdd_osc) v(xcore.vs) v(xaac.vint) v(xaac.vdet) v(xaac.vrep) vpre#branch $tail\[vdsat\]" \
-        "$step 100u 0 $step"
+    vco::timed advance {
+        loop::session_advance session $t \
+            "v(tp) v(tn) v(vdd_osc) v(xcore.vs) v(xaac.vint) v(xaac.vdet) v(xaac.vrep) vpre#branch $tail\[vdsat\]" \
+            "$step 100u 0 $step"
+    }
 }
 
 # Mean held current, vint and amplitude over the window up to now. The amplitude is the rms
@@ -100,14 +115,16 @@ proc vco::advance {sessionVar t} {
 proc vco::reading {session window} {
     set t1 [dict get $session time]
     set t0 [expr {$t1 - $window}]
-    loop::session_do $session "meas tran held_i avg i(vpre) from=$t0 to=$t1"
-    loop::session_do $session "meas tran held_v avg v(xaac.vint) from=$t0 to=$t1"
-    loop::session_do $session "let vd = v(tp) - v(tn)"
-    loop::session_do $session "meas tran vd_rms rms vd from=$t0 to=$t1"
-    # vpre's branch current is positive where the integrator drives vint up
-    set current [loop::session_value $session held_i]
-    set amplitude [expr {sqrt(2.0) * [loop::session_value $session vd_rms]}]
-    set vint [loop::session_value $session held_v]
+    vco::timed reading {
+        loop::session_do $session "meas tran held_i avg i(vpre) from=$t0 to=$t1"
+        loop::session_do $session "meas tran held_v avg v(xaac.vint) from=$t0 to=$t1"
+        loop::session_do $session "let vd = v(tp) - v(tn)"
+        loop::session_do $session "meas tran vd_rms rms vd from=$t0 to=$t1"
+        # vpre's branch current is positive where the integrator drives vint up
+        set current [loop::session_value $session held_i]
+        set amplitude [expr {sqrt(2.0) * [loop::session_value $session vd_rms]}]
+        set vint [loop::session_value $session held_v]
+    }
     return [dict create vint $vint current $current amplitude $amplitude start $t0 end $t1]
 }
 
@@ -222,7 +239,8 @@ proc vco::run {plan title} {
         }
         set file [file join [loop::env SIGNOFF_DIR] vco.txt]
         set tail "@m.xcore.xm_tail.msky130_fd_pr__pfet_01v8"
-        foreach command [list "let vd = v(tp) - v(tn)" "let vsd = v(vdd_osc) - v(xcore.vs)" \
+        # the solver's statistics go to the session log
+        foreach command [list "rusage all" "let vd = v(tp) - v(tn)" "let vsd = v(vdd_osc) - v(xcore.vs)" \
                 "let vdsat = abs($tail\[vdsat\])" "let verr = v(xaac.vdet) - v(xaac.vrep)" \
                 "let current = vpre#branch" "wrdata $file vd vsd vdsat verr current"] {
             loop::session_do $session $command
@@ -231,6 +249,16 @@ proc vco::run {plan title} {
         loop::session_close $session
     }
     return $results
+}
+
+# Samples of every column from the last at or before t0 to the first after t1, which is all
+# that a reading over [t0, t1] looks at. The whole run has a million rows or more, and each
+# point's readings scanned them all.
+proc vco::window {data t0 t1} {
+    set times [dict get $data time]
+    set first [expr {max(0, [lsearch -sorted -real -bisect $times $t0])}]
+    set last [expr {[lsearch -sorted -real -bisect $times $t1] + 1}]
+    return [dict map {name values} $data {lrange $values $first $last}]
 }
 
 proc vco::by_point {a b} {
@@ -254,8 +282,17 @@ proc vco::main {} {
     set started [clock milliseconds]
     set points [vco::run $plan "vco: tank swing and frequency over the codes at $corner ($mode)"]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    set readStarted [expr {[clock milliseconds] / 1000.0}]
+
+    # every trial's reading, to read the run again without simulating it
+    set out [open [file join $dir vco_points.txt] w]
+    foreach point $points {
+        puts $out [list $point]
+    }
+    close $out
+
     set data [measure::read_columns [file join $dir vco.txt] {time vd vsd vdsat verr current}]
-    set times [dict get $data time]
+    set simulated [lindex [dict get $data time] end]
 
     # The swing still to come from each point's last trial is found as during the run
     # (osc_swing::next_vint, on the rms amplitudes), and added to the last trial's parabolic
@@ -279,14 +316,16 @@ proc vco::main {} {
         if {abs($shift) > abs($largest)} {
             set largest $shift
         }
-        set amplitude [osc_swing::amplitude $times [dict get $data vd] $t0 $t1]
-        set f [osc_swing::settled_frequency $times [dict get $data vd] $tries]
+        set window [vco::window $data $t0 $t1]
+        set times [dict get $window time]
+        set amplitude [osc_swing::amplitude $times [dict get $window vd] $t0 $t1]
+        set f [osc_swing::settled_frequency $times [dict get $window vd] $tries]
         set held [lmap try $tries {format %.0f [expr {1e9 * [dict get $try held]}]}]
         set r [dict create code [dict get $point code] vctrl [dict get $point vctrl] \
             amplitude $amplitude vpk [expr {$amplitude + $shift}] \
             f $f vint [dict get $next vint] tries [llength $tries] held $held seconds [dict get $point seconds] \
-            error [measure::mean $times [dict get $data verr] $t0 $t1] \
-            margin [osc_swing::least_margin $times [dict get $data vsd] [dict get $data vdsat] $t0 $t1]]
+            error [measure::mean $times [dict get $window verr] $t0 $t1] \
+            margin [osc_swing::least_margin $times [dict get $window vsd] [dict get $window vdsat] $t0 $t1]]
         lappend results $r
         puts stderr [format "code %2d vctrl %.2f f %.5f GHz swing %.4f settled %.4f vint %.4f tries %d error %+.5f margin %.4f held %s ns wall %.1f s" \
             [dict get $r code] [dict get $r vctrl] [expr {$f / 1e9}] [dict get $r amplitude] [dict get $r vpk] \
@@ -316,6 +355,10 @@ proc vco::main {} {
     puts [format "settle_shift_mv = %.1f" [expr {1e3 * $largest}]]
     puts [format "trials_max = %d" $most]
     puts [format "wall_s = %.0f" $wall]
+    puts [format "sim_ns = %.0f" [expr {1e9 * $simulated}]]
+    puts [format "advance_s = %.0f" [dict get $vco::spent advance]]
+    puts [format "reading_s = %.1f" [dict get $vco::spent reading]]
+    puts [format "readback_s = %.1f" [expr {[clock milliseconds] / 1000.0 - $readStarted}]]
 
     # the table behind the figures
     set out [open [file join $dir vco_table.txt] w]
