@@ -19,7 +19,6 @@ proc vco::timed {key script} {
     try {
         uplevel 1 $script
     } finally {
-        dict incr spent $key 0
         dict set spent $key [expr {[dict get $spent $key] + ([clock microseconds] - $started) / 1e6}]
     }
 }
