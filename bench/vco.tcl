@@ -103,7 +103,7 @@ proc vco::advance {sessionVar t} {
     set tail "@m.xcore.xm_tail.msky130_fd_pr__pfet_01v8"
     vco::timed advance {
         loop::session_advance session $t \
-            "v(tp) v(tn) v(vdd_osc) v(xcore.vs) v(xaac.vint) v(xaac.vdet) v(xaac.vrep) vpre#branch $tail\[vdsat\]" \
+            "v(tp) v(tn) v(xcore.vs) v(xaac.vint) v(xaac.vdet) v(xaac.vrep) vpre#branch $tail\[vdsat\]" \
             "$step 100u 0 $step"
     }
 }
@@ -239,7 +239,7 @@ proc vco::run {plan title} {
         set file [file join [loop::env SIGNOFF_DIR] vco.txt]
         set tail "@m.xcore.xm_tail.msky130_fd_pr__pfet_01v8"
         # the solver's statistics go to the session log
-        foreach command [list "rusage all" "let vd = v(tp) - v(tn)" "let vsd = v(vdd_osc) - v(xcore.vs)" \
+        foreach command [list "rusage all" "let vd = v(tp) - v(tn)" "let vsd = [loop::env SIGNOFF_VDD] - v(xcore.vs)" \
                 "let vdsat = abs($tail\[vdsat\])" "let verr = v(xaac.vdet) - v(xaac.vrep)" \
                 "let current = vpre#branch" "wrdata $file vd vsd vdsat verr current"] {
             loop::session_do $session $command

@@ -25,6 +25,12 @@ namespace eval osc_swing {
 # switch that turns on waits for its drains to fall through the
 # 20 kOhm bias resistors, about 0.6 ns for each unit of its weight, so the first trial after
 # a code step holds 2 ns longer for each unit of the largest bit that changes.
+#
+# After a step of vint the held current jumps with the integrator's output conductance and
+# then stays put for about 12 ns before the detector's part arrives (tt 27 C: +0.33 uA, then
+# 0.0 uA at 8 and 12 ns, then -0.22 uA by 28 ns). A later trial therefore holds 16 ns, so that
+# its first two windows can't read that flat stretch as settled. The current then settles by
+# about 0.45 a window, and settle at 0.03 uA leaves some 0.025 uA to come, 0.2 mV of vint.
 proc osc_swing::plan {mode} {
     variable sample_points
     if {$mode eq "sweep"} {
@@ -65,8 +71,8 @@ proc osc_swing::plan {mode} {
         lappend points [dict create code $code vctrl $vctrl first $first]
         set previous $pair
     }
-    return [dict create points $points window 4e-9 ramp 60e-9 retry 8e-9 \
-        retry_long 20e-9 settle 0.01e-6 hold_max 120e-9 tries 8 vint_start 0.40 \
+    return [dict create points $points window 4e-9 ramp 60e-9 retry 16e-9 \
+        retry_long 20e-9 settle 0.03e-6 hold_max 120e-9 tries 8 vint_start 0.40 \
         slope_start -1e-4 accept 0.008 accept_single 0.006 far_shift 0.02]
 }
 
