@@ -1,9 +1,10 @@
-# osc_swing: tank swing, AAC residual and tail margin over a code sweep
+# osc_swing: tank swing, AAC residual, tail margin and tuning over a code sweep
 
 package require Tcl 8.6
 
 namespace eval osc_swing {
-    namespace export plan predict_vint fallback peaks amplitude line next_vint least_margin worst check_samples
+    namespace export plan predict_vint fallback peaks amplitude line next_vint least_margin worst check_samples \
+        settled_frequency tuning
 
     # Mismatch samples run at these points only, upward at 0.35 V and downward at 1.35 V as
     # the sweep does, so each point comes after the same kind of bank change. Every nominal run
@@ -24,6 +25,12 @@ namespace eval osc_swing {
 # switch that turns on waits for its drains to fall through the
 # 20 kOhm bias resistors, about 0.6 ns for each unit of its weight, so the first trial after
 # a code step holds 2 ns longer for each unit of the largest bit that changes.
+#
+# After a step of vint the held current jumps with the integrator's output conductance and
+# then stays put for about 12 ns before the detector's part arrives (tt 27 C: +0.33 uA, then
+# 0.0 uA at 8 and 12 ns, then -0.22 uA by 28 ns). A later trial therefore holds 16 ns, so that
+# its first two windows can't read that flat stretch as settled. The current then settles by
+# about 0.45 a window, and settle at 0.03 uA leaves some 0.025 uA to come, 0.2 mV of vint.
 proc osc_swing::plan {mode} {
     variable sample_points
     if {$mode eq "sweep"} {
@@ -64,8 +71,8 @@ proc osc_swing::plan {mode} {
         lappend points [dict create code $code vctrl $vctrl first $first]
         set previous $pair
     }
-    return [dict create points $points window 4e-9 ramp 60e-9 retry 8e-9 \
-        retry_long 20e-9 settle 0.01e-6 hold_max 120e-9 tries 8 vint_start 0.40 \
+    return [dict create points $points window 4e-9 ramp 60e-9 retry 16e-9 \
+        retry_long 20e-9 settle 0.03e-6 hold_max 120e-9 tries 8 vint_start 0.40 \
         slope_start -1e-4 accept 0.008 accept_single 0.006 far_shift 0.02]
 }
 
@@ -355,4 +362,49 @@ proc osc_swing::check_samples {results key} {
         }
     }
     return 1
+}
+
+# frequency at a point's settled state, over the last trial's window (osc_sweep::frequency)
+proc osc_swing::settled_frequency {times values tries} {
+    if {[llength $tries] == 0} {
+        error "osc_swing: no trials to read a frequency from"
+    }
+    set last [lindex $tries end]
+    return [osc_sweep::frequency $times $values [dict get $last start] [dict get $last end]]
+}
+
+# Tuning figures from settled points, each a dict of code, vctrl and f, in any order. Every
+# code from 0 up must stand once at each of two vctrl levels, and the figures are those of
+# osc_sweep::band_figures over the codes in code order.
+proc osc_swing::tuning {results} {
+    set levels [lsort -real -unique [lmap r $results {dict get $r vctrl}]]
+    if {[llength $levels] != 2} {
+        error "osc_swing: tuning needs points at two vctrl levels, got [llength $levels]"
+    }
+    set found [dict create]
+    foreach r $results {
+        set code [dict get $r code]
+        set level [lsearch -real -exact $levels [dict get $r vctrl]]
+        if {![string is integer -strict $code] || $code < 0} {
+            error "osc_swing: code \"$code\" is not a band code"
+        }
+        if {[dict exists $found $level $code]} {
+            error "osc_swing: code $code comes twice at vctrl [lindex $levels $level] V"
+        }
+        dict set found $level $code [dict get $r f]
+    }
+
+    set count [expr {[llength $results] / 2}]
+    set lists {}
+    foreach level {0 1} {
+        set fs {}
+        for {set code 0} {$code < $count} {incr code} {
+            if {![dict exists $found $level $code]} {
+                error "osc_swing: no point at code $code, vctrl [lindex $levels $level] V"
+            }
+            lappend fs [dict get $found $level $code]
+        }
+        lappend lists $fs
+    }
+    return [osc_sweep::band_figures {*}$lists]
 }
