@@ -1,5 +1,5 @@
 * lpf: third-order passive loop filter
-.param lpf_r1 = 13k lpf_c1 = 60p lpf_c2 = 0.2p lpf_r3 = 2k lpf_c3 = 0.3p
+.param lpf_r1 = 15.6k lpf_c1 = 60p lpf_c2 = 0.05p lpf_r3 = 1k lpf_c3 = 0.1p
 
 * Geometry from the values at tt: res_high_po_1p41 gives 230.3 ohm/um plus 278 ohm
 * of contact heads, and cap_mim_m3_1 gives 2 fF/um^2 on sides grown by 0.15 um.
@@ -32,8 +32,8 @@ xc1_17 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
 xc1_18 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
 xc1_19 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
 
-* Ripple pole on vcp. C3 and the varactors put about 1 pF more on vcp below 70 MHz,
-* so 0.2 pF keeps the pole near 9 MHz, where the steepest band's margin needs it.
+* Ripple pole on vcp. The varactors put about 1 pF on vcp through R3, so C2 and C3 stay
+* small and the pole near 9 MHz, where the steepest band's margin needs it.
 xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s2} l={lpf_s2}
 
 * third pole into the varactors
