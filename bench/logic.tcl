@@ -177,8 +177,8 @@ proc logic::deck {title shift tEnd events image} {
     lappend lines "* pump, filter and preset" \
         "adacpump \[up dn preset\] \[upa dna preseta\] dac" \
         "bcp 0 vcp i = $icp*(v(upa) - v(dna))" \
-        "r1 vcp n1 13k" "c1 n1 0 60p" "c2 vcp 0 0.2p" "r3 vcp vctrl 2k" \
-        "* C3 and the varactors" "c3 vctrl 0 0.8p" \
+        "r1 vcp n1 15.6k" "c1 n1 0 60p" "c2 vcp 0 0.05p" "r3 vcp vctrl 1k" \
+        "* C3 and the varactors" "c3 vctrl 0 0.6p" \
         "bpreset 0 vctrl i = v(preseta)*(0.85 - v(vctrl))/500" ""
 
     lappend lines "* lock window: UP and DN sampled t_r + 100 ps after both edges, held two cycles" \
