@@ -725,7 +725,7 @@ proc characterise::fit_loop {} {
     set plan [tuning_plan]
     set vint [aac_start [env SIGNOFF_CORNER] [env SIGNOFF_TEMP]]
     simulate [oscillator_deck "tuning: oscillator at [env SIGNOFF_CORNER]" $plan $vint] tuning
-    set tuning [tuning_fit [tuning_read [file join $dir tuning.txt] $plan] $plan]
+    set tuning [timed tuning_read {tuning_fit [tuning_read [file join $dir tuning.txt] $plan] $plan}]
 
     # the varactor's share in 1/GHz^2 as a quartic about vmid
     set xs [lmap v [dict get $tuning volts] {expr {$v - $vmid}}]
@@ -890,14 +890,22 @@ proc characterise::jitter {kvco icp band vctrl} {
     puts stderr [format "characterise: jitter took %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
+# wall time of one part of the model bench, with its simulation and what reads it
+proc characterise::timed {name body} {
+    set started [clock milliseconds]
+    set result [uplevel 1 $body]
+    puts stderr [format "characterise: part %s took %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $result
+}
+
 proc characterise::model_bench {} {
     variable vmid
     set dir [env SIGNOFF_DIR]
-    set fit [fit_loop]
+    set fit [timed fit {fit_loop}]
 
     # The pump's lag at vmid goes into every band's crossover and margin and into the model
     # runs, because the agree bench showed that the loop's step follows it.
-    set lag [pump_lag [dict get $fit pump] $vmid [expr {[dict get $fit cvar] + [dict get $fit cslow]}]]
+    set lag [timed pump_lag {pump_lag [dict get $fit pump] $vmid [expr {[dict get $fit cvar] + [dict get $fit cslow]}]}]
     dict set fit lag $lag
     lassign $lag fast slow tau
     puts [format "pump_fast_share = %.4f" $fast]
@@ -907,7 +915,7 @@ proc characterise::model_bench {} {
     model::write_fit [file join $dir fit.txt] $fit \
         "model/characterise.tcl (bench model) at [env SIGNOFF_CORNER], [env SIGNOFF_VDD] V, [env SIGNOFF_TEMP] C"
 
-    set rows [loop_figures $fit]
+    set rows [timed loop_figures {loop_figures $fit}]
     set kvcos [lmap row $rows {lindex $row 2}]
     set bws [lmap row $rows {lindex $row 4}]
     set pms [lmap row $rows {lindex $row 5}]
@@ -922,9 +930,9 @@ proc characterise::model_bench {} {
     puts [format "tuning_fit_err_mhz = %.3f" [expr {[dict get $fit fit_error_hz] / 1e6}]]
     puts stderr [format "characterise: AAC integrator at %.3f V at the end of the tuning run" [dict get $fit vint]]
 
-    set osdi [compile_model]
+    set osdi [timed compile_model {compile_model}]
     lassign [middle_band $fit] band vlock
-    set errors [model_lock $fit $osdi $band $vlock 2e-6]
+    set errors [timed model_lock {model_lock $fit $osdi $band $vlock 2e-6}]
     set times [lmap pair $errors {lindex $pair 0}]
     set values [lmap pair $errors {lindex $pair 1}]
     puts [format "model_phase_err_ps = %.3f" [expr {[measure::worst_abs [lrange $values end-9 end]] * 1e12}]]
@@ -935,11 +943,11 @@ proc characterise::model_bench {} {
     }
 
     # cold start through the band search needs the logic
-    set image [compile_logic]
+    set image [timed compile_logic {compile_logic}]
     if {$image eq ""} {
         puts stderr "characterise: rtl/ or bench/logic_cosim.sv is missing, so there is no cold lock figure"
     } else {
-        set cold [cold_lock $fit $osdi $image 32e-6]
+        set cold [timed cold_lock {cold_lock $fit $osdi $image 32e-6}]
 
         # a start that never settles, or never raises lock, leaves its figure out, so its row fails
         foreach {key name} {cold_lock cold_lock_us lock_flag cold_lock_flag_us} {
@@ -954,7 +962,7 @@ proc characterise::model_bench {} {
     # jitter estimate at the slow corner, hot, on the band nearest vmid
     if {[env SIGNOFF_CORNER] eq "ss" && [env SIGNOFF_TEMP] == 125} {
         set row [lsearch -inline -index 0 $rows $band]
-        jitter [lindex $row 2] [lindex $row 3] $band $vlock
+        timed jitter {jitter [lindex $row 2] [lindex $row 3] $band $vlock}
     }
 }
 
