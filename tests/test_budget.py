@@ -78,7 +78,7 @@ for bad in ((0.5, 0.0), (0.5,), (1.0, tau), (0.6, tau, 0.5, tau)):
 
 # Third-order impedance at one frequency, against the network worked by hand
 s = 2j * math.pi * 2e6
-r1, c1, c2, r3, c3 = 13e3, 40e-12, 1e-12, 2e3, 0.8e-12
+r1, c1, c2, r3, c3 = 15.6e3, 60e-12, 0.05e-12, 1e3, 0.9e-12
 vcp = 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3)))
 expected = vcp * (1 / (s * c3)) / (r3 + 1 / (s * c3))
 assert abs(budget.impedance(s, r1, c1, c2, r3, c3) / expected - 1) < 1e-12
