@@ -427,4 +427,29 @@ test start-3 {no sample at time 0, no samples, or a garbled value fails} -body {
         [catch {characterise::check_start {0 1e-12} {x 0.832} 0.832 vctrl}]
 } -result {1 1 1 1}
 
+# the pump's lag deck at its default 10 ps step and at a given one, on a bench's environment
+proc lag_tran {args} {
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_VDD 1.8 SIGNOFF_HEADER h.spice SIGNOFF_NETLIST n.spice
+                     SIGNOFF_CORNER tt SIGNOFF_TEMP 27}
+    try {
+        set deck [characterise::pump_lag_deck {0 1e-9 0} 0.85 0.8e-12 {*}$args]
+    } finally {
+        foreach name [array names ::env SIGNOFF_*] {
+            unset ::env($name)
+        }
+        array set ::env $saved
+    }
+    return [lsearch -inline -regexp [split $deck \n] {^\.tran }]
+}
+
+test lagstep-1 {the lag deck keeps 10 ps by default and takes the step it is given} -body {
+    list [lag_tran] [lag_tran 20e-12]
+} -result {{.tran 10p 2.6e-08 0 1e-11} {.tran 10p 2.6e-08 0 2e-11}}
+
+test timed-1 {a timed part returns its body's result in the caller's scope} -body {
+    set x 3
+    characterise::timed sum {expr {$x + 4}}
+} -result 7
+
 cleanupTests
