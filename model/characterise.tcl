@@ -502,7 +502,7 @@ proc characterise::lag_errors {} {
 
 # Detector and pump driving the filter block, with the varactors as a capacitor on vctrl, so
 # vcp moves as it does in the loop. vsense carries the pump's output current.
-proc characterise::pump_lag_deck {errors vcp cload} {
+proc characterise::pump_lag_deck {errors vcp cload {maxstep 10e-12}} {
     set tstop [expr {2e-9 + [llength $errors] * 8e-9}]
     set lines [concat [detector_head "pump lag: detector, pump and filter at [env SIGNOFF_CORNER]" \
         $errors] [list \
@@ -513,7 +513,7 @@ proc characterise::pump_lag_deck {errors vcp cload} {
         "* varactors, fast and slow charge together" \
         "cload vctrl 0 $cload" "" \
         ".ic v(vcp)=$vcp v(vctrl)=$vcp v(xlpf.zr)=$vcp" \
-        ".option method=trap" ".tran 10p [format %.6g $tstop] 0 10p" ".control" "set num_threads=1" "run"]]
+        ".option method=trap" ".tran 10p [format %.6g $tstop] 0 [format %.6g $maxstep]" ".control" "set num_threads=1" "run"]]
     for {set k 0} {$k < [llength $errors]} {incr k} {
         set t [expr {2e-9 + $k * 8e-9}]
         lappend lines "meas tran q$k integ i(vsense) from=[format %.6g [expr {$t - 1e-9}]] to=[format %.6g [expr {$t + 7e-9}]]" \
@@ -725,7 +725,7 @@ proc characterise::fit_loop {} {
     set plan [tuning_plan]
     set vint [aac_start [env SIGNOFF_CORNER] [env SIGNOFF_TEMP]]
     simulate [oscillator_deck "tuning: oscillator at [env SIGNOFF_CORNER]" $plan $vint] tuning
-    set tuning [tuning_fit [tuning_read [file join $dir tuning.txt] $plan] $plan]
+    set tuning [timed tuning_read {tuning_fit [tuning_read [file join $dir tuning.txt] $plan] $plan}]
 
     # the varactor's share in 1/GHz^2 as a quartic about vmid
     set xs [lmap v [dict get $tuning volts] {expr {$v - $vmid}}]
@@ -890,14 +890,23 @@ proc characterise::jitter {kvco icp band vctrl} {
     puts stderr [format "characterise: jitter took %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
+# wall time of one part of the model bench, with its simulation and what reads it
+proc characterise::timed {name body} {
+    set started [clock milliseconds]
+    set result [uplevel 1 $body]
+    puts stderr [format "characterise: part %s took %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $result
+}
+
 proc characterise::model_bench {} {
     variable vmid
     set dir [env SIGNOFF_DIR]
-    set fit [fit_loop]
+    set fit [timed fit {fit_loop}]
 
     # The pump's lag at vmid goes into every band's crossover and margin and into the model
-    # runs, because the agree bench showed that the loop's step follows it.
-    set lag [pump_lag [dict get $fit pump] $vmid [expr {[dict get $fit cvar] + [dict get $fit cslow]}]]
+    # runs, because the agree bench showed that the loop's step follows it. A 20 ps step moved
+    # the charges by 1.1 fC in 150 fC and the margin by 0.1 deg (ss -40 C), and takes 41 % less.
+    set lag [timed pump_lag {pump_lag [dict get $fit pump] $vmid [expr {[dict get $fit cvar] + [dict get $fit cslow]}] 20e-12}]
     dict set fit lag $lag
     lassign $lag fast slow tau
     puts [format "pump_fast_share = %.4f" $fast]
@@ -907,7 +916,7 @@ proc characterise::model_bench {} {
     model::write_fit [file join $dir fit.txt] $fit \
         "model/characterise.tcl (bench model) at [env SIGNOFF_CORNER], [env SIGNOFF_VDD] V, [env SIGNOFF_TEMP] C"
 
-    set rows [loop_figures $fit]
+    set rows [timed loop_figures {loop_figures $fit}]
     set kvcos [lmap row $rows {lindex $row 2}]
     set bws [lmap row $rows {lindex $row 4}]
     set pms [lmap row $rows {lindex $row 5}]
@@ -922,9 +931,9 @@ proc characterise::model_bench {} {
     puts [format "tuning_fit_err_mhz = %.3f" [expr {[dict get $fit fit_error_hz] / 1e6}]]
     puts stderr [format "characterise: AAC integrator at %.3f V at the end of the tuning run" [dict get $fit vint]]
 
-    set osdi [compile_model]
+    set osdi [timed compile_model {compile_model}]
     lassign [middle_band $fit] band vlock
-    set errors [model_lock $fit $osdi $band $vlock 2e-6]
+    set errors [timed model_lock {model_lock $fit $osdi $band $vlock 2e-6}]
     set times [lmap pair $errors {lindex $pair 0}]
     set values [lmap pair $errors {lindex $pair 1}]
     puts [format "model_phase_err_ps = %.3f" [expr {[measure::worst_abs [lrange $values end-9 end]] * 1e12}]]
@@ -935,11 +944,11 @@ proc characterise::model_bench {} {
     }
 
     # cold start through the band search needs the logic
-    set image [compile_logic]
+    set image [timed compile_logic {compile_logic}]
     if {$image eq ""} {
         puts stderr "characterise: rtl/ or bench/logic_cosim.sv is missing, so there is no cold lock figure"
     } else {
-        set cold [cold_lock $fit $osdi $image 32e-6]
+        set cold [timed cold_lock {cold_lock $fit $osdi $image 32e-6}]
 
         # a start that never settles, or never raises lock, leaves its figure out, so its row fails
         foreach {key name} {cold_lock cold_lock_us lock_flag cold_lock_flag_us} {
@@ -954,7 +963,7 @@ proc characterise::model_bench {} {
     # jitter estimate at the slow corner, hot, on the band nearest vmid
     if {[env SIGNOFF_CORNER] eq "ss" && [env SIGNOFF_TEMP] == 125} {
         set row [lsearch -inline -index 0 $rows $band]
-        jitter [lindex $row 2] [lindex $row 3] $band $vlock
+        timed jitter {jitter [lindex $row 2] [lindex $row 3] $band $vlock}
     }
 }
 
@@ -1381,9 +1390,9 @@ proc characterise::period_means {data nodes t0 t1} {
 
 # The pump's lag at vcp from the detector, pump and filter run, as {fast slow tau}: the
 # shares of the pump's gain there that come at once and through the lag
-proc characterise::pump_lag {pump vctrl cload} {
+proc characterise::pump_lag {pump vctrl cload {maxstep 10e-12}} {
     set errors [lag_errors]
-    set log [simulate [pump_lag_deck $errors $vctrl $cload] pump_lag]
+    set log [simulate [pump_lag_deck $errors $vctrl $cload $maxstep] pump_lag]
     set names [lmap k [lsearch -all $errors *] {string cat q $k}]
     set echoes [echoed $log $names]
     set charges [lmap name $names {dict get $echoes $name}]
