@@ -3,7 +3,7 @@ PYTHON := /usr/bin/python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock lock-full test unit signoff plots crossings step-bound agree agree-edges clean logic logic_unit layout layout-plots
+.PHONY: all lock lock-full pump-duty test unit signoff plots crossings step-bound agree agree-edges clean logic logic_unit layout layout-plots
 
 all: lock
 
@@ -14,6 +14,12 @@ lock:
 # the whole transistor loop locking at each corner, outside CI for its cost (about an hour a corner)
 lock-full:
 	for corner in tt ss ff; do signoff sim bench/long.toml lock_full --corner $$corner || exit 1; done
+
+# the pump at large UP and DN duty, cold and hot at ss and ff; every case runs when one fails
+pump-duty:
+	@status=0; for corner in ss ff; do for temp in -40 125; do \
+	  signoff sim signoff/pll.toml pump_duty --corner $$corner --at temp=$$temp || status=1; \
+	done; done; exit $$status
 
 # logic: Icarus cases of each module, and the bench around the loop model
 logic_unit:
