@@ -1040,49 +1040,38 @@ proc characterise::band_fit {code vctrl vaac} {
         cvar $cvar cslow $cslow rslow $rslow leak $leak kvco $kvco freqs $freqs]
 }
 
-# True once a step response has crossed its final error, passed the peak of its overshoot,
-# entered 10 % of its first error for good and stayed there for margin seconds up to its last edge. The
-# overshoot counts as passed once the last error has fallen a quarter below it, since a loop
-# that enters 10 % before its overshoot peaks would otherwise stop on the way to the peak.
-proc characterise::step_done {errors margin {final 0.0}} {
-    if {[catch {step_figures $errors $final} figures]} {
-        return 0
-    }
-    lassign [lindex $errors 0] first e0
-    lassign [lindex $errors end] last eLast
-    set e0 [expr {$e0 - $final}]
-    set eLast [expr {$eLast - $final}]
-    set peak [expr {[dict get $figures overshoot] * abs($e0)}]
-    if {abs($eLast) > 0.75 * $peak} {
-        return 0
-    }
-    return [expr {$last - $first - [dict get $figures settle] >= $margin}]
+# True once a step record holds count errors, so that it reaches the end of the settling fit
+proc characterise::step_done {errors count} {
+    return [expr {[llength $errors] >= $count}]
 }
 
 # Step run on transistors. The run is released at 6 ns and the dividers restart on the ref
 # edge at 10 ns. At 22 ns the first fb edge gives the restart latency. The ref edges from 26
-# ns move so that fb keeps the static error of the loop in lock, and those from 186 ns on
-# move so that fb comes 1 ns later still. The run then goes on in chunks until the overshoot
-# has passed and the error has stayed inside 10 % of the step for the margin, or fails at the
-# limit.
+# ns move so that fb keeps the model's static error, and those from 186 ns on move so that fb
+# comes 1 ns later still. The run goes on for fit_count periods after the step, to the end of
+# the settling fit, fit_end after the first edge.
 #
-# The loop starts at its lock point (agree_preset). The pump is enabled at 20 ns, after fb's
-# first edge, because at 10.5 ns the detector took the whole restart latency as one error at
-# 18 ns (482 ps at ss), and that kick still rang on vctrl at the step. The pump's own wake-up
-# leaves some 5 fC of UP charge a period that fades over about 60 ns, so at ss the loop still
-# rings through the hold (9 ps, 8 mV on vctrl). The step stays at 186 ns, since a step at 106
-# ns came at the ring's far end, and the transistors' final error read -6.5 ps instead of
-# 3.4 ps (ss).
+# The loop starts at its lock point with vcp and C1 at the model's offsets from vctrl. The
+# pump is enabled at 20 ns, after fb's first edge, because at 10.5 ns the detector took the
+# whole restart latency as one error at 18 ns (482 ps at ss), and that kick still rang on
+# vctrl at the step. The pump's own wake-up leaves some 5 fC of UP charge a period that fades
+# over about 60 ns, so at ss the loop still rings through the hold (9 ps, 8 mV on vctrl). The
+# step stays at 186 ns, since a step at 106 ns came at the ring's far end, and the
+# transistors' final error read -6.5 ps instead of 3.4 ps (ss).
 #
-# The free runs count fb from its second edge to 48 ns. On the two free runs of the ss agree
+# The free run counts fb from its second edge to 48 ns. On the two free runs of the ss agree
 # run at commit 5135524 (schematic), that moved the lock point by 1 mV against a count from
-# 28 to 70 ns. The limit keeps the moved reference under the thousand words that ngspice's
-# alter takes.
+# 28 to 70 ns.
+#
+# ngspice's alter takes under a thousand words, and the moved reference up to the limit has
+# some 1100, so the first alter moves the edges up to split and a second one, at a stop in
+# the flat low half of a reference period before split, moves the rest.
 namespace eval characterise {
     variable agree {
-        late 1e-9 probe 22e-9 chunk 16e-9 margin 32e-9 limit 0.96e-6
+        late 1e-9 probe 22e-9 limit 1.12e-6 split 640e-9
         tstep 5e-12 maxstep 5e-12 t_run 6e-9 t_pump 20e-9 hold_at 24e-9 shift_at 183e-9
         free_from 20e-9 free_stop 48e-9 model_lock 3e-6 final_count 4 settled_pct 1.0
+        fit_start 0.2e-6 fit_end 0.9e-6 fit_count 114 drift_limit 1e-12
     }
 }
 
@@ -1211,62 +1200,6 @@ proc characterise::shift_curve {fit vctrl freq} {
     return $fit
 }
 
-# Limit of a quantity that settles exponentially, from three samples evenly spaced in time
-# (Aitken); the last sample where the changes do not shrink geometrically
-proc characterise::settled_limit {x0 x1 x2} {
-    foreach value [list $x0 $x1 $x2] {
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "characterise: sample \"$value\" is not a number"
-        }
-    }
-    set d1 [expr {$x1 - $x0}]
-    set d2 [expr {$x2 - $x1}]
-    if {$d1 == 0 || $d2 / $d1 <= 0 || $d2 / $d1 >= 0.9} {
-        return $x2
-    }
-    return [expr {$x2 - $d2 * $d2 / ($d2 - $d1)}]
-}
-
-# AAC integrator settled on a band at vctrl, from the oscillator with its load over 360 ns
-proc characterise::aac_settled {code vctrl vint} {
-    set dir [env SIGNOFF_DIR]
-    set plan [list [list $code $vctrl 160e-9] [list $code $vctrl 200e-9]]
-    simulate [oscillator_deck "agree: AAC at [env SIGNOFF_CORNER], band $code" $plan $vint] aac
-    set data [tuning_read [file join $dir tuning.txt] $plan]
-    set samples [lmap t {160e-9 260e-9 360e-9} {measure::value_at [dict get $data time] [dict get $data vint] $t}]
-    set limit [settled_limit {*}$samples]
-    puts stderr [format "characterise: AAC integrator at %.4f V, %.4f V and %.4f V at 160, 260 and 360 ns, so %.4f V" \
-        {*}$samples $limit]
-    return $limit
-}
-
-# Lock point of the transistor loop, so that its step starts settled. A short run with the
-# pump off gives the loop's own frequency and mean vctrl, and the sweep's slope moves vctrl
-# towards 4.0 GHz. The sweep's point alone left the whole loop 8 MHz fast (tt, 27 C), and the
-# pull-in then runs on the R1 C1 tail for microseconds. The AAC from the sweep, which holds
-# the last point only 40 ns, moved 4 % during the hold (ss, 27 C) and pulled vctrl 11 mV with it,
-# so it now starts from its limit on the oscillator alone. The model in lock at the band's
-# fit gives the static error and the offsets of vcp and C1 from vctrl.
-proc characterise::agree_preset {state} {
-    variable target
-    set started [clock milliseconds]
-
-    # loop frequency with the pump off at the sweep's point, and the sweep's slope towards 4.0
-    # GHz; there the AAC settles in the oscillator's own deck, and a second free run from that
-    # AAC state gives the last correction
-    lassign [free_run $state [dict get $state vctrl] agree_free] f0 v0
-    set v1 [expr {$v0 - ($f0 - $target) / [dict get $state slope]}]
-    set vint [aac_settled [dict get $state code] $v1 [dict get $state vint]]
-    set state [dict replace $state vint $vint]
-    lassign [free_run $state $v1 agree_free2] free vfree
-    set vlock [expr {$vfree - ($free - $target) / [dict get $state slope]}]
-
-    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts stderr [format "characterise: loop free at %.4f GHz at %.4f V and %.4f GHz at %.4f V, so lock at %.4f V (%.0f s)" \
-        [expr {$f0 / 1e9}] $v0 [expr {$free / 1e9}] $vfree $vlock $wall]
-    return [dict create free $free vfree $vfree vlock $vlock vint $vint wall $wall]
-}
-
 # Static phase error of the model in lock on the band's fit, and the offsets of vcp and C1
 # from vctrl there: {static vcp zr}
 proc characterise::model_static {fit osdi} {
@@ -1303,6 +1236,11 @@ proc characterise::transistor_step {state preset} {
     set state [dict merge $state [dict create vctrl [dict get $preset vlock] vcp [dict get $preset vcp] \
         zr [dict get $preset zr] vint [dict get $preset vint]]]
     set nodes {v(ref_clk) v(xpll.fb) v(xpll.vctrl) v(xpll.vcp) v(xpll.xlpf.zr) v(xpll.xaac.vint)}
+    set count [dict get $agree fit_count]
+    set stop [expr {[dict get $agree shift_at] + ($count + 1) / $::model::fref + 4e-9}]
+    if {$stop > $limit} {
+        error "characterise: $count periods after the step need [format %.0f [expr {$stop * 1e9}]] ns, past the limit"
+    }
 
     set opts [dict merge $agree [dict create title "agree: whole transistor loop at [env SIGNOFF_CORNER]" \
         tstop $limit tstart 0 shift 0 save $nodes after {}]]
@@ -1311,7 +1249,9 @@ proc characterise::transistor_step {state preset} {
     set session [loop::session_open [loop::session_deck $opts $state] agree_loop]
     try {
         # ref edges from 26 ns on hold fb at the static error, from 186 ns late by the step
-        lassign [loop::restart_shift $session $opts [dict get $agree late] $file [dict get $preset static]] latency now
+        set static [dict get $preset static]
+        lassign [loop::restart_shift $session [dict replace $opts tstop [dict get $agree split]] \
+            [dict get $agree late] $file $static] latency now
         puts [format "latency_ps = %.1f" [expr {$latency * 1e12}]]
         set data [measure::read_columns $file {time v(ref_clk) v(xpll.fb)}]
         set fbEdges [measure::crossings [dict get $data time] [dict get $data v(xpll.fb)] $level rise]
@@ -1320,37 +1260,27 @@ proc characterise::transistor_step {state preset} {
             error "characterise: fb's first edge came after the pump was enabled at [dict get $opts t_pump] s"
         }
 
-        # chunks until settled about the error held before the step
+        # rest of the moved reference, from a stop in the flat low half of a period
+        lassign [reference_tail $opts $latency $static] pause tail
+        run_to $session $pause
+        loop::session_do $session "alter @vrefsrc\[pwl\] = \[ [join $tail { }] \]"
+        set now [run_to $session $stop]
+
+        loop::session_do $session "wrdata $file [join $nodes { }]"
+        set data [measure::read_columns $file [list time {*}$nodes]]
+        lassign [measure::paired_errors [dict create time [dict get $data time] \
+            ref [dict get $data v(ref_clk)] fb [dict get $data v(xpll.fb)]] $level] refEdges values
         set errors {}
-        set final 0.0
-        while {![step_done $errors [dict get $agree margin] $final]} {
-            set next [expr {$now + [dict get $agree chunk]}]
-            if {$next > $limit} {
-                error "characterise: the transistor loop has not settled into 10 % of its step by [format %.0f [expr {$now * 1e9}]] ns"
+        set held {}
+        foreach t $refEdges e $values {
+            if {$t > [dict get $opts shift_at]} {
+                lappend errors [list $t $e]
+            } elseif {$t > [dict get $opts hold_at]} {
+                lappend held [list $t $e]
             }
-            loop::session_do $session "delete all"
-            loop::session_do $session "stop when time > $next"
-            loop::session_do $session "resume"
-            set now [loop::session_value $session "time\[length(time)-1\]"]
-            if {$now < $next} {
-                error "characterise: the loop stopped at $now s, before $next s"
-            }
-            loop::session_do $session "wrdata $file [join $nodes { }]"
-            set data [measure::read_columns $file [list time {*}$nodes]]
-            lassign [measure::paired_errors [dict create time [dict get $data time] \
-                ref [dict get $data v(ref_clk)] fb [dict get $data v(xpll.fb)]] $level] refEdges values
-            set errors {}
-            set held {}
-            foreach t $refEdges e $values {
-                if {$t > [dict get $opts shift_at]} {
-                    lappend errors [list $t $e]
-                } elseif {$t > [dict get $opts hold_at]} {
-                    lappend held [list $t $e]
-                }
-            }
-            if {[llength $errors]} {
-                set final [final_error $held [dict get $agree final_count]]
-            }
+        }
+        if {![step_done $errors $count]} {
+            error "characterise: the transistor loop gave [llength $errors] errors after the step by [format %.0f [expr {$now * 1e9}]] ns, $count are needed"
         }
     } finally {
         loop::session_close $session
@@ -1361,7 +1291,50 @@ proc characterise::transistor_step {state preset} {
     set nodes {vctrl v(xpll.vctrl) vcp v(xpll.vcp) zr v(xpll.xlpf.zr) vint v(xpll.xaac.vint)}
     set before [period_means $data $nodes [lindex $held end-1 0] [lindex $held end 0]]
     set after [period_means $data $nodes [lindex $errors end-1 0] [lindex $errors end 0]]
-    return [dict create errors $errors held $held tstop $now final $final before $before after $after]
+    return [dict create errors $errors held $held tstop $now before $before after $after]
+}
+
+# Runs a session on to time t; returns the time reached
+proc characterise::run_to {session t} {
+    loop::session_do $session "delete all"
+    loop::session_do $session "stop when time > $t"
+    loop::session_do $session "resume"
+    set now [loop::session_value $session "time\[length(time)-1\]"]
+    if {$now < $t} {
+        error "characterise: the loop stopped at $now s, before $t s"
+    }
+    return $now
+}
+
+# Second part of the moved reference, as loop::restart_shift moves it, for the alter at a
+# stop: {stop words}. The stop lies 6 ns after the start of the last period but one that the
+# first part holds, where the source is low, and the words start from the point before it,
+# so that the point the run is heading for stays a point of the source and its chain of
+# breakpoints carries on.
+proc characterise::reference_tail {opts latency static} {
+    set vdd [env SIGNOFF_VDD]
+    set shift [expr {$latency - $static - [dict get $opts late]}]
+    set hold [expr {$latency - $static}]
+    set first [loop::ref_pwl $vdd [dict get $opts split] [dict get $opts shift_at] $shift [dict get $opts hold_at] $hold]
+    set points [loop::ref_pwl $vdd [dict get $opts limit] [dict get $opts shift_at] $shift [dict get $opts hold_at] $hold]
+    if {[llength $first] < 18 || [lrange $points 0 [llength $first]-1] ne $first} {
+        error "characterise: the reference's first part is not the start of the whole"
+    }
+    lassign [lrange $first end-15 end-14] riseStart
+    set stop [expr {$riseStart + 50e-12 + 6e-9}]
+    set words {}
+    foreach {t v} $points {
+        lappend words $t [expr {$vdd - $v}]
+    }
+    set from [expr {[llength $first] - 10}]
+    if {[lindex $words $from] >= $stop || [lindex $words $from+2] <= $stop} {
+        error "characterise: the reference's stop at $stop s is not in a low half period"
+    }
+    set words [lrange $words $from end]
+    if {[llength $words] > 990} {
+        error "characterise: [llength $words] numbers for the reference's second part, more than ngspice's alter takes"
+    }
+    return [list $stop $words]
 }
 
 # Means of the named nodes {name node ...} over one reference period. The tank leaves some
@@ -1468,9 +1441,43 @@ proc characterise::write_errors {file errors} {
     close $f
 }
 
-# Whole transistor loop and the model of its band on the same phase step from lock, on the
-# band that the logic's rule picks (edge middle) or on the one locking nearest the low or
-# high end of the vctrl window
+# Settling of a phase error sequence {{t e} ...} about its final error, from the envelope of a
+# damped pair and one real pole fitted to the errors fit_start to fit_end after its first edge
+proc characterise::fitted_settle {errors final} {
+    variable agree
+    if {[llength $errors] < 4} {
+        error "characterise: [llength $errors] phase errors, too few for a step response"
+    }
+    if {![string is double -strict $final] || [string match -nocase *n* $final]} {
+        error "characterise: the final error \"$final\" is not a number"
+    }
+    set times [lmap pair $errors {lindex $pair 0}]
+    set values [lmap pair $errors {expr {[lindex $pair 1] - $final}}]
+    set t0 [lindex $times 0]
+    set e0 [lindex $values 0]
+    if {$e0 == 0} {
+        error "characterise: the step starts with no phase error"
+    }
+    return [measure::envelope_settle $times $values $t0 [expr {$t0 + [dict get $agree fit_start]}] \
+        [expr {$t0 + [dict get $agree fit_end]}] [expr {0.1 * abs($e0)}]]
+}
+
+# Whole transistor loop and the model of its band on the same phase step from one state, on
+# the band that the logic's rule picks (edge middle) or on the one locking nearest the low or
+# high end of the vctrl window.
+#
+# The sweep gives the band, its lock point and the AAC settled there on the oscillator alone.
+# One run of the whole loop with the pump off gives its frequency at the sweep's point, and
+# the band's fit is moved to make that frequency there (the oscillator's own deck runs 4-13
+# MHz from the whole loop). The moved curve's 4.0 GHz point is the loop's lock point, and the
+# model in lock on that curve gives the static error and the offsets of vcp and C1. Both loops
+# are judged about that static error. The model starts from the transistors' first error and
+# their vctrl, vcp and C1 over the period before the step, so both carry the same set-up
+# error; a transistor loop whose error still drifts before the step fails.
+#
+# The model's step is 5 ps, because the detector's bridge sees fb only at time points, and at
+# 20 ps the tail stalled in steps of some 10 ps near the 10 % band (settling 696 against 584
+# ns at ss, where 2 ps also gave 584 ns).
 proc characterise::agree_bench {{edge middle}} {
     variable root
     variable agree
@@ -1486,15 +1493,20 @@ proc characterise::agree_bench {{edge middle}} {
         puts "middle_code = [dict get $state middle]"
     }
 
-    # the transistors' lock point first, so that the band's fit is taken about it
-    set preset [agree_preset $state]
+    # whole loop with the pump off at the sweep's point
     set mark [clock milliseconds]
-    set fit [agree_fit [dict merge $state [dict create vctrl [dict get $preset vlock] vint [dict get $preset vint]]] $bench]
+    lassign [free_run $state [dict get $state vctrl] agree_free] free vfree
+    set freeWall [expr {([clock milliseconds] - $mark) / 1000.0}]
+
+    # band fit about the sweep's point, moved to the free run; lock point and static error
+    set mark [clock milliseconds]
+    set fit [agree_fit $state $bench]
+    set shifted [shift_curve $fit $vfree $free]
+    set vlock [band_vctrl $shifted $target]
     set osdi [compile_model]
-    lassign [model_static $fit $osdi] static dvcp dzr
-    dict set preset static $static
-    dict set preset vcp [expr {[dict get $preset vlock] + $dvcp}]
-    dict set preset zr [expr {[dict get $preset vlock] + $dzr}]
+    lassign [model_static $shifted $osdi] static dvcp dzr
+    set preset [dict create vlock $vlock vint [dict get $state vint] static $static \
+        vcp [expr {$vlock + $dvcp}] zr [expr {$vlock + $dzr}]]
     set fitWall [expr {([clock milliseconds] - $mark) / 1000.0}]
 
     set mark [clock milliseconds]
@@ -1503,19 +1515,12 @@ proc characterise::agree_bench {{edge middle}} {
     set transistor [dict get $step errors]
     write_errors [file join $dir agree_transistor.txt] $transistor
 
-    # The model starts from the transistors' first error, their vctrl, vcp and C1 just before
-    # the step and their frequency there, its curve moved by a constant in 1/f^2 to give that
-    # frequency at that vctrl. The oscillator's own deck runs 8-20 MHz away from the whole loop
-    # (tt and ss, 27 C), and the model would otherwise step with the slope of another vctrl. It runs twice as long as the transistors and at least 2 us, so
-    # that its last errors give its own final error. Its step is 5 ps, because the detector's
-    # bridge sees fb only at time points, and at 20 ps the tail stalled in steps of some 10 ps
-    # near the 10 % band (settling 696 against 584 ns at ss, where 2 ps also gave 584 ns).
+    # model from the transistors' state before the step, as many periods as they ran
     set mark [clock milliseconds]
     lassign [lindex $transistor 0] tFirst eFirst
-    set fStep [held_frequency [dict get $step held]]
     set before [dict get $step before]
-    set shifted [shift_curve $fit [dict get $before vctrl] $fStep]
-    set span [expr {max(2 * ([dict get $step tstop] - $tFirst), 2e-6)}]
+    set span [expr {max([dict get $step tstop] - $tFirst, ([dict get $agree fit_count] + 1) / $::model::fref) \
+        + 2 / $::model::fref}]
     set opts [dict create title "agree: model at [env SIGNOFF_CORNER], band [dict get $state code]" \
         tstop $span maxstep 5e-12 osdi $osdi band 0 phase $eFirst vctrl [dict get $before vctrl] \
         vcp [dict get $before vcp] zr [dict get $before zr] \
@@ -1527,14 +1532,13 @@ proc characterise::agree_bench {{edge middle}} {
     write_errors [file join $dir agree_model.txt] $model
     set modelWall [expr {([clock milliseconds] - $mark) / 1000.0}]
 
-    # each loop about its own final error: the transistors' held error before the step, the
-    # model's last errors
-    set finals [list [dict get $step final] [final_error $model [dict get $agree final_count]]]
     set after [dict get $step after]
-    puts [format "free_ghz = %.5f" [expr {[dict get $preset free] / 1e9}]]
-    puts [format "free_vctrl_v = %.4f" [dict get $preset vfree]]
+    set fStep [held_frequency [dict get $step held]]
+    puts [format "free_ghz = %.5f" [expr {$free / 1e9}]]
+    puts [format "free_vctrl_v = %.4f" $vfree]
+    puts [format "model_curve_shift_mhz = %.3f" [expr {([curve_frequency $fit $vfree] - $free) / 1e6}]]
     puts [format "preset_vint_v = %.4f" [dict get $preset vint]]
-    puts [format "preset_vctrl_v = %.4f" [dict get $preset vlock]]
+    puts [format "preset_vctrl_v = %.4f" $vlock]
     puts [format "step_vctrl_v = %.4f" [dict get $before vctrl]]
     puts [format "step_vcp_v = %.4f" [dict get $before vcp]]
     puts [format "step_c1_v = %.4f" [dict get $before zr]]
@@ -1542,43 +1546,67 @@ proc characterise::agree_bench {{edge middle}} {
     foreach {name key} {vctrl vctrl c1 zr vint vint} {
         puts [format "end_${name}_v = %.4f" [dict get $after $key]]
     }
+
     # vctrl and C1 are judged against the lock point that the step's frequency gives, since
     # the run ends inside 10 % of the step, not in lock; the AAC against its end value
     set vfinal [expr {[dict get $before vctrl] - ($fStep - $target) / [dict get $state slope]}]
     set offset [state_offset [dict filter $before key vctrl zr vint] \
         [dict create vctrl $vfinal zr $vfinal vint [dict get $after vint]]]
+    set drift [expr {[measure::phase_drift [lmap pair [dict get $step held] {lindex $pair 1}]] / 10.0}]
     puts [format "lock_vctrl_v = %.4f" $vfinal]
     puts [format "step_state_off_pct = %.3f" $offset]
-    puts [format "hold_drift_ps = %.2f" [expr {[measure::phase_drift [lmap pair [dict get $step held] {lindex $pair 1}]] * 1e12}]]
+    puts [format "hold_drift_ps_period = %.2f" [expr {$drift * 1e12}]]
+    puts [format "hold_mean_ps = %.2f" [expr {[final_error [dict get $step held] [dict get $agree final_count]] * 1e12}]]
     puts [format "step_first_ps = %.1f" [expr {$eFirst * 1e12}]]
     puts [format "step_offset_mhz = %.3f" [expr {($fStep - $target) / 1e6}]]
-    puts [format "model_curve_shift_mhz = %.3f" [expr {([curve_frequency $fit [dict get $before vctrl]] - $fStep) / 1e6}]]
+
+    # both loops about the model's static error; settling from the fitted envelope, with the
+    # crossing of the 10 % band for the record
+    puts [format "static_ps = %.2f" [expr {$static * 1e12}]]
     set figures {}
-    foreach name {transistor model} final $finals {
-        set f [step_figures [set $name] $final]
+    foreach name {transistor model} {
+        set f [step_figures [set $name] $static]
+        set envelope [fitted_settle [set $name] $static]
+        dict set f settle_cross [dict get $f settle]
+        dict set f settle [dict get $envelope settle]
         lappend figures $f
-        puts [format "${name}_final_ps = %.2f" [expr {$final * 1e12}]]
         puts [format "${name}_peak_ns = %.2f" [expr {[dict get $f peak_time] * 1e9}]]
         puts [format "${name}_overshoot_pct = %.2f" [expr {[dict get $f overshoot] * 100}]]
         puts [format "${name}_settle_ns = %.2f" [expr {[dict get $f settle] * 1e9}]]
+        puts [format "${name}_settle_cross_ns = %.2f" [expr {[dict get $f settle_cross] * 1e9}]]
+        puts [format "${name}_fit_decay_ns = %.1f" [expr {[dict get $envelope decay] * 1e9}]]
+        puts [format "${name}_fit_period_ns = %.1f" [expr {[dict get $envelope period] * 1e9}]]
+        puts [format "${name}_fit_pole_ns = %.1f" [expr {[dict get $envelope pole] * 1e9}]]
+        puts [format "${name}_fit_rms_ps = %.2f" [expr {[dict get $envelope rms] * 1e12}]]
     }
     lassign $figures t m
     set worst 0.0
-    foreach key {peak_time overshoot settle} {
+    set worstCross 0.0
+    foreach key {peak_time overshoot settle settle_cross} {
         set error [expr {100.0 * abs([dict get $m $key] - [dict get $t $key]) / [dict get $t $key]}]
-        set worst [expr {max($worst, $error)}]
+        if {$key ne "settle_cross"} {
+            set worst [expr {max($worst, $error)}]
+        }
+        if {$key ne "settle"} {
+            set worstCross [expr {max($worstCross, $error)}]
+        }
     }
+    puts [format "step_err_cross_pct = %.2f" $worstCross]
     puts [format "step_err_pct = %.2f" $worst]
-    puts [format "traj_rms_ps = %.2f" [expr {[trajectory_rms $transistor [lindex $finals 0] $model [lindex $finals 1]] * 1e12}]]
+    puts [format "traj_rms_ps = %.2f" [expr {[trajectory_rms $transistor $static $model $static] * 1e12}]]
 
+    puts [format "free_wall_s = %.0f" $freeWall]
     puts [format "fit_wall_s = %.0f" $fitWall]
-    puts [format "preset_wall_s = %.0f" [dict get $preset wall]]
     puts [format "loop_wall_s = %.0f" $loopWall]
     puts [format "loop_stop_ns = %.0f" [expr {[dict get $step tstop] * 1e9}]]
     puts [format "model_wall_s = %.0f" $modelWall]
     puts [format "bench_wall_s = %.0f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 
     # a step from a loop that had not settled compares set-up as much as the model
+    if {abs($drift) > [dict get $agree drift_limit]} {
+        error [format "characterise: the transistors' error drifted %.2f ps a period before the step, more than %.1f ps" \
+            [expr {$drift * 1e12}] [expr {[dict get $agree drift_limit] * 1e12}]]
+    }
     if {$offset > [dict get $agree settled_pct]} {
         error [format "characterise: the transistor loop took the step %.2f %% away from its final vctrl, C1 or AAC state, more than %.1f %%" \
             $offset [dict get $agree settled_pct]]

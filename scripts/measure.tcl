@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval measure {
     namespace export read_columns crossings phase_errors paired_errors worst_abs settle_time \
         cycle_counts correction_sign value_at mean average_power duty frequency \
-        target_vctrl first_edge_error phase_drift
+        target_vctrl first_edge_error phase_drift envelope_settle
 }
 
 # wrdata file, header line of names, then one row of numbers per time point
@@ -361,4 +361,216 @@ proc measure::phase_drift {errors} {
         incr k
     }
     return [expr {10.0 * $num / $den}]
+}
+
+# Settling of a step response from an envelope fitted over the window start..stop: a damped
+# pair and one real pole, values = c1 e^-as cos ws + c2 e^-as sin ws + c3 e^-s/tau with s from
+# start, taken about the response's final value. The settling time is where the envelope
+# sqrt(c1^2 + c2^2) e^-as + |c3| e^-s/tau falls to band, counted from t0; before start it is
+# the fit carried back. Returns a dict with settle, decay (1/a), period (2 pi/w), pole (tau),
+# the pair's and the pole's amplitudes at start, and the rms residual.
+#
+# A record whose rms residual passes a third of the band is refused, since its envelope
+# would then rest on the misfit rather than on the response.
+proc measure::envelope_settle {times values t0 start stop band} {
+    foreach name {t0 start stop band} {
+        set value [set $name]
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "measure: $name \"$value\" is not a number"
+        }
+    }
+    if {$band <= 0 || $stop <= $start || $start < $t0} {
+        error "measure: envelope window [list $t0 $start $stop] or band $band makes no sense"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    set ss {}
+    set ys {}
+    set last {}
+    foreach t $times y $values {
+        foreach value [list $t $y] {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "measure: sample \"$value\" is not a number"
+            }
+        }
+        if {$last ne "" && $t <= $last} {
+            error "measure: the samples are not in time order at $t s"
+        }
+        set last $t
+        if {$t >= $start && $t <= $stop} {
+            lappend ss [expr {$t - $start}]
+            lappend ys $y
+        }
+    }
+    if {$last eq "" || $last < $stop} {
+        error "measure: the record ends at [expr {$last eq {} ? {its start} : "$last s"}], before the envelope window's end at $stop s"
+    }
+    if {[llength $ss] < 20} {
+        error "measure: [llength $ss] samples in the envelope window, 20 are needed"
+    }
+    set span [expr {$stop - $start}]
+
+    # coarse grid in decay, period and pole, then the simplex from the best point
+    set best {}
+    foreach decay [measure::log_grid 20e-9 4e-6 12] {
+        foreach period [measure::log_grid 80e-9 [expr {2 * $span}] 14] {
+            foreach pole [measure::log_grid 20e-9 8e-6 10] {
+                set fit [measure::pair_pole $ss $ys $decay $period $pole]
+                if {$fit ne "" && ($best eq "" || [lindex $fit 0] < [lindex $best 0])} {
+                    set best $fit
+                    set point [list [expr {log($decay)}] [expr {log($period)}] [expr {log($pole)}]]
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "measure: no damped pair and pole fits the envelope window"
+    }
+    set bounds [list [list [expr {log(10e-9)}] [expr {log(20e-6)}]] \
+        [list [expr {log(60e-9)}] [expr {log(3 * $span)}]] [list [expr {log(10e-9)}] [expr {log(40e-6)}]]]
+    lassign [measure::simplex $ss $ys $point $bounds] point best
+    lassign $point logDecay logPeriod logPole
+    lassign $best sse c1 c2 c3
+    set decay [expr {exp($logDecay)}]
+    set period [expr {exp($logPeriod)}]
+    set pole [expr {exp($logPole)}]
+    set rms [expr {sqrt($sse / [llength $ss])}]
+    if {$rms > $band / 3.0} {
+        error [format "measure: the fitted envelope misses the record by %.3g rms, more than a third of the band %.3g" $rms $band]
+    }
+
+    # the envelope only falls, so bisect its crossing between t0 and the record's end
+    set pair [expr {hypot($c1, $c2)}]
+    set tail [expr {abs($c3)}]
+    set low [expr {$t0 - $start}]
+    set high [expr {$last - $start}]
+    if {[measure::envelope_at $pair $decay $tail $pole $low] <= $band} {
+        error "measure: the fitted envelope starts inside the band, so it does not describe the step"
+    }
+    if {[measure::envelope_at $pair $decay $tail $pole $high] > $band} {
+        error [format "measure: the fitted envelope is still outside the band at the record's end (%.3g against %.3g)" \
+            [measure::envelope_at $pair $decay $tail $pole $high] $band]
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        if {[measure::envelope_at $pair $decay $tail $pole $middle] > $band} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [dict create settle [expr {$start + $high - $t0}] decay $decay period $period pole $pole \
+        pair $pair tail $tail rms $rms]
+}
+
+proc measure::envelope_at {pair decay tail pole s} {
+    return [expr {$pair * exp(-$s / $decay) + $tail * exp(-$s / $pole)}]
+}
+
+proc measure::log_grid {from to count} {
+    set ratio [expr {log($to / $from) / ($count - 1)}]
+    set grid {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend grid [expr {$from * exp($i * $ratio)}]
+    }
+    return $grid
+}
+
+# Least squares of the pair and pole amplitudes for fixed decay, period and pole:
+# {sse c1 c2 c3}, or nothing where the three shapes are not independent
+proc measure::pair_pole {ss ys decay period pole} {
+    set w [expr {2 * acos(-1) / $period}]
+    foreach name {aa ab ac bb bc cc ay by cy} {
+        set $name 0.0
+    }
+    foreach s $ss y $ys {
+        set damp [expr {exp(-$s / $decay)}]
+        set a [expr {$damp * cos($w * $s)}]
+        set b [expr {$damp * sin($w * $s)}]
+        set c [expr {exp(-$s / $pole)}]
+        set aa [expr {$aa + $a * $a}]
+        set ab [expr {$ab + $a * $b}]
+        set ac [expr {$ac + $a * $c}]
+        set bb [expr {$bb + $b * $b}]
+        set bc [expr {$bc + $b * $c}]
+        set cc [expr {$cc + $c * $c}]
+        set ay [expr {$ay + $a * $y}]
+        set by [expr {$by + $b * $y}]
+        set cy [expr {$cy + $c * $y}]
+    }
+    set det [expr {$aa * ($bb * $cc - $bc * $bc) - $ab * ($ab * $cc - $bc * $ac) + $ac * ($ab * $bc - $bb * $ac)}]
+    if {abs($det) <= 1e-12 * $aa * $bb * $cc} {
+        return {}
+    }
+    set c1 [expr {($ay * ($bb * $cc - $bc * $bc) - $ab * ($by * $cc - $bc * $cy) + $ac * ($by * $bc - $bb * $cy)) / $det}]
+    set c2 [expr {($aa * ($by * $cc - $cy * $bc) - $ay * ($ab * $cc - $bc * $ac) + $ac * ($ab * $cy - $by * $ac)) / $det}]
+    set c3 [expr {($aa * ($bb * $cy - $bc * $by) - $ab * ($ab * $cy - $by * $ac) + $ay * ($ab * $bc - $bb * $ac)) / $det}]
+    set sse 0.0
+    foreach s $ss y $ys {
+        set damp [expr {exp(-$s / $decay)}]
+        set r [expr {$y - $damp * ($c1 * cos($w * $s) + $c2 * sin($w * $s)) - $c3 * exp(-$s / $pole)}]
+        set sse [expr {$sse + $r * $r}]
+    }
+    return [list $sse $c1 $c2 $c3]
+}
+
+# Nelder-Mead on the logs of decay, period and pole inside bounds, from point; returns the
+# best point and its {sse c1 c2 c3}. A fixed count of steps keeps the run time known.
+proc measure::simplex {ss ys point bounds} {
+    set vertices {}
+    for {set k -1} {$k < 3} {incr k} {
+        set p $point
+        if {$k >= 0} {
+            lset p $k [expr {[lindex $p $k] + 0.3}]
+        }
+        lappend vertices [measure::simplex_vertex $ss $ys $bounds $p]
+    }
+    for {set step 0} {$step < 240} {incr step} {
+        set vertices [lsort -real -index 0 $vertices]
+        set centre {0.0 0.0 0.0}
+        foreach vertex [lrange $vertices 0 2] {
+            set centre [lmap c $centre x [lindex $vertex 1] {expr {$c + $x / 3.0}}]
+        }
+        lassign [lindex $vertices end] worstCost worst
+        set trials {}
+        foreach factor {1.0 2.0 -0.5} {
+            dict set trials $factor [measure::simplex_vertex $ss $ys $bounds \
+                [lmap c $centre x $worst {expr {$c + $factor * ($c - $x)}}]]
+        }
+        set reflected [dict get $trials 1.0]
+        set expanded [dict get $trials 2.0]
+        set contracted [dict get $trials -0.5]
+        if {[lindex $reflected 0] < [lindex $vertices 0 0]} {
+            lset vertices end [expr {[lindex $expanded 0] < [lindex $reflected 0] ? $expanded : $reflected}]
+        } elseif {[lindex $reflected 0] < [lindex $vertices 2 0]} {
+            lset vertices end $reflected
+        } elseif {[lindex $contracted 0] < $worstCost} {
+            lset vertices end $contracted
+        } else {
+            set first [lindex $vertices 0 1]
+            for {set k 1} {$k < 4} {incr k} {
+                lset vertices $k [measure::simplex_vertex $ss $ys $bounds \
+                    [lmap a $first x [lindex $vertices $k 1] {expr {($a + $x) / 2}}]]
+            }
+        }
+    }
+    set vertices [lsort -real -index 0 $vertices]
+    return [list [lindex $vertices 0 1] [lindex $vertices 0 2]]
+}
+
+# {cost point fit} of one simplex point; outside the bounds or with dependent shapes the
+# cost is huge
+proc measure::simplex_vertex {ss ys bounds p} {
+    foreach x $p range $bounds {
+        if {$x < [lindex $range 0] || $x > [lindex $range 1]} {
+            return [list 1e300 $p {}]
+        }
+    }
+    lassign $p d q r
+    set fit [measure::pair_pole $ss $ys [expr {exp($d)}] [expr {exp($q)}] [expr {exp($r)}]]
+    if {$fit eq ""} {
+        return [list 1e300 $p {}]
+    }
+    return [list [lindex $fit 0] $p $fit]
 }

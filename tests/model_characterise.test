@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model characterise.tcl]
+source [file join $root bench loop.tcl]
 
 # Tank edges every 0.25 ns and the vctrl source's current for a 50 mV step at 50 ns with a
 # 100 ps edge: cfast charges on the edge, cslow through tau afterwards, on a steady leakage.
@@ -126,23 +127,11 @@ test step-4 {no crossing, no settling, too few points or no step fail} -body {
         [catch {characterise::step_figures [sequence {0 0 0 0 0}]}]
 } -result {1 1 1 1}
 
-test done-1 {a run is done once it has held 10 % for the margin after settling} -body {
+test done-1 {a run is done once it holds the count of errors, whatever they read} -body {
     set errors [sequence {1000 600 200 -100 -250 -180 -120 -90 -50 -20}]
-    list [characterise::step_done $errors 15e-9] [characterise::step_done $errors 17e-9]
-} -result {1 0}
-
-test done-2 {a run that leaves 10 % again, never crosses zero or has no edges is not done} -body {
-    list [characterise::step_done [sequence {1000 600 200 -100 -250 -180 -90 -50 -20 150}] 0] \
-        [characterise::step_done [sequence {1000 600 200 90 50 20 10 5}] 0] \
-        [characterise::step_done {} 0]
-} -result {0 0 0}
-
-test done-3 {a run inside 10 % is not done before its overshoot has passed its peak} -body {
-    list [characterise::step_done [sequence {1000 400 80 -20 -60 -80 -85}] 0] \
-        [characterise::step_done [sequence {1000 400 80 -20 -60 -80 -85 -70}] 0] \
-        [characterise::step_done [sequence {1000 400 80 -20 -60 -80 -85 -70 -60}] 0] \
-        [characterise::step_done [sequence {-1000 -400 -80 20 60 80 85 70 60}] 0]
-} -result {0 0 1 1}
+    list [characterise::step_done $errors 10] [characterise::step_done $errors 11] \
+        [characterise::step_done [sequence {1000 1000 1000}] 3] [characterise::step_done {} 1]
+} -result {1 0 1 0}
 
 test held-1 {fb early by more each period means a fast oscillator, late a slow one} -body {
     list [format %.4f [expr {[characterise::held_frequency {{0 0} {8e-9 -10e-12}}] / 1e9}]] \
@@ -280,11 +269,6 @@ test final-2 {a final error of the wrong sign never settles, a garbled one fails
         [catch {characterise::step_figures $errors {}}]
 } -result {1 1 1}
 
-test final-3 {done about the final error, not about zero} -body {
-    set errors [sequence {940 540 140 -160 -310 -240 -180 -150 -110 -80}]
-    list [characterise::step_done $errors 15e-9 -60e-12] [characterise::step_done $errors 15e-9]
-} -result {1 0}
-
 test final-4 {mean of the last errors; too few or garbled fail} -body {
     set errors [sequence {300 -40 -50 -70 -80}]
     list [format %.1f [expr {[characterise::final_error $errors 4] * 1e12}]] \
@@ -347,17 +331,6 @@ test free-2 {too few edges, or edges out of order, fail} -body {
     list [catch {characterise::fb_frequency {30e-9 38e-9} 28e-9}] \
         [catch {characterise::fb_frequency {46e-9 38e-9 30e-9} 28e-9}]
 } -result {1 1}
-
-test limit-1 {the limit of an exponential from three samples, rising or falling} -body {
-    set rise [lmap t {160 260 360} {expr {0.44 - 0.04 * exp(-$t / 190.0)}}]
-    set fall [lmap t {160 260 360} {expr {0.44 + 0.02 * exp(-$t / 95.0)}}]
-    list [format %.5f [characterise::settled_limit {*}$rise]] [format %.5f [characterise::settled_limit {*}$fall]]
-} -result {0.44000 0.44000}
-
-test limit-2 {settled or ringing samples give the last one, a garbled one fails} -body {
-    list [characterise::settled_limit 0.43 0.43 0.43] [characterise::settled_limit 0.42 0.44 0.43] \
-        [characterise::settled_limit 0.40 0.41 0.42] [catch {characterise::settled_limit 0.4 x 0.42}]
-} -result {0.43 0.43 0.42 1}
 
 test curve-1 {a curve's frequency, and a0 moved so that it makes another frequency at a vctrl} -body {
     set fit [dict create a0 0.0625 vc 0.85 vlo 0.55 vhi 1.15 poly {-0.004 0.002 0 0}]
@@ -426,5 +399,40 @@ test start-3 {no sample at time 0, no samples, or a garbled value fails} -body {
         [catch {characterise::check_start {0 1e-12} {nan 0.832} 0.832 vctrl}] \
         [catch {characterise::check_start {0 1e-12} {x 0.832} 0.832 vctrl}]
 } -result {1 1 1 1}
+
+# Reference words as the deck's source takes them, with vdd 1.8 V
+proc reference_opts {} {
+    return [dict create late 1e-9 shift_at 183e-9 hold_at 24e-9 split 640e-9 limit 1.12e-6]
+}
+
+test tail-1 {the second part starts before a stop in a low half period and runs on to the limit} -body {
+    set env(SIGNOFF_VDD) 1.8
+    lassign [characterise::reference_tail [reference_opts] 150e-12 5e-12] stop words
+    set first [loop::ref_pwl 1.8 640e-9 183e-9 [expr {150e-12 - 5e-12 - 1e-9}] 24e-9 145e-12]
+    set whole [loop::ref_pwl 1.8 1.12e-6 183e-9 [expr {150e-12 - 5e-12 - 1e-9}] 24e-9 145e-12]
+    set before [lindex $words 0]
+    set next [lindex $words 2]
+    list [format %.3f [expr {$stop * 1e9}]] [expr {$before < $stop && $stop < $next}] \
+        [lindex $words 1] [expr {[lsearch -exact -real $first $next] > 0}] \
+        [expr {[lindex $words end-1] == [lindex $whole end-1]}] [expr {[llength $words] < 990}]
+} -cleanup {
+    unset env(SIGNOFF_VDD)
+} -result {631.145 1 1.8 1 1 1}
+
+test tail-2 {a shift of the other sign moves the stop with it} -body {
+    set env(SIGNOFF_VDD) 1.8
+    lassign [characterise::reference_tail [reference_opts] -300e-12 5e-12] stop words
+    format %.3f [expr {$stop * 1e9}]
+} -cleanup {
+    unset env(SIGNOFF_VDD)
+} -result 630.695
+
+test tail-3 {a limit too long for one alter, or a split with no period before it, fails} -body {
+    set env(SIGNOFF_VDD) 1.8
+    list [catch {characterise::reference_tail [dict replace [reference_opts] limit 2e-6] 150e-12 5e-12}] \
+        [catch {characterise::reference_tail [dict replace [reference_opts] split 10e-9] 150e-12 5e-12}]
+} -cleanup {
+    unset env(SIGNOFF_VDD)
+} -result {1 1}
 
 cleanupTests
