@@ -24,8 +24,10 @@ commit f7b768e). A high-end band therefore needs 0.30 V of room and a low-end ba
 then the whole step stays inside the window where the pump and the band fit are measured.
 
 The sweep's lock point is only a guess for the whole loop. With the pump off, the loop at that
-point ran 4-13 MHz fast, and the free runs of `agree_preset` moved the lock point 0.05-0.10 V
-down (table below). The low-end band at ff lands at 0.365 V, below the 0.40 V limit.
+point ran 4-13 MHz fast, and the two free runs that the bench then made moved the lock point
+0.05-0.10 V down (table below, commit da2c7c2). The low-end band at ff lands at 0.365 V, below
+the 0.40 V limit. The bench now makes one free run at the sweep's point, moves the band's fitted
+curve to the frequency it measures and starts the loop where that curve makes 4.0 GHz.
 
 | corner | middle band | low-end band: sweep, loop | next band out | high-end band: sweep, loop | next band out |
 |---|---|---|---|---|---|
