@@ -8,7 +8,9 @@
 
 .subckt lpf vcp vctrl vss
 
-* zero: R1 in series with C1
+* Zero: R1 in series with C1. R1 sets the crossover window, so 15.6 kOhm keeps the flattest
+* band (72.5 MHz/V, ff 125 C) at 1.18 MHz. More R1 would cost margin at ss, where the pump's
+* lag already holds the steepest bands at 52 deg, and Icp stays at the pump's 200 uA.
 xr1 vcp zr vss sky130_fd_pr__res_high_po_1p41 l={lpf_l1}
 * C1 in 20 equal plates, because mult= does not scale the kit capacitor
 xc1_0 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
@@ -33,7 +35,7 @@ xc1_18 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
 xc1_19 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
 
 * Ripple pole on vcp. The varactors put about 1 pF on vcp through R3, so C2 and C3 stay
-* small and the pole near 9 MHz, where the steepest band's margin needs it.
+* small and the pole near 10 MHz, where the steepest band's margin needs it.
 xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s2} l={lpf_s2}
 
 * third pole into the varactors

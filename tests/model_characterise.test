@@ -420,6 +420,44 @@ test lagstep-1 {the lag deck keeps 10 ps by default and takes the step it is giv
     list [lag_tran] [lag_tran 20e-12]
 } -result {{.tran 10p 2.6e-08 0 1e-11} {.tran 10p 2.6e-08 0 2e-11}}
 
+# a deck of the model bench on a bench's environment
+proc bench_deck {name args} {
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_VDD 1.8 SIGNOFF_HEADER h.spice SIGNOFF_NETLIST n.spice
+                     SIGNOFF_CORNER tt SIGNOFF_TEMP 27}
+    try {
+        return [split [characterise::$name {*}$args] \n]
+    } finally {
+        foreach name [array names ::env SIGNOFF_*] {
+            unset ::env($name)
+        }
+        array set ::env $saved
+    }
+}
+
+test save-1 {the tuning deck saves exactly the vectors that its output is made of} -body {
+    set lines [bench_deck oscillator_deck title {{16 0.8 40e-9} {16 0.85 60e-9}} 0.5]
+    set save [lrange [lsearch -inline -regexp $lines {^\.save }] 1 end]
+    set made {}
+    foreach line [lsearch -all -inline -regexp $lines {^(let|wrdata) }] {
+        lappend made {*}[regexp -all -inline {[vi]\([a-z_.]+\)} $line]
+    }
+    list [lsort $save] [lsort -unique $made] [llength [lsearch -all -regexp $lines {^\.save }]]
+} -result {{i(vctl) v(tn) v(tp) v(vctrl) v(xaac.vint)} {i(vctl) v(tn) v(tp) v(vctrl) v(xaac.vint)} 1}
+
+test save-2 {the pump decks save only the current that their measures integrate} -body {
+    set pump [bench_deck pump_deck {0.35 0.85}]
+    set lag [bench_deck pump_lag_deck {0 1e-9 0} 0.85 0.8e-12]
+    set integrated {}
+    foreach line [concat $pump $lag] {
+        if {[regexp {integ (i\([a-z]+\))} $line -> current]} {
+            lappend integrated $current
+        }
+    }
+    list [lsearch -inline -regexp $pump {^save }] [lsearch -inline -regexp $lag {^\.save }] \
+        [lsort -unique $integrated]
+} -result {{save i(vhold)} {.save i(vsense)} {i(vhold) i(vsense)}}
+
 test timed-1 {a timed part returns its body's result in the caller's scope} -body {
     set x 3
     characterise::timed sum {expr {$x + 4}}
