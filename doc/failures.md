@@ -935,6 +935,52 @@ charges lie within 10 % of the first third's, the load is now that first third's
 the bench prints the drift. The model bench at ff −40 °C then gave 1.17-1.76 MHz, 60.8° and
 a cold lock in 21.6 us, and lock at ff 2.26 ps (one `signoff sim` run each, commit 4f4646b).
 
+## Loop filter
+
+**Margin under 54° at ss once the window is centred.** The design review asks for a least
+crossover at least 15 % above the 1 MHz row (1.15 MHz) and a margin of at least 54° over every
+band that makes 4.0 GHz, at every corner and temperature end. With R1 15.6 kOhm, C2 0.05 pF,
+R3 1 kOhm and C3 0.1 pF (C1 stays at 60 pF) the model bench gave the figures below. Each row is
+one run of `signoff sim signoff/pll.toml model --corner C --at temp=T` at commit 7ab04ee, with
+the model fitted to schematic blocks and the extracted bank and varactor.
+
+| corner, temp | least crossover | greatest crossover | least margin | cold lock |
+|---|---|---|---|---|
+| tt −40 °C | 1.559 MHz (band 9, 0.459 V) | 2.105 MHz (band 15, 1.312 V) | 54.67° (band 15) | 19.69 us |
+| tt 125 °C | 1.735 MHz (band 10, 0.430 V) | 2.072 MHz (band 14, 0.925 V) | 55.97° (band 14) | 21.65 us |
+| ss −40 °C | 1.513 MHz (band 0, 0.424 V) | 2.099 MHz (band 5, 1.224 V) | 52.16° (band 5) | 22.42 us |
+| ss 125 °C | 1.583 MHz (band 6, 1.208 V) | 2.054 MHz (band 4, 0.943 V) | 51.94° (band 4) | 21.18 us |
+| ff −40 °C | 1.381 MHz (band 21, 0.393 V) | 2.019 MHz (band 27, 1.215 V) | 58.19° (band 27) | 21.60 us |
+| ff 125 °C | 1.182 MHz (band 30, 1.344 V) | 1.996 MHz (band 27, 0.951 V) | 60.72° (band 26) | 21.96 us |
+
+The least crossover is band 30 at ff 125 °C, where the varactor gives 72.5 MHz/V, 18 % above
+the row, and the greatest keeps 30 % under 3 MHz. The jitter estimate at ss 125 °C is 0.897 ps.
+The margin misses 54° at ss at both temperature ends.
+
+The cause is the pump's lag, not the filter. At ss the pump's lag run gives 62 % of its gain at
+once and 58 % through 74.7 ns (36 ns at ff), and near a 2 MHz crossover that slow part costs
+14.5° on band 4 at ss 125 °C. Without it `model/budget.py` gives 66.4° for the same band and
+filter. We tried the loop-gain levers on the fitted tables of these runs with `model/budget.py`.
+The ff 125 °C table was not kept, so its filter there is the ff −40 °C one with R1 scaled by
+temperature as at tt, which gives back the bench's 1.182 MHz.
+
+| change | ff 125 °C, band 30 | ss 125 °C, band 4 | ss −40 °C, band 5 |
+|---|---|---|---|
+| today's filter | 1.182 MHz | 51.94° | 52.16° |
+| R1 2.5 % lower | 1.156 MHz | 52.48° | 52.71° |
+| R1 10 % lower | 1.078 MHz | 54.06° | 54.29° |
+| C1 100 pF, R1 2.5 % lower | 1.151 MHz | 53.83° | 54.13° |
+| R1 at 0.7 and Icp at 1.4 times today's | not run | 54.17° | not run |
+| R1 13 kOhm, C2 0.2 pF, R3 2 kOhm, C3 0.3 pF (before) | not run | 50.78° | not run |
+
+No R1 meets both, because the flattest and the steepest band are 1.74:1 apart in crossover and
+the margin at ss falls by about 1° for each 70 kHz of crossover. Trading R1 for Icp gains little,
+since the zero moves up as R1 falls, and the Icp it needs is far outside the pump's 200 µA and
+its ±12.5 % trim. A larger C1 helps by about 1°, not enough, and costs area and preset time. So
+R1 stays at 15.6 kOhm, which meets the crossover target (1.182 MHz against 1.15 MHz). A shorter pump lag closes the
+gap: with its slow part at 40 ns the same filter gives 54.5° on band 4 at ss 125 °C. The gap is
+listed in `signoff/pending` (loop_margin).
+
 ## Loop on transistors
 
 **The first whole-loop run ran the VCO at 6 GHz.** The CML dividers free-ran because the
@@ -1181,3 +1227,33 @@ every corner and temperature is 72.85 % at ss 125 °C against 82.65 % on the sch
 codes 15 and 16. The varactor's wiring rose from 312 to 1401 fF. Most of it is the metal 4 sheet
 over each bypass grid, counted as 460 fF from vbb and 454 fF from vba to the vbv bottom plates,
 in parallel with the 10 pF that the schematic asks for, and 173 fF from vbv to the substrate.
+
+## Sign-off time
+
+### model
+
+The model bench runs at the three corners and both temperature ends, and the fault
+lpf_r1_decade reruns it at the same six points to read loop_bw_low, so the fault costs what the
+bench costs. At commit 7ab04ee a run took 95-120 s, and 264 s at ss 125 °C, where the jitter
+estimate alone takes 160 s. The six runs took 13.0 minutes of wall time and 12.8 CPU-minutes
+against the architecture's share of 30 (`signoff sim signoff/pll.toml model --corner C --at
+temp=T`, one run at a time, with about eight other simulations on the machine's eight cores).
+Most of a run is the tuning run (47-66 s), then the pump's lag run (18-27 s), the cold lock
+(9-34 s) and the pump's charge run (9-14 s).
+
+Two cuts keep every figure.
+
+| cut | part, point | before | after |
+|---|---|---|---|
+| pump lag run at a 20 ps step instead of 10 ps (commit 5d7da63) | lag deck, tt 125 °C | 34.9 s | 19.2 s |
+| tuning run saves only the five vectors it writes (commit e8eba6b) | tuning deck, tt 125 °C | 53.3 s, 573 MB | 47.7 s, 221 MB |
+| pump decks save only the current they integrate (commit e8eba6b) | lag deck, tt 125 °C | 19.2 s | 18.6 s |
+
+Each pair is the same saved deck run twice with ngspice in a row. The tuning output file and
+the lag run's charges came out identical. The 20 ps step moves the lag run's charges by at most
+1.1 fC, against charges of up to 214 fC (tt 125 °C).
+
+At commit e8eba6b the six runs printed exactly the figures of commit 7ab04ee. They took 14.3
+minutes of wall time and 13.7 CPU-minutes, so the cut does not show in the whole runs, because
+the load on the machine moved the parts by more than that (the cold lock, which did not change,
+took 10-34 s against 9-20 s). The fault's run at tt −40 °C took 114 s.
