@@ -81,7 +81,7 @@ signoff:
 	echo "sign-off wall: $$(( ($$(date +%s) - started) / 60 )) minutes on $$(nproc) cores"; \
 	exit $$status
 
-# tuning table from the osc_tune bench, and the tt settling run that make leaves
+# tuning table from a tt run of the vco bench at 27 C, and the tt settling run that make leaves
 plots:
 	tclsh scripts/tuning.tcl tt build/tuning_tt.txt
 	tclsh scripts/plots.tcl tuning build/tuning_tt.txt doc/tuning_tt.png

@@ -20,7 +20,7 @@ proc gnuplot {png title script} {
 }
 
 # TABLE holds rows "code vctrl f_ghz"
-proc tuning {table png {title "Tuning at tt, 27 C, codes 0 to 28 by 4 and 31 (schematic, osc_tune bench)"}} {
+proc tuning {table png {title "Tuning at tt, 27 C, every code at both window ends (vco bench, extracted bank and varactor)"}} {
     set data [measure::read_columns $table {code vctrl f_ghz}]
     set bands [dict create]
     foreach code [dict get $data code] v [dict get $data vctrl] f [dict get $data f_ghz] {

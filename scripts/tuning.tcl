@@ -1,33 +1,41 @@
 #!/usr/bin/env tclsh
-# tuning: runs the osc_tune bench over band codes at one corner and writes a table
+# tuning: settled frequency of every code at both vctrl window ends from the vco bench
 #
-#   tclsh scripts/tuning.tcl CORNER TABLE [CODE ...]
+#   tclsh scripts/tuning.tcl CORNER TABLE
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 set corner [lindex $argv 0]
 set table [lindex $argv 1]
-set codes [lrange $argv 2 end]
-if {$corner eq "" || $table eq ""} {
-    puts stderr "usage: tuning.tcl CORNER TABLE \[CODE ...\]"
+if {[llength $argv] != 2} {
+    puts stderr "usage: tuning.tcl CORNER TABLE"
     exit 2
 }
-if {[llength $codes] == 0} {set codes {0 4 8 12 16 20 24 28 31}}
+
+# the nominal run at 27 C, in a folder of its own so that it leaves pll.sim.vco alone
+set folder build/signoff/vco.tuning.$corner
+if {[catch {exec signoff sim signoff/pll.toml vco --corner $corner --at temp=27 --samples 0 -j 1 \
+        --out $folder 2>@1} text]} {
+    puts stderr "tuning: the vco bench failed at $corner:\n$text"
+    exit 1
+}
+set found [glob -nocomplain [file join $folder spec vco ${corner}_temp_27* vco_table.txt]]
+if {[llength $found] != 1} {
+    puts stderr "tuning: expected one vco_table.txt under $folder, found [llength $found]"
+    exit 1
+}
+
+set data [measure::read_columns [lindex $found 0] {code vctrl_v f_ghz}]
+set rows [llength [dict get $data code]]
+if {$rows != 64} {
+    puts stderr "tuning: [lindex $found 0] holds $rows points, not 32 codes at two vctrl levels"
+    exit 1
+}
 
 file mkdir [file dirname $table]
 set out [open $table w]
 puts $out "code vctrl f_ghz"
-foreach code $codes {
-    # a folder a code, so two tables can be made side by side
-    set folder build/signoff/osc_tune.$corner.$code
-    set text [exec signoff sim signoff/pll.toml osc_tune --corner $corner --at code=$code --out $folder 2>@1]
-    set found 0
-    foreach {- step f} [regexp -all -inline {f_ghz_(\d+)=([0-9.eE+-]+)} $text] {
-        puts $out [format "%d %.2f %s" $code [expr {0.35 + 0.1 * $step}] $f]
-        incr found
-    }
-    # vctrl steps 0.35 to 1.35 V in 0.1 V
-    if {$found != 11} {
-        close $out
-        error "tuning: code $code gave $found of 11 frequencies:\n$text"
-    }
+foreach code [dict get $data code] vctrl [dict get $data vctrl_v] f [dict get $data f_ghz] {
+    puts $out [format "%d %.2f %s" [expr {int($code)}] $vctrl $f]
 }
 close $out

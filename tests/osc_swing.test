@@ -359,6 +359,10 @@ test frequency-2 {no trial, a window past the run and a garbled sample all fail}
          [catch {osc_swing::settled_frequency $t [lreplace $v 300 300 0.4x] [list [window 1e-9 4.5e-9]]} c] $c
 } -match glob -result {1 *no trials* 1 *0 rising crossings* 1 {*sample "0.4x"*not a number}}
 
+test frequency-3 {a run file cut short, as a crashed run leaves it, fails before any frequency} -body {
+    measure::read_columns [file join $cases osc_garbled.txt] {time vd}
+} -returnCodes error -match glob -result {*osc_garbled.txt line * fields, expected 3}
+
 # tuning: points of code, vctrl and f; three codes, band 0 fastest
 proc tuned {args} {
     set points {}
@@ -369,7 +373,7 @@ proc tuned {args} {
 }
 
 proc three_bands {} {
-    # bands 0 and 1 share 80 MHz of 100; bands 1 and 2 share 30 of the narrower 50
+    # bands 0 and 1 share 80 MHz of 100; bands 1 and 2 leave a 30 MHz gap, 60 % of the narrower 50
     tuned 0 0.35 4.00e9 1 0.35 3.98e9 2 0.35 3.90e9 2 1.35 3.95e9 1 1.35 4.08e9 0 1.35 4.10e9
 }
 
