@@ -1181,3 +1181,76 @@ every corner and temperature is 72.85 % at ss 125 °C against 82.65 % on the sch
 codes 15 and 16. The varactor's wiring rose from 312 to 1401 fF. Most of it is the metal 4 sheet
 over each bypass grid, counted as 460 fF from vbb and 454 fF from vba to the vbv bottom plates,
 in parallel with the 10 pF that the schematic asks for, and 173 fF from vbv to the substrate.
+
+## Sign-off time
+
+### vco
+
+The vco bench replaces the separate tune and swing runs. It holds every code at both ends of the
+vctrl window at its settled AAC state, 5 ps a step, and reads frequency, swing and tail margin
+there. The architecture's share is 10 core-minutes for each of the nine nominal runs and 3 for
+each of the 20 mismatch samples. We timed every nominal run and four samples with `signoff sim
+signoff/pll.toml vco -j 1 --samples 0 --corner C --at temp=T` (the samples with `--samples 2`),
+one ngspice process a run, on a machine shared with other work (load average 4-8 on 8 cores).
+The bank and varactor come from build/merged, the rest is schematic. The runs at ss -40 C, ff
+125 C and tt -40 C are on commit 7ab04ee, the others on 283088d, which left the bench's files as
+they were. Every run met its rows and read an AAC correction of 5.2-8.0 mV against the bench's
+30 mV limit. Closest to their rows were the tail margin at ss -40 C, 0.133 V at code 31 and 0.35
+V (at least 0.1 V), tune_high there at 4.132 GHz (at least 4.1) and the greatest swing of sample
+2 at tt -40 C, 0.905 V (at most 0.92).
+
+| corner, temp | simulated (ns) | ngspice (s) | wall (min) | CPU (min) |
+|---|---|---|---|---|
+| ss -40 C | 1992 | 324 | 5.5 | 5.5 |
+| ss 27 C | 2168 | 407 | 6.9 | 6.5 |
+| ss 125 C | 2204 | 425 | 7.2 | 6.9 |
+| tt -40 C | 1792 | 335 | | |
+| tt 27 C | 1876 | 360 | 6.1 | 5.9 |
+| tt 125 C | 1912 | 405 | | |
+| ff -40 C | 1800 | 359 | 6.1 | 5.9 |
+| ff 27 C | 1808 | 420 | 7.1 | 7.1 |
+| ff 125 C | 1852 | 299 | 5.0 | 5.0 |
+| tt -40 C, samples 1 and 2 | 708, 752 | 130, 143 | | |
+| tt 125 C, samples 1 and 2 | 800, 796 | 173, 144 | | |
+
+The tt runs and their samples shared one signoff call each, so only ngspice's own elapsed time
+is given for them. Each process ran on one thread, and its CPU time was within 6 % of its wall
+time. The nine nominal runs come to about 55 core-minutes against the share of 90. The samples
+take 2.2-2.9 minutes, so 20 of them come to 44-58 against 60. This is the tighter share. The two
+samples at tt 125 C simulated the same 160 thousand timepoints in 144 and 173 s, which shows how
+much the machine's load alone moves a run.
+
+Nearly all of a run is ngspice's transient. At ss -40 C it took 321 of the run's 324 s. The
+bench's readings took 1.4 s, and reading back the written waveforms took 1.8 s, so the session's
+stops and resumes cost nothing we could measure. The transient took 399,348 timepoints at the 5
+ps step (62 rejected), with 3.14 Newton iterations a point. Of its time, the device load took
+231 s (72 %), factoring 47 s, solving 15 s and the truncation check 13 s. The matrix has 1200
+equations. 579 of them are the body nodes of the kit's MOSFET model, three for each of the 193
+MOSFETs, so the cost follows the device count. The bias block holds 72 of those MOSFETs and the
+bench's nine kit inverters (band code, enable, hold, reset and the enable level) hold 36. The
+first point, with start-up and four trials (216 ns), took 34 s, and the first point after the
+vctrl ramp took 45 s, because the varactor gates need 200 ns to return after the ramp. Together
+they are a quarter of the run. All runs are inside their share, so the step, the trial schedule
+and the bench's drivers were left as they are.
+
+The whole CI run of commit 1b7dd0b, on Magic's netlist and under its full load, took 12-15
+minutes a swing sweep and about 5 a sample. Merging the fingers accounts for part of that drop.
+We compared one point on both netlists with the vco bench's own deck at tt 27 C (commit 283088d)
+with the band code, vctrl and vint held at the bench's settled level, a 400 ns transient and the
+bench's readings (`osc_sweep::frequency` and `osc_swing::amplitude`) over 360-400 ns. Only the
+cells file differed (build/merged against build/magic), and the decks were made by hand and not
+kept.
+
+| point | netlist | equations | ngspice (s) | frequency (GHz) | swing (V) |
+|---|---|---|---|---|---|
+| code 0, 1.35 V, vint 0.5014 V | Magic | 1455 | 129.8 | 4.337425359 | 0.81472211 |
+| code 0, 1.35 V, vint 0.5014 V | merged | 1200 | 78.1 | 4.337425359 | 0.81472211 |
+| code 31, 0.35 V, vint 0.3732 V | Magic | 1455 | 84.8, 100.9 | 3.660494791 | 0.82397886 |
+| code 31, 0.35 V, vint 0.3732 V | merged | 1200 | 76.8, 85.2 | 3.660494791 | 0.82397886 |
+
+Frequency and swing agree to every printed digit, far inside the 0.1 % that the reduction needs,
+and both netlists took the same 80,026 timepoints and the same iterations to within one. The
+merged netlist took 40 % less time at code 0 and 9-16 % less at code 31, where two runs of each
+show how far the machine's load moves these times. The fixed-seed mismatch samples are drawn in
+netlist order, so the merged netlist draws other samples than Magic's did, and the sample
+figures above and in the sign-off are those of the merged netlist.
