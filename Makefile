@@ -3,7 +3,7 @@ PYTHON := /usr/bin/python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock lock-full pump-duty test unit signoff plots crossings step-bound agree agree-edges clean logic logic_unit layout layout-plots
+.PHONY: all lock lock-full pump-duty test unit signoff plots crossings step-bound agree agree-edges clean logic logic_unit layout layout-plots fingers-compare
 
 all: lock
 
@@ -57,6 +57,19 @@ layout:
 
 # the bank's configuration signs off the built layout
 signoff: layout
+
+# The osc bench at tt (code 13, vctrl 0.85 V, AAC settled at 500 ns) on Magic's own netlist
+# of the bank and varactor and on the merged one. Frequency and swing must agree within
+# 0.1 %, which is what lets every bench simulate the merged netlist. Outside CI.
+fingers-compare: layout
+	@for netlist in magic merged; do \
+	  started=$$(date +%s); \
+	  signoff sim signoff/pll.toml osc --corner tt -D extracted=build/$$netlist --out build/fingers/$$netlist \
+	    > build/fingers_$$netlist.log 2>&1 || { tail -n 20 build/fingers_$$netlist.log; exit 1; }; \
+	  echo "$$netlist: $$(( $$(date +%s) - started )) s"; \
+	done; \
+	tclsh scripts/fingers.tcl compare build/fingers/magic/spec/osc/tt/run.log \
+	  build/fingers/merged/spec/osc/tt/run.log 0.1 f_ghz vpk_v
 
 # pictures of the drawn cells from their GDS
 layout-plots: layout

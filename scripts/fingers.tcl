@@ -151,8 +151,80 @@ proc fingers::merge_file {source target} {
     close $f
 }
 
+# The value printed under each name as "name = number". A name that is missing, printed
+# twice or not a number fails.
+proc fingers::figures {text names} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || $name ni $names} {
+            continue
+        }
+        if {[dict exists $found $name]} {
+            error "fingers: $name is printed twice"
+        }
+        if {![string is double -strict $value] || $value eq "nan" || [string match -nocase *inf* $value]} {
+            error "fingers: $name = \"$value\", not a number"
+        }
+        dict set found $name $value
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "fingers: no figure $name"
+        }
+    }
+    return $found
+}
+
+# Each figure of the merged run against Magic's, as {name magic merged percent}, with the
+# difference as a share of Magic's figure
+proc fingers::compare {magic merged names} {
+    set reference [figures $magic $names]
+    set reduced [figures $merged $names]
+    set rows {}
+    foreach name $names {
+        set a [dict get $reference $name]
+        set b [dict get $reduced $name]
+        if {$a == 0} {
+            error "fingers: $name is zero on Magic's netlist"
+        }
+        lappend rows [list $name $a $b [expr {100.0 * ($b - $a) / abs($a)}]]
+    }
+    return $rows
+}
+
+proc fingers::read_text {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
 # tclsh scripts/fingers.tcl SOURCE TARGET
+# tclsh scripts/fingers.tcl compare MAGIC_LOG MERGED_LOG LIMIT_PCT NAME...
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "compare"} {
+        if {[llength $argv] < 5} {
+            puts stderr "usage: tclsh scripts/fingers.tcl compare MAGIC_LOG MERGED_LOG LIMIT_PCT NAME..."
+            exit 1
+        }
+        lassign $argv - magic merged limit
+        if {[catch {fingers::compare [fingers::read_text $magic] [fingers::read_text $merged] [lrange $argv 4 end]} rows]} {
+            puts stderr $rows
+            exit 1
+        }
+        set status 0
+        puts [format "%-12s %14s %14s %10s" figure magic merged diff_pct]
+        foreach row $rows {
+            lassign $row name a b percent
+            set verdict ok
+            if {abs($percent) > $limit} {
+                set verdict "over $limit %"
+                set status 1
+            }
+            puts [format "%-12s %14.6g %14.6g %+10.4f %s" $name $a $b $percent $verdict]
+        }
+        exit $status
+    }
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh scripts/fingers.tcl SOURCE TARGET"
         exit 1

@@ -56,4 +56,50 @@ test garbled-4 {a missing file fails and writes nothing} -body {
     list [catch {fingers::merge_file [file join $cases nofile.spice] $target}] [file exists $target]
 } -result {1 0}
 
+proc compared {magic merged} {
+    fingers::compare [fingers::read_text [file join $::cases $magic]] \
+        [fingers::read_text [file join $::cases $merged]] {f_ghz vpk_v}
+}
+
+proc rounded {rows} {
+    lmap row $rows {lreplace $row 3 3 [format %.4f [lindex $row 3]]}
+}
+
+test compare-1 {figures in any order give the merged run's difference from Magic's, with its sign} -body {
+    rounded [compared fingers_magic_log.txt fingers_merged_log.txt]
+} -result {{f_ghz 4.000000 4.002000 0.0500} {vpk_v 0.800000 0.799200 -0.1000}}
+
+test compare-2 {the order of the two runs sets the sign} -body {
+    rounded [compared fingers_merged_log.txt fingers_magic_log.txt]
+} -result {{f_ghz 4.002000 4.000000 -0.0500} {vpk_v 0.799200 0.800000 0.1001}}
+
+test compare-3 {half the tank capacitance reads 41 % high in frequency and fails the command} -body {
+    set rows [rounded [compared fingers_magic_log.txt fingers_halved_log.txt]]
+    set code [catch {exec tclsh [file join $root scripts fingers.tcl] compare \
+        [file join $cases fingers_magic_log.txt] [file join $cases fingers_halved_log.txt] 0.1 f_ghz vpk_v} output]
+    list $rows $code
+} -result {{{f_ghz 4.000000 5.656854 41.4214} {vpk_v 0.800000 0.800000 0.0000}} 1}
+
+test compare-4 {runs within the limit pass the command} -body {
+    exec tclsh [file join $root scripts fingers.tcl] compare \
+        [file join $cases fingers_magic_log.txt] [file join $cases fingers_merged_log.txt] 0.11 f_ghz vpk_v
+} -match glob -result {*f_ghz*+0.0500 ok*vpk_v*-0.1000 ok}
+
+test compare-5 {a figure that is no number fails} -body {
+    compared fingers_magic_log.txt fingers_garbled_log.txt
+} -returnCodes error -match glob -result {*f_ghz = "4.0e", not a number*}
+
+test compare-6 {a figure printed twice fails} -body {
+    compared fingers_twice_log.txt fingers_magic_log.txt
+} -returnCodes error -match glob -result {*f_ghz is printed twice*}
+
+test compare-7 {a missing figure fails} -body {
+    compared fingers_magic_log.txt fingers_known.spice
+} -returnCodes error -match glob -result {*no figure f_ghz*}
+
+test compare-8 {a missing log fails the command} -body {
+    catch {exec tclsh [file join $root scripts fingers.tcl] compare \
+        [file join $cases nofile.txt] [file join $cases fingers_merged_log.txt] 0.1 f_ghz vpk_v}
+} -result 1
+
 cleanupTests
