@@ -138,7 +138,7 @@ proc lock::deck {fit osdi choice title} {
         ".control" "pre_osdi $osdi" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save v(ref_clk) v(fb) v(vctrl)" "run" \
         "let ref = v(ref_clk)" "let fb = v(fb)" "let vctrl = v(vctrl)" \
-        "linearize ref fb vctrl" "wrdata lock.txt ref fb vctrl" "quit" ".endc" ".end"
+        "linearize ref fb vctrl" "wrdata lock.txt ref fb vctrl" "rusage all" "quit" ".endc" ".end"
     return [join $lines \n]
 }
 

@@ -336,7 +336,10 @@ proc loop::restart_shift {session opts late file {static 0.0}} {
     return [list $latency $now]
 }
 
+# The solver's counts (time points, iterations, load and solve times) go to the session's
+# log first, where a failed session has none to give.
 proc loop::session_close {session} {
+    catch {loop::session_do $session "rusage all"}
     catch {puts [dict get $session chan] "quit"; flush [dict get $session chan]}
     catch {close [dict get $session chan]}
     close [dict get $session log]
