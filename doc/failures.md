@@ -1181,3 +1181,96 @@ every corner and temperature is 72.85 % at ss 125 °C against 82.65 % on the sch
 codes 15 and 16. The varactor's wiring rose from 312 to 1401 fF. Most of it is the metal 4 sheet
 over each bypass grid, counted as 460 fF from vbb and 454 fF from vba to the vbv bottom plates,
 in parallel with the 10 pF that the schematic asks for, and 173 fF from vbv to the substrate.
+
+## Sign-off time
+
+### Merged fingers
+
+Magic extracts every finger of the bank switches and the varactors as a device of its own, 41 in
+the bank and 48 in the varactor, and a deck's cost follows its device count. `make layout` now
+writes a second netlist of each cell into build/merged, in which `scripts/fingers.tcl` joins
+identical parallel fingers (the same model, the same four nodes in the same order and the same
+w, l, areas and perimeters) into one device with m and mult set to their count. Capacitors,
+resistors and every other line are kept as Magic wrote them. Edge fingers, whose areas
+differ, and fingers with drain and source the other way round stay apart, so the bank keeps 25
+devices and the varactor 13. Every bench of `signoff/pll.toml` simulates the merged netlists,
+and `-D extracted=build/magic` gives Magic's own.
+
+The merged netlists are signed off as the project's extraction. `signoff run
+signoff/bank.toml` at commit 7ab04ee gives SIGNOFF PASS: LVS matches the bank's 95 devices and
+9 ports and the varactor's 36 devices and 4 ports against the schematics, the wiring is 744.4 fF
+in the bank and 1401.1 fF in the varactor (the same 146 and 63 capacitors as in Magic's
+netlists), cap_overlap reads 72.85 % at ss 125 °C (at least 30 %), and the layout fault
+bank_switch_fingers is still caught by LVS (bit 4's switch at W=52 against 104 um).
+
+`make fingers-compare` runs the osc bench at tt 27 °C (code 13, vctrl 0.85 V, the AAC settled
+for 500 ns from enable) on both netlists and fails where frequency or swing differ by more than
+0.1 %. The run below is from commit 5909a94, extracted layout, on the shared 8-core machine at
+a load of 4-6.
+
+| netlist | MOSFETs in the deck | f (GHz) | peak swing (V) | ngspice (s) | simulated ns a second |
+|---|---|---|---|---|---|
+| Magic | 244 | 3.99349 | 0.810533 | 155.3 | 3.80 |
+| merged | 193 | 3.99349 | 0.810532 | 111.4 | 5.29 |
+
+An earlier pair of the same runs at a load of 7-8 (commit fbc6746) took 131.8 and 104.3 s, so
+the merged deck takes 21-28 % less time. The frequency is the same to six digits and the swing
+differs by 0.0001 %. Note that the fixed-seed mismatch samples are drawn device by device in netlist order, so the merged netlist
+gives different samples from Magic's (one draw for each merged device, its sigma scaled by
+1/sqrt(mult) in the kit's models).
+
+The same saving holds in the loop benches, which ran with the same figures to the last printed
+digit on both netlists (commit 5909a94's benches, load 7-8):
+
+| bench | Magic (s) | merged (s) | saving |
+|---|---|---|---|
+| cycles at tt (`signoff sim signoff/pll.toml cycles --corner tt`) | 387 | 298 | 23 % |
+| its oscillator sweep | 136 | 104 | 24 % |
+| its whole transistor loop, 108 ns | 247 | 191 | 23 % |
+| drift at tt −40 °C (`... drift --corner tt --at temp=-40`) | 234 | 167 | 29 % |
+
+Both netlists take the same time points and Newton iterations. Each merged finger takes five
+equations out of the matrix, which are the kit model's internal nodes (1449 to 1194 in the
+oscillator sweep, 5598 to 5343 in the whole loop).
+
+### Loop benches
+
+The loop filter on this commit is R1 15.6 kOhm, C2 0.05 pF, R3 1 kOhm and C3 0.1 pF. At tt the
+benches give, on the extracted bank and varactor with fingers merged:
+
+| bench and run | figures | rows |
+|---|---|---|
+| lock, `signoff sim signoff/pll.toml lock --corner tt`, commit fbc6746 | band 12 at 0.842 V, 998.7 ps at the start, phase_err_ps 0.649, drift over the last ten cycles 0.488 ps, settled into 20 ps at 0.882 us | lock_typical and lock_corners at most 20 ps: met at tt |
+| cycles, `... cycles --corner tt`, commit 5909a94 | ratio 32, correction_sign 1, 24.55 mW, tap duty 49.36 %, restart latency −10.9 ps | lock_count, lock_sign, power, tap_duty: met at tt |
+| drift, `... drift --corner tt --at temp=-40`, commit 5909a94 | band 12, vctrl for 4.0 GHz 0.795 V at −40 °C, 0.777 V at 27 °C, 0.746 V at 125 °C, 0.658-0.992 V from the accepted window edges | drift_low, drift_high: met at tt −40 °C |
+
+The settling of 0.882 us is inside the 1.5 us that the cold-lock budget allows for phase
+settling into 20 ps, though the run starts from 1 ns of phase error against the budget's 0.5 ns.
+
+Where the time goes, from ngspice's own counts (`rusage all`, now written to every loop
+session's log and to the lock deck's log). The lock deck's counts are from a second lock run at
+commit 5909a94, which gave the same figures.
+
+| deck | MOSFETs | equations | time points | step | iterations a point | wall |
+|---|---|---|---|---|---|---|
+| lock: tuning run of the oscillator for the fit, 294 ns | 193 | | | 5 ps | | 47-50 s |
+| lock: settling run, 2.0 us | 800 | 4375 | 103,017 | 20 ps limit, 19.4 ps mean | 3.36 | 593 and 785 s |
+| cycles: oscillator sweep, 573 ns | 193 | 1194 | 114,643 | 5 ps | 3.16 | 104 s |
+| cycles: whole transistor loop, 108 ns | 965 | 5343 | 21,785 | 5 ps | 3.24 | 191 s |
+| drift: 30 batch runs of one oscillator (90 ns pre-runs, 19 and 8 ns readings) | 193 | | | 10 and 5 ps | | 167 s |
+
+Every deck runs at its step limit nearly everywhere (2 rejected points of 103,017 in the lock
+deck, 35 of 114,643 in the sweep and none in the whole loop), and Newton takes between three and
+four iterations a point. The stops of the sessions cost nothing measurable, since the sweep's
+time points add up to its simulated time at 5 ps. Device evaluation takes 71-74 % of the
+analysis time and the sparse factor 9-15 %, so the time follows the device count times the
+number of points. Of the lock deck's 800 MOSFETs the lock window holds 358, the pump 106, the
+detector 101 and the bias block 72. The lock window stays, because it loads up, dn, ref_clk and
+fb as in pll4g, and a 50 ps step limit has already been shown to move the phase error (Loop on
+transistors). The same lock deck took 593 s and 785 s in two runs with the same time
+points, so about a quarter of a run's time depends on what else the machine is running. The
+only cut found here that leaves the simulated circuit as it is was the merged fingers.
+
+At these times the three lock runs take 33-42 core-minutes against a share of 45 (11-14 minutes
+a run at tt), three cycles runs about 15 against 25 (5.0 minutes at tt) and six drift runs about
+17 against 30 (2.8 minutes at tt −40 °C). Only tt was run here, so the ss and ff runs may differ.
