@@ -1215,7 +1215,9 @@ a load of 4-6.
 
 An earlier pair of the same runs at a load of 7-8 (commit fbc6746) took 131.8 and 104.3 s, so
 the merged deck takes 21-28 % less time. The frequency is the same to six digits and the swing
-differs by 0.0001 %. Note that the fixed-seed mismatch samples are drawn device by device in netlist order, so the merged netlist
+differs by 0.0001 %. The kit's FETs are subcircuits, and ngspice honours m on them here: had it
+dropped m, the varactor would have kept 13 of its 48 fingers and the frequency would have moved
+by far more than 0.1 %. Note that the fixed-seed mismatch samples are drawn device by device in netlist order, so the merged netlist
 gives different samples from Magic's (one draw for each merged device, its sigma scaled by
 1/sqrt(mult) in the kit's models).
 
