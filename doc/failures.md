@@ -1270,7 +1270,12 @@ number of points. Of the lock deck's 800 MOSFETs the lock window holds 358, the 
 detector 101 and the bias block 72. The lock window stays, because it loads up, dn, ref_clk and
 fb as in pll4g, and a 50 ps step limit has already been shown to move the phase error (Loop on
 transistors). The same lock deck took 593 s and 785 s in two runs with the same time
-points, so about a quarter of a run's time depends on what else the machine is running. The
+points, so about a quarter of a run's time depends on what else the machine is running. In
+drift the 30 runs each pay for ngspice's start (reading the kit's models, expanding the deck
+and its operating point). One of its 8 ns curve decks took 2.48 s, and the same deck stopped at
+10 ps took 1.32 s, so about 40 s of the 167 s is starting. The copies run apart because
+ngspice's subcircuit expansion grows with the square of the deck (scripts/osc_sweep.tcl), and
+each starts from its own .ic, which a session cannot alter between runs, so they stay apart. The
 only cut found here that leaves the simulated circuit as it is was the merged fingers.
 
 At these times the three lock runs take 33-42 core-minutes against a share of 45 (11-14 minutes
