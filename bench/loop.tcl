@@ -337,7 +337,7 @@ proc loop::restart_shift {session opts late file {static 0.0}} {
 }
 
 # The solver's counts (time points, iterations, load and solve times) go to the session's
-# log first, where a failed session has none to give.
+# log before it quits. A session whose ngspice has ended gives none, hence the catch.
 proc loop::session_close {session} {
     catch {loop::session_do $session "rusage all"}
     catch {puts [dict get $session chan] "quit"; flush [dict get $session chan]}
