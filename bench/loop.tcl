@@ -336,7 +336,10 @@ proc loop::restart_shift {session opts late file {static 0.0}} {
     return [list $latency $now]
 }
 
+# The solver's counts (time points, iterations, load and solve times) go to the session's
+# log before it quits. A session whose ngspice has ended gives none, hence the catch.
 proc loop::session_close {session} {
+    catch {loop::session_do $session "rusage all"}
     catch {puts [dict get $session chan] "quit"; flush [dict get $session chan]}
     catch {close [dict get $session chan]}
     close [dict get $session log]
