@@ -43,14 +43,16 @@ xrsd vrep en xdr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 
 
 * While disabled, vrep is held at vcp and cut from the replica mirrors. Left floating it
 * settles wherever the off devices leak it (1.66 V at ss, 0.43 V at tt), and after en
-* rises the matching amplifier then starves or floods the UP source for the 200 ns that
-* the replica DN current needs to slew 4 pF back to vcp.
+* rises the matching amplifier then starves or floods the UP source until the replica
+* DN current has slewed vrep back to vcp.
 xeqn vrep enb vcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xeqp vrep en vcp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xrdn xdr iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* 4 pF sets the matching loop's dominant pole, about 50 ns to 90 % after a 0.1 V step
-* on the amplifier's input with under 10 % overshoot
-xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* 0.1 pF on vrep. The replica moves only through a replica UP/DN imbalance, which the
+* UP mirror copies ten times into the pump, so at UP duty D the matching loop puts about
+* -10*D*C_rep on vcp. With 4 pF here the pump went into a limit cycle at 4 and 7 ns of UP
+* in every 8 ns; 0.1 pF keeps that under 1 pF at D = 1, below vcp's own 1.4 pF.
+xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * The matching amplifier sees vcp through a 110 ns low-pass. The replica can only move
 * with a replica UP/DN imbalance, which the UP mirror copies ten times into the pump, so
@@ -67,11 +69,12 @@ xmatch1 vdd vss vrep vflt vbp iref pb en cp_ota
 xmatch2 vdd vss vrep vflt vbp iref pb en cp_ota
 xmatch3 vdd vss vrep vflt vbp iref pb en cp_ota
 
-* dump node follower; it also sinks the idle UP/DN difference, so three OTAs in
-* parallel, because every mV between dump and vcp is charge on xu and xd in lock
-xfollow1 vdd vss vcp dump dump iref pb en cp_ota
-xfollow2 vdd vss vcp dump dump iref pb en cp_ota
-xfollow3 vdd vss vcp dump dump iref pb en cp_ota
+* Dump node follower. It also takes the UP/DN difference that the dump receives,
+* I*(D_dn - D_up), up to 175 uA at 7 ns of 8. Three wide OTAs carry that; with small
+* ones the dump ran to a rail and xu or xd shared its charge with vcp at every pulse.
+xfollow1 vdd vss vcp dump dump iref pb en cp_ota_wide
+xfollow2 vdd vss vcp dump dump iref pb en cp_ota_wide
+xfollow3 vdd vss vcp dump dump iref pb en cp_ota_wide
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * PMOS tail bias
@@ -106,3 +109,18 @@ xpl2 out ap sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.
 * The load is opened while disabled to stop that.
 xpls sl en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 .ends cp_ota
+
+* the same OTA with eight times the tail current and four times the pairs, for the dump follower
+.subckt cp_ota_wide vdd vss inp inn out nb pb en
+xnt tn nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xn1 an inp tn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xn2 out inn tn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xnl1 an an vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=129.16 ps=129.16
+xnl2 out an vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=129.16 ps=129.16
+xpt tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xp1 ap inp tp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xp2 out inn tp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xpl1 ap ap sl vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xpl2 out ap sl vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xpls sl en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16
+.ends cp_ota_wide
