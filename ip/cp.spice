@@ -3,6 +3,10 @@
 
 * reference mirror, 20 uA in, 200 uA out
 xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* 1 pF on iref. The DN drains and the dump follower's tails kick iref at every pulse, and
+* through the UP master's fixed sink and the replica DN that ripple reached vbp and cut the
+* UP current while vcp swung with the pulse (pump_duty, UP 2 ns at ff -40 C).
+xciref iref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ten unit devices each: mult= scales only the mismatch term in these kit models
 xdn0 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xdn1 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
