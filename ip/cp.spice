@@ -54,8 +54,9 @@ xeqp vrep en vcp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 
 xrdn xdr iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * 0.1 pF on vrep. The replica moves only through a replica UP/DN imbalance, which the
 * UP mirror copies ten times into the pump, so at UP duty D the matching loop puts about
-* -10*D*C_rep on vcp. With 4 pF here the pump went into a limit cycle at 4 and 7 ns of UP
-* in every 8 ns; 0.1 pF keeps that under 1 pF at D = 1, below vcp's own 1.4 pF.
+* -10*D*C_rep on vcp. With 4 pF here the period currents swung 11-36 % peak to peak under
+* UP duty at ss -40 C (pump_duty); 0.1 pF keeps that under 1 pF at D = 1, below vcp's own
+* 1.4 pF. The matching loop then overshoots a 0.1 V step by about 58 mV at ff 125 C.
 xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * The matching amplifier sees vcp through a 110 ns low-pass. The replica can only move
@@ -75,7 +76,8 @@ xmatch3 vdd vss vrep vflt vbp iref pb en cp_ota
 
 * Dump node follower. It also takes the UP/DN difference that the dump receives,
 * I*(D_dn - D_up), up to 175 uA at 7 ns of 8. Three wide OTAs carry that; with small
-* ones the dump ran to a rail and xu or xd shared its charge with vcp at every pulse.
+* ones the dump ran to a rail and xu or xd shared its charge with vcp at every pulse. At
+* 7 ns of UP at ss -40 C the dump still sits about 0.3 V under vcp.
 xfollow1 vdd vss vcp dump dump iref pb en cp_ota_wide
 xfollow2 vdd vss vcp dump dump iref pb en cp_ota_wide
 xfollow3 vdd vss vcp dump dump iref pb en cp_ota_wide

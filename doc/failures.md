@@ -477,6 +477,68 @@ its gate gives back at turn-off stepped vctrl by +3.3 to +4.2 mV, against −4.2
 the switch alone. An 8/1.5 pair with 16/2 loads sits between the two. It gives 2.5 mV rms
 (20 copies, 5.8 mV at most), and the two charges nearly cancel (−2.5 to +2.2 mV at every point).
 
+**Pump, large duty.** The `pump_duty` bench holds UP and then DN on for 2, 4 and 7 ns of each 8
+ns period for 1.04 us, with a bench sink drawing the nominal average current from vcp. A case
+passes when the mean current of the last 64 periods is within 10 % of the gain at vcp 0.85 V,
+the period currents stay within 5 % peak to peak, and vcp stays inside 0.35-1.35 V. With the 4
+pF replica capacitor every case failed at ss −40 °C (commit bd83125, schematic). The period
+currents swung 36 %, 20 % and 11 % peak to peak at UP 2, 4 and 7 ns, and at UP 4 and 7 ns the
+mean fell 49 % and 26 % short while vcp was driven to −0.66 V. We take this for the instability
+that the architecture's cp row describes: the matching loop puts about −10·D·C_rep on vcp, which
+at 4 pF is far above vcp's own 1.4 pF.
+
+With 0.1 pF on vrep and three wide dump followers (commit 11582e9) no case limit-cycles any
+more, but UP duty still delivers too little and vcp drains out of the window. Each figure below
+is the mean error against the gain, from `signoff sim signoff/pll.toml pump_duty` at the corner
+and temperature (schematic), with the lowest vcp where it left the window.
+
+| corner | UP 2 ns | UP 4 ns | UP 7 ns | DN 2, 4, 7 ns | worst peak to peak |
+|---|---|---|---|---|---|
+| ss −40 °C | −8.6 % | −8.0 % | −10.2 %, vcp 0.05 V | −3.8, −4.9, −5.4 % | 4.3 % |
+| ss 125 °C | −10.0 % | −8.5 %, vcp 0.34 V | −6.3 %, vcp 0.30 V | −5.3, −4.9, −4.3 % | 1.5 % |
+| ff −40 °C | −17.4 % | −14.6 % | −7.8 %, vcp 0.25 V | −6.1, −5.4, −3.4 % | 3.9 % |
+| ff 125 °C | −15.3 % | −11.4 % | −6.9 %, vcp 0.27 V | −4.8, −3.4, −1.2 % | 2.1 % |
+
+Attempt 1, 1 pF on iref. A copy of the UP 2 ns deck at ff −40 °C with the steering currents
+probed gave 52.1 uA against 52.0 uA nominal with vcp held at 0.85 V, and 44 uA with the filter
+on vcp. With the filter, vbp rose by 15 mV during each UP pulse and the current into vcp fell to
+about 130 uA in the pulse, while the UP source still matched DN on average (195.6 uA). iref,
+which the DN drains and the followers' tails couple to, rippled by 20 mV at the pulse rate, and
+it reaches vbp through the UP master's fixed sink and the replica DN. 1 pF on iref halved that
+ripple. In 300 ns runs of the same copy, 2 pF more on pb, 2 pF from vbp to vdd, a 4 pF low-pass
+capacitor on vflt or one matching amplifier in place of three each moved UP 2 ns by 1-4 % of the
+nominal. None was kept, since a vbp capacitor also slows a matching loop that already overshoots
+(below) and one amplifier left vrep 71 mV under vflt (27 mV with three) at UP 7 ns at ss −40 °C.
+Holding vbp at its mean with a source gave 51.3 uA (−1.3 %). Commit 11986e5 gives:
+
+| corner | UP 2 ns | UP 4 ns | UP 7 ns | DN 2, 4, 7 ns | worst peak to peak |
+|---|---|---|---|---|---|
+| ss −40 °C | −6.8 % | −7.0 % | −8.8 %, vcp 0.17 V | −2.9, −3.8, −4.3 % | 2.4 % |
+| ss 125 °C | −7.6 % | −6.6 % | −5.7 %, vcp 0.34 V | −4.8, −4.3, −3.7 % | 1.4 % |
+| ff −40 °C | −10.2 % | −11.4 %, vcp 0.28 V | −4.6 % | −4.9, −4.3, −2.5 % | 2.6 % |
+| ff 125 °C | −12.5 % | −10.0 %, vcp 0.26 V | −6.8 %, vcp 0.28 V | −3.6, −2.8, −1.0 % | 2.1 % |
+
+Two causes remain. At ff, vbp still ripples by 11-14 mV with the pulse, which leaves UP 2 and 4
+ns 10-12.5 % short. At UP 7 ns the steady UP current at ss −40 °C with vcp held at 0.85 V is 195
+uA (copy of the deck at commit 11582e9), 6 % under the 207.8 uA that the bench takes as nominal.
+That gain comes from pulses 1 ns longer and carries the switching edges. With the sink fixed at
+the nominal current, a shortfall of that size drains vcp out of the window within the run. At UP
+7 ns the dump also sits about 0.3 V under vcp at ss −40 °C. We estimate that the followers'
+tails run short of headroom there at 1.71 V. The gap is listed in `signoff/pending` (pump_duty).
+
+The smaller replica capacitor moves other figures too. The matching loop now overshoots a 0.1 V
+step on vcp by 57.6 mV at ff 125 °C, against none with 4 pF (`pump_step`, commit 11986e5 and
+bd83125). The wide followers raise the pump's supply current from 308 to 455 uA at ss −40 °C and
+from 382 to 692 uA at ff 125 °C, and the disabled leakage at ff 125 °C from 483 to 785 pA at vcp
+0.35 V, under the 1 nA of the architecture's cp row (`cp`, same commits). At commit 11582e9 the
+model bench stopped at ff 125 °C, because its lag fit gave a negative slow part (207 uA at once,
+−54 uA through the lag). The model bench fits the pump's slow part at 392.5 ns at ss, the top of
+its fit's 400 ns grid, so the fit no longer resolves it there. Its least phase margin rises to
+65.5-69.2° at ss −40 °C, ss 125 °C and ff 125 °C, with the least crossover 1.160 MHz at ff 125
+°C (`model` at commit 11986e5, model fitted to schematic blocks).
+
+
+
 ## Loop model
 
 **Time step too small at a reference edge.** The behavioural loop stopped at about 300 ns with a
