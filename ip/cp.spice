@@ -37,11 +37,6 @@ xsuo vcp upb xu xu sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=21.16 ps
 xsud dump up xu xu sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * UP master: a fixed 20 uA sink plus the matching amplifier's output current
-* 8 pF from vbp to vdd. The ripple that vbp picked up at each pulse cut the UP current
-* while vcp swung with the pulse (pump_duty, UP 2 and 4 ns at ff). The capacitor also makes
-* vbp the matching loop's dominant pole. With 0.1 pF on vrep and nothing here, a 0.1 V step
-* on vcp overshot by 58 mV at ff 125 C, and by 152 mV with 2 pF here.
-xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 xmas vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xfix vbp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
@@ -61,7 +56,7 @@ xrdn xdr iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps
 * UP mirror copies ten times into the pump, so at UP duty D the matching loop puts about
 * -10*D*C_rep on vcp. With 4 pF here the period currents swung 11-36 % peak to peak under
 * UP duty at ss -40 C (pump_duty); 0.1 pF keeps that under 1 pF at D = 1, below vcp's own
-* 1.4 pF.
+* 1.4 pF. The matching loop then overshoots a 0.1 V step by about 58 mV at ff 125 C.
 xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * The matching amplifier sees vcp through a 110 ns low-pass. The replica can only move
