@@ -520,11 +520,35 @@ Holding vbp at its mean with a source gave 51.3 uA (−1.3 %). Commit 11986e5 gi
 
 Two causes remain. At ff, vbp still ripples by 11-14 mV with the pulse, which leaves UP 2 and 4
 ns 10-12.5 % short. At UP 7 ns the steady UP current at ss −40 °C with vcp held at 0.85 V is 195
-uA (copy of the deck at commit 11582e9), 6 % under the 207.8 uA that the bench takes as nominal.
-That gain comes from pulses 1 ns longer and carries the switching edges. With the sink fixed at
-the nominal current, a shortfall of that size drains vcp out of the window within the run. At UP
-7 ns the dump also sits about 0.3 V under vcp at ss −40 °C. We estimate that the followers'
-tails run short of headroom there at 1.71 V. The gap is listed in `signoff/pending` (pump_duty).
+uA (copy of the deck at commit 11582e9, and 195.4 uA from the `cp` bench), 6 % under the 207.8
+uA that the bench takes as nominal. That gain comes from pulses 1 ns longer and carries the
+switching edges, and the DN side shows the same 6 % (196.7 against 208.2 uA). At UP 7 ns the
+dump also sits about 0.3 V under vcp at ss −40 °C. We estimate that the followers' tails run
+short of headroom there at 1.71 V. With the sink fixed at the nominal current, the shortfall
+drains vcp out of the window within the run.
+
+Attempt 2, 8 pF from vbp to vdd (commit 7a9965f). In the copy of the deck, a choke that kept the
+matching amplifiers' current steady over a period left 4-6 mV of ripple on vbp, so the ripple
+comes in at vbp itself. 2 pF and 4 pF from vbp to vdd made the matching loop overshoot a 0.1 V
+step on vcp by 152 and 137 mV at ff 125 °C (`pump_step`), against 58 mV with none. With 8 pF,
+which we take to make vbp the loop's dominant pole, the overshoot is 7.4 mV up and 13.6 mV down
+at ff 125 °C, and the step takes 427 ns to 90 % at ss −40 °C. The duty bench gives:
+
+| corner | UP 2 ns | UP 4 ns | UP 7 ns | DN 2, 4, 7 ns | worst peak to peak |
+|---|---|---|---|---|---|
+| ss −40 °C | −5.5 % | −6.5 % | −8.8 %, vcp 0.17 V | −2.9, −3.8, −4.3 % | 2.3 % |
+| ss 125 °C | −5.7 % | −5.0 % | −5.8 %, vcp 0.34 V | −4.9, −4.3, −3.7 % | 1.5 % |
+| ff −40 °C | −3.4 % | −2.9 % | −2.3 % | −4.3, −4.0, −2.4 % | 1.4 % |
+| ff 125 °C | −7.5 % | −6.2 % | −5.7 % | −3.2, −2.0, −0.8 % | 1.9 % |
+
+Every ff case passes, but the slower matching loop brings more of the pump's charge late. The
+model bench at ff 125 °C fits 164.3 uA at once and 41.4 uA through 171.3 ns of 237.9 uA, against
+160.5 uA and 12.6 uA through 163.1 ns without the capacitor, and the least crossover falls from
+1.160 to 1.082 MHz (band 30), under the 1.15 MHz that the design review aims at. At ss the least
+margin and crossover barely move (65.4° and 1.410 MHz at −40 °C, 66.5° and 1.452 MHz at 125 °C).
+The capacitor was taken out again, so the pump stands as in commit 11986e5, and the gap is
+listed in `signoff/pending` (pump_duty). A third attempt, more dump follower current for UP 7 ns
+at ss, was not run.
 
 The smaller replica capacitor moves other figures too. The matching loop now overshoots a 0.1 V
 step on vcp by 57.6 mV at ff 125 °C, against none with 4 pF (`pump_step`, commit 11986e5 and
@@ -532,12 +556,10 @@ bd83125). The wide followers raise the pump's supply current from 308 to 455 uA 
 from 382 to 692 uA at ff 125 °C, and the disabled leakage at ff 125 °C from 483 to 785 pA at vcp
 0.35 V, under the 1 nA of the architecture's cp row (`cp`, same commits). At commit 11582e9 the
 model bench stopped at ff 125 °C, because its lag fit gave a negative slow part (207 uA at once,
-−54 uA through the lag). The model bench fits the pump's slow part at 392.5 ns at ss, the top of
-its fit's 400 ns grid, so the fit no longer resolves it there. Its least phase margin rises to
-65.5-69.2° at ss −40 °C, ss 125 °C and ff 125 °C, with the least crossover 1.160 MHz at ff 125
-°C (`model` at commit 11986e5, model fitted to schematic blocks).
-
-
+−54 uA through the lag). At commit 11986e5 the model bench fits the pump's slow part at 392.5 ns
+at ss, the top of its fit's 400 ns grid, so the fit no longer resolves it there. Its least phase
+margin is 65.5° at ss −40 °C, 66.5° at ss 125 °C and 69.2° at ff 125 °C, with the least
+crossover 1.160 MHz at ff 125 °C (`model`, model fitted to schematic blocks).
 
 ## Loop model
 
