@@ -523,7 +523,7 @@ ns 10-12.5 % short. At UP 7 ns the steady UP current at ss −40 °C with vcp he
 uA (copy of the deck at commit 11582e9, and 195.4 uA from the `cp` bench), 6 % under the 207.8
 uA that the bench takes as nominal. That gain comes from pulses 1 ns longer and carries the
 switching edges, and the DN side shows the same 6 % (196.7 against 208.2 uA). At UP 7 ns the
-dump also sits about 0.3 V under vcp at ss −40 °C. We estimate that the followers' tails run
+dump also sits 0.24-0.3 V under vcp at ss −40 °C. We estimate that the followers' tails run
 short of headroom there at 1.71 V. With the sink fixed at the nominal current, the shortfall
 drains vcp out of the window within the run.
 
@@ -547,8 +547,10 @@ model bench at ff 125 °C fits 164.3 uA at once and 41.4 uA through 171.3 ns of 
 1.160 to 1.082 MHz (band 30), under the 1.15 MHz that the design review aims at. At ss the least
 margin and crossover barely move (65.4° and 1.410 MHz at −40 °C, 66.5° and 1.452 MHz at 125 °C).
 The capacitor was taken out again, so the pump stands as in commit 11986e5, and the gap is
-listed in `signoff/pending` (pump_duty). A third attempt, more dump follower current for UP 7 ns
-at ss, was not run.
+listed in `signoff/pending` (pump_duty). For UP 7 ns at ss, six wide followers in place of three
+were tried in a 300 ns copy of the deck at ss −40 °C. They brought the dump from 0.24 to 0.14 V
+under vcp but moved the current by 0.2 %, so the dump is not what holds UP 7 ns back, and no
+third attempt was made on it.
 
 The smaller replica capacitor moves other figures too. The matching loop now overshoots a 0.1 V
 step on vcp by 57.6 mV at ff 125 °C, against none with 4 pF (`pump_step`, commit 11986e5 and
