@@ -3,9 +3,10 @@
 
 * reference mirror, 20 uA in, 200 uA out
 xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* 1 pF on iref. The DN drains and the dump follower's tails kick iref at every pulse, and
-* through the UP master's fixed sink and the replica DN that ripple reached vbp and cut the
-* UP current while vcp swung with the pulse (pump_duty, UP 2 ns at ff -40 C).
+* 1 pF on iref. iref, which the DN drains and the dump follower's tails couple to, rippled
+* by 20 mV at every pulse, and through the UP master's fixed sink and the replica DN that
+* reached vbp and cut the UP current while vcp swung with the pulse (pump_duty, UP 2 ns at
+* ff -40 C).
 xciref iref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ten unit devices each: mult= scales only the mismatch term in these kit models
 xdn0 xd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
@@ -77,7 +78,7 @@ xmatch3 vdd vss vrep vflt vbp iref pb en cp_ota
 * Dump node follower. It also takes the UP/DN difference that the dump receives,
 * I*(D_dn - D_up), up to 175 uA at 7 ns of 8. Three wide OTAs carry that; with small
 * ones the dump ran to a rail and xu or xd shared its charge with vcp at every pulse. At
-* 7 ns of UP at ss -40 C the dump still sits about 0.3 V under vcp.
+* 7 ns of UP at ss -40 C the dump still sits 0.24-0.3 V under vcp.
 xfollow1 vdd vss vcp dump dump iref pb en cp_ota_wide
 xfollow2 vdd vss vcp dump dump iref pb en cp_ota_wide
 xfollow3 vdd vss vcp dump dump iref pb en cp_ota_wide
