@@ -22,8 +22,9 @@ bias: bandgap → Icp reference, AAC vref, CML tail and buffer bias, varactor bi
 
 Every block is a hand-written ngspice subcircuit on the kit's devices, one a file under `ip/`,
 and `ip/pll4g.spice` connects them with estimated wire loads (`cw_*`). The sequencer, band
-search and lock detection in SystemVerilog come later. Until then the band code, enables and
-presets are ports of the analog top, driven by the benches.
+search, edge counter, lock detector and registers are SystemVerilog under `rtl/`. The model
+runs them through d_cosim for the cold lock, while the transistor benches drive the band code,
+enables and presets as ports of the analog top.
 
 ## Results
 
@@ -139,8 +140,12 @@ bench at the crossings of the ranges), `make step-bound` (50 against 200 steps a
 
 Each block bench runs alone with `signoff sim signoff/pll.toml BENCH --corner tt` (also `ss`,
 `ff`, and `--at temp=-40`), for example `osc` with `--at code=13 --at vctrl=0.85`.
-`make plots` remakes the two PNG files from the tuning table and a lock run. `tclsh
-scripts/tuning.tcl tt build/tuning_tt.txt` makes the tuning table.
+`make plots` remakes the tuning and lock plots from a `vco` run at tt 27 C (`tclsh
+scripts/tuning.tcl tt build/tuning_tt.txt` writes its table) and the settling run that `make`
+leaves; it needs gnuplot. `make pump-duty` drives the pump at the large UP and DN duties of
+acquisition at ss and ff at both temperature ends, and `make fingers-compare` runs the `osc`
+bench on Magic's netlist of the drawn cells and on the merged one and compares frequency and
+swing.
 
 ## Layout of the repository
 
