@@ -1194,6 +1194,20 @@ proc characterise::free_run {state vctrl name} {
     return [list $freq [measure::mean $times [dict get $data v(xpll.vctrl)] [lindex $used 0] [lindex $used end]]]
 }
 
+# vctrl at which a loop running at freq from vctrl makes 4.0 GHz, on the sweep's slope in Hz/V
+proc characterise::lock_guess {vctrl freq slope} {
+    variable target
+    foreach value [list $vctrl $freq $slope] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "characterise: \"$value\" is not a number for the lock point's guess"
+        }
+    }
+    if {$slope <= 0} {
+        error "characterise: the sweep's slope [format %.3g $slope] Hz/V is not positive"
+    }
+    return [expr {$vctrl - ($freq - $target) / $slope}]
+}
+
 # Frequency of a band's fitted curve at vctrl
 proc characterise::curve_frequency {fit vctrl} {
     lassign [dict get $fit poly] p1 p2 p3 p4
@@ -1481,11 +1495,14 @@ proc characterise::fitted_settle {errors final} {
 # The sweep gives the band, its lock point and the AAC settled there on the oscillator alone.
 # One run of the whole loop with the pump off gives its frequency at the sweep's point, and
 # the band's fit is moved to make that frequency there (the oscillator's own deck runs 4-13
-# MHz from the whole loop). The moved curve's 4.0 GHz point is the loop's lock point, and the
-# model in lock on that curve gives the static error and the offsets of vcp and C1. Both loops
-# are judged about that static error. The model starts from the transistors' first error and
-# their vctrl, vcp and C1 over the period before the step, so both carry the same set-up
-# error; a transistor loop whose error still drifts before the step fails.
+# MHz from the whole loop). The fit is taken about the lock point that the sweep's slope gives
+# from the free run, because the loop locked 0.04-0.14 V below the sweep's point in agree at
+# tt, ss and ff (commit bd83125 with the pump's 0.1 pF replica, bank and varactor extracted).
+# The moved curve's 4.0 GHz point is the loop's lock point, and the model in lock on that
+# curve gives the static error and the offsets of vcp and C1. Both loops are judged about that
+# static error. The model starts from the transistors' first error and their vctrl, vcp and C1
+# over the period before the step, so both carry the same set-up error; a transistor loop
+# whose error still drifts before the step fails.
 #
 # The model's step is 5 ps, because the detector's bridge sees fb only at time points, and at
 # 20 ps the tail stalled in steps of some 10 ps near the 10 % band (settling 696 against 584
@@ -1510,9 +1527,11 @@ proc characterise::agree_bench {{edge middle}} {
     lassign [free_run $state [dict get $state vctrl] agree_free] free vfree
     set freeWall [expr {([clock milliseconds] - $mark) / 1000.0}]
 
-    # band fit about the sweep's point, moved to the free run; lock point and static error
+    # band fit about the lock point that the sweep's slope gives from the free run, moved to
+    # the free run; lock point and static error
     set mark [clock milliseconds]
-    set fit [agree_fit $state $bench]
+    set vguess [lock_guess $vfree $free [dict get $state slope]]
+    set fit [agree_fit [dict replace $state vctrl $vguess] $bench]
     set shifted [shift_curve $fit $vfree $free]
     set vlock [band_vctrl $shifted $target]
     set osdi [compile_model]
@@ -1548,6 +1567,7 @@ proc characterise::agree_bench {{edge middle}} {
     set fStep [held_frequency [dict get $step held]]
     puts [format "free_ghz = %.5f" [expr {$free / 1e9}]]
     puts [format "free_vctrl_v = %.4f" $vfree]
+    puts [format "fit_vctrl_v = %.4f" $vguess]
     puts [format "model_curve_shift_mhz = %.3f" [expr {([curve_frequency $fit $vfree] - $free) / 1e6}]]
     puts [format "preset_vint_v = %.4f" [dict get $preset vint]]
     puts [format "preset_vctrl_v = %.4f" $vlock]

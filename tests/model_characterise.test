@@ -332,6 +332,19 @@ test free-2 {too few edges, or edges out of order, fail} -body {
         [catch {characterise::fb_frequency {46e-9 38e-9 30e-9} 28e-9}]
 } -result {1 1}
 
+test guess-1 {a fast loop locks below its free-running vctrl, a slow one above} -body {
+    list [format %.4f [characterise::lock_guess 0.9 4.012e9 150e6]] \
+        [format %.4f [characterise::lock_guess 0.9 3.988e9 150e6]] \
+        [format %.4f [characterise::lock_guess 0.9 4.012e9 75e6]]
+} -result {0.8200 0.9800 0.7400}
+
+test guess-2 {a slope that is not positive, or a garbled figure, fails} -body {
+    list [catch {characterise::lock_guess 0.9 4.012e9 0}] \
+        [catch {characterise::lock_guess 0.9 4.012e9 -150e6}] \
+        [catch {characterise::lock_guess 0.9 nan 150e6}] \
+        [catch {characterise::lock_guess {} 4.012e9 150e6}]
+} -result {1 1 1 1}
+
 test curve-1 {a curve's frequency, and a0 moved so that it makes another frequency at a vctrl} -body {
     set fit [dict create a0 0.0625 vc 0.85 vlo 0.55 vhi 1.15 poly {-0.004 0.002 0 0}]
     set at [characterise::curve_frequency $fit 0.85]
