@@ -935,6 +935,54 @@ charges lie within 10 % of the first third's, the load is now that first third's
 the bench prints the drift. The model bench at ff −40 °C then gave 1.17-1.76 MHz, 60.8° and
 a cold lock in 21.6 us, and lock at ff 2.26 ps (one `signoff sim` run each, commit 4f4646b).
 
+**Agree apart once the pump's pulse charge fell short of its gain.** The agree bench now
+fits the band about the lock point that the sweep's slope gives from the free run, reads the
+settling from a damped pair and one real pole fitted to the error 0.2-0.9 us after the step's
+first edge, and judges both loops about the model's static error. With the pump's 0.1 pF
+replica and wide dump follower (commit 0dc21da), one `signoff sim` run a point, three or four
+at a time beside other simulations on the machine's eight cores, gave the figures below (model against the schematic loop, bank and varactor extracted). The fitted
+settling is the bench's figure, and the crossing of the 10 % band is printed beside it.
+
+| run | transistors: peak, overshoot, settling fitted and crossed | model | worst, fitted and crossed | state off, drift | wall, CPU |
+|---|---|---|---|---|---|
+| agree, ss 125 °C | 288 ns, 8.34 %, 351 and 152 ns | 352 ns, 9.09 %, 397 and 152 ns | 22.22 %, 22.22 % | 2.24 %, 0.66 ps | 42.2, 41.7 min |
+| agree, tt 27 °C | 328 ns, 6.78 %, 372 and 176 ns | 408 ns, 11.43 %, 580 and 536 ns | 68.55 %, 204.55 % | 1.28 %, 0.30 ps | 43.3, 42.8 min |
+| agree, ff −40 °C | 352 ns, 10.75 %, 469 and 416 ns | 456 ns, 14.84 %, 751 and 728 ns | 60.05 %, 75.00 % | 0.82 %, 0.50 ps | 46.5, 45.9 min |
+| agree_low, ss 125 °C (band 1) | 336 ns, 6.44 %, 365 and 176 ns | 416 ns, 10.10 %, 546 and 448 ns | 56.87 %, 154.55 % | 2.13 %, 1.14 ps | 39.6, 39.5 min |
+| agree_low, ff −40 °C (band 22) | 504 ns, 12.30 %, 731 and 696 ns | 840 ns, 8.78 %, 746 and 328 ns | 66.67 %, 66.67 % | 22.40 %, −15.96 ps | 45.8, 45.8 min |
+
+No run meets the 20 % of the specification's agreement row. At ss and tt the bench also stopped
+on its own state check (1 %), and on the low-end band at ss on its drift check (1 ps a period).
+In the four runs that started near lock the model peaks 64-104 ns after the transistors, and
+over the last four periods of the record, near 1.1 us, its error still stands 37-62 ps below
+its static error, where the transistors' stands within 23 ps of it. The pump's lag run points to the late peak. A 1 ns
+error now gives 183 fC in its first period and 154-170 fC in the next five at ff, against the
+251 µA of the pump's DC gain, and 123-128 fC at ss against 185 µA. The fit reads that as 65-67
+% of the gain at once and 17-19 % through a lag of 253-393 ns, at the end of its 400 ns grid,
+so the model carries a slow pump that the loop does not show.
+
+The same bench on the earlier pump (commit 0dc21da with ip/cp.spice of bd83125) gave 20.32 % at ss
+(184 against 192 ns, 16.66 against 20.05 %, 269 against 309 ns fitted, stopped on a drift of
+1.55 ps a period and a state 2.24 % off), 64.72 % at tt (200 against 200 ns, 9.57 against
+15.76 %, 236 against 301 ns fitted, state 1.28 % off) and 34.96 % at ff (264 against 208 ns,
+9.83 against 13.26 %, 356 against 290 ns fitted, state 0.63 % off), with the lag fitted at
+43.7-71.2 ns and 128-133 % of the gain. So the pump change slowed the transistor loop itself
+(peak 184 to 288 ns at ss, 200 to 328 ns at tt, 264 to 352 ns at ff), and the model slowed
+more. On the earlier pump the overshoot is the largest gap, at every corner.
+
+The set-up moved too. The free run's frequency and the sweep's slope put the fit 0.05-0.15 V
+below the sweep's point, and the moved curve's 4.0 GHz point then lay within 4.6-9.5 mV of the
+lock point that the step's frequency gives (ss −4.6, tt +9.5, ff +5.7 and low-end ss +9.0 mV).
+That is still more than the 1 % state check allows for C1 at tt. At ss the AAC had not settled,
+because its preset is the sweep's state at a vctrl 0.14 V higher (vint 0.414 V at the preset,
+0.434 V at the step and 0.444 V at the end). Before the step the transistors' error sat 4-43 ps
+away from the model's static error of ±2.5 ps. On the low-end band at ff the step's frequency
+puts the loop's lock point at 0.270 V, below the 0.35 V window and 64 mV under the moved curve's
+0.334 V, so that loop was still pulling in at the step (−16 ps a period).
+
+Not fixed here. The model's pump has to follow the mended pump's charge a pulse before the
+step can be compared, and the AAC's preset has to come from the loop's lock point.
+
 ## Loop filter
 
 **Margin under 54° at ss once the window is centred.** The design review asks for a least
@@ -1426,3 +1474,27 @@ only cut found here that leaves the simulated circuit as it is was the merged fi
 At these times the three lock runs take 33-42 core-minutes against a share of 45 (11-14 minutes
 a run at tt), three cycles runs about 15 against 25 (5.0 minutes at tt) and six drift runs about
 17 against 30 (2.8 minutes at tt −40 °C). Only tt was run here, so the ss and ff runs may differ.
+
+### agree
+
+One agree run a corner took 42.2 (ss), 43.3 (tt) and 46.5 minutes (ff) of wall time and 41.7,
+42.8 and 45.9 CPU-minutes, 130.4 in all against the architecture's share of 105 (35 a corner)
+(`signoff sim signoff/pll.toml agree --corner C -j 1 --samples 0`, commit 0dc21da with the
+pump's 0.1 pF replica, three at a time beside other simulations on the machine's eight cores).
+The transistor loop takes 83-85 % of a run.
+
+| part | ss | tt | ff |
+|---|---|---|---|
+| sweep | 170 s | 173 s | 196 s |
+| free run | 113 s | 121 s | 151 s |
+| band, pump, filter and lag fits, model in lock | 98 s | 101 s | 112 s |
+| transistor loop to 1107 ns | 2149 s | 2198 s | 2326 s |
+| model step | 2 s | 2 s | 3 s |
+| whole bench | 2533 s | 2596 s | 2788 s |
+
+At ff the loop ran 223,089 time points, all at the 5 ps limit and none rejected, and device
+evaluation took 1708 s of its 2295 s of analysis (ngspice's counts in the loop session's log).
+The time therefore follows the simulated span, and no cut was found that leaves what is
+simulated as it is. Ending the settling fit at 0.7 us instead of 0.9 us would take 200 ns off
+the loop, about 7 minutes at ff, but it changes the measurement, and the model's fitted
+settling at ff, 751 ns, lies beyond such a record, so the bench would stop there.
