@@ -260,3 +260,60 @@ added C1 to C3, and the A rows come from the design work itself.
        V6.
      - osc_aac prints recover_ns, read from the tank: 229 ns at ss -40 C and 90 ns at ff
        125 C after a wake (code 13, 0.85 V, schematic); tt was not run.
+   * - V13
+     - The sign-off no longer fitted CI. The clean-clone run of commit 1b7dd0b took 115 minutes
+       on 8 cores and 656 core-minutes, because the swing sweeps simulated every extracted
+       finger as its own device, tuning and swing ran separate sweeps, and the longest run,
+       agree at ff, was queued at minute 44.
+     - serious
+     - The locked rows list the longest runs first. One bench, vco, reads tuning, swing and tail
+       margin on the same settled points. The drawn cells are simulated from Magic's
+       extraction with each transistor's fingers merged (bank 41 to 25 devices, varactor 48 to
+       13), which gave the same frequency and swing as Magic's netlist to every printed digit
+       at two points. agree runs one free run instead of a pre-run and two free runs, and the
+       faults sit on the model and spur benches.
+     - `make fingers-compare`; the clean-clone CI run of commit @CI_COMMIT@ (@CI_WALL@ minutes
+       on 8 cores, @CI_CORE@ core-minutes, each bench's share in README.md).
+   * - V14
+     - The pump's matching loop followed vcp with a 4 pF replica capacitor, which puts about
+       -10·D·C_rep on vcp at UP duty D. At 2, 4 and 7 ns of UP in each 8 ns the period
+       currents swung 36.4, 19.7 and 11.2 % peak to peak and drove vcp to -0.66 V (pump_duty
+       at ss -40 C, commit bd83125).
+     - serious
+     - 0.1 pF on the replica, a dump follower of three OTAs with eight times the tail current,
+       and 1 pF on iref against the ripple that each pulse put on vbp. No limit cycle remains,
+       but UP still delivers 4.6-12.5 % under the pump's gain and vcp leaves the window at UP
+       7 ns, so the duty cases stand in `signoff/pending` (pump_duty). 8 pF from vbp to vdd
+       passed every ff case but lowered the least crossover to 1.08 MHz and was taken out.
+     - pump_duty at ss and ff, -40 and 125 C (`make pump-duty`, schematic, commit 11986e5);
+       pump_step, offset, cp and model at ss -40 C and ff 125 C (doc/failures.md, Phase
+       detector and pump).
+   * - V15
+     - agree's settling figure jumped with the overshoot (136.8 % on the low-end band at ss,
+       with overshoots of 9.39 and 10.86 % either side of the 10 % band), and both loops did
+       not start from one state.
+     - serious
+     - Settling is read where a fitted damped pair and real pole enter the band, with the
+       crossing figure printed beside it. Both loops start from one pump-off free run of the
+       whole loop, the model's band curve is shifted to its frequency and fitted about the lock
+       point it gives, both final errors come from the model's static error, and the bench
+       fails where the error drifts more than 1 ps a period before the step. The model still
+       misses 20 % at every corner, and stands in `signoff/pending` (agreement).
+     - tests/envelope.test (known envelope within 5 %, overshoots 1.5 % apart across the band
+       within 20 %, short or garbled records fail); agree at tt, ss and ff and agree_low at ss
+       and ff at commit 0dc21da (doc/failures.md, Loop model); agree in the CI run of commit
+       @CI_COMMIT@.
+   * - V16
+     - The least crossover sat 0.9 % above the 1 MHz row (band 30 at ff 125 C).
+     - moderate
+     - R1 15.6 kOhm, C2 0.05 pF, R3 1 kOhm, C3 0.1 pF.
+     - model at every corner and temperature end: @CI_BW@ in the CI run of commit @CI_COMMIT@
+       (model fitted to schematic blocks, bank and varactor extracted); spur and offset at ss
+       -40 C (`signoff/pending`, pump_offset).
+   * - V17
+     - `make` on a fresh clone stopped at once, because nothing had built the drawn cells that
+       the lock bench simulates.
+     - moderate
+     - The lock target builds the layout first.
+     - `make` on a fresh clone of commit bd83125 with an empty HOME: layout built, then the
+       settling run at tt gave 0.649 ps in 906 s.

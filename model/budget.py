@@ -34,12 +34,13 @@ def filter_z(f, p):
 
 def pump_shape(f, p):
     """Pump current per unit of its static gain: a share at once and a share through a
-    first-order lag, normalised so the loop keeps the static gain at DC. 1 without p["lag"]."""
+    first-order lag, normalised so the loop keeps the static gain at DC. A negative lagged
+    share is a charge taken back later, which leads. 1 without p["lag"]."""
     if not p.get("lag"):
         return np.ones_like(np.asarray(f, dtype=float)) + 0j
     fast, slow, tau = p["lag"]
-    if fast < 0 or slow < 0 or fast + slow <= 0 or tau <= 0:
-        raise ValueError(f"pump lag needs shares >= 0 with a positive sum and tau > 0, not {p['lag']}")
+    if fast <= 0 or fast + slow <= 0 or tau <= 0:
+        raise ValueError(f"pump lag needs a positive share at once, a positive sum and tau > 0, not {p['lag']}")
     s = 2j * np.pi * np.asarray(f)
     return (fast + slow / (1 + s * tau)) / (fast + slow)
 

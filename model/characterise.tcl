@@ -591,8 +591,10 @@ proc characterise::pump_lag_fit {errors charges period} {
     if {$best eq ""} {
         error "characterise: the pump's lag run's errors give no fit"
     }
+    # The slow part can come out negative, because the matching loop that follows vcp takes
+    # back part of each pulse's charge. Only a pump without a static gain fails.
     lassign $best fast slow tau
-    if {$fast <= 0 || $slow < 0} {
+    if {$fast <= 0 || $fast + $slow <= 0} {
         error "characterise: the pump's lag fit gives fast [format %.3g $fast] A and slow [format %.3g $slow] A"
     }
     return [dict create fast $fast slow $slow tau $tau q0 $q0]

@@ -37,6 +37,10 @@ proc bench_minutes::label {root file} {
         # a drawn cell's extraction and comparison sit in cells/CELL, and in a fault's copy
         # in faults/NAME/run/cells/CELL, which counts as faults/NAME/cells/CELL
         set cells [lsearch -exact $parts cells]
+        # signoff compares the given netlist in cells/CELL/given, which counts as the cell's
+        if {$cells >= 0 && $cells + 3 == [llength $parts] && [lindex $parts end] eq "given"} {
+            set parts [lrange $parts 0 end-1]
+        }
         if {$cells >= 0 && $cells + 2 == [llength $parts]} {
             if {$fault >= 0 && $cells == $fault + 3 && [lindex $parts $fault+2] eq "run"} {
                 set parts [lreplace $parts $fault+2 $fault+2]

@@ -122,4 +122,15 @@ test minutes-11 {a folder deeper than cells/CELL fails} -setup {
     removeDirectory minutes11
 } -returnCodes error -match glob -result {*no spec/BENCH folder}
 
+test minutes-12 {the given netlist's comparison counts under its cell, in a fault's copy too} -setup {
+    set build [makeDirectory minutes12]
+    run_files [file join $build pll cells bank] netgen $t0 3
+    run_files [file join $build pll cells bank given] netgen $t0 5
+    run_files [file join $build pll faults cp run cells varactor given] netgen $t0 2
+} -body {
+    lsort -stride 2 [bench_minutes::collect $build]
+} -cleanup {
+    removeDirectory minutes12
+} -result {pll/cells/bank 8 pll/faults/cp/cells/varactor 2}
+
 cleanupTests

@@ -254,6 +254,15 @@ test lag-3 {a pump that pushes the wrong way, a garbled or missing charge, or no
         [catch {characterise::pump_lag_fit [lrange $errors 6 end] [lrange $charges 6 end] 8e-9}]
 } -result {1 1 1 1}
 
+test lag-4 {a slow part taken back later comes back negative, in either size order} -body {
+    set errors [characterise::lag_errors]
+    set f [characterise::pump_lag_fit $errors [lag_charges 200e-6 -20e-6 40e-9 0] 8e-9]
+    set g [characterise::pump_lag_fit $errors [lag_charges 200e-6 -60e-6 40e-9 0] 8e-9]
+    list [near [dict get $f slow] -20e-6 0.05] [near [dict get $f fast] 200e-6 0.03] \
+        [near [dict get $g slow] -60e-6 0.05] [catch {characterise::pump_lag_fit $errors \
+        [lag_charges 100e-6 -150e-6 40e-9 0] 8e-9}]
+} -result {1 1 1 1}
+
 test final-1 {step figures taken about a final error} -body {
     # the 'step-1' response moved by -60 ps reads the same about -60 ps
     set errors [sequence {940 540 140 -160 -310 -240 -180 -150 -110 -80}]

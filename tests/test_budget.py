@@ -46,8 +46,12 @@ assert found_pm < 40, found_pm
 assert budget.crossover(dict(second_order, lag=(1.0, 0.0, tau)))[1] == budget.crossover(second_order)[1]
 assert budget.crossover(dict(second_order, lag=(0.8, 0.2, tau)))[1] > budget.crossover(dict(second_order, lag=(0.2, 0.8, tau)))[1]
 
-# A lag with no time constant, or with no current, must fail
-for bad in ((0.5, 0.5, 0.0), (0.0, 0.0, tau), (0.5, -0.1, tau)):
+# A lagged share that is taken back later leads, and so adds margin
+assert budget.crossover(dict(second_order, lag=(1.1, -0.1, tau)))[1] > budget.crossover(second_order)[1]
+
+# A lag with no time constant, no current, no static gain or a pump pushing the wrong way at
+# once must fail
+for bad in ((0.5, 0.5, 0.0), (0.0, 0.0, tau), (0.5, -0.5, tau), (-0.1, 0.6, tau)):
     try:
         budget.crossover(dict(second_order, lag=bad))
     except ValueError:

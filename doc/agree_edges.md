@@ -69,3 +69,20 @@ does not settle into 10 % within the bench's 0.96 µs.
 The first set of runs (commit f7b768e, schematic bank and varactor, before the settled set-up)
 gave 9.7-19.5 % on five runs and 65 % on the low-end band at ff, again with the overshoots on
 either side of 10 % (doc/failures.md, Loop model).
+
+## Runs with one shared state and the fitted settling
+
+At commit 0dc21da both loops start from one pump-off free run, settling is read from a fitted
+damped pair and real pole, and the pump is the one with the 0.1 pF replica capacitor. The two
+low-end runs were repeated there with `signoff sim bench/long.toml agree_low --corner C`. The
+high-end runs were not repeated.
+
+| run | band | transistors: peak, overshoot, settling fitted / crossed | model | error fitted / crossed | wall |
+|---|---|---|---|---|---|
+| agree_low, ss | 1 | 336 ns, 6.44 %, 365 / 176 ns | 416 ns, 10.10 %, 546 / 448 ns | 56.87 / 154.55 %, drift 1.14 ps a period | 39.6 min |
+| agree_low, ff | 22 | 504 ns, 12.30 %, 731 / 696 ns | 840 ns, 8.78 %, 746 / 328 ns | 66.67 / 66.67 %, state 22.4 % off | 45.8 min |
+
+The fitted figure no longer jumps with the overshoot, but the model now peaks later than the
+transistors at every corner, so both runs miss 20 %. At ff the band that `loop::edge_band` picks
+locks at 0.270 V by the step's frequency, below the window, because its 0.40 V limit is checked
+on the sweep's lock point, 0.14 V above the whole loop's (doc/failures.md, Loop model).

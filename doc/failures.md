@@ -1364,6 +1364,22 @@ in parallel with the 10 pF that the schematic asks for, and 173 fF from vbv to t
 
 ## Sign-off time
 
+### Faults on the mended pump
+
+In the clean-clone CI run of commit 41a19e5 two faults were not caught. lpf_r1_decade stopped
+the model bench at five of its six points, because with R1 at a tenth the pump's lag fit gave a
+negative slow part (196 uA at once and −8.7 uA through the lag at tt −40 °C) and the fit refused
+it. The mended pump's matching loop follows vcp and takes back part of each pulse's charge, so a
+negative slow part is real. The fit and the loop equations now take it, and fail only a pump
+with no charge at once or no static gain. The patched copy then gives 0.571 MHz and 18.0 deg at
+tt −40 °C, so loop_bw_low fails as it should (`signoff sim model --corner tt --at temp=-40` on
+the patched copy). The nominal points gave a positive slow part, so their figures do not move.
+
+cp_up_dn_swap stopped the spur bench on its own check that the held UP and DN currents flow the
+right way (−178 uA), so no row went from pass to fail. The fault moved back to cycles, where
+the swapped pump reads correction_sign = 0 at tt in 5.7 minutes (`signoff sim cycles --corner
+tt` on the patched copy), at about 20 core-minutes for the three corners.
+
 ### model
 
 The model bench runs at the three corners and both temperature ends, and the fault
