@@ -270,10 +270,11 @@ added C1 to C3, and the A rows come from the design work itself.
        margin on the same settled points. The drawn cells are simulated from Magic's
        extraction with each transistor's fingers merged (bank 41 to 25 devices, varactor 48 to
        13), which gave the same frequency and swing as Magic's netlist to every printed digit
-       at two points. agree runs one free run instead of a pre-run and two free runs, and the
-       faults sit on the model and spur benches.
-     - `make fingers-compare`; the clean-clone CI run of commit @CI_COMMIT@ (@CI_WALL@ minutes
-       on 8 cores, @CI_CORE@ core-minutes, each bench's share in README.md).
+       at two points. agree runs one free run instead of a pre-run and two free runs. The R1
+       fault reruns the model bench, and the swapped pump reruns cycles, because the spur bench
+       stops on a pump that pushes the wrong way before any row can read it.
+     - `make fingers-compare`; the clean-clone CI run of commit 6046a4c (60 minutes
+       on 8 cores, 402.4 core-minutes, each bench's share in README.md).
    * - V14
      - The pump's matching loop followed vcp with a 4 pF replica capacitor, which puts about
        -10·D·C_rep on vcp at UP duty D. At 2, 4 and 7 ns of UP in each 8 ns the period
@@ -302,12 +303,12 @@ added C1 to C3, and the A rows come from the design work itself.
      - tests/envelope.test (known envelope within 5 %, overshoots 1.5 % apart across the band
        within 20 %, short or garbled records fail); agree at tt, ss and ff and agree_low at ss
        and ff at commit 0dc21da (doc/failures.md, Loop model); agree in the CI run of commit
-       @CI_COMMIT@.
+       6046a4c.
    * - V16
      - The least crossover sat 0.9 % above the 1 MHz row (band 30 at ff 125 C).
      - moderate
      - R1 15.6 kOhm, C2 0.05 pF, R3 1 kOhm, C3 0.1 pF.
-     - model at every corner and temperature end: @CI_BW@ in the CI run of commit @CI_COMMIT@
+     - model at every corner and temperature end: 1.160-2.095 MHz and at least 64.7 deg in the CI run of commit 6046a4c
        (model fitted to schematic blocks, bank and varactor extracted); spur and offset at ss
        -40 C (`signoff/pending`, pump_offset).
    * - V17

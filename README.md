@@ -28,47 +28,37 @@ enables and presets as ports of the analog top.
 
 ## Results
 
-The oscillator's bank and varactors are drawn, and every oscillator and loop bench now
-simulates their extracted netlists with the other blocks on their schematics. The table below
-gives the figures moved since, each from a `signoff sim` run of one bench at one corner (one
-run a point, bank and varactor extracted), beside the schematic figure of the last whole run
-before the layout. Limits are the specification's.
-
-| figure | extracted bank and varactor | schematic | limit | run |
-|---|---|---|---|---|
-| phase error over the last ten reference cycles | 1.02 ps (tt), 2.26 ps (ff) | 1.44 ps (tt), 2.42 ps (ff) | 20 ps | `lock` at tt at commit a5b24eb, before the AAC and vbv changes, and at ff at commit 4f4646b |
-| VCO cycles per feedback period, correction sign, power, tap duty | 32, 1, 24.14 mW, 49.4 % (tt) | 32, 1, 24.1 mW (tt) | 32, 1, 36 mW, 45-55 % | `cycles --corner tt` at commit 28b6245 |
-| crossover and margin over every band making 4.0 GHz, cold lock | 1.34-1.87 MHz, 54.1 deg, 22.4 us (ss -40 C); 1.42-1.92 MHz, 57.6 deg, 22.0 us (tt -40 C); 1.17-1.76 MHz, 60.8 deg, 21.6 us (ff -40 C) | 1.19-1.99 MHz and at least 54.5 deg over every corner | 1-3 MHz, 50 deg, 30 us | `model`, ss at commit a9c20ce and ff at 4f4646b with the tuning lag in the model, tt at ad57be9 without it (model fitted to the blocks) |
-| settled swing and least tail margin over every code at vctrl 0.35 and 1.35 V | 0.782-0.814 V, 0.133 V (ss -40 C); 0.797-0.877 V, 0.347 V (tt -40 C); 0.813-0.880 V, 0.582 V (ff -40 C); 0.830-0.875 V in tt mismatch sample 1 at -40 C | 0.734-0.885 V over every corner, estimated from the detector error | 0.68-0.92 V, 0.1 V | `swing` at a 5 ps step, each point at its settled AAC state, at commits a4680fc (ss) and 17cbabc (tt, ff) |
-| start-up peak differential swing, wake recovery to 1 % | 0.753-1.105 V over ss and ff at both temperature ends; 229 ns (ss -40 C), 90 ns (ff 125 C) | 1.55 V (ss -40 C) before the soft start | 1.2 V aim, 0.3 us | `osc_stress`, `osc_aac` at commit d8fd25f (doc/failures.md, Oscillator) |
-| time to 95 % of a 20 mV vctrl step, AAC free and held | 3.1-3.4 ns and 5.2-8.1 ns | 8.1-12.6 ns and 14.7-16.7 ns before the vbv capacitor | 15 ns aim | `osc_step` at tt 27 C, ss 125 C, ff -40 C (doc/failures.md, Oscillator) |
-| model against transistors on a 1 ns phase step | 11.1 % (ss), 11.8 % (tt), 13.4 % (ff), from the transistors' settled lock point | 20.39 % (ss) from an unsettled start | 20 % | `agree` at commit f233adb, before the AAC's soft start (doc/failures.md, Loop model) |
-| tuning span and least band overlap, settled AAC | f_high at least 4.146 GHz (ss -40 C), f_low at most 3.874 GHz (ff -40 C), overlap at least 73.6 % (ss 125 C) | 4.137 GHz, 3.828 GHz, 82.7 % | 4.1 GHz, 3.9 GHz, 30 % | `tune` in the whole CI run of commit 5135524 |
-| vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.616-1.100 V over tt, ss and ff | 0.605-1.112 V | 0.35-1.35 V | `drift` in the whole CI run of commit 5135524 |
-| least overlap of neighbouring codes | 72.85 % (ss 125 C) | 82.65 % | 30 % | `signoff run signoff/bank.toml` and `bankcap --schematic` |
-
-The rest of this section is the last whole `signoff run` on the schematic, before the layout
-(268.4 core-minutes, 53 minutes on 8 cores; the CI run that followed took 281.5, over the 200
-core-minute aim), except the lock window and window comparator row, which is from `signoff
-sim` of those benches, and the lock figure at ff, which is from the CI run that followed (the
-first run's lock at ff stopped in its operating point, see doc/failures.md).
+The figures below come from the clean-clone CI run of commit 6046a4c (`.ci/run`, 8 cores), except
+where the run column names another. In that run the bank and varactors are Magic's extraction
+with each transistor's fingers merged (`make layout`), and every other block is its schematic.
+The loop's bandwidth, margin, cold lock and jitter come from the loop model fitted to those
+blocks at each corner. Limits are the specification's.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| phase error over the last ten reference cycles, 2.0 us from fb 1 ns late | 1.44 ps (tt), 3.22 ps (ss), 2.42 ps (ff); settled within 20 ps after 1.09, 0.99 and 1.15 us | 20 ps | `lock`, settling run: oscillator and dividers as `model/vco.va` fitted at the corner (model), bias, detector, pump, filter, preset and windows on transistors (schematic) |
-| band and vctrl for 4.0 GHz by the logic's rule | 12 at 0.856 V (tt), 2 at 0.731 V (ss), 23 at 0.776 V (ff) on transistors; 12 at 0.871 V (tt), 3 at 0.829 V (ss), 23 at 0.800 V (ff) on the fit | | sweep inside `cycles` (schematic); fit inside `lock` (model) |
-| VCO cycles per feedback period, correction sign | 32, 1 at tt, ss and ff | 32, 1 | `cycles`, whole transistor loop from its own sweep's state, fb 300 ps late (schematic) |
-| supply power in lock | 24.1 mW (tt), 21.5 (ss), 27.9 (ff) | 36 mW at tt | `cycles` (schematic) |
-| tuning span and least band overlap, settled AAC | 3.43-4.14 GHz (ss) to 3.83-4.56 GHz (ff); f_high at least 4.137 GHz (ss -40 C), f_low at most 3.828 GHz (ff -40 C); overlap at least 82.7 % | 3.9-4.1 GHz covered, 30 % | `tune` (schematic) |
-| vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.605-1.112 V over tt, ss and ff | 0.35-1.35 V | `drift` (schematic) |
-| settled swing over every code at vctrl 0.35 and 1.35 V | 0.734-0.885 V over tt, ss and ff at -40, 27 and 125 C; 0.726-0.888 V over twenty tt mismatch samples at -40 and 125 C (`signoff sim` swing --samples 10 at commit 4c64214) | 0.68-0.92 V | `swing`, estimate from the detector error (schematic) |
-| reference spur, worst of vctrl 0.35, 0.85, 1.35 V | -81.7 dBc (ss -40 C), down to -86.7 dBc elsewhere; -75.2 dBc worst of ten tt mismatch samples | -40 dBc | `spur` (schematic) |
-| loop crossover and margin over every band making 4.0 GHz, with the pump's lag | 1.19-1.99 MHz and at least 54.5 deg over tt, ss and ff at -40 and 125 C, with Kvco 88-170 MHz/V | 1-3 MHz, 50 deg | `model`, fitted to schematic blocks (model) |
-| cold lock, band search included | 21.7-22.4 us | 30 us | `model` with the SystemVerilog logic through d_cosim (model) |
-| integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 0.91 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl` (schematic sensitivities, model loop) |
-| model against transistors on a 1 ns phase step | 9.09 % (tt), 20.39 % (ss), 7.18 % (ff); at ss the transistors settle in 824 ns against the model's 656 ns | 20 % | `agree` (model against schematic) |
+| phase error over the last ten reference cycles after a 1 ns step | 0.46 ps (tt), 0.66 ps (ss), 2.41 ps (ff); settled within 20 ps after 0.89, 0.75 and 1.11 us | 20 ps | `lock`: oscillator and dividers as `model/vco.va` fitted at the corner, the rest on transistors |
+| VCO cycles per feedback period, correction sign | 32, 1 at tt, ss and ff | 32, 1 | `cycles`, whole transistor loop from its own sweep's state, fb 300 ps late |
+| supply power in lock, spine tap duty | 24.42 mW (tt), 20.56 (ss), 28.79 (ff); 49.36-49.59 % | 36 mW at tt, 45-55 % | `cycles` |
+| tuning span and least band overlap, settled AAC | f_high at least 4.1315 GHz (ss -40 C), f_low at most 3.8742 GHz (ff -40 C), overlap at least 73.1 % (ss -40 C) | 4.1 GHz, 3.9 GHz, 30 % | `vco` at tt, ss and ff, -40, 27 and 125 C |
+| settled swing and least tail margin over every code at vctrl 0.35 and 1.35 V | 0.7428-0.8804 V, 0.1327 V (ss -40 C) | 0.68-0.92 V, 0.1 V | `vco` |
+| the same in twenty tt mismatch samples at -40 and 125 C | 0.7252-0.9049 V | 0.68-0.92 V | `vco`, samples drawn on the merged netlist |
+| vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.6136-1.1016 V | 0.35-1.35 V | `drift` |
+| crossover over every band that makes 4.0 GHz, least phase margin | 1.160-2.095 MHz, 64.7 deg | 1-3 MHz, 50 deg | `model` at tt, ss and ff, -40 and 125 C (model) |
+| cold lock, band search included | 20.2-23.4 us | 30 us | `model` with the SystemVerilog logic through d_cosim (model) |
+| integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 0.85 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl` (schematic sensitivities, model loop) |
+| reference spur, worst of vctrl 0.35, 0.85 and 1.35 V | -76.54 dBc (ff -40 C), down to -84.76 dBc; -77.27 dBc worst of ten tt mismatch samples | -40 dBc | `spur` |
+| model against transistors on a 1 ns phase step, fitted and crossing settling | 25.0 and 25.0 % (ss), 70.5 and 214.3 % (tt), 47.5 and 62.8 % (ff); each run also stops on its own state or drift check | 20 % | `agree`, not met (`signoff/pending`) |
 | logic bench around a behavioural loop | 0 failures, cal_fail flagged, 0 unknown outputs after reset | | `logic` (Icarus through d_cosim) |
-| lock window and window comparator | both signs flagged at tt, ss, ff; trip error within 5.8 mV | 20 mV | `lockwin`, `vwin` (schematic) |
+| least overlap of neighbouring codes' capacitance | 72.85 % (ss 125 C) | 30 % | `signoff run signoff/bank.toml` in the same run |
+| lock window and window comparator | both signs flagged at tt, ss, ff; trip error within 5.8 mV | 20 mV | `lockwin`, `vwin` (schematic, the last whole run before the layout) |
+| start-up peak differential swing, wake recovery to 1 % | 0.753-1.105 V over ss and ff at both temperature ends; 229 ns (ss -40 C), 90 ns (ff 125 C) | 1.2 V aim, 0.3 us | `osc_stress`, `osc_aac` at commit d8fd25f (doc/failures.md, Oscillator) |
+| time to 95 % of a 20 mV vctrl step, AAC free and held | 3.1-3.4 ns and 5.2-8.1 ns | 15 ns aim | `osc_step` at tt 27 C, ss 125 C, ff -40 C (doc/failures.md, Oscillator) |
+| pump at UP and DN duties of 2, 4 and 7 ns in 8 ns | DN within 5 % everywhere; UP 4.6-12.5 % under its gain, and vcp leaves the window at UP 7 ns, no limit cycle | 10 % | `pump_duty` at ss and ff, -40 and 125 C, commit 11986e5, not met (`signoff/pending`) |
+
+The phase margin rests on the pump's lag as the model bench fits it. With the 0.1 pF replica
+the fit puts 5-20 % of the pump's gain through a lag of 141-393 ns, and at ss and tt -40 C
+that lag sits at the top of the fit's range, so the fit does not resolve it. The agree bench
+shows the cost: the model peaks later and settles slower than the transistors.
 
 Lock on transistors is shown by two runs, because the whole transistor loop takes about an
 hour a corner. The `lock` bench settles the loop from a 1 ns phase error with the oscillator
@@ -77,8 +67,10 @@ transistor loop from lock. Each prints a `run:` line that names what it simulate
 loop still locks outside CI with `make lock-full`.
 
 Rows not met and parts not built stand in `signoff/pending`. At the crossings in
-`doc/crossings.md` the settled swing is 0.75-0.88 V (schematic), inside the 0.68-0.92 V row. The
-tuning curves, the lock transient and the phase noise by source:
+`doc/crossings.md` the settled swing is 0.75-0.88 V (schematic), inside the 0.68-0.92 V row.
+The tuning curves (`vco` at tt 27 C), the lock transient (`lock` at tt) and the phase noise by
+source (`model` at ss 125 C, an estimate from simulated sensitivities and device noise) are
+drawn from the clean-clone CI run of commit 41a19e5, whose circuits are those of commit 6046a4c:
 
 ![tuning](doc/tuning_tt.png)
 ![lock](doc/lock_tt.png)
@@ -121,6 +113,32 @@ help`). Only a run whose last line reads SIGNOFF PASS is signed off. The configu
 lists every leaf of `ip/` as a cell. Rows that are not met yet, and parts of the design not yet
 built, stand in `signoff/pending` with their reasons, and CI prints that list.
 
+### Sign-off time
+
+`make test` prints each bench's core-minutes, the sum and the wall time. The clean-clone CI run
+of commit 6046a4c took 60 minutes on 8 cores and 402.4 core-minutes, inside CI's 70 minutes and
+450 core-minutes. The shares are those of the table in "pll4g architecture", section Sign-off.
+
+| bench | runs | core-minutes | share |
+|---|---|---|---|
+| agree | 3 | 146.3 | 105 |
+| lock | 3 | 51.0 | 45 |
+| cycles | 3 | 21.6 | 25 |
+| vco | 9 | 59.8 | 90 |
+| vco, mismatch samples | 20 | 51.1 | 60 |
+| drift | 6 | 22.5 | 30 |
+| model | 6 | 14.6 | 30 |
+| spur | 16 | 9.5 | 20 |
+| logic (the flow is not built yet) | 1 | 0.3 | 10 |
+| faults: lpf_r1_decade (model), cp_up_dn_swap (cycles), logic_band_order, bank_switch_fingers | 11 | 28.9 | 40 |
+| bank configuration: DRC, LVS, extraction, bankcap | | 0.9 | |
+| sum of the runs | | 406.6 | about 450 |
+
+agree and lock are over their shares. agree's transistor loop runs 1.1 us at a 5 ps step and
+took 41-44 minutes a corner under the run's full load. It starts at minute 0 and sets the end
+of the spec stage, after which the faults take about 9 minutes. The runs' sum counts each run
+from its start to its end file, so it reads a little above the CPU time that `times` gives.
+
 ## Using it
 
 The tools are the ones this machine carries: ngspice, OpenVAF, Icarus Verilog, the SKY130
@@ -130,8 +148,8 @@ commands do all the set-up and work:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: the settling run at tt (`signoff sim signoff/pll.toml lock --corner tt`, about 12 minutes on one core) |
-| `make test` | the measurement and loop-equation tests, `make layout`, then `signoff run` on each configuration in `signoff/`, the pending list and the sign-off's CPU time |
+| `make` | the main job: the drawn cells, then the settling run at tt (`signoff sim signoff/pll.toml lock --corner tt`, 15 minutes on a fresh clone) |
+| `make test` | the measurement and loop-equation tests, `make layout`, then `signoff run` on each configuration in `signoff/`, the pending list, each bench's core-minutes, and the sign-off's CPU and wall time |
 
 Longer runs stay outside CI as make targets: `make lock-full` (the whole transistor loop
 locking at tt, ss and ff, about an hour a corner), `make crossings` (each block's shortest

@@ -1364,6 +1364,17 @@ in parallel with the 10 pF that the schematic asks for, and 173 fF from vbv to t
 
 ## Sign-off time
 
+The clean-clone CI run of commit 1b7dd0b took 115 minutes on 8 cores and 656 core-minutes, 5
+minutes short of CI's cut. The clean-clone CI run of commit 6046a4c took 60 minutes and 402.4
+core-minutes. The saving came from one vco sweep in place of the tune and swing sweeps (197
+core-minutes with tune, now 59.8 for the nine nominal runs and 51.1 for the twenty samples),
+the merged fingers (cycles and drift 23-29 % shorter at one point each), the longest runs
+queued first, and the UP/DN swap fault moved from cycles to spur and back to cycles at 13.3
+core-minutes. agree is the one bench far over its share (146.3 against 105), because its
+transistor loop took 41-44 minutes a corner under the run's full load. The run before it, of
+commit 41a19e5, took 57 minutes and 383.5 core-minutes, with two faults stopped on their
+benches (below).
+
 ### Faults on the mended pump
 
 In the clean-clone CI run of commit 41a19e5 two faults were not caught. lpf_r1_decade stopped
