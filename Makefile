@@ -3,7 +3,7 @@ PYTHON := /usr/bin/python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock lock-full pump-duty test unit signoff plots crossings step-bound agree agree-edges clean logic logic_unit layout layout-plots fingers-compare
+.PHONY: all lock lock-full pump-duty test unit signoff plots crossings step-bound agree agree-edges clean logic logic_unit layout kitcells layout-plots fingers-compare
 
 all: lock
 
@@ -55,8 +55,19 @@ layout:
 	  echo "build/merged/$$cell.spice"; \
 	done
 
-# the bank's configuration signs off the built layout
-signoff: layout
+# the kit cells of the detector and lock window, extracted from the kit's layout with
+# junction areas and coupling capacitance into build/kitcells, for the lockwin bench
+KIT_CELLS = $(sort $(shell grep -ho 'sky130_fd_sc_hd__[a-z0-9_]*' ip/pfd.spice ip/lockwin.spice))
+
+kitcells:
+	@mkdir -p build/kitcells; rm -f build/kitcells/*.spice; \
+	CELLS="$(KIT_CELLS)" $(MAGIC) layout/kitcells.tcl < /dev/null > build/kitcells.log 2>&1; \
+	for cell in $(KIT_CELLS); do \
+	  test -s build/kitcells/$$cell.spice || { tail -n 20 build/kitcells.log; exit 1; }; \
+	done; echo "build/kitcells: $(words $(KIT_CELLS)) cells"
+
+# the bank's configuration signs off the built layout, and lockwin simulates the kit cells' extraction
+signoff: layout kitcells
 
 # The osc bench at tt (code 13, vctrl 0.85 V, AAC settled at 500 ns) on Magic's own netlist
 # of the bank and varactor and on the merged one. Frequency and swing must agree within

@@ -1255,6 +1255,15 @@ corners while the detector's locked UP pulse moved from 581 to 784 ps, so every 
 was flagged at ss. The sampling clocks now come from replica detectors with both inputs on one
 edge, and UP and DN have their own flip-flops, because an OR of the two cost 170 ps of window.
 
+**Lock window never sampled on the kit cells' layout.** Its sampling clocks were the replica
+detector's UP pulse, inverted and delayed, which reached the flip-flops as low pulses of
+0.135-0.217 ns, under dfxtp_1's minimum low pulse of 0.208 ns at tt and 0.454 ns at ss in the
+kit's Liberty. With the kit cells extracted from their layout (junction areas and wiring
+capacitance, `make kitcells`) the flip-flops never took D, and late stayed high or low
+whatever UP and DN did: 5-8 wrong flags over 13 checks, a locked cycle flagged at four of six
+corner and temperature ends (lockwin bench at tt, ss and ff, -40 and 125 C, commit 07503b7).
+The plain kit netlists had sampled, so the former bench passed.
+
 **Window comparator followed its last decision.** The StrongARM latch nodes drove the hold
 latch directly, and the loaded side moved the high trip point up to 12 mV toward the last
 decision. Equal inverters now load both nodes ahead of a NOR hold latch (worst trip error
