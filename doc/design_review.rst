@@ -109,11 +109,13 @@ added C1 to C3, and the A rows come from the design work itself.
      - fb leading ref resets the PFD before the lock window samples, so an early fb is never
        flagged and lock is declared while the loop still acquires.
      - serious
-     - The lock window samples UP and DN at t_r + 100 ps after both the ref and the fb edge,
-       and flags a cycle if either sample is high. The logic bench tests both signs.
-     - The lockwin bench flags fb 200 ps early and 200 ps late and passes a locked cycle at
-       tt, ss and ff, with its sampling clock 141 ps (tt), 197 ps (ss) and 110 ps (ff) after a
-       locked cycle's UP pulse ends. The logic bench runs both signs of phase error.
+     - The lock window samples UP and DN after both the ref and the fb edge, where a locked
+       cycle's pulses have ended, and flags a cycle if either sample is high. The logic bench
+       tests both signs.
+     - The lockwin bench, with the kit cells extracted from their layout, flags fb 200 ps early
+       and 200 ps late and passes a locked cycle at tt, ss and ff, -40 and 125 C, with its
+       sampling clocks 145-270 ps after a locked cycle's UP pulse ends. The logic bench runs
+       both signs of phase error.
    * - C2
      - Noise on the varactor bias vbv tunes the oscillator with about the gain of vctrl but is
        left out of the jitter estimate.
@@ -318,3 +320,9 @@ added C1 to C3, and the A rows come from the design work itself.
      - The lock target builds the layout first.
      - `make` on a fresh clone of commit bd83125 with an empty HOME: layout built, then the
        settling run at tt gave 0.649 ps in 906 s.
+   * - V18
+     - Lock-window clocks were 0.14-0.22 ns pulses, under dfxtp_1's 0.21-0.45 ns minimum,
+       so late never moved on extracted cells.
+     - serious
+     - A latch holds each clock low until the replica pulse ends.
+     - lockwin rows, every corner, -40 and 125 C.

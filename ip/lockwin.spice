@@ -8,13 +8,21 @@
 xrepr vdd vss ref ref vdd repr_up repr_upb repr_dn repr_dnb pfd
 xrepf vdd vss fb fb vdd repf_up repf_upb repf_dn repf_dnb pfd
 
-* The sampling clocks rise 140 ps after a locked cycle's UP ends at tt (110 at ff, 200 at
-* ss). A clock only 80 ps after it still caught the pulse, because of the flip-flop's setup
-* time, and a cycle 200 ps off must still be caught.
-xir repr_up vss vss vdd vdd refe sky130_fd_sc_hd__inv_1
-xbr refe vss vss vdd vdd refd sky130_fd_sc_hd__dlygate4sd2_1
-xif repf_up vss vss vdd vdd fbe sky130_fd_sc_hd__inv_1
-xbf fbe vss vss vdd vdd fbd sky130_fd_sc_hd__dlygate4sd2_1
+* Sampling clocks, low from the input's falling edge and rising where the replica's UP
+* ends. The replica pulse itself (0.14-0.22 ns) is under the flip-flops' minimum clock pulse,
+* so a latch armed by its rise holds the clock low across it and the AND opens on its fall.
+xarmr repr_upb armrb vss vss vdd vdd armr sky130_fd_sc_hd__nand2_1
+xdisr armr ref vss vss vdd vdd armrb sky130_fd_sc_hd__nand2_1
+xclkr armr repr_upb vss vss vdd vdd refe sky130_fd_sc_hd__and2_1
+xarmf repf_upb armfb vss vss vdd vdd armf sky130_fd_sc_hd__nand2_1
+xdisf armf fb vss vss vdd vdd armfb sky130_fd_sc_hd__nand2_1
+xclkf armf repf_upb vss vss vdd vdd fbe sky130_fd_sc_hd__and2_1
+
+* A buf_1 puts the sampling edge 145-270 ps after a locked cycle's UP ends, so fb 200 ps
+* off is caught at ss and 100 ps passes at tt and ss. With no buffer 100 ps was flagged at
+* ss, and a dlygate4sd1_1 missed 200 ps there.
+xbr refe vss vss vdd vdd refd sky130_fd_sc_hd__buf_1
+xbf fbe vss vss vdd vdd fbd sky130_fd_sc_hd__buf_1
 
 * UP and DN go straight to the flip-flops, since an OR ahead of them cost 170 ps of window
 xsru refd up vss vss vdd vdd sru sky130_fd_sc_hd__dfxtp_1

@@ -16,6 +16,11 @@ namespace eval model {
     variable gate_delay 90e-12
     variable reset_pulse 150e-12
 
+    # The lock window flags a cycle whose UP or DN outlasts a locked one's by this much. The
+    # transistor window flags fb 200 ps early or late and passes 100 ps at tt and ss, and at ff
+    # it flags 100 ps early (lockwin bench).
+    variable window_lead 150e-12
+
     # keys of a fitted table, each with its count of numbers
     variable keys {corner 1 vdd 1 temp 1 a0 1 bits 5 vc 1 poly 4 vlo 1 vhi 1 volts -1 share -1
                    pump -1 filter 5 cvar 1 cslow 1 rslow 1 leak 1 bands -1}
@@ -156,6 +161,7 @@ proc model::deck {fit opts} {
     variable clk_delay
     variable gate_delay
     variable reset_pulse
+    variable window_lead
 
     set vdd [dict get $fit vdd]
     set period [expr {1.0 / $fref}]
@@ -183,7 +189,7 @@ proc model::deck {fit opts} {
         ".model gate_and d_and(rise_delay=$gate_delay fall_delay=$gate_delay)" \
         ".model gate_or d_or(rise_delay=10p fall_delay=10p)" \
         ".model gate_inv d_inverter(rise_delay=10p fall_delay=10p)" \
-        ".model sample_delay d_buffer(rise_delay=[expr {$reset_pulse + 100e-12}] fall_delay=[expr {$reset_pulse + 100e-12}])" \
+        ".model sample_delay d_buffer(rise_delay=[expr {$clk_delay + $reset_pulse + $window_lead}] fall_delay=[expr {$clk_delay + $reset_pulse + $window_lead}])" \
         ".model high d_pullup(load=0)" ".model low d_pulldown(load=0)" \
         "ahigh d_one high" "alow d_zero low" \
         "abridge \[ref fb\] \[d_ref d_fb\] bridge_in" \
@@ -193,13 +199,16 @@ proc model::deck {fit opts} {
         "apumpoff d_pump_en d_pump_off gate_inv" \
         "arst \[d_both d_pump_off\] d_rst gate_or" \
         "aout \[d_up d_dn\] \[up dn\] bridge_out" \
-        "* late: UP or DN still high 100 ps after the reset pulse that follows either edge" \
+        "* late: UP or DN still high window_lead after a locked cycle's would end, on either" \
+        "* edge, and held over two reference cycles as in the transistor window" \
         "aupdn \[d_up d_dn\] d_updn gate_or" \
         "arefs d_ref d_ref_late sample_delay" \
         "afbs d_fb d_fb_late sample_delay" \
         "alater d_updn d_ref_late NULL NULL d_late_ref NULL flop" \
         "alatef d_updn d_fb_late NULL NULL d_late_fb NULL flop" \
-        "alate \[d_late_ref d_late_fb\] d_late gate_or" \
+        "aflag \[d_late_ref d_late_fb\] d_flag gate_or" \
+        "aflagd d_flag d_ref_late NULL NULL d_flagd NULL flop" \
+        "alate \[d_flag d_flagd\] d_late gate_or" \
         "actl d_one d_ref NULL NULL d_clk_ctl NULL toggle" \
         "afb2 d_one d_fb NULL NULL d_fb2 NULL toggle" ""
 

@@ -1261,8 +1261,15 @@ detector's UP pulse, inverted and delayed, which reached the flip-flops as low p
 kit's Liberty. With the kit cells extracted from their layout (junction areas and wiring
 capacitance, `make kitcells`) the flip-flops never took D, and late stayed high or low
 whatever UP and DN did: 5-8 wrong flags over 13 checks, a locked cycle flagged at four of six
-corner and temperature ends (lockwin bench at tt, ss and ff, -40 and 125 C, commit 07503b7).
-The plain kit netlists had sampled, so the former bench passed.
+corner and temperature ends (lockwin bench at tt, ss and ff, -40 and 125 C, commit d4e93c5).
+The plain kit netlists had sampled, so the former bench passed. Each clock is now held low
+from its input's falling edge by a latch that the replica pulse's rise arms, and an AND
+opens it where that pulse ends, so the clocks are low about 4.4 ns and high at least 3.10 ns.
+Behind the AND, no buffer flagged fb 100 ps either way at ss, a dlygate4sd1_1 missed 200 ps at ss,
+and a buf_1 flags 200 ps both ways and passes 100 ps at tt and ss (ff flags 100 ps early).
+Every held cycle is flagged right at all six ends (lockwin bench on the mended window).
+The model's window had sampled 50 ps after a locked pulse and did not hold its flag, so it
+now flags 150 ps and holds its flag over two reference cycles as the circuit does.
 
 **Window comparator followed its last decision.** The StrongARM latch nodes drove the hold
 latch directly, and the loaded side moved the high trip point up to 12 mV toward the last
