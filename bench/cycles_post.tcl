@@ -27,7 +27,7 @@ proc main {argv} {
     }
 
     # division ratio
-    foreach count [measure::cycle_counts $vcoEdges $fbEdges] {
+    foreach count [measure::cycle_counts $vcoEdges [measure::mid_boundaries $vcoEdges $fbEdges]] {
         puts "ratio = $count"
     }
 

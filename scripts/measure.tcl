@@ -4,7 +4,7 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_columns crossings phase_errors paired_errors worst_abs settle_time \
-        cycle_counts correction_sign value_at mean average_power duty frequency \
+        cycle_counts mid_boundaries correction_sign value_at mean average_power duty frequency \
         target_vctrl first_edge_error phase_drift envelope_settle
 }
 
@@ -157,6 +157,32 @@ proc measure::cycle_counts {vcoEdges fbEdges} {
             incr i
         }
         lappend result $count
+    }
+    return $result
+}
+
+# Counting boundaries for cycle_counts, one a fb edge, each halfway between the two VCO edges
+# around the VCO edge nearest that fb edge (before the first VCO edge, the gap after it is
+# taken). The divider's delay can put a VCO edge within a
+# picosecond of fb, where counting from fb itself gives 31 and 33 on jitter alone.
+proc measure::mid_boundaries {vcoEdges fbEdges} {
+    set n [llength $vcoEdges]
+    if {$n < 2} {
+        error "measure: boundaries need two VCO edges or more"
+    }
+    set result {}
+    set j 0
+    foreach t $fbEdges {
+        while {$j + 1 < $n && abs([lindex $vcoEdges [expr {$j + 1}]] - $t) <= abs([lindex $vcoEdges $j] - $t)} {
+            incr j
+        }
+        set after [lindex $vcoEdges $j]
+        if {$j == 0} {
+            set before [expr {2 * $after - [lindex $vcoEdges 1]}]
+        } else {
+            set before [lindex $vcoEdges [expr {$j - 1}]]
+        }
+        lappend result [expr {($before + $after) / 2.0}]
     }
     return $result
 }

@@ -125,6 +125,28 @@ test cycles-2 {one fb edge is too few} -body {
     measure::cycle_counts {0.5 1} {1}
 } -returnCodes error -match glob -result {*two feedback edges*}
 
+# mid_boundaries
+test boundaries-1 {a VCO edge on either side of fb by 1 ps gives the same boundaries and counts} -body {
+    set vco {0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9 9e-9 10e-9}
+    set before [measure::mid_boundaries $vco {2.001e-9 5.999e-9 9e-9}]
+    set after [measure::mid_boundaries $vco {1.999e-9 6.001e-9 9e-9}]
+    list [all_near $before {1.5e-9 5.5e-9 8.5e-9}] [all_near $after $before] \
+        [measure::cycle_counts $vco $before] [measure::cycle_counts $vco {2.001e-9 5.999e-9 9e-9}] \
+        [measure::cycle_counts $vco {1.999e-9 6.001e-9 9e-9}]
+} -result {1 1 {4 3} {3 3} {5 2}}
+
+test boundaries-2 {uneven VCO edges: the boundary halves the gap before the nearest edge} -body {
+    all_near [measure::mid_boundaries {0 1e-9 3e-9 4e-9} {2.9e-9 3.8e-9}] {2e-9 3.5e-9}
+} -result 1
+
+test boundaries-3 {a fb edge nearest the first VCO edge takes the gap after it} -body {
+    all_near [measure::mid_boundaries {1e-9 3e-9 4e-9} {0.8e-9 3.9e-9}] {0 3.5e-9}
+} -result 1
+
+test boundaries-4 {fewer than two VCO edges fail} -body {
+    measure::mid_boundaries {1e-9} {0.8e-9}
+} -returnCodes error -match glob -result {*two VCO edges*}
+
 # correction_sign
 test sign-1 {late fb with vctrl rising is a correction} -body {
     measure::correction_sign 1e-10 0.01

@@ -1271,6 +1271,14 @@ Every held cycle is flagged right at all six ends (lockwin bench on the mended w
 The model's window had sampled 50 ps after a locked pulse and did not hold its flag, so it
 now flags 150 ps and holds its flag over two reference cycles as the circuit does.
 
+**Division ratio read as 33 from a VCO edge on the fb edge.** With the mended lock window on
+ref and fb, the cycles bench at tt read 32 VCO cycles in nine feedback periods and 33 in one,
+while every fb period was 7.966-7.985 ns, 32 periods of 249.2 ps. The divider's delay had put a
+VCO edge within 1 ps of each fb edge, so counting from the fb edges themselves moved an edge
+from one period to the next on jitter alone. The count now runs between boundaries halfway
+between VCO edges, at the VCO edge nearest each fb edge (the same run reads 32 in every
+period, and a swallowed cycle still reads 31 in tests/post.test).
+
 **Window comparator followed its last decision.** The StrongARM latch nodes drove the hold
 latch directly, and the loaded side moved the high trip point up to 12 mV toward the last
 decision. Equal inverters now load both nodes ahead of a NOR hold latch (worst trip error
