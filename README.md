@@ -32,7 +32,8 @@ The figures below come from the clean-clone CI run of commit 6046a4c (`.ci/run`,
 where the run column names another. In that run the bank and varactors are Magic's extraction
 with each transistor's fingers merged (`make layout`), and every other block is its schematic.
 The loop's bandwidth, margin, cold lock and jitter come from the loop model fitted to those
-blocks at each corner. Limits are the specification's.
+blocks at each corner. Limits are the specification's, except the lock window's, which are
+the project's own rows in `signoff/pll.toml`.
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -41,16 +42,17 @@ blocks at each corner. Limits are the specification's.
 | supply power in lock, spine tap duty | 24.42 mW (tt), 20.56 (ss), 28.79 (ff); 49.36-49.59 % | 36 mW at tt, 45-55 % | `cycles` |
 | tuning span and least band overlap, settled AAC | f_high at least 4.1315 GHz (ss -40 C), f_low at most 3.8742 GHz (ff -40 C), overlap at least 73.1 % (ss -40 C) | 4.1 GHz, 3.9 GHz, 30 % | `vco` at tt, ss and ff, -40, 27 and 125 C |
 | settled swing and least tail margin over every code at vctrl 0.35 and 1.35 V | 0.7428-0.8804 V, 0.1327 V (ss -40 C) | 0.68-0.92 V, 0.1 V | `vco` |
-| the same in twenty tt mismatch samples at -40 and 125 C | 0.7252-0.9049 V | 0.68-0.92 V | `vco`, samples drawn on the merged netlist |
+| the same in ten mismatch samples at tt, ss and ff, each at -40 and 125 C | 0.7023 V least (ss 125 C); 0.9405 V greatest (ff -40 C, sample 2), the other samples within 0.9049 V | 0.68-0.92 V, not met at ff -40 C (`signoff/pending`) | `vco` on commit c355963 with the locked limits copied, samples drawn on the merged netlist |
 | vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.6136-1.1016 V | 0.35-1.35 V | `drift` |
 | crossover over every band that makes 4.0 GHz, least phase margin | 1.160-2.095 MHz, 64.7 deg | 1-3 MHz, 50 deg | `model` at tt, ss and ff, -40 and 125 C (model) |
-| cold lock, band search included | 20.2-23.4 us | 30 us | `model` with the SystemVerilog logic through d_cosim (model) |
+| cold lock, band search included | 20.18-23.45 us | 30 us | `model` with the SystemVerilog logic through d_cosim, at tt, ss and ff, -40 and 125 C, commit 9b701bf (model) |
 | integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 0.85 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl` (schematic sensitivities, model loop) |
 | reference spur, worst of vctrl 0.35, 0.85 and 1.35 V | -76.54 dBc (ff -40 C), down to -84.76 dBc; -77.27 dBc worst of ten tt mismatch samples | -40 dBc | `spur` |
 | model against transistors on a 1 ns phase step, fitted and crossing settling | 25.0 and 25.0 % (ss), 70.5 and 214.3 % (tt), 47.5 and 62.8 % (ff); each run also stops on its own state or drift check | 20 % | `agree`, not met (`signoff/pending`) |
 | logic bench around a behavioural loop | 0 failures, cal_fail flagged, 0 unknown outputs after reset | | `logic` (Icarus through d_cosim) |
 | least overlap of neighbouring codes' capacitance | 72.85 % (ss 125 C) | 30 % | `signoff run signoff/bank.toml` in the same run |
-| lock window and window comparator | both signs flagged at tt, ss, ff; trip error within 5.8 mV | 20 mV | `lockwin`, `vwin` (schematic, the last whole run before the layout) |
+| lock window with the kit cells extracted from their layout | no wrong flag over 13 cycles with UP or DN held across each sampling point; fb 200 ps early and late flagged and a locked cycle clean; 100 ps clean at tt and ss, flagged early at ff; sampling clocks at least 3.096 ns wide | 0 wrong flags, 0.908 ns | `lockwin` at tt, ss and ff, -40 and 125 C, commit 9b701bf (schematic, kit cells extracted) |
+| window comparator trip error | within 5.8 mV | 20 mV | `vwin` (schematic, the last whole run before the layout) |
 | start-up peak differential swing, wake recovery to 1 % | 0.753-1.105 V over ss and ff at both temperature ends; 229 ns (ss -40 C), 90 ns (ff 125 C) | 1.2 V aim, 0.3 us | `osc_stress`, `osc_aac` at commit d8fd25f (doc/failures.md, Oscillator) |
 | time to 95 % of a 20 mV vctrl step, AAC free and held | 3.1-3.4 ns and 5.2-8.1 ns | 15 ns aim | `osc_step` at tt 27 C, ss 125 C, ff -40 C (doc/failures.md, Oscillator) |
 | pump at UP and DN duties of 2, 4 and 7 ns in 8 ns | DN within 5 % everywhere; UP 4.6-12.5 % under its gain, and vcp leaves the window at UP 7 ns, no limit cycle | 10 % | `pump_duty` at ss and ff, -40 and 125 C, commit 11986e5, not met (`signoff/pending`) |
@@ -95,6 +97,11 @@ node. The varactor places its three groups from the centre outwards under their 
 MIMs, with the gate resistors, the bias divider and the tap bypass plates below.
 
 ![bank](doc/bank.png) ![varactor](doc/varactor.png)
+
+The `lockwin` bench simulates the kit's own cells as Magic extracts them from the kit's layout,
+with junction areas and wiring capacitance: `make kitcells` runs `layout/kitcells.tcl` on every
+kit cell that the detector and lock window use and writes the netlists into `build/kitcells/`.
+The other benches use the kit's plain cell netlists.
 
 `signoff run signoff/bank.toml` signs both cells off as an analog block: DRC, LVS against
 the schematics, extraction, and the bench `bench/bankcap.sp`, which reads the differential
@@ -149,7 +156,7 @@ commands do all the set-up and work:
 | command | what it does |
 |---|---|
 | `make` | the main job: the drawn cells, then the settling run at tt (`signoff sim signoff/pll.toml lock --corner tt`, 15 minutes on a fresh clone) |
-| `make test` | the measurement and loop-equation tests, `make layout`, then `signoff run` on each configuration in `signoff/`, the pending list, each bench's core-minutes, and the sign-off's CPU and wall time |
+| `make test` | the measurement and loop-equation tests, `make layout` and `make kitcells`, then `signoff run` on each configuration in `signoff/`, the pending list, each bench's core-minutes, and the sign-off's CPU and wall time |
 
 Longer runs stay outside CI as make targets: `make lock-full` (the whole transistor loop
 locking at tt, ss and ff, about an hour a corner), `make crossings` (each block's shortest
