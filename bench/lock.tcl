@@ -132,8 +132,10 @@ proc lock::deck {fit osdi choice title} {
         ".ic v(vctrl)=$vctrl v(vcp)=$vctrl v(xlpf.zr)=$vctrl v(slow)=$vctrl v(dphase)=$phase v(trun)=0" ""
 
     # The model's phase nodes are held by .ic alone in the operating point, so it converges
-    # slowly; at ff the default 100 iterations ran out in every gmin and source step.
-    lappend lines ".options method=trap klu itl1=1000" \
+    # slowly; at ff the default 100 iterations ran out in every gmin and source step. The
+    # 1 TOhm shunts (under 2 pA a node) cut the Newton iterations of the first 20 ns at ff
+    # from 33736 to 4538 with the lock window's arming latches in.
+    lappend lines ".options method=trap klu itl1=1000 rshunt=1e12" \
         ".tran 10p $tstop 0 20p" \
         ".control" "pre_osdi $osdi" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save v(ref_clk) v(fb) v(vctrl)" "run" \

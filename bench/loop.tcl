@@ -113,7 +113,10 @@ proc loop::deck {opts state} {
         ".ic v(xpll.xaac.vint)=[dict get $state vint] v(xpll.vtail)=[dict get $state vtail]" \
         ".ic v(xpll.tp)=0.05 v(xpll.tn)=-0.05" ""
 
-    lappend lines ".options method=trap" \
+    # 1 TOhm from every node to ground, under 2 pA. Without it the loop's operating point at
+    # ff -40 C failed source stepping with the lock window's arming latches in, and ngspice's
+    # transient op then lost the .ic on vctrl (0.22 V for 0.83 V).
+    lappend lines ".options method=trap" ".options rshunt=1e12" \
         ".tran [dict get $opts tstep] $tstop [dict get $opts tstart] [dict get $opts maxstep]" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save [join [dict get $opts save] { }]" "run" \

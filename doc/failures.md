@@ -1271,6 +1271,16 @@ Every held cycle is flagged right at all six ends (lockwin bench on the mended w
 The model's window had sampled 50 ps after a locked pulse and did not hold its flag, so it
 now flags 150 ps and holds its flag over two reference cycles as the circuit does.
 
+**Loop decks lost their start at ff -40 C with the arming latches.** With the mended lock
+window, the cycles deck's operating point at ff -40 C failed gmin and source stepping, and
+ngspice's transient op came out with vctrl at 0.22 V against its .ic of 0.83 V (supply power
+35.4 mW against 28.8 mW with the former window). The lock deck at ff needed 33736 Newton
+iterations in its first 20 ns against 4648 before, and a whole run passed its 40-minute
+time-out. A .nodeset of the latches changed nothing. With 1 TOhm from every node to ground
+(rshunt, under 2 pA a node) the operating point converges by source stepping with vctrl at
+0.832 V, and the lock deck takes 4538 iterations (operating-point and 20 ns runs of the
+decks of `signoff sim cycles` and `lock` at ff, by hand).
+
 **Division ratio read as 33 from a VCO edge on the fb edge.** With the mended lock window on
 ref and fb, the cycles bench at tt read 32 VCO cycles in nine feedback periods and 33 in one,
 while every fb period was 7.966-7.985 ns, 32 periods of 249.2 ps. The divider's delay had put a
