@@ -37,9 +37,9 @@ the project's own rows in `signoff/pll.toml`.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| phase error over the last ten reference cycles after a 1 ns step | 0.46 ps (tt), 0.66 ps (ss), 2.41 ps (ff); settled within 20 ps after 0.89, 0.75 and 1.11 us | 20 ps | `lock`: oscillator and dividers as `model/vco.va` fitted at the corner, the rest on transistors |
+| phase error over the last ten reference cycles after a 1 ns step | 3.70 ps (tt), 1.45 ps (ss), 0.37 ps (ff); settled within 20 ps after 0.86, 0.74 and 0.97 us | 20 ps | `lock` in the CI run of commit 51b5d3a: oscillator and dividers as `model/vco.va` fitted at the corner, the rest on transistors |
 | VCO cycles per feedback period, correction sign | 32, 1 at tt, ss and ff | 32, 1 | `cycles`, whole transistor loop from its own sweep's state, fb 300 ps late |
-| supply power in lock, spine tap duty | 24.42 mW (tt), 20.56 (ss), 28.79 (ff); 49.36-49.59 % | 36 mW at tt, 45-55 % | `cycles` |
+| supply power in lock, spine tap duty | 24.44 mW (tt), 20.58 (ss), 28.81 (ff); 49.36-49.59 % | 36 mW at tt, 45-55 % | `cycles` in the CI run of commit 51b5d3a |
 | tuning span and least band overlap, settled AAC | f_high at least 4.1315 GHz (ss -40 C), f_low at most 3.8742 GHz (ff -40 C), overlap at least 73.1 % (ss -40 C) | 4.1 GHz, 3.9 GHz, 30 % | `vco` at tt, ss and ff, -40, 27 and 125 C |
 | settled swing and least tail margin over every code at vctrl 0.35 and 1.35 V | 0.7428-0.8804 V, 0.1327 V (ss -40 C) | 0.68-0.92 V, 0.1 V | `vco` |
 | the same in ten mismatch samples at tt, ss and ff, each at -40 and 125 C | 0.7023 V least (ss 125 C); 0.9405 V greatest (ff -40 C, sample 2), the other samples within 0.9049 V | 0.68-0.92 V, not met at ff -40 C (`signoff/pending`) | `vco` on commit c355963 with the locked limits copied, samples drawn on the merged netlist |
@@ -51,7 +51,7 @@ the project's own rows in `signoff/pll.toml`.
 | model against transistors on a 1 ns phase step, fitted and crossing settling | 25.0 and 25.0 % (ss), 70.5 and 214.3 % (tt), 47.5 and 62.8 % (ff); each run also stops on its own state or drift check | 20 % | `agree`, not met (`signoff/pending`) |
 | logic bench around a behavioural loop | 0 failures, cal_fail flagged, 0 unknown outputs after reset | | `logic` (Icarus through d_cosim) |
 | least overlap of neighbouring codes' capacitance | 72.85 % (ss 125 C) | 30 % | `signoff run signoff/bank.toml` in the same run |
-| lock window with the kit cells extracted from their layout | no wrong flag over 13 cycles with UP or DN held across each sampling point; fb 200 ps early and late flagged and a locked cycle clean; 100 ps clean at tt and ss, flagged early at ff; sampling clocks at least 3.096 ns wide | 0 wrong flags, 0.908 ns | `lockwin` at tt, ss and ff, -40 and 125 C, commit 9b701bf (schematic, kit cells extracted) |
+| lock window with the kit cells extracted from their layout | no wrong flag over 13 cycles with UP or DN held across each sampling point; fb 200 ps early and late flagged and a locked cycle clean; 100 ps clean at tt and ss, flagged early at ff; sampling clocks at least 3.096 ns wide | 0 wrong flags, 0.908 ns | `lockwin` at tt, ss and ff, -40 and 125 C, commit 9b701bf and the CI run of commit 51b5d3a (schematic, kit cells extracted) |
 | window comparator trip error | within 5.8 mV | 20 mV | `vwin` (schematic, the last whole run before the layout) |
 | start-up peak differential swing, wake recovery to 1 % | 0.753-1.105 V over ss and ff at both temperature ends; 229 ns (ss -40 C), 90 ns (ff 125 C) | 1.2 V aim, 0.3 us | `osc_stress`, `osc_aac` at commit d8fd25f (doc/failures.md, Oscillator) |
 | time to 95 % of a 20 mV vctrl step, AAC free and held | 3.1-3.4 ns and 5.2-8.1 ns | 15 ns aim | `osc_step` at tt 27 C, ss 125 C, ff -40 C (doc/failures.md, Oscillator) |
@@ -123,28 +123,27 @@ built, stand in `signoff/pending` with their reasons, and CI prints that list.
 ### Sign-off time
 
 `make test` prints each bench's core-minutes, the sum and the wall time. The clean-clone CI run
-of commit 6046a4c took 60 minutes on 8 cores and 402.4 core-minutes, inside CI's 70 minutes and
-450 core-minutes. The shares are those of the table in "pll4g architecture", section Sign-off.
+of commit 51b5d3a took 93 minutes on 8 cores and 658.6 core-minutes, over CI's 70 minutes and
+450 core-minutes and under its 120-minute cut, and stands in `signoff/pending` (cpu_time). The
+shares are those of the table in "pll4g architecture", section Sign-off.
 
 | bench | runs | core-minutes | share |
 |---|---|---|---|
-| agree | 3 | 146.3 | 105 |
-| lock | 3 | 51.0 | 45 |
-| cycles | 3 | 21.6 | 25 |
-| vco | 9 | 59.8 | 90 |
-| vco, mismatch samples | 20 | 51.1 | 60 |
-| drift | 6 | 22.5 | 30 |
-| model | 6 | 14.6 | 30 |
-| spur | 16 | 9.5 | 20 |
-| logic (the flow is not built yet) | 1 | 0.3 | 10 |
-| faults: lpf_r1_decade (model), cp_up_dn_swap (cycles), logic_band_order, bank_switch_fingers | 11 | 28.9 | 40 |
-| bank configuration: DRC, LVS, extraction, bankcap | | 0.9 | |
-| sum of the runs | | 406.6 | about 450 |
+| agree | 3 | 142.7 | 105 |
+| lock | 3 | 46.2 | 45 |
+| cycles | 3 | 21.1 | 25 |
+| vco, with the mismatch samples at tt, ss and ff | 69 | 319.2 | 150 |
+| drift | 6 | 31.4 | 30 |
+| model | 6 | 21.6 | 30 |
+| spur | 16 | 13.8 | 20 |
+| lockwin | 6 | 17.3 | |
+| logic (the flow is not built yet) | 1 | 0.2 | 10 |
+| faults: lpf_r1_decade (model), cp_up_dn_swap (cycles), logic_band_order, bank_switch_fingers | 11 | 44.8 | 40 |
+| sum of the runs | | 659.6 | about 450 |
 
-agree and lock are over their shares. agree's transistor loop runs 1.1 us at a 5 ps step and
-took 41-44 minutes a corner under the run's full load. It starts at minute 0 and sets the end
-of the spec stage, after which the faults take about 9 minutes. The runs' sum counts each run
-from its start to its end file, so it reads a little above the CPU time that `times` gives.
+vco is over its share by twice, because the specification's swing mismatch rows now draw ten
+samples at ss and ff as well as at tt, and agree, lock, drift and the faults are over theirs.
+The runs' sum counts each run from its start to its end file.
 
 ## Using it
 
