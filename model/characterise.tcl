@@ -6,6 +6,7 @@ source [file join $here kvco.tcl]
 source [file join $here loop.tcl]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts spice.tcl]
+source [file join $here .. scripts pump_lock.tcl]
 
 namespace eval characterise {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -13,6 +14,18 @@ namespace eval characterise {
     variable vlow 0.35
     variable vhigh 1.35
     variable vmid 0.85
+
+    # Pump in lock: fb's skew a period, after one period at the centre for the detector's
+    # first edge. The centre puts fb about 75 ps early at the detector, near the static
+    # offset, because fb's inverter takes some 105 ps. The offset and the gains come from the
+    # skews as read at the detector's inputs, so the centre need only be near.
+    variable lock_volts {0.35 0.85 1.35}
+    variable lock_centre -180e-12
+    variable lock_settle 1
+    variable lock_skews {0 0 0.2e-9 -0.2e-9 0.4e-9 -0.4e-9}
+    variable lock_first 10e-9
+    variable lock_lead 2e-9
+    variable lock_step {10e-12 20e-12}
 
     # The vctrl step's charge reads within this share of its own end value over the hold
     # when it has no slow branch; the tank's ripple left 0.7 % (tt -40 C, extracted varactor).
@@ -444,40 +457,195 @@ proc characterise::detector_head {title leads} {
         "xifb fbin 0 0 vbench vbench fb sky130_fd_sc_hd__inv_2" ""]
 }
 
-# Detector and pump with iref from the bias block, vcp held by the bench to read the charge
-# of each reference period. fb lags ref by 0, +250 and -250 ps in periods 0 to 2. Each vcp is a fresh run from its own
-# operating point, because the pump's matching loop takes about 100 ns to follow a step.
-proc characterise::pump_deck {volts} {
-    set lines [concat [detector_head "pump: charge against phase error at [env SIGNOFF_CORNER]" \
-        {0 250e-12 -250e-12}] [list \
-        "xpfd vdd 0 ref fb en up upb dn dnb pfd" \
-        "xcp vdd 0 up upb dn dnb iref en vcp cp" \
-        "vhold vcp 0 [lindex $volts 0]" "" ".control" "set num_threads=1" "save i(vhold)"]]
-    foreach vcp $volts {
-        set key [string map {. p} $vcp]
-        lappend lines "alter vhold dc = $vcp" "tran 10p 24n"
-        for {set k 0} {$k < 3} {incr k} {
-            lappend lines "meas tran q${k}_$key integ i(vhold) from=[expr {8 * $k}]n to=[expr {8 * $k + 8}]n" \
-                "echo \"q${k}_$key = \$&q${k}_$key\""
+# Kit cells of the netlist from their extractions in build/kitcells (make kitcells), as the
+# lockwin bench takes them. They come ahead of the netlist, because ngspice keeps the first of
+# two equal .subckt names. Cells that only other blocks use stay the kit's own.
+proc characterise::extracted_cells {} {
+    variable root
+    set f [open [env SIGNOFF_NETLIST]]
+    set text [read $f]
+    close $f
+    if {![regexp {\n\.subckt lockwin .*?\n\.ends} $text window]} {
+        error "characterise: the netlist has no lockwin"
+    }
+    set needed [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} $window]]
+    set lines {}
+    foreach name [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} $text]] {
+        set path [file join $root build kitcells $name.spice]
+        if {[file isfile $path]} {
+            lappend lines ".include $path"
+        } elseif {$name in $needed} {
+            error "characterise: no extraction of $name in build/kitcells (make kitcells)"
         }
     }
-    lappend lines ".endc" ".end"
+    return $lines
+}
+
+# fb source for a kit inverter: a 50 ps falling edge at each time, high again 4 ns later
+proc characterise::inverted_clock {vdd times} {
+    set points [list 0 $vdd]
+    foreach t $times {
+        lappend points [format %.6g [expr {$t - 25e-12}]] $vdd [format %.6g [expr {$t + 25e-12}]] 0 \
+            [format %.6g [expr {$t + 4e-9 - 25e-12}]] 0 [format %.6g [expr {$t + 4e-9 + 25e-12}]] $vdd
+    }
+    return "pwl([join $points { }])"
+}
+
+# Detector, pump, filter, preset, bias, lock window and window comparator wired as in
+# ip/pll4g.spice, with its wire loads and the varactor wells on vctrl. vcp is on the filter
+# alone, starting at vc with vctrl and C1. ref comes through 50 Ohm, fb from a kit inverter
+# at the lock skews. The detector is held reset until after the first ref edge, because a
+# flip-flop state from the operating point would pump a long first pulse.
+proc characterise::pump_lock_deck {vc {step {}}} {
+    variable lock_centre
+    variable lock_skews
+    variable lock_first
+    variable lock_lead
+    variable lock_step
+    set vdd [env SIGNOFF_VDD]
+    set period 8e-9
+    if {$step eq ""} {
+        set step $lock_step
+    }
+    lassign $step tstep maxstep
+    set count [llength $lock_skews]
+    set tstop [expr {$lock_first + ($count - 1) * $period + $period - $lock_lead + 0.5e-9}]
+    set fbTimes [list [expr {$lock_first - $period + $lock_centre}]]
+    set k 0
+    foreach skew $lock_skews {
+        lappend fbTimes [expr {$lock_first + $k * $period + $lock_centre + $skew}]
+        incr k
+    }
+    set key [string map {. p} $vc]
+
+    set lines [list "* pump in lock at vcp $vc, [env SIGNOFF_CORNER]" {*}[extracted_cells] \
+        ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" \
+        [spice::kit_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__clkbuf_2}] "" \
+        "vdd vdd 0 $vdd" "vbench vbench 0 $vdd" \
+        "vhiin hiin 0 0" "xhi hiin 0 0 vbench vbench hi sky130_fd_sc_hd__inv_2" \
+        "xlo hi 0 0 vbench vbench lo sky130_fd_sc_hd__inv_2" \
+        "vrunin runin 0 pwl(0 $vdd 1n $vdd 1.1n 0)" \
+        "xrun runin 0 0 vbench vbench run sky130_fd_sc_hd__inv_2" \
+        "vpfdin pfdin 0 pwl(0 $vdd 6n $vdd 6.1n 0)" \
+        "xpfden pfdin 0 0 vbench vbench pfd_en sky130_fd_sc_hd__inv_2" "" \
+        "* reference, 50 Ohm source with 50 ps edges" \
+        "vrefin refin 0 pulse(0 $vdd [format %.6g [expr {$lock_first - $period - 25e-12}]] 50p 50p [format %.6g [expr {$period / 2 - 50e-12}]] [format %.6g $period])" \
+        "rref refin ref_clk 50" \
+        "xrefc ref_clk 0 0 vdd vdd refc sky130_fd_sc_hd__clkbuf_2" \
+        "xtctl vdd 0 refc hi clk_ctl clk_ctlb tspc_div2" \
+        "xrst vdd 0 refc run div_run restart" \
+        "xrsti div_run 0 0 vdd vdd div_rst sky130_fd_sc_hd__inv_1" "" \
+        "* feedback at the skews, with the fb/2 stage" \
+        "vfbin fbin 0 [inverted_clock $vdd $fbTimes]" \
+        "xfb fbin 0 0 vbench vbench fb sky130_fd_sc_hd__inv_2" \
+        "xfbc fb 0 0 vdd vdd fbc sky130_fd_sc_hd__clkbuf_2" \
+        "xt4 vdd 0 fbc div_run fb2 fb2b tspc_div2" "" \
+        "* bias, detector, pump, filter, preset off, varactor wells, windows" \
+        "xbias vdd 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" [spice::bias_nodeset xbias] \
+        "xpfd vdd 0 ref_clk fb pfd_en up upb dn dnb pfd" \
+        "xcp vdd 0 up upb dn dnb iref hi vcp_out cp" \
+        "vprobe vcp_out vcp 0" \
+        "xlpf vcp vctrl 0 lpf" \
+        "xpre vdd 0 vctrl vmid lo preset" \
+        "xvar 0 0 vctrl vbv varactor" \
+        "xlockwin vdd 0 up dn ref_clk fb late lockwin" \
+        "xvwin vdd 0 vctrl clk_ctl lo vwin_hi vwin_lo window_high window_low vwin" "" \
+        "* wire loads of the top" \
+        "cw_vctrl vctrl 0 15f" "cw_vcp vcp 0 10f" "cw_ref ref_clk 0 10f" "cw_fb fb 0 10f" \
+        "cw_up up 0 3f" "cw_dn dn 0 3f" "cw_upb upb 0 3f" "cw_dnb dnb 0 3f" "cw_iref iref 0 20f" \
+        "cw_late late 0 5f" "cw_vwin_hi vwin_hi 0 20f" "cw_vwin_lo vwin_lo 0 20f" "" \
+        ".ic v(vcp)=$vc v(vctrl)=$vc v(xlpf.zr)=$vc" \
+        ".options method=trap" ".tran $tstep [format %.6g $tstop] 0 $maxstep" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        "save v(ref_clk) v(fb) v(up) v(dn) v(vctrl) i(vprobe)" "run" \
+        "let ref = v(ref_clk)" "let fb = v(fb)" "let up = v(up)" "let dn = v(dn)" \
+        "let vctrl = v(vctrl)" "let icp = i(vprobe)" \
+        "wrdata pump_lock_$key.txt ref fb up dn vctrl icp" "quit" ".endc" ".end"]
     return [join $lines \n]
 }
 
-# {vcp up down zero}: gains in A and the charge at zero phase error in C
-proc characterise::pump_fit {volts log} {
-    set result {}
-    foreach vcp $volts {
-        set key [string map {. p} $vcp]
-        set q [echoed $log [lmap k {0 1 2} {string cat q$k _ $key}]]
-        set zero [dict get $q q0_$key]
-        set up [expr {([dict get $q q1_$key] - $zero) / 250e-12}]
-        set down [expr {($zero - [dict get $q q2_$key]) / 250e-12}]
-        if {$up <= 0 || $down <= 0} {
-            error "characterise: pump gain at vcp $vcp is not positive (up $up A, down $down A)"
+# One vcp's run read back: {offset up down zero reset} and the points behind the gains
+proc characterise::pump_lock_read {file} {
+    variable lock_settle
+    variable lock_skews
+    variable lock_first
+    variable lock_lead
+    set period 8e-9
+    set half [expr {[env SIGNOFF_VDD] / 2.0}]
+    set data [measure::read_columns $file {time ref fb up dn vctrl icp}]
+    set times [dict get $data time]
+    set refEdges {}
+    foreach t [measure::crossings $times [dict get $data ref] $half rise] {
+        if {$t > $lock_first - $period / 2} {
+            lappend refEdges $t
         }
-        lappend result [list $vcp $up $down $zero]
+    }
+    if {[llength $refEdges] != [llength $lock_skews]} {
+        error "characterise: $file has [llength $refEdges] ref edges for [llength $lock_skews] periods"
+    }
+    set used [lrange $refEdges $lock_settle end]
+    set fbEdges [measure::crossings $times [dict get $data fb] $half rise]
+    set skews [pump_lock::skews $used $fbEdges $period]
+    set charges [pump_lock::charges $times [dict get $data icp] $used $period $lock_lead]
+    set result [pump_lock::gains $skews $charges]
+    dict set result reset [pump_lock::reset_pulse $times [dict get $data up] [dict get $data dn] $half \
+        $used $period $lock_lead]
+    dict set result points [lmap s $skews q $charges {list $s $q}]
+    return $result
+}
+
+# The pump in lock at each vcp, as rows {vcp up down zero offset reset}
+proc characterise::pump_lock {volts {step {}}} {
+    set rows {}
+    foreach vc $volts {
+        set key [string map {. p} $vc]
+        simulate [pump_lock_deck $vc $step] pump_lock_$key
+        set r [pump_lock_read [file join [env SIGNOFF_DIR] pump_lock_$key.txt]]
+        foreach point [dict get $r points] {
+            lassign $point s q
+            puts stderr [format "characterise: pump in lock at %s V: fb %+7.1f ps, %+8.2f fC" $vc [expr {$s * 1e12}] [expr {$q * 1e15}]]
+        }
+        lappend rows [list $vc [dict get $r up] [dict get $r down] [dict get $r zero] [dict get $r offset] [dict get $r reset]]
+    }
+    return $rows
+}
+
+# Pump currents with the switches held, into vcp held at each point, as the spur bench reads them
+proc characterise::pump_held_deck {volts} {
+    set vdd [env SIGNOFF_VDD]
+    set lines [list "* pump: currents with the switches held at [env SIGNOFF_CORNER]" \
+        ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" \
+        [spice::kit_cells {sky130_fd_sc_hd__inv_2}] "" \
+        "vdd vdd 0 $vdd" "vbench vbench 0 $vdd" \
+        "vhiin hiin 0 0" "xhi hiin 0 0 vbench vbench hi sky130_fd_sc_hd__inv_2" \
+        "xbias vdd 0 hi iref vref vbn vcm vbv vmid vwin_hi vwin_lo bias" [spice::bias_nodeset xbias] \
+        "vupin upin 0 0" "vdnin dnin 0 0" \
+        "xiu1 upin 0 0 vbench vbench up sky130_fd_sc_hd__inv_2" \
+        "xiu2 up 0 0 vbench vbench upb sky130_fd_sc_hd__inv_2" \
+        "xid1 dnin 0 0 vbench vbench dn sky130_fd_sc_hd__inv_2" \
+        "xid2 dn 0 0 vbench vbench dnb sky130_fd_sc_hd__inv_2" \
+        "xcp vdd 0 up upb dn dnb iref hi vcp cp" \
+        "cw_up up 0 3f" "cw_dn dn 0 3f" "cw_upb upb 0 3f" "cw_dnb dnb 0 3f" "cw_iref iref 0 20f" \
+        "vhold vcp 0 [lindex $volts 0]" "" ".control" "set num_threads=1"]
+    foreach vc $volts {
+        set key [string map {. p} $vc]
+        lappend lines "alter vhold dc = $vc" \
+            "alter vupin dc = 0" "alter vdnin dc = $vdd" "op" "let held_up_$key = i(vhold)" \
+            "echo \"held_up_$key = \$&held_up_$key\"" \
+            "alter vupin dc = $vdd" "alter vdnin dc = 0" "op" "let held_dn_$key = -i(vhold)" \
+            "echo \"held_dn_$key = \$&held_dn_$key\""
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# {vcp up down} with the switches held, in A
+proc characterise::pump_held {volts log} {
+    set result {}
+    foreach vc $volts {
+        set key [string map {. p} $vc]
+        set values [echoed $log [list held_up_$key held_dn_$key]]
+        lappend result [list $vc [dict get $values held_up_$key] [dict get $values held_dn_$key]]
     }
     return $result
 }
@@ -744,8 +912,10 @@ proc characterise::fit_loop {} {
         set worst [expr {max($worst, $error)}]
     }
 
-    set volts {0.35 0.85 1.35}
-    set pump [pump_fit $volts [simulate [pump_deck $volts] pump]]
+    variable lock_volts
+    set lock [pump_lock $lock_volts]
+    set held [pump_held $lock_volts [simulate [pump_held_deck $lock_volts] pump_held]]
+    set pump [lmap row $lock {lrange $row 0 3}]
     set filter [filter_fit [simulate [filter_deck] filter]]
 
     set fit [dict create corner [env SIGNOFF_CORNER] vdd [env SIGNOFF_VDD] temp [env SIGNOFF_TEMP] \
@@ -759,7 +929,20 @@ proc characterise::fit_loop {} {
     dict set fit tuning_lag [tuning_lag [env SIGNOFF_CORNER] $vmid]
     dict set fit fit_error_hz $worst
     dict set fit vint [dict get $tuning vint]
+    dict set fit pump_lock $lock
+    dict set fit pump_held $held
     return $fit
+}
+
+# the pump's gain that the loop sees at DC: the prompt gain in lock, with the lag's later share
+proc characterise::static_gain {fit vctrl} {
+    lassign [pump_at [dict get $fit pump] $vctrl] up down
+    set prompt [expr {($up + $down) / 2}]
+    if {![dict exists $fit lag]} {
+        return $prompt
+    }
+    lassign [dict get $fit lag] fast slow
+    return [expr {$prompt * ($fast + $slow) / $fast}]
 }
 
 # bandwidth and margin of every band that makes the target inside the window
@@ -768,8 +951,7 @@ proc characterise::loop_figures {fit} {
     set rows {}
     foreach band [dict get $fit bands] {
         lassign $band code vlock kvco
-        lassign [pump_at [dict get $fit pump] $vlock] up down
-        set icp [expr {($up + $down) / 2}]
+        set icp [static_gain $fit $vlock]
         set lag [expr {[dict exists $fit lag] ? [dict get $fit lag] : {}}]
         set tuningLag [tuning_lag [dict get $fit corner] $vlock]
         lassign [crossover $filter $icp $kvco [expr {[dict get $fit cvar] + [dict get $fit cslow]}] $lag $tuningLag] bw pm
@@ -878,8 +1060,33 @@ proc characterise::cold_lock {fit osdi image tstop} {
         vctrl [lindex [dict get $data v(vctrl)] end] last_error [lindex $values end]]
 }
 
-# model/jitter.tcl with the fitted Kvco, Icp and band; its figures pass through
-proc characterise::jitter {kvco icp band vctrl} {
+# The pump in lock at each vcp against its own currents with the switches held there, as
+# figures in uA and ps. The least ratio over both sides and every vcp is the row's figure.
+proc characterise::pump_figures {fit} {
+    set figures [dict create]
+    set ratios {}
+    foreach row [dict get $fit pump_lock] held [dict get $fit pump_held] {
+        lassign $row vc up down zero offset reset
+        lassign $held heldVc heldUp heldDown
+        if {$heldVc != $vc || !($heldUp > 0) || !($heldDown > 0)} {
+            error "characterise: the held pump gives \"$held\" against the pump in lock at $vc V"
+        }
+        set key [string map {. p} $vc]
+        dict set figures gain_up_ua_at_$key [expr {$up * 1e6}]
+        dict set figures gain_dn_ua_at_$key [expr {$down * 1e6}]
+        dict set figures held_up_ua_at_$key [expr {$heldUp * 1e6}]
+        dict set figures held_dn_ua_at_$key [expr {$heldDown * 1e6}]
+        dict set figures offset_ps_at_$key [expr {$offset * 1e12}]
+        dict set figures reset_ps_at_$key [expr {$reset * 1e12}]
+        lappend ratios [expr {$up / $heldUp}] [expr {$down / $heldDown}]
+    }
+    dict set figures pump_lock_ratio_min [tcl::mathfunc::min {*}$ratios]
+    return $figures
+}
+
+# model/jitter.tcl with the fitted Kvco, Icp and band, and the reset pulse and static offset
+# of the pump in lock; its figures pass through
+proc characterise::jitter {kvco icp band vctrl reset offset} {
     variable root
     set script [file join $root model jitter.tcl]
     if {![file isfile $script]} {
@@ -888,7 +1095,8 @@ proc characterise::jitter {kvco icp band vctrl} {
     }
     set started [clock milliseconds]
     set vaac [aac_start [env SIGNOFF_CORNER] [env SIGNOFF_TEMP]]
-    if {[catch {exec tclsh $script -kvco $kvco -icp $icp -band $band -vctrl $vctrl -vaac $vaac 2>@stderr} output]} {
+    if {[catch {exec tclsh $script -kvco $kvco -icp $icp -band $band -vctrl $vctrl -vaac $vaac \
+            -reset $reset -offset $offset 2>@stderr} output]} {
         error "characterise: model/jitter.tcl failed: $output"
     }
     puts $output
@@ -914,9 +1122,12 @@ proc characterise::model_bench {} {
     set lag [timed pump_lag {pump_lag [dict get $fit pump] $vmid [expr {[dict get $fit cvar] + [dict get $fit cslow]}] 20e-12}]
     dict set fit lag $lag
     lassign $lag fast slow tau
-    puts [format "pump_fast_share = %.4f" $fast]
     puts [format "pump_slow_share = %.4f" $slow]
     puts [format "pump_lag_ns = %.2f" [expr {$tau * 1e9}]]
+    puts [format "pump_static_ua_at_vmid = %.2f" [expr {[static_gain $fit $vmid] * 1e6}]]
+    dict for {name value} [pump_figures $fit] {
+        puts [format "%s = %.4g" $name $value]
+    }
 
     model::write_fit [file join $dir fit.txt] $fit \
         "model/characterise.tcl (bench model) at [env SIGNOFF_CORNER], [env SIGNOFF_VDD] V, [env SIGNOFF_TEMP] C"
@@ -968,7 +1179,9 @@ proc characterise::model_bench {} {
     # jitter estimate at the slow corner, hot, on the band nearest vmid
     if {[env SIGNOFF_CORNER] eq "ss" && [env SIGNOFF_TEMP] == 125} {
         set row [lsearch -inline -index 0 $rows $band]
-        timed jitter {jitter [lindex $row 2] [lindex $row 3] $band $vlock}
+        set lock [lmap r [dict get $fit pump_lock] {list [lindex $r 0] [lindex $r 4] [lindex $r 5]}]
+        lassign [pump_at $lock $vlock] offset reset
+        timed jitter {jitter [lindex $row 2] [lindex $row 3] $band $vlock $reset $offset}
     }
 }
 
@@ -1380,8 +1593,9 @@ proc characterise::period_means {data nodes t0 t1} {
     return $means
 }
 
-# The pump's lag at vcp from the detector, pump and filter run, as {fast slow tau}: the
-# shares of the pump's gain there that come at once and through the lag
+# The pump's lag at vcp from the detector, pump and filter run, as {1 slow tau}: the charge
+# that comes through the lag as a share of the charge at once. The table's gains are the
+# prompt gains in lock, so the share at once is 1 and the static gain is prompt (1 + slow).
 proc characterise::pump_lag {pump vctrl cload {maxstep 10e-12}} {
     set errors [lag_errors]
     set log [simulate [pump_lag_deck $errors $vctrl $cload $maxstep] pump_lag]
@@ -1391,9 +1605,11 @@ proc characterise::pump_lag {pump vctrl cload {maxstep 10e-12}} {
     set lag [pump_lag_fit $errors $charges 8e-9]
     lassign [pump_at $pump $vctrl] up down
     set gain [expr {($up + $down) / 2}]
-    puts stderr [format "characterise: pump lag at %.3f V: %.1f uA at once and %.1f uA through %.1f ns, against %.1f uA" \
+    puts stderr [format "characterise: pump lag at %.3f V: %.1f uA at once and %.1f uA through %.1f ns, against %.1f uA in lock" \
         $vctrl [expr {[dict get $lag fast] * 1e6}] [expr {[dict get $lag slow] * 1e6}] [expr {[dict get $lag tau] * 1e9}] [expr {$gain * 1e6}]]
-    return [list [expr {[dict get $lag fast] / $gain}] [expr {[dict get $lag slow] / $gain}] [dict get $lag tau]]
+    puts [format "pump_lag_fast_ua = %.2f" [expr {[dict get $lag fast] * 1e6}]]
+    puts [format "pump_lag_slow_ua = %.2f" [expr {[dict get $lag slow] * 1e6}]]
+    return [list 1.0 [expr {[dict get $lag slow] / [dict get $lag fast]}] [dict get $lag tau]]
 }
 
 # Model of the sweep's band at the corner from its block benches
@@ -1404,7 +1620,7 @@ proc characterise::agree_fit {state {bench agree}} {
     set fit [band_fit $code $vctrl [dict get $state vint]]
     # pump at the lock point and at the window ends, since vcp swings some 0.3 V in the step
     set volts [lsort -real -unique [list 0.35 [format %.4f $vctrl] 1.35]]
-    set pump [pump_fit $volts [simulate [pump_deck $volts] pump]]
+    set pump [lmap row [pump_lock $volts] {lrange $row 0 3}]
     set filter [filter_fit [simulate [filter_deck] filter]]
     dict set fit pump $pump
     dict set fit filter $filter

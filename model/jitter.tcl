@@ -310,10 +310,11 @@ proc jitter::simulate {deck name} {
     return $wall
 }
 
-# options: -kvco HZ_PER_V -icp A -band CODE -vctrl V -reset S
+# options: -kvco HZ_PER_V -icp A -band CODE -vctrl V -reset S -offset S, where offset is the
+# static offset in lock, fb late positive, and the one option that may be negative
 proc jitter::options {argv} {
-    set known {-kvco kvco -icp icp -band band -vctrl vctrl -reset reset -vaac vaac}
-    set result [dict create kvco "" icp "" band "" vctrl "" reset "" vaac ""]
+    set known {-kvco kvco -icp icp -band band -vctrl vctrl -reset reset -vaac vaac -offset offset}
+    set result [dict create kvco "" icp "" band "" vctrl "" reset "" vaac "" offset ""]
     if {[llength $argv] % 2} {
         error "jitter: options come in pairs, got \"$argv\""
     }
@@ -321,7 +322,11 @@ proc jitter::options {argv} {
         if {![dict exists $known $flag]} {
             error "jitter: unknown option $flag (known: [dict keys $known])"
         }
-        if {![string is double -strict $value] || $value <= 0} {
+        if {$flag eq "-offset"} {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "jitter: -offset needs a number, got \"$value\""
+            }
+        } elseif {![string is double -strict $value] || [string match -nocase *n* $value] || $value <= 0} {
             error "jitter: $flag needs a positive number, got \"$value\""
         }
         dict set result [dict get $known $flag] $value
@@ -609,8 +614,9 @@ proc jitter::pulse_width {times values level t0} {
     return [jitter::mean $widths]
 }
 
-# pump current in each state, and its noise with both switches on and with both off
-proc jitter::pump_deck {vcp} {
+# Pump current in each state, and its noise with both switches on, with both off, and with
+# UP or DN alone as the static offset leaves it
+proc jitter::pump_deck {vcp {alone {}}} {
     variable root
     set lines [jitter::header "noise_cp: pump states at $::env(SIGNOFF_CORNER)"]
     lappend lines ".param vcp0=$vcp up=0 dn=0" ".include $root/bench/noise_cp.sp" "" \
@@ -619,7 +625,12 @@ proc jitter::pump_deck {vcp} {
         lappend lines "alterparam up = $up" "alterparam dn = $dn" "reset" "op" \
             "let i$name = i(vfcp)" "echo \"pump_$name \$&i$name\""
     }
-    foreach {up dn name} {1 1 on 0 0 off} {
+    set states {1 1 on 0 0 off}
+    switch -- $alone {
+        up {lappend states 1 0 alone}
+        dn {lappend states 0 1 alone}
+    }
+    foreach {up dn name} $states {
         lappend lines "alterparam up = $up" "alterparam dn = $dn" "reset" "op" \
             "noise v(nout) vfcp dec 4 1e3 1e9 1" "setplot previous" "write jitter_cp_$name.raw"
     }
@@ -1039,18 +1050,21 @@ proc jitter::estimate {isf opts code vctrl walls} {
         set columns($name) [list vco_frequency $values]
     }
 
-    # pump states and the on-time of both currents in lock
-    set wall(pump) [jitter::simulate [jitter::pump_deck $vctrl] jitter_cp]
+    # pump states and their on-times in lock: both currents for the reset pulse, and the one
+    # that the static offset favours for the offset itself
+    set offset [dict get $opts offset]
+    set alone [expr {$offset eq "" || $offset == 0 ? "" : ($offset > 0 ? "up" : "dn")}]
+    set wall(pump) [jitter::simulate [jitter::pump_deck $vctrl $alone] jitter_cp]
     set log [file join $dir jitter_cp.log]
     set icpUp [lindex [jitter::log_lines $log pump_up] 0 0]
     set icpDn [expr {-[lindex [jitter::log_lines $log pump_dn] 0 0]}]
     puts [format "icp_up_ua = %.2f" [expr {$icpUp * 1e6}]]
     puts [format "icp_dn_ua = %.2f" [expr {$icpDn * 1e6}]]
     set icp [expr {[dict get $opts icp] ne "" ? [dict get $opts icp] : 0.5 * ($icpUp + $icpDn)}]
-    puts "note: Icp [expr {[dict get $opts icp] ne "" ? "given as an option" : "from the pump's operating point at vctrl"}]"
+    puts "note: Icp [expr {[dict get $opts icp] ne "" ? "given as an option (the model bench's static gain: its prompt gain in lock at vctrl with the lag run's later share)" : "from the pump's operating point at vctrl"}]"
     if {[dict get $opts reset] ne ""} {
         set reset [dict get $opts reset]
-        puts "note: reset pulse given as an option"
+        puts "note: reset pulse given as an option (the model bench's pump in lock)"
     } else {
         set wall(pfd) [jitter::simulate [jitter::pfd_deck $vctrl] jitter_pfd]
         set data [measure::read_columns [file join $dir jitter_pfd.txt] {time up dn}]
@@ -1064,7 +1078,20 @@ proc jitter::estimate {isf opts code vctrl walls} {
     }
     puts [format "reset_ps = %.1f" [expr {$reset * 1e12}]]
     set duty [expr {$reset * $fref}]
-    foreach state {on off} {
+    set states {on off}
+    if {$alone eq ""} {
+        set single 0.0
+        puts "note: no static offset given, so neither current is on alone"
+    } else {
+        set single [expr {abs($offset) * $fref}]
+        lappend states alone
+        puts [format "offset_ps = %.1f" [expr {$offset * 1e12}]]
+        puts "note: static offset given as an option (the model bench's pump in lock), [string toupper $alone] alone on for it"
+    }
+    if {$duty + $single >= 1} {
+        error "jitter: the on-times of [expr {$reset * 1e12}] and [expr {abs($offset) * 1e12}] ps fill the reference period"
+    }
+    foreach state $states {
         set raw [jitter::read_raw [file join $dir jitter_cp_$state.raw]]
         set pumpFreqs [dict get $raw frequency]
         set pump($state) [jitter::groups $raw {xbias bias} pump]
@@ -1072,8 +1099,12 @@ proc jitter::estimate {isf opts code vctrl walls} {
     foreach {name group} {pump pump bias_icp bias} {
         set values {}
         foreach f $grid {
-            lappend values [expr {$duty * [jitter::at $pumpFreqs [dict get $pump(on) $group] $f]
-                                  + (1 - $duty) * [jitter::at $pumpFreqs [dict get $pump(off) $group] $f]}]
+            set value [expr {$duty * [jitter::at $pumpFreqs [dict get $pump(on) $group] $f]
+                             + (1 - $duty - $single) * [jitter::at $pumpFreqs [dict get $pump(off) $group] $f]}]
+            if {$single > 0} {
+                set value [expr {$value + $single * [jitter::at $pumpFreqs [dict get $pump(alone) $group] $f]}]
+            }
+            lappend values $value
         }
         set columns($name) [list pump_current $values]
     }

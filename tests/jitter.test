@@ -229,6 +229,28 @@ test options-3 {a negative or missing value fails} -body {
     list [catch {jitter::options {-icp -1}}] [catch {jitter::options {-icp}}]
 } -result {1 1}
 
+test options-4 {the static offset may be negative, but must be a number} -body {
+    list [dict get [jitter::options {-offset -5.2e-11 -reset 2.1e-10}] offset] \
+        [catch {jitter::options {-offset nan}}] [catch {jitter::options {-offset early}}] \
+        [catch {jitter::options {-reset nan}}]
+} -result {-5.2e-11 1 1 1}
+
+test pump-alone-1 {the pump deck adds the state that the offset leaves on alone} -body {
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_HEADER h.spice SIGNOFF_NETLIST n.spice SIGNOFF_CORNER ss SIGNOFF_VDD 1.71}
+    try {
+        set none [jitter::pump_deck 0.85]
+        set down [jitter::pump_deck 0.85 dn]
+        set up [jitter::pump_deck 0.85 up]
+    } finally {
+        array unset ::env SIGNOFF_*
+        array set ::env $saved
+    }
+    list [string match *jitter_cp_alone* $none] \
+        [regexp {alterparam up = 0\nalterparam dn = 1\nreset\nop\nnoise [^\n]*\n[^\n]*\nwrite jitter_cp_alone.raw} $down] \
+        [regexp {alterparam up = 1\nalterparam dn = 0\nreset\nop\nnoise [^\n]*\n[^\n]*\nwrite jitter_cp_alone.raw} $up]
+} -result {0 1 1}
+
 test log-1 {echoed lines come back as numbers, past lines that are no lists} -body {
     list [jitter::log_lines [file join $cases noise_log.txt] pump_dn] \
         [llength [jitter::log_lines [file join $cases noise_log.txt] pump_up]]

@@ -208,16 +208,37 @@ test filter-2 {a missing or garbled figure fails} -body {
         [catch {characterise::filter_fit [regsub {vr = \S+} $log {vr = nan}]}]
 } -result {1 1}
 
-test pump-1 {gains from the charge of periods with 0, +250 and -250 ps of lag} -body {
-    set log "q0_0p85 = 1e-16\nq1_0p85 = [expr {1e-16 + 200e-6 * 250e-12}]\nq2_0p85 = [expr {1e-16 - 210e-6 * 250e-12}]"
-    lassign [lindex [characterise::pump_fit {0.85} $log] 0] vcp up down zero
-    list $vcp [near $up 200e-6 1e-9] [near $down 210e-6 1e-9] $zero
-} -result {0.85 1 1 1e-16}
+test pump-1 {held currents come back by vcp, and a missing or garbled one fails} -body {
+    set log "held_up_0p35 = 2.1e-4\nheld_dn_0p35 = 1.9e-4\nheld_up_0p85 = 2e-4\nheld_dn_0p85 = 2.05e-4"
+    list [characterise::pump_held {0.35 0.85} $log] \
+        [catch {characterise::pump_held {0.35 0.85} [string map {held_dn_0p85 held_dn_0p8} $log]}] \
+        [catch {characterise::pump_held {0.35} [string map {2.1e-4 nan} $log]}]
+} -result {{{0.35 2.1e-4 1.9e-4} {0.85 2e-4 2.05e-4}} 1 1}
 
-test pump-2 {a pump that pushes the wrong way, or a missing period, fails} -body {
-    set swapped "q0_0p85 = 0\nq1_0p85 = -5e-14\nq2_0p85 = 5e-14"
-    list [catch {characterise::pump_fit {0.85} $swapped}] \
-        [catch {characterise::pump_fit {0.85} "q0_0p85 = 0\nq1_0p85 = 5e-14"}]
+test pump-2 {the static gain is the prompt gain with the lag's later share} -body {
+    set fit [dict create pump {{0.35 100e-6 120e-6 0} {1.35 140e-6 160e-6 0}}]
+    set prompt [characterise::static_gain $fit 0.85]
+    dict set fit lag {1.0 0.25 200e-9}
+    set static [characterise::static_gain $fit 0.85]
+    dict set fit lag {0.8 0.2 200e-9}
+    list [near $prompt 130e-6 1e-12] [near $static 162.5e-6 1e-12] [near [characterise::static_gain $fit 1.35] 187.5e-6 1e-12]
+} -result {1 1 1}
+
+test pump-3 {the least ratio of the gains in lock to the held currents, on either side} -body {
+    set fit [dict create pump_lock {{0.35 150e-6 160e-6 0 -60e-12 200e-12} {0.85 180e-6 120e-6 0 -50e-12 200e-12}} \
+        pump_held {{0.35 200e-6 200e-6} {0.85 200e-6 200e-6}}]
+    set first [characterise::pump_figures $fit]
+    dict set fit pump_lock {{0.35 150e-6 160e-6 0 -60e-12 200e-12} {0.85 120e-6 180e-6 0 -50e-12 200e-12}}
+    set second [characterise::pump_figures $fit]
+    list [near [dict get $first pump_lock_ratio_min] 0.6 1e-9] [near [dict get $second pump_lock_ratio_min] 0.6 1e-9] \
+        [near [dict get $second gain_dn_ua_at_0p85] 180 1e-9] [near [dict get $first offset_ps_at_0p35] -60 1e-9]
+} -result {1 1 1 1}
+
+test pump-4 {a held current that is not positive, or at another vcp, fails} -body {
+    set fit [dict create pump_lock {{0.35 150e-6 160e-6 0 -60e-12 200e-12}} pump_held {{0.35 200e-6 -1e-6}}]
+    set a [catch {characterise::pump_figures $fit}]
+    dict set fit pump_held {{0.85 200e-6 200e-6}}
+    list $a [catch {characterise::pump_figures $fit}]
 } -result {1 1}
 
 # charges a period from a pump with fast and slow gains in A, the slow part through a lag of tau
@@ -467,18 +488,24 @@ test save-1 {the tuning deck saves exactly the vectors that its output is made o
     list [lsort $save] [lsort -unique $made] [llength [lsearch -all -regexp $lines {^\.save }]]
 } -result {{i(vctl) v(tn) v(tp) v(vctrl) v(xaac.vint)} {i(vctl) v(tn) v(tp) v(vctrl) v(xaac.vint)} 1}
 
-test save-2 {the pump decks save only the current that their measures integrate} -body {
-    set pump [bench_deck pump_deck {0.35 0.85}]
+test save-2 {the lag deck saves only the current that its measures integrate} -body {
     set lag [bench_deck pump_lag_deck {0 1e-9 0} 0.85 0.8e-12]
     set integrated {}
-    foreach line [concat $pump $lag] {
+    foreach line $lag {
         if {[regexp {integ (i\([a-z]+\))} $line -> current]} {
             lappend integrated $current
         }
     }
-    list [lsearch -inline -regexp $pump {^save }] [lsearch -inline -regexp $lag {^\.save }] \
-        [lsort -unique $integrated]
-} -result {{save i(vhold)} {.save i(vsense)} {i(vhold) i(vsense)}}
+    list [lsearch -inline -regexp $lag {^\.save }] [lsort -unique $integrated]
+} -result {{.save i(vsense)} i(vsense)}
+
+test save-3 {the pump in lock needs the lock window in the netlist} -setup {
+    set netlist [makeFile ".subckt cp vdd vss up upb dn dnb iref en vcp\n.ends cp" n.spice]
+} -body {
+    bench_deck pump_lock_deck 0.85
+} -cleanup {
+    removeFile n.spice
+} -returnCodes error -result {characterise: the netlist has no lockwin}
 
 test timed-1 {a timed part returns its body's result in the caller's scope} -body {
     set x 3

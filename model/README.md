@@ -52,11 +52,11 @@ vmid for the deck and the point nearest each band's lock vctrl for that band's m
 | a0, bits | band-0 term and the five bit terms of 1/f², in 1/GHz² |
 | vc, poly, vlo, vhi | the varactor's share as p1 x + p2 x² + p3 x³ + p4 x⁴ in x = vctrl − vc, and the window where the quartic holds |
 | volts, share | the sweep points behind the quartic |
-| pump | rows of vcp, UP gain, DN gain (A) and the charge left at zero phase error (C) |
+| pump | rows of vcp, UP gain, DN gain (A) and the charge left at zero phase error (C), all from the pump in lock |
 | filter | R1, C1, C2, R3 and C3 of the filter block at the corner |
 | cvar, cslow, rslow | varactor load on vctrl: a capacitance, and a second one behind a resistor for the charge that follows a step over about 100 ns |
 | leak | mean current of the vctrl source before the step (A, negative when the varactors draw) |
-| lag | optional: the pump's charge as a share of its gain at once, a share through a first-order lag, and the lag's time constant (s) |
+| lag | optional: the pump's charge at once (1, since the pump rows are the prompt gains), the charge through a first-order lag as a share of it, and the lag's time constant (s) |
 | tuning_lag | optional: share and time constant (s) of each lagging part of the tuning step, one or two pairs |
 | bands | every band that makes 4.0 GHz inside the window: code, lock vctrl, local Kvco (Hz/V) |
 
@@ -103,7 +103,41 @@ put it among transistor blocks.
 `characterise.tcl model` fits the table, measures the pump's lag at vmid, prints the crossover
 and margin of every band that makes 4.0 GHz (through `budget.py`, with the lag), runs a held
 band from a 1 ns phase error, and with the logic in the tree runs a cold start through the
-band search. The lag comes from the detector, the pump and the filter block with the varactors
+band search.
+
+## Pump in lock
+
+The pump's gains come from the pump as it works in lock, not from a pump with vcp held by a
+source. `pump_lock_deck` wires the detector, pump, filter, preset (off), bias, lock window and
+window comparator as `ip/pll4g.spice` does, with its wire loads, the varactor wells on vctrl
+(`xvar 0 0 vctrl vbv varactor`) and the lock window's kit cells from their extractions in
+`build/kitcells`. ref comes through 50 Ω with 50 ps edges and fb from a kit inverter, and vcp
+sits on the filter alone, with vcp, vctrl and C1 starting at 0.35, 0.85 or 1.35 V. After one
+period at the centre, fb takes one period at each skew of 0, +0.2, −0.2, +0.4 and −0.4 ns
+from it. The centre puts fb about 75 ps early at the detector, near the static offset.
+
+`scripts/pump_lock.tcl` reads each period's skew from the edges at VDD/2 at the detector's
+inputs and integrates the pump's charge from 2 ns ahead of the ref edge. The points with a
+positive charge give UP's gain as their slope and the rest give DN's. The static offset is the
+mean of the two lines' zero crossings, and the charge at zero skew is read on its side's line.
+The reset pulse is the shorter of UP's and DN's pulses in each period. A separate operating
+point reads the pump's currents with its switches held at the same vcp, and the bench prints
+the least ratio of gain in lock to held current (`pump_lock_ratio_min`).
+
+A period at each skew, at steps of 10 ps and at most 20 ps, is what the bench runs. At ss,
+125 C and 0.85 V it gave UP 121.0 and DN 130.6 uA and an offset of −43.2 ps in 42 s, against
+123.8 and 130.8 uA and −43.6 ps from two periods a skew at 5 and 10 ps steps in 128 s. Steps of
+20 and 40 ps moved the offset by 7 ps for a 12 % saving (hand runs of `pump_lock` on the run
+folder of `signoff sim` at ss 125 C, schematic, extracted bank and varactor).
+
+These gains are the pump's prompt gains. The lag run below gives the charge that follows
+later as a share of the charge at once, so the loop's static gain is the prompt gain times
+(fast + slow) / fast. `budget.py` takes that static gain with the lag's shape, the model deck
+takes the prompt gains with the lagged share on top, and `jitter.tcl` takes the static gain,
+the reset pulse and the static offset at the band's lock vctrl, interpolated between the
+three runs.
+
+The lag comes from the detector, the pump and the filter block with the varactors
 as a capacitor, driven through 32 reference periods of 0, 1 ns, 0.5 ns and −0.2 ns of error
 (`pump_lag_deck`). Each period's charge is fitted as a share at once and a share through a
 first-order lag (`pump_lag_fit`). In the crossover the two shares are normalised, so the
