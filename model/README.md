@@ -127,8 +127,8 @@ the least ratio of gain in lock to held current (`pump_lock_ratio_min`).
 A period at each skew, at steps of 10 ps and at most 20 ps, is what the bench runs. At ss,
 125 C and 0.85 V it gave UP 121.0 and DN 130.6 uA and an offset of −43.2 ps in 42 s, against
 123.8 and 130.8 uA and −43.6 ps from two periods a skew at 5 and 10 ps steps in 128 s. Steps of
-20 and 40 ps moved the offset by 7 ps for a 12 % saving (hand runs of `pump_lock` on the run
-folder of `signoff sim` at ss 125 C, schematic, extracted bank and varactor).
+20 and 40 ps moved the offset by 7 ps for a 12 % saving (hand runs of `pump_lock` at commit bb466ca
+in the run folder of `signoff sim` at ss 125 C, schematic, extracted bank and varactor).
 
 These gains are the pump's prompt gains. The lag run below gives the charge that follows
 later as a share of the charge at once, so the loop's static gain is the prompt gain times
