@@ -152,9 +152,9 @@ proc lock::main {} {
     puts "run: $name"
 
     set started [clock milliseconds]
-    set fit [characterise::fit_loop]
+    set fit [characterise::fit_loop 0]
     model::write_fit [file join $dir fit.txt] $fit \
-        "bench/lock.tcl at $corner, $vdd V, [spice::env SIGNOFF_TEMP] C"
+        "bench/lock.tcl at $corner, $vdd V, [spice::env SIGNOFF_TEMP] C, oscillator alone" {pump filter}
     set osdi [characterise::compile_model]
     set fitWall [expr {([clock milliseconds] - $started) / 1000.0}]
 

@@ -889,7 +889,7 @@ proc characterise::polyfit {xs ys order} {
 }
 
 # fitted table of the corner from the block benches
-proc characterise::fit_loop {} {
+proc characterise::fit_loop {{pump 1}} {
     variable vmid
     variable vlow
     variable vhigh
@@ -912,25 +912,27 @@ proc characterise::fit_loop {} {
         set worst [expr {max($worst, $error)}]
     }
 
-    variable lock_volts
-    set lock [pump_lock $lock_volts]
-    set held [pump_held $lock_volts [simulate [pump_held_deck $lock_volts] pump_held]]
-    set pump [lmap row $lock {lrange $row 0 3}]
-    set filter [filter_fit [simulate [filter_deck] filter]]
-
     set fit [dict create corner [env SIGNOFF_CORNER] vdd [env SIGNOFF_VDD] temp [env SIGNOFF_TEMP] \
         a0 [expr {[dict get $tuning a0] * 1e18}] \
         bits [lmap d [dict get $tuning bits] {expr {$d * 1e18}}] \
-        vc $vmid poly $poly vlo $vlow vhi $vhigh \
-        volts [dict get $tuning volts] share $ys pump $pump filter $filter \
+        vc $vmid poly $poly vlo $vlow vhi $vhigh volts [dict get $tuning volts] share $ys \
         cvar [dict get $tuning cvar] cslow [dict get $tuning cslow] rslow [dict get $tuning rslow] \
         leak [dict get $tuning leak]]
     dict set fit bands [lock_points $tuning]
     dict set fit tuning_lag [tuning_lag [env SIGNOFF_CORNER] $vmid]
     dict set fit fit_error_hz $worst
     dict set fit vint [dict get $tuning vint]
+
+    # the settling run needs the oscillator alone, as its pump and filter are transistors
+    if {!$pump} {
+        return $fit
+    }
+    variable lock_volts
+    set lock [pump_lock $lock_volts]
+    dict set fit pump [lmap row $lock {lrange $row 0 3}]
+    dict set fit filter [filter_fit [simulate [filter_deck] filter]]
     dict set fit pump_lock $lock
-    dict set fit pump_held $held
+    dict set fit pump_held [pump_held $lock_volts [simulate [pump_held_deck $lock_volts] pump_held]]
     return $fit
 }
 
