@@ -563,6 +563,53 @@ at ss, the top of its fit's 400 ns grid, so the fit no longer resolves it there.
 margin is 65.5° at ss −40 °C, 66.5° at ss 125 °C and 69.2° at ff 125 °C, with the least
 crossover 1.160 MHz at ff 125 °C (`model`, model fitted to schematic blocks).
 
+**Pump gain lost in the short pulses of lock.** In lock the pump gave far less charge per
+period for a change of phase than its steady current. We measured it with a hand deck that is
+not a committed bench: detector, pump, filter, bias block, preset (off), the extracted varactor
+on vctrl, lockwin and vwin wired as in the top, ref through 50 Ohm with 50 ps edges and fb from
+a kit inverter. fb was held 8 periods at each skew (the zero-charge point, then ±0.2 and ±0.4 ns
+round it), and the gain is the slope of the mean charge of the last 3 periods of each skew
+(schematic with the extracted varactor and kit cells, ngspice through the corner's `signoff
+sim` init, commit 0b531ee). The pump's own current for comparison comes from a DC run of the
+same pump and bias block with the switches held and vcp on a source. It is 164.5 uA at ss 125
+°C and 237.2 uA at ff −40 °C (vcp 0.85 V), not 200 uA, because the bias block makes Icp track
+the resistor corner.
+
+A copy of the pump with zero-volt probes in each branch on vcp split the charge at ss 125 °C,
+vcp 0.85 V. The switches themselves gave 174 uA of gain, against 189 uA with vcp on a source.
+The matching amplifier's low-pass (55 kOhm, 2 pF) took 5-6 fC a period from vcp for the whole
+hold after each step, which cost about 27 uA. The dump followers' input gates took about 6 uA.
+On vbp, iref and pb the ripple was 3-5 mV, 1-2 mV and about 1 mV, too little to matter at this
+corner. Charge alternated by ±2.3 fC from one period to the next. That comes from the vwin
+comparators, clocked at 62.5 MHz, kicking vctrl, and it went away with vwin taken out.
+
+Attempt 1 fed the low-pass from the dump node. The gain rose to 168.6 uA, but in the `cp` bench
+at ss −40 °C the UP current fell 10.7 % under DN at vcp 0.35 V. With UP held on, the followers
+can't hold the dump, which sags to 0.20 V, and the replica was matched there.
+
+Attempt 2, kept, feeds the low-pass from its own small follower of vcp (one more cp_ota). Gain
+in lock, with the ±0.2 and ±0.4 ns slopes (hand deck as above, schematic):
+
+| corner, vcp | pump current | before | after |
+|---|---|---|---|
+| ss 125 °C, 0.85 V | 164.5 uA | 138.4, 130.1 uA | 168.6, 157.7 uA |
+| ss 125 °C, 1.35 V | 165.2 uA | 122.6, 114.4 uA | 151.3, 139.6 uA |
+| ff −40 °C, 0.85 V | 237.2 uA | 193.5, 183.1 uA | 232.7, 220.4 uA |
+
+The `cp` bench moves the UP/DN mismatch by at most 0.34 points (worst 1.57 % at ss −40 °C, 1.35
+V), leaves the leakage and the UP source's headroom as they were, and adds 6-17 uA of supply
+current. `pump_step` gives 57.5 and 38.6 mV of overshoot at ff 125 °C against 57.6 and 39.6 mV.
+The replica now settles 4.8 mV lower after the step at ss −40 °C (0.9350 against 0.9398 V), so
+the bench's 90 % crossing at 0.94 V is never reached there and that figure fails. At ff −40 °C
+and ss 125 °C the 90 % times grow from 276 to 429 ns and from 411 to 550 ns for the same
+reason.
+
+Two gaps remain. At vcp 1.35 V the ±0.4 ns slope is still 15 % short, because vcp rises about
+0.11 V within a long UP pulse, xu follows it from 1.42 to 1.52 V, and the UP source leaves
+saturation (its current falls from 155 to 121 uA within the pulse, ss 125 °C). The zero-charge
+point sits 28-31 ps early on fb at ss 125 °C before and after, so the static offset is
+untouched.
+
 ## Loop model
 
 **Time step too small at a reference edge.** The behavioural loop stopped at about 300 ns with a
