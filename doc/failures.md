@@ -587,14 +587,28 @@ Attempt 1 fed the low-pass from the dump node. The gain rose to 168.6 uA, but in
 at ss −40 °C the UP current fell 10.7 % under DN at vcp 0.35 V. With UP held on, the followers
 can't hold the dump, which sags to 0.20 V, and the replica was matched there.
 
-Attempt 2, kept, feeds the low-pass from its own small follower of vcp (one more cp_ota). Gain
-in lock, with the ±0.2 and ±0.4 ns slopes (hand deck as above, schematic):
+Attempt 2, kept, feeds the low-pass from its own small follower of vcp (one more cp_ota). The
+table gives the gain in lock as the ±0.2 and ±0.4 ns slopes against the pump's own current
+(hand deck as above, schematic, commit 82b40d1, before at commit 0b531ee). Points left blank
+were not run.
 
-| corner, vcp | pump current | before | after |
-|---|---|---|---|
-| ss 125 °C, 0.85 V | 164.5 uA | 138.4, 130.1 uA | 168.6, 157.7 uA |
-| ss 125 °C, 1.35 V | 165.2 uA | 122.6, 114.4 uA | 151.3, 139.6 uA |
-| ff −40 °C, 0.85 V | 237.2 uA | 193.5, 183.1 uA | 232.7, 220.4 uA |
+| corner | vcp | pump current | before | after |
+|---|---|---|---|---|
+| ss 125 °C | 0.35 V | 151.8 uA | | 143.1, 131.0 uA |
+| ss 125 °C | 0.85 V | 164.5 uA | 138.4, 130.1 uA | 168.6, 157.7 uA |
+| ss 125 °C | 1.35 V | 165.1 uA | 122.6, 114.4 uA | 151.3, 139.6 uA |
+| ss −40 °C | 0.35 V | 168.9 uA | | 163.6, 154.0 uA |
+| ss −40 °C | 0.85 V | 178.1 uA | | 184.4, 175.1 uA |
+| ss −40 °C | 1.35 V | 177.9 uA | | 150.1, 142.9 uA |
+| ff −40 °C | 0.35 V | 222.2 uA | | 196.2, 184.7 uA |
+| ff −40 °C | 0.85 V | 237.2 uA | 193.5, 183.1 uA | 232.7, 220.4 uA |
+| ff −40 °C | 1.35 V | 239.8 uA | | 222.0, 217.7 uA |
+| ff 125 °C | 0.35 V | 196.9 uA | | 170.8, 158.1 uA |
+| ff 125 °C | 0.85 V | 216.7 uA | | 205.2, 204.9 uA |
+| ff 125 °C | 1.35 V | 219.6 uA | | 210.5, 200.4 uA |
+| tt −40 °C | 0.85 V | 203.0 uA | | 204.4, 195.7 uA |
+| tt 125 °C | 0.85 V | 186.5 uA | | 188.8, 178.0 uA |
+| tt 125 °C | 1.35 V | 188.0 uA | | 177.5, 168.3 uA |
 
 The `cp` bench moves the UP/DN mismatch by at most 0.34 points (worst 1.57 % at ss −40 °C, 1.35
 V), leaves the leakage and the UP source's headroom as they were, and adds 6-17 uA of supply
@@ -604,11 +618,18 @@ the bench's 90 % crossing at 0.94 V is never reached there and that figure fails
 and ss 125 °C the 90 % times grow from 276 to 429 ns and from 411 to 550 ns for the same
 reason.
 
-Two gaps remain. At vcp 1.35 V the ±0.4 ns slope is still 15 % short, because vcp rises about
-0.11 V within a long UP pulse, xu follows it from 1.42 to 1.52 V, and the UP source leaves
-saturation (its current falls from 155 to 121 uA within the pulse, ss 125 °C). The zero-charge
-point sits 28-31 ps early on fb at ss 125 °C before and after, so the static offset is
-untouched.
+The `spur` bench at ss and ff, −40 and 125 °C (schematic, commits 0b531ee and 82b40d1) reads a
+worst spur of −74.88 dBc at ff 125 °C against −76.54 dBc at ff −40 °C before, and −71.39 against
+−71.70 dBc over the mismatch samples. Its static offsets move by at most 1.6 ps (ff −40 °C, 0.85
+V, 10.18 against 8.54 ps), and at ss −40 °C they stay at 14.3-27.6 ps.
+
+At 0.85 V every point now lies within 10 % of the pump's current. At the window's ends it
+does not. At 1.35 V, vcp rises about 0.11 V within a long UP pulse, xu follows it from 1.42 to
+1.52 V, and the UP source leaves saturation (its current falls from 155 to 121 uA within the
+pulse at ss 125 °C), so the slopes fall 8-20 % short at ss. At 0.35 V they fall 6-20 % short at
+ss 125 °C and at ff. We expect the DN sink to meet the same limit as vcp falls within a DN pulse,
+but we did not probe it. The hand deck's zero-charge point sits 28-31 ps early on fb at ss 125
+°C, 0.85 V, before and after, so the static offset is untouched.
 
 ## Loop model
 
