@@ -65,9 +65,9 @@ xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * tracking the pulse ripple and the proportional swing of vcp was positive feedback. At ss
 * it held the loop in a 200 ns limit cycle, with vbp shutting the UP source off.
 * The low-pass hangs on its own small follower of vcp. Straight on vcp its 2 pF took back
-* about a fifth of each period's charge for some 15 periods after every phase step, so the
-* pump gave 130-140 uA of gain in lock at ss 125 C against 165 uA steady. The dump node
-* can't feed it, because it sags 0.15 V under vcp at ss -40 C with UP held on.
+* about a fifth of each period's charge through 8 periods after a phase step, so the pump
+* gave 130-140 uA of gain in lock at ss 125 C against 165 uA steady. The dump node can't
+* feed it, because it sags 0.15 V under vcp at ss -40 C with UP held on.
 xsense vdd vss vcp vsense vsense iref pb en cp_ota
 * 55 kOhm at tt
 xrflt vsense vflt vss sky130_fd_pr__res_high_po_0p35 l=54
