@@ -1,9 +1,13 @@
 * pfd: tri-state phase-frequency detector with delayed reset
 .subckt pfd vdd vss ref fb en up upb dn dnb
 
+* input buffers, identical for ref and fb
+xinr vdd vss ref refk pfd_in
+xinf vdd vss fb fbk pfd_in
+
 * state flip-flops
-xffu ref vdd rstb vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1
-xffd fb vdd rstb vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1
+xffu refk vdd rstb vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1
+xffd fbk vdd rstb vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1
 
 * reset when both are high, held while en is low
 xenb en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
@@ -49,3 +53,14 @@ xpo out c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=
 xnob outb t vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xpob outb t vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 .ends pfd_out
+
+* Input buffer. The flip-flop's clock inverter alone takes a slow edge much later than a
+* fast one, so the offset followed the shape of the reference edge. The wide nMOS puts the
+* first stage's trip point low, which cancels most of that delay, and the small second stage
+* gives the flip-flop the same edge whatever came in.
+.subckt pfd_in vdd vss in out
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.0 ps=2.0
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+.ends pfd_in
