@@ -631,6 +631,78 @@ ss 125 °C and at ff. We expect the DN sink to meet the same limit as vcp falls 
 but we did not probe it. The hand deck's zero-charge point sits 28-31 ps early on fb at ss 125
 °C, 0.85 V, before and after, so the static offset is untouched.
 
+**Static offset followed the reference edge.** The model bench's pump-in-lock deck
+(`characterise::pump_lock_deck`, ss 125 °C, vcp 0.85 V, schematic, commit b8805ce) read a
+static offset of −56.7 ps with ref_clk from a 50 Ohm source with 50 ps edges and +19.2 ps with
+ref_clk from a kit inverter (sky130_fd_sc_hd__inv_2), as fb is driven. The loads on ref_clk and
+fb are the same in both (one detector flip-flop, the two clocks of a replica detector, the
+lock window's nand2, a clkbuf_2 and 10 fF), so the cause is the edge itself. With the internal
+nodes saved in copies of the two decks, ref_clk rose in 40 ps (10-90 %) from the source and in
+196 ps from the inverter, and the flip-flop's clock inverter (dfrtp_1, CLK to its inner clock)
+took 71 ps from the fast edge and 121 ps from the slow one. The rest of the flip-flop and the
+output drivers took the same time for both. The reset pulse was 212 ps in both decks.
+
+The deck's own reading adds to that, because it fits a line to each side's points and the pump's
+gain in lock falls for long pulses (122 uA from the UP points 160-360 ps late against 135 uA
+from 20-220 ps). We therefore also ran the same deck with fb in 30 ps steps around zero and
+took the zero of the charge between the two points either side of it ("fine" below). At commit
+b8805ce this gave −47.4 ps with the 50 Ohm source and +9.8 ps with the inverter.
+
+Attempt 1, equal buffers inside pfd (commit 016eb75). A buffer ahead of each flip-flop does not
+remove the effect by itself, since its own first stage also delays a slow edge. In a hand
+bench of ideal ramps into each candidate and a dfrtp_1, at tt, ss and ff and at −40 and
+125 °C, a 250 ps ramp came out 38-69 ps later than a 40 ps one on the bare flip-flop, 13-39 ps
+later with buf_1 (200 ps ramp) and between 11 ps earlier and 15 ps later with the chosen
+buffer, which is an inverter of 3 um nMOS and 0.84 um pMOS into a 0.42/0.84 um inverter. Its low trip point cancels most of the slow edge's lag. ref and fb pass through
+identical copies inside pfd, so the lock window's replicas have them too. Hand runs of the
+pump-in-lock deck at vcp 0.85 V through ngspice with the sign-off init give the figures below
+(commit 016eb75 unless named, schematic, with the extracted kit cells that the deck takes).
+
+| corner | fitted, 50 Ohm | fitted, inverter | fine, 50 Ohm | fine, inverter | reset pulse |
+|---|---|---|---|---|---|
+| ss 125 °C, commit b8805ce | −56.7 ps | +19.2 ps | −47.4 ps | +9.8 ps | 212 ps |
+| ss 125 °C | −15.8 ps | +17.9 ps | −7.1 ps | +8.6 ps | 212 ps |
+| ss −40 °C | −18.1 ps | +12.6 ps | −21.4 ps | +9.5 ps | 236 ps |
+| tt 27 °C | −0.6 ps | +15.2 ps | +1.9 ps | +9.2 ps | 169 ps |
+| tt −40 °C | +1.1 ps | +10.6 ps | | | 174 ps |
+| tt 125 °C | +0.3 ps | +10.7 ps | | | 162 ps |
+| ff −40 °C | +3.8 ps | +9.8 ps | +13.3 ps | +8.1 ps | 136 ps |
+| ff 125 °C | +9.5 ps | +8.2 ps | +12.6 ps | +4.8 ps | 129 ps |
+
+At ss 125 °C the fitted offsets read −11.4 and +23.2 ps at vcp 0.35 V and −19.3 and +9.4 ps
+at 1.35 V. The fine zeros with the two drives now agree within 8 ps at tt and ff, where the 50 Ohm
+edge comes out 5-8 ps late at ff, but not at ss, where it comes out 16 ps (125 °C) and 31 ps
+(−40 °C) early. Resizing the first stage or moving it to lvt or hvt devices only moved the whole spread of
+about 25 ps in the ramp bench between the ss −40 °C and ff 125 °C ends, so no second attempt was
+made on the sizes. The fitted offsets with the inverter stay at 8-18 ps, against the 8 ps budget.
+
+The model bench at ss 125 °C (`signoff sim signoff/pll.toml model --corner ss --at temp=125`,
+model fitted to schematic blocks) gives:
+
+| figure | commit b8805ce | commit 016eb75 |
+|---|---|---|
+| static offset at vcp 0.35, 0.85, 1.35 V | −52.1, −56.7, −59.0 ps | −11.4, −15.8, −19.3 ps |
+| UP and DN gain in lock at 0.85 V | 121.0, 130.6 uA | 122.3, 130.0 uA |
+| least and greatest crossover | 1.230, 1.751 MHz | 1.233, 1.756 MHz |
+| least phase margin | 67.6° | 67.4° |
+| model_phase_err_ps | 66.8 | 46.0 |
+| cold_lock_us | not printed | not printed |
+
+The held band still ends 45 ps off (66 ps before) and the cold start 87 ps off (89 ps
+before), so neither settles within 20 ps and the bench prints no cold-lock time. The model
+takes its zero-error charge from the UP line of the fit, which crosses zero at −33 ps at
+0.85 V while the fine zero of the same deck is −7 ps, so most of what is left comes from the
+pump's gain falling for long pulses rather than from the detector. The pump's ratio of gain in
+lock to held current is 0.665 at both commits, against the 0.90 of pump_lock_gain.
+
+The lock window rows hold at every corner end on this detector (`signoff run signoff/pll.toml
+--only spec --items 'lockwin_*'`, commit 016eb75): no flag or sign errors, and the narrowest
+sampling clock pulse is 3.065 ns (ss −40 °C) against 0.908 ns. The `pfd` bench at ss −40 °C
+gives a reset pulse of 231-243 ps, with UP and DN within −2.4 to +1.7 ps of each other on
+the rising edge and −9.4 to −2.4 ps on the falling edge. The other corners'
+reset pulses come from the pump-in-lock runs above, where the reader also requires exactly one
+UP and one DN pulse in every period.
+
 ## Loop model
 
 **Time step too small at a reference edge.** The behavioural loop stopped at about 300 ns with a
