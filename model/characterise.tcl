@@ -16,13 +16,16 @@ namespace eval characterise {
     variable vmid 0.85
 
     # Pump in lock: fb's skew a period, after one period at the centre for the detector's
-    # first edge. The centre puts fb about 75 ps early at the detector, near the static
-    # offset, because fb's inverter takes some 105 ps. The offset and the gains come from the
-    # skews as read at the detector's inputs, so the centre need only be near.
+    # first edge. The centre puts fb within about 20 ps of the detector's balance point,
+    # because fb's inverter takes some 105 ps. The offset and the gains come from the
+    # skews as read at the detector's inputs, so the centre need only be near. The gains take
+    # the centre and the +-0.2 and +-0.4 ns periods, and the offset the two neighbours across
+    # the balance point, which the +-50 ps periods bracket.
     variable lock_volts {0.35 0.85 1.35}
-    variable lock_centre -180e-12
+    variable lock_centre -105e-12
     variable lock_settle 1
-    variable lock_skews {0 0 0.2e-9 -0.2e-9 0.4e-9 -0.4e-9}
+    variable lock_skews {0 0 50e-12 -50e-12 0.2e-9 -0.2e-9 0.4e-9 -0.4e-9}
+    variable lock_near 50e-12
     variable lock_first 10e-9
     variable lock_lead 2e-9
     variable lock_step {10e-12 20e-12}
@@ -566,6 +569,7 @@ proc characterise::pump_lock_deck {vc {step {}}} {
 
 # One vcp's run read back: {offset up down zero reset} and the points behind the gains
 proc characterise::pump_lock_read {file} {
+    variable lock_near
     variable lock_settle
     variable lock_skews
     variable lock_first
@@ -587,7 +591,20 @@ proc characterise::pump_lock_read {file} {
     set fbEdges [measure::crossings $times [dict get $data fb] $half rise]
     set skews [pump_lock::skews $used $fbEdges $period]
     set charges [pump_lock::charges $times [dict get $data icp] $used $period $lock_lead]
-    set result [pump_lock::gains $skews $charges]
+    set coarseSkews {}
+    set coarseCharges {}
+    foreach programmed [lrange $lock_skews $lock_settle end] s $skews q $charges {
+        if {abs($programmed) != $lock_near} {
+            lappend coarseSkews $s
+            lappend coarseCharges $q
+        }
+    }
+    set result [pump_lock::gains $coarseSkews $coarseCharges]
+
+    # the model locks where its zero-error charge meets the gain of the offset's side
+    set offset [pump_lock::crossing $skews $charges]
+    dict set result offset $offset
+    dict set result zero [expr {-$offset * ($offset <= 0 ? [dict get $result down] : [dict get $result up])}]
     dict set result reset [pump_lock::reset_pulse $times [dict get $data up] [dict get $data dn] $half \
         $used $period $lock_lead]
     dict set result points [lmap s $skews q $charges {list $s $q}]

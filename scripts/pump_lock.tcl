@@ -118,6 +118,32 @@ proc pump_lock::gains {skews charges {span 100e-12}} {
     return $result
 }
 
+# Static offset by linear interpolation between the two neighbouring skews whose charges
+# change sign, from fb early to fb late. The long pulses of the outer skews bend each side's
+# line, so the lines' zero crossings sit tens of ps off the pump's own balance point.
+proc pump_lock::crossing {skews charges} {
+    if {[llength $skews] != [llength $charges] || [llength $skews] < 2} {
+        error "pump_lock: [llength $skews] skews against [llength $charges] charges"
+    }
+    numbers $skews "the skews"
+    numbers $charges "the charges"
+    set points [lsort -real -index 0 [lmap s $skews q $charges {list $s $q}]]
+    set found {}
+    foreach below [lrange $points 0 end-1] above [lrange $points 1 end] {
+        lassign $below s0 q0
+        lassign $above s1 q1
+        if {$q0 <= 0 && $q1 > 0} {
+            lappend found [expr {$s0 - $q0 * ($s1 - $s0) / ($q1 - $q0)}]
+        } elseif {$q0 > 0 && $q1 <= 0} {
+            error [format "pump_lock: the charge falls from %.3g to %.3g C as fb moves later" $q0 $q1]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "pump_lock: the charges change sign [llength $found] times, not once"
+    }
+    return [lindex $found 0]
+}
+
 # Width of each pulse that rises in [t0, t1], at level
 proc pump_lock::pulses {times values level t0 t1} {
     set falls [measure::crossings $times $values $level fall]

@@ -65,6 +65,35 @@ test charges-3 {a period past the run's end, or a garbled current, fails} -body 
         [catch {pump_lock::charges $t [lreplace $i 5 5 nan] {10e-9} $period 2e-9}]
 } -result {1 1}
 
+# crossing: the balance point from the neighbours across it
+test crossing-1 {a known offset comes back, in either order of skews} -body {
+    set near {-50e-12 0 50e-12 -200e-12 200e-12 -400e-12 400e-12}
+    set charges [lmap s $near {charge $s 140e-6 140e-6 -12e-12}]
+    list [format %.2f [expr {[pump_lock::crossing $near $charges] * 1e12}]] \
+        [format %.2f [expr {[pump_lock::crossing [lreverse $near] [lreverse $charges]] * 1e12}]]
+} -result {-12.00 -12.00}
+
+test crossing-1b {with UP 25 % over DN the kink moves it by under 3 ps, not by the bracket} -body {
+    set near {-50e-12 0 50e-12 -200e-12 200e-12}
+    set charges [lmap s $near {charge $s 150e-6 120e-6 -12e-12}]
+    near [pump_lock::crossing $near $charges] -12e-12 3e-12
+} -result 1
+
+test crossing-2 {only the bracketing pair counts, so a bent outer point moves nothing} -body {
+    set near {-50e-12 0 50e-12 400e-12}
+    set charges [lmap s $near {charge $s 140e-6 140e-6 30e-12}]
+    lset charges 3 [expr {[lindex $charges 3] / 2}]
+    format %.2f [expr {[pump_lock::crossing $near $charges] * 1e12}]
+} -result {30.00}
+
+test crossing-3 {no sign change, a pump pushing the wrong way, or a garbled charge fails} -body {
+    set near {-50e-12 0 50e-12}
+    list [catch {pump_lock::crossing $near {1e-15 2e-15 3e-15}}] \
+        [catch {pump_lock::crossing $near {3e-15 0 -3e-15}}] \
+        [catch {pump_lock::crossing $near {-1e-15 nan 3e-15}}] \
+        [catch {pump_lock::crossing $near {-1e-15 3e-15}}]
+} -result {1 1 1 1}
+
 # gains
 test gains-1 {unequal gains and the offset come back} -body {
     set charges [lmap s $skews {charge $s 150e-6 120e-6 -60e-12}]
