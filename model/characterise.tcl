@@ -560,15 +560,15 @@ proc characterise::pump_lock_deck {vc {step {}}} {
         ".ic v(vcp)=$vc v(vctrl)=$vc v(xlpf.zr)=$vc" \
         ".options method=trap" ".tran $tstep [format %.6g $tstop] 0 $maxstep" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
-        "save v(ref_clk) v(fb) v(up) v(dn) v(vctrl) i(vprobe)" "run" \
+        "save v(ref_clk) v(fb) v(up) v(dn) v(vctrl) v(vcp) i(vprobe)" "run" \
         "let ref = v(ref_clk)" "let fb = v(fb)" "let up = v(up)" "let dn = v(dn)" \
         "let vctrl = v(vctrl)" "let icp = i(vprobe)" \
-        "wrdata pump_lock_$key.txt ref fb up dn vctrl icp" "quit" ".endc" ".end"]
+        "let vcpv = v(vcp)" "wrdata pump_lock_$key.txt ref fb up dn vctrl icp vcpv" "quit" ".endc" ".end"]
     return [join $lines \n]
 }
 
 # One vcp's run read back: {offset up down zero reset} and the points behind the gains
-proc characterise::pump_lock_read {file} {
+proc characterise::pump_lock_read {file cout} {
     variable lock_near
     variable lock_settle
     variable lock_skews
@@ -576,7 +576,7 @@ proc characterise::pump_lock_read {file} {
     variable lock_lead
     set period 8e-9
     set half [expr {[env SIGNOFF_VDD] / 2.0}]
-    set data [measure::read_columns $file {time ref fb up dn vctrl icp}]
+    set data [measure::read_columns $file {time ref fb up dn vctrl icp vcpv}]
     set times [dict get $data time]
     set refEdges {}
     foreach t [measure::crossings $times [dict get $data ref] $half rise] {
@@ -591,6 +591,8 @@ proc characterise::pump_lock_read {file} {
     set fbEdges [measure::crossings $times [dict get $data fb] $half rise]
     set skews [pump_lock::skews $used $fbEdges $period]
     set charges [pump_lock::charges $times [dict get $data icp] $used $period $lock_lead]
+    set stored [pump_lock::stored $times [dict get $data vcpv] $used $period $lock_lead $cout]
+    set charges [lmap q $charges c $stored {expr {$q + $c}}]
     set coarseSkews {}
     set coarseCharges {}
     foreach programmed [lrange $lock_skews $lock_settle end] s $skews q $charges {
@@ -611,13 +613,15 @@ proc characterise::pump_lock_read {file} {
     return $result
 }
 
-# The pump in lock at each vcp, as rows {vcp up down zero offset reset}
-proc characterise::pump_lock {volts {step {}}} {
+# The pump in lock at each vcp, as rows {vcp up down zero offset reset}. The pump's own
+# capacitance on vcp (cout, F at each vcp) holds part of each period's charge at the period's
+# end and hands it on over the next ones, so each period counts it from vcp's change.
+proc characterise::pump_lock {volts couts {step {}}} {
     set rows {}
-    foreach vc $volts {
+    foreach vc $volts cout $couts {
         set key [string map {. p} $vc]
         simulate [pump_lock_deck $vc $step] pump_lock_$key
-        set r [pump_lock_read [file join [env SIGNOFF_DIR] pump_lock_$key.txt]]
+        set r [pump_lock_read [file join [env SIGNOFF_DIR] pump_lock_$key.txt] $cout]
         foreach point [dict get $r points] {
             lassign $point s q
             puts stderr [format "characterise: pump in lock at %s V: fb %+7.1f ps, %+8.2f fC" $vc [expr {$s * 1e12}] [expr {$q * 1e15}]]
@@ -643,10 +647,12 @@ proc characterise::pump_held_deck {volts} {
         "xid2 dn 0 0 vbench vbench dnb sky130_fd_sc_hd__inv_2" \
         "xcp vdd 0 up upb dn dnb iref hi vcp cp" \
         "cw_up up 0 3f" "cw_dn dn 0 3f" "cw_upb upb 0 3f" "cw_dnb dnb 0 3f" "cw_iref iref 0 20f" \
-        "vhold vcp 0 [lindex $volts 0]" "" ".control" "set num_threads=1"]
+        "vhold vcp 0 dc [lindex $volts 0] ac 1" "" ".control" "set num_threads=1"]
     foreach vc $volts {
         set key [string map {. p} $vc]
         lappend lines "alter vhold dc = $vc" \
+            "alter vupin dc = $vdd" "alter vdnin dc = $vdd" "op" "ac lin 1 20e6 20e6" \
+            "let cout_$key = imag(-i(vhold)) / (2 * pi * 20e6)" "echo \"cout_$key = \$&cout_$key\"" \
             "alter vupin dc = 0" "alter vdnin dc = $vdd" "op" "let held_up_$key = i(vhold)" \
             "echo \"held_up_$key = \$&held_up_$key\"" \
             "alter vupin dc = $vdd" "alter vdnin dc = 0" "op" "let held_dn_$key = -i(vhold)" \
@@ -656,15 +662,28 @@ proc characterise::pump_held_deck {volts} {
     return [join $lines \n]
 }
 
-# {vcp up down} with the switches held, in A
+# {vcp up down cout} with the switches held, in A, and the idle pump's capacitance on vcp
+# at 20 MHz, in F
 proc characterise::pump_held {volts log} {
     set result {}
     foreach vc $volts {
         set key [string map {. p} $vc]
-        set values [echoed $log [list held_up_$key held_dn_$key]]
-        lappend result [list $vc [dict get $values held_up_$key] [dict get $values held_dn_$key]]
+        set values [echoed $log [list held_up_$key held_dn_$key cout_$key]]
+        set cout [dict get $values cout_$key]
+        if {!($cout > 0 && $cout < 5e-12)} {
+            error "characterise: the idle pump's capacitance on vcp at $vc V reads $cout F"
+        }
+        lappend result [list $vc [dict get $values held_up_$key] [dict get $values held_dn_$key] $cout]
     }
     return $result
+}
+
+# The filter as the loop sees it, with the idle pump's capacitance at vcp added to C2
+proc characterise::loaded_filter {filter held vcp} {
+    set cout [lindex [pump_at [lmap row $held {list [lindex $row 0] [lindex $row 3]}] $vcp] 0]
+    puts [format "pump_cout_pf = %.4f" [expr {$cout * 1e12}]]
+    dict set filter c2 [expr {[dict get $filter c2] + $cout}]
+    return $filter
 }
 
 # pump figures at vcp by linear interpolation between the bench's points
@@ -705,7 +724,8 @@ proc characterise::pump_lag_deck {errors vcp cload {maxstep 10e-12}} {
     for {set k 0} {$k < [llength $errors]} {incr k} {
         set t [expr {2e-9 + $k * 8e-9}]
         lappend lines "meas tran q$k integ i(vsense) from=[format %.6g [expr {$t - 1e-9}]] to=[format %.6g [expr {$t + 7e-9}]]" \
-            "echo \"q$k = \$&q$k\""
+            "echo \"q$k = \$&q$k\"" \
+            "meas tran v$k find v(vcp) at=[format %.6g [expr {$t - 1e-9}]]" "echo \"v$k = \$&v$k\""
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
@@ -945,11 +965,12 @@ proc characterise::fit_loop {{pump 1}} {
         return $fit
     }
     variable lock_volts
-    set lock [pump_lock $lock_volts]
+    set held [pump_held $lock_volts [simulate [pump_held_deck $lock_volts] pump_held]]
+    set lock [pump_lock $lock_volts [lmap row $held {lindex $row 3}]]
     dict set fit pump [lmap row $lock {lrange $row 0 3}]
-    dict set fit filter [filter_fit [simulate [filter_deck] filter]]
+    dict set fit filter [loaded_filter [filter_fit [simulate [filter_deck] filter]] $held $vmid]
     dict set fit pump_lock $lock
-    dict set fit pump_held [pump_held $lock_volts [simulate [pump_held_deck $lock_volts] pump_held]]
+    dict set fit pump_held $held
     return $fit
 }
 
@@ -1138,7 +1159,8 @@ proc characterise::model_bench {} {
     # The pump's lag at vmid goes into every band's crossover and margin and into the model
     # runs, because the agree bench showed that the loop's step follows it. A 20 ps step moved
     # the charges by 1.1 fC in 150 fC and the margin by 0.1 deg (ss -40 C), and takes 41 % less.
-    set lag [timed pump_lag {pump_lag [dict get $fit pump] $vmid [expr {[dict get $fit cvar] + [dict get $fit cslow]}] 20e-12}]
+    set lag [timed pump_lag {pump_lag [dict get $fit pump] $vmid [expr {[dict get $fit cvar] + [dict get $fit cslow]}] \
+        [lindex [pump_at [lmap row [dict get $fit pump_held] {list [lindex $row 0] [lindex $row 3]}] $vmid] 0] 20e-12}]
     dict set fit lag $lag
     lassign $lag fast slow tau
     puts [format "pump_slow_share = %.4f" $slow]
@@ -1615,12 +1637,20 @@ proc characterise::period_means {data nodes t0 t1} {
 # The pump's lag at vcp from the detector, pump and filter run, as {1 slow tau}: the charge
 # that comes through the lag as a share of the charge at once. The table's gains are the
 # prompt gains in lock, so the share at once is 1 and the static gain is prompt (1 + slow).
-proc characterise::pump_lag {pump vctrl cload {maxstep 10e-12}} {
+proc characterise::pump_lag {pump vctrl cload cout {maxstep 10e-12}} {
     set errors [lag_errors]
     set log [simulate [pump_lag_deck $errors $vctrl $cload $maxstep] pump_lag]
     set names [lmap k [lsearch -all $errors *] {string cat q $k}]
     set echoes [echoed $log $names]
     set charges [lmap name $names {dict get $echoes $name}]
+
+    # the charge held on the pump's own capacitance counts in its period, as in the lock runs
+    set starts [echoed $log [lmap k [lsearch -all $errors *] {string cat v $k}]]
+    set volts [lmap k [lsearch -all $errors *] {dict get $starts v$k}]
+    set charges [lmap q [lrange $charges 0 end-1] v0 [lrange $volts 0 end-1] v1 [lrange $volts 1 end] {
+        expr {$q + $cout * ($v1 - $v0)}
+    }]
+    set errors [lrange $errors 0 end-1]
     set lag [pump_lag_fit $errors $charges 8e-9]
     lassign [pump_at $pump $vctrl] up down
     set gain [expr {($up + $down) / 2}]
@@ -1639,13 +1669,15 @@ proc characterise::agree_fit {state {bench agree}} {
     set fit [band_fit $code $vctrl [dict get $state vint]]
     # pump at the lock point and at the window ends, since vcp swings some 0.3 V in the step
     set volts [lsort -real -unique [list 0.35 [format %.4f $vctrl] 1.35]]
-    set pump [lmap row [pump_lock $volts] {lrange $row 0 3}]
-    set filter [filter_fit [simulate [filter_deck] filter]]
+    set held [pump_held $volts [simulate [pump_held_deck $volts] pump_held]]
+    set pump [lmap row [pump_lock $volts [lmap row $held {lindex $row 3}]] {lrange $row 0 3}]
+    set filter [loaded_filter [filter_fit [simulate [filter_deck] filter]] $held $vctrl]
     dict set fit pump $pump
     dict set fit filter $filter
 
     # pump's lag, as shares of its gain at the lock point
-    dict set fit lag [pump_lag $pump $vctrl [expr {[dict get $fit cvar] + [dict get $fit cslow]}]]
+    dict set fit lag [pump_lag $pump $vctrl [expr {[dict get $fit cvar] + [dict get $fit cslow]}] \
+        [lindex [pump_at [lmap row $held {list [lindex $row 0] [lindex $row 3]}] $vctrl] 0]]
     dict set fit corner $corner
     dict set fit vdd [env SIGNOFF_VDD]
     dict set fit temp [env SIGNOFF_TEMP]

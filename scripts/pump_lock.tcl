@@ -46,6 +46,29 @@ proc pump_lock::charges {times current refEdges period lead} {
     return $result
 }
 
+# Charge left on a capacitance cout at vcp over each period, cout times vcp's change across
+# the same windows as charges
+proc pump_lock::stored {times vcp refEdges period lead cout} {
+    if {[llength $times] != [llength $vcp] || [llength $times] < 2} {
+        error "pump_lock: [llength $times] times against [llength $vcp] vcp samples"
+    }
+    numbers $vcp "vcp"
+    numbers [list $cout] "the pump's capacitance"
+    if {$cout < 0} {
+        error "pump_lock: the pump's capacitance $cout F is negative"
+    }
+    set result {}
+    foreach t $refEdges {
+        set from [expr {$t - $lead}]
+        set to [expr {$from + $period}]
+        if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+            error [format "pump_lock: the period of the ref edge at %.4g s is not all in the run" $t]
+        }
+        lappend result [expr {$cout * ([measure::value_at $times $vcp $to] - [measure::value_at $times $vcp $from])}]
+    }
+    return $result
+}
+
 # least-squares slope and the mean point of {x y} pairs
 proc pump_lock::line {points} {
     set n [llength $points]

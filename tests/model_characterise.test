@@ -208,12 +208,14 @@ test filter-2 {a missing or garbled figure fails} -body {
         [catch {characterise::filter_fit [regsub {vr = \S+} $log {vr = nan}]}]
 } -result {1 1}
 
-test pump-1 {held currents come back by vcp, and a missing or garbled one fails} -body {
-    set log "held_up_0p35 = 2.1e-4\nheld_dn_0p35 = 1.9e-4\nheld_up_0p85 = 2e-4\nheld_dn_0p85 = 2.05e-4"
+test pump-1 {held currents and capacitance come back by vcp, and a missing or garbled one fails} -body {
+    set log "held_up_0p35 = 2.1e-4\nheld_dn_0p35 = 1.9e-4\ncout_0p35 = 3.1e-13\nheld_up_0p85 = 2e-4\nheld_dn_0p85 = 2.05e-4\ncout_0p85 = 2.7e-13"
     list [characterise::pump_held {0.35 0.85} $log] \
         [catch {characterise::pump_held {0.35 0.85} [string map {held_dn_0p85 held_dn_0p8} $log]}] \
-        [catch {characterise::pump_held {0.35} [string map {2.1e-4 nan} $log]}]
-} -result {{{0.35 2.1e-4 1.9e-4} {0.85 2e-4 2.05e-4}} 1 1}
+        [catch {characterise::pump_held {0.35} [string map {2.1e-4 nan} $log]}] \
+        [catch {characterise::pump_held {0.35} [string map {3.1e-13 -3.1e-13} $log]}] \
+        [catch {characterise::pump_held {0.35} [string map {3.1e-13 3.1e-10} $log]}]
+} -result {{{0.35 2.1e-4 1.9e-4 3.1e-13} {0.85 2e-4 2.05e-4 2.7e-13}} 1 1 1 1}
 
 test pump-2 {the static gain is the prompt gain with the lag's later share} -body {
     set fit [dict create pump {{0.35 100e-6 120e-6 0} {1.35 140e-6 160e-6 0}}]

@@ -94,6 +94,26 @@ test crossing-3 {no sign change, a pump pushing the wrong way, or a garbled char
         [catch {pump_lock::crossing $near {-1e-15 3e-15}}]
 } -result {1 1 1 1}
 
+# stored: charge on the pump's own capacitance, from vcp's change over each period
+test stored-1 {a known ramp gives cout times the change, rising and falling} -body {
+    set times {}
+    set vcp {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        lappend times $t
+        lappend vcp [expr {$t < 15e-9 ? 0.85 + 1e6 * $t : 0.865 - 1e6 * ($t - 15e-9)}]
+    }
+    lmap q [pump_lock::stored $times $vcp {6e-9 22e-9} $period 2e-9 0.3e-12] {format %.2f [expr {$q * 1e15}]}
+} -result {2.40 -2.40}
+
+test stored-2 {a negative capacitance, a garbled vcp or a period past the run fails} -body {
+    set times {0 10e-9 20e-9}
+    set vcp {0.8 0.9 1.0}
+    list [catch {pump_lock::stored $times $vcp {6e-9} $period 2e-9 -1e-13}] \
+        [catch {pump_lock::stored $times {0.8 nan 1.0} {6e-9} $period 2e-9 1e-13}] \
+        [catch {pump_lock::stored $times $vcp {16e-9} $period 2e-9 1e-13}]
+} -result {1 1 1}
+
 # gains
 test gains-1 {unequal gains and the offset come back} -body {
     set charges [lmap s $skews {charge $s 150e-6 120e-6 -60e-12}]
