@@ -720,7 +720,7 @@ proc characterise::pump_lag_deck {errors vcp cload {maxstep 10e-12}} {
         "* varactors, fast and slow charge together" \
         "cload vctrl 0 $cload" "" \
         ".ic v(vcp)=$vcp v(vctrl)=$vcp v(xlpf.zr)=$vcp" \
-        ".option method=trap" ".save i(vsense)" ".tran 10p [format %.6g $tstop] 0 [format %.6g $maxstep]" ".control" "set num_threads=1" "run"]]
+        ".option method=trap" ".save i(vsense) v(vcp)" ".tran 10p [format %.6g $tstop] 0 [format %.6g $maxstep]" ".control" "set num_threads=1" "run"]]
     for {set k 0} {$k < [llength $errors]} {incr k} {
         set t [expr {2e-9 + $k * 8e-9}]
         lappend lines "meas tran q$k integ i(vsense) from=[format %.6g [expr {$t - 1e-9}]] to=[format %.6g [expr {$t + 7e-9}]]" \
