@@ -1,9 +1,9 @@
 * lpf: third-order passive loop filter
-.param lpf_r1 = 15.6k lpf_c1 = 60p lpf_c2 = 0.05p lpf_r3 = 1k lpf_c3 = 0.1p
+.param lpf_r1 = 15.6k lpf_c1 = 60p lpf_c2 = 0.05p lpf_r3 = 300 lpf_c3 = 0.1p
 
 * Geometry from the values at tt: res_high_po_1p41 gives 230.3 ohm/um plus 278 ohm
 * of contact heads, and cap_mim_m3_1 gives 2 fF/um^2 on sides grown by 0.15 um.
-.param lpf_l1 = {(lpf_r1 - 278)/230.3} lpf_l3 = {(lpf_r3 - 278)/230.3}
+.param lpf_l1 = {(lpf_r1 - 278)/230.3} lpf_l3 = {(2*lpf_r3 - 278)/230.3}
 .param lpf_s1 = {sqrt(lpf_c1/20/2e-15) - 0.15} lpf_s2 = {sqrt(lpf_c2/2e-15) - 0.15} lpf_s3 = {sqrt(lpf_c3/2e-15) - 0.15}
 
 .subckt lpf vcp vctrl vss
@@ -38,7 +38,11 @@ xc1_19 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
 * small and the pole near 10 MHz, where the steepest band's margin needs it.
 xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s2} l={lpf_s2}
 
-* third pole into the varactors
-xr3 vcp vctrl vss sky130_fd_pr__res_high_po_1p41 l={lpf_l3}
+* Third pole into the varactors. R3 is 300 Ohm, so C3 and the varactors already take most
+* of a pulse's charge within the pulse. With 1 kOhm vcp moved about 0.1 V within a 0.6 ns
+* pulse at the window's ends and pushed the UP source or DN sink out of saturation. It is
+* made of two 600 Ohm resistors in parallel, because one 300 Ohm piece would be 0.1 um long.
+xr3a vcp vctrl vss sky130_fd_pr__res_high_po_1p41 l={lpf_l3}
+xr3b vcp vctrl vss sky130_fd_pr__res_high_po_1p41 l={lpf_l3}
 xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s3} l={lpf_s3}
 .ends lpf
