@@ -38,10 +38,11 @@ xc1_19 zr vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s1} l={lpf_s1}
 * small and the pole near 10 MHz, where the steepest band's margin needs it.
 xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s2} l={lpf_s2}
 
-* Third pole into the varactors. R3 is 300 Ohm, so C3 and the varactors already take most
-* of a pulse's charge within the pulse. With 1 kOhm vcp moved about 0.1 V within a 0.6 ns
-* pulse at the window's ends and pushed the UP source or DN sink out of saturation. It is
-* made of two 600 Ohm resistors in parallel, because one 300 Ohm piece would be 0.1 um long.
+* Third pole into the varactors. R3 is kept low so that C3 and the varactors take a pump
+* pulse's charge while the pulse lasts. With 1 kOhm, vcp swung far enough within a long pulse
+* at the window's ends to push the UP source or the DN sink out of saturation (Design
+* failures, Phase detector and pump). Two 600 Ohm pieces sit in parallel, because a single
+* 300 Ohm piece would be only 0.1 um long.
 xr3a vcp vctrl vss sky130_fd_pr__res_high_po_1p41 l={lpf_l3}
 xr3b vcp vctrl vss sky130_fd_pr__res_high_po_1p41 l={lpf_l3}
 xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w={lpf_s3} l={lpf_s3}

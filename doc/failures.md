@@ -631,6 +631,76 @@ ss 125 °C and at ff. We expect the DN sink to meet the same limit as vcp falls 
 but we did not probe it. The hand deck's zero-charge point sits 28-31 ps early on fb at ss 125
 °C, 0.85 V, before and after, so the static offset is untouched.
 
+Attempt 3 lowered R3 from 1 kOhm to 300 Ohm (two 600 Ohm pieces in parallel), so C3 and the
+varactors take a pulse's charge while the pulse lasts. We first probed the DN side at 0.35 V
+(ff 125 °C, hand deck at commit 664e46e). In the −0.4 ns hold, vcp fell from 0.273 to 0.171 V
+within the 630 ps DN pulse, xd followed it from 0.265 to 0.159 V, and the DN current never
+passed 100 uA. The hold also moves vcp's period mean, because the mean pump current flows
+through R1. By the hold's last period the mean sat at 0.245 V, where the held DN current is
+172.0 uA against 195.7 uA at 0.35 V (DC operating point of the pump and bias block with the
+switches held, schematic, commit 664e46e). The UP side at 1.35 V is the mirror image. At ss 125
+°C the +0.4 ns hold put vcp's mean at 1.45-1.47 V, where the held UP current is 162.9 uA at
+1.45 V and 156.8 uA at 1.5 V (same DC run).
+
+Two changes were tried at the two worst points (hand deck, schematic, on commit 664e46e with
+only the change applied). The wide trial doubled the width of every source, sink and mirror
+unit (UP units, master and replica 32/0.5, DN units, reference, fixed sink, replica DN and the
+pb mirror 4/1) and of the OTA tails, so every ratio and tail current stayed as it was.
+
+| change | ss 125 °C, 1.35 V | ff 125 °C, 0.35 V |
+|---|---|---|
+| none | 151.3, 139.6 uA | 170.8, 158.1 uA |
+| R3 300 Ohm | 159.6, 146.2 uA | 180.5, 166.4 uA |
+| wide units | 142.3, 134.0 uA | 184.2, 169.3 uA |
+
+The wide units raise the held current at 0.35 V (207.0 against 196.9 uA at ff 125 °C, same DC
+run on the wide pump) but lose gain at 1.35 V, so R3 was kept. Within the +0.4 ns UP pulse at
+ss 125 °C it cut vcp's rise from 0.089 to 0.064 V, and the UP current reached 105-120 uA
+against 80-97 uA.
+
+The table gives the gain in lock for R3 at 300 Ohm at every corner end (hand deck, schematic,
+commit 437a773, the 1.35 V point at ss 125 °C and the 0.35 V point at ff 125 °C from the trial
+above with the same netlist). The percentages compare each slope with the pump's held current
+at the same vcp. Blank cells were not run for attempt 2.
+
+| corner | vcp | pump current | attempt 2 (±0.2, ±0.4 ns) | attempt 3 (±0.2, ±0.4 ns) |
+|---|---|---|---|---|
+| tt −40 °C | 0.35 V | 191.0 uA |  | 184.0, 173.7 uA (−3.7, −9.0 %) |
+| tt −40 °C | 0.85 V | 203.0 uA | 204.4, 195.7 uA (+0.7, −3.6 %) | 208.8, 200.2 uA (+2.9, −1.4 %) |
+| tt −40 °C | 1.35 V | 204.1 uA |  | 192.9, 185.4 uA (−5.5, −9.2 %) |
+| tt 125 °C | 0.35 V | 171.0 uA |  | 159.5, 146.9 uA (−6.7, −14.1 %) |
+| tt 125 °C | 0.85 V | 186.5 uA | 188.8, 178.0 uA (+1.2, −4.6 %) | 194.7, 183.3 uA (+4.4, −1.7 %) |
+| tt 125 °C | 1.35 V | 188.0 uA | 177.5, 168.3 uA (−5.6, −10.5 %) | 185.7, 175.0 uA (−1.2, −6.9 %) |
+| ss −40 °C | 0.35 V | 168.9 uA | 163.6, 154.0 uA (−3.1, −8.8 %) | 168.3, 159.1 uA (−0.3, −5.8 %) |
+| ss −40 °C | 0.85 V | 178.1 uA | 184.4, 175.1 uA (+3.5, −1.7 %) | 187.8, 178.7 uA (+5.4, +0.4 %) |
+| ss −40 °C | 1.35 V | 177.9 uA | 150.1, 142.9 uA (−15.6, −19.7 %) | 156.2, 147.7 uA (−12.2, −17.0 %) |
+| ss 125 °C | 0.35 V | 151.8 uA | 143.1, 131.0 uA (−5.7, −13.7 %) | 148.7, 136.4 uA (−2.1, −10.1 %) |
+| ss 125 °C | 0.85 V | 164.5 uA | 168.6, 157.7 uA (+2.5, −4.1 %) | 173.8, 162.4 uA (+5.7, −1.3 %) |
+| ss 125 °C | 1.35 V | 165.1 uA | 151.3, 139.6 uA (−8.4, −15.4 %) | 159.6, 146.2 uA (−3.3, −11.4 %) |
+| ff −40 °C | 0.35 V | 222.2 uA | 196.2, 184.7 uA (−11.7, −16.9 %) | 207.6, 195.4 uA (−6.6, −12.1 %) |
+| ff −40 °C | 0.85 V | 237.2 uA | 232.7, 220.4 uA (−1.9, −7.1 %) | 238.1, 226.2 uA (+0.4, −4.7 %) |
+| ff −40 °C | 1.35 V | 239.8 uA | 222.0, 217.7 uA (−7.4, −9.2 %) | 230.2, 223.3 uA (−4.0, −6.9 %) |
+| ff 125 °C | 0.35 V | 196.9 uA | 170.8, 158.1 uA (−13.3, −19.7 %) | 180.5, 166.4 uA (−8.3, −15.5 %) |
+| ff 125 °C | 0.85 V | 216.7 uA | 205.2, 204.9 uA (−5.3, −5.4 %) | 213.0, 214.9 uA (−1.7, −0.8 %) |
+| ff 125 °C | 1.35 V | 219.6 uA | 210.5, 200.4 uA (−4.1, −8.7 %) | 218.8, 207.3 uA (−0.4, −5.6 %) |
+
+Every slope rose, by 1.9-5.1 points, but the fault is not closed. The ±0.2 ns slope stays 12.2
+% short at ss −40 °C, 1.35 V, and the ±0.4 ns slopes stay 10.1-17.0 % short at six of the
+twelve points at the window's ends. At 0.85 V the ±0.2 ns slope now lies up to 5.7 % above the
+held current (ss 125 °C). What is left comes from the hold itself. A ±0.4 ns hold carries vcp's
+mean 0.1-0.13 V beyond the window's end through R1, and there the source or sink has less
+headroom in DC already, as listed above. No further change was tried.
+
+The budget command with R3 at 300 Ohm and 1 kOhm (`python3 model/budget.py --kvco 100e6 200e6
+--icp 165e-6 --r1 15.6e3 --c1 60e-12 --c2 0.05e-12 --r3 300 --c3 0.1e-12 --cvar 0.6e-12
+--spread 0 --fixed-icp`, model) gives a least margin of 72.07° against 71.66°. The `spur` bench
+at ss and ff, −40 and 125 °C (`signoff sim signoff/pll.toml spur --corner ss,ff --at
+temp=-40,125 -j 4`, schematic, commit 437a773) reads a worst spur of −74.07 dBc at ff 125 °C
+against −74.88 dBc at commit 82b40d1, and −71.26 against −71.39 dBc over the mismatch samples.
+Its static offsets moved by at most 1.5 ps (ss −40 °C, 0.35 V, 13.55 against 14.99 ps). The
+`cp` and `pump_step` benches hold no filter, so they were not rerun, and neither were the loop
+benches (lock, cycles, agree, offset, noise_lpf, pump_lpf, pump_loop, pump_preset, pump_duty).
+
 **Static offset followed the reference edge.** The model bench's pump-in-lock deck
 (`characterise::pump_lock_deck`, ss 125 °C, vcp 0.85 V, schematic, commit b8805ce) read a
 static offset of −56.7 ps with ref_clk from a 50 Ohm source with 50 ps edges and +19.2 ps with
