@@ -490,16 +490,19 @@ test save-1 {the tuning deck saves exactly the vectors that its output is made o
     list [lsort $save] [lsort -unique $made] [llength [lsearch -all -regexp $lines {^\.save }]]
 } -result {{i(vctl) v(tn) v(tp) v(vctrl) v(xaac.vint)} {i(vctl) v(tn) v(tp) v(vctrl) v(xaac.vint)} 1}
 
-test save-2 {the lag deck saves only the current that its measures integrate} -body {
+test save-2 {the lag deck saves only the current that its measures integrate and the vcp they read} -body {
     set lag [bench_deck pump_lag_deck {0 1e-9 0} 0.85 0.8e-12]
     set integrated {}
     foreach line $lag {
         if {[regexp {integ (i\([a-z]+\))} $line -> current]} {
             lappend integrated $current
         }
+        if {[regexp {find (v\([a-z]+\))} $line -> voltage]} {
+            lappend integrated $voltage
+        }
     }
     list [lsearch -inline -regexp $lag {^\.save }] [lsort -unique $integrated]
-} -result {{.save i(vsense)} i(vsense)}
+} -result {{.save i(vsense) v(vcp)} {i(vsense) v(vcp)}}
 
 test save-3 {the pump in lock needs the lock window in the netlist} -setup {
     set netlist [makeFile ".subckt cp vdd vss up upb dn dnb iref en vcp\n.ends cp" n.spice]
