@@ -326,3 +326,8 @@ added C1 to C3, and the A rows come from the design work itself.
      - serious
      - A latch holds each clock low until the replica pulse ends.
      - lockwin rows, every corner, -40 and 125 C.
+   * - V19
+     - In lock, with the filter on vcp, the pump gave 25-30 % under the held gain that the model took.
+     - serious
+     - Matching low-pass on its own follower, R3 300 Ohm, gain taken in lock.
+     - pump_lock_gain and model rows.
