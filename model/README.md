@@ -113,19 +113,25 @@ window comparator as `ip/pll4g.spice` does, with its wire loads, the varactor we
 (`xvar 0 0 vctrl vbv varactor`) and the lock window's kit cells from their extractions in
 `build/kitcells`. ref comes through 50 Ω with 50 ps edges and fb from a kit inverter, and vcp
 sits on the filter alone, with vcp, vctrl and C1 starting at 0.35, 0.85 or 1.35 V. After one
-period at the centre, fb takes one period at each skew of 0, +0.2, −0.2, +0.4 and −0.4 ns
-from it. The centre puts fb about 75 ps early at the detector, near the static offset.
+period at the centre, fb takes one period at each skew of 0, +50, −50 ps, +0.2, −0.2, +0.4 and
+−0.4 ns from it. The centre puts fb within about 20 ps of the detector's balance point.
 
 `scripts/pump_lock.tcl` reads each period's skew from the edges at VDD/2 at the detector's
-inputs and integrates the pump's charge from 2 ns ahead of the ref edge. The points with a
-positive charge give UP's gain as their slope and the rest give DN's. The static offset is the
-mean of the two lines' zero crossings, and the charge at zero skew is read on its side's line.
+inputs and integrates the pump's charge from 2 ns ahead of the ref edge. The pump carries about
+0.25-0.3 pF of its own on vcp (switch drains, follower and replica inputs), which still holds
+part of a period's charge at the period's end and hands it on over the next periods. With the
+skews alternating each period that read as a gain 25-30 % short, so each period's charge adds
+that capacitance, read at 20 MHz on the idle pump, times vcp's change over the period, and the
+loop's filter gets it in C2. Of the centre and the ±0.2 and ±0.4 ns periods, those with a
+positive charge give UP's gain as their slope and the rest give DN's. The long pulses of the
+outer skews bend those lines, so the static offset is interpolated between the two neighbouring
+skews across the balance point, and the charge at zero skew is the offset times its side's gain.
 The reset pulse is the shorter of UP's and DN's pulses in each period. A separate operating
 point reads the pump's currents with its switches held at the same vcp, and the bench prints
 the least ratio of gain in lock to held current (`pump_lock_ratio_min`).
 
-A period at each skew, at steps of 10 ps and at most 20 ps, is what the bench runs. At ss,
-125 C and 0.85 V it gave UP 121.0 and DN 130.6 uA and an offset of −43.2 ps in 42 s, against
+A period at each skew, at steps of 10 ps and at most 20 ps, is what the bench runs. Before the
+±50 ps periods and the stored-charge reading, at ss, 125 C and 0.85 V it gave UP 121.0 and DN 130.6 uA and an offset of −43.2 ps in 42 s, against
 123.8 and 130.8 uA and −43.6 ps from two periods a skew at 5 and 10 ps steps in 128 s. Steps of
 20 and 40 ps moved the offset by 7 ps for a 12 % saving (hand runs of `pump_lock` at commit bb466ca
 in the run folder of `signoff sim` at ss 125 C, schematic, extracted bank and varactor).
@@ -139,7 +145,8 @@ three runs.
 
 The lag comes from the detector, the pump and the filter block with the varactors
 as a capacitor, driven through 32 reference periods of 0, 1 ns, 0.5 ns and −0.2 ns of error
-(`pump_lag_deck`). Each period's charge is fitted as a share at once and a share through a
+(`pump_lag_deck`). Each period's charge, with the pump's own stored charge added as in the lock
+runs, is fitted as a share at once and a share through a
 first-order lag (`pump_lag_fit`). In the crossover the two shares are normalised, so the
 loop keeps the pump's static gain at DC. `characterise.tcl agree` takes the band, vctrl and AAC
 state from the oscillator sweep of the whole-loop benches (`loop::sweep`), fits that band from
