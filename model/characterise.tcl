@@ -16,13 +16,16 @@ namespace eval characterise {
     variable vmid 0.85
 
     # Pump in lock: fb's skew a period, after one period at the centre for the detector's
-    # first edge. The centre puts fb within about 20 ps of the detector's balance point,
-    # because fb's inverter takes some 105 ps. The offset and the gains come from the
-    # skews as read at the detector's inputs, so the centre need only be near. The gains take
+    # first edge. ref and fb come through equal kit inverters, as in the loop benches that the
+    # model stands for. The detector's offset still follows the edge's shape by up to 31 ps
+    # (ss -40 C), and a 50 Ohm ref with 50 ps edges put the model's cold start 88 ps off
+    # there. The centre puts fb within about 15 ps of the detector's balance point. The offset
+    # and the gains come from the skews as read at the detector's inputs, so the centre need
+    # only be near. The gains take
     # the centre and the +-0.2 and +-0.4 ns periods, and the offset the two neighbours across
     # the balance point, which the +-50 ps periods bracket.
     variable lock_volts {0.35 0.85 1.35}
-    variable lock_centre -105e-12
+    variable lock_centre 0.0
     variable lock_settle 1
     variable lock_skews {0 0 50e-12 -50e-12 0.2e-9 -0.2e-9 0.4e-9 -0.4e-9}
     variable lock_near 50e-12
@@ -531,9 +534,9 @@ proc characterise::pump_lock_deck {vc {step {}}} {
         "xrun runin 0 0 vbench vbench run sky130_fd_sc_hd__inv_2" \
         "vpfdin pfdin 0 pwl(0 $vdd 6n $vdd 6.1n 0)" \
         "xpfden pfdin 0 0 vbench vbench pfd_en sky130_fd_sc_hd__inv_2" "" \
-        "* reference, 50 Ohm source with 50 ps edges" \
-        "vrefin refin 0 pulse(0 $vdd [format %.6g [expr {$lock_first - $period - 25e-12}]] 50p 50p [format %.6g [expr {$period / 2 - 50e-12}]] [format %.6g $period])" \
-        "rref refin ref_clk 50" \
+        "* reference through a kit inverter, as the loop benches drive it" \
+        "vrefin refin 0 pulse($vdd 0 [format %.6g [expr {$lock_first - $period - 25e-12}]] 50p 50p [format %.6g [expr {$period / 2 - 50e-12}]] [format %.6g $period])" \
+        "xref refin 0 0 vbench vbench ref_clk sky130_fd_sc_hd__inv_2" \
         "xrefc ref_clk 0 0 vdd vdd refc sky130_fd_sc_hd__clkbuf_2" \
         "xtctl vdd 0 refc hi clk_ctl clk_ctlb tspc_div2" \
         "xrst vdd 0 refc run div_run restart" \

@@ -111,10 +111,13 @@ The pump's gains come from the pump as it works in lock, not from a pump with vc
 source. `pump_lock_deck` wires the detector, pump, filter, preset (off), bias, lock window and
 window comparator as `ip/pll4g.spice` does, with its wire loads, the varactor wells on vctrl
 (`xvar 0 0 vctrl vbv varactor`) and the lock window's kit cells from their extractions in
-`build/kitcells`. ref comes through 50 Ω with 50 ps edges and fb from a kit inverter, and vcp
+`build/kitcells`. ref and fb come through equal kit inverters, as in the loop benches, and vcp
 sits on the filter alone, with vcp, vctrl and C1 starting at 0.35, 0.85 or 1.35 V. After one
 period at the centre, fb takes one period at each skew of 0, +50, −50 ps, +0.2, −0.2, +0.4 and
-−0.4 ns from it. The centre puts fb within about 20 ps of the detector's balance point.
+−0.4 ns from it. The centre puts fb within about 15 ps of the detector's balance point. With
+ref from a 50 Ω source with 50 ps edges the detector balances 6-31 ps earlier (`doc/failures.md`,
+Phase detector and pump), and at ss −40 °C the model then locked 46-88 ps off and gave no cold
+lock within 20 ps (model bench in a CI run of commit 95fa84e stopped after the model runs).
 
 `scripts/pump_lock.tcl` reads each period's skew from the edges at VDD/2 at the detector's
 inputs and integrates the pump's charge from 2 ns ahead of the ref edge. The pump carries about
