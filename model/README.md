@@ -115,9 +115,9 @@ window comparator as `ip/pll4g.spice` does, with its wire loads, the varactor we
 sits on the filter alone, with vcp, vctrl and C1 starting at 0.35, 0.85 or 1.35 V. After one
 period at the centre, fb takes one period at each skew of 0, +50, −50 ps, +0.2, −0.2, +0.4 and
 −0.4 ns from it. The centre puts fb within about 15 ps of the detector's balance point. With
-ref from a 50 Ω source with 50 ps edges the detector balances 6-31 ps earlier (`doc/failures.md`,
-Phase detector and pump), and at ss −40 °C the model then locked 46-88 ps off and gave no cold
-lock within 20 ps (model bench in a CI run of commit 95fa84e stopped after the model runs).
+ref from a 50 Ω source with 50 ps edges the detector balances up to 31 ps away from there (ss
+−40 °C, `doc/failures.md`, Phase detector and pump), and at ss −40 °C the model then locked
+46-88 ps off and gave no cold lock within 20 ps (model bench in a CI run of commit 95fa84e stopped after the model runs).
 
 `scripts/pump_lock.tcl` reads each period's skew from the edges at VDD/2 at the detector's
 inputs and integrates the pump's charge from 2 ns ahead of the ref edge. The pump carries about
