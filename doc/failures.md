@@ -773,6 +773,26 @@ the rising edge and −9.4 to −2.4 ps on the falling edge. The other corners'
 reset pulses come from the pump-in-lock runs above, where the reader also requires exactly one
 UP and one DN pulse in every period.
 
+**Pump's gain read at its own port.** The model bench's pump-in-lock deck (commit bb466ca)
+integrated the current at the pump's port, one period at each skew with the skews alternating.
+The pump carries 0.2-0.3 pF of its own on vcp (idle pump, AC at 20 MHz: 0.25 pF at ss 125 °C,
+0.29 pF at ff −40 °C), which still held part of a period's charge at the period's end and gave
+it back over the next periods with the next skew's sign. With the matching low-pass mended
+(commit e9ccad6) the deck still read 123 and 131 uA at ss 125 °C, 0.85 V, against 164.5 uA held
+and 168.6 uA from eight-period holds. Each period now adds that capacitance times vcp's change,
+and C2 gets it. The deck then reads 154.6 and 155.1 uA there (`signoff sim signoff/pll.toml model`,
+commit 3642f7f, schematic). The lines through the ±0.2 and ±0.4 ns points are bent by the long
+pulses, so their zero crossings sat 26 ps from the balance point. The offset now comes from
+±50 ps points across it (commit ce90cd7).
+
+**Model's offset from a 50 Ohm reference.** With ref from a 50 Ohm source with 50 ps edges the
+deck balanced 28-30 ps early on fb at ss −40 °C, and the model that took that offset locked its
+held band 46 ps and its cold start 88 ps off, so cold_lock gave no figure there (CI run of
+commit 95fa84e, stopped after its model runs). The loop benches drive ref and fb through equal
+kit inverters, and so does the deck now: at ss −40 °C the model settles 3.6 ps off and the cold
+lock takes 25.28 us (`signoff sim signoff/pll.toml model --corner ss --at temp=-40`, commit
+0856d46, schematic).
+
 ## Loop model
 
 **Time step too small at a reference edge.** The behavioural loop stopped at about 300 ns with a
