@@ -21,9 +21,8 @@ namespace eval characterise {
     # (ss -40 C), and a 50 Ohm ref with 50 ps edges put the model's cold start 88 ps off
     # there. The centre puts fb within about 15 ps of the detector's balance point. The offset
     # and the gains come from the skews as read at the detector's inputs, so the centre need
-    # only be near. The gains take
-    # the centre and the +-0.2 and +-0.4 ns periods, and the offset the two neighbours across
-    # the balance point, which the +-50 ps periods bracket.
+    # only be near. The gains take the centre and the +-0.2 and +-0.4 ns periods, and the
+    # offset the two neighbours across the balance point, which the +-50 ps periods bracket.
     variable lock_volts {0.35 0.85 1.35}
     variable lock_centre 0.0
     variable lock_settle 1
@@ -499,8 +498,8 @@ proc characterise::inverted_clock {vdd times} {
 
 # Detector, pump, filter, preset, bias, lock window and window comparator wired as in
 # ip/pll4g.spice, with its wire loads and the varactor wells on vctrl. vcp is on the filter
-# alone, starting at vc with vctrl and C1. ref comes through 50 Ohm, fb from a kit inverter
-# at the lock skews. The detector is held reset until after the first ref edge, because a
+# alone, starting at vc with vctrl and C1. ref and fb come from kit inverters, fb at the lock
+# skews. The detector is held reset until after the first ref edge, because a
 # flip-flop state from the operating point would pump a long first pulse.
 proc characterise::pump_lock_deck {vc {step {}}} {
     variable lock_centre

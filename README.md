@@ -57,10 +57,14 @@ the project's own rows in `signoff/pll.toml`.
 | time to 95 % of a 20 mV vctrl step, AAC free and held | 3.1-3.4 ns and 5.2-8.1 ns | 15 ns aim | `osc_step` at tt 27 C, ss 125 C, ff -40 C (doc/failures.md, Oscillator) |
 | pump at UP and DN duties of 2, 4 and 7 ns in 8 ns | DN within 5 % everywhere; UP 4.6-12.5 % under its gain, and vcp leaves the window at UP 7 ns, no limit cycle | 10 % | `pump_duty` at ss and ff, -40 and 125 C, commit 11986e5, not met (`signoff/pending`) |
 
-The phase margin rests on the pump's lag as the model bench fits it. With the 0.1 pF replica
-the fit puts 5-20 % of the pump's gain through a lag of 141-393 ns, and at ss and tt -40 C
-that lag sits at the top of the fit's range, so the fit does not resolve it. The agree bench
-shows the cost: the model peaks later and settles slower than the transistors.
+The loop figures take the pump's gain as the model bench measures it in lock: the detector,
+pump, filter, bias, preset, varactor wells, lock window and window comparator wired as in the
+top, with vcp on the filter and fb stepped round the balance point (`model/README.md`, Pump in
+lock). The pump's own 0.2-0.3 pF on vcp is counted in each period's charge and in C2. At the
+window's ends the gain in lock stays under 90 % of the pump's held current at some corners,
+because vcp moves about 0.1 V within a long pulse, and that row stands in `signoff/pending`
+(pump_lock_gain). The lag fit now gives a later share of −5 to −13 %, which at ss sits at the
+top of its range, so the margin's lag is listed there too (loop_margin).
 
 Lock on transistors is shown by two runs, because the whole transistor loop takes about an
 hour a corner. The `lock` bench settles the loop from a 1 ns phase error with the oscillator
