@@ -43,8 +43,8 @@ proc vco::deck {title} {
         "xm_iref iref iref 0 0 $dev w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16" \
         "cw_iref iref 0 20f" ""
 
-    lappend lines "* tuning voltage, a pwl so that a new level comes in a ramp" \
-        "vctl vctrl 0 pwl(0 0.35 1 0.35)" ""
+    lappend lines "* tuning voltage onto vcp, a pwl so that a new level comes in a ramp" \
+        "vctl vcp 0 pwl(0 0.35 1 0.35)" ""
     lappend lines "* band code through kit inverters, code 0 to start"
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend lines "vb$bit b${bit}_in 0 dc $vdd" \
@@ -88,6 +88,15 @@ proc vco::deck {title} {
     # mismatch is drawn in netlist order and the driver comes last so that no sample changes.
     lappend lines "* enable level" "vhi_in hi_in 0 0" \
         "xi_hi hi_in 0 0 vbench vbench hi sky130_fd_sc_hd__inv_2" ""
+
+    # The varactors' common node swings at twice the tank frequency, by as much as what holds
+    # vctrl lets it, and that moves the peaks the detector sees. So vctrl comes through the
+    # loop filter, with the preset gate off, as in the top. These come last for the same reason
+    # as the driver above.
+    lappend lines "* loop filter and preset gate on vctrl" \
+        "xlpf vcp vctrl 0 lpf" \
+        "vpreset_en preset_en 0 0" \
+        "xpre vdd_bias 0 vctrl vmid preset_en preset" ""
 
     # KLU gave the waveforms of Sparse 1.3 to 0.1 mV, and ran this bench 4-12 % faster
     lappend lines ".options method=trap klu" \
@@ -378,7 +387,9 @@ proc vco::main {} {
     }
 }
 
-if {[catch vco::main message]} {
-    puts stderr $message
-    exit 1
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch vco::main message]} {
+        puts stderr $message
+        exit 1
+    }
 }
