@@ -306,6 +306,56 @@ that time when the run was stopped, and both stalled again in the next whole run
 Every other sample that ran to its end read within the rows. The cause was the bench's tie
 cell ringing under trap, and the fix is under Bias.
 
+**Settled swing read low with vctrl on a source.** At ff −40 °C, code 0 and vctrl 0.35 V,
+`vco` read 0.8804 V, while a free-running copy of the oscillator wired as in `ip/pll4g.spice`
+settled at 0.9035 V. We split the gap with short decks made from the bench's own deck at
+commit 7a18989 (AAC free unless held, the swing as the mean parabolic peaks over the last
+100 ns, extracted bank and varactor, schematic otherwise, ff −40 °C, code 0, not kept):
+
+| deck at 0.35 V | step | swing | vint |
+|---|---|---|---|
+| `vco`'s own reading, held trials and predicted shift | 5 ps | 0.8804 V | 0.5350 V |
+| bench deck | 5 ps | 0.8804 V | 0.5350 V |
+| bench deck, vint held at 0.5350 V through 100 Ohm | 5 ps | 0.8804 V | 0.5350 V |
+| bench deck, second divider, converter and spine added | 5 ps | 0.8804 V | 0.5350 V |
+| bench deck, vctrl through the loop filter and preset gate, vcp on 1 MOhm | 5 ps | 0.9032 V | 0.5337 V |
+| filter and the whole divider load, vcp on 1 MOhm | 5 ps | 0.9032 V | 0.5337 V |
+| filter and the whole divider load, vcp on a source | 5 ps | 0.9035 V | 0.5335 V |
+| the same, vint held at 0.5337 V through 100 Ohm | 5 ps | 0.9032 V | 0.5337 V |
+| bench deck | 2.5 ps | 0.8769 V | 0.5354 V |
+| filter and the whole divider load, vcp on 1 MOhm | 2.5 ps | 0.9034 V | 0.5335 V |
+
+The whole gap comes from the vctrl node. The prediction, the hold through 100 Ohm and the
+second divider moved nothing, and the rms measure sits 6.5 mV under the parabolic one in both
+decks. A source right on vctrl holds the varactors' common node still at twice the tank
+frequency, and the tank's common mode then swings 86 mV peak to peak against 30 mV with the
+filter, where vctrl itself moves 29 mV. Each side's positive peak, which the detectors take
+against ground, reached 0.4622 V at 0.880 V of swing with the source and 0.4575 V at 0.903 V
+with the filter, so the AAC settled 23 mV lower. The step does not explain it. With the
+source on vctrl, 5 ps read 3.5 mV over 2.5 ps, so at 2.5 ps the gap is 26.5 mV, while with
+the filter the two steps agree within 0.2 mV.
+
+`vco` now drives vcp from its tuning source, with the loop filter and the preset gate (off)
+between vcp and vctrl, as in the top. Both come last in the deck so that the mismatch samples
+keep their draws. `signoff sim signoff/pll.toml vco --corner ff --at temp=-40 --samples 0 -j 1`
+(extracted bank and varactor, schematic otherwise):
+
+| figure | commit 7a18989 | commit 9e3bd4a |
+|---|---|---|
+| vpk_min_v | 0.8122 V (code 0, 1.35 V) | 0.8881 V (code 0, 1.35 V) |
+| vpk_max_v | 0.8804 V (code 0, 0.35 V) | 0.9040 V (code 7, 0.35 V) |
+| tail_margin_min_v | 0.5819 V (code 31, 0.35 V) | 0.5517 V (code 31, 0.35 V) |
+| wall_s | 588 | 642 |
+
+At 1.35 V the change is 76 mV. Free-running copies at code 0 and 1.35 V (5 ps) settled at
+0.8132 V with the source on vctrl and 0.8884 V with the filter, against the bench's 0.8122 V
+before and 0.8881 V after. Two mismatch samples at ff −40 °C on the new deck (the same
+command with `--samples 2`, commit 9e3bd4a) read their greatest swing at code 0 and 0.35 V,
+0.9224 V in sample 1 and 0.9654 V in sample 2, both over the 0.92 V row. Sample 2 read
+0.9405 V on commit c355963 with the source on vctrl. The other corners have not been rerun. The benches that build their own oscillator deck (`osc_step`,
+`osc_stress`, the oscillator deck of `spur`, the loop sweep behind the `lock` fit, and
+`osc_sweep` away from its preset case) still drive vctrl from a source.
+
 ## Bias
 
 **Start-up stopped at half current.** At ff and −40 °C the Banba core balanced with the pnp
