@@ -30,9 +30,9 @@ xm_rn vdd vref vrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 p
 xr_rep vrep vss vss sky130_fd_pr__res_high_po_0p35 l=4
 xc_rep vrep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-* detector gate bias at 0.56 vref, so the set swing is a ratio of vref
-xr_top vref vgd vss sky130_fd_pr__res_high_po_0p35 l=87.29
-xr_bot vgd vss vss sky130_fd_pr__res_high_po_0p35 l=111.36
+* detector gate bias at 0.569 vref, so the set swing is a ratio of vref
+xr_top vref vgd vss sky130_fd_pr__res_high_po_0p35 l=85.17
+xr_bot vgd vss vss sky130_fd_pr__res_high_po_0p35 l=112.75
 
 * bias, off with en (8 uA at tt -40 C)
 xm_pb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
