@@ -9,30 +9,38 @@ xm_rst_n1 rst en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0
 xm_rst_n2 rst hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16
 
 * peak detectors
-* 53 fF coupling against about 8 fF of gate; 100 kOhm bias far above its reactance
-xc_dp tp gdp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc_dn tn gdn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 103 fF coupling against about 16 fF of gate; 100 kOhm bias far above its reactance
+xc_dp tp gdp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc_dn tn gdn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xr_gp gdp vgd vss sky130_fd_pr__res_high_po_0p35 l=99
 xr_gn gdn vgd vss sky130_fd_pr__res_high_po_0p35 l=99
-* 4/0.5 devices for matching against the replica; 40 kOhm and 0.25 pF put the hold pole near 16 MHz
-xm_dp vdd gdp vdet vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xm_dn vdd gdn vdet vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* 8/0.5 devices, matched to the replica; at half the former 4/0.5 current density their
+* overdrive, and with it the set swing, moves less over corner and temperature.
+* 40 kOhm and 0.25 pF put the hold pole near 16 MHz
+xm_dp vdd gdp vdet vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xm_dn vdd gdn vdet vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xr_det vdet vss vss sky130_fd_pr__res_high_po_0p35 l=39
 xc_det vdet vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * replica at vref, same devices
 * The detector conducts only near the peaks, at several times its mean current. The replica
-* runs at eight times that mean (5 kOhm), so its Vgs tracks the detector's peak Vgs over
-* temperature and corner. Loaded like the detector, it set a swing 0.26 V higher at ff 125 C
-* than at ss -40 C.
-xm_rp vdd vref vrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xm_rn vdd vref vrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xr_rep vrep vss vss sky130_fd_pr__res_high_po_0p35 l=4
+* runs at five times that mean, so its Vgs tracks the detector's peak Vgs over temperature
+* and corner. Loaded like the detector, it set a swing 0.26 V higher at ff 125 C than at
+* ss -40 C, and at eight times the mean the swing fell by 70-85 mV from -40 to 125 C.
+xm_rp vdd vref vrep vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xm_rn vdd vref vrep vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* load of five copies of xr_det, so the ratio holds over the sheet's corners; a single
+* l = 4 piece has a mismatch sigma of 2.4 % against 0.7 % for l = 39
+xr_rep1 vrep vss vss sky130_fd_pr__res_high_po_0p35 l=39
+xr_rep2 vrep vss vss sky130_fd_pr__res_high_po_0p35 l=39
+xr_rep3 vrep vss vss sky130_fd_pr__res_high_po_0p35 l=39
+xr_rep4 vrep vss vss sky130_fd_pr__res_high_po_0p35 l=39
+xr_rep5 vrep vss vss sky130_fd_pr__res_high_po_0p35 l=39
 xc_rep vrep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-* detector gate bias at 0.569 vref, so the set swing is a ratio of vref
-xr_top vref vgd vss sky130_fd_pr__res_high_po_0p35 l=85.17
-xr_bot vgd vss vss sky130_fd_pr__res_high_po_0p35 l=112.75
+* detector gate bias at 0.603 vref, so the set swing is a ratio of vref
+xr_top vref vgd vss sky130_fd_pr__res_high_po_0p35 l=78.38
+xr_bot vgd vss vss sky130_fd_pr__res_high_po_0p35 l=119.55
 
 * bias, off with en (8 uA at tt -40 C)
 xm_pb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
