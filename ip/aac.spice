@@ -9,7 +9,7 @@ xm_rst_n1 rst en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0
 xm_rst_n2 rst hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16
 
 * peak detectors
-* 103 fF coupling against about 16 fF of gate; 100 kOhm bias far above its reactance
+* about 100 fF coupling against about 16 fF of gate; 100 kOhm bias far above its reactance
 xc_dp tp gdp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc_dn tn gdn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xr_gp gdp vgd vss sky130_fd_pr__res_high_po_0p35 l=99

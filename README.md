@@ -42,7 +42,7 @@ the project's own rows in `signoff/pll.toml`.
 | supply power in lock, spine tap duty | 24.47 mW (tt), 20.60 (ss), 28.84 (ff); 49.36-49.59 % | 36 mW at tt, 45-55 % | `cycles` in the CI run of commit 39d8614 |
 | tuning span and least band overlap, settled AAC | f_high at least 4.1315 GHz (ss -40 C), f_low at most 3.8742 GHz (ff -40 C), overlap at least 73.1 % (ss -40 C) | 4.1 GHz, 3.9 GHz, 30 % | `vco` at tt, ss and ff, -40, 27 and 125 C |
 | settled swing and least tail margin over every code at vctrl 0.35 and 1.35 V | 0.7428-0.8804 V, 0.1327 V (ss -40 C) | 0.68-0.92 V, 0.1 V | `vco` |
-| the same in ten mismatch samples at tt, ss and ff, each at -40 and 125 C | 0.7023 V least (ss 125 C); 0.9405 V greatest (ff -40 C, sample 2), the other samples within 0.9049 V | 0.68-0.92 V, not met at ff -40 C (`signoff/pending`) | `vco` on commit c355963 with the locked limits copied, samples drawn on the merged netlist |
+| the same in ten mismatch samples at tt, ss and ff, each at -40 and 125 C | 0.7136 V least (ss 125 C, sample 3); 0.9082 V greatest (ff -40 C, sample 2) | 0.68-0.92 V | `signoff run --only spec --items 'swing_mismatch_*'` on commit b93e3ed (bank and varactor extracted, the rest schematic) |
 | vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.6136-1.1016 V | 0.35-1.35 V | `drift` |
 | crossover over every band that makes 4.0 GHz, least phase margin | 1.0135-2.1630 MHz (least at ff 125 C), 66.58 deg (ss 125 C) | 1-3 MHz, 50 deg | `model` at tt, ss and ff, -40 and 125 C, in the CI run of commit 39d8614, with the pump's gain as measured in lock (model); the lag fit behind the margin stands in `signoff/pending` (loop_margin) |
 | pump's gain in lock against its current with the switches held, least of vcp 0.35, 0.85 and 1.35 V, UP and DN | 0.858 (ss 125 C), 0.881 (tt 125 C), 0.890 (tt -40 C), 0.892 (ff -40 C), 0.911 (ff 125 C), 0.917 (ss -40 C) | 0.90 | `model` in the same run (schematic), not met at the window's ends (`signoff/pending`, pump_lock_gain) |

@@ -306,6 +306,88 @@ that time when the run was stopped, and both stalled again in the next whole run
 Every other sample that ran to its end read within the rows. The cause was the bench's tie
 cell ringing under trap, and the fix is under Bias.
 
+**Swing over the row in an ff mismatch sample.** The locked row `swing_mismatch_high` read
+0.9405 V in ff −40 °C sample 2 (code 0, 0.35 V) against 0.92 V, and the least sample of
+`swing_mismatch_low` read 0.7023 V at ss 125 °C against 0.68 V, so the samples spanned 238 mV
+of the 240 mV window. At commit 7a18989 the `vco` bench gives the nominal sweeps below, and the
+ten ff −40 °C samples read a greatest swing of 0.8302-0.9405 V, with a sigma of 30 mV
+(`signoff sim signoff/pll.toml vco --corner C --at temp=T`, with `--samples 10` for the
+samples, bank and varactor extracted, the rest schematic, here and in every run of this entry).
+
+| corner | −40 °C | 125 °C |
+|---|---|---|
+| ff | 0.8122-0.8804 V | 0.7879-0.8294 V |
+| tt | 0.8047-0.8458 V | 0.7650-0.8159 V |
+| ss | 0.7824-0.8136 V | 0.7428-0.8018 V |
+
+A free-running deck of the same circuit at ff −40 °C, code 0 and 0.35 V (5 ps step, 1.2 us,
+peak over the last 100 ns) settles at 0.8804 V, as the bench reads.
+
+Most of the spread over corners is the detector's own set point. We drove the AAC and the
+bias block with an ideal 4 GHz differential sine, held vint at 0.45 V through 100 Ohm and
+found the amplitude at which the integrator's held current is zero (short decks, 5 ps, not
+kept). The detector alone then sets 0.901 V at ff −40 °C, 0.884 V at tt −40 °C, 0.869 V at
+ss −40 °C, 0.831 V at ff 125 °C, 0.825 V at tt 125 °C and 0.816 V at ss 125 °C. vref moves
+only 10 mV of that (0.880 V at ff −40 °C against 0.871 V at ss 125 °C, and the set swing
+follows vref at 1.05 V a volt). The rest is the replica at eight times the detector's mean
+current, whose overdrive grows faster with temperature than the detector's at its peaks. With
+8/0.5 devices and the replica at four times the mean, the set swing moves by only 3-11 mV from
+−40 to 125 °C, but ff −40 °C then sits 40 mV over ss −40 °C. The tank's waveform takes a
+further 20-75 mV off the sine's figure, the most at ss 125 °C, code 0 and 0.35 V.
+
+With mismatch on, the same decks put most of the sample spread in vref itself. Seven
+ff −40 °C samples gave vref 0.860-0.933 V (sigma about 25 mV), which the swing follows one for
+one. With vref from an ideal source, the AAC alone moved the set swing by −24, −6 and +6 mV in
+three samples. DC runs at tt 27 °C (40-60 samples each) rank the AAC's own parts:
+
+| part | sigma |
+|---|---|
+| detector and replica nfet 4/0.5 at 12 uA, Vgs | 2.6 mV |
+| the same at 8/0.5 | 1.9 mV |
+| integrator pfet 16/2, Vgs | 1.05 mV |
+| mirror nfet 16/4, Vgs | 0.47 mV |
+| replica load, res_high_po l = 4 | 2.4 % |
+| detector load, l = 39 | 0.67 % |
+| divider, l = 87 and 111 | 0.36 and 0.32 % |
+
+vref's spread comes from the bias block's vref tap and follower, like vmid's
+(`signoff/pending`, vmid_mismatch), and is not changed here. Within the AAC the replica's
+short load and the two 4/0.5 pairs lead.
+
+Attempt 1 moved the detector's gate bias from 0.56 to 0.569 vref (commit 28cbca9). It lowered
+every swing by 17-20 mV, which is too little at the top and too much at the bottom: ff −40 °C
+read 0.7963-0.8611 V nominal and 0.8787 and 0.9203 V in samples 1 and 2 (`--samples 2`), still
+0.3 mV over the row, and ss 125 °C read 0.7262-0.7841 V, which puts its least sample near
+0.686 V. It was not kept.
+
+Attempt 2 (commit b93e3ed) narrows the set point's spread and the AAC's own mismatch. The
+replica runs at five times the detector's mean current, through five copies of the detector's
+load resistor, and the detector and replica devices are 8/0.5 with coupling MIMs of about
+100 fF (7 by 7 um), so the coupling ratio stays about the same. The gate bias moved to 0.603 vref to centre the result.
+In the sine decks, with the gate bias at 0.59 vref on the way, the set swing spanned 0.838 V
+(ss 125 °C) to 0.890 V (ff −40 °C), against 0.816-0.901 V before. The runs give:
+
+| run | before, 7a18989 | attempt 2, b93e3ed |
+|---|---|---|
+| ff −40 °C, nominal sweep | 0.8122-0.8804 V | 0.7774-0.8490 V |
+| ff −40 °C, f_low and least overlap | 3.8742 GHz, 77.8 % | 3.8689 GHz, 77.9 % |
+| ff −40 °C, ten samples, greatest swing | 0.8302-0.9405 V, sigma 30 mV | 0.8183-0.9082 V, sigma 27 mV |
+| ss −40 °C, nominal sweep | 0.7824-0.8136 V | 0.7496-0.7806 V |
+| ss −40 °C, tail margin, f_high, least overlap | 0.1327 V, 4.1315 GHz, 73.1 % | 0.1422 V, 4.1252 GHz, 73.0 % |
+| ss 125 °C, nominal sweep | 0.7428-0.8018 V | 0.7368-0.7936 V |
+| least of `swing_mismatch_low`, greatest of `swing_mismatch_high` | 0.7023 V (ss 125 °C), 0.9405 V (c355963) | 0.7136 V (ss 125 °C, sample 3), 0.9082 V (ff −40 °C, sample 2) |
+| free-running deck, ff −40 °C, code 0, 0.35 V | 0.8804 V | 0.8484 V |
+
+The rows' run was `signoff run signoff/pll.toml --only spec --items 'swing_mismatch_*'`, and
+every run of attempt 2 was on b93e3ed. `osc_stress` gives a start-up peak of 1.036 V at 10.7 ns at ff −40 °C (code 0, 1.035 V at
+10.7 ns at d8fd25f) and 0.775 V without overshoot at ss −40 °C, with no terminal voltage over
+the rating. `osc_aac` (code 13, 0.85 V) recovers from a wake in 207 ns at ss −40 °C (230 ns in
+the entry on the start-up swing) and 99 ns at ff −40 °C, with a 76° loop. The larger coupling MIMs load the tank a
+little more, so f_high at ss −40 °C fell by 6 MHz. At ff 125 °C the samples' greatest swing
+is 0.8824 V, 26 mV under ff −40 °C. The fix was kept. Both rows now hold, with 34 mV to spare
+at the bottom and 12 mV at the top, so a set swing about 11 mV lower would even them out.
+Most of what is left of the sample spread is vref's.
+
 ## Bias
 
 **Start-up stopped at half current.** At ff and −40 °C the Banba core balanced with the pnp
