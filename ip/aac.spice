@@ -38,9 +38,9 @@ xr_rep4 vrep vss vss sky130_fd_pr__res_high_po_0p35 l=39
 xr_rep5 vrep vss vss sky130_fd_pr__res_high_po_0p35 l=39
 xc_rep vrep vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-* detector gate bias at 0.603 vref, so the set swing is a ratio of vref
-xr_top vref vgd vss sky130_fd_pr__res_high_po_0p35 l=78.38
-xr_bot vgd vss vss sky130_fd_pr__res_high_po_0p35 l=119.55
+* detector gate bias at 0.621 vref, so the set swing is a ratio of vref
+xr_top vref vgd vss sky130_fd_pr__res_high_po_0p35 l=74.78
+xr_bot vgd vss vss sky130_fd_pr__res_high_po_0p35 l=123.15
 
 * bias, off with en (8 uA at tt -40 C)
 xm_pb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
