@@ -434,9 +434,18 @@ every run of attempt 2 was on b93e3ed. `osc_stress` gives a start-up peak of 1.0
 the rating. `osc_aac` (code 13, 0.85 V) recovers from a wake in 207 ns at ss −40 °C (230 ns in
 the entry on the start-up swing) and 99 ns at ff −40 °C, with a 76° loop. The larger coupling MIMs load the tank a
 little more, so f_high at ss −40 °C fell by 6 MHz. At ff 125 °C the samples' greatest swing
-is 0.8824 V, 26 mV under ff −40 °C. The fix was kept. Both rows now hold, with 34 mV to spare
-at the bottom and 12 mV at the top, so a set swing about 11 mV lower would even them out.
-Most of what is left of the sample spread is vref's.
+is 0.8824 V, 26 mV under ff −40 °C. These runs still drove vctrl from a source, as the bench
+did before the entry above. With vctrl through the filter (commit 3c13925, the same circuit)
+every swing reads higher: ff −40 °C gave 0.8499-0.8655 V nominal and a greatest swing of
+0.9257 V in sample 2, still 5.7 mV over the row, and ss 125 °C gave 0.7834-0.8085 V nominal and
+0.7565 V at the least, in sample 3. The devices and the replica's current were kept.
+
+Attempt 3 (commit a8f63fd) moved the gate bias on to 0.621 vref, which lowers every swing by
+about 35-40 mV and centres the two extremes in the window. ff −40 °C now reads 0.8124-0.8267 V
+nominal and 0.8853 V in sample 2, and ss 125 °C reads 0.7493-0.7701 V nominal and 0.7230 V in sample 3 (`--samples 3` at
+both corners, commit a8f63fd). The tail margin grows a little with the lower swing (0.5531 V
+at the least in those ff samples). The fix was kept. Most of what is left of the sample spread
+is vref's, which this entry did not change.
 
 ## Bias
 
