@@ -14,8 +14,8 @@ xc_dp tp gdp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc_dn tn gdn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xr_gp gdp vgd vss sky130_fd_pr__res_high_po_0p35 l=99
 xr_gn gdn vgd vss sky130_fd_pr__res_high_po_0p35 l=99
-* 8/0.5 devices, matched to the replica; at half the former 4/0.5 current density their
-* overdrive, and with it the set swing, moves less over corner and temperature.
+* 8/0.5 devices, matched to the replica; at this low current density their overdrive, and
+* with it the set swing, moves little over corner and temperature.
 * 40 kOhm and 0.25 pF put the hold pole near 16 MHz
 xm_dp vdd gdp vdet vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xm_dn vdd gdn vdet vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
