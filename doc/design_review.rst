@@ -331,3 +331,8 @@ added C1 to C3, and the A rows come from the design work itself.
      - serious
      - Matching low-pass on its own follower, R3 300 Ohm, gain taken in lock.
      - pump_lock_gain and model rows.
+   * - V20
+     - Swing with mismatch reached 0.94 V at ff -40 C; vco read it 23 mV low.
+     - moderate
+     - vctrl through the filter in vco; larger detector and replica, bias 0.621 vref.
+     - swing rows at tt, ss and ff.

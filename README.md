@@ -28,7 +28,7 @@ enables and presets as ports of the analog top.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 6046a4c (`.ci/run`, 8 cores), except
+The figures below come from the clean-clone CI run of commit a8f63fd (`.ci/run`, 8 cores), except
 where the run column names another. In that run the bank and varactors are Magic's extraction
 with each transistor's fingers merged (`make layout`), and every other block is its schematic.
 The loop's bandwidth, margin, cold lock and jitter come from the loop model fitted to those
@@ -37,17 +37,17 @@ the project's own rows in `signoff/pll.toml`.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| phase error over the last ten reference cycles after a 1 ns step | 1.48 ps (tt), 1.09 ps (ss), 1.40 ps (ff); settled within 20 ps after 0.86, 0.63 and 1.07 us | 20 ps | `lock` in the CI run of commit 39d8614: oscillator and dividers as `model/vco.va` fitted at the corner, the rest on transistors |
+| phase error over the last ten reference cycles after a 1 ns step | 0.874 ps (tt), 1.240 ps (ss), 1.103 ps (ff); settled within 20 ps after 0.95, 0.59 and 1.07 us | 20 ps | `lock`: oscillator and dividers as `model/vco.va` fitted at the corner, the rest on transistors |
 | VCO cycles per feedback period, correction sign | 32, 1 at tt, ss and ff | 32, 1 | `cycles`, whole transistor loop from its own sweep's state, fb 300 ps late |
-| supply power in lock, spine tap duty | 24.47 mW (tt), 20.60 (ss), 28.84 (ff); 49.36-49.59 % | 36 mW at tt, 45-55 % | `cycles` in the CI run of commit 39d8614 |
-| tuning span and least band overlap, settled AAC | f_high at least 4.1315 GHz (ss -40 C), f_low at most 3.8742 GHz (ff -40 C), overlap at least 73.1 % (ss -40 C) | 4.1 GHz, 3.9 GHz, 30 % | `vco` at tt, ss and ff, -40, 27 and 125 C |
-| settled swing and least tail margin over every code at vctrl 0.35 and 1.35 V | 0.7428-0.8804 V, 0.1327 V (ss -40 C) | 0.68-0.92 V, 0.1 V | `vco` |
+| supply power in lock, spine tap duty | 23.72 mW (tt), 20.13 (ss), 28.00 (ff); 49.36-49.59 % | 36 mW at tt, 45-55 % | `cycles` |
+| tuning span and least band overlap, settled AAC | f_high at least 4.1291 GHz (ss -40 C), f_low at most 3.8710 GHz (ff -40 C), overlap at least 72.8 % (ss -40 C) | 4.1 GHz, 3.9 GHz, 30 % | `vco` at tt, ss and ff, -40, 27 and 125 C |
+| settled swing and least tail margin over every code at vctrl 0.35 and 1.35 V | 0.7493-0.8267 V, 0.1419 V (ss -40 C) | 0.68-0.92 V, 0.1 V | `vco`, with vctrl through the loop filter as in the top |
 | the same in ten mismatch samples at tt, ss and ff, each at -40 and 125 C | 0.7136 V least (ss 125 C, sample 3); 0.9082 V greatest (ff -40 C, sample 2) | 0.68-0.92 V | `signoff run --only spec --items 'swing_mismatch_*'` on commit b93e3ed (bank and varactor extracted, the rest schematic) |
-| vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.6136-1.1016 V | 0.35-1.35 V | `drift` |
-| crossover over every band that makes 4.0 GHz, least phase margin | 1.0135-2.1630 MHz (least at ff 125 C), 66.58 deg (ss 125 C) | 1-3 MHz, 50 deg | `model` at tt, ss and ff, -40 and 125 C, in the CI run of commit 39d8614, with the pump's gain as measured in lock (model); the lag fit behind the margin stands in `signoff/pending` (loop_margin) |
-| pump's gain in lock against its current with the switches held, least of vcp 0.35, 0.85 and 1.35 V, UP and DN | 0.858 (ss 125 C), 0.881 (tt 125 C), 0.890 (tt -40 C), 0.892 (ff -40 C), 0.911 (ff 125 C), 0.917 (ss -40 C) | 0.90 | `model` in the same run (schematic), not met at the window's ends (`signoff/pending`, pump_lock_gain) |
-| cold lock, band search included | 20.18-25.28 us | 30 us | `model` with the SystemVerilog logic through d_cosim, at tt, ss and ff, -40 and 125 C, in the CI run of commit 39d8614 (model) |
-| integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 1.03 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl` in the CI run of commit 39d8614, with Icp from the pump's gain in lock and the pump's noise over its on-times at the reset pulse and the static offset (schematic sensitivities, model loop) |
+| vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.5984-1.1218 V | 0.35-1.35 V | `drift` |
+| crossover over every band that makes 4.0 GHz, least phase margin | 1.2765-2.1940 MHz (least at tt -40 C), 66.47 deg (ss -40 C) | 1-3 MHz, 50 deg | `model` at tt, ss and ff, -40 and 125 C, with the pump's gain as measured in lock (model), not signed off (`signoff/pending`, loop_margin): the lag fit behind the margin does not resolve at ss 125 C |
+| pump's gain in lock against its current with the switches held, least of vcp 0.35, 0.85 and 1.35 V, UP and DN | 0.858 (ss 125 C), 0.881 (tt 125 C), 0.890 (tt -40 C), 0.892 (ff -40 C), 0.911 (ff 125 C), 0.917 (ss -40 C) | 0.90 | `model` (schematic), not met at the window's ends (`signoff/pending`, pump_lock_gain) |
+| cold lock, band search included | 19.97-22.34 us | 30 us | `model` with the SystemVerilog logic through d_cosim, at tt, ss and ff, -40 and 125 C (model) |
+| integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 1.06 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl`, with Icp from the pump's gain in lock and the pump's noise over its on-times at the reset pulse and the static offset (schematic sensitivities, model loop) |
 | reference spur, worst of vctrl 0.35, 0.85 and 1.35 V | -76.54 dBc (ff -40 C), down to -84.76 dBc; -77.27 dBc worst of ten tt mismatch samples | -40 dBc | `spur` |
 | model against transistors on a 1 ns phase step, fitted and crossing settling | 25.0 and 25.0 % (ss), 70.5 and 214.3 % (tt), 47.5 and 62.8 % (ff); each run also stops on its own state or drift check | 20 % | `agree`, not met (`signoff/pending`) |
 | logic bench around a behavioural loop | 0 failures, cal_fail flagged, 0 unknown outputs after reset | | `logic` (Icarus through d_cosim) |
@@ -64,9 +64,9 @@ top, with vcp on the filter and fb stepped round the balance point (`model/READM
 lock). The pump's own 0.2-0.3 pF on vcp is counted in each period's charge and in C2. At the
 window's ends the gain in lock stays under 90 % of the pump's held current at some corners,
 because vcp moves about 0.1 V within a long pulse, and that row stands in `signoff/pending`
-(pump_lock_gain). The lag fit now gives a later share of −15 to +5 % through 9-393 ns, and at
+(pump_lock_gain). The lag fit gives a later share of −15 to +5 % through 9-393 ns, and at
 ss 125 C its time constant sits at the top of the fit's range, so the margin's lag is listed
-there too (loop_margin). All three from the CI run of commit 39d8614.
+there too (loop_margin). All three from the CI run of commit a8f63fd.
 
 Lock on transistors is shown by two runs, because the whole transistor loop takes about an
 hour a corner. The `lock` bench settles the loop from a 1 ns phase error with the oscillator
@@ -74,8 +74,8 @@ and dividers fitted at its own corner, and `cycles` runs ten reference cycles of
 transistor loop from lock. Each prints a `run:` line that names what it simulated. The whole
 loop still locks outside CI with `make lock-full`.
 
-Rows not met and parts not built stand in `signoff/pending`. At the crossings in
-`doc/crossings.md` the settled swing is 0.75-0.88 V (schematic), inside the 0.68-0.92 V row.
+Rows not met and parts not built stand in `signoff/pending`. The oscillator runs at the
+crossings in `doc/crossings.md` were made before the AAC took its present detector and gate bias.
 The tuning curves (`vco` at tt 27 C), the lock transient (`lock` at tt) and the phase noise by
 source (`model` at ss 125 C, an estimate from simulated sensitivities and device noise) are
 drawn from the clean-clone CI run of commit 41a19e5, whose circuits are those of commit 6046a4c:

@@ -10,7 +10,9 @@ again on the mended circuits with `scripts/crossings.tcl`. vref now reaches the 
 follower in the bias block, vbv has a stronger tap, and the preset has an lvt nMOS and its own buffer. The `bias`,
 `pump_preset`, `preset_vmid` (a new bench), `osc_gm` and `osc` runs below are from the present
 circuits, and the `bias`, `osc` and `osc_gm` runs were made again after vbv moved to 1.50 V and
-the varactor to three groups. The other blocks are as they were in the first pass.
+the varactor to three groups. The other blocks are as they were in the first pass. The
+oscillator runs were made before the AAC took its present detector sizes and gate bias
+(doc/failures.md, Oscillator), and have not been made again since.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
