@@ -42,14 +42,14 @@ the project's own rows in `signoff/pll.toml`.
 | supply power in lock, spine tap duty | 23.72 mW (tt), 20.13 (ss), 28.00 (ff); 49.36-49.59 % | 36 mW at tt, 45-55 % | `cycles` |
 | tuning span and least band overlap, settled AAC | f_high at least 4.1291 GHz (ss -40 C), f_low at most 3.8710 GHz (ff -40 C), overlap at least 72.8 % (ss -40 C) | 4.1 GHz, 3.9 GHz, 30 % | `vco` at tt, ss and ff, -40, 27 and 125 C |
 | settled swing and least tail margin over every code at vctrl 0.35 and 1.35 V | 0.7493-0.8267 V, 0.1419 V (ss -40 C) | 0.68-0.92 V, 0.1 V | `vco`, with vctrl through the loop filter as in the top |
-| the same in ten mismatch samples at tt, ss and ff, each at -40 and 125 C | 0.7136 V least (ss 125 C, sample 3); 0.9082 V greatest (ff -40 C, sample 2) | 0.68-0.92 V | `signoff run --only spec --items 'swing_mismatch_*'` on commit b93e3ed (bank and varactor extracted, the rest schematic) |
+| the same in ten mismatch samples at tt, ss and ff, each at -40 and 125 C | 0.7230 V least (ss 125 C, sample 3); 0.8853 V greatest (ff -40 C, sample 2) | 0.68-0.92 V | `vco` |
 | vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.5984-1.1218 V | 0.35-1.35 V | `drift` |
 | crossover over every band that makes 4.0 GHz, least phase margin | 1.2765-2.1940 MHz (least at tt -40 C), 66.47 deg (ss -40 C) | 1-3 MHz, 50 deg | `model` at tt, ss and ff, -40 and 125 C, with the pump's gain as measured in lock (model), not signed off (`signoff/pending`, loop_margin): the lag fit behind the margin does not resolve at ss 125 C |
 | pump's gain in lock against its current with the switches held, least of vcp 0.35, 0.85 and 1.35 V, UP and DN | 0.858 (ss 125 C), 0.881 (tt 125 C), 0.890 (tt -40 C), 0.892 (ff -40 C), 0.911 (ff 125 C), 0.917 (ss -40 C) | 0.90 | `model` (schematic), not met at the window's ends (`signoff/pending`, pump_lock_gain) |
 | cold lock, band search included | 19.97-22.34 us | 30 us | `model` with the SystemVerilog logic through d_cosim, at tt, ss and ff, -40 and 125 C (model) |
 | integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 1.06 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl`, with Icp from the pump's gain in lock and the pump's noise over its on-times at the reset pulse and the static offset (schematic sensitivities, model loop) |
-| reference spur, worst of vctrl 0.35, 0.85 and 1.35 V | -76.54 dBc (ff -40 C), down to -84.76 dBc; -77.27 dBc worst of ten tt mismatch samples | -40 dBc | `spur` |
-| model against transistors on a 1 ns phase step, fitted and crossing settling | 25.0 and 25.0 % (ss), 70.5 and 214.3 % (tt), 47.5 and 62.8 % (ff); each run also stops on its own state or drift check | 20 % | `agree`, not met (`signoff/pending`) |
+| reference spur, worst of vctrl 0.35, 0.85 and 1.35 V | -73.86 dBc (ff 125 C), down to -82.50 dBc; -76.35 dBc worst of ten tt mismatch samples; each at the spur bench's own static offset (-3.1 to 21.8 ps, samples -6.2 to 18.9 ps), where the model bench's pump-in-lock run settles the loop at -2.3 to 25.8 ps | -40 dBc | `spur` |
+| model against transistors on a 1 ns phase step, fitted and crossing settling | 30.8 and 30.8 % (ss), 52.9 and 52.9 % (tt), 66.9 and 327.8 % (ff); each run also stops on its own drift check | 20 % | `agree`, not met (`signoff/pending`) |
 | logic bench around a behavioural loop | 0 failures, cal_fail flagged, 0 unknown outputs after reset | | `logic` (Icarus through d_cosim) |
 | least overlap of neighbouring codes' capacitance | 72.85 % (ss 125 C) | 30 % | `signoff run signoff/bank.toml` in the same run |
 | lock window with the kit cells extracted from their layout | no wrong flag over 13 cycles with UP or DN held across each sampling point; fb 200 ps early and late flagged and a locked cycle clean; 100 ps clean at tt and ss, flagged early at ff; sampling clocks at least 3.096 ns wide | 0 wrong flags, 0.908 ns | `lockwin` at tt, ss and ff, -40 and 125 C, commit 9b701bf and the CI run of commit 51b5d3a (schematic, kit cells extracted) |
