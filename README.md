@@ -52,7 +52,7 @@ the project's own rows in `signoff/pll.toml`.
 | model against transistors on a 1 ns phase step, fitted and crossing settling | 30.8 and 30.8 % (ss), 52.9 and 52.9 % (tt), 66.9 and 327.8 % (ff); each run also stops on its own drift check | 20 % | `agree`, not met (`signoff/pending`) |
 | logic bench around a behavioural loop | 0 failures, cal_fail flagged, 0 unknown outputs after reset | | `logic` (Icarus through d_cosim) |
 | least overlap of neighbouring codes' capacitance | 72.85 % (ss 125 C) | 30 % | `signoff run signoff/bank.toml` in the same run |
-| lock window with the kit cells extracted from their layout | no wrong flag over 13 cycles with UP or DN held across each sampling point; fb 200 ps early and late flagged and a locked cycle clean; 100 ps clean at tt and ss, flagged early at ff; sampling clocks at least 3.096 ns wide | 0 wrong flags, 0.908 ns | `lockwin` at tt, ss and ff, -40 and 125 C, commit 9b701bf and the CI run of commit 51b5d3a (schematic, kit cells extracted) |
+| lock window with the kit cells extracted from their layout | no wrong flag over 13 cycles with UP or DN held across each sampling point; fb 200 ps early and late flagged and a locked cycle clean; 100 ps clean except fb 100 ps early at ff -40 C, which is flagged; sampling clocks at least 3.065 ns wide (ss -40 C) | 0 wrong flags, 0.908 ns | `lockwin` at tt, ss and ff, -40 and 125 C (schematic, kit cells extracted) |
 | window comparator trip error | within 5.8 mV | 20 mV | `vwin` (schematic, the last whole run before the layout) |
 | start-up peak differential swing, wake recovery to 1 % | 0.753-1.105 V over ss and ff at both temperature ends; 229 ns (ss -40 C), 90 ns (ff 125 C) | 1.2 V aim, 0.3 us | `osc_stress`, `osc_aac` at commit d8fd25f (doc/failures.md, Oscillator) |
 | time to 95 % of a 20 mV vctrl step, AAC free and held | 3.1-3.4 ns and 5.2-8.1 ns | 15 ns aim | `osc_step` at tt 27 C, ss 125 C, ff -40 C (doc/failures.md, Oscillator) |
