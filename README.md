@@ -129,26 +129,28 @@ built, stand in `signoff/pending` with their reasons, and CI prints that list.
 ### Sign-off time
 
 `make test` prints each bench's core-minutes, the sum and the wall time. The clean-clone CI run
-of commit 51b5d3a took 93 minutes on 8 cores and 658.6 core-minutes, over CI's 70 minutes and
-450 core-minutes and under its 120-minute cut, and stands in `signoff/pending` (cpu_time). The
-shares are those of the table in "pll4g architecture", section Sign-off.
+of commit a8f63fd had taken 139 minutes on 8 cores and 1016.7 core-minutes with its fault runs
+still going, over CI's 120-minute cut and far over the 60 minutes and 400 core-minutes aimed at, and stands in `signoff/pending`
+(cpu_time). The shares are those of the table in "pll4g architecture", section Sign-off.
 
 | bench | runs | core-minutes | share |
 |---|---|---|---|
-| agree | 3 | 142.7 | 105 |
-| lock | 3 | 46.2 | 45 |
-| cycles | 3 | 21.1 | 25 |
-| vco, with the mismatch samples at tt, ss and ff | 69 | 319.2 | 150 |
-| drift | 6 | 31.4 | 30 |
-| model | 6 | 21.6 | 30 |
-| spur | 16 | 13.8 | 20 |
-| lockwin | 6 | 17.3 | |
+| agree | 3 | 281.2 | 105 |
+| lock | 3 | 101.9 | 45 |
+| cycles | 3 | 35.6 | 25 |
+| vco, with the mismatch samples at tt, ss and ff | 69 | 413.4 | 150 |
+| drift | 6 | 35.9 | 30 |
+| model | 6 | 56.3 | 30 |
+| spur | 16 | 18.4 | 20 |
+| lockwin | 6 | 20.6 | |
 | logic (the flow is not built yet) | 1 | 0.2 | 10 |
-| faults: lpf_r1_decade (model), cp_up_dn_swap (cycles), logic_band_order, bank_switch_fingers | 11 | 44.8 | 40 |
-| sum of the runs | | 659.6 | about 450 |
+| faults: lpf_r1_decade (model), cp_up_dn_swap (cycles), logic_band_order, bank_switch_fingers, still running | 11 | 51.7 so far | 40 |
+| sum of the runs | | 1016.7 | about 450 |
 
-vco is over its share by twice, because the specification's swing mismatch rows now draw ten
-samples at ss and ff as well as at tt, and agree, lock, drift and the faults are over theirs.
+Every bench that runs the transistor loop (agree, lock, cycles) now takes about twice its time
+in the run of commit 51b5d3a, and vco about a third more. agree alone runs 1.1 us of each
+corner's whole loop in 76-80 minutes. Which of the detector, pump and filter changes since then
+slowed the loop was not found, and the time is not mended.
 The runs' sum counts each run from its start to its end file.
 
 ## Using it
