@@ -129,8 +129,7 @@ built, stand in `signoff/pending` with their reasons, and CI prints that list.
 ### Sign-off time
 
 `make test` prints each bench's core-minutes, the sum and the wall time. The clean-clone CI run
-of commit a8f63fd had taken 139 minutes on 8 cores and 1016.7 core-minutes with its fault runs
-still going, over CI's 120-minute cut and far over the 60 minutes and 400 core-minutes aimed at, and stands in `signoff/pending`
+of commit a8f63fd took 146 minutes on 8 cores and 1035.4 core-minutes, over CI's 120-minute cut and far over the 60 minutes and 400 core-minutes aimed at, and stands in `signoff/pending`
 (cpu_time). The shares are those of the table in "pll4g architecture", section Sign-off.
 
 | bench | runs | core-minutes | share |
@@ -144,8 +143,8 @@ still going, over CI's 120-minute cut and far over the 60 minutes and 400 core-m
 | spur | 16 | 18.4 | 20 |
 | lockwin | 6 | 20.6 | |
 | logic (the flow is not built yet) | 1 | 0.2 | 10 |
-| faults: lpf_r1_decade (model), cp_up_dn_swap (cycles), logic_band_order, bank_switch_fingers, still running | 11 | 51.7 so far | 40 |
-| sum of the runs | | 1016.7 | about 450 |
+| faults: lpf_r1_decade (model), cp_up_dn_swap (cycles), logic_band_order, bank_switch_fingers | 11 | 70.4 | 40 |
+| sum of the runs | | 1035.4 | about 450 |
 
 Every bench that runs the transistor loop (agree, lock, cycles) now takes about twice its time
 in the run of commit 51b5d3a, and vco about a third more. agree alone runs 1.1 us of each
