@@ -114,7 +114,7 @@ proc lockwin_bench::held {} {
         "xwin vdd 0 up dn ref fb late lockwin" \
         "xload late 0 0 vdd vdd lateb sky130_fd_sc_hd__inv_1" \
         "cw_up up 0 3f" "cw_dn dn 0 3f" "cw_ref ref 0 10f" "cw_fb fb 0 10f" "" \
-        ".options method=trap" ".tran 10p $tstop 0 10p" \
+        ".options method=trap klu" ".tran 10p $tstop 0 10p" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" "run" "wrdata held.txt v(late) v(xwin.refd) v(xwin.fbd)" ".endc" ".end"
     spice::simulate [join $lines \n] held
 
@@ -161,7 +161,7 @@ proc lockwin_bench::detector {} {
         "xwin vdd 0 up dn ref fb late lockwin" \
         "xload late 0 0 vdd vdd lateb sky130_fd_sc_hd__inv_1" \
         "cw_up up 0 3f" "cw_dn dn 0 3f" "cw_ref ref 0 10f" "cw_fb fb 0 10f" "" \
-        ".options method=trap" ".tran 10p $tstop 0 10p" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+        ".options method=trap klu" ".tran 10p $tstop 0 10p" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
     set index 0
     foreach lead $leads {
         lappend lines "alterparam lead = $lead" "reset" "run" \

@@ -560,7 +560,7 @@ proc characterise::pump_lock_deck {vc {step {}}} {
         "cw_up up 0 3f" "cw_dn dn 0 3f" "cw_upb upb 0 3f" "cw_dnb dnb 0 3f" "cw_iref iref 0 20f" \
         "cw_late late 0 5f" "cw_vwin_hi vwin_hi 0 20f" "cw_vwin_lo vwin_lo 0 20f" "" \
         ".ic v(vcp)=$vc v(vctrl)=$vc v(xlpf.zr)=$vc" \
-        ".options method=trap" ".tran $tstep [format %.6g $tstop] 0 $maxstep" \
+        ".options method=trap klu" ".tran $tstep [format %.6g $tstop] 0 $maxstep" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save v(ref_clk) v(fb) v(up) v(dn) v(vctrl) v(vcp) i(vprobe)" "run" \
         "let ref = v(ref_clk)" "let fb = v(fb)" "let up = v(up)" "let dn = v(dn)" \
@@ -722,7 +722,7 @@ proc characterise::pump_lag_deck {errors vcp cload {maxstep 10e-12}} {
         "* varactors, fast and slow charge together" \
         "cload vctrl 0 $cload" "" \
         ".ic v(vcp)=$vcp v(vctrl)=$vcp v(xlpf.zr)=$vcp" \
-        ".option method=trap" ".save i(vsense) v(vcp)" ".tran 10p [format %.6g $tstop] 0 [format %.6g $maxstep]" ".control" "set num_threads=1" "run"]]
+        ".option method=trap klu" ".save i(vsense) v(vcp)" ".tran 10p [format %.6g $tstop] 0 [format %.6g $maxstep]" ".control" "set num_threads=1" "run"]]
     for {set k 0} {$k < [llength $errors]} {incr k} {
         set t [expr {2e-9 + $k * 8e-9}]
         lappend lines "meas tran q$k integ i(vsense) from=[format %.6g [expr {$t - 1e-9}]] to=[format %.6g [expr {$t + 7e-9}]]" \

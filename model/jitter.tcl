@@ -412,7 +412,7 @@ proc jitter::isf_deck {code vctrl vaac} {
 
     lappend lines ".ic v(xaac.vint)=$vaac v(vtail)=$vaac v(tp)=0.05 v(tn)=-0.05" \
         ".ic v(vctrl)=$v0 v(vcp)=$v0 v(xlpf.zr)=$v0" \
-        ".options method=trap" \
+        ".options method=trap klu" \
         ".tran $tstep [expr {[dict get $s stop] + 1e-9}] 0 $tstep" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
         "save v(tp) v(tn) v(vctrl) v(vbv) v(xaac.vint) v(xaac.vdet)" "run" \
@@ -585,7 +585,7 @@ proc jitter::pfd_deck {vcp} {
     variable fref
     set lines [jitter::header "noise_pfd: reset pulse at $::env(SIGNOFF_CORNER)"]
     lappend lines ".param vcp0=$vcp tref=[expr {1.0 / $fref}]" ".include $root/bench/noise_pfd.sp" "" \
-        ".options method=trap" ".tran 2p [expr {2e-9 + 2.0 / $fref}] 0 2p" \
+        ".options method=trap klu" ".tran 2p [expr {2e-9 + 2.0 / $fref}] 0 2p" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save v(up) v(dn)" "run" "let up = v(up)" "let dn = v(dn)" "wrdata jitter_pfd.txt up dn" \
         "quit" ".endc" ".end"
@@ -692,7 +692,7 @@ proc jitter::div_tran_deck {f0 vpk vcp} {
         lappend names [jitter::probe $node]
         lappend lines "v[jitter::probe $node] [jitter::probe $node] $node 0"
     }
-    lappend lines "" ".options method=trap" ".tran $tstep [expr {$enable + $span}] 0 $tstep" \
+    lappend lines "" ".options method=trap klu" ".tran $tstep [expr {$enable + $span}] 0 $tstep" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save [join [lmap n $names {format v(%s) $n}] { }]" "run"
     foreach n $names {
