@@ -28,7 +28,7 @@ enables and presets as ports of the analog top.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit a8f63fd (`.ci/run`, 8 cores), except
+The figures below come from the clean-clone CI run of commit 5879dd2 (`.ci/run`, 8 cores), except
 where the run column names another. In that run the bank and varactors are Magic's extraction
 with each transistor's fingers merged (`make layout`), and every other block is its schematic.
 The loop's bandwidth, margin, cold lock and jitter come from the loop model fitted to those
@@ -44,9 +44,9 @@ the project's own rows in `signoff/pll.toml`.
 | settled swing and least tail margin over every code at vctrl 0.35 and 1.35 V | 0.7493-0.8267 V, 0.1419 V (ss -40 C) | 0.68-0.92 V, 0.1 V | `vco`, with vctrl through the loop filter as in the top |
 | the same in ten mismatch samples at tt, ss and ff, each at -40 and 125 C | 0.7230 V least (ss 125 C, sample 3); 0.8853 V greatest (ff -40 C, sample 2) | 0.68-0.92 V | `vco` |
 | vctrl for 4.0 GHz over -40 to 125 C, band chosen at either end | 0.5984-1.1218 V | 0.35-1.35 V | `drift` |
-| crossover over every band that makes 4.0 GHz, least phase margin | 1.2765-2.1940 MHz (least at tt -40 C), 66.47 deg (ss -40 C) | 1-3 MHz, 50 deg | `model` at tt, ss and ff, -40 and 125 C, with the pump's gain as measured in lock (model), not signed off (`signoff/pending`, loop_margin): the lag fit behind the margin does not resolve at ss 125 C |
+| crossover over every band that makes 4.0 GHz, least phase margin | 1.2762-2.1940 MHz (least at tt -40 C), 66.47 deg (ss -40 C) | 1-3 MHz, 50 deg | `model` at tt, ss and ff, -40 and 125 C, with the pump's gain as measured in lock (model), not signed off (`signoff/pending`, loop_margin): the lag fit behind the margin does not resolve at ss 125 C |
 | pump's gain in lock against its current with the switches held, least of vcp 0.35, 0.85 and 1.35 V, UP and DN | 0.858 (ss 125 C), 0.881 (tt 125 C), 0.890 (tt -40 C), 0.892 (ff -40 C), 0.911 (ff 125 C), 0.917 (ss -40 C) | 0.90 | `model` (schematic), not met at the window's ends (`signoff/pending`, pump_lock_gain) |
-| cold lock, band search included | 19.97-22.34 us | 30 us | `model` with the SystemVerilog logic through d_cosim, at tt, ss and ff, -40 and 125 C (model) |
+| cold lock, band search included | 19.97-22.37 us | 30 us | `model` with the SystemVerilog logic through d_cosim, at tt, ss and ff, -40 and 125 C (model) |
 | integrated jitter 10 kHz-40 MHz, estimate from simulated sensitivities and device noise | 1.06 ps at ss 125 C | 1.5 ps | `model` running `model/jitter.tcl`, with Icp from the pump's gain in lock and the pump's noise over its on-times at the reset pulse and the static offset (schematic sensitivities, model loop) |
 | reference spur, worst of vctrl 0.35, 0.85 and 1.35 V | -73.86 dBc (ff 125 C), down to -82.50 dBc; -76.35 dBc worst of ten tt mismatch samples; each at the spur bench's own static offset (-3.1 to 21.8 ps, samples -6.2 to 18.9 ps), where the model bench's pump-in-lock run settles the loop at -2.3 to 25.8 ps | -40 dBc | `spur` |
 | model against transistors on a 1 ns phase step, fitted and crossing settling | 30.8 and 30.8 % (ss), 52.9 and 52.9 % (tt), 66.9 and 327.8 % (ff); each run also stops on its own drift check | 20 % | `agree`, not met (`signoff/pending`) |
@@ -64,9 +64,9 @@ top, with vcp on the filter and fb stepped round the balance point (`model/READM
 lock). The pump's own 0.2-0.3 pF on vcp is counted in each period's charge and in C2. At the
 window's ends the gain in lock stays under 90 % of the pump's held current at some corners,
 because vcp moves about 0.1 V within a long pulse, and that row stands in `signoff/pending`
-(pump_lock_gain). The lag fit gives a later share of −15 to +5 % through 9-393 ns, and at
+(pump_lock_gain). The lag fit gives a later share of −15 to +5 % through 8-393 ns, and at
 ss 125 C its time constant sits at the top of the fit's range, so the margin's lag is listed
-there too (loop_margin). All three from the CI run of commit a8f63fd.
+there too (loop_margin). All three from the CI run of commit 5879dd2.
 
 Lock on transistors is shown by two runs, because the whole transistor loop takes about an
 hour a corner. The `lock` bench settles the loop from a 1 ns phase error with the oscillator
@@ -129,28 +129,29 @@ built, stand in `signoff/pending` with their reasons, and CI prints that list.
 ### Sign-off time
 
 `make test` prints each bench's core-minutes, the sum and the wall time. The clean-clone CI run
-of commit a8f63fd took 146 minutes on 8 cores and 1035.4 core-minutes, over CI's 120-minute cut and far over the 60 minutes and 400 core-minutes aimed at, and stands in `signoff/pending`
-(cpu_time). The shares are those of the table in "pll4g architecture", section Sign-off.
+of commit 5879dd2, with nothing else running on the machine, took 111 minutes on 8 cores and
+782.6 core-minutes: under CI's 120-minute cut, but far over the 60 minutes and 400
+core-minutes aimed at, and it stands in `signoff/pending` (cpu_time). The shares are those of
+the table in "pll4g architecture", section Sign-off.
 
 | bench | runs | core-minutes | share |
 |---|---|---|---|
-| agree | 3 | 281.2 | 105 |
-| lock | 3 | 101.9 | 45 |
-| cycles | 3 | 35.6 | 25 |
-| vco, with the mismatch samples at tt, ss and ff | 69 | 413.4 | 150 |
-| drift | 6 | 35.9 | 30 |
-| model | 6 | 56.3 | 30 |
-| spur | 16 | 18.4 | 20 |
-| lockwin | 6 | 20.6 | |
+| agree | 3 | 190.1 | 105 |
+| lock | 3 | 61.6 | 45 |
+| cycles | 3 | 24.0 | 25 |
+| vco, with the mismatch samples at tt, ss and ff | 69 | 354.3 | 150 |
+| drift | 6 | 27.4 | 30 |
+| model | 6 | 31.3 | 30 |
+| spur | 16 | 16.7 | 20 |
+| lockwin | 6 | 16.3 | |
 | logic (the flow is not built yet) | 1 | 0.2 | 10 |
-| faults: lpf_r1_decade (model), cp_up_dn_swap (cycles), logic_band_order, bank_switch_fingers | 11 | 70.4 | 40 |
-| sum of the runs | | 1035.4 | about 450 |
+| faults: lpf_r1_decade (model, 35.7), cp_up_dn_swap (cycles, 23.4), logic_band_order, bank_switch_fingers | 11 | 59.4 | 40 |
+| sum of the runs | | 782.6 | about 450 |
 
-Every bench that runs the transistor loop (agree, lock, cycles) now takes about twice its time
-in the run of commit 51b5d3a, and vco about a third more. agree alone runs 1.1 us of each
-corner's whole loop in 76-80 minutes. Which of the detector, pump and filter changes since then
-slowed the loop was not found, and the time is not mended.
-The runs' sum counts each run from its start to its end file.
+The rows finish at minute 91, and the faults then run 20 minutes, four runs at a time at most. Of vco,
+the sixty mismatch samples take 4-5 minutes each and the nine nominal sweeps 9-11. An agree run
+takes 61-66 minutes a corner, 51-55 of them in its 1.1 us of the whole transistor loop. The
+runs' sum counts each run from its start to its end file.
 
 ## Using it
 

@@ -2016,3 +2016,28 @@ The time therefore follows the simulated span, and no cut was found that leaves 
 simulated as it is. Ending the settling fit at 0.7 us instead of 0.9 us would take 200 ns off
 the loop, about 7 minutes at ff, but it changes the measurement, and the model's fitted
 settling at ff, 751 ns, lies beyond such a record, so the bench would stop there.
+
+### Loop benches at twice their time
+
+The clean-clone CI run of commit a8f63fd took 146 minutes and 1035.4 core-minutes, with lock,
+agree and cycles at about twice their time in the run of commit 51b5d3a. The cause was the
+machine, not the circuits. The first 0.2 us of the lock deck at tt (10,313 points each) took
+85.8 s at commit 51b5d3a and 91.4 s at a8f63fd alone on the machine, so the changes between the
+two (among them the detector's input buffers, the pump's follower and R3) cost 6.5 %. Eight copies of the a8f63fd deck at once took
+84-117 s each. The CI run had other simulations beside it, and its lock runs took 32-37 minutes
+against 19-23 in a run alone.
+
+Fix: the sign-off time is taken with nothing else on the machine. KLU now solves the
+pump-in-lock, pump-lag, lock-window and jitter decks. The lock window's detector deck at tt
+-40 C took 151 s before and 102 s after, with the same time points and waveforms within 0.5 uV.
+A pump-in-lock deck took 53.7 s before and 47.9 s after. The clean-clone CI run of commit
+5879dd2, alone on the machine, took 111 minutes and 782.6 core-minutes (README.md, Sign-off
+time), still over the shares of agree, lock, vco, model and the faults.
+
+The pump-in-lock runs (three a corner) put model at 31.3 core-minutes against 30. The R1 fault
+reruns them as well, which puts the faults at 59.4 against 40. A 40 ps step limit in the
+pump-in-lock deck cut its time by a quarter but moved single periods' charges by up to 6.6 fC at
+vcp 0.35 V (tt -40 C), so the limit stays at 20 ps. The lock window is the larger cost: the
+first 0.2 us of the lock deck at tt took 98.5 s with it and 44.3 s with its instance taken out.
+It held 358 of the deck's 800 MOSFETs at commit 5909a94 (Loop benches, above), mostly its two
+replica detectors and five flip-flops, and it is also in the whole-loop and pump-in-lock decks.
